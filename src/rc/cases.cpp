@@ -1,0 +1,253 @@
+#include "rc/cases.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "util/error.hpp"
+
+namespace tla::rc {
+
+std::uint64_t Rng::next() {
+  std::uint64_t z = (state_ += 0x9E3779B97F4A7C15ULL);
+  z = (z ^ (z >> 30)) * 0xBF58476D1CE4E5B9ULL;
+  z = (z ^ (z >> 27)) * 0x94D049BB133111EBULL;
+  return z ^ (z >> 31);
+}
+
+double Rng::uniform(double lo, double hi) {
+  const double u = static_cast<double>(next() >> 11) * (1.0 / 9007199254740992.0);  // 53 bits
+  return lo + (hi - lo) * u;
+}
+
+int Rng::integer(int lo, int hi) {
+  return lo + static_cast<int>(next() % static_cast<std::uint64_t>(hi - lo + 1));
+}
+
+std::vector<Layer> read_layer_rc(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open the platform's RC script");
+  std::map<std::string, Layer> found;
+  std::string line;
+  long n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::istringstream ws(line);
+    std::vector<std::string> w;
+    for (std::string t; ws >> t;) w.push_back(t);
+    if (w.empty() || w[0] != "set_layer_rc") continue;
+    Layer l;
+    double r = -1, c = -1;
+    for (size_t i = 1; i + 1 < w.size(); i += 2) {
+      if (w[i] == "-layer") l.name = w[i + 1];
+      else if (w[i] == "-resistance" && !parse_number(w[i + 1], r)) throw InputError(path, n, "garbled -resistance");
+      else if (w[i] == "-capacitance" && !parse_number(w[i + 1], c)) throw InputError(path, n, "garbled -capacitance");
+    }
+    if (l.name.empty()) continue;  // a via line
+    if (r <= 0 || c <= 0) continue;
+    l.r_ohm_per_um = r * 1e3;  // kilo-ohm per micron
+    l.c_ff_per_um = c;
+    found[l.name] = l;
+  }
+  std::vector<Layer> out;
+  for (const char* name : {"M2", "M3", "M4", "M5", "M6", "M7"}) {
+    const auto it = found.find(name);
+    if (it == found.end()) throw InputError(path, 0, std::string("no set_layer_rc for ") + name);
+    out.push_back(it->second);
+  }
+  return out;
+}
+
+namespace {
+
+// A tree under construction: node 0 is the driver; each added node hangs on a segment of one layer.
+class Gen {
+ public:
+  explicit Gen(std::string name) : name_(std::move(name)) { add_node(-1, 0); }
+  int segment(int parent, const Layer& layer, double length_um) {
+    const double c = layer.c_ff_per_um * length_um;
+    const int k = add_node(parent, layer.r_ohm_per_um * length_um);
+    // The segment's capacitance in halves at its two ends (a pi model).
+    c_wire_[parent] += c / 2;
+    c_wire_[k] += c / 2;
+    return k;
+  }
+  int resistor(int parent, double r_ohm) { return add_node(parent, r_ohm); }
+  void sink(int k, double c_pin_ff) {
+    sink_[k] = 1;
+    pin_[k] = c_pin_ff;
+  }
+  int size() const { return static_cast<int>(parent_.size()); }
+  Tree tree() const {
+    Tree t;
+    t.name = name_;
+    int sinks = 0, inner = 0;
+    for (int k = 0; k < size(); ++k) {
+      Node n;
+      n.name = k == 0 ? "in" : sink_[k] ? "s" + std::to_string(++sinks) : name_ + ":" + std::to_string(++inner);
+      n.c_wire_ff = c_wire_[k];
+      n.c_pin_ff = pin_[k];
+      n.is_sink = sink_[k];
+      n.parent = parent_[k];
+      n.r_parent_ohm = r_[k];
+      t.nodes.push_back(n);
+    }
+    return t;
+  }
+
+ private:
+  int add_node(int parent, double r) {
+    parent_.push_back(parent);
+    r_.push_back(r);
+    c_wire_.push_back(0);
+    pin_.push_back(0);
+    sink_.push_back(0);
+    return size() - 1;
+  }
+  std::string name_;
+  std::vector<int> parent_;
+  std::vector<double> r_, c_wire_, pin_;
+  std::vector<char> sink_;
+};
+
+std::string two(int n) {
+  char b[16];
+  std::snprintf(b, sizeof b, "%02d", n);
+  return b;
+}
+
+struct Draw {
+  Rng& rng;
+  const std::vector<Layer>& layers;
+  const Layer& layer() { return layers[rng.integer(0, static_cast<int>(layers.size()) - 1)]; }
+  double length() { return rng.uniform(0.5, 20.0); }
+  double pin() { return rng.uniform(0.3, 2.0); }
+  int segment(Gen& g, int parent) {
+    const Layer& l = layer();
+    return g.segment(parent, l, length());
+  }
+};
+
+Tree chain(int nodes, Draw& d) {
+  Gen g("chain_" + two(nodes));
+  int k = 0;
+  for (int i = 1; i < nodes; ++i) k = d.segment(g, k);
+  g.sink(k, d.pin());
+  return g.tree();
+}
+
+// Balanced: every node of a level hangs on the same layer and length, every leaf carries the same pin.
+Tree balanced(int arity, int levels, Draw& d) {
+  int nodes = 0;
+  for (int l = 0, w = 1; l <= levels; ++l, w *= arity) nodes += w;
+  Gen g("bal" + std::to_string(arity) + "_" + two(nodes));
+  std::vector<int> front{0};
+  for (int l = 0; l < levels; ++l) {
+    const Layer& layer = d.layer();
+    const double len = d.length();
+    std::vector<int> next;
+    for (int p : front)
+      for (int a = 0; a < arity; ++a) next.push_back(g.segment(p, layer, len));
+    front = next;
+  }
+  const double pin = d.pin();
+  for (int k : front) g.sink(k, pin);
+  return g.tree();
+}
+
+// A trunk of m nodes; each trunk node but the last carries a one-segment stub to a sink.
+Tree trunk_with_stubs(int nodes, Draw& d) {
+  Gen g("unbal_" + two(nodes) + "_t");
+  const int m = nodes / 2;
+  int k = 0;
+  std::vector<int> trunk;
+  for (int i = 0; i < m; ++i) trunk.push_back(k = d.segment(g, k));
+  for (int i = 0; i + 1 < m; ++i) g.sink(d.segment(g, trunk[i]), d.pin());
+  g.sink(trunk.back(), d.pin());
+  return g.tree();
+}
+
+// One shallow sink one segment past the first node, and a deep chain from the same node.
+Tree deep_and_shallow(int nodes, Draw& d) {
+  Gen g("unbal_" + two(nodes) + "_d");
+  const int a = d.segment(g, 0);
+  g.sink(d.segment(g, a), d.pin());
+  int k = a;
+  while (g.size() < nodes) k = d.segment(g, k);
+  g.sink(k, d.pin());
+  return g.tree();
+}
+
+// Each new node hangs on a node drawn from those before it; every leaf is a sink.
+Tree random_tree(int nodes, int index, Draw& d) {
+  Gen g("unbal_" + two(nodes) + "_r" + std::to_string(index));
+  std::vector<int> children(1, 0);
+  for (int i = 1; i < nodes; ++i) {
+    const int p = d.rng.integer(0, g.size() - 1);
+    d.segment(g, p);
+    ++children[p];
+    children.push_back(0);
+  }
+  for (int k = 1; k < g.size(); ++k)
+    if (children[k] == 0) g.sink(k, d.pin());
+  return g.tree();
+}
+
+// A long branch of 20 um M2 segments to a branch node; a light sink one short segment on, and a heavy stub
+// (a chain of M2 segments and a 2 fF pin) behind it: off-path charge that must be lumped at the branch node.
+Tree heavy_stub(int nodes, int branch_segments, int index, const std::vector<Layer>& layers) {
+  Gen g("unbal_" + two(nodes) + "_s" + std::to_string(index));
+  const Layer& m2 = layers[0];
+  int b = 0;
+  for (int i = 0; i < branch_segments; ++i) b = g.segment(b, m2, 20.0);
+  g.sink(g.segment(b, layers[5], 1.0), 0.3);
+  int k = b;
+  while (g.size() < nodes) k = g.segment(k, m2, 20.0);
+  g.sink(k, 2.0);
+  return g.tree();
+}
+
+// A sink one short top-layer segment from the driver beside a long trunk of 20 um M2 segments: the widest
+// spread of T_D within one tree.
+Tree near_driver(int nodes, int index, const std::vector<Layer>& layers, bool stub_on_first_node) {
+  Gen g("unbal_" + two(nodes) + "_n" + std::to_string(index));
+  const Layer& m2 = layers[0];
+  int k = g.segment(0, m2, 20.0);
+  const int first = k;
+  while (g.size() < nodes - 1) k = g.segment(k, m2, 20.0);
+  g.sink(k, 1.0);
+  g.sink(stub_on_first_node ? g.segment(first, m2, 20.0) : g.segment(0, layers[5], 0.5), 0.3);
+  return g.tree();
+}
+
+}  // namespace
+
+std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers) {
+  Rng rng(seed);
+  Draw d{rng, layers};
+  std::vector<Tree> out;
+  for (int n : {3, 5, 8, 12, 20, 30, 40}) out.push_back(chain(n, d));
+  out.push_back(balanced(2, 2, d));  // 7 nodes
+  out.push_back(balanced(2, 3, d));  // 15
+  out.push_back(balanced(2, 4, d));  // 31
+  out.push_back(balanced(3, 2, d));  // 13
+  out.push_back(balanced(3, 3, d));  // 40
+  for (int n : {10, 24, 40}) out.push_back(trunk_with_stubs(n, d));
+  for (int n : {12, 30}) out.push_back(deep_and_shallow(n, d));
+  int index = 0;
+  for (int n : {4, 5, 8, 11, 16, 19, 24, 27, 32, 35, 38}) out.push_back(random_tree(n, ++index, d));
+  out.push_back(heavy_stub(9, 3, 1, layers));
+  out.push_back(heavy_stub(13, 5, 2, layers));
+  out.push_back(heavy_stub(17, 6, 3, layers));
+  out.push_back(near_driver(6, 1, layers, false));
+  out.push_back(near_driver(20, 2, layers, false));
+  out.push_back(near_driver(32, 3, layers, true));
+  // rc1: one resistor (20 um of M2) and one capacitor (the sink pin); it serves the constants.
+  Gen g("rc1");
+  g.sink(g.resistor(0, layers[0].r_ohm_per_um * 20.0), 2.0);
+  out.push_back(g.tree());
+  return out;
+}
+
+}  // namespace tla::rc

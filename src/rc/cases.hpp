@@ -1,0 +1,37 @@
+#pragma once
+// The generated case set: RC trees built from per-micron R and C of ASAP7's routing layers M2 to M7, as the
+// OpenROAD flow's ASAP7 platform sets them (its set_layer_rc table), with fixed seeds.
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "rc/tree.hpp"
+
+namespace tla::rc {
+
+struct Layer {
+  std::string name;
+  double r_ohm_per_um = 0;
+  double c_ff_per_um = 0;
+};
+
+// Reads the set_layer_rc lines of M2..M7 from the platform's RC script. Its units are the platform
+// Liberty's, kilo-ohm and fF per micron. A missing file or layer is an error.
+std::vector<Layer> read_layer_rc(const std::string& path);
+
+// The whole set, in a fixed order, from one seed; rc1, the single RC, comes last.
+std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers);
+
+// A counter-based generator whose output is fixed by its seed on every platform (splitmix64), with the
+// mapping to doubles written out here rather than left to the library's distributions.
+class Rng {
+ public:
+  explicit Rng(std::uint64_t seed) : state_(seed) {}
+  std::uint64_t next();
+  double uniform(double lo, double hi);  // [lo, hi)
+  int integer(int lo, int hi);           // [lo, hi]
+ private:
+  std::uint64_t state_;
+};
+
+}  // namespace tla::rc

@@ -1,0 +1,42 @@
+#include "rc/moments.hpp"
+
+#include <Eigen/Sparse>
+#include <Eigen/SparseCholesky>
+
+#include "util/error.hpp"
+
+namespace tla::rc {
+
+NodeMoments mna_moments(const Tree& tree) {
+  const int n = static_cast<int>(tree.nodes.size()) - 1;  // unknowns: every node but the driver (node 0)
+  NodeMoments out;
+  out.m1_ps.assign(n + 1, 0.0);
+  out.m2_ps2.assign(n + 1, 0.0);
+  if (n <= 0) return out;
+  std::vector<Eigen::Triplet<double>> g;
+  Eigen::VectorXd c(n);
+  for (int k = 1; k <= n; ++k) {
+    const auto& node = tree.nodes[k];
+    const double y = 1.0 / node.r_parent_ohm;  // siemens
+    g.emplace_back(k - 1, k - 1, y);
+    if (node.parent > 0) {
+      g.emplace_back(node.parent - 1, node.parent - 1, y);
+      g.emplace_back(k - 1, node.parent - 1, -y);
+      g.emplace_back(node.parent - 1, k - 1, -y);
+    }
+    c[k - 1] = (node.c_wire_ff + node.c_pin_ff) * kOhmFemtofaradToPs;  // ohm-scaled: y in 1/ohm, so m in ps
+  }
+  Eigen::SparseMatrix<double> G(n, n);
+  G.setFromTriplets(g.begin(), g.end());
+  Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>> solver(G);
+  if (solver.info() != Eigen::Success) throw RunError("MNA: the conductance matrix of " + tree.name + " is singular");
+  const Eigen::VectorXd m1 = solver.solve(c);
+  const Eigen::VectorXd m2 = solver.solve(Eigen::VectorXd(c.cwiseProduct(m1)));
+  for (int k = 1; k <= n; ++k) {
+    out.m1_ps[k] = m1[k - 1];
+    out.m2_ps2[k] = m2[k - 1];
+  }
+  return out;
+}
+
+}  // namespace tla::rc

@@ -1,0 +1,49 @@
+#include "report/histogram.hpp"
+
+#include <algorithm>
+#include <boost/histogram.hpp>
+
+namespace tla::report {
+
+HistogramTable make_histogram(const std::string& title, const std::vector<Sample>& samples, double lo, double hi, int bins) {
+  namespace bh = boost::histogram;
+  HistogramTable t;
+  t.title = title;
+  t.lo = lo;
+  t.hi = hi;
+  t.bins = bins;
+  for (const auto& s : samples)
+    if (std::find(t.groups.begin(), t.groups.end(), s.group) == t.groups.end()) t.groups.push_back(s.group);
+  auto h = bh::make_histogram(bh::axis::regular<>(bins, lo, hi), bh::axis::category<std::string>(t.groups));
+  for (const auto& s : samples) h(s.value, s.group);
+  for (size_t g = 0; g < t.groups.size(); ++g) {
+    std::vector<long> row(bins, 0);
+    for (int b = -1; b <= bins; ++b) {
+      const long c = static_cast<long>(h.at(b, static_cast<int>(g)));
+      row[std::clamp(b, 0, bins - 1)] += c;  // underflow and overflow fold into the end bins
+    }
+    t.counts.push_back(row);
+    std::vector<double> v;
+    for (const auto& s : samples)
+      if (s.group == t.groups[g]) v.push_back(s.value);
+    std::sort(v.begin(), v.end());
+    t.min.push_back(v.front());
+    t.max.push_back(v.back());
+    const size_t n = v.size();
+    t.median.push_back(n % 2 ? v[n / 2] : (v[n / 2 - 1] + v[n / 2]) / 2);
+  }
+  return t;
+}
+
+std::string depth_group(int depth) {
+  if (depth <= 1) return "depth 1";
+  int lo = 2;
+  while (lo * 2 <= depth) lo *= 2;
+  return "depth " + std::to_string(lo) + "-" + std::to_string(lo * 2 - 1);
+}
+
+std::string branch_group(int branch_nodes) {
+  return branch_nodes >= 3 ? "branch nodes 3+" : "branch nodes " + std::to_string(branch_nodes);
+}
+
+}  // namespace tla::report

@@ -1,0 +1,184 @@
+#include "spice/proof.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <sstream>
+
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace tla::spice {
+
+const std::vector<std::string> kElmoreColumns = {
+    "net", "sink", "depth", "branch_nodes", "family", "nodes", "T_D_ps", "T_int_ps", "T_ext_ps",
+    "t50_est_ps", "t1090_est_ps", "m2_ps2", "c_total_ff"};
+const std::vector<std::string> kMeasuredColumns = {"net", "sink", "status", "points", "m1_ps", "t50_ps", "t10_ps", "t90_ps"};
+
+std::vector<ElmoreRow> read_elmore_csv(const std::string& path) {
+  const CsvTable t = read_csv(path);
+  std::vector<ElmoreRow> out;
+  for (size_t i = 0; i < t.rows.size(); ++i) {
+    ElmoreRow r;
+    r.net = t.cell(i, "net");
+    r.sink = t.cell(i, "sink");
+    r.family = t.cell(i, "family");
+    r.depth = static_cast<int>(t.number(i, "depth"));
+    r.branch_nodes = static_cast<int>(t.number(i, "branch_nodes"));
+    r.nodes = static_cast<int>(t.number(i, "nodes"));
+    r.td_ps = t.number(i, "T_D_ps");
+    r.tint_ps = t.number(i, "T_int_ps");
+    r.text_ps = t.number(i, "T_ext_ps");
+    r.t50_est_ps = t.number(i, "t50_est_ps");
+    r.t1090_est_ps = t.number(i, "t1090_est_ps");
+    r.m2_ps2 = t.number(i, "m2_ps2");
+    r.c_total_ff = t.number(i, "c_total_ff");
+    if (r.net.empty() || r.sink.empty()) throw InputError(path, t.lines[i], "empty net or sink");
+    out.push_back(r);
+  }
+  if (out.empty()) throw InputError(path, 0, "no sink rows");
+  return out;
+}
+
+std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
+  const CsvTable t = read_csv(path);
+  std::vector<MeasuredRow> out;
+  for (size_t i = 0; i < t.rows.size(); ++i) {
+    MeasuredRow r;
+    r.net = t.cell(i, "net");
+    r.sink = t.cell(i, "sink");
+    r.status = t.cell(i, "status");
+    if (r.net.empty() || r.sink.empty() || r.status.empty()) throw InputError(path, t.lines[i], "empty net, sink or status");
+    r.points = static_cast<long>(t.number(i, "points"));
+    if (r.status == "ok") {
+      r.m1_ps = t.number(i, "m1_ps");
+      r.t50_ps = t.number(i, "t50_ps");
+      r.t10_ps = t.number(i, "t10_ps");
+      r.t90_ps = t.number(i, "t90_ps");
+      if (!(r.m1_ps > 0) || !(r.t50_ps > 0) || !(r.t90_ps > r.t10_ps))
+        throw InputError(path, t.lines[i], "an ok row whose m1, t50 or t10-90 is not positive");
+    } else {
+      for (const char* c : {"m1_ps", "t50_ps", "t10_ps", "t90_ps"})
+        if (!t.cell(i, c).empty()) throw InputError(path, t.lines[i], std::string("an unmeasured row carries ") + c);
+    }
+    out.push_back(r);
+  }
+  return out;
+}
+
+void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>& rows) {
+  std::vector<std::vector<std::string>> text;
+  for (const auto& r : rows) {
+    const bool ok = r.status == "ok";
+    const auto num = [&](double v) { return ok ? format_number(v) : std::string(); };
+    text.push_back({r.net, r.sink, r.status, std::to_string(r.points), num(r.m1_ps), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps)});
+  }
+  write_csv(path, kMeasuredColumns, text);
+}
+
+namespace {
+
+std::string fixed(double v, int digits = 4) {
+  std::ostringstream o;
+  o.setf(std::ios::fixed);
+  o.precision(digits);
+  o << v;
+  return o.str();
+}
+
+}  // namespace
+
+ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
+                       const ProofLimits& limits) {
+  ProofCheck out;
+  std::map<std::pair<std::string, std::string>, const MeasuredRow*> by_sink;
+  for (const auto& m : measured) by_sink[{m.net, m.sink}] = &m;
+
+  double moment_max = -1, bound_min = std::numeric_limits<double>::infinity();
+  std::string moment_at, bound_at;
+  double rc_t50 = -1, rc_t1090 = -1;
+  std::map<std::string, std::pair<std::string, int>> trees;  // net -> family, nodes
+  int sinks_unmeasured = 0;
+
+  for (const auto& e : elmore) {
+    trees[e.net] = {e.family, e.nodes};
+    const std::string where = e.net + "/" + e.sink;
+    const auto it = by_sink.find({e.net, e.sink});
+    if (it == by_sink.end()) {
+      out.unmeasured.push_back(where + ": no row in measured.csv");
+      ++sinks_unmeasured;
+      continue;
+    }
+    const MeasuredRow& m = *it->second;
+    if (m.status != "ok") {
+      out.unmeasured.push_back(where + ": " + m.status);
+      ++sinks_unmeasured;
+      continue;
+    }
+    const double moment = std::abs(e.td_ps - m.m1_ps) / m.m1_ps * 100;
+    if (moment > moment_max) {
+      moment_max = moment;
+      moment_at = where;
+    }
+    if (moment > limits.moment_pct)
+      out.misses.push_back("miss moment " + where + ": T_D " + fixed(e.td_ps) + " ps, m1 " + fixed(m.m1_ps) +
+                           " ps, error " + fixed(moment, 3) + "% > " + fixed(limits.moment_pct, 2) + "%");
+    const double bound = (e.td_ps - m.t50_ps) / m.t50_ps * 100;
+    if (bound < bound_min) {
+      bound_min = bound;
+      bound_at = where;
+    }
+    if (bound < limits.bound_pct)
+      out.misses.push_back("miss bound " + where + ": T_D " + fixed(e.td_ps) + " ps below t50 " + fixed(m.t50_ps) +
+                           " ps (margin " + fixed(bound, 3) + "%)");
+    if (e.family == "single") {
+      const double t1090 = m.t90_ps - m.t10_ps;
+      rc_t50 = std::abs(e.t50_est_ps - m.t50_ps) / m.t50_ps * 100;
+      rc_t1090 = std::abs(e.t1090_est_ps - t1090) / t1090 * 100;
+      if (rc_t50 > limits.single_rc_pct)
+        out.misses.push_back("miss single_rc_t50 " + where + ": t50_est " + fixed(e.t50_est_ps) + " ps, t50 " +
+                             fixed(m.t50_ps) + " ps, error " + fixed(rc_t50, 3) + "%");
+      if (rc_t1090 > limits.single_rc_pct)
+        out.misses.push_back("miss single_rc_t1090 " + where + ": t1090_est " + fixed(e.t1090_est_ps) + " ps, t10-90 " +
+                             fixed(t1090) + " ps, error " + fixed(rc_t1090, 3) + "%");
+      // The constants as measured: T_D of a single RC is RC.
+      out.notes.push_back("k50 = " + fixed(m.t50_ps / e.td_ps, 5) + " (ln 2 = 0.69315), k1090 = " +
+                          fixed(t1090 / e.td_ps, 5) + " (ln 9 = 2.19722), measured on " + where);
+      out.figures.push_back({"k50", m.t50_ps / e.td_ps});
+      out.figures.push_back({"k1090", t1090 / e.td_ps});
+    }
+  }
+  for (const auto& m : measured)
+    if (!std::any_of(elmore.begin(), elmore.end(), [&](const ElmoreRow& e) { return e.net == m.net && e.sink == m.sink; }))
+      out.unmeasured.push_back(m.net + "/" + m.sink + ": measured, but not in elmore.csv");
+  if (rc_t50 < 0) out.unmeasured.push_back("rc1: the single RC case has no measured sink, so the constants are unchecked");
+
+  int chain = 0, balanced = 0, unbalanced = 0, count = 0;
+  int nodes_min = std::numeric_limits<int>::max(), nodes_max = 0;
+  for (const auto& [net, fn] : trees) {
+    if (fn.first == "single") continue;
+    ++count;
+    chain += fn.first == "chain";
+    balanced += fn.first == "balanced";
+    unbalanced += fn.first == "unbalanced";
+    nodes_min = std::min(nodes_min, fn.second);
+    nodes_max = std::max(nodes_max, fn.second);
+  }
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  out.figures.insert(out.figures.begin(),
+                     {{"moment_error_max_pct", moment_max < 0 ? nan : moment_max},
+                      {"bound_margin_min_pct", std::isinf(bound_min) ? nan : bound_min},
+                      {"single_rc_t50_error_pct", rc_t50 < 0 ? nan : rc_t50},
+                      {"single_rc_t1090_error_pct", rc_t1090 < 0 ? nan : rc_t1090},
+                      {"sinks_unmeasured", static_cast<double>(sinks_unmeasured)},
+                      {"trees", static_cast<double>(count)},
+                      {"trees_chain", static_cast<double>(chain)},
+                      {"trees_balanced", static_cast<double>(balanced)},
+                      {"trees_unbalanced", static_cast<double>(unbalanced)},
+                      {"tree_nodes_min", count ? static_cast<double>(nodes_min) : nan},
+                      {"tree_nodes_max", count ? static_cast<double>(nodes_max) : nan}});
+  if (!moment_at.empty()) out.notes.push_back("worst moment error at " + moment_at + ", least bound margin at " + bound_at);
+  return out;
+}
+
+}  // namespace tla::spice

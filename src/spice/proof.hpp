@@ -1,0 +1,48 @@
+#pragma once
+// The step-drive proof of the Elmore engine: its inputs (elmore.csv), its measurements (measured.csv)
+// and the own checks on them: the moment check, the bound check and the single-RC constants.
+#include <map>
+#include <string>
+#include <vector>
+
+namespace tla::spice {
+
+struct ElmoreRow {
+  std::string net, sink, family;
+  int depth = 0, branch_nodes = 0, nodes = 0;
+  double td_ps = 0, tint_ps = 0, text_ps = 0, t50_est_ps = 0, t1090_est_ps = 0, m2_ps2 = 0, c_total_ff = 0;
+};
+
+// A sink as ngspice measured it. status is "ok" or says why it is unmeasured; numbers only with "ok".
+struct MeasuredRow {
+  std::string net, sink, status;
+  long points = 0;
+  double m1_ps = 0, t50_ps = 0, t10_ps = 0, t90_ps = 0;
+};
+
+extern const std::vector<std::string> kElmoreColumns;
+extern const std::vector<std::string> kMeasuredColumns;
+
+// Each reader refuses a missing file, a missing column and a garbled number with file and line.
+std::vector<ElmoreRow> read_elmore_csv(const std::string& path);
+std::vector<MeasuredRow> read_measured_csv(const std::string& path);
+void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>& rows);
+
+struct ProofLimits {
+  double moment_pct = 1.0;     // |T_D - m1| <= 1% of m1
+  double bound_pct = 0.0;      // (T_D - t50) / t50 >= 0
+  double single_rc_pct = 1.0;  // rc1's t50_est and t1090_est against ngspice
+};
+
+struct ProofCheck {
+  std::vector<std::pair<std::string, double>> figures;  // printed as "name = number", in this order
+  std::vector<std::string> misses;                      // one line each, naming net/sink
+  std::vector<std::string> unmeasured;                  // net/sink and why
+  std::vector<std::string> notes;                       // k50, k1090 and what was left out
+  bool failed_run() const { return !unmeasured.empty(); }
+};
+
+ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
+                       const ProofLimits& limits = {});
+
+}  // namespace tla::spice

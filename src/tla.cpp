@@ -1,0 +1,195 @@
+// tla: the command line of TopologyLoadAudit, one subcommand per step. Every step reads files and writes
+// files; nothing is held between steps.
+#include <boost/program_options.hpp>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "rc/cases.hpp"
+#include "rc/elmore.hpp"
+#include "rc/moments.hpp"
+#include "rc/spef.hpp"
+#include "rc/spice_rc.hpp"
+#include "report/histogram.hpp"
+#include "report/markdown.hpp"
+#include "spice/measure.hpp"
+#include "spice/proof.hpp"
+#include "spice/run.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace tla;
+
+namespace {
+
+std::string env_or(const char* name, const std::string& fallback) {
+  const char* v = std::getenv(name);
+  return v && *v ? v : fallback;
+}
+
+std::string default_setrc() { return env_or("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
+
+po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
+  if (vm.count("help")) {
+    std::cout << usage << "\n" << opts;
+    std::exit(0);
+  }
+  po::notify(vm);
+  return vm;
+}
+
+// The SPEF files of a folder, sorted by name.
+std::vector<std::string> spef_files(const std::string& dir) {
+  std::vector<std::string> out;
+  if (!fs::is_directory(dir)) throw InputError(dir, 0, "no such folder of cases");
+  for (const auto& e : fs::directory_iterator(dir))
+    if (e.path().extension() == ".spef") out.push_back(e.path().string());
+  std::sort(out.begin(), out.end());
+  if (out.empty()) throw InputError(dir, 0, "no .spef file in the folder");
+  return out;
+}
+
+std::string verilog_for(const rc::Tree& t) {
+  // Ports and assign statements only: the net between them is the SPEF's *D_NET.
+  std::ostringstream o;
+  o << "// " << t.name << ": the ports of RC tree " << t.name << ", written by tla trees beside " << t.name << ".spef\n";
+  o << "module " << t.name << " (in";
+  for (int s : t.sinks()) o << ", " << t.nodes[s].name;
+  o << ");\n  input in;\n";
+  for (int s : t.sinks()) o << "  output " << t.nodes[s].name << ";\n";
+  for (int s : t.sinks()) o << "  assign " << t.nodes[s].name << " = in;\n";
+  o << "endmodule\n";
+  return o.str();
+}
+
+int cmd_trees(int argc, char** argv) {
+  po::options_description o("tla trees");
+  o.add_options()("help", "this text")("seed", po::value<std::uint64_t>()->default_value(1), "seed of the random draws")(
+      "out", po::value<std::string>()->default_value("tests/cases/rc"), "folder for NAME.spef, NAME.sp, NAME.v")(
+      "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script");
+  const auto vm = parse(argc, argv, o, "Writes the case set of RC trees, each as SPEF, SPICE and Verilog from one in-memory tree.");
+  const auto layers = rc::read_layer_rc(vm["setrc"].as<std::string>());
+  const auto trees = rc::make_cases(vm["seed"].as<std::uint64_t>(), layers);
+  const std::string out = vm["out"].as<std::string>();
+  const std::string origin = "written by tla trees --seed " + std::to_string(vm["seed"].as<std::uint64_t>()) +
+                             " from the same in-memory tree as its .spef";
+  for (const auto& t : trees) {
+    write_file_atomic(out + "/" + t.name + ".spef", rc::write_spef(t, {}, "tla trees"));
+    write_file_atomic(out + "/" + t.name + ".sp", rc::write_spice(t, origin));
+    write_file_atomic(out + "/" + t.name + ".v", verilog_for(t));
+  }
+  std::cout << "trees = " << trees.size() << " written to " << out << "\n";
+  return 0;
+}
+
+int cmd_spice(int argc, char** argv) {
+  po::options_description o("tla spice");
+  o.add_options()("help", "this text")("spef", po::value<std::string>()->required(), "a SPEF file")(
+      "out", po::value<std::string>()->required(), "folder for NET.sp");
+  const auto vm = parse(argc, argv, o, "Writes NET.sp for every net of a user's SPEF, through the SPEF reader.");
+  for (const auto& t : rc::read_spef_file(vm["spef"].as<std::string>()))
+    write_file_atomic(vm["out"].as<std::string>() + "/" + t.name + ".sp",
+                      rc::write_spice(t, "written by tla spice through the SPEF reader (its proof does not test the reader)"));
+  return 0;
+}
+
+int cmd_elmore(int argc, char** argv) {
+  po::options_description o("tla elmore");
+  o.add_options()("help", "this text")("cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef")(
+      "out", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the table written")(
+      "check", "also compute every moment by MNA and require agreement within 1e-9 relative");
+  const auto vm = parse(argc, argv, o, "Elmore delay T_D, its intrinsic and extrinsic parts and the estimates, per sink.");
+  std::vector<std::vector<std::string>> rows;
+  int disagreements = 0;
+  double worst = 0;
+  for (const auto& path : spef_files(vm["cases"].as<std::string>())) {
+    for (const auto& t : rc::read_spef_file(path)) {
+      const auto delays = rc::elmore(t);
+      for (const auto& d : delays)
+        rows.push_back({t.name, d.sink, std::to_string(d.depth), std::to_string(d.branch_nodes), rc::tree_family(t.name),
+                        std::to_string(t.nodes.size()), format_number(d.td_ps), format_number(d.tint_ps),
+                        format_number(d.text_ps), format_number(d.t50_est_ps), format_number(d.t1090_est_ps),
+                        format_number(d.m2_ps2), format_number(t.c_total_ff())});
+      if (vm.count("check")) {
+        const auto mna = rc::mna_moments(t);
+        for (const auto& d : delays) {
+          const int k = t.find(d.sink);
+          const double e1 = std::abs(mna.m1_ps[k] - d.td_ps) / d.td_ps, e2 = std::abs(mna.m2_ps2[k] - d.m2_ps2) / d.m2_ps2;
+          worst = std::max({worst, e1, e2});
+          if (e1 > 1e-9 || e2 > 1e-9) {
+            ++disagreements;
+            std::cout << "miss mna " << t.name << "/" << d.sink << ": m1 " << d.td_ps << " vs " << mna.m1_ps[k] << " ps, m2 "
+                      << d.m2_ps2 << " vs " << mna.m2_ps2[k] << " ps^2\n";
+          }
+        }
+      }
+    }
+  }
+  write_csv(vm["out"].as<std::string>(), spice::kElmoreColumns, rows);
+  std::cout << "sinks = " << rows.size() << "\n";
+  if (vm.count("check")) std::cout << "mna_relative_error_max = " << worst << "\n";
+  return disagreements ? 1 : 0;
+}
+
+int cmd_check(int argc, char** argv) {
+  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof [options]");
+  po::options_description o("tla check proof");
+  o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
+      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements");
+  const auto vm = parse(argc - 1, argv + 1, o,
+                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured "
+                        "or an input is missing or garbled.");
+  const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
+  const auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  const auto r = spice::check_proof(elmore, measured);
+  for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
+  for (const auto& line : r.misses) std::cout << line << "\n";
+  for (const auto& line : r.notes) std::cout << "note: " << line << "\n";
+  for (const auto& [name, value] : r.figures) std::cout << name << " = " << format_number(value) << "\n";
+  if (r.failed_run()) return 2;
+  return r.misses.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int cmd_prove(int argc, char** argv);
+int cmd_report(int argc, char** argv);
+int cmd_bench(int argc, char** argv);
+
+int main(int argc, char** argv) {
+  const std::string usage =
+      "usage: tla COMMAND [options]   (tla COMMAND --help)\n"
+      "  trees    write the RC case set (SPEF, SPICE, Verilog)\n"
+      "  elmore   Elmore delays per sink into elmore.csv (--check: MNA second computation)\n"
+      "  prove    one ngspice session over every tree: measured.csv\n"
+      "  check    check proof: moment, bound and single-RC checks, figures as name = number\n"
+      "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
+      "  spice    NET.sp from a user's SPEF\n"
+      "  bench    nodes per second of the Elmore walk on a generated tree\n";
+  if (argc < 2) {
+    std::cerr << usage;
+    return 2;
+  }
+  const std::string cmd = argv[1];
+  try {
+    if (cmd == "trees") return cmd_trees(argc - 1, argv + 1);
+    if (cmd == "elmore") return cmd_elmore(argc - 1, argv + 1);
+    if (cmd == "prove") return cmd_prove(argc - 1, argv + 1);
+    if (cmd == "check") return cmd_check(argc - 1, argv + 1);
+    if (cmd == "report") return cmd_report(argc - 1, argv + 1);
+    if (cmd == "spice") return cmd_spice(argc - 1, argv + 1);
+    if (cmd == "bench") return cmd_bench(argc - 1, argv + 1);
+    std::cerr << usage;
+    return 2;
+  } catch (const std::exception& e) {
+    std::cerr << "tla " << cmd << ": error: " << e.what() << "\n";
+    return 2;
+  }
+}

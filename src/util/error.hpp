@@ -1,0 +1,27 @@
+#pragma once
+// Errors that name where they come from: a refused input always says file and line.
+#include <stdexcept>
+#include <string>
+
+namespace tla {
+
+class InputError : public std::runtime_error {
+ public:
+  InputError(const std::string& file, long line, const std::string& what);
+  const std::string& file() const { return file_; }
+  long line() const { return line_; }
+ private:
+  std::string file_;
+  long line_;
+};
+
+// A step that could not run (a tool missing, a simulation failed): never a pass.
+class RunError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Parses a whole decimal number; anything else (empty, trailing text, nan, inf) is refused.
+bool parse_number(const std::string& text, double& value);
+
+}  // namespace tla

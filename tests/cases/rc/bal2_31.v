@@ -1,0 +1,36 @@
+// bal2_31: the ports of RC tree bal2_31, written by tla trees beside bal2_31.spef
+module bal2_31 (in, s1, s2, s3, s4, s5, s6, s7, s8, s9, s10, s11, s12, s13, s14, s15, s16);
+  input in;
+  output s1;
+  output s2;
+  output s3;
+  output s4;
+  output s5;
+  output s6;
+  output s7;
+  output s8;
+  output s9;
+  output s10;
+  output s11;
+  output s12;
+  output s13;
+  output s14;
+  output s15;
+  output s16;
+  assign s1 = in;
+  assign s2 = in;
+  assign s3 = in;
+  assign s4 = in;
+  assign s5 = in;
+  assign s6 = in;
+  assign s7 = in;
+  assign s8 = in;
+  assign s9 = in;
+  assign s10 = in;
+  assign s11 = in;
+  assign s12 = in;
+  assign s13 = in;
+  assign s14 = in;
+  assign s15 = in;
+  assign s16 = in;
+endmodule

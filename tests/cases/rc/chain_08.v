@@ -1,0 +1,6 @@
+// chain_08: the ports of RC tree chain_08, written by tla trees beside chain_08.spef
+module chain_08 (in, s1);
+  input in;
+  output s1;
+  assign s1 = in;
+endmodule

@@ -1,0 +1,12 @@
+// unbal_08_r3: the ports of RC tree unbal_08_r3, written by tla trees beside unbal_08_r3.spef
+module unbal_08_r3 (in, s1, s2, s3, s4);
+  input in;
+  output s1;
+  output s2;
+  output s3;
+  output s4;
+  assign s1 = in;
+  assign s2 = in;
+  assign s3 = in;
+  assign s4 = in;
+endmodule

@@ -1,0 +1,21 @@
+* unbal_09_s1: RC tree, written by tla trees --seed 1 from the same in-memory tree as its .spef
+* driver in; sinks s1 s2
+R1 in n1 924.622
+R2 n1 n2 924.622
+R3 n2 n3 924.622
+R4 n3 s1 12.5311
+R5 n3 n4 924.622
+R6 n4 n5 924.622
+R7 n5 n6 924.622
+R8 n6 s2 924.622
+C0 in 0 1.84542f
+C1 n1 0 3.69084f
+C2 n2 0 3.69084f
+C3 n3 0 3.764355f
+C4 s1 0 0.073515f
+C5 n4 0 3.69084f
+C6 n5 0 3.69084f
+C7 n6 0 3.69084f
+C8 s2 0 1.84542f
+Cl_s1 s1 0 0.3f
+Cl_s2 s2 0 2f

@@ -1,0 +1,18 @@
+// unbal_16_r5: the ports of RC tree unbal_16_r5, written by tla trees beside unbal_16_r5.spef
+module unbal_16_r5 (in, s1, s2, s3, s4, s5, s6, s7);
+  input in;
+  output s1;
+  output s2;
+  output s3;
+  output s4;
+  output s5;
+  output s6;
+  output s7;
+  assign s1 = in;
+  assign s2 = in;
+  assign s3 = in;
+  assign s4 = in;
+  assign s5 = in;
+  assign s6 = in;
+  assign s7 = in;
+endmodule

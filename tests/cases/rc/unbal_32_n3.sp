@@ -1,0 +1,67 @@
+* unbal_32_n3: RC tree, written by tla trees --seed 1 from the same in-memory tree as its .spef
+* driver in; sinks s1 s2
+R1 in n1 924.622
+R2 n1 n2 924.622
+R3 n2 n3 924.622
+R4 n3 n4 924.622
+R5 n4 n5 924.622
+R6 n5 n6 924.622
+R7 n6 n7 924.622
+R8 n7 n8 924.622
+R9 n8 n9 924.622
+R10 n9 n10 924.622
+R11 n10 n11 924.622
+R12 n11 n12 924.622
+R13 n12 n13 924.622
+R14 n13 n14 924.622
+R15 n14 n15 924.622
+R16 n15 n16 924.622
+R17 n16 n17 924.622
+R18 n17 n18 924.622
+R19 n18 n19 924.622
+R20 n19 n20 924.622
+R21 n20 n21 924.622
+R22 n21 n22 924.622
+R23 n22 n23 924.622
+R24 n23 n24 924.622
+R25 n24 n25 924.622
+R26 n25 n26 924.622
+R27 n26 n27 924.622
+R28 n27 n28 924.622
+R29 n28 n29 924.622
+R30 n29 s1 924.622
+R31 n1 s2 924.622
+C0 in 0 1.84542f
+C1 n1 0 5.53626f
+C2 n2 0 3.69084f
+C3 n3 0 3.69084f
+C4 n4 0 3.69084f
+C5 n5 0 3.69084f
+C6 n6 0 3.69084f
+C7 n7 0 3.69084f
+C8 n8 0 3.69084f
+C9 n9 0 3.69084f
+C10 n10 0 3.69084f
+C11 n11 0 3.69084f
+C12 n12 0 3.69084f
+C13 n13 0 3.69084f
+C14 n14 0 3.69084f
+C15 n15 0 3.69084f
+C16 n16 0 3.69084f
+C17 n17 0 3.69084f
+C18 n18 0 3.69084f
+C19 n19 0 3.69084f
+C20 n20 0 3.69084f
+C21 n21 0 3.69084f
+C22 n22 0 3.69084f
+C23 n23 0 3.69084f
+C24 n24 0 3.69084f
+C25 n25 0 3.69084f
+C26 n26 0 3.69084f
+C27 n27 0 3.69084f
+C28 n28 0 3.69084f
+C29 n29 0 3.69084f
+C30 s1 0 1.84542f
+C31 s2 0 1.84542f
+Cl_s1 s1 0 1f
+Cl_s2 s2 0 0.3f

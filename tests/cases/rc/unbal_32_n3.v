@@ -1,0 +1,8 @@
+// unbal_32_n3: the ports of RC tree unbal_32_n3, written by tla trees beside unbal_32_n3.spef
+module unbal_32_n3 (in, s1, s2);
+  input in;
+  output s1;
+  output s2;
+  assign s1 = in;
+  assign s2 = in;
+endmodule

@@ -1,0 +1,104 @@
+// The case set: the committed files are what the generator writes from seed 1 and the platform's layer RC.
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "rc/cases.hpp"
+#include "rc/elmore.hpp"
+#include "rc/spef.hpp"
+#include "rc/spice_rc.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+std::string setrc() {
+  const char* flow = std::getenv("FLOW_HOME");
+  return std::string(flow && *flow ? flow : "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl";
+}
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+}  // namespace
+
+TEST(Cases, LayerRcFromThePlatform) {
+  const auto layers = rc::read_layer_rc(setrc());
+  ASSERT_EQ(layers.size(), 6u);
+  EXPECT_EQ(layers[0].name, "M2");
+  EXPECT_NEAR(layers[0].r_ohm_per_um, 46.2311, 1e-9);  // 4.62311E-02 kilo-ohm per micron
+  EXPECT_NEAR(layers[0].c_ff_per_um, 0.184542, 1e-12);
+  EXPECT_EQ(layers[5].name, "M7");
+}
+
+TEST(Cases, RefusesAMissingOrShortRcScript) {
+  EXPECT_THROW(rc::read_layer_rc("/nonexistent/setRC.tcl"), InputError);
+  const std::string dir = test::temp_dir("setrc");
+  EXPECT_THROW(rc::read_layer_rc(test::write_temp(dir, "short.tcl", "set_layer_rc -layer M2 -resistance 1 -capacitance 1\n")), InputError);
+}
+
+TEST(Cases, CommittedSetEqualsTheGenerator) {
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  const std::string dir = test::source_dir() + "/tests/cases/rc";
+  std::set<std::string> names;
+  int chain = 0, balanced = 0, unbalanced = 0, nmin = 1000, nmax = 0;
+  for (const auto& t : trees) {
+    names.insert(t.name);
+    EXPECT_EQ(slurp(dir + "/" + t.name + ".spef"), rc::write_spef(t, {}, "tla trees")) << t.name;
+    const std::string family = rc::tree_family(t.name);
+    if (family == "single") continue;
+    const int n = static_cast<int>(t.nodes.size());
+    EXPECT_NE(t.name.find(n < 10 ? "_0" + std::to_string(n) : "_" + std::to_string(n)), std::string::npos) << t.name;
+    chain += family == "chain";
+    balanced += family == "balanced";
+    unbalanced += family == "unbalanced";
+    nmin = std::min(nmin, n);
+    nmax = std::max(nmax, n);
+  }
+  EXPECT_EQ(names.size(), trees.size());
+  EXPECT_TRUE(names.count("rc1"));
+  EXPECT_TRUE(names.count("unbal_17_s3"));
+  EXPECT_GE(trees.size() - 1, 30u);
+  EXPECT_GE(chain, 3);
+  EXPECT_GE(balanced, 3);
+  EXPECT_GE(unbalanced, 3);
+  EXPECT_EQ(nmin, 3);
+  EXPECT_EQ(nmax, 40);
+}
+
+TEST(Cases, SameSeedSameDraws) {
+  rc::Rng a(7), b(7), c(8);
+  for (int i = 0; i < 5; ++i) {
+    const auto x = a.next();
+    EXPECT_EQ(x, b.next());
+    EXPECT_NE(x, c.next());
+  }
+  rc::Rng r(1);
+  for (int i = 0; i < 1000; ++i) {
+    const double u = r.uniform(0.5, 20);
+    EXPECT_GE(u, 0.5);
+    EXPECT_LT(u, 20);
+    const int k = r.integer(2, 4);
+    EXPECT_GE(k, 2);
+    EXPECT_LE(k, 4);
+  }
+}
+
+TEST(Cases, HeavyStubSeparatesOnPathFromOffPath) {
+  // The light sink behind the branch node carries the heavy stub's charge only through the common path.
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  for (const auto& t : trees) {
+    if (t.name != "unbal_17_s3") continue;
+    const auto d = rc::elmore(t);
+    ASSERT_EQ(d.size(), 2u);
+    EXPECT_LT(d[0].td_ps, d[1].td_ps);  // s1, the light sink, is faster than the stub's end
+    return;
+  }
+  FAIL() << "unbal_17_s3 is not in the set";
+}

@@ -1,0 +1,169 @@
+// SPEF writer and reader: a round trip, units, and every refusal with its file and line.
+#include <gtest/gtest.h>
+
+#include "rc/spef.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+using tla::test::add;
+
+namespace {
+
+const char* kHeader =
+    "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"t\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
+    "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n";
+
+// A small good net: in -> net1:1 -> s1, and net1:1 -> s2.
+std::string good_body() {
+  return "*D_NET net1 3.5\n*CONN\n*P in I\n*P s1 O *L 0.5\n*P s2 O *L 0.7\n*CAP\n1 net1:1 1.5\n2 s1 1\n3 s2 1\n"
+         "*RES\n1 in net1:1 100\n2 net1:1 s1 200\n3 net1:1 s2 300\n*END\n";
+}
+
+// The line (1-based) of the refusal for a text, or -1 if it was read.
+long refused_at(const std::string& text, std::string* message = nullptr) {
+  try {
+    rc::read_spef(text, "case.spef");
+  } catch (const InputError& e) {
+    if (message) *message = e.what();
+    EXPECT_EQ(e.file(), "case.spef");
+    return e.line();
+  }
+  return -1;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  const auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST(Spef, ReadsAGoodNet) {
+  const auto trees = rc::read_spef(std::string(kHeader) + good_body(), "good.spef");
+  ASSERT_EQ(trees.size(), 1u);
+  const auto& t = trees[0];
+  EXPECT_EQ(t.name, "net1");
+  EXPECT_EQ(t.nodes.size(), 4u);
+  EXPECT_EQ(t.nodes[0].name, "in");
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s2")].c_pin_ff, 0.7);
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s2")].r_parent_ohm, 300);
+  EXPECT_DOUBLE_EQ(t.c_wire_total_ff(), 3.5);
+}
+
+TEST(Spef, UnitsScale) {
+  std::string text = std::string(kHeader) + good_body();
+  text = replaced(text, "*C_UNIT 1 FF", "*C_UNIT 1 PF");
+  text = replaced(text, "*R_UNIT 1 OHM", "*R_UNIT 1 KOHM");
+  const auto t = rc::read_spef(text, "u.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 500);
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200e3);
+}
+
+TEST(Spef, RoundTrip) {
+  auto t = test::with_driver("rt");
+  t.name = "rt";
+  const int a = add(t, "rt:1", 0, 46.2311, 0.184542);
+  add(t, "s1", a, 12.345678901, 1.25, 0.8, true);
+  add(t, "s2", a, 7.5, 0.3333333333, 1.9, true);
+  const auto back = rc::read_spef(rc::write_spef(t), "rt.spef")[0];
+  ASSERT_EQ(back.nodes.size(), t.nodes.size());
+  for (size_t k = 0; k < t.nodes.size(); ++k) {
+    const int j = back.find(t.nodes[k].name);
+    ASSERT_GE(j, 0) << t.nodes[k].name;
+    EXPECT_NEAR(back.nodes[j].r_parent_ohm, t.nodes[k].r_parent_ohm, 1e-10);
+    EXPECT_NEAR(back.nodes[j].c_wire_ff, t.nodes[k].c_wire_ff, 1e-11);
+    EXPECT_NEAR(back.nodes[j].c_pin_ff, t.nodes[k].c_pin_ff, 1e-11);
+    EXPECT_EQ(back.nodes[j].is_sink, t.nodes[k].is_sink);
+  }
+}
+
+TEST(Spef, InstanceDriverRoundTrip) {
+  auto t = test::with_driver("net9");
+  add(t, "s1", 0, 10, 1, 0.5, true);
+  const auto back = rc::read_spef(rc::write_spef(t, {"u1:QN", true}), "i.spef")[0];
+  EXPECT_EQ(back.nodes[0].name, "u1:QN");
+}
+
+TEST(Spef, NameMap) {
+  std::string text = std::string(kHeader) + "*NAME_MAP\n*1 net1\n*2 s1\n" + good_body();
+  text = replaced(text, "2 net1:1 s1 200", "2 *1:1 *2 200");
+  const auto t = rc::read_spef(text, "m.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
+}
+
+// Each refusal names the offending line (the line numbers count from 1 in the whole text).
+TEST(Spef, RefusesAGarbledLine) {
+  const std::string text = replaced(std::string(kHeader) + good_body(), "2 net1:1 s1 200", "2 net1:1 s1 2x00");
+  EXPECT_EQ(refused_at(text), 21);
+}
+
+TEST(Spef, RefusesAnUnknownUnit) {
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*C_UNIT 1 FF", "*C_UNIT 1 QF"), &m), 7);
+  EXPECT_NE(m.find("unknown unit"), std::string::npos);
+}
+
+TEST(Spef, RefusesACouplingCapacitor) {
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "2 s1 1\n", "2 s1 other:3 1\n"), &m), 17);
+  EXPECT_NE(m.find("coupling"), std::string::npos);
+}
+
+TEST(Spef, RefusesALoop) {
+  std::string m;
+  const std::string text = replaced(std::string(kHeader) + good_body(), "*END", "4 s1 s2 50\n*END");
+  EXPECT_EQ(refused_at(text, &m), 23);
+  EXPECT_NE(m.find("loop"), std::string::npos);
+}
+
+TEST(Spef, RefusesAnIsland) {
+  std::string m;
+  const std::string text = replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:2 s2 300");
+  EXPECT_EQ(refused_at(text, &m), 14);  // net1:2 and s2 form an island; s2 is first named on its *CONN line
+  EXPECT_NE(m.find("not in the net"), std::string::npos);
+}
+
+TEST(Spef, RefusesAnInternalIsland) {
+  std::string m;
+  const std::string text = replaced(std::string(kHeader) + good_body(), "*END", "4 net1:7 net1:8 5\n*END");
+  EXPECT_EQ(refused_at(text, &m), 23);
+  EXPECT_NE(m.find("island"), std::string::npos);
+}
+
+TEST(Spef, RefusesASecondDriver) {
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7", "*P s2 I"), &m), 14);
+  EXPECT_NE(m.find("second driver"), std::string::npos);
+}
+
+TEST(Spef, RefusesZeroAndNegativeResistance) {
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 0")), 21);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 -5")), 21);
+}
+
+TEST(Spef, RefusesNegativeCapacitance) {
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "1 net1:1 1.5", "1 net1:1 -1.5")), 16);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*L 0.7", "*L -0.7")), 14);
+}
+
+TEST(Spef, RefusesASinkThatIsNotInTheNet) {
+  std::string m;
+  // s3 is listed in *CONN but no resistor reaches it.
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7\n", "*P s2 O *L 0.7\n*P s3 O *L 1\n"), &m), 15);
+  EXPECT_NE(m.find("s3 is not in the net"), std::string::npos);
+  // A resistor naming a pin that *CONN does not list.
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:1 s9 300"), &m), 22);
+  EXPECT_NE(m.find("neither a *CONN pin"), std::string::npos);
+}
+
+TEST(Spef, RefusesAnUnknownKeywordAndAMissingEnd) {
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*CAP\n", "*INDUC\n")), 15);
+  EXPECT_GT(refused_at(replaced(std::string(kHeader) + good_body(), "*END\n", "")), 0);
+  EXPECT_GT(refused_at(std::string(kHeader)), 0);  // no *D_NET at all
+}
+
+TEST(Spef, RefusesAMissingFile) {
+  EXPECT_THROW(rc::read_spef_file("/nonexistent/none.spef"), InputError);
+}

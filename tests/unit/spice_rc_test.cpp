@@ -1,0 +1,74 @@
+// NAME.sp and NAME.spef come from one in-memory tree: the SPEF reader's values equal NAME.sp's on every
+// committed case, so a reader fault (a unit, a dropped *L) cannot hide behind the proof.
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "rc/spef.hpp"
+#include "rc/spice_rc.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+}  // namespace
+
+TEST(SpiceRc, ReaderValuesEqualTheCommittedSpiceOnEveryCase) {
+  int cases = 0;
+  const std::string dir = test::source_dir() + "/tests/cases/rc";
+  for (const auto& e : std::filesystem::directory_iterator(dir)) {
+    if (e.path().extension() != ".spef") continue;
+    const auto t = rc::read_spef_file(e.path().string())[0];
+    const std::string sp = dir + "/" + t.name + ".sp";
+    const auto rc = rc::read_spice_rc(slurp(sp), sp);
+    ++cases;
+    size_t resistors = 0;
+    for (size_t k = 1; k < t.nodes.size(); ++k) {
+      const std::string a = rc::spice_node(t, t.nodes[k].parent), b = rc::spice_node(t, static_cast<int>(k));
+      const std::pair<std::string, std::string> key = std::minmax(a, b);
+      const auto it = rc.r_ohm.find(key);
+      ASSERT_NE(it, rc.r_ohm.end()) << t.name << " " << key.first << "-" << key.second;
+      EXPECT_NEAR(it->second, t.nodes[k].r_parent_ohm, 1e-9 * t.nodes[k].r_parent_ohm) << t.name;
+      ++resistors;
+    }
+    EXPECT_EQ(resistors, rc.r_ohm.size()) << t.name;
+    for (size_t k = 0; k < t.nodes.size(); ++k) {
+      const double c = t.nodes[k].c_wire_ff + t.nodes[k].c_pin_ff;
+      const auto it = rc.c_ff.find(rc::spice_node(t, static_cast<int>(k)));
+      if (c == 0) {
+        EXPECT_EQ(it, rc.c_ff.end());
+        continue;
+      }
+      ASSERT_NE(it, rc.c_ff.end()) << t.name << " " << t.nodes[k].name;
+      EXPECT_NEAR(it->second, c, 1e-9 * c) << t.name << " " << t.nodes[k].name;
+    }
+  }
+  EXPECT_GE(cases, 30);
+}
+
+TEST(SpiceRc, Suffixes) {
+  double v = 0;
+  ASSERT_TRUE(rc::parse_spice_number("1.5f", v));
+  EXPECT_DOUBLE_EQ(v, 1.5e-15);
+  ASSERT_TRUE(rc::parse_spice_number("2MEG", v));
+  EXPECT_DOUBLE_EQ(v, 2e6);
+  ASSERT_TRUE(rc::parse_spice_number("3m", v));
+  EXPECT_DOUBLE_EQ(v, 3e-3);
+  EXPECT_FALSE(rc::parse_spice_number("3q", v));
+  EXPECT_FALSE(rc::parse_spice_number("f", v));
+}
+
+TEST(SpiceRc, RefusesOtherElements) {
+  EXPECT_THROW(rc::read_spice_rc("L1 a b 1n\n", "x.sp"), InputError);
+  EXPECT_THROW(rc::read_spice_rc("C1 a b 1f\n", "x.sp"), InputError);
+  EXPECT_THROW(rc::read_spice_rc("R1 a b 1x\n", "x.sp"), InputError);
+}

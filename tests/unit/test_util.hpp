@@ -1,0 +1,48 @@
+#pragma once
+// Small helpers for the unit tests: trees built in memory, temporary files.
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "rc/tree.hpp"
+
+namespace tla::test {
+
+inline std::string temp_dir(const std::string& tag) {
+  std::string pattern = (std::filesystem::temp_directory_path() / ("tla-" + tag + "-XXXXXX")).string();
+  if (!mkdtemp(pattern.data())) std::abort();
+  return pattern;
+}
+
+inline std::string write_temp(const std::string& dir, const std::string& name, const std::string& text) {
+  const std::string path = dir + "/" + name;
+  std::ofstream(path) << text;
+  return path;
+}
+
+inline std::string source_dir() { return TLA_SOURCE_DIR; }
+
+// Adds a node under parent with R (ohm), wire C and pin C (fF).
+inline int add(rc::Tree& t, const std::string& name, int parent, double r, double c_wire, double c_pin = 0, bool sink = false) {
+  rc::Node n;
+  n.name = name;
+  n.parent = parent;
+  n.r_parent_ohm = r;
+  n.c_wire_ff = c_wire;
+  n.c_pin_ff = c_pin;
+  n.is_sink = sink;
+  t.nodes.push_back(n);
+  return static_cast<int>(t.nodes.size()) - 1;
+}
+
+inline rc::Tree with_driver(const std::string& name) {
+  rc::Tree t;
+  t.name = name;
+  rc::Node d;
+  d.name = "in";
+  t.nodes.push_back(d);
+  return t;
+}
+
+}  // namespace tla::test

@@ -1,0 +1,53 @@
+// The tree builder: order from the driver, children, totals, and its refusals.
+#include <gtest/gtest.h>
+
+#include "rc/tree.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+TEST(Tree, BuildsFromTheDriverDown) {
+  rc::TreeBuilder b("n", "f");
+  b.sink("s1", 1.0, 3);
+  b.resistor("x", "s1", 20, 5);  // named before the driver's resistor: order must still start at the driver
+  b.resistor("in", "x", 10, 6);
+  b.capacitor("x", 2.0, 7);
+  b.driver("in", 2);
+  const auto t = b.build();
+  ASSERT_EQ(t.nodes.size(), 3u);
+  EXPECT_EQ(t.nodes[0].name, "in");
+  EXPECT_EQ(t.nodes[1].name, "x");
+  EXPECT_EQ(t.nodes[2].parent, 1);
+  EXPECT_DOUBLE_EQ(t.nodes[2].r_parent_ohm, 20);
+  EXPECT_DOUBLE_EQ(t.c_total_ff(), 3.0);
+  EXPECT_EQ(t.sinks(), std::vector<int>{2});
+}
+
+TEST(Tree, RefusesNoDriverNoSinkAndADriverSink) {
+  rc::TreeBuilder a("n", "f");
+  a.sink("s1", 1.0, 1);
+  EXPECT_THROW(a.build(), InputError);
+  rc::TreeBuilder b("n", "f");
+  b.driver("in", 1);
+  b.resistor("in", "x", 1, 2);
+  EXPECT_THROW(b.build(), InputError);
+}
+
+TEST(Tree, RefusesAResistorToItself) {
+  rc::TreeBuilder b("n", "f");
+  EXPECT_THROW(b.resistor("x", "x", 1, 4), InputError);
+}
+
+TEST(Tree, RefusesParallelResistorsAsALoop) {
+  rc::TreeBuilder b("n", "f");
+  b.driver("in", 1);
+  b.sink("s1", 1, 2);
+  b.resistor("in", "s1", 1, 3);
+  b.resistor("s1", "in", 2, 4);
+  try {
+    b.build();
+    FAIL() << "a loop was read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 4);
+  }
+}
