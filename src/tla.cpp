@@ -8,6 +8,7 @@
 #include <iostream>
 #include <sstream>
 
+#include "audit/sta_log.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/moments.hpp"
@@ -57,14 +58,15 @@ std::vector<std::string> spef_files(const std::string& dir) {
 }
 
 std::string verilog_for(const rc::Tree& t) {
-  // Ports and assign statements only: the net between them is the SPEF's *D_NET.
+  // Ports joined by assign statements through a wire named as the SPEF's *D_NET, so OpenSTA finds the net.
   std::ostringstream o;
   o << "// " << t.name << ": the ports of RC tree " << t.name << ", written by tla trees beside " << t.name << ".spef\n";
   o << "module " << t.name << " (in";
   for (int s : t.sinks()) o << ", " << t.nodes[s].name;
   o << ");\n  input in;\n";
   for (int s : t.sinks()) o << "  output " << t.nodes[s].name << ";\n";
-  for (int s : t.sinks()) o << "  assign " << t.nodes[s].name << " = in;\n";
+  o << "  wire " << t.name << ";\n  assign " << t.name << " = in;\n";
+  for (int s : t.sinks()) o << "  assign " << t.nodes[s].name << " = " << t.name << ";\n";
   o << "endmodule\n";
   return o.str();
 }
@@ -138,8 +140,27 @@ int cmd_elmore(int argc, char** argv) {
   return disagreements ? 1 : 0;
 }
 
+int cmd_check_sta(int argc, char** argv) {
+  po::options_description o("tla check sta");
+  o.add_options()("help", "this text")("log", po::value<std::string>()->required(), "OpenSTA's log of sta/read_views.tcl")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the SPEF files it read");
+  const auto vm = parse(argc, argv, o, "OpenSTA read every tree with no warning, annotated, with the tree's wire capacitance.");
+  std::ifstream in(vm["log"].as<std::string>());
+  if (!in) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
+  std::stringstream text;
+  text << in.rdbuf();
+  std::vector<audit::StaTreeExpect> expected;
+  for (const auto& path : spef_files(vm["cases"].as<std::string>()))
+    for (const auto& t : rc::read_spef_file(path)) expected.push_back({t.name, t.c_wire_total_ff()});
+  const auto r = audit::check_read_views_log(text.str(), expected);
+  for (const auto& m : r.misses) std::cout << m << "\n";
+  std::cout << "sta_trees_read = " << r.trees_read << " of " << expected.size() << "\nsta_warnings = " << r.warnings << "\n";
+  return r.misses.empty() ? 0 : 1;
+}
+
 int cmd_check(int argc, char** argv) {
-  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof [options]");
+  if (argc >= 2 && std::string(argv[1]) == "sta") return cmd_check_sta(argc - 1, argv + 1);
+  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements");
@@ -169,7 +190,8 @@ int main(int argc, char** argv) {
       "  trees    write the RC case set (SPEF, SPICE, Verilog)\n"
       "  elmore   Elmore delays per sink into elmore.csv (--check: MNA second computation)\n"
       "  prove    one ngspice session over every tree: measured.csv\n"
-      "  check    check proof: moment, bound and single-RC checks, figures as name = number\n"
+      "  check    check proof: moment, bound and single-RC checks, figures as name = number;\n"
+      "           check sta: OpenSTA's log of sta/read_views.tcl\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
       "  bench    nodes per second of the Elmore walk on a generated tree\n";

@@ -14,6 +14,14 @@ HistogramTable make_histogram(const std::string& title, const std::vector<Sample
   t.bins = bins;
   for (const auto& s : samples)
     if (std::find(t.groups.begin(), t.groups.end(), s.group) == t.groups.end()) t.groups.push_back(s.group);
+  // Groups in the order of the first number in their label ("depth 2-3" before "depth 16-31"), then by name.
+  const auto first_number = [](const std::string& g) {
+    const auto at = g.find_first_of("0123456789");
+    return at == std::string::npos ? -1 : std::stoi(g.substr(at));
+  };
+  std::sort(t.groups.begin(), t.groups.end(), [&](const std::string& a, const std::string& b) {
+    return std::make_pair(first_number(a), a) < std::make_pair(first_number(b), b);
+  });
   auto h = bh::make_histogram(bh::axis::regular<>(bins, lo, hi), bh::axis::category<std::string>(t.groups));
   for (const auto& s : samples) h(s.value, s.group);
   for (size_t g = 0; g < t.groups.size(); ++g) {

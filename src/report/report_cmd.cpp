@@ -2,6 +2,7 @@
 #include <boost/program_options.hpp>
 #include <chrono>
 #include <cmath>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -22,7 +23,8 @@ int cmd_report(int argc, char** argv) {
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
       "out", po::value<std::string>()->default_value("build/report"), "folder for elmore.md and the SVG figures")(
-      "made-by", po::value<std::string>()->default_value(""), "a line naming the command, commit and tool versions");
+      "made-by", po::value<std::string>()->default_value(""), "a line naming the command, commit and tool versions")(
+      "bench", po::value<std::string>()->default_value(""), "output of tla bench, to quote");
   po::variables_map vm;
   po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
   if (vm.count("help")) {
@@ -69,6 +71,11 @@ int cmd_report(int argc, char** argv) {
     const std::string svg = "elmore_" + std::to_string(++k) + ".svg";
     write_file_atomic(out + "/" + svg, report::svg_chart(h));
     md << "Figure: " << svg << "\n";
+  }
+  if (!vm["bench"].as<std::string>().empty()) {
+    std::ifstream in(vm["bench"].as<std::string>());
+    if (!in) throw InputError(vm["bench"].as<std::string>(), 0, "cannot open the benchmark's output");
+    md << "\n## Engine speed (tla bench, one core, not a timed test)\n\n```\n" << in.rdbuf() << "```\n";
   }
   if (!check.misses.empty()) {
     md << "\n## Misses\n\n";

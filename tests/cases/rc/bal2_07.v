@@ -5,8 +5,10 @@ module bal2_07 (in, s1, s2, s3, s4);
   output s2;
   output s3;
   output s4;
-  assign s1 = in;
-  assign s2 = in;
-  assign s3 = in;
-  assign s4 = in;
+  wire bal2_07;
+  assign bal2_07 = in;
+  assign s1 = bal2_07;
+  assign s2 = bal2_07;
+  assign s3 = bal2_07;
+  assign s4 = bal2_07;
 endmodule

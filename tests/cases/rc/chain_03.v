@@ -2,5 +2,7 @@
 module chain_03 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_03;
+  assign chain_03 = in;
+  assign s1 = chain_03;
 endmodule

@@ -2,5 +2,7 @@
 module chain_05 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_05;
+  assign chain_05 = in;
+  assign s1 = chain_05;
 endmodule

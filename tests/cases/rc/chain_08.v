@@ -2,5 +2,7 @@
 module chain_08 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_08;
+  assign chain_08 = in;
+  assign s1 = chain_08;
 endmodule

@@ -2,5 +2,7 @@
 module chain_12 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_12;
+  assign chain_12 = in;
+  assign s1 = chain_12;
 endmodule

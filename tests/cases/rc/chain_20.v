@@ -2,5 +2,7 @@
 module chain_20 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_20;
+  assign chain_20 = in;
+  assign s1 = chain_20;
 endmodule

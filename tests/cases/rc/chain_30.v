@@ -2,5 +2,7 @@
 module chain_30 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_30;
+  assign chain_30 = in;
+  assign s1 = chain_30;
 endmodule

@@ -2,5 +2,7 @@
 module chain_40 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire chain_40;
+  assign chain_40 = in;
+  assign s1 = chain_40;
 endmodule

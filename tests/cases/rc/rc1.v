@@ -2,5 +2,7 @@
 module rc1 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire rc1;
+  assign rc1 = in;
+  assign s1 = rc1;
 endmodule

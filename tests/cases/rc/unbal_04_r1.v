@@ -2,5 +2,7 @@
 module unbal_04_r1 (in, s1);
   input in;
   output s1;
-  assign s1 = in;
+  wire unbal_04_r1;
+  assign unbal_04_r1 = in;
+  assign s1 = unbal_04_r1;
 endmodule

@@ -4,7 +4,9 @@ module unbal_05_r2 (in, s1, s2, s3);
   output s1;
   output s2;
   output s3;
-  assign s1 = in;
-  assign s2 = in;
-  assign s3 = in;
+  wire unbal_05_r2;
+  assign unbal_05_r2 = in;
+  assign s1 = unbal_05_r2;
+  assign s2 = unbal_05_r2;
+  assign s3 = unbal_05_r2;
 endmodule

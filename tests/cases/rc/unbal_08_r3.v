@@ -5,8 +5,10 @@ module unbal_08_r3 (in, s1, s2, s3, s4);
   output s2;
   output s3;
   output s4;
-  assign s1 = in;
-  assign s2 = in;
-  assign s3 = in;
-  assign s4 = in;
+  wire unbal_08_r3;
+  assign unbal_08_r3 = in;
+  assign s1 = unbal_08_r3;
+  assign s2 = unbal_08_r3;
+  assign s3 = unbal_08_r3;
+  assign s4 = unbal_08_r3;
 endmodule

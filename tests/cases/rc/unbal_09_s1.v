@@ -3,6 +3,8 @@ module unbal_09_s1 (in, s1, s2);
   input in;
   output s1;
   output s2;
-  assign s1 = in;
-  assign s2 = in;
+  wire unbal_09_s1;
+  assign unbal_09_s1 = in;
+  assign s1 = unbal_09_s1;
+  assign s2 = unbal_09_s1;
 endmodule

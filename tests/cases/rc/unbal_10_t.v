@@ -6,9 +6,11 @@ module unbal_10_t (in, s1, s2, s3, s4, s5);
   output s3;
   output s4;
   output s5;
-  assign s1 = in;
-  assign s2 = in;
-  assign s3 = in;
-  assign s4 = in;
-  assign s5 = in;
+  wire unbal_10_t;
+  assign unbal_10_t = in;
+  assign s1 = unbal_10_t;
+  assign s2 = unbal_10_t;
+  assign s3 = unbal_10_t;
+  assign s4 = unbal_10_t;
+  assign s5 = unbal_10_t;
 endmodule

@@ -7,10 +7,12 @@ module unbal_11_r4 (in, s1, s2, s3, s4, s5, s6);
   output s4;
   output s5;
   output s6;
-  assign s1 = in;
-  assign s2 = in;
-  assign s3 = in;
-  assign s4 = in;
-  assign s5 = in;
-  assign s6 = in;
+  wire unbal_11_r4;
+  assign unbal_11_r4 = in;
+  assign s1 = unbal_11_r4;
+  assign s2 = unbal_11_r4;
+  assign s3 = unbal_11_r4;
+  assign s4 = unbal_11_r4;
+  assign s5 = unbal_11_r4;
+  assign s6 = unbal_11_r4;
 endmodule

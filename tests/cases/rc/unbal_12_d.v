@@ -3,6 +3,8 @@ module unbal_12_d (in, s1, s2);
   input in;
   output s1;
   output s2;
-  assign s1 = in;
-  assign s2 = in;
+  wire unbal_12_d;
+  assign unbal_12_d = in;
+  assign s1 = unbal_12_d;
+  assign s2 = unbal_12_d;
 endmodule

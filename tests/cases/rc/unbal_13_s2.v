@@ -3,6 +3,8 @@ module unbal_13_s2 (in, s1, s2);
   input in;
   output s1;
   output s2;
-  assign s1 = in;
-  assign s2 = in;
+  wire unbal_13_s2;
+  assign unbal_13_s2 = in;
+  assign s1 = unbal_13_s2;
+  assign s2 = unbal_13_s2;
 endmodule

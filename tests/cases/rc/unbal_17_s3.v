@@ -3,6 +3,8 @@ module unbal_17_s3 (in, s1, s2);
   input in;
   output s1;
   output s2;
-  assign s1 = in;
-  assign s2 = in;
+  wire unbal_17_s3;
+  assign unbal_17_s3 = in;
+  assign s1 = unbal_17_s3;
+  assign s2 = unbal_17_s3;
 endmodule
