@@ -1,0 +1,43 @@
+# TopologyLoadAudit
+
+Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
+off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
+against ngspice, characterises ASAP7 sequential cells into Liberty and (in later releases) drives every tree from
+every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
+where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
+
+## The two commands
+
+    make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report
+    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, signoff runs
+
+`bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
+`make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
+
+## Tools the project needs
+
+- `signoff` (on the machine, at /opt/signoff): the project's sign-off. `make check` runs
+  `signoff run signoff/elmore.toml` (and the cell library's configuration, as it lands). Its last line is the
+  verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
+- ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
+  $PDK_ROOT (/opt/pdk) and the ASAP7 platform of the flow in $FLOW_HOME (/opt/orfs/flow), where they lie.
+- Debian packages, installed by .ci/run: cmake g++ make libeigen3-dev libboost-dev
+  libboost-program-options-dev libgtest-dev ccache. Every package the project names was served; none stands
+  in for another.
+
+## Steps (each a subcommand of build/cmake/tla; each reads files and writes files)
+
+| step | writes |
+|---|---|
+| `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
+| `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
+| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session |
+| `tla check proof` | the moment, bound and single-RC checks, with the figures signoff reads |
+| `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
+| `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
+| `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
+
+## What is not met yet
+
+signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. docs/review.md maps each
+finding of the design review to its test or run.
