@@ -28,6 +28,15 @@ std::vector<double> elmore_node_delays(const Tree& tree, const std::vector<doubl
 // Per sink, in the tree's node order.
 std::vector<SinkDelay> elmore(const Tree& tree);
 
+// The per-node arrays of the passes, kept by a caller that times many trees so that each call reuses them.
+struct ElmoreWorkspace {
+  std::vector<int> parent, child_count, depth, branches;
+  std::vector<double> r_ps_per_ff, c_wire, c_pin, down_wire, down_pin, tint, text, s, m2;
+};
+
+// As elmore(), into out (cleared first), with the arrays of work.
+void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>& out);
+
 // The family of a tree by its name: chain_, bal2_/bal3_ (balanced), unbal_ (unbalanced), rc1 (single).
 std::string tree_family(const std::string& name);
 

@@ -119,15 +119,17 @@ int cmd_bench(int argc, char** argv) {
       t.nodes[k].c_pin_ff = 1.0;
     }
   double best = 1e30, checksum = 0;
+  rc::ElmoreWorkspace work;
+  std::vector<rc::SinkDelay> d;
   for (int r = 0; r < vm["repeat"].as<int>(); ++r) {
     const auto start = std::chrono::steady_clock::now();
-    const auto d = rc::elmore(t);
+    rc::elmore_into(t, work, d);
     const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     best = std::min(best, s);
     checksum = d.back().td_ps + d.back().m2_ps2;
   }
   std::cout << "bench_nodes = " << n << "\nbench_seconds_best = " << best << "\nelmore_nodes_per_s = " << n / best
             << "\nnote: T_D, T_int, T_ext and m2 of every node, one core, best of " << vm["repeat"].as<int>()
-            << " passes (checksum " << checksum << ")\n";
+            << " passes, the engine's arrays reused from pass to pass (checksum " << checksum << ")\n";
   return 0;
 }
