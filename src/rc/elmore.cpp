@@ -4,16 +4,6 @@
 
 namespace tla::rc {
 
-std::vector<double> elmore_node_delays(const Tree& tree, const std::vector<double>& c_ff) {
-  const size_t n = tree.nodes.size();
-  std::vector<double> c_down(c_ff);
-  for (size_t k = n; k-- > 1;) c_down[tree.nodes[k].parent] += c_down[k];
-  std::vector<double> td(n, 0.0);
-  for (size_t k = 1; k < n; ++k)
-    td[k] = td[tree.nodes[k].parent] + tree.nodes[k].r_parent_ohm * c_down[k] * kOhmFemtofaradToPs;
-  return td;
-}
-
 std::vector<SinkDelay> elmore(const Tree& tree) {
   ElmoreWorkspace work;
   std::vector<SinkDelay> out;

@@ -22,9 +22,6 @@ struct SinkDelay {
   double m2_ps2 = 0;        // second moment: sum over path R_e * sum over downstream C_j * T_D(j)
 };
 
-// T_D of every node with the given capacitance per node (ff), in ps.
-std::vector<double> elmore_node_delays(const Tree& tree, const std::vector<double>& c_ff);
-
 // Per sink, in the tree's node order.
 std::vector<SinkDelay> elmore(const Tree& tree);
 
