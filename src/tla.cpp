@@ -1,5 +1,4 @@
-// tla: the command line of TopologyLoadAudit, one subcommand per step. Every step reads files and writes
-// files; nothing is held between steps.
+// tla command line
 #include <boost/program_options.hpp>
 #include <chrono>
 #include <cmath>
@@ -44,17 +43,6 @@ po::variables_map parse(int argc, char** argv, const po::options_description& op
   }
   po::notify(vm);
   return vm;
-}
-
-// The SPEF files of a folder, sorted by name.
-std::vector<std::string> spef_files(const std::string& dir) {
-  std::vector<std::string> out;
-  if (!fs::is_directory(dir)) throw InputError(dir, 0, "no such folder of cases");
-  for (const auto& e : fs::directory_iterator(dir))
-    if (e.path().extension() == ".spef") out.push_back(e.path().string());
-  std::sort(out.begin(), out.end());
-  if (out.empty()) throw InputError(dir, 0, "no .spef file in the folder");
-  return out;
 }
 
 std::string verilog_for(const rc::Tree& t) {
@@ -111,25 +99,26 @@ int cmd_elmore(int argc, char** argv) {
   std::vector<std::vector<std::string>> rows;
   int disagreements = 0;
   double worst = 0;
-  for (const auto& path : spef_files(vm["cases"].as<std::string>())) {
-    for (const auto& t : rc::read_spef_file(path)) {
-      const auto delays = rc::elmore(t);
-      for (const auto& d : delays)
-        rows.push_back({t.name, d.sink, std::to_string(d.depth), std::to_string(d.branch_nodes), rc::tree_family(t.name),
-                        std::to_string(t.nodes.size()), format_number(d.td_ps), format_number(d.tint_ps),
-                        format_number(d.text_ps), format_number(d.t50_est_ps), format_number(d.t1090_est_ps),
-                        format_number(d.m2_ps2), format_number(t.c_total_ff())});
-      if (vm.count("check")) {
-        const auto mna = rc::mna_moments(t);
-        for (const auto& d : delays) {
-          const int k = t.find(d.sink);
-          const double e1 = std::abs(mna.m1_ps[k] - d.td_ps) / d.td_ps, e2 = std::abs(mna.m2_ps2[k] - d.m2_ps2) / d.m2_ps2;
-          worst = std::max({worst, e1, e2});
-          if (e1 > 1e-9 || e2 > 1e-9) {
-            ++disagreements;
-            std::cout << "miss mna " << t.name << "/" << d.sink << ": m1 " << d.td_ps << " vs " << mna.m1_ps[k] << " ps, m2 "
-                      << d.m2_ps2 << " vs " << mna.m2_ps2[k] << " ps^2\n";
-          }
+  for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) {
+    const auto delays = rc::elmore(t);
+    for (const auto& d : delays)
+      rows.push_back({t.name, d.sink, std::to_string(d.depth), std::to_string(d.branch_nodes), rc::tree_family(t.name),
+                      std::to_string(t.nodes.size()), format_number(d.td_ps), format_number(d.tint_ps),
+                      format_number(d.text_ps), format_number(d.t50_est_ps), format_number(d.t1090_est_ps),
+                      format_number(d.m2_ps2), format_number(t.c_total_ff())});
+    if (vm.count("check")) {
+      // The delays come in the tree's node order, as its sinks do.
+      const auto mna = rc::mna_moments(t);
+      const auto sinks = t.sinks();
+      for (size_t i = 0; i < delays.size(); ++i) {
+        const auto& d = delays[i];
+        const int k = sinks[i];
+        const double e1 = std::abs(mna.m1_ps[k] - d.td_ps) / d.td_ps, e2 = std::abs(mna.m2_ps2[k] - d.m2_ps2) / d.m2_ps2;
+        worst = std::max({worst, e1, e2});
+        if (e1 > 1e-9 || e2 > 1e-9) {
+          ++disagreements;
+          std::cout << "miss mna " << t.name << "/" << d.sink << ": m1 " << d.td_ps << " vs " << mna.m1_ps[k] << " ps, m2 "
+                    << d.m2_ps2 << " vs " << mna.m2_ps2[k] << " ps^2\n";
         }
       }
     }
@@ -150,8 +139,7 @@ int cmd_check_sta(int argc, char** argv) {
   std::stringstream text;
   text << in.rdbuf();
   std::vector<audit::StaTreeExpect> expected;
-  for (const auto& path : spef_files(vm["cases"].as<std::string>()))
-    for (const auto& t : rc::read_spef_file(path)) expected.push_back({t.name, t.c_wire_total_ff()});
+  for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) expected.push_back({t.name, t.c_wire_total_ff()});
   const auto r = audit::check_read_views_log(text.str(), expected);
   for (const auto& m : r.misses) std::cout << m << "\n";
   std::cout << "sta_trees_read = " << r.trees_read << " of " << expected.size() << "\nsta_warnings = " << r.warnings << "\n";
@@ -194,7 +182,7 @@ int main(int argc, char** argv) {
       "           check sta: OpenSTA's log of sta/read_views.tcl\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
-      "  bench    nodes per second of the Elmore walk on a generated tree\n";
+      "  bench    the Elmore walk's speed, and SPEF text to T_D of 1M nodes beside OpenSTA's read_spef\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;

@@ -1,6 +1,5 @@
 #pragma once
-// SPEF (IEEE 1481) for RC trees: the header units *T_UNIT, *C_UNIT, *R_UNIT; *NAME_MAP; *PORTS; one or
-// more *D_NET with *CONN (*P and *I, *L), *CAP (ground only) and *RES; *END.
+// SPEF of RC trees
 #include <string>
 #include <vector>
 
@@ -14,14 +13,24 @@ struct SpefDriver {
   bool instance = false;
 };
 
-// Writes one tree as a SPEF file. Units: 1 PS, 1 FF, 1 OHM. The driver is written as the driver argument
-// says; sinks are ports (*P NAME O *L c_pin).
+// Writes one tree as a SPEF file (IEEE 1481) in 1 PS, 1 FF and 1 OHM. The driver is written as the driver
+// argument says; sinks are ports (*P NAME O *L c_pin).
 std::string write_spef(const Tree& tree, const SpefDriver& driver = {}, const std::string& program = "tla");
 
-// Reads every *D_NET of a SPEF text; file names the source in refusals. A garbled line, an unknown
-// unit or keyword, a coupling capacitor, a loop, an island, a second driver, R <= 0, C < 0 and a sink
-// that is not in the net are refused with file and line.
+// Writes several trees as the nets of one design. Each tree's node 0 is its driver port.
+std::string write_spef(const std::vector<Tree>& trees, const std::string& design, const std::string& program = "tla");
+
+// Reads every *D_NET of a SPEF text; file names the source in refusals. The header units, *NAME_MAP,
+// *PORTS and, per net, *CONN (*P and *I with *L, *C, *S and *D), *CAP (ground only) and *RES are read.
+// A garbled line, an unknown unit or keyword, a coupling capacitor, a loop, an island, a second driver,
+// R <= 0, C < 0, a sink that is not in the net and a net named twice are refused with file and line.
 std::vector<Tree> read_spef(const std::string& text, const std::string& file);
 std::vector<Tree> read_spef_file(const std::string& path);
+
+// The .spef files of a folder, sorted by name; a missing or empty folder is refused.
+std::vector<std::string> spef_files(const std::string& folder);
+
+// Reads every SPEF file of a folder, in name order. A net named in two files is refused, naming both.
+std::vector<Tree> read_spef_folder(const std::string& folder);
 
 }  // namespace tla::rc

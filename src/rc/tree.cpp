@@ -1,7 +1,7 @@
+// RC tree of one net
 #include "rc/tree.hpp"
 
-#include <deque>
-#include <unordered_map>
+#include <numeric>
 
 #include "util/error.hpp"
 
@@ -38,31 +38,41 @@ int Tree::find(const std::string& node_name) const {
   return -1;
 }
 
-TreeBuilder::TreeBuilder(std::string tree_name, std::string file)
-    : name_(std::move(tree_name)), file_(std::move(file)) {}
+std::unordered_map<std::string, int> Tree::index() const {
+  std::unordered_map<std::string, int> out;
+  out.reserve(nodes.size());
+  for (size_t i = 0; i < nodes.size(); ++i) out.emplace(nodes[i].name, static_cast<int>(i));
+  return out;
+}
+
+TreeBuilder::TreeBuilder(std::string tree_name, std::string file, long net_line)
+    : name_(std::move(tree_name)), file_(std::move(file)), net_line_(net_line) {}
 
 int TreeBuilder::node(const std::string& name) {
-  for (size_t i = 0; i < names_.size(); ++i)
-    if (names_[i] == name) return static_cast<int>(i);
-  names_.push_back(name);
-  c_wire_.push_back(0);
-  c_pin_.push_back(0);
-  sink_.push_back(0);
-  first_line_.push_back(0);
-  return static_cast<int>(names_.size() - 1);
+  const auto [it, fresh] = index_.try_emplace(name, static_cast<int>(names_.size()));
+  if (fresh) {
+    names_.push_back(name);
+    c_wire_.push_back(0);
+    c_pin_.push_back(0);
+    sink_.push_back(0);
+    first_line_.push_back(0);
+  }
+  return it->second;
 }
 
-bool TreeBuilder::has_node(const std::string& name) const {
-  for (const auto& n : names_)
-    if (n == name) return true;
-  return false;
+int TreeBuilder::node_at(const std::string& name, long line) {
+  const int k = node(name);
+  if (!first_line_[k]) first_line_[k] = line;
+  return k;
 }
+
+bool TreeBuilder::has_node(const std::string& name) const { return index_.count(name) != 0; }
 
 void TreeBuilder::driver(const std::string& name, long line) {
   if (driver_ >= 0)
     throw InputError(file_, line, "net " + name_ + ": a second driver " + name + " (the first is " +
                                       names_[driver_] + ")");
-  driver_ = node(name);
+  driver_ = node_at(name, line);
   driver_line_ = line;
 }
 
@@ -77,44 +87,65 @@ void TreeBuilder::sink(const std::string& name, double c_pin_ff, long line) {
 
 void TreeBuilder::capacitor(const std::string& name, double c_ff, long line) {
   if (c_ff < 0) throw InputError(file_, line, "net " + name_ + ": C < 0 on " + name);
-  c_wire_[node(name)] += c_ff;
+  c_wire_[node_at(name, line)] += c_ff;
 }
 
 void TreeBuilder::resistor(const std::string& a, const std::string& b, double r_ohm, long line) {
   if (!(r_ohm > 0)) throw InputError(file_, line, "net " + name_ + ": R <= 0 between " + a + " and " + b);
   if (a == b) throw InputError(file_, line, "net " + name_ + ": a loop: resistor from " + a + " to itself");
-  const int ia = node(a), ib = node(b);
-  if (!first_line_[ia]) first_line_[ia] = line;
-  if (!first_line_[ib]) first_line_[ib] = line;
+  const int ia = node_at(a, line), ib = node_at(b, line);
   res_.push_back({ia, ib, r_ohm, line});
 }
 
 Tree TreeBuilder::build() const {
-  if (driver_ < 0) throw InputError(file_, 0, "net " + name_ + ": no driver");
+  if (driver_ < 0) throw InputError(file_, net_line_, "net " + name_ + ": no driver");
   const size_t n = names_.size();
-  std::vector<std::vector<int>> adj(n);  // resistor indices per node
-  for (size_t r = 0; r < res_.size(); ++r) {
-    adj[res_[r].a].push_back(static_cast<int>(r));
-    adj[res_[r].b].push_back(static_cast<int>(r));
+
+  // Find loops in file order, so the resistor named is the one that closed the loop.
+  std::vector<int> group(n);
+  std::iota(group.begin(), group.end(), 0);
+  const auto root = [&](int k) {
+    while (group[k] != k) k = group[k] = group[group[k]];
+    return k;
+  };
+  for (const Res& r : res_) {
+    const int ra = root(r.a), rb = root(r.b);
+    if (ra == rb)
+      throw InputError(file_, r.line, "net " + name_ + ": a loop, closed by the resistor between " + names_[r.a] + " and " + names_[r.b]);
+    group[ra] = rb;
   }
+
+  // Gather each node's resistors in one flat array
+  std::vector<int> first(n + 1, 0), adjacent(2 * res_.size());
+  for (const Res& r : res_) {
+    ++first[r.a + 1];
+    ++first[r.b + 1];
+  }
+  std::partial_sum(first.begin(), first.end(), first.begin());
+  std::vector<int> fill(first.begin(), first.end() - 1);
+  for (size_t r = 0; r < res_.size(); ++r) {
+    adjacent[fill[res_[r].a]++] = static_cast<int>(r);
+    adjacent[fill[res_[r].b]++] = static_cast<int>(r);
+  }
+
+  // Order the nodes breadth first from the driver
   std::vector<int> order, parent(n, -2), via(n, -1);
-  std::deque<int> queue{driver_};
+  order.reserve(n);
+  order.push_back(driver_);
   parent[driver_] = -1;
-  while (!queue.empty()) {
-    const int k = queue.front();
-    queue.pop_front();
-    order.push_back(k);
-    for (int r : adj[k]) {
-      if (r == via[k]) continue;
+  for (size_t head = 0; head < order.size(); ++head) {
+    const int k = order[head];
+    for (int i = first[k]; i < first[k + 1]; ++i) {
+      const int r = adjacent[i];
       const int other = res_[r].a == k ? res_[r].b : res_[r].a;
-      if (parent[other] != -2)
-        throw InputError(file_, res_[r].line,
-                         "net " + name_ + ": a loop through " + names_[k] + " and " + names_[other]);
+      if (parent[other] != -2) continue;
       parent[other] = k;
       via[other] = r;
-      queue.push_back(other);
+      order.push_back(other);
     }
   }
+
+  // Refuse islands, a driver that is a sink and a net without a sink
   for (size_t k = 0; k < n; ++k) {
     if (parent[k] != -2) continue;
     if (sink_[k])
@@ -124,21 +155,24 @@ Tree TreeBuilder::build() const {
   if (sink_[driver_]) throw InputError(file_, driver_line_, "net " + name_ + ": the driver is also a sink");
   bool any_sink = false;
   for (char s : sink_) any_sink = any_sink || s;
-  if (!any_sink) throw InputError(file_, 0, "net " + name_ + ": no sink");
+  if (!any_sink) throw InputError(file_, net_line_, "net " + name_ + ": no sink");
 
   Tree t;
   t.name = name_;
+  t.file = file_;
+  t.line = net_line_;
   std::vector<int> position(n, -1);
   for (size_t i = 0; i < order.size(); ++i) position[order[i]] = static_cast<int>(i);
-  for (int k : order) {
-    Node node;
+  t.nodes.resize(order.size());
+  for (size_t i = 0; i < order.size(); ++i) {
+    const int k = order[i];
+    Node& node = t.nodes[i];
     node.name = names_[k];
     node.c_wire_ff = c_wire_[k];
     node.c_pin_ff = c_pin_[k];
     node.is_sink = sink_[k];
     node.parent = parent[k] < 0 ? -1 : position[parent[k]];
     node.r_parent_ohm = via[k] < 0 ? 0 : res_[via[k]].r;
-    t.nodes.push_back(node);
   }
   return t;
 }

@@ -1,14 +1,16 @@
 #pragma once
-// An RC tree as SPEF describes one net: nodes (driver pin, internal NET:n nodes, sink pins), one resistor
-// between each node and its parent, wire capacitance to ground on nodes, and each sink's pin capacitance
-// (*CONN *L), which is the extrinsic load. Units: R in ohm, C in fF, time in ps (ohm * fF = 1e-3 ps).
+// RC tree of one net
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 namespace tla::rc {
 
+// R is held in ohm, C in fF and time in ps, so ohm * fF needs this factor.
 constexpr double kOhmFemtofaradToPs = 1e-3;
 
+// A node is the driver pin, an internal node (NET:n) or a sink pin. A sink's pin capacitance (*CONN *L) is
+// the extrinsic load.
 struct Node {
   std::string name;
   double c_wire_ff = 0;  // ground capacitance of the wire on this node (*CAP)
@@ -22,27 +24,30 @@ struct Node {
 struct Tree {
   std::string name;
   std::vector<Node> nodes;
+  std::string file;  // where it was read, for refusals; empty for a tree made in memory
+  long line = 0;     // its *D_NET line there
 
   std::vector<int> sinks() const;
   std::vector<std::vector<int>> children() const;
   double c_wire_total_ff() const;
   double c_pin_total_ff() const;
   double c_total_ff() const { return c_wire_total_ff() + c_pin_total_ff(); }
-  int find(const std::string& node_name) const;  // -1 if absent
+  // One look-up by a linear search (-1 if absent); use index() for many.
+  int find(const std::string& node_name) const;
+  std::unordered_map<std::string, int> index() const;
 };
 
 // Builds a tree from named nodes and resistors, as a reader meets them. Every refusal names the file and
-// the line that caused it (line 0 where no single line is to blame).
+// the line that caused it: the net's own line (its *D_NET) where no single line is to blame.
 class TreeBuilder {
  public:
-  TreeBuilder(std::string tree_name, std::string file);
+  TreeBuilder(std::string tree_name, std::string file, long net_line = 0);
   // Declares a node (idempotent); returns its index in the builder.
   int node(const std::string& name);
   void driver(const std::string& name, long line);
   void sink(const std::string& name, double c_pin_ff, long line);
   void capacitor(const std::string& name, double c_ff, long line);
   void resistor(const std::string& a, const std::string& b, double r_ohm, long line);
-  // Declares that a node name must be a pin of *CONN to appear (set by the SPEF reader for pin-like names).
   bool has_node(const std::string& name) const;
   Tree build() const;
 
@@ -52,8 +57,11 @@ class TreeBuilder {
     double r;
     long line;
   };
+  int node_at(const std::string& name, long line);
   std::string name_, file_;
+  long net_line_ = 0;
   std::vector<std::string> names_;
+  std::unordered_map<std::string, int> index_;
   std::vector<double> c_wire_, c_pin_;
   std::vector<char> sink_;
   std::vector<long> first_line_;

@@ -167,3 +167,51 @@ TEST(Spef, RefusesAnUnknownKeywordAndAMissingEnd) {
 TEST(Spef, RefusesAMissingFile) {
   EXPECT_THROW(rc::read_spef_file("/nonexistent/none.spef"), InputError);
 }
+
+TEST(Spef, RefusesABadPortsLine) {
+  std::string m;
+  const std::string header = std::string(kHeader) + "*NAME_MAP\n*1 in\n*PORTS\n";
+  EXPECT_EQ(refused_at(header + "*7 I\n" + good_body(), &m), 13);
+  EXPECT_NE(m.find("*7 is not in *NAME_MAP"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(header + "*1 X\n" + good_body(), &m), 13);
+  EXPECT_NE(m.find("is not I, O or B"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(header + "*1 I *L\n" + good_body(), &m), 13);
+  EXPECT_EQ(refused_at(header + "*FOO I\n" + good_body(), &m), 13);
+  EXPECT_NE(m.find("unknown or unsupported keyword *FOO"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(header + "*1 I\n" + good_body()), -1);
+}
+
+TEST(Spef, RefusesADrivingCellWithoutItsName) {
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D *L 0.5")), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D")), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D INVx1 *L 0.5")), -1);
+}
+
+TEST(Spef, RefusesANetNamedTwiceInOneFile) {
+  std::string m;
+  EXPECT_EQ(refused_at(std::string(kHeader) + good_body() + good_body(), &m), 24);
+  EXPECT_NE(m.find("net net1 is named twice (first at line 10)"), std::string::npos) << m;
+}
+
+TEST(Spef, RefusesANetWithoutASinkAtItsLine) {
+  std::string m;
+  EXPECT_EQ(refused_at(std::string(kHeader) + "*D_NET net1 1\n*CONN\n*P in I\n*CAP\n1 in 1\n*END\n", &m), 10);
+  EXPECT_NE(m.find("no sink"), std::string::npos) << m;
+}
+
+TEST(Spef, ReadsSeveralNetsWrittenAsOneDesign) {
+  auto a = test::with_driver("na");
+  a.nodes[0].name = "na_in";
+  add(a, "na_s1", 0, 10, 1, 0.5, true);
+  auto b = test::with_driver("nb");
+  b.nodes[0].name = "nb_in";
+  const int k = add(b, "nb:1", 0, 20, 2);
+  add(b, "nb_s1", k, 30, 3, 0.25, true);
+  const auto back = rc::read_spef(rc::write_spef(std::vector<rc::Tree>{a, b}, "both"), "both.spef");
+  ASSERT_EQ(back.size(), 2u);
+  EXPECT_EQ(back[1].name, "nb");
+  EXPECT_EQ(back[1].nodes[0].name, "nb_in");
+  EXPECT_DOUBLE_EQ(back[1].nodes[2].c_pin_ff, 0.25);
+  EXPECT_DOUBLE_EQ(back[1].nodes[2].r_parent_ohm, 30);
+  EXPECT_EQ(back[1].line, 32);
+}
