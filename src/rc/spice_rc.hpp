@@ -1,6 +1,5 @@
 #pragma once
-// A tree as plain SPICE R and C lines (NAME.sp), the netlist the proof simulates. It is written from the
-// same in-memory tree as NAME.spef, so a SPEF reader fault shows up as a moment miss.
+// RC tree as SPICE R and C lines
 #include <map>
 #include <string>
 #include <utility>
@@ -10,8 +9,19 @@
 
 namespace tla::rc {
 
-// The SPICE node of a tree node: internal NET:k becomes nk; other names keep letters, digits and _.
+// `tla spice` writes NAME.sp in these node names and `tla prove` asks ngspice for each sink by them, so both
+// use this one mapping. The driver is always node in, which the proof deck drives. A pin keeps its name when
+// the name is lower-case letters, digits and single underscores starting with a letter, and is not in, gnd or
+// n followed by digits. An internal node NET<delimiter><digits> becomes n<digits>. Every other name is escaped
+// behind p__ (a pin) or i__ (an internal node), each character other than a-z and 0-9 written as _ and two hex
+// digits, so s[1] becomes p__s_5b1_5d. Only escaped names hold a double underscore, so two names never meet in
+// one node.
+std::string spice_pin_node(const std::string& pin);
 std::string spice_node(const Tree& tree, int k);
+
+// The SPICE node of every node of a tree, by index. Two nodes that would still share one (internal nodes
+// written with two delimiters) are refused with the tree's file and line.
+std::vector<std::string> spice_nodes(const Tree& tree);
 
 // R in ohm, wire C as C<k>, sink pin C as Cl_<sink>, capacitances with the f suffix.
 std::string write_spice(const Tree& tree, const std::string& origin);

@@ -4,6 +4,7 @@
 #include <set>
 #include <sstream>
 
+#include "rc/spice_rc.hpp"
 #include "util/error.hpp"
 
 namespace tla::spice {
@@ -68,10 +69,10 @@ std::vector<MeasuredRow> parse_proof_output(const std::string& text, const std::
         r.status = "tran ended at " + it->second.t_last + " ps before tstop";
       } else if (points > cap_points) {
         r.status = "over_cap " + it->second.points + " points";
-      } else if (!it->second.results.count(sink)) {
+      } else if (!it->second.results.count(rc::spice_pin_node(sink))) {
         r.status = "no RESULT line";
       } else {
-        const auto& v = it->second.results.at(sink);
+        const auto& v = it->second.results.at(rc::spice_pin_node(sink));
         const char* names[5] = {"m1", "t50", "t10", "t90", "e_end"};
         double x[5] = {0, 0, 0, 0, 0};
         r.status = "ok";

@@ -9,6 +9,7 @@
 #include <map>
 #include <sstream>
 
+#include "rc/spice_rc.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "spice/proof.hpp"
@@ -63,8 +64,9 @@ int cmd_prove(int argc, char** argv) {
     r.tstop_ps = tstop * 1e12;
     std::string sinks, save;
     for (const auto& s : r.sinks) {
-      sinks += (sinks.empty() ? "" : " ") + s;
-      save += (save.empty() ? "" : " ") + ("v(" + s + ")");
+      const std::string node = rc::spice_pin_node(s);
+      sinks += (sinks.empty() ? "" : " ") + node;
+      save += (save.empty() ? "" : " ") + ("v(" + node + ")");
     }
     const std::string deck = spice::fill(step,
                                          {{"tree", r.tree},

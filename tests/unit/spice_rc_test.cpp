@@ -72,3 +72,52 @@ TEST(SpiceRc, RefusesOtherElements) {
   EXPECT_THROW(rc::read_spice_rc("C1 a b 1f\n", "x.sp"), InputError);
   EXPECT_THROW(rc::read_spice_rc("R1 a b 1x\n", "x.sp"), InputError);
 }
+
+TEST(SpiceRc, PinNodes) {
+  EXPECT_EQ(rc::spice_pin_node("s1"), "s1");
+  EXPECT_EQ(rc::spice_pin_node("out_2"), "out_2");
+  EXPECT_EQ(rc::spice_pin_node("s_1_"), "s_1_");
+  EXPECT_EQ(rc::spice_pin_node("s[1]"), "p__s_5b1_5d");
+  EXPECT_EQ(rc::spice_pin_node("n1"), "p__n1");
+  EXPECT_EQ(rc::spice_pin_node("n1x"), "n1x");
+  EXPECT_EQ(rc::spice_pin_node("in"), "p__in");
+  EXPECT_EQ(rc::spice_pin_node("gnd"), "p__gnd");
+  EXPECT_EQ(rc::spice_pin_node("0"), "p__0");
+  EXPECT_EQ(rc::spice_pin_node("S1"), "p___531");
+  EXPECT_EQ(rc::spice_pin_node("a__b"), "p__a_5f_5fb");
+  EXPECT_EQ(rc::spice_pin_node("u1:A"), "p__u1_3a_41");
+}
+
+// s[1] and s_1_ once met in node s_1_, and a sink n1 met the internal node NET:1 in n1.
+TEST(SpiceRc, NamesThatOnceMetGetNodesOfTheirOwn) {
+  auto t = test::with_driver("t");
+  t.nodes[0].name = "u0:Y";
+  const int a = test::add(t, "t:1", 0, 10, 1);
+  test::add(t, "s[1]", a, 10, 1, 0.5, true);
+  test::add(t, "s_1_", a, 10, 1, 0.5, true);
+  test::add(t, "n1", a, 10, 1, 0.5, true);
+  test::add(t, "in", a, 10, 1, 0.5, true);
+  const auto nodes = rc::spice_nodes(t);
+  EXPECT_EQ(nodes, (std::vector<std::string>{"in", "n1", "p__s_5b1_5d", "s_1_", "p__n1", "p__in"}));
+  const std::string sp = rc::write_spice(t, "test");
+  EXPECT_NE(sp.find("* driver u0:Y is node in\n"), std::string::npos) << sp;
+  EXPECT_NE(sp.find("* sink s[1] is node p__s_5b1_5d\n"), std::string::npos) << sp;
+  EXPECT_EQ(sp.find("* sink s_1_ is"), std::string::npos) << sp;
+}
+
+TEST(SpiceRc, RefusesTwoNodesOnOneSpiceNode) {
+  auto t = test::with_driver("t");
+  const int a = test::add(t, "t:1", 0, 10, 1);
+  test::add(t, "t/1", a, 10, 1);
+  test::add(t, "s1", a, 10, 1, 0.5, true);
+  t.file = "t.spef";
+  t.line = 12;
+  try {
+    rc::spice_nodes(t);
+    FAIL() << "two nodes shared SPICE node n1";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.file(), "t.spef");
+    EXPECT_EQ(e.line(), 12);
+    EXPECT_NE(std::string(e.what()).find("t:1 and t/1 would both be SPICE node n1"), std::string::npos) << e.what();
+  }
+}
