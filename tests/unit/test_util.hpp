@@ -1,17 +1,42 @@
 #pragma once
-// Small helpers for the unit tests: trees built in memory, temporary files.
+// Unit-test helpers
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <string>
+#include <vector>
 
 #include "rc/tree.hpp"
 
 namespace tla::test {
 
+// The temporary folders a test process made, removed when it ends.
+class TempDirs {
+ public:
+  ~TempDirs() { remove_all(); }
+  void add(const std::string& path) { paths_.push_back(path); }
+  void remove_all() {
+    for (const auto& p : paths_) {
+      std::error_code ignored;
+      std::filesystem::remove_all(p, ignored);
+    }
+    paths_.clear();
+  }
+
+ private:
+  std::vector<std::string> paths_;
+};
+
+inline TempDirs& temp_dirs() {
+  static TempDirs dirs;
+  return dirs;
+}
+
+// A fresh folder under the system's temporary folder, removed at the end of the test process.
 inline std::string temp_dir(const std::string& tag) {
   std::string pattern = (std::filesystem::temp_directory_path() / ("tla-" + tag + "-XXXXXX")).string();
   if (!mkdtemp(pattern.data())) std::abort();
+  temp_dirs().add(pattern);
   return pattern;
 }
 
