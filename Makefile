@@ -37,9 +37,11 @@ sta-read: cases
 	  sta -no_init -exit sta/read_views.tcl > $(BUILD)/sta/read_views.log 2>&1
 	$(TLA) check sta --log $(BUILD)/sta/read_views.log --cases $(BUILD)/cases/rc
 
+# The read benchmark writes two 1M-node SPEF files (one net; 10,000 nets) and times OpenSTA's read_spef of each.
 report: proof
 	@mkdir -p $(BUILD)/report
-	$(TLA) bench > $(BUILD)/report/bench.txt
+	$(TLA) bench --out $(BUILD)/bench > $(BUILD)/report/bench.txt
+	@grep -v '^note:' $(BUILD)/report/bench.txt
 	$(TLA) report --bench $(BUILD)/report/bench.txt \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 

@@ -1,3 +1,4 @@
+// OpenSTA logs
 #include "audit/sta_log.hpp"
 
 #include <cmath>
@@ -61,6 +62,34 @@ StaLogCheck check_read_views_log(const std::string& text, const std::vector<StaT
     ++out.trees_read;
   }
   return out;
+}
+
+double read_spef_seconds(const std::string& text, const std::string& file) {
+  std::istringstream in(text);
+  std::string line;
+  long n = 0, seconds_line = 0;
+  double seconds = -1;
+  int annotation_lines = 0;
+  bool ended = false;
+  const std::regex figure(R"(^tla_read_spef_seconds (\S+)$)"), drivers(R"(^Found (\S+) (partially )?unannotated drivers)");
+  std::smatch m;
+  while (std::getline(in, line)) {
+    ++n;
+    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) throw InputError(file, n, "OpenSTA: " + line);
+    if (std::regex_search(line, m, figure)) {
+      if (!parse_number(m[1], seconds) || seconds < 0) throw InputError(file, n, "garbled read_spef time '" + m[1].str() + "'");
+      seconds_line = n;
+    } else if (std::regex_search(line, m, drivers)) {
+      if (m[1] != "0") throw InputError(file, n, "OpenSTA left drivers unannotated: " + line);
+      ++annotation_lines;
+    } else if (line == "tla_end") {
+      ended = true;
+    }
+  }
+  if (!seconds_line) throw InputError(file, n, "no read_spef time in the log");
+  if (annotation_lines != 2) throw InputError(file, n, "no whole parasitic annotation report in the log");
+  if (!ended) throw InputError(file, n, "the log ends before tla_end");
+  return seconds;
 }
 
 }  // namespace tla::audit

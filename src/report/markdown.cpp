@@ -1,8 +1,12 @@
+// Markdown tables and SVG charts of the report
 #include "report/markdown.hpp"
 
 #include <algorithm>
 #include <cstdio>
+#include <map>
 #include <sstream>
+
+#include "util/error.hpp"
 
 namespace tla::report {
 
@@ -58,6 +62,37 @@ std::string svg_chart(const HistogramTable& t) {
   for (int b = 0; b <= t.bins; b += std::max(1, t.bins / 6))
     o << "<text x=\"" << num(left + b * bw, "%.1f") << "\" y=\"" << axis_y + 10 << "\">" << num(t.lo + b * (t.hi - t.lo) / t.bins, "%.2f") << "</text>\n";
   o << "</svg>\n";
+  return o.str();
+}
+
+std::string bench_table(const std::string& text, const std::string& file) {
+  // Gather the figures
+  std::map<std::string, std::pair<std::string, long>> figures;
+  std::istringstream in(text);
+  std::string line;
+  long n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    const auto equals = line.find(" = ");
+    if (equals == std::string::npos || line.rfind("note:", 0) == 0) continue;
+    figures[line.substr(0, equals)] = {line.substr(equals + 3), n};
+  }
+  const auto figure = [&](const std::string& name) {
+    const auto it = figures.find(name);
+    if (it == figures.end()) throw InputError(file, n, "the benchmark's output has no " + name);
+    double v = 0;
+    if (!parse_number(it->second.first, v) || v < 0) throw InputError(file, it->second.second, "garbled " + name + " '" + it->second.first + "'");
+    return v;
+  };
+
+  std::ostringstream o;
+  o << "| case | nets | nodes | sinks | tla read + T_D, s | OpenSTA read_spef, s | ratio |\n|---|---:|---:|---:|---:|---:|---:|\n";
+  for (const char* c : {"one_net", "split"}) {
+    const std::string p = std::string(c) + "_";
+    o << "| " << (p == "one_net_" ? "one net" : "split") << " | " << num(figure(p + "nets"), "%.0f") << " | "
+      << num(figure(p + "nodes"), "%.0f") << " | " << num(figure(p + "sinks"), "%.0f") << " | " << num(figure(p + "tla_read_td_s"))
+      << " | " << num(figure(p + "sta_read_spef_s")) << " | " << num(figure(p + "ratio")) << " |\n";
+  }
   return o.str();
 }
 

@@ -1,17 +1,23 @@
-// tla report and tla bench.
+// tla report and tla bench
 #include <boost/program_options.hpp>
 #include <chrono>
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
 #include <sstream>
 
+#include "audit/sta_log.hpp"
+#include "rc/bench.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
+#include "rc/spef.hpp"
 #include "report/histogram.hpp"
 #include "report/markdown.hpp"
 #include "spice/proof.hpp"
+#include "spice/run.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -75,7 +81,10 @@ int cmd_report(int argc, char** argv) {
   if (!vm["bench"].as<std::string>().empty()) {
     std::ifstream in(vm["bench"].as<std::string>());
     if (!in) throw InputError(vm["bench"].as<std::string>(), 0, "cannot open the benchmark's output");
-    md << "\n## Engine speed (tla bench, one core, not a timed test)\n\n```\n" << in.rdbuf() << "```\n";
+    std::stringstream bench;
+    bench << in.rdbuf();
+    md << "\n## Engine speed beside OpenSTA (tla bench, one core, not a timed test)\n\n"
+       << report::bench_table(bench.str(), vm["bench"].as<std::string>()) << "\n```\n" << bench.str() << "```\n";
   }
   if (!check.misses.empty()) {
     md << "\n## Misses\n\n";
@@ -86,10 +95,40 @@ int cmd_report(int argc, char** argv) {
   return 0;
 }
 
+namespace {
+
+struct BenchCase {
+  std::string name;
+  int nets = 0, sinks_per_net = 0;
+};
+
+// OpenSTA's read_spef of a benchmark file, timed inside its own session (sta/bench_read.tcl).
+double sta_read_seconds(const std::string& folder, const std::string& module, const std::string& liberty, const std::string& script) {
+  const char* program = std::getenv("TLA_STA");
+  const std::string sta = program && *program ? program : "sta";
+  const std::string log = folder + "/" + module + ".sta.log";
+  const std::string command = "TLA_LIBERTY='" + liberty + "' TLA_VERILOG='" + folder + "/" + module + ".v' TLA_TOP=" + module +
+                              " TLA_SPEF='" + folder + "/" + module + ".spef' '" + sta + "' -no_init -exit '" + script + "'";
+  const int code = spice::run_shell(command, folder, log);
+  std::ifstream in(log);
+  std::stringstream text;
+  text << in.rdbuf();
+  if (code != 0) throw RunError("OpenSTA's read of " + module + ".spef exited with " + std::to_string(code) + "; see " + log);
+  return audit::read_spef_seconds(text.str(), log);
+}
+
+}  // namespace
+
 int cmd_bench(int argc, char** argv) {
   po::options_description o("tla bench");
-  o.add_options()("help", "this text")("nodes", po::value<int>()->default_value(1000000), "nodes of the generated tree")(
-      "repeat", po::value<int>()->default_value(5), "passes timed; the best is printed");
+  o.add_options()("help", "this text")("nodes", po::value<int>()->default_value(1000000), "nodes of each benchmark SPEF")(
+      "nets", po::value<int>()->default_value(10000), "nets of the split SPEF, of nodes/nets nodes each")(
+      "sinks", po::value<int>()->default_value(100), "sinks of the one-net SPEF")(
+      "split-sinks", po::value<int>()->default_value(10), "sinks of each net of the split SPEF")(
+      "repeat", po::value<int>()->default_value(5), "passes of the Elmore walk timed; the best is printed")(
+      "out", po::value<std::string>()->default_value("build/bench"), "folder for the benchmark's SPEF, Verilog and OpenSTA logs")(
+      "liberty", po::value<std::string>()->default_value("sta/ports_only.lib"), "the Liberty OpenSTA links the ports with")(
+      "sta-script", po::value<std::string>()->default_value("sta/bench_read.tcl"), "OpenSTA's timed read_spef");
   po::variables_map vm;
   po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
   if (vm.count("help")) {
@@ -97,39 +136,59 @@ int cmd_bench(int argc, char** argv) {
     return 0;
   }
   po::notify(vm);
-  const int n = vm["nodes"].as<int>();
-  // A random tree: each node hangs on one of the 64 nodes before it, so paths are deep and branching.
-  rc::Rng rng(1);
-  rc::Tree t;
-  t.name = "bench";
-  t.nodes.resize(n);
-  t.nodes[0].name = "in";
-  for (int k = 1; k < n; ++k) {
-    auto& node = t.nodes[k];
-    node.parent = std::max(0, k - rng.integer(1, 64));
-    node.r_parent_ohm = rng.uniform(5, 900);
-    node.c_wire_ff = rng.uniform(0.1, 4);
-  }
-  for (int k = 1; k < n; ++k) t.nodes[k].is_sink = false;
-  std::vector<int> children(n, 0);
-  for (int k = 1; k < n; ++k) ++children[t.nodes[k].parent];
-  for (int k = 1; k < n; ++k)
-    if (!children[k]) {
-      t.nodes[k].is_sink = true;
-      t.nodes[k].c_pin_ff = 1.0;
-    }
+  const int nodes = vm["nodes"].as<int>(), nets = vm["nets"].as<int>();
+  if (nets < 1 || nodes % nets != 0)
+    throw po::error("--nodes must be a multiple of --nets");
+  const std::string out = std::filesystem::absolute(vm["out"].as<std::string>()).string();
+  const std::string liberty = std::filesystem::absolute(vm["liberty"].as<std::string>()).string();
+  const std::string script = std::filesystem::absolute(vm["sta-script"].as<std::string>()).string();
+  for (const auto& path : {liberty, script})
+    if (!std::filesystem::exists(path)) throw InputError(path, 0, "no such file for the benchmark");
+
+  // Time the Elmore walk alone on the one-net tree
   double best = 1e30, checksum = 0;
-  rc::ElmoreWorkspace work;
-  std::vector<rc::SinkDelay> d;
-  for (int r = 0; r < vm["repeat"].as<int>(); ++r) {
-    const auto start = std::chrono::steady_clock::now();
-    rc::elmore_into(t, work, d);
-    const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    best = std::min(best, s);
-    checksum = d.back().td_ps + d.back().m2_ps2;
+  {
+    const auto trees = rc::bench_trees(1, nodes, vm["sinks"].as<int>(), 1);
+    rc::ElmoreWorkspace work;
+    std::vector<rc::SinkDelay> d;
+    for (int r = 0; r < vm["repeat"].as<int>(); ++r) {
+      const auto start = std::chrono::steady_clock::now();
+      rc::elmore_into(trees[0], work, d);
+      const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      best = std::min(best, s);
+      checksum = d.back().td_ps + d.back().m2_ps2;
+    }
   }
-  std::cout << "bench_nodes = " << n << "\nbench_seconds_best = " << best << "\nelmore_nodes_per_s = " << n / best
-            << "\nnote: T_D, T_int, T_ext and m2 of every node, one core, best of " << vm["repeat"].as<int>()
-            << " passes, the engine's arrays reused from pass to pass (checksum " << checksum << ")\n";
+  std::cout << "bench_nodes = " << nodes << "\nwalk_seconds_best = " << best << "\nelmore_nodes_per_s = " << nodes / best
+            << "\nnote: the walk alone, T_D, T_int, T_ext and m2 of every node of the one-net tree, one core, best of "
+            << vm["repeat"].as<int>() << " passes, the engine's arrays reused from pass to pass (checksum " << checksum << ")\n";
+
+  // Time SPEF text to T_D beside OpenSTA's read_spef of the same file
+  const BenchCase cases[] = {{"one_net", 1, vm["sinks"].as<int>()}, {"split", nets, vm["split-sinks"].as<int>()}};
+  bool goal = true;
+  for (const auto& c : cases) {
+    const std::string module = "bench_" + c.name;
+    {
+      const auto trees = rc::bench_trees(c.nets, nodes / c.nets, c.sinks_per_net, 1);
+      write_file_atomic(out + "/" + module + ".spef", rc::write_spef(trees, module, "tla bench"));
+      write_file_atomic(out + "/" + module + ".v", rc::bench_verilog(module, trees));
+    }
+    const auto ours = rc::time_read_and_elmore(out + "/" + module + ".spef");
+    if (ours.nodes != nodes || ours.nets != c.nets || !(ours.td_sum_ps > 0))
+      throw RunError("the benchmark read " + std::to_string(ours.nodes) + " nodes in " + std::to_string(ours.nets) + " nets of " + module + ".spef");
+    const double theirs = sta_read_seconds(out, module, liberty, script);
+    const double ratio = ours.seconds / theirs;
+    goal = goal && ratio < 1;
+    std::cout << c.name << "_nets = " << ours.nets << "\n"
+              << c.name << "_nodes = " << ours.nodes << "\n"
+              << c.name << "_sinks = " << ours.sinks << "\n"
+              << c.name << "_tla_read_td_s = " << ours.seconds << "\n"
+              << c.name << "_sta_read_spef_s = " << theirs << "\n"
+              << c.name << "_ratio = " << ratio << "\n";
+  }
+  std::cout << "read_goal_met = " << (goal ? "yes" : "no")
+            << "\nnote: tla_read_td_s is SPEF text to T_D of every sink (the file read, every tree built, the Elmore passes), "
+               "one pass on one core; sta_read_spef_s is OpenSTA's read_spef alone of the same file in the same run, after its "
+               "Liberty and Verilog are linked; the goal is a ratio under 1 in both cases\n";
   return 0;
 }
