@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports audit check signoff-elmore
+.PHONY: build test cases proof sta-read report reports lib libraries audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -43,13 +43,22 @@ report: proof
 	$(TLA) report --bench $(BUILD)/report/bench.txt \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 
-audit: report
+# The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt.
+lib: build
+	$(TLA) intake
+	$(TLA) char
+	$(TLA) liberty
+
+audit: report lib
 
 signoff-elmore: build
 	signoff run signoff/elmore.toml
 
+signoff-seq: build
+	signoff run signoff/asap7_seq_r.toml
+
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report signoff-elmore
+CHECK_STEPS := build test proof sta-read report lib signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
@@ -58,3 +67,8 @@ reports: report
 	@mkdir -p reports
 	cp $(BUILD)/report/elmore.md reports/elmore-proof.md
 	cp $(BUILD)/report/elmore_*.svg reports/
+
+# The committed Liberty samples: copies of build/lib/tt, held equal to a fresh build by signoff's rebuilt check.
+libraries: lib
+	@mkdir -p liberty/tt
+	cp $(BUILD)/lib/tt/*.lib liberty/tt/

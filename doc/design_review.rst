@@ -1,41 +1,143 @@
-Design review: cases from the second reading of the plan
-=========================================================
+Design review table
+===================
 
-Cases that a second reading of the plan and the specification raised (nothing was simulated in that reading).
-Each entry says what the case is, in this project's terms, and where it stands. The parts they bear on (cell
-constraints, the cell-drives-tree audit, SDF) are not built yet, so no case could be simulated here; each holds
-as arithmetic or as OpenSTA's documented behaviour, and each stands as a row of signoff/pending until its part
-lands with a test.
+Each finding of the design review (D1 to D10) and of its second reading (E1 to E12) is listed with its failing
+case, its severity, the fix and the test or run that covers it. Where the part is not built yet, the row says
+so and names its line in signoff/pending.
 
-1. Constraint criterion for latches and the clock gate
-   A 10% push-out of clock-to-output delay defines setup and hold for the flip-flops only. For DHLx2 and DLLx1
-   the delay follows D one for one while the latch is open, and a hold failure is a later wrong flip of Q; for
-   ICGx3 a correct disabled run has no output edge at all. Rule for the constraint part: per group, flip-flops by
-   CLK-to-Q push-out; latches by D-to-Q push-out and the right Q after the latch closes; the clock gate by GCLK
-   push-out when enabled and a glitch limit on GCLK when disabled; every constraint run checks the final state.
-   State: not built yet; pending row tla:char:constraint_criterion.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
 
-2. Timed-path gate at sinks where Elmore is expected to break
-   OpenSTA's default calculator takes T_D as a sink's single time constant; behind a heavy shielded side branch
-   the simulated arrival is far earlier, so a gate on that calculator would fail CI on exactly the breaks the
-   study exists to report. Rule for the audit: the gate uses OpenSTA's arnoldi calculator at the same 10% on the
-   same sinks; the default calculator's errors are findings, not a gate. State: not built yet; pending row
-   tla:audit:timed_path_gate.
-
-3. Constraint runs exceed their budget row
-   The plan's own basis, 48 tables x 9 points x 12 runs x 0.7 s / 2 cores = 1,814 s, is 30 minutes against a
-   12-minute row, and the R3 sample has no minutes in the sum. Rule: CI characterises constraints for a fixed
-   list of cells that fits the budget, `make audit` all of them, the R3 sample gets its own row and the sum is
-   added again when the constraint part lands. State: holds as arithmetic; pending row tla:budget:constraints.
-
-4. SDF read with the other views replaces the wire delays P2 should test
-   OpenSTA uses an annotated INTERCONNECT delay in place of its own calculation, so a session that reads the
-   project's SDF reports T_D, not the calculator's result. Rule: read_sdf is checked in its own OpenSTA session;
-   the P2, arnoldi and prima sessions read Liberty, Verilog and SPEF only. State: not built yet; pending rows
-   tla:audit:P2 and tla:audit:sdf.
-
-5. A timed-path miss outside the CI sample cannot fail CI
-   If CI ran only a sample of the cell x tree audit, a gated sink outside it could miss by 15% with CI green,
-   and the miss may not be listed because the gate is an accuracy gate. Rule: CI runs every gated cell, arc,
-   edge, tree and slew (about 14 minutes), sampling only work that is no accuracy gate, and gated_sinks is held
-   to the full expected count. State: not built yet; pending row tla:audit:timed_path_gate.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - A SPEF reader fault that scales every capacitance also scales the proof deck made from the same reader, so
+       the moment check still passes.
+     - high
+     - The generator writes NAME.spef and NAME.sp from one in-memory tree; the proof simulates NAME.sp.
+     - Unit tests SpiceRc.ReaderValuesEqualTheCommittedSpiceOnEveryCase and Cases.CommittedSetEqualsTheGenerator;
+       fault F3 in signoff/elmore.toml.
+   * - D2
+     - Dropping ln(2) from the 50% estimate moves no moment and no SDF value.
+     - high
+     - The rc1 check reads t50_est and t1090_est from elmore.csv.
+     - Unit tests ProofCheck.DroppedLn2IsCaughtAtRc1 and ProofCheck.SingleRcJustPastOnePercent; fault F2.
+   * - D3
+     - Names disagree across SPEF, Verilog and the netlist path that signoff resolves.
+     - medium
+     - Committed trees are port-named; intake writes build/cells/tt/CELL.sp, the path that
+       signoff/asap7_seq_r.toml names; corner names tt, ss, ff throughout.
+     - `make sta-read` (every tree read with no warning); signoff's logic and arcs checks simulate
+       build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The per-cell SPEF rewrite comes with the study
+       (pending tla:audit:P2).
+   * - D4
+     - The kit's block keeps W= on every device and calls PM_ subckts defined outside it, so ngspice stops.
+     - high
+     - Intake copies the block and every PM_ subckt it calls, renames devices to N*, drops W=, raises the three
+       1e-5 ohm straps to 1e-2 ohm and proves each file by a one-point run.
+     - Unit tests Kit.PreparesTheBlockAndItsParasiticSubckts, Kit.RefusesAnAbsentCell and
+       Kit.RefusesASubcktTheFileLacks; `tla intake` in `make check` proves all six cells.
+   * - D5
+     - F4 (DFFHQNx2 CLK to QN rise and fall swapped) is invisible where the two edges lie close.
+     - medium
+     - The load axis runs to max_capacitance and F4 swaps the characteriser's edge, so delays and transitions move
+       together. At signoff's rise point (80 ps, 11.52 fF) the edges lie 5.1 ps apart against a 5.3 ps bound, so
+       the entry names the fall delay between grid points (60 ps, 4.32 fF), where they lie 6.4% apart.
+     - Fault F4_dffhqnx2_rise_fall_swap in signoff/asap7_seq_r.toml (caught; the slew items at both edges fail
+       too); unit test CharSim.DelayAtOnePointAgainstASecondDeck.
+   * - D6
+     - One load axis for every cell leaves legal loads of the large trees ungated.
+     - medium
+     - index_2 per cell runs to that output's max_capacitance.
+     - `tla char` grid (92.16 fF for DFFHQNx2); the gate itself is the timed-path gate (pending
+       tla:audit:timed_path_gate).
+   * - D7
+     - A step rule from T_D,min makes 1.5e7 time points and 5 GB on a stiff tree.
+     - high
+     - ngspice's own step control, a count cap on time points per tree and per characterisation deck.
+     - Unit tests ProofOutput.TreeOverTheCapIsUnmeasured and Figures.TimePointsJustPastTheLimit; the step
+       times printed by .ci/run.
+   * - D8
+     - From a free operating point SDFHx1 runs took up to 103 s.
+     - high
+     - Every arc and capacitance deck starts from a set state: .ic on the catalogue's storage nodes and a clocked
+       write, with uic; each deck is held under a count of time points.
+     - Unit test CharSim.CornerDecksStayUnderTheTimePointCount; `tla char` fails any run over 20,000 points.
+       SDFHx1 itself is not characterised yet (pending tla:char:SDFHx1_ASAP7_75t_R).
+   * - D9
+     - A copied CMake folder builds nothing, so a planted fault runs the clean code.
+     - high
+     - Each fault build configures build/fault in signoff's copy, with ccache under build/.
+     - ctest FaultBuild.CompilesThePatch; tests/faults/liberty_build.sh prints whether each library differs
+       from the clean one; signoff's faults checks.
+   * - D10
+     - The budget held only on the bare grid, and release 3 multiplies it by nine.
+     - medium
+     - The 3x3 constraint grid is the product's; CI takes fixed samples; every step's time is printed.
+     - .ci/run step times. Constraints and release 3 are not built yet (pending tla:budget:constraints,
+       tla:corner:*, tla:flavour:*).
+   * - E1
+     - A 10% clock-to-output push-out has no meaning for a transparent latch or a disabled clock gate.
+     - medium
+     - A pass condition per group, with the final state checked in every run.
+     - Not built yet; constraints come after release 3 (pending tla:char:constraint_criterion).
+   * - E2
+     - A gate on the cell x tree study fails CI on the breaks that the study exists to report.
+     - high
+     - The study gates nothing; the libraries are gated on the timed paths of a small design.
+     - Not built yet (pending tla:audit:timed_path_gate).
+   * - E3
+     - Constraint runs of six cells take about 30 minutes on two cores against a 12-minute row.
+     - medium
+     - Constraints come after release 3, one cell a group in CI.
+     - Not built yet (pending tla:budget:constraints).
+   * - E4
+     - A session that reads the SDF reports T_D in place of OpenSTA's own wire delay.
+     - medium
+     - read_sdf runs in a session of its own; no P2 session reads SDF.
+     - Not built yet (pending tla:audit:P2, tla:audit:sdf).
+   * - E5
+     - A gated miss outside CI's sample cannot fail CI.
+     - high
+     - The gate is the small design's timed paths, all of them in CI.
+     - Not built yet (pending tla:audit:timed_path_gate).
+   * - E6
+     - A stopped or failed proof leaves a measured.csv that passes.
+     - high
+     - measured.csv names the digests of what it measured; check proof refuses changed or absent inputs.
+     - Issue 8, fault 1.
+   * - E7
+     - A shielded sink's t50 is taken with a ramp far longer than itself; wide spreads stop on "timestep too
+       small".
+     - high
+     - Ramp T_D,min/1000, a t50 under 100 t_r measured again; time stages.
+     - Issue 8, faults 2 and 3.
+   * - E8
+     - The SPEF reader searches names linearly: 8.5 s at 40k nodes.
+     - medium
+     - Hash lookup; the benchmark covers reading beside OpenSTA's read_spef.
+     - Issue 8, fault 4.
+   * - E9
+     - A run that ends at a shallow sink's own 25 T_D cuts off its moment (-93%).
+     - high
+     - Every stage chain ends at 25 T_D,max of the whole tree.
+     - Issue 8, fault 3.
+   * - E10
+     - OpenSTA's arrival at a transparent latch's Q is the opening edge, not when Q moves.
+     - medium
+     - Whole paths are compared, each paired before the first measurement with its ngspice edge.
+     - Not built yet (pending tla:audit:timed_path_gate).
+   * - E11
+     - Yosys cannot map onto the scan flop, and a true-polarity use of a QN-only flop leaves an inverter.
+     - medium
+     - SDFHx1 is instantiated, only QN is used, ENA comes from a port.
+     - Not built yet (pending tla:yosys:mapping).
+   * - E12
+     - The whole study's time did not follow from its basis.
+     - low
+     - 2,080 runs at 1 s on two cores is 18 minutes.
+     - Not built yet (pending tla:audit:P3).

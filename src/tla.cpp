@@ -183,6 +183,9 @@ int cmd_check(int argc, char** argv) {
 int cmd_prove(int argc, char** argv);
 int cmd_report(int argc, char** argv);
 int cmd_bench(int argc, char** argv);
+int cmd_intake(int argc, char** argv);
+int cmd_char(int argc, char** argv);
+int cmd_liberty(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -194,7 +197,10 @@ int main(int argc, char** argv) {
       "           check sta: OpenSTA's log of sta/read_views.tcl\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
-      "  bench    nodes per second of the Elmore walk on a generated tree\n";
+      "  bench    nodes per second of the Elmore walk on a generated tree\n"
+      "  intake   find the catalogue's cells in the kit, prepare and prove their netlists, read the shipped header\n"
+      "  char     characterise each cell's arcs and pin capacitances in ngspice\n"
+      "  liberty  write one Liberty library per cell from the measurements\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -208,6 +214,9 @@ int main(int argc, char** argv) {
     if (cmd == "report") return cmd_report(argc - 1, argv + 1);
     if (cmd == "spice") return cmd_spice(argc - 1, argv + 1);
     if (cmd == "bench") return cmd_bench(argc - 1, argv + 1);
+    if (cmd == "intake") return cmd_intake(argc - 1, argv + 1);
+    if (cmd == "char") return cmd_char(argc - 1, argv + 1);
+    if (cmd == "liberty") return cmd_liberty(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {

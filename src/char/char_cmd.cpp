@@ -1,0 +1,440 @@
+// tla intake, tla char, tla liberty
+#include <boost/program_options.hpp>
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "char/delay.hpp"
+#include "char/kit.hpp"
+#include "char/runner.hpp"
+#include "liberty/writer.hpp"
+#include "spice/deck.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace tla;
+
+namespace {
+
+// Between-point bound of the grid: half of the 5% or 2 ps that the library is judged by, so that a fresh
+// simulation's own scatter still leaves room.
+constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
+constexpr int kRefineRounds = 2;
+constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
+constexpr double kPinCapSlewPs = 20;
+
+po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
+  if (vm.count("help")) {
+    std::cout << usage << "\n" << opts;
+    std::exit(0);
+  }
+  po::notify(vm);
+  return vm;
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open");
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+std::string corner_models(const std::string& corner) {
+  std::string upper = corner;
+  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+  return chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
+}
+
+// One thread a run: ngspice would otherwise spread device evaluation over every core.
+std::string spiceinit() { return "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+void add_common(po::options_description& o) {
+  o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff");
+}
+
+std::string grid_name(double slew, double load) {
+  std::ostringstream o;
+  o << "s" << format_number(slew) << "_c" << format_number(load);
+  return o.str();
+}
+
+// Axis of index_2: max_capacitance * 2^-6 ... max_capacitance in x2 steps.
+std::vector<double> load_axis(double max_ff) {
+  std::vector<double> out;
+  for (int k = 6; k >= 0; --k) out.push_back(max_ff / std::pow(2.0, k));
+  return out;
+}
+
+void insert_sorted(std::vector<double>& axis, double v) {
+  for (double x : axis)
+    if (std::abs(x - v) <= 1e-9 * v) return;
+  axis.push_back(v);
+  std::sort(axis.begin(), axis.end());
+}
+
+}  // namespace
+
+int cmd_intake(int argc, char** argv) {
+  po::options_description o("tla intake");
+  add_common(o);
+  o.add_options()("out", po::value<std::string>()->default_value("build/cells"), "folder; the corner's files go to OUT/CORNER")(
+      "shipped", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"),
+      "the shipped library whose header is read (no table is read)")(
+      "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
+      "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof");
+  const auto vm = parse(argc, argv, o,
+                        "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
+                        "reads the shipped header, max_capacitance and the LEF area.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string out = vm["out"].as<std::string>() + "/" + corner;
+  const std::string netlist_path = chr::expand_env(cat.netlist, cat.path);
+  const std::string netlist = slurp(netlist_path);
+  const auto ports = chr::subckt_ports(netlist);
+  fs::create_directories(out);
+
+  std::vector<std::string> present, absent;
+  for (const auto& cell : cat.cells) {
+    const auto it = ports.find(cell.name);
+    if (it == ports.end()) {
+      absent.push_back(cell.name);
+      std::cout << "absent " << cell.name << ": not in " << netlist_path << ", listed and left out\n";
+      continue;
+    }
+    if (it->second != cell.ports) {
+      std::string kit;
+      for (const auto& p : it->second) kit += " " + p;
+      throw InputError(cat.path, 0, cell.name + ": the catalogue's ports differ from the kit netlist's:" + kit);
+    }
+    present.push_back(cell.name);
+  }
+  std::string absent_text = "# cells of the catalogue that the kit netlist lacks (written by tla intake)\n";
+  for (const auto& a : absent) absent_text += a + "\n";
+  write_file_atomic(out + "/absent.txt", absent_text);
+
+  // Header and max_capacitance of the shipped library
+  const auto header = chr::read_shipped_header(chr::expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
+
+  // Prepare and prove every present cell
+  const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
+  const std::string models = corner_models(corner);
+  std::vector<chr::RunSpec> specs;
+  for (const auto& name : present) {
+    const std::string path = out + "/" + name + ".sp";
+    write_file_atomic(path, chr::prepare_cell(netlist, netlist_path, name));
+    const auto& cell = cat.cell(name);
+    std::string sources, outputs, figures_text;
+    chr::RunSpec spec;
+    for (const auto& pin : cell.pins) {
+      if (pin.direction == "input") sources += "V" + pin.name + " " + pin.name + " 0 0\n";
+      else {
+        outputs += "meas tran level_" + pin.name + " find v(" + pin.name + ") at=19p\n";
+        spec.figures.push_back("level_" + pin.name);
+      }
+    }
+    if (!sources.empty()) sources.pop_back();
+    if (!outputs.empty()) outputs.pop_back();
+    spec.id = "check_" + name;
+    spec.deck = spice::fill(check_template,
+                            {{"models", models}, {"netlist", absolute(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
+                             {"instance", chr::instance_line(cell)}, {"measures", outputs}},
+                            "intake_check.sp");
+    spec.spiceinit = spiceinit();
+    spec.inputs = {absolute(path), models};
+    spec.tstop_ps = 20;
+    specs.push_back(spec);
+  }
+  chr::run_all(out + "/proof", specs, {}, "intake");
+  for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
+
+  // Area
+  const std::string lef_path = chr::expand_env(vm["lef"].as<std::string>(), "lef");
+  const std::string lef = slurp(lef_path);
+  std::map<std::string, double> area;
+  for (const auto& name : present) area[name] = chr::lef_area(lef, lef_path, name);
+  chr::write_header_json(out + "/header.json", header, area);
+  std::cout << "header of " << header.library << " read into " << out << "/header.json\n";
+  std::cout << "cells_present = " << present.size() << "\ncells_absent = " << absent.size() << "\n";
+  return 0;
+}
+
+int cmd_char(int argc, char** argv) {
+  po::options_description o("tla char");
+  add_common(o);
+  o.add_options()("cell", po::value<std::vector<std::string>>(), "cells to characterise (default: those the catalogue marks)")(
+      "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
+      "out", po::value<std::string>()->default_value("build/char"), "folder of run folders and measurements")(
+      "deck", po::value<std::string>()->default_value("decks/arc_delay.sp"), "arc deck template")(
+      "pin-cap-deck", po::value<std::string>()->default_value("decks/pin_cap.sp"), "pin capacitance deck template")(
+      "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores)")(
+      "max-points", po::value<long>()->default_value(20000), "time points a run may take");
+  const auto vm = parse(argc, argv, o,
+                        "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
+                        "them, and its input pin capacitances.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
+  std::map<std::string, double> area;
+  const auto header = chr::read_header_json(cells_dir + "/header.json", area);
+  const auto th = chr::thresholds_of(header);
+  const std::string models = corner_models(corner);
+  const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
+  const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
+  chr::RunLimits limits;
+  limits.workers = vm["workers"].as<int>();
+  limits.max_points = vm["max-points"].as<long>();
+
+  std::vector<std::string> names;
+  if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
+  else
+    for (const auto& c : cat.cells)
+      if (c.characterised) names.push_back(c.name);
+  int failed = 0;
+  for (const auto& name : names) {
+    const auto& cell = cat.cell(name);
+    const auto start = std::chrono::steady_clock::now();
+    const std::string netlist = absolute(cells_dir + "/" + name + ".sp");
+    if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (is the cell absent from the kit? see " + cells_dir + "/absent.txt)");
+    const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
+    fs::create_directories(out);
+
+    std::vector<chr::Measurement> rows;
+    std::map<std::string, chr::BetweenCheck> checks;
+    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> axes;
+    size_t runs = 0;
+    for (const auto& arc : cell.arcs) {
+      const auto max_cap = header.max_capacitance.find(name);
+      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
+        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + name + "/" + arc.pin);
+      std::vector<double> index_1 = {5, 10, 20, 40, 80, 160, 320};
+      std::vector<double> index_2 = load_axis(max_cap->second.at(arc.pin));
+      std::vector<std::string> states;
+      for (const auto& s : arc.side_states) states.push_back(s.name);
+
+      // Measure the grid and its midpoints; add points where the between-point check misses
+      for (int round = 0;; ++round) {
+        std::vector<chr::RunSpec> specs;
+        std::map<std::string, chr::ArcPlan> plans;
+        std::set<std::pair<double, double>> points;
+        for (double s : index_1)
+          for (double c : index_2) points.insert({s, c});
+        for (double s : chr::midpoints(index_1))
+          for (double c : chr::midpoints(index_2)) points.insert({s, c});
+        for (const auto& side : arc.side_states)
+          for (const auto& [slew, load] : points) {
+            const auto plan = chr::plan_arc(cell, arc, side, th, slew, load);
+            chr::RunSpec spec;
+            spec.id = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
+            spec.deck = chr::arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
+            spec.spiceinit = spiceinit();
+            spec.inputs = {netlist, models};
+            spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
+            spec.tstop_ps = plan.tstop_ps;
+            plans[spec.id] = plan;
+            specs.push_back(spec);
+          }
+        const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key());
+        runs = std::max(runs, specs.size());
+        std::vector<chr::Measurement> arc_rows;
+        for (const auto& [id, plan] : plans) {
+          const auto r = chr::arc_result(results.at(id), plan, th);
+          for (int k = 0; k < 2; ++k)
+            arc_rows.push_back({plan.arc, plan.side_state, plan.slew_ps, plan.load_ff, k + 1, plan.events[k].edge, r.delay_ps[k],
+                                r.transition_ps[k]});
+        }
+        const auto tables = chr::arc_tables(arc_rows, arc.key(), states, index_1, index_2);
+        const auto check = chr::check_between(tables, arc_rows, arc.key(), states, kBetweenPct, kBetweenPs);
+        std::cout << "char " << name << " " << arc.key() << ": round " << round << ", grid " << index_1.size() << "x"
+                  << index_2.size() << ", between-point error max " << format_number(check.error_max_pct) << " % ("
+                  << format_number(check.error_max_ps) << " ps), " << check.misses.size() << " midpoints over "
+                  << kBetweenPct << " % and " << kBetweenPs << " ps\n";
+        if (check.misses.empty() || round == kRefineRounds) {
+          rows.insert(rows.end(), arc_rows.begin(), arc_rows.end());
+          checks[arc.key()] = check;
+          axes[arc.key()] = {index_1, index_2};
+          break;
+        }
+        for (const auto& m : check.misses) {
+          insert_sorted(index_1, m.slew_ps);
+          insert_sorted(index_2, m.load_ff);
+        }
+      }
+    }
+
+    // Pin capacitance of every input
+    std::vector<chr::RunSpec> cap_specs;
+    for (const auto& pin : cell.inputs()) {
+      const auto plan = chr::plan_pin_cap(cell, pin, th, kPinCapSlewPs);
+      chr::RunSpec spec;
+      spec.id = "pin_cap_" + pin;
+      spec.deck = chr::pin_cap_deck(cap_template, plan, th, models, netlist, chr::instance_line(cell), kTmaxPs);
+      spec.spiceinit = spiceinit();
+      spec.inputs = {netlist, models};
+      spec.figures = {"charge_rise", "charge_fall"};
+      spec.tstop_ps = plan.tstop_ps;
+      cap_specs.push_back(spec);
+    }
+    const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance");
+    std::vector<chr::PinCap> caps;
+    for (const auto& pin : cell.inputs()) {
+      const auto& f = cap_results.at("pin_cap_" + pin);
+      caps.push_back(chr::pin_cap_of(pin, f.at("charge_rise"), f.at("charge_fall"), th.vdd));
+    }
+
+    // Measurements, grid, between-point misses
+    chr::write_measurements(out + "/measurements.csv", rows);
+    chr::write_pin_caps(out + "/pin_caps.csv", caps);
+    std::vector<std::vector<std::string>> grid, misses;
+    for (const auto& [arc, ax] : axes) {
+      for (double v : ax.first) grid.push_back({arc, "index_1", format_number(v)});
+      for (double v : ax.second) grid.push_back({arc, "index_2", format_number(v)});
+    }
+    write_csv(out + "/grid.csv", {"arc", "axis", "value"}, grid);
+    for (const auto& [arc, check] : checks) {
+      for (const auto& m : check.misses)
+        misses.push_back({arc, m.table, format_number(m.slew_ps), format_number(m.load_ff), format_number(m.table_ps),
+                          format_number(m.measured_ps), format_number(m.error_pct())});
+      std::cout << name << " " << arc << ": between_error_max_pct = " << format_number(check.error_max_pct) << "\n";
+      if (!check.misses.empty()) {
+        ++failed;
+        std::cout << "miss between " << name << "/" << arc << ": " << check.misses.size() << " midpoints over " << kBetweenPct
+                  << " % and " << kBetweenPs << " ps after " << kRefineRounds << " rounds of added points; the arc stays out of the library\n";
+      }
+    }
+    write_csv(out + "/between_misses.csv", {"arc", "table", "slew_ps", "load_ff", "table_ps", "measured_ps", "error_pct"}, misses);
+    for (const auto& c : caps)
+      std::cout << name << " pin " << c.pin << ": rise_capacitance " << format_number(c.rise_ff) << " fF, fall_capacitance "
+                << format_number(c.fall_ff) << " fF\n";
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cout << "char " << name << ": " << runs + cap_specs.size() << " runs in the last round, " << format_number(std::round(seconds * 10) / 10)
+              << " s\n";
+  }
+  return failed ? 1 : 0;
+}
+
+int cmd_liberty(int argc, char** argv) {
+  po::options_description o("tla liberty");
+  add_common(o);
+  o.add_options()("cell", po::value<std::vector<std::string>>(), "cells (default: those the catalogue marks)")(
+      "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
+      "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
+      "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
+  const auto vm = parse(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  std::map<std::string, double> area;
+  const auto header = chr::read_header_json(vm["cells"].as<std::string>() + "/" + corner + "/header.json", area);
+  std::vector<std::string> names;
+  if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
+  else
+    for (const auto& c : cat.cells)
+      if (c.characterised) names.push_back(c.name);
+
+  for (const auto& name : names) {
+    const auto& cell = cat.cell(name);
+    const std::string dir = vm["char"].as<std::string>() + "/" + corner + "/" + name;
+    const auto rows = chr::read_measurements(dir + "/measurements.csv");
+    const auto caps = chr::read_pin_caps(dir + "/pin_caps.csv");
+    const CsvTable grid = read_csv(dir + "/grid.csv");
+    const CsvTable misses = read_csv(dir + "/between_misses.csv");
+    std::set<std::string> missed;
+    for (size_t i = 0; i < misses.rows.size(); ++i) missed.insert(misses.cell(i, "arc"));
+
+    liberty::Library lib;
+    lib.name = name + "_" + corner;
+    lib.comment = "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + name +
+                  " at corner " + corner + "; header attributes as read from " + fs::path(header.path).filename().string() +
+                  ". Generated file: make lib rebuilds it, make libraries copies it to liberty/" + corner + ".";
+    for (const auto& a : chr::kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
+    lib.capacitive_load_unit = header.capacitive_load_unit;
+    lib.voltage_map = header.voltage_map;
+    lib.voltage = header.number("nom_voltage");
+    lib.temperature = header.number("nom_temperature");
+    lib.process = header.number("nom_process");
+
+    liberty::Cell lc;
+    lc.name = name;
+    if (!area.count(name)) throw InputError(header.path, 0, "no area of " + name);
+    lc.area = area.at(name);
+    for (const auto& p : cell.pg_pins) lc.pg_pins.emplace_back(p.name, p.pg_type);
+    if (cell.group == "ff") {
+      lc.storage_group = "ff (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
+      lc.storage_attributes = {{"clocked_on", cell.clocked_on}, {"next_state", cell.next_state}};
+    } else if (cell.group == "latch") {
+      lc.storage_group = "latch (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
+      lc.storage_attributes = {{"enable", cell.enable}, {"data_in", cell.data_in}};
+    } else {
+      lc.clock_gating_integrated_cell = cell.clock_gating_integrated_cell;
+    }
+    for (const auto& p : cell.pins) {
+      liberty::Pin lp;
+      lp.name = p.name;
+      lp.direction = p.direction;
+      lp.clock = p.clock;
+      lp.function = p.function;
+      lp.state_function = p.state_function;
+      for (const auto& [flag, on] : p.flags) lp.flags.emplace_back(flag, on ? "true" : "false");
+      if (p.direction == "input") {
+        bool found = false;
+        for (const auto& c : caps)
+          if (c.pin == p.name) {
+            lp.rise_capacitance = c.rise_ff;
+            lp.fall_capacitance = c.fall_ff;
+            lp.capacitance = std::max(c.rise_ff, c.fall_ff);
+            found = true;
+          }
+        if (!found) throw InputError(dir + "/pin_caps.csv", 0, "no capacitance of pin " + p.name);
+      } else {
+        const auto it = header.max_capacitance.find(name);
+        if (it == header.max_capacitance.end() || !it->second.count(p.name))
+          throw InputError(header.path, 0, "no max_capacitance of " + name + "/" + p.name);
+        lp.max_capacitance = it->second.at(p.name);
+        for (const auto& arc : cell.arcs) {
+          if (arc.pin != p.name) continue;
+          if (missed.count(arc.key())) {
+            std::cout << "left out " << name << " " << arc.key() << ": its between-point check missed (" << dir << "/between_misses.csv)\n";
+            continue;
+          }
+          std::vector<double> index_1, index_2;
+          for (size_t i = 0; i < grid.rows.size(); ++i) {
+            if (grid.cell(i, "arc") != arc.key()) continue;
+            (grid.cell(i, "axis") == "index_1" ? index_1 : index_2).push_back(grid.number(i, "value"));
+          }
+          std::vector<std::string> states;
+          for (const auto& s : arc.side_states) states.push_back(s.name);
+          const auto tables = chr::arc_tables(rows, arc.key(), states, index_1, index_2);
+          liberty::Timing t;
+          t.related_pin = arc.related_pin;
+          t.timing_type = arc.timing_type;
+          t.timing_sense = arc.timing_sense;
+          t.cell_rise = tables.cell_rise;
+          t.cell_fall = tables.cell_fall;
+          t.rise_transition = tables.rise_transition;
+          t.fall_transition = tables.fall_transition;
+          lp.timings.push_back(t);
+        }
+      }
+      lc.pins.push_back(lp);
+    }
+    lib.cells.push_back(lc);
+    const std::string path = vm["out"].as<std::string>() + "/" + corner + "/" + name + ".lib";
+    write_file_atomic(path, liberty::write_library(lib));
+    std::cout << "wrote " << path << "\n";
+  }
+  return 0;
+}

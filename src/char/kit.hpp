@@ -1,0 +1,42 @@
+#pragma once
+// Kit intake: the cell's block of the kit netlist prepared for ngspice's OSDI BSIM-CMG, and the values read
+// from the shipped library's header and the LEF. Nothing of a shipped table is read.
+#include <map>
+#include <string>
+#include <vector>
+
+namespace tla::chr {
+
+// Subckt names of a kit netlist, in file order, with their port lists.
+std::map<std::string, std::vector<std::string>> subckt_ports(const std::string& netlist_text);
+
+// The cell's block and every PM_{cell}% subckt it instantiates, continuation lines joined, MOS devices renamed
+// to start with N and their W= dropped (nfin carries the width), and 1e-5 ohm straps raised to 1e-2 ohm because
+// ngspice's step control stalls on them after long quiet stretches. An absent cell or an instantiated subckt
+// that the file lacks is an InputError.
+std::string prepare_cell(const std::string& netlist_text, const std::string& netlist_path, const std::string& cell);
+
+struct ShippedHeader {
+  std::string path;
+  std::string library;                        // the shipped library's name
+  std::map<std::string, std::string> simple;  // attribute -> value as written (quotes removed)
+  std::string capacitive_load_unit;           // "1,ff"
+  std::vector<std::pair<std::string, std::string>> voltage_map;  // VDD 0.7, VSS 0, ...
+  std::map<std::string, std::map<std::string, double>> max_capacitance;  // cell -> output pin -> fF
+
+  double number(const std::string& attribute) const;  // InputError if absent or not a number
+};
+
+// The header attributes the characteriser measures by and writes again.
+extern const std::vector<std::string> kHeaderAttributes;
+
+// Reads the header (up to the first cell group) and, for the cells named, each output pin's max_capacitance.
+ShippedHeader read_shipped_header(const std::string& path, const std::vector<std::string>& cells);
+
+// Area of a MACRO from a LEF file's SIZE, in um^2.
+double lef_area(const std::string& lef_text, const std::string& lef_path, const std::string& cell);
+
+void write_header_json(const std::string& path, const ShippedHeader& header, const std::map<std::string, double>& area_um2);
+ShippedHeader read_header_json(const std::string& path, std::map<std::string, double>& area_um2);
+
+}  // namespace tla::chr

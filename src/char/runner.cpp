@@ -1,0 +1,195 @@
+#include "char/runner.hpp"
+
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <thread>
+
+#include "spice/run.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace fs = std::filesystem;
+
+namespace tla::chr {
+
+namespace {
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open");
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+std::string spec_digest(const RunSpec& spec) {
+  std::string all = spec.deck + "\n--\n" + spec.spiceinit;
+  for (const auto& path : spec.inputs) all += "\n--" + path + "\n" + slurp(path);
+  return digest_hex(all);
+}
+
+std::string lower(std::string s) {
+  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+void write_figures(const std::string& path, const std::map<std::string, double>& figures) {
+  std::vector<std::vector<std::string>> rows;
+  for (const auto& [name, value] : figures) rows.push_back({name, format_number(value)});
+  write_csv(path, {"figure", "value"}, rows);
+}
+
+}  // namespace
+
+std::string digest_hex(const std::string& text) {
+  std::uint64_t h = 1469598103934665603ULL;  // FNV-1a, 64 bits
+  for (unsigned char c : text) {
+    h ^= c;
+    h *= 1099511628211ULL;
+  }
+  char buf[17];
+  std::snprintf(buf, sizeof buf, "%016llx", static_cast<unsigned long long>(h));
+  return buf;
+}
+
+std::map<std::string, double> parse_figures(const std::string& log, const RunSpec& spec, long max_points) {
+  std::map<std::string, double> out;
+  std::vector<std::string> complaints;
+  static const std::regex figure(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s.*)?$)");
+  static const std::regex points(R"(^POINTS\s+(\S+)\s+(\S+)\s*$)");
+  std::string line;
+  std::string text = log;
+  for (auto& c : text)
+    if (c == '\r') c = '\n';
+  std::istringstream in(text);
+  bool stalled = false;
+  while (std::getline(in, line)) {
+    std::smatch m;
+    if (line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos) stalled = true;
+    if (line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos || stalled) complaints.push_back(line);
+    if (std::regex_match(line, m, points)) {
+      double n = 0, t = 0;
+      if (!parse_number(m[1], n) || !parse_number(m[2], t)) throw RunError(spec.id + ": garbled line '" + line + "'");
+      if (out.count("points")) throw RunError(spec.id + ": two POINTS lines");
+      out["points"] = n;
+      out["t_last"] = t;
+      continue;
+    }
+    if (!std::regex_match(line, m, figure)) continue;
+    // ngspice prints a measure's name in lower case
+    std::string name;
+    for (const auto& f : spec.figures)
+      if (lower(f) == lower(m[1])) name = f;
+    if (name.empty()) continue;
+    double v = 0;
+    if (!parse_number(m[2], v)) throw RunError(spec.id + ": figure " + name + " does not parse: '" + line + "'");
+    if (out.count(name)) throw RunError(spec.id + ": figure " + name + " printed twice");
+    out[name] = v;
+  }
+  std::string said;
+  for (size_t i = 0; i < complaints.size() && i < 4; ++i) said += "\n  ngspice: " + complaints[i];
+  if (stalled) throw RunError(spec.id + ": the transient stopped" + said);
+  if (!out.count("points")) throw RunError(spec.id + ": no POINTS line (the transient did not run)" + said);
+  if (out["points"] > max_points)
+    throw RunError(spec.id + ": " + format_number(out["points"]) + " time points, over the limit of " + std::to_string(max_points));
+  if (out["t_last"] * 1e12 < spec.tstop_ps * (1 - 1e-9))
+    throw RunError(spec.id + ": the run ended at " + format_number(out["t_last"] * 1e12) + " ps, short of " + format_number(spec.tstop_ps) + said);
+  for (const auto& f : spec.figures)
+    if (!out.count(f)) throw RunError(spec.id + ": no figure " + f + " (a measure failed)" + said);
+  return out;
+}
+
+std::map<std::string, double> read_figures(const std::string& folder) {
+  const CsvTable t = read_csv(folder + "/figures.csv");
+  std::map<std::string, double> out;
+  for (size_t i = 0; i < t.rows.size(); ++i) out[t.cell(i, "figure")] = t.number(i, "value");
+  return out;
+}
+
+std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
+                                                             const RunLimits& limits, const std::string& label) {
+  fs::create_directories(root);
+  std::map<std::string, std::map<std::string, double>> results;
+  std::vector<const RunSpec*> todo;
+  std::vector<std::string> digests(specs.size());
+  std::map<const RunSpec*, std::string> digest_of;
+  for (const auto& spec : specs) {
+    const std::string folder = root + "/" + spec.id;
+    const std::string d = spec_digest(spec);
+    digest_of[&spec] = d;
+    std::ifstream stamp(folder + "/inputs.digest");
+    std::string old;
+    if (stamp && std::getline(stamp, old) && old == d && fs::exists(folder + "/figures.csv")) {
+      results[spec.id] = read_figures(folder);
+      continue;
+    }
+    todo.push_back(&spec);
+  }
+  const int workers = limits.workers > 0 ? limits.workers : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
+  std::atomic<size_t> next{0}, done{0};
+  std::mutex lock;
+  std::vector<std::string> failures;
+  const auto start = std::chrono::steady_clock::now();
+  auto last_report = start;
+
+  const auto work = [&]() {
+    while (true) {
+      const size_t i = next++;
+      if (i >= todo.size()) return;
+      const RunSpec& spec = *todo[i];
+      const std::string folder = root + "/" + spec.id;
+      const std::string temp = folder + ".tmp." + std::to_string(getpid());
+      try {
+        fs::remove_all(temp);
+        fs::create_directories(temp);
+        write_file_atomic(temp + "/deck.sp", spec.deck);
+        write_file_atomic(temp + "/.spiceinit", spec.spiceinit);
+        const auto run = spice::run_ngspice(temp, "deck.sp", "ngspice.log");
+        const auto figures = parse_figures(slurp(run.log_path), spec, limits.max_points);
+        if (run.exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(run.exit_code));
+        write_figures(temp + "/figures.csv", figures);
+        write_file_atomic(temp + "/inputs.digest", digest_of.at(&spec) + "\n");
+        fs::remove_all(folder);
+        fs::rename(temp, folder);
+        std::lock_guard<std::mutex> g(lock);
+        results[spec.id] = figures;
+      } catch (const std::exception& e) {
+        std::lock_guard<std::mutex> g(lock);
+        failures.push_back(std::string(e.what()) + " (run folder " + temp + ")");
+      }
+      ++done;
+      std::lock_guard<std::mutex> g(lock);
+      const auto now = std::chrono::steady_clock::now();
+      if (now - last_report > std::chrono::seconds(10)) {
+        last_report = now;
+        std::cout << label << ": " << done << " of " << todo.size() << " runs, "
+                  << std::chrono::duration_cast<std::chrono::seconds>(now - start).count() << " s\n"
+                  << std::flush;
+      }
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int w = 0; w < workers; ++w) pool.emplace_back(work);
+  for (auto& t : pool) t.join();
+  if (!todo.empty())
+    std::cout << label << ": " << todo.size() << " runs on " << workers << " workers in "
+              << std::chrono::duration_cast<std::chrono::milliseconds>(std::chrono::steady_clock::now() - start).count() / 1000.0
+              << " s (" << specs.size() - todo.size() << " finished earlier)\n";
+  if (!failures.empty()) {
+    std::string all = std::to_string(failures.size()) + " of " + std::to_string(todo.size()) + " runs failed:";
+    for (const auto& f : failures) all += "\n" + f;
+    throw RunError(all);
+  }
+  return results;
+}
+
+}  // namespace tla::chr

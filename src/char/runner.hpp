@@ -1,0 +1,41 @@
+#pragma once
+// Run folders for ngspice: one folder a run, one worker a folder, workers = cores. A folder is written under a
+// temporary name and renamed once its figures parse, so it is whole or absent; a rerun skips a folder whose
+// inputs (deck, .spiceinit and the files it names) are unchanged.
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace tla::chr {
+
+struct RunSpec {
+  std::string id;                   // folder name
+  std::string deck;                 // deck text
+  std::string spiceinit;            // .spiceinit text
+  std::vector<std::string> inputs;  // files the deck reads; their contents are part of the digest
+  std::vector<std::string> figures; // names the run must print
+  double tstop_ps = 0;              // the run must reach it
+};
+
+struct RunLimits {
+  long max_points = 20000;  // time points a run may take
+  int workers = 0;          // 0: the cores of the machine
+};
+
+// ngspice's printed figures: "name = value" lines for the names wanted, and "POINTS n t_last". A missing or
+// repeated figure, a line that starts like a figure but does not parse, "Timestep too small", a run short of
+// tstop or over max_points is a RunError that carries ngspice's own error lines.
+std::map<std::string, double> parse_figures(const std::string& log, const RunSpec& spec, long max_points);
+
+// Runs every spec under root (skipping finished folders) and returns each run's figures by id. Failed runs are
+// collected and reported together as one RunError after the rest have run.
+std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
+                                                             const RunLimits& limits, const std::string& label);
+
+// Reads a finished folder's figures; a missing or garbled file is an InputError.
+std::map<std::string, double> read_figures(const std::string& folder);
+
+std::string digest_hex(const std::string& text);
+
+}  // namespace tla::chr

@@ -1,0 +1,129 @@
+// Characterisation decks run in ngspice: the pin-capacitance deck on a plain 1 fF capacitor, the arc deck at one
+// point against a second deck, and the time points of the grid's corner decks.
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "char/delay.hpp"
+#include "char/kit.hpp"
+#include "char/runner.hpp"
+#include "spice/deck.hpp"
+#include "spice/run.hpp"
+#include "test_util.hpp"
+
+using namespace tla;
+
+namespace {
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+class CharSim : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    dir_ = test::temp_dir("charsim");
+    cat_ = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+    const std::string kit = chr::expand_env(cat_.netlist, "test");
+    netlist_ = dir_ + "/DFFHQNx2_ASAP7_75t_R.sp";
+    std::ofstream(netlist_) << chr::prepare_cell(slurp(kit), kit, "DFFHQNx2_ASAP7_75t_R");
+    models_ = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
+    init_ = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
+    th_.vdd = 0.7;
+    th_.temp = 25;
+  }
+  void TearDown() override { std::filesystem::remove_all(dir_); }
+
+  const chr::Cell& dff() const { return cat_.cell("DFFHQNx2_ASAP7_75t_R"); }
+
+  chr::RunSpec arc_spec(double slew, double load, chr::ArcPlan& plan) const {
+    plan = chr::plan_arc(dff(), dff().arcs[0], dff().arcs[0].side_states[0], th_, slew, load);
+    chr::RunSpec spec;
+    spec.id = "arc_" + std::to_string(static_cast<int>(slew)) + "_" + std::to_string(static_cast<int>(load));
+    spec.deck = chr::arc_deck(spice::read_template(test::source_dir() + "/decks/arc_delay.sp"), plan, dff(), th_, models_, netlist_, 2);
+    spec.spiceinit = init_;
+    spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
+    spec.tstop_ps = plan.tstop_ps;
+    return spec;
+  }
+
+  std::string dir_, netlist_, models_, init_;
+  chr::Catalogue cat_;
+  chr::Thresholds th_;
+};
+
+}  // namespace
+
+// A plain 1 fF capacitor in the cell's place: charge over swing must give 1 fF on both edges.
+TEST_F(CharSim, PinCapacitanceOfAOneFemtofaradFixture) {
+  const auto plan = chr::plan_pin_cap(dff(), "D", th_, 20);
+  chr::RunSpec spec;
+  spec.id = "fixture";
+  spec.deck = chr::pin_cap_deck(spice::read_template(test::source_dir() + "/decks/pin_cap.sp"), plan, th_, models_, netlist_,
+                                "Cfixture D 0 1f", 2);
+  spec.spiceinit = init_;
+  spec.figures = {"charge_rise", "charge_fall"};
+  spec.tstop_ps = plan.tstop_ps;
+  const auto f = chr::run_all(dir_ + "/runs", {spec}, {}, "fixture").at("fixture");
+  const auto c = chr::pin_cap_of("D", f.at("charge_rise"), f.at("charge_fall"), 0.7);
+  EXPECT_NEAR(c.rise_ff, 1.0, 1e-3);
+  EXPECT_NEAR(c.fall_ff, 1.0, 1e-3);
+}
+
+// The product's deck and a second deck with its own .meas lines agree at 80 ps and 11.52 fF; rise and fall lie
+// 5 ps apart there, so a swapped edge cannot pass.
+TEST_F(CharSim, DelayAtOnePointAgainstASecondDeck) {
+  chr::ArcPlan plan;
+  const auto spec = arc_spec(80, 11.52, plan);
+  const auto r = chr::arc_result(chr::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), plan, th_);
+
+  // The second deck runs in plain batch mode: its .meas lines are read straight from ngspice's output
+  const std::string second_dir = dir_ + "/second";
+  std::filesystem::create_directories(second_dir);
+  std::ofstream(second_dir + "/deck.sp") << spice::fill(
+      spice::read_template(test::source_dir() + "/tests/cases/char/dffhqnx2_second.sp"), {{"models", models_}, {"netlist", netlist_}},
+      "dffhqnx2_second.sp");
+  std::ofstream(second_dir + "/.spiceinit") << init_;
+  const auto run = spice::run_ngspice(second_dir, "deck.sp", "ngspice.log");
+  ASSERT_EQ(run.exit_code, 0);
+  std::map<std::string, double> s;
+  const std::regex line(R"(^(second_\w+)\s+=\s+(\S+))");
+  std::istringstream log(slurp(run.log_path));
+  for (std::string l; std::getline(log, l);) {
+    std::smatch m;
+    if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
+  }
+  ASSERT_EQ(s.size(), 4u) << "a .meas of the second deck failed";
+  std::cout << "arc deck: rise " << r.delay_ps[0] << " ps, fall " << r.delay_ps[1] << " ps; second deck: rise "
+            << s.at("second_rise_delay") * 1e12 << " ps, fall " << s.at("second_fall_delay") * 1e12 << " ps\n";
+  EXPECT_EQ(plan.events[0].edge, "rise");
+  EXPECT_NEAR(r.delay_ps[0], s.at("second_rise_delay") * 1e12, 0.5);
+  EXPECT_NEAR(r.delay_ps[1], s.at("second_fall_delay") * 1e12, 0.5);
+  EXPECT_NEAR(r.transition_ps[0], s.at("second_rise_slew") * 1e12, 0.5);
+  EXPECT_NEAR(r.transition_ps[1], s.at("second_fall_slew") * 1e12, 0.5);
+  EXPECT_GT(std::abs(r.delay_ps[0] - r.delay_ps[1]), 2.0);
+}
+
+// The grid's extreme decks stay under a fixed count of time points.
+TEST_F(CharSim, CornerDecksStayUnderTheTimePointCount) {
+  constexpr long kPoints = 5000;
+  std::vector<chr::RunSpec> specs;
+  std::vector<chr::ArcPlan> plans(2);
+  specs.push_back(arc_spec(5, 1.44, plans[0]));
+  specs.push_back(arc_spec(320, 92.16, plans[1]));
+  chr::RunLimits limits;
+  limits.max_points = kPoints;
+  const auto f = chr::run_all(dir_ + "/runs", specs, limits, "corners");
+  for (const auto& spec : specs) {
+    std::cout << spec.id << ": " << f.at(spec.id).at("points") << " time points\n";
+    EXPECT_LE(f.at(spec.id).at("points"), kPoints);
+  }
+}

@@ -1,0 +1,228 @@
+// Characterisation bookkeeping: the slowest side state, tables from measurements, the between-point check, pin
+// capacitance from charge, the event checks of an arc run, and the parse of what ngspice printed.
+#include <gtest/gtest.h>
+
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "char/delay.hpp"
+#include "char/runner.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+
+chr::Thresholds thresholds() {
+  chr::Thresholds t;
+  t.vdd = 0.7;
+  t.temp = 25;
+  return t;
+}
+
+// Measurements of arc A-Y at two slews and two loads, side states s0 and s1, with s1 slower on rise only.
+std::vector<chr::Measurement> rows(double s1_extra) {
+  std::vector<chr::Measurement> out;
+  for (double slew : {10.0, 20.0, 15.0})
+    for (double load : {1.0, 2.0, 1.5})
+      for (const std::string state : {"s0", "s1"}) {
+        const double rise = 10 + slew + 10 * load + (state == "s1" ? s1_extra : 0);
+        const double fall = 12 + slew + 8 * load;
+        out.push_back({"A-Y", state, slew, load, 1, "rise", rise, 2 * rise});
+        out.push_back({"A-Y", state, slew, load, 2, "fall", fall, 2 * fall});
+      }
+  return out;
+}
+
+}  // namespace
+
+TEST(Slowest, PicksTheLargerInBothOrders) {
+  EXPECT_EQ(chr::slowest({{"a", 1.0}, {"b", 2.0}}).side_state, "b");
+  EXPECT_EQ(chr::slowest({{"a", 2.0}, {"b", 1.0}}).side_state, "a");
+  EXPECT_DOUBLE_EQ(chr::slowest({{"a", 2.0}, {"b", 1.0}}).value, 2.0);
+  EXPECT_THROW(chr::slowest({}), InputError);
+}
+
+TEST(ArcTables, EachEntryIsTheSlowestSideState) {
+  for (double extra : {3.0, -3.0}) {
+    const auto t = chr::arc_tables(rows(extra), "A-Y", {"s0", "s1"}, {10, 20}, {1, 2});
+    const double slow = std::max(0.0, extra);
+    EXPECT_DOUBLE_EQ(t.cell_rise.values[1][0], 10 + 20 + 10 + slow);
+    EXPECT_DOUBLE_EQ(t.rise_transition.values[1][0], 2 * (10 + 20 + 10 + slow));
+    EXPECT_DOUBLE_EQ(t.cell_fall.values[0][1], 12 + 10 + 16);
+  }
+}
+
+TEST(ArcTables, RefusesAMissingSideState) {
+  auto r = rows(0);
+  r.erase(r.begin());  // s0 rise at slew 10, load 1
+  EXPECT_THROW(chr::arc_tables(r, "A-Y", {"s0", "s1"}, {10, 20}, {1, 2}), InputError);
+}
+
+// The measurements are linear in slew and load, so a midpoint's lookup equals its measurement; one moved just
+// past the bound must be a miss and one just inside must not. The fall delay there (39 ps) is under the 1 ps
+// bound; the rise transition (80 ps) is under the 2.5% one.
+TEST(Between, JustPastTheBoundIsAMiss) {
+  const auto check = [](const std::string& edge, bool transition, double shift) {
+    auto r = rows(0);
+    for (auto& m : r)
+      if (m.slew_ps == 15 && m.load_ff == 1.5 && m.edge == edge) (transition ? m.transition_ps : m.delay_ps) += shift;
+    const auto t = chr::arc_tables(r, "A-Y", {"s0", "s1"}, {10, 20}, {1, 2});
+    return chr::check_between(t, r, "A-Y", {"s0", "s1"}, 2.5, 1.0);
+  };
+  EXPECT_EQ(check("fall", false, 1.01).misses.size(), 1u);
+  EXPECT_EQ(check("fall", false, 0.99).misses.size(), 0u);
+  EXPECT_EQ(check("rise", true, 2.06).misses.size(), 1u);
+  EXPECT_EQ(check("rise", true, 2.04).misses.size(), 0u);
+  const auto c = check("fall", false, 1.01);
+  EXPECT_EQ(c.misses[0].table, "cell_fall");
+  EXPECT_NEAR(c.error_max_ps, 1.01, 1e-9);
+  EXPECT_NEAR(c.error_max_pct, 1.01 / 40.01 * 100, 1e-9);
+}
+
+TEST(Between, Midpoints) { EXPECT_EQ(chr::midpoints({5, 10, 20}), (std::vector<double>{7.5, 15})); }
+
+TEST(PinCap, ChargeOverSwingAndItsSign) {
+  // 0.7 fC into the pin on the rise (the source's current integrates negative), 0.63 fC back on the fall
+  const auto c = chr::pin_cap_of("D", -0.7e-15, 0.63e-15, 0.7);
+  EXPECT_NEAR(c.rise_ff, 1.0, 1e-12);
+  EXPECT_NEAR(c.fall_ff, 0.9, 1e-12);
+  EXPECT_THROW(chr::pin_cap_of("D", 0.7e-15, 0.63e-15, 0.7), RunError);
+  EXPECT_THROW(chr::pin_cap_of("D", -0.7e-15, -0.63e-15, 0.7), RunError);
+}
+
+TEST(Thresholds, RampFromTheTableSlew) {
+  auto t = thresholds();
+  EXPECT_DOUBLE_EQ(t.ramp_ps(80, true), 100);  // 10-90% of 80 ps: a 100 ps ramp
+  t.slew_lower_fall_pct = 30;
+  t.slew_upper_fall_pct = 70;
+  t.slew_derate = 0.5;
+  EXPECT_DOUBLE_EQ(t.ramp_ps(80, false), 400);  // 30-70% measured 160 ps, derated to 80
+}
+
+TEST(PlanArc, FlipFlopEdgesAndWrittenState) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dff = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto p = chr::plan_arc(dff, dff.arcs[0], dff.arcs[0].side_states[0], thresholds(), 80, 11.52);
+  EXPECT_EQ(p.events[0].edge, "rise");
+  EXPECT_EQ(p.events[1].edge, "fall");
+  EXPECT_TRUE(p.events[0].related_rise);
+  // QN rises when D = 0 is captured: D is written high first, low before event 1, high again before event 2
+  const auto& d = p.inputs.at("D").points;
+  EXPECT_DOUBLE_EQ(d.front().second, 0.7);
+  double at_event_1 = -1, at_event_2 = -1;
+  for (const auto& [t, v] : d) {
+    if (t <= p.events[0].t_ps) at_event_1 = v;
+    if (t <= p.events[1].t_ps) at_event_2 = v;
+  }
+  EXPECT_DOUBLE_EQ(at_event_1, 0);
+  EXPECT_DOUBLE_EQ(at_event_2, 0.7);
+  // the slave starts at IQ = 1, the state the write makes
+  EXPECT_DOUBLE_EQ(p.initial.at("N_M11_g"), 0.7);
+  EXPECT_DOUBLE_EQ(p.initial.at("N_M9_g"), 0);
+  EXPECT_GT(p.events[1].t_ps, p.events[0].end_ps);
+  EXPECT_GT(p.tstop_ps, p.events[1].end_ps);
+}
+
+TEST(PlanArc, NegativeEdgeFlopIdlesHigh) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dff = cat.cell("DFFLQx4_ASAP7_75t_R");
+  const auto p = chr::plan_arc(dff, dff.arcs[0], dff.arcs[0].side_states[0], thresholds(), 80, 11.52);
+  EXPECT_FALSE(p.events[0].related_rise);
+  EXPECT_DOUBLE_EQ(p.inputs.at("CLK").points.front().second, 0.7);
+  EXPECT_DOUBLE_EQ(p.inputs.at("D").points.front().second, 0);  // Q = D: written low before Q rises
+}
+
+TEST(PlanArc, ScanFlopCapturesThroughTheSelectedPin) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& sdf = cat.cell("SDFHx1_ASAP7_75t_R");
+  for (const auto& side : sdf.arcs[0].side_states) {
+    const auto p = chr::plan_arc(sdf, sdf.arcs[0], side, thresholds(), 20, 2);
+    const std::string capture = side.pins.at("D") == "capture" ? "D" : "SI";
+    EXPECT_GT(p.inputs.at(capture).points.size(), 1u) << side.name;
+    const std::string held = capture == "D" ? "SI" : "D";
+    EXPECT_EQ(p.inputs.at(held).points.size(), 1u) << side.name;
+  }
+}
+
+TEST(ArcResult, EventChecksJustPastTheirLimits) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dff = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto p = chr::plan_arc(dff, dff.arcs[0], dff.arcs[0].side_states[0], thresholds(), 80, 11.52);
+  std::map<std::string, double> f = {{"points", 900},      {"delay_1", 105e-12}, {"transition_1", 67e-12},
+                                     {"before_1", 0.0},    {"after_1", 0.7},     {"delay_2", 110e-12},
+                                     {"transition_2", 62e-12}, {"before_2", 0.7}, {"after_2", 0.0}};
+  const auto r = chr::arc_result(f, p, thresholds());
+  EXPECT_DOUBLE_EQ(r.delay_ps[0], 105);
+  EXPECT_DOUBLE_EQ(r.transition_ps[1], 62);
+  auto g = f;
+  g["before_1"] = 0.0701;  // more than 10% of vdd from the rail it should start at
+  EXPECT_THROW(chr::arc_result(g, p, thresholds()), RunError);
+  g = f;
+  g["before_1"] = 0.0699;
+  EXPECT_NO_THROW(chr::arc_result(g, p, thresholds()));
+  g = f;
+  g["after_2"] = 0.0141;  // not settled within 2% of vdd
+  EXPECT_THROW(chr::arc_result(g, p, thresholds()), RunError);
+  g = f;
+  g["after_2"] = 0.0139;
+  EXPECT_NO_THROW(chr::arc_result(g, p, thresholds()));
+  g = f;
+  g.erase("transition_2");
+  EXPECT_THROW(chr::arc_result(g, p, thresholds()), RunError);
+}
+
+TEST(Figures, ParsesWhatNgspicePrinted) {
+  chr::RunSpec spec;
+  spec.id = "t";
+  spec.figures = {"delay_1", "before_1"};
+  spec.tstop_ps = 1000;
+  const std::string good =
+      "Reference value :  1e-10\rReference value :  2e-10\nPOINTS 869 1.0E-09\n"
+      "delay_1             =  1.055547e-10 targ=  5.1e-10 trig=  4.5e-10\nbefore_1 = 1.2e-05\n";
+  const auto f = chr::parse_figures(good, spec, 20000);
+  EXPECT_DOUBLE_EQ(f.at("delay_1"), 1.055547e-10);
+  EXPECT_DOUBLE_EQ(f.at("points"), 869);
+}
+
+TEST(Figures, RefusesAFailedMeasureAndGarbledOutput) {
+  chr::RunSpec spec;
+  spec.id = "t";
+  spec.figures = {"delay_1", "before_1"};
+  spec.tstop_ps = 1000;
+  const std::string head = "POINTS 869 1.0E-09\n";
+  const std::string failed = head + "Error: measure  delay_1  trig(TARG) : out of interval\nbefore_1 = 1.2e-05\n";
+  try {
+    chr::parse_figures(failed, spec, 20000);
+    FAIL();
+  } catch (const RunError& e) {
+    EXPECT_NE(std::string(e.what()).find("out of interval"), std::string::npos);
+  }
+  EXPECT_THROW(chr::parse_figures(head + "delay_1 = 1.0e-1x\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(chr::parse_figures(head + "delay_1 = 1e-10\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(chr::parse_figures("delay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);  // no POINTS
+  EXPECT_THROW(chr::parse_figures("POINTS 869 0.9E-09\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(chr::parse_figures(head + "doAnalyses: TRAN:  Timestep too small\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000),
+               RunError);
+}
+
+TEST(Figures, TimePointsJustPastTheLimit) {
+  chr::RunSpec spec;
+  spec.id = "t";
+  spec.figures = {"x"};
+  spec.tstop_ps = 1000;
+  EXPECT_NO_THROW(chr::parse_figures("POINTS 20000 1.0E-09\nx = 1\n", spec, 20000));
+  EXPECT_THROW(chr::parse_figures("POINTS 20001 1.0E-09\nx = 1\n", spec, 20000), RunError);
+}
+
+TEST(Measurements, RefuseAGarbledFile) {
+  const std::string dir = test::temp_dir("measurements");
+  chr::write_measurements(dir + "/m.csv", rows(0));
+  EXPECT_EQ(chr::read_measurements(dir + "/m.csv").size(), rows(0).size());
+  test::write_temp(dir, "bad.csv", "arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,up,20,40\n");
+  EXPECT_THROW(chr::read_measurements(dir + "/bad.csv"), InputError);
+  test::write_temp(dir, "neg.csv", "arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,rise,-2,40\n");
+  EXPECT_THROW(chr::read_measurements(dir + "/neg.csv"), InputError);
+  EXPECT_THROW(chr::read_measurements(dir + "/absent.csv"), InputError);
+  std::filesystem::remove_all(dir);
+}

@@ -1,0 +1,107 @@
+// Kit intake: the prepared netlist, an absent cell, the shipped header and its copy in a written library, LEF area.
+#include <gtest/gtest.h>
+
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "char/catalogue.hpp"
+#include "char/kit.hpp"
+#include "liberty/writer.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+std::string kit_netlist() { return chr::expand_env("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp", "test"); }
+std::string shipped() { return chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"); }
+
+}  // namespace
+
+TEST(Kit, PreparesTheBlockAndItsParasiticSubckts) {
+  const std::string text = chr::prepare_cell(slurp(kit_netlist()), kit_netlist(), "DFFHQNx2_ASAP7_75t_R");
+  // 15 PM_ subckts and the block itself
+  EXPECT_EQ(std::count(text.begin(), text.end(), '\n') > 800, true);
+  std::istringstream in(text);
+  std::string line;
+  int subckts = 0, devices = 0, straps = 0;
+  while (std::getline(in, line)) {
+    if (line.rfind(".subckt", 0) == 0) ++subckts;
+    if (!line.empty() && (line[0] == 'M' || line[0] == 'm')) ADD_FAILURE() << "a device still named M: " << line;
+    if (line.rfind("NM", 0) == 0) {
+      ++devices;
+      EXPECT_EQ(line.find(" W="), std::string::npos) << line;
+      EXPECT_NE(line.find("nfin="), std::string::npos) << line;
+    }
+    if (std::regex_search(line, std::regex(R"(^r\S+ \S+ \S+ 1e-2 )"))) ++straps;
+    EXPECT_EQ(line.find(" 1e-05 "), std::string::npos) << line;
+  }
+  EXPECT_EQ(subckts, 16);
+  EXPECT_EQ(devices, 26);
+  EXPECT_EQ(straps, 3);
+}
+
+TEST(Kit, RefusesAnAbsentCell) {
+  EXPECT_THROW(chr::prepare_cell(slurp(kit_netlist()), kit_netlist(), "NOCELLx1_ASAP7_75t_R"), InputError);
+  EXPECT_EQ(chr::subckt_ports(slurp(kit_netlist())).count("NOCELLx1_ASAP7_75t_R"), 0u);
+}
+
+TEST(Kit, RefusesASubcktTheFileLacks) {
+  const std::string text =
+      ".subckt CELLx1 VSS VDD A Y\nx_PM_CELLx1%A vss A N_1 PM_CELLx1%A\nM0 Y N_1 VSS VSS nmos_rvt L=2e-08 W=2.7e-08 nfin=1\n.ends\n";
+  EXPECT_THROW(chr::prepare_cell(text, "t.sp", "CELLx1"), InputError);
+}
+
+TEST(Kit, ReadsTheShippedHeaderAndMaxCapacitance) {
+  const auto h = chr::read_shipped_header(shipped(), {"DFFHQNx2_ASAP7_75t_R", "DFFLQx4_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"});
+  EXPECT_EQ(h.simple.at("time_unit"), "1ps");
+  EXPECT_DOUBLE_EQ(h.number("nom_voltage"), 0.7);
+  EXPECT_DOUBLE_EQ(h.number("slew_lower_threshold_pct_rise"), 10);
+  EXPECT_EQ(h.capacitive_load_unit, "1,ff");
+  EXPECT_DOUBLE_EQ(h.max_capacitance.at("DFFHQNx2_ASAP7_75t_R").at("QN"), 92.16);
+  EXPECT_DOUBLE_EQ(h.max_capacitance.at("DFFLQx4_ASAP7_75t_R").at("Q"), 184.32);
+  EXPECT_DOUBLE_EQ(h.max_capacitance.at("SDFHx1_ASAP7_75t_R").at("QN"), 46.08);
+  EXPECT_THROW(chr::read_shipped_header(shipped(), {"NOCELLx1_ASAP7_75t_R"}), InputError);
+}
+
+TEST(Kit, RefusesAHeaderWithoutAThreshold) {
+  const std::string dir = test::temp_dir("kit");
+  std::string text = "library (x) {\n  time_unit : \"1ps\";\n  capacitive_load_unit (1,ff);\n}\n";
+  EXPECT_THROW(chr::read_shipped_header(test::write_temp(dir, "x.lib", text), {}), InputError);
+  std::filesystem::remove_all(dir);
+}
+
+// The written library's header equals the shipped one on every attribute the characteriser reads.
+TEST(Kit, WrittenHeaderEqualsTheShippedOne) {
+  const auto h = chr::read_shipped_header(shipped(), {});
+  liberty::Library lib;
+  lib.name = "header_test";
+  lib.comment = "test";
+  for (const auto& a : chr::kHeaderAttributes) lib.attributes.emplace_back(a, h.simple.at(a));
+  lib.capacitive_load_unit = h.capacitive_load_unit;
+  lib.voltage_map = h.voltage_map;
+  lib.voltage = h.number("nom_voltage");
+  lib.temperature = h.number("nom_temperature");
+  const std::string dir = test::temp_dir("header");
+  const auto written = chr::read_shipped_header(test::write_temp(dir, "w.lib", liberty::write_library(lib)), {});
+  for (const auto& a : chr::kHeaderAttributes) EXPECT_EQ(written.simple.at(a), h.simple.at(a)) << a;
+  EXPECT_EQ(written.capacitive_load_unit, h.capacitive_load_unit);
+  EXPECT_EQ(written.voltage_map, h.voltage_map);
+  std::filesystem::remove_all(dir);
+}
+
+TEST(Kit, AreaFromTheLef) {
+  const std::string lef = "MACRO AAx1\n  SIZE 1.134 BY 0.27 ;\nEND AAx1\nMACRO BBx1\n  CLASS CORE ;\nEND BBx1\n";
+  EXPECT_NEAR(chr::lef_area(lef, "t.lef", "AAx1"), 0.30618, 1e-12);
+  EXPECT_THROW(chr::lef_area(lef, "t.lef", "BBx1"), InputError);
+  EXPECT_THROW(chr::lef_area(lef, "t.lef", "CCx1"), InputError);
+}

@@ -1,0 +1,36 @@
+// Liberty expressions: operators, precedence, unknown names and garbled text.
+#include <gtest/gtest.h>
+
+#include "char/logic.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+TEST(Logic, OperatorsAndPrecedence) {
+  const std::map<std::string, bool> v = {{"D", true}, {"SE", false}, {"SI", false}};
+  EXPECT_TRUE(chr::evaluate("D", v));
+  EXPECT_FALSE(chr::evaluate("!D", v));
+  EXPECT_FALSE(chr::evaluate("D'", v));
+  EXPECT_TRUE(chr::evaluate("(SE * SI) + (!SE * D)", v));
+  EXPECT_TRUE(chr::evaluate("SE & SI | D", v));   // and binds tighter than or
+  EXPECT_FALSE(chr::evaluate("SE & (SI | D)", v));
+  EXPECT_TRUE(chr::evaluate("D ^ SE", v));
+  EXPECT_FALSE(chr::evaluate("D SE", v));         // a space is an and
+  EXPECT_TRUE(chr::evaluate("1", {}));
+}
+
+TEST(Logic, ScanFlopNextStateSelectsByScanEnable) {
+  for (int se = 0; se < 2; ++se)
+    for (int si = 0; si < 2; ++si)
+      for (int d = 0; d < 2; ++d)
+        EXPECT_EQ(chr::evaluate("(SE * SI) + (!SE * D)", {{"SE", se}, {"SI", si}, {"D", d}}), se ? si == 1 : d == 1);
+}
+
+TEST(Logic, RefusesUnknownNamesAndGarbledText) {
+  EXPECT_THROW(chr::evaluate("D * Q", {{"D", true}}), InputError);
+  EXPECT_THROW(chr::evaluate("(D", {{"D", true}}), InputError);
+  EXPECT_THROW(chr::evaluate("D +", {{"D", true}}), InputError);
+  EXPECT_THROW(chr::evaluate("D ) ", {{"D", true}}), InputError);
+  EXPECT_THROW(chr::check_names("CLK & IQ", {"CLK"}, "cat.json"), InputError);
+  EXPECT_NO_THROW(chr::check_names("CLK & IQ", {"CLK", "IQ"}, "cat.json"));
+}

@@ -8,8 +8,10 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 
 ## The two commands
 
-    make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report
-    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, signoff runs
+    make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
+                   # and the cells characterised into Liberty
+    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, the cells
+                   # characterised afresh, signoff runs
 
 `bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
 `make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
@@ -17,8 +19,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 ## Tools the project needs
 
 - `signoff` (on the machine, at /opt/signoff): the project's sign-off. `make check` runs
-  `signoff run signoff/elmore.toml` (and the cell library's configuration, as it lands). Its last line is the
-  verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
+  `signoff run signoff/elmore.toml` and `signoff run signoff/asap7_seq_r.toml`. Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
   $PDK_ROOT (/opt/pdk) and the ASAP7 platform of the flow in $FLOW_HOME (/opt/orfs/flow), where they lie.
 - Debian packages, installed by .ci/run: cmake g++ make libeigen3-dev libboost-dev
@@ -36,8 +38,29 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
 | `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
+| `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
+| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
+| `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+
+## Cells
+
+The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
+their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
+the Liberty writer for the cells the catalogue marks as characterised. Only DFFHQNx2_ASAP7_75t_R is marked now,
+and CI rebuilds it afresh on every run. The other five cells are listed in signoff/pending.
+
+Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
+and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
+header's thresholds and slew derate, is the index_1 value. index_1 runs from 5 to 320 ps and index_2 from
+max_capacitance/64 to max_capacitance, in x2 steps. Every midpoint of the grid is simulated too, and where the
+table misses it by more than 2.5% and 1 ps, the grid gets that point (at most two rounds). Pin capacitance is
+charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
+the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
+
+signoff/asap7_seq_r.toml judges build/lib/tt against fresh ngspice runs of the same prepared netlists, holds
+liberty/tt equal to build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser).
 
 ## What is not met yet
 
-signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. docs/review.md maps each
+signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. doc/design_review.rst maps each
 finding of the design review to its test or run.
