@@ -21,13 +21,14 @@ test: build
 
 # The case set, regenerated from seed 1 into build/; a unit test holds it equal to tests/cases/rc.
 cases: build
+	rm -rf $(BUILD)/cases/rc
 	$(TLA) trees --seed 1 --out $(BUILD)/cases/rc
 
 # The proof bench: Elmore delays from the SPEF, one ngspice session over NAME.sp, the own checks.
 proof: cases
 	$(TLA) elmore --check --cases $(BUILD)/cases/rc
 	$(TLA) prove --cases $(BUILD)/cases/rc
-	$(TLA) check proof || [ $$? -eq 1 ]
+	$(TLA) check proof --cases $(BUILD)/cases/rc || [ $$? -eq 1 ]
 
 # OpenSTA reads every tree's Verilog and SPEF; any warning fails (tla check sta).
 sta-read: cases

@@ -2,8 +2,8 @@
 * Placeholders:
 *   step_dir  directory holding the filled per-tree decks, named <tree>.step.sp
 *   trees     tree names, space separated, in run order
-* Run: OMP_NUM_THREADS=1 ngspice -b rc_session.sp   (results on stdout; parse POINTS/RESULT/END lines)
-* A tree without its END line was not measured (ngspice stopped inside it): all its sinks fail.
+* Run: OMP_NUM_THREADS=1 ngspice -b -o ngspice.log rc_session.sp; -o keeps ngspice's own messages in
+* order with the printed lines, so each message lands inside its tree's BEGIN ... END.
 * A missing <tree>.step.sp or NAME.sp is fatal to the whole process (exit 1): check the files before the run.
 .title rc_session step-drive proof
 .control
@@ -11,7 +11,7 @@ foreach tree {trees}
   echo "BEGIN $tree"
   * {$tree} not $tree: ngspice reads $tree.step.sp as one variable name
   source {step_dir}/{$tree}.step.sp
-  * free the circuit and its tran plot so memory stays flat over thousands of trees
+  * free the circuit and its tran plots so memory stays flat over thousands of trees
   remcirc
   destroy all
 end

@@ -163,12 +163,16 @@ int cmd_check(int argc, char** argv) {
   if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
-      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements");
+      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the NAME.sp that were measured");
   const auto vm = parse(argc - 1, argv + 1, o,
-                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured "
-                        "or an input is missing or garbled.");
+                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
+                        "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
   const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  const auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
+  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
+  spice::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
   const auto r = spice::check_proof(elmore, measured);
   for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";

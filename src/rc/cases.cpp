@@ -1,10 +1,15 @@
 #include "rc/cases.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <sstream>
+#include <stdexcept>
 
+#include "rc/elmore.hpp"
 #include "util/error.hpp"
 
 namespace tla::rc {
@@ -20,6 +25,8 @@ double Rng::uniform(double lo, double hi) {
   const double u = static_cast<double>(next() >> 11) * (1.0 / 9007199254740992.0);  // 53 bits
   return lo + (hi - lo) * u;
 }
+
+double Rng::log_uniform(double lo, double hi) { return std::exp(uniform(std::log(lo), std::log(hi))); }
 
 int Rng::integer(int lo, int hi) {
   return lo + static_cast<int>(next() % static_cast<std::uint64_t>(hi - lo + 1));
@@ -74,6 +81,7 @@ class Gen {
     return k;
   }
   int resistor(int parent, double r_ohm) { return add_node(parent, r_ohm); }
+  void capacitor(int k, double c_ff) { c_wire_[k] += c_ff; }
   void sink(int k, double c_pin_ff) {
     sink_[k] = 1;
     pin_[k] = c_pin_ff;
@@ -221,6 +229,66 @@ Tree near_driver(int nodes, int index, const std::vector<Layer>& layers, bool st
   return g.tree();
 }
 
+// The E9 tree: a sink 0.5 um of M7 past the driver's neighbour, beside a trunk of 36 segments of 20 um M2
+// from that neighbour. Most of the sink's m1 is the drop across its segment while the trunk charges, so a
+// run that stops at the sink's own 25 T_D cuts its moment off.
+Tree beside_trunk(const std::vector<Layer>& layers) {
+  Gen g("unbal_39_e9");
+  const Layer& m2 = layers[0];
+  const Layer& m7 = layers[5];
+  const int neighbour = g.segment(0, m7, 0.5);
+  g.sink(g.segment(neighbour, m7, 0.5), 0.3);
+  int k = neighbour;
+  for (int i = 0; i < 36; ++i) k = g.segment(k, m2, 20.0);
+  g.sink(k, 2.0);
+  return g.tree();
+}
+
+// Random wide spread: each node hangs on the driver one time in five, else on a node drawn from those
+// before it, through R log-uniform over 1 ohm to 20 kohm, and carries C log-uniform over 0.01 to 100 fF;
+// every leaf is a sink with a pin of the same range. Such draws seldom span more than 1e7 in T_D, so the
+// first draw whose span reaches min_span is kept.
+Tree wide_spread(int nodes, int index, double min_span, Rng& rng) {
+  for (int draw = 0; draw < 100000; ++draw) {
+    Gen g("wide_" + two(nodes) + "_w" + std::to_string(index));
+    std::vector<int> children(1, 0);
+    for (int i = 1; i < nodes; ++i) {
+      const int p = rng.integer(0, 4) == 0 ? 0 : rng.integer(0, g.size() - 1);
+      const int k = g.resistor(p, rng.log_uniform(1.0, 20e3));
+      g.capacitor(k, rng.log_uniform(0.01, 100.0));
+      ++children[p];
+      children.push_back(0);
+    }
+    for (int k = 1; k < g.size(); ++k)
+      if (children[k] == 0) g.sink(k, rng.log_uniform(0.01, 100.0));
+    Tree t = g.tree();
+    double td_min = std::numeric_limits<double>::infinity(), td_max = 0;
+    for (const auto& d : elmore(t)) {
+      td_min = std::min(td_min, d.td_ps);
+      td_max = std::max(td_max, d.td_ps);
+    }
+    if (td_max >= min_span * td_min) return t;
+  }
+  throw std::runtime_error("no random tree of " + std::to_string(nodes) + " nodes spans " + std::to_string(min_span) +
+                           " in T_D within 100000 draws");
+}
+
+// A shielded sink: a short trunk of 0.5 to 2 um M2 segments to a branch node, a sink behind 1 to 5 ohm
+// there, and beside it a branch behind 20 kohm to 10 Mohm leading to a chain of 20 um M2 segments. The
+// branch's charge makes most of the sink's T_D but reaches it late, so its t50 lies far below T_D,min/10.
+Tree shielded(int trunk_segments, int branch_segments, int index, Draw& d) {
+  const int nodes = 1 + trunk_segments + 1 + 1 + branch_segments;
+  Gen g("shield_" + two(nodes) + "_h" + std::to_string(index));
+  const Layer& m2 = d.layers[0];
+  int a = 0;
+  for (int i = 0; i < trunk_segments; ++i) a = g.segment(a, m2, d.rng.uniform(0.5, 2.0));
+  g.sink(g.resistor(a, d.rng.log_uniform(1.0, 5.0)), d.pin());
+  int k = g.resistor(a, d.rng.log_uniform(20e3, 10e6));
+  for (int i = 0; i < branch_segments; ++i) k = g.segment(k, m2, 20.0);
+  g.sink(k, d.pin());
+  return g.tree();
+}
+
 }  // namespace
 
 std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers) {
@@ -243,6 +311,11 @@ std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layer
   out.push_back(near_driver(6, 1, layers, false));
   out.push_back(near_driver(20, 2, layers, false));
   out.push_back(near_driver(32, 3, layers, true));
+  out.push_back(beside_trunk(layers));
+  out.push_back(wide_spread(40, 1, 5e7, rng));
+  out.push_back(wide_spread(300, 2, 1e9, rng));
+  out.push_back(shielded(2, 8, 1, d));
+  out.push_back(shielded(3, 16, 2, d));
   // rc1: one resistor (20 um of M2) and one capacitor (the sink pin); it serves the constants.
   Gen g("rc1");
   g.sink(g.resistor(0, layers[0].r_ohm_per_um * 20.0), 2.0);

@@ -28,7 +28,8 @@ class Rng {
  public:
   explicit Rng(std::uint64_t seed) : state_(seed) {}
   std::uint64_t next();
-  double uniform(double lo, double hi);  // [lo, hi)
+  double uniform(double lo, double hi);      // [lo, hi)
+  double log_uniform(double lo, double hi);  // [lo, hi), uniform in log
   int integer(int lo, int hi);           // [lo, hi]
  private:
   std::uint64_t state_;

@@ -96,6 +96,8 @@ std::string tree_family(const std::string& name) {
   if (starts("chain_")) return "chain";
   if (starts("bal2_") || starts("bal3_")) return "balanced";
   if (starts("unbal_")) return "unbalanced";
+  if (starts("wide_")) return "wide";
+  if (starts("shield_")) return "shielded";
   if (name == "rc1") return "single";
   return "other";
 }

@@ -34,7 +34,8 @@ struct ElmoreWorkspace {
 // As elmore(), into out (cleared first), with the arrays of work.
 void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>& out);
 
-// The family of a tree by its name: chain_, bal2_/bal3_ (balanced), unbal_ (unbalanced), rc1 (single).
+// The family of a tree by its name: chain_, bal2_/bal3_ (balanced), unbal_ (unbalanced), wide_ (random
+// wide spread), shield_ (shielded), rc1 (single).
 std::string tree_family(const std::string& name);
 
 }  // namespace tla::rc

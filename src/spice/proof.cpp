@@ -3,9 +3,11 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <optional>
 #include <sstream>
 
 #include "util/csv.hpp"
+#include "util/digest.hpp"
 #include "util/error.hpp"
 
 namespace tla::spice {
@@ -13,7 +15,9 @@ namespace tla::spice {
 const std::vector<std::string> kElmoreColumns = {
     "net", "sink", "depth", "branch_nodes", "family", "nodes", "T_D_ps", "T_int_ps", "T_ext_ps",
     "t50_est_ps", "t1090_est_ps", "m2_ps2", "c_total_ff"};
-const std::vector<std::string> kMeasuredColumns = {"net", "sink", "status", "points", "m1_ps", "t50_ps", "t10_ps", "t90_ps"};
+const std::vector<std::string> kMeasuredColumns = {"net",    "sink",   "status", "points", "t_r_ps",
+                                                   "stages", "m1_ps",  "t50_ps", "t10_ps", "t90_ps",
+                                                   "deck",   "deck_sha256", "sp_sha256"};
 
 std::vector<ElmoreRow> read_elmore_csv(const std::string& path) {
   const CsvTable t = read_csv(path);
@@ -50,6 +54,11 @@ std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
     r.status = t.cell(i, "status");
     if (r.net.empty() || r.sink.empty() || r.status.empty()) throw InputError(path, t.lines[i], "empty net, sink or status");
     r.points = static_cast<long>(t.number(i, "points"));
+    r.t_r_ps = t.number(i, "t_r_ps");
+    r.stages = static_cast<int>(t.number(i, "stages"));
+    r.deck = t.cell(i, "deck");
+    r.deck_sha256 = t.cell(i, "deck_sha256");
+    r.sp_sha256 = t.cell(i, "sp_sha256");
     if (r.status == "ok") {
       r.m1_ps = t.number(i, "m1_ps");
       r.t50_ps = t.number(i, "t50_ps");
@@ -57,6 +66,9 @@ std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
       r.t90_ps = t.number(i, "t90_ps");
       if (!(r.m1_ps > 0) || !(r.t50_ps > 0) || !(r.t90_ps > r.t10_ps))
         throw InputError(path, t.lines[i], "an ok row whose m1, t50 or t10-90 is not positive");
+      if (!(r.t_r_ps > 0) || r.stages < 1) throw InputError(path, t.lines[i], "an ok row without its ramp or stages");
+      if (r.deck.empty() || r.deck_sha256.size() != 64 || r.sp_sha256.size() != 64)
+        throw InputError(path, t.lines[i], "an ok row that does not name its deck and the digests of its inputs");
     } else {
       for (const char* c : {"m1_ps", "t50_ps", "t10_ps", "t90_ps"})
         if (!t.cell(i, c).empty()) throw InputError(path, t.lines[i], std::string("an unmeasured row carries ") + c);
@@ -67,13 +79,42 @@ std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
 }
 
 void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>& rows) {
+  // ngspice's messages travel in the status: the file has no quoting, so commas become semicolons.
+  const auto plain = [](std::string s) {
+    for (char& c : s)
+      if (c == ',') c = ';';
+      else if (c == '\n' || c == '\r') c = ' ';
+    return s;
+  };
   std::vector<std::vector<std::string>> text;
   for (const auto& r : rows) {
     const bool ok = r.status == "ok";
     const auto num = [&](double v) { return ok ? format_number(v) : std::string(); };
-    text.push_back({r.net, r.sink, r.status, std::to_string(r.points), num(r.m1_ps), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps)});
+    text.push_back({r.net, r.sink, plain(r.status), std::to_string(r.points), format_number(r.t_r_ps),
+                    std::to_string(r.stages), num(r.m1_ps), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps), plain(r.deck),
+                    r.deck_sha256, r.sp_sha256});
   }
   write_csv(path, kMeasuredColumns, text);
+}
+
+void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& cases_dir, const std::string& run_dir) {
+  std::map<std::string, std::optional<std::string>> digests;
+  const auto digest = [&](const std::string& path) -> const std::optional<std::string>& {
+    const auto it = digests.find(path);
+    if (it != digests.end()) return it->second;
+    return digests[path] = file_sha256(path);
+  };
+  for (auto& r : rows) {
+    if (r.status != "ok") continue;
+    const std::string sp = cases_dir + "/" + r.net + ".sp", deck = run_dir + "/" + r.deck;
+    std::string refused;
+    if (!digest(sp)) refused = "its NAME.sp " + sp + " is absent";
+    else if (*digest(sp) != r.sp_sha256) refused = "its NAME.sp " + sp + " changed since it was measured";
+    else if (!digest(deck)) refused = "its deck " + deck + " is absent";
+    else if (*digest(deck) != r.deck_sha256) refused = "its deck " + deck + " changed since it ran";
+    if (refused.empty()) continue;
+    r = MeasuredRow{r.net, r.sink, refused, r.points, r.t_r_ps, r.stages, 0, 0, 0, 0, r.deck, r.deck_sha256, r.sp_sha256};
+  }
 }
 
 namespace {
@@ -112,6 +153,12 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     const MeasuredRow& m = *it->second;
     if (m.status != "ok") {
       out.unmeasured.push_back(where + ": " + m.status);
+      ++sinks_unmeasured;
+      continue;
+    }
+    if (m.t_r_ps / m.t50_ps > limits.ramp_per_t50) {
+      out.unmeasured.push_back(where + ": t50 " + fixed(m.t50_ps) + " ps taken with a ramp of " + format_number(m.t_r_ps) +
+                               " ps, longer than t50/" + format_number(1 / limits.ramp_per_t50));
       ++sinks_unmeasured;
       continue;
     }

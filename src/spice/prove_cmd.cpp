@@ -1,5 +1,4 @@
-// tla prove: one ngspice session step-drives every tree of elmore.csv (decks/rc_session.sp sourcing one
-// filled decks/rc_step.sp per tree) and writes measured.csv. The proof simulates NAME.sp, never the SPEF.
+// tla prove: step-drive every tree of elmore.csv in ngspice
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <chrono>
@@ -13,20 +12,89 @@
 #include "spice/measure.hpp"
 #include "spice/proof.hpp"
 #include "spice/run.hpp"
+#include "spice/step.hpp"
 #include "util/csv.hpp"
+#include "util/digest.hpp"
 #include "util/error.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
 using namespace tla;
 
+namespace {
+
+struct TreeInput {
+  std::string sp_path, sp_sha256;
+  std::vector<spice::Capacitor> capacitors;
+  double td_min_ps = 0, td_max_ps = 0;
+};
+
+struct Templates {
+  std::string session, step, stage, folder;
+};
+
+struct Session {
+  std::vector<spice::MeasuredRow> rows;
+  int exit_code = 0;
+  bool finished = false;
+  std::string log_path;
+  long points_max = 0;
+};
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot read the file");
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+// Writes one step deck a tree and the session deck into folder, runs ngspice once over them and parses
+// its log. Each row names the deck it came from, relative to deck_base.
+Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<spice::TreeRequest>& requests,
+                    const std::map<std::string, TreeInput>& inputs, const Templates& t, double vdd, long cap_points) {
+  const std::string step_dir = folder + "/decks";
+  std::map<std::string, std::string> deck_sha256;
+  std::string names;
+  for (const auto& r : requests) {
+    const TreeInput& in = inputs.at(r.tree);
+    const std::string deck =
+        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, r.sinks, in.capacitors},
+                              t.folder + "/rc_step.sp", t.folder + "/rc_stage.sp");
+    write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
+    deck_sha256[r.tree] = sha256_hex(deck);
+    names += (names.empty() ? "" : " ") + r.tree;
+  }
+  write_file_atomic(folder + "/rc_session.sp",
+                    spice::fill(t.session, {{"step_dir", step_dir}, {"trees", names}}, t.folder + "/rc_session.sp"));
+  const auto run = spice::run_ngspice(folder, "rc_session.sp", "ngspice.log");
+  Session s;
+  s.exit_code = run.exit_code;
+  s.log_path = run.log_path;
+  std::ifstream log(run.log_path);
+  std::stringstream text;
+  text << log.rdbuf();
+  s.finished = run.exit_code == 0 && text.str().find("\nDONE") != std::string::npos;
+  s.rows = spice::parse_proof_output(text.str(), run.log_path, requests, cap_points);
+  for (auto& row : s.rows) {
+    row.deck = fs::relative(step_dir + "/" + row.net + ".step.sp", deck_base).string();
+    row.deck_sha256 = deck_sha256.at(row.net);
+    row.sp_sha256 = inputs.at(row.net).sp_sha256;
+    s.points_max = std::max(s.points_max, row.points);
+  }
+  return s;
+}
+
+}  // namespace
+
 int cmd_prove(int argc, char** argv) {
   po::options_description o("tla prove");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "sinks and T_D per tree")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.sp")(
-      "decks", po::value<std::string>()->default_value("decks"), "folder of rc_session.sp and rc_step.sp")(
+      "decks", po::value<std::string>()->default_value("decks"), "folder of rc_session.sp, rc_step.sp and rc_stage.sp")(
       "out", po::value<std::string>()->default_value("build/proof"), "run folder; measured.csv is written here")(
-      "cap-points", po::value<long>()->default_value(100000), "time points a tree may take; over it, its sinks are unmeasured")(
+      "cap-points", po::value<long>()->default_value(100000), "time points a tree may take over its stages; over it, its sinks are unmeasured")(
+      "stage-decades", po::value<double>()->default_value(6), "decades of time one tran may span; a wider run is cut into stages")(
       "vdd", po::value<double>()->default_value(0.7), "the step's height, V");
   po::variables_map vm;
   po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
@@ -36,69 +104,113 @@ int cmd_prove(int argc, char** argv) {
   }
   po::notify(vm);
   const auto start = std::chrono::steady_clock::now();
-  const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  const std::string out = vm["out"].as<std::string>(), decks = vm["decks"].as<std::string>();
-  const std::string step = spice::read_template(decks + "/rc_step.sp");
-  const std::string session = spice::read_template(decks + "/rc_session.sp");
+  const std::string out = fs::absolute(vm["out"].as<std::string>()).string();
+  const std::string elmore_path = vm["elmore"].as<std::string>();
+  const double vdd = vm["vdd"].as<double>(), decades = vm["stage-decades"].as<double>();
+  const long cap_points = vm["cap-points"].as<long>();
 
-  // Per tree, in the table's order: its sinks and the spread of T_D that sets the ramp and the window.
-  std::vector<spice::TreeRequest> requests;
-  std::map<std::string, std::pair<double, double>> span;
+  // Read and check every input before the run folder is touched: a refused start leaves it as it was.
+  const auto elmore = spice::read_elmore_csv(elmore_path);
+  Templates t;
+  t.folder = vm["decks"].as<std::string>();
+  t.session = spice::read_template(t.folder + "/rc_session.sp");
+  t.step = spice::read_template(t.folder + "/rc_step.sp");
+  t.stage = spice::read_template(t.folder + "/rc_stage.sp");
+  std::vector<std::string> order;
+  std::map<std::string, std::vector<std::string>> sinks;
+  std::map<std::string, TreeInput> inputs;
   for (const auto& e : elmore) {
-    if (requests.empty() || requests.back().tree != e.net) requests.push_back({e.net, {}, 0});
-    requests.back().sinks.push_back(e.sink);
-    auto [it, fresh] = span.try_emplace(e.net, e.td_ps, e.td_ps);
-    if (!fresh) it->second = {std::min(it->second.first, e.td_ps), std::max(it->second.second, e.td_ps)};
-  }
-  const std::string step_dir = fs::absolute(out + "/decks").string();
-  fs::remove_all(step_dir);
-  std::string names;
-  for (auto& r : requests) {
-    const std::string sp = fs::absolute(vm["cases"].as<std::string>() + "/" + r.tree + ".sp").string();
-    // ngspice ends the whole session on a missing include, so every file is looked for first.
-    if (!fs::exists(sp)) throw InputError(sp, 0, "no SPICE netlist for tree " + r.tree);
-    const auto [td_min, td_max] = span[r.tree];
-    if (!(td_min > 0)) throw InputError(vm["elmore"].as<std::string>(), 0, "tree " + r.tree + " has a sink with T_D <= 0");
-    const double t_r = td_min / 100 * 1e-12, tstop = 25 * td_max * 1e-12;
-    r.tstop_ps = tstop * 1e12;
-    std::string sinks, save;
-    for (const auto& s : r.sinks) {
-      sinks += (sinks.empty() ? "" : " ") + s;
-      save += (save.empty() ? "" : " ") + ("v(" + s + ")");
+    if (!inputs.count(e.net)) {
+      order.push_back(e.net);
+      inputs[e.net].td_min_ps = inputs[e.net].td_max_ps = e.td_ps;
     }
-    const std::string deck = spice::fill(step,
-                                         {{"tree", r.tree},
-                                          {"sp_path", sp},
-                                          {"vdd", format_number(vm["vdd"].as<double>())},
-                                          {"t_r", format_number(t_r)},
-                                          {"tstep", format_number(t_r)},
-                                          {"tstop", format_number(tstop)},
-                                          {"tmax", format_number(tstop / 2000)},
-                                          {"sinks", sinks},
-                                          {"save", save}},
-                                         decks + "/rc_step.sp");
-    write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
-    names += (names.empty() ? "" : " ") + r.tree;
+    sinks[e.net].push_back(e.sink);
+    TreeInput& in = inputs[e.net];
+    in.td_min_ps = std::min(in.td_min_ps, e.td_ps);
+    in.td_max_ps = std::max(in.td_max_ps, e.td_ps);
   }
-  write_file_atomic(out + "/rc_session.sp", spice::fill(session, {{"step_dir", step_dir}, {"trees", names}}, decks + "/rc_session.sp"));
-  const auto run = spice::run_ngspice(fs::absolute(out).string(), "rc_session.sp", "ngspice.log");
-  std::ifstream log(run.log_path);
-  std::stringstream text;
-  text << log.rdbuf();
-  const auto rows = spice::parse_proof_output(text.str(), run.log_path, requests, vm["cap-points"].as<long>());
-  spice::write_measured_csv(out + "/measured.csv", rows);
-  long unmeasured = 0, points_max = 0;
-  for (const auto& r : rows) {
+  for (const auto& tree : order) {
+    TreeInput& in = inputs[tree];
+    in.sp_path = fs::absolute(vm["cases"].as<std::string>() + "/" + tree + ".sp").string();
+    // ngspice ends the whole session on a missing include, so every file is looked for first.
+    if (!fs::exists(in.sp_path)) throw InputError(in.sp_path, 0, "no SPICE netlist for tree " + tree);
+    if (!(in.td_min_ps > 0)) throw InputError(elmore_path, 0, "tree " + tree + " has a sink with T_D <= 0");
+    const std::string text = slurp(in.sp_path);
+    in.sp_sha256 = sha256_hex(text);
+    in.capacitors = spice::scan_capacitors(text);
+  }
+  spice::resolve_ngspice();
+
+  // Clear the earlier run: from here on a stopped run leaves no measured.csv.
+  fs::remove(out + "/measured.csv");
+  fs::remove_all(out + "/decks");
+  fs::remove_all(out + "/rerun");
+
+  // Ramp T_D,min/1000; the last stage ends at 25 T_D,max of the whole tree.
+  std::vector<spice::TreeRequest> requests;
+  for (const auto& tree : order) {
+    const TreeInput& in = inputs[tree];
+    const double t_r = in.td_min_ps / 1000;
+    requests.push_back({tree, sinks[tree], t_r, spice::plan_stages(t_r, 25 * in.td_max_ps, decades)});
+  }
+  Session first = run_session(out, out, requests, inputs, t, vdd, cap_points);
+
+  // Measure a t50 under 100 t_r again with t_r = t50/1000, every such sink of a tree in one run.
+  std::vector<spice::TreeRequest> reruns;
+  for (const auto& req : requests) {
+    spice::TreeRequest again{req.tree, {}, 0, {}};
+    double t50_min = 0;
+    for (const auto& row : first.rows)
+      if (row.net == req.tree && row.status == "ok" && row.t50_ps < 100 * req.t_r_ps) {
+        again.sinks.push_back(row.sink);
+        t50_min = again.sinks.size() == 1 ? row.t50_ps : std::min(t50_min, row.t50_ps);
+      }
+    if (again.sinks.empty()) continue;
+    again.t_r_ps = t50_min / 1000;
+    again.stages = spice::plan_stages(again.t_r_ps, 25 * inputs[req.tree].td_max_ps, decades);
+    reruns.push_back(again);
+  }
+  Session second;
+  second.finished = true;
+  if (!reruns.empty()) {
+    second = run_session(out + "/rerun", out, reruns, inputs, t, vdd, cap_points);
+    std::map<std::pair<std::string, std::string>, const spice::MeasuredRow*> by_sink;
+    for (const auto& row : second.rows) by_sink[{row.net, row.sink}] = &row;
+    for (auto& row : first.rows) {
+      const auto it = by_sink.find({row.net, row.sink});
+      if (it == by_sink.end()) continue;
+      const double t_r_before = row.t_r_ps, t50_before = row.t50_ps;
+      row = *it->second;
+      if (row.status == "ok" && row.t50_ps < 100 * row.t_r_ps)
+        row = {row.net, row.sink, "t50 " + format_number(row.t50_ps) + " ps still under 100 t_r after a rerun with t_r " +
+                                      format_number(row.t_r_ps) + " ps",
+               row.points, row.t_r_ps, row.stages, 0, 0, 0, 0, row.deck, row.deck_sha256, row.sp_sha256};
+      else if (row.status != "ok")
+        row.status = "rerun for t50 " + format_number(t50_before) + " ps under 100 t_r (t_r " + format_number(t_r_before) +
+                     " ps): " + row.status;
+    }
+  }
+  spice::write_measured_csv(out + "/measured.csv", first.rows);
+
+  long unmeasured = 0;
+  int stages_max = 0;
+  for (const auto& r : first.rows) {
     unmeasured += r.status != "ok";
-    points_max = std::max(points_max, r.points);
+    stages_max = std::max(stages_max, r.stages);
     if (r.status != "ok") std::cout << "unmeasured " << r.net << "/" << r.sink << ": " << r.status << "\n";
   }
+  long rerun_sinks = 0;
+  for (const auto& r : reruns) rerun_sinks += static_cast<long>(r.sinks.size());
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  std::cout << "proof: " << requests.size() << " trees, " << rows.size() << " sinks, one ngspice session (exit "
-            << run.exit_code << "), most time points of a tree " << points_max << ", " << seconds << " s\n";
-  if (run.exit_code != 0 || text.str().find("\nDONE") == std::string::npos) {
-    std::cout << "error: the ngspice session did not finish; see " << run.log_path << "\n";
-    return 2;
-  }
+  std::cout << "proof: " << requests.size() << " trees, " << first.rows.size() << " sinks, most stages of a tree "
+            << stages_max << ", most time points of a tree " << std::max(first.points_max, second.points_max) << ", "
+            << rerun_sinks << " sinks measured again with t_r = t50/1000 (" << reruns.size()
+            << " trees), ngspice exit " << first.exit_code << (reruns.empty() ? "" : " and " + std::to_string(second.exit_code))
+            << ", " << seconds << " s\n";
+  for (const Session* s : {&first, &second})
+    if (!s->finished) {
+      std::cout << "error: the ngspice session did not finish; see " << s->log_path << "\n";
+      return 2;
+    }
   return unmeasured ? 2 : 0;
 }

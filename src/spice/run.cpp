@@ -3,6 +3,7 @@
 #include <spawn.h>
 #include <sys/wait.h>
 #include <fcntl.h>
+#include <sys/stat.h>
 #include <unistd.h>
 
 #include <cstdlib>
@@ -23,6 +24,11 @@ std::string ngspice_program() {
 }
 
 namespace {
+
+bool executable(const std::string& path) {
+  struct stat st {};
+  return stat(path.c_str(), &st) == 0 && S_ISREG(st.st_mode) && access(path.c_str(), X_OK) == 0;
+}
 
 int spawn(const std::vector<std::string>& argv, const std::string& folder, const std::string& log_path) {
   std::vector<std::string> env_text;
@@ -59,10 +65,26 @@ int spawn(const std::vector<std::string>& argv, const std::string& folder, const
 
 }  // namespace
 
+std::string resolve_ngspice() {
+  const std::string program = ngspice_program();
+  const char* from_env = std::getenv("TLA_NGSPICE");
+  const std::string named = from_env && *from_env ? "TLA_NGSPICE=" + program : program;
+  if (program.find('/') != std::string::npos) {
+    if (executable(program)) return program;
+    throw RunError("cannot start ngspice: " + named + " is not an executable file");
+  }
+  const char* path = std::getenv("PATH");
+  std::istringstream dirs(path ? path : "");
+  for (std::string dir; std::getline(dirs, dir, ':');)
+    if (!dir.empty() && executable(dir + "/" + program)) return dir + "/" + program;
+  throw RunError("cannot start ngspice: no " + named + " on PATH");
+}
+
 RunResult run_ngspice(const std::string& folder, const std::string& deck, const std::string& log_name) {
+  const std::string program = resolve_ngspice();
   RunResult r;
   r.log_path = folder + "/" + log_name;
-  r.exit_code = spawn({ngspice_program(), "-b", deck}, folder, r.log_path);
+  r.exit_code = spawn({program, "-b", "-o", r.log_path, deck}, folder, folder + "/console_" + log_name);
   return r;
 }
 

@@ -13,8 +13,13 @@ struct RunResult {
 // The ngspice to run: $TLA_NGSPICE if set, else ngspice on PATH.
 std::string ngspice_program();
 
-// ngspice -b DECK in folder, stdout and stderr to folder/log_name; OMP_NUM_THREADS=1. A program that
-// cannot start is a RunError.
+// The executable file that ngspice_program() names, found before any file is touched; a RunError if there
+// is none, so a run that cannot start leaves the run folder as it was.
+std::string resolve_ngspice();
+
+// ngspice -b -o log_name DECK in folder, OMP_NUM_THREADS=1: ngspice writes its output and its own messages,
+// in order, to folder/log_name; what it prints before that goes to folder/console_<log_name>. A program
+// that cannot start is a RunError.
 RunResult run_ngspice(const std::string& folder, const std::string& deck, const std::string& log_name);
 
 // The version line of ngspice ("ngspice-45"), for reports; a RunError if ngspice cannot run.

@@ -1,7 +1,10 @@
 // The case set: the committed files are what the generator writes from seed 1 and the platform's layer RC.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
+#include <filesystem>
+#include <map>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -48,9 +51,12 @@ TEST(Cases, CommittedSetEqualsTheGenerator) {
   const std::string dir = test::source_dir() + "/tests/cases/rc";
   std::set<std::string> names;
   int chain = 0, balanced = 0, unbalanced = 0, nmin = 1000, nmax = 0;
+  const std::string origin = "written by tla trees --seed 1 from the same in-memory tree as its .spef";
   for (const auto& t : trees) {
     names.insert(t.name);
     EXPECT_EQ(slurp(dir + "/" + t.name + ".spef"), rc::write_spef(t, {}, "tla trees")) << t.name;
+    EXPECT_EQ(slurp(dir + "/" + t.name + ".sp"), rc::write_spice(t, origin)) << t.name;
+    EXPECT_TRUE(std::filesystem::exists(dir + "/" + t.name + ".v")) << t.name;
     const std::string family = rc::tree_family(t.name);
     if (family == "single") continue;
     const int n = static_cast<int>(t.nodes.size());
@@ -62,6 +68,11 @@ TEST(Cases, CommittedSetEqualsTheGenerator) {
     nmax = std::max(nmax, n);
   }
   EXPECT_EQ(names.size(), trees.size());
+  // Nothing else: a tree the generator no longer writes is not left behind.
+  for (const auto& e : std::filesystem::directory_iterator(dir)) {
+    const auto ext = e.path().extension().string();
+    EXPECT_TRUE(names.count(e.path().stem().string()) && (ext == ".spef" || ext == ".sp" || ext == ".v")) << e.path();
+  }
   EXPECT_TRUE(names.count("rc1"));
   EXPECT_TRUE(names.count("unbal_17_s3"));
   EXPECT_GE(trees.size() - 1, 30u);
@@ -69,7 +80,30 @@ TEST(Cases, CommittedSetEqualsTheGenerator) {
   EXPECT_GE(balanced, 3);
   EXPECT_GE(unbalanced, 3);
   EXPECT_EQ(nmin, 3);
-  EXPECT_EQ(nmax, 40);
+  EXPECT_EQ(nmax, 300);  // the 300-node wide-spread tree; the spec row asks for 40 or more
+}
+
+TEST(Cases, WideSpreadShieldedAndE9Trees) {
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  std::map<std::string, std::pair<double, double>> span;
+  for (const auto& t : trees) {
+    double lo = 1e300, hi = 0;
+    for (const auto& d : rc::elmore(t)) {
+      lo = std::min(lo, d.td_ps);
+      hi = std::max(hi, d.td_ps);
+    }
+    span[t.name] = {lo, hi};
+  }
+  ASSERT_TRUE(span.count("wide_40_w1") && span.count("wide_300_w2"));
+  EXPECT_GE(span["wide_40_w1"].second / span["wide_40_w1"].first, 5e7);
+  EXPECT_GE(span["wide_300_w2"].second / span["wide_300_w2"].first, 1e9);
+  EXPECT_EQ(rc::tree_family("wide_300_w2"), "wide");
+  ASSERT_TRUE(span.count("shield_13_h1") && span.count("shield_22_h2"));
+  EXPECT_EQ(rc::tree_family("shield_13_h1"), "shielded");
+  // E9: the shallow sink's T_D is under 1 ps beside a trunk whose far end is over 2000 ps.
+  ASSERT_TRUE(span.count("unbal_39_e9"));
+  EXPECT_LT(span["unbal_39_e9"].first, 1.0);
+  EXPECT_GT(span["unbal_39_e9"].second, 2000.0);
 }
 
 TEST(Cases, SameSeedSameDraws) {

@@ -1,6 +1,8 @@
-// Parsing the proof session's output: good lines, failed measures, a tree over the point cap, a cut-off
-// or short run, an unsettled sink, and garbled lines, which must fail.
+// Parsing the proof session's output: one and two stages, a crossing in a stage's first step, failed
+// measures, the point cap, cut-off and short runs, unsettled sinks, ngspice's own messages, garbled lines.
 #include <gtest/gtest.h>
+
+#include <cmath>
 
 #include "spice/measure.hpp"
 #include "util/error.hpp"
@@ -8,46 +10,113 @@
 using namespace tla;
 
 namespace {
-const std::vector<spice::TreeRequest> kReq{{"t1", {"s1", "s2"}, 100.0}};
-std::string good(const std::string& points = "500", const std::string& t_last = "100", const std::string& e_end = "4.3E-14",
-                 bool end = true) {
-  return "BEGIN t1\nPOINTS t1 " + points + " " + t_last + "\n" + "RESULT t1 s1 1.5 1.0 0.1 3.0 " + e_end + "\n" +
-         "RESULT t1 s2 2.5 failed 0.1 4.0 0\n" + (end ? "END t1\n" : "") + "DONE\n";
+
+const spice::TreeRequest kOne{"t1", {"s1", "s2"}, 0.5, {{0, 100}}};
+
+std::string one_stage(const std::string& points = "500", const std::string& t_last = "100", const std::string& e_end = "4.3E-14",
+                      bool end = true) {
+  return "BEGIN t1\nSTAGE t1 1 " + points + " 0 " + t_last + "\n" + "PART t1 1 s1 2.0 0.1 1.25 3.0 1 " + e_end + "\n" +
+         "PART t1 1 s2 3.0 0.1 failed 4.0 1 0\n" + (end ? "END t1\n" : "") + "DONE\n";
 }
+
+// Two stages, 0 to 10 ps and 10 to 1000 ps: s1 crosses 10% and 50% in stage 1 and 90% in stage 2; s2 crosses
+// 50% inside stage 2's first step (0 to 0.01 ps of its clock), between 1 - v/V = 0.6 and 0.4.
+const spice::TreeRequest kTwo{"t2", {"s1", "s2"}, 0.02, {{0, 10}, {10, 1000}}};
+std::string two_stages(const std::string& s2_stage2 = "PART t2 2 s2 50 failed failed 30 0.4 0") {
+  return "BEGIN t2\nSTAGE t2 1 300 0 10\nPART t2 1 s1 4.0 1.0 2.0 failed 1 0.2\nPART t2 1 s2 8.0 1.5 failed failed 1 0.6\n"
+         "STAGE t2 2 400 0.01 990\nPART t2 2 s1 3.0 failed failed 5.0 0.19 0\n" +
+         s2_stage2 + "\nEND t2\nDONE\n";
+}
+
 }  // namespace
 
-TEST(ProofOutput, ReadsGoodAndFailed) {
-  const auto rows = spice::parse_proof_output(good(), "out.log", kReq, 1000);
+TEST(ProofOutput, ReadsOneStage) {
+  const auto rows = spice::parse_proof_output(one_stage(), "out.log", {kOne}, 1000);
   ASSERT_EQ(rows.size(), 2u);
   EXPECT_EQ(rows[0].status, "ok");
-  EXPECT_DOUBLE_EQ(rows[0].m1_ps, 1.5);
+  EXPECT_DOUBLE_EQ(rows[0].m1_ps, 2.0 - 0.25);  // less t_r/2
+  EXPECT_DOUBLE_EQ(rows[0].t50_ps, 1.25 - 0.25);  // from the input's 50% at t_r/2
+  EXPECT_DOUBLE_EQ(rows[0].t10_ps, 0.1);
   EXPECT_DOUBLE_EQ(rows[0].t90_ps, 3.0);
   EXPECT_EQ(rows[0].points, 500);
+  EXPECT_EQ(rows[0].stages, 1);
+  EXPECT_DOUBLE_EQ(rows[0].t_r_ps, 0.5);
   EXPECT_EQ(rows[1].status, "failed t50");
   EXPECT_EQ(rows[1].m1_ps, 0);  // never a default value for a failed sink
 }
 
+TEST(ProofOutput, SumsStagesAndFindsCrossingsWhereTheyFall) {
+  const auto rows = spice::parse_proof_output(two_stages(), "out.log", {kTwo}, 1000);
+  ASSERT_EQ(rows.size(), 2u);
+  ASSERT_EQ(rows[0].status, "ok");
+  // Stage 2's first step, 0.01 ps from 1 - v/V = 0.2 to 0.19, by the trapezoid rule.
+  EXPECT_NEAR(rows[0].m1_ps, 4.0 + (0.2 + 0.19) / 2 * 0.01 + 3.0 - 0.01, 1e-12);
+  EXPECT_NEAR(rows[0].t50_ps, 2.0 - 0.01, 1e-12);
+  EXPECT_NEAR(rows[0].t90_ps, 10 + 5.0, 1e-12);
+  EXPECT_EQ(rows[0].points, 700);
+  ASSERT_EQ(rows[1].status, "ok");
+  EXPECT_NEAR(rows[1].t50_ps, 10 + 0.01 * (0.6 - 0.5) / (0.6 - 0.4) - 0.01, 1e-12);
+  EXPECT_NEAR(rows[1].t90_ps, 10 + 30.0, 1e-12);
+}
+
+TEST(ProofOutput, AStageWithoutItsPartIsUnmeasured) {
+  const auto rows = spice::parse_proof_output(two_stages("STAGE t2 3 1 0 1"), "o", {kTwo}, 1000);
+  EXPECT_EQ(rows[1].status, "no PART line in stage 2 of 2");
+  const std::string no_stage = "BEGIN t2\nSTAGE t2 1 300 0 10\nPART t2 1 s1 4.0 1.0 2.0 3.0 1 0\nEND t2\n";
+  EXPECT_EQ(spice::parse_proof_output(no_stage, "o", {kTwo}, 1000)[0].status, "no STAGE line for stage 2 of 2");
+}
+
 TEST(ProofOutput, TreeOverTheCapIsUnmeasured) {
-  EXPECT_EQ(spice::parse_proof_output(good(), "o", kReq, 499)[0].status, "over_cap 500 points");
-  EXPECT_EQ(spice::parse_proof_output(good(), "o", kReq, 500)[0].status, "ok");
+  EXPECT_EQ(spice::parse_proof_output(one_stage(), "o", {kOne}, 499)[0].status, "over_cap 500 points");
+  EXPECT_EQ(spice::parse_proof_output(one_stage(), "o", {kOne}, 500)[0].status, "ok");
+  EXPECT_EQ(spice::parse_proof_output(two_stages(), "o", {kTwo}, 699)[0].status, "over_cap 700 points");
+  EXPECT_EQ(spice::parse_proof_output(two_stages(), "o", {kTwo}, 700)[0].status, "ok");
 }
 
 TEST(ProofOutput, CutOffShortAndFailedRunsAreUnmeasured) {
-  EXPECT_EQ(spice::parse_proof_output(good("500", "100", "0", false), "o", kReq, 1000)[0].status, "cut off (no END line)");
-  EXPECT_NE(spice::parse_proof_output(good("500", "99.99"), "o", kReq, 1000)[0].status, "ok");
-  EXPECT_EQ(spice::parse_proof_output(good("500", "99.9995"), "o", kReq, 1000)[0].status, "ok");  // printed to 6 digits
-  EXPECT_EQ(spice::parse_proof_output(good("failed", "failed"), "o", kReq, 1000)[0].status, "tran failed");
-  EXPECT_EQ(spice::parse_proof_output("", "o", kReq, 1000)[1].status, "no run");
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "0", false), "o", {kOne}, 1000)[0].status, "cut off (no END line)");
+  EXPECT_NE(spice::parse_proof_output(one_stage("500", "99.99"), "o", {kOne}, 1000)[0].status, "ok");
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", "99.9995"), "o", {kOne}, 1000)[0].status, "ok");  // printed to 6 digits
+  EXPECT_EQ(spice::parse_proof_output(one_stage("failed", "failed"), "o", {kOne}, 1000)[0].status, "tran failed in stage 1 of 1");
+  EXPECT_EQ(spice::parse_proof_output("", "o", {kOne}, 1000)[1].status, "no run (the session ended before this tree)");
 }
 
 TEST(ProofOutput, UnsettledSinkIsUnmeasured) {
-  EXPECT_EQ(spice::parse_proof_output(good("500", "100", "1.1e-6"), "o", kReq, 1000)[0].status.rfind("not settled", 0), 0u);
-  EXPECT_EQ(spice::parse_proof_output(good("500", "100", "0.9e-6"), "o", kReq, 1000)[0].status, "ok");
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "1.1e-6"), "o", {kOne}, 1000)[0].status.rfind("not settled", 0), 0u);
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "-1.1e-6"), "o", {kOne}, 1000)[0].status.rfind("not settled", 0), 0u);
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "1e-6"), "o", {kOne}, 1000)[0].status, "ok");
+}
+
+TEST(ProofOutput, NgspiceMessagesOfTheTreeAreItsFailure) {
+  const std::string text =
+      "BEGIN t0\nEND t0\nBEGIN t1\n\nWarning: 'r4 n3 s1' is not a valid resistor instance line, ignored!\n\n"
+      "Warning: singular matrix:  check node s1\n" +
+      one_stage().substr(9);
+  const auto rows = spice::parse_proof_output(text, "run/ngspice.log", {kOne}, 1000);
+  EXPECT_EQ(rows[0].status,
+            "ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line, ignored! (and 1 more lines in run/ngspice.log)");
+  EXPECT_EQ(rows[1].status, rows[0].status);
+  const std::string stopped = "BEGIN t1\n Reference value :  0.00000e+00doAnalyses: TRAN:  Timestep too small; time = 1e-20\n";
+  EXPECT_EQ(spice::parse_proof_output(stopped, "o", {kOne}, 1000)[0].status,
+            "ngspice: Reference value :  0.00000e+00doAnalyses: TRAN:  Timestep too small; time = 1e-20");
+}
+
+TEST(ProofOutput, AMeasureThatFoundNoCrossingInAStageIsNoMessage) {
+  const std::string noise =
+      "Error: measure  t50_s1  when(WHEN) : out of interval\n meas tran t50_s1 when v(s1)=3.500000e-01 rise=1 failed!\n"
+      "Warning from checkvalid: vector t50_s1 is not available or has zero length.\n";
+  EXPECT_TRUE(spice::ngspice_messages("BEGIN t1\n" + noise + "END t1\n", "t1").empty());
+  EXPECT_EQ(spice::parse_proof_output("BEGIN t1\n" + noise + one_stage().substr(9), "o", {kOne}, 1000)[0].status, "ok");
+  // Outside the tree's BEGIN ... END a message is not the tree's.
+  EXPECT_TRUE(spice::ngspice_messages("Warning: x ignored\nBEGIN t1\nEND t1\nWarning: y ignored\n", "t1").empty());
 }
 
 TEST(ProofOutput, GarbledLinesFail) {
-  EXPECT_THROW(spice::parse_proof_output("POINTS t1 500\n", "o", kReq, 10), InputError);
-  EXPECT_THROW(spice::parse_proof_output("RESULT t1 s1 1.5 1.0x 0.1 3.0 0\n", "o", kReq, 10), InputError);
-  EXPECT_THROW(spice::parse_proof_output("RESULT t1 s1 1.5 1.0 0.1 3.0\n", "o", kReq, 10), InputError);
-  EXPECT_THROW(spice::parse_proof_output("END\n", "o", kReq, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("STAGE t1 1 500 0\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("STAGE t1 x 500 0 1\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("STAGE t1 0 500 0 1\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0x 0.1 3.0 1 0\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0 0.1 3.0 1\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("END\n", "o", {kOne}, 10), InputError);
+  EXPECT_THROW(spice::parse_proof_output("BEGIN\n", "o", {kOne}, 10), InputError);
 }

@@ -1,11 +1,14 @@
-// The own checks of the proof: each just past its limit, worst and least picks in both orders, and missing
-// or garbled measurements, which must fail.
+// The own checks of the proof: each figure exactly at its limit and just past it, worst and least picks in
+// both orders, missing or garbled measurements and changed inputs, which must fail.
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 
 #include "spice/proof.hpp"
+#include "scratch_dir.hpp"
 #include "test_util.hpp"
+#include "util/digest.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -30,6 +33,8 @@ spice::MeasuredRow mrow(const std::string& net, const std::string& sink, double 
   r.sink = sink;
   r.status = "ok";
   r.points = 100;
+  r.t_r_ps = t50 / 1000;
+  r.stages = 1;
   r.m1_ps = m1;
   r.t50_ps = t50;
   r.t10_ps = t10;
@@ -67,6 +72,34 @@ TEST(ProofCheck, MomentJustInsideAndJustPastOnePercent) {
   EXPECT_NEAR(figure(c, "moment_error_max_pct"), 1.01, 1e-9);
 }
 
+TEST(ProofCheck, MomentExactlyAtOnePercentPasses) {
+  for (const double td : {101.0, 99.0}) {
+    std::vector<spice::ElmoreRow> e{erow("t", "a", td)};
+    std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 50)};
+    add_rc1(e, m);
+    const auto c = spice::check_proof(e, m);
+    EXPECT_FALSE(missed(c, "moment t/a")) << td;
+    EXPECT_EQ(figure(c, "moment_error_max_pct"), 1.0) << td;
+  }
+  std::vector<spice::ElmoreRow> e{erow("t", "a", 101.000001)};
+  std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 50)};
+  add_rc1(e, m);
+  EXPECT_TRUE(missed(spice::check_proof(e, m), "moment t/a"));
+}
+
+TEST(ProofCheck, BoundExactlyAtZeroPassesAndJustBelowMisses) {
+  std::vector<spice::ElmoreRow> e{erow("t", "a", 80), erow("t", "b", 80 * (1 - 1e-12))};
+  std::vector<spice::MeasuredRow> m{mrow("t", "a", 80, 80), mrow("t", "b", 80, 80)};
+  add_rc1(e, m);
+  const auto c = spice::check_proof(e, m);
+  EXPECT_FALSE(missed(c, "bound t/a"));
+  EXPECT_TRUE(missed(c, "bound t/b"));
+  EXPECT_LT(figure(c, "bound_margin_min_pct"), 0);
+  e.pop_back();
+  m.erase(m.begin() + 1);
+  EXPECT_EQ(figure(spice::check_proof(e, m), "bound_margin_min_pct"), 0.0);
+}
+
 TEST(ProofCheck, BoundFailsWhenT50IsJustAboveTd) {
   std::vector<spice::ElmoreRow> e{erow("t", "a", 100)};
   std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 100.1)};
@@ -101,6 +134,24 @@ TEST(ProofCheck, SingleRcJustPastOnePercent) {
   EXPECT_NEAR(figure(c, "k50"), t50 / 2.0, 1e-12);
 }
 
+TEST(ProofCheck, SingleRcExactlyAtOnePercentPassesAndJustPastMisses) {
+  // t50 = 100 and t10-90 = 100 ps measured; the estimates at 101 are 1% off, at 101.000001 just past.
+  for (const double est : {101.0, 101.000001}) {
+    std::vector<spice::ElmoreRow> e{erow("rc1", "s1", 140, "single", 2)};
+    e[0].t50_est_ps = est;
+    e[0].t1090_est_ps = est;
+    std::vector<spice::MeasuredRow> m{mrow("rc1", "s1", 140, 100, 10, 110)};
+    const auto c = spice::check_proof(e, m);
+    const bool past = est > 101;
+    EXPECT_EQ(missed(c, "single_rc_t50 rc1/s1"), past) << est;
+    EXPECT_EQ(missed(c, "single_rc_t1090 rc1/s1"), past) << est;
+    if (!past) {
+      EXPECT_EQ(figure(c, "single_rc_t50_error_pct"), 1.0);
+      EXPECT_EQ(figure(c, "single_rc_t1090_error_pct"), 1.0);
+    }
+  }
+}
+
 TEST(ProofCheck, DroppedLn2IsCaughtAtRc1) {
   // The estimate as T_D itself: 44% above t50.
   std::vector<spice::ElmoreRow> e{erow("rc1", "s1", 2.0, "single", 2)};
@@ -124,6 +175,18 @@ TEST(ProofCheck, NoSingleRcIsAFailedRun) {
   EXPECT_TRUE(spice::check_proof(e, m).failed_run());
 }
 
+TEST(ProofCheck, AT50TakenWithARampLongerThanT50Over100IsNotReported) {
+  std::vector<spice::ElmoreRow> e{erow("t", "a", 100), erow("t", "b", 100)};
+  std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 50), mrow("t", "b", 100, 50)};
+  m[0].t_r_ps = 0.5;               // exactly t50/100
+  m[1].t_r_ps = 0.5 * (1 + 1e-12);  // just longer
+  add_rc1(e, m);
+  const auto c = spice::check_proof(e, m);
+  EXPECT_EQ(figure(c, "sinks_unmeasured"), 1);
+  ASSERT_EQ(c.unmeasured.size(), 1u);
+  EXPECT_EQ(c.unmeasured[0].rfind("t/b: t50 50.0000 ps taken with a ramp of", 0), 0u) << c.unmeasured[0];
+}
+
 TEST(ProofCheck, FamilyCountsAndNodeRange) {
   std::vector<spice::ElmoreRow> e{erow("c", "s1", 10, "chain", 3), erow("b", "s1", 10, "balanced", 40),
                                   erow("b", "s2", 10, "balanced", 40), erow("u", "s1", 10, "unbalanced", 17)};
@@ -138,28 +201,78 @@ TEST(ProofCheck, FamilyCountsAndNodeRange) {
 }
 
 TEST(ProofCsv, GarbledAndMissingFilesFail) {
-  const std::string dir = test::temp_dir("measured");
-  const std::string head = "net,sink,status,points,m1_ps,t50_ps,t10_ps,t90_ps\n";
-  EXPECT_THROW(spice::read_measured_csv(dir + "/none.csv"), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir, "g1.csv", head + "t,a,ok,10,1.0,0.7x,0.1,2\n")), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir, "g2.csv", head + "t,a,ok,10,1.0,0.7,0.1\n")), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir, "g3.csv", head + "t,a,ok,10,,0.7,0.1,2\n")), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir, "g4.csv", head + "t,a,failed t50,10,1.0,,,\n")), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir, "g5.csv", "net,sink\nt,a\n")), InputError);
-  const auto ok = spice::read_measured_csv(test::write_temp(dir, "ok.csv", head + "t,a,ok,10,1.0,0.7,0.1,2\nt,b,over_cap,9000,,,,\n"));
+  test::ScratchDir dir("measured");
+  const std::string head = "net,sink,status,points,t_r_ps,stages,m1_ps,t50_ps,t10_ps,t90_ps,deck,deck_sha256,sp_sha256\n";
+  const std::string sha(64, 'a');
+  const std::string tail = ",d/t.step.sp," + sha + "," + sha + "\n";
+  EXPECT_THROW(spice::read_measured_csv(dir.path + "/none.csv"), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g1.csv", head + "t,a,ok,10,0.001,1,1.0,0.7x,0.1,2" + tail)), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g2.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1" + tail)), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g3.csv", head + "t,a,ok,10,0.001,1,,0.7,0.1,2" + tail)), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g4.csv", head + "t,a,failed t50,10,0.001,1,1.0,,,," + tail)), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g5.csv", "net,sink\nt,a\n")), InputError);
+  // An ok row must name its ramp, its deck and the digests of its inputs.
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g6.csv", head + "t,a,ok,10,0,1,1.0,0.7,0.1,2" + tail)), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g7.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,d/t.step.sp,," + sha + "\n")),
+               InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g8.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,," + sha + "," + sha + "\n")),
+               InputError);
+  // The columns of release 1's first measured.csv, which named nothing it measured.
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "old.csv", "net,sink,status,points,m1_ps,t50_ps,t10_ps,t90_ps\nt,a,ok,10,1.0,0.7,0.1,2\n")),
+               InputError);
+  const auto ok = spice::read_measured_csv(test::write_temp(dir.path, "ok.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2" + tail +
+                                                                               "t,b,over_cap,9000,0.001,1,,,,,,,\n"));
   ASSERT_EQ(ok.size(), 2u);
+  EXPECT_EQ(ok[0].deck, "d/t.step.sp");
   EXPECT_EQ(ok[1].status, "over_cap");
 }
 
 TEST(ProofCsv, RoundTrip) {
-  const std::string dir = test::temp_dir("measured");
+  test::ScratchDir dir("measured");
   std::vector<spice::MeasuredRow> rows{mrow("t", "a", 1.25, 0.75, 0.1, 2.5)};
+  rows[0].deck = "decks/t.step.sp";
+  rows[0].deck_sha256 = std::string(64, 'b');
+  rows[0].sp_sha256 = std::string(64, 'c');
   rows.push_back(rows[0]);
   rows[1].sink = "b";
-  rows[1].status = "failed: t50";
-  spice::write_measured_csv(dir + "/m.csv", rows);
-  const auto back = spice::read_measured_csv(dir + "/m.csv");
+  rows[1].status = "ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line, ignored!";
+  spice::write_measured_csv(dir.path + "/m.csv", rows);
+  const auto back = spice::read_measured_csv(dir.path + "/m.csv");
   ASSERT_EQ(back.size(), 2u);
   EXPECT_DOUBLE_EQ(back[0].m1_ps, 1.25);
-  EXPECT_EQ(back[1].status, "failed: t50");
+  EXPECT_DOUBLE_EQ(back[0].t_r_ps, 0.75 / 1000);
+  EXPECT_EQ(back[0].deck_sha256, rows[0].deck_sha256);
+  EXPECT_EQ(back[1].status, "ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line; ignored!");
+}
+
+TEST(ProofInputs, RowsWhoseInputsChangedOrAreAbsentAreRefused) {
+  test::ScratchDir dir("inputs");
+  std::filesystem::create_directories(dir.path + "/cases");
+  std::filesystem::create_directories(dir.path + "/run/decks");
+  const std::string sp = "R1 in s1 100\nC1 s1 0 1f\n", deck = ".include x.sp\n";
+  for (const char* tree : {"a", "b", "c", "d"}) {
+    test::write_temp(dir.path + "/cases", std::string(tree) + ".sp", sp);
+    test::write_temp(dir.path + "/run/decks", std::string(tree) + ".step.sp", deck);
+  }
+  std::vector<spice::MeasuredRow> rows;
+  for (const char* tree : {"a", "b", "c", "d", "e"}) {
+    auto r = mrow(tree, "s1", 1, 0.5);
+    r.deck = std::string("decks/") + tree + ".step.sp";
+    r.deck_sha256 = sha256_hex(deck);
+    r.sp_sha256 = sha256_hex(sp);
+    rows.push_back(r);
+  }
+  rows.push_back(rows[0]);
+  rows.back().status = "failed t50";
+  test::write_temp(dir.path + "/cases", "b.sp", "R1 in s1 1e15\nC1 s1 0 1f\n");
+  std::filesystem::remove(dir.path + "/run/decks/c.step.sp");
+  test::write_temp(dir.path + "/run/decks", "d.step.sp", ".include y.sp\n");
+  spice::refuse_changed_inputs(rows, dir.path + "/cases", dir.path + "/run");
+  EXPECT_EQ(rows[0].status, "ok");
+  EXPECT_EQ(rows[1].status, "its NAME.sp " + dir.path + "/cases/b.sp changed since it was measured");
+  EXPECT_EQ(rows[1].m1_ps, 0);
+  EXPECT_EQ(rows[2].status, "its deck " + dir.path + "/run/decks/c.step.sp is absent");
+  EXPECT_EQ(rows[3].status, "its deck " + dir.path + "/run/decks/d.step.sp changed since it ran");
+  EXPECT_EQ(rows[4].status, "its NAME.sp " + dir.path + "/cases/e.sp is absent");
+  EXPECT_EQ(rows[5].status, "failed t50");
 }
