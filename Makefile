@@ -47,7 +47,7 @@ report: proof
 audit: report
 
 signoff-elmore: build
-	signoff run signoff/elmore.toml
+	signoff run -j $(JOBS) signoff/elmore.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
 CHECK_STEPS := build test proof sta-read report signoff-elmore

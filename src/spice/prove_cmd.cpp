@@ -141,8 +141,11 @@ int cmd_prove(int argc, char** argv) {
   }
   spice::resolve_ngspice();
 
-  // Clear the earlier run: from here on a stopped run leaves no measured.csv.
+  // Clear the earlier run: from here on a stopped run leaves no measured.csv, and a program that exits
+  // without writing its log leaves no old log to be read as this run's.
   fs::remove(out + "/measured.csv");
+  fs::remove(out + "/ngspice.log");
+  fs::remove(out + "/console_ngspice.log");
   fs::remove_all(out + "/decks");
   fs::remove_all(out + "/rerun");
 

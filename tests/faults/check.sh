@@ -9,7 +9,7 @@ set -euo pipefail
 export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" OMP_NUM_THREADS=1
 start=$SECONDS
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-cmake --build build/fault --target tla -j"$(getconf _NPROCESSORS_ONLN)" >/dev/null
+cmake --build build/fault --target tla -j2 >/dev/null
 echo "fault build: $((SECONDS - start)) s"
 build/fault/tla elmore --cases tests/cases/rc --out build/fault/elmore.csv >/dev/null
 if cmp -s build/fault/elmore.csv build/elmore/elmore.csv; then

@@ -147,6 +147,16 @@ TEST(ProveCmd, AStoppedRunLeavesNothingThatPasses) {
   EXPECT_TRUE(has(checked.output, "measured.csv")) << checked.output;
 }
 
+TEST(ProveCmd, AProgramThatWritesNoLogMeasuresNothing) {
+  // The earlier run's ngspice.log must not be read as this run's.
+  Bench b({"rc1", "chain_05"});
+  ASSERT_EQ(b.prove().exit_code, 0);
+  const auto r = b.prove("TLA_NGSPICE=true");
+  EXPECT_EQ(r.exit_code, 2) << r.output;
+  EXPECT_TRUE(has(r.output, "unmeasured rc1/s1: no run")) << r.output;
+  EXPECT_EQ(b.check().exit_code, 2);
+}
+
 TEST(ProveCmd, ANetlistFaultShowsTheTreeAndNgspicesMessage) {
   Bench b({"rc1", "chain_05"});
   b.replace_netlist("chain_05", "chain_05_bad_line.sp");

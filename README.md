@@ -31,8 +31,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 |---|---|
 | `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
 | `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
-| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session |
-| `tla check proof` | the moment, bound and single-RC checks, with the figures signoff reads |
+| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
+| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
 | `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
