@@ -1,12 +1,4 @@
-* stage {stage} of {stages} of {tree}: local time 0 to {tspan} s
-* Placeholders: tree, stage, stages; hand_over (for a later stage: the source held at vdd, every capacitor's
-* ic set to the voltage the stage before ended with, that stage's plot destroyed); tstep, tspan, tmax; the
-* word uic after stage 1; sinks, space separated; vdd.
-* Printed lines, times in ps of the stage's own clock, the word failed where a measure failed:
-*   STAGE <tree> <stage> <n_timepoints> <t_first_ps> <t_last_ps>
-*   PART <tree> <stage> <sink> <integ_ps> <t10_ps> <t50_ps> <t90_ps> <e_first> <e_last>
-*   integ_ps = integral of (1 - v/V) from the first time point to the last; t10, t50, t90 = times of the
-*   sink's rising 10/50/90% crossings in this stage; e_first, e_last = 1 - v/V at the first and last point.
+* stage {stage} of {stages} of {tree}: local time 0 to {tspan} s (placeholders and printed lines: rc_step.sp)
 {hand_over}
 tran {tstep} {tspan} 0 {tmax} {uic}
 set n_points = failed

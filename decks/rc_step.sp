@@ -6,8 +6,16 @@
 *   t_r      ramp time in seconds: T_D,min(tree)/1000, or t50/1000 when a t50 is measured again
 *   save     v(in), the sinks and, with more than one stage, every capacitor's node, as .save lines
 *   stages   one filled rc_stage.sp a time stage
-* Printed lines: "BEGIN <tree>" comes from rc_session.sp, then per stage the STAGE and PART lines of
-* rc_stage.sp, then "END <tree>". A tree without END was cut off: all its sinks are unmeasured.
+* rc_stage.sp's placeholders: tree, stage, stages; hand_over (for a later stage: the source held at vdd, every
+* capacitor's ic set to the voltage the stage before ended with, that stage's plot destroyed); tstep, tspan,
+* tmax; the word uic after stage 1; sinks, space separated; vdd.
+* Printed lines, times in ps of the stage's own clock, the word failed where a measure failed:
+*   BEGIN <tree>   (from rc_session.sp)
+*   STAGE <tree> <stage> <n_timepoints> <t_first_ps> <t_last_ps>
+*   PART <tree> <stage> <sink> <integ_ps> <t10_ps> <t50_ps> <t90_ps> <e_first> <e_last>
+*   END <tree>   (a tree without END was cut off: all its sinks are unmeasured)
+* integ_ps = integral of (1 - v/V) from the stage's first time point to its last; t10, t50, t90 = times of
+* the sink's rising 10/50/90% crossings in the stage; e_first, e_last = 1 - v/V at its first and last point.
 .include {sp_path}
 * PWL puts a breakpoint at the ramp end, so the step control lands on the corner.
 Vdrv in 0 PWL(0 0 {t_r} {vdd})

@@ -30,7 +30,7 @@ class Rng {
   std::uint64_t next();
   double uniform(double lo, double hi);      // [lo, hi)
   double log_uniform(double lo, double hi);  // [lo, hi), uniform in log
-  int integer(int lo, int hi);           // [lo, hi]
+  int integer(int lo, int hi);               // [lo, hi]
  private:
   std::uint64_t state_;
 };

@@ -51,12 +51,19 @@ std::string trim(const std::string& s) {
 }
 
 // A measure that found no crossing in one stage is expected (the crossing lies in another stage); its
-// three lines are not messages.
+// three lines are not messages. Nor are the node listing ("name value") and measure results ("name = ..."),
+// whose names may hold any word.
 bool is_message(const std::string& line) {
+  const auto w = words(line);
+  double value = 0;
+  if (w.size() == 2 && parse_number(w[1], value)) return false;
+  if (w.size() >= 2 && w[1] == "=") return false;
   const std::string l = lower(trim(line));
   if (l.rfind("error: measure", 0) == 0 || l.rfind("warning from checkvalid", 0) == 0) return false;
   if (l.rfind("meas tran ", 0) == 0 && l.find("failed!") != std::string::npos) return false;
-  for (const char* key : {"error", "warning", "too small", "aborted", "ignored", "fatal", "singular"})
+  for (const char* start : {"error", "warning", "fatal"})
+    if (l.rfind(start, 0) == 0) return true;
+  for (const char* key : {"too small", "aborted", "ignored", "singular matrix"})
     if (l.find(key) != std::string::npos) return true;
   return false;
 }

@@ -107,6 +107,8 @@ TEST(ProofOutput, AMeasureThatFoundNoCrossingInAStageIsNoMessage) {
       "Warning from checkvalid: vector t50_s1 is not available or has zero length.\n";
   EXPECT_TRUE(spice::ngspice_messages("BEGIN t1\n" + noise + "END t1\n", "t1").empty());
   EXPECT_EQ(spice::parse_proof_output("BEGIN t1\n" + noise + one_stage().substr(9), "o", {kOne}, 1000)[0].status, "ok");
+  // Node listings and measure results carry names, which may be any word.
+  EXPECT_TRUE(spice::ngspice_messages("BEGIN t1\nerror_ignored                  0\nt50_error_ignored  =  1e-12\nEND t1\n", "t1").empty());
   // Outside the tree's BEGIN ... END a message is not the tree's.
   EXPECT_TRUE(spice::ngspice_messages("Warning: x ignored\nBEGIN t1\nEND t1\nWarning: y ignored\n", "t1").empty());
 }
