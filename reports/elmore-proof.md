@@ -1,6 +1,6 @@
 # Elmore delay against ngspice's step response
 
-Made by `make report` (tla report) at commit 4f1453c with ngspice-45 on 8 cores.
+Made by `make report` (tla report) at commit fc656f4 with ngspice-45 on 8 cores.
 
 Per sink: ln(2)*T_D/t50 (the single-pole 50% estimate over the simulated 50% delay) and T_D/t50 (at or above 1 where the Elmore bound holds). Bins of 0.1; values outside the range fall into the end bins.
 
@@ -104,7 +104,7 @@ Figure: elmore_6.svg
 
 ```
 bench_nodes = 1000000
-bench_seconds_best = 0.0426907
-elmore_nodes_per_s = 2.34243e+07
+bench_seconds_best = 0.0421698
+elmore_nodes_per_s = 2.37137e+07
 note: T_D, T_int, T_ext and m2 of every node, one core, best of 5 passes, the engine's arrays reused from pass to pass (checksum 2.34369e+20)
 ```
