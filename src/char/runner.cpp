@@ -4,7 +4,6 @@
 
 #include <atomic>
 #include <chrono>
-#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -14,6 +13,7 @@
 #include <thread>
 
 #include "spice/run.hpp"
+#include "util/digest.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -34,7 +34,7 @@ std::string slurp(const std::string& path) {
 std::string spec_digest(const RunSpec& spec) {
   std::string all = spec.deck + "\n--\n" + spec.spiceinit;
   for (const auto& path : spec.inputs) all += "\n--" + path + "\n" + slurp(path);
-  return digest_hex(all);
+  return sha256_hex(all);
 }
 
 std::string lower(std::string s) {
@@ -49,17 +49,6 @@ void write_figures(const std::string& path, const std::map<std::string, double>&
 }
 
 }  // namespace
-
-std::string digest_hex(const std::string& text) {
-  std::uint64_t h = 1469598103934665603ULL;  // FNV-1a, 64 bits
-  for (unsigned char c : text) {
-    h ^= c;
-    h *= 1099511628211ULL;
-  }
-  char buf[17];
-  std::snprintf(buf, sizeof buf, "%016llx", static_cast<unsigned long long>(h));
-  return buf;
-}
 
 std::map<std::string, double> parse_figures(const std::string& log, const RunSpec& spec, long max_points) {
   std::map<std::string, double> out;
@@ -120,7 +109,6 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
   fs::create_directories(root);
   std::map<std::string, std::map<std::string, double>> results;
   std::vector<const RunSpec*> todo;
-  std::vector<std::string> digests(specs.size());
   std::map<const RunSpec*, std::string> digest_of;
   for (const auto& spec : specs) {
     const std::string folder = root + "/" + spec.id;

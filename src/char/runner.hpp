@@ -36,6 +36,4 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
 // Reads a finished folder's figures; a missing or garbled file is an InputError.
 std::map<std::string, double> read_figures(const std::string& folder);
 
-std::string digest_hex(const std::string& text);
-
 }  // namespace tla::chr
