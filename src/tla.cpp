@@ -151,12 +151,16 @@ int cmd_check(int argc, char** argv) {
   if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
-      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements");
+      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the NAME.sp that were measured");
   const auto vm = parse(argc - 1, argv + 1, o,
-                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured "
-                        "or an input is missing or garbled.");
+                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
+                        "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
   const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  const auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
+  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
+  spice::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
   const auto r = spice::check_proof(elmore, measured);
   for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
@@ -171,6 +175,9 @@ int cmd_check(int argc, char** argv) {
 int cmd_prove(int argc, char** argv);
 int cmd_report(int argc, char** argv);
 int cmd_bench(int argc, char** argv);
+int cmd_intake(int argc, char** argv);
+int cmd_char(int argc, char** argv);
+int cmd_liberty(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -182,7 +189,10 @@ int main(int argc, char** argv) {
       "           check sta: OpenSTA's log of sta/read_views.tcl\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
-      "  bench    the Elmore walk's speed, and SPEF text to T_D of 1M nodes beside OpenSTA's read_spef\n";
+      "  bench    the Elmore walk's speed, and SPEF text to T_D of 1M nodes beside OpenSTA's read_spef\n"
+      "  intake   find the catalogue's cells in the kit, prepare and prove their netlists, read the shipped header\n"
+      "  char     characterise each cell's arcs and pin capacitances in ngspice\n"
+      "  liberty  write one Liberty library per cell from the measurements\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -196,6 +206,9 @@ int main(int argc, char** argv) {
     if (cmd == "report") return cmd_report(argc - 1, argv + 1);
     if (cmd == "spice") return cmd_spice(argc - 1, argv + 1);
     if (cmd == "bench") return cmd_bench(argc - 1, argv + 1);
+    if (cmd == "intake") return cmd_intake(argc - 1, argv + 1);
+    if (cmd == "char") return cmd_char(argc - 1, argv + 1);
+    if (cmd == "liberty") return cmd_liberty(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {

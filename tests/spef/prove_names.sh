@@ -16,5 +16,5 @@ done
 "$tla" elmore --check --cases "$work/cases" --out "$work/elmore.csv"
 cd "$root"
 "$tla" prove --cases "$work/cases" --elmore "$work/elmore.csv" --out "$work/proof"
-"$tla" check proof --elmore "$work/elmore.csv" --measured "$work/proof/measured.csv"
+"$tla" check proof --elmore "$work/elmore.csv" --measured "$work/proof/measured.csv" --cases "$work/cases"
 echo "PASS: every sink of the name cases measured and within the proof's limits"
