@@ -1,6 +1,6 @@
 # Elmore delay against ngspice's step response
 
-Made by `make report` (tla report) at commit fc656f4 with ngspice-45 on 8 cores.
+Made by `make report` (tla report) at commit ac0ddc6 with ngspice-45 on 8 cores.
 
 Per sink: ln(2)*T_D/t50 (the single-pole 50% estimate over the simulated 50% delay) and T_D/t50 (at or above 1 where the Elmore bound holds). Bins of 0.1; values outside the range fall into the end bins.
 
@@ -100,11 +100,30 @@ Figure: elmore_5.svg
 
 Figure: elmore_6.svg
 
-## Engine speed (tla bench, one core, not a timed test)
+## Engine speed beside OpenSTA (tla bench, one core, not a timed test)
+
+| case | nets | nodes | sinks | tla read + T_D, s | OpenSTA read_spef, s | ratio |
+|---|---:|---:|---:|---:|---:|---:|
+| one net | 1 | 1000000 | 100 | 2.073 | 5.682 | 0.365 |
+| split | 10000 | 1000000 | 100000 | 0.902 | 4.983 | 0.181 |
 
 ```
 bench_nodes = 1000000
-bench_seconds_best = 0.0421698
-elmore_nodes_per_s = 2.37137e+07
-note: T_D, T_int, T_ext and m2 of every node, one core, best of 5 passes, the engine's arrays reused from pass to pass (checksum 2.34369e+20)
+walk_seconds_best = 0.0526339
+elmore_nodes_per_s = 1.89991e+07
+note: the walk alone, T_D, T_int, T_ext and m2 of every node of the one-net tree, one core, best of 5 passes, the engine's arrays reused from pass to pass (checksum 1.40367e+20)
+one_net_nets = 1
+one_net_nodes = 1000000
+one_net_sinks = 100
+one_net_tla_read_td_s = 2.07323
+one_net_sta_read_spef_s = 5.68226
+one_net_ratio = 0.36486
+split_nets = 10000
+split_nodes = 1000000
+split_sinks = 100000
+split_tla_read_td_s = 0.902372
+split_sta_read_spef_s = 4.98257
+split_ratio = 0.181106
+read_goal_met = yes
+note: tla_read_td_s is SPEF text to T_D of every sink (the file read, every tree built, the Elmore passes), one pass on one core; sta_read_spef_s is OpenSTA's read_spef alone of the same file in the same run, after its Liberty and Verilog are linked; the goal is a ratio under 1 in both cases
 ```
