@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read report reports lib lib-sample libraries audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -44,13 +44,24 @@ report: proof
 	$(TLA) report --bench $(BUILD)/report/bench.txt \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 
-# The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt.
+# The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt, for every
+# cell the catalogue marks, with the characterisation report.
 lib: build
 	$(TLA) intake
 	$(TLA) char
 	$(TLA) liberty
+	$(TLA) char-report --made-by "Made by \`make lib\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
+
+# CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
+# committed library and judges every committed library.
+SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R
+lib-sample: build
+	$(TLA) intake
+	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
+	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
 
 audit: report lib
+	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
 
 signoff-elmore: build
 	signoff run -j $(JOBS) signoff/elmore.toml
@@ -59,7 +70,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read report lib-sample signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
@@ -69,7 +80,8 @@ reports: report
 	cp $(BUILD)/report/elmore.md reports/elmore-proof.md
 	cp $(BUILD)/report/elmore_*.svg reports/
 
-# The committed Liberty samples: copies of build/lib/tt, held equal to a fresh build by signoff's rebuilt check.
+# The committed Liberty samples and characterisation report: copies of build/lib/tt and build/report/char.md.
 libraries: lib
-	@mkdir -p liberty/tt
+	@mkdir -p liberty/tt reports
 	cp $(BUILD)/lib/tt/*.lib liberty/tt/
+	cp $(BUILD)/report/char.md reports/char-tt.md

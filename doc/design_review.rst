@@ -66,8 +66,10 @@ so and names its line in signoff/pending.
      - high
      - Every arc and capacitance deck starts from a set state: .ic on the catalogue's storage nodes and a clocked
        write, with uic; each deck is held under a count of time points.
-     - Unit test CharSim.CornerDecksStayUnderTheTimePointCount; `tla char` fails any run over 20,000 points.
-       SDFHx1 itself is not characterised yet (pending tla:char:SDFHx1_ASAP7_75t_R).
+     - Unit tests CharSim.CornerDecksStayUnderTheTimePointCount and
+       CharSimCells.FlipFlopCornerDecksStayUnderTheTimePointCount (SDFHx1 at most 1,584 points in every side
+       state); `tla char` fails any run over 20,000 points. reports/char-tt.md gives SDFHx1's 344 runs at 0.81 s
+       of ngspice CPU each.
    * - D9
      - A copied CMake folder builds nothing, so a planted fault runs the clean code.
      - high

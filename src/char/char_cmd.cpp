@@ -8,6 +8,7 @@
 #include <iostream>
 #include <set>
 #include <sstream>
+#include <unistd.h>
 
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
@@ -208,6 +209,8 @@ int cmd_char(int argc, char** argv) {
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
     const auto start = std::chrono::steady_clock::now();
+    const double cpu_start = chr::children_cpu_seconds();
+    chr::RunCount count;
     const std::string netlist = absolute(cells_dir + "/" + name + ".sp");
     if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (is the cell absent from the kit? see " + cells_dir + "/absent.txt)");
     const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
@@ -216,7 +219,6 @@ int cmd_char(int argc, char** argv) {
     std::vector<chr::Measurement> rows;
     std::map<std::string, chr::BetweenCheck> checks;
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> axes;
-    size_t runs = 0;
     for (const auto& arc : cell.arcs) {
       const auto max_cap = header.max_capacitance.find(name);
       if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
@@ -248,8 +250,7 @@ int cmd_char(int argc, char** argv) {
             plans[spec.id] = plan;
             specs.push_back(spec);
           }
-        const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key());
-        runs = std::max(runs, specs.size());
+        const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
         std::vector<chr::Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
           const auto r = chr::arc_result(results.at(id), plan, th);
@@ -289,7 +290,7 @@ int cmd_char(int argc, char** argv) {
       spec.tstop_ps = plan.tstop_ps;
       cap_specs.push_back(spec);
     }
-    const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance");
+    const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
     std::vector<chr::PinCap> caps;
     for (const auto& pin : cell.inputs()) {
       const auto& f = cap_results.at("pin_cap_" + pin);
@@ -320,9 +321,20 @@ int cmd_char(int argc, char** argv) {
     for (const auto& c : caps)
       std::cout << name << " pin " << c.pin << ": rise_capacitance " << format_number(c.rise_ff) << " fF, fall_capacitance "
                 << format_number(c.fall_ff) << " fF\n";
+    // Wall time beside the ngspice CPU time, for the budget
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cout << "char " << name << ": " << runs + cap_specs.size() << " runs in the last round, " << format_number(std::round(seconds * 10) / 10)
-              << " s\n";
+    const double cpu = chr::children_cpu_seconds() - cpu_start;
+    const int workers = limits.workers > 0 ? limits.workers : static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN));
+    double between_max = 0;
+    std::string grid_text;
+    for (const auto& [arc, check] : checks) between_max = std::max(between_max, check.error_max_pct);
+    for (const auto& [arc, ax] : axes) grid_text += (grid_text.empty() ? "" : " ") + std::to_string(ax.first.size()) + "x" + std::to_string(ax.second.size());
+    write_csv(out + "/summary.csv",
+              {"cell", "arcs", "grid", "runs", "runs_reused", "wall_s", "ngspice_cpu_s", "workers", "between_error_max_pct"},
+              {{name, std::to_string(cell.arcs.size()), grid_text, std::to_string(count.run), std::to_string(count.reused),
+                format_number(seconds), format_number(cpu), std::to_string(workers), format_number(between_max)}});
+    std::cout << "char " << name << ": " << count.run << " runs (" << count.reused << " reused) in " << format_number(std::round(seconds * 10) / 10)
+              << " s on " << workers << " workers, ngspice CPU " << format_number(std::round(cpu * 10) / 10) << " s\n";
   }
   return failed ? 1 : 0;
 }
@@ -436,5 +448,48 @@ int cmd_liberty(int argc, char** argv) {
     write_file_atomic(path, liberty::write_library(lib));
     std::cout << "wrote " << path << "\n";
   }
+  return 0;
+}
+
+int cmd_char_report(int argc, char** argv) {
+  po::options_description o("tla char-report");
+  add_common(o);
+  o.add_options()("char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
+      "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
+      "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
+  const auto vm = parse(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  std::ostringstream md;
+  md << "# Characterisation, corner " << corner << "\n\n" << vm["made-by"].as<std::string>() << "\n\n"
+     << "Wall time is that of `tla char` for the cell; ngspice CPU is the sum of the CPU time of its ngspice runs. "
+     << "Runs reused are run folders whose deck and inputs were unchanged since an earlier run.\n\n"
+     << "| cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
+        "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  double wall = 0, cpu = 0;
+  int cells = 0;
+  const auto fixed = [](double v, int digits) {
+    std::ostringstream s;
+    s.setf(std::ios::fixed);
+    s.precision(digits);
+    s << v;
+    return s.str();
+  };
+  for (const auto& cell : cat.cells) {
+    if (!cell.characterised) continue;
+    const CsvTable t = read_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
+    if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
+    const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
+    wall += w;
+    cpu += c;
+    ++cells;
+    md << "| " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs") << " | "
+       << t.cell(0, "runs_reused") << " | " << fixed(w, 1) << " | " << fixed(c, 1) << " | " << t.cell(0, "workers") << " | "
+       << fixed(c / (w * workers), 2) << " | " << fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+  }
+  if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
+  md << "\nAll " << cells << " cells: " << fixed(wall, 1) << " s wall, " << fixed(cpu, 1) << " s of ngspice CPU.\n";
+  write_file_atomic(vm["out"].as<std::string>(), md.str());
+  std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
   return 0;
 }

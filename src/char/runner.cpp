@@ -1,5 +1,6 @@
 #include "char/runner.hpp"
 
+#include <sys/resource.h>
 #include <unistd.h>
 
 #include <atomic>
@@ -97,6 +98,12 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   return out;
 }
 
+double children_cpu_seconds() {
+  rusage u{};
+  getrusage(RUSAGE_CHILDREN, &u);
+  return u.ru_utime.tv_sec + u.ru_stime.tv_sec + (u.ru_utime.tv_usec + u.ru_stime.tv_usec) / 1e6;
+}
+
 std::map<std::string, double> read_figures(const std::string& folder) {
   const CsvTable t = read_csv(folder + "/figures.csv");
   std::map<std::string, double> out;
@@ -105,7 +112,8 @@ std::map<std::string, double> read_figures(const std::string& folder) {
 }
 
 std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
-                                                             const RunLimits& limits, const std::string& label) {
+                                                             const RunLimits& limits, const std::string& label,
+                                                             RunCount* count) {
   fs::create_directories(root);
   std::map<std::string, std::map<std::string, double>> results;
   std::vector<const RunSpec*> todo;
@@ -121,6 +129,10 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
       continue;
     }
     todo.push_back(&spec);
+  }
+  if (count) {
+    count->run += todo.size();
+    count->reused += specs.size() - todo.size();
   }
   const int workers = limits.workers > 0 ? limits.workers : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
   std::atomic<size_t> next{0}, done{0};

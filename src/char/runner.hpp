@@ -28,10 +28,18 @@ struct RunLimits {
 // tstop or over max_points is a RunError that carries ngspice's own error lines.
 std::map<std::string, double> parse_figures(const std::string& log, const RunSpec& spec, long max_points);
 
+struct RunCount {
+  size_t run = 0, reused = 0;
+};
+
 // Runs every spec under root (skipping finished folders) and returns each run's figures by id. Failed runs are
 // collected and reported together as one RunError after the rest have run.
 std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
-                                                             const RunLimits& limits, const std::string& label);
+                                                             const RunLimits& limits, const std::string& label,
+                                                             RunCount* count = nullptr);
+
+// CPU seconds of every child process this one has waited for (the ngspice runs).
+double children_cpu_seconds();
 
 // Reads a finished folder's figures; a missing or garbled file is an InputError.
 std::map<std::string, double> read_figures(const std::string& folder);

@@ -127,3 +127,48 @@ TEST_F(CharSim, CornerDecksStayUnderTheTimePointCount) {
     EXPECT_LE(f.at(spec.id).at("points"), kPoints);
   }
 }
+
+// Every characterised flip-flop's decks at the grid's two extreme corners, in every side state, stay under a
+// fixed count of time points.
+TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
+  constexpr long kPoints = 5000;
+  const std::string dir = test::temp_dir("charsim-cells");
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const std::string kit = chr::expand_env(cat.netlist, "test");
+  const std::string kit_text = slurp(kit);
+  const std::string models = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
+  const std::string init = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
+  const auto header = chr::read_shipped_header(
+      chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"), {});
+  const auto th = chr::thresholds_of(header);
+  const std::string deck = spice::read_template(test::source_dir() + "/decks/arc_delay.sp");
+  std::vector<chr::RunSpec> specs;
+  for (const auto& cell : cat.cells) {
+    if (!cell.characterised || cell.group != "ff") continue;
+    const std::string netlist = dir + "/" + cell.name + ".sp";
+    std::ofstream(netlist) << chr::prepare_cell(kit_text, kit, cell.name);
+    const auto max_cap = chr::read_shipped_header(
+        chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"), {cell.name})
+                             .max_capacitance.at(cell.name).at(cell.arcs[0].pin);
+    for (const auto& side : cell.arcs[0].side_states)
+      for (const auto& [slew, load] : std::vector<std::pair<double, double>>{{5, max_cap / 64}, {320, max_cap}}) {
+        const auto plan = chr::plan_arc(cell, cell.arcs[0], side, th, slew, load);
+        chr::RunSpec spec;
+        spec.id = cell.name + "_" + side.name + "_" + std::to_string(static_cast<int>(slew));
+        spec.deck = chr::arc_deck(deck, plan, cell, th, models, netlist, 2);
+        spec.spiceinit = init;
+        spec.figures = {"delay_1", "delay_2"};
+        spec.tstop_ps = plan.tstop_ps;
+        specs.push_back(spec);
+      }
+  }
+  ASSERT_GE(specs.size(), 4u);
+  chr::RunLimits limits;
+  limits.max_points = kPoints;
+  const auto f = chr::run_all(dir + "/runs", specs, limits, "corners");
+  for (const auto& spec : specs) {
+    std::cout << spec.id << ": " << f.at(spec.id).at("points") << " time points\n";
+    EXPECT_LE(f.at(spec.id).at("points"), kPoints);
+  }
+  std::filesystem::remove_all(dir);
+}

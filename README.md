@@ -41,13 +41,17 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
 
 ## Cells
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for the cells the catalogue marks as characterised. Only DFFHQNx2_ASAP7_75t_R is marked now,
-and CI rebuilds it afresh on every run. The other five cells are listed in signoff/pending.
+the Liberty writer for every cell the catalogue marks as characterised (DFFHQNx2, DFFLQx4 and SDFHx1 now), and
+writes build/report/char.md with each cell's runs, wall time and ngspice CPU time; `make libraries` copies the
+libraries to liberty/tt and the report to reports/char-tt.md. CI characterises a fixed sample afresh, one cell a
+group (DFFHQNx2 for the flip-flops, `make lib-sample`), holds it equal to its committed library, and judges every
+committed library. The cells not characterised yet are listed in signoff/pending.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
 and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
@@ -57,8 +61,11 @@ table misses it by more than 2.5% and 1 ps, the grid gets that point (at most tw
 charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
 the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
 
-signoff/asap7_seq_r.toml judges build/lib/tt against fresh ngspice runs of the same prepared netlists, holds
-liberty/tt equal to build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser).
+signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
+against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
+build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
+the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
+high and SI capturing (D at 0 and at 1).
 
 ## What is not met yet
 
