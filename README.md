@@ -2,7 +2,7 @@
 
 Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
 off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
-against ngspice, characterises ASAP7 sequential cells into Liberty and (in later releases) drives every tree from
+against ngspice, characterises ASAP7 sequential cells into Liberty and (as the study lands) drives every tree from
 every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
 where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
 
@@ -43,6 +43,14 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+
+## The proof and its limits
+
+`tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
+the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
+of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
+reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
+(`tla spice`) simulates what the reader made of it, so it does not test the reader.
 
 ## Cells
 
