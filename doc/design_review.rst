@@ -110,24 +110,31 @@ so and names its line in signoff/pending.
    * - E6
      - A stopped or failed proof leaves a measured.csv that passes.
      - high
-     - measured.csv names the digests of what it measured; check proof refuses changed or absent inputs.
-     - Issue 8, fault 1.
+     - measured.csv names the SHA-256 of each NAME.sp and deck it measured; check proof refuses changed or absent
+       inputs; prove checks its inputs and ngspice before it touches the run folder.
+     - Unit tests ProveCmd.ANetlistChangedAfterTheProofFailsTheCheck, ProveCmd.AStoppedRunLeavesNothingThatPasses,
+       ProveCmd.NgspiceThatCannotStartLeavesTheRunFolderAsItWas and ProofInputs.RowsWhoseInputsChangedOrAreAbsentAreRefused
+       (inputs in tests/cases/proof).
    * - E7
      - A shielded sink's t50 is taken with a ramp far longer than itself; wide spreads stop on "timestep too
        small".
      - high
-     - Ramp T_D,min/1000, a t50 under 100 t_r measured again; time stages.
-     - Issue 8, faults 2 and 3.
+     - Ramp T_D,min/1000, a t50 under 100 t_r measured again with t_r = t50/1000; time stages of at most six
+       decades, each started from the voltages the stage before ended with.
+     - Trees shield_13_h1, shield_22_h2, wide_40_w1 and wide_300_w2 in the committed set, proved in `make check`;
+       unit tests ProveCmd.ProvesStiffShieldedAndE9Trees and StepDeck.*.
    * - E8
      - The SPEF reader searches names linearly: 8.5 s at 40k nodes.
      - medium
      - Hash lookup; the benchmark covers reading beside OpenSTA's read_spef.
-     - Issue 8, fault 4.
+     - `tla bench` in `make report`: 1M nodes as one net read and timed in 1.87 s against OpenSTA's 5.09 s, as
+       10,000 nets in 0.75 s against 4.18 s (run at 5a6bafb, one core each); unit tests Bench.*.
    * - E9
      - A run that ends at a shallow sink's own 25 T_D cuts off its moment (-93%).
      - high
      - Every stage chain ends at 25 T_D,max of the whole tree.
-     - Issue 8, fault 3.
+     - Tree unbal_39_e9 in the committed set (its shallow sink: T_D 0.8497 ps, m1 0.8497 ps), proved in
+       `make check`.
    * - E10
      - OpenSTA's arrival at a transparent latch's Q is the opening edge, not when Q moves.
      - medium
