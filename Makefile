@@ -43,7 +43,7 @@ report: proof
 	@mkdir -p $(BUILD)/report
 	$(TLA) bench --out $(BUILD)/bench > $(BUILD)/report/bench.txt
 	@grep -v '^note:' $(BUILD)/report/bench.txt
-	$(TLA) report --bench $(BUILD)/report/bench.txt \
+	$(TLA) report --bench $(BUILD)/report/bench.txt --cases $(BUILD)/cases/rc \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt, for every

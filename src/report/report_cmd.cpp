@@ -2,6 +2,7 @@
 #include <boost/program_options.hpp>
 #include <chrono>
 #include <cmath>
+#include <filesystem>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -28,6 +29,7 @@ int cmd_report(int argc, char** argv) {
   po::options_description o("tla report");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the NAME.sp that were measured")(
       "out", po::value<std::string>()->default_value("build/report"), "folder for elmore.md and the SVG figures")(
       "made-by", po::value<std::string>()->default_value(""), "a line naming the command, commit and tool versions")(
       "bench", po::value<std::string>()->default_value(""), "output of tla bench, to quote");
@@ -39,7 +41,16 @@ int cmd_report(int argc, char** argv) {
   }
   po::notify(vm);
   const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  const auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  // Refuse rows whose NAME.sp or deck changed since they were measured, as check proof does
+  const std::string run_dir = std::filesystem::path(vm["measured"].as<std::string>()).parent_path().string();
+  std::vector<std::string> before;
+  for (const auto& m : measured) before.push_back(m.status);
+  spice::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
+  std::string stale;
+  for (size_t i = 0; i < measured.size(); ++i)
+    if (measured[i].status != before[i]) stale += "\n  " + measured[i].net + "/" + measured[i].sink + ": " + measured[i].status;
+  if (!stale.empty()) throw RunError("measured.csv holds rows whose inputs changed; run tla prove again:" + stale);
   const auto check = spice::check_proof(elmore, measured);
   std::map<std::pair<std::string, std::string>, spice::MeasuredRow> by;
   for (const auto& m : measured) by[{m.net, m.sink}] = m;

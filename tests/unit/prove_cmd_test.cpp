@@ -56,6 +56,7 @@ struct Bench {
     return tla_run(dir.path, "prove --elmore elmore.csv --cases cases --out run --decks '" + test::source_dir() + "/decks'", env);
   }
   Result check() { return tla_run(dir.path, "check proof --elmore elmore.csv --measured run/measured.csv --cases cases"); }
+  Result report() { return tla_run(dir.path, "report --elmore elmore.csv --measured run/measured.csv --cases cases --out report"); }
   void replace_netlist(const std::string& tree, const std::string& committed) {
     fs::copy_file(test::source_dir() + "/tests/cases/proof/" + committed, dir.path + "/cases/" + tree + ".sp",
                   fs::copy_options::overwrite_existing);
@@ -97,6 +98,10 @@ TEST(ProveCmd, ANetlistChangedAfterTheProofFailsTheCheck) {
   EXPECT_TRUE(has(stale.output, "unmeasured chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured"))
       << stale.output;
   EXPECT_TRUE(has(stale.output, "sinks_unmeasured = 1\n"));
+  // The report refuses the stale rows too
+  const auto report = b.report();
+  EXPECT_EQ(report.exit_code, 2) << report.output;
+  EXPECT_TRUE(has(report.output, "chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured")) << report.output;
   // A full rerun finds the sink unmeasured too: 1e15 ohm never lets it rise.
   const auto again = b.prove();
   EXPECT_EQ(again.exit_code, 2) << again.output;
