@@ -19,6 +19,7 @@
 #include "spice/proof.hpp"
 #include "spice/run.hpp"
 #include "util/csv.hpp"
+#include "util/cli.hpp"
 #include "util/error.hpp"
 
 namespace po = boost::program_options;
@@ -33,17 +34,6 @@ std::string env_or(const char* name, const std::string& fallback) {
 }
 
 std::string default_setrc() { return env_or("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
-
-po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
-  if (vm.count("help")) {
-    std::cout << usage << "\n" << opts;
-    std::exit(0);
-  }
-  po::notify(vm);
-  return vm;
-}
 
 std::string verilog_for(const rc::Tree& t) {
   // Ports joined by assign statements through a wire named as the SPEF's *D_NET, so OpenSTA finds the net.
@@ -64,7 +54,7 @@ int cmd_trees(int argc, char** argv) {
   o.add_options()("help", "this text")("seed", po::value<std::uint64_t>()->default_value(1), "seed of the random draws")(
       "out", po::value<std::string>()->default_value("tests/cases/rc"), "folder for NAME.spef, NAME.sp, NAME.v")(
       "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script");
-  const auto vm = parse(argc, argv, o, "Writes the case set of RC trees, each as SPEF, SPICE and Verilog from one in-memory tree.");
+  const auto vm = parse_options(argc, argv, o, "Writes the case set of RC trees, each as SPEF, SPICE and Verilog from one in-memory tree.");
   const auto layers = rc::read_layer_rc(vm["setrc"].as<std::string>());
   const auto trees = rc::make_cases(vm["seed"].as<std::uint64_t>(), layers);
   const std::string out = vm["out"].as<std::string>();
@@ -83,7 +73,7 @@ int cmd_spice(int argc, char** argv) {
   po::options_description o("tla spice");
   o.add_options()("help", "this text")("spef", po::value<std::string>()->required(), "a SPEF file")(
       "out", po::value<std::string>()->required(), "folder for NET.sp");
-  const auto vm = parse(argc, argv, o, "Writes NET.sp for every net of a user's SPEF, through the SPEF reader.");
+  const auto vm = parse_options(argc, argv, o, "Writes NET.sp for every net of a user's SPEF, through the SPEF reader.");
   for (const auto& t : rc::read_spef_file(vm["spef"].as<std::string>()))
     write_file_atomic(vm["out"].as<std::string>() + "/" + t.name + ".sp",
                       rc::write_spice(t, "written by tla spice through the SPEF reader (its proof does not test the reader)"));
@@ -95,7 +85,7 @@ int cmd_elmore(int argc, char** argv) {
   o.add_options()("help", "this text")("cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef")(
       "out", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the table written")(
       "check", "also compute every moment by MNA and require agreement within 1e-9 relative");
-  const auto vm = parse(argc, argv, o, "Elmore delay T_D, its intrinsic and extrinsic parts and the estimates, per sink.");
+  const auto vm = parse_options(argc, argv, o, "Elmore delay T_D, its intrinsic and extrinsic parts and the estimates, per sink.");
   std::vector<std::vector<std::string>> rows;
   int disagreements = 0;
   double worst = 0;
@@ -133,7 +123,7 @@ int cmd_check_sta(int argc, char** argv) {
   po::options_description o("tla check sta");
   o.add_options()("help", "this text")("log", po::value<std::string>()->required(), "OpenSTA's log of sta/read_views.tcl")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the SPEF files it read");
-  const auto vm = parse(argc, argv, o, "OpenSTA read every tree with no warning, annotated, with the tree's wire capacitance.");
+  const auto vm = parse_options(argc, argv, o, "OpenSTA read every tree with no warning, annotated, with the tree's wire capacitance.");
   std::ifstream in(vm["log"].as<std::string>());
   if (!in) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
   std::stringstream text;
@@ -153,7 +143,7 @@ int cmd_check(int argc, char** argv) {
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the NAME.sp that were measured");
-  const auto vm = parse(argc - 1, argv + 1, o,
+  const auto vm = parse_options(argc - 1, argv + 1, o,
                         "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
                         "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
   const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());

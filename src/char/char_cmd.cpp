@@ -18,6 +18,7 @@
 #include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "util/csv.hpp"
+#include "util/cli.hpp"
 #include "util/error.hpp"
 
 namespace po = boost::program_options;
@@ -32,25 +33,6 @@ constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
 constexpr int kRefineRounds = 2;
 constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
 constexpr double kPinCapSlewPs = 20;
-
-po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
-  if (vm.count("help")) {
-    std::cout << usage << "\n" << opts;
-    std::exit(0);
-  }
-  po::notify(vm);
-  return vm;
-}
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 std::string corner_models(const std::string& corner) {
   std::string upper = corner;
@@ -98,14 +80,14 @@ int cmd_intake(int argc, char** argv) {
       "the shipped library whose header is read (no table is read)")(
       "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
       "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof");
-  const auto vm = parse(argc, argv, o,
+  const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   const std::string netlist_path = chr::expand_env(cat.netlist, cat.path);
-  const std::string netlist = slurp(netlist_path);
+  const std::string netlist = read_text_file(netlist_path);
   const auto ports = chr::subckt_ports(netlist);
   fs::create_directories(out);
 
@@ -165,7 +147,7 @@ int cmd_intake(int argc, char** argv) {
 
   // Area
   const std::string lef_path = chr::expand_env(vm["lef"].as<std::string>(), "lef");
-  const std::string lef = slurp(lef_path);
+  const std::string lef = read_text_file(lef_path);
   std::map<std::string, double> area;
   for (const auto& name : present) area[name] = chr::lef_area(lef, lef_path, name);
   chr::write_header_json(out + "/header.json", header, area);
@@ -184,7 +166,7 @@ int cmd_char(int argc, char** argv) {
       "pin-cap-deck", po::value<std::string>()->default_value("decks/pin_cap.sp"), "pin capacitance deck template")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores)")(
       "max-points", po::value<long>()->default_value(20000), "time points a run may take");
-  const auto vm = parse(argc, argv, o,
+  const auto vm = parse_options(argc, argv, o,
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
                         "them, and its input pin capacitances.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
@@ -346,7 +328,7 @@ int cmd_liberty(int argc, char** argv) {
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
-  const auto vm = parse(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
+  const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::map<std::string, double> area;
@@ -457,7 +439,7 @@ int cmd_char_report(int argc, char** argv) {
   o.add_options()("char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
+  const auto vm = parse_options(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::ostringstream md;

@@ -24,17 +24,9 @@ namespace tla::chr {
 
 namespace {
 
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
 std::string spec_digest(const RunSpec& spec) {
   std::string all = spec.deck + "\n--\n" + spec.spiceinit;
-  for (const auto& path : spec.inputs) all += "\n--" + path + "\n" + slurp(path);
+  for (const auto& path : spec.inputs) all += "\n--" + path + "\n" + read_text_file(path);
   return sha256_hex(all);
 }
 
@@ -154,7 +146,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
         write_file_atomic(temp + "/deck.sp", spec.deck);
         write_file_atomic(temp + "/.spiceinit", spec.spiceinit);
         const auto run = spice::run_ngspice(temp, "deck.sp", "ngspice.log");
-        const auto figures = parse_figures(slurp(run.log_path), spec, limits.max_points);
+        const auto figures = parse_figures(read_text_file(run.log_path), spec, limits.max_points);
         if (run.exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(run.exit_code));
         write_figures(temp + "/figures.csv", figures);
         write_file_atomic(temp + "/inputs.digest", digest_of.at(&spec) + "\n");

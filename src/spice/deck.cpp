@@ -5,17 +5,12 @@
 #include <set>
 #include <sstream>
 
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 namespace tla::spice {
 
-std::string read_template(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open the deck template");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
+std::string read_template(const std::string& path) { return read_text_file(path); }
 
 std::string fill(const std::string& text, const Values& values, const std::string& name) {
   std::string out;

@@ -42,14 +42,6 @@ struct Session {
   long points_max = 0;
 };
 
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot read the file");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
 // Writes one step deck a tree and the session deck into folder, runs ngspice once over them and parses
 // its log. Each row names the deck it came from, relative to deck_base.
 Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<spice::TreeRequest>& requests,
@@ -138,7 +130,7 @@ int cmd_prove(int argc, char** argv) {
     // ngspice ends the whole session on a missing include, so every file is looked for first.
     if (!fs::exists(in.sp_path)) throw InputError(in.sp_path, 0, "no SPICE netlist for tree " + tree);
     if (!(in.td_min_ps > 0)) throw InputError(elmore_path, 0, "tree " + tree + " has a sink with T_D <= 0");
-    const std::string text = slurp(in.sp_path);
+    const std::string text = read_text_file(in.sp_path);
     in.sp_sha256 = sha256_hex(text);
     in.capacitors = spice::scan_capacitors(text);
   }

@@ -32,6 +32,9 @@ std::vector<std::string> split_csv_line(const std::string& line);
 // A number as the project writes it into files: enough digits to round-trip a double to 1e-12.
 std::string format_number(double value);
 
+// The whole text of a file; a file that cannot be read is an InputError.
+std::string read_text_file(const std::string& path);
+
 // Writes text to path through a temporary name and a rename; creates the parent folder.
 void write_file_atomic(const std::string& path, const std::string& text);
 

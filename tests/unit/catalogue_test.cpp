@@ -7,6 +7,7 @@
 #include "char/catalogue.hpp"
 #include "char/kit.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -14,13 +15,6 @@ using namespace tla;
 namespace {
 
 std::string catalogue_path() { return test::source_dir() + "/cells/asap7_seq.json"; }
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 }  // namespace
 
@@ -44,7 +38,7 @@ TEST(Catalogue, ListsTheSixCells) {
 TEST(Catalogue, PinsMatchTheKitNetlistPorts) {
   const auto cat = chr::read_catalogue(catalogue_path());
   const std::string netlist = chr::expand_env(cat.netlist, cat.path);
-  const auto ports = chr::subckt_ports(slurp(netlist));
+  const auto ports = chr::subckt_ports(read_text_file(netlist));
   for (const auto& cell : cat.cells) {
     SCOPED_TRACE(cell.name);
     ASSERT_TRUE(ports.count(cell.name));
@@ -62,7 +56,7 @@ TEST(Catalogue, PinsMatchTheKitNetlistPorts) {
 
 TEST(Catalogue, RefusesMissingKeysAndUnknownPins) {
   const std::string dir = test::temp_dir("catalogue");
-  const std::string good = slurp(catalogue_path());
+  const std::string good = read_text_file(catalogue_path());
   const auto write = [&](const std::string& text) { return test::write_temp(dir, "cat.json", text); };
   std::string no_group = good;
   no_group.replace(no_group.find("\"group\": \"ff\","), 14, "");

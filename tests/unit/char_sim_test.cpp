@@ -15,17 +15,11 @@
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 
 using namespace tla;
 
 namespace {
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 class CharSim : public ::testing::Test {
  protected:
@@ -34,7 +28,7 @@ class CharSim : public ::testing::Test {
     cat_ = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
     const std::string kit = chr::expand_env(cat_.netlist, "test");
     netlist_ = dir_ + "/DFFHQNx2_ASAP7_75t_R.sp";
-    std::ofstream(netlist_) << chr::prepare_cell(slurp(kit), kit, "DFFHQNx2_ASAP7_75t_R");
+    std::ofstream(netlist_) << chr::prepare_cell(read_text_file(kit), kit, "DFFHQNx2_ASAP7_75t_R");
     models_ = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
     init_ = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
     th_.vdd = 0.7;
@@ -96,7 +90,7 @@ TEST_F(CharSim, DelayAtOnePointAgainstASecondDeck) {
   ASSERT_EQ(run.exit_code, 0);
   std::map<std::string, double> s;
   const std::regex line(R"(^(second_\w+)\s+=\s+(\S+))");
-  std::istringstream log(slurp(run.log_path));
+  std::istringstream log(read_text_file(run.log_path));
   for (std::string l; std::getline(log, l);) {
     std::smatch m;
     if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
@@ -135,7 +129,7 @@ TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
   const std::string dir = test::temp_dir("charsim-cells");
   const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
   const std::string kit = chr::expand_env(cat.netlist, "test");
-  const std::string kit_text = slurp(kit);
+  const std::string kit_text = read_text_file(kit);
   const std::string models = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
   const std::string init = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
   const auto header = chr::read_shipped_header(

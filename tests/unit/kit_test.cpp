@@ -9,18 +9,12 @@
 #include "char/kit.hpp"
 #include "liberty/writer.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
 
 namespace {
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 std::string kit_netlist() { return chr::expand_env("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp", "test"); }
 std::string shipped() { return chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"); }
@@ -28,7 +22,7 @@ std::string shipped() { return chr::expand_env("$FLOW_HOME/platforms/asap7/lib/N
 }  // namespace
 
 TEST(Kit, PreparesTheBlockAndItsParasiticSubckts) {
-  const std::string text = chr::prepare_cell(slurp(kit_netlist()), kit_netlist(), "DFFHQNx2_ASAP7_75t_R");
+  const std::string text = chr::prepare_cell(read_text_file(kit_netlist()), kit_netlist(), "DFFHQNx2_ASAP7_75t_R");
   // 15 PM_ subckts and the block itself
   EXPECT_EQ(std::count(text.begin(), text.end(), '\n') > 800, true);
   std::istringstream in(text);
@@ -51,8 +45,8 @@ TEST(Kit, PreparesTheBlockAndItsParasiticSubckts) {
 }
 
 TEST(Kit, RefusesAnAbsentCell) {
-  EXPECT_THROW(chr::prepare_cell(slurp(kit_netlist()), kit_netlist(), "NOCELLx1_ASAP7_75t_R"), InputError);
-  EXPECT_EQ(chr::subckt_ports(slurp(kit_netlist())).count("NOCELLx1_ASAP7_75t_R"), 0u);
+  EXPECT_THROW(chr::prepare_cell(read_text_file(kit_netlist()), kit_netlist(), "NOCELLx1_ASAP7_75t_R"), InputError);
+  EXPECT_EQ(chr::subckt_ports(read_text_file(kit_netlist())).count("NOCELLx1_ASAP7_75t_R"), 0u);
 }
 
 TEST(Kit, RefusesASubcktTheFileLacks) {
