@@ -169,6 +169,7 @@ int cmd_intake(int argc, char** argv);
 int cmd_char(int argc, char** argv);
 int cmd_liberty(int argc, char** argv);
 int cmd_char_report(int argc, char** argv);
+int cmd_paths(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -184,7 +185,8 @@ int main(int argc, char** argv) {
       "  intake   find the catalogue's cells in the kit, prepare and prove their netlists, read the shipped header\n"
       "  char     characterise each cell's arcs and pin capacitances in ngspice\n"
       "  liberty  write one Liberty library per cell from the measurements\n"
-      "  char-report  runs, wall time and ngspice CPU time of the characterisation\n";
+      "  char-report  runs, wall time and ngspice CPU time of the characterisation\n"
+      "  paths    the timed-path gate: map the design with Yosys, write its wires, time it in OpenSTA and ngspice\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -202,6 +204,7 @@ int main(int argc, char** argv) {
     if (cmd == "char") return cmd_char(argc - 1, argv + 1);
     if (cmd == "liberty") return cmd_liberty(argc - 1, argv + 1);
     if (cmd == "char-report") return cmd_char_report(argc - 1, argv + 1);
+    if (cmd == "paths") return cmd_paths(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {

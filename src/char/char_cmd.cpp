@@ -34,14 +34,8 @@ constexpr int kRefineRounds = 2;
 constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
 constexpr double kPinCapSlewPs = 20;
 
-std::string corner_models(const std::string& corner) {
-  std::string upper = corner;
-  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-  return chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
-}
-
-// One thread a run: ngspice would otherwise spread device evaluation over every core.
-std::string spiceinit() { return "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
+using chr::corner_models;
+using chr::spiceinit;
 
 std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 

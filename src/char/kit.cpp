@@ -2,16 +2,27 @@
 
 #include <boost/property_tree/json_parser.hpp>
 #include <boost/property_tree/ptree.hpp>
+#include <cctype>
 #include <fstream>
 #include <regex>
 #include <set>
 #include <sstream>
 
+#include "char/catalogue.hpp"
 #include "util/error.hpp"
 
 namespace tla::chr {
 
 namespace pt = boost::property_tree;
+
+std::string corner_models(const std::string& corner) {
+  std::string upper = corner;
+  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+  return expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
+}
+
+// One thread a run: ngspice would otherwise spread device evaluation over every core.
+std::string spiceinit() { return "osdi " + expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
 
 const std::vector<std::string> kHeaderAttributes = {
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",

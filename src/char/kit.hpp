@@ -36,6 +36,11 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
 // Area of a MACRO from a LEF file's SIZE, in um^2.
 double lef_area(const std::string& lef_text, const std::string& lef_path, const std::string& cell);
 
+// The kit's model file of a corner (7nm_TT.pm for tt), and the .spiceinit of a run folder: the OSDI
+// BSIM-CMG model, one thread a run.
+std::string corner_models(const std::string& corner);
+std::string spiceinit();
+
 void write_header_json(const std::string& path, const ShippedHeader& header, const std::map<std::string, double>& area_um2);
 ShippedHeader read_header_json(const std::string& path, std::map<std::string, double>& area_um2);
 

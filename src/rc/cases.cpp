@@ -86,6 +86,7 @@ class Gen {
     sink_[k] = 1;
     pin_[k] = c_pin_ff;
   }
+  void name(int k, const std::string& pin) { pins_[k] = pin; }
   int size() const { return static_cast<int>(parent_.size()); }
   Tree tree() const {
     Tree t;
@@ -94,6 +95,7 @@ class Gen {
     for (int k = 0; k < size(); ++k) {
       Node n;
       n.name = k == 0 ? "in" : sink_[k] ? "s" + std::to_string(++sinks) : name_ + ":" + std::to_string(++inner);
+      if (const auto it = pins_.find(k); it != pins_.end()) n.name = it->second;
       n.c_wire_ff = c_wire_[k];
       n.c_pin_ff = pin_[k];
       n.is_sink = sink_[k];
@@ -117,6 +119,7 @@ class Gen {
   std::vector<int> parent_;
   std::vector<double> r_, c_wire_, pin_;
   std::vector<char> sink_;
+  std::map<int, std::string> pins_;
 };
 
 std::string two(int n) {
@@ -290,6 +293,51 @@ Tree shielded(int trunk_segments, int branch_segments, int index, Draw& d) {
 }
 
 }  // namespace
+
+Tree make_local_net(const std::string& net, const std::string& driver, const std::vector<std::string>& loads, Rng& rng,
+                    const std::vector<Layer>& layers) {
+  if (loads.empty() || loads.size() > 4)
+    throw std::runtime_error("net " + net + " has " + std::to_string(loads.size()) + " loads; local nets have one to four");
+  if (layers.size() < 3) throw std::runtime_error("local nets need the layers M2, M3 and M4");
+
+  // Draw the shape: segments on the trunk and on each branch
+  const bool point_to_point = loads.size() == 1;
+  const int trunk = point_to_point ? rng.integer(1, 3) : rng.integer(1, 2);
+  std::vector<int> branch(point_to_point ? 0 : loads.size());
+  for (auto& b : branch) b = rng.integer(1, 2);
+
+  // Share the net's length among its segments
+  const double length_um = rng.uniform(1.0, 50.0);
+  std::vector<double> weights(trunk);
+  for (int b : branch) weights.resize(weights.size() + b);
+  double sum = 0;
+  for (auto& w : weights) sum += (w = rng.uniform(0.2, 1.0));
+  size_t next = 0;
+  const auto segment = [&](Gen& g, int parent) {
+    const Layer& layer = layers[rng.integer(0, 2)];
+    return g.segment(parent, layer, length_um * weights[next++] / sum);
+  };
+
+  // Build the trunk, then each load's branch from a trunk node
+  Gen g(net);
+  g.name(0, driver);
+  std::vector<int> trunk_nodes;
+  int k = 0;
+  for (int i = 0; i < trunk; ++i) trunk_nodes.push_back(k = segment(g, k));
+  if (point_to_point) {
+    g.sink(k, 0);
+    g.name(k, loads[0]);
+    return g.tree();
+  }
+  // The first branch leaves from the trunk's end, so no wire ends without a load
+  for (size_t i = 0; i < loads.size(); ++i) {
+    int at = i == 0 ? trunk_nodes.back() : trunk_nodes[rng.integer(0, static_cast<int>(trunk_nodes.size()) - 1)];
+    for (int s = 0; s < branch[i]; ++s) at = segment(g, at);
+    g.sink(at, 0);
+    g.name(at, loads[i]);
+  }
+  return g.tree();
+}
 
 std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers) {
   Rng rng(seed);

@@ -22,6 +22,16 @@ std::vector<Layer> read_layer_rc(const std::string& path);
 // The whole set, in a fixed order, from one seed; rc1, the single RC, comes last.
 std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers);
 
+class Rng;
+
+// One net of a small block's local routing, from its driver pin to each load pin, named as the design names
+// them: 1 to 50 um of wire in all, each segment on M2, M3 or M4. One load makes a point-to-point net of one
+// to three segments; two to four loads each hang on a branch of one or two segments from a trunk of one or
+// two. Loads carry no pin capacitance: their cells bring their own. A net with no load or more than four is
+// refused.
+Tree make_local_net(const std::string& net, const std::string& driver, const std::vector<std::string>& loads, Rng& rng,
+                    const std::vector<Layer>& layers);
+
 // A counter-based generator whose output is fixed by its seed on every platform (splitmix64), with the
 // mapping to doubles written out here rather than left to the library's distributions.
 class Rng {

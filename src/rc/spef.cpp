@@ -32,13 +32,20 @@ void write_header(std::ostream& o, const std::string& design, const std::string&
     << "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
 }
 
-void write_net(std::ostream& o, const Tree& tree, const SpefDriver& driver) {
+bool is_instance_pin(const std::string& name) { return name.find(':') != std::string::npos; }
+
+// A sink is an instance pin (*I INST:PIN I) when its name holds the delimiter, else a port.
+void write_net(std::ostream& o, const Tree& tree, const SpefDriver& driver, bool instance_sinks = false) {
   const auto sinks = tree.sinks();
   const auto name = [&](int k) -> const std::string& { return k == 0 ? driver.name : tree.nodes[k].name; };
   o << "\n*D_NET " << tree.name << " " << format_number(tree.c_wire_total_ff()) << "\n";
   o << "*CONN\n";
   o << (driver.instance ? "*I " : "*P ") << driver.name << (driver.instance ? " O\n" : " I\n");
-  for (int s : sinks) o << "*P " << tree.nodes[s].name << " O *L " << format_number(tree.nodes[s].c_pin_ff) << "\n";
+  for (int s : sinks) {
+    const bool instance = instance_sinks && is_instance_pin(tree.nodes[s].name);
+    o << (instance ? "*I " : "*P ") << tree.nodes[s].name << (instance ? " I" : " O") << " *L "
+      << format_number(tree.nodes[s].c_pin_ff) << "\n";
+  }
   o << "*CAP\n";
   int id = 0;
   for (size_t k = 0; k < tree.nodes.size(); ++k)
@@ -69,10 +76,11 @@ std::string write_spef(const std::vector<Tree>& trees, const std::string& design
   write_header(o, design, program);
   o << "*PORTS\n";
   for (const auto& t : trees) {
-    o << t.nodes[0].name << " I\n";
-    for (int s : t.sinks()) o << t.nodes[s].name << " O\n";
+    if (!is_instance_pin(t.nodes[0].name)) o << t.nodes[0].name << " I\n";
+    for (int s : t.sinks())
+      if (!is_instance_pin(t.nodes[s].name)) o << t.nodes[s].name << " O\n";
   }
-  for (const auto& t : trees) write_net(o, t, {t.nodes[0].name, false});
+  for (const auto& t : trees) write_net(o, t, {t.nodes[0].name, is_instance_pin(t.nodes[0].name)}, true);
   return o.str();
 }
 

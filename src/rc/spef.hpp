@@ -17,7 +17,8 @@ struct SpefDriver {
 // argument says; sinks are ports (*P NAME O *L c_pin).
 std::string write_spef(const Tree& tree, const SpefDriver& driver = {}, const std::string& program = "tla");
 
-// Writes several trees as the nets of one design. Each tree's node 0 is its driver port.
+// Writes several trees as the nets of one design. Each tree's node 0 is its driver. A driver or sink whose
+// name holds the delimiter (INST:PIN) is an instance pin, any other a port of the design.
 std::string write_spef(const std::vector<Tree>& trees, const std::string& design, const std::string& program = "tla");
 
 // Reads every *D_NET of a SPEF text; file names the source in refusals. The header units, *NAME_MAP,

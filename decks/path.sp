@@ -1,0 +1,25 @@
+* path: the mapped design with its wires, one transient from a set state
+* tla paths fills one copy per input slew: the cells' prepared netlists, each net's R and C from the design's
+* SPEF, a straight ramp per event on each input port. The supply is fed as in arc_delay.sp.
+.include {models}
+{cells}
+.temp {temp}
+.options method=gear klu
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 1m
+Csupply vdd 0 1f
+{sources}
+{instances}
+{wires}
+{initial}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran {tstep} {tstop} 0 {tmax} uic
+let points = length(time)
+let t_last = time[points - 1]
+echo "POINTS $&points $&t_last"
+wrdata {waves} {vectors}
+.endc
+.end

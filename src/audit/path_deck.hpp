@@ -1,0 +1,44 @@
+#pragma once
+// The mapped design with its wires as one ngspice deck
+#include <map>
+#include <string>
+#include <vector>
+
+#include "audit/netlist.hpp"
+#include "audit/paths.hpp"
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "rc/tree.hpp"
+
+namespace tla::audit {
+
+struct DeckSetup {
+  std::string models;                               // the corner's model file
+  std::map<std::string, std::string> cell_netlists;  // cell -> its prepared netlist
+  chr::Thresholds thresholds;                       // supply, temperature and the ramps' slew thresholds
+  double slew_ps = 0;                               // every input port's transition
+  double tmax_ps = 0;
+  std::string waves = "waves.txt";                  // ngspice's wrdata file, in its run folder
+};
+
+struct PathDeck {
+  std::string text;
+  std::map<std::string, std::string> node;  // pin (INST:PIN or a port) -> SPICE node
+  std::vector<std::string> outputs;         // cell output pins (INST:PIN)
+  std::vector<std::string> inputs;          // files the deck reads
+  double tstop_ps = 0;
+};
+
+// The deck of decks/path.sp for one input slew: each cell its prepared netlist, each net the R and C of its tree
+// (nets in the wires' order, node k of the i-th as wI_K), each input port a straight ramp per event, and the
+// storage nodes that the catalogue names set from the stimulus's state and the cell's inputs at the start.
+// A net of the netlist without a tree, a tree that is no net of it, a pin on a tree that the netlist does not
+// connect there, an input port without a start level and an instance without a state are refused.
+PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, const chr::Catalogue& catalogue,
+                   const std::vector<rc::Tree>& wires, const Stimulus& stimulus, const DeckSetup& setup);
+
+// The levels of every net at the start, from the ports' levels, the constants and each cell's output
+// function of its state and inputs. A net whose level depends on itself is refused.
+std::map<std::string, bool> start_levels(const Netlist& netlist, const chr::Catalogue& catalogue, const Stimulus& stimulus);
+
+}  // namespace tla::audit

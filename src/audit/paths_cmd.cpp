@@ -1,0 +1,325 @@
+// tla paths: the timed-path gate
+#include <boost/program_options.hpp>
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include "audit/netlist.hpp"
+#include "audit/path_deck.hpp"
+#include "audit/paths.hpp"
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "char/kit.hpp"
+#include "char/runner.hpp"
+#include "rc/cases.hpp"
+#include "rc/spef.hpp"
+#include "spice/deck.hpp"
+#include "spice/run.hpp"
+#include "util/cli.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace tla;
+
+namespace {
+
+constexpr double kLimitPct = 10;
+// A 1 ps maximum step stalled ngspice ("timestep too small") at a clock edge of the design; 0.5 ps ran.
+constexpr double kTmaxPs = 0.5;
+constexpr double kSettlePs = 300;  // after the last event, to the transient's end
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+std::string shell_word(const std::string& word) {
+  std::string out = "'";
+  for (const char c : word) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return out + "'";
+}
+
+std::string program(const char* variable, const std::string& fallback) {
+  const char* v = std::getenv(variable);
+  return v && *v ? v : fallback;
+}
+
+std::string default_setrc() { return program("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
+
+void add_common(po::options_description& o) {
+  o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff")(
+      "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, one per cell in LIBS/CORNER")(
+      "out", po::value<std::string>()->default_value("build/paths"), "folder; the corner's files go to OUT/CORNER");
+}
+
+// The written library of every catalogue cell; one that is missing is an error.
+std::vector<std::string> libraries(const chr::Catalogue& cat, const std::string& libs, const std::string& corner) {
+  std::vector<std::string> out;
+  for (const auto& c : cat.cells) {
+    const std::string path = libs + "/" + corner + "/" + c.name + ".lib";
+    if (!fs::exists(path)) throw InputError(path, 0, "no written library of " + c.name);
+    out.push_back(path);
+  }
+  return out;
+}
+
+// The cell groups that the libraries declare.
+std::set<std::string> library_cells(const std::vector<std::string>& libs) {
+  static const std::regex cell(R"re(^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\))re");
+  std::set<std::string> out;
+  for (const auto& path : libs) {
+    std::istringstream in(read_text_file(path));
+    std::smatch m;
+    for (std::string line; std::getline(in, line);)
+      if (std::regex_search(line, m, cell)) out.insert(m[1]);
+  }
+  return out;
+}
+
+std::string yosys_script(const std::vector<std::string>& libs, const std::string& design, const std::string& top, const std::string& mapped) {
+  std::ostringstream o, each;
+  for (const auto& l : libs) each << " -liberty " << absolute(l);
+  o << "# map.ys: written by tla paths map\n";
+  for (const auto& l : libs) o << "read_liberty -lib " << absolute(l) << "\n";
+  o << "read_slang " << absolute(design) << "\n"
+    << "hierarchy -check -top " << top << "\n"
+    << "proc\n"
+    << "opt -mux_undef\n"
+    << "clockgate" << each.str() << "\n"
+    << "simplemap\n"
+    << "dfflibmap" << each.str() << "\n"
+    << "opt -mux_undef\n"
+    << "opt_clean -purge\n"
+    << "stat\n"
+    << "write_verilog -noattr -noexpr " << absolute(mapped) << "\n";
+  return o.str();
+}
+
+// Yosys's log must run to its end with no warning or error.
+void check_yosys_log(const std::string& path) {
+  std::istringstream in(read_text_file(path));
+  long n = 0;
+  bool ended = false;
+  for (std::string line; std::getline(in, line);) {
+    ++n;
+    if (line.rfind("Warning", 0) == 0 || line.rfind("ERROR", 0) == 0) throw InputError(path, n, "Yosys: " + line);
+    if (line.rfind("End of script.", 0) == 0) ended = true;
+  }
+  if (!ended) throw InputError(path, n, "Yosys's log ends before the end of the script");
+}
+
+// The design's wires as the generator writes them for this netlist: the nets in name order, one draw after
+// another from one seed.
+std::string wires_text(const audit::Netlist& netlist, const chr::Catalogue& cat, std::uint64_t seed, const std::string& setrc) {
+  const auto layers = rc::read_layer_rc(setrc);
+  rc::Rng rng(seed);
+  std::vector<rc::Tree> trees;
+  for (const auto& net : audit::design_nets(netlist, cat)) trees.push_back(rc::make_local_net(net.name, net.driver, net.loads, rng, layers));
+  return rc::write_spef(trees, netlist.module, "tla paths wires --seed " + std::to_string(seed));
+}
+
+int cmd_map(int argc, char** argv) {
+  po::options_description o("tla paths map");
+  add_common(o);
+  o.add_options()("design", po::value<std::string>()->default_value("tests/cases/designs/paths_block.v"), "the design's Verilog")(
+      "top", po::value<std::string>()->default_value("paths_block"), "its top module");
+  const auto vm = parse_options(argc, argv, o,
+                                "Maps the design onto the written libraries with Yosys (clockgate, dfflibmap, opt); a generic cell "
+                                "left in the mapped netlist, a Yosys warning and a library cell the design does not use are errors.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string out = vm["out"].as<std::string>() + "/" + corner;
+  fs::create_directories(out);
+  const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
+  const std::string mapped = out + "/mapped.v", log = out + "/yosys.log", script = out + "/map.ys";
+  fs::remove(mapped);
+  write_file_atomic(script, yosys_script(libs, vm["design"].as<std::string>(), vm["top"].as<std::string>(), mapped));
+
+  // Map
+  std::cout << "paths: Yosys maps " << vm["design"].as<std::string>() << " onto " << libs.size() << " libraries\n" << std::flush;
+  const std::string command = "TMPDIR=/tmp " + shell_word(program("TLA_YOSYS", "yosys")) + " -q -l " + shell_word(absolute(log)) + " -s " +
+                              shell_word(absolute(script)) + " > " + shell_word(absolute(out + "/yosys.console")) + " 2>&1";
+  const int rc = spice::run_shell(command, ".", absolute(out + "/yosys.shell"));
+  if (rc != 0) throw RunError("Yosys exited with " + std::to_string(rc) + " (see " + log + ")");
+  check_yosys_log(log);
+
+  // Check the mapped netlist: library cells only, all of them
+  const auto netlist = audit::read_netlist(read_text_file(mapped), mapped);
+  const auto cells = library_cells(libs);
+  const auto generic = audit::generic_cells(netlist, cells);
+  for (const auto& g : generic) std::cout << "generic cell " << g << " left in " << mapped << "\n";
+  std::map<std::string, int> used;
+  for (const auto& i : netlist.instances) ++used[i.cell];
+  int unused = 0;
+  for (const auto& c : cells)
+    if (!used.count(c)) {
+      std::cout << "library cell " << c << " is not used by the design\n";
+      ++unused;
+    }
+  audit::design_nets(netlist, cat);
+  for (const auto& [cell, count] : used) std::cout << "mapped " << cell << " x" << count << "\n";
+  std::cout << "mapped_cells = " << netlist.instances.size() << "\ngeneric_cells = " << generic.size() << "\n";
+  return generic.empty() && unused == 0 ? 0 : 1;
+}
+
+int cmd_wires(int argc, char** argv) {
+  po::options_description o("tla paths wires");
+  add_common(o);
+  o.add_options()("seed", po::value<std::uint64_t>()->default_value(1), "seed of the wires")(
+      "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script")(
+      "spef", po::value<std::string>()->default_value("tests/cases/designs/paths_block.spef"), "the SPEF written");
+  const auto vm = parse_options(argc, argv, o,
+                                "Writes the mapped design's wires as one SPEF: each net a local tree from the generator. The committed "
+                                "file is fixed before the gate is measured and never rewritten to pass it.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string mapped = vm["out"].as<std::string>() + "/" + vm["corner"].as<std::string>() + "/mapped.v";
+  const auto netlist = audit::read_netlist(read_text_file(mapped), mapped);
+  const std::string text = wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>());
+  write_file_atomic(vm["spef"].as<std::string>(), text);
+  std::cout << "nets = " << audit::design_nets(netlist, cat).size() << " written to " << vm["spef"].as<std::string>() << "\n";
+  return 0;
+}
+
+std::string slew_name(double slew) { return "s" + format_number(slew); }
+
+int cmd_run(int argc, char** argv) {
+  po::options_description o("tla paths run");
+  add_common(o);
+  o.add_options()("design", po::value<std::string>()->default_value("tests/cases/designs/paths_block"),
+                  "the design's files: NAME.spef, NAME.sdc, NAME.events.csv, NAME.state.csv, NAME.pairing.csv")(
+      "top", po::value<std::string>()->default_value("paths_block"), "its top module")(
+      "slew", po::value<std::vector<double>>()->multitoken(), "input slews in ps (default 10 and 80)")(
+      "seed", po::value<std::uint64_t>()->default_value(1), "seed the committed wires were drawn with")(
+      "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script")(
+      "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
+      "deck", po::value<std::string>()->default_value("decks/path.sp"), "deck template")(
+      "tcl", po::value<std::string>()->default_value("sta/paths.tcl"), "OpenSTA script")(
+      "workers", po::value<int>()->default_value(2), "parallel ngspice runs")(
+      "max-points", po::value<long>()->default_value(60000), "time points a run may take");
+  const auto vm = parse_options(argc, argv, o,
+                                "The timed-path gate: OpenSTA lists every path of the mapped design with its wires, ngspice simulates "
+                                "it, and every pin's arrival must lie within 10% of ngspice's. Exit 0: it holds; 1: a pin missed; "
+                                "2: a run failed, an edge is missing or an input is refused.");
+  const auto start = std::chrono::steady_clock::now();
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string out = vm["out"].as<std::string>() + "/" + corner;
+  const std::string design = vm["design"].as<std::string>();
+  const std::string top = vm["top"].as<std::string>();
+  const std::string mapped = out + "/mapped.v";
+  const std::string spef = design + ".spef";
+  std::vector<double> slews = {10, 80};
+  if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
+  const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
+
+  // Read the mapped netlist and hold the committed wires to the generator
+  const auto netlist = audit::read_netlist(read_text_file(mapped), mapped);
+  if (read_text_file(spef) != wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>()))
+    throw InputError(spef, 0, "the committed wires are not what tla paths wires writes for " + mapped + " (did the mapping change?)");
+  const auto wires = rc::read_spef_file(spef);
+  const auto stimulus = audit::read_stimulus(design + ".events.csv", design + ".state.csv", kSettlePs);
+  const auto pairing = audit::read_pairing(design + ".pairing.csv");
+
+  // Thresholds and models of the corner
+  std::map<std::string, double> area;
+  const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
+  const auto header = chr::read_header_json(cells_dir + "/header.json", area);
+  const auto th = chr::thresholds_of(header);
+  audit::EdgeLevels levels;
+  levels.input_rise_v = th.vdd * th.input_rise_pct / 100;
+  levels.input_fall_v = th.vdd * th.input_fall_pct / 100;
+  levels.output_rise_v = th.vdd * th.output_rise_pct / 100;
+  levels.output_fall_v = th.vdd * th.output_fall_pct / 100;
+  audit::DeckSetup setup;
+  setup.models = chr::corner_models(corner);
+  for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute(cells_dir + "/" + c.name + ".sp");
+  setup.thresholds = th;
+  setup.tmax_ps = kTmaxPs;
+
+  // OpenSTA at each slew, in a session of its own
+  std::map<double, std::vector<audit::StaPath>> sta;
+  std::string lib_list;
+  for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute(l);
+  for (double slew : slews) {
+    const std::string folder = out + "/sta_" + slew_name(slew);
+    fs::create_directories(folder);
+    const std::string log = folder + "/paths.log";
+    const std::string command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute(mapped)) + " TLA_TOP=" + shell_word(top) +
+                                " TLA_SPEF=" + shell_word(absolute(spef)) + " TLA_SDC=" + shell_word(absolute(design + ".sdc")) +
+                                " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " + shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
+                                shell_word(absolute(vm["tcl"].as<std::string>()));
+    const int rc = spice::run_shell(command, ".", absolute(log));
+    if (rc != 0) throw RunError("OpenSTA exited with " + std::to_string(rc) + " (see " + log + ")");
+    sta[slew] = audit::read_sta_paths(read_text_file(log), log);
+    std::cout << "paths: OpenSTA at " << format_number(slew) << " ps lists " << sta[slew].size() << " paths\n" << std::flush;
+  }
+
+  // ngspice at each slew, one run folder each
+  const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
+  std::vector<chr::RunSpec> specs;
+  std::map<double, audit::PathDeck> decks;
+  for (double slew : slews) {
+    setup.slew_ps = slew;
+    decks[slew] = audit::path_deck(deck_template, netlist, cat, wires, stimulus, setup);
+    chr::RunSpec spec;
+    spec.id = slew_name(slew);
+    spec.deck = decks[slew].text;
+    spec.spiceinit = chr::spiceinit();
+    spec.inputs = decks[slew].inputs;
+    spec.tstop_ps = decks[slew].tstop_ps;
+    specs.push_back(spec);
+  }
+  chr::RunLimits limits;
+  limits.workers = vm["workers"].as<int>();
+  limits.max_points = vm["max-points"].as<long>();
+  chr::run_all(out + "/runs", specs, limits, "paths");
+
+  // Pair, measure and judge
+  std::vector<std::vector<std::string>> rows;
+  std::vector<audit::PinArrival> all;
+  int paths = 0, failed = 0;
+  for (double slew : slews) {
+    const std::string waves_path = out + "/runs/" + slew_name(slew) + "/" + setup.waves;
+    const auto waves = audit::read_waves(read_text_file(waves_path), waves_path);
+    const auto c = audit::compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].outputs, levels);
+    for (const auto& u : c.unpaired) std::cout << "unpaired at " << format_number(slew) << " ps: " << u << "\n";
+    for (const auto& m : c.missing) std::cout << "missing at " << format_number(slew) << " ps: " << m << "\n";
+    failed += static_cast<int>(c.unpaired.size() + c.missing.size());
+    for (const auto& a : c.arrivals)
+      rows.push_back({format_number(slew), a.path, a.pin, a.rise ? "rise" : "fall", format_number(a.sta_ps), format_number(a.spice_ps),
+                      format_number(a.error_pct)});
+    all.insert(all.end(), c.arrivals.begin(), c.arrivals.end());
+    paths += c.paths;
+    const auto g = audit::judge(c.arrivals, c.paths, kLimitPct);
+    std::cout << "paths at " << format_number(slew) << " ps: " << g.paths << " paths, " << g.pins << " pins";
+    if (g.worst)
+      std::cout << ", worst " << (g.worst_pct > 0 ? "+" : "") << g.worst_pct << " % at " << g.worst->pin << " on path " << g.worst->path;
+    std::cout << "\n";
+    for (const auto& m : g.misses) std::cout << m << " (slew " << format_number(slew) << " ps)\n";
+  }
+  write_csv(out + "/arrivals.csv", {"slew_ps", "path", "pin", "edge", "sta_ps", "spice_ps", "error_pct"}, rows);
+  const auto gate = audit::judge(all, paths, kLimitPct);
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::cout << "paths: " << out << "/arrivals.csv, " << format_number(std::round(seconds * 10) / 10) << " s\n";
+  std::cout << "timed_paths = " << gate.paths << "\ntimed_pins = " << gate.pins << "\npath_error_max_pct = "
+            << format_number(std::abs(gate.worst_pct)) << "\npath_misses = " << gate.misses.size() << "\n";
+  if (failed) return 2;
+  return gate.misses.empty() ? 0 : 1;
+}
+
+}  // namespace
+
+int cmd_paths(int argc, char** argv) {
+  const std::string usage = "usage: tla paths map|wires|run [options]   (tla paths VERB --help)";
+  if (argc < 2) throw po::error(usage);
+  const std::string verb = argv[1];
+  if (verb == "map") return cmd_map(argc - 1, argv + 1);
+  if (verb == "wires") return cmd_wires(argc - 1, argv + 1);
+  if (verb == "run") return cmd_run(argc - 1, argv + 1);
+  throw po::error(usage);
+}
