@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib lib-sample libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read report reports lib lib-sample paths paths-figures libraries audit check signoff-elmore signoff-seq signoff-paths
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -62,6 +62,20 @@ lib-sample: build
 	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
 
+# The timed-path gate: Yosys maps tests/cases/designs/paths_block.v onto the committed libraries (build/paths/tt:
+# mapped.v, yosys.log), and every path that OpenSTA lists with the design's wires is timed against ngspice at
+# 10 and 80 ps. A pin past 10 % fails the step.
+paths: build
+	$(TLA) intake
+	$(TLA) paths map
+	$(TLA) paths run
+
+# The same figures for signoff's bench: a miss (exit 1) still prints them for its spec rows.
+paths-figures: build
+	@$(TLA) intake >/dev/null
+	$(TLA) paths map
+	$(TLA) paths run || [ $$? -eq 1 ]
+
 audit: report lib
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
 
@@ -71,8 +85,11 @@ signoff-elmore: build
 signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
+signoff-paths: build
+	signoff run -j $(JOBS) signoff/paths.toml
+
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib-sample signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read report lib-sample signoff-elmore signoff-seq paths signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -59,6 +59,14 @@ const Instance& instance_of(const Netlist& netlist, const std::string& name) {
 
 }  // namespace
 
+std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue& catalogue, std::uint64_t seed,
+                                   const std::vector<rc::Layer>& layers) {
+  rc::Rng rng(seed);
+  std::vector<rc::Tree> out;
+  for (const auto& net : design_nets(netlist, catalogue)) out.push_back(rc::make_local_net(net.name, net.driver, net.loads, rng, layers));
+  return out;
+}
+
 std::map<std::string, bool> start_levels(const Netlist& netlist, const chr::Catalogue& catalogue, const Stimulus& stimulus) {
   const auto nets = design_nets(netlist, catalogue);
   std::map<std::string, std::string> driver;

@@ -1,5 +1,6 @@
 #pragma once
 // The mapped design with its wires as one ngspice deck
+#include <cstdint>
 #include <map>
 #include <string>
 #include <vector>
@@ -8,6 +9,7 @@
 #include "audit/paths.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
+#include "rc/cases.hpp"
 #include "rc/tree.hpp"
 
 namespace tla::audit {
@@ -36,6 +38,11 @@ struct PathDeck {
 // connect there, an input port without a start level and an instance without a state are refused.
 PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, const chr::Catalogue& catalogue,
                    const std::vector<rc::Tree>& wires, const Stimulus& stimulus, const DeckSetup& setup);
+
+// The design's wires as the generator draws them: one local tree a net, the nets in name order, one draw after
+// another from one seed.
+std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue& catalogue, std::uint64_t seed,
+                                   const std::vector<rc::Layer>& layers);
 
 // The levels of every net at the start, from the ports' levels, the constants and each cell's output
 // function of its state and inputs. A net whose level depends on itself is refused.

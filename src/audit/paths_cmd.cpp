@@ -113,14 +113,9 @@ void check_yosys_log(const std::string& path) {
   if (!ended) throw InputError(path, n, "Yosys's log ends before the end of the script");
 }
 
-// The design's wires as the generator writes them for this netlist: the nets in name order, one draw after
-// another from one seed.
 std::string wires_text(const audit::Netlist& netlist, const chr::Catalogue& cat, std::uint64_t seed, const std::string& setrc) {
-  const auto layers = rc::read_layer_rc(setrc);
-  rc::Rng rng(seed);
-  std::vector<rc::Tree> trees;
-  for (const auto& net : audit::design_nets(netlist, cat)) trees.push_back(rc::make_local_net(net.name, net.driver, net.loads, rng, layers));
-  return rc::write_spef(trees, netlist.module, "tla paths wires --seed " + std::to_string(seed));
+  return rc::write_spef(audit::design_wires(netlist, cat, seed, rc::read_layer_rc(setrc)), netlist.module,
+                        "tla paths wires --seed " + std::to_string(seed));
 }
 
 int cmd_map(int argc, char** argv) {
@@ -161,10 +156,13 @@ int cmd_map(int argc, char** argv) {
       std::cout << "library cell " << c << " is not used by the design\n";
       ++unused;
     }
-  audit::design_nets(netlist, cat);
   for (const auto& [cell, count] : used) std::cout << "mapped " << cell << " x" << count << "\n";
   std::cout << "mapped_cells = " << netlist.instances.size() << "\ngeneric_cells = " << generic.size() << "\n";
-  return generic.empty() && unused == 0 ? 0 : 1;
+  if (!generic.empty() || unused) return 1;
+
+  // Every net must have one driver and a load, so that the wires can be drawn
+  audit::design_nets(netlist, cat);
+  return 0;
 }
 
 int cmd_wires(int argc, char** argv) {

@@ -136,3 +136,43 @@ TEST(Cases, HeavyStubSeparatesOnPathFromOffPath) {
   }
   FAIL() << "unbal_17_s3 is not in the set";
 }
+
+TEST(Cases, LocalNetsOfADesign) {
+  const auto layers = rc::read_layer_rc(setrc());
+  rc::Rng rng(1);
+  for (int loads = 1; loads <= 4; ++loads) {
+    for (int draw = 0; draw < 50; ++draw) {
+      std::vector<std::string> pins;
+      for (int k = 0; k < loads; ++k) pins.push_back("u" + std::to_string(k) + ":D");
+      const auto t = rc::make_local_net("n1", "u9:Q", pins, rng, layers);
+      ASSERT_EQ(t.sinks().size(), static_cast<size_t>(loads));
+      EXPECT_EQ(t.nodes[0].name, "u9:Q");
+      std::set<std::string> named;
+      for (int s : t.sinks()) {
+        named.insert(t.nodes[s].name);
+        EXPECT_EQ(t.nodes[s].c_pin_ff, 0);
+      }
+      EXPECT_EQ(named, std::set<std::string>(pins.begin(), pins.end()));
+      // 1 to 50 um of M2 to M4: the wire's capacitance lies between the thinnest and the thickest per micron
+      const double c = t.c_wire_total_ff();
+      EXPECT_GE(c, 1.0 * layers[1].c_ff_per_um - 1e-12);
+      EXPECT_LE(c, 50.0 * layers[2].c_ff_per_um + 1e-12);
+      // Every leaf is a load: no wire ends in nothing
+      const auto children = t.children();
+      for (size_t k = 1; k < t.nodes.size(); ++k) {
+        if (children[k].empty()) {
+          EXPECT_TRUE(t.nodes[k].is_sink) << t.nodes[k].name;
+        }
+      }
+      if (loads == 1) {
+        EXPECT_LE(t.nodes.size(), 4u);  // one to three segments
+      }
+    }
+  }
+  // The same seed draws the same net; no load, or five, is refused
+  rc::Rng a(3), b(3);
+  EXPECT_EQ(rc::write_spef(rc::make_local_net("n", "a:Q", {"b:D", "c:D"}, a, layers)),
+            rc::write_spef(rc::make_local_net("n", "a:Q", {"b:D", "c:D"}, b, layers)));
+  EXPECT_THROW(rc::make_local_net("n", "a:Q", {}, a, layers), std::runtime_error);
+  EXPECT_THROW(rc::make_local_net("n", "a:Q", {"b:D", "c:D", "d:D", "e:D", "f:D"}, a, layers), std::runtime_error);
+}

@@ -215,3 +215,24 @@ TEST(Spef, ReadsSeveralNetsWrittenAsOneDesign) {
   EXPECT_DOUBLE_EQ(back[1].nodes[2].r_parent_ohm, 30);
   EXPECT_EQ(back[1].line, 32);
 }
+
+TEST(Spef, WritesADesignsInstancePinsAsInstancePins) {
+  // A port drives u1:D; u1:Q drives u2:D and the output port q.
+  auto a = test::with_driver("d");
+  a.nodes[0].name = "d";
+  add(a, "u1:D", 0, 10, 1, 0, true);
+  auto b = test::with_driver("n1");
+  b.nodes[0].name = "u1:Q";
+  const int k = add(b, "n1:1", 0, 20, 2);
+  add(b, "u2:D", k, 30, 3, 0, true);
+  add(b, "q", k, 40, 4, 0, true);
+  const std::string text = rc::write_spef(std::vector<rc::Tree>{a, b}, "design");
+  EXPECT_NE(text.find("*PORTS\nd I\nq O\n\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("*CONN\n*I u1:Q O\n*I u2:D I *L 0\n*P q O *L 0\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("*CONN\n*P d I\n*I u1:D I *L 0\n"), std::string::npos) << text;
+  const auto back = rc::read_spef(text, "design.spef");
+  ASSERT_EQ(back.size(), 2u);
+  EXPECT_EQ(back[1].nodes[0].name, "u1:Q");
+  EXPECT_EQ(back[1].sinks().size(), 2u);
+  EXPECT_DOUBLE_EQ(back[1].nodes[back[1].find("q")].r_parent_ohm, 40);
+}

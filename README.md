@@ -19,7 +19,7 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 ## Tools the project needs
 
 - `signoff` (on the machine, at /opt/signoff): the project's sign-off. `make check` runs
-  `signoff run signoff/elmore.toml` and `signoff run signoff/asap7_seq_r.toml`. Its last line is the verdict:
+  `signoff run signoff/elmore.toml`, `signoff run signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`. Its last line is the verdict:
   only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
   $PDK_ROOT (/opt/pdk) and the ASAP7 platform of the flow in $FLOW_HOME (/opt/orfs/flow), where they lie.
@@ -43,6 +43,9 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+| `tla paths map` | build/paths/tt/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the committed libraries, with no generic cell left |
+| `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
+| `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
 
 ## The proof and its limits
 
@@ -75,6 +78,19 @@ against fresh ngspice runs of the same prepared netlists, holds the sample's com
 build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
 the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
 high and SI capturing (D at 0 and at 1).
+
+## The timed-path gate
+
+The written libraries are gated on whole timed paths of a small design, tests/cases/designs/paths_block (its
+README describes the design, the stimulus and the pairing). `make paths` maps it with Yosys (`read_slang`,
+`clockgate -liberty`, `dfflibmap -liberty`, `opt`) onto the committed libraries, and a generic cell left in the
+mapped netlist is an error. OpenSTA, with its default delay calculator, reads the six libraries, the mapped netlist
+and the committed SPEF with no warning and lists every path with `report_checks -unconstrained` (sta/paths.tcl).
+ngspice simulates the same netlist with the prepared transistor netlists and the same R and C, from a set state
+(decks/path.sp). Each path is paired with the event that launches it, and every pin after the launching port must
+reach its edge within 10% of ngspice's arrival, at input slews of 10 and 80 ps. A miss fails the step, and
+signoff/paths.toml holds timed_paths and timed_pins to their full counts. The mapped netlist, the Yosys and
+OpenSTA logs, the run folders and arrivals.csv stay in build/paths/tt.
 
 ## What is not met yet
 
