@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read sdf report reports lib libraries audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -38,6 +38,15 @@ sta-read: cases
 	  sta -no_init -exit sta/read_views.tcl > $(BUILD)/sta/read_views.log 2>&1
 	$(TLA) check sta --log $(BUILD)/sta/read_views.log --cases $(BUILD)/cases/rc
 
+# One SDF per tree, read by OpenSTA in a session of its own, its values held to the proof's t50 and m1.
+sdf: cases
+	$(TLA) sdf --cases $(BUILD)/cases/rc --out $(BUILD)/sdf
+	TLA_LIBERTY=sta/ports_only.lib TLA_TREES=$(BUILD)/cases/rc TLA_SDF=$(BUILD)/sdf \
+	  TLA_NAMES="$$(cd $(BUILD)/cases/rc && ls *.spef | sed 's/\.spef$$//' | tr '\n' ' ')" \
+	  sta -no_init -exit sta/read_sdf.tcl > $(BUILD)/sdf/read_sdf.log 2>&1
+	$(TLA) check sdf --sdf $(BUILD)/sdf --log $(BUILD)/sdf/read_sdf.log --measured $(BUILD)/proof/measured.csv \
+	  --cases $(BUILD)/cases/rc || [ $$? -eq 1 ]
+
 report: proof
 	@mkdir -p $(BUILD)/report
 	$(TLA) bench > $(BUILD)/report/bench.txt
@@ -59,7 +68,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read sdf report lib signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

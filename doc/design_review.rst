@@ -20,12 +20,13 @@ so and names its line in signoff/pending.
      - high
      - The generator writes NAME.spef and NAME.sp from one in-memory tree; the proof simulates NAME.sp.
      - Unit tests SpiceRc.ReaderValuesEqualTheCommittedSpiceOnEveryCase and Cases.CommittedSetEqualsTheGenerator;
-       fault F3 in signoff/elmore.toml.
+       faults F3_spef_c_x1000 (moment check) and F3_spef_c_x1000_sdf (SDF check) in signoff/elmore.toml.
    * - D2
      - Dropping ln(2) from the 50% estimate moves no moment and no SDF value.
      - high
-     - The rc1 check reads t50_est and t1090_est from elmore.csv.
-     - Unit tests ProofCheck.DroppedLn2IsCaughtAtRc1 and ProofCheck.SingleRcJustPastOnePercent; fault F2.
+     - The rc1 check reads t50_est and t1090_est from elmore.csv; the SDF carries T_D, never ln(2)·T_D.
+     - Unit tests ProofCheck.DroppedLn2IsCaughtAtRc1, ProofCheck.SingleRcJustPastOnePercent and
+       Sdf.CarriesTdAndNotTheFiftyPercentEstimate; fault F2.
    * - D3
      - Names disagree across SPEF, Verilog and the netlist path that signoff resolves.
      - medium
@@ -99,7 +100,9 @@ so and names its line in signoff/pending.
      - A session that reads the SDF reports T_D in place of OpenSTA's own wire delay.
      - medium
      - read_sdf runs in a session of its own; no P2 session reads SDF.
-     - Not built yet (pending tla:audit:P2, tla:audit:sdf).
+     - sta/read_sdf.tcl reads Verilog and SDF only, one session in `make sdf`; unit tests
+       SdfCmd.EveryTreeIsReadByOpenStaAndHeldToTheProof and SdfLog.*. The P2 sessions come with the study
+       (pending tla:audit:P2).
    * - E5
      - A gated miss outside CI's sample cannot fail CI.
      - high

@@ -8,6 +8,8 @@
 #include <iostream>
 #include <sstream>
 
+#include "audit/sdf.hpp"
+#include "audit/sdf_check.hpp"
 #include "audit/sta_log.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
@@ -158,9 +160,70 @@ int cmd_check_sta(int argc, char** argv) {
   return r.misses.empty() ? 0 : 1;
 }
 
+// The driver of a tree read from SPEF, passed on as it came: a port, or an instance pin (INST:PIN).
+rc::SpefDriver driver_of(const rc::Tree& t) { return {t.nodes[0].name, t.nodes[0].name.find(':') != std::string::npos}; }
+
+int cmd_sdf(int argc, char** argv) {
+  po::options_description o("tla sdf");
+  o.add_options()("help", "this text")("cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef")(
+      "out", po::value<std::string>()->default_value("build/sdf"), "folder for NAME.sdf");
+  const auto vm = parse(argc, argv, o, "Writes NAME.sdf for every tree: one INTERCONNECT from the driver to each sink, T_D for rise and fall.");
+  const std::string out = vm["out"].as<std::string>();
+  int files = 0, interconnects = 0;
+  for (const auto& path : spef_files(vm["cases"].as<std::string>()))
+    for (const auto& t : rc::read_spef_file(path)) {
+      write_file_atomic(out + "/" + t.name + ".sdf", audit::write_sdf(t, driver_of(t)));
+      ++files;
+      interconnects += static_cast<int>(t.sinks().size());
+    }
+  std::cout << "tla sdf: " << files << " SDF files, " << interconnects << " INTERCONNECT entries, written to " << out << "\n";
+  return 0;
+}
+
+int cmd_check_sdf(int argc, char** argv) {
+  po::options_description o("tla check sdf");
+  o.add_options()("help", "this text")("sdf", po::value<std::string>()->default_value("build/sdf"), "folder of NAME.sdf")(
+      "log", po::value<std::string>()->default_value("build/sdf/read_sdf.log"), "OpenSTA's log of sta/read_sdf.tcl")(
+      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef and of the NAME.sp that were measured");
+  const auto vm = parse(argc, argv, o,
+                        "Every SDF value against the proof (>= t50, within 1% of m1) and OpenSTA's read_sdf log. Exit 0: all "
+                        "hold; 1: a check missed; 2: an input is missing or garbled, or a sink is unmeasured.");
+  const std::string cases = vm["cases"].as<std::string>();
+  std::vector<audit::SdfTreeExpect> trees;
+  std::map<std::string, audit::SdfFile> files;
+  for (const auto& path : spef_files(cases))
+    for (const auto& t : rc::read_spef_file(path)) {
+      audit::SdfTreeExpect e{t.name, audit::sdf_pin(t.nodes[0].name), {}};
+      for (int s : t.sinks()) e.sinks.push_back(audit::sdf_pin(t.nodes[s].name));
+      trees.push_back(e);
+      files[t.name] = audit::read_sdf_file(vm["sdf"].as<std::string>() + "/" + t.name + ".sdf");
+    }
+
+  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
+  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
+  spice::refuse_changed_inputs(measured, cases, run_dir.empty() ? "." : run_dir);
+
+  std::ifstream log(vm["log"].as<std::string>());
+  if (!log) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
+  std::stringstream text;
+  text << log.rdbuf();
+
+  auto r = audit::check_sdf_values(trees, files, measured);
+  audit::check_read_sdf_log(text.str(), trees, files, r);
+  for (const auto& line : r.unchecked) std::cout << "unchecked " << line << "\n";
+  for (const auto& line : r.misses) std::cout << line << "\n";
+  for (const auto& line : r.notes) std::cout << "note: " << line << "\n";
+  for (const auto& [name, value] : r.figures) std::cout << name << " = " << format_number(value) << "\n";
+  if (r.failed_run()) return 2;
+  return r.misses.empty() ? 0 : 1;
+}
+
 int cmd_check(int argc, char** argv) {
   if (argc >= 2 && std::string(argv[1]) == "sta") return cmd_check_sta(argc - 1, argv + 1);
-  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta [options]");
+  if (argc >= 2 && std::string(argv[1]) == "sdf") return cmd_check_sdf(argc - 1, argv + 1);
+  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta|sdf [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
@@ -198,7 +261,9 @@ int main(int argc, char** argv) {
       "  elmore   Elmore delays per sink into elmore.csv (--check: MNA second computation)\n"
       "  prove    one ngspice session over every tree: measured.csv\n"
       "  check    check proof: moment, bound and single-RC checks, figures as name = number;\n"
-      "           check sta: OpenSTA's log of sta/read_views.tcl\n"
+      "           check sta: OpenSTA's log of sta/read_views.tcl;\n"
+      "           check sdf: SDF values against the proof, OpenSTA's log of sta/read_sdf.tcl\n"
+      "  sdf      one SDF per tree, T_D on each INTERCONNECT\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
       "  bench    nodes per second of the Elmore walk on a generated tree\n"
@@ -215,6 +280,7 @@ int main(int argc, char** argv) {
     if (cmd == "elmore") return cmd_elmore(argc - 1, argv + 1);
     if (cmd == "prove") return cmd_prove(argc - 1, argv + 1);
     if (cmd == "check") return cmd_check(argc - 1, argv + 1);
+    if (cmd == "sdf") return cmd_sdf(argc - 1, argv + 1);
     if (cmd == "report") return cmd_report(argc - 1, argv + 1);
     if (cmd == "spice") return cmd_spice(argc - 1, argv + 1);
     if (cmd == "bench") return cmd_bench(argc - 1, argv + 1);

@@ -1,0 +1,22 @@
+// unbal_05_r2 as tla sdf writes it, with the value of s2's INTERCONNECT garbled by hand (line 17): a test input of tla check sdf
+(DELAYFILE
+  (SDFVERSION "3.0")
+  (DESIGN "unbal_05_r2")
+  (DATE "none")
+  (VENDOR "TopologyLoadAudit")
+  (PROGRAM "tla sdf")
+  (VERSION "1")
+  (DIVIDER /)
+  (TIMESCALE 1ps)
+  (CELL
+    (CELLTYPE "unbal_05_r2")
+    (INSTANCE)
+    (DELAY
+      (ABSOLUTE
+        (INTERCONNECT in s1 (0.26006310769:0.26006310769:0.26006310769) (0.26006310769:0.26006310769:0.26006310769))
+        (INTERCONNECT in s2 (0.26949316987:0.269493.16987:0.26949316987) (0.26949316987:0.26949316987:0.26949316987))
+        (INTERCONNECT in s3 (0.106976241795:0.106976241795:0.106976241795) (0.106976241795:0.106976241795:0.106976241795))
+      )
+    )
+  )
+)

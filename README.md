@@ -10,8 +10,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
                    # and the cells characterised into Liberty
-    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, the cells
-                   # characterised afresh, signoff runs
+    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
+                   # the cells characterised afresh, signoff runs
 
 `bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
 `make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
@@ -36,11 +36,27 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
 | `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
+| `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
+| `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
 | `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+
+## SDF
+
+`make sdf` writes one SDF per tree and checks it. Each sink gets an INTERCONNECT from the driver pin with T_D
+as its rise and fall value, not ln(2)·T_D, because only T_D is bounded below by the step-drive t50. OpenSTA reads
+every SDF in a session of its own (sta/read_sdf.tcl, with the tree's Verilog and no SPEF), because an annotated
+INTERCONNECT replaces the wire delay that OpenSTA would otherwise calculate. `tla check sdf` then holds every
+value (rise and fall, min, typ and max) at or above the sink's t50 and within 1% of its m1 from
+build/proof/measured.csv, and holds the delay that OpenSTA reports on each driver-to-sink arc equal to the file's.
+A miss names the tree and sink, for example `miss sdf_m1 chain_12/s1:`. A missing or garbled SDF, log or
+measurement, or a stale proof row, fails the check with exit code 2.
+
+The committed trees drive from a port (in). For a tree driven by a cell, pass the cell's output pin (u1:QN,
+u1:Q or u1:GCLK) as the driver to both rc::write_spef and audit::write_sdf, and the SDF names it u1/QN.
 
 ## Cells
 
