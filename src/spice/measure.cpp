@@ -6,6 +6,7 @@
 #include <optional>
 #include <sstream>
 
+#include "rc/spice_rc.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -158,7 +159,7 @@ void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& s
   const int count = static_cast<int>(req.stages.size());
   for (int k = 1; k <= count; ++k) {
     const StageOut& s = t.stages.at(k);
-    const auto it = s.parts.find(sink);
+    const auto it = s.parts.find(rc::spice_pin_node(sink));
     const std::string which = " in stage " + std::to_string(k) + " of " + std::to_string(count);
     if (it == s.parts.end()) {
       r.status = "no PART line" + which;

@@ -8,6 +8,7 @@
 #include <map>
 #include <sstream>
 
+#include "rc/spice_rc.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "spice/proof.hpp"
@@ -58,8 +59,10 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
   std::string names;
   for (const auto& r : requests) {
     const TreeInput& in = inputs.at(r.tree);
+    std::vector<std::string> nodes;
+    for (const auto& sink : r.sinks) nodes.push_back(rc::spice_pin_node(sink));
     const std::string deck =
-        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, r.sinks, in.capacitors},
+        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
                               t.folder + "/rc_step.sp", t.folder + "/rc_stage.sp");
     write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
     deck_sha256[r.tree] = sha256_hex(deck);

@@ -2,7 +2,7 @@
 
 Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
 off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
-against ngspice, characterises ASAP7 sequential cells into Liberty and (in later releases) drives every tree from
+against ngspice, characterises ASAP7 sequential cells into Liberty and (as the study lands) drives every tree from
 every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
 where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
 
@@ -39,10 +39,20 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
 | `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
-| `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
+| `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
+| `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+
+## The proof and its limits
+
+`tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
+the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
+of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
+reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
+(`tla spice`) simulates what the reader made of it, so it does not test the reader.
 
 ## SDF
 
@@ -62,8 +72,11 @@ u1:Q or u1:GCLK) as the driver to both rc::write_spef and audit::write_sdf, and 
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for the cells the catalogue marks as characterised. Only DFFHQNx2_ASAP7_75t_R is marked now,
-and CI rebuilds it afresh on every run. The other five cells are listed in signoff/pending.
+the Liberty writer for every cell the catalogue marks as characterised (DFFHQNx2, DFFLQx4 and SDFHx1 now), and
+writes build/report/char.md with each cell's runs, wall time and ngspice CPU time; `make libraries` copies the
+libraries to liberty/tt and the report to reports/char-tt.md. CI characterises a fixed sample afresh, one cell a
+group (DFFHQNx2 for the flip-flops, `make lib-sample`), holds it equal to its committed library, and judges every
+committed library. The cells not characterised yet are listed in signoff/pending.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
 and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
@@ -73,8 +86,11 @@ table misses it by more than 2.5% and 1 ps, the grid gets that point (at most tw
 charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
 the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
 
-signoff/asap7_seq_r.toml judges build/lib/tt against fresh ngspice runs of the same prepared netlists, holds
-liberty/tt equal to build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser).
+signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
+against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
+build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
+the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
+high and SI capturing (D at 0 and at 1).
 
 ## What is not met yet
 
