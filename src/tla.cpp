@@ -145,7 +145,7 @@ int cmd_sdf(int argc, char** argv) {
   po::options_description o("tla sdf");
   o.add_options()("help", "this text")("cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef")(
       "out", po::value<std::string>()->default_value("build/sdf"), "folder for NAME.sdf");
-  const auto vm = parse(argc, argv, o, "Writes NAME.sdf for every tree: one INTERCONNECT from the driver to each sink, T_D for rise and fall.");
+  const auto vm = parse_options(argc, argv, o, "Writes NAME.sdf for every tree: one INTERCONNECT from the driver to each sink, T_D for rise and fall.");
   const std::string out = vm["out"].as<std::string>();
   int files = 0, interconnects = 0;
   for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) {
@@ -163,9 +163,9 @@ int cmd_check_sdf(int argc, char** argv) {
       "log", po::value<std::string>()->default_value("build/sdf/read_sdf.log"), "OpenSTA's log of sta/read_sdf.tcl")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef and of the NAME.sp that were measured");
-  const auto vm = parse(argc, argv, o,
-                        "Every SDF value against the proof (>= t50, within 1% of m1) and OpenSTA's read_sdf log. Exit 0: all "
-                        "hold; 1: a check missed; 2: an input is missing or garbled, or a sink is unmeasured.");
+  const auto vm = parse_options(argc, argv, o,
+                                "Every SDF value against the proof (>= t50, within 1% of m1) and OpenSTA's read_sdf log. Exit 0: all "
+                                "hold; 1: a check missed; 2: an input is missing or garbled, or a sink is unmeasured.");
   const std::string cases = vm["cases"].as<std::string>();
   std::vector<audit::SdfTreeExpect> trees;
   std::map<std::string, audit::SdfFile> files;
@@ -181,13 +181,10 @@ int cmd_check_sdf(int argc, char** argv) {
   const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
   spice::refuse_changed_inputs(measured, cases, run_dir.empty() ? "." : run_dir);
 
-  std::ifstream log(vm["log"].as<std::string>());
-  if (!log) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
-  std::stringstream text;
-  text << log.rdbuf();
+  const std::string log = read_text_file(vm["log"].as<std::string>());
 
   auto r = audit::check_sdf_values(trees, files, measured);
-  audit::check_read_sdf_log(text.str(), trees, files, r);
+  audit::check_read_sdf_log(log, trees, files, r);
   for (const auto& line : r.unchecked) std::cout << "unchecked " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
   for (const auto& line : r.notes) std::cout << "note: " << line << "\n";

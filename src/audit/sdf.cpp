@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <regex>
 #include <sstream>
 
@@ -254,12 +253,6 @@ SdfFile read_sdf(const std::string& text, const std::string& file) {
   return out;
 }
 
-SdfFile read_sdf_file(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open the SDF file");
-  std::stringstream text;
-  text << in.rdbuf();
-  return read_sdf(text.str(), path);
-}
+SdfFile read_sdf_file(const std::string& path) { return read_sdf(read_text_file(path), path); }
 
 }  // namespace tla::audit

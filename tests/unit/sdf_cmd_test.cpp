@@ -118,12 +118,12 @@ TEST(SdfCmd, MissingInputsFail) {
   fs::rename(b.dir.path + "/read_sdf.log", b.dir.path + "/read_sdf.kept");
   const auto no_log = b.check();
   EXPECT_EQ(no_log.exit_code, 2);
-  EXPECT_TRUE(has(no_log.output, "cannot open the log")) << no_log.output;
+  EXPECT_TRUE(has(no_log.output, "read_sdf.log:0: cannot read the file")) << no_log.output;
   fs::rename(b.dir.path + "/read_sdf.kept", b.dir.path + "/read_sdf.log");
   fs::remove(b.dir.path + "/sdf/rc1.sdf");
   const auto no_sdf = b.check();
   EXPECT_EQ(no_sdf.exit_code, 2);
-  EXPECT_TRUE(has(no_sdf.output, "sdf/rc1.sdf:0: cannot open the SDF file")) << no_sdf.output;
+  EXPECT_TRUE(has(no_sdf.output, "sdf/rc1.sdf:0: cannot read the file")) << no_sdf.output;
   ASSERT_EQ(tla_run(b.dir.path, "sdf --cases cases --out sdf").exit_code, 0);
   fs::remove(b.dir.path + "/run/measured.csv");
   EXPECT_EQ(b.check().exit_code, 2);
