@@ -17,6 +17,7 @@ constexpr double kWriteAtPs = 20;    // the clocked write
 constexpr double kWriteHoldPs = 200;
 constexpr double kSetupPs = 100;     // capture pin moved this long before a measured edge
 constexpr double kStartPs = 400;     // first measured edge
+constexpr double kWrittenByPs = kStartPs - kSetupPs;  // every plan's write is over by then
 
 std::string ps(double t) { return format_number(t) + "p"; }
 
@@ -40,25 +41,31 @@ std::map<std::string, bool> with(std::map<std::string, bool> values, const std::
   return values;
 }
 
-// The output level after the flip-flop captures with the inputs given.
-bool ff_output(const Cell& cell, const std::string& out, const std::map<std::string, bool>& inputs) {
-  const bool iq = evaluate(cell.next_state, inputs);
-  std::map<std::string, bool> state = inputs;
-  state[cell.state.at(0)] = iq;
-  if (cell.state.size() > 1) state[cell.state.at(1)] = !iq;
-  return evaluate(cell.pin(out).function, state);
+// The state after a clocked write with the inputs given: what the flip-flop captures or the open latch passes.
+bool written_state(const Cell& cell, const std::map<std::string, bool>& inputs) {
+  return evaluate(cell.group == "ff" ? cell.next_state : cell.data_in, inputs);
+}
+
+std::map<std::string, bool> with_state(const Cell& cell, std::map<std::string, bool> values, bool iq) {
+  values[cell.state.at(0)] = iq;
+  if (cell.state.size() > 1) values[cell.state.at(1)] = !iq;
+  return values;
+}
+
+bool output_of(const Cell& cell, const std::string& out, const std::map<std::string, bool>& inputs, bool iq) {
+  const Pin& pin = cell.pin(out);
+  return evaluate(pin.function.empty() ? pin.state_function : pin.function, with_state(cell, inputs, iq));
 }
 
 std::map<std::string, double> storage_levels(const Cell& cell, const std::map<std::string, bool>& inputs, bool iq, double vdd) {
-  std::map<std::string, bool> state = inputs;
-  state[cell.state.at(0)] = iq;
-  if (cell.state.size() > 1) state[cell.state.at(1)] = !iq;
+  const auto state = with_state(cell, inputs, iq);
   std::map<std::string, double> out;
   for (const auto& s : cell.storage) out[s.node] = evaluate(s.level, state) ? vdd : 0.0;
   return out;
 }
 
-struct FfSetup {
+// A clock arc of a flip-flop or a latch: the clock's active edge captures (or opens the latch on) the capture pin.
+struct ClockedSetup {
   std::string clock;
   bool active_rise = true;
   std::string capture;
@@ -66,15 +73,17 @@ struct FfSetup {
   bool capture_rise_value = false;  // capture value that makes the output rise
 };
 
-FfSetup ff_setup(const Cell& cell, const Arc& arc, const SideState& side) {
-  if (cell.group != "ff") throw InputError(cell.name, 0, "arc " + arc.key() + ": decks for group " + cell.group + " are not built yet");
+ClockedSetup clocked_setup(const Cell& cell, const Arc& arc, const SideState& side) {
+  if (cell.group != "ff" && cell.group != "latch")
+    throw InputError(cell.name, 0, "arc " + arc.key() + ": clock arcs of group " + cell.group + " are not built");
   if (arc.timing_type != "rising_edge" && arc.timing_type != "falling_edge")
-    throw InputError(cell.name, 0, "arc " + arc.key() + ": timing_type " + arc.timing_type + " is not a flip-flop's clock arc");
-  FfSetup s;
+    throw InputError(cell.name, 0, "arc " + arc.key() + ": timing_type " + arc.timing_type + " is not a clock arc");
+  ClockedSetup s;
   s.clock = arc.related_pin;
   s.active_rise = arc.timing_type == "rising_edge";
-  const bool clocked_on_rise = evaluate(cell.clocked_on, {{s.clock, true}});
-  if (clocked_on_rise != s.active_rise) throw InputError(cell.name, 0, "arc " + arc.key() + " disagrees with clocked_on " + cell.clocked_on);
+  const std::string& trigger = cell.group == "ff" ? cell.clocked_on : cell.enable;
+  if (evaluate(trigger, {{s.clock, true}}) != s.active_rise)
+    throw InputError(cell.name, 0, "arc " + arc.key() + " disagrees with " + (cell.group == "ff" ? "clocked_on " : "enable ") + trigger);
   for (const auto& input : cell.inputs()) {
     if (input == s.clock) continue;
     const auto it = side.pins.find(input);
@@ -87,11 +96,164 @@ FfSetup ff_setup(const Cell& cell, const Arc& arc, const SideState& side) {
     }
   }
   if (s.capture.empty()) throw InputError(cell.name, 0, "side state " + side.name + " has no capture pin");
-  const bool out0 = ff_output(cell, arc.pin, with(s.fixed, s.capture, false));
-  const bool out1 = ff_output(cell, arc.pin, with(s.fixed, s.capture, true));
+  const auto low = with(s.fixed, s.capture, false), high = with(s.fixed, s.capture, true);
+  const bool out0 = output_of(cell, arc.pin, low, written_state(cell, low));
+  const bool out1 = output_of(cell, arc.pin, high, written_state(cell, high));
   if (out0 == out1) throw InputError(cell.name, 0, "side state " + side.name + " cannot move " + arc.pin + " with " + s.capture);
   s.capture_rise_value = out1;
   return s;
+}
+
+// A combinational arc through an open latch or a clock gate, with the side state held.
+struct CombinationalSetup {
+  std::string related;
+  std::map<std::string, bool> held;
+  std::string write_pin;       // a clock pin the side state holds: it starts at its other level and moves at the write
+  bool related_start = false;  // the related level that leaves the output low
+  bool state_start = false, state_after = false;
+};
+
+// The latch's state once the inputs have stood at values: data_in while the enable holds, else the state kept.
+bool state_at(const Cell& cell, const std::map<std::string, bool>& values, bool kept) {
+  return evaluate(cell.enable, values) ? evaluate(cell.data_in, values) : kept;
+}
+
+CombinationalSetup combinational_setup(const Cell& cell, const Arc& arc, const SideState& side) {
+  if (cell.group != "latch" && cell.group != "clock_gating")
+    throw InputError(cell.name, 0, "arc " + arc.key() + ": combinational arcs of group " + cell.group + " are not built");
+  CombinationalSetup s;
+  s.related = arc.related_pin;
+  for (const auto& input : cell.inputs()) {
+    if (input == s.related) continue;
+    const auto it = side.pins.find(input);
+    if (it == side.pins.end()) throw InputError(cell.name, 0, "side state " + side.name + " leaves input " + input + " unset");
+    if (it->second == "capture") throw InputError(cell.name, 0, "side state " + side.name + " of a combinational arc captures " + input);
+    s.held[input] = it->second == "1";
+    if (cell.pin(input).clock) {
+      if (!s.write_pin.empty()) throw InputError(cell.name, 0, "side state " + side.name + " holds two clock pins");
+      s.write_pin = input;
+    }
+  }
+
+  // The start state must be written by an open latch; the related edge then moves the output and its return
+  // moves it back
+  bool found = false;
+  for (const bool start : {false, true}) {
+    const auto before = with(s.held, s.related, start), after = with(s.held, s.related, !start);
+    if (!evaluate(cell.enable, before)) continue;
+    const bool state_start = evaluate(cell.data_in, before);
+    const bool state_after = state_at(cell, after, state_start);
+    const bool state_back = state_at(cell, before, state_after);
+    if (output_of(cell, arc.pin, before, state_start) || !output_of(cell, arc.pin, after, state_after) ||
+        output_of(cell, arc.pin, before, state_back))
+      continue;
+    s.related_start = start;
+    s.state_start = state_start;
+    s.state_after = state_after;
+    found = true;
+  }
+  if (!found) throw InputError(cell.name, 0, "side state " + side.name + " cannot move " + arc.pin + " with " + s.related);
+  const bool positive = !s.related_start;
+  if ((arc.timing_sense == "positive_unate") != positive || (arc.timing_sense == "negative_unate") != !positive)
+    throw InputError(cell.name, 0, "arc " + arc.key() + " in side state " + side.name + " is not " + arc.timing_sense);
+  return s;
+}
+
+ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+  const ClockedSetup s = clocked_setup(cell, arc, side);
+  ArcPlan p;
+  p.cell = cell.name;
+  p.arc = arc.key();
+  p.side_state = side.name;
+  p.slew_ps = slew_ps;
+  p.load_ff = load_ff;
+  const double v = th.vdd;
+  const double ramp = th.ramp_ps(slew_ps, s.active_rise);
+  const double settle = settle_ps(load_ff);
+  const bool first = !s.capture_rise_value;  // written value: the output starts low, event 1 makes it rise
+  const bool second = s.capture_rise_value;
+
+  Waveform& clock = p.inputs[s.clock];
+  const double idle = s.active_rise ? 0 : v, active = v - idle;
+  clock.hold(0, idle);
+  edge(clock, kWriteAtPs, kEdgePs, active);
+  edge(clock, kWriteAtPs + kWriteHoldPs, kEdgePs, idle);
+  p.events[0].t_ps = kStartPs;
+  edge(clock, kStartPs, ramp, active);
+  const double back = kStartPs + ramp + settle;
+  p.events[0].end_ps = back;
+  edge(clock, back, kEdgePs, idle);
+  p.events[1].t_ps = back + 3 * kSetupPs;
+  edge(clock, p.events[1].t_ps, ramp, active);
+  p.events[1].end_ps = p.events[1].t_ps + ramp + settle;
+  p.tstop_ps = p.events[1].end_ps + 50.37;  // off the print grid: a last step onto tstop can stall ngspice
+
+  // A latch is closed while the capture pin moves, so only the opening edge moves the output
+  Waveform& capture = p.inputs[s.capture];
+  capture.hold(0, first ? v : 0);
+  edge(capture, kStartPs - kSetupPs, kEdgePs, second ? v : 0);
+  edge(capture, back + kSetupPs, kEdgePs, first ? v : 0);
+  for (const auto& [pin, level] : s.fixed) p.inputs[pin].hold(0, level ? v : 0);
+
+  for (int k = 0; k < 2; ++k) p.events[k].related_rise = s.active_rise;
+  p.events[0].edge = "rise";
+  p.events[1].edge = "fall";
+  const auto start_inputs = with(s.fixed, s.capture, first);
+  p.initial = storage_levels(cell, start_inputs, written_state(cell, start_inputs), v);
+  return p;
+}
+
+// The related pin moves long after the write, so the write's edge never sets a delay: event 1 makes the output
+// rise and event 2, the related pin's return, makes it fall.
+ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+  const CombinationalSetup s = combinational_setup(cell, arc, side);
+  ArcPlan p;
+  p.cell = cell.name;
+  p.arc = arc.key();
+  p.side_state = side.name;
+  p.slew_ps = slew_ps;
+  p.load_ff = load_ff;
+  const double v = th.vdd;
+  const double settle = settle_ps(load_ff);
+
+  // Hold the side state; a held clock pin opens the latch at the write
+  for (const auto& [pin, level] : s.held) {
+    Waveform& w = p.inputs[pin];
+    if (pin == s.write_pin) {
+      w.hold(0, level ? 0 : v);
+      edge(w, kWriteAtPs, kEdgePs, level ? v : 0);
+    } else {
+      w.hold(0, level ? v : 0);
+    }
+  }
+
+  // Move the related pin and back
+  Waveform& related = p.inputs[s.related];
+  related.hold(0, s.related_start ? v : 0);
+  p.events[0].related_rise = !s.related_start;
+  p.events[1].related_rise = s.related_start;
+  p.events[0].t_ps = kStartPs;
+  const double ramp_1 = th.ramp_ps(slew_ps, p.events[0].related_rise);
+  edge(related, p.events[0].t_ps, ramp_1, s.related_start ? 0 : v);
+  p.events[0].end_ps = p.events[0].t_ps + ramp_1 + settle;
+  p.events[1].t_ps = p.events[0].end_ps;
+  const double ramp_2 = th.ramp_ps(slew_ps, p.events[1].related_rise);
+  edge(related, p.events[1].t_ps, ramp_2, s.related_start ? v : 0);
+  p.events[1].end_ps = p.events[1].t_ps + ramp_2 + settle;
+  p.tstop_ps = p.events[1].end_ps + 50.37;
+
+  p.events[0].edge = "rise";
+  p.events[1].edge = "fall";
+  p.initial = storage_levels(cell, with(s.held, s.related, s.related_start), s.state_start, v);
+  return p;
+}
+
+// Drops a waveform's points from t_ps on; the level reached before stays.
+Waveform until(const Waveform& w, double t_ps) {
+  Waveform out;
+  for (const auto& point : w.points)
+    if (point.first < t_ps) out.points.push_back(point);
+  return out;
 }
 
 }  // namespace
@@ -121,46 +283,8 @@ Thresholds thresholds_of(const ShippedHeader& h) {
 double settle_ps(double load_ff) { return 200 + 12 * load_ff; }
 
 ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
-  const FfSetup s = ff_setup(cell, arc, side);
-  ArcPlan p;
-  p.cell = cell.name;
-  p.arc = arc.key();
-  p.side_state = side.name;
-  p.slew_ps = slew_ps;
-  p.load_ff = load_ff;
-  const double v = th.vdd;
-  const double ramp = th.ramp_ps(slew_ps, s.active_rise);
-  const double settle = settle_ps(load_ff);
-  const bool first = !s.capture_rise_value;  // written value: the output starts low, event 1 makes it rise
-  const bool second = s.capture_rise_value;
-
-  Waveform& clock = p.inputs[s.clock];
-  const double idle = s.active_rise ? 0 : v, active = v - idle;
-  clock.hold(0, idle);
-  edge(clock, kWriteAtPs, kEdgePs, active);
-  edge(clock, kWriteAtPs + kWriteHoldPs, kEdgePs, idle);
-  p.events[0].t_ps = kStartPs;
-  edge(clock, kStartPs, ramp, active);
-  const double back = kStartPs + ramp + settle;
-  p.events[0].end_ps = back;
-  edge(clock, back, kEdgePs, idle);
-  p.events[1].t_ps = back + 3 * kSetupPs;
-  edge(clock, p.events[1].t_ps, ramp, active);
-  p.events[1].end_ps = p.events[1].t_ps + ramp + settle;
-  p.tstop_ps = p.events[1].end_ps + 50.37;  // off the print grid: a last step onto tstop can stall ngspice
-
-  Waveform& capture = p.inputs[s.capture];
-  capture.hold(0, first ? v : 0);
-  edge(capture, kStartPs - kSetupPs, kEdgePs, second ? v : 0);
-  edge(capture, back + kSetupPs, kEdgePs, first ? v : 0);
-  for (const auto& [pin, level] : s.fixed) p.inputs[pin].hold(0, level ? v : 0);
-
-  for (int k = 0; k < 2; ++k) p.events[k].related_rise = s.active_rise;
-  p.events[0].edge = "rise";
-  p.events[1].edge = "fall";
-  const auto start_inputs = with(s.fixed, s.capture, first);
-  p.initial = storage_levels(cell, start_inputs, evaluate(cell.next_state, start_inputs), v);
-  return p;
+  if (arc.timing_type == "combinational") return plan_combinational(cell, arc, side, th, slew_ps, load_ff);
+  return plan_clocked(cell, arc, side, th, slew_ps, load_ff);
 }
 
 namespace {
@@ -238,23 +362,18 @@ std::string arc_deck(const std::string& deck_template, const ArcPlan& p, const C
 
 PinCapPlan plan_pin_cap(const Cell& cell, const std::string& pin, const Thresholds& th, double slew_ps) {
   if (cell.arcs.empty()) throw InputError(cell.name, 0, "no arc to take a held state from");
-  const Arc& arc = cell.arcs.front();
-  const FfSetup s = ff_setup(cell, arc, arc.side_states.front());
   if (cell.pin(pin).direction != "input") throw InputError(cell.name, 0, pin + " is not an input");
+  const Arc& arc = cell.arcs.front();
+  const ArcPlan written = plan_arc(cell, arc, arc.side_states.front(), th, slew_ps, 0);
   PinCapPlan p;
   p.cell = cell.name;
   p.pin = pin;
   const double v = th.vdd;
-  const bool written = !s.capture_rise_value;
-  std::map<std::string, bool> levels = with(s.fixed, s.capture, written);
-  levels[s.clock] = !s.active_rise;
-  for (const auto& [name, level] : levels) p.inputs[name].hold(0, level ? v : 0);
 
-  // Write the state once, then ramp the pin away from its level and back
-  Waveform& clock = p.inputs[s.clock];
-  const double idle = s.active_rise ? 0 : v;
-  edge(clock, kWriteAtPs, kEdgePs, v - idle);
-  edge(clock, kWriteAtPs + kWriteHoldPs, kEdgePs, idle);
+  // Keep the arc plan's write, which every plan finishes before its first input moves, then ramp the pin away
+  // from its level and back
+  for (const auto& [name, w] : written.inputs) p.inputs[name] = until(w, kWrittenByPs);
+  p.initial = written.initial;
   Waveform& w = p.inputs[pin];
   const bool starts_high = w.points.back().second > v / 2;
   const double ramp_up = th.ramp_ps(slew_ps, true), ramp_down = th.ramp_ps(slew_ps, false);
@@ -270,7 +389,6 @@ PinCapPlan plan_pin_cap(const Cell& cell, const std::string& pin, const Threshol
     p.fall_from_ps = second, p.fall_to_ps = second + ramp_down + window;
   }
   p.tstop_ps = second + std::max(ramp_up, ramp_down) + window + 50.37;
-  p.initial = storage_levels(cell, with(s.fixed, s.capture, written), evaluate(cell.next_state, with(s.fixed, s.capture, written)), v);
   return p;
 }
 

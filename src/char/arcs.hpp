@@ -47,16 +47,19 @@ struct ArcPlan {
 // The output's settling allowance after an input ramp, by load: long enough for the slowest table transition.
 double settle_ps(double load_ff);
 
-// A flip-flop arc (rising_edge or falling_edge): a clocked write of the state that precedes the first event, the
-// capture pin moved, the measured edge (output edge 1), then the other value captured by a second measured edge.
-// The storage nodes start at the written state. A side state that cannot make both output edges is an InputError.
+// A clock arc of a flip-flop or a latch (rising_edge or falling_edge): a clocked write of the state that precedes
+// the first event, the capture pin moved while the cell is closed, the measured edge (output edge 1), then the
+// other value captured by a second measured edge. A combinational arc of a latch or a clock gate: the side state
+// held (a held clock pin opens the latch at the write), the related pin moved long after the write (output edge
+// 1) and back. The storage nodes start at the written state. A side state that cannot make both output edges,
+// or an arc of the wrong sense, is an InputError.
 ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff);
 
 std::string arc_deck(const std::string& deck_template, const ArcPlan& plan, const Cell& cell, const Thresholds& th,
                      const std::string& models, const std::string& netlist, double tmax_ps);
 
-// Pin capacitance of one input: the cell held in the state the first arc's first side state writes, the pin
-// ramped away from its level and back.
+// Pin capacitance of one input: the cell held in the state that the plan of the first arc's first side state
+// writes, the pin ramped away from its level and back.
 struct PinCapPlan {
   std::string cell, pin;
   std::map<std::string, Waveform> inputs;

@@ -1,5 +1,6 @@
 #include "char/catalogue.hpp"
 
+#include <algorithm>
 #include <boost/property_tree/json_parser.hpp>
 #include <boost/property_tree/ptree.hpp>
 #include <cstdlib>
@@ -51,6 +52,12 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
     c.data_in = text(node, "data_in", where);
   } else {
     c.clock_gating_integrated_cell = text(node, "clock_gating_integrated_cell", where);
+    const auto table = node.get_child_optional("statetable");
+    if (!table) throw InputError(where, 0, "missing statetable of the clock gate's internal latch");
+    c.statetable_inputs = strings(*table, "inputs", where);
+    c.enable = text(*table, "enable", where);
+    c.data_in = text(*table, "data_in", where);
+    if (c.state.size() != 1) throw InputError(where, 0, "a clock gate holds exactly one state variable");
   }
   for (const auto& [k, p] : list(node, "pg_pins", where)) c.pg_pins.push_back({text(p, "name", where), text(p, "pg_type", where)});
   for (const auto& [k, p] : list(node, "pins", where)) {
@@ -117,6 +124,10 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
     if (!p.state_function.empty()) check_names(p.state_function, known, where);
   }
   for (const auto& s : c.storage) check_names(s.level, known, where);
+  const auto inputs = c.inputs();
+  for (const auto& input : c.statetable_inputs)
+    if (std::find(inputs.begin(), inputs.end(), input) == inputs.end())
+      throw InputError(where, 0, "statetable input " + input + " is not an input pin");
   return c;
 }
 

@@ -49,8 +49,9 @@ struct Cell {
   std::string group;  // ff | latch | clock_gating
   std::vector<std::string> state;  // IQ, IQN
   std::string clocked_on, next_state;  // ff
-  std::string enable, data_in;         // latch
+  std::string enable, data_in;         // latch, and the clock gate's internal latch
   std::string clock_gating_integrated_cell;
+  std::vector<std::string> statetable_inputs;  // clock gate: the inputs of its statetable, in order
   std::vector<std::string> ports;  // subckt port order of the kit netlist
   std::vector<PgPin> pg_pins;
   std::vector<Pin> pins;

@@ -12,6 +12,7 @@
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
+#include "char/groups.hpp"
 #include "char/kit.hpp"
 #include "char/runner.hpp"
 #include "liberty/writer.hpp"
@@ -367,28 +368,12 @@ int cmd_liberty(int argc, char** argv) {
     lib.temperature = header.number("nom_temperature");
     lib.process = header.number("nom_process");
 
-    liberty::Cell lc;
-    lc.name = name;
+    liberty::Cell lc = chr::liberty_cell(cell);
     if (!area.count(name)) throw InputError(header.path, 0, "no area of " + name);
     lc.area = area.at(name);
-    for (const auto& p : cell.pg_pins) lc.pg_pins.emplace_back(p.name, p.pg_type);
-    if (cell.group == "ff") {
-      lc.storage_group = "ff (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
-      lc.storage_attributes = {{"clocked_on", cell.clocked_on}, {"next_state", cell.next_state}};
-    } else if (cell.group == "latch") {
-      lc.storage_group = "latch (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
-      lc.storage_attributes = {{"enable", cell.enable}, {"data_in", cell.data_in}};
-    } else {
-      lc.clock_gating_integrated_cell = cell.clock_gating_integrated_cell;
-    }
-    for (const auto& p : cell.pins) {
-      liberty::Pin lp;
-      lp.name = p.name;
-      lp.direction = p.direction;
-      lp.clock = p.clock;
-      lp.function = p.function;
-      lp.state_function = p.state_function;
-      for (const auto& [flag, on] : p.flags) lp.flags.emplace_back(flag, on ? "true" : "false");
+    for (auto& lp : lc.pins) {
+      if (lp.direction == "internal") continue;
+      const auto& p = cell.pin(lp.name);
       if (p.direction == "input") {
         bool found = false;
         for (const auto& c : caps)
@@ -429,7 +414,6 @@ int cmd_liberty(int argc, char** argv) {
           lp.timings.push_back(t);
         }
       }
-      lc.pins.push_back(lp);
     }
     lib.cells.push_back(lc);
     const std::string path = vm["out"].as<std::string>() + "/" + corner + "/" + name + ".lib";

@@ -1,6 +1,7 @@
 #include "char/logic.hpp"
 
 #include <cctype>
+#include <algorithm>
 #include <functional>
 
 #include "util/error.hpp"
@@ -123,6 +124,33 @@ void check_names(const std::string& expression, const std::set<std::string>& kno
     if (e.file() == where) throw;
     throw InputError(where, 0, e.what());
   }
+}
+
+std::vector<std::string> latch_statetable(const std::vector<std::string>& inputs, const std::string& enable, const std::string& data_in) {
+  const size_t n = inputs.size();
+  if (n == 0 || n > 16) throw InputError(enable, 0, "a statetable needs 1 to 16 inputs");
+  const auto values = [&](unsigned combo) {
+    std::map<std::string, bool> v;
+    for (size_t i = 0; i < n; ++i) v[inputs[i]] = (combo >> (n - 1 - i)) & 1u;
+    return v;
+  };
+
+  // Find the inputs the enable depends on
+  std::vector<bool> depends(n, false);
+  for (unsigned combo = 0; combo < (1u << n); ++combo)
+    for (size_t i = 0; i < n; ++i)
+      if (evaluate(enable, values(combo)) != evaluate(enable, values(combo ^ (1u << (n - 1 - i))))) depends[i] = true;
+
+  std::vector<std::string> rows;
+  for (unsigned combo = 0; combo < (1u << n); ++combo) {
+    const auto v = values(combo);
+    const bool open = evaluate(enable, v);
+    std::string row;
+    for (size_t i = 0; i < n; ++i) row += std::string(row.empty() ? "" : " ") + (!open && !depends[i] ? "-" : v.at(inputs[i]) ? "H" : "L");
+    row += open ? std::string(" : - : ") + (evaluate(data_in, v) ? "H" : "L") : " : - : N";
+    if (std::find(rows.begin(), rows.end(), row) == rows.end()) rows.push_back(row);
+  }
+  return rows;
 }
 
 }  // namespace tla::chr

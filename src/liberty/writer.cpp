@@ -86,9 +86,21 @@ std::string write_library(const Library& lib) {
       for (const auto& [name, value] : cell.storage_attributes) o << "      " << name << " : \"" << value << "\";\n";
       o << "    }\n";
     }
+    if (!cell.statetable_rows.empty()) {
+      std::string inputs;
+      for (const auto& input : cell.statetable_inputs) inputs += (inputs.empty() ? "" : " ") + input;
+      o << "    statetable (\"" << inputs << "\", \"" << cell.statetable_state << "\") {\n      table : \"";
+      for (size_t i = 0; i < cell.statetable_rows.size(); ++i)
+        o << (i ? ", \\\n               " : "") << cell.statetable_rows[i];
+      o << "\";\n    }\n";
+    }
     for (const auto& pin : cell.pins) {
       o << "    pin (" << pin.name << ") {\n";
       o << "      direction : " << pin.direction << ";\n";
+      if (pin.direction == "internal") {
+        o << "      internal_node : \"" << pin.internal_node << "\";\n    }\n";
+        continue;
+      }
       if (pin.clock) o << "      clock : true;\n";
       for (const auto& [name, value] : pin.flags) o << "      " << name << " : " << value << ";\n";
       if (!pin.function.empty()) o << "      function : \"" << pin.function << "\";\n";

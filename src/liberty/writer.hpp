@@ -17,6 +17,7 @@ struct Timing {
 
 struct Pin {
   std::string name, direction, function, state_function;
+  std::string internal_node;  // direction internal: the state variable it shows
   bool clock = false;
   std::vector<std::pair<std::string, std::string>> flags;  // clock_gate_*_pin : true
   double capacitance = -1, rise_capacitance = -1, fall_capacitance = -1;  // fF; -1: none written
@@ -31,6 +32,8 @@ struct Cell {
   std::string storage_group;  // "ff (IQ,IQN)" or "latch (IQ,IQN)"
   std::vector<std::pair<std::string, std::string>> storage_attributes;  // clocked_on "CLK", ...
   std::string clock_gating_integrated_cell;
+  std::vector<std::string> statetable_inputs, statetable_rows;  // the clock gate's internal latch
+  std::string statetable_state;
   std::vector<Pin> pins;
 };
 

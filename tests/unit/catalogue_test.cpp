@@ -36,8 +36,63 @@ TEST(Catalogue, ListsTheSixCells) {
   ASSERT_EQ(dff.arcs.size(), 1u);
   EXPECT_EQ(dff.arcs[0].timing_type, "rising_edge");
   EXPECT_EQ(dff.pin("QN").function, "IQN");
-  EXPECT_EQ(cat.cell("DLLx1_ASAP7_75t_R").enable, "!CLK");
   EXPECT_EQ(cat.cell("ICGx3_ASAP7_75t_R").clock_gating_integrated_cell, "latch_posedge_precontrol");
+}
+
+TEST(Catalogue, LatchesAndTheClockGate) {
+  const auto cat = chr::read_catalogue(catalogue_path());
+  for (const std::string name : {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    SCOPED_TRACE(name);
+    const auto& latch = cat.cell(name);
+    const bool high = name == "DHLx2_ASAP7_75t_R";
+    EXPECT_EQ(latch.group, "latch");
+    EXPECT_EQ(latch.state, (std::vector<std::string>{"IQ", "IQN"}));
+    EXPECT_EQ(latch.enable, high ? "CLK" : "!CLK");
+    EXPECT_EQ(latch.data_in, "D");
+    EXPECT_EQ(latch.pin("Q").function, "IQ");
+    ASSERT_EQ(latch.arcs.size(), 2u);
+    EXPECT_EQ(latch.arcs[0].key(), "CLK-Q");
+    EXPECT_EQ(latch.arcs[0].timing_type, high ? "rising_edge" : "falling_edge");
+    EXPECT_EQ(latch.arcs[0].timing_sense, "non_unate");
+    EXPECT_EQ(latch.arcs[1].key(), "D-Q");
+    EXPECT_EQ(latch.arcs[1].timing_type, "combinational");
+    EXPECT_EQ(latch.arcs[1].timing_sense, "positive_unate");
+    EXPECT_EQ(latch.arcs[1].side_states.at(0).pins.at("CLK"), high ? "1" : "0");
+    EXPECT_EQ(latch.storage.size(), 2u);
+  }
+  const auto& icg = cat.cell("ICGx3_ASAP7_75t_R");
+  EXPECT_EQ(icg.group, "clock_gating");
+  EXPECT_EQ(icg.state, std::vector<std::string>{"IQ"});
+  EXPECT_EQ(icg.statetable_inputs, (std::vector<std::string>{"CLK", "ENA", "SE"}));
+  EXPECT_EQ(icg.enable, "!CLK");
+  EXPECT_EQ(icg.data_in, "ENA | SE");
+  EXPECT_TRUE(icg.pin("ENA").flags.at("clock_gate_enable_pin"));
+  EXPECT_TRUE(icg.pin("SE").flags.at("clock_gate_test_pin"));
+  EXPECT_TRUE(icg.pin("CLK").flags.at("clock_gate_clock_pin"));
+  EXPECT_TRUE(icg.pin("GCLK").flags.at("clock_gate_out_pin"));
+  EXPECT_EQ(icg.pin("GCLK").state_function, "CLK & IQ");
+  ASSERT_EQ(icg.arcs.size(), 1u);
+  EXPECT_EQ(icg.arcs[0].timing_type, "combinational");
+  std::vector<std::string> sides;
+  for (const auto& side : icg.arcs[0].side_states) sides.push_back(side.name);
+  EXPECT_EQ(sides, (std::vector<std::string>{"ENA1_SE0", "ENA0_SE1", "ENA1_SE1"}));
+}
+
+TEST(Catalogue, RefusesAClockGateWithoutItsStatetable) {
+  const std::string dir = test::temp_dir("catalogue");
+  const std::string good = slurp(catalogue_path());
+  const std::string line = "\"statetable\": {\"inputs\": [\"CLK\", \"ENA\", \"SE\"], \"enable\": \"!CLK\", \"data_in\": \"ENA | SE\"},";
+  ASSERT_NE(good.find(line), std::string::npos);
+  std::string missing = good;
+  missing.replace(missing.find(line), line.size(), "");
+  EXPECT_THROW(chr::read_catalogue(test::write_temp(dir, "cat.json", missing)), InputError);
+  std::string output_input = good;
+  output_input.replace(output_input.find(line), line.size(), "\"statetable\": {\"inputs\": [\"CLK\", \"GCLK\"], \"enable\": \"!CLK\", \"data_in\": \"ENA\"},");
+  EXPECT_THROW(chr::read_catalogue(test::write_temp(dir, "cat.json", output_input)), InputError);
+  std::string unknown = good;
+  unknown.replace(unknown.find(line), line.size(), "\"statetable\": {\"inputs\": [\"CLK\", \"ENA\"], \"enable\": \"!CLK\", \"data_in\": \"ENA | TE\"},");
+  EXPECT_THROW(chr::read_catalogue(test::write_temp(dir, "cat.json", unknown)), InputError);
+  std::filesystem::remove_all(dir);
 }
 
 // Every catalogue cell's ports equal the kit subckt's, in order, and its pins are those ports less the supplies.

@@ -1,5 +1,6 @@
-// Characterisation decks run in ngspice: the pin-capacitance deck on a plain 1 fF capacitor, the arc deck at one
-// point against a second deck, and the time points of the grid's corner decks.
+// Characterisation decks run in ngspice: the pin-capacitance deck on a plain 1 fF capacitor, the flop's clock arc
+// and the latch's data arc at one point against second decks, a latch that never opens, and the time points of
+// the grid's corner decks.
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -15,6 +16,7 @@
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 #include "test_util.hpp"
+#include "util/error.hpp"
 
 using namespace tla;
 
@@ -32,9 +34,6 @@ class CharSim : public ::testing::Test {
   void SetUp() override {
     dir_ = test::temp_dir("charsim");
     cat_ = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
-    const std::string kit = chr::expand_env(cat_.netlist, "test");
-    netlist_ = dir_ + "/DFFHQNx2_ASAP7_75t_R.sp";
-    std::ofstream(netlist_) << chr::prepare_cell(slurp(kit), kit, "DFFHQNx2_ASAP7_75t_R");
     models_ = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
     init_ = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
     th_.vdd = 0.7;
@@ -44,18 +43,59 @@ class CharSim : public ::testing::Test {
 
   const chr::Cell& dff() const { return cat_.cell("DFFHQNx2_ASAP7_75t_R"); }
 
-  chr::RunSpec arc_spec(double slew, double load, chr::ArcPlan& plan) const {
-    plan = chr::plan_arc(dff(), dff().arcs[0], dff().arcs[0].side_states[0], th_, slew, load);
+  // The cell's prepared netlist, written once into the test's folder.
+  std::string netlist(const std::string& cell) {
+    const std::string path = dir_ + "/" + cell + ".sp";
+    if (!std::filesystem::exists(path)) {
+      const std::string kit = chr::expand_env(cat_.netlist, "test");
+      std::ofstream(path) << chr::prepare_cell(slurp(kit), kit, cell);
+    }
+    return path;
+  }
+
+  chr::RunSpec spec_of(const chr::ArcPlan& plan) {
+    const auto& cell = cat_.cell(plan.cell);
     chr::RunSpec spec;
-    spec.id = "arc_" + std::to_string(static_cast<int>(slew)) + "_" + std::to_string(static_cast<int>(load));
-    spec.deck = chr::arc_deck(spice::read_template(test::source_dir() + "/decks/arc_delay.sp"), plan, dff(), th_, models_, netlist_, 2);
+    spec.id = plan.cell + "_" + plan.arc + "_" + plan.side_state + "_" + std::to_string(static_cast<int>(plan.slew_ps)) + "_" +
+              std::to_string(static_cast<int>(plan.load_ff));
+    spec.deck = chr::arc_deck(spice::read_template(test::source_dir() + "/decks/arc_delay.sp"), plan, cell, th_, models_,
+                              netlist(plan.cell), 2);
     spec.spiceinit = init_;
     spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
     spec.tstop_ps = plan.tstop_ps;
     return spec;
   }
 
-  std::string dir_, netlist_, models_, init_;
+  chr::ArcPlan plan(const std::string& cell, size_t arc, size_t side, double slew, double load) const {
+    const auto& c = cat_.cell(cell);
+    return chr::plan_arc(c, c.arcs.at(arc), c.arcs.at(arc).side_states.at(side), th_, slew, load);
+  }
+
+  chr::RunSpec arc_spec(double slew, double load, chr::ArcPlan& p) {
+    p = plan("DFFHQNx2_ASAP7_75t_R", 0, 0, slew, load);
+    return spec_of(p);
+  }
+
+  // Runs a second deck of tests/cases/char in plain batch mode and reads its second_* .meas lines.
+  std::map<std::string, double> second_deck(const std::string& name, const std::string& cell) {
+    const std::string second_dir = dir_ + "/second_" + name;
+    std::filesystem::create_directories(second_dir);
+    std::ofstream(second_dir + "/deck.sp") << spice::fill(spice::read_template(test::source_dir() + "/tests/cases/char/" + name + ".sp"),
+                                                          {{"models", models_}, {"netlist", netlist(cell)}}, name + ".sp");
+    std::ofstream(second_dir + "/.spiceinit") << init_;
+    const auto run = spice::run_ngspice(second_dir, "deck.sp", "ngspice.log");
+    EXPECT_EQ(run.exit_code, 0);
+    std::map<std::string, double> s;
+    const std::regex line(R"(^(second_\w+)\s+=\s+(\S+))");
+    std::istringstream log(slurp(run.log_path));
+    for (std::string l; std::getline(log, l);) {
+      std::smatch m;
+      if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
+    }
+    return s;
+  }
+
+  std::string dir_, models_, init_;
   chr::Catalogue cat_;
   chr::Thresholds th_;
 };
@@ -67,8 +107,8 @@ TEST_F(CharSim, PinCapacitanceOfAOneFemtofaradFixture) {
   const auto plan = chr::plan_pin_cap(dff(), "D", th_, 20);
   chr::RunSpec spec;
   spec.id = "fixture";
-  spec.deck = chr::pin_cap_deck(spice::read_template(test::source_dir() + "/decks/pin_cap.sp"), plan, th_, models_, netlist_,
-                                "Cfixture D 0 1f", 2);
+  spec.deck = chr::pin_cap_deck(spice::read_template(test::source_dir() + "/decks/pin_cap.sp"), plan, th_, models_,
+                                netlist("DFFHQNx2_ASAP7_75t_R"), "Cfixture D 0 1f", 2);
   spec.spiceinit = init_;
   spec.figures = {"charge_rise", "charge_fall"};
   spec.tstop_ps = plan.tstop_ps;
@@ -85,22 +125,7 @@ TEST_F(CharSim, DelayAtOnePointAgainstASecondDeck) {
   const auto spec = arc_spec(80, 11.52, plan);
   const auto r = chr::arc_result(chr::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), plan, th_);
 
-  // The second deck runs in plain batch mode: its .meas lines are read straight from ngspice's output
-  const std::string second_dir = dir_ + "/second";
-  std::filesystem::create_directories(second_dir);
-  std::ofstream(second_dir + "/deck.sp") << spice::fill(
-      spice::read_template(test::source_dir() + "/tests/cases/char/dffhqnx2_second.sp"), {{"models", models_}, {"netlist", netlist_}},
-      "dffhqnx2_second.sp");
-  std::ofstream(second_dir + "/.spiceinit") << init_;
-  const auto run = spice::run_ngspice(second_dir, "deck.sp", "ngspice.log");
-  ASSERT_EQ(run.exit_code, 0);
-  std::map<std::string, double> s;
-  const std::regex line(R"(^(second_\w+)\s+=\s+(\S+))");
-  std::istringstream log(slurp(run.log_path));
-  for (std::string l; std::getline(log, l);) {
-    std::smatch m;
-    if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
-  }
+  const auto s = second_deck("dffhqnx2_second", "DFFHQNx2_ASAP7_75t_R");
   ASSERT_EQ(s.size(), 4u) << "a .meas of the second deck failed";
   std::cout << "arc deck: rise " << r.delay_ps[0] << " ps, fall " << r.delay_ps[1] << " ps; second deck: rise "
             << s.at("second_rise_delay") * 1e12 << " ps, fall " << s.at("second_fall_delay") * 1e12 << " ps\n";
@@ -112,15 +137,53 @@ TEST_F(CharSim, DelayAtOnePointAgainstASecondDeck) {
   EXPECT_GT(std::abs(r.delay_ps[0] - r.delay_ps[1]), 2.0);
 }
 
-// The grid's extreme decks stay under a fixed count of time points.
+// D->Q of the high latch at one point against a second deck that opens the latch and leaves it open; rise and
+// fall differ there by more than the 0.5 ps allowed, so a swapped edge cannot pass.
+TEST_F(CharSim, LatchDataDelayAtOnePointAgainstASecondDeck) {
+  const auto p = plan("DHLx2_ASAP7_75t_R", 1, 0, 80, 11.52);
+  ASSERT_EQ(p.arc, "D-Q");
+  const auto spec = spec_of(p);
+  const auto r = chr::arc_result(chr::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), p, th_);
+  const auto s = second_deck("dhlx2_d_q_second", "DHLx2_ASAP7_75t_R");
+  ASSERT_EQ(s.size(), 4u) << "a .meas of the second deck failed";
+  std::cout << "arc deck: rise " << r.delay_ps[0] << " ps, fall " << r.delay_ps[1] << " ps; second deck: rise "
+            << s.at("second_rise_delay") * 1e12 << " ps, fall " << s.at("second_fall_delay") * 1e12 << " ps\n";
+  EXPECT_NEAR(r.delay_ps[0], s.at("second_rise_delay") * 1e12, 0.5);
+  EXPECT_NEAR(r.delay_ps[1], s.at("second_fall_delay") * 1e12, 0.5);
+  EXPECT_NEAR(r.transition_ps[0], s.at("second_rise_slew") * 1e12, 0.5);
+  EXPECT_NEAR(r.transition_ps[1], s.at("second_fall_slew") * 1e12, 0.5);
+  EXPECT_GT(std::abs(r.delay_ps[0] - r.delay_ps[1]), 1.0);
+}
+
+// A D->Q deck whose clock never opens the latch: D moves, Q stays, and the run must fail rather than give a delay.
+TEST_F(CharSim, ALatchThatNeverOpensFails) {
+  auto p = plan("DHLx2_ASAP7_75t_R", 1, 0, 20, 2.88);
+  p.inputs.at("CLK").points = {{0, 0}};
+  const auto spec = spec_of(p);
+  try {
+    const auto f = chr::run_all(dir_ + "/runs", {spec}, {}, "closed").at(spec.id);
+    chr::arc_result(f, p, th_);
+    FAIL() << "a closed latch gave a delay";
+  } catch (const RunError& e) {
+    std::cout << "refused: " << e.what() << "\n";
+    EXPECT_NE(std::string(e.what()).find("delay_1"), std::string::npos);
+  }
+}
+
+// The grid's extreme decks of every arc kind stay under a fixed count of time points.
 TEST_F(CharSim, CornerDecksStayUnderTheTimePointCount) {
   constexpr long kPoints = 5000;
+  const std::vector<std::pair<std::string, size_t>> arcs = {{"DFFHQNx2_ASAP7_75t_R", 0}, {"DHLx2_ASAP7_75t_R", 0}, {"DHLx2_ASAP7_75t_R", 1},
+                                                            {"DLLx1_ASAP7_75t_R", 0},    {"DLLx1_ASAP7_75t_R", 1}, {"ICGx3_ASAP7_75t_R", 0}};
   std::vector<chr::RunSpec> specs;
-  std::vector<chr::ArcPlan> plans(2);
-  specs.push_back(arc_spec(5, 1.44, plans[0]));
-  specs.push_back(arc_spec(320, 92.16, plans[1]));
+  for (const auto& [cell, arc] : arcs) {
+    const double max_ff = cell == "DLLx1_ASAP7_75t_R" ? 46.08 : 92.16;
+    specs.push_back(spec_of(plan(cell, arc, 0, 5, max_ff / 64)));
+    specs.push_back(spec_of(plan(cell, arc, 0, 320, max_ff)));
+  }
   chr::RunLimits limits;
   limits.max_points = kPoints;
+  limits.workers = 2;
   const auto f = chr::run_all(dir_ + "/runs", specs, limits, "corners");
   for (const auto& spec : specs) {
     std::cout << spec.id << ": " << f.at(spec.id).at("points") << " time points\n";

@@ -145,6 +145,176 @@ TEST(PlanArc, ScanFlopCapturesThroughTheSelectedPin) {
   }
 }
 
+namespace {
+
+// The level a waveform stands at, at t_ps.
+double level_at(const chr::Waveform& w, double t_ps) {
+  double v = w.points.front().second;
+  for (size_t i = 0; i < w.points.size(); ++i) {
+    if (w.points[i].first > t_ps) {
+      if (i == 0) return v;
+      const auto& [t0, v0] = w.points[i - 1];
+      const auto& [t1, v1] = w.points[i];
+      return v0 + (v1 - v0) * (t_ps - t0) / (t1 - t0);
+    }
+    v = w.points[i].second;
+  }
+  return v;
+}
+
+}  // namespace
+
+TEST(PlanArc, HighLatchOpensOnTheRisingClockWithDataMovedWhileClosed) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dhl = cat.cell("DHLx2_ASAP7_75t_R");
+  ASSERT_EQ(dhl.arcs[0].key(), "CLK-Q");
+  const auto p = chr::plan_arc(dhl, dhl.arcs[0], dhl.arcs[0].side_states[0], thresholds(), 80, 11.52);
+  EXPECT_TRUE(p.events[0].related_rise);
+  const auto& clk = p.inputs.at("CLK");
+  const auto& d = p.inputs.at("D");
+  // Q = D: D written low, moved high while CLK is low, and CLK's opening edge makes Q rise
+  EXPECT_DOUBLE_EQ(level_at(clk, 0), 0);
+  EXPECT_DOUBLE_EQ(level_at(d, 0), 0);
+  EXPECT_DOUBLE_EQ(level_at(clk, 25), 0.35);  // the write opens the latch with D low
+  EXPECT_DOUBLE_EQ(level_at(d, p.events[0].t_ps), 0.7);
+  double d_moved = -1;
+  for (const auto& [t, v] : d.points)
+    if (d_moved < 0 && v > 0) d_moved = t;
+  EXPECT_DOUBLE_EQ(level_at(clk, d_moved), 0);  // D moves while the latch is closed
+  EXPECT_DOUBLE_EQ(level_at(d, p.events[1].t_ps), 0);
+  EXPECT_DOUBLE_EQ(level_at(clk, p.events[1].t_ps), 0);
+  EXPECT_DOUBLE_EQ(p.initial.at("N_M5_g"), 0);    // IQ low
+  EXPECT_DOUBLE_EQ(p.initial.at("N_M6_g"), 0.7);  // IQN high
+}
+
+TEST(PlanArc, LowLatchOpensOnTheFallingClock) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dll = cat.cell("DLLx1_ASAP7_75t_R");
+  const auto p = chr::plan_arc(dll, dll.arcs[0], dll.arcs[0].side_states[0], thresholds(), 80, 11.52);
+  EXPECT_FALSE(p.events[0].related_rise);
+  EXPECT_FALSE(p.events[1].related_rise);
+  EXPECT_DOUBLE_EQ(level_at(p.inputs.at("CLK"), 0), 0.7);
+  EXPECT_DOUBLE_EQ(level_at(p.inputs.at("CLK"), p.events[0].t_ps), 0.7);
+  EXPECT_DOUBLE_EQ(level_at(p.inputs.at("D"), p.events[0].t_ps), 0.7);
+  auto wrong = dll.arcs[0];
+  wrong.timing_type = "rising_edge";
+  EXPECT_THROW(chr::plan_arc(dll, wrong, wrong.side_states[0], thresholds(), 80, 11.52), InputError);
+}
+
+// D->Q: the clock opens the latch at the write and stays open; D moves long after, up and back down.
+TEST(PlanArc, LatchDataArcMovesDataLongAfterTheOpeningEdge) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  for (const std::string name : {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    SCOPED_TRACE(name);
+    const auto& latch = cat.cell(name);
+    ASSERT_EQ(latch.arcs[1].key(), "D-Q");
+    const auto p = chr::plan_arc(latch, latch.arcs[1], latch.arcs[1].side_states[0], thresholds(), 80, 11.52);
+    const double open = name == "DHLx2_ASAP7_75t_R" ? 0.7 : 0;
+    const auto& clk = p.inputs.at("CLK");
+    EXPECT_DOUBLE_EQ(level_at(clk, 0), 0.7 - open);
+    double opened = -1;
+    for (const auto& [t, v] : clk.points)
+      if (opened < 0 && v == open) opened = t;
+    EXPECT_GT(opened, 0);
+    EXPECT_DOUBLE_EQ(clk.points.back().second, open);
+    EXPECT_GE(p.events[0].t_ps - opened, 300);
+    EXPECT_TRUE(p.events[0].related_rise);
+    EXPECT_FALSE(p.events[1].related_rise);
+    EXPECT_EQ(p.events[0].edge, "rise");
+    EXPECT_DOUBLE_EQ(level_at(p.inputs.at("D"), p.events[0].t_ps), 0);
+    EXPECT_DOUBLE_EQ(level_at(p.inputs.at("D"), p.events[1].t_ps), 0.7);
+    EXPECT_DOUBLE_EQ(level_at(p.inputs.at("D"), p.tstop_ps), 0);
+    EXPECT_DOUBLE_EQ(p.initial.at("N_M5_g"), 0);
+  }
+}
+
+TEST(PlanArc, ClockGateHoldsEachSideStateAndMovesTheClock) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& icg = cat.cell("ICGx3_ASAP7_75t_R");
+  const auto& arc = icg.arcs[0];
+  ASSERT_EQ(arc.side_states.size(), 3u);
+  for (const auto& side : arc.side_states) {
+    SCOPED_TRACE(side.name);
+    const auto p = chr::plan_arc(icg, arc, side, thresholds(), 40, 11.52);
+    for (const std::string pin : {"ENA", "SE"}) {
+      ASSERT_EQ(p.inputs.at(pin).points.size(), 1u);
+      EXPECT_DOUBLE_EQ(p.inputs.at(pin).points[0].second, side.pins.at(pin) == "1" ? 0.7 : 0);
+    }
+    EXPECT_TRUE(p.events[0].related_rise);
+    EXPECT_FALSE(p.events[1].related_rise);
+    EXPECT_DOUBLE_EQ(level_at(p.inputs.at("CLK"), 0), 0);
+    EXPECT_DOUBLE_EQ(p.initial.at("N_M8_g"), 0.7);  // the internal latch holds IQ = ENA | SE = 1
+    EXPECT_DOUBLE_EQ(p.initial.at("N_M5_g"), 0);
+  }
+
+  // A side state that stops the clock, and an arc of the wrong sense, are refused
+  chr::SideState stopped{"ENA0_SE0", {{"ENA", "0"}, {"SE", "0"}}};
+  EXPECT_THROW(chr::plan_arc(icg, arc, stopped, thresholds(), 40, 11.52), InputError);
+  auto negative = arc;
+  negative.timing_sense = "negative_unate";
+  EXPECT_THROW(chr::plan_arc(icg, negative, arc.side_states[0], thresholds(), 40, 11.52), InputError);
+  chr::SideState unset{"ENA1", {{"ENA", "1"}}};
+  EXPECT_THROW(chr::plan_arc(icg, arc, unset, thresholds(), 40, 11.52), InputError);
+}
+
+// The slowest of the clock gate's three side states, each the slowest in turn and in both orders of the other two.
+TEST(ArcTables, ClockGateTakesTheSlowestSideState) {
+  const std::vector<std::string> states = {"ENA1_SE0", "ENA0_SE1", "ENA1_SE1"};
+  for (size_t slow = 0; slow < 3; ++slow)
+    for (const double other : {+1.0, -1.0}) {
+      std::vector<chr::Measurement> r;
+      for (double slew : {10.0, 20.0})
+        for (double load : {1.0, 2.0})
+          for (size_t k = 0; k < 3; ++k) {
+            const double extra = k == slow ? 5 : (k == (slow + 1) % 3 ? 1 + other : 1 - other);
+            r.push_back({"CLK-GCLK", states[k], slew, load, 1, "rise", 20 + extra, 30 + extra});
+            r.push_back({"CLK-GCLK", states[k], slew, load, 2, "fall", 25 + 2 * extra, 35 + 2 * extra});
+          }
+      const auto t = chr::arc_tables(r, "CLK-GCLK", states, {10, 20}, {1, 2});
+      EXPECT_DOUBLE_EQ(t.cell_rise.values[1][1], 25) << states[slow];
+      EXPECT_DOUBLE_EQ(t.rise_transition.values[0][1], 35) << states[slow];
+      EXPECT_DOUBLE_EQ(t.cell_fall.values[1][0], 35) << states[slow];
+      EXPECT_DOUBLE_EQ(t.fall_transition.values[0][0], 45) << states[slow];
+    }
+}
+
+// Pin capacitance decks hold the state that the first arc's plan writes: the latch closed with D at its
+// written level, the clock gate enabled with CLK low.
+TEST(PlanPinCap, HeldStateOfLatchAndClockGate) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dhl = cat.cell("DHLx2_ASAP7_75t_R");
+  const auto d = chr::plan_pin_cap(dhl, "D", thresholds(), 20);
+  EXPECT_DOUBLE_EQ(level_at(d.inputs.at("CLK"), d.rise_from_ps), 0);
+  EXPECT_DOUBLE_EQ(level_at(d.inputs.at("D"), d.rise_from_ps), 0);
+  EXPECT_DOUBLE_EQ(level_at(d.inputs.at("D"), d.fall_from_ps), 0.7);
+  EXPECT_LT(d.rise_from_ps, d.fall_from_ps);
+  EXPECT_DOUBLE_EQ(d.initial.at("N_M6_g"), 0.7);
+
+  const auto& icg = cat.cell("ICGx3_ASAP7_75t_R");
+  for (const std::string pin : {"ENA", "SE", "CLK"}) {
+    SCOPED_TRACE(pin);
+    const auto p = chr::plan_pin_cap(icg, pin, thresholds(), 20);
+    const double start = pin == "ENA" ? 0.7 : 0;  // ENA1_SE0
+    EXPECT_DOUBLE_EQ(level_at(p.inputs.at(pin), 0), start);
+    EXPECT_LT(start > 0 ? p.fall_from_ps : p.rise_from_ps, start > 0 ? p.rise_from_ps : p.fall_from_ps);
+    for (const std::string other : {"ENA", "SE", "CLK"})
+      if (other != pin) EXPECT_EQ(p.inputs.at(other).points.size(), 1u) << other;
+    EXPECT_GT(p.tstop_ps, std::max(p.rise_to_ps, p.fall_to_ps));
+  }
+  EXPECT_THROW(chr::plan_pin_cap(icg, "GCLK", thresholds(), 20), InputError);
+}
+
+// The flop's pin capacitance deck is unchanged by the generalisation: the write pulse, then the pin's ramps.
+TEST(PlanPinCap, FlipFlopKeepsItsClockedWrite) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dff = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto p = chr::plan_pin_cap(dff, "D", thresholds(), 20);
+  const std::vector<std::pair<double, double>> clock = {{0, 0}, {20, 0}, {30, 0.7}, {220, 0.7}, {230, 0}};
+  EXPECT_EQ(p.inputs.at("CLK").points, clock);
+  EXPECT_DOUBLE_EQ(p.inputs.at("D").points.front().second, 0.7);
+  EXPECT_DOUBLE_EQ(p.fall_from_ps, 400);
+}
+
 TEST(ArcResult, EventChecksJustPastTheirLimits) {
   const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
   const auto& dff = cat.cell("DFFHQNx2_ASAP7_75t_R");

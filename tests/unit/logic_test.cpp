@@ -34,3 +34,13 @@ TEST(Logic, RefusesUnknownNamesAndGarbledText) {
   EXPECT_THROW(chr::check_names("CLK & IQ", {"CLK"}, "cat.json"), InputError);
   EXPECT_NO_THROW(chr::check_names("CLK & IQ", {"CLK", "IQ"}, "cat.json"));
 }
+
+TEST(Logic, StatetableOfTheClockGatesLatch) {
+  EXPECT_EQ(chr::latch_statetable({"CLK", "ENA", "SE"}, "!CLK", "ENA | SE"),
+            (std::vector<std::string>{"L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N"}));
+  // An enable on the last input puts the no-change rows between the open ones
+  EXPECT_EQ(chr::latch_statetable({"D", "G"}, "G", "D"),
+            (std::vector<std::string>{"- L : - : N", "L H : - : L", "H H : - : H"}));
+  EXPECT_THROW(chr::latch_statetable({}, "G", "D"), InputError);
+  EXPECT_THROW(chr::latch_statetable({"G"}, "G", "D"), InputError);
+}

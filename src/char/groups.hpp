@@ -1,0 +1,12 @@
+#pragma once
+// Liberty groups of a catalogue cell
+#include "char/catalogue.hpp"
+#include "liberty/writer.hpp"
+
+namespace tla::chr {
+
+// The cell's pg_pins, its ff, latch or clock-gating groups and its pins, with no area, capacitance or timing
+// yet. A clock gate's internal latch is written as a statetable over its inputs and an internal pin for its state.
+liberty::Cell liberty_cell(const Cell& cell);
+
+}  // namespace tla::chr
