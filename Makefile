@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read report reports lib yosys-read libraries audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -50,6 +50,15 @@ lib: build
 	$(TLA) char
 	$(TLA) liberty
 
+# Yosys reads every written library in one session; any warning fails (tla check yosys). signoff's own read
+# runs Yosys quietly and passes whatever it printed.
+yosys-read: build
+	@mkdir -p $(BUILD)/yosys
+	@libs="$$(ls $(BUILD)/lib/tt/*.lib)"; \
+	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
+	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
+	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs
+
 audit: report lib
 
 signoff-elmore: build
@@ -59,7 +68,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read report lib yosys-read signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "audit/sta_log.hpp"
+#include "audit/yosys_log.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/moments.hpp"
@@ -158,9 +159,34 @@ int cmd_check_sta(int argc, char** argv) {
   return r.misses.empty() ? 0 : 1;
 }
 
+int cmd_check_yosys(int argc, char** argv) {
+  po::options_description o("tla check yosys");
+  o.add_options()("help", "this text")("log", po::value<std::string>()->required(), "Yosys's log of read_liberty -lib")(
+      "lib", po::value<std::vector<std::string>>()->multitoken(), "the libraries it read, as the script named them");
+  po::positional_options_description positional;
+  positional.add("lib", -1);
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(o).positional(positional).run(), vm);
+  if (vm.count("help")) {
+    std::cout << "Yosys read every written library with no warning.\n" << o;
+    return 0;
+  }
+  po::notify(vm);
+  std::ifstream in(vm["log"].as<std::string>());
+  if (!in) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
+  std::stringstream text;
+  text << in.rdbuf();
+  const auto libs = vm.count("lib") ? vm["lib"].as<std::vector<std::string>>() : std::vector<std::string>{};
+  const auto r = audit::check_yosys_read_log(text.str(), libs);
+  for (const auto& m : r.misses) std::cout << m << "\n";
+  std::cout << "yosys_libraries_read = " << r.libraries_read << " of " << libs.size() << "\nyosys_warnings = " << r.warnings << "\n";
+  return r.misses.empty() ? 0 : 1;
+}
+
 int cmd_check(int argc, char** argv) {
   if (argc >= 2 && std::string(argv[1]) == "sta") return cmd_check_sta(argc - 1, argv + 1);
-  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta [options]");
+  if (argc >= 2 && std::string(argv[1]) == "yosys") return cmd_check_yosys(argc - 1, argv + 1);
+  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta|yosys [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
@@ -198,7 +224,7 @@ int main(int argc, char** argv) {
       "  elmore   Elmore delays per sink into elmore.csv (--check: MNA second computation)\n"
       "  prove    one ngspice session over every tree: measured.csv\n"
       "  check    check proof: moment, bound and single-RC checks, figures as name = number;\n"
-      "           check sta: OpenSTA's log of sta/read_views.tcl\n"
+      "           check sta: OpenSTA's log of sta/read_views.tcl; check yosys: Yosys's read of the libraries\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"
       "  bench    nodes per second of the Elmore walk on a generated tree\n"
