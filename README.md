@@ -41,24 +41,42 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 
 ## Cells
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for the cells the catalogue marks as characterised. Only DFFHQNx2_ASAP7_75t_R is marked now,
-and CI rebuilds it afresh on every run. The other five cells are listed in signoff/pending.
+the Liberty writer for the cells the catalogue marks as characterised: DFFHQNx2_ASAP7_75t_R, the latches
+DHLx2_ASAP7_75t_R and DLLx1_ASAP7_75t_R, and the clock gate ICGx3_ASAP7_75t_R. The other two cells are listed in
+signoff/pending.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
-and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
-header's thresholds and slew derate, is the index_1 value. index_1 runs from 5 to 320 ps and index_2 from
-max_capacitance/64 to max_capacitance, in x2 steps. Every midpoint of the grid is simulated too, and where the
-table misses it by more than 2.5% and 1 ps, the grid gets that point (at most two rounds). Pin capacitance is
-charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
+and one transient measures both output edges. The decks differ by arc:
+
+| arc | set state | measured edges |
+|---|---|---|
+| flop CLK to QN or Q | the clock pulsed once with the capture pin at the value that leaves the output low | the capture pin moves, then the active clock edge; twice, once for each output edge |
+| latch CLK to Q | the latch opened and closed once, so it is closed with Q low | D moves while the latch is closed, so that the opening edge moves Q; twice |
+| latch D to Q | the latch opened at the write and left open | D rises 370 ps after the opening edge has ended and falls once Q has settled, so the opening edge never sets the delay |
+| clock gate CLK to GCLK | ENA and SE held at a side state, which the internal latch takes while CLK is low before the first edge | CLK rises and falls |
+
+The clock gate's table is the slowest of the three side states that let the clock through (ENA1_SE0, ENA0_SE1,
+ENA1_SE1). Its library carries the internal latch as a statetable over CLK, ENA and SE and an internal pin IQ,
+with GCLK's state_function "CLK & IQ".
+
+The input is a straight ramp whose 10-90% time, by the shipped header's thresholds and slew derate, is the index_1
+value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_capacitance, in x2 steps. Every
+midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
+that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
+state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun skips
 the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
 
 signoff/asap7_seq_r.toml judges build/lib/tt against fresh ngspice runs of the same prepared netlists, holds
 liberty/tt equal to build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser).
+`make yosys-read` has Yosys read every library in build/lib/tt in one session, and `tla check yosys` fails on any
+warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys read
+passes whatever Yosys printed, so this step is what holds the libraries to no warning.
 
 ## What is not met yet
 
