@@ -110,7 +110,7 @@ struct CombinationalSetup {
   std::map<std::string, bool> held;
   std::string write_pin;       // a clock pin the side state holds: it starts at its other level and moves at the write
   bool related_start = false;  // the related level that leaves the output low
-  bool state_start = false, state_after = false;
+  bool state_start = false;
 };
 
 // The latch's state once the inputs have stood at values: data_in while the enable holds, else the state kept.
@@ -135,8 +135,8 @@ CombinationalSetup combinational_setup(const Cell& cell, const Arc& arc, const S
     }
   }
 
-  // The start state must be written by an open latch; the related edge then moves the output and its return
-  // moves it back
+  // Find the related pin's start level: the open latch writes the state there, the related edge moves the
+  // output up and its return moves it back down
   bool found = false;
   for (const bool start : {false, true}) {
     const auto before = with(s.held, s.related, start), after = with(s.held, s.related, !start);
@@ -149,7 +149,6 @@ CombinationalSetup combinational_setup(const Cell& cell, const Arc& arc, const S
       continue;
     s.related_start = start;
     s.state_start = state_start;
-    s.state_after = state_after;
     found = true;
   }
   if (!found) throw InputError(cell.name, 0, "side state " + side.name + " cannot move " + arc.pin + " with " + s.related);
