@@ -2,7 +2,7 @@
 
 Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
 off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
-against ngspice, characterises ASAP7 sequential cells into Liberty and (in later releases) drives every tree from
+against ngspice, characterises ASAP7 sequential cells into Liberty and (as the study lands) drives every tree from
 every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
 where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
 
@@ -37,19 +37,32 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
-| `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
+| `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
+| `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
 | `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
+| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+
+## The proof and its limits
+
+`tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
+the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
+of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
+reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
+(`tla spice`) simulates what the reader made of it, so it does not test the reader.
 
 ## Cells
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for the cells the catalogue marks as characterised: DFFHQNx2_ASAP7_75t_R, the latches
-DHLx2_ASAP7_75t_R and DLLx1_ASAP7_75t_R, and the clock gate ICGx3_ASAP7_75t_R. The other two cells are listed in
-signoff/pending.
+the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
+latches DHLx2 and DLLx1, and the clock gate ICGx3), and writes build/report/char.md with each cell's runs, wall
+time and ngspice CPU time; `make libraries` copies the libraries to liberty/tt and the report to
+reports/char-tt.md. CI characterises a fixed sample afresh, one cell a group (DFFHQNx2 for the flip-flops, DHLx2
+for the latches and ICGx3 for the clock gate, `make lib-sample`), holds it equal to its committed library, and
+judges every committed library.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
 and one transient measures both output edges. The decks differ by arc:
@@ -72,11 +85,14 @@ that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps
 state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun skips
 the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
 
-signoff/asap7_seq_r.toml judges build/lib/tt against fresh ngspice runs of the same prepared netlists, holds
-liberty/tt equal to build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser).
-`make yosys-read` has Yosys read every library in build/lib/tt in one session, and `tla check yosys` fails on any
-warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys read
-passes whatever Yosys printed, so this step is what holds the libraries to no warning.
+signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
+against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
+build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
+the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
+high and SI capturing (D at 0 and at 1).
+`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
+on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
+read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
 
 ## What is not met yet
 
