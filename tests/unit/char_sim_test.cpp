@@ -16,18 +16,12 @@
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
 
 namespace {
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 class CharSim : public ::testing::Test {
  protected:
@@ -48,7 +42,7 @@ class CharSim : public ::testing::Test {
     const std::string path = dir_ + "/" + cell + ".sp";
     if (!std::filesystem::exists(path)) {
       const std::string kit = chr::expand_env(cat_.netlist, "test");
-      std::ofstream(path) << chr::prepare_cell(slurp(kit), kit, cell);
+      std::ofstream(path) << chr::prepare_cell(read_text_file(kit), kit, cell);
     }
     return path;
   }
@@ -87,7 +81,7 @@ class CharSim : public ::testing::Test {
     EXPECT_EQ(run.exit_code, 0);
     std::map<std::string, double> s;
     const std::regex line(R"(^(second_\w+)\s+=\s+(\S+))");
-    std::istringstream log(slurp(run.log_path));
+    std::istringstream log(read_text_file(run.log_path));
     for (std::string l; std::getline(log, l);) {
       std::smatch m;
       if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
@@ -170,17 +164,25 @@ TEST_F(CharSim, ALatchThatNeverOpensFails) {
   }
 }
 
-// The grid's extreme decks of every arc kind stay under a fixed count of time points.
-TEST_F(CharSim, CornerDecksStayUnderTheTimePointCount) {
+// The latches' and the clock gate's decks at the grid's two extreme corners, in every side state, stay under a
+// fixed count of time points (the flip-flops' are held by CharSimCells below).
+TEST_F(CharSim, LatchAndClockGateCornerDecksStayUnderTheTimePointCount) {
   constexpr long kPoints = 5000;
-  const std::vector<std::pair<std::string, size_t>> arcs = {{"DFFHQNx2_ASAP7_75t_R", 0}, {"DHLx2_ASAP7_75t_R", 0}, {"DHLx2_ASAP7_75t_R", 1},
-                                                            {"DLLx1_ASAP7_75t_R", 0},    {"DLLx1_ASAP7_75t_R", 1}, {"ICGx3_ASAP7_75t_R", 0}};
+  const std::vector<std::string> cells = {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx3_ASAP7_75t_R"};
+  const auto header = chr::read_shipped_header(
+      chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"), cells);
   std::vector<chr::RunSpec> specs;
-  for (const auto& [cell, arc] : arcs) {
-    const double max_ff = cell == "DLLx1_ASAP7_75t_R" ? 46.08 : 92.16;
-    specs.push_back(spec_of(plan(cell, arc, 0, 5, max_ff / 64)));
-    specs.push_back(spec_of(plan(cell, arc, 0, 320, max_ff)));
+  for (const auto& name : cells) {
+    const auto& cell = cat_.cell(name);
+    for (size_t arc = 0; arc < cell.arcs.size(); ++arc) {
+      const double max_cap = header.max_capacitance.at(name).at(cell.arcs[arc].pin);
+      for (size_t side = 0; side < cell.arcs[arc].side_states.size(); ++side) {
+        specs.push_back(spec_of(plan(name, arc, side, 5, max_cap / 64)));
+        specs.push_back(spec_of(plan(name, arc, side, 320, max_cap)));
+      }
+    }
   }
+  ASSERT_EQ(specs.size(), 14u);
   chr::RunLimits limits;
   limits.max_points = kPoints;
   limits.workers = 2;
@@ -198,7 +200,7 @@ TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
   const std::string dir = test::temp_dir("charsim-cells");
   const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
   const std::string kit = chr::expand_env(cat.netlist, "test");
-  const std::string kit_text = slurp(kit);
+  const std::string kit_text = read_text_file(kit);
   const std::string models = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
   const std::string init = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
   const auto header = chr::read_shipped_header(
