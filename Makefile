@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read sdf report reports lib lib-sample libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read libraries audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -65,11 +65,20 @@ lib: build
 
 # CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
 # committed library and judges every committed library.
-SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R
+SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
 lib-sample: build
 	$(TLA) intake
 	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
+# yosys). signoff's own read runs Yosys quietly and passes whatever it printed.
+yosys-read: build
+	@mkdir -p $(BUILD)/yosys
+	@libs="$$(ls liberty/tt/*.lib)"; \
+	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
+	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
+	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs
 
 audit: report lib
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
@@ -81,7 +90,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read sdf report lib-sample signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -44,6 +44,7 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
 
 ## The proof and its limits
@@ -72,18 +73,32 @@ u1:Q or u1:GCLK) as the driver to both rc::write_spef and audit::write_sdf, and 
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for every cell the catalogue marks as characterised (DFFHQNx2, DFFLQx4 and SDFHx1 now), and
-writes build/report/char.md with each cell's runs, wall time and ngspice CPU time; `make libraries` copies the
-libraries to liberty/tt and the report to reports/char-tt.md. CI characterises a fixed sample afresh, one cell a
-group (DFFHQNx2 for the flip-flops, `make lib-sample`), holds it equal to its committed library, and judges every
-committed library. The cells not characterised yet are listed in signoff/pending.
+the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
+latches DHLx2 and DLLx1, and the clock gate ICGx3), and writes build/report/char.md with each cell's runs, wall
+time and ngspice CPU time; `make libraries` copies the libraries to liberty/tt and the report to
+reports/char-tt.md. CI characterises a fixed sample afresh, one cell a group (DFFHQNx2 for the flip-flops, DHLx2
+for the latches and ICGx3 for the clock gate, `make lib-sample`), holds it equal to its committed library, and
+judges every committed library.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
-and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
-header's thresholds and slew derate, is the index_1 value. index_1 runs from 5 to 320 ps and index_2 from
-max_capacitance/64 to max_capacitance, in x2 steps. Every midpoint of the grid is simulated too, and where the
-table misses it by more than 2.5% and 1 ps, the grid gets that point (at most two rounds). Pin capacitance is
-charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
+and one transient measures both output edges. The decks differ by arc:
+
+| arc | set state | measured edges |
+|---|---|---|
+| flop CLK to QN or Q | the clock pulsed once with the capture pin at the value that leaves the output low | the capture pin moves, then the active clock edge; twice, once for each output edge |
+| latch CLK to Q | the latch opened and closed once, so it is closed with Q low | D moves while the latch is closed, so that the opening edge moves Q; twice |
+| latch D to Q | the latch opened at the write and left open | D rises 370 ps after the opening edge has ended and falls once Q has settled, so the opening edge never sets the delay |
+| clock gate CLK to GCLK | ENA and SE held at a side state, which the internal latch takes while CLK is low before the first edge | CLK rises and falls |
+
+The clock gate's table is the slowest of the three side states that let the clock through (ENA1_SE0, ENA0_SE1,
+ENA1_SE1). Its library carries the internal latch as a statetable over CLK, ENA and SE and an internal pin IQ,
+with GCLK's state_function "CLK & IQ".
+
+The input is a straight ramp whose 10-90% time, by the shipped header's thresholds and slew derate, is the index_1
+value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_capacitance, in x2 steps. Every
+midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
+that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
+state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun skips
 the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
 
 signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
@@ -91,6 +106,9 @@ against fresh ngspice runs of the same prepared netlists, holds the sample's com
 build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
 the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
 high and SI capturing (D at 0 and at 1).
+`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
+on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
+read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
 
 ## What is not met yet
 
