@@ -68,7 +68,7 @@ int cmd_trees(int argc, char** argv) {
     write_file_atomic(out + "/" + t.name + ".sp", rc::write_spice(t, origin));
     write_file_atomic(out + "/" + t.name + ".v", verilog_for(t));
   }
-  std::cout << "trees = " << trees.size() << " written to " << out << "\n";
+  std::cout << "wrote " << trees.size() << " trees to " << out << "\n";
   return 0;
 }
 
