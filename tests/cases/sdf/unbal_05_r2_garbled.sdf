@@ -1,4 +1,4 @@
-// unbal_05_r2 as tla sdf writes it, with the value of s2's INTERCONNECT garbled by hand (line 17): a test input of tla check sdf
+// unbal_05_r2 as tla sdf writes it, edited to garble the value of s2's INTERCONNECT (line 17): a test input of tla check sdf
 (DELAYFILE
   (SDFVERSION "3.0")
   (DESIGN "unbal_05_r2")

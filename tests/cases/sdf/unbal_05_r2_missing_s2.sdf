@@ -1,4 +1,4 @@
-// unbal_05_r2 as tla sdf writes it, with the INTERCONNECT to s2 removed by hand: a test input of tla check sdf
+// unbal_05_r2 as tla sdf writes it, edited to drop the INTERCONNECT to s2: a test input of tla check sdf
 (DELAYFILE
   (SDFVERSION "3.0")
   (DESIGN "unbal_05_r2")
