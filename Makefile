@@ -10,7 +10,7 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib lib-sample paths paths-figures libraries audit check signoff-elmore signoff-seq signoff-paths
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read paths paths-figures libraries audit check signoff-elmore signoff-seq signoff-paths
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -38,6 +38,15 @@ sta-read: cases
 	  sta -no_init -exit sta/read_views.tcl > $(BUILD)/sta/read_views.log 2>&1
 	$(TLA) check sta --log $(BUILD)/sta/read_views.log --cases $(BUILD)/cases/rc
 
+# One SDF per tree, read by OpenSTA in a session of its own, its values held to the proof's t50 and m1.
+sdf: cases
+	$(TLA) sdf --cases $(BUILD)/cases/rc --out $(BUILD)/sdf
+	TLA_LIBERTY=sta/ports_only.lib TLA_TREES=$(BUILD)/cases/rc TLA_SDF=$(BUILD)/sdf \
+	  TLA_NAMES="$$(cd $(BUILD)/cases/rc && ls *.spef | sed 's/\.spef$$//' | tr '\n' ' ')" \
+	  sta -no_init -exit sta/read_sdf.tcl > $(BUILD)/sdf/read_sdf.log 2>&1
+	$(TLA) check sdf --sdf $(BUILD)/sdf --log $(BUILD)/sdf/read_sdf.log --measured $(BUILD)/proof/measured.csv \
+	  --cases $(BUILD)/cases/rc || [ $$? -eq 1 ]
+
 # The read benchmark writes two 1M-node SPEF files (one net; 10,000 nets) and times OpenSTA's read_spef of each.
 report: proof
 	@mkdir -p $(BUILD)/report
@@ -56,11 +65,20 @@ lib: build
 
 # CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
 # committed library and judges every committed library.
-SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R
+SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
 lib-sample: build
 	$(TLA) intake
 	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
+# yosys). signoff's own read runs Yosys quietly and passes whatever it printed.
+yosys-read: build
+	@mkdir -p $(BUILD)/yosys
+	@libs="$$(ls liberty/tt/*.lib)"; \
+	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
+	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
+	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs
 
 # The timed-path gate: Yosys maps tests/cases/designs/paths_block.v onto the committed libraries (build/paths/tt:
 # mapped.v, yosys.log), and every path that OpenSTA lists with the design's wires is timed against ngspice at
@@ -89,7 +107,7 @@ signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib-sample signoff-elmore signoff-seq paths signoff-paths
+CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read signoff-elmore signoff-seq paths signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
