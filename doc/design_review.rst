@@ -92,7 +92,9 @@ so and names its line in signoff/pending.
      - A gate on the cell x tree study fails CI on the breaks that the study exists to report.
      - high
      - The study gates nothing; the libraries are gated on the timed paths of a small design.
-     - Not built yet (pending tla:audit:timed_path_gate).
+     - `make paths` (tla paths run) and signoff/paths.toml; unit tests Paths.TheTenPercentLimitJustInsideAndJustPast
+       and Paths.TheWorstPinIsPickedInEitherOrder. The gate misses on the pins behind the input ports
+       (pending tla:audit:timed_path_gate).
    * - E3
      - Constraint runs of six cells take about 30 minutes on two cores against a 12-minute row.
      - medium
@@ -109,7 +111,9 @@ so and names its line in signoff/pending.
      - A gated miss outside CI's sample cannot fail CI.
      - high
      - The gate is the small design's timed paths, all of them in CI.
-     - Not built yet (pending tla:audit:timed_path_gate).
+     - `make paths` in `make check` times all 34 paths at both slews; the spec rows timed_paths and timed_pins
+       in signoff/paths.toml hold the full count, and Paths.PairingCoversTheListingAndTheSpecRowsItsFullCount
+       holds the rows to the pairing.
    * - E6
      - A stopped or failed proof leaves a measured.csv that passes.
      - high
@@ -142,12 +146,16 @@ so and names its line in signoff/pending.
      - OpenSTA's arrival at a transparent latch's Q is the opening edge, not when Q moves.
      - medium
      - Whole paths are compared, each paired before the first measurement with its ngspice edge.
-     - Not built yet (pending tla:audit:timed_path_gate).
+     - tests/cases/designs/paths_block.pairing.csv (committed before the first measurement); unit tests
+       Paths.PairingAtOnePathAgainstAHandReadingOfTheWaveform, Paths.APathWhoseEdgeNgspiceDidNotMakeFails and
+       Paths.RefusesALogItCannotRead (a path that borrows time through a latch is refused).
    * - E11
      - Yosys cannot map onto the scan flop, and a true-polarity use of a QN-only flop leaves an inverter.
      - medium
      - SDFHx1 is instantiated, only QN is used, ENA comes from a port.
-     - Not built yet (pending tla:yosys:mapping).
+     - `make paths` maps tests/cases/designs/paths_block.v onto all six committed libraries with no generic cell;
+       test Paths.MappingWithAGenericCellLeftFails (a true-polarity use of DFFHQNx2 leaves an inverter, which is
+       refused).
    * - E12
      - The whole study's time did not follow from its basis.
      - low
