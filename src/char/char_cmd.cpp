@@ -166,10 +166,13 @@ int cmd_char(int argc, char** argv) {
       "deck", po::value<std::string>()->default_value("decks/arc_delay.sp"), "arc deck template")(
       "pin-cap-deck", po::value<std::string>()->default_value("decks/pin_cap.sp"), "pin capacitance deck template")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores)")(
-      "max-points", po::value<long>()->default_value(20000), "time points a run may take");
+      "max-points", po::value<long>()->default_value(20000), "time points a run may take")(
+      "plan", po::value<std::string>(), "write the run folders and a job list (one ngspice command a line) to this file, run nothing")(
+      "collect", "read the planned run folders once their jobs have run, and go on as a local run would");
   const auto vm = parse_options(argc, argv, o,
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
-                        "them, and its input pin capacitances.");
+                        "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
+                        "round of added points needs --plan and --collect again.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
@@ -182,6 +185,13 @@ int cmd_char(int argc, char** argv) {
   chr::RunLimits limits;
   limits.workers = vm["workers"].as<int>();
   limits.max_points = vm["max-points"].as<long>();
+  if (vm.count("plan") && vm.count("collect")) throw InputError("tla char", 0, "--plan and --collect go in separate runs");
+  if (vm.count("plan")) {
+    limits.mode = chr::RunMode::plan;
+    limits.jobs = vm["plan"].as<std::string>();
+    write_file_atomic(limits.jobs, "");
+  }
+  if (vm.count("collect")) limits.mode = chr::RunMode::collect;
 
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
@@ -234,6 +244,7 @@ int cmd_char(int argc, char** argv) {
             specs.push_back(spec);
           }
         const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
+        if (limits.mode == chr::RunMode::plan) break;
         std::vector<chr::Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
           const auto r = chr::arc_result(results.at(id), plan, th);
@@ -274,6 +285,7 @@ int cmd_char(int argc, char** argv) {
       cap_specs.push_back(spec);
     }
     const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
+    if (limits.mode == chr::RunMode::plan) continue;
     std::vector<chr::PinCap> caps;
     for (const auto& pin : cell.inputs()) {
       const auto& f = cap_results.at("pin_cap_" + pin);
@@ -319,6 +331,7 @@ int cmd_char(int argc, char** argv) {
     std::cout << "char " << name << ": " << count.run << " runs (" << count.reused << " reused) in " << format_number(std::round(seconds * 10) / 10)
               << " s on " << workers << " workers, ngspice CPU " << format_number(std::round(cpu * 10) / 10) << " s\n";
   }
+  if (limits.mode == chr::RunMode::plan) std::cout << "planned: run each line of " << limits.jobs << ", then tla char --collect\n";
   return failed ? 1 : 0;
 }
 

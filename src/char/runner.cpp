@@ -133,21 +133,53 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
   const auto start = std::chrono::steady_clock::now();
   auto last_report = start;
 
+  // Plan: the folders and one ngspice command a line
+  if (limits.mode == RunMode::plan) {
+    if (limits.jobs.empty()) throw InputError("plan", 0, "no job list named");
+    std::ofstream jobs(limits.jobs, std::ios::app);
+    if (!jobs) throw RunError("cannot write the job list " + limits.jobs);
+    for (const RunSpec* spec : todo) {
+      const std::string planned = fs::absolute(root + "/" + spec->id + ".plan").lexically_normal().string();
+      fs::remove_all(planned);
+      fs::create_directories(planned);
+      write_file_atomic(planned + "/deck.sp", spec->deck);
+      write_file_atomic(planned + "/.spiceinit", spec->spiceinit);
+      std::string reads;
+      for (const auto& path : spec->inputs) reads += path + "\n";
+      write_file_atomic(planned + "/reads.txt", reads);
+      write_file_atomic(planned + "/inputs.planned", digest_of.at(spec) + "\n");
+      jobs << "cd '" << planned << "' && OMP_NUM_THREADS=1 ngspice -b -o ngspice.log deck.sp > console_ngspice.log 2>&1\n";
+    }
+    std::cout << label << ": " << todo.size() << " runs planned in " << limits.jobs << " (" << specs.size() - todo.size()
+              << " finished earlier)\n";
+    return results;
+  }
+
   const auto work = [&]() {
     while (true) {
       const size_t i = next++;
       if (i >= todo.size()) return;
       const RunSpec& spec = *todo[i];
       const std::string folder = root + "/" + spec.id;
-      const std::string temp = folder + ".tmp." + std::to_string(getpid());
+      const bool collect = limits.mode == RunMode::collect;
+      const std::string temp = collect ? folder + ".plan" : folder + ".tmp." + std::to_string(getpid());
       try {
-        fs::remove_all(temp);
-        fs::create_directories(temp);
-        write_file_atomic(temp + "/deck.sp", spec.deck);
-        write_file_atomic(temp + "/.spiceinit", spec.spiceinit);
-        const auto run = spice::run_ngspice(temp, "deck.sp", "ngspice.log");
-        const auto figures = parse_figures(read_text_file(run.log_path), spec, limits.max_points);
-        if (run.exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(run.exit_code));
+        int exit_code = 0;
+        if (collect) {
+          std::ifstream planned(temp + "/inputs.planned");
+          std::string digest;
+          if (!planned || !std::getline(planned, digest)) throw RunError(spec.id + ": not planned (run tla char --plan)");
+          if (digest != digest_of.at(&spec)) throw RunError(spec.id + ": its deck or inputs changed since it was planned");
+          if (!fs::exists(temp + "/ngspice.log")) throw RunError(spec.id + ": planned but not run (no ngspice.log)");
+        } else {
+          fs::remove_all(temp);
+          fs::create_directories(temp);
+          write_file_atomic(temp + "/deck.sp", spec.deck);
+          write_file_atomic(temp + "/.spiceinit", spec.spiceinit);
+          exit_code = spice::run_ngspice(temp, "deck.sp", "ngspice.log").exit_code;
+        }
+        const auto figures = parse_figures(read_text_file(temp + "/ngspice.log"), spec, limits.max_points);
+        if (exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(exit_code));
         write_figures(temp + "/figures.csv", figures);
         write_file_atomic(temp + "/inputs.digest", digest_of.at(&spec) + "\n");
         fs::remove_all(folder);

@@ -18,9 +18,15 @@ struct RunSpec {
   double tstop_ps = 0;              // the run must reach it
 };
 
+// How the runs are made: here by a pool of workers; planned as run folders and a job list (one ngspice command a
+// line, for GNU parallel or a job array on other hosts); or collected from planned folders that have run.
+enum class RunMode { local, plan, collect };
+
 struct RunLimits {
   long max_points = 20000;  // time points a run may take
   int workers = 0;          // 0: the cores of the machine
+  RunMode mode = RunMode::local;
+  std::string jobs;         // plan: the job list, appended to
 };
 
 // ngspice's printed figures: "name = value" lines for the names wanted, and "POINTS n t_last". A missing or
@@ -32,8 +38,10 @@ struct RunCount {
   size_t run = 0, reused = 0;
 };
 
-// Runs every spec under root (skipping finished folders) and returns each run's figures by id. Failed runs are
-// collected and reported together as one RunError after the rest have run.
+// Runs every spec under root and returns each run's figures by id; a finished folder whose inputs are unchanged
+// is read, not run again. Failed runs are reported together as one RunError after the rest have run. In plan
+// mode the unfinished runs are written to ROOT/ID.plan and the job list and left out of the result; in collect
+// mode each must have a planned folder with ngspice's log and unchanged inputs.
 std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
                                                              const RunLimits& limits, const std::string& label,
                                                              RunCount* count = nullptr);

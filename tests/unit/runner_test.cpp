@@ -1,0 +1,80 @@
+// Run folders planned for other hosts and collected once their jobs have run, on a plain RC deck: a job list of
+// one ngspice command a line, a planned run that has not run, and one whose deck changed since it was planned.
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "char/runner.hpp"
+#include "test_util.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+
+chr::RunSpec rc_spec(const std::string& id, const std::string& c) {
+  chr::RunSpec spec;
+  spec.id = id;
+  spec.deck = "* runner test: one RC\nV1 in 0 PWL(0 0 1p 1)\nR1 in out 1k\nC1 out 0 " + c +
+              "\n.control\ntran 1p 100.37p\nlet points = length(time)\nlet t_last = time[points - 1]\n"
+              "echo \"POINTS $&points $&t_last\"\nmeas tran t50 trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n.endc\n.end\n";
+  spec.figures = {"t50"};
+  spec.tstop_ps = 100;
+  return spec;
+}
+
+void run_jobs(const std::string& jobs) {
+  std::ifstream in(jobs);
+  for (std::string line; std::getline(in, line);) ASSERT_EQ(std::system(line.c_str()), 0) << line;
+}
+
+}  // namespace
+
+TEST(Runner, PlannedRunsAreCollectedOnceTheyHaveRun) {
+  const std::string dir = test::temp_dir("runner");
+  const std::vector<chr::RunSpec> specs = {rc_spec("a", "10f"), rc_spec("b", "20f")};
+  chr::RunLimits plan;
+  plan.mode = chr::RunMode::plan;
+  plan.jobs = dir + "/jobs.txt";
+  EXPECT_TRUE(chr::run_all(dir + "/runs", specs, plan, "plan").empty());
+  const std::string jobs = read_text_file(plan.jobs);
+  EXPECT_EQ(std::count(jobs.begin(), jobs.end(), '\n'), 2);
+  EXPECT_NE(jobs.find("ngspice -b -o ngspice.log deck.sp"), std::string::npos);
+
+  chr::RunLimits collect;
+  collect.mode = chr::RunMode::collect;
+  EXPECT_THROW(chr::run_all(dir + "/runs", specs, collect, "collect"), RunError);  // planned, not run
+  run_jobs(plan.jobs);
+  const auto f = chr::run_all(dir + "/runs", specs, collect, "collect");
+  // t50 of an RC: ln 2 * RC after the step's midpoint, 6.93 ps and 13.86 ps
+  EXPECT_NEAR(f.at("a").at("t50") * 1e12, 6.93, 0.05);
+  EXPECT_NEAR(f.at("b").at("t50") * 1e12, 13.86, 0.05);
+  // Collected folders are finished: a local run reads them and runs nothing
+  chr::RunCount count;
+  chr::run_all(dir + "/runs", specs, {}, "again", &count);
+  EXPECT_EQ(count.run, 0u);
+  EXPECT_EQ(count.reused, 2u);
+  std::filesystem::remove_all(dir);
+}
+
+TEST(Runner, ADeckChangedSincePlannedIsNotCollected) {
+  const std::string dir = test::temp_dir("runner");
+  chr::RunLimits plan;
+  plan.mode = chr::RunMode::plan;
+  plan.jobs = dir + "/jobs.txt";
+  chr::run_all(dir + "/runs", {rc_spec("a", "10f")}, plan, "plan");
+  run_jobs(plan.jobs);
+  chr::RunLimits collect;
+  collect.mode = chr::RunMode::collect;
+  try {
+    chr::run_all(dir + "/runs", {rc_spec("a", "11f")}, collect, "collect");
+    FAIL();
+  } catch (const RunError& e) {
+    EXPECT_NE(std::string(e.what()).find("changed since it was planned"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(chr::run_all(dir + "/runs", {rc_spec("c", "10f")}, collect, "collect"), RunError);  // never planned
+  std::filesystem::remove_all(dir);
+}

@@ -42,7 +42,7 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
 | `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
-| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
+| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
 | `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
@@ -98,14 +98,22 @@ The input is a straight ramp whose 10-90% time, by the shipped header's threshol
 value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_capacitance, in x2 steps. Every
 midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
 that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
-state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun skips
-the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
+state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
+the folders whose deck and inputs are unchanged instead of running them again. A run over 20,000 time points
+fails.
+
+To spread the runs over many hosts that share the file system, run `tla char --plan jobs.txt`: it writes each
+run folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a
+line in jobs.txt. Run the lines with GNU parallel (`parallel --sshloginfile HOSTS < jobs.txt`) or a job array,
+then `tla char --collect`, which refuses a folder whose deck or inputs changed since it was planned. Where the
+between-point check adds points, plan and collect once more.
 
 signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
 against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
 build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
 the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
 high and SI capturing (D at 0 and at 1).
+
 `make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
 on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
 read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
