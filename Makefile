@@ -59,7 +59,7 @@ report: proof
 # cell the catalogue marks, with the characterisation report.
 lib: build
 	$(TLA) intake
-	$(TLA) char
+	$(TLA) char --workers $(JOBS)
 	$(TLA) liberty
 	$(TLA) char-report --made-by "Made by \`make lib\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 
@@ -68,7 +68,7 @@ lib: build
 SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
 lib-sample: build
 	$(TLA) intake
-	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
+	$(TLA) char --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
 
 # Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
@@ -86,13 +86,13 @@ yosys-read: build
 paths: build
 	$(TLA) intake
 	$(TLA) paths map
-	$(TLA) paths run
+	$(TLA) paths run --workers $(JOBS)
 
 # The same figures for signoff's bench: a miss (exit 1) still prints them for its spec rows.
 paths-figures: build
 	@$(TLA) intake >/dev/null
 	$(TLA) paths map
-	$(TLA) paths run || [ $$? -eq 1 ]
+	$(TLA) paths run --workers $(JOBS) || [ $$? -eq 1 ]
 
 audit: report lib
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
