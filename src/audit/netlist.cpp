@@ -159,7 +159,7 @@ Netlist read_netlist(const std::string& text, const std::string& file) {
     if (k.text == "(") throw InputError(file, k.line, "an attribute (write the netlist with -noattr)");
     if (!k.name) throw InputError(file, k.line, "a statement that is not read: '" + k.text + "'");
 
-    // An instance with named connections
+    // Read an instance and its connections
     Instance inst;
     inst.cell = k.text;
     inst.line = k.line;
@@ -196,7 +196,7 @@ Netlist read_netlist(const std::string& text, const std::string& file) {
   }
   if (!r.done()) throw InputError(file, r.peek().line, "text after endmodule (one module is read)");
 
-  // Every net is declared, every header port once
+  // Check the declarations
   for (const auto& inst : n.instances)
     for (const auto& c : inst.pins)
       if (!c.net.empty() && !n.wires.count(c.net) && !n.port(c.net))
@@ -234,14 +234,14 @@ std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue&
     d.loads.push_back(pin);
   };
 
-  // Ports
+  // Add the ports
   for (const auto& p : netlist.ports) {
     if (!plain(p.name)) throw InputError(file, 0, "port name " + p.name + " would need escaping");
     if (p.input) drive(p.name, p.name, 0);
     else load(p.name, p.name, 0);
   }
 
-  // Cell pins, by the catalogue's directions
+  // Add the cell pins by their directions
   for (const auto& inst : netlist.instances) {
     if (!plain(inst.name)) throw InputError(file, inst.line, "instance name " + inst.name + " would need escaping");
     const chr::Cell& cell = catalogue.cell(inst.cell);

@@ -150,7 +150,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   for (const auto& n : nets)
     if (!covered.count(n.name)) throw InputError(netlist.file, 0, "net " + n.name + " has no tree in the wires");
 
-  // Cells: each instance on its pins' nodes, the supplies and the constants
+  // Place each cell on its pins' nodes
   std::ostringstream cells, instances;
   std::set<std::string> included;
   for (const auto& inst : netlist.instances) {
@@ -182,7 +182,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
     instances << " " << cell.name << "\n";
   }
 
-  // Sources: a straight ramp per event on each input port
+  // Ramp each input port at its events
   std::ostringstream sources;
   for (const auto& p : netlist.ports) {
     if (!p.input) continue;
@@ -207,7 +207,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   for (const auto& [port, level] : stimulus.port_level)
     if (!netlist.port(port) || !netlist.port(port)->input) throw InputError(netlist.file, 0, "the stimulus moves " + port + ", no input port");
 
-  // Start state: the storage nodes the catalogue names, from each instance's state and its inputs' levels
+  // Set the storage nodes that the catalogue names
   const auto levels = start_levels(netlist, catalogue, stimulus);
   std::ostringstream initial;
   for (const auto& inst : netlist.instances) {
@@ -225,7 +225,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   }
   for (const auto& entry : stimulus.state) instance_of(netlist, entry.first);
 
-  // Every pin's waveform is written
+  // Write every pin's waveform
   std::string vectors;
   std::set<std::string> written;
   for (const auto& [pin, n] : deck.node)

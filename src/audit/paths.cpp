@@ -62,7 +62,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
     if (!line.empty() && line.back() == '\r') line.pop_back();
     if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) throw InputError(file, n, "OpenSTA: " + line);
 
-    // Outside the listing: the annotation report and the markers
+    // Read the annotation report and the markers
     if (!listing) {
       if (std::regex_match(line, m, annotation)) {
         if (m[1] != "0") throw InputError(file, n, "OpenSTA left drivers unannotated by the SPEF: " + line);
@@ -113,7 +113,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       continue;
     }
 
-    // The arrival part: pins, and the clock and external delay lines that are no pins
+    // Read the arrival part's pins
     if (part == Part::kArrival) {
       StaPath& p = out.back();
       if (std::regex_match(line, m, pin)) {
@@ -138,7 +138,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       continue;
     }
 
-    // After the arrival: only the unconstrained path's closing lines
+    // Pass the unconstrained path's closing lines
     if (line.empty() || std::regex_match(line, dashes) || line == "(Path is unconstrained)") continue;
     throw InputError(file, n, "a required part or other line after the arrival is not read: '" + line + "'");
   }
@@ -192,7 +192,7 @@ Stimulus read_stimulus(const std::string& events_path, const std::string& state_
   if (s.events.empty()) throw InputError(events_path, 0, "no event");
   std::stable_sort(s.events.begin(), s.events.end(), [](const Event& a, const Event& b) { return a.time_ps < b.time_ps; });
 
-  // Each moved port starts at a level and moves to the other one at each of its events
+  // Check each port's edges against its level
   std::map<std::string, bool> level;
   for (size_t i = 0; i < s.events.size(); ++i) {
     const Event& e = s.events[i];

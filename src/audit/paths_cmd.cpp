@@ -135,7 +135,7 @@ int cmd_map(int argc, char** argv) {
   fs::remove(mapped);
   write_file_atomic(script, yosys_script(libs, vm["design"].as<std::string>(), vm["top"].as<std::string>(), mapped));
 
-  // Map
+  // Run Yosys
   std::cout << "paths: Yosys maps " << vm["design"].as<std::string>() << " onto " << libs.size() << " libraries\n" << std::flush;
   const std::string command = "TMPDIR=/tmp " + shell_word(program("TLA_YOSYS", "yosys")) + " -q -l " + shell_word(absolute(log)) + " -s " +
                               shell_word(absolute(script)) + " > " + shell_word(absolute(out + "/yosys.console")) + " 2>&1";
@@ -143,7 +143,7 @@ int cmd_map(int argc, char** argv) {
   if (rc != 0) throw RunError("Yosys exited with " + std::to_string(rc) + " (see " + log + ")");
   check_yosys_log(log);
 
-  // Check the mapped netlist: library cells only, all of them
+  // Check the cells against the libraries
   const auto netlist = audit::read_netlist(read_text_file(mapped), mapped);
   const auto cells = library_cells(libs);
   const auto generic = audit::generic_cells(netlist, cells);
@@ -160,7 +160,7 @@ int cmd_map(int argc, char** argv) {
   std::cout << "mapped_cells = " << netlist.instances.size() << "\ngeneric_cells = " << generic.size() << "\n";
   if (!generic.empty() || unused) return 1;
 
-  // Every net must have one driver and a load, so that the wires can be drawn
+  // Check that every net can take a tree
   audit::design_nets(netlist, cat);
   return 0;
 }
@@ -215,7 +215,7 @@ int cmd_run(int argc, char** argv) {
   if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
 
-  // Read the mapped netlist and hold the committed wires to the generator
+  // Hold the committed wires to the generator
   const auto netlist = audit::read_netlist(read_text_file(mapped), mapped);
   if (read_text_file(spef) != wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>()))
     throw InputError(spef, 0, "the committed wires are not what tla paths wires writes for " + mapped + " (did the mapping change?)");
@@ -223,7 +223,7 @@ int cmd_run(int argc, char** argv) {
   const auto stimulus = audit::read_stimulus(design + ".events.csv", design + ".state.csv", kSettlePs);
   const auto pairing = audit::read_pairing(design + ".pairing.csv");
 
-  // Thresholds and models of the corner
+  // Read the corner's thresholds and models
   std::map<std::string, double> area;
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
@@ -239,7 +239,7 @@ int cmd_run(int argc, char** argv) {
   setup.thresholds = th;
   setup.tmax_ps = kTmaxPs;
 
-  // OpenSTA at each slew, in a session of its own
+  // List the paths in OpenSTA, one session a slew
   std::map<double, std::vector<audit::StaPath>> sta;
   std::string lib_list;
   for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute(l);
@@ -257,7 +257,7 @@ int cmd_run(int argc, char** argv) {
     std::cout << "paths: OpenSTA at " << format_number(slew) << " ps lists " << sta[slew].size() << " paths\n" << std::flush;
   }
 
-  // ngspice at each slew, one run folder each
+  // Simulate each slew in a run folder of its own
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   std::vector<chr::RunSpec> specs;
   std::map<double, audit::PathDeck> decks;

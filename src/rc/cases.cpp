@@ -300,7 +300,7 @@ Tree make_local_net(const std::string& net, const std::string& driver, const std
     throw std::runtime_error("net " + net + " has " + std::to_string(loads.size()) + " loads; local nets have one to four");
   if (layers.size() < 3) throw std::runtime_error("local nets need the layers M2, M3 and M4");
 
-  // Draw the shape: segments on the trunk and on each branch
+  // Draw the segment counts
   const bool point_to_point = loads.size() == 1;
   const int trunk = point_to_point ? rng.integer(1, 3) : rng.integer(1, 2);
   std::vector<int> branch(point_to_point ? 0 : loads.size());
@@ -329,7 +329,7 @@ Tree make_local_net(const std::string& net, const std::string& driver, const std
     g.name(k, loads[0]);
     return g.tree();
   }
-  // The first branch leaves from the trunk's end, so no wire ends without a load
+  // Hang the first branch on the trunk's end, so that no wire ends without a load.
   for (size_t i = 0; i < loads.size(); ++i) {
     int at = i == 0 ? trunk_nodes.back() : trunk_nodes[rng.integer(0, static_cast<int>(trunk_nodes.size()) - 1)];
     for (int s = 0; s < branch[i]; ++s) at = segment(g, at);
