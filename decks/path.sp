@@ -1,6 +1,7 @@
 * path: the mapped design with its wires, one transient from a set state
 * tla paths fills one copy per input slew: the cells' prepared netlists, each net's R and C from the design's
-* SPEF, a straight ramp per event on each input port. The supply is fed as in arc_delay.sp.
+* SPEF, and each input port driven by its testbench cell (NAME.drive.csv), whose input takes a straight ramp per
+* event. The supply is fed as in arc_delay.sp.
 .include {models}
 {cells}
 .temp {temp}

@@ -57,7 +57,74 @@ const Instance& instance_of(const Netlist& netlist, const std::string& name) {
   throw InputError(netlist.file, 0, "no instance " + name);
 }
 
+std::string drive_instance(const Drive& d) { return "drive_" + spice_name(d.port); }
+
+std::string source_node(const Drive& d) { return "source_" + spice_name(d.port); }
+
+// A driving cell's state, inputs and output with its input from_pin at level: the state is what the
+// transparent path passes.
+std::map<std::string, bool> drive_values(const chr::Cell& cell, const Drive& d, bool level) {
+  std::map<std::string, bool> values(d.ties.begin(), d.ties.end());
+  values[d.from_pin] = level;
+  const bool iq = chr::evaluate(cell.data_in, values);
+  values[cell.state.at(0)] = iq;
+  if (cell.state.size() > 1) values[cell.state.at(1)] = !iq;
+  const chr::Pin& out = cell.pin(d.to_pin);
+  values[d.to_pin] = chr::evaluate(out.function.empty() ? out.state_function : out.function, values);
+  return values;
+}
+
+const Drive& drive_of(const std::vector<Drive>& drives, const std::string& port, const std::string& file) {
+  for (const auto& d : drives)
+    if (d.port == port) return d;
+  throw InputError(file, 0, "input port " + port + " has no driving cell");
+}
+
 }  // namespace
+
+void check_drives(const std::vector<Drive>& drives, const Netlist& netlist, const chr::Catalogue& catalogue) {
+  std::set<std::string> instances;
+  for (const auto& i : netlist.instances) instances.insert(spice_name(i.name));
+  std::set<std::string> driven;
+  for (const auto& d : drives) {
+    const Port* port = netlist.port(d.port);
+    if (!port || !port->input) throw InputError(d.file, d.line, d.port + " is no input port of " + netlist.file);
+    if (!driven.insert(d.port).second) throw InputError(d.file, d.line, "port " + d.port + " is driven twice");
+    if (instances.count(drive_instance(d)))
+      throw InputError(d.file, d.line, "an instance of " + netlist.file + " has the SPICE name of the driving cell " + drive_instance(d));
+    const chr::Cell& cell = catalogue.cell(d.cell);
+    if (cell.pin(d.from_pin).direction != "input") throw InputError(d.file, d.line, d.cell + "'s " + d.from_pin + " is no input");
+    if (cell.pin(d.to_pin).direction != "output") throw InputError(d.file, d.line, d.cell + "'s " + d.to_pin + " is no output");
+
+    // Hold the ties to every other input, and to a side state of the arc
+    std::set<std::string> others;
+    for (const auto& pin : cell.inputs())
+      if (pin != d.from_pin) others.insert(pin);
+    std::set<std::string> tied;
+    for (const auto& [pin, level] : d.ties) tied.insert(pin);
+    if (tied != others) throw InputError(d.file, d.line, "the ties of " + d.cell + " must name exactly its inputs other than " + d.from_pin);
+    const chr::Arc* arc = nullptr;
+    for (const auto& a : cell.arcs)
+      if (a.related_pin == d.from_pin && a.pin == d.to_pin && a.timing_type == "combinational") arc = &a;
+    if (!arc || arc->timing_sense != "positive_unate")
+      throw InputError(d.file, d.line, d.cell + " has no combinational positive-unate arc " + d.from_pin + " to " + d.to_pin);
+    bool side = false;
+    for (const auto& state : arc->side_states) {
+      std::map<std::string, bool> levels;
+      for (const auto& [pin, word] : state.pins)
+        if (word == "0" || word == "1") levels[pin] = word == "1";
+      side = side || (levels.size() == state.pins.size() && levels == d.ties);
+    }
+    if (!side) throw InputError(d.file, d.line, "the ties of " + d.cell + " are no side state of its arc " + d.from_pin + " to " + d.to_pin);
+
+    // Check that the output follows the input
+    if (cell.data_in.empty()) throw InputError(d.file, d.line, d.cell + " has no transparent path");
+    if (drive_values(cell, d, false).at(d.to_pin) || !drive_values(cell, d, true).at(d.to_pin))
+      throw InputError(d.file, d.line, d.cell + "'s " + d.to_pin + " does not follow " + d.from_pin + " with these ties");
+  }
+  for (const auto& p : netlist.ports)
+    if (p.input && !driven.count(p.name)) throw InputError(netlist.file, 0, "input port " + p.name + " has no driving cell");
+}
 
 std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue& catalogue, std::uint64_t seed,
                                    const std::vector<rc::Layer>& layers) {
@@ -182,7 +249,30 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
     instances << " " << cell.name << "\n";
   }
 
-  // Ramp each input port at its events
+  // Place each input port's driving cell, its from_pin on the ramp's node
+  check_drives(setup.drives, netlist, catalogue);
+  for (const auto& p : netlist.ports) {
+    if (!p.input) continue;
+    const Drive& d = drive_of(setup.drives, p.name, netlist.file);
+    const chr::Cell& cell = catalogue.cell(d.cell);
+    if (included.insert(cell.name).second) {
+      const auto it = setup.cell_netlists.find(cell.name);
+      if (it == setup.cell_netlists.end()) throw InputError(d.file, d.line, "no prepared netlist of " + cell.name);
+      cells << ".include " << it->second << "\n";
+      deck.inputs.push_back(it->second);
+    }
+    deck.source[p.name] = source_node(d);
+    instances << "X" << drive_instance(d);
+    for (const auto& port : cell.ports) {
+      if (port == "VDD" || port == "VSS") instances << (port == "VDD" ? " vdd" : " 0");
+      else if (port == d.from_pin) instances << " " << source_node(d);
+      else if (port == d.to_pin) instances << " " << deck.node.at(p.name);
+      else instances << (d.ties.at(port) ? " vdd" : " 0");
+    }
+    instances << " " << cell.name << "\n";
+  }
+
+  // Ramp each driving cell's input at its port's events
   std::ostringstream sources;
   for (const auto& p : netlist.ports) {
     if (!p.input) continue;
@@ -201,7 +291,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
       ++edges;
     }
     pwl << ")";
-    sources << "V" << spice_name(p.name) << " " << deck.node.at(p.name) << " 0 " << (edges ? pwl.str() : format_number(high ? vdd : 0))
+    sources << "V" << spice_name(p.name) << " " << deck.source.at(p.name) << " 0 " << (edges ? pwl.str() : format_number(high ? vdd : 0))
             << "\n";
   }
   for (const auto& [port, level] : stimulus.port_level)
@@ -224,12 +314,22 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
       initial << " v(x" << spice_name(inst.name) << "." << s.node << ")=" << format_number(chr::evaluate(s.level, values) ? vdd : 0);
   }
   for (const auto& entry : stimulus.state) instance_of(netlist, entry.first);
+  for (const auto& p : netlist.ports) {
+    if (!p.input) continue;
+    const Drive& d = drive_of(setup.drives, p.name, netlist.file);
+    const chr::Cell& cell = catalogue.cell(d.cell);
+    const auto values = drive_values(cell, d, stimulus.port_level.at(p.name));
+    for (const auto& s : cell.storage)
+      initial << " v(x" << drive_instance(d) << "." << s.node << ")=" << format_number(chr::evaluate(s.level, values) ? vdd : 0);
+  }
 
   // Write every pin's waveform
   std::string vectors;
   std::set<std::string> written;
   for (const auto& [pin, n] : deck.node)
     if (written.insert(n).second) vectors += (vectors.empty() ? "" : " ") + std::string("v(") + n + ")";
+  for (const auto& [port, n] : deck.source)
+    if (written.insert(n).second) vectors += " v(" + n + ")";
 
   deck.tstop_ps = stimulus.end_ps + 0.37;  // off the print grid: a last step onto tstop can stall ngspice
   deck.inputs.insert(deck.inputs.begin(), setup.models);

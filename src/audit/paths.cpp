@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -45,7 +46,10 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       clock(R"(^\s*(-?[0-9]+\.[0-9]+)\s+(-?[0-9]+\.[0-9]+)\s+clock (\S+ \((rise|fall) edge\)|source latency|network delay \((propagated|ideal)\))\s*$)"),
       arrival(R"(^\s*(-?[0-9]+\.[0-9]+)\s+data arrival time\s*$)"),
       annotation(R"(^Found (\d+) (partially )?unannotated drivers\.\s*$)");
+  // Time and delay are printed to 1e-4 ps each, so a start taken from both may be off by 1e-4 ps.
+  constexpr double kRoundingPs = 2e-4;
   std::vector<StaPath> out;
+  std::optional<double> before_port;  // the time of the external delay or clock line above the port
   Part part = Part::kBefore;
   bool listing = false;
   int annotation_lines = 0;
@@ -88,6 +92,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       p.startpoint = m[1];
       p.line = n;
       out.push_back(p);
+      before_port.reset();
       part = Part::kHead;
       continue;
     }
@@ -120,11 +125,27 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
         PathPin q;
         q.pin = m[4];
         q.rise = m[3] == "^";
-        if (!parse_number(m[2], q.arrival_ps)) throw InputError(file, n, "garbled arrival '" + m[2].str() + "'");
-        if (p.pins.empty() && m[5] != "in")
-          throw InputError(file, n, "path from " + p.startpoint + " does not start at an input port");
+        double delay = 0, time = 0;
+        if (!parse_number(m[1], delay) || !parse_number(m[2], time)) throw InputError(file, n, "garbled delay or arrival in '" + line + "'");
+
+        // Take the start from the port's line: its time less the driving cell's delay
+        if (p.pins.empty()) {
+          if (m[5] != "in") throw InputError(file, n, "path from " + p.startpoint + " does not start at an input port");
+          p.start_ps = time - delay;
+          if (before_port && std::abs(*before_port - p.start_ps) > kRoundingPs) {
+            std::ostringstream why;
+            why << "the port " << q.pin << " starts at " << p.start_ps << " ps (time less delay), not at " << *before_port
+                << " ps as the line above it gives";
+            throw InputError(file, n, why.str());
+          }
+        }
+        q.arrival_ps = time - p.start_ps;
         p.pins.push_back(q);
-      } else if (std::regex_match(line, external) || std::regex_match(line, clock)) {
+      } else if (std::regex_match(line, m, external) || std::regex_match(line, m, clock)) {
+        if (!p.pins.empty()) throw InputError(file, n, "a clock or external delay line after the port: '" + line + "'");
+        double time = 0;
+        if (!parse_number(m[2], time)) throw InputError(file, n, "garbled time in '" + line + "'");
+        before_port = time;
         continue;
       } else if (std::regex_match(line, arrival)) {
         if (p.pins.size() < 2) throw InputError(file, n, "path from " + p.startpoint + " has fewer than two pins");
@@ -212,6 +233,133 @@ Stimulus read_stimulus(const std::string& events_path, const std::string& state_
   return s;
 }
 
+std::vector<Drive> read_drives(const std::string& path) {
+  const CsvTable t = read_csv(path);
+  std::vector<Drive> out;
+  std::set<std::string> ports;
+  for (size_t i = 0; i < t.rows.size(); ++i) {
+    Drive d;
+    d.file = path;
+    d.line = t.lines[i];
+    d.port = t.cell(i, "port");
+    d.cell = t.cell(i, "cell");
+    d.from_pin = t.cell(i, "from_pin");
+    d.to_pin = t.cell(i, "to_pin");
+    if (d.port.empty() || d.cell.empty() || d.from_pin.empty() || d.to_pin.empty())
+      throw InputError(path, d.line, "a row without its port, cell, from_pin or to_pin");
+    if (!ports.insert(d.port).second) throw InputError(path, d.line, "port " + d.port + " is driven twice");
+
+    // Read the ties as PIN=LEVEL
+    std::istringstream words(t.cell(i, "ties"));
+    for (std::string word; words >> word;) {
+      const auto equals = word.find('=');
+      bool level = false;
+      if (equals == std::string::npos || equals == 0 || !level_word(word.substr(equals + 1), level))
+        throw InputError(path, d.line, "a tie must read PIN=0 or PIN=1, not '" + word + "'");
+      if (!d.ties.emplace(word.substr(0, equals), level).second) throw InputError(path, d.line, "pin " + word.substr(0, equals) + " is tied twice");
+    }
+    out.push_back(d);
+  }
+  if (out.empty()) throw InputError(path, 0, "no port is driven");
+  return out;
+}
+
+std::string drives_verilog(const std::vector<Drive>& drives) {
+  std::ostringstream o;
+  o << "// drives.v: written by tla paths run, one unloaded instance of each driving cell\nmodule tla_drives (";
+  for (size_t i = 0; i < drives.size(); ++i) o << (i ? ", " : "") << drives[i].port;
+  o << ");\n";
+  for (const auto& d : drives) o << "  input " << d.port << ";\n";
+  for (const auto& d : drives) {
+    o << "  " << d.cell << " drive_" << d.port << " (." << d.from_pin << "(" << d.port << ")";
+    for (const auto& [pin, level] : d.ties) o << ", ." << pin << "(1'b" << (level ? "1" : "0") << ")";
+    o << ", ." << d.to_pin << "());\n";
+  }
+  o << "endmodule\n";
+  return o.str();
+}
+
+std::map<std::string, ZeroLoad> read_drive_delays(const std::string& text, const std::string& file, const std::vector<Drive>& drives,
+                                                  double slew_ps) {
+  static const std::regex marker(R"(^tla_drive (\S+)\s*$)"), arc(R"(^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$)"),
+      transition(R"(^-+ input_net_transition = (\S+)\s*$)"), load(R"(^\|\s+total_output_net_capacitance = (\S+)\s*$)"),
+      delay(R"(^Delay = (\S+)\s*$)");
+  std::map<std::string, const Drive*> by_port;
+  for (const auto& d : drives) by_port[d.port] = &d;
+  std::map<std::string, std::map<bool, double>> found;
+  const Drive* drive = nullptr;
+  std::optional<bool> rise;  // the output edge of the arc being read, until its delay
+  bool slew_read = false, load_read = false, ended = false;
+  std::istringstream in(text);
+  std::string line;
+  long n = 0;
+  std::smatch m;
+  const auto number = [&](const std::string& word) {
+    double v = 0;
+    if (!parse_number(word, v)) throw InputError(file, n, "garbled value '" + word + "'");
+    return v;
+  };
+  while (std::getline(in, line)) {
+    ++n;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) throw InputError(file, n, "OpenSTA: " + line);
+    if (line == "tla_end") {
+      if (rise) throw InputError(file, n, "an arc without its delay");
+      ended = true;
+      break;
+    }
+    if (std::regex_match(line, m, marker)) {
+      if (rise) throw InputError(file, n, "an arc without its delay");
+      const auto it = by_port.find(m[1]);
+      if (it == by_port.end()) throw InputError(file, n, "port " + m[1].str() + " has no driving cell");
+      if (found.count(m[1])) throw InputError(file, n, "port " + m[1].str() + " is reported twice");
+      drive = it->second;
+      found[drive->port];
+      continue;
+    }
+    if (!drive) continue;
+
+    // Read one arc: its edges, its input transition, its load and its delay
+    if (std::regex_match(line, m, arc)) {
+      if (rise) throw InputError(file, n, "an arc without its delay");
+      if (m[1] != drive->from_pin || m[3] != drive->to_pin || m[2] != m[4])
+        throw InputError(file, n, "arc '" + line + "' is not " + drive->from_pin + " to " + drive->to_pin + " of the same direction");
+      rise = m[4] == "^";
+      if (found[drive->port].count(*rise)) throw InputError(file, n, "arc '" + line + "' is reported twice");
+      slew_read = load_read = false;
+    } else if (rise && !slew_read && std::regex_match(line, m, transition)) {
+      if (std::abs(number(m[1]) - slew_ps) > 1e-4) throw InputError(file, n, "input transition " + m[1].str() + " ps, not the run's slew");
+      slew_read = true;
+    } else if (rise && slew_read && !load_read && std::regex_match(line, m, load)) {
+      if (number(m[1]) != 0) throw InputError(file, n, "the driving cell is loaded with " + m[1].str() + " fF, not zero");
+      load_read = true;
+    } else if (rise && std::regex_match(line, m, delay)) {
+      if (!slew_read || !load_read) throw InputError(file, n, "a delay before its input transition and load");
+      found[drive->port][*rise] = number(m[1]);
+      rise.reset();
+    }
+  }
+  if (!ended) throw InputError(file, n, "the log ends before tla_end");
+
+  // Hold every drive to both its delays
+  std::map<std::string, ZeroLoad> out;
+  for (const auto& d : drives) {
+    const auto it = found.find(d.port);
+    if (it == found.end() || it->second.size() != 2) throw InputError(file, n, "no rise and fall delay of the driving cell of " + d.port);
+    out[d.port] = {it->second.at(true), it->second.at(false)};
+  }
+  return out;
+}
+
+void add_drive_delays(std::vector<StaPath>& paths, const std::map<std::string, ZeroLoad>& delays) {
+  for (auto& p : paths) {
+    const PathPin& port = p.pins.front();
+    const auto it = delays.find(port.pin);
+    if (it == delays.end()) throw InputError("drive delays", 0, "port " + port.pin + " has no zero-load delay of its driving cell");
+    p.drive_ps = port.rise ? it->second.rise_ps : it->second.fall_ps;
+  }
+}
+
 Pairing read_pairing(const std::string& path) {
   const CsvTable t = read_csv(path);
   Pairing p;
@@ -291,8 +439,8 @@ std::optional<double> first_crossing(const std::vector<double>& time_ps, const s
 }
 
 Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairing, const Stimulus& stimulus, const Waves& waves,
-                         const std::map<std::string, std::string>& node, const std::vector<std::string>& outputs,
-                         const EdgeLevels& levels) {
+                         const std::map<std::string, std::string>& node, const std::map<std::string, std::string>& source,
+                         const std::vector<std::string>& outputs, const EdgeLevels& levels) {
   Comparison c;
   std::set<std::string> listed;
   const std::set<std::string> output_pins(outputs.begin(), outputs.end());
@@ -316,12 +464,14 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       throw InputError(pairing.file, row, "event " + e.name + " does not move " + launch.pin + (launch.rise ? " up" : " down"));
     ++c.paths;
 
-    // Find the launching port's edge, then each pin's in the event's window
+    // Find the edge of the launching port's source, then each pin's in the event's window
+    const auto from = source.find(launch.pin);
+    if (from == source.end()) throw InputError(pairing.file, row, "port " + launch.pin + " has no source in the deck");
     const double end = stimulus.window_end_ps(e);
-    const auto t0 = first_crossing(waves.time_ps, waves.node(node_of(launch.pin)), launch.rise ? levels.input_rise_v : levels.input_fall_v,
+    const auto t0 = first_crossing(waves.time_ps, waves.node(from->second), launch.rise ? levels.input_rise_v : levels.input_fall_v,
                                    launch.rise, e.time_ps, end);
     if (!t0) {
-      c.missing.push_back("path " + key + ": no edge at its port " + launch.pin + " in event " + e.name);
+      c.missing.push_back("path " + key + ": no edge at the source of its port " + launch.pin + " in event " + e.name);
       continue;
     }
     for (size_t k = 1; k < p.pins.size(); ++k) {
@@ -341,7 +491,7 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       a.path = key;
       a.pin = q.pin;
       a.rise = q.rise;
-      a.sta_ps = q.arrival_ps - launch.arrival_ps;
+      a.sta_ps = q.arrival_ps + p.drive_ps;
       a.spice_ps = *t - *t0;
       a.error_pct = a.spice_ps > 0 ? (a.sta_ps - a.spice_ps) / a.spice_ps * 100 : std::nan("");
       c.arrivals.push_back(a);

@@ -189,7 +189,7 @@ int cmd_run(int argc, char** argv) {
   po::options_description o("tla paths run");
   add_common(o);
   o.add_options()("design", po::value<std::string>()->default_value("tests/cases/designs/paths_block"),
-                  "the design's files: NAME.spef, NAME.sdc, NAME.events.csv, NAME.state.csv, NAME.pairing.csv")(
+                  "the design's files: NAME.spef, NAME.sdc, NAME.events.csv, NAME.state.csv, NAME.drive.csv, NAME.pairing.csv")(
       "top", po::value<std::string>()->default_value("paths_block"), "its top module")(
       "slew", po::value<std::vector<double>>()->multitoken(), "input slews in ps (default 10 and 80)")(
       "seed", po::value<std::uint64_t>()->default_value(1), "seed the committed wires were drawn with")(
@@ -197,6 +197,7 @@ int cmd_run(int argc, char** argv) {
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
       "deck", po::value<std::string>()->default_value("decks/path.sp"), "deck template")(
       "tcl", po::value<std::string>()->default_value("sta/paths.tcl"), "OpenSTA script")(
+      "drives-tcl", po::value<std::string>()->default_value("sta/drives.tcl"), "OpenSTA script of the driving cells' zero-load delays")(
       "workers", po::value<int>()->default_value(2), "parallel ngspice runs")(
       "max-points", po::value<long>()->default_value(60000), "time points a run may take");
   const auto vm = parse_options(argc, argv, o,
@@ -222,6 +223,8 @@ int cmd_run(int argc, char** argv) {
   const auto wires = rc::read_spef_file(spef);
   const auto stimulus = audit::read_stimulus(design + ".events.csv", design + ".state.csv", kSettlePs);
   const auto pairing = audit::read_pairing(design + ".pairing.csv");
+  const auto drives = audit::read_drives(design + ".drive.csv");
+  audit::check_drives(drives, netlist, cat);
 
   // Read the corner's thresholds and models
   std::map<std::string, double> area;
@@ -237,23 +240,48 @@ int cmd_run(int argc, char** argv) {
   setup.models = chr::corner_models(corner);
   for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute(cells_dir + "/" + c.name + ".sp");
   setup.thresholds = th;
+  setup.drives = drives;
   setup.tmax_ps = kTmaxPs;
 
   // List the paths in OpenSTA, one session a slew
   std::map<double, std::vector<audit::StaPath>> sta;
   std::string lib_list;
   for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute(l);
+  std::string drive_list;
+  for (const auto& d : drives) drive_list += (drive_list.empty() ? "" : " ") + d.port + " " + d.cell + " " + d.from_pin + " " + d.to_pin;
+  const std::string drives_v = out + "/drives.v";
+  write_file_atomic(drives_v, audit::drives_verilog(drives));
   for (double slew : slews) {
     const std::string folder = out + "/sta_" + slew_name(slew);
     fs::create_directories(folder);
     const std::string log = folder + "/paths.log";
     const std::string command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute(mapped)) + " TLA_TOP=" + shell_word(top) +
                                 " TLA_SPEF=" + shell_word(absolute(spef)) + " TLA_SDC=" + shell_word(absolute(design + ".sdc")) +
-                                " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " + shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
+                                " TLA_DRIVE=" + shell_word(drive_list) + " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " +
+                                shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
                                 shell_word(absolute(vm["tcl"].as<std::string>()));
     const int rc = spice::run_shell(command, ".", absolute(log));
     if (rc != 0) throw RunError("OpenSTA exited with " + std::to_string(rc) + " (see " + log + ")");
     sta[slew] = audit::read_sta_paths(read_text_file(log), log);
+
+    // Check that every port took its driving cell's delay
+    for (const auto& p : sta[slew])
+      if (!(p.pins.front().arrival_ps > 0))
+        throw InputError(log, p.line, "port " + p.pins.front().pin + " arrives at its path's start: OpenSTA did not drive it through its cell");
+
+    // Add back each driving cell's zero-load delay, which the path's start leaves out
+    const std::string drives_log = folder + "/drives.log";
+    const std::string drives_command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute(drives_v)) +
+                                       " TLA_DRIVE=" + shell_word(drive_list) + " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " +
+                                       shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
+                                       shell_word(absolute(vm["drives-tcl"].as<std::string>()));
+    const int drives_rc = spice::run_shell(drives_command, ".", absolute(drives_log));
+    if (drives_rc != 0) throw RunError("OpenSTA exited with " + std::to_string(drives_rc) + " (see " + drives_log + ")");
+    const auto zero_load = audit::read_drive_delays(read_text_file(drives_log), drives_log, drives, slew);
+    audit::add_drive_delays(sta[slew], zero_load);
+    std::cout << "paths: driving cells' zero-load delays at " << format_number(slew) << " ps (rise/fall):";
+    for (const auto& [port, z] : zero_load) std::cout << " " << port << " " << z.rise_ps << "/" << z.fall_ps;
+    std::cout << "\n";
     std::cout << "paths: OpenSTA at " << format_number(slew) << " ps lists " << sta[slew].size() << " paths\n" << std::flush;
   }
 
@@ -284,7 +312,7 @@ int cmd_run(int argc, char** argv) {
   for (double slew : slews) {
     const std::string waves_path = out + "/runs/" + slew_name(slew) + "/" + setup.waves;
     const auto waves = audit::read_waves(read_text_file(waves_path), waves_path);
-    const auto c = audit::compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].outputs, levels);
+    const auto c = audit::compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels);
     for (const auto& u : c.unpaired) std::cout << "unpaired at " << format_number(slew) << " ps: " << u << "\n";
     for (const auto& m : c.missing) std::cout << "missing at " << format_number(slew) << " ps: " << m << "\n";
     failed += static_cast<int>(c.unpaired.size() + c.missing.size());
