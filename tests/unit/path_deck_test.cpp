@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <functional>
 #include <regex>
 
 #include "audit/path_deck.hpp"
@@ -29,9 +30,10 @@ struct Design {
   std::vector<rc::Tree> wires = rc::read_spef_file(cases("designs/paths_block.spef"));
   audit::Stimulus stimulus =
       audit::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
+  std::vector<audit::Drive> drives = audit::read_drives(cases("designs/paths_block.drive.csv"));
 };
 
-audit::DeckSetup setup() {
+audit::DeckSetup setup(const Design& d) {
   audit::DeckSetup s;
   s.models = "models.pm";
   for (const char* cell : {"DFFHQNx2_ASAP7_75t_R", "DFFLQx4_ASAP7_75t_R", "DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx3_ASAP7_75t_R",
@@ -41,11 +43,12 @@ audit::DeckSetup setup() {
   s.thresholds.temp = 25;
   s.slew_ps = 10;
   s.tmax_ps = 0.5;
+  s.drives = d.drives;
   return s;
 }
 
 audit::PathDeck deck_of(const Design& d) {
-  return audit::path_deck(spice::read_template(test::source_dir() + "/decks/path.sp"), d.netlist, d.catalogue, d.wires, d.stimulus, setup());
+  return audit::path_deck(spice::read_template(test::source_dir() + "/decks/path.sp"), d.netlist, d.catalogue, d.wires, d.stimulus, setup(d));
 }
 
 }  // namespace
@@ -81,12 +84,22 @@ TEST(PathDeck, DeckOfTheDesign) {
   const std::string& t = deck.text;
   EXPECT_NE(t.find("X_2_ 0 vdd w5_2 0 w2_5 w1_0 ICGx3_ASAP7_75t_R\n"), std::string::npos);
   EXPECT_NE(t.find("Xscan 0 vdd w2_4 0 w7_5 0 w10_0 SDFHx1_ASAP7_75t_R\n"), std::string::npos);
+  // Each input port is its driving cell's output, and the ramp drives the cell's input: an ICGx3 enabled for
+  // the clock ports, a transparent DHLx2 for the data ports
+  EXPECT_EQ(deck.source.at("clk_ff"), "source_clk_ff");
+  EXPECT_EQ(deck.source.size(), 4u);
+  EXPECT_NE(t.find("Xdrive_clk_ff 0 vdd vdd 0 source_clk_ff w2_0 ICGx3_ASAP7_75t_R\n"), std::string::npos);
+  EXPECT_NE(t.find("Xdrive_ena 0 vdd vdd source_ena w5_0 DHLx2_ASAP7_75t_R\n"), std::string::npos);
+  EXPECT_NE(t.find("v(source_clk_ff)"), std::string::npos);
   // The clock's twelve edges, each a 12.5 ps ramp at 10 ps of 10-90% slew
-  const std::string clock = t.substr(t.find("Vclk_ff w2_0 0 PWL("));
+  const std::string clock = t.substr(t.find("Vclk_ff source_clk_ff 0 PWL("));
   EXPECT_NE(clock.find("2500p 0 2512.5p 0.7 3000p 0.7 3012.5p 0"), std::string::npos);
-  EXPECT_NE(t.find("Vena w5_0 0 PWL(0 0 2250p 0 2262.5p 0.7 5250p 0.7 5262.5p 0)"), std::string::npos);
+  EXPECT_NE(t.find("Vena source_ena 0 PWL(0 0 2250p 0 2262.5p 0.7 5250p 0.7 5262.5p 0)"), std::string::npos);
   // The toggle flip-flop starts with IQ 0 and its D (its own QN) high: master and slave as the catalogue says
   EXPECT_NE(t.find("v(x_6_.N_M6_g)=0 v(x_6_.N_M5_g)=0.7 v(x_6_.N_M11_g)=0 v(x_6_.N_M9_g)=0.7"), std::string::npos);
+  // The enabled clock gates hold IQ 1, the transparent latches their port's level (0)
+  EXPECT_NE(t.find("v(xdrive_clk_ff.N_M8_g)=0.7 v(xdrive_clk_ff.N_M5_g)=0"), std::string::npos);
+  EXPECT_NE(t.find("v(xdrive_d.N_M6_g)=0.7 v(xdrive_d.N_M5_g)=0"), std::string::npos);
   EXPECT_EQ(std::count(t.begin(), t.end(), '\n') > 100, true);
   EXPECT_NE(t.find("tran 1p 6300.37p 0 0.5p uic"), std::string::npos);
 }
@@ -113,4 +126,31 @@ TEST(PathDeck, RefusesWiresAndStatesThatDoNotFit) {
   d = Design();
   d.stimulus.port_level.erase("d");
   EXPECT_TRUE(refused(d));
+  d = Design();
+  d.drives.pop_back();  // the port d left on a bare ramp
+  EXPECT_TRUE(refused(d));
+}
+
+TEST(PathDeck, RefusesDrivesThatDoNotFit) {
+  const Design design;
+  const auto refused = [&](const std::function<void(std::vector<audit::Drive>&)>& change) {
+    auto drives = design.drives;
+    change(drives);
+    try {
+      audit::check_drives(drives, design.netlist, design.catalogue);
+    } catch (const InputError&) {
+      return true;
+    }
+    return false;
+  };
+  EXPECT_FALSE(refused([](std::vector<audit::Drive>&) {}));
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d.pop_back(); }));                           // d undriven
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d.push_back(d.back()); }));                  // d twice
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].port = "q_scan"; }));                   // an output port
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].cell = "INVx1_ASAP7_75t_R"; }));        // no such cell
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[0].ties["ENA"] = false; }));               // disabled: no side state
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[0].ties.erase("SE"); }));                  // SE left open
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].ties["CLK"] = false; }));               // closed latch
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].from_pin = "CLK"; d[3].ties = {{"D", true}}; }));  // CLK to Q is no combinational arc
+  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].to_pin = "D"; }));                      // D is no output
 }

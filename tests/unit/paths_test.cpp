@@ -17,6 +17,10 @@ std::string cases(const std::string& name) { return test::source_dir() + "/tests
 
 std::string sta_log() { return read_text_file(cases("paths/paths_s10.log")); }
 
+std::string drives_log() { return read_text_file(cases("paths/drives_s10.log")); }
+
+std::vector<audit::Drive> drives() { return audit::read_drives(cases("designs/paths_block.drive.csv")); }
+
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
   const auto at = text.find(from);
   EXPECT_NE(at, std::string::npos) << from;
@@ -34,20 +38,29 @@ long refused_at(const std::string& text) {
 
 const char* kToggle = "clk_ff^ _2_/CLK^ _2_/GCLK^ _6_/CLK^ _6_/QNv _6_/Dv";
 
-audit::StaPath toggle_path() {
-  for (const auto& p : audit::read_sta_paths(sta_log(), "paths_s10.log"))
-    if (p.signature() == kToggle) return p;
-  ADD_FAILURE() << "no toggle path in the log";
+audit::StaPath path_of(const std::vector<audit::StaPath>& paths, const std::string& signature) {
+  for (const auto& p : paths)
+    if (p.signature() == signature) return p;
+  ADD_FAILURE() << "no path " << signature << " in the log";
   return {};
+}
+
+// The toggle path with the zero-load delay of clk_ff's driving cell from drives_s10.log.
+audit::StaPath toggle_path() {
+  std::vector<audit::StaPath> paths = {path_of(audit::read_sta_paths(sta_log(), "paths_s10.log"), kToggle)};
+  audit::add_drive_delays(paths, audit::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10));
+  return paths[0];
 }
 
 audit::Stimulus stimulus() {
   return audit::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
 }
 
-// The pins of the toggle path and their nodes in the run that waves_r2_s10.txt comes from.
+// The pins of the toggle path and their nodes in the run that waves_r2_s10.txt comes from, and the ramp that
+// drives clk_ff's driving cell.
 const std::map<std::string, std::string> kNodes = {{"clk_ff", "w2_0"}, {"_2_:CLK", "w2_5"}, {"_2_:GCLK", "w1_0"},
                                                    {"_6_:CLK", "w1_5"}, {"_6_:QN", "w0_0"}, {"_6_:D", "w0_3"}};
+const std::map<std::string, std::string> kSources = {{"clk_ff", "source_clk_ff"}};
 const std::vector<std::string> kOutputs = {"_2_:GCLK", "_6_:QN"};
 
 audit::EdgeLevels half_of_vdd() { return {0.35, 0.35, 0.35, 0.35}; }
@@ -74,15 +87,42 @@ audit::PinArrival arrival(double error_pct, const std::string& pin = "u1/QN") {
 TEST(Paths, ReadsOpenStasListing) {
   const auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
   ASSERT_EQ(paths.size(), 34u);
-  const auto p = toggle_path();
+  const auto p = path_of(paths, kToggle);
   EXPECT_EQ(p.startpoint, "_6_");
   EXPECT_EQ(p.endpoint, "_6_/D");
   EXPECT_EQ(p.line, 304);
   ASSERT_EQ(p.pins.size(), 6u);
-  EXPECT_DOUBLE_EQ(p.pins[1].arrival_ps, 1.2339);
-  EXPECT_DOUBLE_EQ(p.pins[4].arrival_ps, 109.2580);
+  EXPECT_DOUBLE_EQ(p.pins[1].arrival_ps, 13.7728);
+  EXPECT_NEAR(p.pins[4].arrival_ps, 126.2827, 1e-9);
   EXPECT_FALSE(p.pins[5].rise);
   for (const auto& q : paths) EXPECT_GE(q.pins.size(), 2u) << q.signature();
+}
+
+TEST(Paths, ThePortsArrivalIsTakenFromThePathStart) {
+  const auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
+
+  // A clock port: the falling edge at 500 ps, then the driving cell's delay to _5_/CLK
+  auto p = path_of(paths, "clk_ffv _5_/CLKv _5_/Q^ q_neg^");
+  EXPECT_NEAR(p.start_ps, 500, 1e-9);
+  EXPECT_NEAR(p.pins[0].arrival_ps, 11.2860, 1e-9);
+  EXPECT_NEAR(p.pins[1].arrival_ps, 11.2860, 1e-9);
+  EXPECT_NEAR(p.pins[3].arrival_ps, 103.2490, 1e-9);
+
+  // The rising edge at 0 ps
+  p = path_of(paths, kToggle);
+  EXPECT_NEAR(p.start_ps, 0, 1e-9);
+  EXPECT_NEAR(p.pins[0].arrival_ps, 13.7728, 1e-9);
+
+  // A data port: the clock edge plus the input external delay, which the line above the port gives
+  p = path_of(paths, "d^ _7_/D^");
+  EXPECT_NEAR(p.start_ps, 500, 1e-9);
+  EXPECT_NEAR(p.pins[0].arrival_ps, 9.7183, 1e-9);
+  EXPECT_NEAR(p.pins[1].arrival_ps, 9.7183, 1e-9);
+
+  // A port whose time less its delay is not the start that the line above it gives is refused
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  510.7183 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7186 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7184 ^ d (in)")), -1);
 }
 
 TEST(Paths, RefusesALogItCannotRead) {
@@ -90,9 +130,11 @@ TEST(Paths, RefusesALogItCannotRead) {
   EXPECT_EQ(refused_at(replaced(log, "tla_paths\n", "Warning: paths_block.spef line 3, pin not found.\ntla_paths\n")), 9);
   EXPECT_EQ(refused_at(replaced(log, "Found 0 partially", "Found 2 partially")), 8);
   EXPECT_EQ(refused_at(replaced(log, "Found 0 partially unannotated drivers.\n", "")), 8);
-  EXPECT_EQ(refused_at(replaced(log, "   0.7324  500.7324 v _5_/CLK", "   0.0000  500.0000   time given to startpoint\n   0.7324  500.7324 v _5_/CLK")), 18);
-  EXPECT_EQ(refused_at(replaced(log, "   0.7324  500.7324 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.7324  500.7324 v _5_/CLK DFFLQx4")), 18);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  511.2860   time given to startpoint\n   0.0000  511.2860 v _5_/CLK")), 18);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.0000  511.2860 v _5_/CLK DFFLQx4")), 18);
   EXPECT_EQ(refused_at(replaced(log, "v clk_ff (in)", "v clk_ff (DFFLQx4_ASAP7_75t_R)")), 17);
+  EXPECT_EQ(refused_at(replaced(log, "  11.2860  511.2860 v clk_ff (in)", "  11.28x0  511.2860 v clk_ff (in)")), 17);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  500.0000 clock clk (fall edge)\n   0.0000  511.2860 v _5_/CLK")), 18);
   EXPECT_EQ(refused_at(replaced(log, "Path Type: max", "Path Type: min")), 13);
   EXPECT_EQ(refused_at(replaced(log, "(Path is unconstrained)", "         500.0000   data required time")), 23);
   EXPECT_GT(refused_at(replaced(log, "tla_end", "")), 0);
@@ -134,26 +176,32 @@ TEST(Paths, FirstCrossingInItsWindow) {
 
 TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
   const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
-  const auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, kOutputs, half_of_vdd());
+  const auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   EXPECT_TRUE(c.missing.empty());
   EXPECT_TRUE(c.unpaired.empty());
   EXPECT_EQ(c.paths, 1);
   ASSERT_EQ(c.arrivals.size(), 5u);
 
-  // Read by hand from waves_r2_s10.txt, between the two rows around 0.35 V. clk_ff: 0.322 V at 2505.75 ps and
-  // 0.35 V at 2506.25 ps, so it crosses at 2506.25 ps. _2_/CLK: 0.3223927 and 0.3500915 V at 2507.25 and
-  // 2507.75 ps, 2507.25 + 0.5 x 0.0276073 / 0.0276989 = 2507.7483 ps, 1.4983 ps after clk_ff. _2_/GCLK:
-  // 0.3480031 and 0.3618690 V at 2531.75 and 2532.25 ps, 2531.8220 ps. _6_/CLK: 0.3418871 and 0.3554507 V at
-  // 2534.25 and 2534.75 ps, 2534.5491 ps. _6_/QN falls from 0.3546399 to 0.3467755 V over 2614.75 to
-  // 2615.25 ps, 2615.0450 ps. _6_/D falls from 0.3501503 to 0.3423741 V over 2615.75 to 2616.25 ps, 2615.7597 ps.
-  const double hand[] = {1.4983, 25.5720, 28.2991, 108.7950, 109.5097};
-  const double sta[] = {1.2339, 26.6216, 29.3545, 109.2580, 109.9791};
+  // Read by hand from waves_r2_s10.txt, between the two rows around 0.35 V. The ramp of clk_ff's driving cell:
+  // 0.322 V at 2505.75 ps and 0.35 V at 2506.25 ps, so it crosses at 2506.25 ps. _2_/CLK: 0.3448321 and
+  // 0.3573203 V at 2533.25 and 2533.75 ps, 2533.25 + 0.5 x 0.0051679 / 0.0124882 = 2533.4569 ps, 27.2069 ps
+  // after the ramp. _2_/GCLK: 0.3493838 and 0.3630366 V at 2563.25 and 2563.75 ps, 2563.2726 ps. _6_/CLK:
+  // 0.3435817 and 0.3569187 V at 2565.75 and 2566.25 ps, 2565.9906 ps. _6_/QN falls from 0.3544789 to
+  // 0.3466142 V over 2646.25 to 2646.75 ps, 2646.5347 ps. _6_/D falls from 0.3577588 to 0.3499911 V over
+  // 2646.75 to 2647.25 ps, 2647.2494 ps.
+  const double hand[] = {27.2069, 57.0226, 59.7406, 140.2847, 140.9994};
+
+  // OpenSTA: each arrival after the rising edge at 0 ps, plus ICGx3's CLK to GCLK rise at zero load, 14.7281 ps
+  const double sta[] = {13.7728 + 14.7281, 43.5805 + 14.7281, 46.3150 + 14.7281, 126.2827 + 14.7281, 127.0039 + 14.7281};
   for (int k = 0; k < 5; ++k) {
     EXPECT_NEAR(c.arrivals[k].spice_ps, hand[k], 1e-4) << c.arrivals[k].pin;
     EXPECT_NEAR(c.arrivals[k].sta_ps, sta[k], 1e-9) << c.arrivals[k].pin;
     EXPECT_NEAR(c.arrivals[k].error_pct, (sta[k] - c.arrivals[k].spice_ps) / c.arrivals[k].spice_ps * 100, 1e-9);
   }
   EXPECT_EQ(c.arrivals[4].pin, "_6_/D");
+
+  // A port whose source the deck does not name is refused
+  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, {}, kOutputs, half_of_vdd()), InputError);
 }
 
 TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
@@ -166,20 +214,33 @@ TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
     out += line + "\n";
   }
   const auto held = audit::read_waves(out, "held.txt");
-  auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), held, kNodes, kOutputs, half_of_vdd());
+  auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), held, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.missing.size(), 1u);
   EXPECT_NE(c.missing[0].find("no falling edge at _6_/D"), std::string::npos) << c.missing[0];
 
+  // The ramp of clk_ff's driving cell held low: the path has no launch to be measured from
+  std::istringstream again(text);
+  out.clear();
+  for (bool header = true; std::getline(again, line); header = false) {
+    if (!header) line = line.substr(0, line.find(' ') + 1) + "0.0" + line.substr(line.find(' ', line.find(' ') + 1));
+    out += line + "\n";
+  }
+  c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), audit::read_waves(out, "low.txt"), kNodes, kSources, kOutputs,
+                           half_of_vdd());
+  ASSERT_EQ(c.missing.size(), 1u);
+  EXPECT_NE(c.missing[0].find("no edge at the source of its port clk_ff"), std::string::npos) << c.missing[0];
+  EXPECT_TRUE(c.arrivals.empty());
+
   // Paired with the wrong event, no pin of the path moves in its window: R3's window is not in the rows at all.
   const auto waves = audit::read_waves(text, "waves_r2_s10.txt");
-  c = audit::compare_paths({toggle_path()}, toggle_pairing("R3"), stimulus(), waves, kNodes, kOutputs, half_of_vdd());
+  c = audit::compare_paths({toggle_path()}, toggle_pairing("R3"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.missing.size(), 1u);
-  EXPECT_NE(c.missing[0].find("no edge at its port clk_ff"), std::string::npos) << c.missing[0];
+  EXPECT_NE(c.missing[0].find("no edge at the source of its port clk_ff"), std::string::npos) << c.missing[0];
 
   // An event that moves another port, or the same port the other way, is refused
-  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("d_rise"), stimulus(), waves, kNodes, kOutputs, half_of_vdd()),
+  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("d_rise"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
                InputError);
-  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("F2"), stimulus(), waves, kNodes, kOutputs, half_of_vdd()),
+  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("F2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
                InputError);
 }
 
@@ -187,13 +248,13 @@ TEST(Paths, UnpairedPathsAndRowsOpenStaDidNotList) {
   const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
   auto pairing = toggle_pairing("R2");
   pairing.event_of["clk_ff^ _5_/CLK^"] = {"R2", 3};
-  auto c = audit::compare_paths({toggle_path()}, pairing, stimulus(), waves, kNodes, kOutputs, half_of_vdd());
+  auto c = audit::compare_paths({toggle_path()}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.unpaired.size(), 1u);
   EXPECT_NE(c.unpaired[0].find("OpenSTA did not list path clk_ff^ _5_/CLK^"), std::string::npos);
 
   audit::Pairing none;
   none.file = "pairing.csv";
-  c = audit::compare_paths({toggle_path()}, none, stimulus(), waves, kNodes, kOutputs, half_of_vdd());
+  c = audit::compare_paths({toggle_path()}, none, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.unpaired.size(), 1u);
   EXPECT_EQ(c.paths, 0);
   EXPECT_TRUE(c.arrivals.empty());
@@ -211,6 +272,31 @@ TEST(Paths, TheTenPercentLimitJustInsideAndJustPast) {
   zero.spice_ps = 0;
   zero.error_pct = std::nan("");
   EXPECT_EQ(audit::judge({zero}, 1, 10).misses.size(), 1u);
+}
+
+TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {
+  // One pin, _2_/CLK, after the ramp of clk_ff's driving cell; OpenSTA's arrival set through the zero-load delay
+  const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  audit::StaPath p;
+  p.startpoint = "clk_ff";
+  p.endpoint = "_2_/CLK";
+  p.pins = {{"clk_ff", true, 13.7728}, {"_2_/CLK", true, 13.7728}};
+  audit::Pairing pairing;
+  pairing.file = "pairing.csv";
+  pairing.event_of["clk_ff^ _2_/CLK^"] = {"R2", 2};
+  const auto gate_at = [&](double factor) {
+    const auto first = audit::compare_paths({p}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+    auto q = p;
+    q.drive_ps = first.arrivals.at(0).spice_ps * factor - 13.7728;
+    const auto c = audit::compare_paths({q}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+    return audit::judge(c.arrivals, c.paths, 10);
+  };
+  EXPECT_TRUE(gate_at(1.09999).misses.empty());
+  EXPECT_TRUE(gate_at(0.90001).misses.empty());
+  EXPECT_EQ(gate_at(1.10001).misses.size(), 1u);
+  EXPECT_EQ(gate_at(0.89999).misses.size(), 1u);
+  EXPECT_NEAR(gate_at(1.10001).worst_pct, 10.001, 1e-6);
+  EXPECT_EQ(gate_at(1).pins, 1);
 }
 
 TEST(Paths, TheWorstPinIsPickedInEitherOrder) {
@@ -262,4 +348,84 @@ TEST(Paths, RefusesAGarbledStimulus) {
   EXPECT_TRUE(refused("a,100,rise,clk\na,200,fall,clk\n", state));     // named twice
   EXPECT_TRUE(refused("a,100,rise,clk\n", test::write_temp(dir, "bad.csv", "kind,name,level\nport,clk,2\n")));
   EXPECT_TRUE(refused("a,100,rise,clk\n", test::write_temp(dir, "twice.csv", "kind,name,level\nport,clk,0\nport,clk,0\n")));
+}
+
+TEST(Paths, ReadsTheTestbenchDrives) {
+  const auto d = drives();
+  ASSERT_EQ(d.size(), 4u);
+  EXPECT_EQ(d[0].port, "clk_ff");
+  EXPECT_EQ(d[0].cell, "ICGx3_ASAP7_75t_R");
+  EXPECT_EQ(d[0].from_pin, "CLK");
+  EXPECT_EQ(d[0].to_pin, "GCLK");
+  EXPECT_EQ(d[0].ties, (std::map<std::string, bool>{{"ENA", true}, {"SE", false}}));
+  EXPECT_EQ(d[3].port, "d");
+  EXPECT_EQ(d[3].ties, (std::map<std::string, bool>{{"CLK", true}}));
+
+  const std::string dir = test::temp_dir("drives");
+  const auto refused = [&](const std::string& rows) {
+    try {
+      audit::read_drives(test::write_temp(dir, "d.csv", "port,cell,from_pin,to_pin,ties\n" + rows));
+    } catch (const InputError&) {
+      return true;
+    }
+    return false;
+  };
+  EXPECT_FALSE(refused("d,DHLx2_ASAP7_75t_R,D,Q,CLK=1\n"));
+  EXPECT_TRUE(refused(""));                                                              // no row
+  EXPECT_TRUE(refused("d,DHLx2_ASAP7_75t_R,D,Q,CLK=1\nd,DHLx2_ASAP7_75t_R,D,Q,CLK=1\n"));  // driven twice
+  EXPECT_TRUE(refused("d,DHLx2_ASAP7_75t_R,D,Q,CLK=2\n"));                              // no level
+  EXPECT_TRUE(refused("d,DHLx2_ASAP7_75t_R,D,Q,CLK\n"));                                // no =
+  EXPECT_TRUE(refused("d,DHLx2_ASAP7_75t_R,D,Q,CLK=1 CLK=0\n"));                        // tied twice
+  EXPECT_TRUE(refused("d,DHLx2_ASAP7_75t_R,,Q,CLK=1\n"));                               // no from_pin
+}
+
+TEST(Paths, TheDrivingCellsUnloadedForOpenSta) {
+  EXPECT_EQ(audit::drives_verilog(drives()),
+            "// drives.v: written by tla paths run, one unloaded instance of each driving cell\n"
+            "module tla_drives (clk_ff, clk_lat, ena, d);\n"
+            "  input clk_ff;\n  input clk_lat;\n  input ena;\n  input d;\n"
+            "  ICGx3_ASAP7_75t_R drive_clk_ff (.CLK(clk_ff), .ENA(1'b1), .SE(1'b0), .GCLK());\n"
+            "  ICGx3_ASAP7_75t_R drive_clk_lat (.CLK(clk_lat), .ENA(1'b1), .SE(1'b0), .GCLK());\n"
+            "  DHLx2_ASAP7_75t_R drive_ena (.D(ena), .CLK(1'b1), .Q());\n"
+            "  DHLx2_ASAP7_75t_R drive_d (.D(d), .CLK(1'b1), .Q());\n"
+            "endmodule\n");
+}
+
+TEST(Paths, ReadsTheDrivingCellsZeroLoadDelays) {
+  const auto z = audit::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10);
+  ASSERT_EQ(z.size(), 4u);
+  EXPECT_DOUBLE_EQ(z.at("clk_ff").rise_ps, 14.7281);
+  EXPECT_DOUBLE_EQ(z.at("clk_ff").fall_ps, 14.9078);
+  EXPECT_DOUBLE_EQ(z.at("d").rise_ps, 22.6373);
+  EXPECT_DOUBLE_EQ(z.at("d").fall_ps, 27.4873);
+
+  // Each path takes its port's edge: d falling, clk_ff rising
+  auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
+  audit::add_drive_delays(paths, z);
+  EXPECT_DOUBLE_EQ(path_of(paths, "dv _7_/Dv").drive_ps, 27.4873);
+  EXPECT_DOUBLE_EQ(path_of(paths, "d^ _7_/D^").drive_ps, 22.6373);
+  EXPECT_DOUBLE_EQ(path_of(paths, kToggle).drive_ps, 14.7281);
+  EXPECT_DOUBLE_EQ(path_of(paths, "clk_latv _7_/CLKv").drive_ps, 14.9078);
+  EXPECT_THROW(audit::add_drive_delays(paths, {}), InputError);
+}
+
+TEST(Paths, RefusesADriveLogItCannotRead) {
+  const std::string log = drives_log();
+  const auto refused = [&](const std::string& text, double slew = 10) {
+    try {
+      audit::read_drive_delays(text, "drives.log", drives(), slew);
+    } catch (const InputError&) {
+      return true;
+    }
+    return false;
+  };
+  EXPECT_FALSE(refused(log));
+  EXPECT_TRUE(refused(log, 80));                                                                   // another slew
+  EXPECT_TRUE(refused(replaced(log, "tla_end", "")));                                              // cut short
+  EXPECT_TRUE(refused(replaced(log, "tla_drive d\n", "Warning: no pin drive_d/D.\ntla_drive d\n")));  // a warning
+  EXPECT_TRUE(refused(replaced(log, "total_output_net_capacitance = 0.0000", "total_output_net_capacitance = 1.4400")));
+  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "Delay = 14.72x1")));
+  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
+  EXPECT_TRUE(refused(replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
+  EXPECT_TRUE(refused(replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
 }

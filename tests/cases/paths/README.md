@@ -3,10 +3,17 @@
 | file | what it is |
 |---|---|
 | paths_block_mapped.v | the netlist that `tla paths map` wrote for tests/cases/designs/paths_block.v (Yosys 0.69) |
-| paths_s10.log | OpenSTA's log of sta/paths.tcl over that netlist and paths_block.spef at 10 ps, from `tla paths run` |
-| waves_r2_s10.txt | rows of ngspice's waveforms from the same run at 10 ps, around event R2, for the pins of one path |
+| paths_s10.log | OpenSTA's log of sta/paths.tcl over that netlist and paths_block.spef at 10 ps, each input port driven through its cell, from `tla paths run` |
+| drives_s10.log | OpenSTA's log of sta/drives.tcl at 10 ps from the same run: each driving cell's delay at zero load |
+| waves_r2_s10.txt | rows of ngspice's waveforms from the same run at 10 ps, around event R2, for the pins of one path, cut by cut_waves.sh |
+| cut_waves.sh | the script that cut waves_r2_s10.txt from the run's waves.txt |
 | generic_left.v | a design whose mapping leaves a generic inverter, which `tla paths map` must refuse |
 
-waves_r2_s10.txt keeps, for each pin of the path from the toggle flip-flop `_6_` to its own D, the two rows
-around the pin's 50% crossing, with the first and the last row of the window read. Its node names are those of
-the run's deck (clk_ff is w2_0, `_2_`/CLK w2_5, `_2_`/GCLK w1_0, `_6_`/CLK w1_5, `_6_`/QN w0_0, `_6_`/D w0_3).
+waves_r2_s10.txt follows the path from the toggle flip-flop `_6_` to its own D. It was written by
+
+    tests/cases/paths/cut_waves.sh build/paths/tt/runs/s10/waves.txt 2500 2650 0.35 \
+      source_clk_ff w2_5 w1_0 w1_5 w0_0 w0_3
+
+and keeps the last row before 2500 ps, the two rows around each node's first 50% crossing and the last row
+before 2650 ps. Its node names are those of the run's deck: source_clk_ff is the ramp at the input of clk_ff's
+driving cell, w2_5 is `_2_`/CLK, w1_0 `_2_`/GCLK, w1_5 `_6_`/CLK, w0_0 `_6_`/QN and w0_3 `_6_`/D.
