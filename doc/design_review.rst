@@ -54,8 +54,7 @@ so and names its line in signoff/pending.
      - One load axis for every cell leaves legal loads of the large trees ungated.
      - medium
      - index_2 per cell runs to that output's max_capacitance.
-     - `tla char` grid (92.16 fF for DFFHQNx2); the gate itself is the timed-path gate (pending
-       tla:audit:timed_path_gate).
+     - `tla char` grid (92.16 fF for DFFHQNx2); the gate itself is the timed-path gate (`make paths`).
    * - D7
      - A step rule from T_D,min makes 1.5e7 time points and 5 GB on a stiff tree.
      - high
@@ -92,9 +91,11 @@ so and names its line in signoff/pending.
      - A gate on the cell x tree study fails CI on the breaks that the study exists to report.
      - high
      - The study gates nothing; the libraries are gated on the timed paths of a small design.
-     - `make paths` (tla paths run) and signoff/paths.toml; unit tests Paths.TheTenPercentLimitJustInsideAndJustPast
-       and Paths.TheWorstPinIsPickedInEitherOrder. The gate misses on the pins behind the input ports
-       (pending tla:audit:timed_path_gate).
+     - `make paths` (tla paths run) and signoff/paths.toml, every input port driven through a written cell in
+       both tools and every arrival measured from its input; unit tests Paths.TheTenPercentLimitJustInsideAndJustPast,
+       Paths.TheTenPercentLimitFromTheSourceJustInsideAndJustPast and Paths.TheWorstPinIsPickedInEitherOrder.
+       All 180 pins within 10%, the worst +5.22% at scan/CLK on clk_ff^ scan/CLK^ scan/QN^ q_scan^ at 10 ps
+       (`make check` at b7dc754).
    * - E3
      - Constraint runs of six cells take about 30 minutes on two cores against a 12-minute row.
      - medium
@@ -111,9 +112,9 @@ so and names its line in signoff/pending.
      - A gated miss outside CI's sample cannot fail CI.
      - high
      - The gate is the small design's timed paths, all of them in CI.
-     - `make paths` in `make check` times all 34 paths at both slews; the spec rows timed_paths and timed_pins
-       in signoff/paths.toml hold the full count, and Paths.PairingCoversTheListingAndTheSpecRowsItsFullCount
-       holds the rows to the pairing.
+     - `make paths` in `make check` times all 34 paths at both slews (68 paths, 180 pins); the spec rows
+       timed_paths and timed_pins in signoff/paths.toml hold the full count, and
+       Paths.PairingCoversTheListingAndTheSpecRowsItsFullCount holds the rows to the pairing.
    * - E6
      - A stopped or failed proof leaves a measured.csv that passes.
      - high
@@ -147,7 +148,8 @@ so and names its line in signoff/pending.
      - medium
      - Whole paths are compared, each paired before the first measurement with its ngspice edge.
      - tests/cases/designs/paths_block.pairing.csv (committed before the first measurement); unit tests
-       Paths.PairingAtOnePathAgainstAHandReadingOfTheWaveform, Paths.APathWhoseEdgeNgspiceDidNotMakeFails and
+       Paths.PairingAtOnePathAgainstAHandReadingOfTheWaveform (measured from the driving cell's input),
+       Paths.APathWhoseEdgeNgspiceDidNotMakeFails, Paths.ThePortsArrivalIsTakenFromThePathStart and
        Paths.RefusesALogItCannotRead (a path that borrows time through a latch is refused).
    * - E11
      - Yosys cannot map onto the scan flop, and a true-polarity use of a QN-only flop leaves an inverter.

@@ -134,6 +134,14 @@ reach its edge within 10% of ngspice's arrival, at input slews of 10 and 80 ps. 
 signoff/paths.toml holds timed_paths and timed_pins to their full counts. The mapped netlist, the Yosys and
 OpenSTA logs, the run folders and arrivals.csv stay in build/paths/tt.
 
+Every input port is driven through a written cell in both tools, as in a timing testbench: ICGx3 (enabled) on the
+clock ports and DHLx2 (transparent) on the data ports, listed in tests/cases/designs/paths_block.drive.csv. In
+ngspice the stimulus ramps the driving cell's input, and in OpenSTA sta/paths.tcl sets `set_driving_cell` with the
+run's slew as its input transition. Every arrival is measured from the 50% crossing of the driving cell's input.
+OpenSTA's port arrival leaves out the driving cell's delay at zero load (an SDC input delay is taken to include
+it), so `tla paths run` reads that delay from OpenSTA's own `report_dcalc` of an unloaded instance
+(sta/drives.tcl) and adds it to every arrival after the path's start. The design's README gives the details.
+
 ## What is not met yet
 
 signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. doc/design_review.rst maps each

@@ -35,6 +35,33 @@ paths_block.spef holds one tree for each of the eleven nets, written by `tla pat
 point-to-point or carry two to four loads, over 1 to 50 µm of M2 to M4. `tla paths run` refuses to run when the committed file is
 not what the generator writes for the mapped netlist.
 
+## Testbench drive
+
+Every input port is driven through a written cell in both tools, as in a timing testbench, and every arrival is
+measured from the driving cell's input. The drive belongs to the measurement, not to the design, so
+paths_block.v, its SDC and its wires do not name it. paths_block.drive.csv lists it. It was added after the gate
+was first measured, in place of ideal ramps on the ports, and the design, its wires, the events and the pairing
+were left as they were committed.
+
+| port | driving cell | arc | other inputs |
+|---|---|---|---|
+| clk_ff, clk_lat | ICGx3_ASAP7_75t_R | CLK to GCLK | ENA high, SE low (enabled) |
+| ena, d | DHLx2_ASAP7_75t_R | D to Q | CLK high (transparent) |
+
+In ngspice, the ramps of the stimulus below drive the input of a real instance of the cell (its prepared
+netlist), and the cell's output is the port's node. The enabled clock gates start with IQ high and the latches
+with their port's level. In OpenSTA, sta/paths.tcl sets `set_driving_cell` on each port with its arc and an
+input transition of the run's slew.
+
+A pin's arrival in ngspice is its 50% crossing less the 50% crossing of the ramp at the driving cell's input.
+OpenSTA reports the port's time as the path's start (the clock edge, plus the input external delay of a data
+port) plus the driving cell's delay at its load less its delay at zero load. It leaves the zero-load delay out
+because an SDC input delay is taken to include it. `tla paths run` therefore asks OpenSTA for that delay
+(sta/drives.tcl, `report_dcalc` on an unloaded instance of each cell at the run's slew) and adds it to every
+arrival after the path's start. Both tools then measure from the same point. OpenSTA also prints the port's
+wire to the next pin inside the port's line and 0 on the wire's own line, so the port's own line is not compared.
+The first pin after it carries the driving cell and the wire.
+
 ## Stimulus
 
 The transient starts from a set state (paths_block.state.csv). The storage nodes that the cell catalogue names are
@@ -58,8 +85,8 @@ clock period is 1000 ps, and every data edge falls in the middle of a low phase.
 ## Pairing
 
 Each path that OpenSTA lists is paired in paths_block.pairing.csv with the event whose edge launches it. The pins
-of a path must then move, in the directions OpenSTA gives, after the launching port's edge and before the next
-event. A path to a clock pin is paired with R2 (rising) or F2 (falling), the first gated pulse. A path from a
+of a path must then move, in the directions OpenSTA gives, after the edge of the launching port's ramp and before
+the next event. A path to a clock pin is paired with R2 (rising) or F2 (falling), the first gated pulse. A path from a
 flip-flop is paired with the clock edge at which its output makes the edge the path ends with.
 
 A transparent latch's Q moves when its D arrives, not at its opening edge. The stimulus moves each latch's D only
