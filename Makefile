@@ -10,7 +10,8 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib lib-sample libraries audit check signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read report reports lib lib-sample libraries audit-study audit-sample audit-reports audit check \
+  signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -60,7 +61,26 @@ lib-sample: build
 	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
 
-audit: report lib
+# The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
+# 80 ps; P1, P2 (OpenSTA) and P3 (ngspice) at every sink into findings.csv, and the report. It gates nothing: a
+# predictor's miss is a finding, while a sink that cannot be simulated or measured fails the step.
+audit-study: build
+	$(TLA) intake
+	$(TLA) audit --workers $(JOBS)
+	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
+	  --made-by "Made by \`make audit\` (tla audit, tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version) on $$(getconf _NPROCESSORS_ONLN) cores."
+
+# CI's fixed sample of the study: every cell and arc, two trees a family (rc1 is the single family's one tree),
+# one slew.
+AUDIT_SAMPLE_TREES := chain_05 chain_40 bal2_15 bal3_40 unbal_17_s3 unbal_32_n3 wide_40_w1 wide_300_w2 shield_13_h1 shield_22_h2 rc1
+AUDIT_SAMPLE_SLEW := 80
+audit-sample: build
+	$(TLA) intake
+	$(TLA) audit --workers $(JOBS) --slew $(AUDIT_SAMPLE_SLEW) $(addprefix --tree ,$(AUDIT_SAMPLE_TREES)) --out $(BUILD)/audit-sample
+	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
+	  --made-by "Made by \`make audit-sample\` (CI's fixed sample) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version) on $$(getconf _NPROCESSORS_ONLN) cores."
+
+audit: report lib audit-study
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
 
 signoff-elmore: build
@@ -70,7 +90,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib-sample signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read report lib-sample audit-sample signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
@@ -85,3 +105,8 @@ libraries: lib
 	@mkdir -p liberty/tt reports
 	cp $(BUILD)/lib/tt/*.lib liberty/tt/
 	cp $(BUILD)/report/char.md reports/char-tt.md
+
+# The committed study report: a copy of build/report/audit.md, which names the run that made it.
+audit-reports: audit-study
+	@mkdir -p reports
+	cp $(BUILD)/report/audit.md reports/audit-tt.md

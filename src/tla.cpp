@@ -191,6 +191,8 @@ int cmd_intake(int argc, char** argv);
 int cmd_char(int argc, char** argv);
 int cmd_liberty(int argc, char** argv);
 int cmd_char_report(int argc, char** argv);
+int cmd_audit(int argc, char** argv);
+int cmd_audit_report(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -206,7 +208,9 @@ int main(int argc, char** argv) {
       "  intake   find the catalogue's cells in the kit, prepare and prove their netlists, read the shipped header\n"
       "  char     characterise each cell's arcs and pin capacitances in ngspice\n"
       "  liberty  write one Liberty library per cell from the measurements\n"
-      "  char-report  runs, wall time and ngspice CPU time of the characterisation\n";
+      "  char-report  runs, wall time and ngspice CPU time of the characterisation\n"
+      "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
+      "  audit-report  the study's report from findings.csv\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -224,6 +228,8 @@ int main(int argc, char** argv) {
     if (cmd == "char") return cmd_char(argc - 1, argv + 1);
     if (cmd == "liberty") return cmd_liberty(argc - 1, argv + 1);
     if (cmd == "char-report") return cmd_char_report(argc - 1, argv + 1);
+    if (cmd == "audit") return cmd_audit(argc - 1, argv + 1);
+    if (cmd == "audit-report") return cmd_audit_report(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {

@@ -202,6 +202,11 @@ std::string initial_text(const std::map<std::string, double>& initial) {
 
 std::string arc_deck(const std::string& deck_template, const ArcPlan& p, const Cell& cell, const Thresholds& th,
                      const std::string& models, const std::string& netlist, double tmax_ps) {
+  return spice::fill(deck_template, arc_values(p, cell, th, models, netlist, tmax_ps), "arc_delay.sp");
+}
+
+spice::Values arc_values(const ArcPlan& p, const Cell& cell, const Thresholds& th, const std::string& models,
+                         const std::string& netlist, double tmax_ps) {
   spice::Values v;
   v["models"] = models;
   v["netlist"] = netlist;
@@ -233,7 +238,7 @@ std::string arc_deck(const std::string& deck_template, const ArcPlan& p, const C
     v["v_slew_from_" + n] = format_number(th.vdd * (rise ? th.slew_lower_rise_pct : th.slew_upper_fall_pct) / 100);
     v["v_slew_to_" + n] = format_number(th.vdd * (rise ? th.slew_upper_rise_pct : th.slew_lower_fall_pct) / 100);
   }
-  return spice::fill(deck_template, v, "arc_delay.sp");
+  return v;
 }
 
 PinCapPlan plan_pin_cap(const Cell& cell, const std::string& pin, const Thresholds& th, double slew_ps) {

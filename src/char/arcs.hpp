@@ -6,6 +6,7 @@
 
 #include "char/catalogue.hpp"
 #include "char/kit.hpp"
+#include "spice/deck.hpp"
 
 namespace tla::chr {
 
@@ -54,6 +55,10 @@ ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const 
 
 std::string arc_deck(const std::string& deck_template, const ArcPlan& plan, const Cell& cell, const Thresholds& th,
                      const std::string& models, const std::string& netlist, double tmax_ps);
+
+// The values arc_deck fills its template with, for a deck that adds its own load (tla audit's tree).
+spice::Values arc_values(const ArcPlan& plan, const Cell& cell, const Thresholds& th, const std::string& models,
+                         const std::string& netlist, double tmax_ps);
 
 // Pin capacitance of one input: the cell held in the state the first arc's first side state writes, the pin
 // ramped away from its level and back.

@@ -91,7 +91,8 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   if (!out.count("points")) throw RunError(spec.id + ": no POINTS line (the transient did not run)" + said);
   if (out["points"] > max_points)
     throw RunError(spec.id + ": " + format_number(out["points"]) + " time points, over the limit of " + std::to_string(max_points));
-  if (out["t_last"] * 1e12 < spec.tstop_ps * (1 - 1e-9))
+  // echo prints t_last to six significant digits, so a whole run can read up to 5e-6 short
+  if (out["t_last"] * 1e12 < spec.tstop_ps * (1 - 1e-5))
     throw RunError(spec.id + ": the run ended at " + format_number(out["t_last"] * 1e12) + " ps, short of " + format_number(spec.tstop_ps) + said);
   for (const auto& f : spec.figures)
     if (!out.count(f)) throw RunError(spec.id + ": no figure " + f + " (a measure failed)" + said);

@@ -206,6 +206,17 @@ TEST(Figures, RefusesAFailedMeasureAndGarbledOutput) {
                RunError);
 }
 
+// ngspice's echo gives six significant digits: a microsecond run that reached tstop can read 0.3 ps short of it,
+// while one 6.3 ps short stopped early.
+TEST(Figures, EndTimeReadToSixDigits) {
+  chr::RunSpec spec;
+  spec.id = "t";
+  spec.figures = {"x"};
+  spec.tstop_ps = 571351.313968;
+  EXPECT_NO_THROW(chr::parse_figures("POINTS 9000 5.71351E-07\nx = 1\n", spec, 20000));
+  EXPECT_THROW(chr::parse_figures("POINTS 9000 5.71345E-07\nx = 1\n", spec, 20000), RunError);
+}
+
 TEST(Figures, TimePointsJustPastTheLimit) {
   chr::RunSpec spec;
   spec.id = "t";

@@ -1,0 +1,408 @@
+// tla audit, tla audit-report
+#include <boost/program_options.hpp>
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <mutex>
+#include <set>
+#include <sstream>
+#include <thread>
+#include <unistd.h>
+
+#include "audit/findings.hpp"
+#include "audit/predict.hpp"
+#include "audit/sta_views.hpp"
+#include "audit/tree_sim.hpp"
+#include "char/arcs.hpp"
+#include "char/catalogue.hpp"
+#include "char/kit.hpp"
+#include "char/runner.hpp"
+#include "liberty/reader.hpp"
+#include "rc/elmore.hpp"
+#include "rc/spef.hpp"
+#include "spice/deck.hpp"
+#include "spice/run.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace tla;
+
+namespace {
+
+po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
+  if (vm.count("help")) {
+    std::cout << usage << "\n" << opts;
+    std::exit(0);
+  }
+  po::notify(vm);
+  return vm;
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open");
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+std::string corner_models(const std::string& corner) {
+  std::string upper = corner;
+  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+  return chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
+}
+
+std::string spiceinit() { return "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
+
+// One tree as the study uses it: the committed tree, the same tree rewritten for a cell's output pin, and its
+// Elmore delays
+struct CellTree {
+  rc::Tree tree;
+  std::vector<rc::SinkDelay> delays;
+  double td_max_ps = 0;
+  std::string spef, verilog;
+};
+
+struct StaJob {
+  std::string key, folder;
+  audit::StaSession session;
+};
+
+// Runs the OpenSTA sessions on workers and reads each log; every failure is collected and reported together.
+std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs, const std::string& script, int workers,
+                                                const std::map<std::string, std::vector<std::string>>& pins) {
+  std::map<std::string, audit::StaReport> out;
+  std::vector<std::string> failures;
+  std::mutex lock;
+  std::atomic<size_t> next{0}, done{0};
+  const auto start = std::chrono::steady_clock::now();
+  auto last_report = start;
+  const auto work = [&]() {
+    while (true) {
+      const size_t i = next++;
+      if (i >= jobs.size()) return;
+      const StaJob& job = jobs[i];
+      const std::string log_name = job.key.substr(job.key.rfind('/') + 1) + ".log";
+      try {
+        const std::string text = audit::run_sta_session(job.session, script, job.folder, log_name);
+        const auto report = audit::read_sta_log(text, job.folder + "/" + log_name, pins.at(job.key));
+        std::lock_guard<std::mutex> g(lock);
+        out[job.key] = report;
+      } catch (const std::exception& e) {
+        std::lock_guard<std::mutex> g(lock);
+        failures.push_back(e.what());
+      }
+      ++done;
+      std::lock_guard<std::mutex> g(lock);
+      const auto now = std::chrono::steady_clock::now();
+      if (now - last_report > std::chrono::seconds(10)) {
+        last_report = now;
+        std::cout << "audit OpenSTA: " << done << " of " << jobs.size() << " sessions, "
+                  << std::chrono::duration_cast<std::chrono::seconds>(now - start).count() << " s\n"
+                  << std::flush;
+      }
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int w = 0; w < workers; ++w) pool.emplace_back(work);
+  for (auto& t : pool) t.join();
+  std::cout << "audit OpenSTA: " << jobs.size() << " sessions on " << workers << " workers in "
+            << std::chrono::duration_cast<std::chrono::milliseconds>(std::chrono::steady_clock::now() - start).count() / 1000.0
+            << " s\n";
+  if (!failures.empty()) {
+    std::string all = std::to_string(failures.size()) + " of " + std::to_string(jobs.size()) + " OpenSTA sessions failed:";
+    for (const auto& f : failures) all += "\n" + f;
+    throw RunError(all);
+  }
+  return out;
+}
+
+std::string slew_name(double slew) { return "s" + format_number(slew); }
+
+}  // namespace
+
+int cmd_audit(int argc, char** argv) {
+  po::options_description o("tla audit");
+  o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff")(
+      "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, LIBS/CORNER/CELL.lib")(
+      "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder (prepared netlists, header.json)")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the trees' SPEF")(
+      "tree", po::value<std::vector<std::string>>(), "trees to drive (default: every tree of --cases)")(
+      "slew", po::value<std::vector<double>>(), "input slews in ps (default: 10 and 80)")(
+      "out", po::value<std::string>()->default_value("build/audit"), "folder; the corner's files go to OUT/CORNER")(
+      "deck", po::value<std::string>()->default_value("decks/audit_tree.sp"), "deck template of P3")(
+      "sta-script", po::value<std::string>()->default_value("sta/audit_tree.tcl"), "OpenSTA script of P2")(
+      "workers", po::value<int>()->default_value(0), "parallel ngspice runs and OpenSTA sessions (0: the cores)")(
+      "max-points", po::value<long>()->default_value(40000), "time points an ngspice run may take");
+  const auto vm = parse(argc, argv, o,
+                        "Drives every tree from every characterised cell, arc and output edge at each slew, and writes each "
+                        "predictor's arrival at every sink against ngspice's into findings.csv.");
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
+  const std::string out = vm["out"].as<std::string>() + "/" + corner;
+  std::map<std::string, double> area;
+  const auto header = chr::read_header_json(cells_dir + "/header.json", area);
+  const auto th = chr::thresholds_of(header);
+  const std::string models = corner_models(corner);
+  const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
+  const std::string script = absolute(vm["sta-script"].as<std::string>());
+  if (!fs::exists(script)) throw InputError(script, 0, "no OpenSTA script");
+  const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
+  const int workers = vm["workers"].as<int>() > 0 ? vm["workers"].as<int>() : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
+  const auto start = std::chrono::steady_clock::now();
+  const double cpu_start = chr::children_cpu_seconds();
+
+  // Trees: every SPEF of the folder, or the ones named
+  std::vector<rc::Tree> trees;
+  const std::string cases = vm["cases"].as<std::string>();
+  if (vm.count("tree")) {
+    for (const auto& name : vm["tree"].as<std::vector<std::string>>()) {
+      const auto read = rc::read_spef_file(cases + "/" + name + ".spef");
+      if (read.size() != 1 || read[0].name != name) throw InputError(cases + "/" + name + ".spef", 0, "one net named " + name + " expected");
+      trees.push_back(read[0]);
+    }
+  } else {
+    if (!fs::is_directory(cases)) throw InputError(cases, 0, "no such folder of trees");
+    std::vector<std::string> paths;
+    for (const auto& e : fs::directory_iterator(cases))
+      if (e.path().extension() == ".spef") paths.push_back(e.path().string());
+    std::sort(paths.begin(), paths.end());
+    for (const auto& p : paths)
+      for (auto& t : rc::read_spef_file(p)) trees.push_back(t);
+  }
+  if (trees.empty()) throw InputError(cases, 0, "no tree to drive");
+
+  // Cells: every one the catalogue marks as characterised, with its written library
+  struct CellArc {
+    const chr::Cell* cell;
+    const chr::Arc* arc;
+    liberty::Timing timing;
+    double max_capacitance_ff = 0;
+    std::string liberty, netlist;
+  };
+  std::vector<CellArc> cell_arcs;
+  for (const auto& cell : cat.cells) {
+    if (!cell.characterised) continue;
+    const std::string lib_path = absolute(vm["libs"].as<std::string>() + "/" + corner + "/" + cell.name + ".lib");
+    const auto lib = liberty::read_library_file(lib_path);
+    const std::string netlist = absolute(cells_dir + "/" + cell.name + ".sp");
+    if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (run tla intake)");
+    for (const auto& arc : cell.arcs) {
+      // One view of a tree per cell: its folder holds TREE.spef for the one output pin
+      if (arc.pin != cell.arcs.front().pin) throw InputError(cat.path, 0, cell.name + ": arcs to two output pins; the study writes one view per cell");
+      const auto max_cap = header.max_capacitance.find(cell.name);
+      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
+        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + cell.name + "/" + arc.pin);
+      cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap->second.at(arc.pin), lib_path, netlist});
+    }
+  }
+  if (cell_arcs.empty()) throw InputError(cat.path, 0, "no characterised cell");
+
+  // Views of each tree for each cell's output pin, read back and held to the committed tree
+  std::map<std::pair<std::string, std::string>, CellTree> views;  // (cell/pin, tree)
+  for (const auto& ca : cell_arcs) {
+    for (const auto& tree : trees) {
+      const auto key = std::make_pair(ca.cell->name + "/" + ca.arc->pin, tree.name);
+      if (views.count(key)) continue;
+      const std::string folder = out + "/" + ca.cell->name + "/" + tree.name;
+      CellTree v;
+      v.spef = absolute(folder + "/" + tree.name + ".spef");
+      v.verilog = absolute(folder + "/" + tree.name + ".v");
+      write_file_atomic(v.spef, audit::cell_spef(tree, ca.arc->pin));
+      write_file_atomic(v.verilog, audit::cell_verilog(tree, *ca.cell, ca.arc->pin));
+      const auto read = rc::read_spef_file(v.spef);
+      if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
+      audit::check_same_rc(tree, read[0], audit::spef_driver(ca.arc->pin));
+      v.tree = read[0];
+      v.delays = rc::elmore(v.tree);
+      for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
+      views[key] = v;
+    }
+  }
+  std::cout << "audit: " << cell_arcs.size() << " cell arcs, " << trees.size() << " trees, " << slews.size() << " slews\n";
+
+  // P2: one OpenSTA session per cell arc, tree, slew and calculator
+  std::vector<StaJob> jobs;
+  std::map<std::string, std::vector<std::string>> pins;
+  std::map<std::string, const CellTree*> job_tree;
+  for (const auto& ca : cell_arcs)
+    for (const auto& tree : trees) {
+      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      for (double slew : slews)
+        for (const auto& calculator : audit::kCalculators) {
+          StaJob job;
+          job.folder = out + "/" + ca.cell->name + "/" + tree.name + "/sta";
+          job.key = ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + calculator + "_" + slew_name(slew);
+          auto& s = job.session;
+          s.liberty = ca.liberty;
+          s.verilog = v.verilog;
+          s.spef = v.spef;
+          s.top = tree.name;
+          s.calculator = calculator;
+          s.clock = audit::clock_pin(*ca.cell, *ca.arc);
+          s.related = ca.arc->related_pin;
+          s.driver = audit::sta_driver(ca.arc->pin);
+          s.slew_ps = slew;
+          pins[job.key] = {s.driver};
+          for (int k : v.tree.sinks()) {
+            s.sinks.push_back(v.tree.nodes[k].name);
+            s.pin_loads_ff.push_back(v.tree.nodes[k].c_pin_ff);
+            pins[job.key].push_back(v.tree.nodes[k].name);
+          }
+          job_tree[job.key] = &v;
+          jobs.push_back(job);
+        }
+    }
+  const auto sta = run_sta(jobs, script, workers, pins);
+  for (const auto& job : jobs) audit::check_sta_load(sta.at(job.key), job_tree.at(job.key)->tree, job.key);
+
+  // P3: one ngspice run per cell arc, side state, tree and slew
+  std::vector<chr::RunSpec> specs;
+  std::map<std::string, chr::ArcPlan> plans;
+  std::map<std::string, const CellTree*> plan_tree;
+  for (const auto& ca : cell_arcs)
+    for (const auto& tree : trees) {
+      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      for (const auto& side : ca.arc->side_states)
+        for (double slew : slews) {
+          const double transition = std::max(ca.timing.rise_transition.lookup(slew, v.tree.c_total_ff()),
+                                             ca.timing.fall_transition.lookup(slew, v.tree.c_total_ff()));
+          const double load = audit::settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
+          const auto plan = audit::delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load),
+                                                     audit::kSettleTimeConstants * v.td_max_ps);
+          chr::RunSpec spec;
+          spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
+          // Pace the cell's switching over the characteriser's allowance for a load up to max_capacitance
+          const auto pacing = audit::tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
+          spec.deck = audit::tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
+          spec.spiceinit = spiceinit();
+          spec.inputs = {ca.netlist, models};
+          spec.figures = audit::tree_figures(v.tree);
+          spec.tstop_ps = plan.tstop_ps;
+          plans[spec.id] = plan;
+          plan_tree[spec.id] = &v;
+          specs.push_back(spec);
+        }
+    }
+  chr::RunLimits limits;
+  limits.workers = workers;
+  limits.max_points = vm["max-points"].as<long>();
+  chr::RunCount count;
+  const auto results = chr::run_all(out, specs, limits, "audit ngspice", &count);
+  std::map<std::string, audit::TreeResult> simulated;
+  std::vector<std::string> failures;
+  for (const auto& spec : specs) {
+    try {
+      simulated[spec.id] = audit::tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
+    } catch (const std::exception& e) {
+      failures.push_back(e.what());
+    }
+  }
+  if (!failures.empty()) {
+    std::string all = std::to_string(failures.size()) + " ngspice runs left a sink unmeasured:";
+    for (const auto& f : failures) all += "\n" + f;
+    throw RunError(all);
+  }
+
+  // Findings: every cell arc, tree, slew, output edge, sink and predictor
+  std::vector<audit::Finding> findings;
+  for (const auto& ca : cell_arcs)
+    for (const auto& tree : trees) {
+      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      const auto sinks = v.tree.sinks();
+      for (double slew : slews)
+        for (int k = 0; k < 2; ++k) {
+          // The slowest side state at each sink, as the table is the slowest over side states
+          std::vector<std::pair<const audit::TreeEvent*, std::string>> slowest(sinks.size(), {nullptr, ""});
+          std::string edge;
+          bool related_rise = true;
+          for (const auto& side : ca.arc->side_states) {
+            const std::string id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
+            const audit::TreeEvent& e = simulated.at(id).events[k];
+            edge = e.edge;
+            related_rise = plans.at(id).events[k].related_rise;
+            for (size_t i = 0; i < sinks.size(); ++i)
+              if (!slowest[i].first || e.sink_ps[i] > slowest[i].first->sink_ps[i]) slowest[i] = {&e, side.name};
+          }
+          const char clock_edge = audit::clock_pin(*ca.cell, *ca.arc) == ca.arc->related_pin && !related_rise ? 'v' : '^';
+          for (size_t i = 0; i < sinks.size(); ++i) {
+            audit::Finding base;
+            base.cell = ca.cell->name;
+            base.arc = ca.arc->key();
+            base.edge = edge;
+            base.tree = tree.name;
+            base.family = rc::tree_family(tree.name);
+            base.sink = v.tree.nodes[sinks[i]].name;
+            base.slew_ps = slew;
+            base.simulated_ps = slowest[i].first->sink_ps[i];
+            base.simulated_driver_ps = slowest[i].first->driver_ps;
+            base.side_state = slowest[i].second;
+            base.c_total_ff = v.tree.c_total_ff();
+            base.max_capacitance_ff = ca.max_capacitance_ff;
+
+            // P1 from the table and T_D
+            const auto p1 = audit::predict_p1(ca.timing, edge, slew, v.tree.c_total_ff(), v.delays.at(i).t50_est_ps);
+            if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
+            audit::Finding f = base;
+            f.predictor = "P1";
+            f.driver_ps = p1.driver_ps;
+            f.arrival_ps = p1.arrival_ps();
+            findings.push_back(f);
+
+            // P2 and the other calculators from OpenSTA
+            for (size_t c = 0; c < audit::kCalculators.size(); ++c) {
+              const std::string key =
+                  ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + audit::kCalculators[c] + "_" + slew_name(slew);
+              const auto& report = sta.at(key);
+              f = base;
+              f.predictor = audit::kPredictors.at(c + 1).name;
+              f.driver_ps = report.arrivals.at(audit::sta_driver(ca.arc->pin)).at(edge, clock_edge, key);
+              f.arrival_ps = report.arrivals.at(base.sink).at(edge, clock_edge, key);
+              findings.push_back(f);
+            }
+          }
+        }
+    }
+  write_findings(out + "/findings.csv", findings);
+
+  // Summary for the log
+  std::map<std::string, std::pair<int, int>> held;
+  for (const auto& f : findings) {
+    auto& h = held[f.predictor];
+    h.second++;
+    if (f.holds()) h.first++;
+  }
+  const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::cout << "audit: " << specs.size() << " ngspice runs (" << count.reused << " reused), " << jobs.size() << " OpenSTA sessions, "
+            << findings.size() << " findings in " << out << "/findings.csv\n";
+  for (const auto& p : audit::kPredictors)
+    std::cout << "audit_within_" << format_number(audit::kHoldPct) << "pct_" << p.name << " = " << held[p.name].first << " of "
+              << held[p.name].second << "\n";
+  std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
+            << format_number(std::round((chr::children_cpu_seconds() - cpu_start) * 10) / 10) << "\n";
+  return 0;
+}
+
+int cmd_audit_report(int argc, char** argv) {
+  po::options_description o("tla audit-report");
+  o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value("build/audit/tt/findings.csv"), "the study's findings")(
+      "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report")(
+      "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
+  const auto vm = parse(argc, argv, o, "Writes the study's report from findings.csv.");
+  const auto findings = audit::read_findings(vm["findings"].as<std::string>());
+  write_file_atomic(vm["out"].as<std::string>(), audit::audit_report(findings, vm["made-by"].as<std::string>()));
+  std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
+  return 0;
+}

@@ -1,0 +1,205 @@
+#include "audit/tree_sim.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+#include "rc/spice_rc.hpp"
+#include "spice/deck.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+namespace tla::audit {
+
+namespace {
+
+constexpr double kSettleTransitions = 4;
+constexpr double kStepPs = 2;        // the characteriser's largest step
+constexpr double kTailSteps = 50;    // a paced run's largest step is T_D,max / 50
+constexpr double kPaceLeadPs = 10;
+constexpr int kSettleIterations = 60;
+
+// Node lists broken into continuation lines, ten to a line
+std::string wrapped(const std::string& head, const std::vector<std::string>& nodes, const std::string& tail) {
+  std::ostringstream o;
+  o << head;
+  for (size_t i = 0; i < nodes.size(); ++i) o << (i && i % 10 == 0 ? "\n+ " : " ") << nodes[i];
+  if (!tail.empty()) o << " " << tail;
+  return o.str();
+}
+
+}  // namespace
+
+std::vector<std::string> sink_nodes(const rc::Tree& tree) {
+  std::vector<std::string> out;
+  std::set<std::string> seen;
+  for (int s : tree.sinks()) {
+    std::string node = "sink_" + rc::spice_node(tree, s);
+    std::string key = node;
+    for (auto& c : key) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (!seen.insert(key).second) throw InputError(tree.name, 0, "two sinks fall on SPICE node " + node);
+    out.push_back(node);
+  }
+  if (out.empty()) throw InputError(tree.name, 0, "the tree has no sink");
+  return out;
+}
+
+std::string tree_subckt(const rc::Tree& tree) {
+  std::vector<std::string> ports = {rc::spice_node(tree, 0)};
+  for (int s : tree.sinks()) ports.push_back(rc::spice_node(tree, s));
+  std::string body = rc::write_spice(tree, "as tla audit reads it from the SPEF that OpenSTA reads");
+  return wrapped(".subckt rc_tree", ports, "") + "\n" + body + ".ends rc_tree";
+}
+
+double settle_load_ff(double c_total_ff, double transition_ps, double td_max_ps) {
+  const double needed = std::max(chr::settle_ps(c_total_ff), kSettleTransitions * transition_ps) + kSettleTimeConstants * td_max_ps;
+  // Bisect on the characteriser's allowance, which rises with the load
+  double low = c_total_ff, high = std::max(c_total_ff, 1.0);
+  for (int i = 0; i < kSettleIterations && chr::settle_ps(high) < needed; ++i) high *= 2;
+  if (chr::settle_ps(high) < needed) throw RunError("no load gives a settling allowance of " + format_number(needed) + " ps");
+  for (int i = 0; i < kSettleIterations; ++i) {
+    const double mid = (low + high) / 2;
+    (chr::settle_ps(mid) < needed ? low : high) = mid;
+  }
+  return high;
+}
+
+chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double delay_ps) {
+  if (!(delay_ps > 0)) return plan;
+  const double first = plan.events[0].t_ps;
+
+  // The start of the last ramp on any input before the first measured edge
+  double cut = -1;
+  for (const auto& [pin, w] : plan.inputs)
+    for (size_t i = 0; i + 1 < w.points.size(); ++i)
+      if (w.points[i].first < first && w.points[i + 1].second != w.points[i].second) cut = std::max(cut, w.points[i].first);
+  if (cut < 0) throw InputError(plan.cell, 0, plan.arc + ": no input edge before the first measured edge to hold the inputs at");
+
+  chr::ArcPlan out = plan;
+  for (auto& [pin, w] : out.inputs) {
+    chr::Waveform held;
+    for (size_t i = 0; i < w.points.size(); ++i) {
+      const auto& [t, level] = w.points[i];
+      if (t <= cut) {
+        held.points.push_back(w.points[i]);
+        continue;
+      }
+      if (held.points.empty()) throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " starts after the first edge");
+      if (held.points.back().first < cut) {
+        // Hold the level at the cut; a ramp through it would be stretched
+        const auto& before = w.points[i - 1];
+        if (before.second != level)
+          throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " is in a ramp at " + format_number(cut) + " ps");
+        held.points.emplace_back(cut, before.second);
+      }
+      if (held.points.back().first == cut) held.points.emplace_back(cut + delay_ps, held.points.back().second);
+      held.points.emplace_back(t + delay_ps, level);
+    }
+    w = held;
+  }
+  for (auto& e : out.events) {
+    e.t_ps += delay_ps;
+    e.end_ps += delay_ps;
+  }
+  out.tstop_ps += delay_ps;
+  return out;
+}
+
+Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps) {
+  Pacing p;
+  if (td_max_ps / kTailSteps <= kStepPs) return p;
+  p.tmax_ps = td_max_ps / kTailSteps;
+  std::vector<std::pair<double, double>> spans;
+  for (const auto& [pin, waveform] : plan.inputs)
+    for (const auto& point : waveform.points)
+      spans.emplace_back(std::max(0.0, point.first - kPaceLeadPs), std::min(plan.tstop_ps, point.first + window_ps));
+  std::sort(spans.begin(), spans.end());
+  for (const auto& s : spans) {
+    if (!p.windows.empty() && s.first <= p.windows.back().second) p.windows.back().second = std::max(p.windows.back().second, s.second);
+    else p.windows.push_back(s);
+  }
+  return p;
+}
+
+std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan, const chr::Cell& cell, const chr::Thresholds& th,
+                      const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree) {
+  spice::Values v = chr::arc_values(plan, cell, th, models, netlist, pacing.tmax_ps);
+  const auto nodes = sink_nodes(tree);
+  v["tree"] = tree_subckt(tree) + "\n" + wrapped("Xtree " + v.at("out"), nodes, "rc_tree");
+
+  // Pacing breakpoints, alternating levels so that each point is a corner of the waveform
+  if (pacing.windows.empty()) {
+    v["pace"] = "* no pacing: the largest step is the characteriser's";
+  } else {
+    std::ostringstream o;
+    o << "Vpace pace 0 PWL(";
+    long k = 0;
+    for (const auto& [from, to] : pacing.windows)
+      for (double t = from; t < to; t += kStepPs, ++k) o << (k && k % 8 == 0 ? "\n+ " : k ? " " : "") << format_number(t) << "p " << k % 2;
+    o << ")\nRpace pace 0 1k";
+    v["pace"] = o.str();
+  }
+
+  // Each sink's arrival and its levels around the event
+  for (int k = 1; k <= 2; ++k) {
+    const std::string n = std::to_string(k);
+    std::ostringstream o;
+    for (size_t i = 0; i < nodes.size(); ++i) {
+      const std::string s = "_" + n + "_s" + std::to_string(i + 1), node = "v(" + nodes[i] + ")";
+      o << "meas tran delay" << s << " trig v(" << v.at("related") << ") val=" << v.at("v_in_" + n) << " td=" << v.at("t" + n) << " "
+        << v.at("dir_in_" + n) << "=1 targ " << node << " val=" << v.at("v_out_" + n) << " td=" << v.at("t" + n) << " "
+        << v.at("dir_" + n) << "=1\n";
+      o << "meas tran before" << s << " find " << node << " at=" << v.at("t" + n) << "\n";
+      o << "meas tran after" << s << " find " << node << " at=" << v.at("t" + n + "_end") << (i + 1 < nodes.size() ? "\n" : "");
+    }
+    v["sink_measures_" + n] = o.str();
+  }
+  return spice::fill(deck_template, v, "audit_tree.sp");
+}
+
+std::vector<std::string> tree_figures(const rc::Tree& tree) {
+  std::vector<std::string> out = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
+  const size_t sinks = tree.sinks().size();
+  for (int k = 1; k <= 2; ++k)
+    for (size_t i = 1; i <= sinks; ++i)
+      for (const char* what : {"delay", "before", "after"})
+        out.push_back(std::string(what) + "_" + std::to_string(k) + "_s" + std::to_string(i));
+  return out;
+}
+
+TreeResult tree_result(const std::map<std::string, double>& figures, const chr::ArcPlan& plan, const chr::Thresholds& th,
+                       const rc::Tree& tree) {
+  const chr::ArcResult driver = chr::arc_result(figures, plan, th);
+  const auto get = [&](const std::string& name) {
+    const auto it = figures.find(name);
+    if (it == figures.end()) throw RunError(plan.cell + " " + plan.arc + " " + tree.name + ": no figure " + name);
+    return it->second;
+  };
+  TreeResult r;
+  r.points = driver.points;
+  const auto sinks = tree.sinks();
+  for (int k = 0; k < 2; ++k) {
+    TreeEvent& e = r.events[k];
+    e.edge = plan.events[k].edge;
+    e.driver_ps = driver.delay_ps[k];
+    const bool rise = e.edge == "rise";
+    const double start = rise ? 0 : th.vdd, end = rise ? th.vdd : 0;
+    for (size_t i = 0; i < sinks.size(); ++i) {
+      const std::string s = "_" + std::to_string(k + 1) + "_s" + std::to_string(i + 1);
+      std::ostringstream where;
+      where << plan.cell << " " << plan.arc << " " << plan.side_state << " slew " << plan.slew_ps << " ps, tree " << tree.name
+            << " sink " << tree.nodes[sinks[i]].name << ", event " << k + 1 << ": ";
+      const double before = get("before" + s), after = get("after" + s), delay_ps = get("delay" + s) * 1e12;
+      if (std::abs(before - start) > 0.02 * th.vdd)
+        throw RunError(where.str() + "the sink was at " + format_number(before) + " V before the edge, not settled at its rail");
+      if (std::abs(after - end) > 0.02 * th.vdd)
+        throw RunError(where.str() + "the sink had not settled (" + format_number(after) + " V)");
+      if (!(delay_ps > 0)) throw RunError(where.str() + "arrival not positive");
+      e.sink_ps.push_back(delay_ps);
+    }
+  }
+  return r;
+}
+
+}  // namespace tla::audit

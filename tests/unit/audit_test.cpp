@@ -1,0 +1,448 @@
+// The study's own computations: P1 by hand, the views OpenSTA reads held to the committed trees, OpenSTA's log,
+// the tree deck and its figures, and the findings' error, sign, part, worst, rank agreement and file.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+
+#include "audit/findings.hpp"
+#include "audit/predict.hpp"
+#include "audit/sta_views.hpp"
+#include "audit/tree_sim.hpp"
+#include "char/catalogue.hpp"
+#include "liberty/reader.hpp"
+#include "rc/elmore.hpp"
+#include "rc/spef.hpp"
+#include "scratch_dir.hpp"
+#include "spice/deck.hpp"
+#include "test_util.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+
+namespace {
+
+rc::Tree committed(const std::string& name) { return rc::read_spef_file(test::source_dir() + "/tests/cases/rc/" + name + ".spef").at(0); }
+
+chr::Catalogue catalogue() { return chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json"); }
+
+std::vector<std::string> committed_trees() {
+  std::vector<std::string> out;
+  for (const auto& e : std::filesystem::directory_iterator(test::source_dir() + "/tests/cases/rc"))
+    if (e.path().extension() == ".spef") out.push_back(e.path().stem().string());
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+liberty::Timing timing() {
+  liberty::Timing t;
+  t.related_pin = "CLK";
+  t.cell_rise.index_1 = {10, 20, 40};
+  t.cell_rise.index_2 = {1, 2, 4};
+  t.cell_rise.values = {{10, 12, 17}, {15, 18, 25}, {22, 27, 39}};
+  t.cell_fall = t.cell_rise;
+  t.cell_fall.values = {{11, 14, 20}, {16, 21, 30}, {24, 31, 45}};
+  return t;
+}
+
+audit::Finding finding(double arrival, double driver, double simulated, double simulated_driver) {
+  audit::Finding f;
+  f.cell = "C";
+  f.arc = "CLK-QN";
+  f.edge = "rise";
+  f.tree = "t";
+  f.family = "chain";
+  f.sink = "s1";
+  f.slew_ps = 10;
+  f.predictor = "P1";
+  f.arrival_ps = arrival;
+  f.driver_ps = driver;
+  f.simulated_ps = simulated;
+  f.simulated_driver_ps = simulated_driver;
+  f.side_state = "D";
+  f.c_total_ff = 10;
+  f.max_capacitance_ff = 92.16;
+  return f;
+}
+
+}  // namespace
+
+// P1 by hand at DFFHQNx2, chain_03, 10 ps, rising QN. C_total = 1.10586734476 + 1.95153149644 + 0.845664151681 +
+// 1.0552499914 (the sink pin) = 4.958312984281 fF, between index_2 2.88 and 5.76, so b = 2.078312984281 / 2.88 =
+// 0.721636452875; 10 ps is index_1's second point, whose cell_rise row reads 63.8502 and 73.1236 there:
+// 63.8502 + 0.721636452875 * 9.2734 = 70.542223482 ps. T_D(s1) = 188.502132679 ohm * 3.852445639521 fF (all
+// capacitance past the first resistor) + 423.708250293 ohm * 1.900914143081 fF = 1.531627224602 ps, and ln(2) of
+// it 1.061643092402 ps: P1 = 71.603866574 ps.
+TEST(AuditP1, OnePointByHand) {
+  const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/DFFHQNx2_ASAP7_75t_R.lib");
+  const auto& t = liberty::find_timing(lib, "DFFHQNx2_ASAP7_75t_R", "QN", "CLK");
+  const auto tree = committed("chain_03");
+  const auto delays = rc::elmore(tree);
+  EXPECT_NEAR(tree.c_total_ff(), 4.958312984281, 1e-11);
+  EXPECT_NEAR(delays.at(0).td_ps, 1.531627224602, 1e-11);
+  const auto p1 = audit::predict_p1(t, "rise", 10, tree.c_total_ff(), delays.at(0).t50_est_ps);
+  EXPECT_NEAR(p1.driver_ps, 70.542223482, 1e-8);
+  EXPECT_NEAR(p1.wire_ps, 1.061643092402, 1e-11);
+  EXPECT_NEAR(p1.arrival_ps(), 71.603866574, 1e-8);
+  EXPECT_THROW(audit::predict_p1(t, "up", 10, 1, 1), InputError);
+}
+
+// Off the grid in both axes, in the last interval and past it, on a table whose corners all differ; the fall
+// table answers the fall edge.
+TEST(AuditP1, OffTheGridAndInTheLastInterval) {
+  // x1 = 12 (a = 0.2), x2 = 1.25 (b = 0.25): 0.6*10 + 0.15*15 + 0.2*12 + 0.05*18 = 11.55, plus a wire part of 3
+  auto p = audit::predict_p1(timing(), "rise", 12, 1.25, 3);
+  EXPECT_DOUBLE_EQ(p.driver_ps, 11.55);
+  EXPECT_DOUBLE_EQ(p.arrival_ps(), 14.55);
+  // x1 = 35 (a = 0.75 in 20..40), x2 = 2.5 (b = 0.25 in 2..4): 0.1875*18 + 0.5625*27 + 0.0625*25 + 0.1875*39
+  EXPECT_DOUBLE_EQ(audit::predict_p1(timing(), "rise", 35, 2.5, 0).driver_ps, 27.4375);
+  // Same point of the fall table: 0.1875*21 + 0.5625*31 + 0.0625*30 + 0.1875*45
+  EXPECT_DOUBLE_EQ(audit::predict_p1(timing(), "fall", 35, 2.5, 0).driver_ps, 31.6875);
+  // Past the last index_2 point at x1 = 40: 27 + 2 * (39 - 27)
+  EXPECT_DOUBLE_EQ(audit::predict_p1(timing(), "rise", 40, 6, 0).driver_ps, 51);
+}
+
+// The SPEF rewritten for each output pin of the catalogue holds every committed tree's *CAP and *RES.
+TEST(AuditViews, RewrittenSpefHoldsTheCommittedTrees) {
+  std::set<std::string> pins;
+  for (const auto& cell : catalogue().cells)
+    for (const auto& arc : cell.arcs) pins.insert(arc.pin);
+  ASSERT_EQ(pins, (std::set<std::string>{"GCLK", "Q", "QN"}));
+  int trees = 0;
+  for (const auto& name : committed_trees()) {
+    const auto tree = committed(name);
+    for (const auto& pin : pins) {
+      const std::string text = audit::cell_spef(tree, pin);
+      EXPECT_NE(text.find("*I u1:" + pin + " O"), std::string::npos);
+      const auto back = rc::read_spef(text, name + ".spef").at(0);
+      EXPECT_NO_THROW(audit::check_same_rc(tree, back, "u1:" + pin)) << name;
+      EXPECT_DOUBLE_EQ(back.c_total_ff(), tree.c_total_ff());
+    }
+    ++trees;
+  }
+  EXPECT_GE(trees, 40);
+}
+
+TEST(AuditViews, RefusesATreeThatDiffers) {
+  const auto tree = committed("unbal_17_s3");
+  const std::string text = audit::cell_spef(tree, "QN");
+  const auto changed = [&](const std::string& from, const std::string& to) {
+    std::string t = text;
+    t.replace(t.find(from), from.size(), to);
+    return rc::read_spef(t, "changed.spef").at(0);
+  };
+  EXPECT_THROW(audit::check_same_rc(tree, changed("7 unbal_17_s3:6 3.764355", "7 unbal_17_s3:6 3.764356"), "u1:QN"), InputError);
+  EXPECT_THROW(audit::check_same_rc(tree, changed("7 unbal_17_s3:6 s1 12.5311", "7 unbal_17_s3:6 s1 12.5312"), "u1:QN"), InputError);
+  EXPECT_THROW(audit::check_same_rc(tree, changed("*P s2 O *L 2", "*P s2 O *L 2.5"), "u1:QN"), InputError);
+  EXPECT_THROW(audit::check_same_rc(tree, rc::read_spef(text, "x.spef").at(0), "u1:Q"), InputError);
+}
+
+TEST(AuditViews, VerilogNamesTheCellAndEverySink) {
+  const auto cat = catalogue();
+  const auto& cell = cat.cell("SDFHx1_ASAP7_75t_R");
+  const std::string v = audit::cell_verilog(committed("bal2_07"), cell, "QN");
+  EXPECT_NE(v.find("module bal2_07 (CLK, SE, D, SI, s1, s2, s3, s4);"), std::string::npos) << v;
+  EXPECT_NE(v.find("SDFHx1_ASAP7_75t_R u1 (.CLK(CLK), .SE(SE), .D(D), .SI(SI), .QN(bal2_07));"), std::string::npos) << v;
+  EXPECT_NE(v.find("assign s4 = bal2_07;"), std::string::npos);
+  auto tree = committed("chain_03");
+  tree.nodes.back().name = "CLK";
+  EXPECT_THROW(audit::cell_verilog(tree, cell, "QN"), InputError);
+  EXPECT_EQ(audit::clock_pin(cell, cell.arcs[0]), "CLK");
+}
+
+namespace {
+
+const std::string kLog =
+    "OpenSTA 3.1.0\n"
+    "tla_clock rise 0 fall 5000\n"
+    "tla_net\n"
+    "Net t\n Pin capacitance: 2.300000\n Wire capacitance: 55.509632\n Total capacitance: 57.809632\n"
+    "tla_arrival u1/QN\n(clk ^) r 94.928688:94.928688 f 97.921425:97.921425\n"
+    "tla_arrival s1\n(clk ^) r 309.092773:309.092773 f ---:---\n(clk v) r ---:--- f 5307.421509:5307.421509\n"
+    "tla_done\n";
+
+}  // namespace
+
+TEST(AuditStaLog, ReadsArrivalsByClockEdge) {
+  const auto r = audit::read_sta_log(kLog, "s.log", {"u1/QN", "s1"});
+  EXPECT_DOUBLE_EQ(r.wire_ff, 55.509632);
+  EXPECT_DOUBLE_EQ(r.total_ff, 57.809632);
+  EXPECT_DOUBLE_EQ(r.arrivals.at("u1/QN").at("fall", '^', "x"), 97.921425);
+  EXPECT_DOUBLE_EQ(r.arrivals.at("s1").at("rise", '^', "x"), 309.092773);
+  // The falling clock edge is at 5000 ps
+  EXPECT_NEAR(r.arrivals.at("s1").at("fall", 'v', "x"), 307.421509, 1e-9);
+  EXPECT_THROW(r.arrivals.at("s1").at("fall", '^', "x"), InputError);
+}
+
+TEST(AuditStaLog, RefusesAWarningAGarbledOrShortLog) {
+  const auto refused = [](const std::string& text, const std::vector<std::string>& pins) {
+    try {
+      audit::read_sta_log(text, "s.log", pins);
+    } catch (const InputError& e) {
+      std::cout << "refused: " << e.what() << "\n";
+      return true;
+    }
+    return false;
+  };
+  EXPECT_FALSE(refused(kLog, {"u1/QN", "s1"}));
+  std::string warned = kLog;
+  warned.insert(warned.find("tla_clock"), "Warning 1652: t.spef line 22, pin u1:QN not found.\n");
+  EXPECT_TRUE(refused(warned, {"u1/QN", "s1"}));
+  EXPECT_TRUE(refused(kLog.substr(0, kLog.find("tla_done")), {"u1/QN", "s1"}));
+  EXPECT_TRUE(refused(std::regex_replace(kLog, std::regex("309.092773:"), "309.09x:"), {"u1/QN", "s1"}));
+  EXPECT_TRUE(refused(std::regex_replace(kLog, std::regex(" Total capacitance.*\n"), ""), {"u1/QN", "s1"}));
+  EXPECT_TRUE(refused(kLog, {"u1/QN", "s1", "s2"}));
+}
+
+TEST(AuditStaLog, HoldsTheLoadToTheTree) {
+  const auto tree = committed("unbal_17_s3");
+  auto r = audit::read_sta_log(kLog, "s.log", {"s1"});
+  r.total_ff = tree.c_total_ff();
+  r.wire_ff = tree.c_wire_total_ff();
+  EXPECT_NO_THROW(audit::check_sta_load(r, tree, "t"));
+  // A load without the sink pins (OpenSTA took none from the SPEF's *L) is refused
+  r.total_ff = tree.c_wire_total_ff();
+  EXPECT_THROW(audit::check_sta_load(r, tree, "t"), RunError);
+}
+
+namespace {
+
+chr::Thresholds thresholds() {
+  chr::Thresholds th;
+  th.vdd = 0.7;
+  th.temp = 25;
+  return th;
+}
+
+std::map<std::string, double> good_figures(const rc::Tree& tree) {
+  std::map<std::string, double> f = {{"points", 900},        {"t_last", 1e-8},     {"delay_1", 60e-12}, {"transition_1", 30e-12},
+                                     {"before_1", 0.0},      {"after_1", 0.7},     {"delay_2", 65e-12}, {"transition_2", 28e-12},
+                                     {"before_2", 0.7},      {"after_2", 0.0}};
+  for (size_t i = 1; i <= tree.sinks().size(); ++i) {
+    const std::string s = "_s" + std::to_string(i);
+    f["delay_1" + s] = (60 + i) * 1e-12;
+    f["before_1" + s] = 0.001;
+    f["after_1" + s] = 0.699;
+    f["delay_2" + s] = (65 + i) * 1e-12;
+    f["before_2" + s] = 0.699;
+    f["after_2" + s] = 0.001;
+  }
+  return f;
+}
+
+}  // namespace
+
+TEST(AuditTreeDeck, FillsTheArcDeckWithTheTree) {
+  const auto cat = catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto tree = rc::read_spef(audit::cell_spef(committed("unbal_17_s3"), "QN"), "t.spef").at(0);
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
+  const std::string deck = audit::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, thresholds(),
+                                            "models.pm", "cell.sp", audit::tree_pacing(plan, 1, 100), tree);
+  EXPECT_NE(deck.find(".subckt rc_tree u1_QN s1 s2"), std::string::npos);
+  EXPECT_NE(deck.find("Xtree QN sink_s1 sink_s2 rc_tree"), std::string::npos);
+  EXPECT_NE(deck.find("R7 n6 s1 12.5311"), std::string::npos);
+  EXPECT_NE(deck.find("Cl_s2 s2 0 2f"), std::string::npos);
+  EXPECT_NE(deck.find("meas tran delay_2_s2 trig v(CLK) val=0.35"), std::string::npos);
+  EXPECT_NE(deck.find("* no pacing"), std::string::npos);
+  EXPECT_EQ(deck.find('{'), std::string::npos);
+  EXPECT_EQ(audit::tree_figures(tree).size(), 8u + 2 * 2 * 3);
+}
+
+TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
+  const auto cat = catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 10, 1000);
+  // Just at and just past 100 ps of T_D,max
+  EXPECT_TRUE(audit::tree_pacing(plan, 100, 500).windows.empty());
+  const auto p = audit::tree_pacing(plan, 100.5, 500);
+  EXPECT_DOUBLE_EQ(p.tmax_ps, 2.01);
+  ASSERT_FALSE(p.windows.empty());
+  for (size_t i = 0; i < p.windows.size(); ++i) {
+    EXPECT_LT(p.windows[i].first, p.windows[i].second);
+    if (i) EXPECT_GT(p.windows[i].first, p.windows[i - 1].second);
+  }
+  EXPECT_DOUBLE_EQ(p.windows.front().first, 0);
+  EXPECT_LE(p.windows.back().second, plan.tstop_ps);
+  // Every edge of every input lies inside a window
+  for (const auto& [pin, w] : plan.inputs)
+    for (const auto& point : w.points) {
+      bool inside = false;
+      for (const auto& [from, to] : p.windows) inside = inside || (point.first >= from && point.first < to);
+      EXPECT_TRUE(inside) << pin << " at " << point.first;
+    }
+  const auto tree = rc::read_spef(audit::cell_spef(committed("chain_03"), "QN"), "t.spef").at(0);
+  const std::string deck = audit::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, thresholds(),
+                                            "models.pm", "cell.sp", p, tree);
+  EXPECT_NE(deck.find("Vpace pace 0 PWL(0p 0 2p 1 4p 0"), std::string::npos);
+  EXPECT_NE(deck.find(" 0 2.01p uic"), std::string::npos);
+}
+
+TEST(AuditTreeDeck, SettlesTheSlowestSink) {
+  // The allowance covers what C_total needs plus six T_D,max, and not much more
+  const double load = audit::settle_load_ff(50, 100, 1000);
+  EXPECT_GE(chr::settle_ps(load), chr::settle_ps(50) + 6000);
+  EXPECT_LE(chr::settle_ps(load), chr::settle_ps(50) + 6000 + 1e-6);
+  EXPECT_DOUBLE_EQ(audit::settle_load_ff(50, 0, 0), 50);
+  // A slow output transition (a weak cell past its max_capacitance) takes over from C_total: four of them
+  const double slow = audit::settle_load_ff(50, 1000, 1000);
+  EXPECT_NEAR(chr::settle_ps(slow), 4000 + 6000, 1e-6);
+}
+
+TEST(AuditTreeResult, ReadsEverySinkAndRefusesAnUnsettledOne) {
+  const auto cat = catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
+  const auto tree = committed("bal2_07");
+  auto f = good_figures(tree);
+  const auto r = audit::tree_result(f, plan, thresholds(), tree);
+  EXPECT_EQ(r.events[0].edge, "rise");
+  EXPECT_DOUBLE_EQ(r.events[0].driver_ps, 60);
+  EXPECT_NEAR(r.events[1].sink_ps.at(3), 69, 1e-9);
+  f["after_2_s3"] = 0.02;  // just past 2% of 0.7 V
+  try {
+    audit::tree_result(f, plan, thresholds(), tree);
+    FAIL();
+  } catch (const RunError& e) {
+    EXPECT_NE(std::string(e.what()).find("sink s3, event 2: the sink had not settled"), std::string::npos) << e.what();
+  }
+  f = good_figures(tree);
+  f["before_1_s2"] = 0.071;  // just past 10% of 0.7 V
+  EXPECT_THROW(audit::tree_result(f, plan, thresholds(), tree), RunError);
+  f = good_figures(tree);
+  f.erase("delay_1_s4");
+  EXPECT_THROW(audit::tree_result(f, plan, thresholds(), tree), RunError);
+}
+
+TEST(AuditTreeDeck, RefusesTwoSinksOnOneNode) {
+  auto tree = test::with_driver("t");
+  test::add(tree, "a.b", 0, 10, 1, 1, true);
+  test::add(tree, "a_b", 0, 10, 1, 1, true);
+  EXPECT_THROW(audit::sink_nodes(tree), InputError);
+}
+
+// Sign and part with unequal parts in both orders, and with parts of opposite sign.
+TEST(AuditFindings, SignAndPart) {
+  // Driver part -7 ps, wire part -3 ps: 10 ps early
+  auto f = finding(90, 45, 100, 52);
+  EXPECT_DOUBLE_EQ(f.error_ps(), -10);
+  EXPECT_DOUBLE_EQ(f.error_pct(), -10);
+  EXPECT_EQ(f.sign(), "optimistic");
+  EXPECT_EQ(f.part(), "driver");
+  // Driver part -3 ps, wire part -7 ps
+  f = finding(90, 49, 100, 52);
+  EXPECT_EQ(f.sign(), "optimistic");
+  EXPECT_EQ(f.part(), "wire");
+  // Driver +8, wire -3: late by 5, the driver carries it; and the other way round
+  f = finding(105, 60, 100, 52);
+  EXPECT_EQ(f.sign(), "pessimistic");
+  EXPECT_EQ(f.part(), "driver");
+  f = finding(105, 49, 100, 52);
+  EXPECT_DOUBLE_EQ(f.wire_error_ps(), 8);
+  EXPECT_EQ(f.part(), "wire");
+  EXPECT_EQ(finding(100, 52, 100, 52).sign(), "exact");
+  EXPECT_EQ(finding(110, 57, 100, 52).part(), "even");
+}
+
+TEST(AuditFindings, BoundAndMaxCapacitanceJustPastTheLimit) {
+  EXPECT_TRUE(finding(110, 60, 100, 50).holds());
+  EXPECT_FALSE(finding(110.001, 60, 100, 50).holds());
+  EXPECT_TRUE(finding(90, 40, 100, 50).holds());
+  EXPECT_FALSE(finding(89.999, 40, 100, 50).holds());
+  auto f = finding(100, 50, 100, 50);
+  f.c_total_ff = 92.16;
+  EXPECT_FALSE(f.over_max_cap());
+  f.c_total_ff = 92.1601;
+  EXPECT_TRUE(f.over_max_cap());
+}
+
+TEST(AuditFindings, WorstInBothOrders) {
+  const auto a = finding(112, 50, 100, 50), b = finding(85, 50, 100, 50);
+  EXPECT_DOUBLE_EQ(audit::worst({&a, &b}).error_pct(), -15);
+  EXPECT_DOUBLE_EQ(audit::worst({&b, &a}).error_pct(), -15);
+  const auto c = finding(115, 50, 100, 50);
+  EXPECT_EQ(&audit::worst({&b, &c}), &b);
+  EXPECT_EQ(&audit::worst({&c, &b}), &c);
+  EXPECT_THROW(audit::worst({}), InputError);
+}
+
+// Spearman's rho by hand. x = 10 20 20 40 50 ranks 1 2.5 2.5 4 5; y = 1 3 2 5 4 ranks 1 3 2 5 4. About the mean
+// rank 3: dx = -2 -0.5 -0.5 1 2, dy = -2 0 -1 2 1; sum dx*dy = 4 + 0 + 0.5 + 2 + 2 = 8.5, sum dx^2 = 9.5,
+// sum dy^2 = 10: rho = 8.5 / sqrt(95). With y = 1 3 3 5 4 (ranks 1 2.5 2.5 5 4): dy = -2 -0.5 -0.5 2 1,
+// sum dx*dy = 4 + 0.25 + 0.25 + 2 + 2 = 8.5, sum dy^2 = 9.5: rho = 8.5 / 9.5.
+TEST(AuditFindings, SpearmanByHandWithTies) {
+  EXPECT_NEAR(audit::spearman({10, 20, 20, 40, 50}, {1, 3, 2, 5, 4}), 8.5 / std::sqrt(95.0), 1e-12);
+  EXPECT_NEAR(audit::spearman({10, 20, 20, 40, 50}, {1, 3, 3, 5, 4}), 8.5 / 9.5, 1e-12);
+  EXPECT_NEAR(audit::spearman({1, 2, 3}, {30, 20, 10}), -1, 1e-12);
+  EXPECT_NEAR(audit::spearman({1, 2, 3}, {1, 20, 300}), 1, 1e-12);
+  EXPECT_THROW(audit::spearman({1, 1, 1}, {1, 2, 3}), InputError);
+  EXPECT_THROW(audit::spearman({1}, {1}), InputError);
+}
+
+namespace {
+
+std::vector<audit::Finding> study() {
+  std::vector<audit::Finding> out;
+  for (const auto& p : audit::kPredictors) {
+    // Tree "good" holds everywhere; tree "bad" misses by 20% at s2 under every predictor
+    for (const auto& [tree, sink, arrival] : std::vector<std::tuple<std::string, std::string, double>>{
+             {"good", "s1", 101}, {"good", "s2", 151}, {"bad", "s1", 203}, {"bad", "s2", 360}}) {
+      auto f = finding(arrival, 50, tree == "good" ? arrival - 1 : sink == "s1" ? 200 : 300, 50);
+      f.tree = tree;
+      f.sink = sink;
+      f.predictor = p.name;
+      out.push_back(f);
+    }
+  }
+  return out;
+}
+
+}  // namespace
+
+TEST(AuditFindings, FileRoundTripAndRefusals) {
+  test::ScratchDir dir("findings");
+  audit::write_findings(dir.path + "/f.csv", study());
+  const auto back = audit::read_findings(dir.path + "/f.csv");
+  ASSERT_EQ(back.size(), study().size());
+  EXPECT_DOUBLE_EQ(back[3].error_pct(), 20);
+  EXPECT_EQ(back[3].part(), "wire");
+
+  std::ifstream in(dir.path + "/f.csv");
+  std::stringstream text;
+  text << in.rdbuf();
+  const auto bad = [&](const std::string& from, const std::string& to) {
+    std::string t = text.str();
+    t.replace(t.find(from), from.size(), to);
+    test::write_temp(dir.path, "bad.csv", t);
+    EXPECT_THROW(audit::read_findings(dir.path + "/bad.csv"), InputError) << from << " -> " << to;
+  };
+  bad(",pessimistic,", ",optimistic,");
+  bad(",wire,", ",driver,");
+  bad(",203,", ",2o3,");
+  bad(",no\n", ",yes\n");
+  test::write_temp(dir.path, "empty.csv", text.str().substr(0, text.str().find('\n') + 1));
+  EXPECT_THROW(audit::read_findings(dir.path + "/empty.csv"), InputError);
+  EXPECT_THROW(audit::read_findings(dir.path + "/absent.csv"), InputError);
+}
+
+TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
+  const std::string md = audit::audit_report(study(), "Made by a test.");
+  std::cout << md;
+  EXPECT_NE(md.find("| bad | chain |"), std::string::npos);
+  EXPECT_EQ(md.find("| good | chain |"), std::string::npos);
+  EXPECT_NE(md.find("Elmore breaks on 1 of 2 trees."), std::string::npos);
+  EXPECT_NE(md.find("| P2 | chain | 4 | 75.0 % | 4 | 75.0 % | +20.0 % | pessimistic | wire | C CLK-QN rise, bad/s2, 10 ps |"), std::string::npos);
+  EXPECT_NE(md.find("| P2 | all | 4 | 75.0 % |"), std::string::npos);
+  // Past max_capacitance at the miss: in range, everything holds
+  auto over = study();
+  for (auto& f : over)
+    if (f.tree == "bad" && f.sink == "s2") f.c_total_ff = 100;
+  EXPECT_NE(audit::audit_report(over, "x").find("| P1 | chain | 4 | 75.0 % | 3 | 100.0 % | +20.0 % |"), std::string::npos);
+  EXPECT_NE(md.find("## Rank agreement of wire delays"), std::string::npos);
+  auto partial = study();
+  partial.erase(std::remove_if(partial.begin(), partial.end(), [](const audit::Finding& f) { return f.predictor == "arnoldi"; }),
+                partial.end());
+  EXPECT_THROW(audit::audit_report(partial, "x"), InputError);
+}
