@@ -68,7 +68,7 @@ audit-study: build
 	$(TLA) intake
 	$(TLA) audit --workers $(JOBS)
 	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
-	  --made-by "Made by \`make audit\` (tla audit, tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version) on $$(getconf _NPROCESSORS_ONLN) cores."
+	  --made-by "Made by \`make audit-study\` (tla audit --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
 # CI's fixed sample of the study: every cell and arc, two trees a family (rc1 is the single family's one tree),
 # one slew.
@@ -78,7 +78,7 @@ audit-sample: build
 	$(TLA) intake
 	$(TLA) audit --workers $(JOBS) --slew $(AUDIT_SAMPLE_SLEW) $(addprefix --tree ,$(AUDIT_SAMPLE_TREES)) --out $(BUILD)/audit-sample
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
-	  --made-by "Made by \`make audit-sample\` (CI's fixed sample) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version) on $$(getconf _NPROCESSORS_ONLN) cores."
+	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
 audit: report lib audit-study
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml

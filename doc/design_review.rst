@@ -32,8 +32,9 @@ so and names its line in signoff/pending.
      - Committed trees are port-named; intake writes build/cells/tt/CELL.sp, the path that
        signoff/asap7_seq_r.toml names; corner names tt, ss, ff throughout.
      - `make sta-read` (every tree read with no warning); signoff's logic and arcs checks simulate
-       build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The per-cell SPEF rewrite comes with the study
-       (pending tla:audit:P2).
+       build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The study rewrites each tree's SPEF with *I u1:QN, u1:Q or
+       u1:GCLK: unit tests AuditViews.RewrittenSpefHoldsTheCommittedTrees and
+       AuditSim.EveryTreeReadWithNoWarningAndItsWholeLoad, and every OpenSTA session of `tla audit`.
    * - D4
      - The kit's block keeps W= on every device and calls PM_ subckts defined outside it, so ngspice stops.
      - high
@@ -91,7 +92,9 @@ so and names its line in signoff/pending.
      - A gate on the cell x tree study fails CI on the breaks that the study exists to report.
      - high
      - The study gates nothing; the libraries are gated on the timed paths of a small design.
-     - Not built yet (pending tla:audit:timed_path_gate).
+     - `tla audit` writes misses as findings and fails only on a sink it cannot simulate or measure
+       (`make audit-sample` in CI, reports/audit-tt.md). The timed-path gate is not built yet (pending
+       tla:audit:timed_path_gate).
    * - E3
      - Constraint runs of six cells take about 30 minutes on two cores against a 12-minute row.
      - medium
@@ -101,7 +104,8 @@ so and names its line in signoff/pending.
      - A session that reads the SDF reports T_D in place of OpenSTA's own wire delay.
      - medium
      - read_sdf runs in a session of its own; no P2 session reads SDF.
-     - Not built yet (pending tla:audit:P2, tla:audit:sdf).
+     - Unit test AuditStaLog.SessionScriptSetsTheCalculatorFirstAndReadsNoSdf holds sta/audit_tree.tcl free of
+       read_sdf. The SDF session is not built yet (pending tla:audit:sdf).
    * - E5
      - A gated miss outside CI's sample cannot fail CI.
      - high
@@ -142,4 +146,6 @@ so and names its line in signoff/pending.
      - The whole study's time did not follow from its basis.
      - low
      - 2,080 runs at 1 s on two cores is 18 minutes.
-     - Not built yet (pending tla:audit:P3).
+     - Measured with the three characterised flip-flops (480 ngspice runs, six arc side states): `make audit-study`
+       at commit 12ff2c7 took 11.6 minutes on two workers, 1,350 s of ngspice CPU (reports/audit-tt.md names the
+       run). CI's sample runs in `make check` as the step audit-sample.

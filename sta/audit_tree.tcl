@@ -10,7 +10,7 @@ read_verilog $::env(TLA_VERILOG)
 link_design $::env(TLA_TOP)
 read_spef $::env(TLA_SPEF)
 
-# Clock and input slew; the active edge is at 0 ps (rising) or 5000 ps (falling)
+# Define the clock and the input slew; the active edge is at 0 ps (rising) or 5000 ps (falling)
 set period 10000
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports $::env(TLA_CLOCK)]
 set_propagated_clock [get_clocks clk]
@@ -20,7 +20,7 @@ if {$::env(TLA_RELATED) ne $::env(TLA_CLOCK)} {
   set_input_delay 0 -clock clk [get_ports $::env(TLA_RELATED)]
 }
 
-# Sink pin loads: OpenSTA takes a port's load from set_load, not from the SPEF's *L
+# Load the sink pins with set_load: OpenSTA takes a port's load from it, not from the SPEF's *L
 foreach sink $::env(TLA_SINKS) load $::env(TLA_PIN_LOADS) {
   set_load -pin_load $load [get_ports $sink]
 }

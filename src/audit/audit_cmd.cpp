@@ -164,7 +164,7 @@ int cmd_audit(int argc, char** argv) {
   const auto start = std::chrono::steady_clock::now();
   const double cpu_start = chr::children_cpu_seconds();
 
-  // Trees: every SPEF of the folder, or the ones named
+  // Read every tree of the folder, or the ones named
   std::vector<rc::Tree> trees;
   const std::string cases = vm["cases"].as<std::string>();
   if (vm.count("tree")) {
@@ -184,7 +184,7 @@ int cmd_audit(int argc, char** argv) {
   }
   if (trees.empty()) throw InputError(cases, 0, "no tree to drive");
 
-  // Cells: every one the catalogue marks as characterised, with its written library
+  // Take every cell that the catalogue marks as characterised, with its written library
   struct CellArc {
     const chr::Cell* cell;
     const chr::Arc* arc;
@@ -200,7 +200,7 @@ int cmd_audit(int argc, char** argv) {
     const std::string netlist = absolute(cells_dir + "/" + cell.name + ".sp");
     if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (run tla intake)");
     for (const auto& arc : cell.arcs) {
-      // One view of a tree per cell: its folder holds TREE.spef for the one output pin
+      // Refuse a second output pin: a cell's folder holds one TREE.spef
       if (arc.pin != cell.arcs.front().pin) throw InputError(cat.path, 0, cell.name + ": arcs to two output pins; the study writes one view per cell");
       const auto max_cap = header.max_capacitance.find(cell.name);
       if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
@@ -210,7 +210,7 @@ int cmd_audit(int argc, char** argv) {
   }
   if (cell_arcs.empty()) throw InputError(cat.path, 0, "no characterised cell");
 
-  // Views of each tree for each cell's output pin, read back and held to the committed tree
+  // Write each tree's views for each cell's output pin, read them back and hold them to the committed tree
   std::map<std::pair<std::string, std::string>, CellTree> views;  // (cell/pin, tree)
   for (const auto& ca : cell_arcs) {
     for (const auto& tree : trees) {
@@ -233,7 +233,7 @@ int cmd_audit(int argc, char** argv) {
   }
   std::cout << "audit: " << cell_arcs.size() << " cell arcs, " << trees.size() << " trees, " << slews.size() << " slews\n";
 
-  // P2: one OpenSTA session per cell arc, tree, slew and calculator
+  // Run P2, one OpenSTA session per cell arc, tree, slew and calculator
   std::vector<StaJob> jobs;
   std::map<std::string, std::vector<std::string>> pins;
   std::map<std::string, const CellTree*> job_tree;
@@ -268,7 +268,7 @@ int cmd_audit(int argc, char** argv) {
   const auto sta = run_sta(jobs, script, workers, pins);
   for (const auto& job : jobs) audit::check_sta_load(sta.at(job.key), job_tree.at(job.key)->tree, job.key);
 
-  // P3: one ngspice run per cell arc, side state, tree and slew
+  // Run P3, one ngspice run per cell arc, side state, tree and slew
   std::vector<chr::RunSpec> specs;
   std::map<std::string, chr::ArcPlan> plans;
   std::map<std::string, const CellTree*> plan_tree;
@@ -316,7 +316,7 @@ int cmd_audit(int argc, char** argv) {
     throw RunError(all);
   }
 
-  // Findings: every cell arc, tree, slew, output edge, sink and predictor
+  // Write a finding for every cell arc, tree, slew, output edge, sink and predictor
   std::vector<audit::Finding> findings;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
@@ -324,7 +324,7 @@ int cmd_audit(int argc, char** argv) {
       const auto sinks = v.tree.sinks();
       for (double slew : slews)
         for (int k = 0; k < 2; ++k) {
-          // The slowest side state at each sink, as the table is the slowest over side states
+          // Take the slowest side state at each sink, as the table does
           std::vector<std::pair<const audit::TreeEvent*, std::string>> slowest(sinks.size(), {nullptr, ""});
           std::string edge;
           bool related_rise = true;
@@ -352,7 +352,7 @@ int cmd_audit(int argc, char** argv) {
             base.c_total_ff = v.tree.c_total_ff();
             base.max_capacitance_ff = ca.max_capacitance_ff;
 
-            // P1 from the table and T_D
+            // Predict P1 from the table and T_D
             const auto p1 = audit::predict_p1(ca.timing, edge, slew, v.tree.c_total_ff(), v.delays.at(i).t50_est_ps);
             if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
             audit::Finding f = base;
@@ -361,7 +361,7 @@ int cmd_audit(int argc, char** argv) {
             f.arrival_ps = p1.arrival_ps();
             findings.push_back(f);
 
-            // P2 and the other calculators from OpenSTA
+            // Read P2 and the other calculators from OpenSTA
             for (size_t c = 0; c < audit::kCalculators.size(); ++c) {
               const std::string key =
                   ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + audit::kCalculators[c] + "_" + slew_name(slew);
@@ -377,7 +377,7 @@ int cmd_audit(int argc, char** argv) {
     }
   write_findings(out + "/findings.csv", findings);
 
-  // Summary for the log
+  // Print the shares within the bound
   std::map<std::string, std::pair<int, int>> held;
   for (const auto& f : findings) {
     auto& h = held[f.predictor];

@@ -81,7 +81,7 @@ void write_findings(const std::string& path, const std::vector<Finding>& finding
     return out;
   };
   for (const auto& given : findings) {
-    // Sign, part and over_max_cap from the numbers as written, so that a reader recomputes the same
+    // Derive sign, part and over_max_cap from the numbers as written, so that a reader recomputes the same
     Finding f = given;
     for (double* v : {&f.arrival_ps, &f.driver_ps, &f.simulated_ps, &f.simulated_driver_ps, &f.c_total_ff, &f.max_capacitance_ff}) *v = rounded(*v);
     rows.push_back({f.cell, f.arc, f.edge, f.tree, f.family, f.sink, format_number(f.slew_ps), f.predictor,
@@ -116,9 +116,9 @@ std::vector<Finding> read_findings(const std::string& path) {
     f.c_total_ff = t.number(i, "c_total_ff");
     f.max_capacitance_ff = t.number(i, "max_capacitance_ff");
 
-    // The derived columns must follow from the arrivals
+    // Hold the derived columns to the arrivals
     const long line = t.lines.at(i);
-    // Differences of 12-digit numbers: the tolerance follows the arrivals, not the difference
+    // Take the tolerance from the arrivals, not from their difference: both are written to 12 digits
     const double scale = std::max({1.0, std::abs(f.arrival_ps), std::abs(f.simulated_ps), std::abs(f.driver_ps), std::abs(f.simulated_driver_ps)});
     const auto near = [&](double a, double b) { return std::abs(a - b) <= 1e-9 * scale * std::max(1.0, 100 / f.simulated_ps); };
     if (!(f.simulated_ps > 0)) throw InputError(path, line, "simulated arrival not positive");
@@ -190,7 +190,7 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
   for (const auto& s : slews) slew_text += (slew_text.empty() ? "" : " and ") + s;
   md << slew_text << " ps: " << sinks << " sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor.\n\n";
 
-  // Share within the bound and worst miss, per predictor and family
+  // List the share within the bound and the worst miss per predictor and family
   md << "## Share within " << format_number(kHoldPct) << "% by tree family\n\n"
      << "Sinks in range are those of a tree whose C_total is within the output pin's max_capacitance in the shipped "
         "library; the others are driven past the library's load axis.\n\n"
@@ -220,7 +220,7 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
     }
   }
 
-  // Trees where an Elmore-based predictor misses
+  // Name the trees where an Elmore-based predictor misses
   md << "\n## Trees where Elmore breaks\n\n"
      << "A tree is named here when P1 or P2, the two predictors built on Elmore's first moment, misses a sink of it by "
         "more than "
@@ -258,7 +258,7 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
   }
   md << "\nElmore breaks on " << breaks << " of " << trees.size() << " trees.\n";
 
-  // Rank agreement of the wire delays
+  // Rank the wire delays
   md << "\n## Rank agreement of wire delays\n\n"
      << "The \"Elmore delay\" encyclopedia article (its opening part) holds that where Elmore delay is not accurate it is "
         "usually faithful, and the \"Net Delays\" lecture slides (\"Properties of Elmore Delay\") call it of high fidelity: "
@@ -275,7 +275,7 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
     md << "| " << p.name << " | " << fixed(spearman(predicted, simulated), 4) << " | " << predicted.size() << " |\n";
   }
 
-  // Loads over the shipped max_capacitance
+  // Count the loads over the shipped max_capacitance
   const auto& first = by_predictor.at(kPredictors[0].name);
   const auto over = std::count_if(first.begin(), first.end(), [](const Finding* f) { return f->over_max_cap(); });
   md << "\n## Loads over max_capacitance\n\n"

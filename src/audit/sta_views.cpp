@@ -138,7 +138,7 @@ StaReport read_sta_log(const std::string& text, const std::string& log_name, con
       have_total = true;
     } else if (!pin.empty() && line.rfind("(", 0) == 0) {
       if (!std::regex_match(line, m, arrival)) throw InputError(log_name, n, "garbled arrival of " + pin + ": '" + line + "'");
-      // Each edge reads min:max; the max is taken, --- means no arrival for that edge
+      // Take the max of each edge's min:max; --- is no arrival for that edge
       const char edge = m[2].str()[0];
       for (int k : {3, 4, 5, 6}) {
         if (m[k] == "---") continue;

@@ -20,7 +20,7 @@ constexpr double kTailSteps = 50;    // a paced run's largest step is T_D,max / 
 constexpr double kPaceLeadPs = 10;
 constexpr int kSettleIterations = 60;
 
-// Node lists broken into continuation lines, ten to a line
+// Break node lists into continuation lines, ten to a line
 std::string wrapped(const std::string& head, const std::vector<std::string>& nodes, const std::string& tail) {
   std::ostringstream o;
   o << head;
@@ -69,7 +69,7 @@ chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double delay_ps) {
   if (!(delay_ps > 0)) return plan;
   const double first = plan.events[0].t_ps;
 
-  // The start of the last ramp on any input before the first measured edge
+  // Find the start of the last ramp on any input before the first measured edge
   double cut = -1;
   for (const auto& [pin, w] : plan.inputs)
     for (size_t i = 0; i + 1 < w.points.size(); ++i)
@@ -128,7 +128,7 @@ std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan
   const auto nodes = sink_nodes(tree);
   v["tree"] = tree_subckt(tree) + "\n" + wrapped("Xtree " + v.at("out"), nodes, "rc_tree");
 
-  // Pacing breakpoints, alternating levels so that each point is a corner of the waveform
+  // Write the pacing breakpoints at alternating levels, so that each point is a corner of the waveform
   if (pacing.windows.empty()) {
     v["pace"] = "* no pacing: the largest step is the characteriser's";
   } else {
@@ -141,7 +141,7 @@ std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan
     v["pace"] = o.str();
   }
 
-  // Each sink's arrival and its levels around the event
+  // Measure each sink's arrival and its levels around the event
   for (int k = 1; k <= 2; ++k) {
     const std::string n = std::to_string(k);
     std::ostringstream o;

@@ -105,7 +105,7 @@ class Parser {
  public:
   Parser(const std::string& text, const std::string& file) : lexer_(text, file), file_(file) { advance(); }
 
-  // Statements up to a closing brace (inside a group) or the end of the text
+  // Read statements up to a closing brace (inside a group) or the end of the text
   void statements(Group& into, bool nested) {
     while (true) {
       if (token_.kind == Token::kEnd) {
@@ -221,7 +221,7 @@ Table table_of(const Group& g, const Templates& templates, const std::string& fi
   try {
     t.check(g.name);
   } catch (const InputError& e) {
-    // The check names the table as its file, at line 0: keep only its reason
+    // Keep only the check's reason: it names the table as its file, at line 0
     const std::string what = e.what(), prefix = g.name + ":0: ";
     throw InputError(file, g.line, g.name + ": " + (what.rfind(prefix, 0) == 0 ? what.substr(prefix.size()) : what));
   }
@@ -281,7 +281,7 @@ Library read_library(const std::string& text, const std::string& file) {
   Library lib;
   lib.name = g.args[0];
 
-  // Units the tables are read in
+  // Refuse units other than the tables' ps and fF
   for (const auto& a : g.simple) {
     lib.attributes.emplace_back(a.name, a.values.at(0));
     if (a.name == "time_unit" && a.values[0] != "1ps") throw InputError(file, a.line, "time_unit " + a.values[0] + ", not 1ps");
@@ -300,7 +300,7 @@ Library read_library(const std::string& text, const std::string& file) {
     if (const Attribute* a = sub.find(sub.complex, "index_2")) axes.second = numbers(a->values.at(0), file, a->line);
   }
 
-  // Cells and their pins
+  // Read the cells and their pins
   for (const auto& sub : g.groups) {
     if (sub.name != "cell") continue;
     if (sub.args.size() != 1) throw InputError(file, sub.line, "a cell group names one cell");

@@ -196,6 +196,19 @@ TEST(AuditStaLog, RefusesAWarningAGarbledOrShortLog) {
   EXPECT_TRUE(refused(kLog, {"u1/QN", "s1", "s2"}));
 }
 
+// The session script sets the calculator before read_spef (a later switch kept the old results) and reads no
+// SDF (an annotated INTERCONNECT would stand in for OpenSTA's own wire delay).
+TEST(AuditStaLog, SessionScriptSetsTheCalculatorFirstAndReadsNoSdf) {
+  std::ifstream in(test::source_dir() + "/sta/audit_tree.tcl");
+  std::vector<std::string> commands;
+  for (std::string line; std::getline(in, line);)
+    if (!line.empty() && line[0] != '#' && line[0] != ' ') commands.push_back(line.substr(0, line.find(' ')));
+  const auto at = [&](const std::string& c) { return std::find(commands.begin(), commands.end(), c) - commands.begin(); };
+  ASSERT_LT(at("read_spef"), static_cast<long>(commands.size()));
+  EXPECT_LT(at("set_delay_calculator"), at("read_spef"));
+  EXPECT_EQ(at("read_sdf"), static_cast<long>(commands.size()));
+}
+
 TEST(AuditStaLog, HoldsTheLoadToTheTree) {
   const auto tree = committed("unbal_17_s3");
   auto r = audit::read_sta_log(kLog, "s.log", {"s1"});

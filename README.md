@@ -9,9 +9,9 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 ## The two commands
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
-                   # and the cells characterised into Liberty
+                   # the cells characterised into Liberty, and every cell driving every tree (the study)
     make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, the cells
-                   # characterised afresh, signoff runs
+                   # characterised afresh, the study's fixed sample, signoff runs
 
 `bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
 `make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
@@ -42,6 +42,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+| `tla audit` | build/audit/tt/CELL/TREE/: the tree's SPEF and Verilog for the cell, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv |
+| `tla audit-report` | build/report/audit.md from findings.csv (committed copy: reports/audit-tt.md, by `make audit-reports`) |
 
 ## Cells
 
@@ -66,6 +68,44 @@ against fresh ngspice runs of the same prepared netlists, holds the sample's com
 build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
 the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
 high and SI capturing (D at 0 and at 1).
+
+## Cells driving trees (the study)
+
+`tla audit` takes every cell that the catalogue marks as characterised, with its library in liberty/tt, and
+drives every tree of tests/cases/rc through each arc of the cell, at input slews of 10 and 80 ps. For each output
+edge it writes the arrival at every sink (input 50% to sink 50%) as four predictors give it and as ngspice
+simulates it:
+
+| predictor | how |
+|---|---|
+| P1 | the written library's cell_rise or cell_fall at the tree's C_total, by tla's own bilinear lookup, plus ln(2) * T_D of the sink |
+| P2 | OpenSTA with its default calculator, dmp_ceff_elmore, reading the library, a Verilog netlist (the cell as u1, one output port per sink) and the tree's SPEF with the driver rewritten as u1's output pin |
+| dmp_ceff_two_pole, arnoldi | OpenSTA as for P2, with that calculator |
+| P3 (ngspice) | the prepared cell netlist driving the tree's R and C and the sink pin capacitors, on the characteriser's stimulus from a set state; the slowest side state of the arc at each sink |
+
+Each OpenSTA session reads one tree at one slew with one calculator, set before read_spef, and reads no SDF.
+Because OpenSTA takes a port's load from set_load and not from the SPEF's *L, the sink pin capacitances are set
+with set_load -pin_load, and every session's total load is held to the tree's C_total. The SPEF that OpenSTA
+reads is read back by tla and held to the committed tree, and ngspice simulates that same tree.
+
+The ngspice runs reuse the characteriser's plans and run folders. Each run holds the inputs still for six times
+the tree's largest T_D before the first measured edge, and spaces the edges so that every sink settles to within
+2% of its rail, so that a slow sink starts each edge from its rail. A tree whose largest T_D is over 100 ps runs
+with a largest step of T_D / 50 and a 2 ps step around every input edge, where the cell switches. A run over
+40,000 time points fails, as does a sink that does not start or settle at its rail.
+
+Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
+findings.csv has one row per cell, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
+error in ps and %, the sign (optimistic when the prediction is earlier than ngspice), the part that carries more
+of the error and over_max_cap (the tree's C_total is over the pin's max_capacitance in the shipped library). A
+predictor holds at a sink within 10%. The study gates nothing: its misses are findings, while a sink that cannot
+be simulated or measured fails the step. The report gives, per predictor and tree family, the share within 10%
+and the worst miss, names the trees where P1 or P2 breaks, and gives Spearman's rank agreement of each
+predictor's wire delays with ngspice's.
+
+`make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
+to reports/audit-tt.md. CI runs `make audit-sample`: every cell and arc, two trees a family (rc1 alone for the
+single family) and one slew of 80 ps, with the list written in the Makefile.
 
 ## What is not met yet
 
