@@ -10,8 +10,8 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read report reports lib lib-sample libraries audit-study audit-sample audit-reports audit check \
-  signoff-elmore signoff-seq
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read libraries audit-study audit-sample \
+  audit-reports audit check signoff-elmore signoff-seq
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -39,10 +39,21 @@ sta-read: cases
 	  sta -no_init -exit sta/read_views.tcl > $(BUILD)/sta/read_views.log 2>&1
 	$(TLA) check sta --log $(BUILD)/sta/read_views.log --cases $(BUILD)/cases/rc
 
+# One SDF per tree, read by OpenSTA in a session of its own, its values held to the proof's t50 and m1.
+sdf: cases
+	$(TLA) sdf --cases $(BUILD)/cases/rc --out $(BUILD)/sdf
+	TLA_LIBERTY=sta/ports_only.lib TLA_TREES=$(BUILD)/cases/rc TLA_SDF=$(BUILD)/sdf \
+	  TLA_NAMES="$$(cd $(BUILD)/cases/rc && ls *.spef | sed 's/\.spef$$//' | tr '\n' ' ')" \
+	  sta -no_init -exit sta/read_sdf.tcl > $(BUILD)/sdf/read_sdf.log 2>&1
+	$(TLA) check sdf --sdf $(BUILD)/sdf --log $(BUILD)/sdf/read_sdf.log --measured $(BUILD)/proof/measured.csv \
+	  --cases $(BUILD)/cases/rc || [ $$? -eq 1 ]
+
+# The read benchmark writes two 1M-node SPEF files (one net; 10,000 nets) and times OpenSTA's read_spef of each.
 report: proof
 	@mkdir -p $(BUILD)/report
-	$(TLA) bench > $(BUILD)/report/bench.txt
-	$(TLA) report --bench $(BUILD)/report/bench.txt \
+	$(TLA) bench --out $(BUILD)/bench > $(BUILD)/report/bench.txt
+	@grep -v '^note:' $(BUILD)/report/bench.txt
+	$(TLA) report --bench $(BUILD)/report/bench.txt --cases $(BUILD)/cases/rc \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt, for every
@@ -55,11 +66,20 @@ lib: build
 
 # CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
 # committed library and judges every committed library.
-SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R
+SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
 lib-sample: build
 	$(TLA) intake
 	$(TLA) char $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
+# yosys). signoff's own read runs Yosys quietly and passes whatever it printed.
+yosys-read: build
+	@mkdir -p $(BUILD)/yosys
+	@libs="$$(ls liberty/tt/*.lib)"; \
+	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
+	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
+	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs
 
 # The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
 # 80 ps; P1, P2 (OpenSTA) and P3 (ngspice) at every sink into findings.csv, and the report. It gates nothing: a
@@ -90,7 +110,7 @@ signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read report lib-sample audit-sample signoff-elmore signoff-seq
+CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read audit-sample signoff-elmore signoff-seq
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -1,7 +1,8 @@
 # audit_tree.tcl: OpenSTA times one cell driving one RC tree at one input slew
 # Environment: TLA_CALCULATOR, TLA_LIBERTY, TLA_VERILOG, TLA_TOP, TLA_SPEF, TLA_NET, TLA_CLOCK (clock port),
 # TLA_RELATED (the arc's related port), TLA_SLEW (ps), TLA_DRIVER (u1/QN), TLA_SINKS (output ports), TLA_PIN_LOADS
-# (fF, one per sink). `tla audit` reads the log: any Warning or Error line fails the session.
+# (fF, one per sink), and for a related port that is not the clock TLA_INPUT_DELAY (ps) and TLA_INPUT_EDGE (rise
+# or fall, the clock edge it follows). `tla audit` reads the log: any Warning or Error line fails the session.
 
 # Set the calculator before read_spef: switching it later leaves results of the old one in place
 set_delay_calculator $::env(TLA_CALCULATOR)
@@ -17,7 +18,11 @@ set_propagated_clock [get_clocks clk]
 set_clock_transition $::env(TLA_SLEW) [get_clocks clk]
 set_input_transition $::env(TLA_SLEW) [get_ports $::env(TLA_RELATED)]
 if {$::env(TLA_RELATED) ne $::env(TLA_CLOCK)} {
-  set_input_delay 0 -clock clk [get_ports $::env(TLA_RELATED)]
+  if {$::env(TLA_INPUT_EDGE) eq "fall"} {
+    set_input_delay $::env(TLA_INPUT_DELAY) -clock clk -clock_fall [get_ports $::env(TLA_RELATED)]
+  } else {
+    set_input_delay $::env(TLA_INPUT_DELAY) -clock clk [get_ports $::env(TLA_RELATED)]
+  }
 }
 
 # Load the sink pins with set_load: OpenSTA takes a port's load from it, not from the SPEF's *L

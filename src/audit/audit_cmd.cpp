@@ -26,6 +26,7 @@
 #include "rc/spef.hpp"
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -34,25 +35,6 @@ namespace fs = std::filesystem;
 using namespace tla;
 
 namespace {
-
-po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
-  if (vm.count("help")) {
-    std::cout << usage << "\n" << opts;
-    std::exit(0);
-  }
-  po::notify(vm);
-  return vm;
-}
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
@@ -145,7 +127,7 @@ int cmd_audit(int argc, char** argv) {
       "sta-script", po::value<std::string>()->default_value("sta/audit_tree.tcl"), "OpenSTA script of P2")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs and OpenSTA sessions (0: the cores)")(
       "max-points", po::value<long>()->default_value(40000), "time points an ngspice run may take");
-  const auto vm = parse(argc, argv, o,
+  const auto vm = parse_options(argc, argv, o,
                         "Drives every tree from every characterised cell, arc and output edge at each slew, and writes each "
                         "predictor's arrival at every sink against ngspice's into findings.csv.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
@@ -255,6 +237,7 @@ int cmd_audit(int argc, char** argv) {
           s.related = ca.arc->related_pin;
           s.driver = audit::sta_driver(ca.arc->pin);
           s.slew_ps = slew;
+          s.data = audit::launch(*ca.cell, *ca.arc, true);
           pins[job.key] = {s.driver};
           for (int k : v.tree.sinks()) {
             s.sinks.push_back(v.tree.nodes[k].name);
@@ -280,7 +263,7 @@ int cmd_audit(int argc, char** argv) {
           const double transition = std::max(ca.timing.rise_transition.lookup(slew, v.tree.c_total_ff()),
                                              ca.timing.fall_transition.lookup(slew, v.tree.c_total_ff()));
           const double load = audit::settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
-          const auto plan = audit::delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load),
+          const auto plan = audit::delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
                                                      audit::kSettleTimeConstants * v.td_max_ps);
           chr::RunSpec spec;
           spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
@@ -336,7 +319,7 @@ int cmd_audit(int argc, char** argv) {
             for (size_t i = 0; i < sinks.size(); ++i)
               if (!slowest[i].first || e.sink_ps[i] > slowest[i].first->sink_ps[i]) slowest[i] = {&e, side.name};
           }
-          const char clock_edge = audit::clock_pin(*ca.cell, *ca.arc) == ca.arc->related_pin && !related_rise ? 'v' : '^';
+          const audit::Launch launched = audit::launch(*ca.cell, *ca.arc, related_rise);
           for (size_t i = 0; i < sinks.size(); ++i) {
             audit::Finding base;
             base.cell = ca.cell->name;
@@ -368,8 +351,8 @@ int cmd_audit(int argc, char** argv) {
               const auto& report = sta.at(key);
               f = base;
               f.predictor = audit::kPredictors.at(c + 1).name;
-              f.driver_ps = report.arrivals.at(audit::sta_driver(ca.arc->pin)).at(edge, clock_edge, key);
-              f.arrival_ps = report.arrivals.at(base.sink).at(edge, clock_edge, key);
+              f.driver_ps = report.arrivals.at(audit::sta_driver(ca.arc->pin)).at(edge, launched.clock_edge, key) - launched.delay_ps;
+              f.arrival_ps = report.arrivals.at(base.sink).at(edge, launched.clock_edge, key) - launched.delay_ps;
               findings.push_back(f);
             }
           }
@@ -400,7 +383,7 @@ int cmd_audit_report(int argc, char** argv) {
   o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value("build/audit/tt/findings.csv"), "the study's findings")(
       "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse(argc, argv, o, "Writes the study's report from findings.csv.");
+  const auto vm = parse_options(argc, argv, o, "Writes the study's report from findings.csv.");
   const auto findings = audit::read_findings(vm["findings"].as<std::string>());
   write_file_atomic(vm["out"].as<std::string>(), audit::audit_report(findings, vm["made-by"].as<std::string>()));
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";

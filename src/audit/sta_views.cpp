@@ -7,6 +7,7 @@
 #include <set>
 #include <sstream>
 
+#include "char/logic.hpp"
 #include "rc/spef.hpp"
 #include "spice/run.hpp"
 #include "util/csv.hpp"
@@ -17,6 +18,10 @@ namespace fs = std::filesystem;
 namespace tla::audit {
 
 const std::vector<std::string> kCalculators = {"dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi"};
+
+namespace {
+constexpr double kDataLaunchPs = 1000;
+}  // namespace
 
 std::string spef_driver(const std::string& out_pin) { return "u1:" + out_pin; }
 std::string sta_driver(const std::string& out_pin) { return "u1/" + out_pin; }
@@ -58,13 +63,22 @@ std::string clock_pin(const chr::Cell& cell, const chr::Arc& arc) {
   throw InputError(cell.name, 0, "no clock pin to define the session's clock on");
 }
 
+Launch launch(const chr::Cell& cell, const chr::Arc& arc, bool related_rise) {
+  const std::string clock = clock_pin(cell, arc);
+  if (clock == arc.related_pin) return {related_rise ? '^' : 'v', 0};
+  // A latch opens on the clock edge after which its enable holds
+  const bool opens_on_rise = cell.enable.empty() || chr::evaluate(cell.enable, {{clock, true}});
+  return {opens_on_rise ? '^' : 'v', kDataLaunchPs};
+}
+
 std::map<std::string, std::string> StaSession::environment() const {
   std::string sink_list, loads;
   for (const auto& s : sinks) sink_list += (sink_list.empty() ? "" : " ") + s;
   for (double c : pin_loads_ff) loads += (loads.empty() ? "" : " ") + format_number(c);
   return {{"TLA_CALCULATOR", calculator}, {"TLA_LIBERTY", liberty}, {"TLA_VERILOG", verilog}, {"TLA_TOP", top},
           {"TLA_NET", top},           {"TLA_SPEF", spef},       {"TLA_CLOCK", clock},       {"TLA_RELATED", related},
-          {"TLA_SLEW", format_number(slew_ps)}, {"TLA_DRIVER", driver}, {"TLA_SINKS", sink_list}, {"TLA_PIN_LOADS", loads}};
+          {"TLA_SLEW", format_number(slew_ps)}, {"TLA_DRIVER", driver}, {"TLA_SINKS", sink_list}, {"TLA_PIN_LOADS", loads},
+          {"TLA_INPUT_DELAY", format_number(data.delay_ps)}, {"TLA_INPUT_EDGE", data.clock_edge == 'v' ? "fall" : "rise"}};
 }
 
 std::string run_sta_session(const StaSession& session, const std::string& script, const std::string& folder, const std::string& log_name) {

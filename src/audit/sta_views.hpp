@@ -26,10 +26,20 @@ std::string cell_verilog(const rc::Tree& tree, const chr::Cell& cell, const std:
 // The clock pin the session defines its clock on: the arc's related pin if it is a clock, else the cell's own.
 std::string clock_pin(const chr::Cell& cell, const chr::Arc& arc);
 
+// How a session launches the arc's related pin. A clock pin moves at the clock's own edge (^ at 0 ps, v at
+// 5000 ps). A latch's data pin moves 1000 ps after the edge that opens the latch, by set_input_delay, so that the
+// opening edge's own arrival at Q (about 50 ps after it) stays under the data's and cannot stand in for it.
+struct Launch {
+  char clock_edge = '^';  // the clock edge that OpenSTA labels the arrivals with
+  double delay_ps = 0;    // the related pin's move after that edge
+};
+Launch launch(const chr::Cell& cell, const chr::Arc& arc, bool related_rise);
+
 // What sta/audit_tree.tcl reads from its environment.
 struct StaSession {
   std::string liberty, verilog, spef, top, calculator, clock, related, driver;
   double slew_ps = 0;
+  Launch data;  // the related pin's launch when it is not the clock
   std::vector<std::string> sinks;
   std::vector<double> pin_loads_ff;
   std::map<std::string, std::string> environment() const;

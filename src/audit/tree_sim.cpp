@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <set>
 #include <sstream>
 
 #include "rc/spice_rc.hpp"
@@ -32,22 +31,17 @@ std::string wrapped(const std::string& head, const std::vector<std::string>& nod
 }  // namespace
 
 std::vector<std::string> sink_nodes(const rc::Tree& tree) {
+  const auto nodes = rc::spice_nodes(tree);
   std::vector<std::string> out;
-  std::set<std::string> seen;
-  for (int s : tree.sinks()) {
-    std::string node = "sink_" + rc::spice_node(tree, s);
-    std::string key = node;
-    for (auto& c : key) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    if (!seen.insert(key).second) throw InputError(tree.name, 0, "two sinks fall on SPICE node " + node);
-    out.push_back(node);
-  }
+  for (int s : tree.sinks()) out.push_back("sink_" + nodes[s]);
   if (out.empty()) throw InputError(tree.name, 0, "the tree has no sink");
   return out;
 }
 
 std::string tree_subckt(const rc::Tree& tree) {
-  std::vector<std::string> ports = {rc::spice_node(tree, 0)};
-  for (int s : tree.sinks()) ports.push_back(rc::spice_node(tree, s));
+  const auto nodes = rc::spice_nodes(tree);
+  std::vector<std::string> ports = {nodes[0]};
+  for (int s : tree.sinks()) ports.push_back(nodes[s]);
   std::string body = rc::write_spice(tree, "as tla audit reads it from the SPEF that OpenSTA reads");
   return wrapped(".subckt rc_tree", ports, "") + "\n" + body + ".ends rc_tree";
 }
@@ -65,35 +59,26 @@ double settle_load_ff(double c_total_ff, double transition_ps, double td_max_ps)
   return high;
 }
 
-chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double delay_ps) {
-  if (!(delay_ps > 0)) return plan;
-  const double first = plan.events[0].t_ps;
-
-  // Find the start of the last ramp on any input before the first measured edge
-  double cut = -1;
-  for (const auto& [pin, w] : plan.inputs)
-    for (size_t i = 0; i + 1 < w.points.size(); ++i)
-      if (w.points[i].first < first && w.points[i + 1].second != w.points[i].second) cut = std::max(cut, w.points[i].first);
-  if (cut < 0) throw InputError(plan.cell, 0, plan.arc + ": no input edge before the first measured edge to hold the inputs at");
-
+chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double cut_ps, double delay_ps) {
+  if (!(cut_ps < plan.events[0].t_ps)) throw InputError(plan.cell, 0, plan.arc + ": the hold comes after the first measured edge");
   chr::ArcPlan out = plan;
+  if (!(delay_ps > 0)) return out;
   for (auto& [pin, w] : out.inputs) {
     chr::Waveform held;
     for (size_t i = 0; i < w.points.size(); ++i) {
       const auto& [t, level] = w.points[i];
-      if (t <= cut) {
+      if (t <= cut_ps) {
         held.points.push_back(w.points[i]);
         continue;
       }
-      if (held.points.empty()) throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " starts after the first edge");
-      if (held.points.back().first < cut) {
+      if (held.points.empty()) throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " starts after the hold");
+      if (held.points.back().first < cut_ps) {
         // Hold the level at the cut; a ramp through it would be stretched
-        const auto& before = w.points[i - 1];
-        if (before.second != level)
-          throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " is in a ramp at " + format_number(cut) + " ps");
-        held.points.emplace_back(cut, before.second);
+        if (held.points.back().second != level)
+          throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " is in a ramp at " + format_number(cut_ps) + " ps");
+        held.points.emplace_back(cut_ps, level);
       }
-      if (held.points.back().first == cut) held.points.emplace_back(cut + delay_ps, held.points.back().second);
+      if (held.points.back().first == cut_ps) held.points.emplace_back(cut_ps + delay_ps, held.points.back().second);
       held.points.emplace_back(t + delay_ps, level);
     }
     w = held;

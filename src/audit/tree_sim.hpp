@@ -12,7 +12,7 @@ namespace tla::audit {
 // The tree as a subckt rc_tree whose ports are the driver node and then the sinks, in tree.sinks() order.
 std::string tree_subckt(const rc::Tree& tree);
 
-// The deck node of each sink (sink_ and the sink's SPICE node); two sinks on one node are refused.
+// The deck node of each sink: sink_ and the sink's SPICE node (rc::spice_nodes, which refuses two nodes on one).
 std::vector<std::string> sink_nodes(const rc::Tree& tree);
 
 // A sink is taken as settled after this many times the tree's largest T_D.
@@ -24,11 +24,11 @@ constexpr double kSettleTimeConstants = 6;
 // within 2% of its rail before the next edge.
 double settle_load_ff(double c_total_ff, double transition_ps, double td_max_ps);
 
-// The plan with every input held for delay_ps at the start of the last edge before the first measured edge (the
-// capture pin's move, after the clocked write), so that a slow tree is back at its rail after the glitch that the
-// write and the start from a set state leave on the output: 10 mV left on a sink of unbal_17_s3 moved its arrival
-// by 5.5 ps. An input in the middle of a ramp at that instant is an InputError.
-chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double delay_ps);
+// The plan with every input held for delay_ps at cut_ps, after the clocked write and before the first measured
+// edge (chr::written_by_ps()), so that a slow tree is back at its rail after the glitch that the write and the
+// start from a set state leave on the output: 10 mV left on a sink of unbal_17_s3 moved its arrival by 5.5 ps.
+// An input in a ramp at cut_ps, or a cut at or after the first measured edge, is an InputError.
+chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double cut_ps, double delay_ps);
 
 // Step control of a tree's run. A tree whose T_D,max is under 100 ps runs with the characteriser's largest step
 // of 2 ps throughout. A slower tree's tail would take too many points at 2 ps, and a larger largest step alone

@@ -13,11 +13,13 @@
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
+#include "char/groups.hpp"
 #include "char/kit.hpp"
 #include "char/runner.hpp"
 #include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "util/csv.hpp"
+#include "util/cli.hpp"
 #include "util/error.hpp"
 
 namespace po = boost::program_options;
@@ -32,25 +34,6 @@ constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
 constexpr int kRefineRounds = 2;
 constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
 constexpr double kPinCapSlewPs = 20;
-
-po::variables_map parse(int argc, char** argv, const po::options_description& opts, const std::string& usage) {
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
-  if (vm.count("help")) {
-    std::cout << usage << "\n" << opts;
-    std::exit(0);
-  }
-  po::notify(vm);
-  return vm;
-}
-
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
 
 std::string corner_models(const std::string& corner) {
   std::string upper = corner;
@@ -98,14 +81,14 @@ int cmd_intake(int argc, char** argv) {
       "the shipped library whose header is read (no table is read)")(
       "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
       "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof");
-  const auto vm = parse(argc, argv, o,
+  const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   const std::string netlist_path = chr::expand_env(cat.netlist, cat.path);
-  const std::string netlist = slurp(netlist_path);
+  const std::string netlist = read_text_file(netlist_path);
   const auto ports = chr::subckt_ports(netlist);
   fs::create_directories(out);
 
@@ -165,7 +148,7 @@ int cmd_intake(int argc, char** argv) {
 
   // Area
   const std::string lef_path = chr::expand_env(vm["lef"].as<std::string>(), "lef");
-  const std::string lef = slurp(lef_path);
+  const std::string lef = read_text_file(lef_path);
   std::map<std::string, double> area;
   for (const auto& name : present) area[name] = chr::lef_area(lef, lef_path, name);
   chr::write_header_json(out + "/header.json", header, area);
@@ -183,10 +166,13 @@ int cmd_char(int argc, char** argv) {
       "deck", po::value<std::string>()->default_value("decks/arc_delay.sp"), "arc deck template")(
       "pin-cap-deck", po::value<std::string>()->default_value("decks/pin_cap.sp"), "pin capacitance deck template")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores)")(
-      "max-points", po::value<long>()->default_value(20000), "time points a run may take");
-  const auto vm = parse(argc, argv, o,
+      "max-points", po::value<long>()->default_value(20000), "time points a run may take")(
+      "plan", po::value<std::string>(), "write the run folders and a job list (one ngspice command a line) to this file, run nothing")(
+      "collect", "read the planned run folders once their jobs have run, and go on as a local run would");
+  const auto vm = parse_options(argc, argv, o,
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
-                        "them, and its input pin capacitances.");
+                        "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
+                        "round of added points needs --plan and --collect again.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
@@ -199,6 +185,13 @@ int cmd_char(int argc, char** argv) {
   chr::RunLimits limits;
   limits.workers = vm["workers"].as<int>();
   limits.max_points = vm["max-points"].as<long>();
+  if (vm.count("plan") && vm.count("collect")) throw InputError("tla char", 0, "--plan and --collect go in separate runs");
+  if (vm.count("plan")) {
+    limits.mode = chr::RunMode::plan;
+    limits.jobs = vm["plan"].as<std::string>();
+    write_file_atomic(limits.jobs, "");
+  }
+  if (vm.count("collect")) limits.mode = chr::RunMode::collect;
 
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
@@ -251,6 +244,7 @@ int cmd_char(int argc, char** argv) {
             specs.push_back(spec);
           }
         const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
+        if (limits.mode == chr::RunMode::plan) break;
         std::vector<chr::Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
           const auto r = chr::arc_result(results.at(id), plan, th);
@@ -291,6 +285,7 @@ int cmd_char(int argc, char** argv) {
       cap_specs.push_back(spec);
     }
     const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
+    if (limits.mode == chr::RunMode::plan) continue;
     std::vector<chr::PinCap> caps;
     for (const auto& pin : cell.inputs()) {
       const auto& f = cap_results.at("pin_cap_" + pin);
@@ -336,6 +331,7 @@ int cmd_char(int argc, char** argv) {
     std::cout << "char " << name << ": " << count.run << " runs (" << count.reused << " reused) in " << format_number(std::round(seconds * 10) / 10)
               << " s on " << workers << " workers, ngspice CPU " << format_number(std::round(cpu * 10) / 10) << " s\n";
   }
+  if (limits.mode == chr::RunMode::plan) std::cout << "planned: run each line of " << limits.jobs << ", then tla char --collect\n";
   return failed ? 1 : 0;
 }
 
@@ -346,7 +342,7 @@ int cmd_liberty(int argc, char** argv) {
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
-  const auto vm = parse(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
+  const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::map<std::string, double> area;
@@ -379,28 +375,12 @@ int cmd_liberty(int argc, char** argv) {
     lib.temperature = header.number("nom_temperature");
     lib.process = header.number("nom_process");
 
-    liberty::Cell lc;
-    lc.name = name;
+    liberty::Cell lc = chr::liberty_cell(cell);
     if (!area.count(name)) throw InputError(header.path, 0, "no area of " + name);
     lc.area = area.at(name);
-    for (const auto& p : cell.pg_pins) lc.pg_pins.emplace_back(p.name, p.pg_type);
-    if (cell.group == "ff") {
-      lc.storage_group = "ff (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
-      lc.storage_attributes = {{"clocked_on", cell.clocked_on}, {"next_state", cell.next_state}};
-    } else if (cell.group == "latch") {
-      lc.storage_group = "latch (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
-      lc.storage_attributes = {{"enable", cell.enable}, {"data_in", cell.data_in}};
-    } else {
-      lc.clock_gating_integrated_cell = cell.clock_gating_integrated_cell;
-    }
-    for (const auto& p : cell.pins) {
-      liberty::Pin lp;
-      lp.name = p.name;
-      lp.direction = p.direction;
-      lp.clock = p.clock;
-      lp.function = p.function;
-      lp.state_function = p.state_function;
-      for (const auto& [flag, on] : p.flags) lp.flags.emplace_back(flag, on ? "true" : "false");
+    for (auto& lp : lc.pins) {
+      if (lp.direction == "internal") continue;
+      const auto& p = cell.pin(lp.name);
       if (p.direction == "input") {
         bool found = false;
         for (const auto& c : caps)
@@ -441,7 +421,6 @@ int cmd_liberty(int argc, char** argv) {
           lp.timings.push_back(t);
         }
       }
-      lc.pins.push_back(lp);
     }
     lib.cells.push_back(lc);
     const std::string path = vm["out"].as<std::string>() + "/" + corner + "/" + name + ".lib";
@@ -457,7 +436,7 @@ int cmd_char_report(int argc, char** argv) {
   o.add_options()("char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
+  const auto vm = parse_options(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::ostringstream md;

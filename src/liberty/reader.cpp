@@ -29,6 +29,12 @@ class Lexer {
     if (c == '"') {
       t.kind = Token::kString;
       for (++pos_; pos_ < text_.size() && text_[pos_] != '"'; ++pos_) {
+        // A backslash at the end of a line continues the string (a statetable's table)
+        if (text_[pos_] == '\\' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '\n') {
+          ++line_;
+          ++pos_;
+          continue;
+        }
         if (text_[pos_] == '\n') throw InputError(file_, t.line, "a string runs past the end of its line");
         t.text += text_[pos_];
       }

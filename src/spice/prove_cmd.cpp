@@ -8,6 +8,7 @@
 #include <map>
 #include <sstream>
 
+#include "rc/spice_rc.hpp"
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 #include "spice/proof.hpp"
@@ -41,14 +42,6 @@ struct Session {
   long points_max = 0;
 };
 
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot read the file");
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
 // Writes one step deck a tree and the session deck into folder, runs ngspice once over them and parses
 // its log. Each row names the deck it came from, relative to deck_base.
 Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<spice::TreeRequest>& requests,
@@ -58,8 +51,10 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
   std::string names;
   for (const auto& r : requests) {
     const TreeInput& in = inputs.at(r.tree);
+    std::vector<std::string> nodes;
+    for (const auto& sink : r.sinks) nodes.push_back(rc::spice_pin_node(sink));
     const std::string deck =
-        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, r.sinks, in.capacitors},
+        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
                               t.folder + "/rc_step.sp", t.folder + "/rc_stage.sp");
     write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
     deck_sha256[r.tree] = sha256_hex(deck);
@@ -135,7 +130,7 @@ int cmd_prove(int argc, char** argv) {
     // ngspice ends the whole session on a missing include, so every file is looked for first.
     if (!fs::exists(in.sp_path)) throw InputError(in.sp_path, 0, "no SPICE netlist for tree " + tree);
     if (!(in.td_min_ps > 0)) throw InputError(elmore_path, 0, "tree " + tree + " has a sink with T_D <= 0");
-    const std::string text = slurp(in.sp_path);
+    const std::string text = read_text_file(in.sp_path);
     in.sp_sha256 = sha256_hex(text);
     in.capacitors = spice::scan_capacitors(text);
   }

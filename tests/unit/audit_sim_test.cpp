@@ -49,8 +49,8 @@ std::vector<std::string> committed_trees() {
 
 // The views of one tree for one cell, written into folder, and the session that reads them.
 audit::StaSession session(const std::string& folder, const chr::Cell& cell, const rc::Tree& tree, const std::string& calculator,
-                          double slew) {
-  const auto& arc = cell.arcs.at(0);
+                          double slew, size_t arc_index = 0) {
+  const auto& arc = cell.arcs.at(arc_index);
   audit::StaSession s;
   s.liberty = test::source_dir() + "/liberty/tt/" + cell.name + ".lib";
   s.verilog = folder + "/" + tree.name + ".v";
@@ -63,6 +63,7 @@ audit::StaSession session(const std::string& folder, const chr::Cell& cell, cons
   s.related = arc.related_pin;
   s.driver = audit::sta_driver(arc.pin);
   s.slew_ps = slew;
+  s.data = audit::launch(cell, arc, true);
   for (int k : tree.sinks()) {
     s.sinks.push_back(tree.nodes[k].name);
     s.pin_loads_ff.push_back(tree.nodes[k].c_pin_ff);
@@ -93,6 +94,33 @@ TEST(AuditSim, LumpedCapAgreesWithP1) {
       const double p1 = audit::predict_p1(timing, edge, slew, tree.c_total_ff(), 0).driver_ps;
       std::cout << slew << " ps " << edge << ": OpenSTA lumped_cap " << sta << " ps, P1's driver part " << p1 << " ps\n";
       EXPECT_NEAR(sta, p1, 1e-4);
+    }
+  }
+}
+
+// A latch's D to Q arc, launched 1000 ps after the opening edge (rising for DHLx2, falling for DLLx1): OpenSTA's
+// lumped_cap arrival at Q is the D to Q table at C_total, not the opening edge's CLK to Q. The arrival reads about
+// 6270 ps for DLLx1, where OpenSTA's single precision steps by 0.0005 ps.
+TEST(AuditSim, LatchDataArcIsTimedThroughD) {
+  test::ScratchDir dir("latch");
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto tree = committed("unbal_17_s3");
+  for (const char* name : {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
+    const auto& cell = cat.cell(name);
+    const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/" + std::string(name) + ".lib");
+    const size_t d_q = cell.arcs.at(1).related_pin == "D" ? 1 : 0;
+    ASSERT_EQ(cell.arcs.at(d_q).key(), "D-Q");
+    const auto& timing = liberty::find_timing(lib, name, "Q", "D");
+    const auto& clock_timing = liberty::find_timing(lib, name, "Q", "CLK");
+    const auto s = session(dir.path, cell, tree, "lumped_cap", 80, d_q);
+    const std::string log = std::string(name) + ".log";
+    const auto report = audit::read_sta_log(audit::run_sta_session(s, script(), dir.path, log), log, {s.driver});
+    for (const char* edge : {"rise", "fall"}) {
+      const double sta = report.arrivals.at(s.driver).at(edge, s.data.clock_edge, log) - s.data.delay_ps;
+      const double p1 = audit::predict_p1(timing, edge, 80, tree.c_total_ff(), 0).driver_ps;
+      std::cout << name << " " << edge << ": OpenSTA " << sta << " ps, D to Q table " << p1 << " ps, CLK to Q table "
+                << audit::predict_p1(clock_timing, edge, 80, tree.c_total_ff(), 0).driver_ps << " ps\n";
+      EXPECT_NEAR(sta, p1, 1e-3);
     }
   }
 }
@@ -148,7 +176,7 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   for (const auto& d : rc::elmore(tree)) td_max = std::max(td_max, d.td_ps);
   const auto plan = audit::delay_first_event(
       chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], th, 80, audit::settle_load_ff(tree.c_total_ff(), 0, td_max)),
-      audit::kSettleTimeConstants * td_max);
+      chr::written_by_ps(), audit::kSettleTimeConstants * td_max);
   const auto pacing = audit::tree_pacing(plan, td_max, chr::settle_ps(tree.c_total_ff()));
   ASSERT_FALSE(pacing.windows.empty());
   chr::RunSpec spec;

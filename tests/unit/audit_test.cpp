@@ -152,6 +152,26 @@ TEST(AuditViews, VerilogNamesTheCellAndEverySink) {
   EXPECT_EQ(audit::clock_pin(cell, cell.arcs[0]), "CLK");
 }
 
+// A clock pin launches at its own edge; a latch's data pin 1000 ps after the edge that opens the latch.
+TEST(AuditViews, LaunchOfEachRelatedPin) {
+  const auto cat = catalogue();
+  const auto check = [&](const std::string& cell, const std::string& related, bool rise, char edge, double delay) {
+    for (const auto& arc : cat.cell(cell).arcs)
+      if (arc.related_pin == related) {
+        const auto l = audit::launch(cat.cell(cell), arc, rise);
+        EXPECT_EQ(l.clock_edge, edge) << cell << " " << arc.key();
+        EXPECT_DOUBLE_EQ(l.delay_ps, delay) << cell << " " << arc.key();
+        return;
+      }
+    ADD_FAILURE() << cell << " has no arc from " << related;
+  };
+  check("DFFHQNx2_ASAP7_75t_R", "CLK", true, '^', 0);
+  check("DFFLQx4_ASAP7_75t_R", "CLK", false, 'v', 0);
+  check("ICGx3_ASAP7_75t_R", "CLK", false, 'v', 0);
+  check("DHLx2_ASAP7_75t_R", "D", false, '^', 1000);
+  check("DLLx1_ASAP7_75t_R", "D", true, 'v', 1000);
+}
+
 namespace {
 
 const std::string kLog =
@@ -254,7 +274,7 @@ TEST(AuditTreeDeck, FillsTheArcDeckWithTheTree) {
   const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
   const std::string deck = audit::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, thresholds(),
                                             "models.pm", "cell.sp", audit::tree_pacing(plan, 1, 100), tree);
-  EXPECT_NE(deck.find(".subckt rc_tree u1_QN s1 s2"), std::string::npos);
+  EXPECT_NE(deck.find(".subckt rc_tree in s1 s2"), std::string::npos);
   EXPECT_NE(deck.find("Xtree QN sink_s1 sink_s2 rc_tree"), std::string::npos);
   EXPECT_NE(deck.find("R7 n6 s1 12.5311"), std::string::npos);
   EXPECT_NE(deck.find("Cl_s2 s2 0 2f"), std::string::npos);
@@ -293,6 +313,39 @@ TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
   EXPECT_NE(deck.find(" 0 2.01p uic"), std::string::npos);
 }
 
+// The inputs hold still at the cut: the write before it is untouched, everything after moves by the delay, and
+// no ramp is stretched.
+TEST(AuditTreeDeck, HoldsTheInputsBeforeTheFirstEdge) {
+  const auto cat = catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 10);
+  const double cut = chr::written_by_ps();
+  const auto held = audit::delay_first_event(plan, cut, 2500);
+  EXPECT_DOUBLE_EQ(held.events[0].t_ps, plan.events[0].t_ps + 2500);
+  EXPECT_DOUBLE_EQ(held.events[1].end_ps, plan.events[1].end_ps + 2500);
+  EXPECT_DOUBLE_EQ(held.tstop_ps, plan.tstop_ps + 2500);
+  for (const auto& [pin, w] : plan.inputs) {
+    const auto& h = held.inputs.at(pin).points;
+    // Each ramp of the plan appears once, before the cut as it was and after it 2500 ps later
+    std::vector<std::pair<double, double>> ramps, moved;
+    for (size_t i = 0; i + 1 < w.points.size(); ++i)
+      if (w.points[i].second != w.points[i + 1].second)
+        ramps.emplace_back(w.points[i].first + (w.points[i].first < cut ? 0 : 2500), w.points[i + 1].first - w.points[i].first);
+    for (size_t i = 0; i + 1 < h.size(); ++i) {
+      EXPECT_LT(h[i].first, h[i + 1].first) << pin;
+      if (h[i].second != h[i + 1].second) moved.emplace_back(h[i].first, h[i + 1].first - h[i].first);
+    }
+    ASSERT_EQ(moved.size(), ramps.size()) << pin;
+    for (size_t i = 0; i < ramps.size(); ++i) {
+      EXPECT_NEAR(moved[i].first, ramps[i].first, 1e-9) << pin;
+      EXPECT_NEAR(moved[i].second, ramps[i].second, 1e-9) << pin;
+    }
+  }
+  // Inside the write's first clock ramp (20 to 30 ps), and at the first measured edge
+  EXPECT_THROW(audit::delay_first_event(plan, 25, 100), InputError);
+  EXPECT_THROW(audit::delay_first_event(plan, plan.events[0].t_ps, 100), InputError);
+}
+
 TEST(AuditTreeDeck, SettlesTheSlowestSink) {
   // The allowance covers what C_total needs plus six T_D,max, and not much more
   const double load = audit::settle_load_ff(50, 100, 1000);
@@ -329,11 +382,13 @@ TEST(AuditTreeResult, ReadsEverySinkAndRefusesAnUnsettledOne) {
   EXPECT_THROW(audit::tree_result(f, plan, thresholds(), tree), RunError);
 }
 
-TEST(AuditTreeDeck, RefusesTwoSinksOnOneNode) {
+// A sink whose name is no SPICE node keeps the proof's escaped node behind sink_.
+TEST(AuditTreeDeck, NamesEachSinkByItsSpiceNode) {
   auto tree = test::with_driver("t");
-  test::add(tree, "a.b", 0, 10, 1, 1, true);
-  test::add(tree, "a_b", 0, 10, 1, 1, true);
-  EXPECT_THROW(audit::sink_nodes(tree), InputError);
+  test::add(tree, "s[1]", 0, 10, 1, 1, true);
+  test::add(tree, "s1", 0, 10, 1, 1, true);
+  EXPECT_EQ(audit::sink_nodes(tree), (std::vector<std::string>{"sink_p__s_5b1_5d", "sink_s1"}));
+  EXPECT_NE(audit::tree_subckt(tree).find(".subckt rc_tree in p__s_5b1_5d s1"), std::string::npos);
 }
 
 // Sign and part with unequal parts in both orders, and with parts of opposite sign.

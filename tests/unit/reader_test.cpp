@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 
 #include "liberty/reader.hpp"
 #include "scratch_dir.hpp"
@@ -105,11 +106,14 @@ TEST(LibertyReader, ReadsBackWhatTheWriterWrote) {
 }
 
 TEST(LibertyReader, ReadsTheCommittedLibraries) {
-  for (const char* cell : {"DFFHQNx2_ASAP7_75t_R", "DFFLQx4_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"}) {
-    const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/" + std::string(cell) + ".lib");
+  // Every committed library: the latches carry two arcs to Q, the clock gate a statetable continued over lines
+  const std::map<std::string, size_t> arcs = {{"DFFHQNx2_ASAP7_75t_R", 1}, {"DFFLQx4_ASAP7_75t_R", 1}, {"SDFHx1_ASAP7_75t_R", 1},
+                                              {"DHLx2_ASAP7_75t_R", 2},    {"DLLx1_ASAP7_75t_R", 2},   {"ICGx3_ASAP7_75t_R", 1}};
+  for (const auto& [cell, count] : arcs) {
+    const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/" + cell + ".lib");
     ASSERT_EQ(lib.cells.size(), 1u);
     EXPECT_EQ(lib.cells[0].name, cell);
-    EXPECT_EQ(lib.cells[0].pins.back().timings.size(), 1u) << cell;
+    EXPECT_EQ(lib.cells[0].pins.back().timings.size(), count) << cell;
   }
   // DFFHQNx2 cell_rise at 10 ps and 2.88 fF, as the file writes it
   const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/DFFHQNx2_ASAP7_75t_R.lib");

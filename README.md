@@ -2,7 +2,7 @@
 
 Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
 off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
-against ngspice, characterises ASAP7 sequential cells into Liberty and (in later releases) drives every tree from
+against ngspice, characterises ASAP7 sequential cells into Liberty and (as the study lands) drives every tree from
 every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
 where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
 
@@ -10,8 +10,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
                    # the cells characterised into Liberty, and every cell driving every tree (the study)
-    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, report, the cells
-                   # characterised afresh, the study's fixed sample, signoff runs
+    make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
+                   # the cells characterised afresh, the study's fixed sample, signoff runs
 
 `bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
 `make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
@@ -36,38 +36,89 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
 | `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
+| `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
+| `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
-| `tla bench` | nodes per second of the engine on a generated tree of one million nodes |
+| `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
+| `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
-| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv |
+| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
 | `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 | `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
 | `tla audit` | build/audit/tt/CELL/TREE/: the tree's SPEF and Verilog for the cell, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv |
 | `tla audit-report` | build/report/audit.md from findings.csv (committed copy: reports/audit-tt.md, by `make audit-reports`) |
+
+## The proof and its limits
+
+`tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
+the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
+of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
+reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
+(`tla spice`) simulates what the reader made of it, so it does not test the reader.
+
+## SDF
+
+`make sdf` writes one SDF per tree and checks it. Each sink gets an INTERCONNECT from the driver pin with T_D
+as its rise and fall value, not ln(2)·T_D, because only T_D is bounded below by the step-drive t50. OpenSTA reads
+every SDF in a session of its own (sta/read_sdf.tcl, with the tree's Verilog and no SPEF), because an annotated
+INTERCONNECT replaces the wire delay that OpenSTA would otherwise calculate. `tla check sdf` then holds every
+value (rise and fall, min, typ and max) at or above the sink's t50 and within 1% of its m1 from
+build/proof/measured.csv, and holds the delay that OpenSTA reports on each driver-to-sink arc equal to the file's.
+A miss names the tree and sink, for example `miss sdf_m1 chain_12/s1:`. A missing or garbled SDF, log or
+measurement, or a stale proof row, fails the check with exit code 2.
+
+The committed trees drive from a port (in). For a tree driven by a cell, pass the cell's output pin (u1:QN,
+u1:Q or u1:GCLK) as the driver to both rc::write_spef and audit::write_sdf, and the SDF names it u1/QN.
 
 ## Cells
 
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
-the Liberty writer for every cell the catalogue marks as characterised (DFFHQNx2, DFFLQx4 and SDFHx1 now), and
-writes build/report/char.md with each cell's runs, wall time and ngspice CPU time; `make libraries` copies the
-libraries to liberty/tt and the report to reports/char-tt.md. CI characterises a fixed sample afresh, one cell a
-group (DFFHQNx2 for the flip-flops, `make lib-sample`), holds it equal to its committed library, and judges every
-committed library. The cells not characterised yet are listed in signoff/pending.
+the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
+latches DHLx2 and DLLx1, and the clock gate ICGx3), and writes build/report/char.md with each cell's runs, wall
+time and ngspice CPU time; `make libraries` copies the libraries to liberty/tt and the report to
+reports/char-tt.md. CI characterises a fixed sample afresh, one cell a group (DFFHQNx2 for the flip-flops, DHLx2
+for the latches and ICGx3 for the clock gate, `make lib-sample`), holds it equal to its committed library, and
+judges every committed library.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
-and one transient measures both output edges. The input is a straight ramp whose 10-90% time, by the shipped
-header's thresholds and slew derate, is the index_1 value. index_1 runs from 5 to 320 ps and index_2 from
-max_capacitance/64 to max_capacitance, in x2 steps. Every midpoint of the grid is simulated too, and where the
-table misses it by more than 2.5% and 1 ps, the grid gets that point (at most two rounds). Pin capacitance is
-charge over swing on a 20 ps ramp. ngspice runs with one thread, one run folder per worker, and a rerun skips
-the folders whose deck and inputs are unchanged. A run over 20,000 time points fails.
+and one transient measures both output edges. The decks differ by arc:
+
+| arc | set state | measured edges |
+|---|---|---|
+| flop CLK to QN or Q | the clock pulsed once with the capture pin at the value that leaves the output low | the capture pin moves, then the active clock edge; twice, once for each output edge |
+| latch CLK to Q | the latch opened and closed once, so it is closed with Q low | D moves while the latch is closed, so that the opening edge moves Q; twice |
+| latch D to Q | the latch opened at the write and left open | D rises 370 ps after the opening edge has ended and falls once Q has settled, so the opening edge never sets the delay |
+| clock gate CLK to GCLK | ENA and SE held at a side state, which the internal latch takes while CLK is low before the first edge | CLK rises and falls |
+
+The clock gate's table is the slowest of the three side states that let the clock through (ENA1_SE0, ENA0_SE1,
+ENA1_SE1). Its library carries the internal latch as a statetable over CLK, ENA and SE and an internal pin IQ,
+with GCLK's state_function "CLK & IQ".
+
+The input is a straight ramp whose 10-90% time, by the shipped header's thresholds and slew derate, is the index_1
+value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_capacitance, in x2 steps. Every
+midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
+that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
+state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
+the folders whose deck and inputs are unchanged instead of running them again. A run over 20,000 time points
+fails.
+
+To spread the runs over many hosts that share the file system, run `tla char --plan jobs.txt`: it writes each
+run folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a
+line in jobs.txt. Run the lines with GNU parallel (`parallel --sshloginfile HOSTS < jobs.txt`) or a job array,
+then `tla char --collect`, which refuses a folder whose deck or inputs changed since it was planned. Where the
+between-point check adds points, plan and collect once more.
 
 signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
 against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
 build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
 the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
 high and SI capturing (D at 0 and at 1).
+
+`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
+on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
+read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
 
 ## Cells driving trees (the study)
 
@@ -84,6 +135,8 @@ simulates it:
 | P3 (ngspice) | the prepared cell netlist driving the tree's R and C and the sink pin capacitors, on the characteriser's stimulus from a set state; the slowest side state of the arc at each sink |
 
 Each OpenSTA session reads one tree at one slew with one calculator, set before read_spef, and reads no SDF.
+The clock is defined on the cell's clock pin. A latch's D to Q arc is launched by set_input_delay 1000 ps after
+the edge that opens the latch, so that the arrival OpenSTA gives at Q is the data's and not the opening edge's.
 Because OpenSTA takes a port's load from set_load and not from the SPEF's *L, the sink pin capacitances are set
 with set_load -pin_load, and every session's total load is held to the tree's C_total. The SPEF that OpenSTA
 reads is read back by tla and held to the committed tree, and ngspice simulates that same tree.
