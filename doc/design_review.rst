@@ -156,6 +156,7 @@ so and names its line in signoff/pending.
      - The whole study's time did not follow from its basis.
      - low
      - 2,080 runs at 1 s on two cores is 18 minutes.
-     - Measured with the three characterised flip-flops (480 ngspice runs, six arc side states): `make audit-study`
-       at commit 12ff2c7 took 11.6 minutes on two workers, 1,350 s of ngspice CPU (reports/audit-tt.md names the
-       run). CI's sample runs in `make check` as the step audit-sample.
+     - Measured on all six cells (1,040 ngspice runs over 13 arc side states, 40 trees and two slews, and 1,920
+       OpenSTA sessions): `make audit-study` at commit d06cd09 took 17.5 minutes on two workers, 2,076 s of
+       ngspice CPU (reports/audit-tt.md names the run). CI's sample (143 runs) took 4.1 minutes as the step
+       audit-sample of `make check`.

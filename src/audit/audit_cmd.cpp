@@ -46,8 +46,8 @@ std::string corner_models(const std::string& corner) {
 
 std::string spiceinit() { return "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
 
-// One tree as the study uses it: the committed tree, the same tree rewritten for a cell's output pin, and its
-// Elmore delays
+// A tree as one cell drives it: read back from the SPEF rewritten for the cell's output pin, with its Elmore
+// delays and the paths of its views
 struct CellTree {
   rc::Tree tree;
   std::vector<rc::SinkDelay> delays;
