@@ -10,7 +10,8 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read paths paths-figures libraries audit check signoff-elmore signoff-seq signoff-paths
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read paths paths-figures libraries \
+  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths
 
 build:
 	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
@@ -94,7 +95,26 @@ paths-figures: build
 	$(TLA) paths map
 	$(TLA) paths run --workers $(JOBS) || [ $$? -eq 1 ]
 
-audit: report lib
+# The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
+# 80 ps; P1, P2 (OpenSTA) and P3 (ngspice) at every sink into findings.csv, and the report. It gates nothing: a
+# predictor's miss is a finding, while a sink that cannot be simulated or measured fails the step.
+audit-study: build
+	$(TLA) intake
+	$(TLA) audit --workers $(JOBS)
+	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
+	  --made-by "Made by \`make audit-study\` (tla audit --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
+
+# CI's fixed sample of the study: every cell and arc, two trees a family (rc1 is the single family's one tree),
+# one slew.
+AUDIT_SAMPLE_TREES := chain_05 chain_40 bal2_15 bal3_40 unbal_17_s3 unbal_32_n3 wide_40_w1 wide_300_w2 shield_13_h1 shield_22_h2 rc1
+AUDIT_SAMPLE_SLEW := 80
+audit-sample: build
+	$(TLA) intake
+	$(TLA) audit --workers $(JOBS) --slew $(AUDIT_SAMPLE_SLEW) $(addprefix --tree ,$(AUDIT_SAMPLE_TREES)) --out $(BUILD)/audit-sample
+	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
+	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
+
+audit: report lib audit-study
 	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
 
 signoff-elmore: build
@@ -107,7 +127,8 @@ signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read signoff-elmore signoff-seq paths signoff-paths
+CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read audit-sample signoff-elmore signoff-seq paths \
+  signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
@@ -122,3 +143,8 @@ libraries: lib
 	@mkdir -p liberty/tt reports
 	cp $(BUILD)/lib/tt/*.lib liberty/tt/
 	cp $(BUILD)/report/char.md reports/char-tt.md
+
+# The committed study report: a copy of build/report/audit.md, which names the run that made it.
+audit-reports: audit-study
+	@mkdir -p reports
+	cp $(BUILD)/report/audit.md reports/audit-tt.md

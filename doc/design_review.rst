@@ -33,8 +33,9 @@ so and names its line in signoff/pending.
      - Committed trees are port-named; intake writes build/cells/tt/CELL.sp, the path that
        signoff/asap7_seq_r.toml names; corner names tt, ss, ff throughout.
      - `make sta-read` (every tree read with no warning); signoff's logic and arcs checks simulate
-       build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The per-cell SPEF rewrite comes with the study
-       (pending tla:audit:P2).
+       build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The study rewrites each tree's SPEF with *I u1:QN, u1:Q or
+       u1:GCLK: unit tests AuditViews.RewrittenSpefHoldsTheCommittedTrees and
+       AuditSim.EveryTreeReadWithNoWarningAndItsWholeLoad, and every OpenSTA session of `tla audit`.
    * - D4
      - The kit's block keeps W= on every device and calls PM_ subckts defined outside it, so ngspice stops.
      - high
@@ -91,8 +92,10 @@ so and names its line in signoff/pending.
      - A gate on the cell x tree study fails CI on the breaks that the study exists to report.
      - high
      - The study gates nothing; the libraries are gated on the timed paths of a small design.
-     - `make paths` (tla paths run) and signoff/paths.toml, every input port driven through a written cell in
-       both tools and every arrival measured from its input; unit tests Paths.TheTenPercentLimitJustInsideAndJustPast,
+     - `tla audit` writes misses as findings and fails only on a sink it cannot simulate or measure
+       (`make audit-sample` in CI, reports/audit-tt.md). The gate is `make paths` (tla paths run) with
+       signoff/paths.toml, every input port driven through a written cell in both tools and every arrival
+       measured from its input; unit tests Paths.TheTenPercentLimitJustInsideAndJustPast,
        Paths.TheTenPercentLimitFromTheSourceJustInsideAndJustPast and Paths.TheWorstPinIsPickedInEitherOrder.
        All 180 pins within 10%, the worst +5.22% at scan/CLK on clk_ff^ scan/CLK^ scan/QN^ q_scan^ at 10 ps
        (`make check` at b7dc754).
@@ -106,8 +109,9 @@ so and names its line in signoff/pending.
      - medium
      - read_sdf runs in a session of its own; no P2 session reads SDF.
      - sta/read_sdf.tcl reads Verilog and SDF only, one session in `make sdf`; unit tests
-       SdfCmd.EveryTreeIsReadByOpenStaAndHeldToTheProof and SdfLog.*. The P2 sessions come with the study
-       (pending tla:audit:P2).
+       SdfCmd.EveryTreeIsReadByOpenStaAndHeldToTheProof and SdfLog.*. Unit test
+       AuditStaLog.SessionScriptSetsTheCalculatorFirstAndReadsNoSdf holds the study's P2 script,
+       sta/audit_tree.tcl, free of read_sdf.
    * - E5
      - A gated miss outside CI's sample cannot fail CI.
      - high
@@ -162,4 +166,7 @@ so and names its line in signoff/pending.
      - The whole study's time did not follow from its basis.
      - low
      - 2,080 runs at 1 s on two cores is 18 minutes.
-     - Not built yet (pending tla:audit:P3).
+     - Measured on all six cells (1,040 ngspice runs over 13 arc side states, 40 trees and two slews, and 1,920
+       OpenSTA sessions): `make audit-study` at commit d06cd09 took 17.5 minutes on two workers, 2,076 s of
+       ngspice CPU (reports/audit-tt.md names the run). CI's sample (143 runs) took 4.1 minutes as the step
+       audit-sample of `make check`.

@@ -254,6 +254,8 @@ int cmd_char(int argc, char** argv);
 int cmd_liberty(int argc, char** argv);
 int cmd_char_report(int argc, char** argv);
 int cmd_paths(int argc, char** argv);
+int cmd_audit(int argc, char** argv);
+int cmd_audit_report(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -272,7 +274,10 @@ int main(int argc, char** argv) {
       "  char     characterise each cell's arcs and pin capacitances in ngspice\n"
       "  liberty  write one Liberty library per cell from the measurements\n"
       "  char-report  runs, wall time and ngspice CPU time of the characterisation\n"
-      "  paths    the timed-path gate: map the design with Yosys, write its wires, time it in OpenSTA and ngspice\n";
+      "  paths    the timed-path gate: map the design with Yosys, write its wires, time it in OpenSTA and ngspice\n"
+
+      "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
+      "  audit-report  the study's report from findings.csv\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -292,6 +297,8 @@ int main(int argc, char** argv) {
     if (cmd == "liberty") return cmd_liberty(argc - 1, argv + 1);
     if (cmd == "char-report") return cmd_char_report(argc - 1, argv + 1);
     if (cmd == "paths") return cmd_paths(argc - 1, argv + 1);
+    if (cmd == "audit") return cmd_audit(argc - 1, argv + 1);
+    if (cmd == "audit-report") return cmd_audit_report(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {
