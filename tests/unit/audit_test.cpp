@@ -295,7 +295,9 @@ TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
   ASSERT_FALSE(p.windows.empty());
   for (size_t i = 0; i < p.windows.size(); ++i) {
     EXPECT_LT(p.windows[i].first, p.windows[i].second);
-    if (i) EXPECT_GT(p.windows[i].first, p.windows[i - 1].second);
+    if (i) {
+      EXPECT_GT(p.windows[i].first, p.windows[i - 1].second);
+    }
   }
   EXPECT_DOUBLE_EQ(p.windows.front().first, 0);
   EXPECT_LE(p.windows.back().second, plan.tstop_ps);

@@ -298,7 +298,9 @@ TEST(PlanPinCap, HeldStateOfLatchAndClockGate) {
     EXPECT_DOUBLE_EQ(level_at(p.inputs.at(pin), 0), start);
     EXPECT_LT(start > 0 ? p.fall_from_ps : p.rise_from_ps, start > 0 ? p.rise_from_ps : p.fall_from_ps);
     for (const std::string other : {"ENA", "SE", "CLK"})
-      if (other != pin) EXPECT_EQ(p.inputs.at(other).points.size(), 1u) << other;
+      if (other != pin) {
+        EXPECT_EQ(p.inputs.at(other).points.size(), 1u) << other;
+      }
     EXPECT_GT(p.tstop_ps, std::max(p.rise_to_ps, p.fall_to_ps));
   }
   EXPECT_THROW(chr::plan_pin_cap(icg, "GCLK", thresholds(), 20), InputError);
