@@ -27,6 +27,6 @@ module paths_block (
   always_latch if (clk_lat) hold = d;
   always_latch if (!clk_lat) q_latch = hold;
 
-  // The scan flip-flop is placed by hand: no flop is mapped onto it
+  // The scan flip-flop is instantiated here: no flop is mapped onto it
   SDFHx1_ASAP7_75t_R scan (.CLK(clk_ff), .SE(1'b0), .D(q_latch), .SI(1'b0), .QN(q_scan));
 endmodule
