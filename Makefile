@@ -1,8 +1,10 @@
 # TopologyLoadAudit: `make audit` runs the main job on the default set; `make check` passes the tests.
+SHELL := /bin/bash
 BUILD := build
 # CMake's folder sits at the same depth as the fault builds' build/fault, so ccache's relative paths match.
 CMAKE_DIR := $(BUILD)/cmake
-JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
+# The cores this process may run on (nproc follows taskset), so a pinned run takes only its own.
+JOBS ?= $(shell nproc)
 # ccache keyed on paths relative to the project, so a copy of the project (signoff's fault runs) hits.
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
@@ -10,12 +12,11 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read sdf report reports lib lib-sample yosys-read paths paths-figures libraries \
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures libraries \
   audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths
 
 build:
-	@cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-	@cmake --build $(CMAKE_DIR) -j$(JOBS) >/dev/null
+	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
 
 test: build
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j$(JOBS)
@@ -54,7 +55,7 @@ report: proof
 	$(TLA) bench --out $(BUILD)/bench > $(BUILD)/report/bench.txt
 	@grep -v '^note:' $(BUILD)/report/bench.txt
 	$(TLA) report --bench $(BUILD)/report/bench.txt --cases $(BUILD)/cases/rc \
-	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
+	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt, for every
 # cell the catalogue marks, with the characterisation report.
@@ -62,7 +63,7 @@ lib: build
 	$(TLA) intake
 	$(TLA) char --workers $(JOBS)
 	$(TLA) liberty
-	$(TLA) char-report --made-by "Made by \`make lib\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $$(getconf _NPROCESSORS_ONLN) cores."
+	$(TLA) char-report --made-by "Made by \`make lib\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
 # committed library and judges every committed library.
@@ -71,6 +72,11 @@ lib-sample: build
 	$(TLA) intake
 	$(TLA) char --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
+
+# The F4 fault build rewrites the libraries of whichever `libs` signoff judges (build/lib under make audit,
+# liberty in CI); it needs the fresh sample's measurements.
+fault-libs-test: build
+	bash tests/faults/liberty_build_test.sh
 
 # Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
 # yosys). signoff's own read runs Yosys quietly and passes whatever it printed.
@@ -114,8 +120,15 @@ audit-sample: build
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
 	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
+# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
+AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
 audit: report lib audit-study
-	signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml
+	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
+	  rc=$${PIPESTATUS[0]}; \
+	  echo "== reports of this run =="; \
+	  for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
+	  echo "signoff: $$(tail -1 $(BUILD)/report/signoff-audit.txt)"; \
+	  exit $$rc
 
 signoff-elmore: build
 	signoff run -j $(JOBS) signoff/elmore.toml
@@ -127,7 +140,7 @@ signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read sdf report lib-sample yosys-read audit-sample signoff-elmore signoff-seq paths \
+CHECK_STEPS := build test proof sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-seq paths \
   signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)

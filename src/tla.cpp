@@ -239,6 +239,10 @@ int cmd_check(int argc, char** argv) {
   for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
   for (const auto& line : r.notes) std::cout << "note: " << line << "\n";
+  std::string ran;
+  for (const auto& name : r.checks_run) ran += (ran.empty() ? "" : ", ") + name;
+  std::cout << "checks run: " << ran << "\n";
+  for (const auto& line : r.checks_not_run) std::cout << "check not run: " << line << "\n";
   for (const auto& [name, value] : r.figures) std::cout << name << " = " << format_number(value) << "\n";
   if (r.failed_run()) return 2;
   return r.misses.empty() ? 0 : 1;
@@ -283,6 +287,10 @@ int main(int argc, char** argv) {
     return 2;
   }
   const std::string cmd = argv[1];
+  if (cmd == "--help" || cmd == "-h" || cmd == "help") {
+    std::cout << usage;
+    return 0;
+  }
   try {
     if (cmd == "trees") return cmd_trees(argc - 1, argv + 1);
     if (cmd == "elmore") return cmd_elmore(argc - 1, argv + 1);

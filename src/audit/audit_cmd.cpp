@@ -29,6 +29,7 @@
 #include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/progress.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
@@ -66,9 +67,9 @@ std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs,
   std::map<std::string, audit::StaReport> out;
   std::vector<std::string> failures;
   std::mutex lock;
-  std::atomic<size_t> next{0}, done{0};
+  std::atomic<size_t> next{0};
   const auto start = std::chrono::steady_clock::now();
-  auto last_report = start;
+  Progress progress("audit OpenSTA", jobs.size(), "sessions");
   const auto work = [&]() {
     while (true) {
       const size_t i = next++;
@@ -84,15 +85,7 @@ std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs,
         std::lock_guard<std::mutex> g(lock);
         failures.push_back(e.what());
       }
-      ++done;
-      std::lock_guard<std::mutex> g(lock);
-      const auto now = std::chrono::steady_clock::now();
-      if (now - last_report > std::chrono::seconds(10)) {
-        last_report = now;
-        std::cout << "audit OpenSTA: " << done << " of " << jobs.size() << " sessions, "
-                  << std::chrono::duration_cast<std::chrono::seconds>(now - start).count() << " s\n"
-                  << std::flush;
-      }
+      progress.step();
     }
   };
   std::vector<std::thread> pool;
@@ -125,7 +118,7 @@ int cmd_audit(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/audit"), "folder; the corner's files go to OUT/CORNER")(
       "deck", po::value<std::string>()->default_value("decks/audit_tree.sp"), "deck template of P3")(
       "sta-script", po::value<std::string>()->default_value("sta/audit_tree.tcl"), "OpenSTA script of P2")(
-      "workers", po::value<int>()->default_value(0), "parallel ngspice runs and OpenSTA sessions (0: the cores)")(
+      "workers", po::value<int>()->default_value(0), "parallel ngspice runs and OpenSTA sessions (0: the cores this process may use)")(
       "max-points", po::value<long>()->default_value(40000), "time points an ngspice run may take");
   const auto vm = parse_options(argc, argv, o,
                         "Drives every tree from every characterised cell, arc and output edge at each slew, and writes each "
@@ -142,7 +135,8 @@ int cmd_audit(int argc, char** argv) {
   const std::string script = absolute(vm["sta-script"].as<std::string>());
   if (!fs::exists(script)) throw InputError(script, 0, "no OpenSTA script");
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
-  const int workers = vm["workers"].as<int>() > 0 ? vm["workers"].as<int>() : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
+  const int workers = resolve_workers(vm["workers"].as<int>());
+  std::cout << "audit: " << workers << " workers\n";
   const auto start = std::chrono::steady_clock::now();
   const double cpu_start = chr::children_cpu_seconds();
 

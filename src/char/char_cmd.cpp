@@ -21,6 +21,7 @@
 #include "util/csv.hpp"
 #include "util/cli.hpp"
 #include "util/error.hpp"
+#include "util/progress.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
@@ -74,7 +75,8 @@ int cmd_intake(int argc, char** argv) {
       "shipped", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"),
       "the shipped library whose header is read (no table is read)")(
       "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
-      "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof");
+      "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof")(
+      "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores this process may use)");
   const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
@@ -137,7 +139,9 @@ int cmd_intake(int argc, char** argv) {
     spec.tstop_ps = 20;
     specs.push_back(spec);
   }
-  chr::run_all(out + "/proof", specs, {}, "intake");
+  chr::RunLimits limits;
+  limits.workers = vm["workers"].as<int>();
+  chr::run_all(out + "/proof", specs, limits, "intake");
   for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
 
   // Area
@@ -159,7 +163,7 @@ int cmd_char(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/char"), "folder of run folders and measurements")(
       "deck", po::value<std::string>()->default_value("decks/arc_delay.sp"), "arc deck template")(
       "pin-cap-deck", po::value<std::string>()->default_value("decks/pin_cap.sp"), "pin capacitance deck template")(
-      "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores)")(
+      "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores this process may use)")(
       "max-points", po::value<long>()->default_value(20000), "time points a run may take")(
       "plan", po::value<std::string>(), "write the run folders and a job list (one ngspice command a line) to this file, run nothing")(
       "collect", "read the planned run folders once their jobs have run, and go on as a local run would");
@@ -313,7 +317,7 @@ int cmd_char(int argc, char** argv) {
     // Wall time beside the ngspice CPU time, for the budget
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     const double cpu = chr::children_cpu_seconds() - cpu_start;
-    const int workers = limits.workers > 0 ? limits.workers : static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN));
+    const int workers = resolve_workers(limits.workers);
     double between_max = 0;
     std::string grid_text;
     for (const auto& [arc, check] : checks) between_max = std::max(between_max, check.error_max_pct);

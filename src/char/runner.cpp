@@ -17,6 +17,7 @@
 #include "util/digest.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/progress.hpp"
 
 namespace fs = std::filesystem;
 
@@ -127,12 +128,11 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
     count->run += todo.size();
     count->reused += specs.size() - todo.size();
   }
-  const int workers = limits.workers > 0 ? limits.workers : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
-  std::atomic<size_t> next{0}, done{0};
+  const int workers = resolve_workers(limits.workers);
+  std::atomic<size_t> next{0};
   std::mutex lock;
   std::vector<std::string> failures;
   const auto start = std::chrono::steady_clock::now();
-  auto last_report = start;
 
   // Plan: the folders and one ngspice command a line
   if (limits.mode == RunMode::plan) {
@@ -156,6 +156,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
     return results;
   }
 
+  Progress progress(label, todo.size(), "runs");
   const auto work = [&]() {
     while (true) {
       const size_t i = next++;
@@ -191,17 +192,10 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
         std::lock_guard<std::mutex> g(lock);
         failures.push_back(std::string(e.what()) + " (run folder " + temp + ")");
       }
-      ++done;
-      std::lock_guard<std::mutex> g(lock);
-      const auto now = std::chrono::steady_clock::now();
-      if (now - last_report > std::chrono::seconds(10)) {
-        last_report = now;
-        std::cout << label << ": " << done << " of " << todo.size() << " runs, "
-                  << std::chrono::duration_cast<std::chrono::seconds>(now - start).count() << " s\n"
-                  << std::flush;
-      }
+      progress.step();
     }
   };
+  if (!todo.empty()) std::cout << label << ": " << todo.size() << " runs on " << workers << " workers\n" << std::flush;
   std::vector<std::thread> pool;
   for (int w = 0; w < workers; ++w) pool.emplace_back(work);
   for (auto& t : pool) t.join();

@@ -21,6 +21,7 @@
 #include "spice/run.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/progress.hpp"
 
 namespace po = boost::program_options;
 using namespace tla;
@@ -156,6 +157,12 @@ int cmd_bench(int argc, char** argv) {
   for (const auto& path : {liberty, script})
     if (!std::filesystem::exists(path)) throw InputError(path, 0, "no such file for the benchmark");
 
+  // Report each part on standard error, since standard output is the figures that tla report quotes
+  const BenchCase cases[] = {{"one_net", 1, vm["sinks"].as<int>()}, {"split", nets, vm["split-sinks"].as<int>()}};
+  const size_t parts = 1 + 3 * (sizeof cases / sizeof cases[0]);
+  Progress progress("bench", parts, "parts", std::cerr, std::chrono::seconds(0));
+  std::cerr << "bench: " << parts << " parts on one core: the Elmore walk, then per SPEF its writing, tla's read and OpenSTA's read\n";
+
   // Time the Elmore walk alone on the one-net tree
   double best = 1e30, checksum = 0;
   {
@@ -170,12 +177,12 @@ int cmd_bench(int argc, char** argv) {
       checksum = d.back().td_ps + d.back().m2_ps2;
     }
   }
+  progress.step();
   std::cout << "bench_nodes = " << nodes << "\nwalk_seconds_best = " << best << "\nelmore_nodes_per_s = " << nodes / best
             << "\nnote: the walk alone, T_D, T_int, T_ext and m2 of every node of the one-net tree, one core, best of "
             << vm["repeat"].as<int>() << " passes, the engine's arrays reused from pass to pass (checksum " << checksum << ")\n";
 
   // Time SPEF text to T_D beside OpenSTA's read_spef of the same file
-  const BenchCase cases[] = {{"one_net", 1, vm["sinks"].as<int>()}, {"split", nets, vm["split-sinks"].as<int>()}};
   bool goal = true;
   for (const auto& c : cases) {
     const std::string module = "bench_" + c.name;
@@ -184,10 +191,13 @@ int cmd_bench(int argc, char** argv) {
       write_file_atomic(out + "/" + module + ".spef", rc::write_spef(trees, module, "tla bench"));
       write_file_atomic(out + "/" + module + ".v", rc::bench_verilog(module, trees));
     }
+    progress.step();
     const auto ours = rc::time_read_and_elmore(out + "/" + module + ".spef");
+    progress.step();
     if (ours.nodes != nodes || ours.nets != c.nets || !(ours.td_sum_ps > 0))
       throw RunError("the benchmark read " + std::to_string(ours.nodes) + " nodes in " + std::to_string(ours.nets) + " nets of " + module + ".spef");
     const double theirs = sta_read_seconds(out, module, liberty, script);
+    progress.step();
     const double ratio = ours.seconds / theirs;
     goal = goal && ratio < 1;
     std::cout << c.name << "_nets = " << ours.nets << "\n"

@@ -198,7 +198,14 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
   for (const auto& m : measured)
     if (!std::any_of(elmore.begin(), elmore.end(), [&](const ElmoreRow& e) { return e.net == m.net && e.sink == m.sink; }))
       out.unmeasured.push_back(m.net + "/" + m.sink + ": measured, but not in elmore.csv");
-  if (rc_t50 < 0) out.unmeasured.push_back("rc1: the single RC case has no measured sink, so the constants are unchecked");
+  const bool has_single = std::any_of(elmore.begin(), elmore.end(), [](const ElmoreRow& e) { return e.family == "single"; });
+  if (has_single && rc_t50 < 0) out.unmeasured.push_back("rc1: the single RC case has no measured sink, so the constants are unchecked");
+  out.checks_run = {"moment", "bound"};
+  if (has_single)
+    out.checks_run.push_back("single-RC constants");
+  else
+    out.checks_not_run.push_back("single-RC constants: the folder holds no single-RC tree (rc1), and the constants are a check of "
+                                 "the committed case set");
 
   int chain = 0, balanced = 0, unbalanced = 0, count = 0;
   int nodes_min = std::numeric_limits<int>::max(), nodes_max = 0;
@@ -212,12 +219,15 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     nodes_max = std::max(nodes_max, fn.second);
   }
   const double nan = std::numeric_limits<double>::quiet_NaN();
-  out.figures.insert(out.figures.begin(),
-                     {{"moment_error_max_pct", moment_max < 0 ? nan : moment_max},
-                      {"bound_margin_min_pct", std::isinf(bound_min) ? nan : bound_min},
-                      {"single_rc_t50_error_pct", rc_t50 < 0 ? nan : rc_t50},
-                      {"single_rc_t1090_error_pct", rc_t1090 < 0 ? nan : rc_t1090},
-                      {"sinks_unmeasured", static_cast<double>(sinks_unmeasured)},
+  std::vector<std::pair<std::string, double>> head = {{"moment_error_max_pct", moment_max < 0 ? nan : moment_max},
+                                                      {"bound_margin_min_pct", std::isinf(bound_min) ? nan : bound_min}};
+  if (has_single) {
+    head.push_back({"single_rc_t50_error_pct", rc_t50 < 0 ? nan : rc_t50});
+    head.push_back({"single_rc_t1090_error_pct", rc_t1090 < 0 ? nan : rc_t1090});
+  }
+  out.figures.insert(out.figures.begin(), head.begin(), head.end());
+  out.figures.insert(out.figures.begin() + static_cast<long>(head.size()),
+                     {{"sinks_unmeasured", static_cast<double>(sinks_unmeasured)},
                       {"trees", static_cast<double>(count)},
                       {"trees_chain", static_cast<double>(chain)},
                       {"trees_balanced", static_cast<double>(balanced)},
@@ -225,6 +235,11 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
                       {"tree_nodes_min", count ? static_cast<double>(nodes_min) : nan},
                       {"tree_nodes_max", count ? static_cast<double>(nodes_max) : nan}});
   if (!moment_at.empty()) out.notes.push_back("worst moment error at " + moment_at + ", least bound margin at " + bound_at);
+  const int singles = static_cast<int>(trees.size()) - count;
+  if (singles > 0)
+    out.notes.push_back("trees = " + std::to_string(count) + " counts the case set without the single RC (" + std::to_string(singles) +
+                        " tree of family single, rc1), which stands apart for the constants: " + std::to_string(count + singles) +
+                        " trees were measured in all");
   return out;
 }
 

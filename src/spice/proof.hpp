@@ -49,9 +49,13 @@ struct ProofCheck {
   std::vector<std::string> misses;                      // one line each, naming net/sink
   std::vector<std::string> unmeasured;                  // net/sink and why
   std::vector<std::string> notes;                       // k50, k1090 and what was left out
+  std::vector<std::string> checks_run, checks_not_run;  // by name; a check not run says why
   bool failed_run() const { return !unmeasured.empty(); }
 };
 
+// The single-RC constants belong to the committed case set: where elmore.csv holds no tree of family single (a
+// user's own SPEF folder), they are not run, their figures are not printed and checks_not_run says so. A single
+// tree that is present but unmeasured is a failed run.
 ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
                        const ProofLimits& limits = {});
 

@@ -169,10 +169,46 @@ TEST(ProofCheck, AMissingRowIsUnmeasured) {
   EXPECT_EQ(figure(c, "sinks_unmeasured"), 1);
 }
 
-TEST(ProofCheck, NoSingleRcIsAFailedRun) {
+TEST(ProofCheck, AFolderWithoutTheSingleRcRunsTheMomentAndBoundChecksAlone) {
   std::vector<spice::ElmoreRow> e{erow("t", "a", 100)};
   std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 80)};
-  EXPECT_TRUE(spice::check_proof(e, m).failed_run());
+  const auto c = spice::check_proof(e, m);
+  EXPECT_FALSE(c.failed_run());
+  EXPECT_TRUE(c.misses.empty());
+  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "bound"}));
+  ASSERT_EQ(c.checks_not_run.size(), 1u);
+  EXPECT_EQ(c.checks_not_run[0].rfind("single-RC constants:", 0), 0u) << c.checks_not_run[0];
+  // The constants' figures are absent, never printed as a pass
+  EXPECT_THROW(figure(c, "single_rc_t50_error_pct"), std::runtime_error);
+  EXPECT_THROW(figure(c, "single_rc_t1090_error_pct"), std::runtime_error);
+  EXPECT_THROW(figure(c, "k50"), std::runtime_error);
+  EXPECT_EQ(figure(c, "moment_error_max_pct"), 0);
+
+  // A moment miss still fails there
+  m[0].m1_ps = 102;
+  EXPECT_TRUE(missed(spice::check_proof(e, m), "moment t/a"));
+}
+
+TEST(ProofCheck, ASingleRcPresentButUnmeasuredIsAFailedRun) {
+  std::vector<spice::ElmoreRow> e{erow("t", "a", 100)};
+  std::vector<spice::MeasuredRow> m{mrow("t", "a", 100, 80)};
+  add_rc1(e, m);
+  m.back().status = "failed t50";
+  const auto c = spice::check_proof(e, m);
+  EXPECT_TRUE(c.failed_run());
+  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "bound", "single-RC constants"}));
+  EXPECT_TRUE(std::isnan(figure(c, "single_rc_t50_error_pct")));
+}
+
+TEST(ProofCheck, TheTreeCountSaysTheSingleRcStandsApart) {
+  std::vector<spice::ElmoreRow> e{erow("c", "s1", 10, "chain", 3)};
+  std::vector<spice::MeasuredRow> m{mrow("c", "s1", 10, 5)};
+  add_rc1(e, m);
+  const auto c = spice::check_proof(e, m);
+  EXPECT_EQ(figure(c, "trees"), 1);
+  bool said = false;
+  for (const auto& n : c.notes) said = said || n.rfind("trees = 1 counts the case set without the single RC", 0) == 0;
+  EXPECT_TRUE(said);
 }
 
 TEST(ProofCheck, AT50TakenWithARampLongerThanT50Over100IsNotReported) {

@@ -70,8 +70,11 @@ void expect_refused(const std::string& text, long line, const std::string& says)
     FAIL() << "accepted: " << says;
   } catch (const InputError& e) {
     std::cout << "refused: " << e.what() << "\n";
-    if (line > 0) EXPECT_EQ(e.line(), line) << e.what();
-    else EXPECT_GT(e.line(), 0) << e.what();
+    if (line > 0) {
+      EXPECT_EQ(e.line(), line) << e.what();
+    } else {
+      EXPECT_GT(e.line(), 0) << e.what();
+    }
     EXPECT_NE(std::string(e.what()).find(says), std::string::npos) << e.what();
   }
 }
