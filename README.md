@@ -13,6 +13,11 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
     make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
                    # the cells characterised afresh, the study's fixed sample, signoff runs
 
+`make audit` ends with the list of reports it wrote and signoff's verdict on the libraries it wrote. Every step
+that runs ngspice or OpenSTA in parallel takes as many workers as the cores the process may run on (so `taskset -c
+0,1 make audit` takes two) unless you give `--workers` or `JOBS`, prints the count, and prints a progress line with
+the time left every 10 s. The build prints its progress too, and fails on any compiler warning.
+
 `bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
 `make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
 
@@ -34,7 +39,7 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
 | `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
 | `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
-| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
+| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads, and a line naming the checks that ran; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
 | `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
 | `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
@@ -58,7 +63,10 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
 of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
 reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
-(`tla spice`) simulates what the reader made of it, so it does not test the reader.
+(`tla spice`) simulates what the reader made of it, so it does not test the reader. On your own folder, `tla check
+proof` runs the moment and bound checks; the single-RC constants are a check of the committed case set, so without
+rc1 they print as `check not run` and their figures are left out. The figure `trees` counts the case set without
+rc1, which stands apart for the constants, and a note says so.
 
 ## SDF
 
