@@ -96,16 +96,17 @@ paths-figures: build
 	$(TLA) paths run --workers $(JOBS) || [ $$? -eq 1 ]
 
 # The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
-# 80 ps; P1, P2 (OpenSTA) and P3 (ngspice) at every sink into findings.csv, and the report. It gates nothing: a
-# predictor's miss is a finding, while a sink that cannot be simulated or measured fails the step.
+# 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3 (ngspice) at every sink
+# into findings.csv, and the report with its plots. It gates nothing: a predictor's miss is a finding, while a sink
+# that cannot be simulated or measured fails the step.
 audit-study: build
 	$(TLA) intake
 	$(TLA) audit --workers $(JOBS)
 	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
 	  --made-by "Made by \`make audit-study\` (tla audit --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
-# CI's fixed sample of the study: every cell and arc, two trees a family (rc1 is the single family's one tree),
-# one slew.
+# CI's fixed sample of the study: every cell and arc and the port, two trees a family (rc1 is the single family's
+# one tree), one slew.
 AUDIT_SAMPLE_TREES := chain_05 chain_40 bal2_15 bal3_40 unbal_17_s3 unbal_32_n3 wide_40_w1 wide_300_w2 shield_13_h1 shield_22_h2 rc1
 AUDIT_SAMPLE_SLEW := 80
 audit-sample: build
@@ -144,7 +145,8 @@ libraries: lib
 	cp $(BUILD)/lib/tt/*.lib liberty/tt/
 	cp $(BUILD)/report/char.md reports/char-tt.md
 
-# The committed study report: a copy of build/report/audit.md, which names the run that made it.
+# The committed study report: a copy of build/report/audit.md, which names the run that made it, and its plots.
 audit-reports: audit-study
 	@mkdir -p reports
 	cp $(BUILD)/report/audit.md reports/audit-tt.md
+	cp $(BUILD)/report/audit_*.svg reports/

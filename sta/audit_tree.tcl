@@ -32,7 +32,7 @@ foreach sink $::env(TLA_SINKS) load $::env(TLA_PIN_LOADS) {
 
 puts "tla_clock rise 0 fall [expr {$period / 2}]"
 puts "tla_net"
-report_net -digits 6 $::env(TLA_NET)
+report_net -digits 9 $::env(TLA_NET)
 foreach pin [concat [list $::env(TLA_DRIVER)] $::env(TLA_SINKS)] {
   puts "tla_arrival $pin"
   report_arrival -digits 6 $pin

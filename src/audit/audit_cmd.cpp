@@ -14,6 +14,7 @@
 #include <unistd.h>
 
 #include "audit/findings.hpp"
+#include "audit/port.hpp"
 #include "audit/predict.hpp"
 #include "audit/sta_views.hpp"
 #include "audit/tree_sim.hpp"
@@ -55,13 +56,21 @@ struct CellTree {
   std::string spef, verilog;
 };
 
+// A tree as its own input port drives it, read back from the SPEF written for OpenSTA
+struct PortTree {
+  rc::Tree tree;
+  std::vector<rc::SinkDelay> delays;
+  double td_max_ps = 0;
+  std::string spef, verilog;
+};
+
 struct StaJob {
-  std::string key, folder;
+  std::string key, folder, script;
   audit::StaSession session;
 };
 
 // Runs the OpenSTA sessions on workers and reads each log; every failure is collected and reported together.
-std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs, const std::string& script, int workers,
+std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs, int workers,
                                                 const std::map<std::string, std::vector<std::string>>& pins) {
   std::map<std::string, audit::StaReport> out;
   std::vector<std::string> failures;
@@ -76,7 +85,7 @@ std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs,
       const StaJob& job = jobs[i];
       const std::string log_name = job.key.substr(job.key.rfind('/') + 1) + ".log";
       try {
-        const std::string text = audit::run_sta_session(job.session, script, job.folder, log_name);
+        const std::string text = audit::run_sta_session(job.session, job.script, job.folder, log_name);
         const auto report = audit::read_sta_log(text, job.folder + "/" + log_name, pins.at(job.key));
         std::lock_guard<std::mutex> g(lock);
         out[job.key] = report;
@@ -111,6 +120,23 @@ std::map<std::string, audit::StaReport> run_sta(const std::vector<StaJob>& jobs,
 
 std::string slew_name(double slew) { return "s" + format_number(slew); }
 
+const std::string kMainOut = "build/audit", kSubsetOut = "build/audit-subset";
+
+// The arc of the port's rows: from its input to each sink
+std::string port_arc(const rc::Tree& tree) { return tree.nodes.at(0).name + "-sink"; }
+
+// The first line of a command's output, or empty when it cannot run
+std::string first_line_of(const std::string& command) {
+  std::string out;
+  if (FILE* pipe = popen((command + " 2>/dev/null").c_str(), "r")) {
+    char buf[512];
+    if (fgets(buf, sizeof buf, pipe)) out = buf;
+    pclose(pipe);
+  }
+  while (!out.empty() && (out.back() == '\n' || out.back() == '\r' || out.back() == ' ')) out.pop_back();
+  return out;
+}
+
 }  // namespace
 
 int cmd_audit(int argc, char** argv) {
@@ -120,20 +146,51 @@ int cmd_audit(int argc, char** argv) {
       "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, LIBS/CORNER/CELL.lib")(
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder (prepared netlists, header.json)")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the trees' SPEF")(
+      "cell", po::value<std::vector<std::string>>(), "drivers to run, repeatable: a characterised cell, or port (default: every characterised cell and the port)")(
+      "no-port", po::bool_switch(), "leave out the rows of the port")(
       "tree", po::value<std::vector<std::string>>(), "trees to drive (default: every tree of --cases)")(
       "slew", po::value<std::vector<double>>(), "input slews in ps (default: 10 and 80)")(
-      "out", po::value<std::string>()->default_value("build/audit"), "folder; the corner's files go to OUT/CORNER")(
+      "out", po::value<std::string>()->default_value(kMainOut),
+      "folder; the corner's files go to OUT/CORNER (default for a run of chosen cells, trees or slews: build/audit-subset)")(
       "deck", po::value<std::string>()->default_value("decks/audit_tree.sp"), "deck template of P3")(
+      "port-deck", po::value<std::string>()->default_value("decks/audit_port.sp"), "deck template of the port's ngspice runs")(
       "sta-script", po::value<std::string>()->default_value("sta/audit_tree.tcl"), "OpenSTA script of P2")(
+      "port-script", po::value<std::string>()->default_value("sta/audit_port.tcl"), "OpenSTA script of the port")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs and OpenSTA sessions (0: the cores)")(
       "max-points", po::value<long>()->default_value(40000), "time points an ngspice run may take");
   const auto vm = parse_options(argc, argv, o,
-                        "Drives every tree from every characterised cell, arc and output edge at each slew, and writes each "
-                        "predictor's arrival at every sink against ngspice's into findings.csv.");
+                        "Drives every tree from every characterised cell, arc and output edge at each slew, and from its own input "
+                        "port by an ideal ramp, and writes each predictor's arrival at every sink against ngspice's into findings.csv.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+
+  // Take the drivers named, refusing an unknown or uncharacterised cell before any run
+  std::set<std::string> named;
+  bool with_port = !vm["no-port"].as<bool>();
+  if (vm.count("cell")) {
+    const bool port_named = [&] {
+      for (const auto& name : vm["cell"].as<std::vector<std::string>>())
+        if (name == audit::kPortCell) return true;
+      return false;
+    }();
+    if (port_named && !with_port) throw InputError("--cell", 0, "port is named and --no-port leaves it out");
+    with_port = port_named;
+    for (const auto& name : vm["cell"].as<std::vector<std::string>>()) {
+      if (name == audit::kPortCell) continue;
+      const auto it = std::find_if(cat.cells.begin(), cat.cells.end(), [&](const chr::Cell& c) { return c.name == name; });
+      if (it == cat.cells.end()) throw InputError(cat.path, 0, "no cell " + name + " in the catalogue");
+      if (!it->characterised) throw InputError(cat.path, 0, name + " is not characterised, so the study has no library of it");
+      named.insert(name);
+    }
+  }
+
+  // Keep a run of chosen cells, trees or slews out of the main job's folder unless --out says otherwise
+  const bool subset = vm.count("cell") || vm.count("tree") || vm.count("slew") || vm["no-port"].as<bool>();
+  const std::string out_root = subset && vm["out"].defaulted() ? kSubsetOut : vm["out"].as<std::string>();
+  if (subset && vm["out"].defaulted())
+    std::cout << "audit: a run of chosen cells, trees or slews writes to " << out_root << ", not to the main job's " << kMainOut << "\n";
   const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
-  const std::string out = vm["out"].as<std::string>() + "/" + corner;
+  const std::string out = out_root + "/" + corner;
   std::map<std::string, double> area;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
   const auto th = chr::thresholds_of(header);
@@ -141,6 +198,9 @@ int cmd_audit(int argc, char** argv) {
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string script = absolute(vm["sta-script"].as<std::string>());
   if (!fs::exists(script)) throw InputError(script, 0, "no OpenSTA script");
+  const std::string port_script = absolute(vm["port-script"].as<std::string>());
+  if (with_port && !fs::exists(port_script)) throw InputError(port_script, 0, "no OpenSTA script of the port");
+  const std::string port_template = with_port ? spice::read_template(vm["port-deck"].as<std::string>()) : std::string();
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
   const int workers = vm["workers"].as<int>() > 0 ? vm["workers"].as<int>() : std::max(1, static_cast<int>(sysconf(_SC_NPROCESSORS_ONLN)));
   const auto start = std::chrono::steady_clock::now();
@@ -176,7 +236,7 @@ int cmd_audit(int argc, char** argv) {
   };
   std::vector<CellArc> cell_arcs;
   for (const auto& cell : cat.cells) {
-    if (!cell.characterised) continue;
+    if (!cell.characterised || (vm.count("cell") && !named.count(cell.name))) continue;
     const std::string lib_path = absolute(vm["libs"].as<std::string>() + "/" + corner + "/" + cell.name + ".lib");
     const auto lib = liberty::read_library_file(lib_path);
     const std::string netlist = absolute(cells_dir + "/" + cell.name + ".sp");
@@ -190,7 +250,7 @@ int cmd_audit(int argc, char** argv) {
       cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap->second.at(arc.pin), lib_path, netlist});
     }
   }
-  if (cell_arcs.empty()) throw InputError(cat.path, 0, "no characterised cell");
+  if (cell_arcs.empty() && !with_port) throw InputError(cat.path, 0, "no characterised cell");
 
   // Write each tree's views for each cell's output pin, read them back and hold them to the committed tree
   std::map<std::pair<std::string, std::string>, CellTree> views;  // (cell/pin, tree)
@@ -213,7 +273,28 @@ int cmd_audit(int argc, char** argv) {
       views[key] = v;
     }
   }
-  std::cout << "audit: " << cell_arcs.size() << " cell arcs, " << trees.size() << " trees, " << slews.size() << " slews\n";
+  // Write each tree's views for its own port, read them back and hold them to the tree
+  std::map<std::string, PortTree> port_views;
+  if (with_port) {
+    write_file_atomic(out + "/port/ports.lib", audit::port_library(header));
+    for (const auto& tree : trees) {
+      const std::string folder = out + "/port/" + tree.name;
+      PortTree v;
+      v.spef = absolute(folder + "/" + tree.name + ".spef");
+      v.verilog = absolute(folder + "/" + tree.name + ".v");
+      write_file_atomic(v.spef, audit::port_spef(tree));
+      write_file_atomic(v.verilog, audit::port_verilog(tree));
+      const auto read = rc::read_spef_file(v.spef);
+      if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
+      audit::check_same_rc(tree, read[0], tree.nodes[0].name);
+      v.tree = read[0];
+      v.delays = rc::elmore(v.tree);
+      for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
+      port_views[tree.name] = v;
+    }
+  }
+  std::cout << "audit: " << cell_arcs.size() << " cell arcs" << (with_port ? " and the port" : "") << ", " << trees.size() << " trees, "
+            << slews.size() << " slews\n";
 
   // Run P2, one OpenSTA session per cell arc, tree, slew and calculator
   std::vector<StaJob> jobs;
@@ -225,6 +306,7 @@ int cmd_audit(int argc, char** argv) {
       for (double slew : slews)
         for (const auto& calculator : audit::kCalculators) {
           StaJob job;
+          job.script = script;
           job.folder = out + "/" + ca.cell->name + "/" + tree.name + "/sta";
           job.key = ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + calculator + "_" + slew_name(slew);
           auto& s = job.session;
@@ -248,8 +330,34 @@ int cmd_audit(int argc, char** argv) {
           jobs.push_back(job);
         }
     }
-  const auto sta = run_sta(jobs, script, workers, pins);
-  for (const auto& job : jobs) audit::check_sta_load(sta.at(job.key), job_tree.at(job.key)->tree, job.key);
+  std::map<std::string, const PortTree*> port_job_tree;
+  for (const auto& [name, v] : port_views)
+    for (double slew : slews)
+      for (const auto& calculator : audit::kCalculators) {
+        StaJob job;
+        job.script = port_script;
+        job.folder = out + "/port/" + name + "/sta";
+        job.key = "port/" + name + "/" + port_arc(v.tree) + "_" + calculator + "_" + slew_name(slew);
+        auto& s = job.session;
+        s.liberty = absolute(out + "/port/ports.lib");
+        s.verilog = v.verilog;
+        s.spef = v.spef;
+        s.top = name;
+        s.calculator = calculator;
+        s.clock = s.related = s.driver = v.tree.nodes[0].name;
+        s.slew_ps = slew;
+        pins[job.key] = {s.driver};
+        for (int k : v.tree.sinks()) {
+          s.sinks.push_back(v.tree.nodes[k].name);
+          s.pin_loads_ff.push_back(v.tree.nodes[k].c_pin_ff);
+          pins[job.key].push_back(v.tree.nodes[k].name);
+        }
+        port_job_tree[job.key] = &v;
+        jobs.push_back(job);
+      }
+  const auto sta = run_sta(jobs, workers, pins);
+  for (const auto& job : jobs)
+    audit::check_sta_load(sta.at(job.key), job_tree.count(job.key) ? job_tree.at(job.key)->tree : port_job_tree.at(job.key)->tree, job.key);
 
   // Run P3, one ngspice run per cell arc, side state, tree and slew
   std::vector<chr::RunSpec> specs;
@@ -279,6 +387,20 @@ int cmd_audit(int argc, char** argv) {
           specs.push_back(spec);
         }
     }
+  std::map<std::string, const PortTree*> port_spec_tree;
+  for (const auto& [name, v] : port_views)
+    for (double slew : slews)
+      for (const bool rise : {true, false}) {
+        const auto run = audit::port_run(port_template, v.tree, th, slew, rise, v.td_max_ps);
+        chr::RunSpec spec;
+        spec.id = "port/" + name + "/p3/" + (rise ? "rise" : "fall") + "_" + slew_name(slew);
+        spec.deck = run.deck;
+        spec.spiceinit = "set num_threads=1\n";
+        spec.figures = run.figures;
+        spec.tstop_ps = run.tstop_ps;
+        port_spec_tree[spec.id] = &v;
+        specs.push_back(spec);
+      }
   chr::RunLimits limits;
   limits.workers = workers;
   limits.max_points = vm["max-points"].as<long>();
@@ -286,9 +408,13 @@ int cmd_audit(int argc, char** argv) {
   const auto results = chr::run_all(out, specs, limits, "audit ngspice", &count);
   std::map<std::string, audit::TreeResult> simulated;
   std::vector<std::string> failures;
+  std::map<std::string, std::vector<double>> port_simulated;
   for (const auto& spec : specs) {
     try {
-      simulated[spec.id] = audit::tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
+      if (port_spec_tree.count(spec.id))
+        port_simulated[spec.id] = audit::port_arrivals(results.at(spec.id), port_spec_tree.at(spec.id)->tree, spec.id);
+      else
+        simulated[spec.id] = audit::tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
     } catch (const std::exception& e) {
       failures.push_back(e.what());
     }
@@ -358,7 +484,47 @@ int cmd_audit(int argc, char** argv) {
           }
         }
     }
-  write_findings(out + "/findings.csv", findings);
+
+  // Write the port's findings: an ideal driver, its pin at 0 ps in every predictor and in ngspice
+  for (const auto& [name, v] : port_views) {
+    const auto sinks = v.tree.sinks();
+    for (double slew : slews)
+      for (const bool rise : {true, false}) {
+        const std::string edge = rise ? "rise" : "fall";
+        const auto& arrivals = port_simulated.at("port/" + name + "/p3/" + edge + "_" + slew_name(slew));
+        for (size_t i = 0; i < sinks.size(); ++i) {
+          audit::Finding base;
+          base.cell = audit::kPortCell;
+          base.arc = port_arc(v.tree);
+          base.edge = edge;
+          base.tree = name;
+          base.family = rc::tree_family(name);
+          base.sink = v.tree.nodes[sinks[i]].name;
+          base.slew_ps = slew;
+          base.simulated_ps = arrivals.at(i);
+          base.side_state = "ramp";
+          base.c_total_ff = v.tree.c_total_ff();
+          if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
+
+          audit::Finding f = base;
+          f.predictor = "P1";
+          f.arrival_ps = v.delays.at(i).t50_est_ps;
+          findings.push_back(f);
+          for (size_t c = 0; c < audit::kCalculators.size(); ++c) {
+            const std::string key = "port/" + name + "/" + port_arc(v.tree) + "_" + audit::kCalculators[c] + "_" + slew_name(slew);
+            const auto& report = sta.at(key);
+            f = base;
+            f.predictor = audit::kPredictors.at(c + 1).name;
+            f.driver_ps = report.arrivals.at(v.tree.nodes[0].name).at(edge, '^', key);
+            f.arrival_ps = report.arrivals.at(base.sink).at(edge, '^', key);
+            findings.push_back(f);
+          }
+        }
+      }
+  }
+  const std::string findings_path = out + "/findings.csv";
+  const bool replaced = fs::exists(findings_path);
+  write_findings(findings_path, findings);
 
   // Print the shares within the bound
   std::map<std::string, std::pair<int, int>> held;
@@ -369,10 +535,14 @@ int cmd_audit(int argc, char** argv) {
   }
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << "audit: " << specs.size() << " ngspice runs (" << count.reused << " reused), " << jobs.size() << " OpenSTA sessions, "
-            << findings.size() << " findings in " << out << "/findings.csv\n";
+            << findings.size() << " findings in " << findings_path << (replaced ? " (replacing the findings.csv that was there)" : "")
+            << "\n";
   for (const auto& p : audit::kPredictors)
     std::cout << "audit_within_" << format_number(audit::kHoldPct) << "pct_" << p.name << " = " << held[p.name].first << " of "
               << held[p.name].second << "\n";
+  // Count the arrivals before the driver pin or the input apart from the misses
+  const auto acausal = audit::acausal_counts(findings);
+  for (const auto& p : audit::kPredictors) std::cout << "audit_acausal_" << p.name << " = " << acausal.at(p.name) << "\n";
   std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
             << format_number(std::round((chr::children_cpu_seconds() - cpu_start) * 10) / 10) << "\n";
   return 0;
@@ -380,12 +550,30 @@ int cmd_audit(int argc, char** argv) {
 
 int cmd_audit_report(int argc, char** argv) {
   po::options_description o("tla audit-report");
-  o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value("build/audit/tt/findings.csv"), "the study's findings")(
-      "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report")(
-      "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse_options(argc, argv, o, "Writes the study's report from findings.csv.");
+  o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value(kMainOut + "/tt/findings.csv"), "the study's findings")(
+      "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report; its plots go beside it as STEM_PREDICTOR.svg")(
+      "made-by", po::value<std::string>(), "a line naming the command, commit and tool versions (default: made from this command)");
+  const auto vm = parse_options(argc, argv, o, "Writes the study's report and its plots from findings.csv.");
   const auto findings = audit::read_findings(vm["findings"].as<std::string>());
-  write_file_atomic(vm["out"].as<std::string>(), audit::audit_report(findings, vm["made-by"].as<std::string>()));
-  std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
+
+  // Name the command, the source tree's commit and the tools, unless the caller gives the line
+  std::string made_by;
+  if (vm.count("made-by")) {
+    made_by = vm["made-by"].as<std::string>();
+  } else {
+    std::string command = "tla";
+    for (int i = 0; i < argc; ++i) command += std::string(" ") + argv[i];
+    const std::string commit = first_line_of("git rev-parse --short HEAD");
+    const std::string ngspice = first_line_of("ngspice -v | grep -o 'ngspice-[0-9]*' | head -1");
+    const std::string sta = first_line_of("sta -version");
+    made_by = "Made by `" + command + "` at " + (commit.empty() ? "no git commit (not in a git work tree)" : "commit " + commit) + " with " +
+              (ngspice.empty() ? "no ngspice on PATH" : ngspice) + " and " + (sta.empty() ? "no OpenSTA on PATH" : "OpenSTA " + sta) + ".";
+  }
+
+  const fs::path out = vm["out"].as<std::string>();
+  const auto report = audit::audit_report(findings, made_by, out.stem().string());
+  for (const auto& [name, svg] : report.figures) write_file_atomic((out.parent_path() / name).string(), svg);
+  write_file_atomic(out.string(), report.markdown);
+  std::cout << "wrote " << out.string() << " and " << report.figures.size() << " plots beside it\n";
   return 0;
 }

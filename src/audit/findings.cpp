@@ -7,10 +7,14 @@
 #include <set>
 #include <sstream>
 
+#include "report/histogram.hpp"
+#include "report/markdown.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
 namespace tla::audit {
+
+const std::string kPortCell = "port";
 
 const std::vector<Predictor> kPredictors = {
     {"P1", "the written Liberty's table at C_total (tla's bilinear lookup) plus ln(2) * T_D"},
@@ -24,7 +28,7 @@ namespace {
 const std::vector<std::string> kColumns = {
     "cell", "arc", "edge", "tree", "family", "sink", "slew_ps", "predictor", "arrival_ps", "driver_ps", "wire_ps",
     "simulated_ps", "simulated_driver_ps", "simulated_wire_ps", "error_ps", "error_pct", "sign", "part", "driver_error_ps",
-    "wire_error_ps", "side_state", "c_total_ff", "max_capacitance_ff", "over_max_cap"};
+    "wire_error_ps", "acausal", "side_state", "c_total_ff", "max_capacitance_ff", "over_max_cap"};
 
 std::string fixed(double v, int digits) {
   std::ostringstream s;
@@ -54,7 +58,36 @@ std::string where(const Finding& f) {
   return f.cell + " " + f.arc + " " + f.edge + ", " + f.tree + "/" + f.sink + ", " + format_number(f.slew_ps) + " ps";
 }
 
-std::string miss_text(const Finding& f) { return (f.error_pct() >= 0 ? "+" : "") + fixed(f.error_pct(), 1) + " %"; }
+std::string signed_fixed(double v, int digits) { return (v >= 0 ? "+" : "") + fixed(v, digits); }
+
+// A miss in % with its ps beside it: +20.0 % (+12.3 ps)
+std::string miss_text(const Finding& f) { return signed_fixed(f.error_pct(), 1) + " % (" + signed_fixed(f.error_ps(), 1) + " ps)"; }
+
+std::vector<const Finding*> causal(const std::vector<const Finding*>& set) {
+  std::vector<const Finding*> out;
+  for (const Finding* f : set)
+    if (!f->is_acausal()) out.push_back(f);
+  return out;
+}
+
+// The worst ordinary miss of a set and its sign, part and place, or none when every row is acausal
+std::string worst_columns(const std::vector<const Finding*>& set) {
+  const auto kept = causal(set);
+  if (kept.empty()) return "none | | | ";
+  const Finding& w = worst(kept);
+  return miss_text(w) + " | " + w.sign() + " | " + w.part() + " | " + where(w);
+}
+
+std::string share_text(size_t held, size_t count) { return count ? fixed(100.0 * held / count, 1) + " %" : std::string("none"); }
+
+double median(std::vector<double> v) {
+  if (v.empty()) throw InputError("findings", 0, "no value to take the median of");
+  std::sort(v.begin(), v.end());
+  const size_t n = v.size();
+  return n % 2 ? v[n / 2] : (v[n / 2 - 1] + v[n / 2]) / 2;
+}
+
+bool slew_less(const std::string& a, const std::string& b) { return std::stod(a) < std::stod(b); }
 
 }  // namespace
 
@@ -71,24 +104,25 @@ std::string Finding::part() const {
   return "even";
 }
 
+std::string Finding::acausal() const {
+  if (arrival_ps < 0) return "before_input";
+  if (arrival_ps < driver_ps) return "before_driver";
+  return "no";
+}
+
 bool Finding::holds() const { return std::abs(error_pct()) <= kHoldPct; }
 
 void write_findings(const std::string& path, const std::vector<Finding>& findings) {
   std::vector<std::vector<std::string>> rows;
-  const auto rounded = [](double v) {
-    double out = 0;
-    parse_number(format_number(v), out);
-    return out;
-  };
   for (const auto& given : findings) {
-    // Derive sign, part and over_max_cap from the numbers as written, so that a reader recomputes the same
+    // Derive sign, part, acausal and over_max_cap from the numbers as written, so that a reader recomputes the same
     Finding f = given;
-    for (double* v : {&f.arrival_ps, &f.driver_ps, &f.simulated_ps, &f.simulated_driver_ps, &f.c_total_ff, &f.max_capacitance_ff}) *v = rounded(*v);
+    for (double* v : {&f.arrival_ps, &f.driver_ps, &f.simulated_ps, &f.simulated_driver_ps, &f.c_total_ff, &f.max_capacitance_ff}) *v = rounded_number(*v);
     rows.push_back({f.cell, f.arc, f.edge, f.tree, f.family, f.sink, format_number(f.slew_ps), f.predictor,
                     format_number(f.arrival_ps), format_number(f.driver_ps), format_number(f.wire_ps()),
                     format_number(f.simulated_ps), format_number(f.simulated_driver_ps), format_number(f.simulated_wire_ps()),
                     format_number(f.error_ps()), format_number(f.error_pct()), f.sign(), f.part(), format_number(f.driver_error_ps()),
-                    format_number(f.wire_error_ps()), f.side_state, format_number(f.c_total_ff), format_number(f.max_capacitance_ff),
+                    format_number(f.wire_error_ps()), f.acausal(), f.side_state, format_number(f.c_total_ff), format_number(f.max_capacitance_ff),
                     f.over_max_cap() ? "yes" : "no"});
   }
   write_csv(path, kColumns, rows);
@@ -128,6 +162,8 @@ std::vector<Finding> read_findings(const std::string& path) {
       throw InputError(path, line, "an error or wire column does not follow from the arrivals");
     if (t.cell(i, "sign") != f.sign()) throw InputError(path, line, "sign " + t.cell(i, "sign") + " where the arrivals give " + f.sign());
     if (t.cell(i, "part") != f.part()) throw InputError(path, line, "part " + t.cell(i, "part") + " where the arrivals give " + f.part());
+    if (t.cell(i, "acausal") != f.acausal())
+      throw InputError(path, line, "acausal " + t.cell(i, "acausal") + " where the arrivals give " + f.acausal());
     if (t.cell(i, "over_max_cap") != (f.over_max_cap() ? "yes" : "no")) throw InputError(path, line, "over_max_cap does not follow from the capacitances");
     out.push_back(f);
   }
@@ -158,44 +194,35 @@ const Finding& worst(const std::vector<const Finding*>& set) {
   return *w;
 }
 
-std::string audit_report(const std::vector<Finding>& findings, const std::string& made_by) {
-  std::set<std::string> cells, arcs, trees, slews, predictors;
-  std::map<std::string, std::vector<const Finding*>> by_predictor;
-  for (const auto& f : findings) {
-    cells.insert(f.cell);
-    arcs.insert(f.cell + " " + f.arc);
-    trees.insert(f.tree);
-    slews.insert(format_number(f.slew_ps));
-    by_predictor[f.predictor].push_back(&f);
-  }
-  for (const auto& p : kPredictors)
-    if (!by_predictor.count(p.name)) throw InputError("findings", 0, "no finding of predictor " + p.name);
-  if (by_predictor.size() != kPredictors.size()) throw InputError("findings", 0, "a predictor the study does not know");
-  const size_t sinks = by_predictor.at(kPredictors[0].name).size();
+std::map<std::string, size_t> acausal_counts(const std::vector<Finding>& findings) {
+  std::map<std::string, size_t> out;
+  for (const auto& p : kPredictors) out[p.name] = 0;
+  for (const auto& f : findings)
+    if (f.is_acausal()) ++out[f.predictor];
+  return out;
+}
 
-  std::ostringstream md;
-  md << "# Cell drives tree, corner tt\n\n" << made_by << "\n\n";
-  md << "Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, "
-        "and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with "
-        "the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when "
-        "it is within "
-     << format_number(kHoldPct)
-     << "% of ngspice. The driver pin's arrival is kept beside the sink's, so each miss splits into a driver part "
-        "(the cell's delay into the tree) and a wire part (the delay across the tree); the part named is the larger.\n\n";
-  md << "| predictor | method |\n|---|---|\n";
-  for (const auto& p : kPredictors) md << "| " << p.name << " | " << p.method << " |\n";
-  md << "| ngspice | the reference: the slowest side state of the arc, from a set state |\n\n";
-  md << "The study covers " << cells.size() << " cells, " << arcs.size() << " arcs, " << trees.size() << " trees and input slews of ";
-  std::string slew_text;
-  for (const auto& s : slews) slew_text += (slew_text.empty() ? "" : " and ") + s;
-  md << slew_text << " ps: " << sinks << " sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor.\n\n";
+namespace {
+
+// Groups the cells' rows by predictor.
+std::map<std::string, std::vector<const Finding*>> by_predictor_of(const std::vector<const Finding*>& rows) {
+  std::map<std::string, std::vector<const Finding*>> out;
+  for (const Finding* f : rows) out[f->predictor].push_back(f);
+  return out;
+}
+
+// The cells' shares within the bound by tree family.
+void family_section(std::ostringstream& md, const std::vector<const Finding*>& rows) {
+  const auto by_predictor = by_predictor_of(rows);
+  const std::string bound = format_number(kHoldPct);
 
   // List the share within the bound and the worst miss per predictor and family
-  md << "## Share within " << format_number(kHoldPct) << "% by tree family\n\n"
+  md << "## Share within " << bound << "% by tree family\n\n"
      << "Sinks in range are those of a tree whose C_total is within the output pin's max_capacitance in the shipped "
-        "library; the others are driven past the library's load axis.\n\n"
-     << "| predictor | family | sinks | within " << format_number(kHoldPct) << "% | sinks in range | in range within "
-     << format_number(kHoldPct) << "% | worst miss | sign | part | where |\n|---|---|---|---|---|---|---|---|---|---|\n";
+        "library; the others are driven past the library's load axis. Acausal rows (see below) count as misses in the "
+        "shares and stay out of the worst miss.\n\n"
+     << "| predictor | family | sinks | within " << bound << "% | sinks in range | in range within " << bound
+     << "% | acausal | worst miss | sign | part | where |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
   const auto share = [](const std::vector<const Finding*>& set, bool in_range_only, size_t& count) {
     size_t held = 0;
     count = 0;
@@ -204,61 +231,89 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
       ++count;
       if (f->holds()) ++held;
     }
-    return count ? fixed(100.0 * held / count, 1) + " %" : std::string("none");
+    return share_text(held, count);
   };
   for (const auto& p : kPredictors) {
+    if (!by_predictor.count(p.name)) continue;
     std::map<std::string, std::vector<const Finding*>> by_family;
     for (const Finding* f : by_predictor.at(p.name)) by_family[f->family].push_back(f);
-    std::vector<std::pair<std::string, std::vector<const Finding*>>> rows(by_family.begin(), by_family.end());
-    rows.emplace_back("all", by_predictor.at(p.name));
-    for (const auto& [family, set] : rows) {
+    std::vector<std::pair<std::string, std::vector<const Finding*>>> table(by_family.begin(), by_family.end());
+    table.emplace_back("all", by_predictor.at(p.name));
+    for (const auto& [family, set] : table) {
       size_t count = 0, in_range = 0;
       const std::string all_share = share(set, false, count), range_share = share(set, true, in_range);
-      const Finding& w = worst(set);
       md << "| " << p.name << " | " << family << " | " << count << " | " << all_share << " | " << in_range << " | " << range_share << " | "
-         << miss_text(w) << " | " << w.sign() << " | " << w.part() << " | " << where(w) << " |\n";
+         << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
     }
   }
 
-  // Name the trees where an Elmore-based predictor misses
+}
+
+// The trees where an Elmore-based predictor misses, and those where both hold.
+void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& rows) {
+  std::set<std::string> trees;
+  for (const Finding* f : rows) trees.insert(f->tree);
+  const std::string bound = format_number(kHoldPct);
+  std::map<std::string, std::map<std::string, std::vector<const Finding*>>> by_tree;
+  for (const Finding* f : rows) by_tree[f->tree][f->predictor].push_back(f);
+  const auto misses = [](const std::vector<const Finding*>& set) {
+    return std::to_string(std::count_if(set.begin(), set.end(), [](const Finding* f) { return !f->holds(); })) + " of " +
+           std::to_string(set.size());
+  };
+  const auto worst_text = [](const std::vector<const Finding*>& set) {
+    const auto kept = causal(set);
+    if (kept.empty()) return std::string("none (every row acausal)");
+    const Finding& w = worst(kept);
+    return miss_text(w) + " " + w.sign() + ", " + w.part() + " (" + w.cell + " " + w.edge + ", " + w.sink + ", " + format_number(w.slew_ps) + " ps)";
+  };
+  const auto over_text = [](const std::vector<const Finding*>& set) {
+    std::set<std::string> over;
+    for (const Finding* f : set)
+      if (f->over_max_cap()) over.insert(f->cell);
+    std::string text;
+    for (const auto& c : over) text += (text.empty() ? "" : ", ") + c;
+    return text.empty() ? std::string("none") : text;
+  };
+  std::ostringstream breaks, holds;
+  int broken_count = 0, held_count = 0;
+  for (const auto& [tree, sets] : by_tree) {
+    const auto p1 = sets.find("P1"), p2 = sets.find("P2");
+    if (p1 == sets.end() || p2 == sets.end()) throw InputError("findings", 0, "tree " + tree + " lacks P1 or P2");
+    bool broken = false;
+    for (const auto* set : {&p1->second, &p2->second})
+      for (const Finding* f : *set) broken = broken || !f->holds();
+    const Finding& any = *p1->second.front();
+    if (broken) {
+      ++broken_count;
+      breaks << "| " << tree << " | " << any.family << " | " << fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
+             << misses(p1->second) << " | " << worst_text(p1->second) << " | " << misses(p2->second) << " | " << worst_text(p2->second) << " |\n";
+    } else {
+      ++held_count;
+      holds << "| " << tree << " | " << any.family << " | " << fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
+            << p1->second.size() << " | " << worst_text(p1->second) << " | " << worst_text(p2->second) << " |\n";
+    }
+  }
   md << "\n## Trees where Elmore breaks\n\n"
      << "A tree is named here when P1 or P2, the two predictors built on Elmore's first moment, misses a sink of it by "
         "more than "
-     << format_number(kHoldPct)
-     << "% for some cell, arc, edge and slew. Misses counts the sink arrivals over the bound out of all of the tree's.\n\n"
-     << "| tree | family | C_total (fF) | over max_capacitance of | P1 misses | P1 worst | P2 misses | P2 worst |\n"
-        "|---|---|---|---|---|---|---|---|\n";
-  std::map<std::string, std::map<std::string, std::vector<const Finding*>>> by_tree;
-  for (const auto& f : findings) by_tree[f.tree][f.predictor].push_back(&f);
-  int breaks = 0;
-  for (const auto& [tree, sets] : by_tree) {
-    const auto misses = [&](const std::string& p) {
-      const auto it = sets.find(p);
-      if (it == sets.end()) return std::string("0 of 0");
-      return std::to_string(std::count_if(it->second.begin(), it->second.end(), [](const Finding* f) { return !f->holds(); })) +
-             " of " + std::to_string(it->second.size());
-    };
-    const auto worst_text = [&](const std::string& p) {
-      const Finding& w = worst(sets.at(p));
-      return miss_text(w) + " " + w.sign() + ", " + w.part() + " (" + w.cell + " " + w.edge + ", " + w.sink + ", " + format_number(w.slew_ps) + " ps)";
-    };
-    bool broken = false;
-    for (const char* p : {"P1", "P2"})
-      for (const Finding* f : sets.at(p)) broken = broken || !f->holds();
-    if (!broken) continue;
-    ++breaks;
-    std::set<std::string> over;
-    for (const Finding* f : sets.at("P1"))
-      if (f->over_max_cap()) over.insert(f->cell);
-    std::string over_text;
-    for (const auto& c : over) over_text += (over_text.empty() ? "" : ", ") + c;
-    const Finding& any = *sets.at("P1").front();
-    md << "| " << tree << " | " << any.family << " | " << fixed(any.c_total_ff, 2) << " | " << (over_text.empty() ? "none" : over_text)
-       << " | " << misses("P1") << " | " << worst_text("P1") << " | " << misses("P2") << " | " << worst_text("P2") << " |\n";
-  }
-  md << "\nElmore breaks on " << breaks << " of " << trees.size() << " trees.\n";
+     << bound << "% for some cell, arc, edge and slew. Misses counts the sink arrivals over the bound out of all of the tree's.\n\n";
+  if (broken_count)
+    md << "| tree | family | C_total (fF) | over max_capacitance of | P1 misses | P1 worst | P2 misses | P2 worst |\n"
+          "|---|---|---|---|---|---|---|---|\n"
+       << breaks.str();
+  md << "\nElmore breaks on " << broken_count << " of " << trees.size() << " trees.\n";
+  md << "\n## Trees where Elmore holds\n\n"
+     << "On these trees P1 and P2 are both within " << bound << "% of ngspice at every sink, for every cell, arc, edge and slew.\n\n";
+  if (held_count)
+    md << "| tree | family | C_total (fF) | over max_capacitance of | sink arrivals | P1 worst | P2 worst |\n|---|---|---|---|---|---|---|\n"
+       << holds.str();
+  md << "\nElmore holds on " << held_count << " of " << trees.size() << " trees.\n";
 
-  // Rank the wire delays
+}
+
+// The rank agreement of the wire delays and the loads past max_capacitance.
+void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& rows) {
+  const auto by_predictor = by_predictor_of(rows);
   md << "\n## Rank agreement of wire delays\n\n"
      << "The \"Elmore delay\" encyclopedia article (its opening part) holds that where Elmore delay is not accurate it is "
         "usually faithful, and the \"Net Delays\" lecture slides (\"Properties of Elmore Delay\") call it of high fidelity: "
@@ -267,6 +322,7 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
         "by their mean. A value of 1 means the predictor orders the sinks exactly as ngspice does.\n\n"
      << "| predictor | Spearman rho | pairs |\n|---|---|---|\n";
   for (const auto& p : kPredictors) {
+    if (!by_predictor.count(p.name)) continue;
     std::vector<double> predicted, simulated;
     for (const Finding* f : by_predictor.at(p.name)) {
       predicted.push_back(f->wire_ps());
@@ -282,7 +338,200 @@ std::string audit_report(const std::vector<Finding>& findings, const std::string
      << over << " of " << first.size()
      << " sink arrivals come from a tree whose C_total exceeds the output pin's max_capacitance in the shipped library "
         "(column over_max_cap of findings.csv). Their tables are extrapolated past the last index_2 point.\n";
-  return md.str();
+}
+
+// Shares and worst misses by driver (cell and arc, or the port) and predictor, over every row.
+void driver_section(std::ostringstream& md, const std::vector<Finding>& findings) {
+  std::map<std::pair<std::string, std::string>, std::map<std::string, std::vector<const Finding*>>> by_arc;
+  for (const auto& f : findings) by_arc[{f.cell, f.arc}][f.predictor].push_back(&f);
+  md << "\n## Share within " << format_number(kHoldPct) << "% by cell and arc\n\n"
+     << "| cell | arc | predictor | sinks | within " << format_number(kHoldPct) << "% | acausal | worst miss | sign | part | where |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& [arc, sets] : by_arc)
+    for (const auto& p : kPredictors) {
+      const auto it = sets.find(p.name);
+      if (it == sets.end()) continue;
+      const auto& set = it->second;
+      const size_t held = std::count_if(set.begin(), set.end(), [](const Finding* f) { return f->holds(); });
+      md << "| " << arc.first << " | " << arc.second << " | " << p.name << " | " << set.size() << " | " << share_text(held, set.size())
+         << " | " << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
+    }
+}
+
+void acausal_section(std::ostringstream& md, const std::vector<Finding>& findings) {
+  md << "\n## Arrivals before the driver or the input\n\n"
+     << "A predicted arrival before the input's 50% (arrival below 0) or before the driver pin's own arrival (a negative "
+        "wire delay) is no circuit's response. Such rows are marked in column acausal of findings.csv and are counted "
+        "here, apart from the ordinary misses; they stay out of every worst-miss column.\n\n"
+     << "| predictor | acausal rows | before the input | before the driver pin only | worst | arrival (ps) | driver pin (ps) | where |\n"
+     << "|---|---|---|---|---|---|---|---|\n";
+  for (const auto& p : kPredictors) {
+    std::vector<const Finding*> set;
+    size_t before_input = 0;
+    for (const auto& f : findings)
+      if (f.predictor == p.name && f.is_acausal()) {
+        set.push_back(&f);
+        before_input += f.acausal() == "before_input";
+      }
+    md << "| " << p.name << " | " << set.size() << " | " << before_input << " | " << set.size() - before_input << " | ";
+    if (set.empty()) {
+      md << "none | | | |\n";
+      continue;
+    }
+    const Finding& w = worst(set);
+    md << miss_text(w) << " | " << fixed(w.arrival_ps, 1) << " | " << fixed(w.driver_ps, 1) << " | " << where(w) << " |\n";
+  }
+}
+
+void plot_section(std::ostringstream& md, std::map<std::string, std::string>& figures, const std::vector<Finding>& findings,
+                  const std::string& stem) {
+  const double width = (kPlotHighPct - kPlotLowPct) / kPlotBins;
+  md << "\n## Error distribution\n\n"
+     << "Each plot counts one predictor's sink arrivals by error against ngspice (error_pct of findings.csv) in bins of "
+     << format_number(width) << "%, a row per tree family of the cells and one for the port. The end bins are clipped: the first "
+     << "holds every error below " << format_number(kPlotLowPct + width) << "% and the last every error from "
+     << format_number(kPlotHighPct - width) << "% up, acausal rows included.\n";
+  for (const auto& p : kPredictors) {
+    std::vector<report::Sample> samples;
+    for (const auto& f : findings)
+      if (f.predictor == p.name) samples.push_back({f.is_port() ? kPortCell : f.family, f.error_pct()});
+    const auto h = report::make_histogram(p.name + ": error against ngspice (%)", samples, kPlotLowPct, kPlotHighPct, kPlotBins);
+    const std::string name = stem + "_" + p.name + ".svg";
+    figures[name] = report::svg_chart(h);
+    md << "\n" << report::markdown_image(p.name + ": error against ngspice by tree family", name);
+  }
+}
+
+void port_section(std::ostringstream& md, const std::vector<const Finding*>& rows) {
+  md << "\n## The port as a driver\n\n";
+  if (rows.empty()) {
+    md << "These findings hold no row of the port: it was left out of the run.\n";
+    return;
+  }
+  md << "Every tree is also driven at its own input port by an ideal ramp whose 10-90% time is the slew (by the header's "
+        "thresholds, as the cells' stimulus), with no driver between: ngspice simulates the tree as read from its SPEF, "
+        "OpenSTA reads the tree's Verilog and SPEF with set_input_transition on port in, and P1 is ln(2) * T_D alone. "
+        "Both edges are rows of their own. T_D is an upper bound of a sink's t50 for a step and for a ramp (the Elmore "
+        "bound), and a slow ramp moves t50 from ln(2) * T_D towards T_D, so ln(2) * T_D grows optimistic as the ramp "
+        "grows. In the first table t50 is ngspice's and T_D is the engine's, taken from P1's rows as arrival / ln(2). "
+        "ngspice prints each arrival to 7 significant digits, so a sink at the slow-ramp limit, where t50 meets T_D, can "
+        "read about 1e-6 of T_D over it; the largest t50 / T_D is given to 6 decimals for that reason.\n\n"
+     << "| slew (ps) | family | sinks | T_D >= t50 | t50 / T_D min | median | max | P1 within " << format_number(kHoldPct) << "% |\n"
+     << "|---|---|---|---|---|---|---|---|\n";
+  std::map<std::string, std::map<std::string, std::vector<const Finding*>>> p1_by_slew;
+  for (const Finding* f : rows)
+    if (f->predictor == "P1") {
+      p1_by_slew[format_number(f->slew_ps)][f->family].push_back(f);
+      p1_by_slew[format_number(f->slew_ps)]["all"].push_back(f);
+    }
+  std::vector<std::string> slews;
+  for (const auto& [slew, families] : p1_by_slew) slews.push_back(slew);
+  std::sort(slews.begin(), slews.end(), slew_less);
+  std::map<std::string, double> median_ratio;
+  for (const auto& slew : slews) {
+    auto families = p1_by_slew.at(slew);
+    std::vector<std::string> order;
+    for (const auto& [family, set] : families)
+      if (family != "all") order.push_back(family);
+    order.push_back("all");
+    for (const auto& family : order) {
+      const auto& set = families.at(family);
+      std::vector<double> ratio;
+      size_t bounded = 0, held = 0;
+      for (const Finding* f : set) {
+        const double td = f->arrival_ps / std::log(2.0);
+        ratio.push_back(f->simulated_ps / td);
+        bounded += td >= f->simulated_ps;
+        held += f->holds();
+      }
+      const auto [low, high] = std::minmax_element(ratio.begin(), ratio.end());
+      if (family == "all") median_ratio[slew] = median(ratio);
+      md << "| " << slew << " | " << family << " | " << set.size() << " | " << share_text(bounded, set.size()) << " | " << fixed(*low, 3)
+         << " | " << fixed(median(ratio), 3) << " | " << fixed(*high, 6) << " | " << share_text(held, set.size()) << " |\n";
+    }
+  }
+  md << "\nThe median t50 is";
+  for (size_t i = 0; i < slews.size(); ++i)
+    md << (i == 0 ? " " : i + 1 == slews.size() ? " and " : ", ") << fixed(median_ratio.at(slews[i]), 3) << " T_D at " << slews[i] << " ps";
+  md << " (ln(2) is 0.693).\n\n"
+     << "| predictor | slew (ps) | sinks | within " << format_number(kHoldPct) << "% | median error | acausal | worst miss | sign | part | where |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& p : kPredictors)
+    for (const auto& slew : slews) {
+      std::vector<const Finding*> set;
+      std::vector<double> errors;
+      for (const Finding* f : rows)
+        if (f->predictor == p.name && format_number(f->slew_ps) == slew) {
+          set.push_back(f);
+          errors.push_back(f->error_pct());
+        }
+      if (set.empty()) continue;
+      const size_t held = std::count_if(set.begin(), set.end(), [](const Finding* f) { return f->holds(); });
+      md << "| " << p.name << " | " << slew << " | " << set.size() << " | " << share_text(held, set.size()) << " | "
+         << signed_fixed(median(errors), 1) << " % | " << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
+    }
+}
+
+}  // namespace
+
+AuditReport audit_report(const std::vector<Finding>& findings, const std::string& made_by, const std::string& figure_stem) {
+  std::set<std::string> cells, arcs, trees, slews, predictors, port_trees;
+  std::vector<const Finding*> cell_rows, port_rows;
+  for (const auto& f : findings) {
+    predictors.insert(f.predictor);
+    if (f.is_port()) {
+      port_rows.push_back(&f);
+      port_trees.insert(f.tree);
+      continue;
+    }
+    cell_rows.push_back(&f);
+    cells.insert(f.cell);
+    arcs.insert(f.cell + " " + f.arc);
+    trees.insert(f.tree);
+    slews.insert(format_number(f.slew_ps));
+  }
+  for (const auto& p : kPredictors)
+    if (!predictors.count(p.name)) throw InputError("findings", 0, "no finding of predictor " + p.name);
+  if (predictors.size() != kPredictors.size()) throw InputError("findings", 0, "a predictor the study does not know");
+
+  AuditReport out;
+  std::ostringstream md;
+  md << "# Cell drives tree, corner tt\n\n" << made_by << "\n\n";
+  md << "Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, "
+        "and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with "
+        "the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when "
+        "it is within "
+     << format_number(kHoldPct)
+     << "% of ngspice. The driver pin's arrival is kept beside the sink's, so each miss splits into a driver part "
+        "(the cell's delay into the tree) and a wire part (the delay across the tree); the part named is the larger. "
+        "Every miss is given in % of ngspice's arrival and in ps.\n\n";
+  md << "| predictor | method |\n|---|---|\n";
+  for (const auto& p : kPredictors) md << "| " << p.name << " | " << p.method << " |\n";
+  md << "| ngspice | the reference: the slowest side state of the arc, from a set state |\n\n";
+  if (cell_rows.empty()) {
+    md << "These findings hold no row of a cell.\n\n";
+  } else {
+    std::string slew_text;
+    std::vector<std::string> slew_list(slews.begin(), slews.end());
+    std::sort(slew_list.begin(), slew_list.end(), slew_less);
+    for (const auto& s : slew_list) slew_text += (slew_text.empty() ? "" : " and ") + s;
+    md << "The study covers " << cells.size() << " cells, " << arcs.size() << " arcs, " << trees.size() << " trees and input slews of "
+       << slew_text << " ps: " << cell_rows.size() / kPredictors.size()
+       << " sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor.";
+  }
+  if (!port_rows.empty())
+    md << " The port drives " << port_trees.size() << " trees besides: " << port_rows.size() / kPredictors.size()
+       << " sink arrivals per predictor, reported in their own section.";
+  md << "\n\n";
+  if (!cell_rows.empty()) family_section(md, cell_rows);
+  driver_section(md, findings);
+  if (!cell_rows.empty()) tree_sections(md, cell_rows);
+  acausal_section(md, findings);
+  plot_section(md, out.figures, findings, figure_stem);
+  if (!cell_rows.empty()) rank_sections(md, cell_rows);
+  port_section(md, port_rows);
+  out.markdown = md.str();
+  return out;
 }
 
 }  // namespace tla::audit

@@ -1,6 +1,5 @@
 #include "audit/predict.hpp"
 
-#include <cmath>
 
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -21,7 +20,8 @@ Arrival predict_p1(const liberty::Timing& timing, const std::string& edge, doubl
 
 void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const std::string& driver_name) {
   const auto fail = [&](const std::string& what) { throw InputError(rewritten.name, 0, "rewritten for the cell, " + what); };
-  const auto same = [](double a, double b) { return std::abs(a - b) <= 1e-12 * std::max(std::abs(a), std::abs(b)); };
+  // The SPEF writer carries every value exactly, so the rewrite must read back bit-equal
+  const auto same = [](double a, double b) { return a == b; };
   if (committed.name != rewritten.name) fail("the net is named " + rewritten.name + ", not " + committed.name);
   if (committed.nodes.size() != rewritten.nodes.size())
     fail(std::to_string(rewritten.nodes.size()) + " nodes against the committed " + std::to_string(committed.nodes.size()));
@@ -32,11 +32,11 @@ void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const s
     if (j < 0) fail("node " + committed.nodes[k].name + " is missing");
     const rc::Node &a = committed.nodes[k], &b = rewritten.nodes[j];
     const std::string where = "node " + name_of(committed, static_cast<int>(k)) + ": ";
-    if (!same(a.c_wire_ff, b.c_wire_ff)) fail(where + "*CAP " + format_number(b.c_wire_ff) + " against " + format_number(a.c_wire_ff));
+    if (!same(a.c_wire_ff, b.c_wire_ff)) fail(where + "*CAP " + format_exact(b.c_wire_ff) + " against " + format_exact(a.c_wire_ff));
     if (!same(a.c_pin_ff, b.c_pin_ff) || a.is_sink != b.is_sink) fail(where + "the sink or its pin capacitance differs");
     if (k == 0) continue;
     if (name_of(committed, a.parent) != name_of(rewritten, b.parent)) fail(where + "its resistor runs to another node");
-    if (!same(a.r_parent_ohm, b.r_parent_ohm)) fail(where + "*RES " + format_number(b.r_parent_ohm) + " against " + format_number(a.r_parent_ohm));
+    if (!same(a.r_parent_ohm, b.r_parent_ohm)) fail(where + "*RES " + format_exact(b.r_parent_ohm) + " against " + format_exact(a.r_parent_ohm));
   }
 }
 

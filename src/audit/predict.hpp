@@ -19,8 +19,9 @@ const liberty::Table& delay_table(const liberty::Timing& timing, const std::stri
 // estimate) the wire part.
 Arrival predict_p1(const liberty::Timing& timing, const std::string& edge, double slew_ps, double c_total_ff, double t50_est_ps);
 
-// The tree as rewritten for a cell must hold the committed tree's nodes, resistors and capacitances, with only
-// the driver renamed to driver_name; a difference is an InputError naming the node.
+// The tree as rewritten for a cell must hold the committed tree's nodes, resistors and capacitances bit for
+// bit (the writer is exact, and a node's two *CAP lines are written as their sum), with only the driver renamed
+// to driver_name; a difference is an InputError naming the node.
 void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const std::string& driver_name);
 
 }  // namespace tla::audit

@@ -177,13 +177,21 @@ StaReport read_sta_log(const std::string& text, const std::string& log_name, con
   return out;
 }
 
+bool float_sum_near(double reported, double exact, size_t values) {
+  const double unit = std::ldexp(1.0, -24);
+  const double bound = (static_cast<double>(values) + 2) * unit * std::abs(exact) + 0.5 * std::pow(10.0, -kStaCapDigits);
+  return std::abs(reported - exact) <= bound;
+}
+
 void check_sta_load(const StaReport& report, const rc::Tree& tree, const std::string& where) {
-  const auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(1.0, std::abs(b)); };
-  if (!near(report.wire_ff, tree.c_wire_total_ff()))
-    throw RunError(where + ": OpenSTA holds " + format_number(report.wire_ff) + " fF of wire, the tree " + format_number(tree.c_wire_total_ff()));
-  if (!near(report.total_ff, tree.c_total_ff()))
+  size_t wire_values = 0;
+  for (const auto& node : tree.nodes) wire_values += node.c_wire_ff > 0;
+  const size_t total_values = wire_values + tree.sinks().size();
+  if (!float_sum_near(report.wire_ff, tree.c_wire_total_ff(), wire_values))
+    throw RunError(where + ": OpenSTA holds " + format_number(report.wire_ff) + " fF of wire, the tree " + format_exact(tree.c_wire_total_ff()));
+  if (!float_sum_near(report.total_ff, tree.c_total_ff(), total_values))
     throw RunError(where + ": OpenSTA's total load is " + format_number(report.total_ff) + " fF, the tree's C_total " +
-                   format_number(tree.c_total_ff()));
+                   format_exact(tree.c_total_ff()));
 }
 
 }  // namespace tla::audit

@@ -64,7 +64,16 @@ struct StaReport {
 // with no arrival for an edge and a log that stops before tla_done are InputErrors naming the log.
 StaReport read_sta_log(const std::string& text, const std::string& log_name, const std::vector<std::string>& pins);
 
-// The OpenSTA load of the net must be the tree's: wire capacitance and C_total within 1e-6 relative.
+// Whether OpenSTA's printed sum of `values` capacitances can be the exact sum. OpenSTA holds capacitance in
+// single precision: each value is rounded when it is read and again when it is scaled to farads, and each of
+// the values - 1 additions rounds once, so its sum is within (values + 1) * 2^-24 of the exact one, relative;
+// one more 2^-24 covers the conversion back for the report. report_net prints kStaCapDigits decimals, and half
+// of the last place is allowed beside that.
+constexpr int kStaCapDigits = 9;
+bool float_sum_near(double reported, double exact, size_t values);
+
+// The OpenSTA load of the net must be the tree's: the wire capacitance (the *CAP values) and C_total (those and
+// the sink pins' set_load values) each within float_sum_near.
 void check_sta_load(const StaReport& report, const rc::Tree& tree, const std::string& where);
 
 }  // namespace tla::audit

@@ -9,6 +9,7 @@
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
+#include "util/csv.hpp"
 
 namespace tla::rc {
 
@@ -36,12 +37,13 @@ std::vector<Tree> bench_trees(int nets, int nodes_per_net, int sinks_per_net, st
           node.parent = wire == 0 ? 0 : rng.integer(0, first - 1);
           if (node.parent > 0 && t.nodes[node.parent].is_sink) --node.parent;
         }
-        node.r_parent_ohm = rng.uniform(5, 900);
-        node.c_wire_ff = rng.uniform(0.1, 4);
+        // Keep 12 digits, so that the written SPEF is no longer than it was before values were written exactly
+        node.r_parent_ohm = rounded_number(rng.uniform(5, 900));
+        node.c_wire_ff = rounded_number(rng.uniform(0.1, 4));
         if (k == last) {
           node.name = name + "_s" + std::to_string(++sinks);
           node.is_sink = true;
-          node.c_pin_ff = rng.uniform(0.3, 2);
+          node.c_pin_ff = rounded_number(rng.uniform(0.3, 2));
         } else {
           node.name = name + ":" + std::to_string(k);
         }

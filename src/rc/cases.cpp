@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "rc/elmore.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 namespace tla::rc {
@@ -91,16 +92,20 @@ class Gen {
   Tree tree() const {
     Tree t;
     t.name = name_;
+    t.drawn_wire_ff = 0;
+    for (double c : c_wire_) t.drawn_wire_ff += c;
     int sinks = 0, inner = 0;
     for (int k = 0; k < size(); ++k) {
       Node n;
       n.name = k == 0 ? "in" : sink_[k] ? "s" + std::to_string(++sinks) : name_ + ":" + std::to_string(++inner);
       if (const auto it = pins_.find(k); it != pins_.end()) n.name = it->second;
-      n.c_wire_ff = c_wire_[k];
-      n.c_pin_ff = pin_[k];
+      // Round to the 12 digits that the committed cases were written with, so that the tree in memory is the
+      // one its files hold
+      n.c_wire_ff = rounded_number(c_wire_[k]);
+      n.c_pin_ff = rounded_number(pin_[k]);
       n.is_sink = sink_[k];
       n.parent = parent_[k];
-      n.r_parent_ohm = r_[k];
+      n.r_parent_ohm = rounded_number(r_[k]);
       t.nodes.push_back(n);
     }
     return t;

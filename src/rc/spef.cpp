@@ -38,24 +38,25 @@ bool is_instance_pin(const std::string& name) { return name.find(':') != std::st
 void write_net(std::ostream& o, const Tree& tree, const SpefDriver& driver, bool instance_sinks = false) {
   const auto sinks = tree.sinks();
   const auto name = [&](int k) -> const std::string& { return k == 0 ? driver.name : tree.nodes[k].name; };
-  o << "\n*D_NET " << tree.name << " " << format_number(tree.c_wire_total_ff()) << "\n";
+  // Write the total at 12 digits, as the committed cases hold it: readers ignore it
+  o << "\n*D_NET " << tree.name << " " << format_number(tree.drawn_wire_ff >= 0 ? tree.drawn_wire_ff : tree.c_wire_total_ff()) << "\n";
   o << "*CONN\n";
   o << (driver.instance ? "*I " : "*P ") << driver.name << (driver.instance ? " O\n" : " I\n");
   for (int s : sinks) {
     const bool instance = instance_sinks && is_instance_pin(tree.nodes[s].name);
     o << (instance ? "*I " : "*P ") << tree.nodes[s].name << (instance ? " I" : " O") << " *L "
-      << format_number(tree.nodes[s].c_pin_ff) << "\n";
+      << format_exact(tree.nodes[s].c_pin_ff) << "\n";
   }
   o << "*CAP\n";
   int id = 0;
   for (size_t k = 0; k < tree.nodes.size(); ++k)
     if (tree.nodes[k].c_wire_ff > 0)
-      o << ++id << " " << name(static_cast<int>(k)) << " " << format_number(tree.nodes[k].c_wire_ff) << "\n";
+      o << ++id << " " << name(static_cast<int>(k)) << " " << format_exact(tree.nodes[k].c_wire_ff) << "\n";
   o << "*RES\n";
   id = 0;
   for (size_t k = 1; k < tree.nodes.size(); ++k)
     o << ++id << " " << name(tree.nodes[k].parent) << " " << name(static_cast<int>(k)) << " "
-      << format_number(tree.nodes[k].r_parent_ohm) << "\n";
+      << format_exact(tree.nodes[k].r_parent_ohm) << "\n";
   o << "*END\n";
 }
 

@@ -14,7 +14,8 @@ struct SpefDriver {
 };
 
 // Writes one tree as a SPEF file (IEEE 1481) in 1 PS, 1 FF and 1 OHM. The driver is written as the driver
-// argument says; sinks are ports (*P NAME O *L c_pin).
+// argument says; sinks are ports (*P NAME O *L c_pin). Every *L, *CAP and *RES value reads back as the same
+// double (format_exact), so a tree read, written and read again is bit-equal; a node's *CAP is one line.
 std::string write_spef(const Tree& tree, const SpefDriver& driver = {}, const std::string& program = "tla");
 
 // Writes several trees as the nets of one design. Each tree's node 0 is its driver. A driver or sink whose

@@ -90,10 +90,10 @@ std::string write_spice(const Tree& tree, const std::string& origin) {
   for (int s : sinks)
     if (tree.nodes[s].name != node[s]) o << "* sink " << tree.nodes[s].name << " is node " << node[s] << "\n";
   for (size_t k = 1; k < tree.nodes.size(); ++k)
-    o << "R" << k << " " << node[tree.nodes[k].parent] << " " << node[k] << " " << format_number(tree.nodes[k].r_parent_ohm) << "\n";
+    o << "R" << k << " " << node[tree.nodes[k].parent] << " " << node[k] << " " << format_exact(tree.nodes[k].r_parent_ohm) << "\n";
   for (size_t k = 0; k < tree.nodes.size(); ++k)
-    if (tree.nodes[k].c_wire_ff > 0) o << "C" << k << " " << node[k] << " 0 " << format_number(tree.nodes[k].c_wire_ff) << "f\n";
-  for (int s : sinks) o << "Cl_" << node[s] << " " << node[s] << " 0 " << format_number(tree.nodes[s].c_pin_ff) << "f\n";
+    if (tree.nodes[k].c_wire_ff > 0) o << "C" << k << " " << node[k] << " 0 " << format_exact(tree.nodes[k].c_wire_ff) << "f\n";
+  for (int s : sinks) o << "Cl_" << node[s] << " " << node[s] << " 0 " << format_exact(tree.nodes[s].c_pin_ff) << "f\n";
   return o.str();
 }
 

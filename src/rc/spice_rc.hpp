@@ -23,7 +23,8 @@ std::string spice_node(const Tree& tree, int k);
 // written with two delimiters) are refused with the tree's file and line.
 std::vector<std::string> spice_nodes(const Tree& tree);
 
-// R in ohm, wire C as C<k>, sink pin C as Cl_<sink>, capacitances with the f suffix.
+// R in ohm, wire C as C<k>, sink pin C as Cl_<sink>, capacitances with the f suffix; values as format_exact
+// writes them.
 std::string write_spice(const Tree& tree, const std::string& origin);
 
 // The elements of such a file, for comparison with the SPEF reader: resistors by node pair (sorted),

@@ -26,6 +26,9 @@ struct Tree {
   std::vector<Node> nodes;
   std::string file;  // where it was read, for refusals; empty for a tree made in memory
   long line = 0;     // its *D_NET line there
+  // The wire capacitance the generator drew before it rounded each value, which the committed cases carry on
+  // their *D_NET line; negative for any other tree, whose *D_NET line carries the sum of its nodes.
+  double drawn_wire_ff = -1;
 
   std::vector<int> sinks() const;
   std::vector<std::vector<int>> children() const;

@@ -39,7 +39,7 @@ std::string markdown_table(const HistogramTable& t) {
 
 std::string svg_chart(const HistogramTable& t) {
   const int width = 640, row_h = 60, left = 150, top = 30;
-  const int height = top + row_h * static_cast<int>(t.groups.size()) + 40;
+  const int height = top + row_h * static_cast<int>(t.groups.size()) + 56;
   long most = 1;
   for (const auto& row : t.counts)
     for (long c : row) most = std::max(most, c);
@@ -61,9 +61,16 @@ std::string svg_chart(const HistogramTable& t) {
   const int axis_y = top + row_h * static_cast<int>(t.groups.size()) + 8;
   for (int b = 0; b <= t.bins; b += std::max(1, t.bins / 6))
     o << "<text x=\"" << num(left + b * bw, "%.1f") << "\" y=\"" << axis_y + 10 << "\">" << num(t.lo + b * (t.hi - t.lo) / t.bins, "%.2f") << "</text>\n";
+
+  // Label the end bins, which hold everything past the range
+  const double w = (t.hi - t.lo) / t.bins;
+  o << "<text x=\"" << left << "\" y=\"" << axis_y + 26 << "\">clipped end bins: the first holds all below " << num(t.lo + w, "%.2f")
+    << ", the last all from " << num(t.hi - w, "%.2f") << "</text>\n";
   o << "</svg>\n";
   return o.str();
 }
+
+std::string markdown_image(const std::string& alt, const std::string& file) { return "![" + alt + "](" + file + ")\n"; }
 
 std::string bench_table(const std::string& text, const std::string& file) {
   // Gather the figures

@@ -87,7 +87,7 @@ int cmd_report(int argc, char** argv) {
     md << "\n## " << title << "\n\n" << report::markdown_table(h) << "\n";
     const std::string svg = "elmore_" + std::to_string(++k) + ".svg";
     write_file_atomic(out + "/" + svg, report::svg_chart(h));
-    md << "Figure: " << svg << "\n";
+    md << report::markdown_image(title, svg);
   }
   if (!vm["bench"].as<std::string>().empty()) {
     std::ifstream in(vm["bench"].as<std::string>());

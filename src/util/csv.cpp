@@ -1,5 +1,6 @@
 #include "util/csv.hpp"
 
+#include <charconv>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -92,6 +93,32 @@ std::string format_number(double value) {
   char buf[64];
   std::snprintf(buf, sizeof buf, "%.12g", value);
   return buf;
+}
+
+namespace {
+
+bool reads_back(const char* text, double value) {
+  double back = 0;
+  const char* end = text + std::char_traits<char>::length(text);
+  const auto [stop, error] = std::from_chars(text, end, back);
+  return error == std::errc() && stop == end && back == value;
+}
+
+}  // namespace
+
+std::string format_exact(double value) {
+  char buf[64];
+  for (int digits : {12, 13, 14, 15, 16, 17}) {
+    std::snprintf(buf, sizeof buf, "%.*g", digits, value);
+    if (reads_back(buf, value)) return buf;
+  }
+  return buf;
+}
+
+double rounded_number(double value) {
+  double out = 0;
+  parse_number(format_number(value), out);
+  return out;
 }
 
 std::string read_text_file(const std::string& path) {

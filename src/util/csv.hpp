@@ -32,6 +32,13 @@ std::vector<std::string> split_csv_line(const std::string& line);
 // A number as the project writes it into files: enough digits to round-trip a double to 1e-12.
 std::string format_number(double value);
 
+// A number that reads back as the same double: format_number's text where that is exact, else the fewest of
+// 13 to 17 significant digits that are. A file written with it holds its values bit for bit.
+std::string format_exact(double value);
+
+// The value as format_number writes it and a reader reads it back.
+double rounded_number(double value);
+
 // The whole text of a file; a file that cannot be read is an InputError.
 std::string read_text_file(const std::string& path);
 

@@ -10,6 +10,7 @@
 #include <regex>
 #include <sstream>
 
+#include "audit/findings.hpp"
 #include "audit/predict.hpp"
 #include "audit/sta_views.hpp"
 #include "audit/tree_sim.hpp"
@@ -257,7 +258,8 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
                 .exit_code,
             0);
   const std::string common = "audit --catalogue '" + src + "/cells/asap7_seq.json' --cells cells --deck '" + src +
-                             "/decks/audit_tree.sp' --sta-script '" + src + "/sta/audit_tree.tcl' --slew 10 --workers 1 --out out ";
+                             "/decks/audit_tree.sp' --sta-script '" + src + "/sta/audit_tree.tcl' --port-deck '" + src +
+                             "/decks/audit_port.sp' --port-script '" + src + "/sta/audit_port.tcl' --slew 10 --workers 1 --out out ";
   const std::string cases = "--cases '" + src + "/tests/cases/rc' ";
 
   auto r = tla_run(dir.path, common + cases + "--libs nolibs --tree chain_03");
@@ -287,4 +289,66 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
   r = tla_run(dir.path, "audit-report --findings bad.csv --out report.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/report.md"));
+}
+
+// A folder holding one SPEF of 17 significant digits, with a node of two *CAP lines, runs through tla audit for
+// one cell and the port at one slew and through tla elmore. A run of chosen cells writes to build/audit-subset and
+// says so, a second run says that it replaced the findings, and an unknown or uncharacterised cell is refused
+// before any run. tla audit-report makes its own made-by line and writes one plot per predictor beside the report.
+TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
+  test::ScratchDir dir("audit-digits");
+  const std::string src = test::source_dir();
+  ASSERT_EQ(tla_run(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+                                  "/decks/intake_check.sp'")
+                .exit_code,
+            0);
+  const std::string common = "audit --cells cells --libs '" + src + "/liberty' --deck '" + src + "/decks/audit_tree.sp' --sta-script '" +
+                             src + "/sta/audit_tree.tcl' --port-deck '" + src + "/decks/audit_port.sp' --port-script '" + src +
+                             "/sta/audit_port.tcl' --workers 1 --slew 80 --cases '" + src + "/tests/cases/spef/digits17' ";
+  const std::string catalogue = "--catalogue '" + src + "/cells/asap7_seq.json' ";
+
+  // Refuse a cell the catalogue lacks, or one it does not mark as characterised
+  auto r = tla_run(dir.path, common + catalogue + "--cell NOCELL_ASAP7_75t_R --cell port");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("no cell NOCELL_ASAP7_75t_R in the catalogue"), std::string::npos);
+  std::string text = slurp(src + "/cells/asap7_seq.json");
+  const auto at = text.find("\"characterised\": true", text.find("\"name\": \"DFFLQx4_ASAP7_75t_R\""));
+  text.replace(at, 21, "\"characterised\": false");
+  std::ofstream(dir.path + "/catalogue.json") << text;
+  r = tla_run(dir.path, common + "--catalogue catalogue.json --cell DFFLQx4_ASAP7_75t_R");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("DFFLQx4_ASAP7_75t_R is not characterised"), std::string::npos);
+  EXPECT_FALSE(fs::exists(dir.path + "/build"));
+
+  // Run one cell and the port, twice
+  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  ASSERT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("writes to build/audit-subset, not to the main job's build/audit"), std::string::npos);
+  EXPECT_EQ(r.output.find("replacing"), std::string::npos);
+  EXPECT_NE(r.output.find("audit_acausal_dmp_ceff_two_pole = 0"), std::string::npos);
+  const auto findings = audit::read_findings(dir.path + "/build/audit-subset/tt/findings.csv");
+  // 3 sinks, 2 edges, 4 predictors, for the cell and for the port
+  ASSERT_EQ(findings.size(), 48u);
+  EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const audit::Finding& f) { return f.is_port(); }), 24);
+  for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
+  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  ASSERT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("(replacing the findings.csv that was there)"), std::string::npos);
+  EXPECT_NE(r.output.find("(3 reused)"), std::string::npos);
+
+  r = tla_run(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
+  EXPECT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("sinks = 3"), std::string::npos);
+
+  r = tla_run(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md");
+  ASSERT_EQ(r.exit_code, 0);
+  const std::string md = slurp(dir.path + "/report/study.md");
+  EXPECT_NE(md.find("\n\nMade by `tla audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md` at "), std::string::npos)
+      << md;
+  EXPECT_NE(md.find(" with ngspice-"), std::string::npos);
+  EXPECT_NE(md.find(" and OpenSTA "), std::string::npos);
+  EXPECT_TRUE(fs::exists(dir.path + "/report/study_P1.svg"));
+  EXPECT_NE(md.find("![P1: error against ngspice by tree family](study_P1.svg)"), std::string::npos);
+  r = tla_run(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
+  EXPECT_NE(slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
 }

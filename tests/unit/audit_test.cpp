@@ -15,9 +15,11 @@
 #include "liberty/reader.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
+#include "report/histogram.hpp"
 #include "scratch_dir.hpp"
 #include "spice/deck.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -498,21 +500,203 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
 }
 
 TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
-  const std::string md = audit::audit_report(study(), "Made by a test.");
+  const auto report = audit::audit_report(study(), "Made by a test.", "audit");
+  const std::string& md = report.markdown;
   std::cout << md;
   EXPECT_NE(md.find("| bad | chain |"), std::string::npos);
-  EXPECT_EQ(md.find("| good | chain |"), std::string::npos);
   EXPECT_NE(md.find("Elmore breaks on 1 of 2 trees."), std::string::npos);
-  EXPECT_NE(md.find("| P2 | chain | 4 | 75.0 % | 4 | 75.0 % | +20.0 % | pessimistic | wire | C CLK-QN rise, bad/s2, 10 ps |"), std::string::npos);
+  // The worst miss of bad/s2 is 360 against 300 ps: +20 % and +60 ps
+  EXPECT_NE(md.find("| P2 | chain | 4 | 75.0 % | 4 | 75.0 % | 0 | +20.0 % (+60.0 ps) | pessimistic | wire | C CLK-QN rise, bad/s2, 10 ps |"),
+            std::string::npos);
   EXPECT_NE(md.find("| P2 | all | 4 | 75.0 % |"), std::string::npos);
   // Past max_capacitance at the miss: in range, everything holds
   auto over = study();
   for (auto& f : over)
     if (f.tree == "bad" && f.sink == "s2") f.c_total_ff = 100;
-  EXPECT_NE(audit::audit_report(over, "x").find("| P1 | chain | 4 | 75.0 % | 3 | 100.0 % | +20.0 % |"), std::string::npos);
+  EXPECT_NE(audit::audit_report(over, "x", "a").markdown.find("| P1 | chain | 4 | 75.0 % | 3 | 100.0 % | 0 | +20.0 % (+60.0 ps) |"),
+            std::string::npos);
   EXPECT_NE(md.find("## Rank agreement of wire delays"), std::string::npos);
   auto partial = study();
   partial.erase(std::remove_if(partial.begin(), partial.end(), [](const audit::Finding& f) { return f.predictor == "arnoldi"; }),
                 partial.end());
-  EXPECT_THROW(audit::audit_report(partial, "x"), InputError);
+  EXPECT_THROW(audit::audit_report(partial, "x", "a"), InputError);
+}
+
+// The good tree is listed where Elmore holds, with its worst misses in % and ps: s2 151 against 150 ps.
+TEST(AuditReport, ListsTheTreesWhereElmoreHolds) {
+  const std::string md = audit::audit_report(study(), "x", "audit").markdown;
+  const auto holds = md.find("## Trees where Elmore holds");
+  ASSERT_NE(holds, std::string::npos);
+  EXPECT_NE(md.find("| good | chain | 10.00 | none | 2 | +1.0 % (+1.0 ps) pessimistic, wire (C rise, s1, 10 ps) |", holds), std::string::npos)
+      << md.substr(holds);
+  EXPECT_NE(md.find("Elmore holds on 1 of 2 trees."), std::string::npos);
+  EXPECT_EQ(md.find("| good | chain |", md.find("## Trees where Elmore breaks")), md.find("| good | chain |", holds));
+}
+
+// A row per cell, arc and predictor: within 10 %, and the worst miss in % and ps.
+TEST(AuditReport, TablePerCellAndArc) {
+  auto rows = study();
+  for (auto& f : rows)
+    if (f.tree == "good") f.cell = "D";
+  const std::string md = audit::audit_report(rows, "x", "audit").markdown;
+  EXPECT_NE(md.find("| C | CLK-QN | P1 | 2 | 50.0 % | 0 | +20.0 % (+60.0 ps) | pessimistic | wire | C CLK-QN rise, bad/s2, 10 ps |"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(md.find("| D | CLK-QN | arnoldi | 2 | 100.0 % | 0 | +1.0 % (+1.0 ps) |"), std::string::npos);
+}
+
+// One plot per predictor, named by the stem and shown as an image; its counts by hand: every predictor has
+// errors of +1/150, +1/100 (0.67 and 1 %, bin 0 to 2.5 %), +1.5 % (203 against 200, same bin) and +20 % (bin 20
+// to 22.5 %, its lower edge), so the chain row holds 3 in the eleventh bin and 1 in the nineteenth.
+TEST(AuditReport, OnePlotPerPredictorWithClippedEnds) {
+  auto rows = study();
+  rows[0].arrival_ps = 10;  // P1 good/s1: -90 %, clipped into the first bin
+  const auto report = audit::audit_report(rows, "x", "audit");
+  ASSERT_EQ(report.figures.size(), audit::kPredictors.size());
+  for (const auto& p : audit::kPredictors) {
+    EXPECT_TRUE(report.figures.count("audit_" + p.name + ".svg")) << p.name;
+    EXPECT_NE(report.markdown.find("](audit_" + p.name + ".svg)"), std::string::npos) << p.name;
+  }
+  std::vector<report::Sample> samples;
+  for (const auto& f : rows)
+    if (f.predictor == "P2") samples.push_back({f.family, f.error_pct()});
+  const auto h = report::make_histogram("x", samples, audit::kPlotLowPct, audit::kPlotHighPct, audit::kPlotBins);
+  std::vector<long> expected(20, 0);
+  expected[10] = 3;
+  expected[18] = 1;
+  EXPECT_EQ(h.counts.at(0), expected);
+  samples.clear();
+  for (const auto& f : rows)
+    if (f.predictor == "P1") samples.push_back({f.family, f.error_pct()});
+  expected[10] = 2;
+  expected[0] = 1;
+  EXPECT_EQ(report::make_histogram("x", samples, audit::kPlotLowPct, audit::kPlotHighPct, audit::kPlotBins).counts.at(0), expected);
+  EXPECT_NE(report.figures.at("audit_P1.svg").find("clipped end bins: the first holds all below -22.50, the last all from 22.50"),
+            std::string::npos);
+}
+
+// Arrivals before the driver pin or the input: a kind of their own in the file and the report, kept out of the
+// worst misses.
+TEST(AuditFindings, AcausalRows) {
+  EXPECT_EQ(finding(90, 45, 100, 52).acausal(), "no");
+  EXPECT_EQ(finding(45, 45, 100, 52).acausal(), "no");
+  EXPECT_EQ(finding(44.999, 45, 100, 52).acausal(), "before_driver");
+  EXPECT_EQ(finding(0, 45, 100, 52).acausal(), "before_driver");
+  EXPECT_EQ(finding(-0.001, 45, 100, 52).acausal(), "before_input");
+  EXPECT_EQ(finding(-0.001, -1, 100, 52).acausal(), "before_input");
+
+  // The -946 % of wide_300_w2 stays out of the worst miss, which is the +20 % of bad/s2
+  auto rows = study();
+  for (auto& f : rows)
+    if (f.predictor == "dmp_ceff_two_pole" && f.tree == "good" && f.sink == "s1") f.arrival_ps = -946;
+  for (auto& f : rows)
+    if (f.predictor == "dmp_ceff_two_pole" && f.tree == "good" && f.sink == "s2") f.arrival_ps = 40;  // driver pin 50
+  const auto counts = audit::acausal_counts(rows);
+  EXPECT_EQ(counts.at("dmp_ceff_two_pole"), 2u);
+  EXPECT_EQ(counts.at("P1"), 0u);
+  const std::string md = audit::audit_report(rows, "x", "audit").markdown;
+  EXPECT_NE(md.find("| dmp_ceff_two_pole | all | 4 | 25.0 % | 4 | 25.0 % | 2 | +20.0 % (+60.0 ps) |"), std::string::npos) << md;
+  EXPECT_NE(md.find("| dmp_ceff_two_pole | 2 | 1 | 1 | -1046.0 % (-1046.0 ps) | -946.0 | 50.0 | C CLK-QN rise, good/s1, 10 ps |"),
+            std::string::npos);
+  EXPECT_NE(md.find("| P1 | 0 | 0 | 0 | none |"), std::string::npos);
+
+  // The column is written and held to the arrivals on read
+  test::ScratchDir dir("acausal");
+  audit::write_findings(dir.path + "/f.csv", rows);
+  const auto back = audit::read_findings(dir.path + "/f.csv");
+  EXPECT_EQ(audit::acausal_counts(back).at("dmp_ceff_two_pole"), 2u);
+  std::string text = read_text_file(dir.path + "/f.csv");
+  const auto at = text.find(",before_input,");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 14, ",no,");
+  test::write_temp(dir.path, "bad.csv", text);
+  EXPECT_THROW(audit::read_findings(dir.path + "/bad.csv"), InputError);
+  text = read_text_file(dir.path + "/f.csv");
+  text.replace(text.find(",no,"), 4, ",before_driver,");
+  test::write_temp(dir.path, "bad.csv", text);
+  EXPECT_THROW(audit::read_findings(dir.path + "/bad.csv"), InputError);
+}
+
+namespace {
+
+// The port's rows of one tree: P1 at ln(2) * T_D, the others as given, ngspice's t50 as given.
+std::vector<audit::Finding> port_rows(double td, double slew, double t50) {
+  std::vector<audit::Finding> out;
+  for (const auto& p : audit::kPredictors) {
+    auto f = finding(p.name == "P1" ? std::log(2.0) * td : 0.9 * t50, 0, t50, 0);
+    f.cell = audit::kPortCell;
+    f.arc = "in-sink";
+    f.predictor = p.name;
+    f.slew_ps = slew;
+    f.side_state = "ramp";
+    f.max_capacitance_ff = 0;
+    out.push_back(f);
+  }
+  return out;
+}
+
+}  // namespace
+
+// The port's section by hand: T_D of 10 ps with t50 of 7.6 ps at 10 ps and 9.5 ps at 80 ps, and a second sink
+// whose t50 is past its T_D of 2 ps. At 10 ps the ratios are 0.76 and 1.05: one of two bounded, median 0.905.
+TEST(AuditReport, PortSectionByHand) {
+  auto rows = study();
+  for (auto& f : port_rows(10, 10, 7.6)) rows.push_back(f);
+  for (auto& f : port_rows(2, 10, 2.1)) rows.push_back(f);
+  for (auto& f : port_rows(10, 80, 9.5)) rows.push_back(f);
+  const std::string md = audit::audit_report(rows, "x", "audit").markdown;
+  const auto port = md.find("## The port as a driver");
+  ASSERT_NE(port, std::string::npos);
+  EXPECT_NE(md.find("| 10 | all | 2 | 50.0 % | 0.760 | 0.905 | 1.050000 |", port), std::string::npos) << md.substr(port);
+  EXPECT_NE(md.find("| 80 | all | 1 | 100.0 % | 0.950 | 0.950 | 0.950000 |", port), std::string::npos);
+  EXPECT_NE(md.find("The median t50 is 0.905 T_D at 10 ps and 0.950 T_D at 80 ps"), std::string::npos);
+  // ln(2) * 10 = 6.931 against 9.5 ps: -27.0 % (-2.6 ps)
+  EXPECT_NE(md.find("| P1 | 80 | 1 | 0.0 % | -27.0 % | 0 | -27.0 % (-2.6 ps) | optimistic | wire | port in-sink rise, t/s1, 80 ps |"),
+            std::string::npos);
+  EXPECT_NE(md.find("The port drives 1 trees besides"), std::string::npos);
+  // The port stays out of the cells' tables
+  EXPECT_NE(md.find("The study covers 1 cells, 1 arcs, 2 trees"), std::string::npos);
+  EXPECT_EQ(md.find("| t | chain |"), std::string::npos);
+  // A port row has no max_capacitance, so it is never over it
+  EXPECT_FALSE(port_rows(10, 10, 7.6)[0].over_max_cap());
+}
+
+// The 17-digit tree rewritten for a cell reads back bit-equal, the node of two *CAP lines included; one step of
+// the last bit on that node is refused.
+TEST(AuditViews, SeventeenDigitTreeReadsBackBitEqual) {
+  const auto tree = rc::read_spef_file(test::source_dir() + "/tests/cases/spef/digits17/star_08d.spef").at(0);
+  const auto back = rc::read_spef(audit::cell_spef(tree, "QN"), "star_08d.spef").at(0);
+  EXPECT_NO_THROW(audit::check_same_rc(tree, back, "u1:QN"));
+  auto moved = back;
+  const int k = moved.find("star_08d:1");
+  moved.nodes[k].c_wire_ff = std::nextafter(moved.nodes[k].c_wire_ff, 10.0);
+  try {
+    audit::check_same_rc(tree, moved, "u1:QN");
+    FAIL();
+  } catch (const InputError& e) {
+    EXPECT_NE(std::string(e.what()).find("node star_08d:1: *CAP 2.9930120302467587 against 2.993012030246758"), std::string::npos)
+        << e.what();
+  }
+  moved = back;
+  moved.nodes.back().r_parent_ohm = std::nextafter(moved.nodes.back().r_parent_ohm, 0.0);
+  EXPECT_THROW(audit::check_same_rc(tree, moved, "u1:QN"), InputError);
+}
+
+// OpenSTA's float sum of n values: within (n + 2) * 2^-24 of the exact sum and half of the ninth decimal, just
+// inside and just past on both sides. The tree refused at 1.706155 against 1.70615733553 fF (1.4 ppm) is inside
+// the bound from 21 values on.
+TEST(AuditStaLog, FloatSumBoundJustInsideAndPast) {
+  const double exact = 1.70615733553, unit = std::ldexp(1.0, -24);
+  for (size_t n : {1u, 10u, 40u}) {
+    const double bound = (n + 2) * unit * exact + 0.5e-9;
+    for (double side : {1.0, -1.0}) {
+      EXPECT_TRUE(audit::float_sum_near(exact + side * bound * (1 - 1e-9), exact, n)) << n << " " << side;
+      EXPECT_FALSE(audit::float_sum_near(exact + side * bound * (1 + 1e-6), exact, n)) << n << " " << side;
+    }
+  }
+  // 2.3355e-6 fF off: 23 * 2^-24 * 1.70616 fF + 0.5e-9 = 2.3396e-6 covers it, 22 * 2^-24 * 1.70616 fF does not
+  EXPECT_FALSE(audit::float_sum_near(1.706155, exact, 20));
+  EXPECT_TRUE(audit::float_sum_near(1.706155, exact, 21));
+  EXPECT_TRUE(audit::float_sum_near(0, 0, 0));
+  EXPECT_FALSE(audit::float_sum_near(1e-9, 0, 0));
 }

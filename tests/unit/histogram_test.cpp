@@ -19,6 +19,12 @@ TEST(Histogram, CountsByHand) {
   EXPECT_DOUBLE_EQ(h.max[1], 1.2);
   EXPECT_NE(report::markdown_table(h).find("| depth 1 | 4 |"), std::string::npos);
   EXPECT_NE(report::svg_chart(h).find("<svg"), std::string::npos);
+  // The folded ends are labelled as clipped
+  EXPECT_NE(report::svg_chart(h).find("clipped end bins: the first holds all below 0.70, the last all from 0.90"), std::string::npos);
+}
+
+TEST(Histogram, FigureShownAsAnImage) {
+  EXPECT_EQ(report::markdown_image("T_D/t50 by family", "elmore_6.svg"), "![T_D/t50 by family](elmore_6.svg)\n");
 }
 
 TEST(Histogram, Groups) {

@@ -3,6 +3,7 @@
 
 #include "rc/spef.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -235,4 +236,43 @@ TEST(Spef, WritesADesignsInstancePinsAsInstancePins) {
   EXPECT_EQ(back[1].nodes[0].name, "u1:Q");
   EXPECT_EQ(back[1].sinks().size(), 2u);
   EXPECT_DOUBLE_EQ(back[1].nodes[back[1].find("q")].r_parent_ohm, 40);
+}
+
+// format_exact writes format_number's text wherever that reads back exactly (the committed cases stay as they
+// are), and otherwise the fewest digits that do.
+TEST(Spef, NumbersReadBackExactly) {
+  for (double v : {0.0, 1000.0, 1e-05, 0.0001, 2.0, -3.5, 924.622, 1.46933126292, 1200000.0})
+    EXPECT_EQ(format_exact(v), format_number(v)) << v;
+  EXPECT_EQ(format_exact(0.1 + 0.2), "0.30000000000000004");
+  double read = 0;
+  ASSERT_TRUE(parse_number("1.46933126292", read));
+  EXPECT_EQ(format_exact(read), "1.46933126292");
+  EXPECT_EQ(format_exact(1.4693312629212345), "1.4693312629212345");
+  // A fixed walk over doubles of every size, each read back bit for bit
+  double v = 1.2345678901234567e-9;
+  for (int i = 0; i < 2000; ++i, v *= 1.0123456789012345) {
+    double back = 0;
+    ASSERT_TRUE(parse_number(format_exact(v), back));
+    ASSERT_EQ(back, v) << format_exact(v);
+  }
+}
+
+// A SPEF of 17 significant digits with a node of two *CAP lines: the reader sums them, and the tree written again
+// reads back bit-equal, the sum on one line. At 12 digits the same tree came back 1e-13 off.
+TEST(Spef, SeventeenDigitsRoundTripBitEqual) {
+  const auto tree = rc::read_spef_file(test::source_dir() + "/tests/cases/spef/digits17/star_08d.spef").at(0);
+  const int k = tree.find("star_08d:1");
+  ASSERT_GE(k, 0);
+  EXPECT_EQ(tree.nodes[k].c_wire_ff, 1.2829758645687397 + 1.7100361656780185);
+  const std::string text = rc::write_spef(tree);
+  EXPECT_NE(text.find("1 star_08d:1 " + format_exact(1.2829758645687397 + 1.7100361656780185) + "\n"), std::string::npos) << text;
+  const auto back = rc::read_spef(text, "back.spef").at(0);
+  ASSERT_EQ(back.nodes.size(), tree.nodes.size());
+  for (size_t i = 0; i < tree.nodes.size(); ++i) {
+    EXPECT_EQ(back.nodes[i].name, tree.nodes[i].name);
+    EXPECT_EQ(back.nodes[i].c_wire_ff, tree.nodes[i].c_wire_ff) << tree.nodes[i].name;
+    EXPECT_EQ(back.nodes[i].c_pin_ff, tree.nodes[i].c_pin_ff) << tree.nodes[i].name;
+    EXPECT_EQ(back.nodes[i].r_parent_ohm, tree.nodes[i].r_parent_ohm) << tree.nodes[i].name;
+  }
+  EXPECT_NE(format_number(tree.nodes[k].c_wire_ff), format_exact(tree.nodes[k].c_wire_ff));
 }
