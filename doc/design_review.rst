@@ -35,7 +35,11 @@ so and names its line in signoff/pending.
      - `make sta-read` (every tree read with no warning); signoff's logic and arcs checks simulate
        build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The study rewrites each tree's SPEF with *I u1:QN, u1:Q or
        u1:GCLK: unit tests AuditViews.RewrittenSpefHoldsTheCommittedTrees and
-       AuditSim.EveryTreeReadWithNoWarningAndItsWholeLoad, and every OpenSTA session of `tla audit`.
+       AuditSim.EveryTreeReadWithNoWarningAndItsWholeLoad, and every OpenSTA session of `tla audit`. The rewrite
+       carries every value exactly and reads back bit-equal, also from a SPEF of 17 significant digits with a node
+       of two *CAP lines (tests/cases/spef/digits17): unit tests Spef.SeventeenDigitsRoundTripBitEqual,
+       AuditViews.SeventeenDigitTreeReadsBackBitEqual and AuditCmd.SeventeenDigitSpefRunsThrough. OpenSTA's
+       single-precision load is held to a float summation bound: AuditStaLog.FloatSumBoundJustInsideAndPast.
    * - D4
      - The kit's block keeps W= on every device and calls PM_ subckts defined outside it, so ngspice stops.
      - high
@@ -169,4 +173,5 @@ so and names its line in signoff/pending.
      - Measured on all six cells (1,040 ngspice runs over 13 arc side states, 40 trees and two slews, and 1,920
        OpenSTA sessions): `make audit-study` at commit d06cd09 took 17.5 minutes on two workers, 2,076 s of
        ngspice CPU (reports/audit-tt.md names the run). CI's sample (143 runs) took 4.1 minutes as the step
-       audit-sample of `make check`.
+       audit-sample of `make check`. The port rows, RC only, add 160 ngspice runs and 240 OpenSTA sessions over
+       the 40 trees and two slews: 4.5 s on three cores (`tla audit --cell port` at 71e28a3).

@@ -167,14 +167,11 @@ int cmd_audit(int argc, char** argv) {
   std::set<std::string> named;
   bool with_port = !vm["no-port"].as<bool>();
   if (vm.count("cell")) {
-    const bool port_named = [&] {
-      for (const auto& name : vm["cell"].as<std::vector<std::string>>())
-        if (name == audit::kPortCell) return true;
-      return false;
-    }();
+    const auto& names = vm["cell"].as<std::vector<std::string>>();
+    const bool port_named = std::find(names.begin(), names.end(), audit::kPortCell) != names.end();
     if (port_named && !with_port) throw InputError("--cell", 0, "port is named and --no-port leaves it out");
     with_port = port_named;
-    for (const auto& name : vm["cell"].as<std::vector<std::string>>()) {
+    for (const auto& name : names) {
       if (name == audit::kPortCell) continue;
       const auto it = std::find_if(cat.cells.begin(), cat.cells.end(), [&](const chr::Cell& c) { return c.name == name; });
       if (it == cat.cells.end()) throw InputError(cat.path, 0, "no cell " + name + " in the catalogue");

@@ -89,6 +89,9 @@ double median(std::vector<double> v) {
 
 bool slew_less(const std::string& a, const std::string& b) { return std::stod(a) < std::stod(b); }
 
+// ngspice's .meas keeps 7 significant digits, so a t50 can read up to 5e-7 of itself high
+constexpr double kPrintedRelative = 1e-6;
+
 }  // namespace
 
 std::string Finding::sign() const {
@@ -414,10 +417,12 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
         "Both edges are rows of their own. T_D is an upper bound of a sink's t50 for a step and for a ramp (the Elmore "
         "bound), and a slow ramp moves t50 from ln(2) * T_D towards T_D, so ln(2) * T_D grows optimistic as the ramp "
         "grows. In the first table t50 is ngspice's and T_D is the engine's, taken from P1's rows as arrival / ln(2). "
-        "ngspice prints each arrival to 7 significant digits, so a sink at the slow-ramp limit, where t50 meets T_D, can "
-        "read about 1e-6 of T_D over it; the largest t50 / T_D is given to 6 decimals for that reason.\n\n"
-     << "| slew (ps) | family | sinks | T_D >= t50 | t50 / T_D min | median | max | P1 within " << format_number(kHoldPct) << "% |\n"
-     << "|---|---|---|---|---|---|---|---|\n";
+        "ngspice's measures keep 7 significant digits, so a sink at the slow-ramp limit, where t50 meets T_D, can read up "
+        "to 5e-7 of T_D over it. The table counts the sinks whose t50 lies more than 1e-6 of T_D over it apart, and gives "
+        "the largest t50 / T_D to 6 decimals.\n\n"
+     << "| slew (ps) | family | sinks | T_D >= t50 | t50 over T_D past the printed digits | t50 / T_D min | median | max | P1 within "
+     << format_number(kHoldPct) << "% |\n"
+     << "|---|---|---|---|---|---|---|---|---|\n";
   std::map<std::string, std::map<std::string, std::vector<const Finding*>>> p1_by_slew;
   for (const Finding* f : rows)
     if (f->predictor == "P1") {
@@ -437,16 +442,18 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
     for (const auto& family : order) {
       const auto& set = families.at(family);
       std::vector<double> ratio;
-      size_t bounded = 0, held = 0;
+      size_t bounded = 0, beyond = 0, held = 0;
       for (const Finding* f : set) {
         const double td = f->arrival_ps / std::log(2.0);
         ratio.push_back(f->simulated_ps / td);
         bounded += td >= f->simulated_ps;
+        beyond += f->simulated_ps > td * (1 + kPrintedRelative);
         held += f->holds();
       }
       const auto [low, high] = std::minmax_element(ratio.begin(), ratio.end());
       if (family == "all") median_ratio[slew] = median(ratio);
-      md << "| " << slew << " | " << family << " | " << set.size() << " | " << share_text(bounded, set.size()) << " | " << fixed(*low, 3)
+      md << "| " << slew << " | " << family << " | " << set.size() << " | " << share_text(bounded, set.size()) << " | " << beyond << " | "
+         << fixed(*low, 3)
          << " | " << fixed(median(ratio), 3) << " | " << fixed(*high, 6) << " | " << share_text(held, set.size()) << " |\n";
     }
   }

@@ -17,12 +17,21 @@ namespace {
 constexpr double kRampSteps = 50;  // the first step is the ramp's fiftieth
 constexpr double kRunSteps = 50;   // the largest step is the run's fiftieth
 
+// The driver as a port name; a tree driven from an instance pin (INST:PIN) has no port to drive
+const std::string& input_port(const rc::Tree& tree) {
+  const std::string& name = tree.nodes.at(0).name;
+  if (name.find(':') != std::string::npos)
+    throw InputError(tree.file.empty() ? tree.name : tree.file, tree.line,
+                     "net " + tree.name + " is driven by the instance pin " + name + ", not a port (run with --no-port)");
+  return name;
+}
+
 }  // namespace
 
-std::string port_spef(const rc::Tree& tree) { return rc::write_spef(tree, {tree.nodes.at(0).name, false}, "tla audit"); }
+std::string port_spef(const rc::Tree& tree) { return rc::write_spef(tree, {input_port(tree), false}, "tla audit"); }
 
 std::string port_verilog(const rc::Tree& tree) {
-  const std::string& input = tree.nodes.at(0).name;
+  const std::string& input = input_port(tree);
   std::ostringstream o;
   o << "// " << tree.name << " driven at its port " << input << ", written by tla audit beside " << tree.name << ".spef\nmodule "
     << tree.name << " (" << input;

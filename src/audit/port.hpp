@@ -11,7 +11,8 @@
 namespace tla::audit {
 
 // The tree as OpenSTA reads it from its input port: the SPEF with the driver as port (*P NAME I), and a module
-// TREE whose input is the driver and whose outputs are the sinks, all on one wire named as the *D_NET.
+// TREE whose input is the driver and whose outputs are the sinks, all on one wire named as the *D_NET. A tree
+// driven from an instance pin is an InputError.
 std::string port_spef(const rc::Tree& tree);
 std::string port_verilog(const rc::Tree& tree);
 

@@ -81,6 +81,13 @@ TEST(AuditPort, ViewsHoldTheCommittedTrees) {
   EXPECT_GE(trees, 40);
 }
 
+TEST(AuditPort, RefusesATreeDrivenFromAnInstancePin) {
+  auto tree = committed("rc1");
+  tree.nodes[0].name = "u1:QN";
+  EXPECT_THROW(audit::port_spef(tree), InputError);
+  EXPECT_THROW(audit::port_verilog(tree), InputError);
+}
+
 TEST(AuditPort, DeckRampsFromTheDriverNodeAndMeasuresEverySink) {
   const auto tree = committed("bal2_07");
   // 10 ps from 10 to 90 % is a full ramp of 12.5 ps; the run lasts it and two T_D,max

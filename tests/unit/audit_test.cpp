@@ -644,11 +644,16 @@ TEST(AuditReport, PortSectionByHand) {
   for (auto& f : port_rows(10, 10, 7.6)) rows.push_back(f);
   for (auto& f : port_rows(2, 10, 2.1)) rows.push_back(f);
   for (auto& f : port_rows(10, 80, 9.5)) rows.push_back(f);
+  // Over T_D by 0.9e-6 and by 1.1e-6 of it: counted past the printed digits only in the second case
+  auto at_limit = rows;
+  for (auto& f : port_rows(10, 320, 10 * (1 + 0.9e-6))) at_limit.push_back(f);
+  for (auto& f : port_rows(20, 320, 20 * (1 + 1.1e-6))) at_limit.push_back(f);
+  EXPECT_NE(audit::audit_report(at_limit, "x", "a").markdown.find("| 320 | all | 2 | 0.0 % | 1 | 1.000 | 1.000 | 1.000001 |"), std::string::npos);
   const std::string md = audit::audit_report(rows, "x", "audit").markdown;
   const auto port = md.find("## The port as a driver");
   ASSERT_NE(port, std::string::npos);
-  EXPECT_NE(md.find("| 10 | all | 2 | 50.0 % | 0.760 | 0.905 | 1.050000 |", port), std::string::npos) << md.substr(port);
-  EXPECT_NE(md.find("| 80 | all | 1 | 100.0 % | 0.950 | 0.950 | 0.950000 |", port), std::string::npos);
+  EXPECT_NE(md.find("| 10 | all | 2 | 50.0 % | 1 | 0.760 | 0.905 | 1.050000 |", port), std::string::npos) << md.substr(port);
+  EXPECT_NE(md.find("| 80 | all | 1 | 100.0 % | 0 | 0.950 | 0.950 | 0.950000 |", port), std::string::npos);
   EXPECT_NE(md.find("The median t50 is 0.905 T_D at 10 ps and 0.950 T_D at 80 ps"), std::string::npos);
   // ln(2) * 10 = 6.931 against 9.5 ps: -27.0 % (-2.6 ps)
   EXPECT_NE(md.find("| P1 | 80 | 1 | 0.0 % | -27.0 % | 0 | -27.0 % (-2.6 ps) | optimistic | wire | port in-sink rise, t/s1, 80 ps |"),

@@ -49,8 +49,8 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla paths map` | build/paths/tt/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
 | `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
-| `tla audit` | build/audit/tt/CELL/TREE/: the tree's SPEF and Verilog for the cell, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv |
-| `tla audit-report` | build/report/audit.md from findings.csv (committed copy: reports/audit-tt.md, by `make audit-reports`) |
+| `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
+| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
 
 ## The proof and its limits
 
@@ -147,9 +147,10 @@ it), so `tla paths run` reads that delay from OpenSTA's own `report_dcalc` of an
 ## Cells driving trees (the study)
 
 `tla audit` takes every cell that the catalogue marks as characterised, with its library in liberty/tt, and
-drives every tree of tests/cases/rc through each arc of the cell, at input slews of 10 and 80 ps. For each output
-edge it writes the arrival at every sink (input 50% to sink 50%) as four predictors give it and as ngspice
-simulates it:
+drives every tree of tests/cases/rc through each arc of the cell, at input slews of 10 and 80 ps. It also drives
+each tree from its own input port by an ideal ramp at the same slews (the port rows, below). For each output edge
+it writes the arrival at every sink (input 50% to sink 50%) as four predictors give it and as ngspice simulates
+it:
 
 | predictor | how |
 |---|---|
@@ -162,8 +163,12 @@ Each OpenSTA session reads one tree at one slew with one calculator, set before 
 The clock is defined on the cell's clock pin. A latch's D to Q arc is launched by set_input_delay 1000 ps after
 the edge that opens the latch, so that the arrival OpenSTA gives at Q is the data's and not the opening edge's.
 Because OpenSTA takes a port's load from set_load and not from the SPEF's *L, the sink pin capacitances are set
-with set_load -pin_load, and every session's total load is held to the tree's C_total. The SPEF that OpenSTA
-reads is read back by tla and held to the committed tree, and ngspice simulates that same tree.
+with set_load -pin_load, and every session's load is held to the tree's. OpenSTA keeps capacitance in single
+precision, so its wire capacitance and total load, printed to 9 decimals, must lie within (n + 2) * 2^-24 of the
+tree's sum of n values, relative, and half of the last printed decimal. The SPEF that OpenSTA reads is written
+with every value exact (the shortest text that reads back as the same double), read back by tla and held to the
+tree bit for bit, and ngspice simulates that same tree. Your own SPEF may carry 17 significant digits and a node
+of several *CAP lines, which are summed.
 
 The ngspice runs reuse the characteriser's plans and run folders. Each run holds the inputs still for six times
 the tree's largest T_D before the first measured edge, and spaces the edges so that every sink settles to within
@@ -172,17 +177,51 @@ with a largest step of T_D / 50 and a 2 ps step around every input edge, where t
 40,000 time points fails, as does a sink that does not start or settle at its rail.
 
 Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
-findings.csv has one row per cell, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
+findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
 error in ps and %, the sign (optimistic when the prediction is earlier than ngspice), the part that carries more
-of the error and over_max_cap (the tree's C_total is over the pin's max_capacitance in the shipped library). A
-predictor holds at a sink within 10%. The study gates nothing: its misses are findings, while a sink that cannot
-be simulated or measured fails the step. The report gives, per predictor and tree family, the share within 10%
-and the worst miss, names the trees where P1 or P2 breaks, and gives Spearman's rank agreement of each
-predictor's wire delays with ngspice's.
+of the error, acausal and over_max_cap (the tree's C_total is over the pin's max_capacitance in the shipped
+library). A predictor holds at a sink within 10%. The study gates nothing: its misses are findings, while a sink
+that cannot be simulated or measured fails the step.
+
+A predicted arrival before the input's 50% (acausal before_input) or before the driver pin's own arrival, a
+negative wire delay (acausal before_driver), is no circuit's response: OpenSTA's dmp_ceff_two_pole gave -48,238 ps
+on wide_300_w2. Such rows are counted apart from the ordinary misses, in the report and at the end of `tla audit`
+(audit_acausal_PREDICTOR), and stay out of every worst-miss column.
+
+### The port as a driver
+
+Every tree is also driven at its input port `in` by an ideal ramp whose 10-90% time is the slew, by the header's
+thresholds as for the cells' stimulus. ngspice simulates the tree as read from its SPEF, with a rising and a
+falling ramp from the operating point (Gear integration at reltol 1e-7). OpenSTA reads the tree's Verilog and
+SPEF with its three calculators, set_input_transition on `in` and a Liberty file with the header's units and
+thresholds and no cell. P1 is ln(2) * T_D with no driver part. These rows have cell `port`, arc `in-sink`, side
+state `ramp`, a driver pin at 0 ps and no max_capacitance (written as 0). `--no-port` leaves these rows out.
+Measured by `tla audit --cell port --workers 3` at commit 71e28a3, all 40 trees at both slews took 160 RC runs and
+240 OpenSTA sessions, 4.5 s on three cores. OpenSTA's default calculator, and arnoldi too, gives ln(2) * T_D at
+the port whatever the slew, while ngspice's t50 moves from ln(2) * T_D towards T_D as the ramp grows: on chain_12
+it is 0.76 T_D at 10 ps and 0.95 T_D at 80 ps, so P2 misses by -8.6% and -27.0%.
+
+### Running it
+
+| option | effect |
+|---|---|
+| `--cell NAME` (repeatable) | only the drivers named: a characterised cell of the catalogue, or `port`; any other name is refused before any run |
+| `--tree NAME`, `--slew PS` | only those trees of --cases, only those slews |
+| `--no-port` | no port rows |
+| `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
+
+`tla audit` prints where it wrote findings.csv, and says so when it replaced one. `tla audit-report` writes the
+report and one SVG plot per predictor beside it. Its first line names the command, the git commit of the work
+tree and the ngspice and OpenSTA versions; `--made-by` gives your own line instead. The report gives, per
+predictor and tree family and per cell and arc, the share within 10% and the worst miss in % and ps; the trees
+where P1 or P2 breaks and those where both hold; the acausal rows per predictor with the worst of them; a
+histogram of each predictor's error (bins of 2.5% from -25% to +25%, the end bins clipped); Spearman's rank
+agreement of each predictor's wire delays with ngspice's; and the port's section, with how the Elmore bound
+(T_D >= t50) and ln(2) * T_D stand against ngspice's t50 at each slew.
 
 `make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
-to reports/audit-tt.md. CI runs `make audit-sample`: every cell and arc, two trees a family (rc1 alone for the
-single family) and one slew of 80 ps, with the list written in the Makefile.
+and plots to reports/. CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
+for the single family) and one slew of 80 ps, with the list written in the Makefile.
 
 ## What is not met yet
 
