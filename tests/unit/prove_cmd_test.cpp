@@ -81,10 +81,13 @@ TEST(ProveCmd, ProvesStiffShieldedAndE9Trees) {
   for (const auto& r : rows) {
     EXPECT_EQ(r.status, "ok") << r.net << "/" << r.sink;
     EXPECT_LE(r.t_r_ps * 100, r.t50_ps) << r.net << "/" << r.sink;
-    if (r.net == "wide_40_w1") EXPECT_EQ(r.stages, 3) << r.sink;
+    if (r.net == "wide_40_w1") {
+      EXPECT_EQ(r.stages, 3) << r.sink;
+    }
     // The shielded sinks were measured again with t_r = t50/1000.
-    if ((r.net == "shield_13_h1" || r.net == "unbal_39_e9") && r.sink == "s1")
+    if ((r.net == "shield_13_h1" || r.net == "unbal_39_e9") && r.sink == "s1") {
       EXPECT_EQ(r.deck, "rerun/decks/" + r.net + ".step.sp");
+    }
   }
 }
 
