@@ -466,16 +466,17 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
   for (const auto& p : kPredictors)
     for (const auto& slew : slews) {
       std::vector<const Finding*> set;
-      std::vector<double> errors;
+      std::vector<double> errors, errors_ps;
       for (const Finding* f : rows)
         if (f->predictor == p.name && format_number(f->slew_ps) == slew) {
           set.push_back(f);
           errors.push_back(f->error_pct());
+          errors_ps.push_back(f->error_ps());
         }
       if (set.empty()) continue;
       const size_t held = std::count_if(set.begin(), set.end(), [](const Finding* f) { return f->holds(); });
       md << "| " << p.name << " | " << slew << " | " << set.size() << " | " << share_text(held, set.size()) << " | "
-         << signed_fixed(median(errors), 1) << " % | " << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
+         << signed_fixed(median(errors), 1) << " % (" << signed_fixed(median(errors_ps), 1) << " ps) | " << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
     }
 }
 

@@ -656,7 +656,7 @@ TEST(AuditReport, PortSectionByHand) {
   EXPECT_NE(md.find("| 80 | all | 1 | 100.0 % | 0 | 0.950 | 0.950 | 0.950000 |", port), std::string::npos);
   EXPECT_NE(md.find("The median t50 is 0.905 T_D at 10 ps and 0.950 T_D at 80 ps"), std::string::npos);
   // ln(2) * 10 = 6.931 against 9.5 ps: -27.0 % (-2.6 ps)
-  EXPECT_NE(md.find("| P1 | 80 | 1 | 0.0 % | -27.0 % | 0 | -27.0 % (-2.6 ps) | optimistic | wire | port in-sink rise, t/s1, 80 ps |"),
+  EXPECT_NE(md.find("| P1 | 80 | 1 | 0.0 % | -27.0 % (-2.6 ps) | 0 | -27.0 % (-2.6 ps) | optimistic | wire | port in-sink rise, t/s1, 80 ps |"),
             std::string::npos);
   EXPECT_NE(md.find("The port drives 1 trees besides"), std::string::npos);
   // The port stays out of the cells' tables
