@@ -256,6 +256,7 @@ int cmd_char_report(int argc, char** argv);
 int cmd_paths(int argc, char** argv);
 int cmd_audit(int argc, char** argv);
 int cmd_audit_report(int argc, char** argv);
+int cmd_audit_compare(int argc, char** argv);
 
 int main(int argc, char** argv) {
   const std::string usage =
@@ -277,7 +278,8 @@ int main(int argc, char** argv) {
       "  paths    the timed-path gate: map the design with Yosys, write its wires, time it in OpenSTA and ngspice\n"
 
       "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
-      "  audit-report  the study's report from findings.csv\n";
+      "  audit-report  the study's report from findings.csv\n"
+      "  audit-compare  every simulated arrival of two runs of the study, the largest change\n";
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -299,6 +301,7 @@ int main(int argc, char** argv) {
     if (cmd == "paths") return cmd_paths(argc - 1, argv + 1);
     if (cmd == "audit") return cmd_audit(argc - 1, argv + 1);
     if (cmd == "audit-report") return cmd_audit_report(argc - 1, argv + 1);
+    if (cmd == "audit-compare") return cmd_audit_compare(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {
