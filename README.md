@@ -169,7 +169,11 @@ The ngspice runs reuse the characteriser's plans and run folders. Each run holds
 the tree's largest T_D before the first measured edge, and spaces the edges so that every sink settles to within
 2% of its rail, so that a slow sink starts each edge from its rail. A tree whose largest T_D is over 100 ps runs
 with a largest step of T_D / 50 and a 2 ps step around every input edge, where the cell switches. A run over
-40,000 time points fails, as does a sink that does not start or settle at its rail.
+40,000 time points fails, as does a sink that does not start or settle at its rail. This step control is kept
+because every cheaper one tried moved some arrival of the CI sample by more than 0.1 ps against it, and
+`tla audit-compare` holds two runs of the study to such a limit at every arrival. The same comparison puts the
+present control up to 43 ps (0.65%) from a converged run on the slowest sinks of wide_300_w2. doc/study_step.md
+gives the runs.
 
 Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
 findings.csv has one row per cell, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
