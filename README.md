@@ -51,6 +51,7 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
 | `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
 | `tla audit` | build/audit/tt/CELL/TREE/: the tree's SPEF and Verilog for the cell, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv |
 | `tla audit-report` | build/report/audit.md from findings.csv (committed copy: reports/audit-tt.md, by `make audit-reports`) |
+| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 ## The proof and its limits
 
