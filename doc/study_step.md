@@ -38,15 +38,16 @@ and run as above with `--out /work/i16-step-runs/NAME` (runs C, T7 and T9 with `
 i16-step-trials holds trial code only.
 
 CPU is `audit_ngspice_cpu_s` and wall is `audit_wall_s` as `tla audit` prints them. The CPU figure also holds
-about 14 s of OpenSTA's sessions (a rerun with every ngspice run reused printed 13.7 s). Two runs of the same
-control read 357.8 and 400.0 s, so the CPU figures vary by about 10% between runs, while the time points are
-exact. "Over" counts arrivals that moved by more than 0.1 ps. The last column compares each run with run C, the
+about 14 s of OpenSTA's sessions (a rerun with every ngspice run reused printed 13.7 s). Three runs of the
+same control read 357.8, 400.0 and 402.4 s, so the CPU figures vary by about 10% between runs, while the time
+points are exact. "Over" counts arrivals that moved by more than 0.1 ps. The last column compares each run with run C, the
 present pacing with a quarter of the largest step and reltol 1e-4, which is taken as converged.
 
 | run | commit | step control | CPU s | wall s | time points | largest change against the reference | over | against C |
 |---|---|---|---|---|---|---|---|---|
 | reference | f487fb1 | present: 2 ps pacing, T_D,max / 50 | 357.8 | 122.6 | 893,931 | | | 43.309 ps |
 | R0 | f5e0287 | present, run again | 400.0 | 134.9 | 893,931 | 0 | 0 | 43.309 ps |
+| after | d902b8c | present, `make audit-sample JOBS=3` on this branch | 402.4 | 136.5 | 893,931 | 0 | 0 | 43.309 ps |
 | T1 | f71230b | pacing 4 ps apart over the same windows | 223.5 | 76.2 | 538,869 | 10.831 ps, DFFLQx4 wide_300_w2 CLK-Q_D event 1 sink 135 | 26,738 | 40.148 ps |
 | T2 | 68678db | 2 ps for 100 ps after each input point, then 0.05 ps wider every ps up to the largest step | 202.3 | 68.7 | 448,387 | 13.675 ps, DFFLQx4 CLK-Q fall wide_300_w2 s70 | 26,948 | 43.785 ps |
 | T3 | b4e2d0f | pacing only for the library's delay and three transitions at the load after each input point | 330.2 | 111.4 | 833,251 | 24.002 ps, DFFLQx4 CLK-Q fall wide_300_w2 s55 | 7,526 | 45.329 ps |
@@ -59,7 +60,8 @@ present pacing with a quarter of the largest step and reltol 1e-4, which is take
 | T9 | f010820 | T2's pacing, largest step T_D,max / 100 | 320.5 | 108.4 | 542,025 | 36.526 ps, ICGx3 wide_300_w2 CLK-GCLK_ENA0_SE1 event 2 sink 75 | 27,998 | 8.585 ps |
 
 Every candidate is rejected. R0 shows that the same decks give the same arrivals to the last printed digit, so
-the changes are the controls' own. The runs with the present control's numbers changed (S1, S2, C) are not
+the changes are the controls' own. The largest changes of T1 and S1 (10.831 and 36.036 ps) were found again by
+running the reference's own decks, rewritten for the same control, in ngspice outside tla. The runs with the present control's numbers changed (S1, S2, C) are not
 candidates: they show how far the present control is from a converged run.
 
 ## Why no cheaper control passes
@@ -73,5 +75,6 @@ arrivals by more than 0.1 ps.
 
 The cheaper pacings are as close to run C as the present control is. T2 takes about half the CPU seconds and
 half the time points, and is within 43.8 ps of run C, against 43.3 ps for the present control. T9 takes 61% of
-the time points and 320.5 s, and is five times closer to run C (8.6 ps). A limit held against a converged run rather than against the present control would
+the time points and 320.5 s, and is five times closer to run C (8.6 ps). T7 costs about what the present control
+costs and is within 1.5 ps of run C. A limit held against a converged run rather than against the present control would
 admit them.
