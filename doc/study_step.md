@@ -40,8 +40,8 @@ i16-step-trials holds trial code only.
 CPU is `audit_ngspice_cpu_s` and wall is `audit_wall_s` as `tla audit` prints them. The CPU figure also holds
 about 14 s of OpenSTA's sessions (a rerun with every ngspice run reused printed 13.7 s). Three runs of the
 same control read 357.8, 400.0 and 402.4 s, so the CPU figures vary by about 10% between runs, while the time
-points are exact. "Over" counts arrivals that moved by more than 0.1 ps. The last column compares each run with run C, the
-present pacing with a quarter of the largest step and reltol 1e-4, which is taken as converged.
+points are exact. "Over" counts arrivals that moved by more than 0.1 ps. The last column compares each run with
+run C, the present pacing with a quarter of the largest step and reltol 1e-4, which is the finest of these runs.
 
 | run | commit | step control | CPU s | wall s | time points | largest change against the reference | over | against C |
 |---|---|---|---|---|---|---|---|---|
@@ -61,20 +61,21 @@ present pacing with a quarter of the largest step and reltol 1e-4, which is take
 
 Every candidate is rejected. R0 shows that the same decks give the same arrivals to the last printed digit, so
 the changes are the controls' own. The largest changes of T1 and S1 (10.831 and 36.036 ps) were found again by
-running the reference's own decks, rewritten for the same control, in ngspice outside tla. The runs with the present control's numbers changed (S1, S2, C) are not
-candidates: they show how far the present control is from a converged run.
+running the reference's own decks, rewritten for the same control, in ngspice outside tla. S1, S2 and C are not
+candidates. They tighten the present control to show how far it is from a converged run.
 
 ## Why no cheaper control passes
 
 After the pacing windows, a slow tree's run is held to its largest step. On wide_300_w2 that step is 765 ps,
 while its sinks arrive from 2.3 to 48 ns, so ngspice's 50% crossing is interpolated between points 765 ps apart.
-The largest changes are at sinks that arrive near 4 to 7 ns, where the waveform bends most within one step. Where those points fall is set by every step before them. Halving the step (S1) moves an arrival by
-36 ps, and the present control is up to 43 ps (0.65%) from run C. A control that only thins the write's pacing
-(T5), which leaves the measured edges' windows untouched, still moves the tail's points and so moves 2,109
-arrivals by more than 0.1 ps.
+Where those points fall is set by every step before them, and the largest changes are at sinks that arrive near
+4 to 7 ns, where the waveform bends most within one step. Halving the step (S1) moves an arrival by 36 ps, and the
+present control is up to 43 ps (0.65%) from run C. A control that only thins the write's pacing (T5), which
+leaves the measured edges' windows untouched, still moves the tail's points and so moves 2,109 arrivals by more
+than 0.1 ps.
 
-The cheaper pacings are as close to run C as the present control is. T2 takes about half the CPU seconds and
-half the time points, and is within 43.8 ps of run C, against 43.3 ps for the present control. T9 takes 61% of
-the time points and 320.5 s, and is five times closer to run C (8.6 ps). T7 costs about what the present control
-costs and is within 1.5 ps of run C. A limit held against a converged run rather than against the present control would
-admit them.
+The cheaper pacings are about as close to run C as the present control is. T2 takes about half the CPU seconds
+and half the time points, and is within 43.8 ps of run C, against 43.3 ps for the present control. T9 takes 61%
+of the time points and 320.5 s, and is five times closer to run C (8.6 ps). T7 costs about what the present
+control costs and is within 1.5 ps of run C. A limit held against run C, for example no farther from it than the
+present control, would admit T7 and T9, while T2 is 0.5 ps farther.
