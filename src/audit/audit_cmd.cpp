@@ -346,7 +346,9 @@ int cmd_audit(int argc, char** argv) {
         port_job_tree[job.key] = &v;
         jobs.push_back(job);
       }
+  const double sta_cpu_start = chr::children_cpu_seconds();
   const auto sta = run_sta(jobs, workers, pins);
+  const double sta_cpu = chr::children_cpu_seconds() - sta_cpu_start;
   for (const auto& job : jobs)
     audit::check_sta_load(sta.at(job.key), job_tree.count(job.key) ? job_tree.at(job.key)->tree : port_job_tree.at(job.key)->tree, job.key);
 
@@ -534,8 +536,11 @@ int cmd_audit(int argc, char** argv) {
   // Count the arrivals before the driver pin or the input apart from the misses
   const auto acausal = audit::acausal_counts(findings);
   for (const auto& p : audit::kPredictors) std::cout << "audit_acausal_" << p.name << " = " << acausal.at(p.name) << "\n";
+  // Count OpenSTA's CPU apart: both tools run as waited-for children
+  const double children_cpu = chr::children_cpu_seconds() - cpu_start;
   std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
-            << format_number(std::round((chr::children_cpu_seconds() - cpu_start) * 10) / 10) << "\n";
+            << format_number(std::round((children_cpu - sta_cpu) * 10) / 10) << "\naudit_sta_cpu_s = "
+            << format_number(std::round(sta_cpu * 10) / 10) << "\n";
   return 0;
 }
 

@@ -56,6 +56,7 @@ the time left every 10 s. The build prints its progress too, and fails on any co
 | `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
 | `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
 | `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
+| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 ## The proof and its limits
 
@@ -182,7 +183,11 @@ The ngspice runs reuse the characteriser's plans and run folders. Each run holds
 the tree's largest T_D before the first measured edge, and spaces the edges so that every sink settles to within
 2% of its rail, so that a slow sink starts each edge from its rail. A tree whose largest T_D is over 100 ps runs
 with a largest step of T_D / 50 and a 2 ps step around every input edge, where the cell switches. A run over
-40,000 time points fails, as does a sink that does not start or settle at its rail.
+40,000 time points fails, as does a sink that does not start or settle at its rail. This step control is kept
+because every cheaper one tried moved some arrival of the CI sample by more than 0.1 ps against it, and
+`tla audit-compare` holds two runs of the study to such a limit at every arrival. The same comparison puts the
+present control up to 43 ps (0.65%) from a converged run on the slowest sinks of wide_300_w2. doc/study_step.md
+gives the runs.
 
 Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
 findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
