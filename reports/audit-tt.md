@@ -1,8 +1,8 @@
 # Cell drives tree, corner tt
 
-Made by `make audit-study` (tla audit --workers 2, then tla audit-report) at commit d06cd09 with ngspice-45 and OpenSTA 3.1.0.
+Made by `make audit-study` (tla audit --workers 6, then tla audit-report) at commit e9c285e with ngspice-45 and OpenSTA 3.1.0.
 
-Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when it is within 10% of ngspice. The driver pin's arrival is kept beside the sink's, so each miss splits into a driver part (the cell's delay into the tree) and a wire part (the delay across the tree); the part named is the larger.
+Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when it is within 10% of ngspice. The driver pin's arrival is kept beside the sink's, so each miss splits into a driver part (the cell's delay into the tree) and a wire part (the delay across the tree); the part named is the larger. Every miss is given in % of ngspice's arrival and in ps.
 
 | predictor | method |
 |---|---|
@@ -12,42 +12,83 @@ Each characterised cell drives every tree from its output pin through each of it
 | arnoldi | OpenSTA, arnoldi |
 | ngspice | the reference: the slowest side state of the arc, from a set state |
 
-The study covers 6 cells, 8 arcs, 40 trees and input slews of 10 and 80 ps: 14080 sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor.
+The study covers 6 cells, 8 arcs, 40 trees and input slews of 10 and 80 ps: 14080 sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor. The port drives 40 trees besides: 1760 sink arrivals per predictor, reported in their own section.
 
 ## Share within 10% by tree family
 
-Sinks in range are those of a tree whose C_total is within the output pin's max_capacitance in the shipped library; the others are driven past the library's load axis.
+Sinks in range are those of a tree whose C_total is within the output pin's max_capacitance in the shipped library; the others are driven past the library's load axis. Acausal rows (see below) count as misses in the shares and stay out of the worst miss.
 
-| predictor | family | sinks | within 10% | sinks in range | in range within 10% | worst miss | sign | part | where |
+| predictor | family | sinks | within 10% | sinks in range | in range within 10% | acausal | worst miss | sign | part | where |
+|---|---|---|---|---|---|---|---|---|---|---|
+| P1 | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | +6.8 % (+3.7 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
+| P1 | chain | 224 | 94.2 % | 200 | 99.5 % | 0 | +12.2 % (+47.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
+| P1 | shielded | 128 | 50.0 % | 104 | 50.0 % | 0 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| P1 | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +1.9 % (+0.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, rc1/s1, 10 ps |
+| P1 | unbalanced | 5056 | 75.7 % | 3636 | 75.0 % | 0 | +679.7 % (+175.4 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
+| P1 | wide | 6592 | 31.1 % | 0 | none | 0 | +454.9 % (+498.7 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, wide_40_w1/s17, 10 ps |
+| P1 | all | 14080 | 58.5 % | 5072 | 81.0 % | 0 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| P2 | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | -2.0 % (-8.0 ps) | optimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, bal3_40/s1, 10 ps |
+| P2 | chain | 224 | 100.0 % | 200 | 100.0 % | 0 | -6.0 % (-15.8 ps) | optimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, chain_40/s1, 10 ps |
+| P2 | shielded | 128 | 75.0 % | 104 | 80.8 % | 0 | +47.4 % (+8.7 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, shield_22_h2/s1, 10 ps |
+| P2 | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +2.9 % (+0.6 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
+| P2 | unbalanced | 5056 | 95.7 % | 3636 | 96.0 % | 0 | +198.2 % (+84.3 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
+| P2 | wide | 6592 | 69.0 % | 0 | none | 0 | +76.5 % (+3057.5 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s70, 10 ps |
+| P2 | all | 14080 | 83.7 % | 5072 | 96.7 % | 0 | +198.2 % (+84.3 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
+| dmp_ceff_two_pole | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | -2.0 % (-8.0 ps) | optimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, bal3_40/s1, 10 ps |
+| dmp_ceff_two_pole | chain | 224 | 100.0 % | 200 | 100.0 % | 0 | -8.4 % (-22.0 ps) | optimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, chain_40/s1, 10 ps |
+| dmp_ceff_two_pole | shielded | 128 | 100.0 % | 104 | 100.0 % | 0 | -2.6 % (-0.8 ps) | optimistic | driver | DHLx2_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| dmp_ceff_two_pole | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +3.3 % (+0.6 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
+| dmp_ceff_two_pole | unbalanced | 5056 | 97.5 % | 3636 | 98.2 % | 0 | +97.8 % (+271.1 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_17_s3/s1, 10 ps |
+| dmp_ceff_two_pole | wide | 6592 | 71.0 % | 0 | none | 6 | +37.7 % (+9234.6 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s54, 10 ps |
+| dmp_ceff_two_pole | all | 14080 | 85.5 % | 5072 | 98.7 % | 6 | +97.8 % (+271.1 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_17_s3/s1, 10 ps |
+| arnoldi | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | +7.3 % (+3.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
+| arnoldi | chain | 224 | 82.6 % | 200 | 86.5 % | 0 | +18.0 % (+70.1 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
+| arnoldi | shielded | 128 | 75.0 % | 104 | 75.0 % | 0 | +219.4 % (+72.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, shield_22_h2/s1, 10 ps |
+| arnoldi | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +4.5 % (+0.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
+| arnoldi | unbalanced | 5056 | 84.8 % | 3636 | 84.9 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+| arnoldi | wide | 6592 | 45.9 % | 0 | none | 0 | +164.1 % (+179.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, wide_40_w1/s17, 10 ps |
+| arnoldi | all | 14080 | 68.7 % | 5072 | 88.1 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+
+## Share within 10% by cell and arc
+
+| cell | arc | predictor | sinks | within 10% | acausal | worst miss | sign | part | where |
 |---|---|---|---|---|---|---|---|---|---|
-| P1 | balanced | 2048 | 100.0 % | 1100 | 100.0 % | +6.8 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
-| P1 | chain | 224 | 94.2 % | 200 | 99.5 % | +12.2 % | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
-| P1 | shielded | 128 | 50.0 % | 104 | 50.0 % | +852.7 % | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
-| P1 | single | 32 | 100.0 % | 32 | 100.0 % | +1.9 % | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, rc1/s1, 10 ps |
-| P1 | unbalanced | 5056 | 75.7 % | 3636 | 75.0 % | +679.7 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
-| P1 | wide | 6592 | 31.1 % | 0 | none | +454.9 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, wide_40_w1/s17, 10 ps |
-| P1 | all | 14080 | 58.5 % | 5072 | 81.0 % | +852.7 % | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
-| P2 | balanced | 2048 | 100.0 % | 1100 | 100.0 % | -2.0 % | optimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, bal3_40/s1, 10 ps |
-| P2 | chain | 224 | 100.0 % | 200 | 100.0 % | -6.0 % | optimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, chain_40/s1, 10 ps |
-| P2 | shielded | 128 | 75.0 % | 104 | 80.8 % | +47.4 % | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, shield_22_h2/s1, 10 ps |
-| P2 | single | 32 | 100.0 % | 32 | 100.0 % | +2.9 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
-| P2 | unbalanced | 5056 | 95.7 % | 3636 | 96.0 % | +198.2 % | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
-| P2 | wide | 6592 | 69.0 % | 0 | none | +76.5 % | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s70, 10 ps |
-| P2 | all | 14080 | 83.7 % | 5072 | 96.7 % | +198.2 % | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
-| dmp_ceff_two_pole | balanced | 2048 | 100.0 % | 1100 | 100.0 % | -2.0 % | optimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, bal3_40/s1, 10 ps |
-| dmp_ceff_two_pole | chain | 224 | 100.0 % | 200 | 100.0 % | -8.4 % | optimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK rise, chain_40/s1, 10 ps |
-| dmp_ceff_two_pole | shielded | 128 | 100.0 % | 104 | 100.0 % | -2.6 % | optimistic | driver | DHLx2_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
-| dmp_ceff_two_pole | single | 32 | 100.0 % | 32 | 100.0 % | +3.3 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
-| dmp_ceff_two_pole | unbalanced | 5056 | 97.5 % | 3636 | 98.2 % | +97.8 % | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_17_s3/s1, 10 ps |
-| dmp_ceff_two_pole | wide | 6592 | 71.0 % | 0 | none | -949.1 % | optimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s56, 10 ps |
-| dmp_ceff_two_pole | all | 14080 | 85.5 % | 5072 | 98.7 % | -949.1 % | optimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s56, 10 ps |
-| arnoldi | balanced | 2048 | 100.0 % | 1100 | 100.0 % | +7.3 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
-| arnoldi | chain | 224 | 82.6 % | 200 | 86.5 % | +18.0 % | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
-| arnoldi | shielded | 128 | 75.0 % | 104 | 75.0 % | +219.4 % | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, shield_22_h2/s1, 10 ps |
-| arnoldi | single | 32 | 100.0 % | 32 | 100.0 % | +4.5 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, rc1/s1, 10 ps |
-| arnoldi | unbalanced | 5056 | 84.8 % | 3636 | 84.9 % | +240.3 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
-| arnoldi | wide | 6592 | 45.9 % | 0 | none | +164.1 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, wide_40_w1/s17, 10 ps |
-| arnoldi | all | 14080 | 68.7 % | 5072 | 88.1 % | +240.3 % | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | P1 | 1760 | 60.9 % | 0 | +334.8 % (+859.8 ps) | pessimistic | driver | DFFHQNx2_ASAP7_75t_R CLK-QN rise, wide_40_w1/s17, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | P2 | 1760 | 82.8 % | 0 | +77.5 % (+90.8 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_32_n3/s2, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | dmp_ceff_two_pole | 1760 | 85.6 % | 0 | +97.8 % (+271.1 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_17_s3/s1, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | arnoldi | 1760 | 63.1 % | 0 | +119.1 % (+275.1 ps) | pessimistic | driver | DFFHQNx2_ASAP7_75t_R CLK-QN fall, wide_40_w1/s17, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | P1 | 1760 | 59.8 % | 0 | +278.8 % (+446.8 ps) | pessimistic | driver | DFFLQx4_ASAP7_75t_R CLK-Q rise, wide_40_w1/s17, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | P2 | 1760 | 69.6 % | 0 | +87.8 % (+80.1 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 69.4 % | 6 | +37.7 % (+9234.6 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s54, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 79.6 % | 0 | +100.0 % (+136.2 ps) | pessimistic | driver | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_40_w1/s17, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | P1 | 1760 | 58.1 % | 0 | +423.2 % (+257.3 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R CLK-Q rise, unbal_39_e9/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | P2 | 1760 | 84.7 % | 0 | +111.2 % (+91.0 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 87.5 % | 0 | +88.4 % (+225.6 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R CLK-Q rise, unbal_17_s3/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 77.2 % | 0 | +146.7 % (+83.7 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R CLK-Q fall, unbal_39_e9/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | P1 | 1760 | 57.8 % | 0 | +559.6 % (+256.7 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R D-Q rise, unbal_39_e9/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | P2 | 1760 | 84.9 % | 0 | +125.0 % (+90.8 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R D-Q fall, unbal_32_n3/s2, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | dmp_ceff_two_pole | 1760 | 87.6 % | 0 | +93.6 % (+224.6 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R D-Q rise, unbal_17_s3/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | arnoldi | 1760 | 76.9 % | 0 | +174.3 % (+83.6 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R D-Q fall, unbal_39_e9/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | P1 | 1760 | 58.9 % | 0 | +687.0 % (+255.3 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q rise, shield_22_h2/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | P2 | 1760 | 93.0 % | 0 | +76.5 % (+102.9 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 94.7 % | 0 | +61.4 % (+57.9 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q rise, unbal_39_e9/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 57.7 % | 0 | +180.1 % (+161.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, unbal_39_e9/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | P1 | 1760 | 58.9 % | 0 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | P2 | 1760 | 92.8 % | 0 | +87.6 % (+102.0 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R D-Q fall, unbal_32_n3/s2, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | dmp_ceff_two_pole | 1760 | 94.0 % | 0 | +72.1 % (+51.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, unbal_39_e9/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | arnoldi | 1760 | 60.6 % | 0 | +219.4 % (+72.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, shield_22_h2/s1, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | P1 | 1760 | 54.3 % | 0 | +679.7 % (+175.4 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | P2 | 1760 | 69.1 % | 0 | +198.2 % (+84.3 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | dmp_ceff_two_pole | 1760 | 71.4 % | 0 | +97.4 % (+25.1 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | arnoldi | 1760 | 76.0 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | P1 | 1760 | 59.1 % | 0 | +429.1 % (+257.9 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN rise, shield_22_h2/s1, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | P2 | 1760 | 93.1 % | 0 | +67.0 % (+102.0 ps) | pessimistic | wire | SDFHx1_ASAP7_75t_R CLK-QN fall, unbal_32_n3/s2, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | dmp_ceff_two_pole | 1760 | 94.1 % | 0 | +47.2 % (+57.6 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN rise, unbal_39_e9/s1, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | arnoldi | 1760 | 58.4 % | 0 | +147.1 % (+159.3 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN fall, unbal_39_e9/s1, 10 ps |
+| port | in-sink | P1 | 1760 | 36.4 % | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
+| port | in-sink | P2 | 1760 | 36.4 % | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
+| port | in-sink | dmp_ceff_two_pole | 1760 | 14.3 % | 0 | +223492300.1 % (+181702.9 ps) | pessimistic | wire | port in-sink rise, shield_13_h1/s1, 10 ps |
+| port | in-sink | arnoldi | 1760 | 36.4 % | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
 
 ## Trees where Elmore breaks
 
@@ -55,32 +96,80 @@ A tree is named here when P1 or P2, the two predictors built on Elmore's first m
 
 | tree | family | C_total (fF) | over max_capacitance of | P1 misses | P1 worst | P2 misses | P2 worst |
 |---|---|---|---|---|---|---|---|
-| chain_12 | chain | 23.34 | none | 1 of 32 | +10.2 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -3.9 % optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| chain_30 | chain | 56.22 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 6 of 32 | +11.3 % pessimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -5.9 % optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| chain_40 | chain | 64.29 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 6 of 32 | +12.2 % pessimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -6.0 % optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| shield_13_h1 | shielded | 32.15 | none | 32 of 64 | +504.2 % pessimistic, driver (DLLx1_ASAP7_75t_R rise, s1, 10 ps) | 2 of 64 | +15.8 % pessimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| shield_22_h2 | shielded | 62.63 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +852.7 % pessimistic, driver (DLLx1_ASAP7_75t_R rise, s1, 10 ps) | 30 of 64 | +47.4 % pessimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| unbal_06_n1 | unbalanced | 16.14 | none | 32 of 64 | +52.3 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 0 of 64 | +9.4 % pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) |
-| unbal_09_s1 | unbalanced | 28.28 | none | 35 of 64 | +31.4 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 1 of 64 | +11.0 % pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_11_r4 | unbalanced | 22.29 | none | 2 of 192 | +15.2 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 0 of 192 | +3.0 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_12_d | unbalanced | 24.99 | none | 32 of 64 | +45.1 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 1 of 64 | +10.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_13_s2 | unbalanced | 43.05 | none | 38 of 64 | +28.7 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 2 of 64 | +12.4 % pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_17_s3 | unbalanced | 57.81 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 37 of 64 | +39.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 22 of 64 | +23.2 % pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_20_n2 | unbalanced | 67.81 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +325.2 % pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) | 27 of 64 | +40.7 % pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) |
-| unbal_24_r7 | unbalanced | 56.60 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 113 of 320 | +24.8 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s7, 10 ps) | 0 of 320 | -3.6 % optimistic, wire (ICGx3_ASAP7_75t_R rise, s4, 10 ps) |
-| unbal_24_t | unbalanced | 52.62 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 163 of 384 | +63.5 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 1 of 384 | +11.4 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
-| unbal_27_r8 | unbalanced | 58.77 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 448 | +17.2 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s12, 10 ps) | 0 of 448 | +3.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s12, 10 ps) |
-| unbal_30_d | unbalanced | 44.02 | none | 32 of 64 | +98.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 9 of 64 | +18.3 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
-| unbal_32_n3 | unbalanced | 115.72 | DFFHQNx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +425.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 32 of 64 | +198.2 % pessimistic, wire (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
-| unbal_32_r9 | unbalanced | 74.07 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 15 of 512 | +16.5 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s5, 10 ps) | 0 of 512 | +3.0 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s5, 10 ps) |
-| unbal_35_r10 | unbalanced | 75.34 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 75 of 544 | +23.8 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s16, 10 ps) | 0 of 544 | +5.1 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s16, 10 ps) |
-| unbal_38_r11 | unbalanced | 85.73 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 41 of 512 | +15.2 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s3, 10 ps) | 0 of 512 | -1.6 % optimistic, wire (DFFLQx4_ASAP7_75t_R rise, s7, 10 ps) |
-| unbal_39_e9 | unbalanced | 135.32 | DFFHQNx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +679.7 % pessimistic, driver (ICGx3_ASAP7_75t_R rise, s1, 10 ps) | 32 of 64 | +100.6 % pessimistic, driver (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
-| unbal_40_t | unbalanced | 90.65 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 484 of 640 | +186.4 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 88 of 640 | +45.9 % pessimistic, wire (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
-| wide_300_w2 | wide | 4641.97 | DFFHQNx2_ASAP7_75t_R, DFFLQx4_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 3968 of 5824 | +96.8 % pessimistic, wire (DFFLQx4_ASAP7_75t_R fall, s70, 10 ps) | 1778 of 5824 | +76.5 % pessimistic, wire (DFFLQx4_ASAP7_75t_R fall, s70, 10 ps) |
-| wide_40_w1 | wide | 517.90 | DFFHQNx2_ASAP7_75t_R, DFFLQx4_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 576 of 768 | +454.9 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s17, 10 ps) | 264 of 768 | +21.2 % pessimistic, driver (ICGx3_ASAP7_75t_R fall, s17, 10 ps) |
+| chain_12 | chain | 23.34 | none | 1 of 32 | +10.2 % (+6.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -3.9 % (-2.6 ps) optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| chain_30 | chain | 56.22 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 6 of 32 | +11.3 % (+39.0 ps) pessimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -5.9 % (-13.6 ps) optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| chain_40 | chain | 64.29 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 6 of 32 | +12.2 % (+47.7 ps) pessimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) | 0 of 32 | -6.0 % (-15.8 ps) optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| shield_13_h1 | shielded | 32.15 | none | 32 of 64 | +504.2 % (+129.2 ps) pessimistic, driver (DLLx1_ASAP7_75t_R rise, s1, 10 ps) | 2 of 64 | +15.8 % (+2.6 ps) pessimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| shield_22_h2 | shielded | 62.63 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +852.7 % (+254.7 ps) pessimistic, driver (DLLx1_ASAP7_75t_R rise, s1, 10 ps) | 30 of 64 | +47.4 % (+8.7 ps) pessimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| unbal_06_n1 | unbalanced | 16.14 | none | 32 of 64 | +52.3 % (+12.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 0 of 64 | +9.4 % (+2.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) |
+| unbal_09_s1 | unbalanced | 28.28 | none | 35 of 64 | +31.4 % (+22.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 1 of 64 | +11.0 % (+7.8 ps) pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_11_r4 | unbalanced | 22.29 | none | 2 of 192 | +15.2 % (+5.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 0 of 192 | +3.0 % (+1.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_12_d | unbalanced | 24.99 | none | 32 of 64 | +45.1 % (+16.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 1 of 64 | +10.9 % (+3.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_13_s2 | unbalanced | 43.05 | none | 38 of 64 | +28.7 % (+38.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 2 of 64 | +12.4 % (+16.8 ps) pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_17_s3 | unbalanced | 57.81 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 37 of 64 | +39.9 % (+75.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 22 of 64 | +23.2 % (+43.6 ps) pessimistic, wire (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_20_n2 | unbalanced | 67.81 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +325.2 % (+83.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) | 27 of 64 | +40.7 % (+10.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s2, 10 ps) |
+| unbal_24_r7 | unbalanced | 56.60 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 113 of 320 | +24.8 % (+21.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s7, 10 ps) | 0 of 320 | -3.6 % (-4.1 ps) optimistic, wire (ICGx3_ASAP7_75t_R rise, s4, 10 ps) |
+| unbal_24_t | unbalanced | 52.62 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 163 of 384 | +63.5 % (+32.7 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 1 of 384 | +11.4 % (+5.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
+| unbal_27_r8 | unbalanced | 58.77 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 448 | +17.2 % (+12.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s12, 10 ps) | 0 of 448 | +3.9 % (+2.8 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s12, 10 ps) |
+| unbal_30_d | unbalanced | 44.02 | none | 32 of 64 | +98.9 % (+36.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | 9 of 64 | +18.3 % (+6.7 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_32_n3 | unbalanced | 115.72 | DFFHQNx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +425.9 % (+181.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 32 of 64 | +198.2 % (+84.3 ps) pessimistic, wire (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
+| unbal_32_r9 | unbalanced | 74.07 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 15 of 512 | +16.5 % (+14.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s5, 10 ps) | 0 of 512 | +3.0 % (+2.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s5, 10 ps) |
+| unbal_35_r10 | unbalanced | 75.34 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 75 of 544 | +23.8 % (+19.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s16, 10 ps) | 0 of 544 | +5.1 % (+4.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s16, 10 ps) |
+| unbal_38_r11 | unbalanced | 85.73 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 41 of 512 | +15.2 % (+17.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s3, 10 ps) | 0 of 512 | -1.6 % (-3.0 ps) optimistic, wire (DFFLQx4_ASAP7_75t_R rise, s7, 10 ps) |
+| unbal_39_e9 | unbalanced | 135.32 | DFFHQNx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 32 of 64 | +679.7 % (+175.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s1, 10 ps) | 32 of 64 | +100.6 % (+26.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| unbal_40_t | unbalanced | 90.65 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 484 of 640 | +186.4 % (+91.8 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) | 88 of 640 | +45.9 % (+22.6 ps) pessimistic, wire (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
+| wide_300_w2 | wide | 4641.97 | DFFHQNx2_ASAP7_75t_R, DFFLQx4_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 3968 of 5824 | +96.8 % (+3869.6 ps) pessimistic, wire (DFFLQx4_ASAP7_75t_R fall, s70, 10 ps) | 1778 of 5824 | +76.5 % (+3057.5 ps) pessimistic, wire (DFFLQx4_ASAP7_75t_R fall, s70, 10 ps) |
+| wide_40_w1 | wide | 517.90 | DFFHQNx2_ASAP7_75t_R, DFFLQx4_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 576 of 768 | +454.9 % (+498.7 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s17, 10 ps) | 264 of 768 | +21.2 % (+23.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s17, 10 ps) |
 
 Elmore breaks on 24 of 40 trees.
+
+## Trees where Elmore holds
+
+On these trees P1 and P2 are both within 10% of ngspice at every sink, for every cell, arc, edge and slew.
+
+| tree | family | C_total (fF) | over max_capacitance of | sink arrivals | P1 worst | P2 worst |
+|---|---|---|---|---|---|---|
+| bal2_07 | balanced | 16.32 | none | 128 | +1.5 % (+0.5 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +0.6 % (+0.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| bal2_15 | balanced | 29.97 | none | 256 | +6.8 % (+3.7 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +1.1 % (+0.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| bal2_31 | balanced | 64.05 | DLLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 512 | +5.3 % (+5.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +1.3 % (+1.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| bal3_13 | balanced | 40.52 | none | 288 | +3.1 % (+2.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +0.9 % (+0.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| bal3_40 | balanced | 110.62 | DFFHQNx2_ASAP7_75t_R, DHLx2_ASAP7_75t_R, DLLx1_ASAP7_75t_R, ICGx3_ASAP7_75t_R, SDFHx1_ASAP7_75t_R | 864 | +2.8 % (+4.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | -2.0 % (-8.0 ps) optimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) |
+| chain_03 | chain | 4.96 | none | 32 | +0.3 % (+0.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | -0.3 % (-0.2 ps) optimistic, driver (DFFHQNx2_ASAP7_75t_R fall, s1, 10 ps) |
+| chain_05 | chain | 8.70 | none | 32 | +2.5 % (+0.7 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +0.7 % (+0.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| chain_08 | chain | 10.54 | none | 32 | +2.9 % (+0.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +0.7 % (+0.5 ps) pessimistic, driver (DLLx1_ASAP7_75t_R fall, s1, 10 ps) |
+| chain_20 | chain | 32.29 | none | 32 | +7.8 % (+6.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | -4.9 % (-4.7 ps) optimistic, wire (ICGx3_ASAP7_75t_R rise, s1, 10 ps) |
+| rc1 | single | 2.00 | none | 32 | +1.9 % (+0.6 ps) pessimistic, driver (DLLx1_ASAP7_75t_R rise, s1, 10 ps) | +2.9 % (+0.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_04_r1 | unbalanced | 7.49 | none | 32 | +2.2 % (+0.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) | +0.8 % (+0.2 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s1, 10 ps) |
+| unbal_05_r2 | unbalanced | 6.47 | none | 96 | -0.3 % (-0.3 ps) optimistic, driver (DFFHQNx2_ASAP7_75t_R fall, s2, 10 ps) | -0.3 % (-0.2 ps) optimistic, driver (DFFHQNx2_ASAP7_75t_R fall, s3, 10 ps) |
+| unbal_08_r3 | unbalanced | 20.51 | none | 128 | +3.9 % (+1.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s3, 10 ps) | +1.0 % (+0.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s3, 10 ps) |
+| unbal_10_t | unbalanced | 17.15 | none | 160 | +4.0 % (+1.5 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s3, 10 ps) | +1.1 % (+0.4 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s2, 10 ps) |
+| unbal_16_r5 | unbalanced | 33.79 | none | 224 | +9.5 % (+4.9 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s7, 10 ps) | +2.1 % (+1.1 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s7, 10 ps) |
+| unbal_19_r6 | unbalanced | 37.89 | none | 288 | +8.2 % (+4.6 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s8, 10 ps) | +1.9 % (+1.0 ps) pessimistic, driver (ICGx3_ASAP7_75t_R fall, s8, 10 ps) |
+
+Elmore holds on 16 of 40 trees.
+
+## Arrivals before the driver or the input
+
+A predicted arrival before the input's 50% (arrival below 0) or before the driver pin's own arrival (a negative wire delay) is no circuit's response. Such rows are marked in column acausal of findings.csv and are counted here, apart from the ordinary misses; they stay out of every worst-miss column.
+
+| predictor | acausal rows | before the input | before the driver pin only | worst | arrival (ps) | driver pin (ps) | where |
+|---|---|---|---|---|---|---|---|
+| P1 | 0 | 0 | 0 | none | | | |
+| P2 | 0 | 0 | 0 | none | | | |
+| dmp_ceff_two_pole | 6 | 6 | 0 | -949.1 % (-53943.0 ps) | -48259.1 | 2678.5 | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s56, 10 ps |
+| arnoldi | 0 | 0 | 0 | none | | | |
+
+## Error distribution
+
+Each plot counts one predictor's sink arrivals by error against ngspice (error_pct of findings.csv) in bins of 2.5%, a row per tree family of the cells and one for the port. The end bins are clipped: the first holds every error below -22.5% and the last every error from 22.5% up, acausal rows included.
+
+![P1: error against ngspice by tree family](audit_P1.svg)
+
+![P2: error against ngspice by tree family](audit_P2.svg)
+
+![dmp_ceff_two_pole: error against ngspice by tree family](audit_dmp_ceff_two_pole.svg)
+
+![arnoldi: error against ngspice by tree family](audit_arnoldi.svg)
 
 ## Rank agreement of wire delays
 
@@ -96,3 +185,37 @@ The "Elmore delay" encyclopedia article (its opening part) holds that where Elmo
 ## Loads over max_capacitance
 
 9008 of 14080 sink arrivals come from a tree whose C_total exceeds the output pin's max_capacitance in the shipped library (column over_max_cap of findings.csv). Their tables are extrapolated past the last index_2 point.
+
+## The port as a driver
+
+Every tree is also driven at its own input port by an ideal ramp whose 10-90% time is the slew (by the header's thresholds, as the cells' stimulus), with no driver between: ngspice simulates the tree as read from its SPEF, OpenSTA reads the tree's Verilog and SPEF with set_input_transition on port in, and P1 is ln(2) * T_D alone. Both edges are rows of their own. T_D is an upper bound of a sink's t50 for a step and for a ramp (the Elmore bound), and a slow ramp moves t50 from ln(2) * T_D towards T_D, so ln(2) * T_D grows optimistic as the ramp grows. In the first table t50 is ngspice's and T_D is the engine's, taken from P1's rows as arrival / ln(2). ngspice's measures keep 7 significant digits, so a sink at the slow-ramp limit, where t50 meets T_D, can read up to 5e-7 of T_D over it. The table counts the sinks whose t50 lies more than 1e-6 of T_D over it apart, and gives the largest t50 / T_D to 6 decimals.
+
+| slew (ps) | family | sinks | T_D >= t50 | t50 over T_D past the printed digits | t50 / T_D min | median | max | P1 within 10% |
+|---|---|---|---|---|---|---|---|---|
+| 10 | balanced | 128 | 100.0 % | 0 | 0.766 | 0.805 | 0.984751 | 25.0 % |
+| 10 | chain | 14 | 100.0 % | 0 | 0.758 | 0.760 | 0.997452 | 57.1 % |
+| 10 | shielded | 8 | 100.0 % | 0 | 0.025 | 0.361 | 0.693908 | 50.0 % |
+| 10 | single | 2 | 100.0 % | 0 | 0.987 | 0.987 | 0.987473 | 0.0 % |
+| 10 | unbalanced | 316 | 97.5 % | 0 | 0.048 | 0.734 | 1.000000 | 45.6 % |
+| 10 | wide | 412 | 91.5 % | 0 | 0.099 | 0.694 | 1.000000 | 53.4 % |
+| 10 | all | 880 | 95.1 % | 0 | 0.025 | 0.744 | 1.000000 | 46.4 % |
+| 80 | balanced | 128 | 100.0 % | 0 | 0.996 | 0.999 | 1.000000 | 0.0 % |
+| 80 | chain | 14 | 85.7 % | 0 | 0.768 | 0.950 | 1.000000 | 14.3 % |
+| 80 | shielded | 8 | 100.0 % | 0 | 0.026 | 0.361 | 0.693841 | 50.0 % |
+| 80 | single | 2 | 100.0 % | 0 | 1.000 | 1.000 | 1.000000 | 0.0 % |
+| 80 | unbalanced | 316 | 93.0 % | 0 | 0.123 | 0.921 | 1.000000 | 9.5 % |
+| 80 | wide | 412 | 85.9 % | 0 | 0.123 | 0.701 | 1.000000 | 47.6 % |
+| 80 | all | 880 | 90.7 % | 0 | 0.026 | 0.918 | 1.000000 | 26.4 % |
+
+The median t50 is 0.744 T_D at 10 ps and 0.918 T_D at 80 ps (ln(2) is 0.693).
+
+| predictor | slew (ps) | sinks | within 10% | median error | acausal | worst miss | sign | part | where |
+|---|---|---|---|---|---|---|---|---|---|
+| P1 | 10 | 880 | 46.4 % | -6.9 % (-0.4 ps) | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
+| P1 | 80 | 880 | 26.4 % | -24.5 % (-1.5 ps) | 0 | +2610.2 % (+8.0 ps) | pessimistic | wire | port in-sink rise, shield_22_h2/s1, 80 ps |
+| P2 | 10 | 880 | 46.4 % | -6.9 % (-0.4 ps) | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
+| P2 | 80 | 880 | 26.4 % | -24.5 % (-1.5 ps) | 0 | +2610.2 % (+8.0 ps) | pessimistic | wire | port in-sink rise, shield_22_h2/s1, 80 ps |
+| dmp_ceff_two_pole | 10 | 880 | 17.7 % | -11.9 % (-0.3 ps) | 0 | +223492300.1 % (+181702.9 ps) | pessimistic | wire | port in-sink rise, shield_13_h1/s1, 10 ps |
+| dmp_ceff_two_pole | 80 | 880 | 10.9 % | -25.8 % (-1.4 ps) | 0 | +222226345.9 % (+181702.9 ps) | pessimistic | wire | port in-sink rise, shield_13_h1/s1, 80 ps |
+| arnoldi | 10 | 880 | 46.4 % | -6.9 % (-0.4 ps) | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
+| arnoldi | 80 | 880 | 26.4 % | -24.5 % (-1.5 ps) | 0 | +2610.2 % (+8.0 ps) | pessimistic | wire | port in-sink rise, shield_22_h2/s1, 80 ps |

@@ -1,6 +1,6 @@
 # Elmore delay against ngspice's step response
 
-Made by `make report` (tla report) at commit ac0ddc6 with ngspice-45 on 8 cores.
+Made by `make report` (tla report) at commit e9c285e with ngspice-45 on 6 cores.
 
 Per sink: ln(2)*T_D/t50 (the single-pole 50% estimate over the simulated 50% delay) and T_D/t50 (at or above 1 where the Elmore bound holds). Bins of 0.1; values outside the range fall into the end bins.
 
@@ -26,6 +26,8 @@ k50 = 0.69316 (ln 2 = 0.69315), k1090 = 2.19719 (ln 9 = 2.19722), measured on rc
 
 worst moment error at unbal_35_r10/s12, least bound margin at wide_300_w2/s173
 
+trees = 39 counts the case set without the single RC (1 tree of family single, rc1), which stands apart for the constants: 40 trees were measured in all
+
 ## ln(2)*T_D/t50 by sink depth
 
 | ln(2)*T_D/t50 by sink depth | sinks | min | median | max | <0.50 | 0.50 | 0.60 | 0.70 | 0.80 | 0.90 | 1.00 | 1.10 | 1.20 | 1.30 | 1.40 | >=1.50 |
@@ -37,7 +39,7 @@ worst moment error at unbal_35_r10/s12, least bound margin at wide_300_w2/s173
 | depth 16-31 | 12 | 0.906 | 0.914 | 0.999 |  |  |  |  |  | 12 |  |  |  |  |  |  |
 | depth 32-63 | 2 | 0.913 | 0.914 | 0.915 |  |  |  |  |  | 2 |  |  |  |  |  |  |
 
-Figure: elmore_1.svg
+![ln(2)*T_D/t50 by sink depth](elmore_1.svg)
 
 ## ln(2)*T_D/t50 by branch nodes on the path
 
@@ -48,7 +50,7 @@ Figure: elmore_1.svg
 | branch nodes 2 | 75 | 0.838 | 1.013 | 9.130 |  |  |  |  | 4 | 30 | 11 | 11 | 1 |  | 2 | 16 |
 | branch nodes 3+ | 244 | 0.872 | 0.990 | 10.143 |  |  |  |  | 3 | 126 | 70 | 8 | 3 | 2 | 2 | 30 |
 
-Figure: elmore_2.svg
+![ln(2)*T_D/t50 by branch nodes on the path](elmore_2.svg)
 
 ## ln(2)*T_D/t50 by family
 
@@ -61,7 +63,7 @@ Figure: elmore_2.svg
 | unbalanced | 158 | 0.872 | 1.000 | 49.330 |  |  |  |  | 6 | 81 | 21 | 20 | 5 | 2 | 3 | 20 |
 | wide | 206 | 0.838 | 1.000 | 10.143 |  |  |  |  | 1 | 95 | 73 | 3 |  | 1 | 1 | 32 |
 
-Figure: elmore_3.svg
+![ln(2)*T_D/t50 by family](elmore_3.svg)
 
 ## T_D/t50 by sink depth
 
@@ -74,7 +76,7 @@ Figure: elmore_3.svg
 | depth 16-31 | 12 | 1.307 | 1.319 | 1.441 |  |  |  |  |  | 11 | 1 |  |  |  |  |  |
 | depth 32-63 | 2 | 1.317 | 1.318 | 1.320 |  |  |  |  |  | 2 |  |  |  |  |  |  |
 
-Figure: elmore_4.svg
+![T_D/t50 by sink depth](elmore_4.svg)
 
 ## T_D/t50 by branch nodes on the path
 
@@ -85,7 +87,7 @@ Figure: elmore_4.svg
 | branch nodes 2 | 75 | 1.209 | 1.461 | 13.172 |  |  |  |  | 4 | 13 | 25 | 5 | 7 | 3 |  | 18 |
 | branch nodes 3+ | 244 | 1.258 | 1.429 | 14.633 |  |  |  |  | 3 | 92 | 52 | 53 | 4 | 5 | 1 | 34 |
 
-Figure: elmore_5.svg
+![T_D/t50 by branch nodes on the path](elmore_5.svg)
 
 ## T_D/t50 by family
 
@@ -98,32 +100,32 @@ Figure: elmore_5.svg
 | unbalanced | 158 | 1.258 | 1.443 | 71.168 |  |  |  |  | 7 | 55 | 37 | 11 | 11 | 10 | 2 | 25 |
 | wide | 206 | 1.209 | 1.443 | 14.633 |  |  |  |  | 1 | 16 | 106 | 47 | 2 |  |  | 34 |
 
-Figure: elmore_6.svg
+![T_D/t50 by family](elmore_6.svg)
 
 ## Engine speed beside OpenSTA (tla bench, one core, not a timed test)
 
 | case | nets | nodes | sinks | tla read + T_D, s | OpenSTA read_spef, s | ratio |
 |---|---:|---:|---:|---:|---:|---:|
-| one net | 1 | 1000000 | 100 | 2.073 | 5.682 | 0.365 |
-| split | 10000 | 1000000 | 100000 | 0.902 | 4.983 | 0.181 |
+| one net | 1 | 1000000 | 100 | 2.192 | 5.657 | 0.388 |
+| split | 10000 | 1000000 | 100000 | 1.246 | 6.381 | 0.195 |
 
 ```
 bench_nodes = 1000000
-walk_seconds_best = 0.0526339
-elmore_nodes_per_s = 1.89991e+07
+walk_seconds_best = 0.0418218
+elmore_nodes_per_s = 2.3911e+07
 note: the walk alone, T_D, T_int, T_ext and m2 of every node of the one-net tree, one core, best of 5 passes, the engine's arrays reused from pass to pass (checksum 1.40367e+20)
 one_net_nets = 1
 one_net_nodes = 1000000
 one_net_sinks = 100
-one_net_tla_read_td_s = 2.07323
-one_net_sta_read_spef_s = 5.68226
-one_net_ratio = 0.36486
+one_net_tla_read_td_s = 2.19242
+one_net_sta_read_spef_s = 5.65675
+one_net_ratio = 0.387575
 split_nets = 10000
 split_nodes = 1000000
 split_sinks = 100000
-split_tla_read_td_s = 0.902372
-split_sta_read_spef_s = 4.98257
-split_ratio = 0.181106
+split_tla_read_td_s = 1.24563
+split_sta_read_spef_s = 6.38067
+split_ratio = 0.19522
 read_goal_met = yes
 note: tla_read_td_s is SPEF text to T_D of every sink (the file read, every tree built, the Elmore passes), one pass on one core; sta_read_spef_s is OpenSTA's read_spef alone of the same file in the same run, after its Liberty and Verilog are linked; the goal is a ratio under 1 in both cases
 ```
