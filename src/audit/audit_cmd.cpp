@@ -243,6 +243,11 @@ int cmd_audit(int argc, char** argv) {
   }
   if (cell_arcs.empty() && !with_port) throw InputError(cat.path, 0, "no characterised cell");
 
+  // Remove the earlier findings: a run that stops from here on must leave none that a report would take
+  const std::string findings_path = out + "/findings.csv";
+  const bool replaced = fs::exists(findings_path);
+  fs::remove(findings_path);
+
   // Write each tree's views for each cell's output pin, read them back and hold them to the committed tree
   std::map<std::pair<std::string, std::string>, CellTree> views;  // (cell/pin, tree)
   for (const auto& ca : cell_arcs) {
@@ -515,8 +520,6 @@ int cmd_audit(int argc, char** argv) {
         }
       }
   }
-  const std::string findings_path = out + "/findings.csv";
-  const bool replaced = fs::exists(findings_path);
   write_findings(findings_path, findings);
 
   // Print the shares within the bound

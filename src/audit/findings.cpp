@@ -135,6 +135,7 @@ std::vector<Finding> read_findings(const std::string& path) {
   const CsvTable t = read_csv(path);
   for (const auto& c : kColumns) t.column(c);
   std::vector<Finding> out;
+  std::map<std::string, long> seen;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     Finding f;
     f.cell = t.cell(i, "cell");
@@ -153,8 +154,15 @@ std::vector<Finding> read_findings(const std::string& path) {
     f.c_total_ff = t.number(i, "c_total_ff");
     f.max_capacitance_ff = t.number(i, "max_capacitance_ff");
 
-    // Hold the derived columns to the arrivals
+    // Refuse an unknown predictor and a row given twice
     const long line = t.lines.at(i);
+    if (std::none_of(kPredictors.begin(), kPredictors.end(), [&](const Predictor& p) { return p.name == f.predictor; }))
+      throw InputError(path, line, "unknown predictor '" + f.predictor + "'");
+    const std::string key = f.cell + "," + f.arc + "," + f.edge + "," + f.tree + "," + f.sink + "," + t.cell(i, "slew_ps") + "," + f.predictor;
+    const auto [first, added] = seen.emplace(key, line);
+    if (!added) throw InputError(path, line, "the row of " + key + " stands twice (first at line " + std::to_string(first->second) + ")");
+
+    // Hold the derived columns to the arrivals
     // Take the tolerance from the arrivals, not from their difference: both are written to 12 digits
     const double scale = std::max({1.0, std::abs(f.arrival_ps), std::abs(f.simulated_ps), std::abs(f.driver_ps), std::abs(f.simulated_driver_ps)});
     const auto near = [&](double a, double b) { return std::abs(a - b) <= 1e-9 * scale * std::max(1.0, 100 / f.simulated_ps); };

@@ -336,6 +336,16 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   EXPECT_NE(r.output.find("(replacing the findings.csv that was there)"), std::string::npos);
   EXPECT_NE(r.output.find("(3 reused)"), std::string::npos);
 
+  // A run that fails (ngspice not found) leaves no findings behind for a report to take
+  fs::create_directories(dir.path + "/failed/tt");
+  std::ofstream(dir.path + "/failed/tt/findings.csv") << slurp(dir.path + "/build/audit-subset/tt/findings.csv");
+  setenv("TLA_NGSPICE", "/nonexistent/ngspice", 1);
+  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --slew 10 --out failed");
+  unsetenv("TLA_NGSPICE");
+  EXPECT_NE(r.exit_code, 0);
+  EXPECT_FALSE(fs::exists(dir.path + "/failed/tt/findings.csv"));
+  EXPECT_NE(tla_run(dir.path, "audit-report --findings failed/tt/findings.csv --out failed.md").exit_code, 0);
+
   r = tla_run(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
   EXPECT_EQ(r.exit_code, 0);
   EXPECT_NE(r.output.find("sinks = 3"), std::string::npos);

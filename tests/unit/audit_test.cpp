@@ -2,6 +2,7 @@
 // the tree deck and its figures, and the findings' error, sign, part, worst, rank agreement and file.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -198,24 +199,34 @@ TEST(AuditStaLog, ReadsArrivalsByClockEdge) {
   EXPECT_THROW(r.arrivals.at("s1").at("fall", '^', "x"), InputError);
 }
 
-TEST(AuditStaLog, RefusesAWarningAGarbledOrShortLog) {
-  const auto refused = [](const std::string& text, const std::vector<std::string>& pins) {
+TEST(AuditStaLog, RefusesAWarningAGarbledOrShortLogAtItsLine) {
+  // The line of each refusal: -1 when the log is read whole
+  const auto refused_at = [](const std::string& text, const std::vector<std::string>& pins) -> long {
     try {
       audit::read_sta_log(text, "s.log", pins);
     } catch (const InputError& e) {
       std::cout << "refused: " << e.what() << "\n";
-      return true;
+      return e.line();
     }
-    return false;
+    return -1;
   };
-  EXPECT_FALSE(refused(kLog, {"u1/QN", "s1"}));
+  EXPECT_EQ(refused_at(kLog, {"u1/QN", "s1"}), -1);
   std::string warned = kLog;
   warned.insert(warned.find("tla_clock"), "Warning 1652: t.spef line 22, pin u1:QN not found.\n");
-  EXPECT_TRUE(refused(warned, {"u1/QN", "s1"}));
-  EXPECT_TRUE(refused(kLog.substr(0, kLog.find("tla_done")), {"u1/QN", "s1"}));
-  EXPECT_TRUE(refused(std::regex_replace(kLog, std::regex("309.092773:"), "309.09x:"), {"u1/QN", "s1"}));
-  EXPECT_TRUE(refused(std::regex_replace(kLog, std::regex(" Total capacitance.*\n"), ""), {"u1/QN", "s1"}));
-  EXPECT_TRUE(refused(kLog, {"u1/QN", "s1", "s2"}));
+  EXPECT_EQ(refused_at(warned, {"u1/QN", "s1"}), 2);
+  std::string errored = kLog;
+  errored.insert(errored.find("tla_done"), "Error: report_arrival: pin s9 not found.\n");
+  EXPECT_EQ(refused_at(errored, {"u1/QN", "s1"}), 13);
+  // Cut before tla_done: refused at the last line read
+  EXPECT_EQ(refused_at(kLog.substr(0, kLog.find("tla_done")), {"u1/QN", "s1"}), 12);
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex("309.092773:"), "309.09x:"), {"u1/QN", "s1"}), 11);
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex("\\(clk v\\) r"), "(clk v) q"), {"u1/QN", "s1"}), 12);
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex("fall 5000"), "fall 5OOO"), {"u1/QN", "s1"}), 2);
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex("Wire capacitance: 55.509632"), "Wire capacitance: 55.5x"), {"u1/QN", "s1"}), 6);
+  // What is missing from the whole log has no line of its own
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex(" Total capacitance.*\n"), ""), {"u1/QN", "s1"}), 0);
+  EXPECT_EQ(refused_at(std::regex_replace(kLog, std::regex("tla_clock.*\n"), ""), {"u1/QN", "s1"}), 0);
+  EXPECT_EQ(refused_at(kLog, {"u1/QN", "s1", "s2"}), 0);
 }
 
 // The session script sets the calculator before read_spef (a later switch kept the old results) and reads no
@@ -497,6 +508,29 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
   test::write_temp(dir.path, "empty.csv", text.str().substr(0, text.str().find('\n') + 1));
   EXPECT_THROW(audit::read_findings(dir.path + "/empty.csv"), InputError);
   EXPECT_THROW(audit::read_findings(dir.path + "/absent.csv"), InputError);
+
+  // An unknown predictor and a row given twice are refused at their lines
+  const auto refused_at = [&](const std::string& t) -> long {
+    test::write_temp(dir.path, "lines.csv", t);
+    try {
+      audit::read_findings(dir.path + "/lines.csv");
+    } catch (const InputError& e) {
+      std::cout << "refused: " << e.what() << "\n";
+      return e.line();
+    }
+    return -1;
+  };
+  std::string unknown = text.str();
+  const size_t third = unknown.find('\n', unknown.find('\n', unknown.find('\n') + 1) + 1) + 1;
+  const size_t p2 = unknown.find(",P2,", third);
+  ASSERT_NE(p2, std::string::npos);
+  const long p2_line = 1 + static_cast<long>(std::count(unknown.begin(), unknown.begin() + static_cast<long>(p2), '\n'));
+  unknown.replace(p2, 4, ",P9,");
+  EXPECT_EQ(refused_at(unknown), p2_line);
+  std::string twice = text.str();
+  const size_t second_row = twice.find('\n') + 1, third_row = twice.find('\n', second_row) + 1;
+  twice.insert(third_row, twice.substr(second_row, third_row - second_row));
+  EXPECT_EQ(refused_at(twice), 3);
 }
 
 TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
