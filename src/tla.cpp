@@ -116,7 +116,7 @@ int cmd_elmore(int argc, char** argv) {
       }
     }
   }
-  write_csv(vm["out"].as<std::string>(), spice::kElmoreColumns, rows);
+  write_result_csv(vm["out"].as<std::string>(), spice::kElmoreColumns, rows);
   std::cout << "sinks = " << rows.size() << "\n";
   if (vm.count("check")) std::cout << "mna_relative_error_max = " << worst << "\n";
   return disagreements ? 1 : 0;

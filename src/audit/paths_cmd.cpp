@@ -204,6 +204,9 @@ int cmd_run(int argc, char** argv) {
                                 "The timed-path gate: OpenSTA lists every path of the mapped design with its wires, ngspice simulates "
                                 "it, and every pin's arrival must lie within 10% of ngspice's. Exit 0: it holds; 1: a pin missed; "
                                 "2: a run failed, an edge is missing or an input is refused.");
+  std::vector<double> slews = {10, 80};
+  if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
+  require_positive(slews, "slew");
   const auto start = std::chrono::steady_clock::now();
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
@@ -212,8 +215,6 @@ int cmd_run(int argc, char** argv) {
   const std::string top = vm["top"].as<std::string>();
   const std::string mapped = out + "/mapped.v";
   const std::string spef = design + ".spef";
-  std::vector<double> slews = {10, 80};
-  if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
 
   // Hold the committed wires to the generator
@@ -328,7 +329,7 @@ int cmd_run(int argc, char** argv) {
     std::cout << "\n";
     for (const auto& m : g.misses) std::cout << m << " (slew " << format_number(slew) << " ps)\n";
   }
-  write_csv(out + "/arrivals.csv", {"slew_ps", "path", "pin", "edge", "sta_ps", "spice_ps", "error_pct"}, rows);
+  write_result_csv(out + "/arrivals.csv", {"slew_ps", "path", "pin", "edge", "sta_ps", "spice_ps", "error_pct"}, rows);
   const auto gate = audit::judge(all, paths, kLimitPct);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << "paths: " << out << "/arrivals.csv, " << format_number(std::round(seconds * 10) / 10) << " s\n";

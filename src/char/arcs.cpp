@@ -284,6 +284,9 @@ double settle_ps(double load_ff) { return 200 + 12 * load_ff; }
 double written_by_ps() { return kWrittenByPs; }
 
 ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+  if (!(slew_ps > 0) || !std::isfinite(slew_ps) || !(load_ff >= 0) || !std::isfinite(load_ff))
+    throw InputError(cell.name + " " + arc.key(), 0, "slew " + format_number(slew_ps) + " ps, load " + format_number(load_ff) +
+                                                        " fF: a slew must be over 0 and a load at least 0");
   if (arc.timing_type == "combinational") return plan_combinational(cell, arc, side, th, slew_ps, load_ff);
   return plan_clocked(cell, arc, side, th, slew_ps, load_ff);
 }

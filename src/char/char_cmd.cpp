@@ -36,6 +36,9 @@ constexpr int kRefineRounds = 2;
 constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
 constexpr double kPinCapSlewPs = 20;
 
+// What tla char writes for a cell once its runs are done; tla liberty and tla char-report read them.
+const char* const kResultFiles[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
+
 using chr::corner_models;
 using chr::spiceinit;
 
@@ -196,6 +199,28 @@ int cmd_char(int argc, char** argv) {
   else
     for (const auto& c : cat.cells)
       if (c.characterised) names.push_back(c.name);
+
+  // Check every cell before the first run: a cell late in the list must not fail after hours of runs
+  std::string absent;
+  for (const auto& name : names) {
+    const auto& cell = cat.cell(name);
+    if (!fs::exists(cells_dir + "/" + name + ".sp")) {
+      absent += " " + name;
+      continue;
+    }
+    for (const auto& arc : cell.arcs) {
+      const auto max_cap = header.max_capacitance.find(name);
+      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
+        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + name + "/" + arc.pin);
+    }
+  }
+  if (!absent.empty())
+    throw InputError(cells_dir, 0, "no prepared netlist of" + absent + " (absent from the kit? see " + cells_dir + "/absent.txt)");
+
+  // Remove the cells' earlier results: a run that fails from here on leaves none that tla liberty would take
+  for (const auto& name : names)
+    for (const char* file : kResultFiles) fs::remove(vm["out"].as<std::string>() + "/" + corner + "/" + name + "/" + file);
+
   int failed = 0;
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
@@ -203,19 +228,15 @@ int cmd_char(int argc, char** argv) {
     const double cpu_start = chr::children_cpu_seconds();
     chr::RunCount count;
     const std::string netlist = absolute(cells_dir + "/" + name + ".sp");
-    if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (is the cell absent from the kit? see " + cells_dir + "/absent.txt)");
     const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
     fs::create_directories(out);
 
     std::vector<chr::Measurement> rows;
     std::map<std::string, chr::BetweenCheck> checks;
-    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> axes;
+    chr::GridAxes axes;
     for (const auto& arc : cell.arcs) {
-      const auto max_cap = header.max_capacitance.find(name);
-      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
-        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + name + "/" + arc.pin);
       std::vector<double> index_1 = {5, 10, 20, 40, 80, 160, 320};
-      std::vector<double> index_2 = load_axis(max_cap->second.at(arc.pin));
+      std::vector<double> index_2 = load_axis(header.max_capacitance.at(name).at(arc.pin));
       std::vector<std::string> states;
       for (const auto& s : arc.side_states) states.push_back(s.name);
 
@@ -238,6 +259,7 @@ int cmd_char(int argc, char** argv) {
             spec.inputs = {netlist, models};
             spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
             spec.tstop_ps = plan.tstop_ps;
+            spec.check = [plan, th](const std::map<std::string, double>& figures) { chr::arc_result(figures, plan, th); };
             plans[spec.id] = plan;
             specs.push_back(spec);
           }
@@ -280,6 +302,10 @@ int cmd_char(int argc, char** argv) {
       spec.inputs = {netlist, models};
       spec.figures = {"charge_rise", "charge_fall"};
       spec.tstop_ps = plan.tstop_ps;
+      const double vdd = th.vdd;
+      spec.check = [pin, vdd](const std::map<std::string, double>& figures) {
+        chr::pin_cap_of(pin, figures.at("charge_rise"), figures.at("charge_fall"), vdd);
+      };
       cap_specs.push_back(spec);
     }
     const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
@@ -293,12 +319,8 @@ int cmd_char(int argc, char** argv) {
     // Measurements, grid, between-point misses
     chr::write_measurements(out + "/measurements.csv", rows);
     chr::write_pin_caps(out + "/pin_caps.csv", caps);
-    std::vector<std::vector<std::string>> grid, misses;
-    for (const auto& [arc, ax] : axes) {
-      for (double v : ax.first) grid.push_back({arc, "index_1", format_number(v)});
-      for (double v : ax.second) grid.push_back({arc, "index_2", format_number(v)});
-    }
-    write_csv(out + "/grid.csv", {"arc", "axis", "value"}, grid);
+    chr::write_grid(out + "/grid.csv", axes);
+    std::vector<std::vector<std::string>> misses;
     for (const auto& [arc, check] : checks) {
       for (const auto& m : check.misses)
         misses.push_back({arc, m.table, format_number(m.slew_ps), format_number(m.load_ff), format_number(m.table_ps),
@@ -310,7 +332,7 @@ int cmd_char(int argc, char** argv) {
                   << " % and " << kBetweenPs << " ps after " << kRefineRounds << " rounds of added points; the arc stays out of the library\n";
       }
     }
-    write_csv(out + "/between_misses.csv", {"arc", "table", "slew_ps", "load_ff", "table_ps", "measured_ps", "error_pct"}, misses);
+    write_result_csv(out + "/between_misses.csv", {"arc", "table", "slew_ps", "load_ff", "table_ps", "measured_ps", "error_pct"}, misses);
     for (const auto& c : caps)
       std::cout << name << " pin " << c.pin << ": rise_capacitance " << format_number(c.rise_ff) << " fF, fall_capacitance "
                 << format_number(c.fall_ff) << " fF\n";
@@ -322,7 +344,7 @@ int cmd_char(int argc, char** argv) {
     std::string grid_text;
     for (const auto& [arc, check] : checks) between_max = std::max(between_max, check.error_max_pct);
     for (const auto& [arc, ax] : axes) grid_text += (grid_text.empty() ? "" : " ") + std::to_string(ax.first.size()) + "x" + std::to_string(ax.second.size());
-    write_csv(out + "/summary.csv",
+    write_result_csv(out + "/summary.csv",
               {"cell", "arcs", "grid", "runs", "runs_reused", "wall_s", "ngspice_cpu_s", "workers", "between_error_max_pct"},
               {{name, std::to_string(cell.arcs.size()), grid_text, std::to_string(count.run), std::to_string(count.reused),
                 format_number(seconds), format_number(cpu), std::to_string(workers), format_number(between_max)}});
@@ -344,20 +366,26 @@ int cmd_liberty(int argc, char** argv) {
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::map<std::string, double> area;
-  const auto header = chr::read_header_json(vm["cells"].as<std::string>() + "/" + corner + "/header.json", area);
+  const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
+  const auto header = chr::read_header_json(header_json, area);
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
   else
     for (const auto& c : cat.cells)
       if (c.characterised) names.push_back(c.name);
+  for (const auto& name : names) {
+    cat.cell(name);
+    if (!area.count(name)) throw InputError(header_json, 0, "no area of " + name + " (tla intake reads it from the LEF)");
+  }
 
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
     const std::string dir = vm["char"].as<std::string>() + "/" + corner + "/" + name;
-    const auto rows = chr::read_measurements(dir + "/measurements.csv");
+    std::vector<long> lines;
+    const auto rows = chr::read_measurements(dir + "/measurements.csv", &lines);
     const auto caps = chr::read_pin_caps(dir + "/pin_caps.csv");
-    const CsvTable grid = read_csv(dir + "/grid.csv");
-    const CsvTable misses = read_csv(dir + "/between_misses.csv");
+    const auto grid = chr::read_grid(dir + "/grid.csv");
+    const CsvTable misses = read_result_csv(dir + "/between_misses.csv");
     std::set<std::string> missed;
     for (size_t i = 0; i < misses.rows.size(); ++i) missed.insert(misses.cell(i, "arc"));
 
@@ -374,7 +402,6 @@ int cmd_liberty(int argc, char** argv) {
     lib.process = header.number("nom_process");
 
     liberty::Cell lc = chr::liberty_cell(cell);
-    if (!area.count(name)) throw InputError(header.path, 0, "no area of " + name);
     lc.area = area.at(name);
     for (auto& lp : lc.pins) {
       if (lp.direction == "internal") continue;
@@ -392,7 +419,7 @@ int cmd_liberty(int argc, char** argv) {
       } else {
         const auto it = header.max_capacitance.find(name);
         if (it == header.max_capacitance.end() || !it->second.count(p.name))
-          throw InputError(header.path, 0, "no max_capacitance of " + name + "/" + p.name);
+          throw InputError(header_json, 0, "no max_capacitance of " + name + "/" + p.name);
         lp.max_capacitance = it->second.at(p.name);
         for (const auto& arc : cell.arcs) {
           if (arc.pin != p.name) continue;
@@ -400,11 +427,10 @@ int cmd_liberty(int argc, char** argv) {
             std::cout << "left out " << name << " " << arc.key() << ": its between-point check missed (" << dir << "/between_misses.csv)\n";
             continue;
           }
-          std::vector<double> index_1, index_2;
-          for (size_t i = 0; i < grid.rows.size(); ++i) {
-            if (grid.cell(i, "arc") != arc.key()) continue;
-            (grid.cell(i, "axis") == "index_1" ? index_1 : index_2).push_back(grid.number(i, "value"));
-          }
+          const auto axes = grid.find(arc.key());
+          if (axes == grid.end()) throw InputError(dir + "/grid.csv", 0, "no axes of " + arc.key());
+          const auto& [index_1, index_2] = axes->second;
+          chr::check_on_grid(rows, lines, dir + "/measurements.csv", arc.key(), index_1, index_2);
           std::vector<std::string> states;
           for (const auto& s : arc.side_states) states.push_back(s.name);
           const auto tables = chr::arc_tables(rows, arc.key(), states, index_1, index_2);
@@ -454,7 +480,7 @@ int cmd_char_report(int argc, char** argv) {
   };
   for (const auto& cell : cat.cells) {
     if (!cell.characterised) continue;
-    const CsvTable t = read_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
+    const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
     if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
     const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
     wall += w;

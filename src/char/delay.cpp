@@ -44,11 +44,11 @@ void write_measurements(const std::string& path, const std::vector<Measurement>&
   for (const auto& r : rows)
     text.push_back({r.arc, r.side_state, format_number(r.slew_ps), format_number(r.load_ff), std::to_string(r.event), r.edge,
                     format_number(r.delay_ps), format_number(r.transition_ps)});
-  write_csv(path, kMeasurementColumns, text);
+  write_result_csv(path, kMeasurementColumns, text);
 }
 
-std::vector<Measurement> read_measurements(const std::string& path) {
-  const CsvTable t = read_csv(path);
+std::vector<Measurement> read_measurements(const std::string& path, std::vector<long>* lines) {
+  const CsvTable t = read_result_csv(path);
   std::vector<Measurement> out;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     Measurement m;
@@ -63,6 +63,7 @@ std::vector<Measurement> read_measurements(const std::string& path) {
     if (m.edge != "rise" && m.edge != "fall") throw InputError(path, t.lines[i], "edge must be rise or fall");
     if (!(m.delay_ps > 0) || !(m.transition_ps > 0)) throw InputError(path, t.lines[i], "delay or transition not positive");
     out.push_back(m);
+    if (lines) lines->push_back(t.lines[i]);
   }
   if (out.empty()) throw InputError(path, 0, "no measurement");
   return out;
@@ -71,11 +72,11 @@ std::vector<Measurement> read_measurements(const std::string& path) {
 void write_pin_caps(const std::string& path, const std::vector<PinCap>& rows) {
   std::vector<std::vector<std::string>> text;
   for (const auto& r : rows) text.push_back({r.pin, format_number(r.rise_ff), format_number(r.fall_ff)});
-  write_csv(path, {"pin", "rise_ff", "fall_ff"}, text);
+  write_result_csv(path, {"pin", "rise_ff", "fall_ff"}, text);
 }
 
 std::vector<PinCap> read_pin_caps(const std::string& path) {
-  const CsvTable t = read_csv(path);
+  const CsvTable t = read_result_csv(path);
   std::vector<PinCap> out;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     PinCap c{t.cell(i, "pin"), t.number(i, "rise_ff"), t.number(i, "fall_ff")};
@@ -83,6 +84,54 @@ std::vector<PinCap> read_pin_caps(const std::string& path) {
     out.push_back(c);
   }
   return out;
+}
+
+void write_grid(const std::string& path, const GridAxes& axes) {
+  std::vector<std::vector<std::string>> rows;
+  for (const auto& [arc, ax] : axes) {
+    for (double v : ax.first) rows.push_back({arc, "index_1", format_number(v)});
+    for (double v : ax.second) rows.push_back({arc, "index_2", format_number(v)});
+  }
+  write_result_csv(path, {"arc", "axis", "value"}, rows);
+}
+
+GridAxes read_grid(const std::string& path) {
+  const CsvTable t = read_result_csv(path);
+  GridAxes out;
+  std::map<std::string, long> first_line;
+  for (size_t i = 0; i < t.rows.size(); ++i) {
+    const std::string& arc = t.cell(i, "arc");
+    const std::string& axis = t.cell(i, "axis");
+    if (axis != "index_1" && axis != "index_2") throw InputError(path, t.lines[i], "axis '" + axis + "' is neither index_1 nor index_2");
+    auto& values = axis == "index_1" ? out[arc].first : out[arc].second;
+    const double v = t.number(i, "value");
+    if (!(v > 0)) throw InputError(path, t.lines[i], arc + " " + axis + ": a value that is not positive");
+    if (!values.empty() && !(v > values.back()))
+      throw InputError(path, t.lines[i], arc + " " + axis + ": " + format_number(v) + " does not rise from " + format_number(values.back()));
+    values.push_back(v);
+    first_line.emplace(arc, t.lines[i]);
+  }
+  for (const auto& [arc, ax] : out)
+    if (ax.first.size() < 2 || ax.second.size() < 2)
+      throw InputError(path, first_line.at(arc), arc + ": an axis of fewer than two points");
+  return out;
+}
+
+void check_on_grid(const std::vector<Measurement>& rows, const std::vector<long>& lines, const std::string& path,
+                   const std::string& arc, const std::vector<double>& index_1, const std::vector<double>& index_2) {
+  const auto on = [](double v, const std::vector<double>& axis) {
+    for (const auto& points : {axis, midpoints(axis)})
+      for (double x : points)
+        if (same(v, x)) return true;
+    return false;
+  };
+  for (size_t i = 0; i < rows.size(); ++i) {
+    const auto& r = rows[i];
+    if (r.arc != arc) continue;
+    const long line = i < lines.size() ? lines[i] : 0;
+    if (!on(r.slew_ps, index_1)) throw InputError(path, line, arc + ": slew " + format_number(r.slew_ps) + " ps lies off the grid's index_1");
+    if (!on(r.load_ff, index_2)) throw InputError(path, line, arc + ": load " + format_number(r.load_ff) + " fF lies off the grid's index_2");
+  }
 }
 
 Slowest slowest(const std::map<std::string, double>& by_side_state) {

@@ -25,9 +25,21 @@ struct PinCap {
 };
 
 void write_measurements(const std::string& path, const std::vector<Measurement>& rows);
-std::vector<Measurement> read_measurements(const std::string& path);
+std::vector<Measurement> read_measurements(const std::string& path, std::vector<long>* lines = nullptr);
 void write_pin_caps(const std::string& path, const std::vector<PinCap>& rows);
 std::vector<PinCap> read_pin_caps(const std::string& path);
+
+// The axes of each arc's tables, as grid.csv holds them: arc -> index_1 (slews, ps) and index_2 (loads, fF).
+using GridAxes = std::map<std::string, std::pair<std::vector<double>, std::vector<double>>>;
+void write_grid(const std::string& path, const GridAxes& axes);
+// A value that does not rise along its axis, an axis other than index_1 and index_2, and an axis of fewer than two
+// points are InputErrors at their line.
+GridAxes read_grid(const std::string& path);
+
+// Every measurement of the arc lies on the grid or on one of its midpoints, where the last round measured; a
+// measurement elsewhere is an InputError at its line of the measurements file (lines as read_measurements gave).
+void check_on_grid(const std::vector<Measurement>& rows, const std::vector<long>& lines, const std::string& path,
+                   const std::string& arc, const std::vector<double>& index_1, const std::vector<double>& index_2);
 
 // The slowest value over side states and the state that gives it; an empty set is an error.
 struct Slowest {

@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "char/catalogue.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 namespace tla::chr {
@@ -160,10 +161,53 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
 
 double ShippedHeader::number(const std::string& attribute) const {
   const auto it = simple.find(attribute);
-  if (it == simple.end()) throw InputError(path, 0, "the header has no " + attribute);
+  if (it == simple.end()) throw InputError(path, library_line, "the header has no " + attribute);
   double v = 0;
-  if (!parse_number(it->second, v)) throw InputError(path, 0, attribute + " is not a number: " + it->second);
+  const auto line = lines.find(attribute);
+  if (!parse_number(it->second, v))
+    throw InputError(path, line == lines.end() ? 0 : line->second, attribute + " is not a number: " + it->second);
   return v;
+}
+
+void check_header(const ShippedHeader& h, const std::string& file) {
+  const auto line_of = [&](const std::string& attribute) {
+    const auto it = h.lines.find(attribute);
+    return it == h.lines.end() ? 0L : it->second;
+  };
+  const auto value = [&](const std::string& attribute) {
+    const auto it = h.simple.find(attribute);
+    if (it == h.simple.end()) throw InputError(file, h.library_line, "the header has no " + attribute);
+    double v = 0;
+    if (!parse_number(it->second, v)) throw InputError(file, line_of(attribute), attribute + " is not a number: '" + it->second + "'");
+    return v;
+  };
+
+  // Thresholds
+  for (const char* attribute : {"input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"}) {
+    const double v = value(attribute);
+    if (!(v > 0 && v < 100))
+      throw InputError(file, line_of(attribute), std::string(attribute) + " " + format_number(v) + ": a threshold must lie between 0 and 100 %");
+  }
+  for (const char* edge : {"rise", "fall"}) {
+    const std::string lower = std::string("slew_lower_threshold_pct_") + edge, upper = std::string("slew_upper_threshold_pct_") + edge;
+    if (!(value(lower) < value(upper)))
+      throw InputError(file, line_of(lower), lower + " " + format_number(value(lower)) + " is not under " + upper + " " +
+                                                 format_number(value(upper)));
+  }
+
+  // Derate, supply, process and temperature
+  const double derate = value("slew_derate_from_library");
+  if (!(derate > 0 && derate <= 1))
+    throw InputError(file, line_of("slew_derate_from_library"),
+                     "slew_derate_from_library " + format_number(derate) + ": a derate must lie over 0 and at most 1");
+  const double vdd = value("nom_voltage");
+  if (!(vdd >= kKitVoltageMin && vdd <= kKitVoltageMax))
+    throw InputError(file, line_of("nom_voltage"), "nom_voltage " + format_number(vdd) + " V lies outside the kit's supplies, " +
+                                                       format_number(kKitVoltageMin) + " to " + format_number(kKitVoltageMax) + " V");
+  value("nom_process");
+  value("nom_temperature");
 }
 
 ShippedHeader read_shipped_header(const std::string& path, const std::vector<std::string>& cells) {
@@ -188,7 +232,10 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
     const int before = depth;
     if (std::regex_search(line, m, group)) {
       const std::string kind = m[1], name = m[2];
-      if (kind == "library") h.library = name;
+      if (kind == "library") {
+        h.library = name;
+        h.library_line = n;
+      }
       if (kind == "cell") {
         in_header = false;
         if (wanted.count(name)) {
@@ -203,6 +250,7 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
       }
     } else if (before == 1 && in_header && std::regex_match(line, m, simple)) {
       h.simple[m[1]] = strip_semicolon(m[2]);
+      h.lines[m[1]] = n;
     } else if (before == 1 && in_header && std::regex_match(line, m, complex_attr)) {
       if (m[1] == "capacitive_load_unit") h.capacitive_load_unit = m[2];
       if (m[1] == "voltage_map") {
@@ -230,8 +278,9 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
   }
   if (h.library.empty()) throw InputError(path, 0, "no library group");
   for (const auto& a : kHeaderAttributes)
-    if (!h.simple.count(a)) throw InputError(path, 0, "the header has no " + a);
-  if (h.capacitive_load_unit.empty()) throw InputError(path, 0, "the header has no capacitive_load_unit");
+    if (!h.simple.count(a)) throw InputError(path, h.library_line, "the header has no " + a);
+  if (h.capacitive_load_unit.empty()) throw InputError(path, h.library_line, "the header has no capacitive_load_unit");
+  check_header(h, path);
   for (const auto& c : cells)
     if (!found.count(c)) throw InputError(path, 0, "no cell " + c + " in the shipped library");
   return h;
@@ -298,6 +347,7 @@ ShippedHeader read_header_json(const std::string& path, std::map<std::string, do
       if (const auto a = node.get_optional<double>("area")) area_um2[cell] = *a;
     }
   }
+  check_header(h, path);
   return h;
 }
 

@@ -23,14 +23,29 @@ struct ShippedHeader {
   std::string capacitive_load_unit;           // "1,ff"
   std::vector<std::pair<std::string, std::string>> voltage_map;  // VDD 0.7, VSS 0, ...
   std::map<std::string, std::map<std::string, double>> max_capacitance;  // cell -> output pin -> fF
+  std::map<std::string, long> lines;          // attribute -> its line in path, where read from a library
+  long library_line = 0;
 
-  double number(const std::string& attribute) const;  // InputError if absent or not a number
+  double number(const std::string& attribute) const;  // InputError at the attribute's line if absent or not a number
 };
 
 // The header attributes the characteriser measures by and writes again.
 extern const std::vector<std::string> kHeaderAttributes;
 
-// Reads the header (up to the first cell group) and, for the cells named, each output pin's max_capacitance.
+// The supplies the kit's model cards serve: the kit ships its cells at 0.63 V (ss), 0.7 V (tt) and 0.77 V (ff),
+// the nominal 0.7 V less and plus 10%, and its models were fitted for that nominal supply. A nom_voltage outside
+// is refused rather than simulated.
+constexpr double kKitVoltageMin = 0.63, kKitVoltageMax = 0.77;
+
+// Holds the header's values to their meaning: every threshold a percentage strictly between 0 and 100 (a rail
+// is never crossed in a measurable way), each slew's lower threshold under its upper one, slew_derate_from_library
+// over 0 and at most 1 (the Liberty reference manual's range), nom_voltage within the kit's supplies, and
+// nom_process and nom_temperature numbers. A value refused is an InputError at its line, where the header
+// carries its lines, else at line 0 of file.
+void check_header(const ShippedHeader& header, const std::string& file);
+
+// Reads the header (up to the first cell group) and, for the cells named, each output pin's max_capacitance,
+// and checks its values (check_header).
 ShippedHeader read_shipped_header(const std::string& path, const std::vector<std::string>& cells);
 
 // Area of a MACRO from a LEF file's SIZE, in um^2.
@@ -42,6 +57,7 @@ std::string corner_models(const std::string& corner);
 std::string spiceinit();
 
 void write_header_json(const std::string& path, const ShippedHeader& header, const std::map<std::string, double>& area_um2);
+// Reads what write_header_json wrote and checks its values (check_header) at line 0 of path.
 ShippedHeader read_header_json(const std::string& path, std::map<std::string, double>& area_um2);
 
 }  // namespace tla::chr

@@ -4,12 +4,15 @@
 #include <unistd.h>
 
 #include <atomic>
+#include <cerrno>
 #include <chrono>
+#include <csignal>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <mutex>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <thread>
 
@@ -39,7 +42,7 @@ std::string lower(std::string s) {
 void write_figures(const std::string& path, const std::map<std::string, double>& figures) {
   std::vector<std::vector<std::string>> rows;
   for (const auto& [name, value] : figures) rows.push_back({name, format_number(value)});
-  write_csv(path, {"figure", "value"}, rows);
+  write_result_csv(path, {"figure", "value"}, rows);
 }
 
 }  // namespace
@@ -54,11 +57,12 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   for (auto& c : text)
     if (c == '\r') c = '\n';
   std::istringstream in(text);
-  bool stalled = false;
+  bool stalled = false, error = false;
   while (std::getline(in, line)) {
     std::smatch m;
     if (line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos) stalled = true;
-    if (line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos || stalled) complaints.push_back(line);
+    if (line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos) error = true;
+    if (error || stalled) complaints.push_back(line);
     if (std::regex_match(line, m, points)) {
       double n = 0, t = 0;
       if (!parse_number(m[1], n) || !parse_number(m[2], t)) throw RunError(spec.id + ": garbled line '" + line + "'");
@@ -81,6 +85,8 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   std::string said;
   for (size_t i = 0; i < complaints.size() && i < 4; ++i) said += "\n  ngspice: " + complaints[i];
   if (stalled) throw RunError(spec.id + ": the transient stopped" + said);
+  // An error line fails the run even where every figure parsed: the figures may come from a deck ngspice changed
+  if (error) throw RunError(spec.id + ": ngspice printed an error" + said);
   if (!out.count("points")) throw RunError(spec.id + ": no POINTS line (the transient did not run)" + said);
   if (out["points"] > max_points)
     throw RunError(spec.id + ": " + format_number(out["points"]) + " time points, over the limit of " + std::to_string(max_points));
@@ -99,19 +105,48 @@ double children_cpu_seconds() {
 }
 
 std::map<std::string, double> read_figures(const std::string& folder) {
-  const CsvTable t = read_csv(folder + "/figures.csv");
+  const CsvTable t = read_result_csv(folder + "/figures.csv");
   std::map<std::string, double> out;
   for (size_t i = 0; i < t.rows.size(); ++i) out[t.cell(i, "figure")] = t.number(i, "value");
   return out;
+}
+
+size_t remove_stale_temporaries(const std::string& folder) {
+  static const std::regex temporary(R"(^.+\.tmp\.([0-9]{1,9})$)");
+  size_t removed = 0;
+  std::error_code error;
+  if (!fs::is_directory(folder, error)) return 0;
+  std::vector<fs::path> stale;
+  for (const auto& entry : fs::directory_iterator(folder)) {
+    const std::string name = entry.path().filename().string();
+    std::smatch m;
+    if (!entry.is_directory() || !std::regex_match(name, m, temporary)) continue;
+    // Keep a folder whose process still runs (kill with signal 0 only asks)
+    const pid_t pid = static_cast<pid_t>(std::stol(m[1]));
+    if (pid == getpid() || (pid > 0 && (kill(pid, 0) == 0 || errno == EPERM))) continue;
+    stale.push_back(entry.path());
+  }
+  for (const auto& path : stale) removed += fs::remove_all(path) > 0;
+  return removed;
 }
 
 std::map<std::string, std::map<std::string, double>> run_all(const std::string& root, const std::vector<RunSpec>& specs,
                                                              const RunLimits& limits, const std::string& label,
                                                              RunCount* count) {
   fs::create_directories(root);
+
+  // Remove what stopped runs left in every folder the runs go to
+  std::set<std::string> parents;
+  for (const auto& spec : specs) parents.insert(fs::path(root + "/" + spec.id).parent_path().string());
+  size_t removed = 0;
+  for (const auto& parent : parents) removed += remove_stale_temporaries(parent);
+  if (removed) std::cout << label << ": removed " << removed << " folders that stopped runs left\n";
+
+  // Reuse a finished folder whose inputs are unchanged and whose figures pass
   std::map<std::string, std::map<std::string, double>> results;
   std::vector<const RunSpec*> todo;
   std::map<const RunSpec*, std::string> digest_of;
+  size_t refused = 0;
   for (const auto& spec : specs) {
     const std::string folder = root + "/" + spec.id;
     const std::string d = spec_digest(spec);
@@ -119,11 +154,18 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
     std::ifstream stamp(folder + "/inputs.digest");
     std::string old;
     if (stamp && std::getline(stamp, old) && old == d && fs::exists(folder + "/figures.csv")) {
-      results[spec.id] = read_figures(folder);
-      continue;
+      try {
+        const auto figures = read_figures(folder);
+        if (spec.check) spec.check(figures);
+        results[spec.id] = figures;
+        continue;
+      } catch (const std::exception&) {
+        ++refused;
+      }
     }
     todo.push_back(&spec);
   }
+  if (refused) std::cout << label << ": " << refused << " finished folders refused on reading, run again\n";
   if (count) {
     count->run += todo.size();
     count->reused += specs.size() - todo.size();
@@ -182,6 +224,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
         }
         const auto figures = parse_figures(read_text_file(temp + "/ngspice.log"), spec, limits.max_points);
         if (exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(exit_code));
+        if (spec.check) spec.check(figures);
         write_figures(temp + "/figures.csv", figures);
         write_file_atomic(temp + "/inputs.digest", digest_of.at(&spec) + "\n");
         fs::remove_all(folder);

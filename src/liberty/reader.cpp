@@ -184,6 +184,8 @@ class Parser {
 
 std::vector<double> numbers(const std::string& list, const std::string& file, long line) {
   std::vector<double> out;
+  const auto last = list.find_last_not_of(" \t");
+  if (last != std::string::npos && list[last] == ',') throw InputError(file, line, "a list of numbers ends in a comma");
   std::stringstream in(list);
   std::string item;
   while (std::getline(in, item, ',')) {
@@ -241,6 +243,7 @@ std::string text_of(const Group& g, const std::string& key) {
 
 Timing timing_of(const Group& g, const Templates& templates, const std::string& file) {
   Timing t;
+  t.line = g.line;
   t.related_pin = text_of(g, "related_pin");
   t.timing_type = text_of(g, "timing_type");
   t.timing_sense = text_of(g, "timing_sense");
@@ -259,6 +262,7 @@ Pin pin_of(const Group& g, const Templates& templates, const std::string& file) 
   Pin p;
   if (g.args.size() != 1) throw InputError(file, g.line, "a pin group names one pin");
   p.name = g.args[0];
+  p.line = g.line;
   p.direction = text_of(g, "direction");
   p.function = text_of(g, "function");
   p.state_function = text_of(g, "state_function");
@@ -286,6 +290,8 @@ Library read_library(const std::string& text, const std::string& file) {
   const Group& g = top.groups[0];
   Library lib;
   lib.name = g.args[0];
+  lib.file = file;
+  lib.line = g.line;
 
   // Refuse units other than the tables' ps and fF
   for (const auto& a : g.simple) {
@@ -312,6 +318,7 @@ Library read_library(const std::string& text, const std::string& file) {
     if (sub.args.size() != 1) throw InputError(file, sub.line, "a cell group names one cell");
     Cell c;
     c.name = sub.args[0];
+    c.line = sub.line;
     if (const Attribute* a = sub.find(sub.simple, "area")) c.area = number_of(*a, file);
     for (const auto& pin : sub.groups)
       if (pin.name == "pin") c.pins.push_back(pin_of(pin, templates, file));
@@ -330,19 +337,23 @@ Library read_library_file(const std::string& path) {
 }
 
 const Timing& find_timing(const Library& library, const std::string& cell, const std::string& pin, const std::string& related_pin) {
+  const std::string file = library.file.empty() ? "library " + library.name : library.file;
   const Timing* found = nullptr;
+  long nearest = library.line;  // the group closest to the timing group looked for
   for (const auto& c : library.cells) {
     if (c.name != cell) continue;
+    nearest = c.line;
     for (const auto& p : c.pins) {
       if (p.name != pin) continue;
+      nearest = p.line;
       for (const auto& t : p.timings) {
         if (t.related_pin != related_pin) continue;
-        if (found) throw InputError(library.name, 0, cell + "/" + pin + " has two timing groups from " + related_pin);
+        if (found) throw InputError(file, t.line, cell + "/" + pin + " has two timing groups from " + related_pin);
         found = &t;
       }
     }
   }
-  if (!found) throw InputError(library.name, 0, "no timing group of " + cell + "/" + pin + " from " + related_pin);
+  if (!found) throw InputError(file, nearest, "no timing group of " + cell + "/" + pin + " from " + related_pin);
   return *found;
 }
 

@@ -15,7 +15,8 @@ namespace tla::liberty {
 Library read_library(const std::string& text, const std::string& file);
 Library read_library_file(const std::string& path);
 
-// The timing group of pin that names related_pin; an InputError naming the library if there is none or two.
+// The timing group of pin that names related_pin; an InputError if there is none (at the line of the pin, the
+// cell or the library, whichever was found) or two (at the second), naming the library's file.
 const Timing& find_timing(const Library& library, const std::string& cell, const std::string& pin, const std::string& related_pin);
 
 }  // namespace tla::liberty

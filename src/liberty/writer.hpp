@@ -13,6 +13,7 @@ namespace tla::liberty {
 struct Timing {
   std::string related_pin, timing_type, timing_sense, when;
   Table cell_rise, cell_fall, rise_transition, fall_transition;
+  long line = 0;  // where the reader found the group
 };
 
 struct Pin {
@@ -23,6 +24,7 @@ struct Pin {
   double capacitance = -1, rise_capacitance = -1, fall_capacitance = -1;  // fF; -1: none written
   double max_capacitance = -1;
   std::vector<Timing> timings;
+  long line = 0;
 };
 
 struct Cell {
@@ -35,6 +37,7 @@ struct Cell {
   std::vector<std::string> statetable_inputs, statetable_rows;  // the clock gate's internal latch
   std::string statetable_state;
   std::vector<Pin> pins;
+  long line = 0;
 };
 
 struct Library {
@@ -45,6 +48,8 @@ struct Library {
   std::vector<std::pair<std::string, std::string>> voltage_map;
   double voltage = 0, temperature = 0, process = 1;
   std::vector<Cell> cells;
+  std::string file;  // the file the reader read, and the library group's line in it
+  long line = 0;
 };
 
 std::string write_library(const Library& library);

@@ -52,7 +52,12 @@ std::vector<Layer> read_layer_rc(const std::string& path) {
       else if (w[i] == "-capacitance" && !parse_number(w[i + 1], c)) throw InputError(path, n, "garbled -capacitance");
     }
     if (l.name.empty()) continue;  // a via line
-    if (r <= 0 || c <= 0) continue;
+    // Refuse a layer the cases use at its line; another layer may carry a stand-in value (M1's is 1e-10)
+    const bool used = l.name.size() == 2 && l.name[0] == 'M' && l.name[1] >= '2' && l.name[1] <= '7';
+    if (!(r > 0) || !(c > 0)) {
+      if (used) throw InputError(path, n, "layer " + l.name + ": a resistance and a capacitance over 0 are needed");
+      continue;
+    }
     l.r_ohm_per_um = r * 1e3;  // kilo-ohm per micron
     l.c_ff_per_um = c;
     found[l.name] = l;

@@ -16,7 +16,8 @@ struct Layer {
 };
 
 // Reads the set_layer_rc lines of M2..M7 from the platform's RC script. Its units are the platform
-// Liberty's, kilo-ohm and fF per micron. A missing file or layer is an error.
+// Liberty's, kilo-ohm and fF per micron. A missing file or layer is an error, and so is a line of M2..M7 whose
+// resistance or capacitance is missing or not over 0 (at its line).
 std::vector<Layer> read_layer_rc(const std::string& path);
 
 // The whole set, in a fixed order, from one seed; rc1, the single RC, comes last.

@@ -20,7 +20,7 @@ const std::vector<std::string> kMeasuredColumns = {"net",    "sink",   "status",
                                                    "deck",   "deck_sha256", "sp_sha256"};
 
 std::vector<ElmoreRow> read_elmore_csv(const std::string& path) {
-  const CsvTable t = read_csv(path);
+  const CsvTable t = read_result_csv(path);
   std::vector<ElmoreRow> out;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     ElmoreRow r;
@@ -45,7 +45,7 @@ std::vector<ElmoreRow> read_elmore_csv(const std::string& path) {
 }
 
 std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
-  const CsvTable t = read_csv(path);
+  const CsvTable t = read_result_csv(path);
   std::vector<MeasuredRow> out;
   for (size_t i = 0; i < t.rows.size(); ++i) {
     MeasuredRow r;
@@ -94,7 +94,7 @@ void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>&
                     std::to_string(r.stages), num(r.m1_ps), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps), plain(r.deck),
                     r.deck_sha256, r.sp_sha256});
   }
-  write_csv(path, kMeasuredColumns, text);
+  write_result_csv(path, kMeasuredColumns, text);
 }
 
 void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& cases_dir, const std::string& run_dir) {

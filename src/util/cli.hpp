@@ -1,9 +1,12 @@
 #pragma once
 // Options of a tla subcommand: --help prints the usage and the options and exits.
 #include <boost/program_options.hpp>
+#include <cmath>
 #include <cstdlib>
 #include <iostream>
+#include <sstream>
 #include <string>
+#include <vector>
 
 namespace tla {
 
@@ -19,6 +22,16 @@ inline boost::program_options::variables_map parse_options(int argc, char** argv
   }
   po::notify(vm);
   return vm;
+}
+
+// Refuses a value of a numeric option (a slew) that is not a finite number over 0, before any run starts.
+inline void require_positive(const std::vector<double>& values, const std::string& option) {
+  for (double v : values)
+    if (!(v > 0) || !std::isfinite(v)) {
+      std::ostringstream text;
+      text << "--" << option << " " << v << ": every value must be a number over 0";
+      throw boost::program_options::error(text.str());
+    }
 }
 
 }  // namespace tla

@@ -1,10 +1,13 @@
 #include "util/csv.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
+#include "util/digest.hpp"
 #include "util/error.hpp"
 
 namespace tla {
@@ -36,11 +39,13 @@ std::vector<std::string> split_csv_line(const std::string& line) {
   return out;
 }
 
-CsvTable read_csv(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path, 0, "cannot open the file");
+namespace {
+
+// Rows of CSV text under its header; empty lines are passed over.
+CsvTable parse_csv(const std::string& text, const std::string& path) {
   CsvTable t;
   t.path = path;
+  std::istringstream in(text);
   std::string line;
   long n = 0;
   while (std::getline(in, line)) {
@@ -62,6 +67,73 @@ CsvTable read_csv(const std::string& path) {
   return t;
 }
 
+std::string csv_text(const std::vector<std::string>& columns, const std::vector<std::vector<std::string>>& rows) {
+  std::ostringstream out;
+  const auto line = [&](const std::vector<std::string>& fields) {
+    for (size_t i = 0; i < fields.size(); ++i) {
+      if (fields[i].find_first_of(",\n\r") != std::string::npos)
+        throw RunError("a CSV field holds a comma or a line break: '" + fields[i] + "'");
+      out << (i ? "," : "") << fields[i];
+    }
+    out << "\n";
+  };
+  line(columns);
+  for (const auto& r : rows) line(r);
+  return out.str();
+}
+
+long count_lines(const std::string& text) { return static_cast<long>(std::count(text.begin(), text.end(), '\n')); }
+
+}  // namespace
+
+CsvTable read_csv(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw InputError(path, 0, "cannot open the file");
+  return parse_csv(read_text_file(path), path);
+}
+
+std::string csv_end_line(const std::string& text_above) {
+  long rows = -1;  // the header is no row
+  std::istringstream in(text_above);
+  for (std::string line; std::getline(in, line);)
+    if (!line.empty() && line != "\r") ++rows;
+  return "# end: rows " + std::to_string(std::max(rows, 0L)) + ", sha256 " + sha256_hex(text_above) + "\n";
+}
+
+std::string with_end_line(const std::string& text) { return text + csv_end_line(text); }
+
+CsvTable read_result_csv(const std::string& path) {
+  std::ifstream probe(path);
+  if (!probe) throw InputError(path, 0, "cannot open the file");
+  const std::string text = read_text_file(path);
+  if (text.empty()) throw InputError(path, 0, "the file is empty");
+
+  // Take the last line, which must be the end line, whole
+  const long last = count_lines(text) + (text.back() == '\n' ? 0 : 1);
+  if (text.back() != '\n') throw InputError(path, last, "the file ends inside this line: it was cut before its end line");
+  const std::string body = text.substr(0, text.size() - 1);
+  const size_t before = body.rfind('\n');
+  const size_t from = before == std::string::npos ? 0 : before + 1;
+  const std::string end_line = body.substr(from);
+  static const std::regex end(R"(^# end: rows ([0-9]+), sha256 ([0-9a-f]{64})$)");
+  std::smatch m;
+  if (!std::regex_match(end_line, m, end))
+    throw InputError(path, last, "this line is not the end line: the file was cut after it, or was not written by tla");
+
+  // Hold the rows above to the end line's count and digest
+  const std::string above = text.substr(0, from);
+  CsvTable t = parse_csv(above, path);
+  double counted = 0;
+  parse_number(m[1], counted);
+  const double held = static_cast<double>(t.rows.size());
+  if (counted != held)
+    throw InputError(path, last, "the end line counts " + m[1].str() + " rows, the file holds " + std::to_string(t.rows.size()) +
+                                     ": rows were " + (held < counted ? "removed" : "added"));
+  if (sha256_hex(above) != m[2].str())
+    throw InputError(path, last, "the rows above differ from the end line's digest: the file was changed after it was written");
+  return t;
+}
+
 void write_file_atomic(const std::string& path, const std::string& text) {
   namespace fs = std::filesystem;
   const fs::path p(path);
@@ -78,14 +150,12 @@ void write_file_atomic(const std::string& path, const std::string& text) {
 
 void write_csv(const std::string& path, const std::vector<std::string>& columns,
                const std::vector<std::vector<std::string>>& rows) {
-  std::ostringstream out;
-  for (size_t i = 0; i < columns.size(); ++i) out << (i ? "," : "") << columns[i];
-  out << "\n";
-  for (const auto& r : rows) {
-    for (size_t i = 0; i < r.size(); ++i) out << (i ? "," : "") << r[i];
-    out << "\n";
-  }
-  write_file_atomic(path, out.str());
+  write_file_atomic(path, csv_text(columns, rows));
+}
+
+void write_result_csv(const std::string& path, const std::vector<std::string>& columns,
+                      const std::vector<std::vector<std::string>>& rows) {
+  write_file_atomic(path, with_end_line(csv_text(columns, rows)));
 }
 
 std::string format_number(double value) {

@@ -1,5 +1,7 @@
 #pragma once
-// The project's CSV files: a header row, comma-separated, no quoting (names carry no commas).
+// The project's CSV files: a header row, comma-separated, no quoting (names carry no commas). A file that tla
+// writes and reads back ends in a line that counts its rows and holds the SHA-256 of everything above it, so a
+// file that was cut, shortened or added to is refused when it is read.
 #include <map>
 #include <string>
 #include <vector>
@@ -19,10 +21,27 @@ struct CsvTable {
   double number(size_t row, const std::string& name) const;
 };
 
-// Reads a CSV file; a missing file, an empty file or a row of the wrong width is an InputError.
+// Writes a file that tla reads back: the rows under a header, then the end line. The file is written to a
+// temporary name and renamed, so it is whole or absent. A field holding a comma or a line break is a RunError.
+void write_result_csv(const std::string& path, const std::vector<std::string>& columns,
+                      const std::vector<std::vector<std::string>>& rows);
+
+// Reads a file that write_result_csv wrote. Besides read_csv's refusals: a file that does not end in its end
+// line (cut inside a line or after one), an end line whose count differs from the rows above it, and rows whose
+// digest differs from the end line's, each an InputError at the line where the file ends.
+CsvTable read_result_csv(const std::string& path);
+
+// The end line of a file whose text above it is given, with its line break.
+std::string csv_end_line(const std::string& text_above);
+
+// Text with its end line added: what write_result_csv writes for that text.
+std::string with_end_line(const std::string& text);
+
+// Reads a CSV file that has no end line, such as an input written by hand (the design's stimulus, pairing and
+// drives); a missing file, an empty file or a row of the wrong width is an InputError.
 CsvTable read_csv(const std::string& path);
 
-// Writes rows under a header; the file is written to a temporary name and renamed, so it is whole or absent.
+// Writes rows under a header with no end line, through a temporary name and a rename.
 void write_csv(const std::string& path, const std::vector<std::string>& columns,
                const std::vector<std::vector<std::string>>& rows);
 

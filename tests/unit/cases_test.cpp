@@ -46,6 +46,33 @@ TEST(Cases, RefusesAMissingOrShortRcScript) {
   EXPECT_THROW(rc::read_layer_rc(test::write_temp(dir, "short.tcl", "set_layer_rc -layer M2 -resistance 1 -capacitance 1\n")), InputError);
 }
 
+// A layer line of M2..M7 with a value at or under zero, missing or garbled is refused at its line; M1's line may
+// carry a stand-in (the platform's is 1e-10).
+TEST(Cases, RefusesALayerValueAtOrUnderZeroAtItsLine) {
+  const std::string dir = test::temp_dir("setrc");
+  const std::string text = slurp(setrc());
+  const auto line_with = [&](const std::string& from, const std::string& to) {
+    std::string t = text;
+    const auto at = t.find(from);
+    if (at == std::string::npos) ADD_FAILURE() << from;
+    t.replace(at, from.size(), to);
+    try {
+      rc::read_layer_rc(test::write_temp(dir, "setRC.tcl", t));
+    } catch (const InputError& e) {
+      return e.line();
+    }
+    return -1L;
+  };
+  EXPECT_EQ(line_with("-layer M2 -resistance 4.62311E-02", "-layer M2 -resistance 0"), 4);
+  EXPECT_EQ(line_with("-layer M2 -resistance 4.62311E-02", "-layer M2 -resistance -4.62311E-02"), 4);
+  EXPECT_EQ(line_with("-layer M2 -resistance 4.62311E-02", "-layer M2 -resistance 1e-300"), -1);
+  EXPECT_EQ(line_with("-capacitance 1.47030E-01", "-capacitance 0"), 9);
+  EXPECT_EQ(line_with("-capacitance 1.47030E-01", "-capacitance 1.4703o"), 9);
+  EXPECT_EQ(line_with("-layer M5 -resistance 1.93005E-02 -capacitance 1.71593E-01", "-layer M5 -resistance 1.93005E-02"), 7);
+  EXPECT_EQ(line_with("-layer M1 -resistance 7.04175E-02 -capacitance 1e-10", "-layer M1 -resistance 7.04175E-02 -capacitance -4.8e-02"), -1);
+  std::filesystem::remove_all(dir);
+}
+
 TEST(Cases, CommittedSetEqualsTheGenerator) {
   const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
   const std::string dir = test::source_dir() + "/tests/cases/rc";

@@ -2,11 +2,14 @@
 // capacitance from charge, the event checks of an arc run, and the parse of what ngspice printed.
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
 #include "char/runner.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -122,6 +125,17 @@ TEST(PlanArc, FlipFlopEdgesAndWrittenState) {
   EXPECT_DOUBLE_EQ(p.initial.at("N_M9_g"), 0);
   EXPECT_GT(p.events[1].t_ps, p.events[0].end_ps);
   EXPECT_GT(p.tstop_ps, p.events[1].end_ps);
+}
+
+// A slew of 0 or under, or a negative load, is refused before a deck is written.
+TEST(PlanArc, RefusesASlewNotOverZero) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  const auto& dff = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto plan = [&](double slew, double load) { return chr::plan_arc(dff, dff.arcs[0], dff.arcs[0].side_states[0], thresholds(), slew, load); };
+  EXPECT_NO_THROW(plan(1e-6, 11.52));
+  EXPECT_NO_THROW(plan(80, 0));
+  for (double slew : {0.0, -10.0, std::nan(""), HUGE_VAL}) EXPECT_THROW(plan(slew, 11.52), InputError) << slew;
+  EXPECT_THROW(plan(80, -1e-6), InputError);
 }
 
 TEST(PlanArc, NegativeEdgeFlopIdlesHigh) {
@@ -378,6 +392,27 @@ TEST(Figures, RefusesAFailedMeasureAndGarbledOutput) {
                RunError);
 }
 
+// An error line of ngspice's fails the run even where every figure parsed after it.
+TEST(Figures, AnErrorLineFailsARunWhoseFiguresParse) {
+  chr::RunSpec spec;
+  spec.id = "t";
+  spec.figures = {"delay_1"};
+  spec.tstop_ps = 1000;
+  const std::string figures = "POINTS 869 1.0E-09\ndelay_1 = 1e-10\n";
+  EXPECT_NO_THROW(chr::parse_figures(figures, spec, 20000));
+  for (const std::string error : {"Error: unknown parameter (nfinn)\n", "Error on line 12 :\n", "  CKTsetup Error: no model\n"}) {
+    try {
+      chr::parse_figures(error + figures, spec, 20000);
+      ADD_FAILURE() << "read despite " << error;
+    } catch (const RunError& e) {
+      EXPECT_NE(std::string(e.what()).find("ngspice printed an error"), std::string::npos) << e.what();
+      EXPECT_NE(std::string(e.what()).find(error.substr(0, error.size() - 1)), std::string::npos) << e.what();
+    }
+    EXPECT_THROW(chr::parse_figures(figures + error, spec, 20000), RunError);
+  }
+  EXPECT_NO_THROW(chr::parse_figures("Warning: Model issue on line 99 :\n" + figures, spec, 20000));
+}
+
 // ngspice's echo gives six significant digits: a microsecond run that reached tstop can read 0.3 ps short of it,
 // while one 6.3 ps short stopped early.
 TEST(Figures, EndTimeReadToSixDigits) {
@@ -402,10 +437,78 @@ TEST(Measurements, RefuseAGarbledFile) {
   const std::string dir = test::temp_dir("measurements");
   chr::write_measurements(dir + "/m.csv", rows(0));
   EXPECT_EQ(chr::read_measurements(dir + "/m.csv").size(), rows(0).size());
-  test::write_temp(dir, "bad.csv", "arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,up,20,40\n");
+  test::write_temp(dir, "bad.csv", with_end_line("arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,up,20,40\n"));
   EXPECT_THROW(chr::read_measurements(dir + "/bad.csv"), InputError);
-  test::write_temp(dir, "neg.csv", "arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,rise,-2,40\n");
+  test::write_temp(dir, "neg.csv", with_end_line("arc,side_state,slew_ps,load_ff,event,edge,delay_ps,transition_ps\nA-Y,s0,10,1,1,rise,-2,40\n"));
   EXPECT_THROW(chr::read_measurements(dir + "/neg.csv"), InputError);
   EXPECT_THROW(chr::read_measurements(dir + "/absent.csv"), InputError);
+  std::filesystem::remove_all(dir);
+}
+
+// grid.csv: the axes read back; two rows swapped, a row missing and a bad axis refused at their line.
+TEST(Grid, ReadsBackAndRefusesRowsOutOfOrderAtTheirLine) {
+  const std::string dir = test::temp_dir("grid");
+  const chr::GridAxes axes = {{"CLK-Q", {{5, 10, 20, 40, 80, 160, 320}, {1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16}}},
+                              {"D-Q", {{5, 10}, {1, 2}}}};
+  chr::write_grid(dir + "/grid.csv", axes);
+  EXPECT_EQ(chr::read_grid(dir + "/grid.csv"), axes);
+  const std::string text = read_text_file(dir + "/grid.csv");
+  const std::string above = text.substr(0, text.find("# end"));
+
+  // The row CLK-Q,index_1,320 missing: refused by the end line, and by its axis once the end line is made again
+  const std::string row = "CLK-Q,index_1,320\n";
+  std::string missing = text;
+  missing.erase(missing.find(row), row.size());
+  test::write_temp(dir, "missing.csv", missing);
+  EXPECT_THROW(chr::read_grid(dir + "/missing.csv"), InputError);
+
+  // Two rows swapped, with the end line made again: refused at the second row of the pair
+  std::string swapped = above;
+  swapped.replace(swapped.find("CLK-Q,index_1,10\nCLK-Q,index_1,20\n"), 34, "CLK-Q,index_1,20\nCLK-Q,index_1,10\n");
+  test::write_temp(dir, "swapped.csv", with_end_line(swapped));
+  try {
+    chr::read_grid(dir + "/swapped.csv");
+    ADD_FAILURE() << "rows out of order were read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 4);
+    EXPECT_NE(std::string(e.what()).find("CLK-Q index_1: 10 does not rise from 20"), std::string::npos) << e.what();
+  }
+  const auto line_of = [&](const std::string& text_above) {
+    test::write_temp(dir, "g.csv", with_end_line(text_above));
+    try {
+      chr::read_grid(dir + "/g.csv");
+    } catch (const InputError& e) {
+      return e.line();
+    }
+    return -1L;
+  };
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,5\nA,index_1,5\nA,index_2,1\nA,index_2,2\n"), 3);  // not rising
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,5\nA,index_3,6\n"), 3);
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,0\nA,index_1,5\n"), 2);
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,5\nA,index_1,6x\n"), 3);
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,5\nA,index_1,10\nA,index_2,1\n"), 2);  // index_2 of one point
+  EXPECT_EQ(line_of("arc,axis,value\nA,index_1,5\nA,index_1,10\nA,index_2,1\nA,index_2,2\n"), -1);
+  std::filesystem::remove_all(dir);
+}
+
+// A measurement off the grid and its midpoints is refused at its line: a grid.csv short of a row, made whole again,
+// still does not make a smaller table.
+TEST(Grid, MeasurementsMustLieOnTheGridOrItsMidpoints) {
+  const std::string dir = test::temp_dir("grid");
+  chr::write_measurements(dir + "/m.csv", rows(0));
+  std::vector<long> lines;
+  const auto read = chr::read_measurements(dir + "/m.csv", &lines);
+  ASSERT_EQ(lines.size(), read.size());
+  EXPECT_EQ(lines.front(), 2);
+  EXPECT_NO_THROW(chr::check_on_grid(read, lines, "m.csv", "A-Y", {10, 20}, {1, 2}));
+  EXPECT_NO_THROW(chr::check_on_grid(read, lines, "m.csv", "B-Y", {5, 6}, {3, 4}));  // another arc's grid
+  try {
+    chr::check_on_grid(read, lines, "m.csv", "A-Y", {10, 15}, {1, 2});
+    ADD_FAILURE() << "slew 20 read off the grid";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 14);  // twelve rows of slew 10 come first, then slew 20's
+    EXPECT_NE(std::string(e.what()).find("slew 20 ps lies off the grid"), std::string::npos) << e.what();
+  }
+  EXPECT_THROW(chr::check_on_grid(read, lines, "m.csv", "A-Y", {10, 20}, {1, 1.5}), InputError);
   std::filesystem::remove_all(dir);
 }

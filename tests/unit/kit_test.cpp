@@ -1,7 +1,9 @@
 // Kit intake: the prepared netlist, an absent cell, the shipped header and its copy in a written library, LEF area.
 #include <gtest/gtest.h>
 
+#include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -98,4 +100,100 @@ TEST(Kit, AreaFromTheLef) {
   EXPECT_NEAR(chr::lef_area(lef, "t.lef", "AAx1"), 0.30618, 1e-12);
   EXPECT_THROW(chr::lef_area(lef, "t.lef", "BBx1"), InputError);
   EXPECT_THROW(chr::lef_area(lef, "t.lef", "CCx1"), InputError);
+}
+
+namespace {
+
+std::string header_fixture(const std::string& name) { return test::source_dir() + "/tests/cases/char/" + name; }
+
+// The line and message of the header's refusal, or line -1 if it was read.
+std::pair<long, std::string> header_refused(const std::string& path) {
+  try {
+    chr::read_shipped_header(path, {"FFx1"});
+  } catch (const InputError& e) {
+    return {e.line(), e.what()};
+  }
+  return {-1, ""};
+}
+
+}  // namespace
+
+// Each bad value of the committed fixtures: refused by intake at its line of the shipped file.
+TEST(KitHeader, EachBadValueIsRefusedAtItsLine) {
+  const auto good = chr::read_shipped_header(header_fixture("header_good.lib"), {"FFx1"});
+  EXPECT_DOUBLE_EQ(good.number("nom_voltage"), 0.7);
+  EXPECT_EQ(good.lines.at("nom_voltage"), 16);
+  EXPECT_DOUBLE_EQ(good.max_capacitance.at("FFx1").at("Q"), 46.08);
+  const struct {
+    const char* file;
+    long line;
+    const char* says;
+  } cases[] = {{"header_garbled_derate.lib", 19, "slew_derate_from_library is not a number: '1.o'"},
+               {"header_zero_derate.lib", 19, "slew_derate_from_library 0: a derate must lie over 0"},
+               {"header_lower_over_upper.lib", 21, "slew_lower_threshold_pct_rise 95 is not under slew_upper_threshold_pct_rise 90"},
+               {"header_threshold_150.lib", 13, "input_threshold_pct_rise 150: a threshold must lie between 0 and 100"},
+               {"header_voltage_0.07.lib", 16, "nom_voltage 0.07 V lies outside the kit's supplies, 0.63 to 0.77 V"}};
+  for (const auto& c : cases) {
+    const auto [line, what] = header_refused(header_fixture(c.file));
+    EXPECT_EQ(line, c.line) << c.file << ": " << what;
+    EXPECT_NE(what.find(c.says), std::string::npos) << c.file << ": " << what;
+    EXPECT_NE(what.find(c.file), std::string::npos) << what;
+  }
+}
+
+TEST(KitHeader, JustInsideAndJustPastEachLimit) {
+  const std::string text = read_text_file(header_fixture("header_good.lib"));
+  const std::string dir = test::temp_dir("header");
+  const auto line_with = [&](const std::string& from, const std::string& to) {
+    std::string t = text;
+    const auto at = t.find(from);
+    if (at == std::string::npos) ADD_FAILURE() << from;
+    t.replace(at, from.size(), to);
+    return header_refused(test::write_temp(dir, "h.lib", t)).first;
+  };
+  // Thresholds: between 0 and 100, never at either
+  EXPECT_EQ(line_with("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 99.999;"), -1);
+  EXPECT_EQ(line_with("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 100;"), 13);
+  EXPECT_EQ(line_with("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 0.001;"), -1);
+  EXPECT_EQ(line_with("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 0;"), 17);
+  EXPECT_EQ(line_with("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : -5;"), 17);
+  // Lower under upper on both edges; equal is refused
+  EXPECT_EQ(line_with("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 89.999;"), -1);
+  EXPECT_EQ(line_with("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 90;"), 20);
+  EXPECT_EQ(line_with("slew_upper_threshold_pct_rise : 90;", "slew_upper_threshold_pct_rise : 10;"), 21);
+  // Derate over 0 and at most 1
+  EXPECT_EQ(line_with("slew_derate_from_library : 1;", "slew_derate_from_library : 0.0001;"), -1);
+  EXPECT_EQ(line_with("slew_derate_from_library : 1;", "slew_derate_from_library : 1.0001;"), 19);
+  EXPECT_EQ(line_with("slew_derate_from_library : 1;", "slew_derate_from_library : -0.5;"), 19);
+  // The kit's supplies, 0.63 to 0.77 V
+  EXPECT_EQ(line_with("nom_voltage : 0.7;", "nom_voltage : 0.63;"), -1);
+  EXPECT_EQ(line_with("nom_voltage : 0.7;", "nom_voltage : 0.6299;"), 16);
+  EXPECT_EQ(line_with("nom_voltage : 0.7;", "nom_voltage : 0.77;"), -1);
+  EXPECT_EQ(line_with("nom_voltage : 0.7;", "nom_voltage : 0.7701;"), 16);
+  // Garbled and missing values: at their line, or at the library group's when absent
+  EXPECT_EQ(line_with("nom_temperature : 25;", "nom_temperature : 2x5;"), 15);
+  EXPECT_EQ(line_with("nom_process : 1;", "nom_process : ;"), 14);
+  EXPECT_EQ(line_with("  nom_voltage : 0.7;\n", ""), 2);
+  std::filesystem::remove_all(dir);
+}
+
+// header.json is a file the tool writes; one whose values were changed afterwards is refused when tla char reads it.
+TEST(KitHeader, HeaderJsonIsHeldToTheSameChecks) {
+  const auto good = chr::read_shipped_header(header_fixture("header_good.lib"), {"FFx1"});
+  const std::string dir = test::temp_dir("header-json");
+  chr::write_header_json(dir + "/header.json", good, {{"FFx1", 0.3}});
+  std::map<std::string, double> area;
+  EXPECT_DOUBLE_EQ(chr::read_header_json(dir + "/header.json", area).number("nom_voltage"), 0.7);
+  EXPECT_DOUBLE_EQ(area.at("FFx1"), 0.3);
+  std::string text = read_text_file(dir + "/header.json");
+  text.replace(text.find("\"input_threshold_pct_rise\": \"50\""), 32, "\"input_threshold_pct_rise\": \"150\"");
+  test::write_temp(dir, "bad.json", text);
+  try {
+    chr::read_header_json(dir + "/bad.json", area);
+    ADD_FAILURE() << "a threshold of 150 % was read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.file(), dir + "/bad.json");
+    EXPECT_NE(std::string(e.what()).find("input_threshold_pct_rise 150"), std::string::npos) << e.what();
+  }
+  std::filesystem::remove_all(dir);
 }

@@ -59,6 +59,24 @@ TEST(ProofOutput, SumsStagesAndFindsCrossingsWhereTheyFall) {
   EXPECT_NEAR(rows[1].t90_ps, 10 + 30.0, 1e-12);
 }
 
+// 10% and 90% inside stage 2's first step as 50% is above: s2 ends stage 1 at 1 - v/V = 0.95 and stage 2's first
+// step takes it to 0.05, so t10, t50 and t90 all fall by interpolation inside those 0.01 ps.
+TEST(ProofOutput, TenAndNinetyPercentInAStagesFirstStep) {
+  const std::string text =
+      "BEGIN t2\nSTAGE t2 1 300 0 10\nPART t2 1 s1 4.0 1.0 2.0 failed 1 0.2\nPART t2 1 s2 9.9 failed failed failed 1 0.95\n"
+      "STAGE t2 2 400 0.01 990\nPART t2 2 s1 3.0 failed failed 5.0 0.19 0\nPART t2 2 s2 0.5 failed failed failed 0.05 0\nEND t2\nDONE\n";
+  const auto rows = spice::parse_proof_output(text, "out.log", {kTwo}, 1000);
+  ASSERT_EQ(rows[1].status, "ok");
+  EXPECT_NEAR(rows[1].t10_ps, 10 + 0.01 * (0.95 - 0.9) / (0.95 - 0.05), 1e-12);
+  EXPECT_NEAR(rows[1].t50_ps, 10 + 0.01 * (0.95 - 0.5) / (0.95 - 0.05) - 0.01, 1e-12);
+  EXPECT_NEAR(rows[1].t90_ps, 10 + 0.01 * (0.95 - 0.1) / (0.95 - 0.05), 1e-12);
+
+  // The step that ends just above 10% leaves t90 unfound
+  std::string short_of = text;
+  short_of.replace(short_of.find("0.5 failed failed failed 0.05 0"), 31, "0.5 failed failed failed 0.11 0");
+  EXPECT_EQ(spice::parse_proof_output(short_of, "out.log", {kTwo}, 1000)[1].status, "failed t90");
+}
+
 TEST(ProofOutput, AStageWithoutItsPartIsUnmeasured) {
   const auto rows = spice::parse_proof_output(two_stages("STAGE t2 3 1 0 1"), "o", {kTwo}, 1000);
   EXPECT_EQ(rows[1].status, "no PART line in stage 2 of 2");

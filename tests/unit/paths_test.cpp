@@ -1,6 +1,7 @@
 // The timed-path gate: OpenSTA's listing, the stimulus, the pairing, ngspice's edges and the 10% limit
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 
@@ -428,4 +429,14 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
   EXPECT_TRUE(refused(replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
   EXPECT_TRUE(refused(replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
+
+  // Two arc lines in a row: the first has no delay, though the second makes the log whole again
+  const std::string twice = replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
+  try {
+    audit::read_drive_delays(twice, "drives.log", drives(), 10);
+    ADD_FAILURE() << "two arc lines in a row were read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 1 + static_cast<long>(std::count(twice.begin(), twice.begin() + static_cast<long>(twice.find("CLK ^ -> GCLK ^")), '\n')) + 1);
+    EXPECT_NE(std::string(e.what()).find("an arc without its delay"), std::string::npos) << e.what();
+  }
 }

@@ -9,6 +9,7 @@
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
 #include "util/digest.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -242,22 +243,22 @@ TEST(ProofCsv, GarbledAndMissingFilesFail) {
   const std::string sha(64, 'a');
   const std::string tail = ",d/t.step.sp," + sha + "," + sha + "\n";
   EXPECT_THROW(spice::read_measured_csv(dir.path + "/none.csv"), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g1.csv", head + "t,a,ok,10,0.001,1,1.0,0.7x,0.1,2" + tail)), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g2.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1" + tail)), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g3.csv", head + "t,a,ok,10,0.001,1,,0.7,0.1,2" + tail)), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g4.csv", head + "t,a,failed t50,10,0.001,1,1.0,,,," + tail)), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g5.csv", "net,sink\nt,a\n")), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g1.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7x,0.1,2" + tail))), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g2.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1" + tail))), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g3.csv", with_end_line(head + "t,a,ok,10,0.001,1,,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g4.csv", with_end_line(head + "t,a,failed t50,10,0.001,1,1.0,,,," + tail))), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g5.csv", with_end_line("net,sink\nt,a\n"))), InputError);
   // An ok row must name its ramp, its deck and the digests of its inputs.
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g6.csv", head + "t,a,ok,10,0,1,1.0,0.7,0.1,2" + tail)), InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g7.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,d/t.step.sp,," + sha + "\n")),
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g6.csv", with_end_line(head + "t,a,ok,10,0,1,1.0,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g7.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,d/t.step.sp,," + sha + "\n"))),
                InputError);
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g8.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,," + sha + "," + sha + "\n")),
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "g8.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,," + sha + "," + sha + "\n"))),
                InputError);
   // The columns of release 1's first measured.csv, which named nothing it measured.
-  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "old.csv", "net,sink,status,points,m1_ps,t50_ps,t10_ps,t90_ps\nt,a,ok,10,1.0,0.7,0.1,2\n")),
+  EXPECT_THROW(spice::read_measured_csv(test::write_temp(dir.path, "old.csv", with_end_line("net,sink,status,points,m1_ps,t50_ps,t10_ps,t90_ps\nt,a,ok,10,1.0,0.7,0.1,2\n"))),
                InputError);
-  const auto ok = spice::read_measured_csv(test::write_temp(dir.path, "ok.csv", head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2" + tail +
-                                                                               "t,b,over_cap,9000,0.001,1,,,,,,,\n"));
+  const auto ok = spice::read_measured_csv(test::write_temp(dir.path, "ok.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2" + tail +
+                                                                               "t,b,over_cap,9000,0.001,1,,,,,,,\n")));
   ASSERT_EQ(ok.size(), 2u);
   EXPECT_EQ(ok[0].deck, "d/t.step.sp");
   EXPECT_EQ(ok[1].status, "over_cap");

@@ -2,6 +2,7 @@
 // input refused with its line.
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <map>
 
@@ -149,4 +150,59 @@ TEST(LibertyReader, RefusesGarbledInput) {
   expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, twelve, 17\""), 0, "does not parse");
   expect_refused("/* nothing */\n", 1, "one library group");
   EXPECT_THROW(liberty::read_library_file("/nonexistent/none.lib"), InputError);
+}
+
+namespace {
+
+long line_of(const std::string& text, const std::string& part) {
+  const auto at = text.find(part);
+  EXPECT_NE(at, std::string::npos) << part;
+  return 1 + static_cast<long>(std::count(text.begin(), text.begin() + static_cast<long>(at), '\n'));
+}
+
+}  // namespace
+
+// A space or tab before a comma of a list is read as the list's value; a table whose values are missing or empty
+// is refused at its group's line.
+TEST(LibertyReader, ListsWithSpacesAndTablesWithoutValues) {
+  const std::string text = liberty::write_library(library());
+  const auto spaced = liberty::read_library(replaced(text, "\"10, 12, 17\"", "\"10 , 12\t,17 \""), "spaced.lib");
+  EXPECT_EQ(liberty::find_timing(spaced, "FF", "Q", "CLK").cell_rise.values[0], (std::vector<double>{10, 12, 17}));
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, , 17\""), 0, "does not parse");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, 12, 17,\""), 0, "ends in a comma");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, 12, 17 , \""), 0, "ends in a comma");
+
+  // The cell_rise group without its values, and with an empty list
+  const long group = line_of(text, "cell_rise (");
+  const auto values = text.find("values (", text.find("cell_rise ("));
+  const auto end = text.find(");", values) + 3;
+  expect_refused(std::string(text).erase(values, end - values), group, "cell_rise has no values");
+  expect_refused(std::string(text).replace(values, end - values, "values ();\n"), group, "values do not match index_1");
+}
+
+// find_timing names the library's file and the line of the group it looked in, not the library's name at line 0.
+TEST(LibertyReader, AMissingOrDoubledTimingGroupIsRefusedAtItsFileAndLine) {
+  const std::string text = liberty::write_library(library());
+  const auto lib = liberty::read_library(text, "one.lib");
+  const auto refused = [&](const liberty::Library& l, const std::string& cell, const std::string& pin, const std::string& related) {
+    try {
+      liberty::find_timing(l, cell, pin, related);
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.file(), "one.lib") << e.what();
+      return e.line();
+    }
+    return -1L;
+  };
+  EXPECT_EQ(refused(lib, "FF", "Q", "CLK"), -1);
+  EXPECT_EQ(refused(lib, "FF", "Q", "D"), line_of(text, "pin (Q)"));
+  EXPECT_EQ(refused(lib, "FF", "QN", "CLK"), line_of(text, "cell (FF)"));
+  EXPECT_EQ(refused(lib, "GG", "Q", "CLK"), line_of(text, "library ("));
+
+  // A second timing group from CLK: refused at the second
+  const auto timing = text.find("timing ()");
+  const auto close = text.find("\n      }\n", timing) + 9;
+  const std::string doubled = std::string(text).insert(close, text.substr(timing - 6, close - timing + 6));
+  const auto twice = liberty::read_library(doubled, "one.lib");
+  const auto second = doubled.find("timing ()", timing + 1);
+  EXPECT_EQ(refused(twice, "FF", "Q", "CLK"), 1 + std::count(doubled.begin(), doubled.begin() + static_cast<long>(second), '\n'));
 }

@@ -5,6 +5,10 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
+
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include "char/runner.hpp"
 #include "test_util.hpp"
@@ -76,5 +80,90 @@ TEST(Runner, ADeckChangedSincePlannedIsNotCollected) {
     EXPECT_NE(std::string(e.what()).find("changed since it was planned"), std::string::npos) << e.what();
   }
   EXPECT_THROW(chr::run_all(dir + "/runs", {rc_spec("c", "10f")}, collect, "collect"), RunError);  // never planned
+  std::filesystem::remove_all(dir);
+}
+
+// A run whose figures parse but fail the caller's check (an output not settled) is a failure, and its folder is
+// not stored as finished: the next run makes it again instead of reading it.
+TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
+  const std::string dir = test::temp_dir("runner");
+  auto spec = rc_spec("a", "10f");
+  spec.check = [](const std::map<std::string, double>& figures) {
+    if (figures.at("t50") > 5e-12) throw RunError("t50 over 5 ps: the output had not settled");
+  };
+  try {
+    chr::run_all(dir + "/runs", {spec}, {}, "check");
+    FAIL() << "a run that failed its check was taken";
+  } catch (const RunError& e) {
+    EXPECT_NE(std::string(e.what()).find("had not settled"), std::string::npos) << e.what();
+  }
+  EXPECT_FALSE(std::filesystem::exists(dir + "/runs/a"));
+
+  // A check that passes stores the folder; the next run reuses it
+  spec.check = [](const std::map<std::string, double>& figures) {
+    if (figures.at("t50") > 8e-12) throw RunError("t50 over 8 ps");
+  };
+  chr::RunCount count;
+  chr::run_all(dir + "/runs", {spec}, {}, "check", &count);
+  EXPECT_EQ(count.run, 1u);
+  EXPECT_TRUE(std::filesystem::exists(dir + "/runs/a/figures.csv"));
+  chr::run_all(dir + "/runs", {spec}, {}, "check", &count);
+  EXPECT_EQ(count.reused, 1u);
+
+  // A stored folder whose figures the check now refuses is not reused: it runs again and fails
+  spec.check = [](const std::map<std::string, double>& figures) {
+    if (figures.at("t50") > 5e-12) throw RunError("t50 over 5 ps");
+  };
+  count = {};
+  EXPECT_THROW(chr::run_all(dir + "/runs", {spec}, {}, "check", &count), RunError);
+  EXPECT_EQ(count.run, 1u);
+  EXPECT_EQ(count.reused, 0u);
+  std::filesystem::remove_all(dir);
+}
+
+// A finished folder whose figures.csv was cut is run again, never read.
+TEST(Runner, AFinishedFolderWithACutFiguresFileRunsAgain) {
+  const std::string dir = test::temp_dir("runner");
+  const auto spec = rc_spec("a", "10f");
+  chr::run_all(dir + "/runs", {spec}, {}, "first");
+  const std::string figures = dir + "/runs/a/figures.csv";
+  const std::string text = read_text_file(figures);
+  test::write_temp(dir + "/runs/a", "figures.csv", text.substr(0, text.find("# end")));
+  chr::RunCount count;
+  const auto f = chr::run_all(dir + "/runs", {spec}, {}, "again", &count);
+  EXPECT_EQ(count.run, 1u);
+  EXPECT_NEAR(f.at("a").at("t50") * 1e12, 6.93, 0.05);
+  EXPECT_EQ(read_text_file(figures), text);
+  std::filesystem::remove_all(dir);
+}
+
+// Folders ID.tmp.PID of processes that no longer run are removed before the runs; a running process keeps its own.
+TEST(Runner, RemovesTheTemporariesOfStoppedRunsOnly) {
+  const std::string dir = test::temp_dir("runner");
+  namespace fs = std::filesystem;
+  // A process that has ended, and a number above any process id
+  const pid_t child = fork();
+  if (child == 0) _exit(0);
+  ASSERT_GT(child, 0);
+  int status = 0;
+  waitpid(child, &status, 0);
+  for (const std::string& name : {"a.tmp." + std::to_string(child), std::string("b.tmp.999999999"), "c.tmp." + std::to_string(getpid()),
+                                 "d.tmp." + std::to_string(getppid()), std::string("e.tmp")})
+    fs::create_directories(dir + "/runs/sub/" + name);
+  test::write_temp(dir + "/runs/sub", "f.tmp.999999999", "a file, not a run folder");
+
+  chr::RunLimits plan;
+  plan.mode = chr::RunMode::plan;
+  plan.jobs = dir + "/jobs.txt";
+  chr::run_all(dir + "/runs", {rc_spec("sub/x", "10f")}, plan, "plan");
+  EXPECT_FALSE(fs::exists(dir + "/runs/sub/a.tmp." + std::to_string(child)));
+  EXPECT_FALSE(fs::exists(dir + "/runs/sub/b.tmp.999999999"));
+  EXPECT_TRUE(fs::exists(dir + "/runs/sub/c.tmp." + std::to_string(getpid())));
+  EXPECT_TRUE(fs::exists(dir + "/runs/sub/d.tmp." + std::to_string(getppid())));
+  EXPECT_TRUE(fs::exists(dir + "/runs/sub/e.tmp"));
+  EXPECT_TRUE(fs::exists(dir + "/runs/sub/f.tmp.999999999"));
+  EXPECT_TRUE(fs::exists(dir + "/runs/sub/x.plan/deck.sp"));
+  EXPECT_EQ(chr::remove_stale_temporaries(dir + "/runs/sub"), 0u);
+  EXPECT_EQ(chr::remove_stale_temporaries(dir + "/none"), 0u);
   std::filesystem::remove_all(dir);
 }

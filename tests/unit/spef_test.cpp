@@ -187,6 +187,28 @@ TEST(Spef, RefusesADrivingCellWithoutItsName) {
   EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D INVx1 *L 0.5")), -1);
 }
 
+// A *D whose cell name is missing and another keyword ends the line is refused for that reason, at its line.
+TEST(Spef, RefusesADrivingCellNamedByAKeywordAtTheEndOfTheLine) {
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D *L"), &m), 13);
+  EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *D *S"), &m), 12);
+  EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
+}
+
+// *S carries two slews, read past; one missing or garbled is refused at its line. The load stays *L's.
+TEST(Spef, ReadsPastASlewAttribute) {
+  const auto t = rc::read_spef(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.5 *L 0.5"), "s.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *S 10 12.5")), -1);
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *S 10"), &m), 13);
+  EXPECT_NE(m.find("*S without two values"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 1o 12.5 *L 0.5"), &m), 13);
+  EXPECT_NE(m.find("*S slew"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.x *L 0.5"), &m), 13);
+}
+
 TEST(Spef, RefusesANetNamedTwiceInOneFile) {
   std::string m;
   EXPECT_EQ(refused_at(std::string(kHeader) + good_body() + good_body(), &m), 24);

@@ -1,8 +1,12 @@
 #pragma once
 // Unit-test helpers
+#include <sys/wait.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
+#include <iterator>
 #include <string>
 #include <vector>
 
@@ -47,6 +51,26 @@ inline std::string write_temp(const std::string& dir, const std::string& name, c
 }
 
 inline std::string source_dir() { return TLA_SOURCE_DIR; }
+
+// What a run of the tla binary printed, and its exit code.
+struct TlaRun {
+  int exit_code = -1;
+  std::string output;
+};
+
+// Runs tla with args (shell words) in folder, with env (NAME=value words) before it, and prints its output.
+inline TlaRun run_tla(const std::string& folder, const std::string& args, const std::string& env = "") {
+  const std::string out = folder + "/tla.out";
+  const std::string command = "cd '" + folder + "' && " + env + (env.empty() ? "" : " ") + "'" + TLA_BINARY + "' " + args + " > '" + out + "' 2>&1";
+  std::cout << "running: " << env << (env.empty() ? "" : " ") << "tla " << args << "\n";
+  const int status = std::system(command.c_str());
+  TlaRun r;
+  r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  std::ifstream in(out);
+  r.output.assign(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+  std::cout << r.output;
+  return r;
+}
 
 // Adds a node under parent with R (ohm), wire C and pin C (fF).
 inline int add(rc::Tree& t, const std::string& name, int parent, double r, double c_wire, double c_pin = 0, bool sink = false) {

@@ -31,6 +31,23 @@ TEST(Tree, RefusesNoDriverNoSinkAndADriverSink) {
   b.driver("in", 1);
   b.resistor("in", "x", 1, 2);
   EXPECT_THROW(b.build(), InputError);
+
+  // A driver that is also a sink, refused at the driver's line whichever is named first
+  for (bool sink_first : {false, true}) {
+    rc::TreeBuilder c("n", "f");
+    if (sink_first) c.sink("in", 0.5, 3);
+    c.driver("in", 4);
+    if (!sink_first) c.sink("in", 0.5, 3);
+    c.sink("s1", 1.0, 5);
+    c.resistor("in", "s1", 1, 6);
+    try {
+      c.build();
+      ADD_FAILURE() << "a driver that is a sink was read";
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.line(), 4);
+      EXPECT_NE(std::string(e.what()).find("the driver is also a sink"), std::string::npos) << e.what();
+    }
+  }
 }
 
 TEST(Tree, RefusesAResistorToItself) {

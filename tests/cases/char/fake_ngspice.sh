@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# Stand-in for ngspice in the planned jobs of tla char's command test. It reads the grid point from the run
+# folder's name (ID_sSLEW_cLOAD.plan) and the output edges from the deck, and prints figures that are linear in
+# slew and load, so the tables hold them exactly: delay = 20 + 0.5 slew + 2 load + 0.01 slew load (ps),
+# transition = 10 + 0.25 slew + 4 load (ps). A pin capacitance run prints 0.5 fF at 0.7 V.
+# Usage, as the job list calls ngspice: ngspice -b -o LOG DECK
+set -euo pipefail
+log=$3
+deck=$4
+name=$(basename "$PWD" .plan)
+{
+  echo "POINTS 500 1"
+  if [[ $name =~ _s([0-9.e+-]+)_c([0-9.e+-]+)$ ]]; then
+    slew=${BASH_REMATCH[1]}
+    load=${BASH_REMATCH[2]}
+    edge1=$(sed -n 's/^\* Event 1: .* makes output edge \(rise\|fall\)$/\1/p' "$deck")
+    [ -n "$edge1" ] || { echo "Error: fake ngspice found no event 1 in $deck"; exit 1; }
+    awk -v s="$slew" -v c="$load" -v e1="$edge1" 'BEGIN {
+      delay = (20 + 0.5 * s + 2 * c + 0.01 * s * c) * 1e-12
+      transition = (10 + 0.25 * s + 4 * c) * 1e-12
+      for (k = 1; k <= 2; k++) {
+        rise = (k == 1) == (e1 == "rise")
+        printf "delay_%d = %.9e\ntransition_%d = %.9e\n", k, delay, k, transition
+        printf "before_%d = %s\nafter_%d = %s\n", k, rise ? "0" : "0.7", k, rise ? "0.7" : "0"
+      }
+    }'
+  else
+    echo "charge_rise = -3.5e-16"
+    echo "charge_fall = 3.5e-16"
+  fi
+} > "$log"

@@ -1,0 +1,202 @@
+// tla char, tla liberty and tla paths run through the command: --plan writes folders and runs nothing, --collect
+// reads them once a stand-in ngspice has run the job list, a failed run leaves no results, an absent cell or a
+// bad slew is refused before any run, a missing area before any library is written.
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "char/delay.hpp"
+#include "liberty/reader.hpp"
+#include "scratch_dir.hpp"
+#include "test_util.hpp"
+#include "util/cli.hpp"
+#include "util/csv.hpp"
+#include "util/error.hpp"
+
+using namespace tla;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kCell = "DFFHQNx2_ASAP7_75t_R";
+const char* const kResults[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A folder with the kit's cells taken in by tla intake (one ngspice run a cell).
+struct Intake {
+  test::ScratchDir dir{"char-cmd"};
+  std::string src = test::source_dir();
+  Intake() {
+    const auto r = test::run_tla(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+                                               "/decks/intake_check.sp' --workers 2");
+    EXPECT_EQ(r.exit_code, 0);
+  }
+  std::string char_args(const std::string& more = "") const {
+    return "char --catalogue '" + src + "/cells/asap7_seq.json' --cells cells --out char --deck '" + src + "/decks/arc_delay.sp' --pin-cap-deck '" +
+           src + "/decks/pin_cap.sp' --workers 2 " + more;
+  }
+  std::string liberty_args(const std::string& more = "") const {
+    return "liberty --catalogue '" + src + "/cells/asap7_seq.json' --cells cells --char char --out lib " + more;
+  }
+  std::string cell_dir() const { return dir.path + "/char/tt/" + kCell; }
+};
+
+size_t lines_of(const std::string& path) {
+  const std::string text = read_text_file(path);
+  return static_cast<size_t>(std::count(text.begin(), text.end(), '\n'));
+}
+
+}  // namespace
+
+// --plan writes the run folders and the job list and runs nothing; --collect refuses folders whose jobs have not
+// run, then reads them once the job list has run, and tla liberty writes the library from what was collected.
+TEST(CharCmd, PlannedJobsRunElsewhereAndAreCollected) {
+  Intake in;
+  const std::string cell = "--cell " + kCell;
+
+  // Plan: one job a folder, no run made, no result written
+  auto r = test::run_tla(in.dir.path, in.char_args(cell + " --plan jobs.txt"));
+  ASSERT_EQ(r.exit_code, 0);
+  size_t planned = 0, other = 0;
+  for (const auto& entry : fs::directory_iterator(in.cell_dir() + "/runs")) {
+    const bool plan = entry.path().extension() == ".plan";
+    planned += plan;
+    other += !plan;
+    EXPECT_FALSE(fs::exists(entry.path() / "ngspice.log")) << entry.path();
+  }
+  EXPECT_GT(planned, 40u);
+  EXPECT_EQ(other, 0u);
+  EXPECT_EQ(lines_of(in.dir.path + "/jobs.txt"), planned);
+  for (const char* file : kResults) EXPECT_FALSE(fs::exists(in.cell_dir() + "/" + file)) << file;
+
+  // Collect before the jobs ran: refused, nothing written
+  r = test::run_tla(in.dir.path, in.char_args(cell + " --collect"));
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(has(r.output, "planned but not run")) << r.output;
+  EXPECT_FALSE(fs::exists(in.cell_dir() + "/measurements.csv"));
+
+  // Run the job list with the stand-in ngspice on PATH, then collect
+  fs::create_directories(in.dir.path + "/bin");
+  fs::copy_file(in.src + "/tests/cases/char/fake_ngspice.sh", in.dir.path + "/bin/ngspice");
+  ASSERT_EQ(std::system(("cd '" + in.dir.path + "' && PATH='" + in.dir.path + "/bin':\"$PATH\" sh jobs.txt").c_str()), 0);
+  r = test::run_tla(in.dir.path, in.char_args(cell + " --collect"));
+  ASSERT_EQ(r.exit_code, 0) << r.output;
+
+  // At 10 ps and 1.44 fF the stand-in's delay is 20 + 5 + 2.88 + 0.144 = 28.024 ps
+  const auto rows = chr::read_measurements(in.cell_dir() + "/measurements.csv");
+  bool found = false;
+  for (const auto& m : rows)
+    if (m.slew_ps == 10 && m.load_ff == 1.44) {
+      EXPECT_NEAR(m.delay_ps, 28.024, 1e-6);
+      EXPECT_NEAR(m.transition_ps, 10 + 2.5 + 5.76, 1e-6);
+      found = true;
+    }
+  EXPECT_TRUE(found);
+  EXPECT_NEAR(chr::read_pin_caps(in.cell_dir() + "/pin_caps.csv").at(0).rise_ff, 0.5, 1e-9);
+  r = test::run_tla(in.dir.path, in.liberty_args(cell));
+  ASSERT_EQ(r.exit_code, 0);
+  const auto lib = liberty::read_library_file(in.dir.path + "/lib/tt/" + kCell + ".lib");
+  const auto& timing = liberty::find_timing(lib, kCell, "QN", "CLK");
+  EXPECT_NEAR(timing.cell_rise.lookup(10, 1.44), 28.024, 1e-4);
+  EXPECT_NEAR(timing.cell_fall.lookup(20, 1.44), 20 + 10 + 2.88 + 0.288, 1e-4);
+
+  // The collected folders are finished: a local run reads them all and needs no ngspice
+  r = test::run_tla(in.dir.path, in.char_args(cell), "TLA_NGSPICE='" + in.dir.path + "/none'");
+  EXPECT_EQ(r.exit_code, 0);
+  EXPECT_TRUE(has(r.output, "(" + std::to_string(planned) + " reused)")) << r.output;
+}
+
+// A tla char that fails (ngspice not found) leaves none of the cell's results, so tla liberty fails too; the folders
+// that a stopped run left behind are removed when the next run starts.
+TEST(CharCmd, AFailedRunLeavesNoResultThatALaterStepTakes) {
+  Intake in;
+  const std::string cell = "--cell " + kCell;
+  fs::create_directories(in.cell_dir());
+  for (const char* file : kResults) write_result_csv(in.cell_dir() + "/" + file, {"a"}, {{"1"}});
+  fs::create_directories(in.cell_dir() + "/runs/CLK-QN_stopped.tmp.999999999");
+
+  const auto r = test::run_tla(in.dir.path, in.char_args(cell), "TLA_NGSPICE='" + in.dir.path + "/none'");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(has(r.output, "cannot start ngspice")) << r.output;
+  for (const char* file : kResults) EXPECT_FALSE(fs::exists(in.cell_dir() + "/" + file)) << file;
+  EXPECT_FALSE(fs::exists(in.cell_dir() + "/runs/CLK-QN_stopped.tmp.999999999"));
+
+  const auto lib = test::run_tla(in.dir.path, in.liberty_args(cell));
+  EXPECT_EQ(lib.exit_code, 2);
+  EXPECT_TRUE(has(lib.output, "measurements.csv")) << lib.output;
+  EXPECT_FALSE(fs::exists(in.dir.path + "/lib/tt/" + kCell + ".lib"));
+}
+
+// Every cell the catalogue marks is checked before the first run: one absent from the kit stops tla char at once,
+// though it comes after cells that could run.
+TEST(CharCmd, AnAbsentCellIsRefusedBeforeAnyRun) {
+  Intake in;
+  fs::remove(in.dir.path + "/cells/tt/ICGx3_ASAP7_75t_R.sp");
+  fs::remove(in.dir.path + "/cells/tt/DLLx1_ASAP7_75t_R.sp");
+  const auto r = test::run_tla(in.dir.path, in.char_args(), "TLA_NGSPICE='" + in.dir.path + "/none'");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(has(r.output, "no prepared netlist of DLLx1_ASAP7_75t_R ICGx3_ASAP7_75t_R")) << r.output;
+  EXPECT_FALSE(has(r.output, "ngspice")) << r.output;
+  EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
+
+  // A cell the catalogue lacks, named after one it holds
+  const auto unknown = test::run_tla(in.dir.path, in.char_args("--cell " + kCell + " --cell NOCELLx1_ASAP7_75t_R"),
+                                     "TLA_NGSPICE='" + in.dir.path + "/none'");
+  EXPECT_EQ(unknown.exit_code, 2);
+  EXPECT_TRUE(has(unknown.output, "no cell NOCELLx1_ASAP7_75t_R in the catalogue")) << unknown.output;
+  EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
+}
+
+// A cell whose area the LEF does not give: intake refuses the LEF, and tla liberty refuses a header.json without it.
+TEST(CharCmd, ACellWithoutAnAreaIsRefused) {
+  Intake in;
+  const char* flow = std::getenv("FLOW_HOME");
+  std::string lef = read_text_file(std::string(flow && *flow ? flow : "/opt/orfs/flow") + "/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef");
+  const auto macro = lef.find("MACRO " + kCell + "\n");
+  ASSERT_NE(macro, std::string::npos);
+  const auto size = lef.find("SIZE", macro);
+  lef.erase(size, lef.find('\n', size) - size);
+  test::write_temp(in.dir.path, "no_size.lef", lef);
+  auto r = test::run_tla(in.dir.path, "intake --catalogue '" + in.src + "/cells/asap7_seq.json' --out cells2 --check-deck '" + in.src +
+                                          "/decks/intake_check.sp' --workers 2 --lef no_size.lef");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(has(r.output, "MACRO " + kCell + " has no readable SIZE")) << r.output;
+  EXPECT_FALSE(fs::exists(in.dir.path + "/cells2/tt/header.json"));
+
+  // header.json without the cell's area: refused before any measurement is read
+  std::string json = read_text_file(in.dir.path + "/cells/tt/header.json");
+  const auto cell = json.find("\"" + kCell + "\"");
+  const auto area = json.find("\"area\"", cell);
+  ASSERT_NE(area, std::string::npos);
+  json.replace(area, 6, "\"size\"");
+  test::write_temp(in.dir.path + "/cells/tt", "header.json", json);
+  r = test::run_tla(in.dir.path, in.liberty_args("--cell " + kCell));
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(has(r.output, "no area of " + kCell)) << r.output;
+}
+
+// A slew of 0 or under is refused as the options are read, before any file is read or written.
+TEST(PathsCmd, RefusesASlewNotOverZeroAtOnce) {
+  test::ScratchDir dir("paths-cmd");
+  for (const std::string slew : {"--slew 0", "--slew=-5", "--slew 10 0"}) {
+    const auto r = test::run_tla(dir.path, "paths run --out out --design none " + slew);
+    EXPECT_EQ(r.exit_code, 2) << slew;
+    EXPECT_TRUE(has(r.output, "every value must be a number over 0")) << slew << ": " << r.output;
+  }
+  EXPECT_FALSE(fs::exists(dir.path + "/out"));
+  // Just over 0 passes the option and fails later, on the missing design
+  const auto r = test::run_tla(dir.path, "paths run --out out --design none --slew 0.001");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_FALSE(has(r.output, "every value must be")) << r.output;
+}
+
+TEST(Options, RequirePositive) {
+  EXPECT_NO_THROW(require_positive({10, 80, 1e-9}, "slew"));
+  EXPECT_NO_THROW(require_positive({}, "slew"));
+  for (double bad : {0.0, -1e-9, -80.0, std::nan(""), HUGE_VAL}) EXPECT_THROW(require_positive({10, bad}, "slew"), std::exception) << bad;
+}
