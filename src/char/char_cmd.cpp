@@ -345,9 +345,9 @@ int cmd_char(int argc, char** argv) {
     for (const auto& [arc, check] : checks) between_max = std::max(between_max, check.error_max_pct);
     for (const auto& [arc, ax] : axes) grid_text += (grid_text.empty() ? "" : " ") + std::to_string(ax.first.size()) + "x" + std::to_string(ax.second.size());
     write_result_csv(out + "/summary.csv",
-              {"cell", "arcs", "grid", "runs", "runs_reused", "wall_s", "ngspice_cpu_s", "workers", "between_error_max_pct"},
-              {{name, std::to_string(cell.arcs.size()), grid_text, std::to_string(count.run), std::to_string(count.reused),
-                format_number(seconds), format_number(cpu), std::to_string(workers), format_number(between_max)}});
+                     {"cell", "arcs", "grid", "runs", "runs_reused", "wall_s", "ngspice_cpu_s", "workers", "between_error_max_pct"},
+                     {{name, std::to_string(cell.arcs.size()), grid_text, std::to_string(count.run), std::to_string(count.reused),
+                       format_number(seconds), format_number(cpu), std::to_string(workers), format_number(between_max)}});
     std::cout << "char " << name << ": " << count.run << " runs (" << count.reused << " reused) in " << format_number(std::round(seconds * 10) / 10)
               << " s on " << workers << " workers, ngspice CPU " << format_number(std::round(cpu * 10) / 10) << " s\n";
   }
@@ -373,6 +373,8 @@ int cmd_liberty(int argc, char** argv) {
   else
     for (const auto& c : cat.cells)
       if (c.characterised) names.push_back(c.name);
+
+  // Check every cell's area before a library is written
   for (const auto& name : names) {
     cat.cell(name);
     if (!area.count(name)) throw InputError(header_json, 0, "no area of " + name + " (tla intake reads it from the LEF)");

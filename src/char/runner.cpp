@@ -61,8 +61,9 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   while (std::getline(in, line)) {
     std::smatch m;
     if (line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos) stalled = true;
-    if (line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos) error = true;
-    if (error || stalled) complaints.push_back(line);
+    const bool error_line = line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos;
+    error = error || error_line;
+    if (error_line || stalled) complaints.push_back(line);
     if (std::regex_match(line, m, points)) {
       double n = 0, t = 0;
       if (!parse_number(m[1], n) || !parse_number(m[2], t)) throw RunError(spec.id + ": garbled line '" + line + "'");

@@ -1,22 +1,23 @@
 #!/usr/bin/env bash
 # Test of the F4 fault build: it rewrites the libraries that the signoff run judges, whichever `libs` is given.
-# A copy of the project gets the tracked files and the fresh sample's build/char and build/lib, as signoff's
-# copy does, with F4 planted. With LIBS=build/lib (as `make audit` runs signoff) the build must change
+# A copy of the project gets the tracked files, the fresh sample's build/char and build/lib and intake's
+# header.json, as signoff's copy does, with F4 planted. With LIBS=build/lib (as `make audit` runs signoff) the build must change
 # build/lib/tt/DFFHQNx2_ASAP7_75t_R.lib and leave liberty/tt alone; with LIBS=liberty (as CI runs it) the other
 # way round. The copy compiles through the project's own ccache folder, which signoff's fault runs copy next.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cell=DFFHQNx2_ASAP7_75t_R
-for path in "$root/build/char/tt/$cell/measurements.csv" "$root/build/lib/tt/$cell.lib"; do
+for path in "$root/build/char/tt/$cell/measurements.csv" "$root/build/lib/tt/$cell.lib" "$root/build/cells/tt/header.json"; do
   [ -f "$path" ] || { echo "FAIL: $path is missing (run make lib-sample first)"; exit 1; }
 done
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 copy="$work/project"
-mkdir -p "$copy/build/char/tt" "$copy/build/lib"
+mkdir -p "$copy/build/char/tt" "$copy/build/lib" "$copy/build/cells/tt"
 (cd "$root" && git ls-files -z --cached --others --exclude-standard | xargs -0 tar -cf - | tar -xf - -C "$copy")
 cp -r "$root/build/char/tt/$cell" "$copy/build/char/tt/"
 cp -r "$root/build/lib/tt" "$copy/build/lib/"
+cp "$root/build/cells/tt/header.json" "$copy/build/cells/tt/"
 mkdir -p "$root/build/ccache"
 ln -s "$root/build/ccache" "$copy/build/ccache"
 cd "$copy"

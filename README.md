@@ -105,7 +105,22 @@ midpoint of the grid is simulated too, and where the table misses it by more tha
 that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
 state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
 the folders whose deck and inputs are unchanged instead of running them again. A run over 20,000 time points
-fails.
+fails, and so does one whose log holds an error line of ngspice's or whose output has not settled; such a folder
+is never kept as finished. Folders named ID.tmp.PID that a stopped run left behind are removed by the next run
+once their process has ended.
+
+`tla intake` holds the shipped header to what its values mean, and refuses a value at its line of the shipped
+library: every threshold must lie strictly between 0 and 100%, each slew's lower threshold under its upper one,
+slew_derate_from_library over 0 and at most 1, and nom_voltage within the kit's supplies, 0.63 to 0.77 V (the
+supplies of the kit's ss and ff libraries, 0.7 V less and plus 10%). `tla char` checks every cell it is asked for
+(its prepared netlist and max_capacitance) before the first run, and removes the cells' earlier results before
+its runs start, so that a run that fails leaves nothing for `tla liberty` to take.
+
+Every CSV file that tla writes and reads back (measurements.csv, pin_caps.csv, grid.csv, between_misses.csv,
+summary.csv, each run folder's figures.csv, elmore.csv, measured.csv, arrivals.csv) ends in a line that counts its
+rows and carries the SHA-256 of the text above it, for example `# end: rows 588, sha256 3f2a…`. A file that was
+cut, shortened or added to is refused at the line where it ends. The design's inputs written by hand
+(tests/cases/designs/*.csv) have no such line.
 
 To spread the runs over many hosts that share the file system, run `tla char --plan jobs.txt`: it writes each
 run folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a
