@@ -167,7 +167,7 @@ def main():
     log = os.path.join(scratch, "mutants.log")
     build_dir = "build/cmake"
     targets = "tla tla_unit" + (" tla_unit_checked" if args.with_checked else "")
-    exclude = "" if args.with_checked else " -E '^checked[.]'"
+    exclude = "" if args.with_checked else " -E '^checked[.]|^tla_unit_checked_NOT_BUILT'"
     build = f"cmake --build {build_dir} -j{args.jobs} --target {targets}"
     test = f"cd {build_dir} && ctest -j{args.jobs} --timeout {TEST_TIMEOUT_S} --stop-on-failure{exclude}"
     make = f"make -s -o build {args.targets} JOBS={args.jobs}" if args.targets else "true"

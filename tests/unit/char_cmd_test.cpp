@@ -200,3 +200,41 @@ TEST(Options, RequirePositive) {
   EXPECT_NO_THROW(require_positive({}, "slew"));
   for (double bad : {0.0, -1e-9, -80.0, std::nan(""), HUGE_VAL}) EXPECT_THROW(require_positive({10, bad}, "slew"), std::exception) << bad;
 }
+
+// A kink in the delay that two rounds of added points do not resolve: the arc's midpoints still miss after the
+// last round, tla char says so and exits 1, and tla liberty leaves the arc out of the library.
+TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
+  Intake in;
+  const std::string fake = in.src + "/tests/cases/char/fake_ngspice.sh";
+  auto r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), "FAKE_KINK=1 TLA_NGSPICE='" + fake + "'");
+  EXPECT_EQ(r.exit_code, 1);
+  EXPECT_TRUE(has(r.output, "CLK-QN: round 2, grid")) << r.output;
+  EXPECT_FALSE(has(r.output, "round 3")) << r.output;
+  EXPECT_TRUE(has(r.output, "miss between " + kCell + "/CLK-QN:")) << r.output;
+  EXPECT_TRUE(has(r.output, "after 2 rounds of added points; the arc stays out of the library")) << r.output;
+
+  // The grid gained points near the kink, and the misses are kept
+  const auto grid = chr::read_grid(in.cell_dir() + "/grid.csv");
+  const auto& index_1 = grid.at("CLK-QN").first;
+  EXPECT_GT(index_1.size(), 7u);
+  EXPECT_TRUE(std::count(index_1.begin(), index_1.end(), 240.0) == 1) << index_1.size();
+  const CsvTable misses = read_result_csv(in.cell_dir() + "/between_misses.csv");
+  ASSERT_FALSE(misses.rows.empty());
+  for (size_t i = 0; i < misses.rows.size(); ++i) {
+    EXPECT_EQ(misses.cell(i, "arc"), "CLK-QN");
+    EXPECT_GT(misses.number(i, "slew_ps"), 160);
+  }
+
+  r = test::run_tla(in.dir.path, in.liberty_args("--cell " + kCell));
+  EXPECT_EQ(r.exit_code, 0);
+  EXPECT_TRUE(has(r.output, "left out " + kCell + " CLK-QN: its between-point check missed")) << r.output;
+  const auto lib = liberty::read_library_file(in.dir.path + "/lib/tt/" + kCell + ".lib");
+  EXPECT_THROW(liberty::find_timing(lib, kCell, "QN", "CLK"), InputError);
+
+  // The same stand-in without the kink: every midpoint holds in round 0 and the arc is written
+  fs::remove_all(in.cell_dir() + "/runs");
+  r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), "TLA_NGSPICE='" + fake + "'");
+  EXPECT_EQ(r.exit_code, 0);
+  EXPECT_TRUE(has(r.output, "CLK-QN: round 0, grid 7x7")) << r.output;
+  EXPECT_TRUE(read_result_csv(in.cell_dir() + "/between_misses.csv").rows.empty());
+}
