@@ -161,6 +161,10 @@ def main():
         if os.path.isfile(os.path.join(root, name)):
             os.makedirs(os.path.dirname(os.path.join(scratch, name)), exist_ok=True)
             shutil.copy2(os.path.join(root, name), os.path.join(scratch, name))
+    # The fault build's test copies the project's tracked files, so the scratch copy is a repository of its own
+    git = ["git", "-c", "user.name=tla mutants", "-c", "user.email=mutants@localhost"]
+    for command in (["init", "-q"], ["add", "-A"], ["commit", "-q", "-m", "scratch copy for tools/mutants.py"]):
+        subprocess.run(git + command, cwd=scratch, check=True)
     if os.path.isdir(os.path.join(root, "build/ccache")):
         shutil.copytree(os.path.join(root, "build/ccache"), os.path.join(scratch, "build/ccache"))
     env = dict(os.environ, CCACHE_DIR=os.path.join(scratch, "build/ccache"), CCACHE_BASEDIR=scratch)
