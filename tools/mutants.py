@@ -89,7 +89,7 @@ def changed_number(text):
 
 
 def sites(root, folders):
-    """Every place a mutant can be made: (path, offset, original, replacement, line)."""
+    """Every place a mutant can be made: (path, offset, original, replacement, "line:column")."""
     found = []
     for folder in folders:
         for name in sorted(os.listdir(os.path.join(root, folder))):
@@ -98,7 +98,7 @@ def sites(root, folders):
             path = os.path.join(folder, name)
             text = open(os.path.join(root, path)).read()
             code = masked(text)
-            line_of = lambda at: text.count("\n", 0, at) + 1
+            line_of = lambda at: f"{text.count(chr(10), 0, at) + 1}:{at - text.rfind(chr(10), 0, at)}"
             for pattern, replacement in SWAPS:
                 for m in re.finditer(pattern, code):
                     found.append((path, m.start(), text[m.start():m.end()], replacement, line_of(m.start())))

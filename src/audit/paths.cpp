@@ -528,4 +528,13 @@ Gate judge(const std::vector<PinArrival>& arrivals, int paths, double limit_pct)
   return g;
 }
 
+EdgeLevels edge_levels(const chr::Thresholds& th) {
+  EdgeLevels levels;
+  levels.input_rise_v = th.vdd * th.input_rise_pct / 100;
+  levels.input_fall_v = th.vdd * th.input_fall_pct / 100;
+  levels.output_rise_v = th.vdd * th.output_rise_pct / 100;
+  levels.output_fall_v = th.vdd * th.output_fall_pct / 100;
+  return levels;
+}
+
 }  // namespace tla::audit

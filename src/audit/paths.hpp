@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "char/arcs.hpp"
+
 namespace tla::audit {
 
 // One pin of a path as OpenSTA reports it: INST/PIN or a port, its edge and its arrival after the path's start.
@@ -116,6 +118,7 @@ std::optional<double> first_crossing(const std::vector<double>& time_ps, const s
 struct EdgeLevels {
   double input_rise_v = 0, input_fall_v = 0, output_rise_v = 0, output_fall_v = 0;
 };
+EdgeLevels edge_levels(const chr::Thresholds& thresholds);
 
 // One pin's arrival after its path's launch, from OpenSTA and from ngspice.
 struct PinArrival {

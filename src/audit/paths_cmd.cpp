@@ -232,11 +232,7 @@ int cmd_run(int argc, char** argv) {
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
   const auto th = chr::thresholds_of(header);
-  audit::EdgeLevels levels;
-  levels.input_rise_v = th.vdd * th.input_rise_pct / 100;
-  levels.input_fall_v = th.vdd * th.input_fall_pct / 100;
-  levels.output_rise_v = th.vdd * th.output_rise_pct / 100;
-  levels.output_fall_v = th.vdd * th.output_fall_pct / 100;
+  const auto levels = audit::edge_levels(th);
   audit::DeckSetup setup;
   setup.models = chr::corner_models(corner);
   for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute(cells_dir + "/" + c.name + ".sp");

@@ -251,6 +251,7 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
     } else if (before == 1 && in_header && std::regex_match(line, m, simple)) {
       h.simple[m[1]] = strip_semicolon(m[2]);
       h.lines[m[1]] = n;
+      if (h.simple[m[1]].find('"') != std::string::npos) throw InputError(path, n, "a value with an unbalanced quote: " + std::string(m[2]));
     } else if (before == 1 && in_header && std::regex_match(line, m, complex_attr)) {
       if (m[1] == "capacitive_load_unit") h.capacitive_load_unit = m[2];
       if (m[1] == "voltage_map") {

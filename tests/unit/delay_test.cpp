@@ -110,6 +110,8 @@ TEST(PlanArc, FlipFlopEdgesAndWrittenState) {
   EXPECT_EQ(p.events[0].edge, "rise");
   EXPECT_EQ(p.events[1].edge, "fall");
   EXPECT_TRUE(p.events[0].related_rise);
+  // tstop lies 50.37 ps past the second event's end, off the print grid
+  EXPECT_NEAR(p.tstop_ps - p.events[1].end_ps, 50.37, 1e-9);
   // QN rises when D = 0 is captured: D is written high first, low before event 1, high again before event 2
   const auto& d = p.inputs.at("D").points;
   EXPECT_DOUBLE_EQ(d.front().second, 0.7);

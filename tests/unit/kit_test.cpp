@@ -174,6 +174,10 @@ TEST(KitHeader, JustInsideAndJustPastEachLimit) {
   EXPECT_EQ(line_with("nom_temperature : 25;", "nom_temperature : 2x5;"), 15);
   EXPECT_EQ(line_with("nom_process : 1;", "nom_process : ;"), 14);
   EXPECT_EQ(line_with("  nom_voltage : 0.7;\n", ""), 2);
+  // A quote that is not closed, at either end
+  EXPECT_EQ(line_with("time_unit : \"1ps\";", "time_unit : \"1ps;"), 8);
+  EXPECT_EQ(line_with("time_unit : \"1ps\";", "time_unit : 1ps\";"), 8);
+  EXPECT_EQ(line_with("time_unit : \"1ps\";", "time_unit : 1ps;"), -1);
   std::filesystem::remove_all(dir);
 }
 

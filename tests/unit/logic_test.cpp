@@ -43,4 +43,10 @@ TEST(Logic, StatetableOfTheClockGatesLatch) {
             (std::vector<std::string>{"- L : - : N", "L H : - : L", "H H : - : H"}));
   EXPECT_THROW(chr::latch_statetable({}, "G", "D"), InputError);
   EXPECT_THROW(chr::latch_statetable({"G"}, "G", "D"), InputError);
+
+  // One input is the least a statetable takes, 16 the most
+  EXPECT_EQ(chr::latch_statetable({"G"}, "G", "G"), (std::vector<std::string>{"L : - : N", "H : - : H"}));
+  std::vector<std::string> seventeen;
+  for (int i = 0; i < 17; ++i) seventeen.push_back("I" + std::to_string(i));
+  EXPECT_THROW(chr::latch_statetable(seventeen, "I0", "I1"), InputError);
 }

@@ -440,3 +440,18 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
     EXPECT_NE(std::string(e.what()).find("an arc without its delay"), std::string::npos) << e.what();
   }
 }
+
+// The measuring levels in volts: each threshold of its own edge at the supply, by hand at 0.7 V.
+TEST(Paths, EdgeLevelsFromTheThresholds) {
+  chr::Thresholds th;
+  th.vdd = 0.7;
+  th.input_rise_pct = 40;
+  th.input_fall_pct = 60;
+  th.output_rise_pct = 30;
+  th.output_fall_pct = 70;
+  const auto levels = audit::edge_levels(th);
+  EXPECT_DOUBLE_EQ(levels.input_rise_v, 0.28);
+  EXPECT_DOUBLE_EQ(levels.input_fall_v, 0.42);
+  EXPECT_DOUBLE_EQ(levels.output_rise_v, 0.21);
+  EXPECT_DOUBLE_EQ(levels.output_fall_v, 0.49);
+}
