@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
 """Mutation run of the project's own tests.
 
-Draws mutants from a fixed seed (an operator or a constant changed at one place of a source file in the folders
-named), builds each incrementally in a scratch copy of the project, and runs ctest and the quick make targets on
-it. A mutant is caught when the build's tests or a target fail, survives when everything passes, and is drawn
-again when it does not compile.
-
 Usage: tools/mutants.py --seed 61207 --count 30 src/char src/liberty src/audit
 """
 import argparse
@@ -17,7 +12,10 @@ import subprocess
 import sys
 import time
 
-# The unit tests twice over (checked.*) run the same code with bounds checks: left out unless --with-checked.
+# A mutant is one operator or constant changed at one place, built incrementally in a scratch copy and run
+# against ctest and the quick make targets: caught when one fails, survived when all pass, drawn again when it
+# does not compile. The unit tests twice over (checked.*) run the same code with bounds checks, so they are left
+# out unless --with-checked.
 QUICK_TARGETS = ["proof", "sdf", "sta-read", "yosys-read"]
 TEST_TIMEOUT_S = 300
 TARGETS_TIMEOUT_S = 1200

@@ -190,7 +190,6 @@ int cmd_char(int argc, char** argv) {
   if (vm.count("plan")) {
     limits.mode = chr::RunMode::plan;
     limits.jobs = vm["plan"].as<std::string>();
-    write_file_atomic(limits.jobs, "");
   }
   if (vm.count("collect")) limits.mode = chr::RunMode::collect;
 
@@ -220,6 +219,7 @@ int cmd_char(int argc, char** argv) {
   // Remove the cells' earlier results: a run that fails from here on leaves none that tla liberty would take
   for (const auto& name : names)
     for (const char* file : kResultFiles) fs::remove(vm["out"].as<std::string>() + "/" + corner + "/" + name + "/" + file);
+  if (limits.mode == chr::RunMode::plan) write_file_atomic(limits.jobs, "");
 
   int failed = 0;
   for (const auto& name : names) {

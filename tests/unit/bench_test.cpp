@@ -27,6 +27,12 @@ TEST(Bench, TreesHaveTheirSizeAndFanOut) {
   }
   EXPECT_EQ(trees[2].nodes[0].name, "b2_in");
   EXPECT_THROW(rc::bench_trees(1, 8, 4, 1), std::invalid_argument);
+
+  // One sink takes three nodes, the driver and two, and no sink is refused
+  EXPECT_EQ(rc::bench_trees(1, 3, 1, 1).at(0).sinks().size(), 1u);
+  EXPECT_THROW(rc::bench_trees(1, 2, 1, 1), std::invalid_argument);
+  EXPECT_THROW(rc::bench_trees(1, 8, 0, 1), std::invalid_argument);
+  EXPECT_EQ(rc::bench_trees(1, 9, 4, 1).at(0).sinks().size(), 4u);
 }
 
 TEST(Bench, ReadsWhatItWrote) {

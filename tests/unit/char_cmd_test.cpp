@@ -143,6 +143,10 @@ TEST(CharCmd, AnAbsentCellIsRefusedBeforeAnyRun) {
   EXPECT_TRUE(has(r.output, "no prepared netlist of DLLx1_ASAP7_75t_R ICGx3_ASAP7_75t_R")) << r.output;
   EXPECT_FALSE(has(r.output, "ngspice")) << r.output;
   EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
+  const auto plan = test::run_tla(in.dir.path, in.char_args("--plan jobs.txt"));
+  EXPECT_EQ(plan.exit_code, 2);
+  EXPECT_FALSE(fs::exists(in.dir.path + "/jobs.txt"));
+  EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
 
   // A cell the catalogue lacks, named after one it holds
   const auto unknown = test::run_tla(in.dir.path, in.char_args("--cell " + kCell + " --cell NOCELLx1_ASAP7_75t_R"),

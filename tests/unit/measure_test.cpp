@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 
 #include "spice/measure.hpp"
 #include "util/error.hpp"
@@ -95,6 +96,11 @@ TEST(ProofOutput, CutOffShortAndFailedRunsAreUnmeasured) {
   EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "0", false), "o", {kOne}, 1000)[0].status, "cut off (no END line)");
   EXPECT_NE(spice::parse_proof_output(one_stage("500", "99.99"), "o", {kOne}, 1000)[0].status, "ok");
   EXPECT_EQ(spice::parse_proof_output(one_stage("500", "99.9995"), "o", {kOne}, 1000)[0].status, "ok");  // printed to 6 digits
+  // Exactly at the bound of 1e-5 short the stage counts as whole, just under it not
+  char at_bound[40];
+  std::snprintf(at_bound, sizeof at_bound, "%.17g", 100 * (1 - 1e-5));
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", at_bound), "o", {kOne}, 1000)[0].status, "ok") << at_bound;
+  EXPECT_NE(spice::parse_proof_output(one_stage("500", "99.9989"), "o", {kOne}, 1000)[0].status, "ok");
   EXPECT_EQ(spice::parse_proof_output(one_stage("failed", "failed"), "o", {kOne}, 1000)[0].status, "tran failed in stage 1 of 1");
   EXPECT_EQ(spice::parse_proof_output("", "o", {kOne}, 1000)[1].status, "no run (the session ended before this tree)");
 }
@@ -136,6 +142,21 @@ TEST(ProofOutput, GarbledLinesFail) {
   EXPECT_THROW(spice::parse_proof_output("STAGE t1 x 500 0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("STAGE t1 0 500 0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0x 0.1 3.0 1 0\n", "o", {kOne}, 10), InputError);
+  // Each of the six values, the integral first and the last value last; a STAGE line's three
+  const std::vector<std::string> part = {"1.5", "1.0", "0.1", "3.0", "1", "0"};
+  for (size_t k = 0; k < part.size(); ++k) {
+    std::string line = "PART t1 1 s1";
+    for (size_t q = 0; q < part.size(); ++q) line += " " + (q == k ? part[q] + "x" : part[q]);
+    try {
+      spice::parse_proof_output(line + "\n", "o", {kOne}, 10);
+      ADD_FAILURE() << line;
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.line(), 1);
+      EXPECT_NE(std::string(e.what()).find("garbled value '" + part[k] + "x'"), std::string::npos) << e.what();
+    }
+  }
+  for (const char* stage : {"STAGE t1 1 5o0 0 1\n", "STAGE t1 1 500 0x 1\n", "STAGE t1 1 500 0 1x\n"})
+    EXPECT_THROW(spice::parse_proof_output(stage, "o", {kOne}, 10), InputError) << stage;
   EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0 0.1 3.0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("END\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("BEGIN\n", "o", {kOne}, 10), InputError);

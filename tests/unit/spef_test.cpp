@@ -52,6 +52,16 @@ TEST(Spef, ReadsAGoodNet) {
   EXPECT_DOUBLE_EQ(t.c_wire_total_ff(), 3.5);
 }
 
+// A comment after a statement is dropped and the statement read whole, as one on a line of its own.
+TEST(Spef, ReadsAStatementBeforeItsComment) {
+  std::string text = replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 // the first sink");
+  text = replaced(text, "*CONN\n", "// ports and pins\n*CONN\n");
+  text = replaced(text, "2 net1:1 s1 200", "2 net1:1 s1 200// to s1");
+  const auto t = rc::read_spef(text, "comments.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
+}
+
 TEST(Spef, UnitsScale) {
   std::string text = std::string(kHeader) + good_body();
   text = replaced(text, "*C_UNIT 1 FF", "*C_UNIT 1 PF");
@@ -91,6 +101,14 @@ TEST(Spef, NameMap) {
   text = replaced(text, "2 net1:1 s1 200", "2 *1:1 *2 200");
   const auto t = rc::read_spef(text, "m.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
+
+  // Indices with every digit, 0 and 9 among them
+  std::string digits = std::string(kHeader) + "*NAME_MAP\n*90 net1\n*1029 s1\n*345678 s2\n" + good_body();
+  digits = replaced(digits, "2 net1:1 s1 200", "2 *90:1 *1029 200");
+  digits = replaced(digits, "3 net1:1 s2 300", "3 *90:1 *345678 300");
+  const auto d = rc::read_spef(digits, "m.spef")[0];
+  EXPECT_DOUBLE_EQ(d.nodes[d.find("s1")].r_parent_ohm, 200);
+  EXPECT_DOUBLE_EQ(d.nodes[d.find("s2")].r_parent_ohm, 300);
 }
 
 // Each refusal names the offending line (the line numbers count from 1 in the whole text).

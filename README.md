@@ -199,6 +199,17 @@ predictor's wire delays with ngspice's.
 to reports/audit-tt.md. CI runs `make audit-sample`: every cell and arc, two trees a family (rc1 alone for the
 single family) and one slew of 80 ps, with the list written in the Makefile.
 
+## Mutation runs
+
+`tools/mutants.py --seed N --count 30 FOLDER...` measures how much of the code the tests hold. From the seed it
+draws places in the named folders' .cpp files where one operator (`<` and `<=`, `==` and `!=`, `&&` and `||`, `+`
+and `-`, `*` and `/`, a `!` dropped, `true` and `false`) or one constant (an integer plus one, a decimal doubled)
+can change. Each mutant is built incrementally in a scratch copy (/tmp/tla-mutants) and run against ctest and the
+quick make targets proof, sdf, sta-read and yosys-read. It is caught when a test or a target fails and survives
+when all pass; one that does not compile is drawn again. The run prints each mutant's outcome, the score and the
+survivors. The checked twin of the unit tests is left out unless you pass `--with-checked`. One mutant takes
+about 40 s on two cores.
+
 ## What is not met yet
 
 signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. doc/design_review.rst maps each
