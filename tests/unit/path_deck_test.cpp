@@ -153,4 +153,18 @@ TEST(PathDeck, RefusesDrivesThatDoNotFit) {
   EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].ties["CLK"] = false; }));               // closed latch
   EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].from_pin = "CLK"; d[3].ties = {{"D", true}}; }));  // CLK to Q is no combinational arc
   EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].to_pin = "D"; }));                      // D is no output
+
+  // A catalogue whose side state disables the clock gate: the ties match it, but GCLK does not follow CLK
+  auto catalogue = design.catalogue;
+  for (auto& cell : catalogue.cells)
+    if (cell.name == "ICGx3_ASAP7_75t_R") cell.arcs.at(0).side_states.at(0).pins["ENA"] = "0";
+  auto drives = design.drives;
+  ASSERT_EQ(drives[0].cell, "ICGx3_ASAP7_75t_R");
+  drives[0].ties["ENA"] = false;
+  try {
+    audit::check_drives(drives, design.netlist, catalogue);
+    ADD_FAILURE() << "a clock gate held disabled was taken as a drive";
+  } catch (const InputError& e) {
+    EXPECT_NE(std::string(e.what()).find("GCLK does not follow CLK with these ties"), std::string::npos) << e.what();
+  }
 }
