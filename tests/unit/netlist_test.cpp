@@ -72,6 +72,13 @@ TEST(Netlist, ReadsYosysOutput) {
   EXPECT_TRUE(u2.pins[3].constant);
   EXPECT_FALSE(u2.pins[3].high);
   EXPECT_TRUE(u2.pins[4].high);
+
+  // Every form of constant Yosys writes: 1'h0, 1'h1, 1'b0, 1'b1
+  for (const auto& [text, high] : std::vector<std::pair<std::string, bool>>{{"1'h0", false}, {"1'h1", true}, {"1'b0", false}, {"1'b1", true}}) {
+    const auto m = audit::read_netlist(replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
+    EXPECT_TRUE(m.instances[1].pins[4].constant) << text;
+    EXPECT_EQ(m.instances[1].pins[4].high, high) << text;
+  }
 }
 
 TEST(Netlist, ReadsTheCommittedMapping) {

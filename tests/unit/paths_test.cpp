@@ -273,6 +273,30 @@ TEST(Paths, TheTenPercentLimitJustInsideAndJustPast) {
   zero.spice_ps = 0;
   zero.error_pct = std::nan("");
   EXPECT_EQ(audit::judge({zero}, 1, 10).misses.size(), 1u);
+  // Just above zero is measured: a 0.5 ps arrival 4% late passes
+  auto small = arrival(4);
+  small.spice_ps = 0.5;
+  small.sta_ps = 0.52;
+  EXPECT_TRUE(audit::judge({small}, 1, 10).misses.empty());
+  small.spice_ps = -0.5;
+  EXPECT_EQ(audit::judge({small}, 1, 10).misses.size(), 1u);
+}
+
+// A garbled time or value of the waveform file is named with its line.
+TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
+  const std::string text = read_text_file(cases("paths/waves_r2_s10.txt"));
+  const auto message = [&](const std::string& from, const std::string& to) {
+    try {
+      audit::read_waves(replaced(text, from, to), "waves.txt");
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.line(), 2) << e.what();
+      return std::string(e.what());
+    }
+    return std::string("read");
+  };
+  EXPECT_NE(message("2.499750000000e-09 0.0", "2.4997o0000000e-09 0.0").find("garbled time '2.4997o0000000e-09'"), std::string::npos);
+  EXPECT_NE(message("2.499750000000e-09 0.000000000000e+00", "2.499750000000e-09 0.0000000x0000e+00").find("garbled value '0.0000000x0000e+00'"),
+            std::string::npos);
 }
 
 TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {

@@ -121,6 +121,18 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
   std::filesystem::remove_all(dir);
 }
 
+// A finished folder whose deck changed is run again, never read.
+TEST(Runner, AFinishedFolderWhoseDeckChangedRunsAgain) {
+  const std::string dir = test::temp_dir("runner");
+  chr::run_all(dir + "/runs", {rc_spec("a", "10f")}, {}, "first");
+  chr::RunCount count;
+  const auto f = chr::run_all(dir + "/runs", {rc_spec("a", "20f")}, {}, "changed", &count);
+  EXPECT_EQ(count.run, 1u);
+  EXPECT_EQ(count.reused, 0u);
+  EXPECT_NEAR(f.at("a").at("t50") * 1e12, 13.86, 0.05);
+  std::filesystem::remove_all(dir);
+}
+
 // A finished folder whose figures.csv was cut is run again, never read.
 TEST(Runner, AFinishedFolderWithACutFiguresFileRunsAgain) {
   const std::string dir = test::temp_dir("runner");
