@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 
 #include "spice/measure.hpp"
 #include "util/error.hpp"
@@ -59,6 +60,24 @@ TEST(ProofOutput, SumsStagesAndFindsCrossingsWhereTheyFall) {
   EXPECT_NEAR(rows[1].t90_ps, 10 + 30.0, 1e-12);
 }
 
+// 10% and 90% inside stage 2's first step as 50% is above: s2 ends stage 1 at 1 - v/V = 0.95 and stage 2's first
+// step takes it to 0.05, so t10, t50 and t90 all fall by interpolation inside those 0.01 ps.
+TEST(ProofOutput, TenAndNinetyPercentInAStagesFirstStep) {
+  const std::string text =
+      "BEGIN t2\nSTAGE t2 1 300 0 10\nPART t2 1 s1 4.0 1.0 2.0 failed 1 0.2\nPART t2 1 s2 9.9 failed failed failed 1 0.95\n"
+      "STAGE t2 2 400 0.01 990\nPART t2 2 s1 3.0 failed failed 5.0 0.19 0\nPART t2 2 s2 0.5 failed failed failed 0.05 0\nEND t2\nDONE\n";
+  const auto rows = spice::parse_proof_output(text, "out.log", {kTwo}, 1000);
+  ASSERT_EQ(rows[1].status, "ok");
+  EXPECT_NEAR(rows[1].t10_ps, 10 + 0.01 * (0.95 - 0.9) / (0.95 - 0.05), 1e-12);
+  EXPECT_NEAR(rows[1].t50_ps, 10 + 0.01 * (0.95 - 0.5) / (0.95 - 0.05) - 0.01, 1e-12);
+  EXPECT_NEAR(rows[1].t90_ps, 10 + 0.01 * (0.95 - 0.1) / (0.95 - 0.05), 1e-12);
+
+  // The step that ends just above 10% leaves t90 unfound
+  std::string short_of = text;
+  short_of.replace(short_of.find("0.5 failed failed failed 0.05 0"), 31, "0.5 failed failed failed 0.11 0");
+  EXPECT_EQ(spice::parse_proof_output(short_of, "out.log", {kTwo}, 1000)[1].status, "failed t90");
+}
+
 TEST(ProofOutput, AStageWithoutItsPartIsUnmeasured) {
   const auto rows = spice::parse_proof_output(two_stages("STAGE t2 3 1 0 1"), "o", {kTwo}, 1000);
   EXPECT_EQ(rows[1].status, "no PART line in stage 2 of 2");
@@ -77,6 +96,11 @@ TEST(ProofOutput, CutOffShortAndFailedRunsAreUnmeasured) {
   EXPECT_EQ(spice::parse_proof_output(one_stage("500", "100", "0", false), "o", {kOne}, 1000)[0].status, "cut off (no END line)");
   EXPECT_NE(spice::parse_proof_output(one_stage("500", "99.99"), "o", {kOne}, 1000)[0].status, "ok");
   EXPECT_EQ(spice::parse_proof_output(one_stage("500", "99.9995"), "o", {kOne}, 1000)[0].status, "ok");  // printed to 6 digits
+  // Exactly at the bound of 1e-5 short the stage counts as whole, just under it not
+  char at_bound[40];
+  std::snprintf(at_bound, sizeof at_bound, "%.17g", 100 * (1 - 1e-5));
+  EXPECT_EQ(spice::parse_proof_output(one_stage("500", at_bound), "o", {kOne}, 1000)[0].status, "ok") << at_bound;
+  EXPECT_NE(spice::parse_proof_output(one_stage("500", "99.9989"), "o", {kOne}, 1000)[0].status, "ok");
   EXPECT_EQ(spice::parse_proof_output(one_stage("failed", "failed"), "o", {kOne}, 1000)[0].status, "tran failed in stage 1 of 1");
   EXPECT_EQ(spice::parse_proof_output("", "o", {kOne}, 1000)[1].status, "no run (the session ended before this tree)");
 }
@@ -118,6 +142,21 @@ TEST(ProofOutput, GarbledLinesFail) {
   EXPECT_THROW(spice::parse_proof_output("STAGE t1 x 500 0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("STAGE t1 0 500 0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0x 0.1 3.0 1 0\n", "o", {kOne}, 10), InputError);
+  // Each of the six values, the integral first and the last value last; a STAGE line's three
+  const std::vector<std::string> part = {"1.5", "1.0", "0.1", "3.0", "1", "0"};
+  for (size_t k = 0; k < part.size(); ++k) {
+    std::string line = "PART t1 1 s1";
+    for (size_t q = 0; q < part.size(); ++q) line += " " + (q == k ? part[q] + "x" : part[q]);
+    try {
+      spice::parse_proof_output(line + "\n", "o", {kOne}, 10);
+      ADD_FAILURE() << line;
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.line(), 1);
+      EXPECT_NE(std::string(e.what()).find("garbled value '" + part[k] + "x'"), std::string::npos) << e.what();
+    }
+  }
+  for (const char* stage : {"STAGE t1 1 5o0 0 1\n", "STAGE t1 1 500 0x 1\n", "STAGE t1 1 500 0 1x\n"})
+    EXPECT_THROW(spice::parse_proof_output(stage, "o", {kOne}, 10), InputError) << stage;
   EXPECT_THROW(spice::parse_proof_output("PART t1 1 s1 1.5 1.0 0.1 3.0 1\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("END\n", "o", {kOne}, 10), InputError);
   EXPECT_THROW(spice::parse_proof_output("BEGIN\n", "o", {kOne}, 10), InputError);

@@ -1,6 +1,7 @@
 // The timed-path gate: OpenSTA's listing, the stimulus, the pairing, ngspice's edges and the 10% limit
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 
@@ -272,6 +273,30 @@ TEST(Paths, TheTenPercentLimitJustInsideAndJustPast) {
   zero.spice_ps = 0;
   zero.error_pct = std::nan("");
   EXPECT_EQ(audit::judge({zero}, 1, 10).misses.size(), 1u);
+  // Just above zero is measured: a 0.5 ps arrival 4% late passes
+  auto small = arrival(4);
+  small.spice_ps = 0.5;
+  small.sta_ps = 0.52;
+  EXPECT_TRUE(audit::judge({small}, 1, 10).misses.empty());
+  small.spice_ps = -0.5;
+  EXPECT_EQ(audit::judge({small}, 1, 10).misses.size(), 1u);
+}
+
+// A garbled time or value of the waveform file is named with its line.
+TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
+  const std::string text = read_text_file(cases("paths/waves_r2_s10.txt"));
+  const auto message = [&](const std::string& from, const std::string& to) {
+    try {
+      audit::read_waves(replaced(text, from, to), "waves.txt");
+    } catch (const InputError& e) {
+      EXPECT_EQ(e.line(), 2) << e.what();
+      return std::string(e.what());
+    }
+    return std::string("read");
+  };
+  EXPECT_NE(message("2.499750000000e-09 0.0", "2.4997o0000000e-09 0.0").find("garbled time '2.4997o0000000e-09'"), std::string::npos);
+  EXPECT_NE(message("2.499750000000e-09 0.000000000000e+00", "2.499750000000e-09 0.0000000x0000e+00").find("garbled value '0.0000000x0000e+00'"),
+            std::string::npos);
 }
 
 TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {
@@ -428,4 +453,29 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
   EXPECT_TRUE(refused(replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
   EXPECT_TRUE(refused(replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
+
+  // Two arc lines in a row: the first has no delay, though the second makes the log whole again
+  const std::string twice = replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
+  try {
+    audit::read_drive_delays(twice, "drives.log", drives(), 10);
+    ADD_FAILURE() << "two arc lines in a row were read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 1 + static_cast<long>(std::count(twice.begin(), twice.begin() + static_cast<long>(twice.find("CLK ^ -> GCLK ^")), '\n')) + 1);
+    EXPECT_NE(std::string(e.what()).find("an arc without its delay"), std::string::npos) << e.what();
+  }
+}
+
+// The measuring levels in volts: each threshold of its own edge at the supply, by hand at 0.7 V.
+TEST(Paths, EdgeLevelsFromTheThresholds) {
+  chr::Thresholds th;
+  th.vdd = 0.7;
+  th.input_rise_pct = 40;
+  th.input_fall_pct = 60;
+  th.output_rise_pct = 30;
+  th.output_fall_pct = 70;
+  const auto levels = audit::edge_levels(th);
+  EXPECT_DOUBLE_EQ(levels.input_rise_v, 0.28);
+  EXPECT_DOUBLE_EQ(levels.input_fall_v, 0.42);
+  EXPECT_DOUBLE_EQ(levels.output_rise_v, 0.21);
+  EXPECT_DOUBLE_EQ(levels.output_fall_v, 0.49);
 }

@@ -53,6 +53,16 @@ TEST(Spef, ReadsAGoodNet) {
   EXPECT_DOUBLE_EQ(t.c_wire_total_ff(), 3.5);
 }
 
+// A comment after a statement is dropped and the statement read whole, as one on a line of its own.
+TEST(Spef, ReadsAStatementBeforeItsComment) {
+  std::string text = replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 // the first sink");
+  text = replaced(text, "*CONN\n", "// ports and pins\n*CONN\n");
+  text = replaced(text, "2 net1:1 s1 200", "2 net1:1 s1 200// to s1");
+  const auto t = rc::read_spef(text, "comments.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
+}
+
 TEST(Spef, UnitsScale) {
   std::string text = std::string(kHeader) + good_body();
   text = replaced(text, "*C_UNIT 1 FF", "*C_UNIT 1 PF");
@@ -92,6 +102,14 @@ TEST(Spef, NameMap) {
   text = replaced(text, "2 net1:1 s1 200", "2 *1:1 *2 200");
   const auto t = rc::read_spef(text, "m.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
+
+  // Indices with every digit, 0 and 9 among them
+  std::string digits = std::string(kHeader) + "*NAME_MAP\n*90 net1\n*1029 s1\n*345678 s2\n" + good_body();
+  digits = replaced(digits, "2 net1:1 s1 200", "2 *90:1 *1029 200");
+  digits = replaced(digits, "3 net1:1 s2 300", "3 *90:1 *345678 300");
+  const auto d = rc::read_spef(digits, "m.spef")[0];
+  EXPECT_DOUBLE_EQ(d.nodes[d.find("s1")].r_parent_ohm, 200);
+  EXPECT_DOUBLE_EQ(d.nodes[d.find("s2")].r_parent_ohm, 300);
 }
 
 // Each refusal names the offending line (the line numbers count from 1 in the whole text).
@@ -186,6 +204,28 @@ TEST(Spef, RefusesADrivingCellWithoutItsName) {
   EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D *L 0.5")), 13);
   EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D")), 13);
   EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D INVx1 *L 0.5")), -1);
+}
+
+// A *D whose cell name is missing and another keyword ends the line is refused for that reason, at its line.
+TEST(Spef, RefusesADrivingCellNamedByAKeywordAtTheEndOfTheLine) {
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D *L"), &m), 13);
+  EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *D *S"), &m), 12);
+  EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
+}
+
+// *S carries two slews, read past; one missing or garbled is refused at its line. The load stays *L's.
+TEST(Spef, ReadsPastASlewAttribute) {
+  const auto t = rc::read_spef(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.5 *L 0.5"), "s.spef")[0];
+  EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *S 10 12.5")), -1);
+  std::string m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *S 10"), &m), 13);
+  EXPECT_NE(m.find("*S without two values"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 1o 12.5 *L 0.5"), &m), 13);
+  EXPECT_NE(m.find("*S slew"), std::string::npos) << m;
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.x *L 0.5"), &m), 13);
 }
 
 TEST(Spef, RefusesANetNamedTwiceInOneFile) {
