@@ -34,7 +34,7 @@ std::map<std::string, double> read_arrivals(const std::string& folder) {
 
   // Read the findings, one row a predictor
   const std::string findings = folder + "/findings.csv";
-  const CsvTable t = read_csv(findings);
+  const CsvTable t = read_result_csv(findings);
   if (t.rows.empty()) throw InputError(findings, 0, "no finding");
   for (size_t i = 0; i < t.rows.size(); ++i) {
     std::string key = "findings";

@@ -128,11 +128,11 @@ void write_findings(const std::string& path, const std::vector<Finding>& finding
                     format_number(f.wire_error_ps()), f.acausal(), f.side_state, format_number(f.c_total_ff), format_number(f.max_capacitance_ff),
                     f.over_max_cap() ? "yes" : "no"});
   }
-  write_csv(path, kColumns, rows);
+  write_result_csv(path, kColumns, rows);
 }
 
 std::vector<Finding> read_findings(const std::string& path) {
-  const CsvTable t = read_csv(path);
+  const CsvTable t = read_result_csv(path);
   for (const auto& c : kColumns) t.column(c);
   std::vector<Finding> out;
   std::map<std::string, long> seen;

@@ -10,6 +10,7 @@
 #include "audit/arrival_compare.hpp"
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
+#include "util/csv.hpp"
 #include "util/error.hpp"
 
 using namespace tla;
@@ -29,13 +30,15 @@ struct Study {
 std::string write_study(const std::string& root, const std::string& name, const Study& s) {
   const std::string folder = root + "/" + name;
   fs::create_directories(folder + "/" + kRun);
-  std::ofstream findings(folder + "/findings.csv");
+  std::ostringstream findings;
   findings << "cell,arc,edge,tree,sink,slew_ps,predictor,simulated_ps,simulated_driver_ps\n"
            << "DFFHQNx2_ASAP7_75t_R,CLK-QN,rise,chain_05,s1,80,P1," << s.findings_sink << "," << s.findings_driver << "\n";
   if (s.second_row) findings << "DFFHQNx2_ASAP7_75t_R,CLK-QN,rise,chain_05,s1,80,P2," << s.findings_sink << "," << s.findings_driver << "\n";
-  std::ofstream figures(folder + "/" + kRun + "/figures.csv");
+  std::ofstream(folder + "/findings.csv") << with_end_line(findings.str());
+  std::ostringstream figures;
   figures << "figure,value\nafter_1,0.6999925\ndelay_1," << s.delay_1 << "\ndelay_1_s1," << s.delay_1_s1
           << "\ndelay_2,7.1e-11\ndelay_2_s1,7.4e-11\npoints,1234\ntransition_1,4e-11\n";
+  std::ofstream(folder + "/" + kRun + "/figures.csv") << with_end_line(figures.str());
   return folder;
 }
 

@@ -493,14 +493,20 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
   EXPECT_EQ(back[3].part(), "wire");
 
   std::ifstream in(dir.path + "/f.csv");
+  std::stringstream whole;
+  whole << in.rdbuf();
+  // Edit the rows and write a fresh end line, so that each refusal below is the row check's own
   std::stringstream text;
-  text << in.rdbuf();
+  text << whole.str().substr(0, whole.str().rfind('\n', whole.str().size() - 2) + 1);
+  const auto resealed = [](const std::string& rows) { return with_end_line(rows); };
   const auto bad = [&](const std::string& from, const std::string& to) {
     std::string t = text.str();
     t.replace(t.find(from), from.size(), to);
-    test::write_temp(dir.path, "bad.csv", t);
+    test::write_temp(dir.path, "bad.csv", resealed(t));
     EXPECT_THROW(audit::read_findings(dir.path + "/bad.csv"), InputError) << from << " -> " << to;
   };
+  test::write_temp(dir.path, "resealed.csv", resealed(text.str()));
+  EXPECT_EQ(audit::read_findings(dir.path + "/resealed.csv").size(), study().size());
   bad(",pessimistic,", ",optimistic,");
   bad(",wire,", ",driver,");
   bad(",203,", ",2o3,");
@@ -511,7 +517,7 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
 
   // An unknown predictor and a row given twice are refused at their lines
   const auto refused_at = [&](const std::string& t) -> long {
-    test::write_temp(dir.path, "lines.csv", t);
+    test::write_temp(dir.path, "lines.csv", resealed(t));
     try {
       audit::read_findings(dir.path + "/lines.csv");
     } catch (const InputError& e) {
@@ -531,6 +537,22 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
   const size_t second_row = twice.find('\n') + 1, third_row = twice.find('\n', second_row) + 1;
   twice.insert(third_row, twice.substr(second_row, third_row - second_row));
   EXPECT_EQ(refused_at(twice), 3);
+
+  // A row removed or added under the old end line is refused at the end line
+  const long rows = static_cast<long>(study().size());
+  std::string removed = whole.str();
+  removed.erase(second_row, third_row - second_row);
+  test::write_temp(dir.path, "removed.csv", removed);
+  EXPECT_THROW(audit::read_findings(dir.path + "/removed.csv"), InputError);
+  std::string added = whole.str();
+  added.insert(third_row, added.substr(second_row, third_row - second_row));
+  test::write_temp(dir.path, "added.csv", added);
+  try {
+    audit::read_findings(dir.path + "/added.csv");
+    ADD_FAILURE() << "a row added under the end line was read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), rows + 3) << e.what();
+  }
 }
 
 TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
