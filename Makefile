@@ -83,6 +83,7 @@ fault-libs-test: build
 yosys-read: build
 	@mkdir -p $(BUILD)/yosys
 	@libs="$$(ls liberty/tt/*.lib)"; \
+	  $(TLA) check liberty $$libs || exit 1; \
 	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
 	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
 	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs

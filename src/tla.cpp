@@ -11,6 +11,7 @@
 #include "audit/sdf_check.hpp"
 #include "audit/sta_log.hpp"
 #include "audit/yosys_log.hpp"
+#include "liberty/reader.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/moments.hpp"
@@ -218,11 +219,31 @@ int cmd_check_yosys(int argc, char** argv) {
   return r.misses.empty() ? 0 : 1;
 }
 
+int cmd_check_liberty(int argc, char** argv) {
+  po::options_description o("tla check liberty");
+  o.add_options()("help", "this text")("lib", po::value<std::vector<std::string>>()->multitoken(), "the libraries");
+  po::positional_options_description positional;
+  positional.add("lib", -1);
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(o).positional(positional).run(), vm);
+  if (vm.count("help")) {
+    std::cout << "Reads every library with tla's own Liberty reader, before an OpenSTA or Yosys session takes it.\n" << o;
+    return 0;
+  }
+  po::notify(vm);
+  if (!vm.count("lib")) throw po::error("tla check liberty: name the libraries to read");
+  const auto libs = vm["lib"].as<std::vector<std::string>>();
+  for (const auto& path : libs) liberty::read_library_file(path);
+  std::cout << "liberty_libraries_read = " << libs.size() << "\n";
+  return 0;
+}
+
 int cmd_check(int argc, char** argv) {
+  if (argc >= 2 && std::string(argv[1]) == "liberty") return cmd_check_liberty(argc - 1, argv + 1);
   if (argc >= 2 && std::string(argv[1]) == "sta") return cmd_check_sta(argc - 1, argv + 1);
   if (argc >= 2 && std::string(argv[1]) == "sdf") return cmd_check_sdf(argc - 1, argv + 1);
   if (argc >= 2 && std::string(argv[1]) == "yosys") return cmd_check_yosys(argc - 1, argv + 1);
-  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta|sdf|yosys [options]");
+  if (argc < 2 || std::string(argv[1]) != "proof") throw po::error("usage: tla check proof|sta|sdf|yosys|liberty [options]");
   po::options_description o("tla check proof");
   o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
       "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
@@ -270,7 +291,8 @@ int main(int argc, char** argv) {
       "  prove    one ngspice session over every tree: measured.csv\n"
       "  check    check proof: moment, bound and single-RC checks, figures as name = number;\n"
       "           check sta: OpenSTA's log of sta/read_views.tcl; check yosys: Yosys's read of the libraries;\n"
-      "           check sdf: SDF values against the proof, OpenSTA's log of sta/read_sdf.tcl\n"
+      "           check sdf: SDF values against the proof, OpenSTA's log of sta/read_sdf.tcl;\n"
+      "           check liberty: every library read by tla's own reader before a tool takes it\n"
       "  sdf      one SDF per tree, T_D on each INTERCONNECT\n"
       "  report   histograms of ln(2)*T_D/t50 and T_D/t50\n"
       "  spice    NET.sp from a user's SPEF\n"

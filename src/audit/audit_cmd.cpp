@@ -192,6 +192,7 @@ int cmd_audit(int argc, char** argv) {
   if (with_port && !fs::exists(port_script)) throw InputError(port_script, 0, "no OpenSTA script of the port");
   const std::string port_template = with_port ? spice::read_template(vm["port-deck"].as<std::string>()) : std::string();
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
+  require_positive(slews, "slew");
   const int workers = resolve_workers(vm["workers"].as<int>());
   std::cout << "audit: " << workers << " workers\n";
   const auto start = std::chrono::steady_clock::now();

@@ -16,6 +16,7 @@
 #include "char/catalogue.hpp"
 #include "char/kit.hpp"
 #include "char/runner.hpp"
+#include "liberty/reader.hpp"
 #include "rc/cases.hpp"
 #include "rc/spef.hpp"
 #include "spice/deck.hpp"
@@ -57,12 +58,14 @@ void add_common(po::options_description& o) {
       "out", po::value<std::string>()->default_value("build/paths"), "folder; the corner's files go to OUT/CORNER");
 }
 
-// The written library of every catalogue cell; one that is missing is an error.
+// The written library of every catalogue cell, each read whole by tla's own reader before Yosys or OpenSTA
+// takes it (OpenSTA read a table holding nan with no warning); one that is missing or garbled is an error.
 std::vector<std::string> libraries(const chr::Catalogue& cat, const std::string& libs, const std::string& corner) {
   std::vector<std::string> out;
   for (const auto& c : cat.cells) {
     const std::string path = libs + "/" + corner + "/" + c.name + ".lib";
     if (!fs::exists(path)) throw InputError(path, 0, "no written library of " + c.name);
+    liberty::read_library_file(path);
     out.push_back(path);
   }
   return out;

@@ -262,6 +262,14 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
                              "/decks/audit_port.sp' --port-script '" + src + "/sta/audit_port.tcl' --slew 10 --workers 1 --out out ";
   const std::string cases = "--cases '" + src + "/tests/cases/rc' ";
 
+  // A slew at or under 0 is refused before anything is written
+  for (const char* slew : {"0", "-5"}) {
+    auto refused = tla_run(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
+    EXPECT_EQ(refused.exit_code, 2);
+    EXPECT_NE(refused.output.find("every value must be a number over 0"), std::string::npos) << refused.output;
+    EXPECT_FALSE(fs::exists(dir.path + "/out"));
+  }
+
   auto r = tla_run(dir.path, common + cases + "--libs nolibs --tree chain_03");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("cannot open the library"), std::string::npos);
