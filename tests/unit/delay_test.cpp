@@ -1,5 +1,5 @@
 // Characterisation bookkeeping: the slowest side state, tables from measurements, the between-point check, pin
-// capacitance from charge, the event checks of an arc run, and the parse of what ngspice printed.
+// capacitance from charge, the event checks of an arc run, the parse of what ngspice printed, and grid.csv.
 #include <gtest/gtest.h>
 
 #include <cmath>

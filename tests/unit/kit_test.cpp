@@ -1,4 +1,5 @@
-// Kit intake: the prepared netlist, an absent cell, the shipped header and its copy in a written library, LEF area.
+// Kit intake: the prepared netlist, an absent cell, the shipped header, its values held to their meaning at their
+// lines, and its copy in a written library, LEF area.
 #include <gtest/gtest.h>
 
 #include <filesystem>

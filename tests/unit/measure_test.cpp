@@ -78,6 +78,18 @@ TEST(ProofOutput, TenAndNinetyPercentInAStagesFirstStep) {
   EXPECT_EQ(spice::parse_proof_output(short_of, "out.log", {kTwo}, 1000)[1].status, "failed t90");
 }
 
+// A sink whose integral, first or last value failed is unmeasured, never read as 0.
+TEST(ProofOutput, AFailedIntegralOrEndValueIsUnmeasured) {
+  const auto status = [](const std::string& values) {
+    const std::string text = "BEGIN t1\nSTAGE t1 1 500 0 100\nPART t1 1 s1 " + values + "\nPART t1 1 s2 3.0 0.1 1.5 4.0 1 0\nEND t1\nDONE\n";
+    return spice::parse_proof_output(text, "o", {kOne}, 1000)[0].status;
+  };
+  EXPECT_EQ(status("2.0 0.1 1.25 3.0 1 0"), "ok");
+  EXPECT_EQ(status("failed 0.1 1.25 3.0 1 0"), "failed integral in stage 1 of 1");
+  EXPECT_EQ(status("2.0 0.1 1.25 3.0 failed 0"), "failed first value in stage 1 of 1");
+  EXPECT_EQ(status("2.0 0.1 1.25 3.0 1 failed"), "failed last value in stage 1 of 1");
+}
+
 TEST(ProofOutput, AStageWithoutItsPartIsUnmeasured) {
   const auto rows = spice::parse_proof_output(two_stages("STAGE t2 3 1 0 1"), "o", {kTwo}, 1000);
   EXPECT_EQ(rows[1].status, "no PART line in stage 2 of 2");

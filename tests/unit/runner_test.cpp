@@ -1,5 +1,7 @@
-// Run folders planned for other hosts and collected once their jobs have run, on a plain RC deck: a job list of
-// one ngspice command a line, a planned run that has not run, and one whose deck changed since it was planned.
+// Run folders on a plain RC deck: planned for other hosts and collected once their jobs have run (a job list of
+// one ngspice command a line, a planned run that has not run, one whose deck changed since it was planned), figures
+// that the caller's check refuses, a finished folder whose deck changed or whose figures file was cut, and the
+// temporaries of stopped runs.
 #include <gtest/gtest.h>
 
 #include <cstdlib>

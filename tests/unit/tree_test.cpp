@@ -50,6 +50,22 @@ TEST(Tree, RefusesNoDriverNoSinkAndADriverSink) {
   }
 }
 
+// A node that nothing reaches is refused at its first line, the first node named among them.
+TEST(Tree, RefusesAnIslandNamedFirst) {
+  rc::TreeBuilder b("n", "f");
+  b.sink("s0", 1.0, 1);
+  b.driver("in", 2);
+  b.sink("s1", 1.0, 3);
+  b.resistor("in", "s1", 1, 4);
+  try {
+    b.build();
+    ADD_FAILURE() << "a sink that no resistor reaches was read";
+  } catch (const InputError& e) {
+    EXPECT_EQ(e.line(), 1);
+    EXPECT_NE(std::string(e.what()).find("sink s0 is not in the net"), std::string::npos) << e.what();
+  }
+}
+
 TEST(Tree, RefusesAResistorToItself) {
   rc::TreeBuilder b("n", "f");
   EXPECT_THROW(b.resistor("x", "x", 1, 4), InputError);
