@@ -381,6 +381,11 @@ int cmd_audit(int argc, char** argv) {
           spec.inputs = {ca.netlist, models};
           spec.figures = audit::tree_figures(v.tree);
           spec.tstop_ps = plan.tstop_ps;
+          // Refuse a run whose sinks did not start or settle at their rails before its folder is kept
+          const rc::Tree* checked_tree = &v.tree;
+          spec.check = [plan, th, checked_tree](const std::map<std::string, double>& figures) {
+            audit::tree_result(figures, plan, th, *checked_tree);
+          };
           plans[spec.id] = plan;
           plan_tree[spec.id] = &v;
           specs.push_back(spec);
@@ -397,6 +402,11 @@ int cmd_audit(int argc, char** argv) {
         spec.spiceinit = "set num_threads=1\n";
         spec.figures = run.figures;
         spec.tstop_ps = run.tstop_ps;
+        const rc::Tree* checked_tree = &v.tree;
+        const std::string where = spec.id;
+        spec.check = [checked_tree, where](const std::map<std::string, double>& figures) {
+          audit::port_arrivals(figures, *checked_tree, where);
+        };
         port_spec_tree[spec.id] = &v;
         specs.push_back(spec);
       }

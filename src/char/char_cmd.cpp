@@ -91,6 +91,9 @@ int cmd_intake(int argc, char** argv) {
   const auto ports = chr::subckt_ports(netlist);
   fs::create_directories(out);
 
+  // Remove the earlier header: it is written last, so a later step finds one only after a whole intake
+  fs::remove(out + "/header.json");
+
   std::vector<std::string> present, absent;
   for (const auto& cell : cat.cells) {
     const auto it = ports.find(cell.name);

@@ -242,3 +242,19 @@ TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
   EXPECT_TRUE(has(r.output, "CLK-QN: round 0, grid 7x7")) << r.output;
   EXPECT_TRUE(read_result_csv(in.cell_dir() + "/between_misses.csv").rows.empty());
 }
+
+// An intake that fails (ngspice not found) over a folder of an earlier one leaves no header.json for a later
+// step to take as its result.
+TEST(CharCmd, AFailedIntakeLeavesNoHeader) {
+  Intake in;
+  ASSERT_TRUE(fs::exists(in.dir.path + "/cells/tt/header.json"));
+  // Remove the proof's run folders, which a rerun would read instead of running ngspice
+  fs::remove_all(in.dir.path + "/cells/tt/proof");
+  setenv("TLA_NGSPICE", "/nonexistent/ngspice", 1);
+  const auto r = test::run_tla(in.dir.path, "intake --catalogue '" + in.src + "/cells/asap7_seq.json' --out cells --check-deck '" + in.src +
+                                                "/decks/intake_check.sp' --workers 2");
+  unsetenv("TLA_NGSPICE");
+  EXPECT_NE(r.exit_code, 0);
+  EXPECT_FALSE(fs::exists(in.dir.path + "/cells/tt/header.json"));
+  EXPECT_NE(test::run_tla(in.dir.path, in.char_args("--cell " + kCell)).exit_code, 0);
+}
