@@ -7,10 +7,10 @@
 #include <iostream>
 #include <sstream>
 
-#include "audit/sdf.hpp"
-#include "audit/sdf_check.hpp"
-#include "audit/sta_log.hpp"
-#include "audit/yosys_log.hpp"
+#include "sdf/sdf.hpp"
+#include "sdf/sdf_check.hpp"
+#include "logs/sta_log.hpp"
+#include "logs/yosys_log.hpp"
 #include "liberty/reader.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
@@ -19,8 +19,8 @@
 #include "rc/spice_rc.hpp"
 #include "report/histogram.hpp"
 #include "report/markdown.hpp"
-#include "spice/measure.hpp"
-#include "spice/proof.hpp"
+#include "proof/measure.hpp"
+#include "proof/proof.hpp"
 #include "spice/run.hpp"
 #include "util/csv.hpp"
 #include "util/cli.hpp"
@@ -117,7 +117,7 @@ int cmd_elmore(int argc, char** argv) {
       }
     }
   }
-  write_result_csv(vm["out"].as<std::string>(), spice::kElmoreColumns, rows);
+  write_result_csv(vm["out"].as<std::string>(), proof::kElmoreColumns, rows);
   std::cout << "sinks = " << rows.size() << "\n";
   if (vm.count("check")) std::cout << "mna_relative_error_max = " << worst << "\n";
   return disagreements ? 1 : 0;
@@ -132,9 +132,9 @@ int cmd_check_sta(int argc, char** argv) {
   if (!in) throw InputError(vm["log"].as<std::string>(), 0, "cannot open the log");
   std::stringstream text;
   text << in.rdbuf();
-  std::vector<audit::StaTreeExpect> expected;
+  std::vector<logs::StaTreeExpect> expected;
   for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) expected.push_back({t.name, t.c_wire_total_ff()});
-  const auto r = audit::check_read_views_log(text.str(), expected);
+  const auto r = logs::check_read_views_log(text.str(), expected);
   for (const auto& m : r.misses) std::cout << m << "\n";
   std::cout << "sta_trees_read = " << r.trees_read << " of " << expected.size() << "\nsta_warnings = " << r.warnings << "\n";
   return r.misses.empty() ? 0 : 1;
@@ -151,7 +151,7 @@ int cmd_sdf(int argc, char** argv) {
   const std::string out = vm["out"].as<std::string>();
   int files = 0, interconnects = 0;
   for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) {
-    write_file_atomic(out + "/" + t.name + ".sdf", audit::write_sdf(t, driver_of(t)));
+    write_file_atomic(out + "/" + t.name + ".sdf", sdf::write_sdf(t, driver_of(t)));
     ++files;
     interconnects += static_cast<int>(t.sinks().size());
   }
@@ -169,24 +169,24 @@ int cmd_check_sdf(int argc, char** argv) {
                                 "Every SDF value against the proof (>= t50, within 1% of m1) and OpenSTA's read_sdf log. Exit 0: all "
                                 "hold; 1: a check missed; 2: an input is missing or garbled, or a sink is unmeasured.");
   const std::string cases = vm["cases"].as<std::string>();
-  std::vector<audit::SdfTreeExpect> trees;
-  std::map<std::string, audit::SdfFile> files;
+  std::vector<sdf::SdfTreeExpect> trees;
+  std::map<std::string, sdf::SdfFile> files;
   for (const auto& t : rc::read_spef_folder(cases)) {
-    audit::SdfTreeExpect e{t.name, audit::sdf_pin(t.nodes[0].name), {}};
-    for (int s : t.sinks()) e.sinks.push_back(audit::sdf_pin(t.nodes[s].name));
+    sdf::SdfTreeExpect e{t.name, sdf::sdf_pin(t.nodes[0].name), {}};
+    for (int s : t.sinks()) e.sinks.push_back(sdf::sdf_pin(t.nodes[s].name));
     trees.push_back(e);
-    files[t.name] = audit::read_sdf_file(vm["sdf"].as<std::string>() + "/" + t.name + ".sdf");
+    files[t.name] = sdf::read_sdf_file(vm["sdf"].as<std::string>() + "/" + t.name + ".sdf");
   }
 
   // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
-  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
   const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
-  spice::refuse_changed_inputs(measured, cases, run_dir.empty() ? "." : run_dir);
+  proof::refuse_changed_inputs(measured, cases, run_dir.empty() ? "." : run_dir);
 
   const std::string log = read_text_file(vm["log"].as<std::string>());
 
-  auto r = audit::check_sdf_values(trees, files, measured);
-  audit::check_read_sdf_log(log, trees, files, r);
+  auto r = sdf::check_sdf_values(trees, files, measured);
+  sdf::check_read_sdf_log(log, trees, files, r);
   for (const auto& line : r.unchecked) std::cout << "unchecked " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
   for (const auto& line : r.notes) std::cout << "note: " << line << "\n";
@@ -213,7 +213,7 @@ int cmd_check_yosys(int argc, char** argv) {
   std::stringstream text;
   text << in.rdbuf();
   const auto libs = vm.count("lib") ? vm["lib"].as<std::vector<std::string>>() : std::vector<std::string>{};
-  const auto r = audit::check_yosys_read_log(text.str(), libs);
+  const auto r = logs::check_yosys_read_log(text.str(), libs);
   for (const auto& m : r.misses) std::cout << m << "\n";
   std::cout << "yosys_libraries_read = " << r.libraries_read << " of " << libs.size() << "\nyosys_warnings = " << r.warnings << "\n";
   return r.misses.empty() ? 0 : 1;
@@ -251,12 +251,12 @@ int cmd_check(int argc, char** argv) {
   const auto vm = parse_options(argc - 1, argv + 1, o,
                         "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
                         "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
-  const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
+  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
   // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
   const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
-  spice::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
-  const auto r = spice::check_proof(elmore, measured);
+  proof::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
+  const auto r = proof::check_proof(elmore, measured);
   for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
   for (const auto& line : r.notes) std::cout << "note: " << line << "\n";

@@ -15,7 +15,7 @@
 #include "char/delay.hpp"
 #include "char/groups.hpp"
 #include "char/kit.hpp"
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "util/csv.hpp"
@@ -119,13 +119,13 @@ int cmd_intake(int argc, char** argv) {
   // Prepare and prove every present cell
   const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
   const std::string models = corner_models(corner);
-  std::vector<chr::RunSpec> specs;
+  std::vector<spice::RunSpec> specs;
   for (const auto& name : present) {
     const std::string path = out + "/" + name + ".sp";
     write_file_atomic(path, chr::prepare_cell(netlist, netlist_path, name));
     const auto& cell = cat.cell(name);
     std::string sources, outputs, figures_text;
-    chr::RunSpec spec;
+    spice::RunSpec spec;
     for (const auto& pin : cell.pins) {
       if (pin.direction == "input") sources += "V" + pin.name + " " + pin.name + " 0 0\n";
       else {
@@ -145,9 +145,9 @@ int cmd_intake(int argc, char** argv) {
     spec.tstop_ps = 20;
     specs.push_back(spec);
   }
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.workers = vm["workers"].as<int>();
-  chr::run_all(out + "/proof", specs, limits, "intake");
+  spice::run_all(out + "/proof", specs, limits, "intake");
   for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
 
   // Area
@@ -186,15 +186,15 @@ int cmd_char(int argc, char** argv) {
   const std::string models = corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.workers = vm["workers"].as<int>();
   limits.max_points = vm["max-points"].as<long>();
   if (vm.count("plan") && vm.count("collect")) throw InputError("tla char", 0, "--plan and --collect go in separate runs");
   if (vm.count("plan")) {
-    limits.mode = chr::RunMode::plan;
+    limits.mode = spice::RunMode::plan;
     limits.jobs = vm["plan"].as<std::string>();
   }
-  if (vm.count("collect")) limits.mode = chr::RunMode::collect;
+  if (vm.count("collect")) limits.mode = spice::RunMode::collect;
 
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
@@ -222,14 +222,14 @@ int cmd_char(int argc, char** argv) {
   // Remove the cells' earlier results: a run that fails from here on leaves none that tla liberty would take
   for (const auto& name : names)
     for (const char* file : kResultFiles) fs::remove(vm["out"].as<std::string>() + "/" + corner + "/" + name + "/" + file);
-  if (limits.mode == chr::RunMode::plan) write_file_atomic(limits.jobs, "");
+  if (limits.mode == spice::RunMode::plan) write_file_atomic(limits.jobs, "");
 
   int failed = 0;
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
     const auto start = std::chrono::steady_clock::now();
-    const double cpu_start = chr::children_cpu_seconds();
-    chr::RunCount count;
+    const double cpu_start = spice::children_cpu_seconds();
+    spice::RunCount count;
     const std::string netlist = absolute(cells_dir + "/" + name + ".sp");
     const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
     fs::create_directories(out);
@@ -245,7 +245,7 @@ int cmd_char(int argc, char** argv) {
 
       // Measure the grid and its midpoints; add points where the between-point check misses
       for (int round = 0;; ++round) {
-        std::vector<chr::RunSpec> specs;
+        std::vector<spice::RunSpec> specs;
         std::map<std::string, chr::ArcPlan> plans;
         std::set<std::pair<double, double>> points;
         for (double s : index_1)
@@ -255,7 +255,7 @@ int cmd_char(int argc, char** argv) {
         for (const auto& side : arc.side_states)
           for (const auto& [slew, load] : points) {
             const auto plan = chr::plan_arc(cell, arc, side, th, slew, load);
-            chr::RunSpec spec;
+            spice::RunSpec spec;
             spec.id = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
             spec.deck = chr::arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
             spec.spiceinit = spiceinit();
@@ -266,8 +266,8 @@ int cmd_char(int argc, char** argv) {
             plans[spec.id] = plan;
             specs.push_back(spec);
           }
-        const auto results = chr::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
-        if (limits.mode == chr::RunMode::plan) break;
+        const auto results = spice::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
+        if (limits.mode == spice::RunMode::plan) break;
         std::vector<chr::Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
           const auto r = chr::arc_result(results.at(id), plan, th);
@@ -295,10 +295,10 @@ int cmd_char(int argc, char** argv) {
     }
 
     // Pin capacitance of every input
-    std::vector<chr::RunSpec> cap_specs;
+    std::vector<spice::RunSpec> cap_specs;
     for (const auto& pin : cell.inputs()) {
       const auto plan = chr::plan_pin_cap(cell, pin, th, kPinCapSlewPs);
-      chr::RunSpec spec;
+      spice::RunSpec spec;
       spec.id = "pin_cap_" + pin;
       spec.deck = chr::pin_cap_deck(cap_template, plan, th, models, netlist, chr::instance_line(cell), kTmaxPs);
       spec.spiceinit = spiceinit();
@@ -311,8 +311,8 @@ int cmd_char(int argc, char** argv) {
       };
       cap_specs.push_back(spec);
     }
-    const auto cap_results = chr::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
-    if (limits.mode == chr::RunMode::plan) continue;
+    const auto cap_results = spice::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
+    if (limits.mode == spice::RunMode::plan) continue;
     std::vector<chr::PinCap> caps;
     for (const auto& pin : cell.inputs()) {
       const auto& f = cap_results.at("pin_cap_" + pin);
@@ -341,7 +341,7 @@ int cmd_char(int argc, char** argv) {
                 << format_number(c.fall_ff) << " fF\n";
     // Wall time beside the ngspice CPU time, for the budget
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    const double cpu = chr::children_cpu_seconds() - cpu_start;
+    const double cpu = spice::children_cpu_seconds() - cpu_start;
     const int workers = resolve_workers(limits.workers);
     double between_max = 0;
     std::string grid_text;
@@ -354,7 +354,7 @@ int cmd_char(int argc, char** argv) {
     std::cout << "char " << name << ": " << count.run << " runs (" << count.reused << " reused) in " << format_number(std::round(seconds * 10) / 10)
               << " s on " << workers << " workers, ngspice CPU " << format_number(std::round(cpu * 10) / 10) << " s\n";
   }
-  if (limits.mode == chr::RunMode::plan) std::cout << "planned: run each line of " << limits.jobs << ", then tla char --collect\n";
+  if (limits.mode == spice::RunMode::plan) std::cout << "planned: run each line of " << limits.jobs << ", then tla char --collect\n";
   return failed ? 1 : 0;
 }
 

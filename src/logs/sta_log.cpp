@@ -1,5 +1,5 @@
 // OpenSTA logs
-#include "audit/sta_log.hpp"
+#include "logs/sta_log.hpp"
 
 #include <cmath>
 #include <regex>
@@ -7,7 +7,7 @@
 
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::logs {
 
 namespace {
 struct Block {
@@ -92,4 +92,4 @@ double read_spef_seconds(const std::string& text, const std::string& file) {
   return seconds;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::logs

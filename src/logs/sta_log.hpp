@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::audit {
+namespace tla::logs {
 
 struct StaTreeExpect {
   std::string name;
@@ -25,4 +25,4 @@ StaLogCheck check_read_views_log(const std::string& text, const std::vector<StaT
 // unannotated driver, a missing or garbled figure and a log cut short are refused with the log's line.
 double read_spef_seconds(const std::string& text, const std::string& file);
 
-}  // namespace tla::audit
+}  // namespace tla::logs

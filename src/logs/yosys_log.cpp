@@ -1,10 +1,10 @@
-#include "audit/yosys_log.hpp"
+#include "logs/yosys_log.hpp"
 
 #include <map>
 #include <regex>
 #include <sstream>
 
-namespace tla::audit {
+namespace tla::logs {
 
 YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<std::string>& libraries) {
   YosysLogCheck out;
@@ -39,4 +39,4 @@ YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<st
   return out;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::logs

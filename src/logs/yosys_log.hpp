@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::audit {
+namespace tla::logs {
 
 struct YosysLogCheck {
   int libraries_read = 0;
@@ -15,4 +15,4 @@ struct YosysLogCheck {
 // warning or error anywhere and the script run to its end.
 YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<std::string>& libraries);
 
-}  // namespace tla::audit
+}  // namespace tla::logs

@@ -1,5 +1,5 @@
 // Mapped netlist as Yosys writes it
-#include "audit/netlist.hpp"
+#include "paths/netlist.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -7,7 +7,7 @@
 
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 namespace {
 
@@ -275,4 +275,4 @@ std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue&
   return out;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::paths

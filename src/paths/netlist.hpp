@@ -6,7 +6,7 @@
 
 #include "char/catalogue.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 // A pin's connection: a net, a constant (1'h0, 1'h1) or nothing.
 struct Connection {
@@ -58,4 +58,4 @@ struct DesignNet {
 // SPICE or Tcl would need escaped are refused with file and line.
 std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue& catalogue);
 
-}  // namespace tla::audit
+}  // namespace tla::paths

@@ -1,5 +1,5 @@
 // The mapped design with its wires as one ngspice deck
-#include "audit/path_deck.hpp"
+#include "paths/path_deck.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -12,7 +12,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 namespace {
 
@@ -351,4 +351,4 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   return deck;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::paths

@@ -5,14 +5,14 @@
 #include <string>
 #include <vector>
 
-#include "audit/netlist.hpp"
-#include "audit/paths.hpp"
+#include "paths/netlist.hpp"
+#include "paths/paths.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "rc/cases.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 struct DeckSetup {
   std::string models;                               // the corner's model file
@@ -57,4 +57,4 @@ std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue&
 // function of its state and inputs. A net whose level depends on itself is refused.
 std::map<std::string, bool> start_levels(const Netlist& netlist, const chr::Catalogue& catalogue, const Stimulus& stimulus);
 
-}  // namespace tla::audit
+}  // namespace tla::paths

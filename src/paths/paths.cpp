@@ -1,5 +1,5 @@
 // The timed-path gate: OpenSTA's paths against the ngspice edges their launch edges cause
-#include "audit/paths.hpp"
+#include "paths/paths.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,7 +11,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 namespace {
 
@@ -537,4 +537,4 @@ EdgeLevels edge_levels(const chr::Thresholds& th) {
   return levels;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::paths

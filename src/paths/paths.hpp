@@ -7,7 +7,7 @@
 
 #include "char/arcs.hpp"
 
-namespace tla::audit {
+namespace tla::paths {
 
 // One pin of a path as OpenSTA reports it: INST/PIN or a port, its edge and its arrival after the path's start.
 struct PathPin {
@@ -153,4 +153,4 @@ struct Gate {
 };
 Gate judge(const std::vector<PinArrival>& arrivals, int paths, double limit_pct);
 
-}  // namespace tla::audit
+}  // namespace tla::paths

@@ -1,4 +1,4 @@
-#include "spice/measure.hpp"
+#include "proof/measure.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -10,7 +10,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::spice {
+namespace tla::proof {
 
 namespace {
 
@@ -235,4 +235,4 @@ std::vector<MeasuredRow> parse_proof_output(const std::string& text, const std::
   return out;
 }
 
-}  // namespace tla::spice
+}  // namespace tla::proof

@@ -6,10 +6,10 @@
 #include <string>
 #include <vector>
 
-#include "spice/proof.hpp"
-#include "spice/step.hpp"
+#include "proof/proof.hpp"
+#include "proof/step.hpp"
 
-namespace tla::spice {
+namespace tla::proof {
 
 struct TreeRequest {
   std::string tree;
@@ -32,4 +32,4 @@ std::vector<MeasuredRow> parse_proof_output(const std::string& text, const std::
 // END, less the lines of measures that found no crossing in a stage.
 std::vector<std::string> ngspice_messages(const std::string& text, const std::string& tree);
 
-}  // namespace tla::spice
+}  // namespace tla::proof

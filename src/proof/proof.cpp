@@ -1,4 +1,4 @@
-#include "spice/proof.hpp"
+#include "proof/proof.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -10,7 +10,7 @@
 #include "util/digest.hpp"
 #include "util/error.hpp"
 
-namespace tla::spice {
+namespace tla::proof {
 
 const std::vector<std::string> kElmoreColumns = {
     "net", "sink", "depth", "branch_nodes", "family", "nodes", "T_D_ps", "T_int_ps", "T_ext_ps",
@@ -243,4 +243,4 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
   return out;
 }
 
-}  // namespace tla::spice
+}  // namespace tla::proof

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::spice {
+namespace tla::proof {
 
 struct ElmoreRow {
   std::string net, sink, family;
@@ -59,4 +59,4 @@ struct ProofCheck {
 ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
                        const ProofLimits& limits = {});
 
-}  // namespace tla::spice
+}  // namespace tla::proof

@@ -10,10 +10,10 @@
 
 #include "rc/spice_rc.hpp"
 #include "spice/deck.hpp"
-#include "spice/measure.hpp"
-#include "spice/proof.hpp"
+#include "proof/measure.hpp"
+#include "proof/proof.hpp"
 #include "spice/run.hpp"
-#include "spice/step.hpp"
+#include "proof/step.hpp"
 #include "util/csv.hpp"
 #include "util/digest.hpp"
 #include "util/error.hpp"
@@ -26,7 +26,7 @@ namespace {
 
 struct TreeInput {
   std::string sp_path, sp_sha256;
-  std::vector<spice::Capacitor> capacitors;
+  std::vector<proof::Capacitor> capacitors;
   double td_min_ps = 0, td_max_ps = 0;
 };
 
@@ -35,7 +35,7 @@ struct Templates {
 };
 
 struct Session {
-  std::vector<spice::MeasuredRow> rows;
+  std::vector<proof::MeasuredRow> rows;
   int exit_code = 0;
   bool finished = false;
   std::string log_path;
@@ -44,7 +44,7 @@ struct Session {
 
 // Writes one step deck a tree and the session deck into folder, runs ngspice once over them and parses
 // its log. Each row names the deck it came from, relative to deck_base.
-Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<spice::TreeRequest>& requests,
+Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<proof::TreeRequest>& requests,
                     const std::map<std::string, TreeInput>& inputs, const Templates& t, double vdd, long cap_points) {
   const std::string step_dir = folder + "/decks";
   std::map<std::string, std::string> deck_sha256;
@@ -54,7 +54,7 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
     std::vector<std::string> nodes;
     for (const auto& sink : r.sinks) nodes.push_back(rc::spice_pin_node(sink));
     const std::string deck =
-        spice::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
+        proof::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
                               t.folder + "/rc_step.sp", t.folder + "/rc_stage.sp");
     write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
     deck_sha256[r.tree] = sha256_hex(deck);
@@ -70,7 +70,7 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
   std::stringstream text;
   text << log.rdbuf();
   s.finished = run.exit_code == 0 && text.str().find("\nDONE") != std::string::npos;
-  s.rows = spice::parse_proof_output(text.str(), run.log_path, requests, cap_points);
+  s.rows = proof::parse_proof_output(text.str(), run.log_path, requests, cap_points);
   for (auto& row : s.rows) {
     row.deck = fs::relative(step_dir + "/" + row.net + ".step.sp", deck_base).string();
     row.deck_sha256 = deck_sha256.at(row.net);
@@ -105,7 +105,7 @@ int cmd_prove(int argc, char** argv) {
   const long cap_points = vm["cap-points"].as<long>();
 
   // Read and check every input before the run folder is touched: a refused start leaves it as it was.
-  const auto elmore = spice::read_elmore_csv(elmore_path);
+  const auto elmore = proof::read_elmore_csv(elmore_path);
   Templates t;
   t.folder = vm["decks"].as<std::string>();
   t.session = spice::read_template(t.folder + "/rc_session.sp");
@@ -132,7 +132,7 @@ int cmd_prove(int argc, char** argv) {
     if (!(in.td_min_ps > 0)) throw InputError(elmore_path, 0, "tree " + tree + " has a sink with T_D <= 0");
     const std::string text = read_text_file(in.sp_path);
     in.sp_sha256 = sha256_hex(text);
-    in.capacitors = spice::scan_capacitors(text);
+    in.capacitors = proof::scan_capacitors(text);
   }
   spice::resolve_ngspice();
 
@@ -145,18 +145,18 @@ int cmd_prove(int argc, char** argv) {
   fs::remove_all(out + "/rerun");
 
   // Ramp T_D,min/1000; the last stage ends at 25 T_D,max of the whole tree.
-  std::vector<spice::TreeRequest> requests;
+  std::vector<proof::TreeRequest> requests;
   for (const auto& tree : order) {
     const TreeInput& in = inputs[tree];
     const double t_r = in.td_min_ps / 1000;
-    requests.push_back({tree, sinks[tree], t_r, spice::plan_stages(t_r, 25 * in.td_max_ps, decades)});
+    requests.push_back({tree, sinks[tree], t_r, proof::plan_stages(t_r, 25 * in.td_max_ps, decades)});
   }
   Session first = run_session(out, out, requests, inputs, t, vdd, cap_points);
 
   // Measure a t50 under 100 t_r again with t_r = t50/1000, every such sink of a tree in one run.
-  std::vector<spice::TreeRequest> reruns;
+  std::vector<proof::TreeRequest> reruns;
   for (const auto& req : requests) {
-    spice::TreeRequest again{req.tree, {}, 0, {}};
+    proof::TreeRequest again{req.tree, {}, 0, {}};
     double t50_min = 0;
     for (const auto& row : first.rows)
       if (row.net == req.tree && row.status == "ok" && row.t50_ps < 100 * req.t_r_ps) {
@@ -165,14 +165,14 @@ int cmd_prove(int argc, char** argv) {
       }
     if (again.sinks.empty()) continue;
     again.t_r_ps = t50_min / 1000;
-    again.stages = spice::plan_stages(again.t_r_ps, 25 * inputs[req.tree].td_max_ps, decades);
+    again.stages = proof::plan_stages(again.t_r_ps, 25 * inputs[req.tree].td_max_ps, decades);
     reruns.push_back(again);
   }
   Session second;
   second.finished = true;
   if (!reruns.empty()) {
     second = run_session(out + "/rerun", out, reruns, inputs, t, vdd, cap_points);
-    std::map<std::pair<std::string, std::string>, const spice::MeasuredRow*> by_sink;
+    std::map<std::pair<std::string, std::string>, const proof::MeasuredRow*> by_sink;
     for (const auto& row : second.rows) by_sink[{row.net, row.sink}] = &row;
     for (auto& row : first.rows) {
       const auto it = by_sink.find({row.net, row.sink});
@@ -188,7 +188,7 @@ int cmd_prove(int argc, char** argv) {
                      " ps): " + row.status;
     }
   }
-  spice::write_measured_csv(out + "/measured.csv", first.rows);
+  proof::write_measured_csv(out + "/measured.csv", first.rows);
 
   long unmeasured = 0;
   int stages_max = 0;

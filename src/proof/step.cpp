@@ -1,4 +1,4 @@
-#include "spice/step.hpp"
+#include "proof/step.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -10,7 +10,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::spice {
+namespace tla::proof {
 
 std::vector<Stage> plan_stages(double t_r_ps, double tstop_ps, double decades) {
   if (!(t_r_ps > 0) || !(tstop_ps > t_r_ps) || !(decades > 0))
@@ -93,7 +93,7 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
     }
     // The first step is tstep/100: the ramp's own time in stage 1, a thousandth of the elapsed time later.
     const double tstep = k == 0 ? in.t_r_ps : st.from_ps / 1000;
-    blocks += fill(stage_template,
+    blocks += spice::fill(stage_template,
                    {{"tree", in.tree},
                     {"stage", std::to_string(k + 1)},
                     {"stages", std::to_string(in.stages.size())},
@@ -106,7 +106,7 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
                     {"vdd", format_number(in.vdd)}},
                    stage_name);
   }
-  return fill(step_template,
+  return spice::fill(step_template,
               {{"tree", in.tree},
                {"sp_path", in.sp_path},
                {"vdd", format_number(in.vdd)},
@@ -116,4 +116,4 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
               step_name);
 }
 
-}  // namespace tla::spice
+}  // namespace tla::proof

@@ -3,7 +3,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::spice {
+namespace tla::proof {
 
 // One tran of a tree, from and to in global time (ps).
 struct Stage {
@@ -35,4 +35,4 @@ struct StepInput {
 std::string fill_step_deck(const std::string& step_template, const std::string& stage_template, const StepInput& in,
                            const std::string& step_name, const std::string& stage_name);
 
-}  // namespace tla::spice
+}  // namespace tla::proof

@@ -10,14 +10,14 @@
 #include <map>
 #include <sstream>
 
-#include "audit/sta_log.hpp"
+#include "logs/sta_log.hpp"
 #include "rc/bench.hpp"
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
 #include "report/histogram.hpp"
 #include "report/markdown.hpp"
-#include "spice/proof.hpp"
+#include "proof/proof.hpp"
 #include "spice/run.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -41,19 +41,19 @@ int cmd_report(int argc, char** argv) {
     return 0;
   }
   po::notify(vm);
-  const auto elmore = spice::read_elmore_csv(vm["elmore"].as<std::string>());
-  auto measured = spice::read_measured_csv(vm["measured"].as<std::string>());
+  const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
+  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
   // Refuse rows whose NAME.sp or deck changed since they were measured, as check proof does
   const std::string run_dir = std::filesystem::path(vm["measured"].as<std::string>()).parent_path().string();
   std::vector<std::string> before;
   for (const auto& m : measured) before.push_back(m.status);
-  spice::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
+  proof::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
   std::string stale;
   for (size_t i = 0; i < measured.size(); ++i)
     if (measured[i].status != before[i]) stale += "\n  " + measured[i].net + "/" + measured[i].sink + ": " + measured[i].status;
   if (!stale.empty()) throw RunError("measured.csv holds rows whose inputs changed; run tla prove again:" + stale);
-  const auto check = spice::check_proof(elmore, measured);
-  std::map<std::pair<std::string, std::string>, spice::MeasuredRow> by;
+  const auto check = proof::check_proof(elmore, measured);
+  std::map<std::pair<std::string, std::string>, proof::MeasuredRow> by;
   for (const auto& m : measured) by[{m.net, m.sink}] = m;
   std::vector<report::Sample> ln2_depth, ln2_branch, ln2_family, td_depth, td_branch, td_family;
   for (const auto& e : elmore) {
@@ -126,7 +126,7 @@ double sta_read_seconds(const std::string& folder, const std::string& module, co
   std::stringstream text;
   text << in.rdbuf();
   if (code != 0) throw RunError("OpenSTA's read of " + module + ".spef exited with " + std::to_string(code) + "; see " + log);
-  return audit::read_spef_seconds(text.str(), log);
+  return logs::read_spef_seconds(text.str(), log);
 }
 
 }  // namespace

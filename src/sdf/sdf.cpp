@@ -1,5 +1,5 @@
 // SDF writer and reader
-#include "audit/sdf.hpp"
+#include "sdf/sdf.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -10,7 +10,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::sdf {
 
 std::string sdf_pin(const std::string& spef_name) {
   std::string out = spef_name;
@@ -255,4 +255,4 @@ SdfFile read_sdf(const std::string& text, const std::string& file) {
 
 SdfFile read_sdf_file(const std::string& path) { return read_sdf(read_text_file(path), path); }
 
-}  // namespace tla::audit
+}  // namespace tla::sdf

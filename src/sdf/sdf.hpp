@@ -6,7 +6,7 @@
 #include "rc/spef.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::sdf {
 
 // One INTERCONNECT: rise and fall, each as min, typ and max, in ps.
 struct Interconnect {
@@ -36,4 +36,4 @@ std::string write_sdf(const rc::Tree& tree, const rc::SpefDriver& driver = {}, c
 SdfFile read_sdf(const std::string& text, const std::string& file);
 SdfFile read_sdf_file(const std::string& path);
 
-}  // namespace tla::audit
+}  // namespace tla::sdf

@@ -1,5 +1,5 @@
 // SDF checks
-#include "audit/sdf_check.hpp"
+#include "sdf/sdf_check.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -10,7 +10,7 @@
 
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::sdf {
 
 namespace {
 
@@ -34,9 +34,9 @@ const char* const kCorner[3] = {"min", "typ", "max"};
 }  // namespace
 
 SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::map<std::string, SdfFile>& files,
-                          const std::vector<spice::MeasuredRow>& measured, const SdfLimits& limits) {
+                          const std::vector<proof::MeasuredRow>& measured, const SdfLimits& limits) {
   SdfCheck out;
-  std::map<std::pair<std::string, std::string>, const spice::MeasuredRow*> by_sink;
+  std::map<std::pair<std::string, std::string>, const proof::MeasuredRow*> by_sink;
   for (const auto& m : measured) by_sink[{m.net, m.sink}] = &m;
 
   double m1_max = -1, margin_min = std::numeric_limits<double>::infinity();
@@ -85,7 +85,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
         out.unchecked.push_back(where + ": no row in measured.csv");
         continue;
       }
-      const spice::MeasuredRow& m = *row->second;
+      const proof::MeasuredRow& m = *row->second;
       if (m.status != "ok") {
         out.unchecked.push_back(where + ": " + m.status);
         continue;
@@ -247,4 +247,4 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
   check.figures.push_back({"sdf_sta_misses", static_cast<double>(misses.size())});
 }
 
-}  // namespace tla::audit
+}  // namespace tla::sdf

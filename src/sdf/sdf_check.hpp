@@ -4,10 +4,10 @@
 #include <string>
 #include <vector>
 
-#include "audit/sdf.hpp"
-#include "spice/proof.hpp"
+#include "sdf/sdf.hpp"
+#include "proof/proof.hpp"
 
-namespace tla::audit {
+namespace tla::sdf {
 
 // A tree as its SPEF names it: the SDF must carry one INTERCONNECT from driver to each sink.
 struct SdfTreeExpect {
@@ -18,7 +18,7 @@ struct SdfTreeExpect {
 struct SdfLimits {
   double m1_pct = 1.0;          // every value within 1% of the sink's m1
   double t50_margin_pct = 0.0;  // (value - t50) / t50 >= 0
-  double ramp_per_t50 = spice::ProofLimits{}.ramp_per_t50;
+  double ramp_per_t50 = proof::ProofLimits{}.ramp_per_t50;
   // OpenSTA holds a delay as a float, so its value equals the file's to about 6e-8 relative.
   double sta_relative = 1e-6;
 };
@@ -35,7 +35,7 @@ struct SdfCheck {
 // typ and max. The files are keyed by tree name; a tree without a file, a missing, repeated or unknown
 // INTERCONNECT and a wrong design or driver are misses. A sink that the proof left unmeasured is unchecked.
 SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::map<std::string, SdfFile>& files,
-                          const std::vector<spice::MeasuredRow>& measured, const SdfLimits& limits = {});
+                          const std::vector<proof::MeasuredRow>& measured, const SdfLimits& limits = {});
 
 // OpenSTA's log of sta/read_sdf.tcl: no Warning or Error line, a whole report for every tree, every net
 // arc annotated, and the delay OpenSTA holds on each driver-to-sink arc (rise and fall, min and max)
@@ -43,4 +43,4 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
 void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect>& trees,
                         const std::map<std::string, SdfFile>& files, SdfCheck& check, const SdfLimits& limits = {});
 
-}  // namespace tla::audit
+}  // namespace tla::sdf

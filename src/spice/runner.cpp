@@ -1,4 +1,4 @@
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 
 #include <sys/resource.h>
 #include <unistd.h>
@@ -24,7 +24,7 @@
 
 namespace fs = std::filesystem;
 
-namespace tla::chr {
+namespace tla::spice {
 
 namespace {
 
@@ -255,4 +255,4 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
   return results;
 }
 
-}  // namespace tla::chr
+}  // namespace tla::spice

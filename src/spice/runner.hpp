@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::chr {
+namespace tla::spice {
 
 struct RunSpec {
   std::string id;                   // folder name
@@ -60,4 +60,4 @@ std::map<std::string, double> read_figures(const std::string& folder);
 // Removes the folders NAME.tmp.PID in folder whose process no longer runs; returns how many.
 size_t remove_stale_temporaries(const std::string& folder);
 
-}  // namespace tla::chr
+}  // namespace tla::spice

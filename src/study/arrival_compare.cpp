@@ -1,17 +1,17 @@
-#include "audit/arrival_compare.hpp"
+#include "study/arrival_compare.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <vector>
 
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
 namespace fs = std::filesystem;
 
-namespace tla::audit {
+namespace tla::study {
 
 namespace {
 
@@ -58,7 +58,7 @@ std::map<std::string, double> read_arrivals(const std::string& folder) {
         if (!fs::exists(run / "figures.csv")) throw InputError(run.string(), 0, "a run folder without figures.csv");
         const std::string id = fs::relative(run, folder).string();
         size_t delays = 0;
-        for (const auto& [figure, value] : chr::read_figures(run.string())) {
+        for (const auto& [figure, value] : spice::read_figures(run.string())) {
           if (figure.rfind("delay_", 0) != 0) continue;
           if (!(value > 0)) throw InputError(run.string() + "/figures.csv", 0, figure + " not positive");
           add(arrivals, "run " + id + " " + figure, value * 1e12, run.string());
@@ -93,4 +93,4 @@ ArrivalChange compare_arrivals(const std::map<std::string, double>& reference, c
   return c;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

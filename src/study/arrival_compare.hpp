@@ -3,7 +3,7 @@
 #include <map>
 #include <string>
 
-namespace tla::audit {
+namespace tla::study {
 
 // Every simulated arrival of one study folder (tla audit's OUT/CORNER), in ps, by key: from findings.csv each
 // row's simulated_ps and simulated_driver_ps, and from every ngspice run's figures.csv (CELL/TREE/p3/RUN, every
@@ -23,4 +23,4 @@ struct ArrivalChange {
 ArrivalChange compare_arrivals(const std::map<std::string, double>& reference, const std::map<std::string, double>& candidate,
                                double limit_ps);
 
-}  // namespace tla::audit
+}  // namespace tla::study

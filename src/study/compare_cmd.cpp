@@ -2,7 +2,7 @@
 #include <boost/program_options.hpp>
 #include <iostream>
 
-#include "audit/arrival_compare.hpp"
+#include "study/arrival_compare.hpp"
 #include "util/cli.hpp"
 #include "util/csv.hpp"
 
@@ -18,9 +18,9 @@ int cmd_audit_compare(int argc, char** argv) {
                                 "Compares every simulated arrival of two runs of the study (findings.csv and every ngspice run's "
                                 "figures); exits 1 if any moved by more than the limit.");
   const double limit = vm["limit-ps"].as<double>();
-  const auto reference = audit::read_arrivals(vm["reference"].as<std::string>());
-  const auto candidate = audit::read_arrivals(vm["candidate"].as<std::string>());
-  const auto c = audit::compare_arrivals(reference, candidate, limit);
+  const auto reference = study::read_arrivals(vm["reference"].as<std::string>());
+  const auto candidate = study::read_arrivals(vm["candidate"].as<std::string>());
+  const auto c = study::compare_arrivals(reference, candidate, limit);
   std::cout << "audit-compare: " << c.compared << " arrivals\n"
             << "largest_change_ps = " << format_number(c.largest_ps) << " at " << c.where << " (" << format_number(c.reference_ps)
             << " against " << format_number(c.candidate_ps) << " ps)\n"

@@ -1,4 +1,4 @@
-#include "audit/findings.hpp"
+#include "study/findings.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -12,7 +12,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 const std::string kPortCell = "port";
 
@@ -550,4 +550,4 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
   return out;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace tla::audit {
+namespace tla::study {
 
 // The predictors in the order the report lists them; P2 is OpenSTA's default calculator.
 struct Predictor {
@@ -79,4 +79,4 @@ struct AuditReport {
 // stand against ngspice's t50 as the input ramp grows. Rows of the port stay out of the cells' tables.
 AuditReport audit_report(const std::vector<Finding>& findings, const std::string& made_by, const std::string& figure_stem);
 
-}  // namespace tla::audit
+}  // namespace tla::study

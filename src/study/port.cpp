@@ -1,8 +1,8 @@
-#include "audit/port.hpp"
+#include "study/port.hpp"
 
 #include <sstream>
 
-#include "audit/tree_sim.hpp"
+#include "study/tree_sim.hpp"
 #include "liberty/writer.hpp"
 #include "rc/spef.hpp"
 #include "rc/spice_rc.hpp"
@@ -10,7 +10,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 namespace {
 
@@ -111,4 +111,4 @@ std::vector<double> port_arrivals(const std::map<std::string, double>& figures, 
   return out;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

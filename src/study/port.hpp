@@ -8,7 +8,7 @@
 #include "char/kit.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 // The tree as OpenSTA reads it from its input port: the SPEF with the driver as port (*P NAME I), and a module
 // TREE whose input is the driver and whose outputs are the sinks, all on one wire named as the *D_NET. A tree
@@ -37,4 +37,4 @@ PortRun port_run(const std::string& deck_template, const rc::Tree& tree, const c
 // is a RunError naming the sink.
 std::vector<double> port_arrivals(const std::map<std::string, double>& figures, const rc::Tree& tree, const std::string& where);
 
-}  // namespace tla::audit
+}  // namespace tla::study

@@ -1,10 +1,10 @@
-#include "audit/predict.hpp"
+#include "study/predict.hpp"
 
 
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 const liberty::Table& delay_table(const liberty::Timing& timing, const std::string& edge) {
   if (edge == "rise") return timing.cell_rise;
@@ -40,4 +40,4 @@ void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const s
   }
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

@@ -5,7 +5,7 @@
 #include "liberty/writer.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 struct Arrival {
   double driver_ps = 0, wire_ps = 0;
@@ -24,4 +24,4 @@ Arrival predict_p1(const liberty::Timing& timing, const std::string& edge, doubl
 // to driver_name; a difference is an InputError naming the node.
 void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const std::string& driver_name);
 
-}  // namespace tla::audit
+}  // namespace tla::study

@@ -1,4 +1,4 @@
-#include "audit/sta_views.hpp"
+#include "study/sta_views.hpp"
 
 #include <cmath>
 #include <filesystem>
@@ -15,7 +15,7 @@
 
 namespace fs = std::filesystem;
 
-namespace tla::audit {
+namespace tla::study {
 
 const std::vector<std::string> kCalculators = {"dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi"};
 
@@ -194,4 +194,4 @@ void check_sta_load(const StaReport& report, const rc::Tree& tree, const std::st
                    format_exact(tree.c_total_ff()));
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

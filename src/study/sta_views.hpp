@@ -7,7 +7,7 @@
 #include "char/catalogue.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 // The OpenSTA calculators of the study, P2 first.
 extern const std::vector<std::string> kCalculators;
@@ -76,4 +76,4 @@ bool float_sum_near(double reported, double exact, size_t values);
 // the sink pins' set_load values) each within float_sum_near.
 void check_sta_load(const StaReport& report, const rc::Tree& tree, const std::string& where);
 
-}  // namespace tla::audit
+}  // namespace tla::study

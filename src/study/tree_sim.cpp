@@ -1,4 +1,4 @@
-#include "audit/tree_sim.hpp"
+#include "study/tree_sim.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,7 +9,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 namespace {
 
@@ -187,4 +187,4 @@ TreeResult tree_result(const std::map<std::string, double>& figures, const chr::
   return r;
 }
 
-}  // namespace tla::audit
+}  // namespace tla::study

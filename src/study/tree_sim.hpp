@@ -7,7 +7,7 @@
 #include "char/arcs.hpp"
 #include "rc/tree.hpp"
 
-namespace tla::audit {
+namespace tla::study {
 
 // The tree as a subckt rc_tree whose ports are the driver node and then the sinks, in tree.sinks() order.
 std::string tree_subckt(const rc::Tree& tree);
@@ -65,4 +65,4 @@ struct TreeResult {
 TreeResult tree_result(const std::map<std::string, double>& figures, const chr::ArcPlan& plan, const chr::Thresholds& th,
                        const rc::Tree& tree);
 
-}  // namespace tla::audit
+}  // namespace tla::study

@@ -7,7 +7,7 @@
 #include <fstream>
 #include <sstream>
 
-#include "audit/arrival_compare.hpp"
+#include "study/arrival_compare.hpp"
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
@@ -60,7 +60,7 @@ Result tla_run(const std::string& folder, const std::string& args) {
 
 TEST(ArrivalCompare, ReadsFindingsAndEveryRunFigure) {
   test::ScratchDir dir("compare");
-  const auto arrivals = audit::read_arrivals(write_study(dir.path, "a", {}));
+  const auto arrivals = study::read_arrivals(write_study(dir.path, "a", {}));
   // Two findings rows of two columns, four delays of the run
   EXPECT_EQ(arrivals.size(), 8u);
   EXPECT_DOUBLE_EQ(arrivals.at("findings DFFHQNx2_ASAP7_75t_R CLK-QN rise chain_05 s1 80 P2 simulated_driver_ps"), 96.99273);
@@ -70,8 +70,8 @@ TEST(ArrivalCompare, ReadsFindingsAndEveryRunFigure) {
 
 TEST(ArrivalCompare, SameRunsChangeNothing) {
   test::ScratchDir dir("compare");
-  const auto a = audit::read_arrivals(write_study(dir.path, "a", {}));
-  const auto c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "b", {})), 0.1);
+  const auto a = study::read_arrivals(write_study(dir.path, "a", {}));
+  const auto c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "b", {})), 0.1);
   EXPECT_EQ(c.compared, 8u);
   EXPECT_EQ(c.over, 0u);
   EXPECT_EQ(c.largest_ps, 0);
@@ -79,20 +79,20 @@ TEST(ArrivalCompare, SameRunsChangeNothing) {
 
 TEST(ArrivalCompare, HoldsEachArrivalJustInsideAndPastTheLimit) {
   test::ScratchDir dir("compare");
-  const auto a = audit::read_arrivals(write_study(dir.path, "a", {}));
+  const auto a = study::read_arrivals(write_study(dir.path, "a", {}));
   Study inside;
   inside.findings_sink = "100.7707";
-  auto c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "inside", inside)), 0.1);
+  auto c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "inside", inside)), 0.1);
   EXPECT_EQ(c.over, 0u);
   EXPECT_NEAR(c.largest_ps, 0.0999, 1e-9);
   Study past;
   past.findings_sink = "100.7709";
-  c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "past", past)), 0.1);
+  c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "past", past)), 0.1);
   EXPECT_EQ(c.over, 2u);  // P1 and P2 rows
   EXPECT_NEAR(c.largest_ps, 0.1001, 1e-9);
   Study faster;
   faster.delay_1 = "9.689272e-11";
-  c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "faster", faster)), 0.1);
+  c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "faster", faster)), 0.1);
   EXPECT_EQ(c.over, 1u);
   EXPECT_EQ(c.where, "run " + kRun + " delay_1");
   EXPECT_NEAR(c.candidate_ps, 96.89272, 1e-9);
@@ -100,18 +100,18 @@ TEST(ArrivalCompare, HoldsEachArrivalJustInsideAndPastTheLimit) {
 
 TEST(ArrivalCompare, NamesTheLargestChangeInEitherOrder) {
   test::ScratchDir dir("compare");
-  const auto a = audit::read_arrivals(write_study(dir.path, "a", {}));
+  const auto a = study::read_arrivals(write_study(dir.path, "a", {}));
   Study driver_first;  // the driver row sorts ahead of the run's sink
   driver_first.findings_driver = "97.19273";
   driver_first.delay_1_s1 = "1.007208e-10";
-  auto c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "d", driver_first)), 0.1);
+  auto c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "d", driver_first)), 0.1);
   EXPECT_NEAR(c.largest_ps, 0.2, 1e-9);
   EXPECT_NE(c.where.find("simulated_driver_ps"), std::string::npos) << c.where;
   EXPECT_EQ(c.over, 2u);
   Study sink_first;
   sink_first.findings_driver = "97.04273";
   sink_first.delay_1_s1 = "1.008708e-10";
-  c = audit::compare_arrivals(a, audit::read_arrivals(write_study(dir.path, "s", sink_first)), 0.1);
+  c = study::compare_arrivals(a, study::read_arrivals(write_study(dir.path, "s", sink_first)), 0.1);
   EXPECT_NEAR(c.largest_ps, 0.2, 1e-9);
   EXPECT_EQ(c.where, "run " + kRun + " delay_1_s1");
   EXPECT_EQ(c.over, 1u);
@@ -119,51 +119,51 @@ TEST(ArrivalCompare, NamesTheLargestChangeInEitherOrder) {
 
 TEST(ArrivalCompare, RefusesAMissingOrAnExtraRow) {
   test::ScratchDir dir("compare");
-  const auto a = audit::read_arrivals(write_study(dir.path, "a", {}));
+  const auto a = study::read_arrivals(write_study(dir.path, "a", {}));
   Study one_row;
   one_row.second_row = false;
-  const auto fewer = audit::read_arrivals(write_study(dir.path, "fewer", one_row));
-  EXPECT_THROW(audit::compare_arrivals(a, fewer, 0.1), InputError);
-  EXPECT_THROW(audit::compare_arrivals(fewer, a, 0.1), InputError);
+  const auto fewer = study::read_arrivals(write_study(dir.path, "fewer", one_row));
+  EXPECT_THROW(study::compare_arrivals(a, fewer, 0.1), InputError);
+  EXPECT_THROW(study::compare_arrivals(fewer, a, 0.1), InputError);
 
   // A run's figure missing, and a run the reference does not have
   auto without = a;
   without.erase("run " + kRun + " delay_2_s1");
-  EXPECT_THROW(audit::compare_arrivals(a, without, 0.1), InputError);
+  EXPECT_THROW(study::compare_arrivals(a, without, 0.1), InputError);
   const std::string extra = write_study(dir.path, "extra", {});
   fs::create_directories(extra + "/DFFHQNx2_ASAP7_75t_R/chain_40/p3");
   fs::copy(extra + "/" + kRun, extra + "/DFFHQNx2_ASAP7_75t_R/chain_40/p3/CLK-QN_D_s80");
-  EXPECT_THROW(audit::compare_arrivals(a, audit::read_arrivals(extra), 0.1), InputError);
+  EXPECT_THROW(study::compare_arrivals(a, study::read_arrivals(extra), 0.1), InputError);
 }
 
 TEST(ArrivalCompare, RefusesAGarbledNumberOrAnUnfinishedRun) {
   test::ScratchDir dir("compare");
   Study garbled;
   garbled.findings_sink = "100.67o8";
-  EXPECT_THROW(audit::read_arrivals(write_study(dir.path, "g1", garbled)), InputError);
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "g1", garbled)), InputError);
   garbled = {};
   garbled.delay_1_s1 = "1.0e-10x";
-  EXPECT_THROW(audit::read_arrivals(write_study(dir.path, "g2", garbled)), InputError);
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "g2", garbled)), InputError);
   garbled = {};
   garbled.delay_1 = "";
-  EXPECT_THROW(audit::read_arrivals(write_study(dir.path, "g3", garbled)), InputError);
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "g3", garbled)), InputError);
   garbled = {};
   garbled.findings_driver = "-96.99273";
-  EXPECT_THROW(audit::read_arrivals(write_study(dir.path, "g4", garbled)), InputError);
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "g4", garbled)), InputError);
 
   // A folder left by a failed run, one without figures, no findings
   std::string f = write_study(dir.path, "tmp", {});
   fs::create_directories(f + "/" + kRun + ".tmp.4242");
-  EXPECT_THROW(audit::read_arrivals(f), InputError);
+  EXPECT_THROW(study::read_arrivals(f), InputError);
   f = write_study(dir.path, "bare", {});
   fs::remove(f + "/" + kRun + "/figures.csv");
-  EXPECT_THROW(audit::read_arrivals(f), InputError);
+  EXPECT_THROW(study::read_arrivals(f), InputError);
   f = write_study(dir.path, "nofindings", {});
   fs::remove(f + "/findings.csv");
-  EXPECT_THROW(audit::read_arrivals(f), InputError);
+  EXPECT_THROW(study::read_arrivals(f), InputError);
   f = write_study(dir.path, "noruns", {});
   fs::remove_all(f + "/DFFHQNx2_ASAP7_75t_R");
-  EXPECT_THROW(audit::read_arrivals(f), InputError);
+  EXPECT_THROW(study::read_arrivals(f), InputError);
 }
 
 TEST(ArrivalCompare, CommandExitsByTheLimit) {

@@ -1,7 +1,7 @@
 // Read benchmark: its trees, files and figures
 #include <gtest/gtest.h>
 
-#include "audit/sta_log.hpp"
+#include "logs/sta_log.hpp"
 #include "rc/bench.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
@@ -59,7 +59,7 @@ const char* kStaLog =
 
 long sta_refused_at(const std::string& text) {
   try {
-    audit::read_spef_seconds(text, "sta.log");
+    logs::read_spef_seconds(text, "sta.log");
   } catch (const InputError& e) {
     return e.line();
   }
@@ -75,7 +75,7 @@ std::string swapped(std::string text, const std::string& from, const std::string
 }  // namespace
 
 TEST(Bench, ReadsOpenStasTime) {
-  EXPECT_DOUBLE_EQ(audit::read_spef_seconds(kStaLog, "sta.log"), 4.25);
+  EXPECT_DOUBLE_EQ(logs::read_spef_seconds(kStaLog, "sta.log"), 4.25);
 }
 
 TEST(Bench, RefusesAnOpenStaLogThatIsShortWarnedOrGarbled) {

@@ -12,7 +12,7 @@
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
 #include "char/kit.hpp"
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "spice/deck.hpp"
 #include "spice/run.hpp"
 #include "test_util.hpp"
@@ -47,9 +47,9 @@ class CharSim : public ::testing::Test {
     return path;
   }
 
-  chr::RunSpec spec_of(const chr::ArcPlan& plan) {
+  spice::RunSpec spec_of(const chr::ArcPlan& plan) {
     const auto& cell = cat_.cell(plan.cell);
-    chr::RunSpec spec;
+    spice::RunSpec spec;
     spec.id = plan.cell + "_" + plan.arc + "_" + plan.side_state + "_" + std::to_string(static_cast<int>(plan.slew_ps)) + "_" +
               std::to_string(static_cast<int>(plan.load_ff));
     spec.deck = chr::arc_deck(spice::read_template(test::source_dir() + "/decks/arc_delay.sp"), plan, cell, th_, models_,
@@ -65,7 +65,7 @@ class CharSim : public ::testing::Test {
     return chr::plan_arc(c, c.arcs.at(arc), c.arcs.at(arc).side_states.at(side), th_, slew, load);
   }
 
-  chr::RunSpec arc_spec(double slew, double load, chr::ArcPlan& p) {
+  spice::RunSpec arc_spec(double slew, double load, chr::ArcPlan& p) {
     p = plan("DFFHQNx2_ASAP7_75t_R", 0, 0, slew, load);
     return spec_of(p);
   }
@@ -99,14 +99,14 @@ class CharSim : public ::testing::Test {
 // A plain 1 fF capacitor in the cell's place: charge over swing must give 1 fF on both edges.
 TEST_F(CharSim, PinCapacitanceOfAOneFemtofaradFixture) {
   const auto plan = chr::plan_pin_cap(dff(), "D", th_, 20);
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "fixture";
   spec.deck = chr::pin_cap_deck(spice::read_template(test::source_dir() + "/decks/pin_cap.sp"), plan, th_, models_,
                                 netlist("DFFHQNx2_ASAP7_75t_R"), "Cfixture D 0 1f", 2);
   spec.spiceinit = init_;
   spec.figures = {"charge_rise", "charge_fall"};
   spec.tstop_ps = plan.tstop_ps;
-  const auto f = chr::run_all(dir_ + "/runs", {spec}, {}, "fixture").at("fixture");
+  const auto f = spice::run_all(dir_ + "/runs", {spec}, {}, "fixture").at("fixture");
   const auto c = chr::pin_cap_of("D", f.at("charge_rise"), f.at("charge_fall"), 0.7);
   EXPECT_NEAR(c.rise_ff, 1.0, 1e-3);
   EXPECT_NEAR(c.fall_ff, 1.0, 1e-3);
@@ -117,7 +117,7 @@ TEST_F(CharSim, PinCapacitanceOfAOneFemtofaradFixture) {
 TEST_F(CharSim, DelayAtOnePointAgainstASecondDeck) {
   chr::ArcPlan plan;
   const auto spec = arc_spec(80, 11.52, plan);
-  const auto r = chr::arc_result(chr::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), plan, th_);
+  const auto r = chr::arc_result(spice::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), plan, th_);
 
   const auto s = second_deck("dffhqnx2_second", "DFFHQNx2_ASAP7_75t_R");
   ASSERT_EQ(s.size(), 4u) << "a .meas of the second deck failed";
@@ -137,7 +137,7 @@ TEST_F(CharSim, LatchDataDelayAtOnePointAgainstASecondDeck) {
   const auto p = plan("DHLx2_ASAP7_75t_R", 1, 0, 80, 11.52);
   ASSERT_EQ(p.arc, "D-Q");
   const auto spec = spec_of(p);
-  const auto r = chr::arc_result(chr::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), p, th_);
+  const auto r = chr::arc_result(spice::run_all(dir_ + "/runs", {spec}, {}, "arc").at(spec.id), p, th_);
   const auto s = second_deck("dhlx2_d_q_second", "DHLx2_ASAP7_75t_R");
   ASSERT_EQ(s.size(), 4u) << "a .meas of the second deck failed";
   std::cout << "arc deck: rise " << r.delay_ps[0] << " ps, fall " << r.delay_ps[1] << " ps; second deck: rise "
@@ -155,7 +155,7 @@ TEST_F(CharSim, ALatchThatNeverOpensFails) {
   p.inputs.at("CLK").points = {{0, 0}};
   const auto spec = spec_of(p);
   try {
-    const auto f = chr::run_all(dir_ + "/runs", {spec}, {}, "closed").at(spec.id);
+    const auto f = spice::run_all(dir_ + "/runs", {spec}, {}, "closed").at(spec.id);
     chr::arc_result(f, p, th_);
     FAIL() << "a closed latch gave a delay";
   } catch (const RunError& e) {
@@ -171,7 +171,7 @@ TEST_F(CharSim, LatchAndClockGateCornerDecksStayUnderTheTimePointCount) {
   const std::vector<std::string> cells = {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx3_ASAP7_75t_R"};
   const auto header = chr::read_shipped_header(
       chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"), cells);
-  std::vector<chr::RunSpec> specs;
+  std::vector<spice::RunSpec> specs;
   for (const auto& name : cells) {
     const auto& cell = cat_.cell(name);
     for (size_t arc = 0; arc < cell.arcs.size(); ++arc) {
@@ -183,10 +183,10 @@ TEST_F(CharSim, LatchAndClockGateCornerDecksStayUnderTheTimePointCount) {
     }
   }
   ASSERT_EQ(specs.size(), 14u);
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.max_points = kPoints;
   limits.workers = 2;
-  const auto f = chr::run_all(dir_ + "/runs", specs, limits, "corners");
+  const auto f = spice::run_all(dir_ + "/runs", specs, limits, "corners");
   for (const auto& spec : specs) {
     std::cout << spec.id << ": " << f.at(spec.id).at("points") << " time points\n";
     EXPECT_LE(f.at(spec.id).at("points"), kPoints);
@@ -207,7 +207,7 @@ TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
       chr::expand_env("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "test"), {});
   const auto th = chr::thresholds_of(header);
   const std::string deck = spice::read_template(test::source_dir() + "/decks/arc_delay.sp");
-  std::vector<chr::RunSpec> specs;
+  std::vector<spice::RunSpec> specs;
   for (const auto& cell : cat.cells) {
     if (!cell.characterised || cell.group != "ff") continue;
     const std::string netlist = dir + "/" + cell.name + ".sp";
@@ -218,7 +218,7 @@ TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
     for (const auto& side : cell.arcs[0].side_states)
       for (const auto& [slew, load] : std::vector<std::pair<double, double>>{{5, max_cap / 64}, {320, max_cap}}) {
         const auto plan = chr::plan_arc(cell, cell.arcs[0], side, th, slew, load);
-        chr::RunSpec spec;
+        spice::RunSpec spec;
         spec.id = cell.name + "_" + side.name + "_" + std::to_string(static_cast<int>(slew));
         spec.deck = chr::arc_deck(deck, plan, cell, th, models, netlist, 2);
         spec.spiceinit = init;
@@ -228,9 +228,9 @@ TEST(CharSimCells, FlipFlopCornerDecksStayUnderTheTimePointCount) {
       }
   }
   ASSERT_GE(specs.size(), 4u);
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.max_points = kPoints;
-  const auto f = chr::run_all(dir + "/runs", specs, limits, "corners");
+  const auto f = spice::run_all(dir + "/runs", specs, limits, "corners");
   for (const auto& spec : specs) {
     std::cout << spec.id << ": " << f.at(spec.id).at("points") << " time points\n";
     EXPECT_LE(f.at(spec.id).at("points"), kPoints);

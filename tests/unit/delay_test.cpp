@@ -7,7 +7,7 @@
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -361,78 +361,78 @@ TEST(ArcResult, EventChecksJustPastTheirLimits) {
 }
 
 TEST(Figures, ParsesWhatNgspicePrinted) {
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "t";
   spec.figures = {"delay_1", "before_1"};
   spec.tstop_ps = 1000;
   const std::string good =
       "Reference value :  1e-10\rReference value :  2e-10\nPOINTS 869 1.0E-09\n"
       "delay_1             =  1.055547e-10 targ=  5.1e-10 trig=  4.5e-10\nbefore_1 = 1.2e-05\n";
-  const auto f = chr::parse_figures(good, spec, 20000);
+  const auto f = spice::parse_figures(good, spec, 20000);
   EXPECT_DOUBLE_EQ(f.at("delay_1"), 1.055547e-10);
   EXPECT_DOUBLE_EQ(f.at("points"), 869);
 }
 
 TEST(Figures, RefusesAFailedMeasureAndGarbledOutput) {
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "t";
   spec.figures = {"delay_1", "before_1"};
   spec.tstop_ps = 1000;
   const std::string head = "POINTS 869 1.0E-09\n";
   const std::string failed = head + "Error: measure  delay_1  trig(TARG) : out of interval\nbefore_1 = 1.2e-05\n";
   try {
-    chr::parse_figures(failed, spec, 20000);
+    spice::parse_figures(failed, spec, 20000);
     FAIL();
   } catch (const RunError& e) {
     EXPECT_NE(std::string(e.what()).find("out of interval"), std::string::npos);
   }
-  EXPECT_THROW(chr::parse_figures(head + "delay_1 = 1.0e-1x\nbefore_1 = 1e-5\n", spec, 20000), RunError);
-  EXPECT_THROW(chr::parse_figures(head + "delay_1 = 1e-10\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
-  EXPECT_THROW(chr::parse_figures("delay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);  // no POINTS
-  EXPECT_THROW(chr::parse_figures("POINTS 869 0.9E-09\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
-  EXPECT_THROW(chr::parse_figures(head + "doAnalyses: TRAN:  Timestep too small\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000),
+  EXPECT_THROW(spice::parse_figures(head + "delay_1 = 1.0e-1x\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(spice::parse_figures(head + "delay_1 = 1e-10\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(spice::parse_figures("delay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);  // no POINTS
+  EXPECT_THROW(spice::parse_figures("POINTS 869 0.9E-09\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000), RunError);
+  EXPECT_THROW(spice::parse_figures(head + "doAnalyses: TRAN:  Timestep too small\ndelay_1 = 1e-10\nbefore_1 = 1e-5\n", spec, 20000),
                RunError);
 }
 
 // An error line of ngspice's fails the run even where every figure parsed after it.
 TEST(Figures, AnErrorLineFailsARunWhoseFiguresParse) {
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "t";
   spec.figures = {"delay_1"};
   spec.tstop_ps = 1000;
   const std::string figures = "POINTS 869 1.0E-09\ndelay_1 = 1e-10\n";
-  EXPECT_NO_THROW(chr::parse_figures(figures, spec, 20000));
+  EXPECT_NO_THROW(spice::parse_figures(figures, spec, 20000));
   for (const std::string error : {"Error: unknown parameter (nfinn)\n", "Error on line 12 :\n", "  CKTsetup Error: no model\n"}) {
     try {
-      chr::parse_figures(error + figures, spec, 20000);
+      spice::parse_figures(error + figures, spec, 20000);
       ADD_FAILURE() << "read despite " << error;
     } catch (const RunError& e) {
       EXPECT_NE(std::string(e.what()).find("ngspice printed an error"), std::string::npos) << e.what();
       EXPECT_NE(std::string(e.what()).find(error.substr(0, error.size() - 1)), std::string::npos) << e.what();
     }
-    EXPECT_THROW(chr::parse_figures(figures + error, spec, 20000), RunError);
+    EXPECT_THROW(spice::parse_figures(figures + error, spec, 20000), RunError);
   }
-  EXPECT_NO_THROW(chr::parse_figures("Warning: Model issue on line 99 :\n" + figures, spec, 20000));
+  EXPECT_NO_THROW(spice::parse_figures("Warning: Model issue on line 99 :\n" + figures, spec, 20000));
 }
 
 // ngspice's echo gives six significant digits: a microsecond run that reached tstop can read 0.3 ps short of it,
 // while one 6.3 ps short stopped early.
 TEST(Figures, EndTimeReadToSixDigits) {
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "t";
   spec.figures = {"x"};
   spec.tstop_ps = 571351.313968;
-  EXPECT_NO_THROW(chr::parse_figures("POINTS 9000 5.71351E-07\nx = 1\n", spec, 20000));
-  EXPECT_THROW(chr::parse_figures("POINTS 9000 5.71345E-07\nx = 1\n", spec, 20000), RunError);
+  EXPECT_NO_THROW(spice::parse_figures("POINTS 9000 5.71351E-07\nx = 1\n", spec, 20000));
+  EXPECT_THROW(spice::parse_figures("POINTS 9000 5.71345E-07\nx = 1\n", spec, 20000), RunError);
 }
 
 TEST(Figures, TimePointsJustPastTheLimit) {
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "t";
   spec.figures = {"x"};
   spec.tstop_ps = 1000;
-  EXPECT_NO_THROW(chr::parse_figures("POINTS 20000 1.0E-09\nx = 1\n", spec, 20000));
-  EXPECT_THROW(chr::parse_figures("POINTS 20001 1.0E-09\nx = 1\n", spec, 20000), RunError);
+  EXPECT_NO_THROW(spice::parse_figures("POINTS 20000 1.0E-09\nx = 1\n", spec, 20000));
+  EXPECT_THROW(spice::parse_figures("POINTS 20001 1.0E-09\nx = 1\n", spec, 20000), RunError);
 }
 
 TEST(Measurements, RefuseAGarbledFile) {

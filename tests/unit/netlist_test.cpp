@@ -1,7 +1,7 @@
 // Mapped netlist: Yosys's structural Verilog, generic cells, the design's nets, and every refusal with its line
 #include <gtest/gtest.h>
 
-#include "audit/netlist.hpp"
+#include "paths/netlist.hpp"
 #include "char/catalogue.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
@@ -45,7 +45,7 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 // The line of the refusal, or -1 if the text was read.
 long refused_at(const std::string& text) {
   try {
-    audit::read_netlist(text, "case.v");
+    paths::read_netlist(text, "case.v");
   } catch (const InputError& e) {
     EXPECT_EQ(e.file(), "case.v");
     return e.line();
@@ -58,7 +58,7 @@ chr::Catalogue catalogue() { return chr::read_catalogue(test::source_dir() + "/c
 }  // namespace
 
 TEST(Netlist, ReadsYosysOutput) {
-  const auto n = audit::read_netlist(kSmall, "small.v");
+  const auto n = paths::read_netlist(kSmall, "small.v");
   EXPECT_EQ(n.module, "small");
   ASSERT_EQ(n.ports.size(), 3u);
   EXPECT_TRUE(n.port("clk")->input);
@@ -75,7 +75,7 @@ TEST(Netlist, ReadsYosysOutput) {
 
   // Every form of constant Yosys writes: 1'h0, 1'h1, 1'b0, 1'b1
   for (const auto& [text, high] : std::vector<std::pair<std::string, bool>>{{"1'h0", false}, {"1'h1", true}, {"1'b0", false}, {"1'b1", true}}) {
-    const auto m = audit::read_netlist(replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
+    const auto m = paths::read_netlist(replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
     EXPECT_TRUE(m.instances[1].pins[4].constant) << text;
     EXPECT_EQ(m.instances[1].pins[4].high, high) << text;
   }
@@ -83,9 +83,9 @@ TEST(Netlist, ReadsYosysOutput) {
 
 TEST(Netlist, ReadsTheCommittedMapping) {
   const std::string path = test::source_dir() + "/tests/cases/paths/paths_block_mapped.v";
-  const auto n = audit::read_netlist(read_text_file(path), path);
+  const auto n = paths::read_netlist(read_text_file(path), path);
   EXPECT_EQ(n.instances.size(), 7u);
-  const auto nets = audit::design_nets(n, catalogue());
+  const auto nets = paths::design_nets(n, catalogue());
   ASSERT_EQ(nets.size(), 11u);
   // The toggle flip-flop's QN feeds its own D and the negative-edge flip-flop.
   EXPECT_EQ(nets[0].name, "_0_");
@@ -99,14 +99,14 @@ TEST(Netlist, ReadsTheCommittedMapping) {
 
 TEST(Netlist, FindsAGenericCellLeftByTheMapping) {
   const std::string text = replaced(kSmall, "endmodule", "  \\$_NOT_ _5_ (\n    .A(n1),\n    .Y(q)\n  );\nendmodule");
-  const auto n = audit::read_netlist(text, "generic.v");
+  const auto n = paths::read_netlist(text, "generic.v");
   const std::set<std::string> library = {"DFFLQx4_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"};
-  const auto generic = audit::generic_cells(n, library);
+  const auto generic = paths::generic_cells(n, library);
   ASSERT_EQ(generic.size(), 1u);
   EXPECT_EQ(generic[0], "$_NOT_ _5_ (line 23)");
-  EXPECT_TRUE(audit::generic_cells(audit::read_netlist(kSmall, "small.v"), library).empty());
+  EXPECT_TRUE(paths::generic_cells(paths::read_netlist(kSmall, "small.v"), library).empty());
   // A generic cell is no catalogue cell either, so its nets are refused.
-  EXPECT_THROW(audit::design_nets(n, catalogue()), InputError);
+  EXPECT_THROW(paths::design_nets(n, catalogue()), InputError);
 }
 
 TEST(Netlist, RefusesWhatIsNotAMappedNetlist) {
@@ -123,7 +123,7 @@ TEST(Netlist, RefusesWhatIsNotAMappedNetlist) {
 
 TEST(Netlist, RefusesNetsWithoutOneDriverOrLoad) {
   const auto cat = catalogue();
-  const auto nets_of = [&](const std::string& text) { return audit::design_nets(audit::read_netlist(text, "n.v"), cat); };
+  const auto nets_of = [&](const std::string& text) { return paths::design_nets(paths::read_netlist(text, "n.v"), cat); };
   EXPECT_EQ(nets_of(kSmall).size(), 4u);
   // Two drivers on n1
   EXPECT_THROW(nets_of(replaced(kSmall, ".QN(q)", ".QN(n1)")), InputError);

@@ -6,7 +6,7 @@
 #include <functional>
 #include <regex>
 
-#include "audit/path_deck.hpp"
+#include "paths/path_deck.hpp"
 #include "rc/spef.hpp"
 #include "spice/deck.hpp"
 #include "test_util.hpp"
@@ -26,15 +26,15 @@ std::string setrc() {
 
 struct Design {
   chr::Catalogue catalogue = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
-  audit::Netlist netlist = audit::read_netlist(read_text_file(cases("paths/paths_block_mapped.v")), "paths_block_mapped.v");
+  paths::Netlist netlist = paths::read_netlist(read_text_file(cases("paths/paths_block_mapped.v")), "paths_block_mapped.v");
   std::vector<rc::Tree> wires = rc::read_spef_file(cases("designs/paths_block.spef"));
-  audit::Stimulus stimulus =
-      audit::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
-  std::vector<audit::Drive> drives = audit::read_drives(cases("designs/paths_block.drive.csv"));
+  paths::Stimulus stimulus =
+      paths::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
+  std::vector<paths::Drive> drives = paths::read_drives(cases("designs/paths_block.drive.csv"));
 };
 
-audit::DeckSetup setup(const Design& d) {
-  audit::DeckSetup s;
+paths::DeckSetup setup(const Design& d) {
+  paths::DeckSetup s;
   s.models = "models.pm";
   for (const char* cell : {"DFFHQNx2_ASAP7_75t_R", "DFFLQx4_ASAP7_75t_R", "DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx3_ASAP7_75t_R",
                            "SDFHx1_ASAP7_75t_R"})
@@ -47,15 +47,15 @@ audit::DeckSetup setup(const Design& d) {
   return s;
 }
 
-audit::PathDeck deck_of(const Design& d) {
-  return audit::path_deck(spice::read_template(test::source_dir() + "/decks/path.sp"), d.netlist, d.catalogue, d.wires, d.stimulus, setup(d));
+paths::PathDeck deck_of(const Design& d) {
+  return paths::path_deck(spice::read_template(test::source_dir() + "/decks/path.sp"), d.netlist, d.catalogue, d.wires, d.stimulus, setup(d));
 }
 
 }  // namespace
 
 TEST(PathDeck, CommittedWiresAreTheGenerators) {
   const Design d;
-  const auto trees = audit::design_wires(d.netlist, d.catalogue, 1, rc::read_layer_rc(setrc()));
+  const auto trees = paths::design_wires(d.netlist, d.catalogue, 1, rc::read_layer_rc(setrc()));
   EXPECT_EQ(read_text_file(cases("designs/paths_block.spef")), rc::write_spef(trees, "paths_block", "tla paths wires --seed 1"));
   ASSERT_EQ(trees.size(), 11u);
   EXPECT_EQ(trees[0].nodes[0].name, "_6_:QN");
@@ -63,7 +63,7 @@ TEST(PathDeck, CommittedWiresAreTheGenerators) {
 
 TEST(PathDeck, StartLevelsFollowTheState) {
   const Design d;
-  const auto levels = audit::start_levels(d.netlist, d.catalogue, d.stimulus);
+  const auto levels = paths::start_levels(d.netlist, d.catalogue, d.stimulus);
   EXPECT_TRUE(levels.at("_0_"));     // the toggle flip-flop's QN, IQ 0
   EXPECT_FALSE(levels.at("_1_"));    // the gated clock: CLK low
   EXPECT_TRUE(levels.at("q_neg"));   // the negative-edge flip-flop holds 1
@@ -133,26 +133,26 @@ TEST(PathDeck, RefusesWiresAndStatesThatDoNotFit) {
 
 TEST(PathDeck, RefusesDrivesThatDoNotFit) {
   const Design design;
-  const auto refused = [&](const std::function<void(std::vector<audit::Drive>&)>& change) {
+  const auto refused = [&](const std::function<void(std::vector<paths::Drive>&)>& change) {
     auto drives = design.drives;
     change(drives);
     try {
-      audit::check_drives(drives, design.netlist, design.catalogue);
+      paths::check_drives(drives, design.netlist, design.catalogue);
     } catch (const InputError&) {
       return true;
     }
     return false;
   };
-  EXPECT_FALSE(refused([](std::vector<audit::Drive>&) {}));
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d.pop_back(); }));                           // d undriven
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d.push_back(d.back()); }));                  // d twice
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].port = "q_scan"; }));                   // an output port
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].cell = "INVx1_ASAP7_75t_R"; }));        // no such cell
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[0].ties["ENA"] = false; }));               // disabled: no side state
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[0].ties.erase("SE"); }));                  // SE left open
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].ties["CLK"] = false; }));               // closed latch
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].from_pin = "CLK"; d[3].ties = {{"D", true}}; }));  // CLK to Q is no combinational arc
-  EXPECT_TRUE(refused([](std::vector<audit::Drive>& d) { d[3].to_pin = "D"; }));                      // D is no output
+  EXPECT_FALSE(refused([](std::vector<paths::Drive>&) {}));
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d.pop_back(); }));                           // d undriven
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d.push_back(d.back()); }));                  // d twice
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[3].port = "q_scan"; }));                   // an output port
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[3].cell = "INVx1_ASAP7_75t_R"; }));        // no such cell
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[0].ties["ENA"] = false; }));               // disabled: no side state
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[0].ties.erase("SE"); }));                  // SE left open
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[3].ties["CLK"] = false; }));               // closed latch
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[3].from_pin = "CLK"; d[3].ties = {{"D", true}}; }));  // CLK to Q is no combinational arc
+  EXPECT_TRUE(refused([](std::vector<paths::Drive>& d) { d[3].to_pin = "D"; }));                      // D is no output
 
   // A catalogue whose side state disables the clock gate: the ties match it, but GCLK does not follow CLK
   auto catalogue = design.catalogue;
@@ -162,7 +162,7 @@ TEST(PathDeck, RefusesDrivesThatDoNotFit) {
   ASSERT_EQ(drives[0].cell, "ICGx3_ASAP7_75t_R");
   drives[0].ties["ENA"] = false;
   try {
-    audit::check_drives(drives, design.netlist, catalogue);
+    paths::check_drives(drives, design.netlist, catalogue);
     ADD_FAILURE() << "a clock gate held disabled was taken as a drive";
   } catch (const InputError& e) {
     EXPECT_NE(std::string(e.what()).find("GCLK does not follow CLK with these ties"), std::string::npos) << e.what();

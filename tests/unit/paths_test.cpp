@@ -5,7 +5,7 @@
 #include <cmath>
 #include <regex>
 
-#include "audit/paths.hpp"
+#include "paths/paths.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -20,7 +20,7 @@ std::string sta_log() { return read_text_file(cases("paths/paths_s10.log")); }
 
 std::string drives_log() { return read_text_file(cases("paths/drives_s10.log")); }
 
-std::vector<audit::Drive> drives() { return audit::read_drives(cases("designs/paths_block.drive.csv")); }
+std::vector<paths::Drive> drives() { return paths::read_drives(cases("designs/paths_block.drive.csv")); }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
   const auto at = text.find(from);
@@ -30,7 +30,7 @@ std::string replaced(std::string text, const std::string& from, const std::strin
 
 long refused_at(const std::string& text) {
   try {
-    audit::read_sta_paths(text, "paths.log");
+    paths::read_sta_paths(text, "paths.log");
   } catch (const InputError& e) {
     return e.line();
   }
@@ -39,7 +39,7 @@ long refused_at(const std::string& text) {
 
 const char* kToggle = "clk_ff^ _2_/CLK^ _2_/GCLK^ _6_/CLK^ _6_/QNv _6_/Dv";
 
-audit::StaPath path_of(const std::vector<audit::StaPath>& paths, const std::string& signature) {
+paths::StaPath path_of(const std::vector<paths::StaPath>& paths, const std::string& signature) {
   for (const auto& p : paths)
     if (p.signature() == signature) return p;
   ADD_FAILURE() << "no path " << signature << " in the log";
@@ -47,14 +47,14 @@ audit::StaPath path_of(const std::vector<audit::StaPath>& paths, const std::stri
 }
 
 // The toggle path with the zero-load delay of clk_ff's driving cell from drives_s10.log.
-audit::StaPath toggle_path() {
-  std::vector<audit::StaPath> paths = {path_of(audit::read_sta_paths(sta_log(), "paths_s10.log"), kToggle)};
-  audit::add_drive_delays(paths, audit::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10));
+paths::StaPath toggle_path() {
+  std::vector<paths::StaPath> paths = {path_of(paths::read_sta_paths(sta_log(), "paths_s10.log"), kToggle)};
+  paths::add_drive_delays(paths, paths::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10));
   return paths[0];
 }
 
-audit::Stimulus stimulus() {
-  return audit::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
+paths::Stimulus stimulus() {
+  return paths::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
 }
 
 // The pins of the toggle path and their nodes in the run that waves_r2_s10.txt comes from, and the ramp that
@@ -64,17 +64,17 @@ const std::map<std::string, std::string> kNodes = {{"clk_ff", "w2_0"}, {"_2_:CLK
 const std::map<std::string, std::string> kSources = {{"clk_ff", "source_clk_ff"}};
 const std::vector<std::string> kOutputs = {"_2_:GCLK", "_6_:QN"};
 
-audit::EdgeLevels half_of_vdd() { return {0.35, 0.35, 0.35, 0.35}; }
+paths::EdgeLevels half_of_vdd() { return {0.35, 0.35, 0.35, 0.35}; }
 
-audit::Pairing toggle_pairing(const std::string& event) {
-  audit::Pairing p;
+paths::Pairing toggle_pairing(const std::string& event) {
+  paths::Pairing p;
   p.file = "pairing.csv";
   p.event_of[kToggle] = {event, 2};
   return p;
 }
 
-audit::PinArrival arrival(double error_pct, const std::string& pin = "u1/QN") {
-  audit::PinArrival a;
+paths::PinArrival arrival(double error_pct, const std::string& pin = "u1/QN") {
+  paths::PinArrival a;
   a.path = "p";
   a.pin = pin;
   a.spice_ps = 100;
@@ -86,7 +86,7 @@ audit::PinArrival arrival(double error_pct, const std::string& pin = "u1/QN") {
 }  // namespace
 
 TEST(Paths, ReadsOpenStasListing) {
-  const auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
+  const auto paths = paths::read_sta_paths(sta_log(), "paths_s10.log");
   ASSERT_EQ(paths.size(), 34u);
   const auto p = path_of(paths, kToggle);
   EXPECT_EQ(p.startpoint, "_6_");
@@ -100,7 +100,7 @@ TEST(Paths, ReadsOpenStasListing) {
 }
 
 TEST(Paths, ThePortsArrivalIsTakenFromThePathStart) {
-  const auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
+  const auto paths = paths::read_sta_paths(sta_log(), "paths_s10.log");
 
   // A clock port: the falling edge at 500 ps, then the driving cell's delay to _5_/CLK
   auto p = path_of(paths, "clk_ffv _5_/CLKv _5_/Q^ q_neg^");
@@ -143,8 +143,8 @@ TEST(Paths, RefusesALogItCannotRead) {
 }
 
 TEST(Paths, PairingCoversTheListingAndTheSpecRowsItsFullCount) {
-  const auto pairing = audit::read_pairing(cases("designs/paths_block.pairing.csv"));
-  const auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
+  const auto pairing = paths::read_pairing(cases("designs/paths_block.pairing.csv"));
+  const auto paths = paths::read_sta_paths(sta_log(), "paths_s10.log");
   std::set<std::string> listed;
   int pins = 0;
   for (const auto& p : paths) {
@@ -168,16 +168,16 @@ TEST(Paths, PairingCoversTheListingAndTheSpecRowsItsFullCount) {
 TEST(Paths, FirstCrossingInItsWindow) {
   const std::vector<double> t = {0, 1, 2, 3, 4, 5};
   const std::vector<double> v = {0, 0.2, 0.5, 0.7, 0.3, 0.1};
-  EXPECT_NEAR(*audit::first_crossing(t, v, 0.35, true, 0, 10), 1.5, 1e-12);
-  EXPECT_NEAR(*audit::first_crossing(t, v, 0.35, false, 0, 10), 3.875, 1e-12);
-  EXPECT_FALSE(audit::first_crossing(t, v, 0.35, true, 1.6, 10));
-  EXPECT_FALSE(audit::first_crossing(t, v, 0.35, false, 0, 3.8));
-  EXPECT_FALSE(audit::first_crossing(t, v, 0.8, true, 0, 10));
+  EXPECT_NEAR(*paths::first_crossing(t, v, 0.35, true, 0, 10), 1.5, 1e-12);
+  EXPECT_NEAR(*paths::first_crossing(t, v, 0.35, false, 0, 10), 3.875, 1e-12);
+  EXPECT_FALSE(paths::first_crossing(t, v, 0.35, true, 1.6, 10));
+  EXPECT_FALSE(paths::first_crossing(t, v, 0.35, false, 0, 3.8));
+  EXPECT_FALSE(paths::first_crossing(t, v, 0.8, true, 0, 10));
 }
 
 TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
-  const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
-  const auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const auto c = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   EXPECT_TRUE(c.missing.empty());
   EXPECT_TRUE(c.unpaired.empty());
   EXPECT_EQ(c.paths, 1);
@@ -202,7 +202,7 @@ TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
   EXPECT_EQ(c.arrivals[4].pin, "_6_/D");
 
   // A port whose source the deck does not name is refused
-  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, {}, kOutputs, half_of_vdd()), InputError);
+  EXPECT_THROW(paths::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, {}, kOutputs, half_of_vdd()), InputError);
 }
 
 TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
@@ -214,8 +214,8 @@ TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
     if (!header) line = line.substr(0, line.rfind(' ') + 1) + "7.0e-01";
     out += line + "\n";
   }
-  const auto held = audit::read_waves(out, "held.txt");
-  auto c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), held, kNodes, kSources, kOutputs, half_of_vdd());
+  const auto held = paths::read_waves(out, "held.txt");
+  auto c = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), held, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.missing.size(), 1u);
   EXPECT_NE(c.missing[0].find("no falling edge at _6_/D"), std::string::npos) << c.missing[0];
 
@@ -226,60 +226,60 @@ TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
     if (!header) line = line.substr(0, line.find(' ') + 1) + "0.0" + line.substr(line.find(' ', line.find(' ') + 1));
     out += line + "\n";
   }
-  c = audit::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), audit::read_waves(out, "low.txt"), kNodes, kSources, kOutputs,
+  c = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), paths::read_waves(out, "low.txt"), kNodes, kSources, kOutputs,
                            half_of_vdd());
   ASSERT_EQ(c.missing.size(), 1u);
   EXPECT_NE(c.missing[0].find("no edge at the source of its port clk_ff"), std::string::npos) << c.missing[0];
   EXPECT_TRUE(c.arrivals.empty());
 
   // Paired with the wrong event, no pin of the path moves in its window: R3's window is not in the rows at all.
-  const auto waves = audit::read_waves(text, "waves_r2_s10.txt");
-  c = audit::compare_paths({toggle_path()}, toggle_pairing("R3"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+  const auto waves = paths::read_waves(text, "waves_r2_s10.txt");
+  c = paths::compare_paths({toggle_path()}, toggle_pairing("R3"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.missing.size(), 1u);
   EXPECT_NE(c.missing[0].find("no edge at the source of its port clk_ff"), std::string::npos) << c.missing[0];
 
   // An event that moves another port, or the same port the other way, is refused
-  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("d_rise"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
+  EXPECT_THROW(paths::compare_paths({toggle_path()}, toggle_pairing("d_rise"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
                InputError);
-  EXPECT_THROW(audit::compare_paths({toggle_path()}, toggle_pairing("F2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
+  EXPECT_THROW(paths::compare_paths({toggle_path()}, toggle_pairing("F2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd()),
                InputError);
 }
 
 TEST(Paths, UnpairedPathsAndRowsOpenStaDidNotList) {
-  const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
   auto pairing = toggle_pairing("R2");
   pairing.event_of["clk_ff^ _5_/CLK^"] = {"R2", 3};
-  auto c = audit::compare_paths({toggle_path()}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+  auto c = paths::compare_paths({toggle_path()}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.unpaired.size(), 1u);
   EXPECT_NE(c.unpaired[0].find("OpenSTA did not list path clk_ff^ _5_/CLK^"), std::string::npos);
 
-  audit::Pairing none;
+  paths::Pairing none;
   none.file = "pairing.csv";
-  c = audit::compare_paths({toggle_path()}, none, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+  c = paths::compare_paths({toggle_path()}, none, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   ASSERT_EQ(c.unpaired.size(), 1u);
   EXPECT_EQ(c.paths, 0);
   EXPECT_TRUE(c.arrivals.empty());
 }
 
 TEST(Paths, TheTenPercentLimitJustInsideAndJustPast) {
-  EXPECT_TRUE(audit::judge({arrival(9.999)}, 1, 10).misses.empty());
-  EXPECT_TRUE(audit::judge({arrival(-9.999)}, 1, 10).misses.empty());
-  EXPECT_EQ(audit::judge({arrival(10.001)}, 1, 10).misses.size(), 1u);
-  EXPECT_EQ(audit::judge({arrival(-10.001)}, 1, 10).misses.size(), 1u);
-  EXPECT_TRUE(audit::judge({arrival(10)}, 1, 10).misses.empty());
+  EXPECT_TRUE(paths::judge({arrival(9.999)}, 1, 10).misses.empty());
+  EXPECT_TRUE(paths::judge({arrival(-9.999)}, 1, 10).misses.empty());
+  EXPECT_EQ(paths::judge({arrival(10.001)}, 1, 10).misses.size(), 1u);
+  EXPECT_EQ(paths::judge({arrival(-10.001)}, 1, 10).misses.size(), 1u);
+  EXPECT_TRUE(paths::judge({arrival(10)}, 1, 10).misses.empty());
 
   // An arrival that ngspice does not measure above zero is a miss, not a pass
   auto zero = arrival(0);
   zero.spice_ps = 0;
   zero.error_pct = std::nan("");
-  EXPECT_EQ(audit::judge({zero}, 1, 10).misses.size(), 1u);
+  EXPECT_EQ(paths::judge({zero}, 1, 10).misses.size(), 1u);
   // Just above zero is measured: a 0.5 ps arrival 4% late passes
   auto small = arrival(4);
   small.spice_ps = 0.5;
   small.sta_ps = 0.52;
-  EXPECT_TRUE(audit::judge({small}, 1, 10).misses.empty());
+  EXPECT_TRUE(paths::judge({small}, 1, 10).misses.empty());
   small.spice_ps = -0.5;
-  EXPECT_EQ(audit::judge({small}, 1, 10).misses.size(), 1u);
+  EXPECT_EQ(paths::judge({small}, 1, 10).misses.size(), 1u);
 }
 
 // A garbled time or value of the waveform file is named with its line.
@@ -287,7 +287,7 @@ TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
   const std::string text = read_text_file(cases("paths/waves_r2_s10.txt"));
   const auto message = [&](const std::string& from, const std::string& to) {
     try {
-      audit::read_waves(replaced(text, from, to), "waves.txt");
+      paths::read_waves(replaced(text, from, to), "waves.txt");
     } catch (const InputError& e) {
       EXPECT_EQ(e.line(), 2) << e.what();
       return std::string(e.what());
@@ -301,20 +301,20 @@ TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
 
 TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {
   // One pin, _2_/CLK, after the ramp of clk_ff's driving cell; OpenSTA's arrival set through the zero-load delay
-  const auto waves = audit::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
-  audit::StaPath p;
+  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  paths::StaPath p;
   p.startpoint = "clk_ff";
   p.endpoint = "_2_/CLK";
   p.pins = {{"clk_ff", true, 13.7728}, {"_2_/CLK", true, 13.7728}};
-  audit::Pairing pairing;
+  paths::Pairing pairing;
   pairing.file = "pairing.csv";
   pairing.event_of["clk_ff^ _2_/CLK^"] = {"R2", 2};
   const auto gate_at = [&](double factor) {
-    const auto first = audit::compare_paths({p}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+    const auto first = paths::compare_paths({p}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
     auto q = p;
     q.drive_ps = first.arrivals.at(0).spice_ps * factor - 13.7728;
-    const auto c = audit::compare_paths({q}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
-    return audit::judge(c.arrivals, c.paths, 10);
+    const auto c = paths::compare_paths({q}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
+    return paths::judge(c.arrivals, c.paths, 10);
   };
   EXPECT_TRUE(gate_at(1.09999).misses.empty());
   EXPECT_TRUE(gate_at(0.90001).misses.empty());
@@ -325,18 +325,18 @@ TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {
 }
 
 TEST(Paths, TheWorstPinIsPickedInEitherOrder) {
-  for (const auto& pair : {std::vector<audit::PinArrival>{arrival(12, "a"), arrival(-8, "b")},
-                           std::vector<audit::PinArrival>{arrival(-8, "b"), arrival(12, "a")}}) {
-    const auto g = audit::judge(pair, 2, 10);
+  for (const auto& pair : {std::vector<paths::PinArrival>{arrival(12, "a"), arrival(-8, "b")},
+                           std::vector<paths::PinArrival>{arrival(-8, "b"), arrival(12, "a")}}) {
+    const auto g = paths::judge(pair, 2, 10);
     EXPECT_DOUBLE_EQ(g.worst_pct, 12);
     EXPECT_EQ(g.worst->pin, "a");
     EXPECT_EQ(g.misses.size(), 1u);
     EXPECT_EQ(g.pins, 2);
     EXPECT_EQ(g.paths, 2);
   }
-  for (const auto& pair : {std::vector<audit::PinArrival>{arrival(-12, "a"), arrival(8, "b")},
-                           std::vector<audit::PinArrival>{arrival(8, "b"), arrival(-12, "a")}}) {
-    const auto g = audit::judge(pair, 2, 10);
+  for (const auto& pair : {std::vector<paths::PinArrival>{arrival(-12, "a"), arrival(8, "b")},
+                           std::vector<paths::PinArrival>{arrival(8, "b"), arrival(-12, "a")}}) {
+    const auto g = paths::judge(pair, 2, 10);
     EXPECT_DOUBLE_EQ(g.worst_pct, -12);
     EXPECT_EQ(g.worst->pin, "a");
   }
@@ -358,7 +358,7 @@ TEST(Paths, RefusesAGarbledStimulus) {
   const std::string state = test::write_temp(dir, "s.csv", "kind,name,level\nport,clk,0\nport,d,1\ninstance,u1,0\n");
   const auto refused = [&](const std::string& events, const std::string& state_path) {
     try {
-      audit::read_stimulus(test::write_temp(dir, "e.csv", "event,time_ps,edge,ports\n" + events), state_path, 100);
+      paths::read_stimulus(test::write_temp(dir, "e.csv", "event,time_ps,edge,ports\n" + events), state_path, 100);
     } catch (const InputError&) {
       return true;
     }
@@ -389,7 +389,7 @@ TEST(Paths, ReadsTheTestbenchDrives) {
   const std::string dir = test::temp_dir("drives");
   const auto refused = [&](const std::string& rows) {
     try {
-      audit::read_drives(test::write_temp(dir, "d.csv", "port,cell,from_pin,to_pin,ties\n" + rows));
+      paths::read_drives(test::write_temp(dir, "d.csv", "port,cell,from_pin,to_pin,ties\n" + rows));
     } catch (const InputError&) {
       return true;
     }
@@ -405,7 +405,7 @@ TEST(Paths, ReadsTheTestbenchDrives) {
 }
 
 TEST(Paths, TheDrivingCellsUnloadedForOpenSta) {
-  EXPECT_EQ(audit::drives_verilog(drives()),
+  EXPECT_EQ(paths::drives_verilog(drives()),
             "// drives.v: written by tla paths run, one unloaded instance of each driving cell\n"
             "module tla_drives (clk_ff, clk_lat, ena, d);\n"
             "  input clk_ff;\n  input clk_lat;\n  input ena;\n  input d;\n"
@@ -417,7 +417,7 @@ TEST(Paths, TheDrivingCellsUnloadedForOpenSta) {
 }
 
 TEST(Paths, ReadsTheDrivingCellsZeroLoadDelays) {
-  const auto z = audit::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10);
+  const auto z = paths::read_drive_delays(drives_log(), "drives_s10.log", drives(), 10);
   ASSERT_EQ(z.size(), 4u);
   EXPECT_DOUBLE_EQ(z.at("clk_ff").rise_ps, 14.7281);
   EXPECT_DOUBLE_EQ(z.at("clk_ff").fall_ps, 14.9078);
@@ -425,20 +425,20 @@ TEST(Paths, ReadsTheDrivingCellsZeroLoadDelays) {
   EXPECT_DOUBLE_EQ(z.at("d").fall_ps, 27.4873);
 
   // Each path takes its port's edge: d falling, clk_ff rising
-  auto paths = audit::read_sta_paths(sta_log(), "paths_s10.log");
-  audit::add_drive_delays(paths, z);
+  auto paths = paths::read_sta_paths(sta_log(), "paths_s10.log");
+  paths::add_drive_delays(paths, z);
   EXPECT_DOUBLE_EQ(path_of(paths, "dv _7_/Dv").drive_ps, 27.4873);
   EXPECT_DOUBLE_EQ(path_of(paths, "d^ _7_/D^").drive_ps, 22.6373);
   EXPECT_DOUBLE_EQ(path_of(paths, kToggle).drive_ps, 14.7281);
   EXPECT_DOUBLE_EQ(path_of(paths, "clk_latv _7_/CLKv").drive_ps, 14.9078);
-  EXPECT_THROW(audit::add_drive_delays(paths, {}), InputError);
+  EXPECT_THROW(paths::add_drive_delays(paths, {}), InputError);
 }
 
 TEST(Paths, RefusesADriveLogItCannotRead) {
   const std::string log = drives_log();
   const auto refused = [&](const std::string& text, double slew = 10) {
     try {
-      audit::read_drive_delays(text, "drives.log", drives(), slew);
+      paths::read_drive_delays(text, "drives.log", drives(), slew);
     } catch (const InputError&) {
       return true;
     }
@@ -457,7 +457,7 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   // Two arc lines in a row: the first has no delay, though the second makes the log whole again
   const std::string twice = replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
   try {
-    audit::read_drive_delays(twice, "drives.log", drives(), 10);
+    paths::read_drive_delays(twice, "drives.log", drives(), 10);
     ADD_FAILURE() << "two arc lines in a row were read";
   } catch (const InputError& e) {
     EXPECT_EQ(e.line(), 1 + static_cast<long>(std::count(twice.begin(), twice.begin() + static_cast<long>(twice.find("CLK ^ -> GCLK ^")), '\n')) + 1);
@@ -473,7 +473,7 @@ TEST(Paths, EdgeLevelsFromTheThresholds) {
   th.input_fall_pct = 60;
   th.output_rise_pct = 30;
   th.output_fall_pct = 70;
-  const auto levels = audit::edge_levels(th);
+  const auto levels = paths::edge_levels(th);
   EXPECT_DOUBLE_EQ(levels.input_rise_v, 0.28);
   EXPECT_DOUBLE_EQ(levels.input_fall_v, 0.42);
   EXPECT_DOUBLE_EQ(levels.output_rise_v, 0.21);

@@ -8,10 +8,10 @@
 #include <set>
 #include <sstream>
 
-#include "audit/port.hpp"
-#include "audit/predict.hpp"
-#include "audit/sta_views.hpp"
-#include "char/runner.hpp"
+#include "study/port.hpp"
+#include "study/predict.hpp"
+#include "study/sta_views.hpp"
+#include "spice/runner.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
 #include "scratch_dir.hpp"
@@ -42,17 +42,17 @@ std::string deck_template() { return spice::read_template(test::source_dir() + "
 std::vector<double> simulate(const std::string& folder, const rc::Tree& tree, double slew, bool rise) {
   double td_max = 0;
   for (const auto& d : rc::elmore(tree)) td_max = std::max(td_max, d.td_ps);
-  const auto run = audit::port_run(deck_template(), tree, thresholds(), slew, rise, td_max);
-  chr::RunSpec spec;
+  const auto run = study::port_run(deck_template(), tree, thresholds(), slew, rise, td_max);
+  spice::RunSpec spec;
   spec.id = tree.name + (rise ? "_rise_" : "_fall_") + format_number(slew);
   spec.deck = run.deck;
   spec.spiceinit = "set num_threads=1\n";
   spec.figures = run.figures;
   spec.tstop_ps = run.tstop_ps;
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.workers = 1;
   limits.max_points = 40000;
-  return audit::port_arrivals(chr::run_all(folder, {spec}, limits, "port").at(spec.id), tree, spec.id);
+  return study::port_arrivals(spice::run_all(folder, {spec}, limits, "port").at(spec.id), tree, spec.id);
 }
 
 }  // namespace
@@ -72,8 +72,8 @@ TEST(AuditPort, ViewsHoldTheCommittedTrees) {
     if (e.path().extension() != ".spef") continue;
     const std::string name = e.path().stem().string();
     const auto tree = committed(name);
-    EXPECT_NO_THROW(audit::check_same_rc(tree, rc::read_spef(audit::port_spef(tree), name + ".spef").at(0), "in")) << name;
-    const std::string verilog = audit::port_verilog(tree);
+    EXPECT_NO_THROW(study::check_same_rc(tree, rc::read_spef(study::port_spef(tree), name + ".spef").at(0), "in")) << name;
+    const std::string verilog = study::port_verilog(tree);
     EXPECT_EQ(ports(verilog), ports(read_text_file(cases() + "/" + name + ".v"))) << name;
     EXPECT_NE(verilog.find("  input in;\n"), std::string::npos);
     ++trees;
@@ -84,31 +84,31 @@ TEST(AuditPort, ViewsHoldTheCommittedTrees) {
 TEST(AuditPort, RefusesATreeDrivenFromAnInstancePin) {
   auto tree = committed("rc1");
   tree.nodes[0].name = "u1:QN";
-  EXPECT_THROW(audit::port_spef(tree), InputError);
-  EXPECT_THROW(audit::port_verilog(tree), InputError);
+  EXPECT_THROW(study::port_spef(tree), InputError);
+  EXPECT_THROW(study::port_verilog(tree), InputError);
 }
 
 TEST(AuditPort, DeckRampsFromTheDriverNodeAndMeasuresEverySink) {
   const auto tree = committed("bal2_07");
   // 10 ps from 10 to 90 % is a full ramp of 12.5 ps; the run lasts it and two T_D,max
-  const auto run = audit::port_run(deck_template(), tree, thresholds(), 10, false, 3);
+  const auto run = study::port_run(deck_template(), tree, thresholds(), 10, false, 3);
   EXPECT_DOUBLE_EQ(run.tstop_ps, 18.5);
   EXPECT_NE(run.deck.find("Vport in 0 PWL(0 0.7 12.5p 0)"), std::string::npos) << run.deck;
   EXPECT_NE(run.deck.find("meas tran delay_s4 trig v(in) val=0.35 fall=1 targ v(s4) val=0.35 fall=1"), std::string::npos);
   EXPECT_NE(run.deck.find("tran 0.25p 18.5p 0 0.37p"), std::string::npos);
   EXPECT_EQ(run.deck.find('{'), std::string::npos);
   EXPECT_EQ(run.figures.size(), 4u);
-  EXPECT_THROW(audit::port_run(deck_template(), tree, thresholds(), 0, true, 3), InputError);
+  EXPECT_THROW(study::port_run(deck_template(), tree, thresholds(), 0, true, 3), InputError);
 }
 
 TEST(AuditPort, RefusesAMissingOrNonPositiveArrival) {
   const auto tree = committed("unbal_12_d");
   std::map<std::string, double> figures = {{"delay_s1", 2e-12}, {"delay_s2", 3e-12}};
-  EXPECT_EQ(audit::port_arrivals(figures, tree, "t"), (std::vector<double>{2, 3}));
+  EXPECT_EQ(study::port_arrivals(figures, tree, "t"), (std::vector<double>{2, 3}));
   figures["delay_s2"] = 0;
-  EXPECT_THROW(audit::port_arrivals(figures, tree, "t"), RunError);
+  EXPECT_THROW(study::port_arrivals(figures, tree, "t"), RunError);
   figures.erase("delay_s2");
-  EXPECT_THROW(audit::port_arrivals(figures, tree, "t"), RunError);
+  EXPECT_THROW(study::port_arrivals(figures, tree, "t"), RunError);
 }
 
 TEST(AuditPort, LibraryCarriesTheHeaderThresholds) {
@@ -118,7 +118,7 @@ TEST(AuditPort, LibraryCarriesTheHeaderThresholds) {
   h.simple["slew_lower_threshold_pct_rise"] = "10";
   h.simple["slew_upper_threshold_pct_rise"] = "90";
   h.capacitive_load_unit = "1,ff";
-  const std::string lib = audit::port_library(h);
+  const std::string lib = study::port_library(h);
   EXPECT_NE(lib.find("slew_lower_threshold_pct_rise : 10;"), std::string::npos) << lib;
   EXPECT_NE(lib.find("slew_upper_threshold_pct_rise : 90;"), std::string::npos);
   EXPECT_EQ(lib.find("cell ("), std::string::npos);
@@ -156,11 +156,11 @@ TEST(AuditPortSim, OpenStaGivesLn2TdAtThePort) {
   test::ScratchDir dir("port-sta");
   const auto tree = committed("chain_12");
   const double t50_est = rc::elmore(tree).at(0).t50_est_ps;
-  std::ofstream(dir.path + "/chain_12.spef") << audit::port_spef(tree);
-  std::ofstream(dir.path + "/chain_12.v") << audit::port_verilog(tree);
+  std::ofstream(dir.path + "/chain_12.spef") << study::port_spef(tree);
+  std::ofstream(dir.path + "/chain_12.v") << study::port_verilog(tree);
   std::ofstream(dir.path + "/ports.lib") << read_text_file(test::source_dir() + "/sta/ports_only.lib");
   for (double slew : {10.0, 80.0}) {
-    audit::StaSession s;
+    study::StaSession s;
     s.liberty = dir.path + "/ports.lib";
     s.verilog = dir.path + "/chain_12.v";
     s.spef = dir.path + "/chain_12.spef";
@@ -171,8 +171,8 @@ TEST(AuditPortSim, OpenStaGivesLn2TdAtThePort) {
     s.sinks = {"s1"};
     s.pin_loads_ff.push_back(tree.nodes[tree.sinks()[0]].c_pin_ff);
     const std::string log = "port_" + format_number(slew) + ".log";
-    const auto r = audit::read_sta_log(audit::run_sta_session(s, test::source_dir() + "/sta/audit_port.tcl", dir.path, log), log, {"in", "s1"});
-    EXPECT_NO_THROW(audit::check_sta_load(r, tree, log));
+    const auto r = study::read_sta_log(study::run_sta_session(s, test::source_dir() + "/sta/audit_port.tcl", dir.path, log), log, {"in", "s1"});
+    EXPECT_NO_THROW(study::check_sta_load(r, tree, log));
     for (const char* edge : {"rise", "fall"}) {
       EXPECT_EQ(r.arrivals.at("in").at(edge, '^', log), 0);
       std::cout << slew << " ps " << edge << ": OpenSTA " << r.arrivals.at("s1").at(edge, '^', log) << " ps, ln(2) * T_D " << t50_est << " ps\n";

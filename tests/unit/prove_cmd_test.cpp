@@ -10,7 +10,7 @@
 #include <sstream>
 
 #include "scratch_dir.hpp"
-#include "spice/proof.hpp"
+#include "proof/proof.hpp"
 #include "test_util.hpp"
 
 using namespace tla;
@@ -76,7 +76,7 @@ TEST(ProveCmd, ProvesStiffShieldedAndE9Trees) {
   const auto checked = b.check();
   EXPECT_EQ(checked.exit_code, 0) << checked.output;
   EXPECT_TRUE(has(checked.output, "sinks_unmeasured = 0\n")) << checked.output;
-  const auto rows = spice::read_measured_csv(b.dir.path + "/run/measured.csv");
+  const auto rows = proof::read_measured_csv(b.dir.path + "/run/measured.csv");
   ASSERT_EQ(rows.size(), 1u + 2 + 24 + 2);
   for (const auto& r : rows) {
     EXPECT_EQ(r.status, "ok") << r.net << "/" << r.sink;

@@ -12,7 +12,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -21,8 +21,8 @@ using namespace tla;
 
 namespace {
 
-chr::RunSpec rc_spec(const std::string& id, const std::string& c) {
-  chr::RunSpec spec;
+spice::RunSpec rc_spec(const std::string& id, const std::string& c) {
+  spice::RunSpec spec;
   spec.id = id;
   spec.deck = "* runner test: one RC\nV1 in 0 PWL(0 0 1p 1)\nR1 in out 1k\nC1 out 0 " + c +
               "\n.control\ntran 1p 100.37p\nlet points = length(time)\nlet t_last = time[points - 1]\n"
@@ -41,26 +41,26 @@ void run_jobs(const std::string& jobs) {
 
 TEST(Runner, PlannedRunsAreCollectedOnceTheyHaveRun) {
   const std::string dir = test::temp_dir("runner");
-  const std::vector<chr::RunSpec> specs = {rc_spec("a", "10f"), rc_spec("b", "20f")};
-  chr::RunLimits plan;
-  plan.mode = chr::RunMode::plan;
+  const std::vector<spice::RunSpec> specs = {rc_spec("a", "10f"), rc_spec("b", "20f")};
+  spice::RunLimits plan;
+  plan.mode = spice::RunMode::plan;
   plan.jobs = dir + "/jobs.txt";
-  EXPECT_TRUE(chr::run_all(dir + "/runs", specs, plan, "plan").empty());
+  EXPECT_TRUE(spice::run_all(dir + "/runs", specs, plan, "plan").empty());
   const std::string jobs = read_text_file(plan.jobs);
   EXPECT_EQ(std::count(jobs.begin(), jobs.end(), '\n'), 2);
   EXPECT_NE(jobs.find("ngspice -b -o ngspice.log deck.sp"), std::string::npos);
 
-  chr::RunLimits collect;
-  collect.mode = chr::RunMode::collect;
-  EXPECT_THROW(chr::run_all(dir + "/runs", specs, collect, "collect"), RunError);  // planned, not run
+  spice::RunLimits collect;
+  collect.mode = spice::RunMode::collect;
+  EXPECT_THROW(spice::run_all(dir + "/runs", specs, collect, "collect"), RunError);  // planned, not run
   run_jobs(plan.jobs);
-  const auto f = chr::run_all(dir + "/runs", specs, collect, "collect");
+  const auto f = spice::run_all(dir + "/runs", specs, collect, "collect");
   // t50 of an RC: ln 2 * RC after the step's midpoint, 6.93 ps and 13.86 ps
   EXPECT_NEAR(f.at("a").at("t50") * 1e12, 6.93, 0.05);
   EXPECT_NEAR(f.at("b").at("t50") * 1e12, 13.86, 0.05);
   // Collected folders are finished: a local run reads them and runs nothing
-  chr::RunCount count;
-  chr::run_all(dir + "/runs", specs, {}, "again", &count);
+  spice::RunCount count;
+  spice::run_all(dir + "/runs", specs, {}, "again", &count);
   EXPECT_EQ(count.run, 0u);
   EXPECT_EQ(count.reused, 2u);
   std::filesystem::remove_all(dir);
@@ -68,20 +68,20 @@ TEST(Runner, PlannedRunsAreCollectedOnceTheyHaveRun) {
 
 TEST(Runner, ADeckChangedSincePlannedIsNotCollected) {
   const std::string dir = test::temp_dir("runner");
-  chr::RunLimits plan;
-  plan.mode = chr::RunMode::plan;
+  spice::RunLimits plan;
+  plan.mode = spice::RunMode::plan;
   plan.jobs = dir + "/jobs.txt";
-  chr::run_all(dir + "/runs", {rc_spec("a", "10f")}, plan, "plan");
+  spice::run_all(dir + "/runs", {rc_spec("a", "10f")}, plan, "plan");
   run_jobs(plan.jobs);
-  chr::RunLimits collect;
-  collect.mode = chr::RunMode::collect;
+  spice::RunLimits collect;
+  collect.mode = spice::RunMode::collect;
   try {
-    chr::run_all(dir + "/runs", {rc_spec("a", "11f")}, collect, "collect");
+    spice::run_all(dir + "/runs", {rc_spec("a", "11f")}, collect, "collect");
     FAIL();
   } catch (const RunError& e) {
     EXPECT_NE(std::string(e.what()).find("changed since it was planned"), std::string::npos) << e.what();
   }
-  EXPECT_THROW(chr::run_all(dir + "/runs", {rc_spec("c", "10f")}, collect, "collect"), RunError);  // never planned
+  EXPECT_THROW(spice::run_all(dir + "/runs", {rc_spec("c", "10f")}, collect, "collect"), RunError);  // never planned
   std::filesystem::remove_all(dir);
 }
 
@@ -94,7 +94,7 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
     if (figures.at("t50") > 5e-12) throw RunError("t50 over 5 ps: the output had not settled");
   };
   try {
-    chr::run_all(dir + "/runs", {spec}, {}, "check");
+    spice::run_all(dir + "/runs", {spec}, {}, "check");
     FAIL() << "a run that failed its check was taken";
   } catch (const RunError& e) {
     EXPECT_NE(std::string(e.what()).find("had not settled"), std::string::npos) << e.what();
@@ -105,11 +105,11 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
   spec.check = [](const std::map<std::string, double>& figures) {
     if (figures.at("t50") > 8e-12) throw RunError("t50 over 8 ps");
   };
-  chr::RunCount count;
-  chr::run_all(dir + "/runs", {spec}, {}, "check", &count);
+  spice::RunCount count;
+  spice::run_all(dir + "/runs", {spec}, {}, "check", &count);
   EXPECT_EQ(count.run, 1u);
   EXPECT_TRUE(std::filesystem::exists(dir + "/runs/a/figures.csv"));
-  chr::run_all(dir + "/runs", {spec}, {}, "check", &count);
+  spice::run_all(dir + "/runs", {spec}, {}, "check", &count);
   EXPECT_EQ(count.reused, 1u);
 
   // A stored folder whose figures the check now refuses is not reused: it runs again and fails
@@ -117,7 +117,7 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
     if (figures.at("t50") > 5e-12) throw RunError("t50 over 5 ps");
   };
   count = {};
-  EXPECT_THROW(chr::run_all(dir + "/runs", {spec}, {}, "check", &count), RunError);
+  EXPECT_THROW(spice::run_all(dir + "/runs", {spec}, {}, "check", &count), RunError);
   EXPECT_EQ(count.run, 1u);
   EXPECT_EQ(count.reused, 0u);
   std::filesystem::remove_all(dir);
@@ -126,9 +126,9 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
 // A finished folder whose deck changed is run again, never read.
 TEST(Runner, AFinishedFolderWhoseDeckChangedRunsAgain) {
   const std::string dir = test::temp_dir("runner");
-  chr::run_all(dir + "/runs", {rc_spec("a", "10f")}, {}, "first");
-  chr::RunCount count;
-  const auto f = chr::run_all(dir + "/runs", {rc_spec("a", "20f")}, {}, "changed", &count);
+  spice::run_all(dir + "/runs", {rc_spec("a", "10f")}, {}, "first");
+  spice::RunCount count;
+  const auto f = spice::run_all(dir + "/runs", {rc_spec("a", "20f")}, {}, "changed", &count);
   EXPECT_EQ(count.run, 1u);
   EXPECT_EQ(count.reused, 0u);
   EXPECT_NEAR(f.at("a").at("t50") * 1e12, 13.86, 0.05);
@@ -139,12 +139,12 @@ TEST(Runner, AFinishedFolderWhoseDeckChangedRunsAgain) {
 TEST(Runner, AFinishedFolderWithACutFiguresFileRunsAgain) {
   const std::string dir = test::temp_dir("runner");
   const auto spec = rc_spec("a", "10f");
-  chr::run_all(dir + "/runs", {spec}, {}, "first");
+  spice::run_all(dir + "/runs", {spec}, {}, "first");
   const std::string figures = dir + "/runs/a/figures.csv";
   const std::string text = read_text_file(figures);
   test::write_temp(dir + "/runs/a", "figures.csv", text.substr(0, text.find("# end")));
-  chr::RunCount count;
-  const auto f = chr::run_all(dir + "/runs", {spec}, {}, "again", &count);
+  spice::RunCount count;
+  const auto f = spice::run_all(dir + "/runs", {spec}, {}, "again", &count);
   EXPECT_EQ(count.run, 1u);
   EXPECT_NEAR(f.at("a").at("t50") * 1e12, 6.93, 0.05);
   EXPECT_EQ(read_text_file(figures), text);
@@ -166,10 +166,10 @@ TEST(Runner, RemovesTheTemporariesOfStoppedRunsOnly) {
     fs::create_directories(dir + "/runs/sub/" + name);
   test::write_temp(dir + "/runs/sub", "f.tmp.999999999", "a file, not a run folder");
 
-  chr::RunLimits plan;
-  plan.mode = chr::RunMode::plan;
+  spice::RunLimits plan;
+  plan.mode = spice::RunMode::plan;
   plan.jobs = dir + "/jobs.txt";
-  chr::run_all(dir + "/runs", {rc_spec("sub/x", "10f")}, plan, "plan");
+  spice::run_all(dir + "/runs", {rc_spec("sub/x", "10f")}, plan, "plan");
   EXPECT_FALSE(fs::exists(dir + "/runs/sub/a.tmp." + std::to_string(child)));
   EXPECT_FALSE(fs::exists(dir + "/runs/sub/b.tmp.999999999"));
   EXPECT_TRUE(fs::exists(dir + "/runs/sub/c.tmp." + std::to_string(getpid())));
@@ -177,7 +177,7 @@ TEST(Runner, RemovesTheTemporariesOfStoppedRunsOnly) {
   EXPECT_TRUE(fs::exists(dir + "/runs/sub/e.tmp"));
   EXPECT_TRUE(fs::exists(dir + "/runs/sub/f.tmp.999999999"));
   EXPECT_TRUE(fs::exists(dir + "/runs/sub/x.plan/deck.sp"));
-  EXPECT_EQ(chr::remove_stale_temporaries(dir + "/runs/sub"), 0u);
-  EXPECT_EQ(chr::remove_stale_temporaries(dir + "/none"), 0u);
+  EXPECT_EQ(spice::remove_stale_temporaries(dir + "/runs/sub"), 0u);
+  EXPECT_EQ(spice::remove_stale_temporaries(dir + "/none"), 0u);
   std::filesystem::remove_all(dir);
 }

@@ -3,7 +3,7 @@
 
 #include <regex>
 
-#include "audit/sdf.hpp"
+#include "sdf/sdf.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
 #include "test_util.hpp"
@@ -29,7 +29,7 @@ TEST(Sdf, Rc1InterconnectEqualsTheHandCalculation) {
   // rc1.spef: one resistor of 924.622 ohm from in to s1, and s1's pin load of 2 fF, no wire capacitance.
   const auto trees = rc::read_spef_file(test::source_dir() + "/tests/cases/rc/rc1.spef");
   const double hand_ps = 924.622 * 2.0 * 1e-3;  // T_D = R C, ohm * fF = 1e-3 ps
-  const auto sdf = audit::read_sdf(audit::write_sdf(tree_of(trees)), "rc1.sdf");
+  const auto sdf = sdf::read_sdf(sdf::write_sdf(tree_of(trees)), "rc1.sdf");
   EXPECT_EQ(sdf.design, "rc1");
   EXPECT_EQ(sdf.celltype, "rc1");
   EXPECT_EQ(sdf.instance, "");
@@ -50,7 +50,7 @@ TEST(Sdf, CarriesTdAndNotTheFiftyPercentEstimate) {
   const auto trees = rc::read_spef_file(test::source_dir() + "/tests/cases/rc/unbal_17_s3.spef");
   const auto& tree = tree_of(trees);
   const auto delays = rc::elmore(tree);
-  const auto sdf = audit::read_sdf(audit::write_sdf(tree), "unbal_17_s3.sdf");
+  const auto sdf = sdf::read_sdf(sdf::write_sdf(tree), "unbal_17_s3.sdf");
   ASSERT_EQ(sdf.interconnects.size(), delays.size());
   for (size_t i = 0; i < delays.size(); ++i) {
     EXPECT_EQ(sdf.interconnects[i].to, delays[i].sink);
@@ -65,19 +65,19 @@ TEST(Sdf, DriverIsTheArgumentGivenToTheSpefWriter) {
   test::add(tree, "s1", 0, 100, 1, 2, true);
   test::add(tree, "s2", 0, 200, 1, 2, true);
   const rc::SpefDriver cell{"u1:QN", true};
-  const auto sdf = audit::read_sdf(audit::write_sdf(tree, cell), "t.sdf");
+  const auto sdf = sdf::read_sdf(sdf::write_sdf(tree, cell), "t.sdf");
   ASSERT_EQ(sdf.interconnects.size(), 2u);
   for (const auto& ic : sdf.interconnects) EXPECT_EQ(ic.from, "u1/QN");
   EXPECT_NE(rc::write_spef(tree, cell).find("*I u1:QN O"), std::string::npos);
 }
 
 TEST(Sdf, ReadsTimescaleSingleValuesAndComments) {
-  const auto sdf = audit::read_sdf("// a comment line\n" + wrap("(INTERCONNECT in s1 (0.0018) (0.002:0.0025:0.003)) // after", "(TIMESCALE 1 ns)"), "t.sdf");
+  const auto sdf = sdf::read_sdf("// a comment line\n" + wrap("(INTERCONNECT in s1 (0.0018) (0.002:0.0025:0.003)) // after", "(TIMESCALE 1 ns)"), "t.sdf");
   ASSERT_EQ(sdf.interconnects.size(), 1u);
   EXPECT_NEAR(sdf.interconnects[0].rise_ps[0], 1.8, 1e-12);
   EXPECT_NEAR(sdf.interconnects[0].rise_ps[2], 1.8, 1e-12);
   EXPECT_NEAR(sdf.interconnects[0].fall_ps[1], 2.5, 1e-12);
-  EXPECT_NEAR(audit::read_sdf(wrap("(INTERCONNECT in s1 (7))", "(TIMESCALE 100ps)"), "t.sdf").interconnects[0].fall_ps[0], 700, 1e-9);
+  EXPECT_NEAR(sdf::read_sdf(wrap("(INTERCONNECT in s1 (7))", "(TIMESCALE 100ps)"), "t.sdf").interconnects[0].fall_ps[0], 700, 1e-9);
 }
 
 TEST(Sdf, RefusesGarbledFilesWithTheirLine) {
@@ -98,10 +98,10 @@ TEST(Sdf, RefusesGarbledFilesWithTheirLine) {
   };
   for (const auto& [what, text] : garbled) {
     std::cout << "garbled SDF: " << what << "\n";
-    EXPECT_THROW(audit::read_sdf(text, "t.sdf"), InputError) << what;
+    EXPECT_THROW(sdf::read_sdf(text, "t.sdf"), InputError) << what;
   }
   try {
-    audit::read_sdf(wrap("(INTERCONNECT in s1 (1:1..5:1) (1:1:1))"), "t.sdf");
+    sdf::read_sdf(wrap("(INTERCONNECT in s1 (1:1..5:1) (1:1:1))"), "t.sdf");
   } catch (const InputError& e) {
     EXPECT_EQ(e.line(), 10);
   }
@@ -110,11 +110,11 @@ TEST(Sdf, RefusesGarbledFilesWithTheirLine) {
 TEST(Sdf, RefusesTheCommittedGarbledFileAtItsLine) {
   const std::string path = test::source_dir() + "/tests/cases/sdf/unbal_05_r2_garbled.sdf";
   try {
-    audit::read_sdf_file(path);
+    sdf::read_sdf_file(path);
     ADD_FAILURE() << "the garbled SDF was read";
   } catch (const InputError& e) {
     std::cout << "refused: " << e.what() << "\n";
     EXPECT_EQ(e.line(), 17);
   }
-  EXPECT_THROW(audit::read_sdf_file(path + ".absent"), InputError);
+  EXPECT_THROW(sdf::read_sdf_file(path + ".absent"), InputError);
 }

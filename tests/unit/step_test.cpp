@@ -5,7 +5,7 @@
 #include <cmath>
 
 #include "spice/deck.hpp"
-#include "spice/step.hpp"
+#include "proof/step.hpp"
 #include "test_util.hpp"
 #include "util/error.hpp"
 
@@ -21,16 +21,16 @@ size_t count(const std::string& text, const std::string& what) {
 }  // namespace
 
 TEST(Stages, OneStageUpToTheSpanAndEqualLogSpansBeyond) {
-  const auto one = spice::plan_stages(1e-3, 1e3, 6);  // exactly 6 decades
+  const auto one = proof::plan_stages(1e-3, 1e3, 6);  // exactly 6 decades
   ASSERT_EQ(one.size(), 1u);
   EXPECT_EQ(one[0].from_ps, 0);
   EXPECT_EQ(one[0].to_ps, 1e3);
-  const auto two = spice::plan_stages(1e-3, 1.0001e3, 6);  // just past
+  const auto two = proof::plan_stages(1e-3, 1.0001e3, 6);  // just past
   ASSERT_EQ(two.size(), 2u);
   EXPECT_NEAR(two[0].to_ps, 1e-3 * std::pow(10.0, std::log10(1.0001e6) / 2), 1e-12);
   EXPECT_EQ(two[1].from_ps, two[0].to_ps);
   EXPECT_EQ(two[1].to_ps, 1.0001e3);  // the last stage ends at tstop itself
-  const auto wide = spice::plan_stages(3.76e-8, 25 * 38230.7, 6);  // a spread of 1e9: 13.4 decades
+  const auto wide = proof::plan_stages(3.76e-8, 25 * 38230.7, 6);  // a spread of 1e9: 13.4 decades
   ASSERT_EQ(wide.size(), 3u);
   for (size_t k = 1; k < wide.size(); ++k) {
     EXPECT_EQ(wide[k].from_ps, wide[k - 1].to_ps);
@@ -39,13 +39,13 @@ TEST(Stages, OneStageUpToTheSpanAndEqualLogSpansBeyond) {
 }
 
 TEST(Stages, RefusesNoSpan) {
-  EXPECT_THROW(spice::plan_stages(0, 1, 6), RunError);
-  EXPECT_THROW(spice::plan_stages(1, 1, 6), RunError);
-  EXPECT_THROW(spice::plan_stages(1e-3, 1, 0), RunError);
+  EXPECT_THROW(proof::plan_stages(0, 1, 6), RunError);
+  EXPECT_THROW(proof::plan_stages(1, 1, 6), RunError);
+  EXPECT_THROW(proof::plan_stages(1e-3, 1, 0), RunError);
 }
 
 TEST(Stages, ScansCapacitorsAndPassesOverBrokenLines) {
-  const auto c = spice::scan_capacitors("* tree\nR1 in n1 100\nC1 N1 0 1f\nCl_s1 s1 0 2f\nC9 n2\nc3 n1 n2 1e-15\n");
+  const auto c = proof::scan_capacitors("* tree\nR1 in n1 100\nC1 N1 0 1f\nCl_s1 s1 0 2f\nC9 n2\nc3 n1 n2 1e-15\n");
   ASSERT_EQ(c.size(), 3u);
   EXPECT_EQ(c[0].name, "c1");
   EXPECT_EQ(c[0].node_a, "n1");
@@ -54,8 +54,8 @@ TEST(Stages, ScansCapacitorsAndPassesOverBrokenLines) {
 }
 
 TEST(StepDeck, OneStageRunsFromRestWithoutHandOver) {
-  spice::StepInput in{"t1", "/x/t1.sp", 0.7, 0.002, {{0, 50}}, {"s1", "s2"}, {{"c1", "n1", "0"}}};
-  const std::string deck = spice::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
+  proof::StepInput in{"t1", "/x/t1.sp", 0.7, 0.002, {{0, 50}}, {"s1", "s2"}, {{"c1", "n1", "0"}}};
+  const std::string deck = proof::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
   EXPECT_NE(deck.find(".include /x/t1.sp"), std::string::npos);
   EXPECT_NE(deck.find("PWL(0 0 2e-15 0.7)"), std::string::npos);
   EXPECT_NE(deck.find("tran 2e-15 5e-11 0 2.5e-14 \n"), std::string::npos);
@@ -67,9 +67,9 @@ TEST(StepDeck, OneStageRunsFromRestWithoutHandOver) {
 }
 
 TEST(StepDeck, LaterStagesStartFromTheVoltagesTheStageBeforeEndedWith) {
-  spice::StepInput in{"t2", "/x/t2.sp", 0.7, 1e-6, {{0, 1}, {1, 1e6}}, {"s1"},
+  proof::StepInput in{"t2", "/x/t2.sp", 0.7, 1e-6, {{0, 1}, {1, 1e6}}, {"s1"},
                       {{"c1", "n1", "0"}, {"cl_s1", "s1", "0"}, {"c3", "n1", "n2"}}};
-  const std::string deck = spice::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
+  const std::string deck = proof::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
   EXPECT_NE(deck.find(".save v(in) v(s1) v(n1) v(n2)\n"), std::string::npos);
   EXPECT_NE(deck.find("alter @vdrv[pwl] = [ 0 0.7 1 0.7 ]\n"), std::string::npos);
   EXPECT_NE(deck.find("alter @c1[ic] = v(n1)[length(time) - 1]\n"), std::string::npos);
@@ -83,8 +83,8 @@ TEST(StepDeck, LaterStagesStartFromTheVoltagesTheStageBeforeEndedWith) {
 }
 
 TEST(StepDeck, RefusesATemplateThatLacksAValueOrNoStage) {
-  spice::StepInput in{"t1", "/x/t1.sp", 0.7, 0.002, {{0, 50}}, {"s1"}, {}};
-  EXPECT_THROW(spice::fill_step_deck("{tree} {unknown}", templates("rc_stage.sp"), in, "step", "stage"), InputError);
+  proof::StepInput in{"t1", "/x/t1.sp", 0.7, 0.002, {{0, 50}}, {"s1"}, {}};
+  EXPECT_THROW(proof::fill_step_deck("{tree} {unknown}", templates("rc_stage.sp"), in, "step", "stage"), InputError);
   in.stages.clear();
-  EXPECT_THROW(spice::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage"), RunError);
+  EXPECT_THROW(proof::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage"), RunError);
 }

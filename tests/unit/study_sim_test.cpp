@@ -10,14 +10,14 @@
 #include <regex>
 #include <sstream>
 
-#include "audit/findings.hpp"
-#include "audit/predict.hpp"
-#include "audit/sta_views.hpp"
-#include "audit/tree_sim.hpp"
+#include "study/findings.hpp"
+#include "study/predict.hpp"
+#include "study/sta_views.hpp"
+#include "study/tree_sim.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/kit.hpp"
-#include "char/runner.hpp"
+#include "spice/runner.hpp"
 #include "liberty/reader.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
@@ -49,22 +49,22 @@ std::vector<std::string> committed_trees() {
 }
 
 // The views of one tree for one cell, written into folder, and the session that reads them.
-audit::StaSession session(const std::string& folder, const chr::Cell& cell, const rc::Tree& tree, const std::string& calculator,
+study::StaSession session(const std::string& folder, const chr::Cell& cell, const rc::Tree& tree, const std::string& calculator,
                           double slew, size_t arc_index = 0) {
   const auto& arc = cell.arcs.at(arc_index);
-  audit::StaSession s;
+  study::StaSession s;
   s.liberty = test::source_dir() + "/liberty/tt/" + cell.name + ".lib";
   s.verilog = folder + "/" + tree.name + ".v";
   s.spef = folder + "/" + tree.name + ".spef";
-  std::ofstream(s.verilog) << audit::cell_verilog(tree, cell, arc.pin);
-  std::ofstream(s.spef) << audit::cell_spef(tree, arc.pin);
+  std::ofstream(s.verilog) << study::cell_verilog(tree, cell, arc.pin);
+  std::ofstream(s.spef) << study::cell_spef(tree, arc.pin);
   s.top = tree.name;
   s.calculator = calculator;
-  s.clock = audit::clock_pin(cell, arc);
+  s.clock = study::clock_pin(cell, arc);
   s.related = arc.related_pin;
-  s.driver = audit::sta_driver(arc.pin);
+  s.driver = study::sta_driver(arc.pin);
   s.slew_ps = slew;
-  s.data = audit::launch(cell, arc, true);
+  s.data = study::launch(cell, arc, true);
   for (int k : tree.sinks()) {
     s.sinks.push_back(tree.nodes[k].name);
     s.pin_loads_ff.push_back(tree.nodes[k].c_pin_ff);
@@ -89,10 +89,10 @@ TEST(AuditSim, LumpedCapAgreesWithP1) {
   for (double slew : {10.0, 80.0}) {
     const auto s = session(dir.path, cell, tree, "lumped_cap", slew);
     const std::string log = "lumped_" + std::to_string(static_cast<int>(slew)) + ".log";
-    const auto report = audit::read_sta_log(audit::run_sta_session(s, script(), dir.path, log), log, {s.driver});
+    const auto report = study::read_sta_log(study::run_sta_session(s, script(), dir.path, log), log, {s.driver});
     for (const char* edge : {"rise", "fall"}) {
       const double sta = report.arrivals.at(s.driver).at(edge, '^', log);
-      const double p1 = audit::predict_p1(timing, edge, slew, tree.c_total_ff(), 0).driver_ps;
+      const double p1 = study::predict_p1(timing, edge, slew, tree.c_total_ff(), 0).driver_ps;
       std::cout << slew << " ps " << edge << ": OpenSTA lumped_cap " << sta << " ps, P1's driver part " << p1 << " ps\n";
       EXPECT_NEAR(sta, p1, 1e-4);
     }
@@ -115,12 +115,12 @@ TEST(AuditSim, LatchDataArcIsTimedThroughD) {
     const auto& clock_timing = liberty::find_timing(lib, name, "Q", "CLK");
     const auto s = session(dir.path, cell, tree, "lumped_cap", 80, d_q);
     const std::string log = std::string(name) + ".log";
-    const auto report = audit::read_sta_log(audit::run_sta_session(s, script(), dir.path, log), log, {s.driver});
+    const auto report = study::read_sta_log(study::run_sta_session(s, script(), dir.path, log), log, {s.driver});
     for (const char* edge : {"rise", "fall"}) {
       const double sta = report.arrivals.at(s.driver).at(edge, s.data.clock_edge, log) - s.data.delay_ps;
-      const double p1 = audit::predict_p1(timing, edge, 80, tree.c_total_ff(), 0).driver_ps;
+      const double p1 = study::predict_p1(timing, edge, 80, tree.c_total_ff(), 0).driver_ps;
       std::cout << name << " " << edge << ": OpenSTA " << sta << " ps, D to Q table " << p1 << " ps, CLK to Q table "
-                << audit::predict_p1(clock_timing, edge, 80, tree.c_total_ff(), 0).driver_ps << " ps\n";
+                << study::predict_p1(clock_timing, edge, 80, tree.c_total_ff(), 0).driver_ps << " ps\n";
       EXPECT_NEAR(sta, p1, 1e-3);
     }
   }
@@ -144,8 +144,8 @@ TEST(AuditSim, EveryTreeReadWithNoWarningAndItsWholeLoad) {
       std::vector<std::string> pins = {s.driver};
       pins.insert(pins.end(), s.sinks.begin(), s.sinks.end());
       const std::string log = tree_name + ".log";
-      const auto report = audit::read_sta_log(audit::run_sta_session(s, script(), folder, log), log, pins);
-      EXPECT_NO_THROW(audit::check_sta_load(report, tree, tree_name));
+      const auto report = study::read_sta_log(study::run_sta_session(s, script(), folder, log), log, pins);
+      EXPECT_NO_THROW(study::check_sta_load(report, tree, tree_name));
       EXPECT_NEAR(report.total_ff, tree.c_total_ff(), 1e-6 * tree.c_total_ff()) << tree_name;
       for (const auto& p : pins)
         for (const char* edge : {"rise", "fall"}) EXPECT_GT(report.arrivals.at(p).at(edge, clock_edge, log), 0) << tree_name << " " << p;
@@ -156,7 +156,7 @@ TEST(AuditSim, EveryTreeReadWithNoWarningAndItsWholeLoad) {
 }
 
 // DFFHQNx2 driving unbal_17_s3 at 80 ps: the study's deck (paced, with the first edge held back) against
-// tests/cases/audit/dffhqnx2_unbal_17_s3_second.sp, which has another timeline, no pacing and a 0.5 ps largest
+// tests/cases/study/dffhqnx2_unbal_17_s3_second.sp, which has another timeline, no pacing and a 0.5 ps largest
 // step throughout, and reads the committed unbal_17_s3.sp.
 TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   test::ScratchDir dir("tree-second");
@@ -172,31 +172,31 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   th.temp = 25;
 
   // The study's run
-  const auto tree = rc::read_spef(audit::cell_spef(committed("unbal_17_s3"), "QN"), "unbal_17_s3.spef").at(0);
+  const auto tree = rc::read_spef(study::cell_spef(committed("unbal_17_s3"), "QN"), "unbal_17_s3.spef").at(0);
   double td_max = 0;
   for (const auto& d : rc::elmore(tree)) td_max = std::max(td_max, d.td_ps);
-  const auto plan = audit::delay_first_event(
-      chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], th, 80, audit::settle_load_ff(tree.c_total_ff(), 0, td_max)),
-      chr::written_by_ps(), audit::kSettleTimeConstants * td_max);
-  const auto pacing = audit::tree_pacing(plan, td_max, chr::settle_ps(tree.c_total_ff()));
+  const auto plan = study::delay_first_event(
+      chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], th, 80, study::settle_load_ff(tree.c_total_ff(), 0, td_max)),
+      chr::written_by_ps(), study::kSettleTimeConstants * td_max);
+  const auto pacing = study::tree_pacing(plan, td_max, chr::settle_ps(tree.c_total_ff()));
   ASSERT_FALSE(pacing.windows.empty());
-  chr::RunSpec spec;
+  spice::RunSpec spec;
   spec.id = "study";
-  spec.deck = audit::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, th, models, netlist,
+  spec.deck = study::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, th, models, netlist,
                                pacing, tree);
   spec.spiceinit = init;
-  spec.figures = audit::tree_figures(tree);
+  spec.figures = study::tree_figures(tree);
   spec.tstop_ps = plan.tstop_ps;
-  chr::RunLimits limits;
+  spice::RunLimits limits;
   limits.workers = 1;
   limits.max_points = 40000;
-  const auto r = audit::tree_result(chr::run_all(dir.path + "/runs", {spec}, limits, "study").at("study"), plan, th, tree);
+  const auto r = study::tree_result(spice::run_all(dir.path + "/runs", {spec}, limits, "study").at("study"), plan, th, tree);
 
   // The second deck
   const std::string second = dir.path + "/second";
   fs::create_directories(second);
   std::ofstream(second + "/deck.sp") << spice::fill(
-      spice::read_template(test::source_dir() + "/tests/cases/audit/dffhqnx2_unbal_17_s3_second.sp"),
+      spice::read_template(test::source_dir() + "/tests/cases/study/dffhqnx2_unbal_17_s3_second.sp"),
       {{"models", models}, {"netlist", netlist}, {"tree", test::source_dir() + "/tests/cases/rc/unbal_17_s3.sp"}},
       "dffhqnx2_unbal_17_s3_second.sp");
   std::ofstream(second + "/.spiceinit") << init;
@@ -334,10 +334,10 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   EXPECT_NE(r.output.find("writes to build/audit-subset, not to the main job's build/audit"), std::string::npos);
   EXPECT_EQ(r.output.find("replacing"), std::string::npos);
   EXPECT_NE(r.output.find("audit_acausal_dmp_ceff_two_pole = 0"), std::string::npos);
-  const auto findings = audit::read_findings(dir.path + "/build/audit-subset/tt/findings.csv");
+  const auto findings = study::read_findings(dir.path + "/build/audit-subset/tt/findings.csv");
   // 3 sinks, 2 edges, 4 predictors, for the cell and for the port
   ASSERT_EQ(findings.size(), 48u);
-  EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const audit::Finding& f) { return f.is_port(); }), 24);
+  EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.is_port(); }), 24);
   for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
   r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
   ASSERT_EQ(r.exit_code, 0);

@@ -2,7 +2,7 @@
 // no cell, a script cut short and an empty log fail.
 #include <gtest/gtest.h>
 
-#include "audit/yosys_log.hpp"
+#include "logs/yosys_log.hpp"
 
 using namespace tla;
 
@@ -18,18 +18,18 @@ const std::vector<std::string> kTwo{"build/lib/tt/A.lib", "build/lib/tt/B.lib"};
 }  // namespace
 
 TEST(YosysLog, CleanLogPasses) {
-  const auto r = audit::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1]) + kEnd, kTwo);
+  const auto r = logs::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1]) + kEnd, kTwo);
   EXPECT_TRUE(r.misses.empty());
   EXPECT_EQ(r.libraries_read, 2);
 }
 
 TEST(YosysLog, AWarningOrAnErrorFails) {
-  const auto w = audit::check_yosys_read_log(read(1, kTwo[0]) + "Warning: Found unsupported expression 'x' in pin attribute.\n" +
+  const auto w = logs::check_yosys_read_log(read(1, kTwo[0]) + "Warning: Found unsupported expression 'x' in pin attribute.\n" +
                                                  read(2, kTwo[1]) + kEnd + "Warnings: 1 unique messages, 1 total\n",
                                              kTwo);
   EXPECT_EQ(w.warnings, 2);
   EXPECT_EQ(w.misses.size(), 2u);
-  const auto e = audit::check_yosys_read_log(read(1, kTwo[0]) + "\n2. Executing Liberty frontend: " + kTwo[1] +
+  const auto e = logs::check_yosys_read_log(read(1, kTwo[0]) + "\n2. Executing Liberty frontend: " + kTwo[1] +
                                                  "\nERROR: Parser error in line 12: syntax error\n",
                                              kTwo);
   EXPECT_EQ(e.warnings, 1);
@@ -38,9 +38,9 @@ TEST(YosysLog, AWarningOrAnErrorFails) {
 }
 
 TEST(YosysLog, ALibraryNotReadOrEmptyFails) {
-  EXPECT_EQ(audit::check_yosys_read_log(read(1, kTwo[0]) + kEnd, kTwo).misses.size(), 1u);
-  EXPECT_EQ(audit::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1], 0) + kEnd, kTwo).misses.size(), 1u);
-  EXPECT_EQ(audit::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1]), kTwo).misses.size(), 1u);
-  EXPECT_EQ(audit::check_yosys_read_log("", kTwo).misses.size(), 3u);
-  EXPECT_EQ(audit::check_yosys_read_log(kEnd, {}).misses.size(), 1u);
+  EXPECT_EQ(logs::check_yosys_read_log(read(1, kTwo[0]) + kEnd, kTwo).misses.size(), 1u);
+  EXPECT_EQ(logs::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1], 0) + kEnd, kTwo).misses.size(), 1u);
+  EXPECT_EQ(logs::check_yosys_read_log(read(1, kTwo[0]) + read(2, kTwo[1]), kTwo).misses.size(), 1u);
+  EXPECT_EQ(logs::check_yosys_read_log("", kTwo).misses.size(), 3u);
+  EXPECT_EQ(logs::check_yosys_read_log(kEnd, {}).misses.size(), 1u);
 }
