@@ -10,6 +10,7 @@
 #include <sstream>
 #include <unistd.h>
 
+#include "commands.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/delay.hpp"
@@ -25,7 +26,8 @@
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
-using namespace tla;
+
+namespace tla::chr {
 
 namespace {
 
@@ -38,9 +40,6 @@ constexpr double kPinCapSlewPs = 20;
 
 // What tla char writes for a cell once its runs are done; tla liberty and tla char-report read them.
 const char* const kResultFiles[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
-
-using chr::corner_models;
-using chr::spiceinit;
 
 std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
@@ -83,12 +82,12 @@ int cmd_intake(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
-  const std::string netlist_path = chr::expand_env(cat.netlist, cat.path);
+  const std::string netlist_path = expand_env(cat.netlist, cat.path);
   const std::string netlist = read_text_file(netlist_path);
-  const auto ports = chr::subckt_ports(netlist);
+  const auto ports = subckt_ports(netlist);
   fs::create_directories(out);
 
   // Remove the earlier header: it is written last, so a later step finds one only after a whole intake
@@ -114,7 +113,7 @@ int cmd_intake(int argc, char** argv) {
   write_file_atomic(out + "/absent.txt", absent_text);
 
   // Header and max_capacitance of the shipped library
-  const auto header = chr::read_shipped_header(chr::expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
+  const auto header = read_shipped_header(expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
 
   // Prepare and prove every present cell
   const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
@@ -122,7 +121,7 @@ int cmd_intake(int argc, char** argv) {
   std::vector<spice::RunSpec> specs;
   for (const auto& name : present) {
     const std::string path = out + "/" + name + ".sp";
-    write_file_atomic(path, chr::prepare_cell(netlist, netlist_path, name));
+    write_file_atomic(path, prepare_cell(netlist, netlist_path, name));
     const auto& cell = cat.cell(name);
     std::string sources, outputs, figures_text;
     spice::RunSpec spec;
@@ -138,7 +137,7 @@ int cmd_intake(int argc, char** argv) {
     spec.id = "check_" + name;
     spec.deck = spice::fill(check_template,
                             {{"models", models}, {"netlist", absolute(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
-                             {"instance", chr::instance_line(cell)}, {"measures", outputs}},
+                             {"instance", instance_line(cell)}, {"measures", outputs}},
                             "intake_check.sp");
     spec.spiceinit = spiceinit();
     spec.inputs = {absolute(path), models};
@@ -151,11 +150,11 @@ int cmd_intake(int argc, char** argv) {
   for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
 
   // Area
-  const std::string lef_path = chr::expand_env(vm["lef"].as<std::string>(), "lef");
+  const std::string lef_path = expand_env(vm["lef"].as<std::string>(), "lef");
   const std::string lef = read_text_file(lef_path);
   std::map<std::string, double> area;
-  for (const auto& name : present) area[name] = chr::lef_area(lef, lef_path, name);
-  chr::write_header_json(out + "/header.json", header, area);
+  for (const auto& name : present) area[name] = lef_area(lef, lef_path, name);
+  write_header_json(out + "/header.json", header, area);
   std::cout << "header of " << header.library << " read into " << out << "/header.json\n";
   std::cout << "cells_present = " << present.size() << "\ncells_absent = " << absent.size() << "\n";
   return 0;
@@ -177,12 +176,12 @@ int cmd_char(int argc, char** argv) {
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
                         "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
                         "round of added points needs --plan and --collect again.");
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   std::map<std::string, double> area;
-  const auto header = chr::read_header_json(cells_dir + "/header.json", area);
-  const auto th = chr::thresholds_of(header);
+  const auto header = read_header_json(cells_dir + "/header.json", area);
+  const auto th = thresholds_of(header);
   const std::string models = corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
@@ -234,9 +233,9 @@ int cmd_char(int argc, char** argv) {
     const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
     fs::create_directories(out);
 
-    std::vector<chr::Measurement> rows;
-    std::map<std::string, chr::BetweenCheck> checks;
-    chr::GridAxes axes;
+    std::vector<Measurement> rows;
+    std::map<std::string, BetweenCheck> checks;
+    GridAxes axes;
     for (const auto& arc : cell.arcs) {
       std::vector<double> index_1 = {5, 10, 20, 40, 80, 160, 320};
       std::vector<double> index_2 = load_axis(header.max_capacitance.at(name).at(arc.pin));
@@ -246,37 +245,37 @@ int cmd_char(int argc, char** argv) {
       // Measure the grid and its midpoints; add points where the between-point check misses
       for (int round = 0;; ++round) {
         std::vector<spice::RunSpec> specs;
-        std::map<std::string, chr::ArcPlan> plans;
+        std::map<std::string, ArcPlan> plans;
         std::set<std::pair<double, double>> points;
         for (double s : index_1)
           for (double c : index_2) points.insert({s, c});
-        for (double s : chr::midpoints(index_1))
-          for (double c : chr::midpoints(index_2)) points.insert({s, c});
+        for (double s : midpoints(index_1))
+          for (double c : midpoints(index_2)) points.insert({s, c});
         for (const auto& side : arc.side_states)
           for (const auto& [slew, load] : points) {
-            const auto plan = chr::plan_arc(cell, arc, side, th, slew, load);
+            const auto plan = plan_arc(cell, arc, side, th, slew, load);
             spice::RunSpec spec;
             spec.id = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
-            spec.deck = chr::arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
+            spec.deck = arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
             spec.spiceinit = spiceinit();
             spec.inputs = {netlist, models};
             spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
             spec.tstop_ps = plan.tstop_ps;
-            spec.check = [plan, th](const std::map<std::string, double>& figures) { chr::arc_result(figures, plan, th); };
+            spec.check = [plan, th](const std::map<std::string, double>& figures) { arc_result(figures, plan, th); };
             plans[spec.id] = plan;
             specs.push_back(spec);
           }
         const auto results = spice::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
         if (limits.mode == spice::RunMode::plan) break;
-        std::vector<chr::Measurement> arc_rows;
+        std::vector<Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
-          const auto r = chr::arc_result(results.at(id), plan, th);
+          const auto r = arc_result(results.at(id), plan, th);
           for (int k = 0; k < 2; ++k)
             arc_rows.push_back({plan.arc, plan.side_state, plan.slew_ps, plan.load_ff, k + 1, plan.events[k].edge, r.delay_ps[k],
                                 r.transition_ps[k]});
         }
-        const auto tables = chr::arc_tables(arc_rows, arc.key(), states, index_1, index_2);
-        const auto check = chr::check_between(tables, arc_rows, arc.key(), states, kBetweenPct, kBetweenPs);
+        const auto tables = arc_tables(arc_rows, arc.key(), states, index_1, index_2);
+        const auto check = check_between(tables, arc_rows, arc.key(), states, kBetweenPct, kBetweenPs);
         std::cout << "char " << name << " " << arc.key() << ": round " << round << ", grid " << index_1.size() << "x"
                   << index_2.size() << ", between-point error max " << format_number(check.error_max_pct) << " % ("
                   << format_number(check.error_max_ps) << " ps), " << check.misses.size() << " midpoints over "
@@ -297,32 +296,32 @@ int cmd_char(int argc, char** argv) {
     // Pin capacitance of every input
     std::vector<spice::RunSpec> cap_specs;
     for (const auto& pin : cell.inputs()) {
-      const auto plan = chr::plan_pin_cap(cell, pin, th, kPinCapSlewPs);
+      const auto plan = plan_pin_cap(cell, pin, th, kPinCapSlewPs);
       spice::RunSpec spec;
       spec.id = "pin_cap_" + pin;
-      spec.deck = chr::pin_cap_deck(cap_template, plan, th, models, netlist, chr::instance_line(cell), kTmaxPs);
+      spec.deck = pin_cap_deck(cap_template, plan, th, models, netlist, instance_line(cell), kTmaxPs);
       spec.spiceinit = spiceinit();
       spec.inputs = {netlist, models};
       spec.figures = {"charge_rise", "charge_fall"};
       spec.tstop_ps = plan.tstop_ps;
       const double vdd = th.vdd;
       spec.check = [pin, vdd](const std::map<std::string, double>& figures) {
-        chr::pin_cap_of(pin, figures.at("charge_rise"), figures.at("charge_fall"), vdd);
+        pin_cap_of(pin, figures.at("charge_rise"), figures.at("charge_fall"), vdd);
       };
       cap_specs.push_back(spec);
     }
     const auto cap_results = spice::run_all(out + "/runs", cap_specs, limits, "char " + name + " pin capacitance", &count);
     if (limits.mode == spice::RunMode::plan) continue;
-    std::vector<chr::PinCap> caps;
+    std::vector<PinCap> caps;
     for (const auto& pin : cell.inputs()) {
       const auto& f = cap_results.at("pin_cap_" + pin);
-      caps.push_back(chr::pin_cap_of(pin, f.at("charge_rise"), f.at("charge_fall"), th.vdd));
+      caps.push_back(pin_cap_of(pin, f.at("charge_rise"), f.at("charge_fall"), th.vdd));
     }
 
     // Measurements, grid, between-point misses
-    chr::write_measurements(out + "/measurements.csv", rows);
-    chr::write_pin_caps(out + "/pin_caps.csv", caps);
-    chr::write_grid(out + "/grid.csv", axes);
+    write_measurements(out + "/measurements.csv", rows);
+    write_pin_caps(out + "/pin_caps.csv", caps);
+    write_grid(out + "/grid.csv", axes);
     std::vector<std::vector<std::string>> misses;
     for (const auto& [arc, check] : checks) {
       for (const auto& m : check.misses)
@@ -366,11 +365,11 @@ int cmd_liberty(int argc, char** argv) {
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
   const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::map<std::string, double> area;
   const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
-  const auto header = chr::read_header_json(header_json, area);
+  const auto header = read_header_json(header_json, area);
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
   else
@@ -387,9 +386,9 @@ int cmd_liberty(int argc, char** argv) {
     const auto& cell = cat.cell(name);
     const std::string dir = vm["char"].as<std::string>() + "/" + corner + "/" + name;
     std::vector<long> lines;
-    const auto rows = chr::read_measurements(dir + "/measurements.csv", &lines);
-    const auto caps = chr::read_pin_caps(dir + "/pin_caps.csv");
-    const auto grid = chr::read_grid(dir + "/grid.csv");
+    const auto rows = read_measurements(dir + "/measurements.csv", &lines);
+    const auto caps = read_pin_caps(dir + "/pin_caps.csv");
+    const auto grid = read_grid(dir + "/grid.csv");
     const CsvTable misses = read_result_csv(dir + "/between_misses.csv");
     std::set<std::string> missed;
     for (size_t i = 0; i < misses.rows.size(); ++i) missed.insert(misses.cell(i, "arc"));
@@ -399,14 +398,14 @@ int cmd_liberty(int argc, char** argv) {
     lib.comment = "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + name +
                   " at corner " + corner + "; header attributes as read from " + fs::path(header.path).filename().string() +
                   ". Generated file: make lib rebuilds it, make libraries copies it to liberty/" + corner + ".";
-    for (const auto& a : chr::kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
+    for (const auto& a : kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
     lib.capacitive_load_unit = header.capacitive_load_unit;
     lib.voltage_map = header.voltage_map;
     lib.voltage = header.number("nom_voltage");
     lib.temperature = header.number("nom_temperature");
     lib.process = header.number("nom_process");
 
-    liberty::Cell lc = chr::liberty_cell(cell);
+    liberty::Cell lc = liberty_cell(cell);
     lc.area = area.at(name);
     for (auto& lp : lc.pins) {
       if (lp.direction == "internal") continue;
@@ -435,10 +434,10 @@ int cmd_liberty(int argc, char** argv) {
           const auto axes = grid.find(arc.key());
           if (axes == grid.end()) throw InputError(dir + "/grid.csv", 0, "no axes of " + arc.key());
           const auto& [index_1, index_2] = axes->second;
-          chr::check_on_grid(rows, lines, dir + "/measurements.csv", arc.key(), index_1, index_2);
+          check_on_grid(rows, lines, dir + "/measurements.csv", arc.key(), index_1, index_2);
           std::vector<std::string> states;
           for (const auto& s : arc.side_states) states.push_back(s.name);
-          const auto tables = chr::arc_tables(rows, arc.key(), states, index_1, index_2);
+          const auto tables = arc_tables(rows, arc.key(), states, index_1, index_2);
           liberty::Timing t;
           t.related_pin = arc.related_pin;
           t.timing_type = arc.timing_type;
@@ -466,7 +465,7 @@ int cmd_char_report(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
   const auto vm = parse_options(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   std::ostringstream md;
   md << "# Characterisation, corner " << corner << "\n\n" << vm["made-by"].as<std::string>() << "\n\n"
@@ -501,3 +500,5 @@ int cmd_char_report(int argc, char** argv) {
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
   return 0;
 }
+
+}  // namespace tla::chr

@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "commands.hpp"
 #include "paths/netlist.hpp"
 #include "paths/path_deck.hpp"
 #include "paths/paths.hpp"
@@ -27,7 +28,8 @@
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
-using namespace tla;
+
+namespace tla::paths {
 
 namespace {
 
@@ -116,8 +118,8 @@ void check_yosys_log(const std::string& path) {
   if (!ended) throw InputError(path, n, "Yosys's log ends before the end of the script");
 }
 
-std::string wires_text(const paths::Netlist& netlist, const chr::Catalogue& cat, std::uint64_t seed, const std::string& setrc) {
-  return rc::write_spef(paths::design_wires(netlist, cat, seed, rc::read_layer_rc(setrc)), netlist.module,
+std::string wires_text(const Netlist& netlist, const chr::Catalogue& cat, std::uint64_t seed, const std::string& setrc) {
+  return rc::write_spef(design_wires(netlist, cat, seed, rc::read_layer_rc(setrc)), netlist.module,
                         "tla paths wires --seed " + std::to_string(seed));
 }
 
@@ -147,9 +149,9 @@ int cmd_map(int argc, char** argv) {
   check_yosys_log(log);
 
   // Check the cells against the libraries
-  const auto netlist = paths::read_netlist(read_text_file(mapped), mapped);
+  const auto netlist = read_netlist(read_text_file(mapped), mapped);
   const auto cells = library_cells(libs);
-  const auto generic = paths::generic_cells(netlist, cells);
+  const auto generic = generic_cells(netlist, cells);
   for (const auto& g : generic) std::cout << "generic cell " << g << " left in " << mapped << "\n";
   std::map<std::string, int> used;
   for (const auto& i : netlist.instances) ++used[i.cell];
@@ -164,7 +166,7 @@ int cmd_map(int argc, char** argv) {
   if (!generic.empty() || unused) return 1;
 
   // Check that every net can take a tree
-  paths::design_nets(netlist, cat);
+  design_nets(netlist, cat);
   return 0;
 }
 
@@ -179,10 +181,10 @@ int cmd_wires(int argc, char** argv) {
                                 "file is fixed before the gate is measured and never rewritten to pass it.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string mapped = vm["out"].as<std::string>() + "/" + vm["corner"].as<std::string>() + "/mapped.v";
-  const auto netlist = paths::read_netlist(read_text_file(mapped), mapped);
+  const auto netlist = read_netlist(read_text_file(mapped), mapped);
   const std::string text = wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>());
   write_file_atomic(vm["spef"].as<std::string>(), text);
-  std::cout << "nets = " << paths::design_nets(netlist, cat).size() << " written to " << vm["spef"].as<std::string>() << "\n";
+  std::cout << "nets = " << design_nets(netlist, cat).size() << " written to " << vm["spef"].as<std::string>() << "\n";
   return 0;
 }
 
@@ -221,22 +223,22 @@ int cmd_run(int argc, char** argv) {
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
 
   // Hold the committed wires to the generator
-  const auto netlist = paths::read_netlist(read_text_file(mapped), mapped);
+  const auto netlist = read_netlist(read_text_file(mapped), mapped);
   if (read_text_file(spef) != wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>()))
     throw InputError(spef, 0, "the committed wires are not what tla paths wires writes for " + mapped + " (did the mapping change?)");
   const auto wires = rc::read_spef_file(spef);
-  const auto stimulus = paths::read_stimulus(design + ".events.csv", design + ".state.csv", kSettlePs);
-  const auto pairing = paths::read_pairing(design + ".pairing.csv");
-  const auto drives = paths::read_drives(design + ".drive.csv");
-  paths::check_drives(drives, netlist, cat);
+  const auto stimulus = read_stimulus(design + ".events.csv", design + ".state.csv", kSettlePs);
+  const auto pairing = read_pairing(design + ".pairing.csv");
+  const auto drives = read_drives(design + ".drive.csv");
+  check_drives(drives, netlist, cat);
 
   // Read the corner's thresholds and models
   std::map<std::string, double> area;
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
   const auto th = chr::thresholds_of(header);
-  const auto levels = paths::edge_levels(th);
-  paths::DeckSetup setup;
+  const auto levels = edge_levels(th);
+  DeckSetup setup;
   setup.models = chr::corner_models(corner);
   for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute(cells_dir + "/" + c.name + ".sp");
   setup.thresholds = th;
@@ -244,13 +246,13 @@ int cmd_run(int argc, char** argv) {
   setup.tmax_ps = kTmaxPs;
 
   // List the paths in OpenSTA, one session a slew
-  std::map<double, std::vector<paths::StaPath>> sta;
+  std::map<double, std::vector<StaPath>> sta;
   std::string lib_list;
   for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute(l);
   std::string drive_list;
   for (const auto& d : drives) drive_list += (drive_list.empty() ? "" : " ") + d.port + " " + d.cell + " " + d.from_pin + " " + d.to_pin;
   const std::string drives_v = out + "/drives.v";
-  write_file_atomic(drives_v, paths::drives_verilog(drives));
+  write_file_atomic(drives_v, drives_verilog(drives));
   for (double slew : slews) {
     const std::string folder = out + "/sta_" + slew_name(slew);
     fs::create_directories(folder);
@@ -262,7 +264,7 @@ int cmd_run(int argc, char** argv) {
                                 shell_word(absolute(vm["tcl"].as<std::string>()));
     const int rc = spice::run_shell(command, ".", absolute(log));
     if (rc != 0) throw RunError("OpenSTA exited with " + std::to_string(rc) + " (see " + log + ")");
-    sta[slew] = paths::read_sta_paths(read_text_file(log), log);
+    sta[slew] = read_sta_paths(read_text_file(log), log);
 
     // Check that every port took its driving cell's delay
     for (const auto& p : sta[slew])
@@ -277,8 +279,8 @@ int cmd_run(int argc, char** argv) {
                                        shell_word(absolute(vm["drives-tcl"].as<std::string>()));
     const int drives_rc = spice::run_shell(drives_command, ".", absolute(drives_log));
     if (drives_rc != 0) throw RunError("OpenSTA exited with " + std::to_string(drives_rc) + " (see " + drives_log + ")");
-    const auto zero_load = paths::read_drive_delays(read_text_file(drives_log), drives_log, drives, slew);
-    paths::add_drive_delays(sta[slew], zero_load);
+    const auto zero_load = read_drive_delays(read_text_file(drives_log), drives_log, drives, slew);
+    add_drive_delays(sta[slew], zero_load);
     std::cout << "paths: driving cells' zero-load delays at " << format_number(slew) << " ps (rise/fall):";
     for (const auto& [port, z] : zero_load) std::cout << " " << port << " " << z.rise_ps << "/" << z.fall_ps;
     std::cout << "\n";
@@ -288,10 +290,10 @@ int cmd_run(int argc, char** argv) {
   // Simulate each slew in a run folder of its own
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   std::vector<spice::RunSpec> specs;
-  std::map<double, paths::PathDeck> decks;
+  std::map<double, PathDeck> decks;
   for (double slew : slews) {
     setup.slew_ps = slew;
-    decks[slew] = paths::path_deck(deck_template, netlist, cat, wires, stimulus, setup);
+    decks[slew] = path_deck(deck_template, netlist, cat, wires, stimulus, setup);
     spice::RunSpec spec;
     spec.id = slew_name(slew);
     spec.deck = decks[slew].text;
@@ -307,12 +309,12 @@ int cmd_run(int argc, char** argv) {
 
   // Pair, measure and judge
   std::vector<std::vector<std::string>> rows;
-  std::vector<paths::PinArrival> all;
+  std::vector<PinArrival> all;
   int paths = 0, failed = 0;
   for (double slew : slews) {
     const std::string waves_path = out + "/runs/" + slew_name(slew) + "/" + setup.waves;
-    const auto waves = paths::read_waves(read_text_file(waves_path), waves_path);
-    const auto c = paths::compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels);
+    const auto waves = read_waves(read_text_file(waves_path), waves_path);
+    const auto c = compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels);
     for (const auto& u : c.unpaired) std::cout << "unpaired at " << format_number(slew) << " ps: " << u << "\n";
     for (const auto& m : c.missing) std::cout << "missing at " << format_number(slew) << " ps: " << m << "\n";
     failed += static_cast<int>(c.unpaired.size() + c.missing.size());
@@ -321,7 +323,7 @@ int cmd_run(int argc, char** argv) {
                       format_number(a.error_pct)});
     all.insert(all.end(), c.arrivals.begin(), c.arrivals.end());
     paths += c.paths;
-    const auto g = paths::judge(c.arrivals, c.paths, kLimitPct);
+    const auto g = judge(c.arrivals, c.paths, kLimitPct);
     std::cout << "paths at " << format_number(slew) << " ps: " << g.paths << " paths, " << g.pins << " pins";
     if (g.worst)
       std::cout << ", worst " << (g.worst_pct > 0 ? "+" : "") << g.worst_pct << " % at " << g.worst->pin << " on path " << g.worst->path;
@@ -329,7 +331,7 @@ int cmd_run(int argc, char** argv) {
     for (const auto& m : g.misses) std::cout << m << " (slew " << format_number(slew) << " ps)\n";
   }
   write_result_csv(out + "/arrivals.csv", {"slew_ps", "path", "pin", "edge", "sta_ps", "spice_ps", "error_pct"}, rows);
-  const auto gate = paths::judge(all, paths, kLimitPct);
+  const auto gate = judge(all, paths, kLimitPct);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << "paths: " << out << "/arrivals.csv, " << format_number(std::round(seconds * 10) / 10) << " s\n";
   std::cout << "timed_paths = " << gate.paths << "\ntimed_pins = " << gate.pins << "\npath_error_max_pct = "
@@ -349,3 +351,5 @@ int cmd_paths(int argc, char** argv) {
   if (verb == "run") return cmd_run(argc - 1, argv + 1);
   throw po::error(usage);
 }
+
+}  // namespace tla::paths

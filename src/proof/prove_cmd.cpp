@@ -1,4 +1,4 @@
-// tla prove: step-drive every tree of elmore.csv in ngspice
+// tla prove, tla check proof
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <chrono>
@@ -8,19 +8,21 @@
 #include <map>
 #include <sstream>
 
+#include "commands.hpp"
 #include "rc/spice_rc.hpp"
 #include "spice/deck.hpp"
 #include "proof/measure.hpp"
 #include "proof/proof.hpp"
 #include "spice/run.hpp"
 #include "proof/step.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/digest.hpp"
 #include "util/error.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
-using namespace tla;
+namespace tla::proof {
 
 namespace {
 
@@ -212,3 +214,31 @@ int cmd_prove(int argc, char** argv) {
     }
   return unmeasured ? 2 : 0;
 }
+
+int cmd_check_proof(int argc, char** argv) {
+  po::options_description o("tla check proof");
+  o.add_options()("help", "this text")("elmore", po::value<std::string>()->default_value("build/elmore/elmore.csv"), "the engine's table")(
+      "measured", po::value<std::string>()->default_value("build/proof/measured.csv"), "ngspice's measurements")(
+      "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the NAME.sp that were measured");
+  const auto vm = parse_options(argc, argv, o,
+                        "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
+                        "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
+  const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
+  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
+  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
+  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
+  proof::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
+  const auto r = proof::check_proof(elmore, measured);
+  for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
+  for (const auto& line : r.misses) std::cout << line << "\n";
+  for (const auto& line : r.notes) std::cout << "note: " << line << "\n";
+  std::string ran;
+  for (const auto& name : r.checks_run) ran += (ran.empty() ? "" : ", ") + name;
+  std::cout << "checks run: " << ran << "\n";
+  for (const auto& line : r.checks_not_run) std::cout << "check not run: " << line << "\n";
+  for (const auto& [name, value] : r.figures) std::cout << name << " = " << format_number(value) << "\n";
+  if (r.failed_run()) return 2;
+  return r.misses.empty() ? 0 : 1;
+}
+
+}  // namespace tla::proof

@@ -2,12 +2,14 @@
 #include <boost/program_options.hpp>
 #include <iostream>
 
+#include "commands.hpp"
 #include "study/arrival_compare.hpp"
 #include "util/cli.hpp"
 #include "util/csv.hpp"
 
 namespace po = boost::program_options;
-using namespace tla;
+
+namespace tla::study {
 
 int cmd_audit_compare(int argc, char** argv) {
   po::options_description o("tla audit-compare");
@@ -18,12 +20,14 @@ int cmd_audit_compare(int argc, char** argv) {
                                 "Compares every simulated arrival of two runs of the study (findings.csv and every ngspice run's "
                                 "figures); exits 1 if any moved by more than the limit.");
   const double limit = vm["limit-ps"].as<double>();
-  const auto reference = study::read_arrivals(vm["reference"].as<std::string>());
-  const auto candidate = study::read_arrivals(vm["candidate"].as<std::string>());
-  const auto c = study::compare_arrivals(reference, candidate, limit);
+  const auto reference = read_arrivals(vm["reference"].as<std::string>());
+  const auto candidate = read_arrivals(vm["candidate"].as<std::string>());
+  const auto c = compare_arrivals(reference, candidate, limit);
   std::cout << "audit-compare: " << c.compared << " arrivals\n"
             << "largest_change_ps = " << format_number(c.largest_ps) << " at " << c.where << " (" << format_number(c.reference_ps)
             << " against " << format_number(c.candidate_ps) << " ps)\n"
             << "over_limit = " << c.over << " (limit " << format_number(limit) << " ps)\n";
   return c.over ? 1 : 0;
 }
+
+}  // namespace tla::study

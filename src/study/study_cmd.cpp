@@ -13,6 +13,7 @@
 #include <thread>
 #include <unistd.h>
 
+#include "commands.hpp"
 #include "study/findings.hpp"
 #include "study/port.hpp"
 #include "study/predict.hpp"
@@ -34,7 +35,8 @@
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
-using namespace tla;
+
+namespace tla::study {
 
 namespace {
 
@@ -67,13 +69,13 @@ struct PortTree {
 
 struct StaJob {
   std::string key, folder, script;
-  study::StaSession session;
+  StaSession session;
 };
 
 // Runs the OpenSTA sessions on workers and reads each log; every failure is collected and reported together.
-std::map<std::string, study::StaReport> run_sta(const std::vector<StaJob>& jobs, int workers,
+std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int workers,
                                                 const std::map<std::string, std::vector<std::string>>& pins) {
-  std::map<std::string, study::StaReport> out;
+  std::map<std::string, StaReport> out;
   std::vector<std::string> failures;
   std::mutex lock;
   std::atomic<size_t> next{0};
@@ -86,8 +88,8 @@ std::map<std::string, study::StaReport> run_sta(const std::vector<StaJob>& jobs,
       const StaJob& job = jobs[i];
       const std::string log_name = job.key.substr(job.key.rfind('/') + 1) + ".log";
       try {
-        const std::string text = study::run_sta_session(job.session, job.script, job.folder, log_name);
-        const auto report = study::read_sta_log(text, job.folder + "/" + log_name, pins.at(job.key));
+        const std::string text = run_sta_session(job.session, job.script, job.folder, log_name);
+        const auto report = read_sta_log(text, job.folder + "/" + log_name, pins.at(job.key));
         std::lock_guard<std::mutex> g(lock);
         out[job.key] = report;
       } catch (const std::exception& e) {
@@ -161,11 +163,11 @@ int cmd_audit(int argc, char** argv) {
   bool with_port = !vm["no-port"].as<bool>();
   if (vm.count("cell")) {
     const auto& names = vm["cell"].as<std::vector<std::string>>();
-    const bool port_named = std::find(names.begin(), names.end(), study::kPortCell) != names.end();
+    const bool port_named = std::find(names.begin(), names.end(), kPortCell) != names.end();
     if (port_named && !with_port) throw InputError("--cell", 0, "port is named and --no-port leaves it out");
     with_port = port_named;
     for (const auto& name : names) {
-      if (name == study::kPortCell) continue;
+      if (name == kPortCell) continue;
       const auto it = std::find_if(cat.cells.begin(), cat.cells.end(), [&](const chr::Cell& c) { return c.name == name; });
       if (it == cat.cells.end()) throw InputError(cat.path, 0, "no cell " + name + " in the catalogue");
       if (!it->characterised) throw InputError(cat.path, 0, name + " is not characterised, so the study has no library of it");
@@ -259,11 +261,11 @@ int cmd_audit(int argc, char** argv) {
       CellTree v;
       v.spef = absolute(folder + "/" + tree.name + ".spef");
       v.verilog = absolute(folder + "/" + tree.name + ".v");
-      write_file_atomic(v.spef, study::cell_spef(tree, ca.arc->pin));
-      write_file_atomic(v.verilog, study::cell_verilog(tree, *ca.cell, ca.arc->pin));
+      write_file_atomic(v.spef, cell_spef(tree, ca.arc->pin));
+      write_file_atomic(v.verilog, cell_verilog(tree, *ca.cell, ca.arc->pin));
       const auto read = rc::read_spef_file(v.spef);
       if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
-      study::check_same_rc(tree, read[0], study::spef_driver(ca.arc->pin));
+      check_same_rc(tree, read[0], spef_driver(ca.arc->pin));
       v.tree = read[0];
       v.delays = rc::elmore(v.tree);
       for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
@@ -273,17 +275,17 @@ int cmd_audit(int argc, char** argv) {
   // Write each tree's views for its own port, read them back and hold them to the tree
   std::map<std::string, PortTree> port_views;
   if (with_port) {
-    write_file_atomic(out + "/port/ports.lib", study::port_library(header));
+    write_file_atomic(out + "/port/ports.lib", port_library(header));
     for (const auto& tree : trees) {
       const std::string folder = out + "/port/" + tree.name;
       PortTree v;
       v.spef = absolute(folder + "/" + tree.name + ".spef");
       v.verilog = absolute(folder + "/" + tree.name + ".v");
-      write_file_atomic(v.spef, study::port_spef(tree));
-      write_file_atomic(v.verilog, study::port_verilog(tree));
+      write_file_atomic(v.spef, port_spef(tree));
+      write_file_atomic(v.verilog, port_verilog(tree));
       const auto read = rc::read_spef_file(v.spef);
       if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
-      study::check_same_rc(tree, read[0], tree.nodes[0].name);
+      check_same_rc(tree, read[0], tree.nodes[0].name);
       v.tree = read[0];
       v.delays = rc::elmore(v.tree);
       for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
@@ -301,7 +303,7 @@ int cmd_audit(int argc, char** argv) {
     for (const auto& tree : trees) {
       const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
       for (double slew : slews)
-        for (const auto& calculator : study::kCalculators) {
+        for (const auto& calculator : kCalculators) {
           StaJob job;
           job.script = script;
           job.folder = out + "/" + ca.cell->name + "/" + tree.name + "/sta";
@@ -312,11 +314,11 @@ int cmd_audit(int argc, char** argv) {
           s.spef = v.spef;
           s.top = tree.name;
           s.calculator = calculator;
-          s.clock = study::clock_pin(*ca.cell, *ca.arc);
+          s.clock = clock_pin(*ca.cell, *ca.arc);
           s.related = ca.arc->related_pin;
-          s.driver = study::sta_driver(ca.arc->pin);
+          s.driver = sta_driver(ca.arc->pin);
           s.slew_ps = slew;
-          s.data = study::launch(*ca.cell, *ca.arc, true);
+          s.data = launch(*ca.cell, *ca.arc, true);
           pins[job.key] = {s.driver};
           for (int k : v.tree.sinks()) {
             s.sinks.push_back(v.tree.nodes[k].name);
@@ -330,7 +332,7 @@ int cmd_audit(int argc, char** argv) {
   std::map<std::string, const PortTree*> port_job_tree;
   for (const auto& [name, v] : port_views)
     for (double slew : slews)
-      for (const auto& calculator : study::kCalculators) {
+      for (const auto& calculator : kCalculators) {
         StaJob job;
         job.script = port_script;
         job.folder = out + "/port/" + name + "/sta";
@@ -356,7 +358,7 @@ int cmd_audit(int argc, char** argv) {
   const auto sta = run_sta(jobs, workers, pins);
   const double sta_cpu = spice::children_cpu_seconds() - sta_cpu_start;
   for (const auto& job : jobs)
-    study::check_sta_load(sta.at(job.key), job_tree.count(job.key) ? job_tree.at(job.key)->tree : port_job_tree.at(job.key)->tree, job.key);
+    check_sta_load(sta.at(job.key), job_tree.count(job.key) ? job_tree.at(job.key)->tree : port_job_tree.at(job.key)->tree, job.key);
 
   // Run P3, one ngspice run per cell arc, side state, tree and slew
   std::vector<spice::RunSpec> specs;
@@ -369,22 +371,22 @@ int cmd_audit(int argc, char** argv) {
         for (double slew : slews) {
           const double transition = std::max(ca.timing.rise_transition.lookup(slew, v.tree.c_total_ff()),
                                              ca.timing.fall_transition.lookup(slew, v.tree.c_total_ff()));
-          const double load = study::settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
-          const auto plan = study::delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
-                                                     study::kSettleTimeConstants * v.td_max_ps);
+          const double load = settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
+          const auto plan = delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
+                                                     kSettleTimeConstants * v.td_max_ps);
           spice::RunSpec spec;
           spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
           // Pace the cell's switching over the characteriser's allowance for a load up to max_capacitance
-          const auto pacing = study::tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
-          spec.deck = study::tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
+          const auto pacing = tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
+          spec.deck = tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
           spec.spiceinit = spiceinit();
           spec.inputs = {ca.netlist, models};
-          spec.figures = study::tree_figures(v.tree);
+          spec.figures = tree_figures(v.tree);
           spec.tstop_ps = plan.tstop_ps;
           // Refuse a run whose sinks did not start or settle at their rails before its folder is kept
           const rc::Tree* checked_tree = &v.tree;
           spec.check = [plan, th, checked_tree](const std::map<std::string, double>& figures) {
-            study::tree_result(figures, plan, th, *checked_tree);
+            tree_result(figures, plan, th, *checked_tree);
           };
           plans[spec.id] = plan;
           plan_tree[spec.id] = &v;
@@ -395,7 +397,7 @@ int cmd_audit(int argc, char** argv) {
   for (const auto& [name, v] : port_views)
     for (double slew : slews)
       for (const bool rise : {true, false}) {
-        const auto run = study::port_run(port_template, v.tree, th, slew, rise, v.td_max_ps);
+        const auto run = port_run(port_template, v.tree, th, slew, rise, v.td_max_ps);
         spice::RunSpec spec;
         spec.id = "port/" + name + "/p3/" + (rise ? "rise" : "fall") + "_" + slew_name(slew);
         spec.deck = run.deck;
@@ -405,7 +407,7 @@ int cmd_audit(int argc, char** argv) {
         const rc::Tree* checked_tree = &v.tree;
         const std::string where = spec.id;
         spec.check = [checked_tree, where](const std::map<std::string, double>& figures) {
-          study::port_arrivals(figures, *checked_tree, where);
+          port_arrivals(figures, *checked_tree, where);
         };
         port_spec_tree[spec.id] = &v;
         specs.push_back(spec);
@@ -415,15 +417,15 @@ int cmd_audit(int argc, char** argv) {
   limits.max_points = vm["max-points"].as<long>();
   spice::RunCount count;
   const auto results = spice::run_all(out, specs, limits, "audit ngspice", &count);
-  std::map<std::string, study::TreeResult> simulated;
+  std::map<std::string, TreeResult> simulated;
   std::vector<std::string> failures;
   std::map<std::string, std::vector<double>> port_simulated;
   for (const auto& spec : specs) {
     try {
       if (port_spec_tree.count(spec.id))
-        port_simulated[spec.id] = study::port_arrivals(results.at(spec.id), port_spec_tree.at(spec.id)->tree, spec.id);
+        port_simulated[spec.id] = port_arrivals(results.at(spec.id), port_spec_tree.at(spec.id)->tree, spec.id);
       else
-        simulated[spec.id] = study::tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
+        simulated[spec.id] = tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
     } catch (const std::exception& e) {
       failures.push_back(e.what());
     }
@@ -435,7 +437,7 @@ int cmd_audit(int argc, char** argv) {
   }
 
   // Write a finding for every cell arc, tree, slew, output edge, sink and predictor
-  std::vector<study::Finding> findings;
+  std::vector<Finding> findings;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
       const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
@@ -443,20 +445,20 @@ int cmd_audit(int argc, char** argv) {
       for (double slew : slews)
         for (int k = 0; k < 2; ++k) {
           // Take the slowest side state at each sink, as the table does
-          std::vector<std::pair<const study::TreeEvent*, std::string>> slowest(sinks.size(), {nullptr, ""});
+          std::vector<std::pair<const TreeEvent*, std::string>> slowest(sinks.size(), {nullptr, ""});
           std::string edge;
           bool related_rise = true;
           for (const auto& side : ca.arc->side_states) {
             const std::string id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
-            const study::TreeEvent& e = simulated.at(id).events[k];
+            const TreeEvent& e = simulated.at(id).events[k];
             edge = e.edge;
             related_rise = plans.at(id).events[k].related_rise;
             for (size_t i = 0; i < sinks.size(); ++i)
               if (!slowest[i].first || e.sink_ps[i] > slowest[i].first->sink_ps[i]) slowest[i] = {&e, side.name};
           }
-          const study::Launch launched = study::launch(*ca.cell, *ca.arc, related_rise);
+          const Launch launched = launch(*ca.cell, *ca.arc, related_rise);
           for (size_t i = 0; i < sinks.size(); ++i) {
-            study::Finding base;
+            Finding base;
             base.cell = ca.cell->name;
             base.arc = ca.arc->key();
             base.edge = edge;
@@ -471,22 +473,22 @@ int cmd_audit(int argc, char** argv) {
             base.max_capacitance_ff = ca.max_capacitance_ff;
 
             // Predict P1 from the table and T_D
-            const auto p1 = study::predict_p1(ca.timing, edge, slew, v.tree.c_total_ff(), v.delays.at(i).t50_est_ps);
+            const auto p1 = predict_p1(ca.timing, edge, slew, v.tree.c_total_ff(), v.delays.at(i).t50_est_ps);
             if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
-            study::Finding f = base;
+            Finding f = base;
             f.predictor = "P1";
             f.driver_ps = p1.driver_ps;
             f.arrival_ps = p1.arrival_ps();
             findings.push_back(f);
 
             // Read P2 and the other calculators from OpenSTA
-            for (size_t c = 0; c < study::kCalculators.size(); ++c) {
+            for (size_t c = 0; c < kCalculators.size(); ++c) {
               const std::string key =
-                  ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + study::kCalculators[c] + "_" + slew_name(slew);
+                  ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + kCalculators[c] + "_" + slew_name(slew);
               const auto& report = sta.at(key);
               f = base;
-              f.predictor = study::kPredictors.at(c + 1).name;
-              f.driver_ps = report.arrivals.at(study::sta_driver(ca.arc->pin)).at(edge, launched.clock_edge, key) - launched.delay_ps;
+              f.predictor = kPredictors.at(c + 1).name;
+              f.driver_ps = report.arrivals.at(sta_driver(ca.arc->pin)).at(edge, launched.clock_edge, key) - launched.delay_ps;
               f.arrival_ps = report.arrivals.at(base.sink).at(edge, launched.clock_edge, key) - launched.delay_ps;
               findings.push_back(f);
             }
@@ -502,8 +504,8 @@ int cmd_audit(int argc, char** argv) {
         const std::string edge = rise ? "rise" : "fall";
         const auto& arrivals = port_simulated.at("port/" + name + "/p3/" + edge + "_" + slew_name(slew));
         for (size_t i = 0; i < sinks.size(); ++i) {
-          study::Finding base;
-          base.cell = study::kPortCell;
+          Finding base;
+          base.cell = kPortCell;
           base.arc = port_arc(v.tree);
           base.edge = edge;
           base.tree = name;
@@ -515,15 +517,15 @@ int cmd_audit(int argc, char** argv) {
           base.c_total_ff = v.tree.c_total_ff();
           if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
 
-          study::Finding f = base;
+          Finding f = base;
           f.predictor = "P1";
           f.arrival_ps = v.delays.at(i).t50_est_ps;
           findings.push_back(f);
-          for (size_t c = 0; c < study::kCalculators.size(); ++c) {
-            const std::string key = "port/" + name + "/" + port_arc(v.tree) + "_" + study::kCalculators[c] + "_" + slew_name(slew);
+          for (size_t c = 0; c < kCalculators.size(); ++c) {
+            const std::string key = "port/" + name + "/" + port_arc(v.tree) + "_" + kCalculators[c] + "_" + slew_name(slew);
             const auto& report = sta.at(key);
             f = base;
-            f.predictor = study::kPredictors.at(c + 1).name;
+            f.predictor = kPredictors.at(c + 1).name;
             f.driver_ps = report.arrivals.at(v.tree.nodes[0].name).at(edge, '^', key);
             f.arrival_ps = report.arrivals.at(base.sink).at(edge, '^', key);
             findings.push_back(f);
@@ -544,12 +546,12 @@ int cmd_audit(int argc, char** argv) {
   std::cout << "audit: " << specs.size() << " ngspice runs (" << count.reused << " reused), " << jobs.size() << " OpenSTA sessions, "
             << findings.size() << " findings in " << findings_path << (replaced ? " (replacing the findings.csv that was there)" : "")
             << "\n";
-  for (const auto& p : study::kPredictors)
-    std::cout << "audit_within_" << format_number(study::kHoldPct) << "pct_" << p.name << " = " << held[p.name].first << " of "
+  for (const auto& p : kPredictors)
+    std::cout << "audit_within_" << format_number(kHoldPct) << "pct_" << p.name << " = " << held[p.name].first << " of "
               << held[p.name].second << "\n";
   // Count the arrivals before the driver pin or the input apart from the misses
-  const auto acausal = study::acausal_counts(findings);
-  for (const auto& p : study::kPredictors) std::cout << "audit_acausal_" << p.name << " = " << acausal.at(p.name) << "\n";
+  const auto acausal = acausal_counts(findings);
+  for (const auto& p : kPredictors) std::cout << "audit_acausal_" << p.name << " = " << acausal.at(p.name) << "\n";
   // Count OpenSTA's CPU apart: both tools run as waited-for children
   const double children_cpu = spice::children_cpu_seconds() - cpu_start;
   std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
@@ -564,7 +566,7 @@ int cmd_audit_report(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report; its plots go beside it as STEM_PREDICTOR.svg")(
       "made-by", po::value<std::string>(), "a line naming the command, commit and tool versions (default: made from this command)");
   const auto vm = parse_options(argc, argv, o, "Writes the study's report and its plots from findings.csv.");
-  const auto findings = study::read_findings(vm["findings"].as<std::string>());
+  const auto findings = read_findings(vm["findings"].as<std::string>());
 
   // Name the command, the source tree's commit and the tools, unless the caller gives the line
   std::string made_by;
@@ -581,9 +583,11 @@ int cmd_audit_report(int argc, char** argv) {
   }
 
   const fs::path out = vm["out"].as<std::string>();
-  const auto report = study::audit_report(findings, made_by, out.stem().string());
+  const auto report = audit_report(findings, made_by, out.stem().string());
   for (const auto& [name, svg] : report.figures) write_file_atomic((out.parent_path() / name).string(), svg);
   write_file_atomic(out.string(), report.markdown);
   std::cout << "wrote " << out.string() << " and " << report.figures.size() << " plots beside it\n";
   return 0;
 }
+
+}  // namespace tla::study
