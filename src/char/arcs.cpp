@@ -158,14 +158,19 @@ CombinationalSetup combinational_setup(const Cell& cell, const Arc& arc, const S
   return s;
 }
 
-ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
-  const ClockedSetup s = clocked_setup(cell, arc, side);
+ArcPlan plan_of(const Cell& cell, const Arc& arc, const SideState& side, double slew_ps, double load_ff) {
   ArcPlan p;
   p.cell = cell.name;
   p.arc = arc.key();
   p.side_state = side.name;
   p.slew_ps = slew_ps;
   p.load_ff = load_ff;
+  return p;
+}
+
+ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+  const ClockedSetup s = clocked_setup(cell, arc, side);
+  ArcPlan p = plan_of(cell, arc, side, slew_ps, load_ff);
   const double v = th.vdd;
   const double ramp = th.ramp_ps(slew_ps, s.active_rise);
   const double settle = settle_ps(load_ff);
@@ -206,12 +211,7 @@ ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, co
 // rise and event 2, the related pin's return, makes it fall.
 ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
   const CombinationalSetup s = combinational_setup(cell, arc, side);
-  ArcPlan p;
-  p.cell = cell.name;
-  p.arc = arc.key();
-  p.side_state = side.name;
-  p.slew_ps = slew_ps;
-  p.load_ff = load_ff;
+  ArcPlan p = plan_of(cell, arc, side, slew_ps, load_ff);
   const double v = th.vdd;
   const double settle = settle_ps(load_ff);
 
@@ -282,6 +282,8 @@ Thresholds thresholds_of(const ShippedHeader& h) {
 double settle_ps(double load_ff) { return 200 + 12 * load_ff; }
 
 double written_by_ps() { return kWrittenByPs; }
+
+std::string slew_name(double slew_ps) { return "s" + format_number(slew_ps); }
 
 ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
   if (!(slew_ps > 0) || !std::isfinite(slew_ps) || !(load_ff >= 0) || !std::isfinite(load_ff))

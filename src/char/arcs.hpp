@@ -62,6 +62,9 @@ std::string arc_deck(const std::string& deck_template, const ArcPlan& plan, cons
 // Every plan's write is over by this time, and no input is in a ramp at it.
 double written_by_ps();
 
+// The run folder name of an input slew: s80 for 80 ps.
+std::string slew_name(double slew_ps);
+
 // The values arc_deck fills its template with, for a deck that adds its own load (tla audit's tree).
 spice::Values arc_values(const ArcPlan& plan, const Cell& cell, const Thresholds& th, const std::string& models,
                          const std::string& netlist, double tmax_ps);

@@ -41,18 +41,12 @@ constexpr double kPinCapSlewPs = 20;
 // What tla char writes for a cell once its runs are done; tla liberty and tla char-report read them.
 const char* const kResultFiles[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
 
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
-
 void add_common(po::options_description& o) {
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
       "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff");
 }
 
-std::string grid_name(double slew, double load) {
-  std::ostringstream o;
-  o << "s" << format_number(slew) << "_c" << format_number(load);
-  return o.str();
-}
+std::string grid_name(double slew, double load) { return slew_name(slew) + "_c" + format_number(load); }
 
 // Axis of index_2: max_capacitance * 2^-6 ... max_capacitance in x2 steps.
 std::vector<double> load_axis(double max_ff) {
@@ -136,11 +130,11 @@ int cmd_intake(int argc, char** argv) {
     if (!outputs.empty()) outputs.pop_back();
     spec.id = "check_" + name;
     spec.deck = spice::fill(check_template,
-                            {{"models", models}, {"netlist", absolute(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
+                            {{"models", models}, {"netlist", absolute_path(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
                              {"instance", instance_line(cell)}, {"measures", outputs}},
                             "intake_check.sp");
     spec.spiceinit = spiceinit();
-    spec.inputs = {absolute(path), models};
+    spec.inputs = {absolute_path(path), models};
     spec.tstop_ps = 20;
     specs.push_back(spec);
   }
@@ -209,11 +203,7 @@ int cmd_char(int argc, char** argv) {
       absent += " " + name;
       continue;
     }
-    for (const auto& arc : cell.arcs) {
-      const auto max_cap = header.max_capacitance.find(name);
-      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
-        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + name + "/" + arc.pin);
-    }
+    for (const auto& arc : cell.arcs) header.max_capacitance_of(name, arc.pin, cells_dir + "/header.json");
   }
   if (!absent.empty())
     throw InputError(cells_dir, 0, "no prepared netlist of" + absent + " (absent from the kit? see " + cells_dir + "/absent.txt)");
@@ -229,7 +219,7 @@ int cmd_char(int argc, char** argv) {
     const auto start = std::chrono::steady_clock::now();
     const double cpu_start = spice::children_cpu_seconds();
     spice::RunCount count;
-    const std::string netlist = absolute(cells_dir + "/" + name + ".sp");
+    const std::string netlist = absolute_path(cells_dir + "/" + name + ".sp");
     const std::string out = vm["out"].as<std::string>() + "/" + corner + "/" + name;
     fs::create_directories(out);
 
@@ -393,17 +383,11 @@ int cmd_liberty(int argc, char** argv) {
     std::set<std::string> missed;
     for (size_t i = 0; i < misses.rows.size(); ++i) missed.insert(misses.cell(i, "arc"));
 
-    liberty::Library lib;
+    liberty::Library lib = header_library(header);
     lib.name = name + "_" + corner;
     lib.comment = "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + name +
                   " at corner " + corner + "; header attributes as read from " + fs::path(header.path).filename().string() +
                   ". Generated file: make lib rebuilds it, make libraries copies it to liberty/" + corner + ".";
-    for (const auto& a : kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
-    lib.capacitive_load_unit = header.capacitive_load_unit;
-    lib.voltage_map = header.voltage_map;
-    lib.voltage = header.number("nom_voltage");
-    lib.temperature = header.number("nom_temperature");
-    lib.process = header.number("nom_process");
 
     liberty::Cell lc = liberty_cell(cell);
     lc.area = area.at(name);
@@ -421,10 +405,7 @@ int cmd_liberty(int argc, char** argv) {
           }
         if (!found) throw InputError(dir + "/pin_caps.csv", 0, "no capacitance of pin " + p.name);
       } else {
-        const auto it = header.max_capacitance.find(name);
-        if (it == header.max_capacitance.end() || !it->second.count(p.name))
-          throw InputError(header_json, 0, "no max_capacitance of " + name + "/" + p.name);
-        lp.max_capacitance = it->second.at(p.name);
+        lp.max_capacitance = header.max_capacitance_of(name, p.name, header_json);
         for (const auto& arc : cell.arcs) {
           if (arc.pin != p.name) continue;
           if (missed.count(arc.key())) {
@@ -475,13 +456,6 @@ int cmd_char_report(int argc, char** argv) {
         "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|\n";
   double wall = 0, cpu = 0;
   int cells = 0;
-  const auto fixed = [](double v, int digits) {
-    std::ostringstream s;
-    s.setf(std::ios::fixed);
-    s.precision(digits);
-    s << v;
-    return s.str();
-  };
   for (const auto& cell : cat.cells) {
     if (!cell.characterised) continue;
     const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
@@ -491,11 +465,11 @@ int cmd_char_report(int argc, char** argv) {
     cpu += c;
     ++cells;
     md << "| " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs") << " | "
-       << t.cell(0, "runs_reused") << " | " << fixed(w, 1) << " | " << fixed(c, 1) << " | " << t.cell(0, "workers") << " | "
-       << fixed(c / (w * workers), 2) << " | " << fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+       << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers") << " | "
+       << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
   }
   if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
-  md << "\nAll " << cells << " cells: " << fixed(wall, 1) << " s wall, " << fixed(cpu, 1) << " s of ngspice CPU.\n";
+  md << "\nAll " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1) << " s of ngspice CPU.\n";
   write_file_atomic(vm["out"].as<std::string>(), md.str());
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
   return 0;

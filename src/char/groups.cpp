@@ -38,4 +38,15 @@ liberty::Cell liberty_cell(const Cell& cell) {
   return lc;
 }
 
+liberty::Library header_library(const ShippedHeader& header) {
+  liberty::Library lib;
+  for (const auto& a : kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
+  lib.capacitive_load_unit = header.capacitive_load_unit;
+  lib.voltage_map = header.voltage_map;
+  lib.voltage = header.number("nom_voltage");
+  lib.temperature = header.number("nom_temperature");
+  lib.process = header.number("nom_process");
+  return lib;
+}
+
 }  // namespace tla::chr

@@ -11,6 +11,7 @@
 #include "char/catalogue.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::chr {
 
@@ -56,19 +57,6 @@ std::vector<Line> logical_lines(const std::string& text) {
   return out;
 }
 
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-
-std::vector<std::string> words(const std::string& s) {
-  std::istringstream in(s);
-  std::vector<std::string> out;
-  std::string w;
-  while (in >> w) out.push_back(w);
-  return out;
-}
-
 struct Block {
   std::vector<Line> lines;  // .subckt through .ends
 };
@@ -77,9 +65,9 @@ std::map<std::string, Block> blocks_of(const std::vector<Line>& lines) {
   std::map<std::string, Block> out;
   std::string current;
   for (const auto& l : lines) {
-    const std::string low = lower(l.text);
+    const std::string low = lower_case(l.text);
     if (low.rfind(".subckt", 0) == 0) {
-      const auto w = words(l.text);
+      const auto w = words_of(l.text);
       if (w.size() < 2) continue;
       current = w[1];
       out[current].lines = {l};
@@ -102,8 +90,8 @@ std::string strip_semicolon(std::string v) {
 std::map<std::string, std::vector<std::string>> subckt_ports(const std::string& netlist_text) {
   std::map<std::string, std::vector<std::string>> out;
   for (const auto& l : logical_lines(netlist_text)) {
-    if (lower(l.text).rfind(".subckt", 0) != 0) continue;
-    auto w = words(l.text);
+    if (lower_case(l.text).rfind(".subckt", 0) != 0) continue;
+    auto w = words_of(l.text);
     if (w.size() < 2) continue;
     out[w[1]] = std::vector<std::string>(w.begin() + 2, w.end());
   }
@@ -122,7 +110,7 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
   std::set<std::string> seen;
   for (const auto& l : it->second.lines) {
     if (l.text.empty() || (l.text[0] != 'x' && l.text[0] != 'X')) continue;
-    const auto w = words(l.text);
+    const auto w = words_of(l.text);
     std::string model;
     for (const auto& word : w)
       if (word[0] != '$') model = word;
@@ -167,6 +155,12 @@ double ShippedHeader::number(const std::string& attribute) const {
   if (!parse_number(it->second, v))
     throw InputError(path, line == lines.end() ? 0 : line->second, attribute + " is not a number: " + it->second);
   return v;
+}
+
+double ShippedHeader::max_capacitance_of(const std::string& cell, const std::string& pin, const std::string& file) const {
+  const auto it = max_capacitance.find(cell);
+  if (it == max_capacitance.end() || !it->second.count(pin)) throw InputError(file, 0, "no max_capacitance of " + cell + "/" + pin);
+  return it->second.at(pin);
 }
 
 void check_header(const ShippedHeader& h, const std::string& file) {

@@ -27,6 +27,7 @@ struct ShippedHeader {
   long library_line = 0;
 
   double number(const std::string& attribute) const;  // InputError at the attribute's line if absent or not a number
+  double max_capacitance_of(const std::string& cell, const std::string& pin, const std::string& file) const;  // InputError in file if absent
 };
 
 // The header attributes the characteriser measures by and writes again.

@@ -220,14 +220,16 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   // Place each cell on its pins' nodes
   std::ostringstream cells, instances;
   std::set<std::string> included;
+  const auto include = [&](const chr::Cell& cell, const std::string& file, long line) {
+    if (!included.insert(cell.name).second) return;
+    const auto it = setup.cell_netlists.find(cell.name);
+    if (it == setup.cell_netlists.end()) throw InputError(file, line, "no prepared netlist of " + cell.name);
+    cells << ".include " << it->second << "\n";
+    deck.inputs.push_back(it->second);
+  };
   for (const auto& inst : netlist.instances) {
     const chr::Cell& cell = catalogue.cell(inst.cell);
-    if (included.insert(cell.name).second) {
-      const auto it = setup.cell_netlists.find(cell.name);
-      if (it == setup.cell_netlists.end()) throw InputError(netlist.file, inst.line, "no prepared netlist of " + cell.name);
-      cells << ".include " << it->second << "\n";
-      deck.inputs.push_back(it->second);
-    }
+    include(cell, netlist.file, inst.line);
     instances << "X" << spice_name(inst.name);
     for (const auto& port : cell.ports) {
       if (port == "VDD" || port == "VSS") {
@@ -255,12 +257,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
     if (!p.input) continue;
     const Drive& d = drive_of(setup.drives, p.name, netlist.file);
     const chr::Cell& cell = catalogue.cell(d.cell);
-    if (included.insert(cell.name).second) {
-      const auto it = setup.cell_netlists.find(cell.name);
-      if (it == setup.cell_netlists.end()) throw InputError(d.file, d.line, "no prepared netlist of " + cell.name);
-      cells << ".include " << it->second << "\n";
-      deck.inputs.push_back(it->second);
-    }
+    include(cell, d.file, d.line);
     deck.source[p.name] = source_node(d);
     instances << "X" << drive_instance(d);
     for (const auto& port : cell.ports) {

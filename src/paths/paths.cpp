@@ -10,6 +10,7 @@
 
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::paths {
 
@@ -203,8 +204,7 @@ Stimulus read_stimulus(const std::string& events_path, const std::string& state_
     const std::string& edge = t.cell(i, "edge");
     if (edge != "rise" && edge != "fall") throw InputError(events_path, e.line, "edge must be rise or fall, not '" + edge + "'");
     e.rise = edge == "rise";
-    std::istringstream ports(t.cell(i, "ports"));
-    for (std::string p; ports >> p;) e.ports.push_back(p);
+    e.ports = words_of(t.cell(i, "ports"));
     if (e.ports.empty()) throw InputError(events_path, e.line, "event " + e.name + " moves no port");
     if (!names.insert(e.name).second) throw InputError(events_path, e.line, "event " + e.name + " is named twice");
     if (!(e.time_ps > 0)) throw InputError(events_path, e.line, "event " + e.name + " is not after the start");
@@ -250,8 +250,7 @@ std::vector<Drive> read_drives(const std::string& path) {
     if (!ports.insert(d.port).second) throw InputError(path, d.line, "port " + d.port + " is driven twice");
 
     // Read the ties as PIN=LEVEL
-    std::istringstream words(t.cell(i, "ties"));
-    for (std::string word; words >> word;) {
+    for (const auto& word : words_of(t.cell(i, "ties"))) {
       const auto equals = word.find('=');
       bool level = false;
       if (equals == std::string::npos || equals == 0 || !level_word(word.substr(equals + 1), level))
@@ -390,9 +389,7 @@ Waves read_waves(const std::string& text, const std::string& file) {
   std::vector<std::vector<double>*> columns;
   while (std::getline(in, line)) {
     ++n;
-    std::istringstream words(line);
-    std::vector<std::string> word;
-    for (std::string x; words >> x;) word.push_back(x);
+    const auto word = words_of(line);
     if (word.empty()) continue;
     if (names.empty()) {
       if (word[0] != "time" || word.size() < 2) throw InputError(file, n, "expected the header 'time v(...)'");

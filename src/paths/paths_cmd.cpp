@@ -38,21 +38,6 @@ constexpr double kLimitPct = 10;
 constexpr double kTmaxPs = 0.5;
 constexpr double kSettlePs = 300;  // after the last event, to the transient's end
 
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
-
-std::string shell_word(const std::string& word) {
-  std::string out = "'";
-  for (const char c : word) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return out + "'";
-}
-
-std::string program(const char* variable, const std::string& fallback) {
-  const char* v = std::getenv(variable);
-  return v && *v ? v : fallback;
-}
-
-std::string default_setrc() { return program("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
-
 void add_common(po::options_description& o) {
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
       "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff")(
@@ -88,10 +73,10 @@ std::set<std::string> library_cells(const std::vector<std::string>& libs) {
 
 std::string yosys_script(const std::vector<std::string>& libs, const std::string& design, const std::string& top, const std::string& mapped) {
   std::ostringstream o, each;
-  for (const auto& l : libs) each << " -liberty " << absolute(l);
+  for (const auto& l : libs) each << " -liberty " << absolute_path(l);
   o << "# map.ys: written by tla paths map\n";
-  for (const auto& l : libs) o << "read_liberty -lib " << absolute(l) << "\n";
-  o << "read_slang " << absolute(design) << "\n"
+  for (const auto& l : libs) o << "read_liberty -lib " << absolute_path(l) << "\n";
+  o << "read_slang " << absolute_path(design) << "\n"
     << "hierarchy -check -top " << top << "\n"
     << "proc\n"
     << "opt -mux_undef\n"
@@ -101,7 +86,7 @@ std::string yosys_script(const std::vector<std::string>& libs, const std::string
     << "opt -mux_undef\n"
     << "opt_clean -purge\n"
     << "stat\n"
-    << "write_verilog -noattr -noexpr " << absolute(mapped) << "\n";
+    << "write_verilog -noattr -noexpr " << absolute_path(mapped) << "\n";
   return o.str();
 }
 
@@ -142,9 +127,9 @@ int cmd_map(int argc, char** argv) {
 
   // Run Yosys
   std::cout << "paths: Yosys maps " << vm["design"].as<std::string>() << " onto " << libs.size() << " libraries\n" << std::flush;
-  const std::string command = "TMPDIR=/tmp " + shell_word(program("TLA_YOSYS", "yosys")) + " -q -l " + shell_word(absolute(log)) + " -s " +
-                              shell_word(absolute(script)) + " > " + shell_word(absolute(out + "/yosys.console")) + " 2>&1";
-  const int rc = spice::run_shell(command, ".", absolute(out + "/yosys.shell"));
+  const std::string command = "TMPDIR=/tmp " + shell_word(env_or("TLA_YOSYS", "yosys")) + " -q -l " + shell_word(absolute_path(log)) + " -s " +
+                              shell_word(absolute_path(script)) + " > " + shell_word(absolute_path(out + "/yosys.console")) + " 2>&1";
+  const int rc = spice::run_shell(command, ".", absolute_path(out + "/yosys.shell"));
   if (rc != 0) throw RunError("Yosys exited with " + std::to_string(rc) + " (see " + log + ")");
   check_yosys_log(log);
 
@@ -174,7 +159,7 @@ int cmd_wires(int argc, char** argv) {
   po::options_description o("tla paths wires");
   add_common(o);
   o.add_options()("seed", po::value<std::uint64_t>()->default_value(1), "seed of the wires")(
-      "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script")(
+      "setrc", po::value<std::string>()->default_value(rc::default_setrc()), "the ASAP7 platform's set_layer_rc script")(
       "spef", po::value<std::string>()->default_value("tests/cases/designs/paths_block.spef"), "the SPEF written");
   const auto vm = parse_options(argc, argv, o,
                                 "Writes the mapped design's wires as one SPEF: each net a local tree from the generator. The committed "
@@ -188,8 +173,6 @@ int cmd_wires(int argc, char** argv) {
   return 0;
 }
 
-std::string slew_name(double slew) { return "s" + format_number(slew); }
-
 int cmd_run(int argc, char** argv) {
   po::options_description o("tla paths run");
   add_common(o);
@@ -198,7 +181,7 @@ int cmd_run(int argc, char** argv) {
       "top", po::value<std::string>()->default_value("paths_block"), "its top module")(
       "slew", po::value<std::vector<double>>()->multitoken(), "input slews in ps (default 10 and 80)")(
       "seed", po::value<std::uint64_t>()->default_value(1), "seed the committed wires were drawn with")(
-      "setrc", po::value<std::string>()->default_value(default_setrc()), "the ASAP7 platform's set_layer_rc script")(
+      "setrc", po::value<std::string>()->default_value(rc::default_setrc()), "the ASAP7 platform's set_layer_rc script")(
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder")(
       "deck", po::value<std::string>()->default_value("decks/path.sp"), "deck template")(
       "tcl", po::value<std::string>()->default_value("sta/paths.tcl"), "OpenSTA script")(
@@ -240,7 +223,7 @@ int cmd_run(int argc, char** argv) {
   const auto levels = edge_levels(th);
   DeckSetup setup;
   setup.models = chr::corner_models(corner);
-  for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute(cells_dir + "/" + c.name + ".sp");
+  for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute_path(cells_dir + "/" + c.name + ".sp");
   setup.thresholds = th;
   setup.drives = drives;
   setup.tmax_ps = kTmaxPs;
@@ -248,21 +231,21 @@ int cmd_run(int argc, char** argv) {
   // List the paths in OpenSTA, one session a slew
   std::map<double, std::vector<StaPath>> sta;
   std::string lib_list;
-  for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute(l);
+  for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute_path(l);
   std::string drive_list;
   for (const auto& d : drives) drive_list += (drive_list.empty() ? "" : " ") + d.port + " " + d.cell + " " + d.from_pin + " " + d.to_pin;
   const std::string drives_v = out + "/drives.v";
   write_file_atomic(drives_v, drives_verilog(drives));
   for (double slew : slews) {
-    const std::string folder = out + "/sta_" + slew_name(slew);
+    const std::string folder = out + "/sta_" + chr::slew_name(slew);
     fs::create_directories(folder);
     const std::string log = folder + "/paths.log";
-    const std::string command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute(mapped)) + " TLA_TOP=" + shell_word(top) +
-                                " TLA_SPEF=" + shell_word(absolute(spef)) + " TLA_SDC=" + shell_word(absolute(design + ".sdc")) +
+    const std::string command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute_path(mapped)) + " TLA_TOP=" + shell_word(top) +
+                                " TLA_SPEF=" + shell_word(absolute_path(spef)) + " TLA_SDC=" + shell_word(absolute_path(design + ".sdc")) +
                                 " TLA_DRIVE=" + shell_word(drive_list) + " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " +
-                                shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
-                                shell_word(absolute(vm["tcl"].as<std::string>()));
-    const int rc = spice::run_shell(command, ".", absolute(log));
+                                shell_word(env_or("TLA_STA", "sta")) + " -no_init -exit " +
+                                shell_word(absolute_path(vm["tcl"].as<std::string>()));
+    const int rc = spice::run_shell(command, ".", absolute_path(log));
     if (rc != 0) throw RunError("OpenSTA exited with " + std::to_string(rc) + " (see " + log + ")");
     sta[slew] = read_sta_paths(read_text_file(log), log);
 
@@ -273,11 +256,11 @@ int cmd_run(int argc, char** argv) {
 
     // Add back each driving cell's zero-load delay, which the path's start leaves out
     const std::string drives_log = folder + "/drives.log";
-    const std::string drives_command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute(drives_v)) +
+    const std::string drives_command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute_path(drives_v)) +
                                        " TLA_DRIVE=" + shell_word(drive_list) + " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " +
-                                       shell_word(program("TLA_STA", "sta")) + " -no_init -exit " +
-                                       shell_word(absolute(vm["drives-tcl"].as<std::string>()));
-    const int drives_rc = spice::run_shell(drives_command, ".", absolute(drives_log));
+                                       shell_word(env_or("TLA_STA", "sta")) + " -no_init -exit " +
+                                       shell_word(absolute_path(vm["drives-tcl"].as<std::string>()));
+    const int drives_rc = spice::run_shell(drives_command, ".", absolute_path(drives_log));
     if (drives_rc != 0) throw RunError("OpenSTA exited with " + std::to_string(drives_rc) + " (see " + drives_log + ")");
     const auto zero_load = read_drive_delays(read_text_file(drives_log), drives_log, drives, slew);
     add_drive_delays(sta[slew], zero_load);
@@ -295,7 +278,7 @@ int cmd_run(int argc, char** argv) {
     setup.slew_ps = slew;
     decks[slew] = path_deck(deck_template, netlist, cat, wires, stimulus, setup);
     spice::RunSpec spec;
-    spec.id = slew_name(slew);
+    spec.id = chr::slew_name(slew);
     spec.deck = decks[slew].text;
     spec.spiceinit = chr::spiceinit();
     spec.inputs = decks[slew].inputs;
@@ -312,7 +295,7 @@ int cmd_run(int argc, char** argv) {
   std::vector<PinArrival> all;
   int paths = 0, failed = 0;
   for (double slew : slews) {
-    const std::string waves_path = out + "/runs/" + slew_name(slew) + "/" + setup.waves;
+    const std::string waves_path = out + "/runs/" + chr::slew_name(slew) + "/" + setup.waves;
     const auto waves = read_waves(read_text_file(waves_path), waves_path);
     const auto c = compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels);
     for (const auto& u : c.unpaired) std::cout << "unpaired at " << format_number(slew) << " ps: " << u << "\n";

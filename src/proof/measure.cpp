@@ -9,6 +9,7 @@
 #include "rc/spice_rc.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::proof {
 
@@ -29,20 +30,8 @@ struct TreeOut {
   std::vector<std::string> messages;
 };
 
-std::vector<std::string> words(const std::string& line) {
-  std::istringstream ws(line);
-  std::vector<std::string> w;
-  for (std::string t; ws >> t;) w.push_back(t);
-  return w;
-}
-
 bool is_ours(const std::vector<std::string>& w) {
   return !w.empty() && (w[0] == "BEGIN" || w[0] == "STAGE" || w[0] == "PART" || w[0] == "END" || w[0] == "DONE");
-}
-
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
 }
 
 std::string trim(const std::string& s) {
@@ -55,11 +44,11 @@ std::string trim(const std::string& s) {
 // three lines are not messages. Nor are the node listing ("name value") and measure results ("name = ..."),
 // whose names may hold any word.
 bool is_message(const std::string& line) {
-  const auto w = words(line);
+  const auto w = words_of(line);
   double value = 0;
   if (w.size() == 2 && parse_number(w[1], value)) return false;
   if (w.size() >= 2 && w[1] == "=") return false;
-  const std::string l = lower(trim(line));
+  const std::string l = lower_case(trim(line));
   if (l.rfind("error: measure", 0) == 0 || l.rfind("warning from checkvalid", 0) == 0) return false;
   if (l.rfind("meas tran ", 0) == 0 && l.find("failed!") != std::string::npos) return false;
   for (const char* start : {"error", "warning", "fatal"})
@@ -76,7 +65,7 @@ std::map<std::string, TreeOut> read_trees(const std::string& text, const std::st
   long n = 0;
   while (std::getline(in, line)) {
     ++n;
-    const auto w = words(line);
+    const auto w = words_of(line);
     if (w.empty()) continue;
     if (!is_ours(w)) {
       if (!current.empty() && is_message(line)) trees[current].messages.push_back(trim(line));

@@ -117,18 +117,6 @@ void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& ca
   }
 }
 
-namespace {
-
-std::string fixed(double v, int digits = 4) {
-  std::ostringstream o;
-  o.setf(std::ios::fixed);
-  o.precision(digits);
-  o << v;
-  return o.str();
-}
-
-}  // namespace
-
 ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
                        const ProofLimits& limits) {
   ProofCheck out;
@@ -157,7 +145,7 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
       continue;
     }
     if (m.t_r_ps / m.t50_ps > limits.ramp_per_t50) {
-      out.unmeasured.push_back(where + ": t50 " + fixed(m.t50_ps) + " ps taken with a ramp of " + format_number(m.t_r_ps) +
+      out.unmeasured.push_back(where + ": t50 " + format_fixed(m.t50_ps, 4) + " ps taken with a ramp of " + format_number(m.t_r_ps) +
                                " ps, longer than t50/" + format_number(1 / limits.ramp_per_t50));
       ++sinks_unmeasured;
       continue;
@@ -168,29 +156,29 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
       moment_at = where;
     }
     if (moment > limits.moment_pct)
-      out.misses.push_back("miss moment " + where + ": T_D " + fixed(e.td_ps) + " ps, m1 " + fixed(m.m1_ps) +
-                           " ps, error " + fixed(moment, 3) + "% > " + fixed(limits.moment_pct, 2) + "%");
+      out.misses.push_back("miss moment " + where + ": T_D " + format_fixed(e.td_ps, 4) + " ps, m1 " + format_fixed(m.m1_ps, 4) +
+                           " ps, error " + format_fixed(moment, 3) + "% > " + format_fixed(limits.moment_pct, 2) + "%");
     const double bound = (e.td_ps - m.t50_ps) / m.t50_ps * 100;
     if (bound < bound_min) {
       bound_min = bound;
       bound_at = where;
     }
     if (bound < limits.bound_pct)
-      out.misses.push_back("miss bound " + where + ": T_D " + fixed(e.td_ps) + " ps below t50 " + fixed(m.t50_ps) +
-                           " ps (margin " + fixed(bound, 3) + "%)");
+      out.misses.push_back("miss bound " + where + ": T_D " + format_fixed(e.td_ps, 4) + " ps below t50 " + format_fixed(m.t50_ps, 4) +
+                           " ps (margin " + format_fixed(bound, 3) + "%)");
     if (e.family == "single") {
       const double t1090 = m.t90_ps - m.t10_ps;
       rc_t50 = std::abs(e.t50_est_ps - m.t50_ps) / m.t50_ps * 100;
       rc_t1090 = std::abs(e.t1090_est_ps - t1090) / t1090 * 100;
       if (rc_t50 > limits.single_rc_pct)
-        out.misses.push_back("miss single_rc_t50 " + where + ": t50_est " + fixed(e.t50_est_ps) + " ps, t50 " +
-                             fixed(m.t50_ps) + " ps, error " + fixed(rc_t50, 3) + "%");
+        out.misses.push_back("miss single_rc_t50 " + where + ": t50_est " + format_fixed(e.t50_est_ps, 4) + " ps, t50 " +
+                             format_fixed(m.t50_ps, 4) + " ps, error " + format_fixed(rc_t50, 3) + "%");
       if (rc_t1090 > limits.single_rc_pct)
-        out.misses.push_back("miss single_rc_t1090 " + where + ": t1090_est " + fixed(e.t1090_est_ps) + " ps, t10-90 " +
-                             fixed(t1090) + " ps, error " + fixed(rc_t1090, 3) + "%");
+        out.misses.push_back("miss single_rc_t1090 " + where + ": t1090_est " + format_fixed(e.t1090_est_ps, 4) + " ps, t10-90 " +
+                             format_fixed(t1090, 4) + " ps, error " + format_fixed(rc_t1090, 3) + "%");
       // The constants as measured: T_D of a single RC is RC.
-      out.notes.push_back("k50 = " + fixed(m.t50_ps / e.td_ps, 5) + " (ln 2 = 0.69315), k1090 = " +
-                          fixed(t1090 / e.td_ps, 5) + " (ln 9 = 2.19722), measured on " + where);
+      out.notes.push_back("k50 = " + format_fixed(m.t50_ps / e.td_ps, 5) + " (ln 2 = 0.69315), k1090 = " +
+                          format_fixed(t1090 / e.td_ps, 5) + " (ln 9 = 2.19722), measured on " + where);
       out.figures.push_back({"k50", m.t50_ps / e.td_ps});
       out.figures.push_back({"k1090", t1090 / e.td_ps});
     }

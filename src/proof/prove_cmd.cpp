@@ -93,13 +93,7 @@ int cmd_prove(int argc, char** argv) {
       "cap-points", po::value<long>()->default_value(100000), "time points a tree may take over its stages; over it, its sinks are unmeasured")(
       "stage-decades", po::value<double>()->default_value(6), "decades of time one tran may span; a wider run is cut into stages")(
       "vdd", po::value<double>()->default_value(0.7), "the step's height, V");
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
-  if (vm.count("help")) {
-    std::cout << o;
-    return 0;
-  }
-  po::notify(vm);
+  const auto vm = parse_options(argc, argv, o);
   const auto start = std::chrono::steady_clock::now();
   const std::string out = fs::absolute(vm["out"].as<std::string>()).string();
   const std::string elmore_path = vm["elmore"].as<std::string>();

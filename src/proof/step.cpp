@@ -9,6 +9,7 @@
 #include "spice/deck.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::proof {
 
@@ -32,12 +33,7 @@ std::vector<Capacitor> scan_capacitors(const std::string& sp_text) {
   std::istringstream in(sp_text);
   std::string line;
   while (std::getline(in, line)) {
-    std::istringstream ws(line);
-    std::vector<std::string> w;
-    for (std::string t; ws >> t;) {
-      std::transform(t.begin(), t.end(), t.begin(), [](unsigned char c) { return std::tolower(c); });
-      w.push_back(t);
-    }
+    const auto w = words_of(lower_case(line));
     if (w.size() < 4 || w[0][0] != 'c') continue;
     out.push_back({w[0], w[1], w[2]});
   }

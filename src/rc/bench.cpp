@@ -9,6 +9,7 @@
 #include "rc/cases.hpp"
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
+#include "rc/verilog.hpp"
 #include "util/csv.hpp"
 
 namespace tla::rc {
@@ -54,24 +55,7 @@ std::vector<Tree> bench_trees(int nets, int nodes_per_net, int sinks_per_net, st
 }
 
 std::string bench_verilog(const std::string& module, const std::vector<Tree>& trees) {
-  std::ostringstream o;
-  o << "// " << module << ": the ports of the benchmark's RC trees, written by tla bench beside " << module << ".spef\n";
-  o << "module " << module << " (";
-  bool first = true;
-  for (const auto& t : trees) {
-    o << (first ? "" : ", ") << t.nodes[0].name;
-    first = false;
-    for (int s : t.sinks()) o << ", " << t.nodes[s].name;
-  }
-  o << ");\n";
-  for (const auto& t : trees) {
-    o << "  input " << t.nodes[0].name << ";\n";
-    for (int s : t.sinks()) o << "  output " << t.nodes[s].name << ";\n";
-    o << "  wire " << t.name << ";\n  assign " << t.name << " = " << t.nodes[0].name << ";\n";
-    for (int s : t.sinks()) o << "  assign " << t.nodes[s].name << " = " << t.name << ";\n";
-  }
-  o << "endmodule\n";
-  return o.str();
+  return write_verilog(module, trees, module + ": the ports of the benchmark's RC trees, written by tla bench beside " + module + ".spef");
 }
 
 ReadTiming time_read_and_elmore(const std::string& spef_path) {

@@ -13,6 +13,7 @@
 #include "rc/elmore.hpp"
 #include "rc/spef.hpp"
 #include "spice/run.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 #include "util/progress.hpp"
@@ -55,13 +56,7 @@ int cmd_bench(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/bench"), "folder for the benchmark's SPEF, Verilog and OpenSTA logs")(
       "liberty", po::value<std::string>()->default_value("sta/ports_only.lib"), "the Liberty OpenSTA links the ports with")(
       "sta-script", po::value<std::string>()->default_value("sta/bench_read.tcl"), "OpenSTA's timed read_spef");
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
-  if (vm.count("help")) {
-    std::cout << o;
-    return 0;
-  }
-  po::notify(vm);
+  const auto vm = parse_options(argc, argv, o);
   const int nodes = vm["nodes"].as<int>(), nets = vm["nets"].as<int>();
   if (nets < 1 || nodes % nets != 0)
     throw po::error("--nodes must be a multiple of --nets");

@@ -10,8 +10,10 @@
 #include <stdexcept>
 
 #include "rc/elmore.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::rc {
 
@@ -33,6 +35,8 @@ int Rng::integer(int lo, int hi) {
   return lo + static_cast<int>(next() % static_cast<std::uint64_t>(hi - lo + 1));
 }
 
+std::string default_setrc() { return env_or("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
+
 std::vector<Layer> read_layer_rc(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw InputError(path, 0, "cannot open the platform's RC script");
@@ -41,9 +45,7 @@ std::vector<Layer> read_layer_rc(const std::string& path) {
   long n = 0;
   while (std::getline(in, line)) {
     ++n;
-    std::istringstream ws(line);
-    std::vector<std::string> w;
-    for (std::string t; ws >> t;) w.push_back(t);
+    const auto w = words_of(line);
     if (w.empty() || w[0] != "set_layer_rc") continue;
     Layer l;
     double r = -1, c = -1;

@@ -20,6 +20,9 @@ struct Layer {
 // resistance or capacitance is missing or not over 0 (at its line).
 std::vector<Layer> read_layer_rc(const std::string& path);
 
+// The ASAP7 platform's RC script under $FLOW_HOME, /opt/orfs/flow when unset.
+std::string default_setrc();
+
 // The whole set, in a fixed order, from one seed; rc1, the single RC, comes last.
 std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers);
 

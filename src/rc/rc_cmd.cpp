@@ -11,6 +11,7 @@
 #include "rc/moments.hpp"
 #include "rc/spef.hpp"
 #include "rc/spice_rc.hpp"
+#include "rc/verilog.hpp"
 #include "util/cli.hpp"
 #include "util/csv.hpp"
 
@@ -20,25 +21,8 @@ namespace tla::rc {
 
 namespace {
 
-std::string env_or(const char* name, const std::string& fallback) {
-  const char* v = std::getenv(name);
-  return v && *v ? v : fallback;
-}
-
-std::string default_setrc() { return env_or("FLOW_HOME", "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl"; }
-
-std::string verilog_for(const rc::Tree& t) {
-  // Ports joined by assign statements through a wire named as the SPEF's *D_NET, so OpenSTA finds the net.
-  std::ostringstream o;
-  o << "// " << t.name << ": the ports of RC tree " << t.name << ", written by tla trees beside " << t.name << ".spef\n";
-  o << "module " << t.name << " (in";
-  for (int s : t.sinks()) o << ", " << t.nodes[s].name;
-  o << ");\n  input in;\n";
-  for (int s : t.sinks()) o << "  output " << t.nodes[s].name << ";\n";
-  o << "  wire " << t.name << ";\n  assign " << t.name << " = in;\n";
-  for (int s : t.sinks()) o << "  assign " << t.nodes[s].name << " = " << t.name << ";\n";
-  o << "endmodule\n";
-  return o.str();
+std::string verilog_for(const Tree& t) {
+  return write_verilog(t.name, {t}, t.name + ": the ports of RC tree " + t.name + ", written by tla trees beside " + t.name + ".spef");
 }
 
 }  // namespace

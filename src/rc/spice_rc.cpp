@@ -9,6 +9,7 @@
 
 #include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::rc {
 
@@ -129,9 +130,7 @@ SpiceRc read_spice_rc(const std::string& text, const std::string& file) {
   long n = 0;
   while (std::getline(in, line)) {
     ++n;
-    std::istringstream ws(line);
-    std::vector<std::string> w;
-    for (std::string t; ws >> t;) w.push_back(t);
+    const auto w = words_of(line);
     if (w.empty() || w[0][0] == '*') continue;
     const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(w[0][0])));
     if ((kind != 'r' && kind != 'c') || w.size() != 4) throw InputError(file, n, "not a two-terminal R or C line");

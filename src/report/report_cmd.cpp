@@ -11,6 +11,7 @@
 #include "proof/proof.hpp"
 #include "report/histogram.hpp"
 #include "report/markdown.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -26,13 +27,7 @@ int cmd_report(int argc, char** argv) {
       "out", po::value<std::string>()->default_value("build/report"), "folder for elmore.md and the SVG figures")(
       "made-by", po::value<std::string>()->default_value(""), "a line naming the command, commit and tool versions")(
       "bench", po::value<std::string>()->default_value(""), "output of tla bench, to quote");
-  po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(o).run(), vm);
-  if (vm.count("help")) {
-    std::cout << o;
-    return 0;
-  }
-  po::notify(vm);
+  const auto vm = parse_options(argc, argv, o);
   const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
   auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
   // Refuse rows whose NAME.sp or deck changed since they were measured, as check proof does

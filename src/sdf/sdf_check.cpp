@@ -8,7 +8,9 @@
 #include <set>
 #include <sstream>
 
+#include "util/csv.hpp"
 #include "util/error.hpp"
+#include "util/text.hpp"
 
 namespace tla::sdf {
 
@@ -21,13 +23,7 @@ std::string number(double v, int digits = 6) {
   return o.str();
 }
 
-std::string percent(double v) {
-  std::ostringstream o;
-  o.setf(std::ios::fixed);
-  o.precision(3);
-  o << v << "%";
-  return o.str();
-}
+std::string percent(double v) { return format_fixed(v, 3) + "%"; }
 
 const char* const kCorner[3] = {"min", "typ", "max"};
 
@@ -178,9 +174,7 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
       blocks[current].unannotated = std::stol(m[3]);
     } else if (line.rfind("tla_edge ", 0) == 0) {
       // tla_edge FROM TO rise MIN MAX fall MIN MAX, delays in seconds
-      std::istringstream words(line);
-      std::vector<std::string> w;
-      for (std::string x; words >> x;) w.push_back(x);
+      const auto w = words_of(line);
       std::vector<double> values;
       bool ok = w.size() == 9 && w[3] == "rise" && w[6] == "fall";
       for (int i : {4, 5, 7, 8}) {

@@ -21,6 +21,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 #include "util/progress.hpp"
+#include "util/text.hpp"
 
 namespace fs = std::filesystem;
 
@@ -32,11 +33,6 @@ std::string spec_digest(const RunSpec& spec) {
   std::string all = spec.deck + "\n--\n" + spec.spiceinit;
   for (const auto& path : spec.inputs) all += "\n--" + path + "\n" + read_text_file(path);
   return sha256_hex(all);
-}
-
-std::string lower(std::string s) {
-  for (auto& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
 }
 
 void write_figures(const std::string& path, const std::map<std::string, double>& figures) {
@@ -76,7 +72,7 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
     // ngspice prints a measure's name in lower case
     std::string name;
     for (const auto& f : spec.figures)
-      if (lower(f) == lower(m[1])) name = f;
+      if (lower_case(f) == lower_case(m[1])) name = f;
     if (name.empty()) continue;
     double v = 0;
     if (!parse_number(m[2], v)) throw RunError(spec.id + ": figure " + name + " does not parse: '" + line + "'");

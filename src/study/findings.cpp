@@ -30,14 +30,6 @@ const std::vector<std::string> kColumns = {
     "simulated_ps", "simulated_driver_ps", "simulated_wire_ps", "error_ps", "error_pct", "sign", "part", "driver_error_ps",
     "wire_error_ps", "acausal", "side_state", "c_total_ff", "max_capacitance_ff", "over_max_cap"};
 
-std::string fixed(double v, int digits) {
-  std::ostringstream s;
-  s.setf(std::ios::fixed);
-  s.precision(digits);
-  s << v;
-  return s.str();
-}
-
 std::vector<double> ranks(const std::vector<double>& v) {
   std::vector<size_t> order(v.size());
   std::iota(order.begin(), order.end(), 0);
@@ -58,7 +50,7 @@ std::string where(const Finding& f) {
   return f.cell + " " + f.arc + " " + f.edge + ", " + f.tree + "/" + f.sink + ", " + format_number(f.slew_ps) + " ps";
 }
 
-std::string signed_fixed(double v, int digits) { return (v >= 0 ? "+" : "") + fixed(v, digits); }
+std::string signed_fixed(double v, int digits) { return (v >= 0 ? "+" : "") + format_fixed(v, digits); }
 
 // A miss in % with its ps beside it: +20.0 % (+12.3 ps)
 std::string miss_text(const Finding& f) { return signed_fixed(f.error_pct(), 1) + " % (" + signed_fixed(f.error_ps(), 1) + " ps)"; }
@@ -78,7 +70,7 @@ std::string worst_columns(const std::vector<const Finding*>& set) {
   return miss_text(w) + " | " + w.sign() + " | " + w.part() + " | " + where(w);
 }
 
-std::string share_text(size_t held, size_t count) { return count ? fixed(100.0 * held / count, 1) + " %" : std::string("none"); }
+std::string share_text(size_t held, size_t count) { return count ? format_fixed(100.0 * held / count, 1) + " %" : std::string("none"); }
 
 double median(std::vector<double> v) {
   if (v.empty()) throw InputError("findings", 0, "no value to take the median of");
@@ -296,11 +288,11 @@ void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
     const Finding& any = *p1->second.front();
     if (broken) {
       ++broken_count;
-      breaks << "| " << tree << " | " << any.family << " | " << fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
+      breaks << "| " << tree << " | " << any.family << " | " << format_fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
              << misses(p1->second) << " | " << worst_text(p1->second) << " | " << misses(p2->second) << " | " << worst_text(p2->second) << " |\n";
     } else {
       ++held_count;
-      holds << "| " << tree << " | " << any.family << " | " << fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
+      holds << "| " << tree << " | " << any.family << " | " << format_fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
             << p1->second.size() << " | " << worst_text(p1->second) << " | " << worst_text(p2->second) << " |\n";
     }
   }
@@ -339,7 +331,7 @@ void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
       predicted.push_back(f->wire_ps());
       simulated.push_back(f->simulated_wire_ps());
     }
-    md << "| " << p.name << " | " << fixed(spearman(predicted, simulated), 4) << " | " << predicted.size() << " |\n";
+    md << "| " << p.name << " | " << format_fixed(spearman(predicted, simulated), 4) << " | " << predicted.size() << " |\n";
   }
 
   // Count the loads over the shipped max_capacitance
@@ -390,7 +382,7 @@ void acausal_section(std::ostringstream& md, const std::vector<Finding>& finding
       continue;
     }
     const Finding& w = worst(set);
-    md << miss_text(w) << " | " << fixed(w.arrival_ps, 1) << " | " << fixed(w.driver_ps, 1) << " | " << where(w) << " |\n";
+    md << miss_text(w) << " | " << format_fixed(w.arrival_ps, 1) << " | " << format_fixed(w.driver_ps, 1) << " | " << where(w) << " |\n";
   }
 }
 
@@ -461,13 +453,13 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
       const auto [low, high] = std::minmax_element(ratio.begin(), ratio.end());
       if (family == "all") median_ratio[slew] = median(ratio);
       md << "| " << slew << " | " << family << " | " << set.size() << " | " << share_text(bounded, set.size()) << " | " << beyond << " | "
-         << fixed(*low, 3)
-         << " | " << fixed(median(ratio), 3) << " | " << fixed(*high, 6) << " | " << share_text(held, set.size()) << " |\n";
+         << format_fixed(*low, 3)
+         << " | " << format_fixed(median(ratio), 3) << " | " << format_fixed(*high, 6) << " | " << share_text(held, set.size()) << " |\n";
     }
   }
   md << "\nThe median t50 is";
   for (size_t i = 0; i < slews.size(); ++i)
-    md << (i == 0 ? " " : i + 1 == slews.size() ? " and " : ", ") << fixed(median_ratio.at(slews[i]), 3) << " T_D at " << slews[i] << " ps";
+    md << (i == 0 ? " " : i + 1 == slews.size() ? " and " : ", ") << format_fixed(median_ratio.at(slews[i]), 3) << " T_D at " << slews[i] << " ps";
   md << " (ln(2) is 0.693).\n\n"
      << "| predictor | slew (ps) | sinks | within " << format_number(kHoldPct) << "% | median error | acausal | worst miss | sign | part | where |\n"
      << "|---|---|---|---|---|---|---|---|---|---|\n";

@@ -3,9 +3,11 @@
 #include <sstream>
 
 #include "study/tree_sim.hpp"
+#include "char/groups.hpp"
 #include "liberty/writer.hpp"
 #include "rc/spef.hpp"
 #include "rc/spice_rc.hpp"
+#include "rc/verilog.hpp"
 #include "spice/deck.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -31,30 +33,15 @@ const std::string& input_port(const rc::Tree& tree) {
 std::string port_spef(const rc::Tree& tree) { return rc::write_spef(tree, {input_port(tree), false}, "tla audit"); }
 
 std::string port_verilog(const rc::Tree& tree) {
-  const std::string& input = input_port(tree);
-  std::ostringstream o;
-  o << "// " << tree.name << " driven at its port " << input << ", written by tla audit beside " << tree.name << ".spef\nmodule "
-    << tree.name << " (" << input;
-  for (int s : tree.sinks()) o << ", " << tree.nodes[s].name;
-  o << ");\n  input " << input << ";\n";
-  for (int s : tree.sinks()) o << "  output " << tree.nodes[s].name << ";\n";
-  o << "  wire " << tree.name << ";\n  assign " << tree.name << " = " << input << ";\n";
-  for (int s : tree.sinks()) o << "  assign " << tree.nodes[s].name << " = " << tree.name << ";\n";
-  o << "endmodule\n";
-  return o.str();
+  return rc::write_verilog(tree.name, {tree}, tree.name + " driven at its port " + input_port(tree) + ", written by tla audit beside " + tree.name +
+                                                  ".spef");
 }
 
 std::string port_library(const chr::ShippedHeader& header) {
-  liberty::Library lib;
+  liberty::Library lib = chr::header_library(header);
   lib.name = "ports";
   lib.comment = "Written by tla audit: no cell, the header attributes of " + header.library +
                 ", so that OpenSTA reads the port's input transition by the cells' slew thresholds.";
-  for (const auto& a : chr::kHeaderAttributes) lib.attributes.emplace_back(a, header.simple.at(a));
-  lib.capacitive_load_unit = header.capacitive_load_unit;
-  lib.voltage_map = header.voltage_map;
-  lib.voltage = header.number("nom_voltage");
-  lib.temperature = header.number("nom_temperature");
-  lib.process = header.number("nom_process");
   return liberty::write_library(lib);
 }
 

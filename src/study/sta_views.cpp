@@ -10,6 +10,7 @@
 #include "char/logic.hpp"
 #include "rc/spef.hpp"
 #include "spice/run.hpp"
+#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -82,15 +83,10 @@ std::map<std::string, std::string> StaSession::environment() const {
 }
 
 std::string run_sta_session(const StaSession& session, const std::string& script, const std::string& folder, const std::string& log_name) {
-  const auto quoted = [](const std::string& value) {
-    std::string out = "'";
-    for (char c : value) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return out + "'";
-  };
   fs::create_directories(folder);
   std::string command = "env";
-  for (const auto& [name, value] : session.environment()) command += " " + name + "=" + quoted(value);
-  command += " sta -no_init -exit " + quoted(script);
+  for (const auto& [name, value] : session.environment()) command += " " + name + "=" + shell_word(value);
+  command += " sta -no_init -exit " + shell_word(script);
   const std::string log = folder + "/" + log_name;
   const int rc = spice::run_shell(command, folder, log);
   if (rc == 127) throw RunError("cannot start OpenSTA (sta is not on PATH)");

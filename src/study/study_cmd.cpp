@@ -40,32 +40,41 @@ namespace tla::study {
 
 namespace {
 
-std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+// A tree as its driver sees it: read back from the SPEF written for OpenSTA (for a cell, with the cell's output
+// pin as driver), with its Elmore delays and the paths of its views
+struct View {
+  rc::Tree tree;
+  std::vector<rc::SinkDelay> delays;
+  double td_max_ps = 0;
+  std::string spef, verilog;
+};
 
-std::string corner_models(const std::string& corner) {
-  std::string upper = corner;
-  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-  return chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
+// Writes a tree's views into folder, reads the SPEF back and holds it to the committed tree.
+View write_view(const rc::Tree& tree, const std::string& folder, const std::string& spef_text, const std::string& verilog_text,
+                const std::string& driver) {
+  View v;
+  v.spef = absolute_path(folder + "/" + tree.name + ".spef");
+  v.verilog = absolute_path(folder + "/" + tree.name + ".v");
+  write_file_atomic(v.spef, spef_text);
+  write_file_atomic(v.verilog, verilog_text);
+  const auto read = rc::read_spef_file(v.spef);
+  if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
+  check_same_rc(tree, read[0], driver);
+  v.tree = read[0];
+  v.delays = rc::elmore(v.tree);
+  for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
+  return v;
 }
 
-std::string spiceinit() { return "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
-
-// A tree as one cell drives it: read back from the SPEF rewritten for the cell's output pin, with its Elmore
-// delays and the paths of its views
-struct CellTree {
-  rc::Tree tree;
-  std::vector<rc::SinkDelay> delays;
-  double td_max_ps = 0;
-  std::string spef, verilog;
-};
-
-// A tree as its own input port drives it, read back from the SPEF written for OpenSTA
-struct PortTree {
-  rc::Tree tree;
-  std::vector<rc::SinkDelay> delays;
-  double td_max_ps = 0;
-  std::string spef, verilog;
-};
+// Adds a view's sinks and their pin loads to a session, and the pins its log must report.
+void add_sinks(StaSession& s, const View& v, std::vector<std::string>& pins) {
+  pins = {s.driver};
+  for (int k : v.tree.sinks()) {
+    s.sinks.push_back(v.tree.nodes[k].name);
+    s.pin_loads_ff.push_back(v.tree.nodes[k].c_pin_ff);
+    pins.push_back(v.tree.nodes[k].name);
+  }
+}
 
 struct StaJob {
   std::string key, folder, script;
@@ -112,8 +121,6 @@ std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int wo
   }
   return out;
 }
-
-std::string slew_name(double slew) { return "s" + format_number(slew); }
 
 const std::string kMainOut = "build/audit", kSubsetOut = "build/audit-subset";
 
@@ -186,11 +193,11 @@ int cmd_audit(int argc, char** argv) {
   std::map<std::string, double> area;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
   const auto th = chr::thresholds_of(header);
-  const std::string models = corner_models(corner);
+  const std::string models = chr::corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
-  const std::string script = absolute(vm["sta-script"].as<std::string>());
+  const std::string script = absolute_path(vm["sta-script"].as<std::string>());
   if (!fs::exists(script)) throw InputError(script, 0, "no OpenSTA script");
-  const std::string port_script = absolute(vm["port-script"].as<std::string>());
+  const std::string port_script = absolute_path(vm["port-script"].as<std::string>());
   if (with_port && !fs::exists(port_script)) throw InputError(port_script, 0, "no OpenSTA script of the port");
   const std::string port_template = with_port ? spice::read_template(vm["port-deck"].as<std::string>()) : std::string();
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
@@ -231,17 +238,15 @@ int cmd_audit(int argc, char** argv) {
   std::vector<CellArc> cell_arcs;
   for (const auto& cell : cat.cells) {
     if (!cell.characterised || (vm.count("cell") && !named.count(cell.name))) continue;
-    const std::string lib_path = absolute(vm["libs"].as<std::string>() + "/" + corner + "/" + cell.name + ".lib");
+    const std::string lib_path = absolute_path(vm["libs"].as<std::string>() + "/" + corner + "/" + cell.name + ".lib");
     const auto lib = liberty::read_library_file(lib_path);
-    const std::string netlist = absolute(cells_dir + "/" + cell.name + ".sp");
+    const std::string netlist = absolute_path(cells_dir + "/" + cell.name + ".sp");
     if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (run tla intake)");
     for (const auto& arc : cell.arcs) {
       // Refuse a second output pin: a cell's folder holds one TREE.spef
       if (arc.pin != cell.arcs.front().pin) throw InputError(cat.path, 0, cell.name + ": arcs to two output pins; the study writes one view per cell");
-      const auto max_cap = header.max_capacitance.find(cell.name);
-      if (max_cap == header.max_capacitance.end() || !max_cap->second.count(arc.pin))
-        throw InputError(cells_dir + "/header.json", 0, "no max_capacitance of " + cell.name + "/" + arc.pin);
-      cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap->second.at(arc.pin), lib_path, netlist});
+      const double max_cap = header.max_capacitance_of(cell.name, arc.pin, cells_dir + "/header.json");
+      cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap, lib_path, netlist});
     }
   }
   if (cell_arcs.empty() && !with_port) throw InputError(cat.path, 0, "no characterised cell");
@@ -252,45 +257,21 @@ int cmd_audit(int argc, char** argv) {
   fs::remove(findings_path);
 
   // Write each tree's views for each cell's output pin, read them back and hold them to the committed tree
-  std::map<std::pair<std::string, std::string>, CellTree> views;  // (cell/pin, tree)
+  std::map<std::pair<std::string, std::string>, View> views;  // (cell/pin, tree)
   for (const auto& ca : cell_arcs) {
     for (const auto& tree : trees) {
       const auto key = std::make_pair(ca.cell->name + "/" + ca.arc->pin, tree.name);
       if (views.count(key)) continue;
-      const std::string folder = out + "/" + ca.cell->name + "/" + tree.name;
-      CellTree v;
-      v.spef = absolute(folder + "/" + tree.name + ".spef");
-      v.verilog = absolute(folder + "/" + tree.name + ".v");
-      write_file_atomic(v.spef, cell_spef(tree, ca.arc->pin));
-      write_file_atomic(v.verilog, cell_verilog(tree, *ca.cell, ca.arc->pin));
-      const auto read = rc::read_spef_file(v.spef);
-      if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
-      check_same_rc(tree, read[0], spef_driver(ca.arc->pin));
-      v.tree = read[0];
-      v.delays = rc::elmore(v.tree);
-      for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
-      views[key] = v;
+      views[key] = write_view(tree, out + "/" + ca.cell->name + "/" + tree.name, cell_spef(tree, ca.arc->pin),
+                              cell_verilog(tree, *ca.cell, ca.arc->pin), spef_driver(ca.arc->pin));
     }
   }
   // Write each tree's views for its own port, read them back and hold them to the tree
-  std::map<std::string, PortTree> port_views;
+  std::map<std::string, View> port_views;
   if (with_port) {
     write_file_atomic(out + "/port/ports.lib", port_library(header));
-    for (const auto& tree : trees) {
-      const std::string folder = out + "/port/" + tree.name;
-      PortTree v;
-      v.spef = absolute(folder + "/" + tree.name + ".spef");
-      v.verilog = absolute(folder + "/" + tree.name + ".v");
-      write_file_atomic(v.spef, port_spef(tree));
-      write_file_atomic(v.verilog, port_verilog(tree));
-      const auto read = rc::read_spef_file(v.spef);
-      if (read.size() != 1) throw InputError(v.spef, 0, "one net expected");
-      check_same_rc(tree, read[0], tree.nodes[0].name);
-      v.tree = read[0];
-      v.delays = rc::elmore(v.tree);
-      for (const auto& d : v.delays) v.td_max_ps = std::max(v.td_max_ps, d.td_ps);
-      port_views[tree.name] = v;
-    }
+    for (const auto& tree : trees)
+      port_views[tree.name] = write_view(tree, out + "/port/" + tree.name, port_spef(tree), port_verilog(tree), tree.nodes[0].name);
   }
   std::cout << "audit: " << cell_arcs.size() << " cell arcs" << (with_port ? " and the port" : "") << ", " << trees.size() << " trees, "
             << slews.size() << " slews\n";
@@ -298,16 +279,16 @@ int cmd_audit(int argc, char** argv) {
   // Run P2, one OpenSTA session per cell arc, tree, slew and calculator
   std::vector<StaJob> jobs;
   std::map<std::string, std::vector<std::string>> pins;
-  std::map<std::string, const CellTree*> job_tree;
+  std::map<std::string, const View*> job_view;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
-      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      const View& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
       for (double slew : slews)
         for (const auto& calculator : kCalculators) {
           StaJob job;
           job.script = script;
           job.folder = out + "/" + ca.cell->name + "/" + tree.name + "/sta";
-          job.key = ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + calculator + "_" + slew_name(slew);
+          job.key = ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + calculator + "_" + chr::slew_name(slew);
           auto& s = job.session;
           s.liberty = ca.liberty;
           s.verilog = v.verilog;
@@ -319,54 +300,43 @@ int cmd_audit(int argc, char** argv) {
           s.driver = sta_driver(ca.arc->pin);
           s.slew_ps = slew;
           s.data = launch(*ca.cell, *ca.arc, true);
-          pins[job.key] = {s.driver};
-          for (int k : v.tree.sinks()) {
-            s.sinks.push_back(v.tree.nodes[k].name);
-            s.pin_loads_ff.push_back(v.tree.nodes[k].c_pin_ff);
-            pins[job.key].push_back(v.tree.nodes[k].name);
-          }
-          job_tree[job.key] = &v;
+          add_sinks(s, v, pins[job.key]);
+          job_view[job.key] = &v;
           jobs.push_back(job);
         }
     }
-  std::map<std::string, const PortTree*> port_job_tree;
   for (const auto& [name, v] : port_views)
     for (double slew : slews)
       for (const auto& calculator : kCalculators) {
         StaJob job;
         job.script = port_script;
         job.folder = out + "/port/" + name + "/sta";
-        job.key = "port/" + name + "/" + port_arc(v.tree) + "_" + calculator + "_" + slew_name(slew);
+        job.key = "port/" + name + "/" + port_arc(v.tree) + "_" + calculator + "_" + chr::slew_name(slew);
         auto& s = job.session;
-        s.liberty = absolute(out + "/port/ports.lib");
+        s.liberty = absolute_path(out + "/port/ports.lib");
         s.verilog = v.verilog;
         s.spef = v.spef;
         s.top = name;
         s.calculator = calculator;
         s.clock = s.related = s.driver = v.tree.nodes[0].name;
         s.slew_ps = slew;
-        pins[job.key] = {s.driver};
-        for (int k : v.tree.sinks()) {
-          s.sinks.push_back(v.tree.nodes[k].name);
-          s.pin_loads_ff.push_back(v.tree.nodes[k].c_pin_ff);
-          pins[job.key].push_back(v.tree.nodes[k].name);
-        }
-        port_job_tree[job.key] = &v;
+        add_sinks(s, v, pins[job.key]);
+        job_view[job.key] = &v;
         jobs.push_back(job);
       }
   const double sta_cpu_start = spice::children_cpu_seconds();
   const auto sta = run_sta(jobs, workers, pins);
   const double sta_cpu = spice::children_cpu_seconds() - sta_cpu_start;
   for (const auto& job : jobs)
-    check_sta_load(sta.at(job.key), job_tree.count(job.key) ? job_tree.at(job.key)->tree : port_job_tree.at(job.key)->tree, job.key);
+    check_sta_load(sta.at(job.key), job_view.at(job.key)->tree, job.key);
 
   // Run P3, one ngspice run per cell arc, side state, tree and slew
   std::vector<spice::RunSpec> specs;
   std::map<std::string, chr::ArcPlan> plans;
-  std::map<std::string, const CellTree*> plan_tree;
+  std::map<std::string, const View*> plan_tree;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
-      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      const View& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
       for (const auto& side : ca.arc->side_states)
         for (double slew : slews) {
           const double transition = std::max(ca.timing.rise_transition.lookup(slew, v.tree.c_total_ff()),
@@ -375,11 +345,11 @@ int cmd_audit(int argc, char** argv) {
           const auto plan = delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
                                                      kSettleTimeConstants * v.td_max_ps);
           spice::RunSpec spec;
-          spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
+          spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + chr::slew_name(slew);
           // Pace the cell's switching over the characteriser's allowance for a load up to max_capacitance
           const auto pacing = tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
           spec.deck = tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
-          spec.spiceinit = spiceinit();
+          spec.spiceinit = chr::spiceinit();
           spec.inputs = {ca.netlist, models};
           spec.figures = tree_figures(v.tree);
           spec.tstop_ps = plan.tstop_ps;
@@ -393,13 +363,13 @@ int cmd_audit(int argc, char** argv) {
           specs.push_back(spec);
         }
     }
-  std::map<std::string, const PortTree*> port_spec_tree;
+  std::map<std::string, const View*> port_spec_tree;
   for (const auto& [name, v] : port_views)
     for (double slew : slews)
       for (const bool rise : {true, false}) {
         const auto run = port_run(port_template, v.tree, th, slew, rise, v.td_max_ps);
         spice::RunSpec spec;
-        spec.id = "port/" + name + "/p3/" + (rise ? "rise" : "fall") + "_" + slew_name(slew);
+        spec.id = "port/" + name + "/p3/" + (rise ? "rise" : "fall") + "_" + chr::slew_name(slew);
         spec.deck = run.deck;
         spec.spiceinit = "set num_threads=1\n";
         spec.figures = run.figures;
@@ -440,7 +410,7 @@ int cmd_audit(int argc, char** argv) {
   std::vector<Finding> findings;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
-      const CellTree& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
+      const View& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
       const auto sinks = v.tree.sinks();
       for (double slew : slews)
         for (int k = 0; k < 2; ++k) {
@@ -449,7 +419,7 @@ int cmd_audit(int argc, char** argv) {
           std::string edge;
           bool related_rise = true;
           for (const auto& side : ca.arc->side_states) {
-            const std::string id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + slew_name(slew);
+            const std::string id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + chr::slew_name(slew);
             const TreeEvent& e = simulated.at(id).events[k];
             edge = e.edge;
             related_rise = plans.at(id).events[k].related_rise;
@@ -484,7 +454,7 @@ int cmd_audit(int argc, char** argv) {
             // Read P2 and the other calculators from OpenSTA
             for (size_t c = 0; c < kCalculators.size(); ++c) {
               const std::string key =
-                  ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + kCalculators[c] + "_" + slew_name(slew);
+                  ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + kCalculators[c] + "_" + chr::slew_name(slew);
               const auto& report = sta.at(key);
               f = base;
               f.predictor = kPredictors.at(c + 1).name;
@@ -502,7 +472,7 @@ int cmd_audit(int argc, char** argv) {
     for (double slew : slews)
       for (const bool rise : {true, false}) {
         const std::string edge = rise ? "rise" : "fall";
-        const auto& arrivals = port_simulated.at("port/" + name + "/p3/" + edge + "_" + slew_name(slew));
+        const auto& arrivals = port_simulated.at("port/" + name + "/p3/" + edge + "_" + chr::slew_name(slew));
         for (size_t i = 0; i < sinks.size(); ++i) {
           Finding base;
           base.cell = kPortCell;
@@ -522,7 +492,7 @@ int cmd_audit(int argc, char** argv) {
           f.arrival_ps = v.delays.at(i).t50_est_ps;
           findings.push_back(f);
           for (size_t c = 0; c < kCalculators.size(); ++c) {
-            const std::string key = "port/" + name + "/" + port_arc(v.tree) + "_" + kCalculators[c] + "_" + slew_name(slew);
+            const std::string key = "port/" + name + "/" + port_arc(v.tree) + "_" + kCalculators[c] + "_" + chr::slew_name(slew);
             const auto& report = sta.at(key);
             f = base;
             f.predictor = kPredictors.at(c + 1).name;

@@ -1,8 +1,9 @@
+// Command-line helpers
 #pragma once
-// Options of a tla subcommand: --help prints the usage and the options and exits.
 #include <boost/program_options.hpp>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -10,12 +11,16 @@
 
 namespace tla {
 
+// Parse the options, printing the usage line and the options and exiting on --help
 inline boost::program_options::variables_map parse_options(int argc, char** argv,
                                                            const boost::program_options::options_description& opts,
-                                                           const std::string& usage) {
+                                                           const std::string& usage,
+                                                           const std::string& positional = "") {
   namespace po = boost::program_options;
+  po::positional_options_description names;
+  if (!positional.empty()) names.add(positional.c_str(), -1);
   po::variables_map vm;
-  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
+  po::store(po::command_line_parser(argc, argv).options(opts).positional(names).run(), vm);
   if (vm.count("help")) {
     std::cout << usage << "\n" << opts;
     std::exit(0);
@@ -24,7 +29,21 @@ inline boost::program_options::variables_map parse_options(int argc, char** argv
   return vm;
 }
 
-// Refuses a value of a numeric option (a slew) that is not a finite number over 0, before any run starts.
+// Parse the options, printing only the options on --help
+inline boost::program_options::variables_map parse_options(int argc, char** argv,
+                                                           const boost::program_options::options_description& opts) {
+  namespace po = boost::program_options;
+  po::variables_map vm;
+  po::store(po::command_line_parser(argc, argv).options(opts).run(), vm);
+  if (vm.count("help")) {
+    std::cout << opts;
+    std::exit(0);
+  }
+  po::notify(vm);
+  return vm;
+}
+
+// Refuse a slew or other value that is not a finite number over 0, before any run starts
 inline void require_positive(const std::vector<double>& values, const std::string& option) {
   for (double v : values)
     if (!(v > 0) || !std::isfinite(v)) {
@@ -32,6 +51,20 @@ inline void require_positive(const std::vector<double>& values, const std::strin
       text << "--" << option << " " << v << ": every value must be a number over 0";
       throw boost::program_options::error(text.str());
     }
+}
+
+inline std::string env_or(const char* name, const std::string& fallback) {
+  const char* v = std::getenv(name);
+  return v && *v ? v : fallback;
+}
+
+inline std::string absolute_path(const std::string& path) { return std::filesystem::absolute(path).lexically_normal().string(); }
+
+// One word for /bin/sh, in single quotes
+inline std::string shell_word(const std::string& word) {
+  std::string out = "'";
+  for (const char c : word) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return out + "'";
 }
 
 }  // namespace tla

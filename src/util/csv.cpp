@@ -165,6 +165,14 @@ std::string format_number(double value) {
   return buf;
 }
 
+std::string format_fixed(double value, int digits) {
+  std::ostringstream o;
+  o.setf(std::ios::fixed);
+  o.precision(digits);
+  o << value;
+  return o.str();
+}
+
 namespace {
 
 bool reads_back(const char* text, double value) {

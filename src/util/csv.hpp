@@ -51,6 +51,9 @@ std::vector<std::string> split_csv_line(const std::string& line);
 // A number as the project writes it into files: enough digits to round-trip a double to 1e-12.
 std::string format_number(double value);
 
+// A number with a fixed count of decimals, as the reports print it.
+std::string format_fixed(double value, int digits);
+
 // A number that reads back as the same double: format_number's text where that is exact, else the fewest of
 // 13 to 17 significant digits that are. A file written with it holds its values bit for bit.
 std::string format_exact(double value);

@@ -18,21 +18,8 @@
 
 using namespace tla;
 
-namespace {
-std::string setrc() {
-  const char* flow = std::getenv("FLOW_HOME");
-  return std::string(flow && *flow ? flow : "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl";
-}
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-}  // namespace
-
 TEST(Cases, LayerRcFromThePlatform) {
-  const auto layers = rc::read_layer_rc(setrc());
+  const auto layers = rc::read_layer_rc(rc::default_setrc());
   ASSERT_EQ(layers.size(), 6u);
   EXPECT_EQ(layers[0].name, "M2");
   EXPECT_NEAR(layers[0].r_ohm_per_um, 46.2311, 1e-9);  // 4.62311E-02 kilo-ohm per micron
@@ -50,7 +37,7 @@ TEST(Cases, RefusesAMissingOrShortRcScript) {
 // carry a stand-in (the platform's is 1e-10).
 TEST(Cases, RefusesALayerValueAtOrUnderZeroAtItsLine) {
   const std::string dir = test::temp_dir("setrc");
-  const std::string text = slurp(setrc());
+  const std::string text = test::slurp(rc::default_setrc());
   const auto line_with = [&](const std::string& from, const std::string& to) {
     std::string t = text;
     const auto at = t.find(from);
@@ -74,15 +61,15 @@ TEST(Cases, RefusesALayerValueAtOrUnderZeroAtItsLine) {
 }
 
 TEST(Cases, CommittedSetEqualsTheGenerator) {
-  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(rc::default_setrc()));
   const std::string dir = test::source_dir() + "/tests/cases/rc";
   std::set<std::string> names;
   int chain = 0, balanced = 0, unbalanced = 0, nmin = 1000, nmax = 0;
   const std::string origin = "written by tla trees --seed 1 from the same in-memory tree as its .spef";
   for (const auto& t : trees) {
     names.insert(t.name);
-    EXPECT_EQ(slurp(dir + "/" + t.name + ".spef"), rc::write_spef(t, {}, "tla trees")) << t.name;
-    EXPECT_EQ(slurp(dir + "/" + t.name + ".sp"), rc::write_spice(t, origin)) << t.name;
+    EXPECT_EQ(test::slurp(dir + "/" + t.name + ".spef"), rc::write_spef(t, {}, "tla trees")) << t.name;
+    EXPECT_EQ(test::slurp(dir + "/" + t.name + ".sp"), rc::write_spice(t, origin)) << t.name;
     EXPECT_TRUE(std::filesystem::exists(dir + "/" + t.name + ".v")) << t.name;
     const std::string family = rc::tree_family(t.name);
     if (family == "single") continue;
@@ -111,7 +98,7 @@ TEST(Cases, CommittedSetEqualsTheGenerator) {
 }
 
 TEST(Cases, WideSpreadShieldedAndE9Trees) {
-  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(rc::default_setrc()));
   std::map<std::string, std::pair<double, double>> span;
   for (const auto& t : trees) {
     double lo = 1e300, hi = 0;
@@ -153,7 +140,7 @@ TEST(Cases, SameSeedSameDraws) {
 
 TEST(Cases, HeavyStubSeparatesOnPathFromOffPath) {
   // The light sink behind the branch node carries the heavy stub's charge only through the common path.
-  const auto trees = rc::make_cases(1, rc::read_layer_rc(setrc()));
+  const auto trees = rc::make_cases(1, rc::read_layer_rc(rc::default_setrc()));
   for (const auto& t : trees) {
     if (t.name != "unbal_17_s3") continue;
     const auto d = rc::elmore(t);
@@ -165,7 +152,7 @@ TEST(Cases, HeavyStubSeparatesOnPathFromOffPath) {
 }
 
 TEST(Cases, LocalNetsOfADesign) {
-  const auto layers = rc::read_layer_rc(setrc());
+  const auto layers = rc::read_layer_rc(rc::default_setrc());
   rc::Rng rng(1);
   for (int loads = 1; loads <= 4; ++loads) {
     for (int draw = 0; draw < 50; ++draw) {

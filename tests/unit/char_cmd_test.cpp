@@ -25,8 +25,6 @@ namespace {
 const std::string kCell = "DFFHQNx2_ASAP7_75t_R";
 const char* const kResults[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
 // A folder with the kit's cells taken in by tla intake (one ngspice run a cell).
 struct Intake {
   test::ScratchDir dir{"char-cmd"};
@@ -77,7 +75,7 @@ TEST(CharCmd, PlannedJobsRunElsewhereAndAreCollected) {
   // Collect before the jobs ran: refused, nothing written
   r = test::run_tla(in.dir.path, in.char_args(cell + " --collect"));
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "planned but not run")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "planned but not run")) << r.output;
   EXPECT_FALSE(fs::exists(in.cell_dir() + "/measurements.csv"));
 
   // Run the job list with the stand-in ngspice on PATH, then collect
@@ -108,7 +106,7 @@ TEST(CharCmd, PlannedJobsRunElsewhereAndAreCollected) {
   // The collected folders are finished: a local run reads them all and needs no ngspice
   r = test::run_tla(in.dir.path, in.char_args(cell), "TLA_NGSPICE='" + in.dir.path + "/none'");
   EXPECT_EQ(r.exit_code, 0);
-  EXPECT_TRUE(has(r.output, "(" + std::to_string(planned) + " reused)")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "(" + std::to_string(planned) + " reused)")) << r.output;
 }
 
 // A tla char that fails (ngspice not found) leaves none of the cell's results, so tla liberty fails too; the folders
@@ -122,13 +120,13 @@ TEST(CharCmd, AFailedRunLeavesNoResultThatALaterStepTakes) {
 
   const auto r = test::run_tla(in.dir.path, in.char_args(cell), "TLA_NGSPICE='" + in.dir.path + "/none'");
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "cannot start ngspice")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "cannot start ngspice")) << r.output;
   for (const char* file : kResults) EXPECT_FALSE(fs::exists(in.cell_dir() + "/" + file)) << file;
   EXPECT_FALSE(fs::exists(in.cell_dir() + "/runs/CLK-QN_stopped.tmp.999999999"));
 
   const auto lib = test::run_tla(in.dir.path, in.liberty_args(cell));
   EXPECT_EQ(lib.exit_code, 2);
-  EXPECT_TRUE(has(lib.output, "measurements.csv")) << lib.output;
+  EXPECT_TRUE(test::has(lib.output, "measurements.csv")) << lib.output;
   EXPECT_FALSE(fs::exists(in.dir.path + "/lib/tt/" + kCell + ".lib"));
 }
 
@@ -140,8 +138,8 @@ TEST(CharCmd, AnAbsentCellIsRefusedBeforeAnyRun) {
   fs::remove(in.dir.path + "/cells/tt/DLLx1_ASAP7_75t_R.sp");
   const auto r = test::run_tla(in.dir.path, in.char_args(), "TLA_NGSPICE='" + in.dir.path + "/none'");
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "no prepared netlist of DLLx1_ASAP7_75t_R ICGx3_ASAP7_75t_R")) << r.output;
-  EXPECT_FALSE(has(r.output, "ngspice")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "no prepared netlist of DLLx1_ASAP7_75t_R ICGx3_ASAP7_75t_R")) << r.output;
+  EXPECT_FALSE(test::has(r.output, "ngspice")) << r.output;
   EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
   const auto plan = test::run_tla(in.dir.path, in.char_args("--plan jobs.txt"));
   EXPECT_EQ(plan.exit_code, 2);
@@ -152,7 +150,7 @@ TEST(CharCmd, AnAbsentCellIsRefusedBeforeAnyRun) {
   const auto unknown = test::run_tla(in.dir.path, in.char_args("--cell " + kCell + " --cell NOCELLx1_ASAP7_75t_R"),
                                      "TLA_NGSPICE='" + in.dir.path + "/none'");
   EXPECT_EQ(unknown.exit_code, 2);
-  EXPECT_TRUE(has(unknown.output, "no cell NOCELLx1_ASAP7_75t_R in the catalogue")) << unknown.output;
+  EXPECT_TRUE(test::has(unknown.output, "no cell NOCELLx1_ASAP7_75t_R in the catalogue")) << unknown.output;
   EXPECT_FALSE(fs::exists(in.dir.path + "/char"));
 }
 
@@ -169,7 +167,7 @@ TEST(CharCmd, ACellWithoutAnAreaIsRefused) {
   auto r = test::run_tla(in.dir.path, "intake --catalogue '" + in.src + "/cells/asap7_seq.json' --out cells2 --check-deck '" + in.src +
                                           "/decks/intake_check.sp' --workers 2 --lef no_size.lef");
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "MACRO " + kCell + " has no readable SIZE")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "MACRO " + kCell + " has no readable SIZE")) << r.output;
   EXPECT_FALSE(fs::exists(in.dir.path + "/cells2/tt/header.json"));
 
   // header.json without the cell's area: refused before any measurement is read
@@ -181,7 +179,7 @@ TEST(CharCmd, ACellWithoutAnAreaIsRefused) {
   test::write_temp(in.dir.path + "/cells/tt", "header.json", json);
   r = test::run_tla(in.dir.path, in.liberty_args("--cell " + kCell));
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "no area of " + kCell)) << r.output;
+  EXPECT_TRUE(test::has(r.output, "no area of " + kCell)) << r.output;
 }
 
 // A slew of 0 or under is refused as the options are read, before any file is read or written.
@@ -190,13 +188,13 @@ TEST(PathsCmd, RefusesASlewNotOverZeroAtOnce) {
   for (const std::string slew : {"--slew 0", "--slew=-5", "--slew 10 0"}) {
     const auto r = test::run_tla(dir.path, "paths run --out out --design none " + slew);
     EXPECT_EQ(r.exit_code, 2) << slew;
-    EXPECT_TRUE(has(r.output, "every value must be a number over 0")) << slew << ": " << r.output;
+    EXPECT_TRUE(test::has(r.output, "every value must be a number over 0")) << slew << ": " << r.output;
   }
   EXPECT_FALSE(fs::exists(dir.path + "/out"));
   // Just over 0 passes the option and fails later, on the missing design
   const auto r = test::run_tla(dir.path, "paths run --out out --design none --slew 0.001");
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_FALSE(has(r.output, "every value must be")) << r.output;
+  EXPECT_FALSE(test::has(r.output, "every value must be")) << r.output;
 }
 
 TEST(Options, RequirePositive) {
@@ -212,10 +210,10 @@ TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
   const std::string fake = in.src + "/tests/cases/char/fake_ngspice.sh";
   auto r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), "FAKE_KINK=1 TLA_NGSPICE='" + fake + "'");
   EXPECT_EQ(r.exit_code, 1);
-  EXPECT_TRUE(has(r.output, "CLK-QN: round 2, grid")) << r.output;
-  EXPECT_FALSE(has(r.output, "round 3")) << r.output;
-  EXPECT_TRUE(has(r.output, "miss between " + kCell + "/CLK-QN:")) << r.output;
-  EXPECT_TRUE(has(r.output, "after 2 rounds of added points; the arc stays out of the library")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "CLK-QN: round 2, grid")) << r.output;
+  EXPECT_FALSE(test::has(r.output, "round 3")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "miss between " + kCell + "/CLK-QN:")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "after 2 rounds of added points; the arc stays out of the library")) << r.output;
 
   // The grid gained points near the kink, and the misses are kept
   const auto grid = chr::read_grid(in.cell_dir() + "/grid.csv");
@@ -231,7 +229,7 @@ TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
 
   r = test::run_tla(in.dir.path, in.liberty_args("--cell " + kCell));
   EXPECT_EQ(r.exit_code, 0);
-  EXPECT_TRUE(has(r.output, "left out " + kCell + " CLK-QN: its between-point check missed")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "left out " + kCell + " CLK-QN: its between-point check missed")) << r.output;
   const auto lib = liberty::read_library_file(in.dir.path + "/lib/tt/" + kCell + ".lib");
   EXPECT_THROW(liberty::find_timing(lib, kCell, "QN", "CLK"), InputError);
 
@@ -239,7 +237,7 @@ TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
   fs::remove_all(in.cell_dir() + "/runs");
   r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), "TLA_NGSPICE='" + fake + "'");
   EXPECT_EQ(r.exit_code, 0);
-  EXPECT_TRUE(has(r.output, "CLK-QN: round 0, grid 7x7")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "CLK-QN: round 0, grid 7x7")) << r.output;
   EXPECT_TRUE(read_result_csv(in.cell_dir() + "/between_misses.csv").rows.empty());
 }
 

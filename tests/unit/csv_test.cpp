@@ -28,8 +28,6 @@ std::pair<long, std::string> refused(const std::string& path) {
   return {-1, ""};
 }
 
-bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
-
 }  // namespace
 
 TEST(ResultCsv, ReadsBackWhatItWrote) {
@@ -59,7 +57,7 @@ TEST(ResultCsv, RefusesAFileCutInsideANumberAtThatLine) {
   test::write_temp(dir.path, "cut.csv", text.substr(0, text.find("218.152") + 2));
   const auto [line, what] = refused(dir.path + "/cut.csv");
   EXPECT_EQ(line, 3);
-  EXPECT_TRUE(has(what, "cut")) << what;
+  EXPECT_TRUE(test::has(what, "cut")) << what;
 
   // Cut after a whole row, and inside the end line
   test::write_temp(dir.path, "rows.csv", text.substr(0, text.find("# end")));
@@ -79,26 +77,26 @@ TEST(ResultCsv, RefusesARowRemovedAddedDoubledOrChanged) {
   test::write_temp(dir.path, "removed.csv", std::string(text).erase(text.find(row), row.size()));
   auto [line, what] = refused(dir.path + "/removed.csv");
   EXPECT_EQ(line, 3);
-  EXPECT_TRUE(has(what, "counts 2 rows, the file holds 1: rows were removed")) << what;
+  EXPECT_TRUE(test::has(what, "counts 2 rows, the file holds 1: rows were removed")) << what;
 
   test::write_temp(dir.path, "doubled.csv", std::string(text).insert(text.find(row), row));
   std::tie(line, what) = refused(dir.path + "/doubled.csv");
   EXPECT_EQ(line, 5);
-  EXPECT_TRUE(has(what, "counts 2 rows, the file holds 3: rows were added")) << what;
+  EXPECT_TRUE(test::has(what, "counts 2 rows, the file holds 3: rows were added")) << what;
 
   test::write_temp(dir.path, "added.csv", std::string(text).insert(text.find("# end"), "CLK-Q,s1,320,1\n"));
-  EXPECT_TRUE(has(refused(dir.path + "/added.csv").second, "rows were added"));
+  EXPECT_TRUE(test::has(refused(dir.path + "/added.csv").second, "rows were added"));
 
   // The same count with a value changed, and two rows swapped
   test::write_temp(dir.path, "changed.csv", std::string(text).replace(text.find("198.4"), 5, "198.5"));
   std::tie(line, what) = refused(dir.path + "/changed.csv");
   EXPECT_EQ(line, 4);
-  EXPECT_TRUE(has(what, "digest")) << what;
+  EXPECT_TRUE(test::has(what, "digest")) << what;
   const std::string second = "CLK-Q,s0,320,218.152\n";
   std::string swapped = text;
   swapped.replace(swapped.find(row), row.size() + second.size(), second + row);
   test::write_temp(dir.path, "swapped.csv", swapped);
-  EXPECT_TRUE(has(refused(dir.path + "/swapped.csv").second, "digest"));
+  EXPECT_TRUE(test::has(refused(dir.path + "/swapped.csv").second, "digest"));
 }
 
 TEST(ResultCsv, RefusesAMissingEmptyOrHandWrittenFile) {

@@ -27,18 +27,6 @@ using namespace tla;
 
 namespace {
 
-rc::Tree committed(const std::string& name) { return rc::read_spef_file(test::source_dir() + "/tests/cases/rc/" + name + ".spef").at(0); }
-
-chr::Catalogue catalogue() { return chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json"); }
-
-std::vector<std::string> committed_trees() {
-  std::vector<std::string> out;
-  for (const auto& e : std::filesystem::directory_iterator(test::source_dir() + "/tests/cases/rc"))
-    if (e.path().extension() == ".spef") out.push_back(e.path().stem().string());
-  std::sort(out.begin(), out.end());
-  return out;
-}
-
 liberty::Timing timing() {
   liberty::Timing t;
   t.related_pin = "CLK";
@@ -81,7 +69,7 @@ study::Finding finding(double arrival, double driver, double simulated, double s
 TEST(AuditP1, OnePointByHand) {
   const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/DFFHQNx2_ASAP7_75t_R.lib");
   const auto& t = liberty::find_timing(lib, "DFFHQNx2_ASAP7_75t_R", "QN", "CLK");
-  const auto tree = committed("chain_03");
+  const auto tree = test::committed("chain_03");
   const auto delays = rc::elmore(tree);
   EXPECT_NEAR(tree.c_total_ff(), 4.958312984281, 1e-11);
   EXPECT_NEAR(delays.at(0).td_ps, 1.531627224602, 1e-11);
@@ -110,12 +98,12 @@ TEST(AuditP1, OffTheGridAndInTheLastInterval) {
 // The SPEF rewritten for each output pin of the catalogue holds every committed tree's *CAP and *RES.
 TEST(AuditViews, RewrittenSpefHoldsTheCommittedTrees) {
   std::set<std::string> pins;
-  for (const auto& cell : catalogue().cells)
+  for (const auto& cell : test::catalogue().cells)
     for (const auto& arc : cell.arcs) pins.insert(arc.pin);
   ASSERT_EQ(pins, (std::set<std::string>{"GCLK", "Q", "QN"}));
   int trees = 0;
-  for (const auto& name : committed_trees()) {
-    const auto tree = committed(name);
+  for (const auto& name : test::committed_trees()) {
+    const auto tree = test::committed(name);
     for (const auto& pin : pins) {
       const std::string text = study::cell_spef(tree, pin);
       EXPECT_NE(text.find("*I u1:" + pin + " O"), std::string::npos);
@@ -129,7 +117,7 @@ TEST(AuditViews, RewrittenSpefHoldsTheCommittedTrees) {
 }
 
 TEST(AuditViews, RefusesATreeThatDiffers) {
-  const auto tree = committed("unbal_17_s3");
+  const auto tree = test::committed("unbal_17_s3");
   const std::string text = study::cell_spef(tree, "QN");
   const auto changed = [&](const std::string& from, const std::string& to) {
     std::string t = text;
@@ -143,13 +131,13 @@ TEST(AuditViews, RefusesATreeThatDiffers) {
 }
 
 TEST(AuditViews, VerilogNamesTheCellAndEverySink) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto& cell = cat.cell("SDFHx1_ASAP7_75t_R");
-  const std::string v = study::cell_verilog(committed("bal2_07"), cell, "QN");
+  const std::string v = study::cell_verilog(test::committed("bal2_07"), cell, "QN");
   EXPECT_NE(v.find("module bal2_07 (CLK, SE, D, SI, s1, s2, s3, s4);"), std::string::npos) << v;
   EXPECT_NE(v.find("SDFHx1_ASAP7_75t_R u1 (.CLK(CLK), .SE(SE), .D(D), .SI(SI), .QN(bal2_07));"), std::string::npos) << v;
   EXPECT_NE(v.find("assign s4 = bal2_07;"), std::string::npos);
-  auto tree = committed("chain_03");
+  auto tree = test::committed("chain_03");
   tree.nodes.back().name = "CLK";
   EXPECT_THROW(study::cell_verilog(tree, cell, "QN"), InputError);
   EXPECT_EQ(study::clock_pin(cell, cell.arcs[0]), "CLK");
@@ -157,7 +145,7 @@ TEST(AuditViews, VerilogNamesTheCellAndEverySink) {
 
 // A clock pin launches at its own edge; a latch's data pin 1000 ps after the edge that opens the latch.
 TEST(AuditViews, LaunchOfEachRelatedPin) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto check = [&](const std::string& cell, const std::string& related, bool rise, char edge, double delay) {
     for (const auto& arc : cat.cell(cell).arcs)
       if (arc.related_pin == related) {
@@ -243,7 +231,7 @@ TEST(AuditStaLog, SessionScriptSetsTheCalculatorFirstAndReadsNoSdf) {
 }
 
 TEST(AuditStaLog, HoldsTheLoadToTheTree) {
-  const auto tree = committed("unbal_17_s3");
+  const auto tree = test::committed("unbal_17_s3");
   auto r = study::read_sta_log(kLog, "s.log", {"s1"});
   r.total_ff = tree.c_total_ff();
   r.wire_ff = tree.c_wire_total_ff();
@@ -281,9 +269,9 @@ std::map<std::string, double> good_figures(const rc::Tree& tree) {
 }  // namespace
 
 TEST(AuditTreeDeck, FillsTheArcDeckWithTheTree) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
-  const auto tree = rc::read_spef(study::cell_spef(committed("unbal_17_s3"), "QN"), "t.spef").at(0);
+  const auto tree = rc::read_spef(study::cell_spef(test::committed("unbal_17_s3"), "QN"), "t.spef").at(0);
   const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
   const std::string deck = study::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, thresholds(),
                                             "models.pm", "cell.sp", study::tree_pacing(plan, 1, 100), tree);
@@ -298,7 +286,7 @@ TEST(AuditTreeDeck, FillsTheArcDeckWithTheTree) {
 }
 
 TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
   const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 10, 1000);
   // Just at and just past 100 ps of T_D,max
@@ -321,7 +309,7 @@ TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
       for (const auto& [from, to] : p.windows) inside = inside || (point.first >= from && point.first < to);
       EXPECT_TRUE(inside) << pin << " at " << point.first;
     }
-  const auto tree = rc::read_spef(study::cell_spef(committed("chain_03"), "QN"), "t.spef").at(0);
+  const auto tree = rc::read_spef(study::cell_spef(test::committed("chain_03"), "QN"), "t.spef").at(0);
   const std::string deck = study::tree_deck(spice::read_template(test::source_dir() + "/decks/audit_tree.sp"), plan, cell, thresholds(),
                                             "models.pm", "cell.sp", p, tree);
   EXPECT_NE(deck.find("Vpace pace 0 PWL(0p 0 2p 1 4p 0"), std::string::npos);
@@ -331,7 +319,7 @@ TEST(AuditTreeDeck, PacesASlowTreeAroundEveryInputEdge) {
 // The inputs hold still at the cut: the write before it is untouched, everything after moves by the delay, and
 // no ramp is stretched.
 TEST(AuditTreeDeck, HoldsTheInputsBeforeTheFirstEdge) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
   const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 10);
   const double cut = chr::written_by_ps();
@@ -373,10 +361,10 @@ TEST(AuditTreeDeck, SettlesTheSlowestSink) {
 }
 
 TEST(AuditTreeResult, ReadsEverySinkAndRefusesAnUnsettledOne) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
   const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
-  const auto tree = committed("bal2_07");
+  const auto tree = test::committed("bal2_07");
   auto f = good_figures(tree);
   const auto r = study::tree_result(f, plan, thresholds(), tree);
   EXPECT_EQ(r.events[0].edge, "rise");

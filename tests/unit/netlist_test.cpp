@@ -36,12 +36,6 @@ const char* kSmall =
     "  );\n"
     "endmodule\n";
 
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  return text.replace(at, from.size(), to);
-}
-
 // The line of the refusal, or -1 if the text was read.
 long refused_at(const std::string& text) {
   try {
@@ -52,8 +46,6 @@ long refused_at(const std::string& text) {
   }
   return -1;
 }
-
-chr::Catalogue catalogue() { return chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json"); }
 
 }  // namespace
 
@@ -75,7 +67,7 @@ TEST(Netlist, ReadsYosysOutput) {
 
   // Every form of constant Yosys writes: 1'h0, 1'h1, 1'b0, 1'b1
   for (const auto& [text, high] : std::vector<std::pair<std::string, bool>>{{"1'h0", false}, {"1'h1", true}, {"1'b0", false}, {"1'b1", true}}) {
-    const auto m = paths::read_netlist(replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
+    const auto m = paths::read_netlist(test::replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
     EXPECT_TRUE(m.instances[1].pins[4].constant) << text;
     EXPECT_EQ(m.instances[1].pins[4].high, high) << text;
   }
@@ -85,7 +77,7 @@ TEST(Netlist, ReadsTheCommittedMapping) {
   const std::string path = test::source_dir() + "/tests/cases/paths/paths_block_mapped.v";
   const auto n = paths::read_netlist(read_text_file(path), path);
   EXPECT_EQ(n.instances.size(), 7u);
-  const auto nets = paths::design_nets(n, catalogue());
+  const auto nets = paths::design_nets(n, test::catalogue());
   ASSERT_EQ(nets.size(), 11u);
   // The toggle flip-flop's QN feeds its own D and the negative-edge flip-flop.
   EXPECT_EQ(nets[0].name, "_0_");
@@ -98,7 +90,7 @@ TEST(Netlist, ReadsTheCommittedMapping) {
 }
 
 TEST(Netlist, FindsAGenericCellLeftByTheMapping) {
-  const std::string text = replaced(kSmall, "endmodule", "  \\$_NOT_ _5_ (\n    .A(n1),\n    .Y(q)\n  );\nendmodule");
+  const std::string text = test::replaced(kSmall, "endmodule", "  \\$_NOT_ _5_ (\n    .A(n1),\n    .Y(q)\n  );\nendmodule");
   const auto n = paths::read_netlist(text, "generic.v");
   const std::set<std::string> library = {"DFFLQx4_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"};
   const auto generic = paths::generic_cells(n, library);
@@ -106,31 +98,31 @@ TEST(Netlist, FindsAGenericCellLeftByTheMapping) {
   EXPECT_EQ(generic[0], "$_NOT_ _5_ (line 23)");
   EXPECT_TRUE(paths::generic_cells(paths::read_netlist(kSmall, "small.v"), library).empty());
   // A generic cell is no catalogue cell either, so its nets are refused.
-  EXPECT_THROW(paths::design_nets(n, catalogue()), InputError);
+  EXPECT_THROW(paths::design_nets(n, test::catalogue()), InputError);
 }
 
 TEST(Netlist, RefusesWhatIsNotAMappedNetlist) {
-  EXPECT_EQ(refused_at(replaced(kSmall, "  wire n1;\n", "  wire n1;\n  assign q = ~n1;\n")), 11);
-  EXPECT_EQ(refused_at(replaced(kSmall, "  input d;\n", "  input [1:0] d;\n")), 6);
-  EXPECT_EQ(refused_at(replaced(kSmall, "  wire n1;\n", "  (* keep *)\n  wire n1;\n")), 10);
-  EXPECT_EQ(refused_at(replaced(kSmall, ".SE(1'h0)", ".SE(1'hx)")), 20);
-  EXPECT_EQ(refused_at(replaced(kSmall, ".D(n1)", ".D(n2)")), 16);
-  EXPECT_EQ(refused_at(replaced(kSmall, "  SDFHx1_ASAP7_75t_R u2", "  SDFHx1_ASAP7_75t_R u1")), 16);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, "  wire n1;\n", "  wire n1;\n  assign q = ~n1;\n")), 11);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, "  input d;\n", "  input [1:0] d;\n")), 6);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, "  wire n1;\n", "  (* keep *)\n  wire n1;\n")), 10);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, ".SE(1'h0)", ".SE(1'hx)")), 20);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, ".D(n1)", ".D(n2)")), 16);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, "  SDFHx1_ASAP7_75t_R u2", "  SDFHx1_ASAP7_75t_R u1")), 16);
   EXPECT_EQ(refused_at(std::string(kSmall) + "module other();\nendmodule\n"), 24);
-  EXPECT_EQ(refused_at(replaced(kSmall, "    .Q(n1)\n", "    .Q(n1),\n")), 15);
+  EXPECT_EQ(refused_at(test::replaced(kSmall, "    .Q(n1)\n", "    .Q(n1),\n")), 15);
   EXPECT_EQ(refused_at(""), 0);
 }
 
 TEST(Netlist, RefusesNetsWithoutOneDriverOrLoad) {
-  const auto cat = catalogue();
+  const auto cat = test::catalogue();
   const auto nets_of = [&](const std::string& text) { return paths::design_nets(paths::read_netlist(text, "n.v"), cat); };
   EXPECT_EQ(nets_of(kSmall).size(), 4u);
   // Two drivers on n1
-  EXPECT_THROW(nets_of(replaced(kSmall, ".QN(q)", ".QN(n1)")), InputError);
+  EXPECT_THROW(nets_of(test::replaced(kSmall, ".QN(q)", ".QN(n1)")), InputError);
   // An input left open
-  EXPECT_THROW(nets_of(replaced(kSmall, "    .D(d),\n", "    .D(),\n")), InputError);
+  EXPECT_THROW(nets_of(test::replaced(kSmall, "    .D(d),\n", "    .D(),\n")), InputError);
   // A pin the cell does not have
-  EXPECT_THROW(nets_of(replaced(kSmall, ".SI(1'b1)", ".SX(1'b1)")), InputError);
+  EXPECT_THROW(nets_of(test::replaced(kSmall, ".SI(1'b1)", ".SX(1'b1)")), InputError);
   // A net that drives nothing
-  EXPECT_THROW(nets_of(replaced(kSmall, "    .D(n1),\n", "    .D(d),\n")), InputError);
+  EXPECT_THROW(nets_of(test::replaced(kSmall, "    .D(n1),\n", "    .D(d),\n")), InputError);
 }

@@ -17,8 +17,6 @@ using namespace tla;
 
 namespace {
 
-std::string cases(const std::string& name) { return test::source_dir() + "/tests/cases/" + name; }
-
 std::string setrc() {
   const char* flow = std::getenv("FLOW_HOME");
   return std::string(flow && *flow ? flow : "/opt/orfs/flow") + "/platforms/asap7/setRC.tcl";
@@ -26,11 +24,11 @@ std::string setrc() {
 
 struct Design {
   chr::Catalogue catalogue = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
-  paths::Netlist netlist = paths::read_netlist(read_text_file(cases("paths/paths_block_mapped.v")), "paths_block_mapped.v");
-  std::vector<rc::Tree> wires = rc::read_spef_file(cases("designs/paths_block.spef"));
+  paths::Netlist netlist = paths::read_netlist(read_text_file(test::cases("paths/paths_block_mapped.v")), "paths_block_mapped.v");
+  std::vector<rc::Tree> wires = rc::read_spef_file(test::cases("designs/paths_block.spef"));
   paths::Stimulus stimulus =
-      paths::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
-  std::vector<paths::Drive> drives = paths::read_drives(cases("designs/paths_block.drive.csv"));
+      paths::read_stimulus(test::cases("designs/paths_block.events.csv"), test::cases("designs/paths_block.state.csv"), 300);
+  std::vector<paths::Drive> drives = paths::read_drives(test::cases("designs/paths_block.drive.csv"));
 };
 
 paths::DeckSetup setup(const Design& d) {
@@ -56,7 +54,7 @@ paths::PathDeck deck_of(const Design& d) {
 TEST(PathDeck, CommittedWiresAreTheGenerators) {
   const Design d;
   const auto trees = paths::design_wires(d.netlist, d.catalogue, 1, rc::read_layer_rc(setrc()));
-  EXPECT_EQ(read_text_file(cases("designs/paths_block.spef")), rc::write_spef(trees, "paths_block", "tla paths wires --seed 1"));
+  EXPECT_EQ(read_text_file(test::cases("designs/paths_block.spef")), rc::write_spef(trees, "paths_block", "tla paths wires --seed 1"));
   ASSERT_EQ(trees.size(), 11u);
   EXPECT_EQ(trees[0].nodes[0].name, "_6_:QN");
 }

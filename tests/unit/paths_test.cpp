@@ -14,19 +14,11 @@ using namespace tla;
 
 namespace {
 
-std::string cases(const std::string& name) { return test::source_dir() + "/tests/cases/" + name; }
+std::string sta_log() { return read_text_file(test::cases("paths/paths_s10.log")); }
 
-std::string sta_log() { return read_text_file(cases("paths/paths_s10.log")); }
+std::string drives_log() { return read_text_file(test::cases("paths/drives_s10.log")); }
 
-std::string drives_log() { return read_text_file(cases("paths/drives_s10.log")); }
-
-std::vector<paths::Drive> drives() { return paths::read_drives(cases("designs/paths_block.drive.csv")); }
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const auto at = text.find(from);
-  EXPECT_NE(at, std::string::npos) << from;
-  return text.replace(at, from.size(), to);
-}
+std::vector<paths::Drive> drives() { return paths::read_drives(test::cases("designs/paths_block.drive.csv")); }
 
 long refused_at(const std::string& text) {
   try {
@@ -54,7 +46,7 @@ paths::StaPath toggle_path() {
 }
 
 paths::Stimulus stimulus() {
-  return paths::read_stimulus(cases("designs/paths_block.events.csv"), cases("designs/paths_block.state.csv"), 300);
+  return paths::read_stimulus(test::cases("designs/paths_block.events.csv"), test::cases("designs/paths_block.state.csv"), 300);
 }
 
 // The pins of the toggle path and their nodes in the run that waves_r2_s10.txt comes from, and the ramp that
@@ -121,29 +113,29 @@ TEST(Paths, ThePortsArrivalIsTakenFromThePathStart) {
   EXPECT_NEAR(p.pins[1].arrival_ps, 9.7183, 1e-9);
 
   // A port whose time less its delay is not the start that the line above it gives is refused
-  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  510.7183 ^ d (in)")), 206);
-  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7186 ^ d (in)")), 206);
-  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7184 ^ d (in)")), -1);
+  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  510.7183 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7186 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7184 ^ d (in)")), -1);
 }
 
 TEST(Paths, RefusesALogItCannotRead) {
   const std::string log = sta_log();
-  EXPECT_EQ(refused_at(replaced(log, "tla_paths\n", "Warning: paths_block.spef line 3, pin not found.\ntla_paths\n")), 9);
-  EXPECT_EQ(refused_at(replaced(log, "Found 0 partially", "Found 2 partially")), 8);
-  EXPECT_EQ(refused_at(replaced(log, "Found 0 partially unannotated drivers.\n", "")), 8);
-  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  511.2860   time given to startpoint\n   0.0000  511.2860 v _5_/CLK")), 18);
-  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.0000  511.2860 v _5_/CLK DFFLQx4")), 18);
-  EXPECT_EQ(refused_at(replaced(log, "v clk_ff (in)", "v clk_ff (DFFLQx4_ASAP7_75t_R)")), 17);
-  EXPECT_EQ(refused_at(replaced(log, "  11.2860  511.2860 v clk_ff (in)", "  11.28x0  511.2860 v clk_ff (in)")), 17);
-  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  500.0000 clock clk (fall edge)\n   0.0000  511.2860 v _5_/CLK")), 18);
-  EXPECT_EQ(refused_at(replaced(log, "Path Type: max", "Path Type: min")), 13);
-  EXPECT_EQ(refused_at(replaced(log, "(Path is unconstrained)", "         500.0000   data required time")), 23);
-  EXPECT_GT(refused_at(replaced(log, "tla_end", "")), 0);
-  EXPECT_EQ(refused_at(replaced(log, "tla_paths\n", "")), static_cast<long>(std::count(log.begin(), log.end(), '\n')) - 1);
+  EXPECT_EQ(refused_at(test::replaced(log, "tla_paths\n", "Warning: paths_block.spef line 3, pin not found.\ntla_paths\n")), 9);
+  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially", "Found 2 partially")), 8);
+  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially unannotated drivers.\n", "")), 8);
+  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  511.2860   time given to startpoint\n   0.0000  511.2860 v _5_/CLK")), 18);
+  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.0000  511.2860 v _5_/CLK DFFLQx4")), 18);
+  EXPECT_EQ(refused_at(test::replaced(log, "v clk_ff (in)", "v clk_ff (DFFLQx4_ASAP7_75t_R)")), 17);
+  EXPECT_EQ(refused_at(test::replaced(log, "  11.2860  511.2860 v clk_ff (in)", "  11.28x0  511.2860 v clk_ff (in)")), 17);
+  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  500.0000 clock clk (fall edge)\n   0.0000  511.2860 v _5_/CLK")), 18);
+  EXPECT_EQ(refused_at(test::replaced(log, "Path Type: max", "Path Type: min")), 13);
+  EXPECT_EQ(refused_at(test::replaced(log, "(Path is unconstrained)", "         500.0000   data required time")), 23);
+  EXPECT_GT(refused_at(test::replaced(log, "tla_end", "")), 0);
+  EXPECT_EQ(refused_at(test::replaced(log, "tla_paths\n", "")), static_cast<long>(std::count(log.begin(), log.end(), '\n')) - 1);
 }
 
 TEST(Paths, PairingCoversTheListingAndTheSpecRowsItsFullCount) {
-  const auto pairing = paths::read_pairing(cases("designs/paths_block.pairing.csv"));
+  const auto pairing = paths::read_pairing(test::cases("designs/paths_block.pairing.csv"));
   const auto paths = paths::read_sta_paths(sta_log(), "paths_s10.log");
   std::set<std::string> listed;
   int pins = 0;
@@ -176,7 +168,7 @@ TEST(Paths, FirstCrossingInItsWindow) {
 }
 
 TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
-  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const auto waves = paths::read_waves(read_text_file(test::cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
   const auto c = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
   EXPECT_TRUE(c.missing.empty());
   EXPECT_TRUE(c.unpaired.empty());
@@ -207,7 +199,7 @@ TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
 
 TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
   // _6_/D held high: the toggle flip-flop's D never falls in R2's window.
-  std::string text = read_text_file(cases("paths/waves_r2_s10.txt"));
+  std::string text = read_text_file(test::cases("paths/waves_r2_s10.txt"));
   std::istringstream in(text);
   std::string out, line;
   for (bool header = true; std::getline(in, line); header = false) {
@@ -246,7 +238,7 @@ TEST(Paths, APathWhoseEdgeNgspiceDidNotMakeFails) {
 }
 
 TEST(Paths, UnpairedPathsAndRowsOpenStaDidNotList) {
-  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const auto waves = paths::read_waves(read_text_file(test::cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
   auto pairing = toggle_pairing("R2");
   pairing.event_of["clk_ff^ _5_/CLK^"] = {"R2", 3};
   auto c = paths::compare_paths({toggle_path()}, pairing, stimulus(), waves, kNodes, kSources, kOutputs, half_of_vdd());
@@ -284,10 +276,10 @@ TEST(Paths, TheTenPercentLimitJustInsideAndJustPast) {
 
 // A garbled time or value of the waveform file is named with its line.
 TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
-  const std::string text = read_text_file(cases("paths/waves_r2_s10.txt"));
+  const std::string text = read_text_file(test::cases("paths/waves_r2_s10.txt"));
   const auto message = [&](const std::string& from, const std::string& to) {
     try {
-      paths::read_waves(replaced(text, from, to), "waves.txt");
+      paths::read_waves(test::replaced(text, from, to), "waves.txt");
     } catch (const InputError& e) {
       EXPECT_EQ(e.line(), 2) << e.what();
       return std::string(e.what());
@@ -301,7 +293,7 @@ TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
 
 TEST(Paths, TheTenPercentLimitFromTheSourceJustInsideAndJustPast) {
   // One pin, _2_/CLK, after the ramp of clk_ff's driving cell; OpenSTA's arrival set through the zero-load delay
-  const auto waves = paths::read_waves(read_text_file(cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const auto waves = paths::read_waves(read_text_file(test::cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
   paths::StaPath p;
   p.startpoint = "clk_ff";
   p.endpoint = "_2_/CLK";
@@ -446,16 +438,16 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   };
   EXPECT_FALSE(refused(log));
   EXPECT_TRUE(refused(log, 80));                                                                   // another slew
-  EXPECT_TRUE(refused(replaced(log, "tla_end", "")));                                              // cut short
-  EXPECT_TRUE(refused(replaced(log, "tla_drive d\n", "Warning: no pin drive_d/D.\ntla_drive d\n")));  // a warning
-  EXPECT_TRUE(refused(replaced(log, "total_output_net_capacitance = 0.0000", "total_output_net_capacitance = 1.4400")));
-  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "Delay = 14.72x1")));
-  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
-  EXPECT_TRUE(refused(replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
-  EXPECT_TRUE(refused(replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
+  EXPECT_TRUE(refused(test::replaced(log, "tla_end", "")));                                              // cut short
+  EXPECT_TRUE(refused(test::replaced(log, "tla_drive d\n", "Warning: no pin drive_d/D.\ntla_drive d\n")));  // a warning
+  EXPECT_TRUE(refused(test::replaced(log, "total_output_net_capacitance = 0.0000", "total_output_net_capacitance = 1.4400")));
+  EXPECT_TRUE(refused(test::replaced(log, "Delay = 14.7281", "Delay = 14.72x1")));
+  EXPECT_TRUE(refused(test::replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
+  EXPECT_TRUE(refused(test::replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
+  EXPECT_TRUE(refused(test::replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
 
   // Two arc lines in a row: the first has no delay, though the second makes the log whole again
-  const std::string twice = replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
+  const std::string twice = test::replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
   try {
     paths::read_drive_delays(twice, "drives.log", drives(), 10);
     ADD_FAILURE() << "two arc lines in a row were read";

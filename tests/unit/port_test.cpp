@@ -27,8 +27,6 @@ namespace {
 
 std::string cases() { return test::source_dir() + "/tests/cases/rc"; }
 
-rc::Tree committed(const std::string& name) { return rc::read_spef_file(cases() + "/" + name + ".spef").at(0); }
-
 chr::Thresholds thresholds() {
   chr::Thresholds th;
   th.vdd = 0.7;
@@ -71,7 +69,7 @@ TEST(AuditPort, ViewsHoldTheCommittedTrees) {
   for (const auto& e : fs::directory_iterator(cases())) {
     if (e.path().extension() != ".spef") continue;
     const std::string name = e.path().stem().string();
-    const auto tree = committed(name);
+    const auto tree = test::committed(name);
     EXPECT_NO_THROW(study::check_same_rc(tree, rc::read_spef(study::port_spef(tree), name + ".spef").at(0), "in")) << name;
     const std::string verilog = study::port_verilog(tree);
     EXPECT_EQ(ports(verilog), ports(read_text_file(cases() + "/" + name + ".v"))) << name;
@@ -82,14 +80,14 @@ TEST(AuditPort, ViewsHoldTheCommittedTrees) {
 }
 
 TEST(AuditPort, RefusesATreeDrivenFromAnInstancePin) {
-  auto tree = committed("rc1");
+  auto tree = test::committed("rc1");
   tree.nodes[0].name = "u1:QN";
   EXPECT_THROW(study::port_spef(tree), InputError);
   EXPECT_THROW(study::port_verilog(tree), InputError);
 }
 
 TEST(AuditPort, DeckRampsFromTheDriverNodeAndMeasuresEverySink) {
-  const auto tree = committed("bal2_07");
+  const auto tree = test::committed("bal2_07");
   // 10 ps from 10 to 90 % is a full ramp of 12.5 ps; the run lasts it and two T_D,max
   const auto run = study::port_run(deck_template(), tree, thresholds(), 10, false, 3);
   EXPECT_DOUBLE_EQ(run.tstop_ps, 18.5);
@@ -102,7 +100,7 @@ TEST(AuditPort, DeckRampsFromTheDriverNodeAndMeasuresEverySink) {
 }
 
 TEST(AuditPort, RefusesAMissingOrNonPositiveArrival) {
-  const auto tree = committed("unbal_12_d");
+  const auto tree = test::committed("unbal_12_d");
   std::map<std::string, double> figures = {{"delay_s1", 2e-12}, {"delay_s2", 3e-12}};
   EXPECT_EQ(study::port_arrivals(figures, tree, "t"), (std::vector<double>{2, 3}));
   figures["delay_s2"] = 0;
@@ -130,7 +128,7 @@ TEST(AuditPort, LibraryCarriesTheHeaderThresholds) {
 // T = 100 ps (slew 80 ps), 0.987 and 1.000 of T_D.
 TEST(AuditPortSim, SingleRcAgainstTheClosedForm) {
   test::ScratchDir dir("port-rc1");
-  const auto tree = committed("rc1");
+  const auto tree = test::committed("rc1");
   const double tau = 924.622 * 2 * rc::kOhmFemtofaradToPs;
   for (double slew : {10.0, 80.0}) {
     const double ramp = slew / 0.8;
@@ -154,7 +152,7 @@ TEST(AuditPortSim, SingleRcAgainstTheClosedForm) {
 // load the tree's, the port's own arrival 0.
 TEST(AuditPortSim, OpenStaGivesLn2TdAtThePort) {
   test::ScratchDir dir("port-sta");
-  const auto tree = committed("chain_12");
+  const auto tree = test::committed("chain_12");
   const double t50_est = rc::elmore(tree).at(0).t50_est_ps;
   std::ofstream(dir.path + "/chain_12.spef") << study::port_spef(tree);
   std::ofstream(dir.path + "/chain_12.v") << study::port_verilog(tree);

@@ -18,30 +18,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
-struct Result {
-  int exit_code = -1;
-  std::string output;
-};
-
-// Runs tla with arguments in folder; env is prefixed to the command line (NAME=value ...).
-Result tla_run(const std::string& folder, const std::string& args, const std::string& env = "") {
-  const std::string out = folder + "/tla.out";
-  const std::string command = "cd '" + folder + "' && " + env + " '" + TLA_BINARY + "' " + args + " > '" + out + "' 2>&1";
-  std::cout << "running: tla " << args << (env.empty() ? "" : " with " + env) << "\n";
-  const int status = std::system(command.c_str());
-  Result r;
-  r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  r.output = slurp(out);
-  return r;
-}
-
 // A folder of cases copied from tests/cases/rc, with the engine's table made from their SPEF.
 struct Bench {
   explicit Bench(const std::vector<std::string>& trees) : dir("prove") {
@@ -49,23 +25,21 @@ struct Bench {
     for (const auto& t : trees)
       for (const char* ext : {".spef", ".sp"})
         fs::copy_file(test::source_dir() + "/tests/cases/rc/" + t + ext, dir.path + "/cases/" + t + ext);
-    const auto r = tla_run(dir.path, "elmore --cases cases --out elmore.csv");
+    const auto r = test::run_tla(dir.path, "elmore --cases cases --out elmore.csv");
     EXPECT_EQ(r.exit_code, 0) << r.output;
   }
-  Result prove(const std::string& env = "") {
-    return tla_run(dir.path, "prove --elmore elmore.csv --cases cases --out run --decks '" + test::source_dir() + "/decks'", env);
+  test::TlaRun prove(const std::string& env = "") {
+    return test::run_tla(dir.path, "prove --elmore elmore.csv --cases cases --out run --decks '" + test::source_dir() + "/decks'", env);
   }
-  Result check() { return tla_run(dir.path, "check proof --elmore elmore.csv --measured run/measured.csv --cases cases"); }
-  Result report() { return tla_run(dir.path, "report --elmore elmore.csv --measured run/measured.csv --cases cases --out report"); }
+  test::TlaRun check() { return test::run_tla(dir.path, "check proof --elmore elmore.csv --measured run/measured.csv --cases cases"); }
+  test::TlaRun report() { return test::run_tla(dir.path, "report --elmore elmore.csv --measured run/measured.csv --cases cases --out report"); }
   void replace_netlist(const std::string& tree, const std::string& committed) {
     fs::copy_file(test::source_dir() + "/tests/cases/proof/" + committed, dir.path + "/cases/" + tree + ".sp",
                   fs::copy_options::overwrite_existing);
   }
-  std::string run(const std::string& name) const { return slurp(dir.path + "/run/" + name); }
+  std::string run(const std::string& name) const { return test::slurp(dir.path + "/run/" + name); }
   test::ScratchDir dir;
 };
-
-bool has(const std::string& text, const std::string& what) { return text.find(what) != std::string::npos; }
 
 }  // namespace
 
@@ -75,7 +49,7 @@ TEST(ProveCmd, ProvesStiffShieldedAndE9Trees) {
   ASSERT_EQ(proved.exit_code, 0) << proved.output;
   const auto checked = b.check();
   EXPECT_EQ(checked.exit_code, 0) << checked.output;
-  EXPECT_TRUE(has(checked.output, "sinks_unmeasured = 0\n")) << checked.output;
+  EXPECT_TRUE(test::has(checked.output, "sinks_unmeasured = 0\n")) << checked.output;
   const auto rows = proof::read_measured_csv(b.dir.path + "/run/measured.csv");
   ASSERT_EQ(rows.size(), 1u + 2 + 24 + 2);
   for (const auto& r : rows) {
@@ -98,17 +72,17 @@ TEST(ProveCmd, ANetlistChangedAfterTheProofFailsTheCheck) {
   b.replace_netlist("chain_05", "chain_05_changed.sp");
   const auto stale = b.check();
   EXPECT_EQ(stale.exit_code, 2) << stale.output;
-  EXPECT_TRUE(has(stale.output, "unmeasured chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured"))
+  EXPECT_TRUE(test::has(stale.output, "unmeasured chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured"))
       << stale.output;
-  EXPECT_TRUE(has(stale.output, "sinks_unmeasured = 1\n"));
+  EXPECT_TRUE(test::has(stale.output, "sinks_unmeasured = 1\n"));
   // The report refuses the stale rows too
   const auto report = b.report();
   EXPECT_EQ(report.exit_code, 2) << report.output;
-  EXPECT_TRUE(has(report.output, "chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured")) << report.output;
+  EXPECT_TRUE(test::has(report.output, "chain_05/s1: its NAME.sp cases/chain_05.sp changed since it was measured")) << report.output;
   // A full rerun finds the sink unmeasured too: 1e15 ohm never lets it rise.
   const auto again = b.prove();
   EXPECT_EQ(again.exit_code, 2) << again.output;
-  EXPECT_TRUE(has(again.output, "unmeasured chain_05/s1: ")) << again.output;
+  EXPECT_TRUE(test::has(again.output, "unmeasured chain_05/s1: ")) << again.output;
   EXPECT_EQ(b.check().exit_code, 2);
 }
 
@@ -120,7 +94,7 @@ TEST(ProveCmd, NgspiceThatCannotStartLeavesTheRunFolderAsItWas) {
   b.replace_netlist("chain_05", "chain_05_changed.sp");
   const auto r = b.prove("TLA_NGSPICE='" + b.dir.path + "/no-ngspice'");
   EXPECT_EQ(r.exit_code, 2) << r.output;
-  EXPECT_TRUE(has(r.output, "cannot start ngspice: TLA_NGSPICE=" + b.dir.path + "/no-ngspice is not an executable file"))
+  EXPECT_TRUE(test::has(r.output, "cannot start ngspice: TLA_NGSPICE=" + b.dir.path + "/no-ngspice is not an executable file"))
       << r.output;
   EXPECT_EQ(b.run("ngspice.log"), log);
   EXPECT_EQ(b.run("measured.csv"), measured);
@@ -136,12 +110,12 @@ TEST(ProveCmd, AMissingNetlistIsRefusedBeforeTheDecksAreTouched) {
   fs::remove(b.dir.path + "/cases/chain_05.sp");
   const auto r = b.prove();
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "no SPICE netlist for tree chain_05")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "no SPICE netlist for tree chain_05")) << r.output;
   EXPECT_EQ(b.run("decks/rc1.step.sp"), deck);
   EXPECT_EQ(b.run("measured.csv"), measured);
   const auto checked = b.check();
   EXPECT_EQ(checked.exit_code, 2);
-  EXPECT_TRUE(has(checked.output, "unmeasured chain_05/s1: its NAME.sp cases/chain_05.sp is absent")) << checked.output;
+  EXPECT_TRUE(test::has(checked.output, "unmeasured chain_05/s1: its NAME.sp cases/chain_05.sp is absent")) << checked.output;
 }
 
 TEST(ProveCmd, AStoppedRunLeavesNothingThatPasses) {
@@ -152,7 +126,7 @@ TEST(ProveCmd, AStoppedRunLeavesNothingThatPasses) {
   EXPECT_FALSE(fs::exists(b.dir.path + "/run/measured.csv"));
   const auto checked = b.check();
   EXPECT_EQ(checked.exit_code, 2) << checked.output;
-  EXPECT_TRUE(has(checked.output, "measured.csv")) << checked.output;
+  EXPECT_TRUE(test::has(checked.output, "measured.csv")) << checked.output;
 }
 
 TEST(ProveCmd, AProgramThatWritesNoLogMeasuresNothing) {
@@ -161,7 +135,7 @@ TEST(ProveCmd, AProgramThatWritesNoLogMeasuresNothing) {
   ASSERT_EQ(b.prove().exit_code, 0);
   const auto r = b.prove("TLA_NGSPICE=true");
   EXPECT_EQ(r.exit_code, 2) << r.output;
-  EXPECT_TRUE(has(r.output, "unmeasured rc1/s1: no run")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "unmeasured rc1/s1: no run")) << r.output;
   EXPECT_EQ(b.check().exit_code, 2);
 }
 
@@ -170,10 +144,10 @@ TEST(ProveCmd, ANetlistFaultShowsTheTreeAndNgspicesMessage) {
   b.replace_netlist("chain_05", "chain_05_bad_line.sp");
   const auto r = b.prove();
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(has(r.output, "unmeasured chain_05/s1: ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line, ignored!"))
+  EXPECT_TRUE(test::has(r.output, "unmeasured chain_05/s1: ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line, ignored!"))
       << r.output;
   const auto checked = b.check();
   EXPECT_EQ(checked.exit_code, 2);
-  EXPECT_TRUE(has(checked.output, "unmeasured chain_05/s1: ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line"))
+  EXPECT_TRUE(test::has(checked.output, "unmeasured chain_05/s1: ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line"))
       << checked.output;
 }

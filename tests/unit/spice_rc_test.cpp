@@ -13,15 +13,6 @@
 
 using namespace tla;
 
-namespace {
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-}  // namespace
-
 TEST(SpiceRc, ReaderValuesEqualTheCommittedSpiceOnEveryCase) {
   int cases = 0;
   const std::string dir = test::source_dir() + "/tests/cases/rc";
@@ -29,7 +20,7 @@ TEST(SpiceRc, ReaderValuesEqualTheCommittedSpiceOnEveryCase) {
     if (e.path().extension() != ".spef") continue;
     const auto t = rc::read_spef_file(e.path().string())[0];
     const std::string sp = dir + "/" + t.name + ".sp";
-    const auto rc = rc::read_spice_rc(slurp(sp), sp);
+    const auto rc = rc::read_spice_rc(test::slurp(sp), sp);
     ++cases;
     size_t resistors = 0;
     for (size_t k = 1; k < t.nodes.size(); ++k) {

@@ -31,23 +31,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string slurp(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
-rc::Tree committed(const std::string& name) { return rc::read_spef_file(test::source_dir() + "/tests/cases/rc/" + name + ".spef").at(0); }
-
-std::vector<std::string> committed_trees() {
-  std::vector<std::string> out;
-  for (const auto& e : fs::directory_iterator(test::source_dir() + "/tests/cases/rc"))
-    if (e.path().extension() == ".spef") out.push_back(e.path().stem().string());
-  std::sort(out.begin(), out.end());
-  return out;
-}
-
 // The views of one tree for one cell, written into folder, and the session that reads them.
 study::StaSession session(const std::string& folder, const chr::Cell& cell, const rc::Tree& tree, const std::string& calculator,
                           double slew, size_t arc_index = 0) {
@@ -85,7 +68,7 @@ TEST(AuditSim, LumpedCapAgreesWithP1) {
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
   const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/DFFHQNx2_ASAP7_75t_R.lib");
   const auto& timing = liberty::find_timing(lib, cell.name, "QN", "CLK");
-  const auto tree = committed("unbal_17_s3");
+  const auto tree = test::committed("unbal_17_s3");
   for (double slew : {10.0, 80.0}) {
     const auto s = session(dir.path, cell, tree, "lumped_cap", slew);
     const std::string log = "lumped_" + std::to_string(static_cast<int>(slew)) + ".log";
@@ -105,7 +88,7 @@ TEST(AuditSim, LumpedCapAgreesWithP1) {
 TEST(AuditSim, LatchDataArcIsTimedThroughD) {
   test::ScratchDir dir("latch");
   const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
-  const auto tree = committed("unbal_17_s3");
+  const auto tree = test::committed("unbal_17_s3");
   for (const char* name : {"DHLx2_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}) {
     const auto& cell = cat.cell(name);
     const auto lib = liberty::read_library_file(test::source_dir() + "/liberty/tt/" + std::string(name) + ".lib");
@@ -136,8 +119,8 @@ TEST(AuditSim, EveryTreeReadWithNoWarningAndItsWholeLoad) {
   for (const char* name : {"DFFHQNx2_ASAP7_75t_R", "DFFLQx4_ASAP7_75t_R"}) {
     const auto& cell = cat.cell(name);
     const char clock_edge = cell.arcs[0].timing_type == "falling_edge" ? 'v' : '^';
-    for (const auto& tree_name : committed_trees()) {
-      const auto tree = committed(tree_name);
+    for (const auto& tree_name : test::committed_trees()) {
+      const auto tree = test::committed(tree_name);
       const std::string folder = dir.path + "/" + name;
       fs::create_directories(folder);
       const auto s = session(folder, cell, tree, "dmp_ceff_elmore", 10);
@@ -164,7 +147,7 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
   const std::string kit = chr::expand_env(cat.netlist, "test");
   const std::string netlist = dir.path + "/DFFHQNx2_ASAP7_75t_R.sp";
-  std::ofstream(netlist) << chr::prepare_cell(slurp(kit), kit, cell.name);
+  std::ofstream(netlist) << chr::prepare_cell(test::slurp(kit), kit, cell.name);
   const std::string models = chr::expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", "test");
   const std::string init = "osdi " + chr::expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "test") + "\nset num_threads=1\n";
   chr::Thresholds th;
@@ -172,7 +155,7 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   th.temp = 25;
 
   // The study's run
-  const auto tree = rc::read_spef(study::cell_spef(committed("unbal_17_s3"), "QN"), "unbal_17_s3.spef").at(0);
+  const auto tree = rc::read_spef(study::cell_spef(test::committed("unbal_17_s3"), "QN"), "unbal_17_s3.spef").at(0);
   double td_max = 0;
   for (const auto& d : rc::elmore(tree)) td_max = std::max(td_max, d.td_ps);
   const auto plan = study::delay_first_event(
@@ -204,7 +187,7 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   ASSERT_EQ(run.exit_code, 0);
   std::map<std::string, double> s;
   const std::regex line(R"(^(second_\w+)\s*=\s*(\S+))");
-  std::istringstream log(slurp(run.log_path));
+  std::istringstream log(test::slurp(run.log_path));
   for (std::string l; std::getline(log, l);) {
     std::smatch m;
     if (std::regex_search(l, m, line)) s[m[1]] = std::stod(m[2]);
@@ -227,33 +210,12 @@ TEST(AuditSim, TreeRunAtOnePointAgainstASecondDeck) {
   }
 }
 
-namespace {
-
-struct Result {
-  int exit_code = -1;
-  std::string output;
-};
-
-Result tla_run(const std::string& folder, const std::string& args) {
-  const std::string out = folder + "/tla.out";
-  const std::string command = "cd '" + folder + "' && '" + TLA_BINARY + "' " + args + " > '" + out + "' 2>&1";
-  std::cout << "running: tla " << args << "\n";
-  const int status = std::system(command.c_str());
-  Result r;
-  r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-  r.output = slurp(out);
-  std::cout << r.output;
-  return r;
-}
-
-}  // namespace
-
 // tla audit stops before any run on a missing library, a garbled tree, a missing tree or header; tla audit-report
 // on a missing or garbled findings.csv.
 TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
   test::ScratchDir dir("audit-cmd");
   const std::string src = test::source_dir();
-  ASSERT_EQ(tla_run(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+  ASSERT_EQ(test::run_tla(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
                                   "/decks/intake_check.sp'")
                 .exit_code,
             0);
@@ -264,37 +226,37 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
 
   // A slew at or under 0 is refused before anything is written
   for (const char* slew : {"0", "-5"}) {
-    auto refused = tla_run(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
+    auto refused = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
     EXPECT_EQ(refused.exit_code, 2);
     EXPECT_NE(refused.output.find("every value must be a number over 0"), std::string::npos) << refused.output;
     EXPECT_FALSE(fs::exists(dir.path + "/out"));
   }
 
-  auto r = tla_run(dir.path, common + cases + "--libs nolibs --tree chain_03");
+  auto r = test::run_tla(dir.path, common + cases + "--libs nolibs --tree chain_03");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("cannot open the library"), std::string::npos);
 
-  r = tla_run(dir.path, common + cases + "--libs '" + src + "/liberty' --tree no_such_tree");
+  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree no_such_tree");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("no_such_tree.spef"), std::string::npos);
 
   fs::create_directories(dir.path + "/garbled");
-  std::string text = slurp(src + "/tests/cases/rc/chain_03.spef");
+  std::string text = test::slurp(src + "/tests/cases/rc/chain_03.spef");
   text.replace(text.find("*RES\n1 in chain_03:1 188.502132679"), 34, "*RES\n1 in chain_03:1 188.5o2132679");
   std::ofstream(dir.path + "/garbled/chain_03.spef") << text;
-  r = tla_run(dir.path, common + "--cases garbled --libs '" + src + "/liberty'");
+  r = test::run_tla(dir.path, common + "--cases garbled --libs '" + src + "/liberty'");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("garbled/chain_03.spef:"), std::string::npos);
 
   fs::remove(dir.path + "/cells/tt/header.json");
-  r = tla_run(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03");
+  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/out/tt/findings.csv"));
 
-  r = tla_run(dir.path, "audit-report --findings out/none.csv --out report.md --made-by x");
+  r = test::run_tla(dir.path, "audit-report --findings out/none.csv --out report.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   std::ofstream(dir.path + "/bad.csv") << "cell,arc\nA,B\n";
-  r = tla_run(dir.path, "audit-report --findings bad.csv --out report.md --made-by x");
+  r = test::run_tla(dir.path, "audit-report --findings bad.csv --out report.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/report.md"));
 }
@@ -306,7 +268,7 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
 TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   test::ScratchDir dir("audit-digits");
   const std::string src = test::source_dir();
-  ASSERT_EQ(tla_run(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+  ASSERT_EQ(test::run_tla(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
                                   "/decks/intake_check.sp'")
                 .exit_code,
             0);
@@ -316,20 +278,20 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   const std::string catalogue = "--catalogue '" + src + "/cells/asap7_seq.json' ";
 
   // Refuse a cell the catalogue lacks, or one it does not mark as characterised
-  auto r = tla_run(dir.path, common + catalogue + "--cell NOCELL_ASAP7_75t_R --cell port");
+  auto r = test::run_tla(dir.path, common + catalogue + "--cell NOCELL_ASAP7_75t_R --cell port");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("no cell NOCELL_ASAP7_75t_R in the catalogue"), std::string::npos);
-  std::string text = slurp(src + "/cells/asap7_seq.json");
+  std::string text = test::slurp(src + "/cells/asap7_seq.json");
   const auto at = text.find("\"characterised\": true", text.find("\"name\": \"DFFLQx4_ASAP7_75t_R\""));
   text.replace(at, 21, "\"characterised\": false");
   std::ofstream(dir.path + "/catalogue.json") << text;
-  r = tla_run(dir.path, common + "--catalogue catalogue.json --cell DFFLQx4_ASAP7_75t_R");
+  r = test::run_tla(dir.path, common + "--catalogue catalogue.json --cell DFFLQx4_ASAP7_75t_R");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("DFFLQx4_ASAP7_75t_R is not characterised"), std::string::npos);
   EXPECT_FALSE(fs::exists(dir.path + "/build"));
 
   // Run one cell and the port, twice
-  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
   ASSERT_EQ(r.exit_code, 0);
   EXPECT_NE(r.output.find("writes to build/audit-subset, not to the main job's build/audit"), std::string::npos);
   EXPECT_EQ(r.output.find("replacing"), std::string::npos);
@@ -339,34 +301,34 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   ASSERT_EQ(findings.size(), 48u);
   EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.is_port(); }), 24);
   for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
-  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
   ASSERT_EQ(r.exit_code, 0);
   EXPECT_NE(r.output.find("(replacing the findings.csv that was there)"), std::string::npos);
   EXPECT_NE(r.output.find("(3 reused)"), std::string::npos);
 
   // A run that fails (ngspice not found) leaves no findings behind for a report to take
   fs::create_directories(dir.path + "/failed/tt");
-  std::ofstream(dir.path + "/failed/tt/findings.csv") << slurp(dir.path + "/build/audit-subset/tt/findings.csv");
+  std::ofstream(dir.path + "/failed/tt/findings.csv") << test::slurp(dir.path + "/build/audit-subset/tt/findings.csv");
   setenv("TLA_NGSPICE", "/nonexistent/ngspice", 1);
-  r = tla_run(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --slew 10 --out failed");
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --slew 10 --out failed");
   unsetenv("TLA_NGSPICE");
   EXPECT_NE(r.exit_code, 0);
   EXPECT_FALSE(fs::exists(dir.path + "/failed/tt/findings.csv"));
-  EXPECT_NE(tla_run(dir.path, "audit-report --findings failed/tt/findings.csv --out failed.md").exit_code, 0);
+  EXPECT_NE(test::run_tla(dir.path, "audit-report --findings failed/tt/findings.csv --out failed.md").exit_code, 0);
 
-  r = tla_run(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
+  r = test::run_tla(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
   EXPECT_EQ(r.exit_code, 0);
   EXPECT_NE(r.output.find("sinks = 3"), std::string::npos);
 
-  r = tla_run(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md");
+  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md");
   ASSERT_EQ(r.exit_code, 0);
-  const std::string md = slurp(dir.path + "/report/study.md");
+  const std::string md = test::slurp(dir.path + "/report/study.md");
   EXPECT_NE(md.find("\n\nMade by `tla audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md` at "), std::string::npos)
       << md;
   EXPECT_NE(md.find(" with ngspice-"), std::string::npos);
   EXPECT_NE(md.find(" and OpenSTA "), std::string::npos);
   EXPECT_TRUE(fs::exists(dir.path + "/report/study_P1.svg"));
   EXPECT_NE(md.find("![P1: error against ngspice by tree family](study_P1.svg)"), std::string::npos);
-  r = tla_run(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
-  EXPECT_NE(slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
+  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
+  EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
 }

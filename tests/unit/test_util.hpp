@@ -1,15 +1,20 @@
 #pragma once
 // Unit-test helpers
+#include <gtest/gtest.h>
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <iterator>
+#include <sstream>
 #include <string>
 #include <vector>
 
+#include "char/catalogue.hpp"
+#include "rc/spef.hpp"
 #include "rc/tree.hpp"
 
 namespace tla::test {
@@ -51,6 +56,39 @@ inline std::string write_temp(const std::string& dir, const std::string& name, c
 }
 
 inline std::string source_dir() { return TLA_SOURCE_DIR; }
+
+// A file or folder of tests/cases.
+inline std::string cases(const std::string& name) { return source_dir() + "/tests/cases/" + name; }
+
+// A committed tree of tests/cases/rc, and the names of all of them in order.
+inline rc::Tree committed(const std::string& name) { return rc::read_spef_file(cases("rc/" + name + ".spef")).at(0); }
+
+inline std::vector<std::string> committed_trees() {
+  std::vector<std::string> out;
+  for (const auto& e : std::filesystem::directory_iterator(cases("rc")))
+    if (e.path().extension() == ".spef") out.push_back(e.path().stem().string());
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+inline chr::Catalogue catalogue() { return chr::read_catalogue(source_dir() + "/cells/asap7_seq.json"); }
+
+inline bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// The whole text of a file, empty if it cannot be read.
+inline std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+// The text with the first occurrence of from replaced; a from that is not there fails the test.
+inline std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  const auto at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  return text.replace(at, from.size(), to);
+}
 
 // What a run of the tla binary printed, and its exit code.
 struct TlaRun {
