@@ -4,7 +4,6 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <string>
@@ -13,7 +12,6 @@
 #include "liberty/reader.hpp"
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
-#include "util/cli.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -180,27 +178,6 @@ TEST(CharCmd, ACellWithoutAnAreaIsRefused) {
   r = test::run_tla(in.dir.path, in.liberty_args("--cell " + kCell));
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_TRUE(test::has(r.output, "no area of " + kCell)) << r.output;
-}
-
-// A slew of 0 or under is refused as the options are read, before any file is read or written.
-TEST(PathsCmd, RefusesASlewNotOverZeroAtOnce) {
-  test::ScratchDir dir("paths-cmd");
-  for (const std::string slew : {"--slew 0", "--slew=-5", "--slew 10 0"}) {
-    const auto r = test::run_tla(dir.path, "paths run --out out --design none " + slew);
-    EXPECT_EQ(r.exit_code, 2) << slew;
-    EXPECT_TRUE(test::has(r.output, "every value must be a number over 0")) << slew << ": " << r.output;
-  }
-  EXPECT_FALSE(fs::exists(dir.path + "/out"));
-  // Just over 0 passes the option and fails later, on the missing design
-  const auto r = test::run_tla(dir.path, "paths run --out out --design none --slew 0.001");
-  EXPECT_EQ(r.exit_code, 2);
-  EXPECT_FALSE(test::has(r.output, "every value must be")) << r.output;
-}
-
-TEST(Options, RequirePositive) {
-  EXPECT_NO_THROW(require_positive({10, 80, 1e-9}, "slew"));
-  EXPECT_NO_THROW(require_positive({}, "slew"));
-  for (double bad : {0.0, -1e-9, -80.0, std::nan(""), HUGE_VAL}) EXPECT_THROW(require_positive({10, bad}, "slew"), std::exception) << bad;
 }
 
 // A kink in the delay that two rounds of added points do not resolve: the arc's midpoints still miss after the

@@ -1,0 +1,136 @@
+// tla audit and tla audit-report through the command
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "scratch_dir.hpp"
+#include "study/findings.hpp"
+#include "test_util.hpp"
+#include "util/csv.hpp"
+
+using namespace tla;
+namespace fs = std::filesystem;
+
+// tla audit stops before any run on a missing library, a garbled tree, a missing tree or header; tla audit-report
+// on a missing or garbled findings.csv.
+TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
+  test::ScratchDir dir("audit-cmd");
+  const std::string src = test::source_dir();
+  ASSERT_EQ(test::run_tla(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+                                  "/decks/intake_check.sp'")
+                .exit_code,
+            0);
+  const std::string common = "audit --catalogue '" + src + "/cells/asap7_seq.json' --cells cells --deck '" + src +
+                             "/decks/audit_tree.sp' --sta-script '" + src + "/sta/audit_tree.tcl' --port-deck '" + src +
+                             "/decks/audit_port.sp' --port-script '" + src + "/sta/audit_port.tcl' --slew 10 --workers 1 --out out ";
+  const std::string cases = "--cases '" + src + "/tests/cases/rc' ";
+
+  // A slew at or under 0 is refused before anything is written
+  for (const char* slew : {"0", "-5"}) {
+    auto refused = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
+    EXPECT_EQ(refused.exit_code, 2);
+    EXPECT_NE(refused.output.find("every value must be a number over 0"), std::string::npos) << refused.output;
+    EXPECT_FALSE(fs::exists(dir.path + "/out"));
+  }
+
+  auto r = test::run_tla(dir.path, common + cases + "--libs nolibs --tree chain_03");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("cannot open the library"), std::string::npos);
+
+  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree no_such_tree");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("no_such_tree.spef"), std::string::npos);
+
+  fs::create_directories(dir.path + "/garbled");
+  std::string text = test::slurp(src + "/tests/cases/rc/chain_03.spef");
+  text.replace(text.find("*RES\n1 in chain_03:1 188.502132679"), 34, "*RES\n1 in chain_03:1 188.5o2132679");
+  std::ofstream(dir.path + "/garbled/chain_03.spef") << text;
+  r = test::run_tla(dir.path, common + "--cases garbled --libs '" + src + "/liberty'");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("garbled/chain_03.spef:"), std::string::npos);
+
+  fs::remove(dir.path + "/cells/tt/header.json");
+  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_FALSE(fs::exists(dir.path + "/out/tt/findings.csv"));
+
+  r = test::run_tla(dir.path, "audit-report --findings out/none.csv --out report.md --made-by x");
+  EXPECT_EQ(r.exit_code, 2);
+  std::ofstream(dir.path + "/bad.csv") << "cell,arc\nA,B\n";
+  r = test::run_tla(dir.path, "audit-report --findings bad.csv --out report.md --made-by x");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_FALSE(fs::exists(dir.path + "/report.md"));
+}
+
+// A folder holding one SPEF of 17 significant digits, with a node of two *CAP lines, runs through tla audit for
+// one cell and the port at one slew and through tla elmore. A run of chosen cells writes to build/audit-subset and
+// says so, a second run says that it replaced the findings, and an unknown or uncharacterised cell is refused
+// before any run. tla audit-report makes its own made-by line and writes one plot per predictor beside the report.
+TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
+  test::ScratchDir dir("audit-digits");
+  const std::string src = test::source_dir();
+  ASSERT_EQ(test::run_tla(dir.path, "intake --catalogue '" + src + "/cells/asap7_seq.json' --out cells --check-deck '" + src +
+                                  "/decks/intake_check.sp'")
+                .exit_code,
+            0);
+  const std::string common = "audit --cells cells --libs '" + src + "/liberty' --deck '" + src + "/decks/audit_tree.sp' --sta-script '" +
+                             src + "/sta/audit_tree.tcl' --port-deck '" + src + "/decks/audit_port.sp' --port-script '" + src +
+                             "/sta/audit_port.tcl' --workers 1 --slew 80 --cases '" + src + "/tests/cases/spef/digits17' ";
+  const std::string catalogue = "--catalogue '" + src + "/cells/asap7_seq.json' ";
+
+  // Refuse a cell the catalogue lacks, or one it does not mark as characterised
+  auto r = test::run_tla(dir.path, common + catalogue + "--cell NOCELL_ASAP7_75t_R --cell port");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("no cell NOCELL_ASAP7_75t_R in the catalogue"), std::string::npos);
+  std::string text = test::slurp(src + "/cells/asap7_seq.json");
+  const auto at = text.find("\"characterised\": true", text.find("\"name\": \"DFFLQx4_ASAP7_75t_R\""));
+  text.replace(at, 21, "\"characterised\": false");
+  std::ofstream(dir.path + "/catalogue.json") << text;
+  r = test::run_tla(dir.path, common + "--catalogue catalogue.json --cell DFFLQx4_ASAP7_75t_R");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("DFFLQx4_ASAP7_75t_R is not characterised"), std::string::npos);
+  EXPECT_FALSE(fs::exists(dir.path + "/build"));
+
+  // Run one cell and the port, twice
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  ASSERT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("writes to build/audit-subset, not to the main job's build/audit"), std::string::npos);
+  EXPECT_EQ(r.output.find("replacing"), std::string::npos);
+  EXPECT_NE(r.output.find("audit_acausal_dmp_ceff_two_pole = 0"), std::string::npos);
+  const auto findings = study::read_findings(dir.path + "/build/audit-subset/tt/findings.csv");
+  // 3 sinks, 2 edges, 4 predictors, for the cell and for the port
+  ASSERT_EQ(findings.size(), 48u);
+  EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.is_port(); }), 24);
+  for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
+  ASSERT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("(replacing the findings.csv that was there)"), std::string::npos);
+  EXPECT_NE(r.output.find("(3 reused)"), std::string::npos);
+
+  // A run that fails (ngspice not found) leaves no findings behind for a report to take
+  fs::create_directories(dir.path + "/failed/tt");
+  std::ofstream(dir.path + "/failed/tt/findings.csv") << test::slurp(dir.path + "/build/audit-subset/tt/findings.csv");
+  setenv("TLA_NGSPICE", "/nonexistent/ngspice", 1);
+  r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --slew 10 --out failed");
+  unsetenv("TLA_NGSPICE");
+  EXPECT_NE(r.exit_code, 0);
+  EXPECT_FALSE(fs::exists(dir.path + "/failed/tt/findings.csv"));
+  EXPECT_NE(test::run_tla(dir.path, "audit-report --findings failed/tt/findings.csv --out failed.md").exit_code, 0);
+
+  r = test::run_tla(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
+  EXPECT_EQ(r.exit_code, 0);
+  EXPECT_NE(r.output.find("sinks = 3"), std::string::npos);
+
+  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md");
+  ASSERT_EQ(r.exit_code, 0);
+  const std::string md = test::slurp(dir.path + "/report/study.md");
+  EXPECT_NE(md.find("\n\nMade by `tla audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md` at "), std::string::npos)
+      << md;
+  EXPECT_NE(md.find(" with ngspice-"), std::string::npos);
+  EXPECT_NE(md.find(" and OpenSTA "), std::string::npos);
+  EXPECT_TRUE(fs::exists(dir.path + "/report/study_P1.svg"));
+  EXPECT_NE(md.find("![P1: error against ngspice by tree family](study_P1.svg)"), std::string::npos);
+  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
+  EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
+}
