@@ -1,3 +1,4 @@
+// Liberty reader
 #include "liberty/reader.hpp"
 
 #include <fstream>
@@ -29,7 +30,7 @@ class Lexer {
     if (c == '"') {
       t.kind = Token::kString;
       for (++pos_; pos_ < text_.size() && text_[pos_] != '"'; ++pos_) {
-        // A backslash at the end of a line continues the string (a statetable's table)
+        // Continue past a backslash
         if (text_[pos_] == '\\' && pos_ + 1 < text_.size() && text_[pos_ + 1] == '\n') {
           ++line_;
           ++pos_;
@@ -57,7 +58,7 @@ class Lexer {
   }
 
  private:
-  // Pass over white space, line continuations and comments
+  // Skip blanks and comments
   void skip() {
     while (pos_ < text_.size()) {
       const char c = text_[pos_];
@@ -89,7 +90,7 @@ class Lexer {
 
 struct Attribute {
   std::string name;
-  std::vector<std::string> values;  // one for a simple attribute, the arguments of a complex one
+  std::vector<std::string> values;
   long line = 0;
 };
 
@@ -111,7 +112,7 @@ class Parser {
  public:
   Parser(const std::string& text, const std::string& file) : lexer_(text, file), file_(file) { advance(); }
 
-  // Read statements up to a closing brace (inside a group) or the end of the text
+  // Read to the closing brace
   void statements(Group& into, bool nested) {
     while (true) {
       if (token_.kind == Token::kEnd) {
@@ -149,6 +150,7 @@ class Parser {
     if (token_.kind != Token::kWord) throw InputError(file_, line, "expected a name, found '" + token_.text + "'");
     const std::string name = token_.text;
     advance();
+    // Read an attribute or group
     if (token_.kind == Token::kPunct && token_.text == ":") {
       advance();
       Attribute a{name, {value("a value")}, line};
@@ -229,7 +231,7 @@ Table table_of(const Group& g, const Templates& templates, const std::string& fi
   try {
     t.check(g.name);
   } catch (const InputError& e) {
-    // Keep only the check's reason: it names the table as its file, at line 0
+    // Keep only the check's reason, because it names the table as its file.
     const std::string what = e.what(), prefix = g.name + ":0: ";
     throw InputError(file, g.line, g.name + ": " + (what.rfind(prefix, 0) == 0 ? what.substr(prefix.size()) : what));
   }
@@ -293,7 +295,7 @@ Library read_library(const std::string& text, const std::string& file) {
   lib.file = file;
   lib.line = g.line;
 
-  // Refuse units other than the tables' ps and fF
+  // Refuse other units
   for (const auto& a : g.simple) {
     lib.attributes.emplace_back(a.name, a.values.at(0));
     if (a.name == "time_unit" && a.values[0] != "1ps") throw InputError(file, a.line, "time_unit " + a.values[0] + ", not 1ps");
@@ -304,6 +306,7 @@ Library read_library(const std::string& text, const std::string& file) {
   lib.capacitive_load_unit = "1,ff";
   if (!g.find(g.simple, "time_unit")) throw InputError(file, g.line, "no time_unit");
 
+  // Read the table templates
   Templates templates;
   for (const auto& sub : g.groups) {
     if (sub.name != "lu_table_template" || sub.args.size() != 1) continue;
@@ -312,7 +315,7 @@ Library read_library(const std::string& text, const std::string& file) {
     if (const Attribute* a = sub.find(sub.complex, "index_2")) axes.second = numbers(a->values.at(0), file, a->line);
   }
 
-  // Read the cells and their pins
+  // Read cells and pins
   for (const auto& sub : g.groups) {
     if (sub.name != "cell") continue;
     if (sub.args.size() != 1) throw InputError(file, sub.line, "a cell group names one cell");
@@ -339,7 +342,7 @@ Library read_library_file(const std::string& path) {
 const Timing& find_timing(const Library& library, const std::string& cell, const std::string& pin, const std::string& related_pin) {
   const std::string file = library.file.empty() ? "library " + library.name : library.file;
   const Timing* found = nullptr;
-  long nearest = library.line;  // the group closest to the timing group looked for
+  long nearest = library.line;
   for (const auto& c : library.cells) {
     if (c.name != cell) continue;
     nearest = c.line;

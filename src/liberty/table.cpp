@@ -1,3 +1,4 @@
+// NLDM tables
 #include "liberty/table.hpp"
 
 #include <algorithm>
@@ -8,7 +9,7 @@ namespace tla::liberty {
 
 namespace {
 
-// Index of the interval used for x: the one that holds it, or the first or last one outside the axis.
+// Find x's interval
 size_t interval(const std::vector<double>& axis, double x) {
   const auto it = std::upper_bound(axis.begin(), axis.end(), x);
   if (it == axis.begin()) return 0;

@@ -1,3 +1,4 @@
+// Liberty libraries
 #include "liberty/writer.hpp"
 
 #include <cstdio>
@@ -42,6 +43,7 @@ void table(std::ostringstream& o, const std::string& group, const Table& t) {
 }  // namespace
 
 std::string write_library(const Library& lib) {
+  // Write header and conditions
   std::ostringstream o;
   o << "/* " << lib.comment << " */\n";
   o << "library (" << lib.name << ") {\n";
@@ -60,7 +62,7 @@ std::string write_library(const Library& lib) {
     << "    voltage : " << number(lib.voltage) << ";\n  }\n"
     << "  default_operating_conditions : " << condition_name << ";\n";
 
-  // One template per table shape used
+  // Write each table template
   std::set<std::string> done;
   for (const auto& cell : lib.cells)
     for (const auto& pin : cell.pins)
@@ -74,6 +76,7 @@ std::string write_library(const Library& lib) {
             << "    index_2 (\"" << list(t->index_2) << "\");\n  }\n";
         }
 
+  // Write each cell
   for (const auto& cell : lib.cells) {
     o << "  cell (" << cell.name << ") {\n";
     o << "    area : " << number(cell.area) << ";\n";

@@ -25,6 +25,8 @@ StaLogCheck check_read_views_log(const std::string& text, const std::vector<StaT
   const std::regex wire(R"(^\s*Wire capacitance:\s*(\S+))"), unann(R"(^Found (\S+) unannotated drivers)"),
       partial(R"(^Found (\S+) partially unannotated drivers)");
   std::smatch m;
+
+  // Read each tree's block
   while (std::getline(in, line)) {
     if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) {
       ++out.warnings;
@@ -43,6 +45,8 @@ StaLogCheck check_read_views_log(const std::string& text, const std::vector<StaT
       blocks[current].unannotated = m[1];
     }
   }
+
+  // Check each tree's block
   for (const auto& e : expected) {
     const auto it = blocks.find(e.name);
     if (it == blocks.end() || !it->second.ended) {
@@ -73,6 +77,8 @@ double read_spef_seconds(const std::string& text, const std::string& file) {
   bool ended = false;
   const std::regex figure(R"(^tla_read_spef_seconds (\S+)$)"), drivers(R"(^Found (\S+) (partially )?unannotated drivers)");
   std::smatch m;
+
+  // Take time and annotation
   while (std::getline(in, line)) {
     ++n;
     if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) throw InputError(file, n, "OpenSTA: " + line);
@@ -86,6 +92,8 @@ double read_spef_seconds(const std::string& text, const std::string& file) {
       ended = true;
     }
   }
+
+  // Refuse a log cut short
   if (!seconds_line) throw InputError(file, n, "no read_spef time in the log");
   if (annotation_lines != 2) throw InputError(file, n, "no whole parasitic annotation report in the log");
   if (!ended) throw InputError(file, n, "the log ends before tla_end");

@@ -1,5 +1,5 @@
-#pragma once
 // OpenSTA logs
+#pragma once
 #include <map>
 #include <string>
 #include <vector>
@@ -17,12 +17,11 @@ struct StaLogCheck {
   std::vector<std::string> misses;
 };
 
-// The own check on OpenSTA's log of sta/read_views.tcl: no warning or error, every tree read, its driver
-// annotated, and the wire capacitance OpenSTA holds equal to the tree's (a second reading of the SPEF).
+// Every tree of sta/read_views.tcl must be read with no warning and its driver annotated, with the tree's wire
+// capacitance, which reads the SPEF a second time.
 StaLogCheck check_read_views_log(const std::string& text, const std::vector<StaTreeExpect>& expected);
 
-// The seconds of OpenSTA's read_spef in its log of sta/bench_read.tcl. A Warning or Error line, an
-// unannotated driver, a missing or garbled figure and a log cut short are refused with the log's line.
+// Read the benchmark's read_spef time
 double read_spef_seconds(const std::string& text, const std::string& file);
 
 }  // namespace tla::logs

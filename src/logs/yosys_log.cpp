@@ -1,3 +1,4 @@
+// Yosys logs
 #include "logs/yosys_log.hpp"
 
 #include <map>
@@ -14,6 +15,8 @@ YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<st
   const std::regex frontend(R"(^\d+\. Executing Liberty frontend: (.+?)\s*$)"), cells(R"(^Imported (\d+) cell types from liberty file\.)");
   std::istringstream in(text);
   std::smatch m;
+
+  // Note each library's cells
   for (std::string line; std::getline(in, line);) {
     if (line.rfind("Warning", 0) == 0 || line.rfind("ERROR", 0) == 0) {
       ++out.warnings;
@@ -28,6 +31,8 @@ YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<st
       ended = true;
     }
   }
+
+  // Check each library's import
   if (!ended) out.misses.push_back("miss yosys: the script did not run to its end");
   for (const auto& path : libraries) {
     const auto it = imported.find(path);

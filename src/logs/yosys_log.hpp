@@ -1,5 +1,5 @@
+// Yosys logs
 #pragma once
-// Yosys's log of read_liberty -lib over the written libraries
 #include <string>
 #include <vector>
 
@@ -11,8 +11,7 @@ struct YosysLogCheck {
   std::vector<std::string> misses;
 };
 
-// Every library must be read ("Executing Liberty frontend: PATH", then at least one cell imported), with no
-// warning or error anywhere and the script run to its end.
+// Each library of read_liberty -lib must import a cell, with no warning and the script run to its end.
 YosysLogCheck check_yosys_read_log(const std::string& text, const std::vector<std::string>& libraries);
 
 }  // namespace tla::logs

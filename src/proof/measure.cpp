@@ -1,3 +1,4 @@
+// Measurements of the proof session
 #include "proof/measure.hpp"
 
 #include <algorithm>
@@ -16,7 +17,7 @@ namespace tla::proof {
 namespace {
 
 struct Part {
-  std::vector<std::string> values;  // integ t10 t50 t90 e_first e_last
+  std::vector<std::string> values;
 };
 
 struct StageOut {
@@ -40,9 +41,8 @@ std::string trim(const std::string& s) {
   return s.substr(a, s.find_last_not_of(" \t\r") - a + 1);
 }
 
-// A measure that found no crossing in one stage is expected (the crossing lies in another stage); its
-// three lines are not messages. Nor are the node listing ("name value") and measure results ("name = ..."),
-// whose names may hold any word.
+// A measure that found no crossing in one stage is expected, because the crossing lies in another stage. The node
+// listing and measure results are no messages either, whatever words their names hold.
 bool is_message(const std::string& line) {
   const auto w = words_of(line);
   double value = 0;
@@ -67,6 +67,7 @@ std::map<std::string, TreeOut> read_trees(const std::string& text, const std::st
     ++n;
     const auto w = words_of(line);
     if (w.empty()) continue;
+    // Keep ngspice's messages
     if (!is_ours(w)) {
       if (!current.empty() && is_message(line)) trees[current].messages.push_back(trim(line));
       continue;
@@ -82,6 +83,8 @@ std::map<std::string, TreeOut> read_trees(const std::string& text, const std::st
       if (!parse_number(word, k) || k < 1 || k != std::floor(k)) throw InputError(file, n, "garbled stage '" + word + "'");
       return static_cast<int>(k);
     };
+
+    // Read our lines
     if (w[0] == "BEGIN") {
       if (w.size() != 2) throw InputError(file, n, "garbled BEGIN line");
       current = w[1];
@@ -114,7 +117,7 @@ double number(const std::string& s) {
   return v;
 }
 
-// The tree's own failure, before any sink is looked at; empty if the tree ran whole.
+// Find the tree's own failure
 std::string tree_status(const TreeOut* t, const TreeRequest& req, const std::string& file, long cap_points, long& points) {
   points = 0;
   if (!t || !t->begun) return "no run (the session ended before this tree)";
@@ -124,6 +127,8 @@ std::string tree_status(const TreeOut* t, const TreeRequest& req, const std::str
     return s;
   }
   if (!t->ended) return "cut off (no END line)";
+
+  // Check each stage's end
   const int count = static_cast<int>(req.stages.size());
   for (int k = 1; k <= count; ++k) {
     const std::string which = "stage " + std::to_string(k) + " of " + std::to_string(count);
@@ -142,9 +147,11 @@ std::string tree_status(const TreeOut* t, const TreeRequest& req, const std::str
 
 void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& sink, MeasuredRow& r) {
   const char* names[3] = {"t10", "t50", "t90"};
-  const double levels[3] = {0.9, 0.5, 0.1};  // 1 - v/V at v = 10%, 50%, 90%
+  const double levels[3] = {0.9, 0.5, 0.1};
   std::optional<double> crossing[3];
   double e_before = 1, integral = 0;
+
+  // Sum integrals, take crossings
   const int count = static_cast<int>(req.stages.size());
   for (int k = 1; k <= count; ++k) {
     const StageOut& s = t.stages.at(k);
@@ -171,6 +178,8 @@ void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& s
     }
     e_before = e_last;
   }
+
+  // Refuse missing or unsettled measures
   for (int q = 0; q < 3; ++q)
     if (!crossing[q]) {
       r.status = std::string("failed ") + names[q];

@@ -1,7 +1,9 @@
+// Checks of the Elmore proof
 #include "proof/proof.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <limits>
 #include <optional>
 #include <sstream>
@@ -79,7 +81,7 @@ std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
 }
 
 void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>& rows) {
-  // ngspice's messages travel in the status: the file has no quoting, so commas become semicolons.
+  // Write commas in ngspice's messages as semicolons, because the file has no quoting.
   const auto plain = [](std::string s) {
     for (char& c : s)
       if (c == ',') c = ';';
@@ -104,6 +106,8 @@ void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& ca
     if (it != digests.end()) return it->second;
     return digests[path] = file_sha256(path);
   };
+
+  // Check each row's digests
   for (auto& r : rows) {
     if (r.status != "ok") continue;
     const std::string sp = cases_dir + "/" + r.net + ".sp", deck = run_dir + "/" + r.deck;
@@ -117,6 +121,13 @@ void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& ca
   }
 }
 
+std::vector<MeasuredRow> read_current_measurements(const std::string& path, const std::string& cases_dir) {
+  auto rows = read_measured_csv(path);
+  const std::string run_dir = std::filesystem::path(path).parent_path().string();
+  refuse_changed_inputs(rows, cases_dir, run_dir.empty() ? "." : run_dir);
+  return rows;
+}
+
 ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<MeasuredRow>& measured,
                        const ProofLimits& limits) {
   ProofCheck out;
@@ -126,9 +137,10 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
   double moment_max = -1, bound_min = std::numeric_limits<double>::infinity();
   std::string moment_at, bound_at;
   double rc_t50 = -1, rc_t1090 = -1;
-  std::map<std::string, std::pair<std::string, int>> trees;  // net -> family, nodes
+  std::map<std::string, std::pair<std::string, int>> trees;
   int sinks_unmeasured = 0;
 
+  // Check each sink
   for (const auto& e : elmore) {
     trees[e.net] = {e.family, e.nodes};
     const std::string where = e.net + "/" + e.sink;
@@ -144,12 +156,15 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
       ++sinks_unmeasured;
       continue;
     }
+    // Refuse too slow a ramp
     if (m.t_r_ps / m.t50_ps > limits.ramp_per_t50) {
       out.unmeasured.push_back(where + ": t50 " + format_fixed(m.t50_ps, 4) + " ps taken with a ramp of " + format_number(m.t_r_ps) +
                                " ps, longer than t50/" + format_number(1 / limits.ramp_per_t50));
       ++sinks_unmeasured;
       continue;
     }
+
+    // Hold T_D to m1, t50
     const double moment = std::abs(e.td_ps - m.m1_ps) / m.m1_ps * 100;
     if (moment > moment_max) {
       moment_max = moment;
@@ -166,6 +181,8 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     if (bound < limits.bound_pct)
       out.misses.push_back("miss bound " + where + ": T_D " + format_fixed(e.td_ps, 4) + " ps below t50 " + format_fixed(m.t50_ps, 4) +
                            " ps (margin " + format_fixed(bound, 3) + "%)");
+
+    // Check rc1's constants
     if (e.family == "single") {
       const double t1090 = m.t90_ps - m.t10_ps;
       rc_t50 = std::abs(e.t50_est_ps - m.t50_ps) / m.t50_ps * 100;
@@ -176,13 +193,15 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
       if (rc_t1090 > limits.single_rc_pct)
         out.misses.push_back("miss single_rc_t1090 " + where + ": t1090_est " + format_fixed(e.t1090_est_ps, 4) + " ps, t10-90 " +
                              format_fixed(t1090, 4) + " ps, error " + format_fixed(rc_t1090, 3) + "%");
-      // The constants as measured: T_D of a single RC is RC.
+      // Report k50 and k1090, because T_D of a single RC is RC.
       out.notes.push_back("k50 = " + format_fixed(m.t50_ps / e.td_ps, 5) + " (ln 2 = 0.69315), k1090 = " +
                           format_fixed(t1090 / e.td_ps, 5) + " (ln 9 = 2.19722), measured on " + where);
       out.figures.push_back({"k50", m.t50_ps / e.td_ps});
       out.figures.push_back({"k1090", t1090 / e.td_ps});
     }
   }
+
+  // Refuse strays, missing rc1
   for (const auto& m : measured)
     if (!std::any_of(elmore.begin(), elmore.end(), [&](const ElmoreRow& e) { return e.net == m.net && e.sink == m.sink; }))
       out.unmeasured.push_back(m.net + "/" + m.sink + ": measured, but not in elmore.csv");
@@ -195,6 +214,7 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     out.checks_not_run.push_back("single-RC constants: the folder holds no single-RC tree (rc1), and the constants are a check of "
                                  "the committed case set");
 
+  // Count the trees by family
   int chain = 0, balanced = 0, unbalanced = 0, count = 0;
   int nodes_min = std::numeric_limits<int>::max(), nodes_max = 0;
   for (const auto& [net, fn] : trees) {
@@ -206,6 +226,8 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     nodes_min = std::min(nodes_min, fn.second);
     nodes_max = std::max(nodes_max, fn.second);
   }
+
+  // Put the figures in order
   const double nan = std::numeric_limits<double>::quiet_NaN();
   std::vector<std::pair<std::string, double>> head = {{"moment_error_max_pct", moment_max < 0 ? nan : moment_max},
                                                       {"bound_margin_min_pct", std::isinf(bound_min) ? nan : bound_min}};

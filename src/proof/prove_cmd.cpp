@@ -22,13 +22,14 @@
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
+
 namespace tla::proof {
 
 namespace {
 
 struct TreeInput {
   std::string sp_path, sp_sha256;
-  std::vector<proof::Capacitor> capacitors;
+  std::vector<Capacitor> capacitors;
   double td_min_ps = 0, td_max_ps = 0;
 };
 
@@ -37,17 +38,17 @@ struct Templates {
 };
 
 struct Session {
-  std::vector<proof::MeasuredRow> rows;
+  std::vector<MeasuredRow> rows;
   int exit_code = 0;
   bool finished = false;
   std::string log_path;
   long points_max = 0;
 };
 
-// Writes one step deck a tree and the session deck into folder, runs ngspice once over them and parses
-// its log. Each row names the deck it came from, relative to deck_base.
-Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<proof::TreeRequest>& requests,
+// Run one session
+Session run_session(const std::string& folder, const std::string& deck_base, const std::vector<TreeRequest>& requests,
                     const std::map<std::string, TreeInput>& inputs, const Templates& t, double vdd, long cap_points) {
+  // Write each tree's step deck
   const std::string step_dir = folder + "/decks";
   std::map<std::string, std::string> deck_sha256;
   std::string names;
@@ -56,15 +57,19 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
     std::vector<std::string> nodes;
     for (const auto& sink : r.sinks) nodes.push_back(rc::spice_pin_node(sink));
     const std::string deck =
-        proof::fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
+        fill_step_deck(t.step, t.stage, {r.tree, in.sp_path, vdd, r.t_r_ps, r.stages, nodes, in.capacitors},
                               t.folder + "/rc_step.sp", t.folder + "/rc_stage.sp");
     write_file_atomic(step_dir + "/" + r.tree + ".step.sp", deck);
     deck_sha256[r.tree] = sha256_hex(deck);
     names += (names.empty() ? "" : " ") + r.tree;
   }
+
+  // Run the session deck once
   write_file_atomic(folder + "/rc_session.sp",
                     spice::fill(t.session, {{"step_dir", step_dir}, {"trees", names}}, t.folder + "/rc_session.sp"));
   const auto run = spice::run_ngspice(folder, "rc_session.sp", "ngspice.log");
+
+  // Parse the log
   Session s;
   s.exit_code = run.exit_code;
   s.log_path = run.log_path;
@@ -72,7 +77,7 @@ Session run_session(const std::string& folder, const std::string& deck_base, con
   std::stringstream text;
   text << log.rdbuf();
   s.finished = run.exit_code == 0 && text.str().find("\nDONE") != std::string::npos;
-  s.rows = proof::parse_proof_output(text.str(), run.log_path, requests, cap_points);
+  s.rows = parse_proof_output(text.str(), run.log_path, requests, cap_points);
   for (auto& row : s.rows) {
     row.deck = fs::relative(step_dir + "/" + row.net + ".step.sp", deck_base).string();
     row.deck_sha256 = deck_sha256.at(row.net);
@@ -100,8 +105,8 @@ int cmd_prove(int argc, char** argv) {
   const double vdd = vm["vdd"].as<double>(), decades = vm["stage-decades"].as<double>();
   const long cap_points = vm["cap-points"].as<long>();
 
-  // Read and check every input before the run folder is touched: a refused start leaves it as it was.
-  const auto elmore = proof::read_elmore_csv(elmore_path);
+  // Check every input before the run folder is touched, so that a refused start leaves it as it was.
+  const auto elmore = read_elmore_csv(elmore_path);
   Templates t;
   t.folder = vm["decks"].as<std::string>();
   t.session = spice::read_template(t.folder + "/rc_session.sp");
@@ -123,36 +128,36 @@ int cmd_prove(int argc, char** argv) {
   for (const auto& tree : order) {
     TreeInput& in = inputs[tree];
     in.sp_path = fs::absolute(vm["cases"].as<std::string>() + "/" + tree + ".sp").string();
-    // ngspice ends the whole session on a missing include, so every file is looked for first.
+    // Look for every file first, because ngspice ends the whole session on a missing include.
     if (!fs::exists(in.sp_path)) throw InputError(in.sp_path, 0, "no SPICE netlist for tree " + tree);
     if (!(in.td_min_ps > 0)) throw InputError(elmore_path, 0, "tree " + tree + " has a sink with T_D <= 0");
     const std::string text = read_text_file(in.sp_path);
     in.sp_sha256 = sha256_hex(text);
-    in.capacitors = proof::scan_capacitors(text);
+    in.capacitors = scan_capacitors(text);
   }
   spice::resolve_ngspice();
 
-  // Clear the earlier run: from here on a stopped run leaves no measured.csv, and a program that exits
-  // without writing its log leaves no old log to be read as this run's.
+  // Clear the earlier run, so that a stopped run leaves no measured.csv and a program that writes no log leaves no
+  // old log to be read as this run's.
   fs::remove(out + "/measured.csv");
   fs::remove(out + "/ngspice.log");
   fs::remove(out + "/console_ngspice.log");
   fs::remove_all(out + "/decks");
   fs::remove_all(out + "/rerun");
 
-  // Ramp T_D,min/1000; the last stage ends at 25 T_D,max of the whole tree.
-  std::vector<proof::TreeRequest> requests;
+  // Ramp T_D,min/1000 to 25 T_D,max
+  std::vector<TreeRequest> requests;
   for (const auto& tree : order) {
     const TreeInput& in = inputs[tree];
     const double t_r = in.td_min_ps / 1000;
-    requests.push_back({tree, sinks[tree], t_r, proof::plan_stages(t_r, 25 * in.td_max_ps, decades)});
+    requests.push_back({tree, sinks[tree], t_r, plan_stages(t_r, 25 * in.td_max_ps, decades)});
   }
   Session first = run_session(out, out, requests, inputs, t, vdd, cap_points);
 
   // Measure a t50 under 100 t_r again with t_r = t50/1000, every such sink of a tree in one run.
-  std::vector<proof::TreeRequest> reruns;
+  std::vector<TreeRequest> reruns;
   for (const auto& req : requests) {
-    proof::TreeRequest again{req.tree, {}, 0, {}};
+    TreeRequest again{req.tree, {}, 0, {}};
     double t50_min = 0;
     for (const auto& row : first.rows)
       if (row.net == req.tree && row.status == "ok" && row.t50_ps < 100 * req.t_r_ps) {
@@ -161,14 +166,16 @@ int cmd_prove(int argc, char** argv) {
       }
     if (again.sinks.empty()) continue;
     again.t_r_ps = t50_min / 1000;
-    again.stages = proof::plan_stages(again.t_r_ps, 25 * inputs[req.tree].td_max_ps, decades);
+    again.stages = plan_stages(again.t_r_ps, 25 * inputs[req.tree].td_max_ps, decades);
     reruns.push_back(again);
   }
   Session second;
   second.finished = true;
   if (!reruns.empty()) {
     second = run_session(out + "/rerun", out, reruns, inputs, t, vdd, cap_points);
-    std::map<std::pair<std::string, std::string>, const proof::MeasuredRow*> by_sink;
+
+    // Take the reruns' rows
+    std::map<std::pair<std::string, std::string>, const MeasuredRow*> by_sink;
     for (const auto& row : second.rows) by_sink[{row.net, row.sink}] = &row;
     for (auto& row : first.rows) {
       const auto it = by_sink.find({row.net, row.sink});
@@ -184,8 +191,9 @@ int cmd_prove(int argc, char** argv) {
                      " ps): " + row.status;
     }
   }
-  proof::write_measured_csv(out + "/measured.csv", first.rows);
+  write_measured_csv(out + "/measured.csv", first.rows);
 
+  // Report the run
   long unmeasured = 0;
   int stages_max = 0;
   for (const auto& r : first.rows) {
@@ -217,12 +225,13 @@ int cmd_check_proof(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                         "The moment, bound and single-RC checks. Exit 0: all hold; 1: a check missed; 2: a sink is unmeasured, "
                         "an input is missing or garbled, or a NAME.sp or deck changed since it was measured.");
-  const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
-  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
-  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
-  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
-  proof::refuse_changed_inputs(measured, vm["cases"].as<std::string>(), run_dir.empty() ? "." : run_dir);
-  const auto r = proof::check_proof(elmore, measured);
+
+  // Read the tables
+  const auto elmore = read_elmore_csv(vm["elmore"].as<std::string>());
+  const auto measured = read_current_measurements(vm["measured"].as<std::string>(), vm["cases"].as<std::string>());
+
+  // Check and print the figures
+  const auto r = check_proof(elmore, measured);
   for (const auto& line : r.unmeasured) std::cout << "unmeasured " << line << "\n";
   for (const auto& line : r.misses) std::cout << line << "\n";
   for (const auto& line : r.notes) std::cout << "note: " << line << "\n";

@@ -1,3 +1,4 @@
+// Step deck of one tree
 #include "proof/step.hpp"
 
 #include <algorithm>
@@ -44,7 +45,7 @@ namespace {
 
 std::string seconds(double ps) { return format_number(ps * 1e-12); }
 
-// The voltage across a capacitor at the last point of the current plot; ground is 0 (or gnd).
+// Take a capacitor's last voltage
 std::string voltage_at_end(const Capacitor& c) {
   const auto node = [](const std::string& n) { return n == "0" || n == "gnd" ? std::string() : "v(" + n + ")[length(time) - 1]"; };
   const std::string a = node(c.node_a), b = node(c.node_b);
@@ -63,7 +64,7 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
   std::string sinks;
   for (const auto& s : in.sinks) sinks += (sinks.empty() ? "" : " ") + s;
 
-  // Save the sinks, and every capacitor's node where a later stage starts from them.
+  // Save sinks and staged nodes
   std::vector<std::string> saved{"in"};
   std::set<std::string> seen{"in", "0", "gnd"};
   for (const auto& s : in.sinks)
@@ -76,10 +77,13 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
   for (size_t i = 0; i < saved.size(); ++i)
     save += (i == 0 ? ".save" : i % 16 == 0 ? "\n+" : "") + std::string(" v(") + saved[i] + ")";
 
+  // Fill one block a stage
   std::string blocks;
   for (size_t k = 0; k < in.stages.size(); ++k) {
     const Stage& st = in.stages[k];
     const double tspan = st.to_ps - st.from_ps;
+
+    // Hand the voltages over
     std::string hand_over;
     if (k > 0) {
       hand_over = "* hold the source at vdd and start every capacitor from the voltage the stage before ended with\n";
@@ -87,7 +91,9 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
       for (const auto& c : in.capacitors) hand_over += "alter @" + c.name + "[ic] = " + voltage_at_end(c) + "\n";
       hand_over += "destroy";
     }
-    // The first step is tstep/100: the ramp's own time in stage 1, a thousandth of the elapsed time later.
+
+    // Make the first step, tstep/100, a hundredth of the ramp in stage 1 and a hundred-thousandth of the elapsed
+    // time later.
     const double tstep = k == 0 ? in.t_r_ps : st.from_ps / 1000;
     blocks += spice::fill(stage_template,
                    {{"tree", in.tree},
@@ -102,6 +108,7 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
                     {"vdd", format_number(in.vdd)}},
                    stage_name);
   }
+
   return spice::fill(step_template,
               {{"tree", in.tree},
                {"sp_path", in.sp_path},

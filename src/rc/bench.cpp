@@ -33,12 +33,12 @@ std::vector<Tree> bench_trees(int nets, int nodes_per_net, int sinks_per_net, st
       for (int k = first; k <= last; ++k) {
         Node& node = t.nodes[k];
         node.parent = k - 1;
-        // Start a wire on a random node before it; a sink (a wire's end) steps back onto its own wire.
+        // Start on an earlier node
         if (k == first) {
           node.parent = wire == 0 ? 0 : rng.integer(0, first - 1);
           if (node.parent > 0 && t.nodes[node.parent].is_sink) --node.parent;
         }
-        // Keep 12 digits, so that the written SPEF is no longer than it was before values were written exactly
+        // Keep 12 digits, so that the written SPEF is no longer than it was before values were written exactly.
         node.r_parent_ohm = rounded_number(rng.uniform(5, 900));
         node.c_wire_ff = rounded_number(rng.uniform(0.1, 4));
         if (k == last) {
@@ -62,6 +62,8 @@ ReadTiming time_read_and_elmore(const std::string& spef_path) {
   ReadTiming out;
   const auto start = std::chrono::steady_clock::now();
   const auto trees = read_spef_file(spef_path);
+
+  // Sum T_D as a checksum
   ElmoreWorkspace work;
   std::vector<SinkDelay> delays;
   for (const auto& t : trees) {

@@ -1,7 +1,7 @@
 // tla bench
 #include <boost/program_options.hpp>
+#include <algorithm>
 #include <chrono>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -29,10 +29,9 @@ struct BenchCase {
   int nets = 0, sinks_per_net = 0;
 };
 
-// OpenSTA's read_spef of a benchmark file, timed inside its own session (sta/bench_read.tcl).
+// Time OpenSTA's read_spef
 double sta_read_seconds(const std::string& folder, const std::string& module, const std::string& liberty, const std::string& script) {
-  const char* program = std::getenv("TLA_STA");
-  const std::string sta = program && *program ? program : "sta";
+  const std::string sta = env_or("TLA_STA", "sta");
   const std::string log = folder + "/" + module + ".sta.log";
   const std::string command = "TLA_LIBERTY='" + liberty + "' TLA_VERILOG='" + folder + "/" + module + ".v' TLA_TOP=" + module +
                               " TLA_SPEF='" + folder + "/" + module + ".spef' '" + sta + "' -no_init -exit '" + script + "'";
@@ -57,6 +56,8 @@ int cmd_bench(int argc, char** argv) {
       "liberty", po::value<std::string>()->default_value("sta/ports_only.lib"), "the Liberty OpenSTA links the ports with")(
       "sta-script", po::value<std::string>()->default_value("sta/bench_read.tcl"), "OpenSTA's timed read_spef");
   const auto vm = parse_options(argc, argv, o);
+
+  // Check the sizes and files
   const int nodes = vm["nodes"].as<int>(), nets = vm["nets"].as<int>();
   if (nets < 1 || nodes % nets != 0)
     throw po::error("--nodes must be a multiple of --nets");
@@ -66,21 +67,21 @@ int cmd_bench(int argc, char** argv) {
   for (const auto& path : {liberty, script})
     if (!std::filesystem::exists(path)) throw InputError(path, 0, "no such file for the benchmark");
 
-  // Report each part on standard error, since standard output is the figures that tla report quotes
+  // Report each part on standard error, because standard output holds the figures that tla report quotes.
   const BenchCase cases[] = {{"one_net", 1, vm["sinks"].as<int>()}, {"split", nets, vm["split-sinks"].as<int>()}};
   const size_t parts = 1 + 3 * (sizeof cases / sizeof cases[0]);
   Progress progress("bench", parts, "parts", std::cerr, std::chrono::seconds(0));
   std::cerr << "bench: " << parts << " parts on one core: the Elmore walk, then per SPEF its writing, tla's read and OpenSTA's read\n";
 
-  // Time the Elmore walk alone on the one-net tree
+  // Time the Elmore walk alone
   double best = 1e30, checksum = 0;
   {
-    const auto trees = rc::bench_trees(1, nodes, vm["sinks"].as<int>(), 1);
-    rc::ElmoreWorkspace work;
-    std::vector<rc::SinkDelay> d;
+    const auto trees = bench_trees(1, nodes, vm["sinks"].as<int>(), 1);
+    ElmoreWorkspace work;
+    std::vector<SinkDelay> d;
     for (int r = 0; r < vm["repeat"].as<int>(); ++r) {
       const auto start = std::chrono::steady_clock::now();
-      rc::elmore_into(trees[0], work, d);
+      elmore_into(trees[0], work, d);
       const double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
       best = std::min(best, s);
       checksum = d.back().td_ps + d.back().m2_ps2;
@@ -91,17 +92,17 @@ int cmd_bench(int argc, char** argv) {
             << "\nnote: the walk alone, T_D, T_int, T_ext and m2 of every node of the one-net tree, one core, best of "
             << vm["repeat"].as<int>() << " passes, the engine's arrays reused from pass to pass (checksum " << checksum << ")\n";
 
-  // Time SPEF text to T_D beside OpenSTA's read_spef of the same file
+  // Time SPEF text to T_D
   bool goal = true;
   for (const auto& c : cases) {
     const std::string module = "bench_" + c.name;
     {
-      const auto trees = rc::bench_trees(c.nets, nodes / c.nets, c.sinks_per_net, 1);
-      write_file_atomic(out + "/" + module + ".spef", rc::write_spef(trees, module, "tla bench"));
-      write_file_atomic(out + "/" + module + ".v", rc::bench_verilog(module, trees));
+      const auto trees = bench_trees(c.nets, nodes / c.nets, c.sinks_per_net, 1);
+      write_file_atomic(out + "/" + module + ".spef", write_spef(trees, module, "tla bench"));
+      write_file_atomic(out + "/" + module + ".v", bench_verilog(module, trees));
     }
     progress.step();
-    const auto ours = rc::time_read_and_elmore(out + "/" + module + ".spef");
+    const auto ours = time_read_and_elmore(out + "/" + module + ".spef");
     progress.step();
     if (ours.nodes != nodes || ours.nets != c.nets || !(ours.td_sum_ps > 0))
       throw RunError("the benchmark read " + std::to_string(ours.nodes) + " nodes in " + std::to_string(ours.nets) + " nets of " + module + ".spef");

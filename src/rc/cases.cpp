@@ -1,3 +1,4 @@
+// Generated case set of RC trees
 #include "rc/cases.hpp"
 
 #include <algorithm>
@@ -25,7 +26,7 @@ std::uint64_t Rng::next() {
 }
 
 double Rng::uniform(double lo, double hi) {
-  const double u = static_cast<double>(next() >> 11) * (1.0 / 9007199254740992.0);  // 53 bits
+  const double u = static_cast<double>(next() >> 11) * (1.0 / 9007199254740992.0);
   return lo + (hi - lo) * u;
 }
 
@@ -54,17 +55,20 @@ std::vector<Layer> read_layer_rc(const std::string& path) {
       else if (w[i] == "-resistance" && !parse_number(w[i + 1], r)) throw InputError(path, n, "garbled -resistance");
       else if (w[i] == "-capacitance" && !parse_number(w[i + 1], c)) throw InputError(path, n, "garbled -capacitance");
     }
-    if (l.name.empty()) continue;  // a via line
-    // Refuse a layer the cases use at its line; another layer may carry a stand-in value (M1's is 1e-10)
+    if (l.name.empty()) continue;
+
+    // Refuse bad used layers
     const bool used = l.name.size() == 2 && l.name[0] == 'M' && l.name[1] >= '2' && l.name[1] <= '7';
     if (!(r > 0) || !(c > 0)) {
       if (used) throw InputError(path, n, "layer " + l.name + ": a resistance and a capacitance over 0 are needed");
       continue;
     }
-    l.r_ohm_per_um = r * 1e3;  // kilo-ohm per micron
+    l.r_ohm_per_um = r * 1e3;
     l.c_ff_per_um = c;
     found[l.name] = l;
   }
+
+  // Take M2 to M7
   std::vector<Layer> out;
   for (const char* name : {"M2", "M3", "M4", "M5", "M6", "M7"}) {
     const auto it = found.find(name);
@@ -76,14 +80,14 @@ std::vector<Layer> read_layer_rc(const std::string& path) {
 
 namespace {
 
-// A tree under construction: node 0 is the driver; each added node hangs on a segment of one layer.
+// Build trees by segment
 class Gen {
  public:
   explicit Gen(std::string name) : name_(std::move(name)) { add_node(-1, 0); }
   int segment(int parent, const Layer& layer, double length_um) {
     const double c = layer.c_ff_per_um * length_um;
     const int k = add_node(parent, layer.r_ohm_per_um * length_um);
-    // The segment's capacitance in halves at its two ends (a pi model).
+    // Halve C at both ends
     c_wire_[parent] += c / 2;
     c_wire_[k] += c / 2;
     return k;
@@ -106,8 +110,7 @@ class Gen {
       Node n;
       n.name = k == 0 ? "in" : sink_[k] ? "s" + std::to_string(++sinks) : name_ + ":" + std::to_string(++inner);
       if (const auto it = pins_.find(k); it != pins_.end()) n.name = it->second;
-      // Round to the 12 digits that the committed cases were written with, so that the tree in memory is the
-      // one its files hold
+      // Round to the 12 digits of the committed cases, so that the tree in memory is the one its files hold.
       n.c_wire_ff = rounded_number(c_wire_[k]);
       n.c_pin_ff = rounded_number(pin_[k]);
       n.is_sink = sink_[k];
@@ -160,7 +163,7 @@ Tree chain(int nodes, Draw& d) {
   return g.tree();
 }
 
-// Balanced: every node of a level hangs on the same layer and length, every leaf carries the same pin.
+// Build a balanced tree
 Tree balanced(int arity, int levels, Draw& d) {
   int nodes = 0;
   for (int l = 0, w = 1; l <= levels; ++l, w *= arity) nodes += w;
@@ -179,7 +182,7 @@ Tree balanced(int arity, int levels, Draw& d) {
   return g.tree();
 }
 
-// A trunk of m nodes; each trunk node but the last carries a one-segment stub to a sink.
+// Hang stubs off a trunk
 Tree trunk_with_stubs(int nodes, Draw& d) {
   Gen g("unbal_" + two(nodes) + "_t");
   const int m = nodes / 2;
@@ -191,7 +194,7 @@ Tree trunk_with_stubs(int nodes, Draw& d) {
   return g.tree();
 }
 
-// One shallow sink one segment past the first node, and a deep chain from the same node.
+// Fork shallow and deep sinks
 Tree deep_and_shallow(int nodes, Draw& d) {
   Gen g("unbal_" + two(nodes) + "_d");
   const int a = d.segment(g, 0);
@@ -202,7 +205,7 @@ Tree deep_and_shallow(int nodes, Draw& d) {
   return g.tree();
 }
 
-// Each new node hangs on a node drawn from those before it; every leaf is a sink.
+// Grow a random tree
 Tree random_tree(int nodes, int index, Draw& d) {
   Gen g("unbal_" + two(nodes) + "_r" + std::to_string(index));
   std::vector<int> children(1, 0);
@@ -217,8 +220,8 @@ Tree random_tree(int nodes, int index, Draw& d) {
   return g.tree();
 }
 
-// A long branch of 20 um M2 segments to a branch node; a light sink one short segment on, and a heavy stub
-// (a chain of M2 segments and a 2 fF pin) behind it: off-path charge that must be lumped at the branch node.
+// A light sink sits one short segment past a branch node, beside a heavy stub of M2 and a 2 fF pin: off-path
+// charge that must be lumped at the branch node.
 Tree heavy_stub(int nodes, int branch_segments, int index, const std::vector<Layer>& layers) {
   Gen g("unbal_" + two(nodes) + "_s" + std::to_string(index));
   const Layer& m2 = layers[0];
@@ -231,8 +234,7 @@ Tree heavy_stub(int nodes, int branch_segments, int index, const std::vector<Lay
   return g.tree();
 }
 
-// A sink one short top-layer segment from the driver beside a long trunk of 20 um M2 segments: the widest
-// spread of T_D within one tree.
+// Put sinks near the driver
 Tree near_driver(int nodes, int index, const std::vector<Layer>& layers, bool stub_on_first_node) {
   Gen g("unbal_" + two(nodes) + "_n" + std::to_string(index));
   const Layer& m2 = layers[0];
@@ -244,9 +246,8 @@ Tree near_driver(int nodes, int index, const std::vector<Layer>& layers, bool st
   return g.tree();
 }
 
-// The E9 tree: a sink 0.5 um of M7 past the driver's neighbour, beside a trunk of 36 segments of 20 um M2
-// from that neighbour. Most of the sink's m1 is the drop across its segment while the trunk charges, so a
-// run that stops at the sink's own 25 T_D cuts its moment off.
+// The E9 tree: most of a shallow sink's m1 is the drop across its segment while the long trunk beside it
+// charges, so a run that stops at the sink's own 25 T_D cuts its moment off.
 Tree beside_trunk(const std::vector<Layer>& layers) {
   Gen g("unbal_39_e9");
   const Layer& m2 = layers[0];
@@ -259,10 +260,8 @@ Tree beside_trunk(const std::vector<Layer>& layers) {
   return g.tree();
 }
 
-// Random wide spread: each node hangs on the driver one time in five, else on a node drawn from those
-// before it, through R log-uniform over 1 ohm to 20 kohm, and carries C log-uniform over 0.01 to 100 fF;
-// every leaf is a sink with a pin of the same range. Such draws seldom span more than 1e7 in T_D, so the
-// first draw whose span reaches min_span is kept.
+// R and C are drawn log-uniform over 1 ohm to 20 kohm and 0.01 to 100 fF. Such draws seldom span more than 1e7
+// in T_D, so the first draw whose span reaches min_span is kept.
 Tree wide_spread(int nodes, int index, double min_span, Rng& rng) {
   for (int draw = 0; draw < 100000; ++draw) {
     Gen g("wide_" + two(nodes) + "_w" + std::to_string(index));
@@ -276,6 +275,8 @@ Tree wide_spread(int nodes, int index, double min_span, Rng& rng) {
     }
     for (int k = 1; k < g.size(); ++k)
       if (children[k] == 0) g.sink(k, rng.log_uniform(0.01, 100.0));
+
+    // Keep a wide enough draw
     Tree t = g.tree();
     double td_min = std::numeric_limits<double>::infinity(), td_max = 0;
     for (const auto& d : elmore(t)) {
@@ -288,9 +289,8 @@ Tree wide_spread(int nodes, int index, double min_span, Rng& rng) {
                            " in T_D within 100000 draws");
 }
 
-// A shielded sink: a short trunk of 0.5 to 2 um M2 segments to a branch node, a sink behind 1 to 5 ohm
-// there, and beside it a branch behind 20 kohm to 10 Mohm leading to a chain of 20 um M2 segments. The
-// branch's charge makes most of the sink's T_D but reaches it late, so its t50 lies far below T_D,min/10.
+// A shielded sink: the branch behind 20 kohm to 10 Mohm makes most of the sink's T_D but reaches it late, so
+// its t50 lies far below T_D,min/10.
 Tree shielded(int trunk_segments, int branch_segments, int index, Draw& d) {
   const int nodes = 1 + trunk_segments + 1 + 1 + branch_segments;
   Gen g("shield_" + two(nodes) + "_h" + std::to_string(index));
@@ -318,7 +318,7 @@ Tree make_local_net(const std::string& net, const std::string& driver, const std
   std::vector<int> branch(point_to_point ? 0 : loads.size());
   for (auto& b : branch) b = rng.integer(1, 2);
 
-  // Share the net's length among its segments
+  // Share out the net's length
   const double length_um = rng.uniform(1.0, 50.0);
   std::vector<double> weights(trunk);
   for (int b : branch) weights.resize(weights.size() + b);
@@ -330,7 +330,7 @@ Tree make_local_net(const std::string& net, const std::string& driver, const std
     return g.segment(parent, layer, length_um * weights[next++] / sum);
   };
 
-  // Build the trunk, then each load's branch from a trunk node
+  // Build the trunk and branches
   Gen g(net);
   g.name(0, driver);
   std::vector<int> trunk_nodes;
@@ -354,13 +354,15 @@ Tree make_local_net(const std::string& net, const std::string& driver, const std
 std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layers) {
   Rng rng(seed);
   Draw d{rng, layers};
+
+  // Draw the families in order
   std::vector<Tree> out;
   for (int n : {3, 5, 8, 12, 20, 30, 40}) out.push_back(chain(n, d));
-  out.push_back(balanced(2, 2, d));  // 7 nodes
-  out.push_back(balanced(2, 3, d));  // 15
-  out.push_back(balanced(2, 4, d));  // 31
-  out.push_back(balanced(3, 2, d));  // 13
-  out.push_back(balanced(3, 3, d));  // 40
+  out.push_back(balanced(2, 2, d));
+  out.push_back(balanced(2, 3, d));
+  out.push_back(balanced(2, 4, d));
+  out.push_back(balanced(3, 2, d));
+  out.push_back(balanced(3, 3, d));
   for (int n : {10, 24, 40}) out.push_back(trunk_with_stubs(n, d));
   for (int n : {12, 30}) out.push_back(deep_and_shallow(n, d));
   int index = 0;
@@ -376,7 +378,8 @@ std::vector<Tree> make_cases(std::uint64_t seed, const std::vector<Layer>& layer
   out.push_back(wide_spread(300, 2, 1e9, rng));
   out.push_back(shielded(2, 8, 1, d));
   out.push_back(shielded(3, 16, 2, d));
-  // rc1: one resistor (20 um of M2) and one capacitor (the sink pin); it serves the constants.
+
+  // Add rc1 for the constants
   Gen g("rc1");
   g.sink(g.resistor(0, layers[0].r_ohm_per_um * 20.0), 2.0);
   out.push_back(g.tree());

@@ -1,3 +1,4 @@
+// Elmore delay of RC trees
 #include "rc/elmore.hpp"
 
 #include <cmath>
@@ -13,8 +14,7 @@ std::vector<SinkDelay> elmore(const Tree& tree) {
 
 void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>& out) {
   const size_t n = tree.nodes.size();
-  // Parent, resistance and capacitances copied into flat arrays once, so the passes below stream through
-  // memory instead of striding over the nodes' names.
+  // Copy into flat arrays
   auto& parent = work.parent;
   auto& r_ps_per_ff = work.r_ps_per_ff;
   auto& c_wire = work.c_wire;
@@ -30,7 +30,8 @@ void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>
     c_wire[k] = node.c_wire_ff;
     c_pin[k] = node.c_pin_ff;
   }
-  // Up: downstream wire and pin capacitance in one pass (the total is their sum, so T_D = T_int + T_ext).
+
+  // Sum the capacitance downstream
   auto& down_wire = work.down_wire;
   auto& down_pin = work.down_pin;
   down_wire.assign(c_wire.begin(), c_wire.end());
@@ -39,7 +40,8 @@ void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>
     down_wire[parent[k]] += down_wire[k];
     down_pin[parent[k]] += down_pin[k];
   }
-  // Down: T_int and T_ext; then the second moment's source C_j * T_D(j).
+
+  // Walk down for T_D
   auto& tint = work.tint;
   auto& text = work.text;
   auto& s = work.s;
@@ -58,6 +60,7 @@ void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>
   m2.assign(n, 0.0);
   for (size_t k = 1; k < n; ++k) m2[k] = m2[parent[k]] + r_ps_per_ff[k] * s[k];
 
+  // Count depth and branch nodes
   auto& child_count = work.child_count;
   auto& depth = work.depth;
   auto& branches = work.branches;
@@ -72,6 +75,8 @@ void elmore_into(const Tree& tree, ElmoreWorkspace& work, std::vector<SinkDelay>
     branches[k] = branches[p] + (child_count[p] >= 2 ? 1 : 0);
     sinks += tree.nodes[k].is_sink ? 1 : 0;
   }
+
+  // Write each sink's delays
   const double ln2 = std::log(2.0), ln9 = std::log(9.0);
   out.clear();
   out.reserve(sinks);

@@ -1,3 +1,4 @@
+// Moments by nodal analysis
 #include "rc/moments.hpp"
 
 #include <Eigen/Sparse>
@@ -8,24 +9,28 @@
 namespace tla::rc {
 
 NodeMoments mna_moments(const Tree& tree) {
-  const int n = static_cast<int>(tree.nodes.size()) - 1;  // unknowns: every node but the driver (node 0)
+  const int n = static_cast<int>(tree.nodes.size()) - 1;
   NodeMoments out;
   out.m1_ps.assign(n + 1, 0.0);
   out.m2_ps2.assign(n + 1, 0.0);
   if (n <= 0) return out;
+
+  // Stamp the conductances and capacitances
   std::vector<Eigen::Triplet<double>> g;
   Eigen::VectorXd c(n);
   for (int k = 1; k <= n; ++k) {
     const auto& node = tree.nodes[k];
-    const double y = 1.0 / node.r_parent_ohm;  // siemens
+    const double y = 1.0 / node.r_parent_ohm;
     g.emplace_back(k - 1, k - 1, y);
     if (node.parent > 0) {
       g.emplace_back(node.parent - 1, node.parent - 1, y);
       g.emplace_back(k - 1, node.parent - 1, -y);
       g.emplace_back(node.parent - 1, k - 1, -y);
     }
-    c[k - 1] = (node.c_wire_ff + node.c_pin_ff) * kOhmFemtofaradToPs;  // ohm-scaled: y in 1/ohm, so m in ps
+    c[k - 1] = (node.c_wire_ff + node.c_pin_ff) * kOhmFemtofaradToPs;
   }
+
+  // Solve for m1, then m2
   Eigen::SparseMatrix<double> G(n, n);
   G.setFromTriplets(g.begin(), g.end());
   Eigen::SimplicialLDLT<Eigen::SparseMatrix<double>> solver(G);

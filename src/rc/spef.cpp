@@ -34,12 +34,12 @@ void write_header(std::ostream& o, const std::string& design, const std::string&
 
 bool is_instance_pin(const std::string& name) { return name.find(':') != std::string::npos; }
 
-// A sink is an instance pin (*I INST:PIN I) when its name holds the delimiter, else a port.
 void write_net(std::ostream& o, const Tree& tree, const SpefDriver& driver, bool instance_sinks = false) {
   const auto sinks = tree.sinks();
   const auto name = [&](int k) -> const std::string& { return k == 0 ? driver.name : tree.nodes[k].name; };
-  // Write the total at 12 digits, as the committed cases hold it: readers ignore it
+  // Write the total at 12 digits, as the committed cases hold it; readers ignore it.
   o << "\n*D_NET " << tree.name << " " << format_number(tree.drawn_wire_ff >= 0 ? tree.drawn_wire_ff : tree.c_wire_total_ff()) << "\n";
+  // Write pins, capacitors, resistors
   o << "*CONN\n";
   o << (driver.instance ? "*I " : "*P ") << driver.name << (driver.instance ? " O\n" : " I\n");
   for (int s : sinks) {
@@ -89,7 +89,7 @@ namespace {
 
 double unit_scale(const std::string& key, const std::string& unit, const std::string& file, long line) {
   static const std::map<std::string, std::map<std::string, double>> units = {
-      // time to ps, capacitance to fF, resistance to ohm
+      // Scale to ps, fF, ohm
       {"*T_UNIT", {{"NS", 1e3}, {"PS", 1.0}, {"US", 1e6}, {"FS", 1e-3}}},
       {"*C_UNIT", {{"PF", 1e3}, {"FF", 1.0}, {"NF", 1e6}}},
       {"*R_UNIT", {{"OHM", 1.0}, {"KOHM", 1e3}}},
@@ -101,7 +101,7 @@ double unit_scale(const std::string& key, const std::string& unit, const std::st
   return it->second;
 }
 
-// Splits a line on blanks into words that point into the text.
+// Split without copying the words
 void split_words(std::string_view line, std::vector<std::string_view>& words) {
   words.clear();
   size_t i = 0;
@@ -113,9 +113,9 @@ void split_words(std::string_view line, std::vector<std::string_view>& words) {
   }
 }
 
-// A whole finite decimal number, as parse_number takes it, without a copy of the word.
+// Parse as parse_number does
 bool parse_word(std::string_view word, double& value) {
-  // Take a leading + as strtod does; from_chars refuses it.
+  // Drop a leading +, which strtod takes and from_chars refuses.
   if (!word.empty() && word[0] == '+') {
     word.remove_prefix(1);
     if (!word.empty() && word[0] == '-') return false;
@@ -133,9 +133,9 @@ enum class Section { kNone, kNameMap, kPorts, kNet, kConn, kCap, kRes };
 
 struct Net {
   std::unique_ptr<TreeBuilder> builder;
-  std::unordered_set<std::string> pins;  // names listed in *CONN
+  std::unordered_set<std::string> pins;
   std::string name;
-  std::string internal_prefix;  // NAME and the delimiter
+  std::string internal_prefix;
 };
 
 }  // namespace
@@ -154,8 +154,8 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
   std::vector<std::string_view> w;
 
   const auto mapped = [&](std::string_view word) -> std::string {
+    // Map an index and suffix
     if (word.size() > 1 && word[0] == '*') {
-      // A name-map index, possibly with a pin suffix (*12:3).
       const auto colon = word.find(delimiter);
       const std::string key(word.substr(0, colon));
       const auto it = name_map.find(key);
@@ -169,7 +169,7 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
     if (!parse_word(word, v)) throw InputError(file, n, std::string("garbled ") + what + " value '" + std::string(word) + "'");
     return v * scale;
   };
-  // A node name in *CAP or *RES must be a *CONN pin or an internal node NET<delimiter>k of this net.
+  // Refuse other nets' nodes
   const auto node_name = [&](std::string_view word) {
     std::string name = mapped(word);
     if (net->pins.count(name)) return name;
@@ -177,7 +177,7 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
     if (name.size() > prefix.size() && name.compare(0, prefix.size(), prefix) == 0) return name;
     throw InputError(file, n, "net " + net->name + ": node " + name + " is neither a *CONN pin nor an internal node of the net");
   };
-  // The attributes after a port or pin's direction: *L (kept), *C, *S and *D (read past).
+  // Keep *L, pass the rest
   const auto attributes = [&](const char* entry, size_t from) {
     double c_pin = 0;
     for (size_t i = from; i < w.size(); ++i) {
@@ -206,7 +206,7 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
 
   size_t at = 0;
   while (at < text.size()) {
-    // Take the next line without its comment
+    // Take the next line
     size_t end = text.find('\n', at);
     if (end == std::string::npos) end = text.size();
     std::string_view line(text.data() + at, end - at);
@@ -240,13 +240,15 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
       if (k == "*T_UNIT") t_unit = true;
       continue;
     }
+
+    // Open *NAME_MAP and *PORTS
     if (k == "*NAME_MAP" || k == "*PORTS") {
       if (net) throw InputError(file, n, std::string(k) + " inside net " + net->name);
       section = k == "*NAME_MAP" ? Section::kNameMap : Section::kPorts;
       continue;
     }
 
-    // Open and close nets and their sections
+    // Open and close nets
     if (k == "*D_NET") {
       if (!t_unit || c_scale == 0 || r_scale == 0)
         throw InputError(file, n, "*D_NET before *T_UNIT, *C_UNIT and *R_UNIT");
@@ -276,6 +278,8 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
       ended = true;
       continue;
     }
+
+    // Read a pin of *CONN
     if (k == "*P" || k == "*I") {
       const std::string entry(k);
       if (section != Section::kConn) throw InputError(file, n, entry + " outside *CONN");
@@ -286,7 +290,7 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
       if (k == "*I" && pin.find(delimiter) == std::string::npos)
         throw InputError(file, n, "*I pin " + pin + " has no instance" + std::string(1, delimiter) + "pin form");
       net->pins.insert(pin);
-      // A port that is an input drives the net; an instance pin that is an output drives it.
+      // Take the driving pin
       const bool drives = (k == "*P" && dir == "I") || (k == "*I" && dir == "O");
       const bool loads = (k == "*P" && dir == "O") || (k == "*I" && dir == "I");
       if (drives) {
@@ -300,14 +304,14 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
       continue;
     }
 
-    // Read an entry of the current section
+    // Read the section's entries
     if (section == Section::kNameMap) {
       if (w.size() != 2 || !is_name_map_index(w[0])) throw InputError(file, n, "garbled *NAME_MAP line");
       name_map[std::string(w[0])] = std::string(w[1]);
       continue;
     }
     if (section == Section::kPorts) {
-      // A port is a name or a name-map index, a direction and attributes.
+      // Check each port
       if (k[0] == '*' && !is_name_map_index(k)) throw InputError(file, n, "unknown or unsupported keyword " + std::string(k));
       if (w.size() < 2) throw InputError(file, n, "garbled *PORTS line");
       mapped(k);
@@ -332,6 +336,8 @@ std::vector<Tree> read_spef(const std::string& text, const std::string& file) {
     if (section == Section::kConn) throw InputError(file, n, "garbled line in *CONN (not a *P or *I entry)");
     throw InputError(file, n, "garbled line outside any section: '" + std::string(line) + "'");
   }
+
+  // Refuse an unfinished net
   if (net) throw InputError(file, n, "net " + net->name + " has no *END");
   if (trees.empty()) throw InputError(file, n, "no *D_NET in the file");
   return trees;

@@ -37,7 +37,7 @@ std::string escaped(const char* prefix, const std::string& name) {
   return out;
 }
 
-// The internal node NET<delimiter><digits> of a tree, as n<digits>; empty for any other name.
+// Shorten NET<delimiter><digits> to n<digits>
 std::string internal_short(const Tree& tree, const std::string& name) {
   const size_t cut = tree.name.size();
   if (name.size() <= cut + 1 || name.compare(0, cut, tree.name) != 0) return "";
@@ -86,10 +86,13 @@ std::string write_spice(const Tree& tree, const std::string& origin) {
   o << "* driver " << node[0] << "; sinks";
   for (int s : sinks) o << " " << node[s];
   o << "\n";
-  // Name the pins whose SPICE node differs from their SPEF name
+
+  // Name the renamed pins
   if (tree.nodes[0].name != node[0]) o << "* driver " << tree.nodes[0].name << " is node " << node[0] << "\n";
   for (int s : sinks)
     if (tree.nodes[s].name != node[s]) o << "* sink " << tree.nodes[s].name << " is node " << node[s] << "\n";
+
+  // Write the resistors and capacitors
   for (size_t k = 1; k < tree.nodes.size(); ++k)
     o << "R" << k << " " << node[tree.nodes[k].parent] << " " << node[k] << " " << format_exact(tree.nodes[k].r_parent_ohm) << "\n";
   for (size_t k = 0; k < tree.nodes.size(); ++k)
@@ -103,6 +106,8 @@ bool parse_spice_number(const std::string& word, double& value) {
   char* end = nullptr;
   const double v = std::strtod(word.c_str(), &end);
   if (end == word.c_str()) return false;
+
+  // Scale by the suffix
   std::string suffix(end);
   std::transform(suffix.begin(), suffix.end(), suffix.begin(), [](unsigned char c) { return std::tolower(c); });
   static const std::pair<const char*, double> scales[] = {{"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9},

@@ -101,7 +101,7 @@ Tree TreeBuilder::build() const {
   if (driver_ < 0) throw InputError(file_, net_line_, "net " + name_ + ": no driver");
   const size_t n = names_.size();
 
-  // Find loops in file order, so the resistor named is the one that closed the loop.
+  // Find loops in file order, so that a refusal names the resistor that closed the loop.
   std::vector<int> group(n);
   std::iota(group.begin(), group.end(), 0);
   const auto root = [&](int k) {
@@ -115,7 +115,7 @@ Tree TreeBuilder::build() const {
     group[ra] = rb;
   }
 
-  // Gather each node's resistors in one flat array
+  // Gather each node's resistors
   std::vector<int> first(n + 1, 0), adjacent(2 * res_.size());
   for (const Res& r : res_) {
     ++first[r.a + 1];
@@ -128,7 +128,7 @@ Tree TreeBuilder::build() const {
     adjacent[fill[res_[r].b]++] = static_cast<int>(r);
   }
 
-  // Order the nodes breadth first from the driver
+  // Order nodes from the driver
   std::vector<int> order, parent(n, -2), via(n, -1);
   order.reserve(n);
   order.push_back(driver_);
@@ -145,7 +145,7 @@ Tree TreeBuilder::build() const {
     }
   }
 
-  // Refuse islands, a driver that is a sink and a net without a sink
+  // Refuse islands and sinkless nets
   for (size_t k = 0; k < n; ++k) {
     if (parent[k] != -2) continue;
     if (sink_[k])
@@ -157,6 +157,7 @@ Tree TreeBuilder::build() const {
   for (char s : sink_) any_sink = any_sink || s;
   if (!any_sink) throw InputError(file_, net_line_, "net " + name_ + ": no sink");
 
+  // Store nodes in order
   Tree t;
   t.name = name_;
   t.file = file_;

@@ -1,5 +1,5 @@
-#pragma once
 // RC tree of one net
+#pragma once
 #include <string>
 #include <unordered_map>
 #include <vector>
@@ -9,25 +9,23 @@ namespace tla::rc {
 // R is held in ohm, C in fF and time in ps, so ohm * fF needs this factor.
 constexpr double kOhmFemtofaradToPs = 1e-3;
 
-// A node is the driver pin, an internal node (NET:n) or a sink pin. A sink's pin capacitance (*CONN *L) is
-// the extrinsic load.
 struct Node {
   std::string name;
-  double c_wire_ff = 0;  // ground capacitance of the wire on this node (*CAP)
-  double c_pin_ff = 0;   // sink pin capacitance (*CONN *L); zero on non-sinks
+  double c_wire_ff = 0;
+  double c_pin_ff = 0;
   bool is_sink = false;
-  int parent = -1;          // index of the parent node; -1 for the driver
-  double r_parent_ohm = 0;  // resistance to the parent
+  int parent = -1;
+  double r_parent_ohm = 0;
 };
 
 // Nodes are stored from the driver down: node 0 is the driver and every parent precedes its children.
 struct Tree {
   std::string name;
   std::vector<Node> nodes;
-  std::string file;  // where it was read, for refusals; empty for a tree made in memory
-  long line = 0;     // its *D_NET line there
-  // The wire capacitance the generator drew before it rounded each value, which the committed cases carry on
-  // their *D_NET line; negative for any other tree, whose *D_NET line carries the sum of its nodes.
+  std::string file;
+  long line = 0;
+  // The committed cases carry on their *D_NET line the wire capacitance the generator drew before it rounded
+  // each value. Any other tree holds -1 here and writes the sum of its nodes.
   double drawn_wire_ff = -1;
 
   std::vector<int> sinks() const;
@@ -35,17 +33,16 @@ struct Tree {
   double c_wire_total_ff() const;
   double c_pin_total_ff() const;
   double c_total_ff() const { return c_wire_total_ff() + c_pin_total_ff(); }
-  // One look-up by a linear search (-1 if absent); use index() for many.
+  // Search linearly, -1 if absent
   int find(const std::string& node_name) const;
   std::unordered_map<std::string, int> index() const;
 };
 
-// Builds a tree from named nodes and resistors, as a reader meets them. Every refusal names the file and
-// the line that caused it: the net's own line (its *D_NET) where no single line is to blame.
+// Builds a tree from named nodes and resistors, as a reader meets them. A refusal names the net's *D_NET line
+// where no single line is to blame.
 class TreeBuilder {
  public:
   TreeBuilder(std::string tree_name, std::string file, long net_line = 0);
-  // Declares a node (idempotent); returns its index in the builder.
   int node(const std::string& name);
   void driver(const std::string& name, long line);
   void sink(const std::string& name, double c_pin_ff, long line);

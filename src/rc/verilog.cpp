@@ -8,6 +8,8 @@ namespace tla::rc {
 std::string write_verilog(const std::string& module, const std::vector<Tree>& trees, const std::string& comment) {
   std::ostringstream o;
   o << "// " << comment << "\n";
+
+  // Write ports, then nets
   o << "module " << module << " (";
   bool first = true;
   for (const auto& t : trees) {

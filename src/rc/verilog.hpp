@@ -7,9 +7,8 @@
 
 namespace tla::rc {
 
-// A module whose ports are the trees' drivers and sinks, each net a wire named as its *D_NET and joined to its
-// ports by assign statements, so that OpenSTA finds every net of the trees' SPEF. The first line is the comment
-// given.
+// Each net is a wire named as its *D_NET and joined to its ports by assign statements, so that OpenSTA finds
+// every net of the trees' SPEF.
 std::string write_verilog(const std::string& module, const std::vector<Tree>& trees, const std::string& comment);
 
 }  // namespace tla::rc

@@ -1,3 +1,4 @@
+// Histograms of per-sink ratios
 #include "report/histogram.hpp"
 
 #include <algorithm>
@@ -14,7 +15,7 @@ HistogramTable make_histogram(const std::string& title, const std::vector<Sample
   t.bins = bins;
   for (const auto& s : samples)
     if (std::find(t.groups.begin(), t.groups.end(), s.group) == t.groups.end()) t.groups.push_back(s.group);
-  // Groups in the order of the first number in their label ("depth 2-3" before "depth 16-31"), then by name.
+  // Order groups by number
   const auto first_number = [](const std::string& g) {
     const auto at = g.find_first_of("0123456789");
     return at == std::string::npos ? -1 : std::stoi(g.substr(at));
@@ -22,15 +23,19 @@ HistogramTable make_histogram(const std::string& title, const std::vector<Sample
   std::sort(t.groups.begin(), t.groups.end(), [&](const std::string& a, const std::string& b) {
     return std::make_pair(first_number(a), a) < std::make_pair(first_number(b), b);
   });
+
+  // Count each group's bins
   auto h = bh::make_histogram(bh::axis::regular<>(bins, lo, hi), bh::axis::category<std::string>(t.groups));
   for (const auto& s : samples) h(s.value, s.group);
   for (size_t g = 0; g < t.groups.size(); ++g) {
     std::vector<long> row(bins, 0);
     for (int b = -1; b <= bins; ++b) {
       const long c = static_cast<long>(h.at(b, static_cast<int>(g)));
-      row[std::clamp(b, 0, bins - 1)] += c;  // underflow and overflow fold into the end bins
+      row[std::clamp(b, 0, bins - 1)] += c;
     }
     t.counts.push_back(row);
+
+    // Take minimum, median, maximum
     std::vector<double> v;
     for (const auto& s : samples)
       if (s.group == t.groups[g]) v.push_back(s.value);

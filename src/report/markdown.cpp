@@ -1,4 +1,4 @@
-// Markdown tables and SVG charts of the report
+// Markdown tables and SVG charts
 #include "report/markdown.hpp"
 
 #include <algorithm>
@@ -19,6 +19,7 @@ std::string num(double v, const char* fmt = "%.3f") {
 }  // namespace
 
 std::string markdown_table(const HistogramTable& t) {
+  // Write heading and rows
   std::ostringstream o;
   const double w = (t.hi - t.lo) / t.bins;
   o << "| " << t.title << " | sinks | min | median | max |";
@@ -48,6 +49,8 @@ std::string svg_chart(const HistogramTable& t) {
   o << "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"" << width << "\" height=\"" << height
     << "\" font-family=\"sans-serif\" font-size=\"11\">\n";
   o << "<text x=\"10\" y=\"18\" font-size=\"13\">" << t.title << " (bars: sinks per bin)</text>\n";
+
+  // Draw each group's bars
   for (size_t g = 0; g < t.groups.size(); ++g) {
     const int base = top + row_h * static_cast<int>(g + 1) - 8;
     o << "<text x=\"10\" y=\"" << base - 4 << "\">" << t.groups[g] << "</text>\n";
@@ -62,7 +65,7 @@ std::string svg_chart(const HistogramTable& t) {
   for (int b = 0; b <= t.bins; b += std::max(1, t.bins / 6))
     o << "<text x=\"" << num(left + b * bw, "%.1f") << "\" y=\"" << axis_y + 10 << "\">" << num(t.lo + b * (t.hi - t.lo) / t.bins, "%.2f") << "</text>\n";
 
-  // Label the end bins, which hold everything past the range
+  // Label the clipped end bins
   const double w = (t.hi - t.lo) / t.bins;
   o << "<text x=\"" << left << "\" y=\"" << axis_y + 26 << "\">clipped end bins: the first holds all below " << num(t.lo + w, "%.2f")
     << ", the last all from " << num(t.hi - w, "%.2f") << "</text>\n";
@@ -92,6 +95,7 @@ std::string bench_table(const std::string& text, const std::string& file) {
     return v;
   };
 
+  // Write a row a case
   std::ostringstream o;
   o << "| case | nets | nodes | sinks | tla read + T_D, s | OpenSTA read_spef, s | ratio |\n|---|---:|---:|---:|---:|---:|---:|\n";
   for (const char* c : {"one_net", "split"}) {

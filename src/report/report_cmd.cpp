@@ -28,9 +28,10 @@ int cmd_report(int argc, char** argv) {
       "made-by", po::value<std::string>()->default_value(""), "a line naming the command, commit and tool versions")(
       "bench", po::value<std::string>()->default_value(""), "output of tla bench, to quote");
   const auto vm = parse_options(argc, argv, o);
+
+  // Refuse stale rows
   const auto elmore = proof::read_elmore_csv(vm["elmore"].as<std::string>());
   auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
-  // Refuse rows whose NAME.sp or deck changed since they were measured, as check proof does
   const std::string run_dir = std::filesystem::path(vm["measured"].as<std::string>()).parent_path().string();
   std::vector<std::string> before;
   for (const auto& m : measured) before.push_back(m.status);
@@ -39,6 +40,8 @@ int cmd_report(int argc, char** argv) {
   for (size_t i = 0; i < measured.size(); ++i)
     if (measured[i].status != before[i]) stale += "\n  " + measured[i].net + "/" + measured[i].sink + ": " + measured[i].status;
   if (!stale.empty()) throw RunError("measured.csv holds rows whose inputs changed; run tla prove again:" + stale);
+
+  // Group each sink's ratios
   const auto check = proof::check_proof(elmore, measured);
   std::map<std::pair<std::string, std::string>, proof::MeasuredRow> by;
   for (const auto& m : measured) by[{m.net, m.sink}] = m;
@@ -55,6 +58,8 @@ int cmd_report(int argc, char** argv) {
     td_family.push_back({e.family, td});
   }
   if (ln2_depth.empty()) throw RunError("no measured sink to report");
+
+  // Write the report
   const std::string out = vm["out"].as<std::string>();
   std::ostringstream md;
   md << "# Elmore delay against ngspice's step response\n\n";

@@ -1,4 +1,4 @@
-// SDF writer and reader
+// SDF of Elmore delays
 #include "sdf/sdf.hpp"
 
 #include <algorithm>
@@ -35,9 +35,10 @@ std::string write_sdf(const rc::Tree& tree, const rc::SpefDriver& driver, const 
     << "    (INSTANCE)\n"
     << "    (DELAY\n"
     << "      (ABSOLUTE\n";
+
+  // Write T_D for every value
   const std::string from = sdf_pin(driver.name);
   for (const auto& d : rc::elmore(tree)) {
-    // T_D for rise and fall, the same at min, typ and max
     const std::string v = format_number(d.td_ps), triple = "(" + v + ":" + v + ":" + v + ")";
     o << "        (INTERCONNECT " << from << " " << sdf_pin(d.sink) << " " << triple << " " << triple << ")\n";
   }
@@ -47,13 +48,12 @@ std::string write_sdf(const rc::Tree& tree, const rc::SpefDriver& driver, const 
 
 namespace {
 
-// A parsed parenthesised list or a bare word, with the line it starts on.
+// Hold a list or word
 struct Item {
-  std::string word;  // empty for a list; quoted strings keep their quotes
+  std::string word;
   std::vector<Item> list;
   long line = 0;
   bool is_list() const { return word.empty(); }
-  // The keyword of a list; empty for a bare word, an empty list or one that opens with a list.
   std::string head() const { return is_list() && !list.empty() && !list.front().is_list() ? list.front().word : ""; }
 };
 
@@ -75,7 +75,7 @@ class Parser {
   }
 
  private:
-  // Skips white space and // comments.
+  // Skip blanks and comments
   void skip_space() {
     while (pos_ < text_.size()) {
       if (text_.compare(pos_, 2, "//") == 0) {
@@ -107,6 +107,7 @@ class Parser {
       }
       Item word;
       word.line = line_;
+      // Take a string or word
       if (c == '"') {
         const size_t end = text_.find('"', pos_ + 1);
         if (end == std::string::npos || text_.find('\n', pos_) < end) fail("an unclosed string");
@@ -136,7 +137,6 @@ std::string unquote(const Item& item, const Parser& p) {
   return w.substr(1, w.size() - 2);
 }
 
-// The one argument of (KEYWORD argument).
 const Item& only_argument(const Item& item, const Parser& p) {
   if (item.list.size() != 2 || item.list[1].is_list()) p.fail(item.head() + " takes exactly one word", item.line);
   return item.list[1];
@@ -155,7 +155,7 @@ double timescale_ps(const Item& item, const Parser& p) {
   return std::stod(m[1]) * unit;
 }
 
-// An rvalue (min:typ:max) or (value), scaled to ps.
+// Read (min:typ:max) or (value)
 void rvalue(const Item& item, double scale, double out[3], const Parser& p) {
   std::string joined;
   for (const auto& part : item.list) {
@@ -183,6 +183,7 @@ SdfFile read_sdf(const std::string& text, const std::string& file) {
   const Item top = parser.top();
   if (top.head() != "DELAYFILE") parser.fail("the file is not a DELAYFILE", top.line);
 
+  // Read header and CELL
   SdfFile out;
   out.path = file;
   bool version = false, cell_seen = false;
@@ -217,6 +218,7 @@ SdfFile read_sdf(const std::string& text, const std::string& file) {
           if (part.list.size() > 2 || (part.list.size() == 2 && part.list[1].is_list())) parser.fail("INSTANCE takes one name", part.line);
           if (part.list.size() == 2) out.instance = part.list[1].word;
         } else if (part.head() == "DELAY") {
+          // Read every INTERCONNECT
           if (part.list.size() < 2) parser.fail("an empty DELAY", part.line);
           for (size_t k = 1; k < part.list.size(); ++k) {
             const Item& absolute = part.list[k];
@@ -246,6 +248,8 @@ SdfFile read_sdf(const std::string& text, const std::string& file) {
       parser.fail("DELAYFILE holds '" + key + "', which this reader does not take", item.line);
     }
   }
+
+  // Refuse a missing part
   if (!version) parser.fail("no SDFVERSION", top.line);
   if (out.design.empty()) parser.fail("no DESIGN", top.line);
   if (!cell_seen) parser.fail("no CELL", top.line);

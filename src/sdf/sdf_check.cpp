@@ -1,4 +1,4 @@
-// SDF checks
+// Checks of the written SDF
 #include "sdf/sdf_check.hpp"
 
 #include <algorithm>
@@ -40,6 +40,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
   int files_read = 0, sinks_checked = 0, sinks_missing = 0;
 
   for (const auto& tree : trees) {
+    // Check the file's names
     const auto file = files.find(tree.name);
     if (file == files.end()) {
       out.misses.push_back("miss sdf_file " + tree.name + ": no SDF file");
@@ -52,7 +53,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
       out.misses.push_back("miss sdf_design " + tree.name + ": " + sdf.path + " names DESIGN '" + sdf.design + "', CELLTYPE '" +
                            sdf.celltype + "', INSTANCE '" + sdf.instance + "'; the tree is the top cell " + tree.name);
 
-    // Index the INTERCONNECTs by sink; a stray or repeated one is a miss of its own.
+    // Index the INTERCONNECTs by sink
     const std::set<std::string> sinks(tree.sinks.begin(), tree.sinks.end());
     std::map<std::string, const Interconnect*> by_to;
     for (const auto& ic : sdf.interconnects) {
@@ -67,6 +68,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
         by_to[ic.to] = &ic;
     }
 
+    // Judge each sink
     for (const auto& sink : tree.sinks) {
       const std::string where = tree.name + "/" + sink;
       const auto ic = by_to.find(sink);
@@ -92,7 +94,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
       }
       ++sinks_checked;
 
-      // Take the worst of the six values (rise and fall, min, typ and max) for each limit.
+      // Take the worst value
       double error = -1, margin = std::numeric_limits<double>::infinity();
       std::string error_value, margin_value;
       for (int edge = 0; edge < 2; ++edge)
@@ -109,6 +111,8 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
             margin_value = label;
           }
         }
+
+      // Keep worst, report misses
       if (error > m1_max) {
         m1_max = error;
         m1_at = where;
@@ -126,6 +130,7 @@ SdfCheck check_sdf_values(const std::vector<SdfTreeExpect>& trees, const std::ma
     }
   }
 
+  // Put the figures in order
   const double nan = std::numeric_limits<double>::quiet_NaN();
   out.figures = {{"sdf_trees", static_cast<double>(files_read)},
                  {"sdf_sinks", static_cast<double>(sinks_checked)},
@@ -142,7 +147,7 @@ namespace {
 struct StaBlock {
   bool ended = false;
   long annotated = -1, unannotated = -1;
-  std::map<std::string, std::pair<std::string, std::vector<double>>> edges;  // sink -> driver, rise min max fall min max
+  std::map<std::string, std::pair<std::string, std::vector<double>>> edges;
 };
 
 }  // namespace
@@ -157,6 +162,8 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
   std::smatch m;
   std::istringstream in(text);
   std::string line;
+
+  // Read the log's blocks
   while (std::getline(in, line)) {
     if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) {
       ++warnings;
@@ -173,7 +180,7 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
       blocks[current].annotated = std::stol(m[2]);
       blocks[current].unannotated = std::stol(m[3]);
     } else if (line.rfind("tla_edge ", 0) == 0) {
-      // tla_edge FROM TO rise MIN MAX fall MIN MAX, delays in seconds
+      // Read each tla_edge line
       const auto w = words_of(line);
       std::vector<double> values;
       bool ok = w.size() == 9 && w[3] == "rise" && w[6] == "fall";
@@ -187,6 +194,7 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
     }
   }
 
+  // Check each tree's report
   for (const auto& tree : trees) {
     const auto b = blocks.find(tree.name);
     if (b == blocks.end() || !b->second.ended) {
@@ -216,9 +224,9 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
       if (file == files.end()) continue;
       const auto& ics = file->second.interconnects;
       const auto ic = std::find_if(ics.begin(), ics.end(), [&](const Interconnect& i) { return i.to == sink; });
-      if (ic == ics.end()) continue;  // a miss of the values check
+      if (ic == ics.end()) continue;
 
-      // Hold OpenSTA's min and max, rise and fall, to the file's min and max.
+      // Match OpenSTA to the file
       const double file_values[4] = {ic->rise_ps[0], ic->rise_ps[2], ic->fall_ps[0], ic->fall_ps[2]};
       const char* const names[4] = {"rise min", "rise max", "fall min", "fall max"};
       bool equal = true;
@@ -234,6 +242,7 @@ void check_read_sdf_log(const std::string& text, const std::vector<SdfTreeExpect
     }
   }
 
+  // Add the misses and figures
   check.misses.insert(check.misses.end(), misses.begin(), misses.end());
   check.figures.push_back({"sdf_sta_trees_read", static_cast<double>(trees_read)});
   check.figures.push_back({"sdf_sta_arcs_equal", static_cast<double>(arcs_equal)});

@@ -1,6 +1,5 @@
 // tla sdf, tla check sdf
 #include <boost/program_options.hpp>
-#include <filesystem>
 #include <iostream>
 #include <map>
 
@@ -13,13 +12,12 @@
 #include "util/csv.hpp"
 
 namespace po = boost::program_options;
-namespace fs = std::filesystem;
 
 namespace tla::sdf {
 
 namespace {
 
-// The driver of a tree read from SPEF, passed on as it came: a port, or an instance pin (INST:PIN).
+// Pass the driver on
 rc::SpefDriver driver_of(const rc::Tree& t) { return {t.nodes[0].name, t.nodes[0].name.find(':') != std::string::npos}; }
 
 }  // namespace
@@ -29,6 +27,8 @@ int cmd_sdf(int argc, char** argv) {
   o.add_options()("help", "this text")("cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of NAME.spef")(
       "out", po::value<std::string>()->default_value("build/sdf"), "folder for NAME.sdf");
   const auto vm = parse_options(argc, argv, o, "Writes NAME.sdf for every tree: one INTERCONNECT from the driver to each sink, T_D for rise and fall.");
+
+  // Write one file a tree
   const std::string out = vm["out"].as<std::string>();
   int files = 0, interconnects = 0;
   for (const auto& t : rc::read_spef_folder(vm["cases"].as<std::string>())) {
@@ -49,6 +49,8 @@ int cmd_check_sdf(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                                 "Every SDF value against the proof (>= t50, within 1% of m1) and OpenSTA's read_sdf log. Exit 0: all "
                                 "hold; 1: a check missed; 2: an input is missing or garbled, or a sink is unmeasured.");
+
+  // Read trees and their SDF
   const std::string cases = vm["cases"].as<std::string>();
   std::vector<SdfTreeExpect> trees;
   std::map<std::string, SdfFile> files;
@@ -59,13 +61,11 @@ int cmd_check_sdf(int argc, char** argv) {
     files[t.name] = read_sdf_file(vm["sdf"].as<std::string>() + "/" + t.name + ".sdf");
   }
 
-  // Rows count only while the NAME.sp and the deck they name are still there, unchanged.
-  auto measured = proof::read_measured_csv(vm["measured"].as<std::string>());
-  const std::string run_dir = fs::path(vm["measured"].as<std::string>()).parent_path().string();
-  proof::refuse_changed_inputs(measured, cases, run_dir.empty() ? "." : run_dir);
-
+  // Read the proof and log
+  const auto measured = proof::read_current_measurements(vm["measured"].as<std::string>(), cases);
   const std::string log = read_text_file(vm["log"].as<std::string>());
 
+  // Check and print the figures
   auto r = check_sdf_values(trees, files, measured);
   check_read_sdf_log(log, trees, files, r);
   for (const auto& line : r.unchecked) std::cout << "unchecked " << line << "\n";

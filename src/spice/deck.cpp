@@ -1,3 +1,4 @@
+// SPICE deck templates
 #include "spice/deck.hpp"
 
 #include <cctype>
@@ -23,11 +24,14 @@ std::string fill(const std::string& text, const Values& values, const std::strin
       out += c;
       continue;
     }
+
+    // Fill a placeholder
     const size_t close = text.find('}', i);
     const std::string key = close == std::string::npos ? "" : text.substr(i + 1, close - i - 1);
     bool plain = !key.empty();
     for (char k : key) plain = plain && (std::isalnum(static_cast<unsigned char>(k)) || k == '_');
-    if (!plain) {  // not a placeholder: ngspice's own braces, as in {expression}
+    // Leave ngspice's own braces
+    if (!plain) {
       out += c;
       continue;
     }
@@ -37,6 +41,8 @@ std::string fill(const std::string& text, const Values& values, const std::strin
     used.insert(key);
     i = close;
   }
+
+  // Refuse unused values
   for (const auto& [key, value] : values)
     if (!used.count(key)) throw InputError(name, 0, "value for {" + key + "} that the template never uses");
   return out;

@@ -1,3 +1,4 @@
+// ngspice runs as processes
 #include "spice/run.hpp"
 
 #include <spawn.h>
@@ -31,13 +32,14 @@ bool executable(const std::string& path) {
 }
 
 int spawn(const std::vector<std::string>& argv, const std::string& folder, const std::string& log_path) {
+  // Give each run one thread, because the workers share the cores.
   std::vector<std::string> env_text;
   for (char** e = environ; *e; ++e) {
     const std::string kv(*e);
     if (kv.rfind("OMP_NUM_THREADS=", 0) == 0) continue;
     env_text.push_back(kv);
   }
-  env_text.push_back("OMP_NUM_THREADS=1");  // one thread a ngspice run: the workers share the cores
+  env_text.push_back("OMP_NUM_THREADS=1");
   std::vector<char*> envp, args;
   for (auto& s : env_text) envp.push_back(s.data());
   envp.push_back(nullptr);
@@ -45,6 +47,7 @@ int spawn(const std::vector<std::string>& argv, const std::string& folder, const
   for (auto& s : argv_copy) args.push_back(s.data());
   args.push_back(nullptr);
 
+  // Redirect output to the log
   posix_spawn_file_actions_t actions;
   posix_spawn_file_actions_init(&actions);
   posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
@@ -57,6 +60,8 @@ int spawn(const std::vector<std::string>& argv, const std::string& folder, const
   const int rc = posix_spawnp(&pid, args[0], &actions, nullptr, args.data(), envp.data());
   posix_spawn_file_actions_destroy(&actions);
   if (rc != 0) throw RunError("cannot start " + argv[0] + " (is it installed?)");
+
+  // Wait for its exit code
   int status = 0;
   if (waitpid(pid, &status, 0) < 0) throw RunError("lost the process of " + argv[0]);
   if (WIFEXITED(status)) return WEXITSTATUS(status);
@@ -69,6 +74,8 @@ std::string resolve_ngspice() {
   const std::string program = ngspice_program();
   const char* from_env = std::getenv("TLA_NGSPICE");
   const std::string named = from_env && *from_env ? "TLA_NGSPICE=" + program : program;
+
+  // Search PATH for the name
   if (program.find('/') != std::string::npos) {
     if (executable(program)) return program;
     throw RunError("cannot start ngspice: " + named + " is not an executable file");
@@ -84,7 +91,7 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck, const 
   const std::string program = resolve_ngspice();
   RunResult r;
   r.log_path = folder + "/" + log_name;
-  // ngspice starts in folder, so its -o path is relative to it
+  // Name the log relative to folder, where ngspice starts.
   r.exit_code = spawn({program, "-b", "-o", log_name, deck}, folder, folder + "/console_" + log_name);
   return r;
 }
@@ -94,6 +101,7 @@ int run_shell(const std::string& command, const std::string& folder, const std::
 }
 
 std::string ngspice_version() {
+  // Run ngspice -v aside
   char dir[] = "/tmp/tla-ngspice-XXXXXX";
   if (!mkdtemp(dir)) throw RunError("cannot make a temporary folder");
   const std::string log = std::string(dir) + "/version.log";
@@ -103,6 +111,8 @@ std::string ngspice_version() {
   s << in.rdbuf();
   std::remove(log.c_str());
   rmdir(dir);
+
+  // Read the version
   std::smatch m;
   const std::string text = s.str();
   if (rc != 0 || !std::regex_search(text, m, std::regex("ngspice-[0-9][0-9.]*")))

@@ -1,3 +1,4 @@
+// Run folders and the worker pool
 #include "spice/runner.hpp"
 
 #include <sys/resource.h>
@@ -55,11 +56,14 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
   std::istringstream in(text);
   bool stalled = false, error = false;
   while (std::getline(in, line)) {
+    // Collect ngspice's complaints
     std::smatch m;
     if (line.find("Timestep too small") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos) stalled = true;
     const bool error_line = line.rfind("Error", 0) == 0 || line.find("rror:") != std::string::npos;
     error = error || error_line;
     if (error_line || stalled) complaints.push_back(line);
+
+    // Read points and figures
     if (std::regex_match(line, m, points)) {
       double n = 0, t = 0;
       if (!parse_number(m[1], n) || !parse_number(m[2], t)) throw RunError(spec.id + ": garbled line '" + line + "'");
@@ -69,7 +73,7 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
       continue;
     }
     if (!std::regex_match(line, m, figure)) continue;
-    // ngspice prints a measure's name in lower case
+    // Match names in lower case, as ngspice prints them.
     std::string name;
     for (const auto& f : spec.figures)
       if (lower_case(f) == lower_case(m[1])) name = f;
@@ -79,15 +83,17 @@ std::map<std::string, double> parse_figures(const std::string& log, const RunSpe
     if (out.count(name)) throw RunError(spec.id + ": figure " + name + " printed twice");
     out[name] = v;
   }
+
+  // Refuse stopped or short runs
   std::string said;
   for (size_t i = 0; i < complaints.size() && i < 4; ++i) said += "\n  ngspice: " + complaints[i];
   if (stalled) throw RunError(spec.id + ": the transient stopped" + said);
-  // An error line fails the run even where every figure parsed: the figures may come from a deck ngspice changed
+  // Fail on an error line even where every figure parsed, because the figures may come from a deck ngspice changed.
   if (error) throw RunError(spec.id + ": ngspice printed an error" + said);
   if (!out.count("points")) throw RunError(spec.id + ": no POINTS line (the transient did not run)" + said);
   if (out["points"] > max_points)
     throw RunError(spec.id + ": " + format_number(out["points"]) + " time points, over the limit of " + std::to_string(max_points));
-  // echo prints t_last to six significant digits, so a whole run can read up to 5e-6 short
+  // Allow 1e-5 short of tstop, because echo prints t_last to six significant digits.
   if (out["t_last"] * 1e12 < spec.tstop_ps * (1 - 1e-5))
     throw RunError(spec.id + ": the run ended at " + format_number(out["t_last"] * 1e12) + " ps, short of " + format_number(spec.tstop_ps) + said);
   for (const auto& f : spec.figures)
@@ -118,7 +124,7 @@ size_t remove_stale_temporaries(const std::string& folder) {
     const std::string name = entry.path().filename().string();
     std::smatch m;
     if (!entry.is_directory() || !std::regex_match(name, m, temporary)) continue;
-    // Keep a folder whose process still runs (kill with signal 0 only asks)
+    // Keep live processes' folders
     const pid_t pid = static_cast<pid_t>(std::stol(m[1]));
     if (pid == getpid() || (pid > 0 && (kill(pid, 0) == 0 || errno == EPERM))) continue;
     stale.push_back(entry.path());
@@ -132,14 +138,14 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
                                                              RunCount* count) {
   fs::create_directories(root);
 
-  // Remove what stopped runs left in every folder the runs go to
+  // Remove what stopped runs left
   std::set<std::string> parents;
   for (const auto& spec : specs) parents.insert(fs::path(root + "/" + spec.id).parent_path().string());
   size_t removed = 0;
   for (const auto& parent : parents) removed += remove_stale_temporaries(parent);
   if (removed) std::cout << label << ": removed " << removed << " folders that stopped runs left\n";
 
-  // Reuse a finished folder whose inputs are unchanged and whose figures pass
+  // Reuse unchanged finished folders
   std::map<std::string, std::map<std::string, double>> results;
   std::vector<const RunSpec*> todo;
   std::map<const RunSpec*, std::string> digest_of;
@@ -173,7 +179,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
   std::vector<std::string> failures;
   const auto start = std::chrono::steady_clock::now();
 
-  // Plan: the folders and one ngspice command a line
+  // Write the plan
   if (limits.mode == RunMode::plan) {
     if (limits.jobs.empty()) throw InputError("plan", 0, "no job list named");
     std::ofstream jobs(limits.jobs, std::ios::app);
@@ -195,6 +201,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
     return results;
   }
 
+  // Run the rest here
   Progress progress(label, todo.size(), "runs");
   const auto work = [&]() {
     while (true) {
@@ -206,6 +213,7 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
       const std::string temp = collect ? folder + ".plan" : folder + ".tmp." + std::to_string(getpid());
       try {
         int exit_code = 0;
+        // Collect or run it
         if (collect) {
           std::ifstream planned(temp + "/inputs.planned");
           std::string digest;
@@ -217,8 +225,10 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
           fs::create_directories(temp);
           write_file_atomic(temp + "/deck.sp", spec.deck);
           write_file_atomic(temp + "/.spiceinit", spec.spiceinit);
-          exit_code = spice::run_ngspice(temp, "deck.sp", "ngspice.log").exit_code;
+          exit_code = run_ngspice(temp, "deck.sp", "ngspice.log").exit_code;
         }
+
+        // Check figures, keep the folder
         const auto figures = parse_figures(read_text_file(temp + "/ngspice.log"), spec, limits.max_points);
         if (exit_code != 0) throw RunError(spec.id + ": ngspice exited with " + std::to_string(exit_code));
         if (spec.check) spec.check(figures);
@@ -235,6 +245,8 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
       progress.step();
     }
   };
+
+  // Start the pool
   if (!todo.empty()) std::cout << label << ": " << todo.size() << " runs on " << workers << " workers\n" << std::flush;
   std::vector<std::thread> pool;
   for (int w = 0; w < workers; ++w) pool.emplace_back(work);
@@ -243,6 +255,8 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
     std::cout << label << ": " << todo.size() << " runs on " << workers << " workers in "
               << std::chrono::duration_cast<std::chrono::milliseconds>(std::chrono::steady_clock::now() - start).count() / 1000.0
               << " s (" << specs.size() - todo.size() << " finished earlier)\n";
+
+  // Report the failures together
   if (!failures.empty()) {
     std::string all = std::to_string(failures.size()) + " of " + std::to_string(todo.size()) + " runs failed:";
     for (const auto& f : failures) all += "\n" + f;

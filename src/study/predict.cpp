@@ -1,6 +1,5 @@
 #include "study/predict.hpp"
 
-
 #include "util/csv.hpp"
 #include "util/error.hpp"
 

@@ -11,7 +11,7 @@
 
 namespace tla {
 
-// Parse the options, printing the usage line and the options and exiting on --help
+// Parse options and usage
 inline boost::program_options::variables_map parse_options(int argc, char** argv,
                                                            const boost::program_options::options_description& opts,
                                                            const std::string& usage,
@@ -29,7 +29,7 @@ inline boost::program_options::variables_map parse_options(int argc, char** argv
   return vm;
 }
 
-// Parse the options, printing only the options on --help
+// Parse the options alone
 inline boost::program_options::variables_map parse_options(int argc, char** argv,
                                                            const boost::program_options::options_description& opts) {
   namespace po = boost::program_options;
@@ -43,7 +43,7 @@ inline boost::program_options::variables_map parse_options(int argc, char** argv
   return vm;
 }
 
-// Refuse a slew or other value that is not a finite number over 0, before any run starts
+// Refuse values not over 0
 inline void require_positive(const std::vector<double>& values, const std::string& option) {
   for (double v : values)
     if (!(v > 0) || !std::isfinite(v)) {
@@ -53,6 +53,7 @@ inline void require_positive(const std::vector<double>& values, const std::strin
     }
 }
 
+// Read a variable or default
 inline std::string env_or(const char* name, const std::string& fallback) {
   const char* v = std::getenv(name);
   return v && *v ? v : fallback;
@@ -60,7 +61,7 @@ inline std::string env_or(const char* name, const std::string& fallback) {
 
 inline std::string absolute_path(const std::string& path) { return std::filesystem::absolute(path).lexically_normal().string(); }
 
-// One word for /bin/sh, in single quotes
+// Quote a word for /bin/sh
 inline std::string shell_word(const std::string& word) {
   std::string out = "'";
   for (const char c : word) out += c == '\'' ? std::string("'\\''") : std::string(1, c);

@@ -1,3 +1,4 @@
+// CSV files and numbers as text
 #include "util/csv.hpp"
 
 #include <algorithm>
@@ -42,7 +43,6 @@ std::vector<std::string> split_csv_line(const std::string& line) {
 
 namespace {
 
-// Rows of CSV text under its header; empty lines are passed over.
 CsvTable parse_csv(const std::string& text, const std::string& path) {
   CsvTable t;
   t.path = path;
@@ -53,6 +53,8 @@ CsvTable parse_csv(const std::string& text, const std::string& path) {
     ++n;
     if (!line.empty() && line.back() == '\r') line.pop_back();
     if (line.empty()) continue;
+
+    // Split the header and rows
     auto fields = split_csv_line(line);
     if (t.columns.empty()) {
       t.columns = fields;
@@ -94,7 +96,7 @@ CsvTable read_csv(const std::string& path) {
 }
 
 std::string csv_end_line(const std::string& text_above) {
-  long rows = -1;  // the header is no row
+  long rows = -1;
   std::istringstream in(text_above);
   for (std::string line; std::getline(in, line);)
     if (!line.empty() && line != "\r") ++rows;
@@ -109,7 +111,7 @@ CsvTable read_result_csv(const std::string& path) {
   const std::string text = read_text_file(path);
   if (text.empty()) throw InputError(path, 0, "the file is empty");
 
-  // Take the last line, which must be the end line, whole
+  // Take the end line
   const long last = count_lines(text) + (text.back() == '\n' ? 0 : 1);
   if (text.back() != '\n') throw InputError(path, last, "the file ends inside this line: it was cut before its end line");
   const std::string body = text.substr(0, text.size() - 1);
@@ -121,7 +123,7 @@ CsvTable read_result_csv(const std::string& path) {
   if (!std::regex_match(end_line, m, end))
     throw InputError(path, last, "this line is not the end line: the file was cut after it, or was not written by tla");
 
-  // Hold the rows above to the end line's count and digest
+  // Check the count and digest
   const std::string above = text.substr(0, from);
   CsvTable t = parse_csv(above, path);
   double counted = 0;

@@ -1,3 +1,4 @@
+// SHA-256 digests
 #include "util/digest.hpp"
 
 #include <array>
@@ -22,6 +23,7 @@ constexpr std::array<std::uint32_t, 64> kRound = {
 std::uint32_t rotr(std::uint32_t x, int n) { return (x >> n) | (x << (32 - n)); }
 
 void compress(std::array<std::uint32_t, 8>& h, const unsigned char* block) {
+  // Expand the message schedule
   std::uint32_t w[64];
   for (int i = 0; i < 16; ++i)
     w[i] = std::uint32_t(block[4 * i]) << 24 | std::uint32_t(block[4 * i + 1]) << 16 | std::uint32_t(block[4 * i + 2]) << 8 |
@@ -31,6 +33,8 @@ void compress(std::array<std::uint32_t, 8>& h, const unsigned char* block) {
     const std::uint32_t s1 = rotr(w[i - 2], 17) ^ rotr(w[i - 2], 19) ^ (w[i - 2] >> 10);
     w[i] = w[i - 16] + s0 + w[i - 7] + s1;
   }
+
+  // Run the 64 rounds
   std::uint32_t a = h[0], b = h[1], c = h[2], d = h[3], e = h[4], f = h[5], g = h[6], k = h[7];
   for (int i = 0; i < 64; ++i) {
     const std::uint32_t t1 = k + (rotr(e, 6) ^ rotr(e, 11) ^ rotr(e, 25)) + ((e & f) ^ (~e & g)) + kRound[i] + w[i];
@@ -44,6 +48,8 @@ void compress(std::array<std::uint32_t, 8>& h, const unsigned char* block) {
     b = a;
     a = t1 + t2;
   }
+
+  // Add the block's hash
   h[0] += a;
   h[1] += b;
   h[2] += c;
@@ -59,11 +65,13 @@ void compress(std::array<std::uint32_t, 8>& h, const unsigned char* block) {
 std::string sha256_hex(const std::string& text) {
   std::array<std::uint32_t, 8> h = {0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a,
                                     0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19};
+
+  // Compress the whole blocks
   const auto* bytes = reinterpret_cast<const unsigned char*>(text.data());
   const std::size_t whole = text.size() / 64 * 64;
   for (std::size_t i = 0; i < whole; i += 64) compress(h, bytes + i);
 
-  // Pad: a one bit, zeros, the length in bits as 64-bit big-endian.
+  // Pad the last blocks
   unsigned char tail[128] = {};
   const std::size_t rest = text.size() - whole;
   for (std::size_t i = 0; i < rest; ++i) tail[i] = bytes[whole + i];
@@ -73,6 +81,7 @@ std::string sha256_hex(const std::string& text) {
   for (int i = 0; i < 8; ++i) tail[tail_size - 1 - i] = static_cast<unsigned char>(bits >> (8 * i));
   for (std::size_t i = 0; i < tail_size; i += 64) compress(h, tail + i);
 
+  // Write the hash in hex
   static const char* hex = "0123456789abcdef";
   std::string out;
   for (std::uint32_t word : h)

@@ -1,3 +1,4 @@
+// Errors that name their place
 #include "util/error.hpp"
 
 #include <cmath>

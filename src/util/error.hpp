@@ -1,5 +1,5 @@
+// Errors that name their place
 #pragma once
-// Errors that name where they come from: a refused input always says file and line.
 #include <stdexcept>
 #include <string>
 
@@ -15,13 +15,13 @@ class InputError : public std::runtime_error {
   long line_;
 };
 
-// A step that could not run (a tool missing, a simulation failed): never a pass.
+// A step that could not run is never a pass.
 class RunError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;
 };
 
-// Parses a whole decimal number; anything else (empty, trailing text, nan, inf) is refused.
+// Refuse trailing text and nan
 bool parse_number(const std::string& text, double& value);
 
 }  // namespace tla

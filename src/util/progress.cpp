@@ -42,6 +42,8 @@ std::string Progress::line(size_t done, double elapsed_s) const {
 void Progress::step() {
   std::lock_guard<std::mutex> guard(lock_);
   ++done_;
+
+  // Print once a period
   const auto now = std::chrono::steady_clock::now();
   if (now - last_ < period_) return;
   last_ = now;

@@ -1,5 +1,5 @@
-#pragma once
 // Progress lines and worker counts
+#pragma once
 #include <chrono>
 #include <cstddef>
 #include <iostream>
@@ -8,24 +8,19 @@
 
 namespace tla {
 
-// The cores this process may run on (its CPU affinity, as taskset sets it), at least 1.
+// Count the cores taskset gives
 int usable_cores();
-
-// The worker count for a request: the request when it is positive, else usable_cores().
 int resolve_workers(int requested);
 
-// The time left of a step that has done `done` of `total` in `elapsed_s`, by its mean pace so far; negative
-// while nothing is done.
+// Estimate the time left
 double seconds_left(size_t done, size_t total, double elapsed_s);
 
-// Prints "LABEL: DONE of TOTAL UNIT, N s, about M s left" at most once per period; safe from several threads.
+// Prints "LABEL: DONE of TOTAL UNIT, N s, about M s left" at most once a period, from any thread.
 class Progress {
  public:
   Progress(std::string label, size_t total, std::string unit, std::ostream& out = std::cout,
            std::chrono::seconds period = std::chrono::seconds(10));
-  // Counts one more item done and prints a line when the period has passed.
   void step();
-  // The line for a count and a time, as step() prints it.
   std::string line(size_t done, double elapsed_s) const;
   double elapsed_s() const;
 
