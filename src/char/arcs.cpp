@@ -1,3 +1,4 @@
+// Stimulus plans of the arc decks
 #include "char/arcs.hpp"
 
 #include <cmath>
@@ -12,12 +13,15 @@ namespace tla::chr {
 
 namespace {
 
-constexpr double kEdgePs = 10;       // full ramp of the edges that set up a state
-constexpr double kWriteAtPs = 20;    // the clocked write
+// Time the write and edges
+constexpr double kEdgePs = 10;
+constexpr double kWriteAtPs = 20;
 constexpr double kWriteHoldPs = 200;
-constexpr double kSetupPs = 100;     // capture pin moved this long before a measured edge
-constexpr double kStartPs = 400;     // first measured edge
-constexpr double kWrittenByPs = kStartPs - kSetupPs;  // every plan's write is over by then
+constexpr double kSetupPs = 100;
+constexpr double kStartPs = 400;
+constexpr double kWrittenByPs = kStartPs - kSetupPs;
+// Run 50 ps past the last event and off the print grid, because a last step onto tstop can stall ngspice.
+constexpr double kTailPs = 50.37;
 
 std::string ps(double t) { return format_number(t) + "p"; }
 
@@ -29,7 +33,7 @@ std::string pwl(const Waveform& w) {
   return o.str();
 }
 
-// Adds a straight edge to a waveform that ends at the opposite level.
+// Add a straight edge
 void edge(Waveform& w, double t_ps, double ramp_ps, double to) {
   const double from = w.points.back().second;
   w.hold(t_ps, from);
@@ -41,7 +45,7 @@ std::map<std::string, bool> with(std::map<std::string, bool> values, const std::
   return values;
 }
 
-// The state after a clocked write with the inputs given: what the flip-flop captures or the open latch passes.
+// Take what the write stores
 bool written_state(const Cell& cell, const std::map<std::string, bool>& inputs) {
   return evaluate(cell.group == "ff" ? cell.next_state : cell.data_in, inputs);
 }
@@ -64,13 +68,13 @@ std::map<std::string, double> storage_levels(const Cell& cell, const std::map<st
   return out;
 }
 
-// A clock arc of a flip-flop or a latch: the clock's active edge captures (or opens the latch on) the capture pin.
+// The active edge captures the capture pin, or opens the latch on it.
 struct ClockedSetup {
   std::string clock;
   bool active_rise = true;
   std::string capture;
   std::map<std::string, bool> fixed;
-  bool capture_rise_value = false;  // capture value that makes the output rise
+  bool capture_rise_value = false;
 };
 
 ClockedSetup clocked_setup(const Cell& cell, const Arc& arc, const SideState& side) {
@@ -104,16 +108,16 @@ ClockedSetup clocked_setup(const Cell& cell, const Arc& arc, const SideState& si
   return s;
 }
 
-// A combinational arc through an open latch or a clock gate, with the side state held.
+// A held clock pin starts at its other level and moves at the write.
 struct CombinationalSetup {
   std::string related;
   std::map<std::string, bool> held;
-  std::string write_pin;       // a clock pin the side state holds: it starts at its other level and moves at the write
-  bool related_start = false;  // the related level that leaves the output low
+  std::string write_pin;
+  bool related_start = false;
   bool state_start = false;
 };
 
-// The latch's state once the inputs have stood at values: data_in while the enable holds, else the state kept.
+// Take the latch's state
 bool state_at(const Cell& cell, const std::map<std::string, bool>& values, bool kept) {
   return evaluate(cell.enable, values) ? evaluate(cell.data_in, values) : kept;
 }
@@ -135,8 +139,7 @@ CombinationalSetup combinational_setup(const Cell& cell, const Arc& arc, const S
     }
   }
 
-  // Find the related pin's start level: the open latch writes the state there, the related edge moves the
-  // output up and its return moves it back down
+  // Find the related pin's start
   bool found = false;
   for (const bool start : {false, true}) {
     const auto before = with(s.held, s.related, start), after = with(s.held, s.related, !start);
@@ -174,9 +177,10 @@ ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, co
   const double v = th.vdd;
   const double ramp = th.ramp_ps(slew_ps, s.active_rise);
   const double settle = settle_ps(load_ff);
-  const bool first = !s.capture_rise_value;  // written value: the output starts low, event 1 makes it rise
+  const bool first = !s.capture_rise_value;
   const bool second = s.capture_rise_value;
 
+  // Write, then pulse twice
   Waveform& clock = p.inputs[s.clock];
   const double idle = s.active_rise ? 0 : v, active = v - idle;
   clock.hold(0, idle);
@@ -190,15 +194,16 @@ ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, co
   p.events[1].t_ps = back + 3 * kSetupPs;
   edge(clock, p.events[1].t_ps, ramp, active);
   p.events[1].end_ps = p.events[1].t_ps + ramp + settle;
-  p.tstop_ps = p.events[1].end_ps + 50.37;  // off the print grid: a last step onto tstop can stall ngspice
+  p.tstop_ps = p.events[1].end_ps + kTailPs;
 
-  // A latch is closed while the capture pin moves, so only the opening edge moves the output
+  // Move the capture pin while a latch is closed, so that only the opening edge moves the output.
   Waveform& capture = p.inputs[s.capture];
   capture.hold(0, first ? v : 0);
   edge(capture, kStartPs - kSetupPs, kEdgePs, second ? v : 0);
   edge(capture, back + kSetupPs, kEdgePs, first ? v : 0);
   for (const auto& [pin, level] : s.fixed) p.inputs[pin].hold(0, level ? v : 0);
 
+  // Name events and start state
   for (int k = 0; k < 2; ++k) p.events[k].related_rise = s.active_rise;
   p.events[0].edge = "rise";
   p.events[1].edge = "fall";
@@ -207,15 +212,14 @@ ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, co
   return p;
 }
 
-// The related pin moves long after the write, so the write's edge never sets a delay: event 1 makes the output
-// rise and event 2, the related pin's return, makes it fall.
+// Move the related pin long after the write, so that the write's edge never sets a delay.
 ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
   const CombinationalSetup s = combinational_setup(cell, arc, side);
   ArcPlan p = plan_of(cell, arc, side, slew_ps, load_ff);
   const double v = th.vdd;
   const double settle = settle_ps(load_ff);
 
-  // Hold the side state; a held clock pin opens the latch at the write
+  // Hold the side state
   for (const auto& [pin, level] : s.held) {
     Waveform& w = p.inputs[pin];
     if (pin == s.write_pin) {
@@ -226,7 +230,7 @@ ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& si
     }
   }
 
-  // Move the related pin and back
+  // Move related pin and back
   Waveform& related = p.inputs[s.related];
   related.hold(0, s.related_start ? v : 0);
   p.events[0].related_rise = !s.related_start;
@@ -239,15 +243,16 @@ ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& si
   const double ramp_2 = th.ramp_ps(slew_ps, p.events[1].related_rise);
   edge(related, p.events[1].t_ps, ramp_2, s.related_start ? v : 0);
   p.events[1].end_ps = p.events[1].t_ps + ramp_2 + settle;
-  p.tstop_ps = p.events[1].end_ps + 50.37;
+  p.tstop_ps = p.events[1].end_ps + kTailPs;
 
+  // Name events and start state
   p.events[0].edge = "rise";
   p.events[1].edge = "fall";
   p.initial = storage_levels(cell, with(s.held, s.related, s.related_start), s.state_start, v);
   return p;
 }
 
-// Drops a waveform's points from t_ps on; the level reached before stays.
+// Cut a waveform at t_ps
 Waveform until(const Waveform& w, double t_ps) {
   Waveform out;
   for (const auto& point : w.points)
@@ -295,7 +300,7 @@ ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const 
 
 namespace {
 
-// The cell's ports as deck nodes: the supplies on vdd and ground, every other pin on a node of its own name.
+// Name the ports' nodes
 std::string port_nodes(const Cell& cell) {
   std::string ports;
   for (const auto& port : cell.ports) ports += (ports.empty() ? "" : " ") + std::string(port == "VDD" ? "vdd" : port == "VSS" ? "0" : port);
@@ -354,6 +359,8 @@ spice::Values arc_values(const ArcPlan& p, const Cell& cell, const Thresholds& t
   v["tstep"] = "1p";
   v["tstop"] = ps(p.tstop_ps);
   v["tmax"] = ps(tmax_ps);
+
+  // Fill each event
   for (int k = 0; k < 2; ++k) {
     const Event& e = p.events[k];
     const std::string n = std::to_string(k + 1);
@@ -381,10 +388,11 @@ PinCapPlan plan_pin_cap(const Cell& cell, const std::string& pin, const Threshol
   p.pin = pin;
   const double v = th.vdd;
 
-  // Keep the arc plan's write, which every plan finishes before its first input moves, then ramp the pin away
-  // from its level and back
+  // Keep the arc plan's write
   for (const auto& [name, w] : written.inputs) p.inputs[name] = until(w, kWrittenByPs);
   p.initial = written.initial;
+
+  // Ramp the pin twice
   Waveform& w = p.inputs[pin];
   const bool starts_high = w.points.back().second > v / 2;
   const double ramp_up = th.ramp_ps(slew_ps, true), ramp_down = th.ramp_ps(slew_ps, false);
@@ -399,7 +407,7 @@ PinCapPlan plan_pin_cap(const Cell& cell, const std::string& pin, const Threshol
     p.rise_from_ps = first, p.rise_to_ps = second - 1;
     p.fall_from_ps = second, p.fall_to_ps = second + ramp_down + window;
   }
-  p.tstop_ps = second + std::max(ramp_up, ramp_down) + window + 50.37;
+  p.tstop_ps = second + std::max(ramp_up, ramp_down) + window + kTailPs;
   return p;
 }
 
@@ -438,6 +446,8 @@ ArcResult arc_result(const std::map<std::string, double>& figures, const ArcPlan
     r.transition_ps[k] = get("transition_" + n) * 1e12 * th.slew_derate;
     r.before_v[k] = get("before_" + n);
     r.after_v[k] = get("after_" + n);
+
+    // Check the output's levels
     const double start = rise ? 0 : th.vdd, end = rise ? th.vdd : 0;
     std::ostringstream where;
     where << p.cell << " " << p.arc << " " << p.side_state << " slew " << p.slew_ps << " ps load " << p.load_ff << " fF event " << n << ": ";

@@ -1,3 +1,4 @@
+// Cell catalogue
 #include "char/catalogue.hpp"
 
 #include <algorithm>
@@ -39,6 +40,8 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
   Cell c;
   c.name = text(node, "name", path);
   const std::string where = path + " (" + c.name + ")";
+
+  // Read group and functions
   c.group = text(node, "group", where);
   if (c.group != "ff" && c.group != "latch" && c.group != "clock_gating")
     throw InputError(where, 0, "group must be ff, latch or clock_gating, not '" + c.group + "'");
@@ -59,6 +62,8 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
     c.data_in = text(*table, "data_in", where);
     if (c.state.size() != 1) throw InputError(where, 0, "a clock gate holds exactly one state variable");
   }
+
+  // Read the pins
   for (const auto& [k, p] : list(node, "pg_pins", where)) c.pg_pins.push_back({text(p, "name", where), text(p, "pg_type", where)});
   for (const auto& [k, p] : list(node, "pins", where)) {
     Pin pin;
@@ -78,6 +83,8 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
       throw InputError(where, 0, "output pin " + pin.name + " has no function");
     c.pins.push_back(pin);
   }
+
+  // Read arcs and side states
   for (const auto& [k, a] : list(node, "arcs", where)) {
     Arc arc;
     arc.related_pin = text(a, "related_pin", where);
@@ -98,11 +105,13 @@ Cell read_cell(const pt::ptree& node, const std::string& path) {
     if (arc.side_states.empty()) throw InputError(where, 0, "arc " + arc.key() + " has no side state");
     c.arcs.push_back(arc);
   }
+
+  // Read the storage nodes
   for (const auto& [k, s] : list(node, "storage", where))
     c.storage.push_back({text(s, "node", where), text(s, "role", where), text(s, "level", where)});
   c.characterised = node.get<bool>("characterised", false);
 
-  // Every name an arc, side state or expression uses is a pin of the cell or a state variable.
+  // Refuse an unknown name
   std::set<std::string> known(c.state.begin(), c.state.end());
   for (const auto& p : c.pins) known.insert(p.name);
   for (const auto& port : c.ports) {

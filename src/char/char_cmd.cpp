@@ -1,4 +1,4 @@
-// tla intake, tla char, tla liberty
+// tla intake, char, liberty and char-report
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <chrono>
@@ -31,14 +31,15 @@ namespace tla::chr {
 
 namespace {
 
-// Between-point bound of the grid: half of the 5% or 2 ps that the library is judged by, so that a fresh
-// simulation's own scatter still leaves room.
+// Bound the midpoints at half of the 5% or 2 ps that the library is judged by, so that a fresh simulation's own
+// scatter still leaves room.
 constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
 constexpr int kRefineRounds = 2;
-constexpr double kTmaxPs = 2;       // 0.5 ps moved no delay by more than 0.09 ps
+// Step at most 2 ps, because 0.5 ps moved no delay by more than 0.09 ps.
+constexpr double kTmaxPs = 2;
 constexpr double kPinCapSlewPs = 20;
 
-// What tla char writes for a cell once its runs are done; tla liberty and tla char-report read them.
+// Name the result files
 const char* const kResultFiles[] = {"measurements.csv", "pin_caps.csv", "grid.csv", "between_misses.csv", "summary.csv"};
 
 void add_common(po::options_description& o) {
@@ -48,7 +49,7 @@ void add_common(po::options_description& o) {
 
 std::string grid_name(double slew, double load) { return slew_name(slew) + "_c" + format_number(load); }
 
-// Axis of index_2: max_capacitance * 2^-6 ... max_capacitance in x2 steps.
+// Double loads up to max_capacitance
 std::vector<double> load_axis(double max_ff) {
   std::vector<double> out;
   for (int k = 6; k >= 0; --k) out.push_back(max_ff / std::pow(2.0, k));
@@ -84,9 +85,10 @@ int cmd_intake(int argc, char** argv) {
   const auto ports = subckt_ports(netlist);
   fs::create_directories(out);
 
-  // Remove the earlier header: it is written last, so a later step finds one only after a whole intake
+  // Remove the earlier header, which is written last, so that a later step finds one only after a whole intake.
   fs::remove(out + "/header.json");
 
+  // List the kit's cells
   std::vector<std::string> present, absent;
   for (const auto& cell : cat.cells) {
     const auto it = ports.find(cell.name);
@@ -106,10 +108,10 @@ int cmd_intake(int argc, char** argv) {
   for (const auto& a : absent) absent_text += a + "\n";
   write_file_atomic(out + "/absent.txt", absent_text);
 
-  // Header and max_capacitance of the shipped library
+  // Read the shipped header
   const auto header = read_shipped_header(expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
 
-  // Prepare and prove every present cell
+  // Prepare and prove each cell
   const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
   const std::string models = corner_models(corner);
   std::vector<spice::RunSpec> specs;
@@ -143,7 +145,7 @@ int cmd_intake(int argc, char** argv) {
   spice::run_all(out + "/proof", specs, limits, "intake");
   for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
 
-  // Area
+  // Read each cell's area
   const std::string lef_path = expand_env(vm["lef"].as<std::string>(), "lef");
   const std::string lef = read_text_file(lef_path);
   std::map<std::string, double> area;
@@ -172,6 +174,8 @@ int cmd_char(int argc, char** argv) {
                         "round of added points needs --plan and --collect again.");
   const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+
+  // Read the header and decks
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   std::map<std::string, double> area;
   const auto header = read_header_json(cells_dir + "/header.json", area);
@@ -179,6 +183,8 @@ int cmd_char(int argc, char** argv) {
   const std::string models = corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
+
+  // Run here, plan or collect
   spice::RunLimits limits;
   limits.workers = vm["workers"].as<int>();
   limits.max_points = vm["max-points"].as<long>();
@@ -189,13 +195,14 @@ int cmd_char(int argc, char** argv) {
   }
   if (vm.count("collect")) limits.mode = spice::RunMode::collect;
 
+  // Name the cells
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
   else
     for (const auto& c : cat.cells)
       if (c.characterised) names.push_back(c.name);
 
-  // Check every cell before the first run: a cell late in the list must not fail after hours of runs
+  // Check every cell before the first run, so that a cell late in the list cannot fail after hours of runs.
   std::string absent;
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
@@ -208,11 +215,12 @@ int cmd_char(int argc, char** argv) {
   if (!absent.empty())
     throw InputError(cells_dir, 0, "no prepared netlist of" + absent + " (absent from the kit? see " + cells_dir + "/absent.txt)");
 
-  // Remove the cells' earlier results: a run that fails from here on leaves none that tla liberty would take
+  // Remove the cells' earlier results, so that a failed run leaves none that tla liberty would take.
   for (const auto& name : names)
     for (const char* file : kResultFiles) fs::remove(vm["out"].as<std::string>() + "/" + corner + "/" + name + "/" + file);
   if (limits.mode == spice::RunMode::plan) write_file_atomic(limits.jobs, "");
 
+  // Characterise each cell
   int failed = 0;
   for (const auto& name : names) {
     const auto& cell = cat.cell(name);
@@ -232,7 +240,7 @@ int cmd_char(int argc, char** argv) {
       std::vector<std::string> states;
       for (const auto& s : arc.side_states) states.push_back(s.name);
 
-      // Measure the grid and its midpoints; add points where the between-point check misses
+      // Measure the grid, refining misses
       for (int round = 0;; ++round) {
         std::vector<spice::RunSpec> specs;
         std::map<std::string, ArcPlan> plans;
@@ -283,7 +291,7 @@ int cmd_char(int argc, char** argv) {
       }
     }
 
-    // Pin capacitance of every input
+    // Measure each input's capacitance
     std::vector<spice::RunSpec> cap_specs;
     for (const auto& pin : cell.inputs()) {
       const auto plan = plan_pin_cap(cell, pin, th, kPinCapSlewPs);
@@ -308,7 +316,7 @@ int cmd_char(int argc, char** argv) {
       caps.push_back(pin_cap_of(pin, f.at("charge_rise"), f.at("charge_fall"), th.vdd));
     }
 
-    // Measurements, grid, between-point misses
+    // Write the results
     write_measurements(out + "/measurements.csv", rows);
     write_pin_caps(out + "/pin_caps.csv", caps);
     write_grid(out + "/grid.csv", axes);
@@ -328,7 +336,8 @@ int cmd_char(int argc, char** argv) {
     for (const auto& c : caps)
       std::cout << name << " pin " << c.pin << ": rise_capacitance " << format_number(c.rise_ff) << " fF, fall_capacitance "
                 << format_number(c.fall_ff) << " fF\n";
-    // Wall time beside the ngspice CPU time, for the budget
+
+    // Record wall and CPU time
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     const double cpu = spice::children_cpu_seconds() - cpu_start;
     const int workers = resolve_workers(limits.workers);
@@ -360,13 +369,14 @@ int cmd_liberty(int argc, char** argv) {
   std::map<std::string, double> area;
   const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
   const auto header = read_header_json(header_json, area);
+  // Name the cells
   std::vector<std::string> names;
   if (vm.count("cell")) names = vm["cell"].as<std::vector<std::string>>();
   else
     for (const auto& c : cat.cells)
       if (c.characterised) names.push_back(c.name);
 
-  // Check every cell's area before a library is written
+  // Check every area first
   for (const auto& name : names) {
     cat.cell(name);
     if (!area.count(name)) throw InputError(header_json, 0, "no area of " + name + " (tla intake reads it from the LEF)");
@@ -383,12 +393,14 @@ int cmd_liberty(int argc, char** argv) {
     std::set<std::string> missed;
     for (size_t i = 0; i < misses.rows.size(); ++i) missed.insert(misses.cell(i, "arc"));
 
+    // Write the library header
     liberty::Library lib = header_library(header);
     lib.name = name + "_" + corner;
     lib.comment = "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + name +
                   " at corner " + corner + "; header attributes as read from " + fs::path(header.path).filename().string() +
                   ". Generated file: make lib rebuilds it, make libraries copies it to liberty/" + corner + ".";
 
+    // Fill capacitances and tables
     liberty::Cell lc = liberty_cell(cell);
     lc.area = area.at(name);
     for (auto& lp : lc.pins) {
@@ -454,6 +466,8 @@ int cmd_char_report(int argc, char** argv) {
      << "Runs reused are run folders whose deck and inputs were unchanged since an earlier run.\n\n"
      << "| cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
         "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|\n";
+
+  // Write a row a cell
   double wall = 0, cpu = 0;
   int cells = 0;
   for (const auto& cell : cat.cells) {

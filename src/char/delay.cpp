@@ -1,3 +1,4 @@
+// Delay tables of the arcs
 #include "char/delay.hpp"
 
 #include <algorithm>
@@ -21,7 +22,7 @@ std::string at(double slew, double load) {
   return o.str();
 }
 
-// The slowest measured value of one table at one point, over the side states.
+// Take one point's slowest value
 double slowest_at(const std::vector<Measurement>& rows, const std::string& arc, const std::vector<std::string>& side_states,
                   double slew, double load, const std::string& edge, bool transition) {
   std::map<std::string, double> by_state;
@@ -153,6 +154,8 @@ ArcTables arc_tables(const std::vector<Measurement>& rows, const std::string& ar
     table->index_2 = index_2;
     table->values.assign(index_1.size(), std::vector<double>(index_2.size(), 0));
   }
+
+  // Fill each point
   for (size_t i = 0; i < index_1.size(); ++i)
     for (size_t j = 0; j < index_2.size(); ++j) {
       t.cell_rise.values[i][j] = slowest_at(rows, arc, side_states, index_1[i], index_2[j], "rise", false);
@@ -181,6 +184,8 @@ BetweenCheck check_between(const ArcTables& tables, const std::vector<Measuremen
                {"cell_fall", &tables.cell_fall, "fall", false},
                {"rise_transition", &tables.rise_transition, "rise", true},
                {"fall_transition", &tables.fall_transition, "fall", true}};
+
+  // Check every midpoint
   for (double slew : midpoints(tables.cell_rise.index_1))
     for (double load : midpoints(tables.cell_rise.index_2))
       for (const auto& k : kinds) {
@@ -195,7 +200,7 @@ BetweenCheck check_between(const ArcTables& tables, const std::vector<Measuremen
 }
 
 PinCap pin_cap_of(const std::string& pin, double charge_rise, double charge_fall, double vdd) {
-  // The source delivers the rising edge's charge, so its own current integrates negative there
+  // Expect a negative rising charge, because the source delivers it and its own current integrates negative.
   if (!(charge_rise < 0) || !(charge_fall > 0))
     throw RunError("pin " + pin + ": charge of the wrong sign (rise " + format_number(charge_rise) + " C, fall " +
                    format_number(charge_fall) + " C)");

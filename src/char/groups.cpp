@@ -1,3 +1,4 @@
+// Liberty groups of a catalogue cell
 #include "char/groups.hpp"
 
 #include "char/logic.hpp"
@@ -8,6 +9,8 @@ liberty::Cell liberty_cell(const Cell& cell) {
   liberty::Cell lc;
   lc.name = cell.name;
   for (const auto& p : cell.pg_pins) lc.pg_pins.emplace_back(p.name, p.pg_type);
+
+  // Write the storage group
   if (cell.group == "ff") {
     lc.storage_group = "ff (" + cell.state.at(0) + "," + cell.state.at(1) + ")";
     lc.storage_attributes = {{"clocked_on", cell.clocked_on}, {"next_state", cell.next_state}};
@@ -25,6 +28,8 @@ liberty::Cell liberty_cell(const Cell& cell) {
     internal.internal_node = cell.state.at(0);
     lc.pins.push_back(internal);
   }
+
+  // Write the pins
   for (const auto& p : cell.pins) {
     liberty::Pin lp;
     lp.name = p.name;

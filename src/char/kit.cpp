@@ -1,3 +1,4 @@
+// Kit intake
 #include "char/kit.hpp"
 
 #include <boost/property_tree/json_parser.hpp>
@@ -23,7 +24,7 @@ std::string corner_models(const std::string& corner) {
   return expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
 }
 
-// One thread a run: ngspice would otherwise spread device evaluation over every core.
+// Give each run one thread, because ngspice would otherwise spread device evaluation over every core.
 std::string spiceinit() { return "osdi " + expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }
 
 const std::vector<std::string> kHeaderAttributes = {
@@ -39,7 +40,7 @@ struct Line {
   long number;
 };
 
-// Logical lines: '+' continuations joined onto the line before.
+// Join '+' continuations
 std::vector<Line> logical_lines(const std::string& text) {
   std::vector<Line> out;
   std::istringstream in(text);
@@ -58,7 +59,7 @@ std::vector<Line> logical_lines(const std::string& text) {
 }
 
 struct Block {
-  std::vector<Line> lines;  // .subckt through .ends
+  std::vector<Line> lines;
 };
 
 std::map<std::string, Block> blocks_of(const std::vector<Line>& lines) {
@@ -104,7 +105,7 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
   const auto it = blocks.find(cell);
   if (it == blocks.end()) throw InputError(netlist_path, 0, "no .subckt " + cell);
 
-  // Collect the PM_ subckts that the block instantiates
+  // Collect the block's PM_ subckts
   const std::string prefix = "PM_" + cell + "%";
   std::vector<std::string> used;
   std::set<std::string> seen;
@@ -119,6 +120,7 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
     if (seen.insert(model).second) used.push_back(model);
   }
 
+  // Rename devices and raise straps
   std::ostringstream out;
   out << "* " << cell << ": kit block and its parasitic subckts from " << netlist_path << ", prepared by tla intake\n"
       << "* (MOS devices renamed N*, W= dropped, 1e-5 ohm straps raised to 1e-2 ohm)\n";
@@ -130,7 +132,7 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
       std::smatch m;
       if (!t.empty() && (t[0] == 'M' || t[0] == 'm')) t = "N" + std::regex_replace(t, width, "");
       else if (std::regex_match(t, m, strap)) t = m[1].str() + "1e-2" + m[2].str();
-      // Every line left is a comment, a subckt line or a device ngspice knows
+      // Refuse a device ngspice lacks
       const char kind = t.empty() ? '*' : static_cast<char>(std::tolower(static_cast<unsigned char>(t[0])));
       if (kind != '*' && kind != '.' && kind != 'n' && kind != 'r' && kind != 'c' && kind != 'x')
         throw InputError(netlist_path, l.number, "unexpected line in " + cell + " after preparation: " + t.substr(0, 60));
@@ -138,6 +140,8 @@ std::string prepare_cell(const std::string& netlist_text, const std::string& net
     }
     out << "\n";
   };
+
+  // Write subckts, then the block
   for (const auto& name : used) {
     const auto b = blocks.find(name);
     if (b == blocks.end()) throw InputError(netlist_path, 0, cell + " instantiates " + name + ", which the file lacks");
@@ -176,7 +180,7 @@ void check_header(const ShippedHeader& h, const std::string& file) {
     return v;
   };
 
-  // Thresholds
+  // Check the thresholds
   for (const char* attribute : {"input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
                                 "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
                                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"}) {
@@ -191,7 +195,7 @@ void check_header(const ShippedHeader& h, const std::string& file) {
                                                  format_number(value(upper)));
   }
 
-  // Derate, supply, process and temperature
+  // Check derate, supply, process, temperature
   const double derate = value("slew_derate_from_library");
   if (!(derate > 0 && derate <= 1))
     throw InputError(file, line_of("slew_derate_from_library"),
@@ -220,6 +224,8 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
   int cell_depth = -1, pin_depth = -1;
   const std::set<std::string> wanted(cells.begin(), cells.end());
   std::set<std::string> found;
+
+  // Read attributes and max_capacitance
   while (std::getline(in, line)) {
     ++n;
     std::smatch m;
@@ -264,6 +270,8 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
       if (!parse_number(strip_semicolon(m[2]), v)) throw InputError(path, n, "garbled max_capacitance");
       h.max_capacitance[cell][pin] = v;
     }
+
+    // Track the group depth
     for (char c : line) {
       if (c == '{') ++depth;
       if (c == '}') --depth;
@@ -271,6 +279,8 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
     if (!pin.empty() && depth < pin_depth) pin.clear();
     if (!cell.empty() && depth < cell_depth) cell.clear();
   }
+
+  // Refuse a missing part
   if (h.library.empty()) throw InputError(path, 0, "no library group");
   for (const auto& a : kHeaderAttributes)
     if (!h.simple.count(a)) throw InputError(path, h.library_line, "the header has no " + a);

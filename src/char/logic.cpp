@@ -1,3 +1,4 @@
+// Liberty expressions
 #include "char/logic.hpp"
 
 #include <cctype>
@@ -135,12 +136,13 @@ std::vector<std::string> latch_statetable(const std::vector<std::string>& inputs
     return v;
   };
 
-  // Find the inputs the enable depends on
+  // Find the enable's inputs
   std::vector<bool> depends(n, false);
   for (unsigned combo = 0; combo < (1u << n); ++combo)
     for (size_t i = 0; i < n; ++i)
       if (evaluate(enable, values(combo)) != evaluate(enable, values(combo ^ (1u << (n - 1 - i))))) depends[i] = true;
 
+  // Write a row a combination
   std::vector<std::string> rows;
   for (unsigned combo = 0; combo < (1u << n); ++combo) {
     const auto v = values(combo);

@@ -1,4 +1,4 @@
-// tla check sta, tla check yosys, tla check liberty
+// tla check sta, yosys and liberty
 #include <boost/program_options.hpp>
 #include <fstream>
 #include <iostream>

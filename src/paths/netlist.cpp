@@ -14,8 +14,8 @@ namespace {
 struct Token {
   std::string text;
   long line = 0;
-  bool name = false;      // an identifier, escaped or not
-  bool constant = false;  // a sized number such as 1'h0
+  bool name = false;
+  bool constant = false;
 };
 
 bool identifier_start(char c) { return std::isalpha(static_cast<unsigned char>(c)) || c == '_'; }
@@ -40,7 +40,7 @@ std::vector<Token> tokens(const std::string& text, const std::string& file) {
       line += std::count(text.begin() + static_cast<long>(i), text.begin() + static_cast<long>(end), '\n');
       i = end + 2;
     } else if (c == '\\') {
-      // An escaped identifier runs to the next blank
+      // Read an escaped name
       size_t j = i + 1;
       while (j < text.size() && !std::isspace(static_cast<unsigned char>(text[j]))) ++j;
       if (j == i + 1) throw InputError(file, line, "an empty escaped name");
@@ -64,7 +64,7 @@ std::vector<Token> tokens(const std::string& text, const std::string& file) {
   return out;
 }
 
-// Walks the tokens, refusing what it does not expect at the line it stands on.
+// Walk tokens, refusing surprises
 class Reader {
  public:
   Reader(std::vector<Token> t, std::string file) : t_(std::move(t)), file_(std::move(file)) {}
@@ -103,7 +103,7 @@ void constant_value(const Token& k, const std::string& file, Connection& c) {
   c.high = it->second;
 }
 
-// A plain identifier that SPEF, SPICE and Tcl all take as it is.
+// Accept plain names only
 bool plain(const std::string& name) {
   return !name.empty() && identifier_start(name[0]) &&
          std::all_of(name.begin(), name.end(), [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
@@ -142,7 +142,7 @@ Netlist read_netlist(const std::string& text, const std::string& file) {
   }
   r.expect(";");
 
-  // Read declarations and instances up to endmodule
+  // Read declarations and instances
   std::set<std::string> names;
   for (;;) {
     const Token k = r.next();
@@ -159,7 +159,7 @@ Netlist read_netlist(const std::string& text, const std::string& file) {
     if (k.text == "(") throw InputError(file, k.line, "an attribute (write the netlist with -noattr)");
     if (!k.name) throw InputError(file, k.line, "a statement that is not read: '" + k.text + "'");
 
-    // Read an instance and its connections
+    // Read an instance
     Instance inst;
     inst.cell = k.text;
     inst.line = k.line;
@@ -241,7 +241,7 @@ std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue&
     else load(p.name, p.name, 0);
   }
 
-  // Add the cell pins by their directions
+  // Add cell pins by direction
   for (const auto& inst : netlist.instances) {
     if (!plain(inst.name)) throw InputError(file, inst.line, "instance name " + inst.name + " would need escaping");
     const chr::Cell& cell = catalogue.cell(inst.cell);
@@ -265,6 +265,7 @@ std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue&
         throw InputError(file, inst.line, inst.name + ": input " + p.name + " is not connected");
   }
 
+  // Refuse undriven or unloaded nets
   std::vector<DesignNet> out;
   for (auto& [name, d] : nets) {
     if (d.driver.empty()) throw InputError(file, 0, "net " + name + " has no driver");

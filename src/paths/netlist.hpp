@@ -1,5 +1,5 @@
-#pragma once
 // Mapped netlist as Yosys writes it
+#pragma once
 #include <set>
 #include <string>
 #include <vector>
@@ -8,10 +8,9 @@
 
 namespace tla::paths {
 
-// A pin's connection: a net, a constant (1'h0, 1'h1) or nothing.
 struct Connection {
   std::string pin;
-  std::string net;  // empty for a constant or an open pin
+  std::string net;
   bool constant = false;
   bool high = false;
 };
@@ -33,29 +32,23 @@ struct Netlist {
   std::set<std::string> wires;
   std::vector<Instance> instances;
 
-  const Port* port(const std::string& name) const;  // nullptr if absent
+  const Port* port(const std::string& name) const;
 };
 
-// Reads the one module of a structural netlist written by `write_verilog -noattr -noexpr`: single-bit port,
-// input, output and wire declarations and instances with named connections to nets or constants. A bus, an
-// assign, an attribute, a second module or any other statement is refused with file and line.
+// The reader takes the one module that `write_verilog -noattr -noexpr` writes, with single-bit ports and wires and
+// named connections. A bus, an assign or an attribute is refused.
 Netlist read_netlist(const std::string& text, const std::string& file);
 
-// The instances whose cell is none of the library's, each as "CELL INSTANCE (line N)": generic cells that
-// the mapping left.
+// List cells the library lacks
 std::vector<std::string> generic_cells(const Netlist& netlist, const std::set<std::string>& library_cells);
 
-// One net of the design: its driver (INST:PIN of a cell output, or an input port) and its loads (INST:PIN of a
-// cell input, or an output port), each sorted by name.
 struct DesignNet {
   std::string name;
   std::string driver;
   std::vector<std::string> loads;
 };
 
-// The nets of a mapped netlist whose cells are all in the catalogue, sorted by name. A net with no driver,
-// two drivers or no load, an input pin left open, a pin the catalogue does not know and a name that SPEF,
-// SPICE or Tcl would need escaped are refused with file and line.
+// A name that SPEF, SPICE or Tcl would need escaped is refused, as are an open input and a net with two drivers.
 std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue& catalogue);
 
 }  // namespace tla::paths

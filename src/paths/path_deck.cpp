@@ -1,4 +1,4 @@
-// The mapped design with its wires as one ngspice deck
+// Deck of the mapped design
 #include "paths/path_deck.hpp"
 
 #include <algorithm>
@@ -16,8 +16,7 @@ namespace tla::paths {
 
 namespace {
 
-// A name as a SPICE name: ngspice folds case, so anything but lower-case letters, digits and _ is written
-// as _ and two hex digits.
+// Escape all but a-z, 0-9 and _, because ngspice folds case.
 std::string spice_name(const std::string& name) {
   static const char hex[] = "0123456789abcdef";
   std::string out;
@@ -34,9 +33,12 @@ std::string spice_name(const std::string& name) {
   return out;
 }
 
+// End off the print grid, because a last step onto tstop can stall ngspice.
+constexpr double kOffGridPs = 0.37;
+
 std::string ps(double t) { return format_number(t) + "p"; }
 
-// The words of an expression that name something.
+// List an expression's names
 std::set<std::string> names_in(const std::string& expression) {
   std::set<std::string> out;
   std::string word;
@@ -61,8 +63,7 @@ std::string drive_instance(const Drive& d) { return "drive_" + spice_name(d.port
 
 std::string source_node(const Drive& d) { return "source_" + spice_name(d.port); }
 
-// A driving cell's state, inputs and output with its input from_pin at level: the state is what the
-// transparent path passes.
+// Take a driving cell's values
 std::map<std::string, bool> drive_values(const chr::Cell& cell, const Drive& d, bool level) {
   std::map<std::string, bool> values(d.ties.begin(), d.ties.end());
   values[d.from_pin] = level;
@@ -96,7 +97,7 @@ void check_drives(const std::vector<Drive>& drives, const Netlist& netlist, cons
     if (cell.pin(d.from_pin).direction != "input") throw InputError(d.file, d.line, d.cell + "'s " + d.from_pin + " is no input");
     if (cell.pin(d.to_pin).direction != "output") throw InputError(d.file, d.line, d.cell + "'s " + d.to_pin + " is no output");
 
-    // Hold the ties to every other input, and to a side state of the arc
+    // Hold ties to side states
     std::set<std::string> others;
     for (const auto& pin : cell.inputs())
       if (pin != d.from_pin) others.insert(pin);
@@ -117,7 +118,7 @@ void check_drives(const std::vector<Drive>& drives, const Netlist& netlist, cons
     }
     if (!side) throw InputError(d.file, d.line, "the ties of " + d.cell + " are no side state of its arc " + d.from_pin + " to " + d.to_pin);
 
-    // Check that the output follows the input
+    // Check the output follows
     if (cell.data_in.empty()) throw InputError(d.file, d.line, d.cell + " has no transparent path");
     if (drive_values(cell, d, false).at(d.to_pin) || !drive_values(cell, d, true).at(d.to_pin))
       throw InputError(d.file, d.line, d.cell + "'s " + d.to_pin + " does not follow " + d.from_pin + " with these ties");
@@ -142,12 +143,15 @@ std::map<std::string, bool> start_levels(const Netlist& netlist, const chr::Cata
   std::set<std::string> busy;
 
   std::function<bool(const std::string&)> net_level;
-  // An input pin's level: its net's, or its constant
+
+  // Level a pin
   const auto pin_level = [&](const Instance& inst, const std::string& pin) -> bool {
     for (const auto& c : inst.pins)
       if (c.pin == pin) return c.constant ? c.high : net_level(c.net);
     throw InputError(netlist.file, inst.line, inst.name + ": pin " + pin + " is not connected");
   };
+
+  // Take each net's driver level
   net_level = [&](const std::string& net) -> bool {
     if (const auto it = level.find(net); it != level.end()) return it->second;
     if (!busy.insert(net).second) throw InputError(netlist.file, 0, "the start level of net " + net + " depends on itself");
@@ -186,7 +190,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   const auto nets = design_nets(netlist, catalogue);
   const double vdd = setup.thresholds.vdd;
 
-  // Hold every tree to its net, and name the nodes
+  // Hold trees to nets
   std::map<std::string, const DesignNet*> by_name;
   for (const auto& n : nets) by_name[n.name] = &n;
   std::set<std::string> covered;
@@ -217,7 +221,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   for (const auto& n : nets)
     if (!covered.count(n.name)) throw InputError(netlist.file, 0, "net " + n.name + " has no tree in the wires");
 
-  // Place each cell on its pins' nodes
+  // Place each cell
   std::ostringstream cells, instances;
   std::set<std::string> included;
   const auto include = [&](const chr::Cell& cell, const std::string& file, long line) {
@@ -251,7 +255,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
     instances << " " << cell.name << "\n";
   }
 
-  // Place each input port's driving cell, its from_pin on the ramp's node
+  // Place each driving cell
   check_drives(setup.drives, netlist, catalogue);
   for (const auto& p : netlist.ports) {
     if (!p.input) continue;
@@ -269,7 +273,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
     instances << " " << cell.name << "\n";
   }
 
-  // Ramp each driving cell's input at its port's events
+  // Ramp each driving cell's input
   std::ostringstream sources;
   for (const auto& p : netlist.ports) {
     if (!p.input) continue;
@@ -294,7 +298,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   for (const auto& [port, level] : stimulus.port_level)
     if (!netlist.port(port) || !netlist.port(port)->input) throw InputError(netlist.file, 0, "the stimulus moves " + port + ", no input port");
 
-  // Set the storage nodes that the catalogue names
+  // Set the storage nodes
   const auto levels = start_levels(netlist, catalogue, stimulus);
   std::ostringstream initial;
   for (const auto& inst : netlist.instances) {
@@ -328,7 +332,9 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   for (const auto& [port, n] : deck.source)
     if (written.insert(n).second) vectors += " v(" + n + ")";
 
-  deck.tstop_ps = stimulus.end_ps + 0.37;  // off the print grid: a last step onto tstop can stall ngspice
+  deck.tstop_ps = stimulus.end_ps + kOffGridPs;
+
+  // Fill the template
   deck.inputs.insert(deck.inputs.begin(), setup.models);
   spice::Values v;
   v["models"] = setup.models;

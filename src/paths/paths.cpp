@@ -1,4 +1,4 @@
-// The timed-path gate: OpenSTA's paths against the ngspice edges their launch edges cause
+// Timed-path gate
 #include "paths/paths.hpp"
 
 #include <algorithm>
@@ -47,10 +47,10 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       clock(R"(^\s*(-?[0-9]+\.[0-9]+)\s+(-?[0-9]+\.[0-9]+)\s+clock (\S+ \((rise|fall) edge\)|source latency|network delay \((propagated|ideal)\))\s*$)"),
       arrival(R"(^\s*(-?[0-9]+\.[0-9]+)\s+data arrival time\s*$)"),
       annotation(R"(^Found (\d+) (partially )?unannotated drivers\.\s*$)");
-  // Time and delay are printed to 1e-4 ps each, so a start taken from both may be off by 1e-4 ps.
+  // Allow 2e-4 ps in a start, because time and delay are each printed to 1e-4 ps.
   constexpr double kRoundingPs = 2e-4;
   std::vector<StaPath> out;
-  std::optional<double> before_port;  // the time of the external delay or clock line above the port
+  std::optional<double> before_port;
   Part part = Part::kBefore;
   bool listing = false;
   int annotation_lines = 0;
@@ -67,7 +67,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
     if (!line.empty() && line.back() == '\r') line.pop_back();
     if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0) throw InputError(file, n, "OpenSTA: " + line);
 
-    // Read the annotation report and the markers
+    // Read annotation and markers
     if (!listing) {
       if (std::regex_match(line, m, annotation)) {
         if (m[1] != "0") throw InputError(file, n, "OpenSTA left drivers unannotated by the SPEF: " + line);
@@ -86,7 +86,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       break;
     }
 
-    // Open a path, or read its header
+    // Open a path or header
     if (std::regex_match(line, m, start)) {
       if (part != Part::kBefore) finish();
       StaPath p;
@@ -129,7 +129,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
         double delay = 0, time = 0;
         if (!parse_number(m[1], delay) || !parse_number(m[2], time)) throw InputError(file, n, "garbled delay or arrival in '" + line + "'");
 
-        // Take the start from the port's line: its time less the driving cell's delay
+        // Take the port's start
         if (p.pins.empty()) {
           if (m[5] != "in") throw InputError(file, n, "path from " + p.startpoint + " does not start at an input port");
           p.start_ps = time - delay;
@@ -160,7 +160,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       continue;
     }
 
-    // Pass the unconstrained path's closing lines
+    // Pass the closing lines
     if (line.empty() || std::regex_match(line, dashes) || line == "(Path is unconstrained)") continue;
     throw InputError(file, n, "a required part or other line after the arrival is not read: '" + line + "'");
   }
@@ -183,6 +183,7 @@ double Stimulus::window_end_ps(const Event& e) const {
 
 Stimulus read_stimulus(const std::string& events_path, const std::string& state_path, double settle_ps) {
   Stimulus s;
+  // Read the start levels
   const CsvTable state = read_csv(state_path);
   for (size_t i = 0; i < state.rows.size(); ++i) {
     bool level = false;
@@ -194,6 +195,7 @@ Stimulus read_stimulus(const std::string& events_path, const std::string& state_
     if (!into.emplace(name, level).second) throw InputError(state_path, state.lines[i], kind + " " + name + " is listed twice");
   }
 
+  // Read the events
   const CsvTable t = read_csv(events_path);
   std::set<std::string> names;
   for (size_t i = 0; i < t.rows.size(); ++i) {
@@ -213,7 +215,7 @@ Stimulus read_stimulus(const std::string& events_path, const std::string& state_
   if (s.events.empty()) throw InputError(events_path, 0, "no event");
   std::stable_sort(s.events.begin(), s.events.end(), [](const Event& a, const Event& b) { return a.time_ps < b.time_ps; });
 
-  // Check each port's edges against its level
+  // Check ports' edges against levels
   std::map<std::string, bool> level;
   for (size_t i = 0; i < s.events.size(); ++i) {
     const Event& e = s.events[i];
@@ -287,7 +289,7 @@ std::map<std::string, ZeroLoad> read_drive_delays(const std::string& text, const
   for (const auto& d : drives) by_port[d.port] = &d;
   std::map<std::string, std::map<bool, double>> found;
   const Drive* drive = nullptr;
-  std::optional<bool> rise;  // the output edge of the arc being read, until its delay
+  std::optional<bool> rise;
   bool slew_read = false, load_read = false, ended = false;
   std::istringstream in(text);
   std::string line;
@@ -318,7 +320,7 @@ std::map<std::string, ZeroLoad> read_drive_delays(const std::string& text, const
     }
     if (!drive) continue;
 
-    // Read one arc: its edges, its input transition, its load and its delay
+    // Read one arc
     if (std::regex_match(line, m, arc)) {
       if (rise) throw InputError(file, n, "an arc without its delay");
       if (m[1] != drive->from_pin || m[3] != drive->to_pin || m[2] != m[4])
@@ -340,7 +342,7 @@ std::map<std::string, ZeroLoad> read_drive_delays(const std::string& text, const
   }
   if (!ended) throw InputError(file, n, "the log ends before tla_end");
 
-  // Hold every drive to both its delays
+  // Require both delays a drive
   std::map<std::string, ZeroLoad> out;
   for (const auto& d : drives) {
     const auto it = found.find(d.port);
@@ -391,6 +393,7 @@ Waves read_waves(const std::string& text, const std::string& file) {
     ++n;
     const auto word = words_of(line);
     if (word.empty()) continue;
+    // Read header and rows
     if (names.empty()) {
       if (word[0] != "time" || word.size() < 2) throw InputError(file, n, "expected the header 'time v(...)'");
       for (size_t k = 1; k < word.size(); ++k) {
@@ -461,7 +464,7 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       throw InputError(pairing.file, row, "event " + e.name + " does not move " + launch.pin + (launch.rise ? " up" : " down"));
     ++c.paths;
 
-    // Find the edge of the launching port's source, then each pin's in the event's window
+    // Find the source's edge
     const auto from = source.find(launch.pin);
     if (from == source.end()) throw InputError(pairing.file, row, "port " + launch.pin + " has no source in the deck");
     const double end = stimulus.window_end_ps(e);
@@ -471,6 +474,8 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       c.missing.push_back("path " + key + ": no edge at the source of its port " + launch.pin + " in event " + e.name);
       continue;
     }
+
+    // Measure each pin
     for (size_t k = 1; k < p.pins.size(); ++k) {
       const PathPin& q = p.pins[k];
       const std::string pin = spef_pin(q.pin);
@@ -504,6 +509,8 @@ Gate judge(const std::vector<PinArrival>& arrivals, int paths, double limit_pct)
   Gate g;
   g.paths = paths;
   g.pins = static_cast<int>(arrivals.size());
+
+  // Keep the worst, report misses
   for (const auto& a : arrivals) {
     std::ostringstream where;
     where << a.pin << (a.rise ? " rise" : " fall") << " on path " << a.path << ": OpenSTA " << a.sta_ps << " ps, ngspice " << a.spice_ps

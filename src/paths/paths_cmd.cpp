@@ -1,4 +1,4 @@
-// tla paths: the timed-path gate
+// tla paths map, wires and run
 #include <boost/program_options.hpp>
 #include <algorithm>
 #include <chrono>
@@ -34,9 +34,9 @@ namespace tla::paths {
 namespace {
 
 constexpr double kLimitPct = 10;
-// A 1 ps maximum step stalled ngspice ("timestep too small") at a clock edge of the design; 0.5 ps ran.
+// Step at most 0.5 ps, because 1 ps stalled ngspice ("timestep too small") at a clock edge of the design.
 constexpr double kTmaxPs = 0.5;
-constexpr double kSettlePs = 300;  // after the last event, to the transient's end
+constexpr double kSettlePs = 300;
 
 void add_common(po::options_description& o) {
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
@@ -45,8 +45,8 @@ void add_common(po::options_description& o) {
       "out", po::value<std::string>()->default_value("build/paths"), "folder; the corner's files go to OUT/CORNER");
 }
 
-// The written library of every catalogue cell, each read whole by tla's own reader before Yosys or OpenSTA
-// takes it (OpenSTA read a table holding nan with no warning); one that is missing or garbled is an error.
+// Read every library with tla's own reader before Yosys or OpenSTA takes it, because OpenSTA read a table holding
+// nan with no warning.
 std::vector<std::string> libraries(const chr::Catalogue& cat, const std::string& libs, const std::string& corner) {
   std::vector<std::string> out;
   for (const auto& c : cat.cells) {
@@ -58,7 +58,7 @@ std::vector<std::string> libraries(const chr::Catalogue& cat, const std::string&
   return out;
 }
 
-// The cell groups that the libraries declare.
+// List the libraries' cells
 std::set<std::string> library_cells(const std::vector<std::string>& libs) {
   static const std::regex cell(R"re(^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\))re");
   std::set<std::string> out;
@@ -90,7 +90,7 @@ std::string yosys_script(const std::vector<std::string>& libs, const std::string
   return o.str();
 }
 
-// Yosys's log must run to its end with no warning or error.
+// Refuse warned or short logs
 void check_yosys_log(const std::string& path) {
   std::istringstream in(read_text_file(path));
   long n = 0;
@@ -116,6 +116,8 @@ int cmd_map(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                                 "Maps the design onto the written libraries with Yosys (clockgate, dfflibmap, opt); a generic cell "
                                 "left in the mapped netlist, a Yosys warning and a library cell the design does not use are errors.");
+
+  // Write the script
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
@@ -133,7 +135,7 @@ int cmd_map(int argc, char** argv) {
   if (rc != 0) throw RunError("Yosys exited with " + std::to_string(rc) + " (see " + log + ")");
   check_yosys_log(log);
 
-  // Check the cells against the libraries
+  // Check cells against libraries
   const auto netlist = read_netlist(read_text_file(mapped), mapped);
   const auto cells = library_cells(libs);
   const auto generic = generic_cells(netlist, cells);
@@ -150,7 +152,7 @@ int cmd_map(int argc, char** argv) {
   std::cout << "mapped_cells = " << netlist.instances.size() << "\ngeneric_cells = " << generic.size() << "\n";
   if (!generic.empty() || unused) return 1;
 
-  // Check that every net can take a tree
+  // Check each net takes trees
   design_nets(netlist, cat);
   return 0;
 }
@@ -164,6 +166,8 @@ int cmd_wires(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                                 "Writes the mapped design's wires as one SPEF: each net a local tree from the generator. The committed "
                                 "file is fixed before the gate is measured and never rewritten to pass it.");
+
+  // Write the wires
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string mapped = vm["out"].as<std::string>() + "/" + vm["corner"].as<std::string>() + "/mapped.v";
   const auto netlist = read_netlist(read_text_file(mapped), mapped);
@@ -192,6 +196,8 @@ int cmd_run(int argc, char** argv) {
                                 "The timed-path gate: OpenSTA lists every path of the mapped design with its wires, ngspice simulates "
                                 "it, and every pin's arrival must lie within 10% of ngspice's. Exit 0: it holds; 1: a pin missed; "
                                 "2: a run failed, an edge is missing or an input is refused.");
+
+  // Read the design
   std::vector<double> slews = {10, 80};
   if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
   require_positive(slews, "slew");
@@ -205,7 +211,7 @@ int cmd_run(int argc, char** argv) {
   const std::string spef = design + ".spef";
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
 
-  // Hold the committed wires to the generator
+  // Hold wires to the generator
   const auto netlist = read_netlist(read_text_file(mapped), mapped);
   if (read_text_file(spef) != wires_text(netlist, cat, vm["seed"].as<std::uint64_t>(), vm["setrc"].as<std::string>()))
     throw InputError(spef, 0, "the committed wires are not what tla paths wires writes for " + mapped + " (did the mapping change?)");
@@ -215,7 +221,7 @@ int cmd_run(int argc, char** argv) {
   const auto drives = read_drives(design + ".drive.csv");
   check_drives(drives, netlist, cat);
 
-  // Read the corner's thresholds and models
+  // Read thresholds and models
   std::map<std::string, double> area;
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
@@ -228,7 +234,7 @@ int cmd_run(int argc, char** argv) {
   setup.drives = drives;
   setup.tmax_ps = kTmaxPs;
 
-  // List the paths in OpenSTA, one session a slew
+  // List paths a slew
   std::map<double, std::vector<StaPath>> sta;
   std::string lib_list;
   for (const auto& l : libs) lib_list += (lib_list.empty() ? "" : " ") + absolute_path(l);
@@ -249,12 +255,12 @@ int cmd_run(int argc, char** argv) {
     if (rc != 0) throw RunError("OpenSTA exited with " + std::to_string(rc) + " (see " + log + ")");
     sta[slew] = read_sta_paths(read_text_file(log), log);
 
-    // Check that every port took its driving cell's delay
+    // Check every port was driven
     for (const auto& p : sta[slew])
       if (!(p.pins.front().arrival_ps > 0))
         throw InputError(log, p.line, "port " + p.pins.front().pin + " arrives at its path's start: OpenSTA did not drive it through its cell");
 
-    // Add back each driving cell's zero-load delay, which the path's start leaves out
+    // Add the zero-load delays back
     const std::string drives_log = folder + "/drives.log";
     const std::string drives_command = "TLA_LIBERTY=" + shell_word(lib_list) + " TLA_VERILOG=" + shell_word(absolute_path(drives_v)) +
                                        " TLA_DRIVE=" + shell_word(drive_list) + " TLA_SLEW_PS=" + shell_word(format_number(slew)) + " " +
@@ -270,7 +276,7 @@ int cmd_run(int argc, char** argv) {
     std::cout << "paths: OpenSTA at " << format_number(slew) << " ps lists " << sta[slew].size() << " paths\n" << std::flush;
   }
 
-  // Simulate each slew in a run folder of its own
+  // Simulate each slew
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   std::vector<spice::RunSpec> specs;
   std::map<double, PathDeck> decks;
@@ -313,6 +319,8 @@ int cmd_run(int argc, char** argv) {
     std::cout << "\n";
     for (const auto& m : g.misses) std::cout << m << " (slew " << format_number(slew) << " ps)\n";
   }
+
+  // Judge every slew
   write_result_csv(out + "/arrivals.csv", {"slew_ps", "path", "pin", "edge", "sta_ps", "spice_ps", "error_pct"}, rows);
   const auto gate = judge(all, paths, kLimitPct);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

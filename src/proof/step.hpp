@@ -5,7 +5,7 @@
 
 namespace tla::proof {
 
-// Span one tran in global time
+// Span one tran
 struct Stage {
   double from_ps = 0;
   double to_ps = 0;

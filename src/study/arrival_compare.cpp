@@ -1,3 +1,4 @@
+// Two runs of the study compared
 #include "study/arrival_compare.hpp"
 
 #include <algorithm>
@@ -32,7 +33,7 @@ void add(std::map<std::string, double>& arrivals, const std::string& key, double
 std::map<std::string, double> read_arrivals(const std::string& folder) {
   std::map<std::string, double> arrivals;
 
-  // Read the findings, one row a predictor
+  // Read the findings
   const std::string findings = folder + "/findings.csv";
   const CsvTable t = read_result_csv(findings);
   if (t.rows.empty()) throw InputError(findings, 0, "no finding");
@@ -46,7 +47,7 @@ std::map<std::string, double> read_arrivals(const std::string& folder) {
     }
   }
 
-  // Read every run's arrivals, every side state
+  // Read every run's arrivals
   size_t runs = 0;
   for (const auto& cell : folders_in(folder))
     for (const auto& tree : folders_in(cell)) {

@@ -19,6 +19,8 @@ int cmd_audit_compare(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                                 "Compares every simulated arrival of two runs of the study (findings.csv and every ngspice run's "
                                 "figures); exits 1 if any moved by more than the limit.");
+
+  // Compare every arrival
   const double limit = vm["limit-ps"].as<double>();
   const auto reference = read_arrivals(vm["reference"].as<std::string>());
   const auto candidate = read_arrivals(vm["candidate"].as<std::string>());

@@ -1,3 +1,4 @@
+// Findings of the study
 #include "study/findings.hpp"
 
 #include <algorithm>
@@ -38,7 +39,7 @@ std::vector<double> ranks(const std::vector<double>& v) {
   for (size_t i = 0; i < order.size();) {
     size_t j = i;
     while (j + 1 < order.size() && v[order[j + 1]] == v[order[i]]) ++j;
-    // Tied values share the mean of ranks i+1 .. j+1
+    // Share the mean rank
     const double mean = (i + j) / 2.0 + 1;
     for (size_t k = i; k <= j; ++k) r[order[k]] = mean;
     i = j + 1;
@@ -52,7 +53,7 @@ std::string where(const Finding& f) {
 
 std::string signed_fixed(double v, int digits) { return (v >= 0 ? "+" : "") + format_fixed(v, digits); }
 
-// A miss in % with its ps beside it: +20.0 % (+12.3 ps)
+// Write +20.0 % (+12.3 ps)
 std::string miss_text(const Finding& f) { return signed_fixed(f.error_pct(), 1) + " % (" + signed_fixed(f.error_ps(), 1) + " ps)"; }
 
 std::vector<const Finding*> causal(const std::vector<const Finding*>& set) {
@@ -62,7 +63,7 @@ std::vector<const Finding*> causal(const std::vector<const Finding*>& set) {
   return out;
 }
 
-// The worst ordinary miss of a set and its sign, part and place, or none when every row is acausal
+// Describe the worst causal miss
 std::string worst_columns(const std::vector<const Finding*>& set) {
   const auto kept = causal(set);
   if (kept.empty()) return "none | | | ";
@@ -81,7 +82,7 @@ double median(std::vector<double> v) {
 
 bool slew_less(const std::string& a, const std::string& b) { return std::stod(a) < std::stod(b); }
 
-// ngspice's .meas keeps 7 significant digits, so a t50 can read up to 5e-7 of itself high
+// Allow for ngspice's 7 significant digits, because a t50 can read up to 5e-7 of itself high.
 constexpr double kPrintedRelative = 1e-6;
 
 }  // namespace
@@ -108,9 +109,10 @@ std::string Finding::acausal() const {
 bool Finding::holds() const { return std::abs(error_pct()) <= kHoldPct; }
 
 void write_findings(const std::string& path, const std::vector<Finding>& findings) {
+  // Write a row a finding
   std::vector<std::vector<std::string>> rows;
   for (const auto& given : findings) {
-    // Derive sign, part, acausal and over_max_cap from the numbers as written, so that a reader recomputes the same
+    // Derive the columns from the numbers as written, so that a reader recomputes the same.
     Finding f = given;
     for (double* v : {&f.arrival_ps, &f.driver_ps, &f.simulated_ps, &f.simulated_driver_ps, &f.c_total_ff, &f.max_capacitance_ff}) *v = rounded_number(*v);
     rows.push_back({f.cell, f.arc, f.edge, f.tree, f.family, f.sink, format_number(f.slew_ps), f.predictor,
@@ -126,6 +128,8 @@ void write_findings(const std::string& path, const std::vector<Finding>& finding
 std::vector<Finding> read_findings(const std::string& path) {
   const CsvTable t = read_result_csv(path);
   for (const auto& c : kColumns) t.column(c);
+
+  // Read each row
   std::vector<Finding> out;
   std::map<std::string, long> seen;
   for (size_t i = 0; i < t.rows.size(); ++i) {
@@ -146,7 +150,7 @@ std::vector<Finding> read_findings(const std::string& path) {
     f.c_total_ff = t.number(i, "c_total_ff");
     f.max_capacitance_ff = t.number(i, "max_capacitance_ff");
 
-    // Refuse an unknown predictor and a row given twice
+    // Refuse unknown or repeated rows
     const long line = t.lines.at(i);
     if (std::none_of(kPredictors.begin(), kPredictors.end(), [&](const Predictor& p) { return p.name == f.predictor; }))
       throw InputError(path, line, "unknown predictor '" + f.predictor + "'");
@@ -154,8 +158,7 @@ std::vector<Finding> read_findings(const std::string& path) {
     const auto [first, added] = seen.emplace(key, line);
     if (!added) throw InputError(path, line, "the row of " + key + " stands twice (first at line " + std::to_string(first->second) + ")");
 
-    // Hold the derived columns to the arrivals
-    // Take the tolerance from the arrivals, not from their difference: both are written to 12 digits
+    // Scale the tolerance by the arrivals, not their difference, because both are written to 12 digits.
     const double scale = std::max({1.0, std::abs(f.arrival_ps), std::abs(f.simulated_ps), std::abs(f.driver_ps), std::abs(f.simulated_driver_ps)});
     const auto near = [&](double a, double b) { return std::abs(a - b) <= 1e-9 * scale * std::max(1.0, 100 / f.simulated_ps); };
     if (!(f.simulated_ps > 0)) throw InputError(path, line, "simulated arrival not positive");
@@ -176,6 +179,8 @@ std::vector<Finding> read_findings(const std::string& path) {
 
 double spearman(const std::vector<double>& x, const std::vector<double>& y) {
   if (x.size() != y.size() || x.size() < 2) throw InputError("spearman", 0, "needs two or more pairs");
+
+  // Correlate the ranks
   const auto rx = ranks(x), ry = ranks(y);
   const double n = static_cast<double>(x.size());
   const double mean = (n + 1) / 2;
@@ -207,19 +212,19 @@ std::map<std::string, size_t> acausal_counts(const std::vector<Finding>& finding
 
 namespace {
 
-// Groups the cells' rows by predictor.
+// Group rows by predictor
 std::map<std::string, std::vector<const Finding*>> by_predictor_of(const std::vector<const Finding*>& rows) {
   std::map<std::string, std::vector<const Finding*>> out;
   for (const Finding* f : rows) out[f->predictor].push_back(f);
   return out;
 }
 
-// The cells' shares within the bound by tree family.
+// Tabulate shares by family
 void family_section(std::ostringstream& md, const std::vector<const Finding*>& rows) {
   const auto by_predictor = by_predictor_of(rows);
   const std::string bound = format_number(kHoldPct);
 
-  // List the share within the bound and the worst miss per predictor and family
+  // Write a row a family
   md << "## Share within " << bound << "% by tree family\n\n"
      << "Sinks in range are those of a tree whose C_total is within the output pin's max_capacitance in the shipped "
         "library; the others are driven past the library's load axis. Acausal rows (see below) count as misses in the "
@@ -252,7 +257,7 @@ void family_section(std::ostringstream& md, const std::vector<const Finding*>& r
 
 }
 
-// The trees where an Elmore-based predictor misses, and those where both hold.
+// List where Elmore breaks
 void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& rows) {
   std::set<std::string> trees;
   for (const Finding* f : rows) trees.insert(f->tree);
@@ -314,7 +319,7 @@ void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
 
 }
 
-// The rank agreement of the wire delays and the loads past max_capacitance.
+// Rank the wire delays
 void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& rows) {
   const auto by_predictor = by_predictor_of(rows);
   md << "\n## Rank agreement of wire delays\n\n"
@@ -334,7 +339,7 @@ void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
     md << "| " << p.name << " | " << format_fixed(spearman(predicted, simulated), 4) << " | " << predicted.size() << " |\n";
   }
 
-  // Count the loads over the shipped max_capacitance
+  // Count loads over max_capacitance
   const auto& first = by_predictor.at(kPredictors[0].name);
   const auto over = std::count_if(first.begin(), first.end(), [](const Finding* f) { return f->over_max_cap(); });
   md << "\n## Loads over max_capacitance\n\n"
@@ -343,7 +348,7 @@ void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
         "(column over_max_cap of findings.csv). Their tables are extrapolated past the last index_2 point.\n";
 }
 
-// Shares and worst misses by driver (cell and arc, or the port) and predictor, over every row.
+// Tabulate shares by driver
 void driver_section(std::ostringstream& md, const std::vector<Finding>& findings) {
   std::map<std::pair<std::string, std::string>, std::map<std::string, std::vector<const Finding*>>> by_arc;
   for (const auto& f : findings) by_arc[{f.cell, f.arc}][f.predictor].push_back(&f);
@@ -483,6 +488,7 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
 }  // namespace
 
 AuditReport audit_report(const std::vector<Finding>& findings, const std::string& made_by, const std::string& figure_stem) {
+  // Split cells from the port
   std::set<std::string> cells, arcs, trees, slews, predictors, port_trees;
   std::vector<const Finding*> cell_rows, port_rows;
   for (const auto& f : findings) {
@@ -498,10 +504,13 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
     trees.insert(f.tree);
     slews.insert(format_number(f.slew_ps));
   }
+
+  // Require every predictor
   for (const auto& p : kPredictors)
     if (!predictors.count(p.name)) throw InputError("findings", 0, "no finding of predictor " + p.name);
   if (predictors.size() != kPredictors.size()) throw InputError("findings", 0, "a predictor the study does not know");
 
+  // Describe the study
   AuditReport out;
   std::ostringstream md;
   md << "# Cell drives tree, corner tt\n\n" << made_by << "\n\n";
@@ -531,6 +540,8 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
     md << " The port drives " << port_trees.size() << " trees besides: " << port_rows.size() / kPredictors.size()
        << " sink arrivals per predictor, reported in their own section.";
   md << "\n\n";
+
+  // Add the sections
   if (!cell_rows.empty()) family_section(md, cell_rows);
   driver_section(md, findings);
   if (!cell_rows.empty()) tree_sections(md, cell_rows);

@@ -1,3 +1,4 @@
+// The port as a driver
 #include "study/port.hpp"
 
 #include <sstream>
@@ -16,10 +17,11 @@ namespace tla::study {
 
 namespace {
 
-constexpr double kRampSteps = 50;  // the first step is the ramp's fiftieth
-constexpr double kRunSteps = 50;   // the largest step is the run's fiftieth
+// Step at fiftieths
+constexpr double kRampSteps = 50;
+constexpr double kRunSteps = 50;
 
-// The driver as a port name; a tree driven from an instance pin (INST:PIN) has no port to drive
+// Refuse an instance-pin driver
 const std::string& input_port(const rc::Tree& tree) {
   const std::string& name = tree.nodes.at(0).name;
   if (name.find(':') != std::string::npos)
@@ -56,7 +58,7 @@ PortRun port_run(const std::string& deck_template, const rc::Tree& tree, const c
   const double v_out = th.vdd * (rise ? th.output_rise_pct : th.output_fall_pct) / 100;
   const char* direction = rise ? "rise" : "fall";
 
-  // Measure every sink from the input's crossing
+  // Measure from the input
   const auto nodes = rc::spice_nodes(tree);
   std::ostringstream measures;
   const auto sinks = tree.sinks();

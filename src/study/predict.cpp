@@ -1,3 +1,4 @@
+// P1, the table and Elmore
 #include "study/predict.hpp"
 
 #include "util/csv.hpp"
@@ -19,7 +20,7 @@ Arrival predict_p1(const liberty::Timing& timing, const std::string& edge, doubl
 
 void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const std::string& driver_name) {
   const auto fail = [&](const std::string& what) { throw InputError(rewritten.name, 0, "rewritten for the cell, " + what); };
-  // The SPEF writer carries every value exactly, so the rewrite must read back bit-equal
+  // Compare bit for bit
   const auto same = [](double a, double b) { return a == b; };
   if (committed.name != rewritten.name) fail("the net is named " + rewritten.name + ", not " + committed.name);
   if (committed.nodes.size() != rewritten.nodes.size())

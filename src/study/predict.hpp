@@ -1,5 +1,5 @@
+// P1, the table and Elmore
 #pragma once
-// P1: the written Liberty's delay table at the tree's total capacitance plus ln(2) * T_D of the sink
 #include <string>
 
 #include "liberty/writer.hpp"
@@ -12,16 +12,14 @@ struct Arrival {
   double arrival_ps() const { return driver_ps + wire_ps; }
 };
 
-// cell_rise for an output edge rise, cell_fall for fall; anything else is an InputError.
+// Pick cell_rise or cell_fall
 const liberty::Table& delay_table(const liberty::Timing& timing, const std::string& edge);
 
-// The table's bilinear lookup at (slew, C_total) is the driver part, t50_est (ln(2) * T_D, the engine's own
-// estimate) the wire part.
+// The table's bilinear lookup at C_total is the driver part, and the engine's own ln(2) * T_D the wire part.
 Arrival predict_p1(const liberty::Timing& timing, const std::string& edge, double slew_ps, double c_total_ff, double t50_est_ps);
 
-// The tree as rewritten for a cell must hold the committed tree's nodes, resistors and capacitances bit for
-// bit (the writer is exact, and a node's two *CAP lines are written as their sum), with only the driver renamed
-// to driver_name; a difference is an InputError naming the node.
+// The SPEF writer is exact, so a tree rewritten for a cell must hold the committed tree's values bit for bit, with
+// only the driver renamed.
 void check_same_rc(const rc::Tree& committed, const rc::Tree& rewritten, const std::string& driver_name);
 
 }  // namespace tla::study

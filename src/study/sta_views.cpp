@@ -1,3 +1,4 @@
+// P2, the views OpenSTA reads
 #include "study/sta_views.hpp"
 
 #include <cmath>
@@ -35,6 +36,7 @@ std::string cell_verilog(const rc::Tree& tree, const chr::Cell& cell, const std:
   const auto inputs = cell.inputs();
   std::set<std::string> taken(inputs.begin(), inputs.end());
   taken.insert(tree.name);
+  // Write the ports, the cell and the sinks' wires
   std::ostringstream o;
   o << "// " << tree.name << " driven by " << cell.name << "/" << out_pin << ", written by tla audit beside " << tree.name
     << ".spef\nmodule " << tree.name << " (";
@@ -67,7 +69,7 @@ std::string clock_pin(const chr::Cell& cell, const chr::Arc& arc) {
 Launch launch(const chr::Cell& cell, const chr::Arc& arc, bool related_rise) {
   const std::string clock = clock_pin(cell, arc);
   if (clock == arc.related_pin) return {related_rise ? '^' : 'v', 0};
-  // A latch opens on the clock edge after which its enable holds
+  // Find the latch's opening edge
   const bool opens_on_rise = cell.enable.empty() || chr::evaluate(cell.enable, {{clock, true}});
   return {opens_on_rise ? '^' : 'v', kDataLaunchPs};
 }
@@ -83,6 +85,7 @@ std::map<std::string, std::string> StaSession::environment() const {
 }
 
 std::string run_sta_session(const StaSession& session, const std::string& script, const std::string& folder, const std::string& log_name) {
+  // Run sta with its environment
   fs::create_directories(folder);
   std::string command = "env";
   for (const auto& [name, value] : session.environment()) command += " " + name + "=" + shell_word(value);
@@ -90,6 +93,8 @@ std::string run_sta_session(const StaSession& session, const std::string& script
   const std::string log = folder + "/" + log_name;
   const int rc = spice::run_shell(command, folder, log);
   if (rc == 127) throw RunError("cannot start OpenSTA (sta is not on PATH)");
+
+  // Read the log's complaints
   std::ifstream in(log);
   std::stringstream text;
   text << in.rdbuf();
@@ -124,6 +129,8 @@ StaReport read_sta_log(const std::string& text, const std::string& log_name, con
   const auto number = [&](const std::string& word, double& v) {
     if (!parse_number(word, v)) throw InputError(log_name, n, "'" + word + "' does not parse");
   };
+
+  // Read clock, net and arrivals
   std::smatch m;
   while (std::getline(in, line)) {
     ++n;
@@ -148,7 +155,7 @@ StaReport read_sta_log(const std::string& text, const std::string& log_name, con
       have_total = true;
     } else if (!pin.empty() && line.rfind("(", 0) == 0) {
       if (!std::regex_match(line, m, arrival)) throw InputError(log_name, n, "garbled arrival of " + pin + ": '" + line + "'");
-      // Take the max of each edge's min:max; --- is no arrival for that edge
+      // Take each edge's max
       const char edge = m[2].str()[0];
       for (int k : {3, 4, 5, 6}) {
         if (m[k] == "---") continue;
@@ -158,9 +165,13 @@ StaReport read_sta_log(const std::string& text, const std::string& log_name, con
       }
     }
   }
+
+  // Refuse a short log
   if (!done) throw InputError(log_name, n, "the session stopped before tla_done");
   if (!have_clock) throw InputError(log_name, 0, "no tla_clock line");
   if (!have_wire || !have_total) throw InputError(log_name, 0, "no wire or total capacitance of the net");
+
+  // Shift v edges back
   for (const auto& p : pins) {
     const auto it = raw.find(p);
     if (it == raw.end() || (it->second.rise.empty() && it->second.fall.empty()))

@@ -40,8 +40,7 @@ namespace tla::study {
 
 namespace {
 
-// A tree as its driver sees it: read back from the SPEF written for OpenSTA (for a cell, with the cell's output
-// pin as driver), with its Elmore delays and the paths of its views
+// A tree as its driver sees it, read back from the SPEF written for OpenSTA
 struct View {
   rc::Tree tree;
   std::vector<rc::SinkDelay> delays;
@@ -49,7 +48,7 @@ struct View {
   std::string spef, verilog;
 };
 
-// Writes a tree's views into folder, reads the SPEF back and holds it to the committed tree.
+// Write views and read back
 View write_view(const rc::Tree& tree, const std::string& folder, const std::string& spef_text, const std::string& verilog_text,
                 const std::string& driver) {
   View v;
@@ -66,7 +65,7 @@ View write_view(const rc::Tree& tree, const std::string& folder, const std::stri
   return v;
 }
 
-// Adds a view's sinks and their pin loads to a session, and the pins its log must report.
+// Add sinks and pin loads
 void add_sinks(StaSession& s, const View& v, std::vector<std::string>& pins) {
   pins = {s.driver};
   for (int k : v.tree.sinks()) {
@@ -81,7 +80,7 @@ struct StaJob {
   StaSession session;
 };
 
-// Runs the OpenSTA sessions on workers and reads each log; every failure is collected and reported together.
+// Run OpenSTA on the workers
 std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int workers,
                                                 const std::map<std::string, std::vector<std::string>>& pins) {
   std::map<std::string, StaReport> out;
@@ -124,10 +123,10 @@ std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int wo
 
 const std::string kMainOut = "build/audit", kSubsetOut = "build/audit-subset";
 
-// The arc of the port's rows: from its input to each sink
+// Name the port's arc
 std::string port_arc(const rc::Tree& tree) { return tree.nodes.at(0).name + "-sink"; }
 
-// The first line of a command's output, or empty when it cannot run
+// Read a command's first line
 std::string first_line_of(const std::string& command) {
   std::string out;
   if (FILE* pipe = popen((command + " 2>/dev/null").c_str(), "r")) {
@@ -165,7 +164,7 @@ int cmd_audit(int argc, char** argv) {
                         "port by an ideal ramp, and writes each predictor's arrival at every sink against ngspice's into findings.csv.");
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
 
-  // Take the drivers named, refusing an unknown or uncharacterised cell before any run
+  // Take the drivers named
   std::set<std::string> named;
   bool with_port = !vm["no-port"].as<bool>();
   if (vm.count("cell")) {
@@ -182,11 +181,13 @@ int cmd_audit(int argc, char** argv) {
     }
   }
 
-  // Keep a run of chosen cells, trees or slews out of the main job's folder unless --out says otherwise
+  // Keep subsets out of build/audit
   const bool subset = vm.count("cell") || vm.count("tree") || vm.count("slew") || vm["no-port"].as<bool>();
   const std::string out_root = subset && vm["out"].defaulted() ? kSubsetOut : vm["out"].as<std::string>();
   if (subset && vm["out"].defaulted())
     std::cout << "audit: a run of chosen cells, trees or slews writes to " << out_root << ", not to the main job's " << kMainOut << "\n";
+
+  // Read header, decks, scripts
   const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const std::string out = out_root + "/" + corner;
@@ -200,6 +201,8 @@ int cmd_audit(int argc, char** argv) {
   const std::string port_script = absolute_path(vm["port-script"].as<std::string>());
   if (with_port && !fs::exists(port_script)) throw InputError(port_script, 0, "no OpenSTA script of the port");
   const std::string port_template = with_port ? spice::read_template(vm["port-deck"].as<std::string>()) : std::string();
+
+  // Take the slews and workers
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
   require_positive(slews, "slew");
   const int workers = resolve_workers(vm["workers"].as<int>());
@@ -207,7 +210,7 @@ int cmd_audit(int argc, char** argv) {
   const auto start = std::chrono::steady_clock::now();
   const double cpu_start = spice::children_cpu_seconds();
 
-  // Read every tree of the folder, or the ones named
+  // Read the trees
   std::vector<rc::Tree> trees;
   const std::string cases = vm["cases"].as<std::string>();
   if (vm.count("tree")) {
@@ -227,7 +230,7 @@ int cmd_audit(int argc, char** argv) {
   }
   if (trees.empty()) throw InputError(cases, 0, "no tree to drive");
 
-  // Take every cell that the catalogue marks as characterised, with its written library
+  // Take the characterised cells
   struct CellArc {
     const chr::Cell* cell;
     const chr::Arc* arc;
@@ -243,7 +246,7 @@ int cmd_audit(int argc, char** argv) {
     const std::string netlist = absolute_path(cells_dir + "/" + cell.name + ".sp");
     if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (run tla intake)");
     for (const auto& arc : cell.arcs) {
-      // Refuse a second output pin: a cell's folder holds one TREE.spef
+      // Refuse a second output pin, because a cell's folder holds one TREE.spef.
       if (arc.pin != cell.arcs.front().pin) throw InputError(cat.path, 0, cell.name + ": arcs to two output pins; the study writes one view per cell");
       const double max_cap = header.max_capacitance_of(cell.name, arc.pin, cells_dir + "/header.json");
       cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap, lib_path, netlist});
@@ -251,13 +254,13 @@ int cmd_audit(int argc, char** argv) {
   }
   if (cell_arcs.empty() && !with_port) throw InputError(cat.path, 0, "no characterised cell");
 
-  // Remove the earlier findings: a run that stops from here on must leave none that a report would take
+  // Remove the earlier findings, so that a stopped run leaves none that a report would take.
   const std::string findings_path = out + "/findings.csv";
   const bool replaced = fs::exists(findings_path);
   fs::remove(findings_path);
 
-  // Write each tree's views for each cell's output pin, read them back and hold them to the committed tree
-  std::map<std::pair<std::string, std::string>, View> views;  // (cell/pin, tree)
+  // Write the cells' views
+  std::map<std::pair<std::string, std::string>, View> views;
   for (const auto& ca : cell_arcs) {
     for (const auto& tree : trees) {
       const auto key = std::make_pair(ca.cell->name + "/" + ca.arc->pin, tree.name);
@@ -266,7 +269,7 @@ int cmd_audit(int argc, char** argv) {
                               cell_verilog(tree, *ca.cell, ca.arc->pin), spef_driver(ca.arc->pin));
     }
   }
-  // Write each tree's views for its own port, read them back and hold them to the tree
+  // Write the port's views
   std::map<std::string, View> port_views;
   if (with_port) {
     write_file_atomic(out + "/port/ports.lib", port_library(header));
@@ -276,7 +279,7 @@ int cmd_audit(int argc, char** argv) {
   std::cout << "audit: " << cell_arcs.size() << " cell arcs" << (with_port ? " and the port" : "") << ", " << trees.size() << " trees, "
             << slews.size() << " slews\n";
 
-  // Run P2, one OpenSTA session per cell arc, tree, slew and calculator
+  // Run P2 in OpenSTA
   std::vector<StaJob> jobs;
   std::map<std::string, std::vector<std::string>> pins;
   std::map<std::string, const View*> job_view;
@@ -330,7 +333,7 @@ int cmd_audit(int argc, char** argv) {
   for (const auto& job : jobs)
     check_sta_load(sta.at(job.key), job_view.at(job.key)->tree, job.key);
 
-  // Run P3, one ngspice run per cell arc, side state, tree and slew
+  // Run P3 in ngspice
   std::vector<spice::RunSpec> specs;
   std::map<std::string, chr::ArcPlan> plans;
   std::map<std::string, const View*> plan_tree;
@@ -343,17 +346,17 @@ int cmd_audit(int argc, char** argv) {
                                              ca.timing.fall_transition.lookup(slew, v.tree.c_total_ff()));
           const double load = settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
           const auto plan = delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
-                                                     kSettleTimeConstants * v.td_max_ps);
+                                              kSettleTimeConstants * v.td_max_ps);
           spice::RunSpec spec;
           spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + chr::slew_name(slew);
-          // Pace the cell's switching over the characteriser's allowance for a load up to max_capacitance
+          // Pace over the cell's allowance
           const auto pacing = tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
           spec.deck = tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
           spec.spiceinit = chr::spiceinit();
           spec.inputs = {ca.netlist, models};
           spec.figures = tree_figures(v.tree);
           spec.tstop_ps = plan.tstop_ps;
-          // Refuse a run whose sinks did not start or settle at their rails before its folder is kept
+          // Refuse unsettled sinks before keeping
           const rc::Tree* checked_tree = &v.tree;
           spec.check = [plan, th, checked_tree](const std::map<std::string, double>& figures) {
             tree_result(figures, plan, th, *checked_tree);
@@ -363,6 +366,8 @@ int cmd_audit(int argc, char** argv) {
           specs.push_back(spec);
         }
     }
+
+  // Add the port's runs
   std::map<std::string, const View*> port_spec_tree;
   for (const auto& [name, v] : port_views)
     for (double slew : slews)
@@ -382,6 +387,8 @@ int cmd_audit(int argc, char** argv) {
         port_spec_tree[spec.id] = &v;
         specs.push_back(spec);
       }
+
+  // Run all, read every sink
   spice::RunLimits limits;
   limits.workers = workers;
   limits.max_points = vm["max-points"].as<long>();
@@ -406,7 +413,7 @@ int cmd_audit(int argc, char** argv) {
     throw RunError(all);
   }
 
-  // Write a finding for every cell arc, tree, slew, output edge, sink and predictor
+  // Write the cells' findings
   std::vector<Finding> findings;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
@@ -414,7 +421,7 @@ int cmd_audit(int argc, char** argv) {
       const auto sinks = v.tree.sinks();
       for (double slew : slews)
         for (int k = 0; k < 2; ++k) {
-          // Take the slowest side state at each sink, as the table does
+          // Take the slowest side state
           std::vector<std::pair<const TreeEvent*, std::string>> slowest(sinks.size(), {nullptr, ""});
           std::string edge;
           bool related_rise = true;
@@ -442,7 +449,7 @@ int cmd_audit(int argc, char** argv) {
             base.c_total_ff = v.tree.c_total_ff();
             base.max_capacitance_ff = ca.max_capacitance_ff;
 
-            // Predict P1 from the table and T_D
+            // Predict P1
             const auto p1 = predict_p1(ca.timing, edge, slew, v.tree.c_total_ff(), v.delays.at(i).t50_est_ps);
             if (v.delays.at(i).sink != base.sink) throw RunError("sink order differs between the tree and its delays");
             Finding f = base;
@@ -451,7 +458,7 @@ int cmd_audit(int argc, char** argv) {
             f.arrival_ps = p1.arrival_ps();
             findings.push_back(f);
 
-            // Read P2 and the other calculators from OpenSTA
+            // Read OpenSTA's calculators
             for (size_t c = 0; c < kCalculators.size(); ++c) {
               const std::string key =
                   ca.cell->name + "/" + tree.name + "/" + ca.arc->key() + "_" + kCalculators[c] + "_" + chr::slew_name(slew);
@@ -466,7 +473,7 @@ int cmd_audit(int argc, char** argv) {
         }
     }
 
-  // Write the port's findings: an ideal driver, its pin at 0 ps in every predictor and in ngspice
+  // Write the port's findings
   for (const auto& [name, v] : port_views) {
     const auto sinks = v.tree.sinks();
     for (double slew : slews)
@@ -505,7 +512,7 @@ int cmd_audit(int argc, char** argv) {
   }
   write_findings(findings_path, findings);
 
-  // Print the shares within the bound
+  // Print the shares
   std::map<std::string, std::pair<int, int>> held;
   for (const auto& f : findings) {
     auto& h = held[f.predictor];
@@ -519,10 +526,10 @@ int cmd_audit(int argc, char** argv) {
   for (const auto& p : kPredictors)
     std::cout << "audit_within_" << format_number(kHoldPct) << "pct_" << p.name << " = " << held[p.name].first << " of "
               << held[p.name].second << "\n";
-  // Count the arrivals before the driver pin or the input apart from the misses
+  // Count acausal arrivals apart
   const auto acausal = acausal_counts(findings);
   for (const auto& p : kPredictors) std::cout << "audit_acausal_" << p.name << " = " << acausal.at(p.name) << "\n";
-  // Count OpenSTA's CPU apart: both tools run as waited-for children
+  // Count OpenSTA's CPU apart, because both tools run as waited-for children.
   const double children_cpu = spice::children_cpu_seconds() - cpu_start;
   std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
             << format_number(std::round((children_cpu - sta_cpu) * 10) / 10) << "\naudit_sta_cpu_s = "
@@ -538,7 +545,7 @@ int cmd_audit_report(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o, "Writes the study's report and its plots from findings.csv.");
   const auto findings = read_findings(vm["findings"].as<std::string>());
 
-  // Name the command, the source tree's commit and the tools, unless the caller gives the line
+  // Name command, commit and tools
   std::string made_by;
   if (vm.count("made-by")) {
     made_by = vm["made-by"].as<std::string>();

@@ -1,3 +1,4 @@
+// P3, ngspice runs of a cell and tree
 #include "study/tree_sim.hpp"
 
 #include <algorithm>
@@ -13,13 +14,14 @@ namespace tla::study {
 
 namespace {
 
+// Pace at the characteriser's step
 constexpr double kSettleTransitions = 4;
-constexpr double kStepPs = 2;        // the characteriser's largest step
-constexpr double kTailSteps = 50;    // a paced run's largest step is T_D,max / 50
+constexpr double kStepPs = 2;
+constexpr double kTailSteps = 50;
 constexpr double kPaceLeadPs = 10;
 constexpr int kSettleIterations = 60;
 
-// Break node lists into continuation lines, ten to a line
+// Wrap nodes ten a line
 std::string wrapped(const std::string& head, const std::vector<std::string>& nodes, const std::string& tail) {
   std::ostringstream o;
   o << head;
@@ -48,7 +50,7 @@ std::string tree_subckt(const rc::Tree& tree) {
 
 double settle_load_ff(double c_total_ff, double transition_ps, double td_max_ps) {
   const double needed = std::max(chr::settle_ps(c_total_ff), kSettleTransitions * transition_ps) + kSettleTimeConstants * td_max_ps;
-  // Bisect on the characteriser's allowance, which rises with the load
+  // Bisect on the allowance
   double low = c_total_ff, high = std::max(c_total_ff, 1.0);
   for (int i = 0; i < kSettleIterations && chr::settle_ps(high) < needed; ++i) high *= 2;
   if (chr::settle_ps(high) < needed) throw RunError("no load gives a settling allowance of " + format_number(needed) + " ps");
@@ -63,6 +65,8 @@ chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double cut_ps, double d
   if (!(cut_ps < plan.events[0].t_ps)) throw InputError(plan.cell, 0, plan.arc + ": the hold comes after the first measured edge");
   chr::ArcPlan out = plan;
   if (!(delay_ps > 0)) return out;
+
+  // Hold the inputs
   for (auto& [pin, w] : out.inputs) {
     chr::Waveform held;
     for (size_t i = 0; i < w.points.size(); ++i) {
@@ -73,7 +77,7 @@ chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double cut_ps, double d
       }
       if (held.points.empty()) throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " starts after the hold");
       if (held.points.back().first < cut_ps) {
-        // Hold the level at the cut; a ramp through it would be stretched
+        // Refuse a ramp at the cut, which would stretch it.
         if (held.points.back().second != level)
           throw InputError(plan.cell, 0, plan.arc + ": input " + pin + " is in a ramp at " + format_number(cut_ps) + " ps");
         held.points.emplace_back(cut_ps, level);
@@ -83,6 +87,8 @@ chr::ArcPlan delay_first_event(const chr::ArcPlan& plan, double cut_ps, double d
     }
     w = held;
   }
+
+  // Move the events and tstop
   for (auto& e : out.events) {
     e.t_ps += delay_ps;
     e.end_ps += delay_ps;
@@ -95,6 +101,8 @@ Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps)
   Pacing p;
   if (td_max_ps / kTailSteps <= kStepPs) return p;
   p.tmax_ps = td_max_ps / kTailSteps;
+
+  // Merge the edge windows
   std::vector<std::pair<double, double>> spans;
   for (const auto& [pin, waveform] : plan.inputs)
     for (const auto& point : waveform.points)
@@ -109,11 +117,12 @@ Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps)
 
 std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan, const chr::Cell& cell, const chr::Thresholds& th,
                       const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree) {
+  // Fill the arc deck
   spice::Values v = chr::arc_values(plan, cell, th, models, netlist, pacing.tmax_ps);
   const auto nodes = sink_nodes(tree);
   v["tree"] = tree_subckt(tree) + "\n" + wrapped("Xtree " + v.at("out"), nodes, "rc_tree");
 
-  // Write the pacing breakpoints at alternating levels, so that each point is a corner of the waveform
+  // Alternate the pacing levels, so that each breakpoint is a corner of the waveform.
   if (pacing.windows.empty()) {
     v["pace"] = "* no pacing: the largest step is the characteriser's";
   } else {
@@ -126,7 +135,7 @@ std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan
     v["pace"] = o.str();
   }
 
-  // Measure each sink's arrival and its levels around the event
+  // Measure each sink
   for (int k = 1; k <= 2; ++k) {
     const std::string n = std::to_string(k);
     std::ostringstream o;
@@ -161,6 +170,8 @@ TreeResult tree_result(const std::map<std::string, double>& figures, const chr::
     if (it == figures.end()) throw RunError(plan.cell + " " + plan.arc + " " + tree.name + ": no figure " + name);
     return it->second;
   };
+
+  // Check each sink
   TreeResult r;
   r.points = driver.points;
   const auto sinks = tree.sinks();
