@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Mutation run of the project's own tests.
 
-Usage: tools/mutants.py --seed 61207 --count 30 src/char src/liberty src/audit
+Usage: tools/mutants.py --seed 61207 --count 30 src/char src/liberty src/study
 """
 import argparse
 import os

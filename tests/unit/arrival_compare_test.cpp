@@ -1,4 +1,4 @@
-// tla audit-compare: two runs of the study, arrival by arrival
+// Tests of tla audit-compare
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

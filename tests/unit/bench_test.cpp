@@ -1,4 +1,4 @@
-// Read benchmark: its trees, files and figures
+// Tests of the read benchmark
 #include <gtest/gtest.h>
 
 #include "logs/sta_log.hpp"

@@ -1,4 +1,4 @@
-// The case set: the committed files are what the generator writes from seed 1 and the platform's layer RC.
+// Tests of the case set
 #include <gtest/gtest.h>
 
 #include <algorithm>

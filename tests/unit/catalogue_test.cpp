@@ -1,4 +1,4 @@
-// The cell catalogue: the committed file read whole, its pins against the kit netlist's ports, and refused inputs.
+// Tests of the cell catalogue
 #include <gtest/gtest.h>
 
 #include <fstream>

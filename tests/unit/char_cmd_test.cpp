@@ -1,6 +1,4 @@
-// tla char, tla liberty and tla paths run through the command: --plan writes folders and runs nothing, --collect
-// reads them once a stand-in ngspice has run the job list, a failed run leaves no results, an absent cell or a
-// bad slew is refused before any run, a missing area before any library is written.
+// Tests of tla char and tla liberty
 #include <gtest/gtest.h>
 
 #include <algorithm>

@@ -1,6 +1,4 @@
-// Characterisation decks run in ngspice: the pin-capacitance deck on a plain 1 fF capacitor, the flop's clock arc
-// and the latch's data arc at one point against second decks, a latch that never opens, and the time points of
-// the grid's corner decks.
+// Characterisation decks in ngspice
 #include <gtest/gtest.h>
 
 #include <filesystem>

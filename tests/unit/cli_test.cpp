@@ -1,4 +1,4 @@
-// Command-line helpers
+// Tests of the command-line helpers
 #include <gtest/gtest.h>
 
 #include <cmath>

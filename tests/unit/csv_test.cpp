@@ -1,5 +1,4 @@
-// Result files and their end line: a file cut inside a number or after a line, a row removed, added, doubled or
-// changed, each refused at the line where the file ends; hand-written inputs read without one.
+// Tests of the result files
 #include <gtest/gtest.h>
 
 #include <filesystem>

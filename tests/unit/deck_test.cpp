@@ -1,4 +1,4 @@
-// Deck templates: every placeholder filled, no value unused, ngspice's own braces left alone.
+// Tests of the deck templates
 #include <gtest/gtest.h>
 
 #include "spice/deck.hpp"

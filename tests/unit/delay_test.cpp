@@ -1,5 +1,4 @@
-// Characterisation bookkeeping: the slowest side state, tables from measurements, the between-point check, pin
-// capacitance from charge, the event checks of an arc run, the parse of what ngspice printed, and grid.csv.
+// Tests of the delay tables
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,4 +1,4 @@
-// SHA-256 against the standard's test vectors, across the padding's block boundary, and of files.
+// Tests of SHA-256
 #include <gtest/gtest.h>
 
 #include "scratch_dir.hpp"

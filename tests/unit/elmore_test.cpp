@@ -1,5 +1,4 @@
-// Hand calculations of the seed formulas: "Elmore delay" (the four-segment T_D, its intrinsic and extrinsic
-// parts, the A->B and A->C formulas) and "Net Delays" ("Elmore Delay in a RC Tree: Example").
+// Elmore delay by hand
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,4 +1,4 @@
-// The findings and the study's report
+// Tests of the findings and report
 #include <gtest/gtest.h>
 
 #include <algorithm>

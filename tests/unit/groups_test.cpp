@@ -1,4 +1,4 @@
-// Liberty groups of the latches and the clock gate, written from the catalogue and read back from the text.
+// Tests of the Liberty groups
 #include <gtest/gtest.h>
 
 #include <regex>

@@ -1,4 +1,4 @@
-// One histogram's counts against a count made by hand from a small measured table.
+// Tests of the histograms
 #include <gtest/gtest.h>
 
 #include "report/histogram.hpp"

@@ -1,5 +1,4 @@
-// Kit intake: the prepared netlist, an absent cell, the shipped header, its values held to their meaning at their
-// lines, and its copy in a written library, LEF area.
+// Tests of kit intake
 #include <gtest/gtest.h>
 
 #include <filesystem>

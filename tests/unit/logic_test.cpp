@@ -1,4 +1,4 @@
-// Liberty expressions: operators, precedence, unknown names and garbled text.
+// Tests of Liberty expressions
 #include <gtest/gtest.h>
 
 #include "char/logic.hpp"

@@ -1,5 +1,4 @@
-// Parsing the proof session's output: one and two stages, a crossing in a stage's first step, failed
-// measures, the point cap, cut-off and short runs, unsettled sinks, ngspice's own messages, garbled lines.
+// Tests of the proof's measurements
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,4 +1,4 @@
-// The second computation: MNA moments equal the tree walk within 1e-9 relative on every committed case.
+// Tests of the MNA moments
 #include <gtest/gtest.h>
 
 #include <cmath>

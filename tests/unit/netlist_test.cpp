@@ -1,4 +1,4 @@
-// Mapped netlist: Yosys's structural Verilog, generic cells, the design's nets, and every refusal with its line
+// Tests of the mapped netlist
 #include <gtest/gtest.h>
 
 #include "paths/netlist.hpp"

@@ -1,5 +1,4 @@
-// The design's wires and its ngspice deck: the committed SPEF is the generator's, the deck's nodes, sources and
-// start state
+// Tests of the design's deck
 #include <gtest/gtest.h>
 
 #include <cstdlib>

@@ -1,4 +1,4 @@
-// tla paths through the command
+// Tests of tla paths
 #include <gtest/gtest.h>
 
 #include <filesystem>

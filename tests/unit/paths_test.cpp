@@ -1,4 +1,4 @@
-// The timed-path gate: OpenSTA's listing, the stimulus, the pairing, ngspice's edges and the 10% limit
+// Tests of the timed-path gate
 #include <gtest/gtest.h>
 
 #include <algorithm>

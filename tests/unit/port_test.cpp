@@ -1,5 +1,4 @@
-// The port as a driver: its views against the committed trees, its deck, and its arrivals against the closed form
-// of a single RC driven by a ramp and against OpenSTA's ln(2) * T_D.
+// Tests of the port as a driver
 #include <gtest/gtest.h>
 
 #include <cmath>

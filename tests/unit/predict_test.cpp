@@ -1,4 +1,4 @@
-// P1 by hand
+// Tests of P1
 #include <gtest/gtest.h>
 
 #include "liberty/reader.hpp"

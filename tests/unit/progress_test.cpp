@@ -1,4 +1,4 @@
-// Progress lines, the time left and the worker count
+// Tests of progress lines
 #include <gtest/gtest.h>
 #include <sched.h>
 #include <sys/wait.h>

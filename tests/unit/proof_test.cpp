@@ -1,5 +1,4 @@
-// The own checks of the proof: each figure exactly at its limit and just past it, worst and least picks in
-// both orders, missing or garbled measurements and changed inputs, which must fail.
+// Tests of the proof's checks
 #include <gtest/gtest.h>
 
 #include <cmath>

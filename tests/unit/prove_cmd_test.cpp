@@ -1,6 +1,4 @@
-// tla prove and tla check proof as a user runs them, on committed trees and the inputs in tests/cases/proof:
-// stiff, shielded and E9 trees proved; a changed NAME.sp, a missing ngspice or netlist and a stopped run
-// never pass; a broken NAME.sp line fails with the tree and ngspice's own message.
+// Tests of tla prove and tla check proof
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

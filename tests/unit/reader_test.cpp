@@ -1,5 +1,4 @@
-// The Liberty reader: the writer's output read back whole, the committed libraries read, and garbled or missing
-// input refused with its line.
+// Tests of the Liberty reader
 #include <gtest/gtest.h>
 
 #include <algorithm>

@@ -1,7 +1,4 @@
-// Run folders on a plain RC deck: planned for other hosts and collected once their jobs have run (a job list of
-// one ngspice command a line, a planned run that has not run, one whose deck changed since it was planned), figures
-// that the caller's check refuses, a finished folder whose deck changed or whose figures file was cut, and the
-// temporaries of stopped runs.
+// Tests of the run folders
 #include <gtest/gtest.h>
 
 #include <cstdlib>

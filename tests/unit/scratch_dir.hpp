@@ -1,5 +1,5 @@
+// Scratch folders of the tests
 #pragma once
-// A temporary folder that is removed with everything in it when the test ends.
 #include <filesystem>
 #include <string>
 

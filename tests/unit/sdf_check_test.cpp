@@ -1,4 +1,4 @@
-// SDF checks: values against t50 and m1, INTERCONNECTs against the tree, OpenSTA's read_sdf log
+// Tests of the SDF checks
 #include <gtest/gtest.h>
 
 #include <algorithm>

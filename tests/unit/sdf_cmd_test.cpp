@@ -1,4 +1,4 @@
-// tla sdf, OpenSTA's read_sdf and tla check sdf as make runs them, on committed trees and tests/cases/sdf
+// Tests of tla sdf and tla check sdf
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

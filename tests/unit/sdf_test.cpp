@@ -1,4 +1,4 @@
-// SDF writer and reader
+// Tests of the SDF writer and reader
 #include <gtest/gtest.h>
 
 #include <regex>

@@ -1,4 +1,4 @@
-// SPEF writer and reader: a round trip, units, and every refusal with its file and line.
+// Tests of the SPEF writer and reader
 #include <gtest/gtest.h>
 
 #include "rc/spef.hpp"

@@ -1,5 +1,4 @@
-// NAME.sp and NAME.spef come from one in-memory tree: the SPEF reader's values equal NAME.sp's on every
-// committed case, so a reader fault (a unit, a dropped *L) cannot hide behind the proof.
+// Tests of NAME.sp against NAME.spef
 #include <gtest/gtest.h>
 
 #include <filesystem>

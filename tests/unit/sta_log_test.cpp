@@ -1,5 +1,4 @@
-// The check on OpenSTA's read_views log: a clean log passes; a warning, a missing tree, an unannotated
-// driver or a wire capacitance off by a factor fails.
+// Tests of the OpenSTA log check
 #include <gtest/gtest.h>
 
 #include "logs/sta_log.hpp"

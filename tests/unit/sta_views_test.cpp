@@ -1,4 +1,4 @@
-// The views OpenSTA reads and its log
+// Tests of the views OpenSTA reads
 #include <gtest/gtest.h>
 
 #include <cmath>

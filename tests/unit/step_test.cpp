@@ -1,5 +1,4 @@
-// The time stages of a tree's run and its filled step deck: one stage up to the span limit, equal log spans
-// beyond it, the hand-over of every capacitor's voltage, and refused inputs.
+// Tests of the step deck
 #include <gtest/gtest.h>
 
 #include <cmath>

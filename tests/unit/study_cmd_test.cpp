@@ -1,4 +1,4 @@
-// tla audit and tla audit-report through the command
+// Tests of tla audit and tla audit-report
 #include <gtest/gtest.h>
 
 #include <filesystem>

@@ -1,6 +1,4 @@
-// The study against the tools: OpenSTA's lumped_cap calculator against P1, every committed tree read by OpenSTA
-// with no warning and its full load, the tree deck at one point against a second ngspice deck, and tla audit
-// refusing a missing or garbled input.
+// The study against the tools
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

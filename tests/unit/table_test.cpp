@@ -1,5 +1,4 @@
-// The bilinear lookup, on a table whose corners all differ: on the grid, off it in both axes, in the last
-// interval and past it, each against a hand calculation.
+// Tests of the bilinear lookup
 #include <gtest/gtest.h>
 
 #include "liberty/table.hpp"

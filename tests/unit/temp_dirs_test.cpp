@@ -1,4 +1,4 @@
-// Temporary folders of the unit tests
+// Tests of the temporary folders
 #include <gtest/gtest.h>
 
 #include <filesystem>

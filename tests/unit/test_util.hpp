@@ -1,5 +1,5 @@
-#pragma once
 // Unit-test helpers
+#pragma once
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 

@@ -1,4 +1,4 @@
-// The tree deck and its figures
+// Tests of the tree deck
 #include <gtest/gtest.h>
 
 #include <cmath>

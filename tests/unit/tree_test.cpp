@@ -1,4 +1,4 @@
-// The tree builder: order from the driver, children, totals, and its refusals.
+// Tests of the tree builder
 #include <gtest/gtest.h>
 
 #include "rc/tree.hpp"

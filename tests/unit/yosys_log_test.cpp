@@ -1,5 +1,4 @@
-// The check on Yosys's log of read_liberty: a clean log passes; a warning, an error, a library not read or with
-// no cell, a script cut short and an empty log fail.
+// Tests of the Yosys log check
 #include <gtest/gtest.h>
 
 #include "logs/yosys_log.hpp"

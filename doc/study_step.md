@@ -1,7 +1,7 @@
 # Step control of the study's ngspice runs
 
 Each ngspice run of the study (decks/audit_tree.sp, filled by tree_pacing and tree_deck in
-src/audit/tree_sim.cpp) drives one tree from one cell. A tree whose largest T_D is up to 100 ps runs with the
+src/study/tree_sim.cpp) drives one tree from one cell. A tree whose largest T_D is up to 100 ps runs with the
 characteriser's largest step of 2 ps throughout. A slower tree runs with a largest step of T_D,max / 50, and a
 pacing source (Vpace) puts a breakpoint every 2 ps from 10 ps before each input point to the characteriser's
 settling allowance after it. Each breakpoint costs ngspice four to five steps, so the paced runs take most of the
