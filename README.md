@@ -1,12 +1,15 @@
 # TopologyLoadAudit
 
-Does lumped-capacitance Liberty plus Elmore delay still hold as a QA yardstick at 7 nm, on the RC trees that hang
-off sequential cells? TopologyLoadAudit (`tla`) writes RC trees as SPEF, computes their Elmore delays, proves them
-against ngspice, characterises ASAP7 sequential cells into Liberty and (as the study lands) drives every tree from
-every cell, saying per cell, arc, edge, tree and sink where Elmore holds against transistor-level ngspice and
-where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yosys as they lie on the machine.
+TopologyLoadAudit (`tla`) answers one question: does lumped-capacitance Liberty plus Elmore delay still hold as a
+QA yardstick at 7 nm, on the RC trees that hang off sequential cells? It writes RC trees as SPEF, computes their
+Elmore delays, proves them against ngspice, characterises ASAP7 sequential cells into Liberty and drives every
+tree from every cell. For each cell, arc, edge, tree and sink it says where Elmore holds against transistor-level
+ngspice and where it breaks. It is written in C++17 with Eigen, Boost and GoogleTest, and uses ngspice, OpenSTA
+and Yosys as they lie on the machine.
 
-## The two commands
+## Running it
+
+You need two commands:
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
                    # the cells characterised into Liberty, and every cell driving every tree (the study)
@@ -14,60 +17,75 @@ where it breaks. C++17 with Eigen, Boost and GoogleTest; ngspice, OpenSTA and Yo
                    # the cells characterised afresh, the study's fixed sample, signoff runs
 
 `make audit` ends with the list of reports it wrote and signoff's verdict on the libraries it wrote. Every step
-that runs ngspice or OpenSTA in parallel takes as many workers as the cores the process may run on (so `taskset -c
-0,1 make audit` takes two) unless you give `--workers` or `JOBS`, prints the count, and prints a progress line with
-the time left every 10 s. The build prints its progress too, and fails on any compiler warning.
+that runs ngspice or OpenSTA in parallel takes as many workers as the cores the process may run on, so `taskset -c
+0,1 make audit` takes two, unless you give `--workers` or `JOBS`. Each such step prints its worker count and, every
+10 s, a progress line with the time left. The build prints its progress too, and it fails on any compiler warning.
 
-`bash .ci/run` is what CI runs: it installs the Debian packages below (after `apt-get update`), then runs
-`make check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
+`bash .ci/run` is what CI runs. It installs the Debian packages listed below (after `apt-get update`), runs `make
+check` with each step's time, and prints signoff/pending. It passes with an empty HOME.
+
+## What you get
+
+| report | made by | committed copy |
+|---|---|---|
+| build/report/elmore.md and its SVG histograms: Elmore delay against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
+| build/lib/tt/CELL.lib, one whole Liberty library per cell | `make lib` (tla liberty) | liberty/tt, by `make libraries` |
+| build/report/char.md: each cell's runs, wall time and ngspice CPU time | `make lib` (tla char-report) | reports/char-tt.md, by `make libraries` |
+| build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
+| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib | `make audit` | none |
+
+The Markdown reports name the command, the commit and the tool versions of the run that made them. Every subcommand
+and the files it reads and writes are listed in the command reference, [doc/commands.md](doc/commands.md).
 
 ## Tools the project needs
 
-- `signoff` (on the machine, at /opt/signoff): the project's sign-off. `make check` runs
-  `signoff run signoff/elmore.toml`, `signoff run signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`. Its last line is the verdict:
-  only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
+- `signoff` (on the machine, at /opt/signoff) is the project's sign-off. `make check` runs
+  `signoff run signoff/elmore.toml`, `signoff run signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
+  Its last line is the verdict: only **SIGNOFF PASS** is signed off, and SIGNOFF OPEN means that what failed
+  stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
   $PDK_ROOT (/opt/pdk) and the ASAP7 platform of the flow in $FLOW_HOME (/opt/orfs/flow), where they lie.
 - Debian packages, installed by .ci/run: cmake g++ make libeigen3-dev libboost-dev
-  libboost-program-options-dev libgtest-dev ccache. Every package the project names was served; none stands
+  libboost-program-options-dev libgtest-dev ccache. Every package the project names was served, and none stands
   in for another.
 
-## Steps (each a subcommand of build/cmake/tla; each reads files and writes files)
+## Where the code lives
 
-| step | writes |
-|---|---|
-| `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
-| `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
-| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
-| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads, and a line naming the checks that ran; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
-| `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
-| `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
-| `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
-| `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
-| `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
-| `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
-| `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
-| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
-| `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
-| `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
-| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
-| `tla paths map` | build/paths/tt/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the committed libraries, with no generic cell left |
-| `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
-| `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
-| `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
-| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
-| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
+Each folder of src holds one part, and each part has its own namespace under `tla`. src/tla.cpp only dispatches
+the subcommands, which src/commands.hpp declares.
 
-## The proof and its limits
+| folder | part | commands |
+|---|---|---|
+| src/util | CSV files, digests, errors, progress lines, command-line helpers (namespace `tla`) | |
+| src/rc | RC trees, their SPEF, SPICE and Verilog, the case set, the Elmore engine, MNA moments, the benchmark | trees, spice, elmore, bench |
+| src/spice | deck templates, ngspice runs, the run folders and their worker pool | |
+| src/proof | the step deck, the proof session's measurements and the proof's checks | prove, check proof |
+| src/sdf | the SDF writer, reader and checks | sdf, check sdf |
+| src/logs | the checks of OpenSTA's and Yosys's logs | check sta, check yosys, check liberty |
+| src/liberty | NLDM tables, the Liberty writer and reader | |
+| src/char | the cell catalogue, kit intake, arc plans, delay tables (namespace `chr`) | intake, char, liberty, char-report |
+| src/paths | the mapped netlist, the design's deck and the timed-path gate | paths |
+| src/study | the cell x tree study: views, predictors, tree runs, the port, findings | audit, audit-report, audit-compare |
+| src/report | histograms and the report's tables and charts | report |
+
+## The Elmore engine and its proof
+
+`make cases` writes the case set from seed 1 into build/, and a unit test holds it equal to tests/cases/rc, where
+every tree stands as NAME.spef, NAME.sp and NAME.v written from one in-memory tree. `make proof` computes the
+Elmore delays from the SPEF, runs one ngspice session over every NAME.sp and applies the own checks: the moment
+check (T_D within 1% of m1), the bound check (T_D at or above the step-drive t50) and the single-RC constants of
+rc1. They print their figures as `name = number` lines, which signoff/elmore.toml reads.
 
 `tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
 the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
 of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
-reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails. The proof of your own SPEF
-(`tla spice`) simulates what the reader made of it, so it does not test the reader. On your own folder, `tla check
-proof` runs the moment and bound checks; the single-RC constants are a check of the committed case set, so without
-rc1 they print as `check not run` and their figures are left out. The figure `trees` counts the case set without
-rc1, which stands apart for the constants, and a note says so.
+reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails.
+
+You can prove your own SPEF through `tla spice`, which writes NAME.sp through the SPEF reader. That proof simulates
+what the reader made of your file, so it does not test the reader. On your own folder, `tla check proof` runs the
+moment and bound checks. The single-RC constants are a check of the committed case set, so without rc1 they print
+as `check not run` and their figures are left out. The figure `trees` counts the case set without rc1, which
+stands apart for the constants, and a note says so.
 
 ## SDF
 
@@ -81,7 +99,7 @@ A miss names the tree and sink, for example `miss sdf_m1 chain_12/s1:`. A missin
 measurement, or a stale proof row, fails the check with exit code 2.
 
 The committed trees drive from a port (in). For a tree driven by a cell, pass the cell's output pin (u1:QN,
-u1:Q or u1:GCLK) as the driver to both rc::write_spef and audit::write_sdf, and the SDF names it u1/QN.
+u1:Q or u1:GCLK) as the driver to both rc::write_spef and sdf::write_sdf, and the SDF names it u1/QN.
 
 ## Cells
 
@@ -89,7 +107,7 @@ The cells are described in cells/asap7_seq.json: pins, function, the ff, latch o
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
 the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
 latches DHLx2 and DLLx1, and the clock gate ICGx3), and writes build/report/char.md with each cell's runs, wall
-time and ngspice CPU time; `make libraries` copies the libraries to liberty/tt and the report to
+time and ngspice CPU time. `make libraries` copies the libraries to liberty/tt and the report to
 reports/char-tt.md. CI characterises a fixed sample afresh, one cell a group (DFFHQNx2 for the flip-flops, DHLx2
 for the latches and ICGx3 for the clock gate, `make lib-sample`), holds it equal to its committed library, and
 judges every committed library.
@@ -113,13 +131,26 @@ value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_
 midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
 that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
 state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
-the folders whose deck and inputs are unchanged instead of running them again. A run over 20,000 time points
-fails, and so does one whose log holds an error line of ngspice's or whose output has not settled; such a folder
-is never kept as finished. Folders named ID.tmp.PID that a stopped run left behind are removed by the next run
-once their process has ended.
+the folders whose deck and inputs are unchanged instead of running them again.
+
+signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
+against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
+build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
+the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
+high and SI capturing (D at 0 and at 1).
+
+`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
+on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
+read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
+
+### What a run refuses
+
+A run over 20,000 time points fails, and so does one whose log holds an error line of ngspice's or whose output
+has not settled. Such a folder is never kept as finished. Folders named ID.tmp.PID that a stopped run left behind
+are removed by the next run once their process has ended.
 
 `tla intake` holds the shipped header to what its values mean, and refuses a value at its line of the shipped
-library: every threshold must lie strictly between 0 and 100%, each slew's lower threshold under its upper one,
+library. Every threshold must lie strictly between 0 and 100%, each slew's lower threshold under its upper one,
 slew_derate_from_library over 0 and at most 1, and nom_voltage within the kit's supplies, 0.63 to 0.77 V (the
 supplies of the kit's ss and ff libraries, 0.7 V less and plus 10%). `tla char` checks every cell it is asked for
 (its prepared netlist and max_capacitance) before the first run, and removes the cells' earlier results before
@@ -131,21 +162,13 @@ rows and carries the SHA-256 of the text above it, for example `# end: rows 588,
 cut, shortened or added to is refused at the line where it ends. The design's inputs written by hand
 (tests/cases/designs/*.csv) have no such line.
 
-To spread the runs over many hosts that share the file system, run `tla char --plan jobs.txt`: it writes each
-run folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a
-line in jobs.txt. Run the lines with GNU parallel (`parallel --sshloginfile HOSTS < jobs.txt`) or a job array,
-then `tla char --collect`, which refuses a folder whose deck or inputs changed since it was planned. Where the
+### Runs on other hosts
+
+To spread the runs over many hosts that share the file system, run `tla char --plan jobs.txt`. It writes each run
+folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a line
+in jobs.txt. Run the lines with GNU parallel (`parallel --sshloginfile HOSTS < jobs.txt`) or a job array, then
+`tla char --collect`, which refuses a folder whose deck or inputs changed since it was planned. Where the
 between-point check adds points, plan and collect once more.
-
-signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
-against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
-build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
-the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
-high and SI capturing (D at 0 and at 1).
-
-`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
-on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
-read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
 
 ## The timed-path gate
 
@@ -164,8 +187,8 @@ Every input port is driven through a written cell in both tools, as in a timing 
 clock ports and DHLx2 (transparent) on the data ports, listed in tests/cases/designs/paths_block.drive.csv. In
 ngspice the stimulus ramps the driving cell's input, and in OpenSTA sta/paths.tcl sets `set_driving_cell` with the
 run's slew as its input transition. Every arrival is measured from the 50% crossing of the driving cell's input.
-OpenSTA's port arrival leaves out the driving cell's delay at zero load (an SDC input delay is taken to include
-it), so `tla paths run` reads that delay from OpenSTA's own `report_dcalc` of an unloaded instance
+OpenSTA's port arrival leaves out the driving cell's delay at zero load, because an SDC input delay is taken to
+include it, so `tla paths run` reads that delay from OpenSTA's own `report_dcalc` of an unloaded instance
 (sta/drives.tcl) and adds it to every arrival after the path's start. The design's README gives the details.
 
 ## Cells driving trees (the study)
@@ -182,6 +205,30 @@ it:
 | P2 | OpenSTA with its default calculator, dmp_ceff_elmore, reading the library, a Verilog netlist (the cell as u1, one output port per sink) and the tree's SPEF with the driver rewritten as u1's output pin |
 | dmp_ceff_two_pole, arnoldi | OpenSTA as for P2, with that calculator |
 | P3 (ngspice) | the prepared cell netlist driving the tree's R and C and the sink pin capacitors, on the characteriser's stimulus from a set state; the slowest side state of the arc at each sink |
+
+Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
+findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
+error in ps and %, the sign (optimistic when the prediction is earlier than ngspice), the part that carries more
+of the error, acausal and over_max_cap (the tree's C_total is over the pin's max_capacitance in the shipped
+library). A predictor holds at a sink within 10%. The study gates nothing: its misses are findings, while a sink
+that cannot be simulated or measured fails the step.
+
+`make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
+and plots to reports/. CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
+for the single family) and one slew of 80 ps, with the list written in the Makefile. You can run a part of the
+study with `--cell`, `--tree`, `--slew` and `--no-port` (doc/commands.md lists them). Such a run writes to
+build/audit-subset unless you give `--out`, so the main job's build/audit is never overwritten by a subset.
+
+`tla audit` prints where it wrote findings.csv, and says so when it replaced one. `tla audit-report` writes the
+report and one SVG plot per predictor beside it. Its first line names the command, the git commit of the work
+tree and the ngspice and OpenSTA versions, and `--made-by` gives your own line instead. The report gives, per
+predictor and tree family and per cell and arc, the share within 10% and the worst miss in % and ps. It lists the
+trees where P1 or P2 breaks and those where both hold, the acausal rows per predictor with the worst of them, a
+histogram of each predictor's error (bins of 2.5% from -25% to +25%, the end bins clipped), Spearman's rank
+agreement of each predictor's wire delays with ngspice's, and the port's section, with how the Elmore bound
+(T_D >= t50) and ln(2) * T_D stand against ngspice's t50 at each slew.
+
+### How the sessions and runs are set up
 
 Each OpenSTA session reads one tree at one slew with one calculator, set before read_spef, and reads no SDF.
 The clock is defined on the cell's clock pin. A latch's D to Q arc is launched by set_input_delay 1000 ps after
@@ -204,12 +251,7 @@ because every cheaper one tried moved some arrival of the CI sample by more than
 present control up to 43 ps (0.65%) from a converged run on the slowest sinks of wide_300_w2. doc/study_step.md
 gives the runs.
 
-Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
-findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
-error in ps and %, the sign (optimistic when the prediction is earlier than ngspice), the part that carries more
-of the error, acausal and over_max_cap (the tree's C_total is over the pin's max_capacitance in the shipped
-library). A predictor holds at a sink within 10%. The study gates nothing: its misses are findings, while a sink
-that cannot be simulated or measured fails the step.
+### Acausal arrivals
 
 A predicted arrival before the input's 50% (acausal before_input) or before the driver pin's own arrival, a
 negative wire delay (acausal before_driver), is no circuit's response: OpenSTA's dmp_ceff_two_pole gave -48,238 ps
@@ -229,28 +271,6 @@ Measured by `tla audit --cell port --workers 3` at commit 71e28a3, all 40 trees 
 the port whatever the slew, while ngspice's t50 moves from ln(2) * T_D towards T_D as the ramp grows: on chain_12
 it is 0.76 T_D at 10 ps and 0.95 T_D at 80 ps, so P2 misses by -8.6% and -27.0%.
 
-### Running it
-
-| option | effect |
-|---|---|
-| `--cell NAME` (repeatable) | only the drivers named: a characterised cell of the catalogue, or `port`; any other name is refused before any run |
-| `--tree NAME`, `--slew PS` | only those trees of --cases, only those slews |
-| `--no-port` | no port rows |
-| `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
-
-`tla audit` prints where it wrote findings.csv, and says so when it replaced one. `tla audit-report` writes the
-report and one SVG plot per predictor beside it. Its first line names the command, the git commit of the work
-tree and the ngspice and OpenSTA versions; `--made-by` gives your own line instead. The report gives, per
-predictor and tree family and per cell and arc, the share within 10% and the worst miss in % and ps; the trees
-where P1 or P2 breaks and those where both hold; the acausal rows per predictor with the worst of them; a
-histogram of each predictor's error (bins of 2.5% from -25% to +25%, the end bins clipped); Spearman's rank
-agreement of each predictor's wire delays with ngspice's; and the port's section, with how the Elmore bound
-(T_D >= t50) and ln(2) * T_D stand against ngspice's t50 at each slew.
-
-`make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
-and plots to reports/. CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
-for the single family) and one slew of 80 ps, with the list written in the Makefile.
-
 ## Mutation runs
 
 `tools/mutants.py --seed N --count 30 FOLDER...` measures how much of the code the tests hold. From the seed it
@@ -258,11 +278,11 @@ draws places in the named folders' .cpp files where one operator (`<` and `<=`, 
 and `-`, `*` and `/`, a `!` dropped, `true` and `false`) or one constant (an integer plus one, a decimal doubled)
 can change. Each mutant is built incrementally in a scratch copy (/tmp/tla-mutants) and run against ctest and the
 quick make targets proof, sdf, sta-read and yosys-read. It is caught when a test or a target fails and survives
-when all pass; one that does not compile is drawn again. The run prints each mutant's outcome, the score and the
-survivors. The checked twin of the unit tests is left out unless you pass `--with-checked`. One mutant takes
+when all pass, and one that does not compile is drawn again. The run prints each mutant's outcome, the score and
+the survivors. The checked twin of the unit tests is left out unless you pass `--with-checked`. One mutant takes
 about 40 s on two cores.
 
 ## What is not met yet
 
-signoff/pending is the one list of unmet figures and unbuilt parts; CI prints it. doc/design_review.rst maps each
-finding of the design review to its test or run.
+signoff/pending is the one list of unmet figures and unbuilt parts, and CI prints it. doc/design_review.rst maps
+each finding of the design review to its test or run.

@@ -1,0 +1,57 @@
+# Command reference
+
+Every step of the project is a subcommand of build/cmake/tla, and each one reads files and writes files. The
+README describes what the steps are for. `tla COMMAND --help` prints a command's options with their defaults, and
+`tla --help` lists the commands.
+
+## Steps
+
+| step | writes |
+|---|---|
+| `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
+| `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
+| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
+| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads, and a line naming the checks that ran; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
+| `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
+| `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
+| `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
+| `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
+| `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
+| `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
+| `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
+| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
+| `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
+| `tla check liberty LIB...` | every library read whole by tla's own Liberty reader, before an OpenSTA or Yosys session takes it |
+| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
+| `tla paths map` | build/paths/tt/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the committed libraries, with no generic cell left |
+| `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
+| `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
+| `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
+| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
+| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
+
+The checks exit with 0 when every figure holds, 1 when a check missed (the figures are still printed, for
+signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeasured or a run failed.
+
+## Options of tla audit
+
+| option | effect |
+|---|---|
+| `--cell NAME` (repeatable) | only the drivers named: a characterised cell of the catalogue, or `port`; any other name is refused before any run |
+| `--tree NAME`, `--slew PS` | only those trees of --cases, only those slews |
+| `--no-port` | no port rows |
+| `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
+
+`tla audit-report --made-by LINE` gives your own first line of the report in place of the one it makes from the
+command, the git commit and the tool versions.
+
+## Options of tla char
+
+| option | effect |
+|---|---|
+| `--cell NAME` (repeatable) | only those cells; the default is every cell the catalogue marks as characterised |
+| `--workers N` | parallel ngspice runs; 0 takes the cores the process may run on |
+| `--max-points N` | the time points a run may take (20,000) |
+| `--plan JOBS` | writes the run folders and a job list of one ngspice command a line, and runs nothing |
+| `--collect` | reads the planned run folders once their jobs have run |
