@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-Each finding of the design review (D1 to D10) and of its second reading (E1 to E12) is listed with its failing
-case, its severity, the fix and the test or run that covers it. Where the part is not built yet, the row says
-so and names its line in signoff/pending.
+Each finding of the design review (D1 to D10), of its second reading (E1 to E12) and of the third reading, of
+release 3's plan (G1 to G5), is listed with its failing case, its severity, the fix and the test or run that
+covers it. Where the part is not built yet, the row says so and names its line in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,47 @@ so and names its line in signoff/pending.
        ngspice CPU (reports/audit-tt.md names the run). CI's sample (143 runs) took 4.1 minutes as the step
        audit-sample of `make check`. The port rows, RC only, add 160 ngspice runs and 240 OpenSTA sessions over
        the 40 trees and two slews: 4.5 s on three cores (`tla audit --cell port` at 71e28a3).
+   * - G1
+     - The pi model's load sits on the driver pin and the playback feeds the model from the same pin, so DFFHQNx2
+       driving a 23 fF tree sees about 46 fF, every reference arrival is taken at the wrong load, and the gate still
+       passes because both sides share the wrong waveform. A driver part and a wire part each +1.9 ps off give 8.4%
+       on a 45 ps arrival while each separate check passes.
+     - high
+     - Two subcircuits, a pi load and a transfer part that only senses. Run 1 is the full tree with the transfer
+       part sensing, and a test holds the tree's arrivals equal with and without it. Run 2 is the pi load with the
+       transfer part, the whole model, whose arrival and slew are gated as rows of their own.
+     - Not built yet; the two-moment wire models come with release 3 (pending tla:model:two_moment).
+   * - G2
+     - The playback gate mixes the cell's delay into the wire model's figure: a 40 ps cell delay and a 20 ps wire
+       delay allow max(3.0, 2) = 3 ps, 15% of the model's own figure.
+     - medium
+     - A row on the transfer part's own delay (driver pin 50% to sink 50%) and slew, beside the whole model's
+       arrival.
+     - Not built yet (pending tla:model:two_moment).
+   * - G3
+     - The CI budget did not hold: its rows summed to 49.5 min, not 46.5, and at measured costs release 3 added
+       about 28 min on two cores (sixteen more path runs of 130 s alone make 20.8 min), so CI came to about 63 min.
+     - high
+     - The budget restated from a measured CI run (75 min of CPU; 37.2 min on two cores before release 3, 843 s of
+       it the fault builds); four more DFFHQNx2 sets in CI's fresh sample, not eight; the nine sets' study in
+       `make audit` only; the fault builds sharing one ccache; small transients a path group in release 3's gate;
+       every row measured with `taskset -c 0,1 bash .ci/run` before it is taken as met.
+     - Not built yet; the corners and flavours come with release 3 (pending tla:corner:ss, tla:corner:ff,
+       tla:flavour:L, tla:flavour:SL and tla:budget:constraints).
+   * - G4
+     - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
+       out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
+       cannot run, so CI fails on a miss that is rightly listed.
+     - high
+     - The nine sets share a second design of independent path groups, one a cell, with unwired input ports on the
+       ideal ramp. A cell left out removes its own group, whose paths stand in signoff/pending with that cell's
+       measured error.
+     - Not built yet (pending tla:paths:groups).
+   * - G5
+     - m2 comes out wrong on time-staged trees: each stage restarts its time at 0, so the sum of the stages'
+       integrals of t(1 - v/V) drops T_(k-1) times the integral of (1 - v/V). A single RC split at tau reads -36.8%
+       and at 5 tau -3.4%, false misses on a correct engine.
+     - medium
+     - Each stage adds its own integral plus its start time times its integral of (1 - v/V); a unit test splits rc1
+       at tau.
+     - Not built yet; m2 has no ngspice proof yet (pending tla:model:two_moment).
