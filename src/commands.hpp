@@ -1,46 +1,11 @@
 // Subcommands of tla
 #pragma once
 
-namespace tla::rc {
-int cmd_trees(int argc, char** argv);
-int cmd_spice(int argc, char** argv);
-int cmd_elmore(int argc, char** argv);
-int cmd_bench(int argc, char** argv);
-}  // namespace tla::rc
-
-namespace tla::proof {
-int cmd_prove(int argc, char** argv);
-int cmd_check_proof(int argc, char** argv);
-}  // namespace tla::proof
-
-namespace tla::sdf {
-int cmd_sdf(int argc, char** argv);
-int cmd_check_sdf(int argc, char** argv);
-}  // namespace tla::sdf
-
-namespace tla::logs {
-int cmd_check_sta(int argc, char** argv);
-int cmd_check_yosys(int argc, char** argv);
-int cmd_check_liberty(int argc, char** argv);
-}  // namespace tla::logs
-
-namespace tla::report {
-int cmd_report(int argc, char** argv);
-}  // namespace tla::report
-
-namespace tla::chr {
-int cmd_intake(int argc, char** argv);
-int cmd_char(int argc, char** argv);
-int cmd_liberty(int argc, char** argv);
-int cmd_char_report(int argc, char** argv);
-}  // namespace tla::chr
-
-namespace tla::paths {
-int cmd_paths(int argc, char** argv);
-}  // namespace tla::paths
-
-namespace tla::study {
-int cmd_audit(int argc, char** argv);
-int cmd_audit_report(int argc, char** argv);
-int cmd_audit_compare(int argc, char** argv);
-}  // namespace tla::study
+namespace tla::rc { int cmd_trees(int, char**), cmd_spice(int, char**), cmd_elmore(int, char**), cmd_bench(int, char**); }
+namespace tla::proof { int cmd_prove(int, char**), cmd_check_proof(int, char**); }
+namespace tla::sdf { int cmd_sdf(int, char**), cmd_check_sdf(int, char**); }
+namespace tla::logs { int cmd_check_sta(int, char**), cmd_check_yosys(int, char**), cmd_check_liberty(int, char**); }
+namespace tla::report { int cmd_report(int, char**); }
+namespace tla::chr { int cmd_intake(int, char**), cmd_char(int, char**), cmd_liberty(int, char**), cmd_char_report(int, char**); }
+namespace tla::paths { int cmd_paths(int, char**); }
+namespace tla::study { int cmd_audit(int, char**), cmd_audit_report(int, char**), cmd_audit_compare(int, char**); }

@@ -2,6 +2,7 @@
 #include <boost/program_options.hpp>
 #include <exception>
 #include <iostream>
+#include <map>
 #include <string>
 
 #include "commands.hpp"
@@ -45,6 +46,14 @@ int main(int argc, char** argv) {
       "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
       "  audit-report  the study's report from findings.csv\n"
       "  audit-compare  every simulated arrival of two runs of the study, the largest change\n";
+
+  // Map commands to their entries
+  const std::map<std::string, int (*)(int, char**)> commands = {
+      {"trees", rc::cmd_trees}, {"elmore", rc::cmd_elmore}, {"prove", proof::cmd_prove}, {"check", check},
+      {"sdf", sdf::cmd_sdf}, {"report", report::cmd_report}, {"spice", rc::cmd_spice}, {"bench", rc::cmd_bench},
+      {"intake", chr::cmd_intake}, {"char", chr::cmd_char}, {"liberty", chr::cmd_liberty},
+      {"char-report", chr::cmd_char_report}, {"paths", paths::cmd_paths}, {"audit", study::cmd_audit},
+      {"audit-report", study::cmd_audit_report}, {"audit-compare", study::cmd_audit_compare}};
   if (argc < 2) {
     std::cerr << usage;
     return 2;
@@ -55,22 +64,7 @@ int main(int argc, char** argv) {
     return 0;
   }
   try {
-    if (cmd == "trees") return rc::cmd_trees(argc - 1, argv + 1);
-    if (cmd == "elmore") return rc::cmd_elmore(argc - 1, argv + 1);
-    if (cmd == "prove") return proof::cmd_prove(argc - 1, argv + 1);
-    if (cmd == "check") return check(argc - 1, argv + 1);
-    if (cmd == "sdf") return sdf::cmd_sdf(argc - 1, argv + 1);
-    if (cmd == "report") return report::cmd_report(argc - 1, argv + 1);
-    if (cmd == "spice") return rc::cmd_spice(argc - 1, argv + 1);
-    if (cmd == "bench") return rc::cmd_bench(argc - 1, argv + 1);
-    if (cmd == "intake") return chr::cmd_intake(argc - 1, argv + 1);
-    if (cmd == "char") return chr::cmd_char(argc - 1, argv + 1);
-    if (cmd == "liberty") return chr::cmd_liberty(argc - 1, argv + 1);
-    if (cmd == "char-report") return chr::cmd_char_report(argc - 1, argv + 1);
-    if (cmd == "paths") return paths::cmd_paths(argc - 1, argv + 1);
-    if (cmd == "audit") return study::cmd_audit(argc - 1, argv + 1);
-    if (cmd == "audit-report") return study::cmd_audit_report(argc - 1, argv + 1);
-    if (cmd == "audit-compare") return study::cmd_audit_compare(argc - 1, argv + 1);
+    if (const auto it = commands.find(cmd); it != commands.end()) return it->second(argc - 1, argv + 1);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& e) {

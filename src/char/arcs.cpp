@@ -17,8 +17,8 @@ namespace {
 constexpr double kEdgePs = 10;
 constexpr double kWriteAtPs = 20;
 constexpr double kWriteHoldPs = 200;
-constexpr double kSetupPs = 100;
-constexpr double kStartPs = 400;
+constexpr double kSetupPs = 100;  // the capture pin moves this long before a measured edge
+constexpr double kStartPs = 400;  // the first measured edge
 constexpr double kWrittenByPs = kStartPs - kSetupPs;
 // Run 50 ps past the last event and off the print grid, because a last step onto tstop can stall ngspice.
 constexpr double kTailPs = 50.37;

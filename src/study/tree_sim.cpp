@@ -14,12 +14,13 @@ namespace tla::study {
 
 namespace {
 
-// Pace at the characteriser's step
 constexpr double kSettleTransitions = 4;
+constexpr int kSettleIterations = 60;
+
+// Pace at the characteriser's step
 constexpr double kStepPs = 2;
 constexpr double kTailSteps = 50;
 constexpr double kPaceLeadPs = 10;
-constexpr int kSettleIterations = 60;
 
 // Wrap nodes ten a line
 std::string wrapped(const std::string& head, const std::vector<std::string>& nodes, const std::string& tail) {

@@ -8,6 +8,7 @@
 #include "util/error.hpp"
 
 using namespace tla;
+using test::replaced;
 
 namespace {
 
@@ -67,7 +68,7 @@ TEST(Netlist, ReadsYosysOutput) {
 
   // Every form of constant Yosys writes: 1'h0, 1'h1, 1'b0, 1'b1
   for (const auto& [text, high] : std::vector<std::pair<std::string, bool>>{{"1'h0", false}, {"1'h1", true}, {"1'b0", false}, {"1'b1", true}}) {
-    const auto m = paths::read_netlist(test::replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
+    const auto m = paths::read_netlist(replaced(kSmall, ".SI(1'b1)", ".SI(" + text + ")"), "small.v");
     EXPECT_TRUE(m.instances[1].pins[4].constant) << text;
     EXPECT_EQ(m.instances[1].pins[4].high, high) << text;
   }
@@ -90,7 +91,7 @@ TEST(Netlist, ReadsTheCommittedMapping) {
 }
 
 TEST(Netlist, FindsAGenericCellLeftByTheMapping) {
-  const std::string text = test::replaced(kSmall, "endmodule", "  \\$_NOT_ _5_ (\n    .A(n1),\n    .Y(q)\n  );\nendmodule");
+  const std::string text = replaced(kSmall, "endmodule", "  \\$_NOT_ _5_ (\n    .A(n1),\n    .Y(q)\n  );\nendmodule");
   const auto n = paths::read_netlist(text, "generic.v");
   const std::set<std::string> library = {"DFFLQx4_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"};
   const auto generic = paths::generic_cells(n, library);
@@ -102,14 +103,14 @@ TEST(Netlist, FindsAGenericCellLeftByTheMapping) {
 }
 
 TEST(Netlist, RefusesWhatIsNotAMappedNetlist) {
-  EXPECT_EQ(refused_at(test::replaced(kSmall, "  wire n1;\n", "  wire n1;\n  assign q = ~n1;\n")), 11);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, "  input d;\n", "  input [1:0] d;\n")), 6);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, "  wire n1;\n", "  (* keep *)\n  wire n1;\n")), 10);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, ".SE(1'h0)", ".SE(1'hx)")), 20);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, ".D(n1)", ".D(n2)")), 16);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, "  SDFHx1_ASAP7_75t_R u2", "  SDFHx1_ASAP7_75t_R u1")), 16);
+  EXPECT_EQ(refused_at(replaced(kSmall, "  wire n1;\n", "  wire n1;\n  assign q = ~n1;\n")), 11);
+  EXPECT_EQ(refused_at(replaced(kSmall, "  input d;\n", "  input [1:0] d;\n")), 6);
+  EXPECT_EQ(refused_at(replaced(kSmall, "  wire n1;\n", "  (* keep *)\n  wire n1;\n")), 10);
+  EXPECT_EQ(refused_at(replaced(kSmall, ".SE(1'h0)", ".SE(1'hx)")), 20);
+  EXPECT_EQ(refused_at(replaced(kSmall, ".D(n1)", ".D(n2)")), 16);
+  EXPECT_EQ(refused_at(replaced(kSmall, "  SDFHx1_ASAP7_75t_R u2", "  SDFHx1_ASAP7_75t_R u1")), 16);
   EXPECT_EQ(refused_at(std::string(kSmall) + "module other();\nendmodule\n"), 24);
-  EXPECT_EQ(refused_at(test::replaced(kSmall, "    .Q(n1)\n", "    .Q(n1),\n")), 15);
+  EXPECT_EQ(refused_at(replaced(kSmall, "    .Q(n1)\n", "    .Q(n1),\n")), 15);
   EXPECT_EQ(refused_at(""), 0);
 }
 
@@ -118,11 +119,11 @@ TEST(Netlist, RefusesNetsWithoutOneDriverOrLoad) {
   const auto nets_of = [&](const std::string& text) { return paths::design_nets(paths::read_netlist(text, "n.v"), cat); };
   EXPECT_EQ(nets_of(kSmall).size(), 4u);
   // Two drivers on n1
-  EXPECT_THROW(nets_of(test::replaced(kSmall, ".QN(q)", ".QN(n1)")), InputError);
+  EXPECT_THROW(nets_of(replaced(kSmall, ".QN(q)", ".QN(n1)")), InputError);
   // An input left open
-  EXPECT_THROW(nets_of(test::replaced(kSmall, "    .D(d),\n", "    .D(),\n")), InputError);
+  EXPECT_THROW(nets_of(replaced(kSmall, "    .D(d),\n", "    .D(),\n")), InputError);
   // A pin the cell does not have
-  EXPECT_THROW(nets_of(test::replaced(kSmall, ".SI(1'b1)", ".SX(1'b1)")), InputError);
+  EXPECT_THROW(nets_of(replaced(kSmall, ".SI(1'b1)", ".SX(1'b1)")), InputError);
   // A net that drives nothing
-  EXPECT_THROW(nets_of(test::replaced(kSmall, "    .D(n1),\n", "    .D(d),\n")), InputError);
+  EXPECT_THROW(nets_of(replaced(kSmall, "    .D(n1),\n", "    .D(d),\n")), InputError);
 }

@@ -11,6 +11,7 @@
 #include "util/error.hpp"
 
 using namespace tla;
+using test::replaced;
 
 namespace {
 
@@ -113,25 +114,25 @@ TEST(Paths, ThePortsArrivalIsTakenFromThePathStart) {
   EXPECT_NEAR(p.pins[1].arrival_ps, 9.7183, 1e-9);
 
   // A port whose time less its delay is not the start that the line above it gives is refused
-  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  510.7183 ^ d (in)")), 206);
-  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7186 ^ d (in)")), 206);
-  EXPECT_EQ(refused_at(test::replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7184 ^ d (in)")), -1);
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  510.7183 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7186 ^ d (in)")), 206);
+  EXPECT_EQ(refused_at(replaced(sta_log(), "   9.7183  509.7183 ^ d (in)", "   9.7183  509.7184 ^ d (in)")), -1);
 }
 
 TEST(Paths, RefusesALogItCannotRead) {
   const std::string log = sta_log();
-  EXPECT_EQ(refused_at(test::replaced(log, "tla_paths\n", "Warning: paths_block.spef line 3, pin not found.\ntla_paths\n")), 9);
-  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially", "Found 2 partially")), 8);
-  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially unannotated drivers.\n", "")), 8);
-  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  511.2860   time given to startpoint\n   0.0000  511.2860 v _5_/CLK")), 18);
-  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.0000  511.2860 v _5_/CLK DFFLQx4")), 18);
-  EXPECT_EQ(refused_at(test::replaced(log, "v clk_ff (in)", "v clk_ff (DFFLQx4_ASAP7_75t_R)")), 17);
-  EXPECT_EQ(refused_at(test::replaced(log, "  11.2860  511.2860 v clk_ff (in)", "  11.28x0  511.2860 v clk_ff (in)")), 17);
-  EXPECT_EQ(refused_at(test::replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  500.0000 clock clk (fall edge)\n   0.0000  511.2860 v _5_/CLK")), 18);
-  EXPECT_EQ(refused_at(test::replaced(log, "Path Type: max", "Path Type: min")), 13);
-  EXPECT_EQ(refused_at(test::replaced(log, "(Path is unconstrained)", "         500.0000   data required time")), 23);
-  EXPECT_GT(refused_at(test::replaced(log, "tla_end", "")), 0);
-  EXPECT_EQ(refused_at(test::replaced(log, "tla_paths\n", "")), static_cast<long>(std::count(log.begin(), log.end(), '\n')) - 1);
+  EXPECT_EQ(refused_at(replaced(log, "tla_paths\n", "Warning: paths_block.spef line 3, pin not found.\ntla_paths\n")), 9);
+  EXPECT_EQ(refused_at(replaced(log, "Found 0 partially", "Found 2 partially")), 8);
+  EXPECT_EQ(refused_at(replaced(log, "Found 0 partially unannotated drivers.\n", "")), 8);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  511.2860   time given to startpoint\n   0.0000  511.2860 v _5_/CLK")), 18);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK (DFFLQx4_ASAP7_75t_R)", "   0.0000  511.2860 v _5_/CLK DFFLQx4")), 18);
+  EXPECT_EQ(refused_at(replaced(log, "v clk_ff (in)", "v clk_ff (DFFLQx4_ASAP7_75t_R)")), 17);
+  EXPECT_EQ(refused_at(replaced(log, "  11.2860  511.2860 v clk_ff (in)", "  11.28x0  511.2860 v clk_ff (in)")), 17);
+  EXPECT_EQ(refused_at(replaced(log, "   0.0000  511.2860 v _5_/CLK", "   0.0000  500.0000 clock clk (fall edge)\n   0.0000  511.2860 v _5_/CLK")), 18);
+  EXPECT_EQ(refused_at(replaced(log, "Path Type: max", "Path Type: min")), 13);
+  EXPECT_EQ(refused_at(replaced(log, "(Path is unconstrained)", "         500.0000   data required time")), 23);
+  EXPECT_GT(refused_at(replaced(log, "tla_end", "")), 0);
+  EXPECT_EQ(refused_at(replaced(log, "tla_paths\n", "")), static_cast<long>(std::count(log.begin(), log.end(), '\n')) - 1);
 }
 
 TEST(Paths, PairingCoversTheListingAndTheSpecRowsItsFullCount) {
@@ -279,7 +280,7 @@ TEST(Paths, RefusesAGarbledWaveformAtItsLine) {
   const std::string text = read_text_file(test::cases("paths/waves_r2_s10.txt"));
   const auto message = [&](const std::string& from, const std::string& to) {
     try {
-      paths::read_waves(test::replaced(text, from, to), "waves.txt");
+      paths::read_waves(replaced(text, from, to), "waves.txt");
     } catch (const InputError& e) {
       EXPECT_EQ(e.line(), 2) << e.what();
       return std::string(e.what());
@@ -438,16 +439,16 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   };
   EXPECT_FALSE(refused(log));
   EXPECT_TRUE(refused(log, 80));                                                                   // another slew
-  EXPECT_TRUE(refused(test::replaced(log, "tla_end", "")));                                              // cut short
-  EXPECT_TRUE(refused(test::replaced(log, "tla_drive d\n", "Warning: no pin drive_d/D.\ntla_drive d\n")));  // a warning
-  EXPECT_TRUE(refused(test::replaced(log, "total_output_net_capacitance = 0.0000", "total_output_net_capacitance = 1.4400")));
-  EXPECT_TRUE(refused(test::replaced(log, "Delay = 14.7281", "Delay = 14.72x1")));
-  EXPECT_TRUE(refused(test::replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
-  EXPECT_TRUE(refused(test::replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
-  EXPECT_TRUE(refused(test::replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
+  EXPECT_TRUE(refused(replaced(log, "tla_end", "")));                                              // cut short
+  EXPECT_TRUE(refused(replaced(log, "tla_drive d\n", "Warning: no pin drive_d/D.\ntla_drive d\n")));  // a warning
+  EXPECT_TRUE(refused(replaced(log, "total_output_net_capacitance = 0.0000", "total_output_net_capacitance = 1.4400")));
+  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "Delay = 14.72x1")));
+  EXPECT_TRUE(refused(replaced(log, "Delay = 14.7281", "")));                                      // an arc without its delay
+  EXPECT_TRUE(refused(replaced(log, "tla_drive ena", "tla_drive d")));                            // d twice, ena missing
+  EXPECT_TRUE(refused(replaced(log, "CLK v -> GCLK v", "CLK v -> GCLK ^")));                      // not the same direction
 
   // Two arc lines in a row: the first has no delay, though the second makes the log whole again
-  const std::string twice = test::replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
+  const std::string twice = replaced(log, "CLK ^ -> GCLK ^\n", "CLK ^ -> GCLK ^\nCLK ^ -> GCLK ^\n");
   try {
     paths::read_drive_delays(twice, "drives.log", drives(), 10);
     ADD_FAILURE() << "two arc lines in a row were read";

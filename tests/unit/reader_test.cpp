@@ -11,6 +11,7 @@
 #include "util/error.hpp"
 
 using namespace tla;
+using test::replaced;
 
 namespace {
 
@@ -133,14 +134,14 @@ TEST(LibertyReader, TakesAxesFromTheTemplate) {
 TEST(LibertyReader, RefusesGarbledInput) {
   const std::string text = liberty::write_library(library());
   // Lines of the written text: 1 comment, 2 library, 3 delay_model, 4 capacitive_load_unit, 5 time_unit
-  expect_refused(test::replaced(text, "delay_model : table_lookup;", "delay_model : table_lookup"), 4, "expected ';'");
-  expect_refused(test::replaced(text, "time_unit : \"1ps\";", "time_unit : \"1ns\";"), 5, "not 1ps");
-  expect_refused(test::replaced(text, "capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);"), 4, "(1,ff)");
-  expect_refused(test::replaced(text, "max_capacitance : 46.08;", "max_capacitance : 46.o8;"), 0, "not a number");
+  expect_refused(replaced(text, "delay_model : table_lookup;", "delay_model : table_lookup"), 4, "expected ';'");
+  expect_refused(replaced(text, "time_unit : \"1ps\";", "time_unit : \"1ns\";"), 5, "not 1ps");
+  expect_refused(replaced(text, "capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);"), 4, "(1,ff)");
+  expect_refused(replaced(text, "max_capacitance : 46.08;", "max_capacitance : 46.o8;"), 0, "not a number");
   expect_refused(text.substr(0, text.rfind('}')), 2, "is not closed");
   expect_refused(text + "}\n", 0, "closing brace");
-  expect_refused(test::replaced(text, "\"10, 12, 17\"", "\"10, 12\""), 0, "does not match index_2");
-  expect_refused(test::replaced(text, "\"10, 12, 17\"", "\"10, twelve, 17\""), 0, "does not parse");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, 12\""), 0, "does not match index_2");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, twelve, 17\""), 0, "does not parse");
   expect_refused("/* nothing */\n", 1, "one library group");
   EXPECT_THROW(liberty::read_library_file("/nonexistent/none.lib"), InputError);
 }
@@ -159,11 +160,11 @@ long line_of(const std::string& text, const std::string& part) {
 // is refused at its group's line.
 TEST(LibertyReader, ListsWithSpacesAndTablesWithoutValues) {
   const std::string text = liberty::write_library(library());
-  const auto spaced = liberty::read_library(test::replaced(text, "\"10, 12, 17\"", "\"10 , 12\t,17 \""), "spaced.lib");
+  const auto spaced = liberty::read_library(replaced(text, "\"10, 12, 17\"", "\"10 , 12\t,17 \""), "spaced.lib");
   EXPECT_EQ(liberty::find_timing(spaced, "FF", "Q", "CLK").cell_rise.values[0], (std::vector<double>{10, 12, 17}));
-  expect_refused(test::replaced(text, "\"10, 12, 17\"", "\"10, , 17\""), 0, "does not parse");
-  expect_refused(test::replaced(text, "\"10, 12, 17\"", "\"10, 12, 17,\""), 0, "ends in a comma");
-  expect_refused(test::replaced(text, "\"10, 12, 17\"", "\"10, 12, 17 , \""), 0, "ends in a comma");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, , 17\""), 0, "does not parse");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, 12, 17,\""), 0, "ends in a comma");
+  expect_refused(replaced(text, "\"10, 12, 17\"", "\"10, 12, 17 , \""), 0, "ends in a comma");
 
   // The cell_rise group without its values, and with an empty list
   const long group = line_of(text, "cell_rise (");

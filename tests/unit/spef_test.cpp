@@ -7,6 +7,7 @@
 #include "util/error.hpp"
 
 using namespace tla;
+using test::replaced;
 using tla::test::add;
 
 namespace {
@@ -49,9 +50,9 @@ TEST(Spef, ReadsAGoodNet) {
 
 // A comment after a statement is dropped and the statement read whole, as one on a line of its own.
 TEST(Spef, ReadsAStatementBeforeItsComment) {
-  std::string text = test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 // the first sink");
-  text = test::replaced(text, "*CONN\n", "// ports and pins\n*CONN\n");
-  text = test::replaced(text, "2 net1:1 s1 200", "2 net1:1 s1 200// to s1");
+  std::string text = replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 // the first sink");
+  text = replaced(text, "*CONN\n", "// ports and pins\n*CONN\n");
+  text = replaced(text, "2 net1:1 s1 200", "2 net1:1 s1 200// to s1");
   const auto t = rc::read_spef(text, "comments.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
@@ -59,8 +60,8 @@ TEST(Spef, ReadsAStatementBeforeItsComment) {
 
 TEST(Spef, UnitsScale) {
   std::string text = std::string(kHeader) + good_body();
-  text = test::replaced(text, "*C_UNIT 1 FF", "*C_UNIT 1 PF");
-  text = test::replaced(text, "*R_UNIT 1 OHM", "*R_UNIT 1 KOHM");
+  text = replaced(text, "*C_UNIT 1 FF", "*C_UNIT 1 PF");
+  text = replaced(text, "*R_UNIT 1 OHM", "*R_UNIT 1 KOHM");
   const auto t = rc::read_spef(text, "u.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 500);
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200e3);
@@ -93,14 +94,14 @@ TEST(Spef, InstanceDriverRoundTrip) {
 
 TEST(Spef, NameMap) {
   std::string text = std::string(kHeader) + "*NAME_MAP\n*1 net1\n*2 s1\n" + good_body();
-  text = test::replaced(text, "2 net1:1 s1 200", "2 *1:1 *2 200");
+  text = replaced(text, "2 net1:1 s1 200", "2 *1:1 *2 200");
   const auto t = rc::read_spef(text, "m.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].r_parent_ohm, 200);
 
   // Indices with every digit, 0 and 9 among them
   std::string digits = std::string(kHeader) + "*NAME_MAP\n*90 net1\n*1029 s1\n*345678 s2\n" + good_body();
-  digits = test::replaced(digits, "2 net1:1 s1 200", "2 *90:1 *1029 200");
-  digits = test::replaced(digits, "3 net1:1 s2 300", "3 *90:1 *345678 300");
+  digits = replaced(digits, "2 net1:1 s1 200", "2 *90:1 *1029 200");
+  digits = replaced(digits, "3 net1:1 s2 300", "3 *90:1 *345678 300");
   const auto d = rc::read_spef(digits, "m.spef")[0];
   EXPECT_DOUBLE_EQ(d.nodes[d.find("s1")].r_parent_ohm, 200);
   EXPECT_DOUBLE_EQ(d.nodes[d.find("s2")].r_parent_ohm, 300);
@@ -108,72 +109,72 @@ TEST(Spef, NameMap) {
 
 // Each refusal names the offending line (the line numbers count from 1 in the whole text).
 TEST(Spef, RefusesAGarbledLine) {
-  const std::string text = test::replaced(std::string(kHeader) + good_body(), "2 net1:1 s1 200", "2 net1:1 s1 2x00");
+  const std::string text = replaced(std::string(kHeader) + good_body(), "2 net1:1 s1 200", "2 net1:1 s1 2x00");
   EXPECT_EQ(refused_at(text), 21);
 }
 
 TEST(Spef, RefusesAnUnknownUnit) {
   std::string m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*C_UNIT 1 FF", "*C_UNIT 1 QF"), &m), 7);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*C_UNIT 1 FF", "*C_UNIT 1 QF"), &m), 7);
   EXPECT_NE(m.find("unknown unit"), std::string::npos);
 }
 
 TEST(Spef, RefusesACouplingCapacitor) {
   std::string m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "2 s1 1\n", "2 s1 other:3 1\n"), &m), 17);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "2 s1 1\n", "2 s1 other:3 1\n"), &m), 17);
   EXPECT_NE(m.find("coupling"), std::string::npos);
 }
 
 TEST(Spef, RefusesALoop) {
   std::string m;
-  const std::string text = test::replaced(std::string(kHeader) + good_body(), "*END", "4 s1 s2 50\n*END");
+  const std::string text = replaced(std::string(kHeader) + good_body(), "*END", "4 s1 s2 50\n*END");
   EXPECT_EQ(refused_at(text, &m), 23);
   EXPECT_NE(m.find("loop"), std::string::npos);
 }
 
 TEST(Spef, RefusesAnIsland) {
   std::string m;
-  const std::string text = test::replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:2 s2 300");
+  const std::string text = replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:2 s2 300");
   EXPECT_EQ(refused_at(text, &m), 14);  // net1:2 and s2 form an island; s2 is first named on its *CONN line
   EXPECT_NE(m.find("not in the net"), std::string::npos);
 }
 
 TEST(Spef, RefusesAnInternalIsland) {
   std::string m;
-  const std::string text = test::replaced(std::string(kHeader) + good_body(), "*END", "4 net1:7 net1:8 5\n*END");
+  const std::string text = replaced(std::string(kHeader) + good_body(), "*END", "4 net1:7 net1:8 5\n*END");
   EXPECT_EQ(refused_at(text, &m), 23);
   EXPECT_NE(m.find("island"), std::string::npos);
 }
 
 TEST(Spef, RefusesASecondDriver) {
   std::string m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7", "*P s2 I"), &m), 14);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7", "*P s2 I"), &m), 14);
   EXPECT_NE(m.find("second driver"), std::string::npos);
 }
 
 TEST(Spef, RefusesZeroAndNegativeResistance) {
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 0")), 21);
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 -5")), 21);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 0")), 21);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "net1:1 s1 200", "net1:1 s1 -5")), 21);
 }
 
 TEST(Spef, RefusesNegativeCapacitance) {
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "1 net1:1 1.5", "1 net1:1 -1.5")), 16);
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*L 0.7", "*L -0.7")), 14);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "1 net1:1 1.5", "1 net1:1 -1.5")), 16);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*L 0.7", "*L -0.7")), 14);
 }
 
 TEST(Spef, RefusesASinkThatIsNotInTheNet) {
   std::string m;
   // s3 is listed in *CONN but no resistor reaches it.
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7\n", "*P s2 O *L 0.7\n*P s3 O *L 1\n"), &m), 15);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s2 O *L 0.7\n", "*P s2 O *L 0.7\n*P s3 O *L 1\n"), &m), 15);
   EXPECT_NE(m.find("s3 is not in the net"), std::string::npos);
   // A resistor naming a pin that *CONN does not list.
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:1 s9 300"), &m), 22);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "3 net1:1 s2 300", "3 net1:1 s9 300"), &m), 22);
   EXPECT_NE(m.find("neither a *CONN pin"), std::string::npos);
 }
 
 TEST(Spef, RefusesAnUnknownKeywordAndAMissingEnd) {
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*CAP\n", "*INDUC\n")), 15);
-  EXPECT_GT(refused_at(test::replaced(std::string(kHeader) + good_body(), "*END\n", "")), 0);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*CAP\n", "*INDUC\n")), 15);
+  EXPECT_GT(refused_at(replaced(std::string(kHeader) + good_body(), "*END\n", "")), 0);
   EXPECT_GT(refused_at(std::string(kHeader)), 0);  // no *D_NET at all
 }
 
@@ -195,31 +196,31 @@ TEST(Spef, RefusesABadPortsLine) {
 }
 
 TEST(Spef, RefusesADrivingCellWithoutItsName) {
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D *L 0.5")), 13);
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D")), 13);
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D INVx1 *L 0.5")), -1);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D *L 0.5")), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D")), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *D INVx1 *L 0.5")), -1);
 }
 
 // A *D whose cell name is missing and another keyword ends the line is refused for that reason, at its line.
 TEST(Spef, RefusesADrivingCellNamedByAKeywordAtTheEndOfTheLine) {
   std::string m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D *L"), &m), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *D *L"), &m), 13);
   EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *D *S"), &m), 12);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *D *S"), &m), 12);
   EXPECT_NE(m.find("*D without a cell name"), std::string::npos) << m;
 }
 
 // *S carries two slews, read past; one missing or garbled is refused at its line. The load stays *L's.
 TEST(Spef, ReadsPastASlewAttribute) {
-  const auto t = rc::read_spef(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.5 *L 0.5"), "s.spef")[0];
+  const auto t = rc::read_spef(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.5 *L 0.5"), "s.spef")[0];
   EXPECT_DOUBLE_EQ(t.nodes[t.find("s1")].c_pin_ff, 0.5);
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *S 10 12.5")), -1);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P in I", "*P in I *S 10 12.5")), -1);
   std::string m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *S 10"), &m), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *L 0.5 *S 10"), &m), 13);
   EXPECT_NE(m.find("*S without two values"), std::string::npos) << m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 1o 12.5 *L 0.5"), &m), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 1o 12.5 *L 0.5"), &m), 13);
   EXPECT_NE(m.find("*S slew"), std::string::npos) << m;
-  EXPECT_EQ(refused_at(test::replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.x *L 0.5"), &m), 13);
+  EXPECT_EQ(refused_at(replaced(std::string(kHeader) + good_body(), "*P s1 O *L 0.5", "*P s1 O *S 10 12.x *L 0.5"), &m), 13);
 }
 
 TEST(Spef, RefusesANetNamedTwiceInOneFile) {
