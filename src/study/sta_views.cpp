@@ -36,7 +36,7 @@ std::string cell_verilog(const rc::Tree& tree, const chr::Cell& cell, const std:
   const auto inputs = cell.inputs();
   std::set<std::string> taken(inputs.begin(), inputs.end());
   taken.insert(tree.name);
-  // Write the ports, the cell and the sinks' wires
+  // Write ports, cell and wires
   std::ostringstream o;
   o << "// " << tree.name << " driven by " << cell.name << "/" << out_pin << ", written by tla audit beside " << tree.name
     << ".spef\nmodule " << tree.name << " (";

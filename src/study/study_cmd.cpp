@@ -40,7 +40,7 @@ namespace tla::study {
 
 namespace {
 
-// A tree as its driver sees it, read back from the SPEF written for OpenSTA
+// A tree as its driver sees it, read back from the SPEF written for OpenSTA.
 struct View {
   rc::Tree tree;
   std::vector<rc::SinkDelay> delays;
