@@ -122,7 +122,7 @@ TEST(ResultCsv, TheWriterRefusesAFieldThatWouldSplit) {
   EXPECT_FALSE(std::filesystem::exists(dir.path + "/m.csv"));
 }
 
-// The inputs written by hand (tests/cases/designs) carry no end line and are read as they are.
+// The design's own inputs (tests/cases/designs), which no step of tla writes, carry no end line and are read as they are.
 TEST(HandCsv, CommittedInputsAreReadWithoutAnEndLine) {
   const std::string design = test::source_dir() + "/tests/cases/designs/paths_block";
   for (const char* file : {".events.csv", ".state.csv", ".pairing.csv", ".drive.csv"}) {

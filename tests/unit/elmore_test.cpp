@@ -1,4 +1,4 @@
-// Elmore delay by hand
+// Elmore delay against hand calculations
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -86,7 +86,7 @@ TEST(AuditFindings, WorstInBothOrders) {
   EXPECT_THROW(study::worst({}), InputError);
 }
 
-// Spearman's rho by hand. x = 10 20 20 40 50 ranks 1 2.5 2.5 4 5; y = 1 3 2 5 4 ranks 1 3 2 5 4. About the mean
+// Spearman's rho, a hand calculation. x = 10 20 20 40 50 ranks 1 2.5 2.5 4 5; y = 1 3 2 5 4 ranks 1 3 2 5 4. About the mean
 // rank 3: dx = -2 -0.5 -0.5 1 2, dy = -2 0 -1 2 1; sum dx*dy = 4 + 0 + 0.5 + 2 + 2 = 8.5, sum dx^2 = 9.5,
 // sum dy^2 = 10: rho = 8.5 / sqrt(95). With y = 1 3 3 5 4 (ranks 1 2.5 2.5 5 4): dy = -2 -0.5 -0.5 2 1,
 // sum dx*dy = 4 + 0.25 + 0.25 + 2 + 2 = 8.5, sum dy^2 = 9.5: rho = 8.5 / 9.5.
@@ -236,7 +236,7 @@ TEST(AuditReport, TablePerCellAndArc) {
   EXPECT_NE(md.find("| D | CLK-QN | arnoldi | 2 | 100.0 % | 0 | +1.0 % (+1.0 ps) |"), std::string::npos);
 }
 
-// One plot per predictor, named by the stem and shown as an image; its counts by hand: every predictor has
+// One plot per predictor, named by the stem and shown as an image; its counts as a hand count gives them: every predictor has
 // errors of +1/150, +1/100 (0.67 and 1 %, bin 0 to 2.5 %), +1.5 % (203 against 200, same bin) and +20 % (bin 20
 // to 22.5 %, its lower edge), so the chain row holds 3 in the eleventh bin and 1 in the nineteenth.
 TEST(AuditReport, OnePlotPerPredictorWithClippedEnds) {
@@ -328,7 +328,7 @@ std::vector<study::Finding> port_rows(double td, double slew, double t50) {
 
 }  // namespace
 
-// The port's section by hand: T_D of 10 ps with t50 of 7.6 ps at 10 ps and 9.5 ps at 80 ps, and a second sink
+// The port's section against a hand calculation: T_D of 10 ps with t50 of 7.6 ps at 10 ps and 9.5 ps at 80 ps, and a second sink
 // whose t50 is past its T_D of 2 ps. At 10 ps the ratios are 0.76 and 1.05: one of two bounded, median 0.905.
 TEST(AuditReport, PortSectionByHand) {
   auto rows = small_study();

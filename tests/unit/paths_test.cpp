@@ -458,7 +458,7 @@ TEST(Paths, RefusesADriveLogItCannotRead) {
   }
 }
 
-// The measuring levels in volts: each threshold of its own edge at the supply, by hand at 0.7 V.
+// The measuring levels in volts: each threshold of its own edge at the supply, a hand calculation at 0.7 V.
 TEST(Paths, EdgeLevelsFromTheThresholds) {
   chr::Thresholds th;
   th.vdd = 0.7;

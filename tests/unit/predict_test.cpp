@@ -26,7 +26,7 @@ liberty::Timing timing() {
 
 }  // namespace
 
-// P1 by hand at DFFHQNx2, chain_03, 10 ps, rising QN. C_total = 1.10586734476 + 1.95153149644 + 0.845664151681 +
+// P1 as a hand calculation gives it at DFFHQNx2, chain_03, 10 ps, rising QN. C_total = 1.10586734476 + 1.95153149644 + 0.845664151681 +
 // 1.0552499914 (the sink pin) = 4.958312984281 fF, between index_2 2.88 and 5.76, so b = 2.078312984281 / 2.88 =
 // 0.721636452875; 10 ps is index_1's second point, whose cell_rise row reads 63.8502 and 73.1236 there:
 // 63.8502 + 0.721636452875 * 9.2734 = 70.542223482 ps. T_D(s1) = 188.502132679 ohm * 3.852445639521 fF (all

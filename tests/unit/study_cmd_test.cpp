@@ -131,6 +131,6 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   EXPECT_NE(md.find(" and OpenSTA "), std::string::npos);
   EXPECT_TRUE(fs::exists(dir.path + "/report/study_P1.svg"));
   EXPECT_NE(md.find("![P1: error against ngspice by tree family](study_P1.svg)"), std::string::npos);
-  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
-  EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
+  r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by a test.'");
+  EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by a test."), std::string::npos);
 }

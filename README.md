@@ -159,8 +159,8 @@ its runs start, so that a run that fails leaves nothing for `tla liberty` to tak
 Every CSV file that tla writes and reads back (measurements.csv, pin_caps.csv, grid.csv, between_misses.csv,
 summary.csv, each run folder's figures.csv, elmore.csv, measured.csv, arrivals.csv) ends in a line that counts its
 rows and carries the SHA-256 of the text above it, for example `# end: rows 588, sha256 3f2a…`. A file that was
-cut, shortened or added to is refused at the line where it ends. The design's inputs written by hand
-(tests/cases/designs/*.csv) have no such line.
+cut, shortened or added to is refused at the line where it ends. The design's own inputs
+(tests/cases/designs/*.csv), which no step of tla writes, have no such line.
 
 ### Runs on other hosts
 
