@@ -15,15 +15,18 @@ if length(time) > 0
 end
 echo "STAGE {tree} {stage} $n_points $t_first_ps $t_last_ps"
 foreach sink {sinks}
-  * 1 - v/V integrated directly: a near-driver m1 is 1e-3 of tstop, tstop - integ(v/V) would cancel
-  let e_{$sink} = 1 - v({$sink})/{vdd}
+  * e = v/V integrated directly: a near-driver m1 is 1e-3 of tstop, tstop - integ(1 - v/V) would cancel
+  let e_{$sink} = v({$sink})/{vdd}
+  let te_{$sink} = time*e_{$sink}
   meas tran integ_{$sink} INTEG e_{$sink} FROM=0 TO={tspan}
-  meas tran t10_{$sink} WHEN v({$sink})=$v10 RISE=1
-  meas tran t50_{$sink} WHEN v({$sink})=$v50 RISE=1
-  meas tran t90_{$sink} WHEN v({$sink})=$v90 RISE=1
+  meas tran tinteg_{$sink} INTEG te_{$sink} FROM=0 TO={tspan}
+  meas tran t10_{$sink} WHEN v({$sink})=$at10 FALL=1
+  meas tran t50_{$sink} WHEN v({$sink})=$at50 FALL=1
+  meas tran t90_{$sink} WHEN v({$sink})=$at90 FALL=1
   * a failed meas creates no vector; the if on a missing vector is false, so the word failed stays
   * (if-conditions get $sink bare: ngspice keeps the braces of {$sink} literally there)
   set integ_ps = failed
+  set tinteg_ps2 = failed
   set t10_ps = failed
   set t50_ps = failed
   set t90_ps = failed
@@ -32,6 +35,10 @@ foreach sink {sinks}
   if integ_$sink = integ_$sink
     let integ_v = integ_{$sink}*1e12
     set integ_ps = "$&integ_v"
+  end
+  if tinteg_$sink = tinteg_$sink
+    let tinteg_v = tinteg_{$sink}*1e24
+    set tinteg_ps2 = "$&tinteg_v"
   end
   if t10_$sink = t10_$sink
     let t10_v = t10_{$sink}*1e12
@@ -51,5 +58,5 @@ foreach sink {sinks}
     set e_first = "$&e_first_v"
     set e_last = "$&e_last_v"
   end
-  echo "PART {tree} {stage} $sink $integ_ps $t10_ps $t50_ps $t90_ps $e_first $e_last"
+  echo "PART {tree} {stage} $sink $integ_ps $tinteg_ps2 $t10_ps $t50_ps $t90_ps $e_first $e_last"
 end

@@ -97,7 +97,7 @@ std::map<std::string, TreeOut> read_trees(const std::string& text, const std::st
       s.t_first = w[4];
       s.t_last = w[5];
     } else if (w[0] == "PART") {
-      if (w.size() != 10) throw InputError(file, n, "garbled PART line");
+      if (w.size() != 11) throw InputError(file, n, "garbled PART line");
       numbers(4);
       trees[w[1]].stages[stage_of(w[2])].parts[w[3]].values.assign(w.begin() + 4, w.end());
     } else if (w[0] == "END") {
@@ -149,7 +149,7 @@ void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& s
   const char* names[3] = {"t10", "t50", "t90"};
   const double levels[3] = {0.9, 0.5, 0.1};
   std::optional<double> crossing[3];
-  double e_before = 1, integral = 0;
+  double e_before = 1, integral = 0, t_integral = 0;
 
   // Sum integrals, take crossings
   const int count = static_cast<int>(req.stages.size());
@@ -162,17 +162,23 @@ void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& s
       return;
     }
     const auto& v = it->second.values;
-    for (int q : {0, 4, 5})
+    for (int q : {0, 1, 5, 6})
       if (v[q] == "failed") {
-        r.status = std::string("failed ") + (q == 0 ? "integral" : q == 4 ? "first value" : "last value") + which;
+        r.status = std::string("failed ") +
+                   (q == 0 ? "integral" : q == 1 ? "integral of t(1 - v/V)" : q == 5 ? "first value" : "last value") + which;
         return;
       }
     const double from = req.stages[k - 1].from_ps, t_first = number(s.t_first);
-    const double e_first = number(v[4]), e_last = number(v[5]);
-    integral += (e_before + e_first) / 2 * t_first + number(v[0]);
+    const double e_first = number(v[5]), e_last = number(v[6]);
+
+    // Each stage runs on its own clock from 0, so its integral of t(1 - v/V) is shifted by its start time.
+    const double own = (e_before + e_first) / 2 * t_first + number(v[0]);
+    const double own_t = e_first * t_first * t_first / 2 + number(v[1]);
+    integral += own;
+    t_integral += own_t + from * own;
     for (int q = 0; q < 3; ++q) {
       if (crossing[q]) continue;
-      if (v[1 + q] != "failed") crossing[q] = from + number(v[1 + q]);
+      if (v[2 + q] != "failed") crossing[q] = from + number(v[2 + q]);
       else if (e_before > levels[q] && e_first <= levels[q])
         crossing[q] = from + t_first * (e_before - levels[q]) / (e_before - e_first);
     }
@@ -189,13 +195,18 @@ void measure_sink(const TreeOut& t, const TreeRequest& req, const std::string& s
     r.status = "not settled at tstop (1 - v/V = " + format_number(e_before) + ")";
     return;
   }
-  const double m1 = integral - req.t_r_ps / 2, t50 = *crossing[1] - req.t_r_ps / 2;
-  if (!(m1 > 0) || !(t50 > 0) || !(*crossing[2] > *crossing[0])) {
+
+  // Take the ramp out of both moments
+  const double t_r = req.t_r_ps;
+  const double m1 = integral - t_r / 2, t50 = *crossing[1] - t_r / 2;
+  const double m2 = t_integral - m1 * t_r / 2 - t_r * t_r / 6;
+  if (!(m1 > 0) || !(m2 > 0) || !(t50 > 0) || !(*crossing[2] > *crossing[0])) {
     r.status = "implausible measure";
     return;
   }
   r.status = "ok";
   r.m1_ps = m1;
+  r.m2_ps2 = m2;
   r.t50_ps = t50;
   r.t10_ps = *crossing[0];
   r.t90_ps = *crossing[2];

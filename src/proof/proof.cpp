@@ -18,7 +18,7 @@ const std::vector<std::string> kElmoreColumns = {
     "net", "sink", "depth", "branch_nodes", "family", "nodes", "T_D_ps", "T_int_ps", "T_ext_ps",
     "t50_est_ps", "t1090_est_ps", "m2_ps2", "c_total_ff"};
 const std::vector<std::string> kMeasuredColumns = {"net",    "sink",   "status", "points", "t_r_ps",
-                                                   "stages", "m1_ps",  "t50_ps", "t10_ps", "t90_ps",
+                                                   "stages", "m1_ps",  "m2_ps2", "t50_ps", "t10_ps", "t90_ps",
                                                    "deck",   "deck_sha256", "sp_sha256"};
 
 std::vector<ElmoreRow> read_elmore_csv(const std::string& path) {
@@ -63,16 +63,17 @@ std::vector<MeasuredRow> read_measured_csv(const std::string& path) {
     r.sp_sha256 = t.cell(i, "sp_sha256");
     if (r.status == "ok") {
       r.m1_ps = t.number(i, "m1_ps");
+      r.m2_ps2 = t.number(i, "m2_ps2");
       r.t50_ps = t.number(i, "t50_ps");
       r.t10_ps = t.number(i, "t10_ps");
       r.t90_ps = t.number(i, "t90_ps");
-      if (!(r.m1_ps > 0) || !(r.t50_ps > 0) || !(r.t90_ps > r.t10_ps))
-        throw InputError(path, t.lines[i], "an ok row whose m1, t50 or t10-90 is not positive");
+      if (!(r.m1_ps > 0) || !(r.m2_ps2 > 0) || !(r.t50_ps > 0) || !(r.t90_ps > r.t10_ps))
+        throw InputError(path, t.lines[i], "an ok row whose m1, m2, t50 or t10-90 is not positive");
       if (!(r.t_r_ps > 0) || r.stages < 1) throw InputError(path, t.lines[i], "an ok row without its ramp or stages");
       if (r.deck.empty() || r.deck_sha256.size() != 64 || r.sp_sha256.size() != 64)
         throw InputError(path, t.lines[i], "an ok row that does not name its deck and the digests of its inputs");
     } else {
-      for (const char* c : {"m1_ps", "t50_ps", "t10_ps", "t90_ps"})
+      for (const char* c : {"m1_ps", "m2_ps2", "t50_ps", "t10_ps", "t90_ps"})
         if (!t.cell(i, c).empty()) throw InputError(path, t.lines[i], std::string("an unmeasured row carries ") + c);
     }
     out.push_back(r);
@@ -93,7 +94,7 @@ void write_measured_csv(const std::string& path, const std::vector<MeasuredRow>&
     const bool ok = r.status == "ok";
     const auto num = [&](double v) { return ok ? format_number(v) : std::string(); };
     text.push_back({r.net, r.sink, plain(r.status), std::to_string(r.points), format_number(r.t_r_ps),
-                    std::to_string(r.stages), num(r.m1_ps), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps), plain(r.deck),
+                    std::to_string(r.stages), num(r.m1_ps), num(r.m2_ps2), num(r.t50_ps), num(r.t10_ps), num(r.t90_ps), plain(r.deck),
                     r.deck_sha256, r.sp_sha256});
   }
   write_result_csv(path, kMeasuredColumns, text);
@@ -117,7 +118,7 @@ void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& ca
     else if (!digest(deck)) refused = "its deck " + deck + " is absent";
     else if (*digest(deck) != r.deck_sha256) refused = "its deck " + deck + " changed since it ran";
     if (refused.empty()) continue;
-    r = MeasuredRow{r.net, r.sink, refused, r.points, r.t_r_ps, r.stages, 0, 0, 0, 0, r.deck, r.deck_sha256, r.sp_sha256};
+    r = MeasuredRow{r.net, r.sink, refused, r.points, r.t_r_ps, r.stages, 0, 0, 0, 0, 0, r.deck, r.deck_sha256, r.sp_sha256};
   }
 }
 
@@ -134,11 +135,11 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
   std::map<std::pair<std::string, std::string>, const MeasuredRow*> by_sink;
   for (const auto& m : measured) by_sink[{m.net, m.sink}] = &m;
 
-  double moment_max = -1, bound_min = std::numeric_limits<double>::infinity();
-  std::string moment_at, bound_at;
+  double moment_max = -1, m2_max = -1, bound_min = std::numeric_limits<double>::infinity();
+  std::string moment_at, m2_at, bound_at;
   double rc_t50 = -1, rc_t1090 = -1;
   std::map<std::string, std::pair<std::string, int>> trees;
-  int sinks_unmeasured = 0;
+  int sinks_unmeasured = 0, m2_unmeasured = 0;
 
   // Check each sink
   for (const auto& e : elmore) {
@@ -148,14 +149,27 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
     if (it == by_sink.end()) {
       out.unmeasured.push_back(where + ": no row in measured.csv");
       ++sinks_unmeasured;
+      ++m2_unmeasured;
       continue;
     }
     const MeasuredRow& m = *it->second;
     if (m.status != "ok") {
       out.unmeasured.push_back(where + ": " + m.status);
       ++sinks_unmeasured;
+      ++m2_unmeasured;
       continue;
     }
+
+    // Hold the engine's m2 to ngspice's
+    const double m2 = std::abs(e.m2_ps2 - m.m2_ps2) / m.m2_ps2 * 100;
+    if (m2 > m2_max) {
+      m2_max = m2;
+      m2_at = where;
+    }
+    if (m2 > limits.m2_pct)
+      out.misses.push_back("miss m2 " + where + ": m2 " + format_number(e.m2_ps2) + " ps^2, ngspice " + format_number(m.m2_ps2) +
+                           " ps^2, error " + format_fixed(m2, 3) + "% > " + format_fixed(limits.m2_pct, 2) + "%");
+
     // Refuse too slow a ramp
     if (m.t_r_ps / m.t50_ps > limits.ramp_per_t50) {
       out.unmeasured.push_back(where + ": t50 " + format_fixed(m.t50_ps, 4) + " ps taken with a ramp of " + format_number(m.t_r_ps) +
@@ -207,7 +221,7 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
       out.unmeasured.push_back(m.net + "/" + m.sink + ": measured, but not in elmore.csv");
   const bool has_single = std::any_of(elmore.begin(), elmore.end(), [](const ElmoreRow& e) { return e.family == "single"; });
   if (has_single && rc_t50 < 0) out.unmeasured.push_back("rc1: the single RC case has no measured sink, so the constants are unchecked");
-  out.checks_run = {"moment", "bound"};
+  out.checks_run = {"moment", "second moment", "bound"};
   if (has_single)
     out.checks_run.push_back("single-RC constants");
   else
@@ -243,8 +257,11 @@ ProofCheck check_proof(const std::vector<ElmoreRow>& elmore, const std::vector<M
                       {"trees_balanced", static_cast<double>(balanced)},
                       {"trees_unbalanced", static_cast<double>(unbalanced)},
                       {"tree_nodes_min", count ? static_cast<double>(nodes_min) : nan},
-                      {"tree_nodes_max", count ? static_cast<double>(nodes_max) : nan}});
+                      {"tree_nodes_max", count ? static_cast<double>(nodes_max) : nan},
+                      {"m2_error_max_pct", m2_max < 0 ? nan : m2_max},
+                      {"m2_sinks_unmeasured", static_cast<double>(m2_unmeasured)}});
   if (!moment_at.empty()) out.notes.push_back("worst moment error at " + moment_at + ", least bound margin at " + bound_at);
+  if (!m2_at.empty()) out.notes.push_back("worst m2 error at " + m2_at);
   const int singles = static_cast<int>(trees.size()) - count;
   if (singles > 0)
     out.notes.push_back("trees = " + std::to_string(count) + " counts the case set without the single RC (" + std::to_string(singles) +

@@ -19,7 +19,7 @@ struct MeasuredRow {
   long points = 0;
   double t_r_ps = 0;
   int stages = 0;
-  double m1_ps = 0, t50_ps = 0, t10_ps = 0, t90_ps = 0;
+  double m1_ps = 0, m2_ps2 = 0, t50_ps = 0, t10_ps = 0, t90_ps = 0;
   std::string deck, deck_sha256, sp_sha256;
 };
 
@@ -37,9 +37,11 @@ void refuse_changed_inputs(std::vector<MeasuredRow>& rows, const std::string& ca
 // Read measured.csv, dropping stale rows
 std::vector<MeasuredRow> read_current_measurements(const std::string& path, const std::string& cases_dir);
 
-// A t50 taken with a ramp longer than t50/100 is never reported.
+// A t50 taken with a ramp longer than t50/100 is never reported. m2 is taken out of the ramp exactly, so that rule
+// leaves it judged.
 struct ProofLimits {
   double moment_pct = 1.0;
+  double m2_pct = 1.0;
   double bound_pct = 0.0;
   double single_rc_pct = 1.0;
   double ramp_per_t50 = 0.01;

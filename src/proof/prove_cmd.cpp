@@ -185,7 +185,7 @@ int cmd_prove(int argc, char** argv) {
       if (row.status == "ok" && row.t50_ps < 100 * row.t_r_ps)
         row = {row.net, row.sink, "t50 " + format_number(row.t50_ps) + " ps still under 100 t_r after a rerun with t_r " +
                                       format_number(row.t_r_ps) + " ps",
-               row.points, row.t_r_ps, row.stages, 0, 0, 0, 0, row.deck, row.deck_sha256, row.sp_sha256};
+               row.points, row.t_r_ps, row.stages, 0, 0, 0, 0, 0, row.deck, row.deck_sha256, row.sp_sha256};
       else if (row.status != "ok")
         row.status = "rerun for t50 " + format_number(t50_before) + " ps under 100 t_r (t_r " + format_number(t_r_before) +
                      " ps): " + row.status;

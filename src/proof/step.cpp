@@ -86,8 +86,8 @@ std::string fill_step_deck(const std::string& step_template, const std::string& 
     // Hand the voltages over
     std::string hand_over;
     if (k > 0) {
-      hand_over = "* hold the source at vdd and start every capacitor from the voltage the stage before ended with\n";
-      hand_over += "alter @vdrv[pwl] = [ 0 " + format_number(in.vdd) + " 1 " + format_number(in.vdd) + " ]\n";
+      hand_over = "* hold the source at 0 and start every capacitor from the voltage the stage before ended with\n";
+      hand_over += "alter @vdrv[pwl] = [ 0 0 1 0 ]\n";
       for (const auto& c : in.capacitors) hand_over += "alter @" + c.name + "[ic] = " + voltage_at_end(c) + "\n";
       hand_over += "destroy";
     }

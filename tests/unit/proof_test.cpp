@@ -1,6 +1,7 @@
 // Tests of the proof's checks
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 
@@ -24,6 +25,7 @@ proof::ElmoreRow erow(const std::string& net, const std::string& sink, double td
   r.td_ps = td;
   r.t50_est_ps = std::log(2.0) * td;
   r.t1090_est_ps = std::log(9.0) * td;
+  r.m2_ps2 = 1.0;
   return r;
 }
 
@@ -36,6 +38,7 @@ proof::MeasuredRow mrow(const std::string& net, const std::string& sink, double 
   r.t_r_ps = t50 / 1000;
   r.stages = 1;
   r.m1_ps = m1;
+  r.m2_ps2 = 1.0;
   r.t50_ps = t50;
   r.t10_ps = t10;
   r.t90_ps = t90;
@@ -175,7 +178,7 @@ TEST(ProofCheck, AFolderWithoutTheSingleRcRunsTheMomentAndBoundChecksAlone) {
   const auto c = proof::check_proof(e, m);
   EXPECT_FALSE(c.failed_run());
   EXPECT_TRUE(c.misses.empty());
-  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "bound"}));
+  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "second moment", "bound"}));
   ASSERT_EQ(c.checks_not_run.size(), 1u);
   EXPECT_EQ(c.checks_not_run[0].rfind("single-RC constants:", 0), 0u) << c.checks_not_run[0];
   // The constants' figures are absent, never printed as a pass
@@ -189,6 +192,77 @@ TEST(ProofCheck, AFolderWithoutTheSingleRcRunsTheMomentAndBoundChecksAlone) {
   EXPECT_TRUE(missed(proof::check_proof(e, m), "moment t/a"));
 }
 
+TEST(ProofCheck, SecondMomentJustInsideAndJustPastOnePercent) {
+  std::vector<proof::ElmoreRow> e{erow("t", "a", 10), erow("t", "b", 10)};
+  std::vector<proof::MeasuredRow> m{mrow("t", "a", 10, 5), mrow("t", "b", 10, 5)};
+  e[0].m2_ps2 = 100.99;
+  e[1].m2_ps2 = 98.99;
+  m[0].m2_ps2 = m[1].m2_ps2 = 100;
+  add_rc1(e, m);
+  const auto c = proof::check_proof(e, m);
+  EXPECT_FALSE(missed(c, "m2 t/a"));  // 0.99%
+  EXPECT_TRUE(missed(c, "m2 t/b"));   // 1.01% under
+  EXPECT_FALSE(missed(c, "moment t/"));
+  EXPECT_NEAR(figure(c, "m2_error_max_pct"), 1.01, 1e-9);
+  EXPECT_EQ(figure(c, "m2_sinks_unmeasured"), 0);
+
+  // Exactly 1% passes, in both directions
+  for (const double m2 : {101.0, 99.0}) {
+    e[1].m2_ps2 = m2;
+    EXPECT_FALSE(missed(proof::check_proof(e, m), "m2 t/b")) << m2;
+  }
+}
+
+TEST(ProofCheck, TheWorstSecondMomentIsPickedInBothOrders) {
+  for (int order = 0; order < 2; ++order) {
+    std::vector<proof::ElmoreRow> e{erow("t", "a", 10), erow("t", "b", 10)};
+    std::vector<proof::MeasuredRow> m{mrow("t", "a", 10, 5), mrow("t", "b", 10, 5)};
+    e[0].m2_ps2 = 100.5;
+    e[1].m2_ps2 = 99.8;
+    m[0].m2_ps2 = m[1].m2_ps2 = 100;
+    if (order) {
+      std::swap(e[0], e[1]);
+      std::swap(m[0], m[1]);
+    }
+    add_rc1(e, m);
+    const auto c = proof::check_proof(e, m);
+    EXPECT_NEAR(figure(c, "m2_error_max_pct"), 0.5, 1e-9) << order;
+    EXPECT_NE(std::find(c.notes.begin(), c.notes.end(), "worst m2 error at t/a"), c.notes.end()) << order;
+  }
+}
+
+// A sink without a measured m2 fails the run and counts, and no figure is made up from the others.
+TEST(ProofCheck, AnUnmeasuredSecondMomentIsAnError) {
+  std::vector<proof::ElmoreRow> e{erow("t", "a", 10), erow("t", "b", 10)};
+  std::vector<proof::MeasuredRow> m{mrow("t", "a", 10, 5), mrow("t", "b", 10, 5)};
+  add_rc1(e, m);
+  m[1].status = "failed integral of t(1 - v/V) in stage 2 of 3";
+  auto c = proof::check_proof(e, m);
+  EXPECT_TRUE(c.failed_run());
+  EXPECT_EQ(figure(c, "m2_sinks_unmeasured"), 1);
+  m.erase(m.begin() + 1);
+  c = proof::check_proof(e, m);
+  EXPECT_TRUE(c.failed_run());
+  EXPECT_EQ(figure(c, "m2_sinks_unmeasured"), 1);
+
+  // With no sink measured the worst error is no number
+  for (auto& row : m) row.status = "cut off (no END line)";
+  EXPECT_TRUE(std::isnan(figure(proof::check_proof(e, m), "m2_error_max_pct")));
+}
+
+// m2 is taken out of the ramp exactly, so a sink refused for its t50's ramp still has its m2 judged.
+TEST(ProofCheck, ASlowRampLeavesTheSecondMomentJudged) {
+  std::vector<proof::ElmoreRow> e{erow("t", "a", 100)};
+  std::vector<proof::MeasuredRow> m{mrow("t", "a", 100, 50)};
+  m[0].t_r_ps = 1;
+  e[0].m2_ps2 = 2;
+  add_rc1(e, m);
+  const auto c = proof::check_proof(e, m);
+  EXPECT_EQ(figure(c, "sinks_unmeasured"), 1);
+  EXPECT_EQ(figure(c, "m2_sinks_unmeasured"), 0);
+  EXPECT_TRUE(missed(c, "miss m2 t/a: m2 2 ps^2, ngspice 1 ps^2, error 100.000% > 1.00%"));
+}
+
 TEST(ProofCheck, ASingleRcPresentButUnmeasuredIsAFailedRun) {
   std::vector<proof::ElmoreRow> e{erow("t", "a", 100)};
   std::vector<proof::MeasuredRow> m{mrow("t", "a", 100, 80)};
@@ -196,7 +270,7 @@ TEST(ProofCheck, ASingleRcPresentButUnmeasuredIsAFailedRun) {
   m.back().status = "failed t50";
   const auto c = proof::check_proof(e, m);
   EXPECT_TRUE(c.failed_run());
-  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "bound", "single-RC constants"}));
+  EXPECT_EQ(c.checks_run, (std::vector<std::string>{"moment", "second moment", "bound", "single-RC constants"}));
   EXPECT_TRUE(std::isnan(figure(c, "single_rc_t50_error_pct")));
 }
 
@@ -238,26 +312,35 @@ TEST(ProofCheck, FamilyCountsAndNodeRange) {
 
 TEST(ProofCsv, GarbledAndMissingFilesFail) {
   test::ScratchDir dir("measured");
-  const std::string head = "net,sink,status,points,t_r_ps,stages,m1_ps,t50_ps,t10_ps,t90_ps,deck,deck_sha256,sp_sha256\n";
+  const std::string head = "net,sink,status,points,t_r_ps,stages,m1_ps,m2_ps2,t50_ps,t10_ps,t90_ps,deck,deck_sha256,sp_sha256\n";
   const std::string sha(64, 'a');
   const std::string tail = ",d/t.step.sp," + sha + "," + sha + "\n";
   EXPECT_THROW(proof::read_measured_csv(dir.path + "/none.csv"), InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g1.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7x,0.1,2" + tail))), InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g2.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1" + tail))), InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g3.csv", with_end_line(head + "t,a,ok,10,0.001,1,,0.7,0.1,2" + tail))), InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g4.csv", with_end_line(head + "t,a,failed t50,10,0.001,1,1.0,,,," + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g1.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,1.1,0.7x,0.1,2" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g2.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,1.1,0.7,0.1" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g3.csv", with_end_line(head + "t,a,ok,10,0.001,1,,1.1,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g4.csv", with_end_line(head + "t,a,failed t50,10,0.001,1,1.0,,,,," + tail))), InputError);
   EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g5.csv", with_end_line("net,sink\nt,a\n"))), InputError);
   // An ok row must name its ramp, its deck and the digests of its inputs.
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g6.csv", with_end_line(head + "t,a,ok,10,0,1,1.0,0.7,0.1,2" + tail))), InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g7.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,d/t.step.sp,," + sha + "\n"))),
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g6.csv", with_end_line(head + "t,a,ok,10,0,1,1.0,1.1,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g7.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,1.1,0.7,0.1,2,d/t.step.sp,," + sha + "\n"))),
                InputError);
-  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g8.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2,," + sha + "," + sha + "\n"))),
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g8.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,1.1,0.7,0.1,2,," + sha + "," + sha + "\n"))),
+               InputError);
+  // An ok row without a positive m2, and an unmeasured row that carries one
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g9.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g10.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0,0.7,0.1,2" + tail))), InputError);
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "g11.csv", with_end_line(head + "t,a,failed t50,10,0.001,1,,1.1,,,," + tail))), InputError);
+  // The columns of release 2's measured.csv, before m2
+  EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "r2.csv", with_end_line(
+                   "net,sink,status,points,t_r_ps,stages,m1_ps,t50_ps,t10_ps,t90_ps,deck,deck_sha256,sp_sha256\n"
+                   "t,a,ok,10,0.001,1,1.0,0.7,0.1,2" + tail))),
                InputError);
   // The columns of release 1's first measured.csv, which named nothing it measured.
   EXPECT_THROW(proof::read_measured_csv(test::write_temp(dir.path, "old.csv", with_end_line("net,sink,status,points,m1_ps,t50_ps,t10_ps,t90_ps\nt,a,ok,10,1.0,0.7,0.1,2\n"))),
                InputError);
-  const auto ok = proof::read_measured_csv(test::write_temp(dir.path, "ok.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,0.7,0.1,2" + tail +
-                                                                               "t,b,over_cap,9000,0.001,1,,,,,,,\n")));
+  const auto ok = proof::read_measured_csv(test::write_temp(dir.path, "ok.csv", with_end_line(head + "t,a,ok,10,0.001,1,1.0,1.1,0.7,0.1,2" + tail +
+                                                                               "t,b,over_cap,9000,0.001,1,,,,,,,,\n")));
   ASSERT_EQ(ok.size(), 2u);
   EXPECT_EQ(ok[0].deck, "d/t.step.sp");
   EXPECT_EQ(ok[1].status, "over_cap");
@@ -276,6 +359,7 @@ TEST(ProofCsv, RoundTrip) {
   const auto back = proof::read_measured_csv(dir.path + "/m.csv");
   ASSERT_EQ(back.size(), 2u);
   EXPECT_DOUBLE_EQ(back[0].m1_ps, 1.25);
+  EXPECT_DOUBLE_EQ(back[0].m2_ps2, 1.0);
   EXPECT_DOUBLE_EQ(back[0].t_r_ps, 0.75 / 1000);
   EXPECT_EQ(back[0].deck_sha256, rows[0].deck_sha256);
   EXPECT_EQ(back[1].status, "ngspice: Warning: 'r4 n3 s1' is not a valid resistor instance line; ignored!");

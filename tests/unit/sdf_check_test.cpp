@@ -147,7 +147,7 @@ TEST(SdfCheck, UnmeasuredSinksAreNeverAPass) {
   EXPECT_TRUE(none.failed_run());
   EXPECT_EQ(figure(none, "sdf_sinks_unchecked"), 1);
   auto failed = kProof;
-  failed[1] = proof::MeasuredRow{"t", "s2", "ngspice stopped", 0, 0.01, 1, 0, 0, 0, 0, "", "", ""};
+  failed[1] = proof::MeasuredRow{"t", "s2", "ngspice stopped", 0, 0.01, 1, 0, 0, 0, 0, 0, "", "", ""};
   EXPECT_TRUE(sdf::check_sdf_values(kTrees, sdf, failed).failed_run());
   auto long_ramp = kProof;
   long_ramp[1].t_r_ps = 14 / 50.0;

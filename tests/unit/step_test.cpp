@@ -56,7 +56,7 @@ TEST(StepDeck, OneStageRunsFromRestWithoutHandOver) {
   proof::StepInput in{"t1", "/x/t1.sp", 0.7, 0.002, {{0, 50}}, {"s1", "s2"}, {{"c1", "n1", "0"}}};
   const std::string deck = proof::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
   EXPECT_NE(deck.find(".include /x/t1.sp"), std::string::npos);
-  EXPECT_NE(deck.find("PWL(0 0 2e-15 0.7)"), std::string::npos);
+  EXPECT_NE(deck.find("PWL(0 0.7 2e-15 0)"), std::string::npos);
   EXPECT_NE(deck.find("tran 2e-15 5e-11 0 2.5e-14 \n"), std::string::npos);
   EXPECT_NE(deck.find(".save v(in) v(s1) v(s2)\n"), std::string::npos);  // the sinks alone
   EXPECT_EQ(deck.find("alter"), std::string::npos);
@@ -70,7 +70,7 @@ TEST(StepDeck, LaterStagesStartFromTheVoltagesTheStageBeforeEndedWith) {
                       {{"c1", "n1", "0"}, {"cl_s1", "s1", "0"}, {"c3", "n1", "n2"}}};
   const std::string deck = proof::fill_step_deck(templates("rc_step.sp"), templates("rc_stage.sp"), in, "step", "stage");
   EXPECT_NE(deck.find(".save v(in) v(s1) v(n1) v(n2)\n"), std::string::npos);
-  EXPECT_NE(deck.find("alter @vdrv[pwl] = [ 0 0.7 1 0.7 ]\n"), std::string::npos);
+  EXPECT_NE(deck.find("alter @vdrv[pwl] = [ 0 0 1 0 ]\n"), std::string::npos);
   EXPECT_NE(deck.find("alter @c1[ic] = v(n1)[length(time) - 1]\n"), std::string::npos);
   EXPECT_NE(deck.find("alter @cl_s1[ic] = v(s1)[length(time) - 1]\n"), std::string::npos);
   EXPECT_NE(deck.find("alter @c3[ic] = v(n1)[length(time) - 1] - v(n2)[length(time) - 1]\n"), std::string::npos);
