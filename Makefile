@@ -13,7 +13,7 @@ NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | he
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
 .PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures libraries \
-  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths
+  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths wire signoff-m2
 
 build:
 	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
@@ -48,6 +48,10 @@ sdf: cases
 	  sta -no_init -exit sta/read_sdf.tcl > $(BUILD)/sdf/read_sdf.log 2>&1
 	$(TLA) check sdf --sdf $(BUILD)/sdf --log $(BUILD)/sdf/read_sdf.log --measured $(BUILD)/proof/measured.csv \
 	  --cases $(BUILD)/cases/rc || [ $$? -eq 1 ]
+
+# Each tree's two-moment wire model (build/wire/TREE.sp, wire.csv, pi.csv), with the pi models held to MNA.
+wire: cases
+	$(TLA) wire --check --cases $(BUILD)/cases/rc --out $(BUILD)/wire
 
 # The read benchmark writes two 1M-node SPEF files (one net; 10,000 nets) and times OpenSTA's read_spef of each.
 report: proof
@@ -124,7 +128,7 @@ audit-sample: build
 
 # The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
 AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
-audit: report lib audit-study
+audit: report wire lib audit-study
 	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
 	  rc=$${PIPESTATUS[0]}; \
 	  echo "== reports of this run =="; \
@@ -135,6 +139,9 @@ audit: report lib audit-study
 signoff-elmore: build
 	signoff run -j $(JOBS) signoff/elmore.toml
 
+signoff-m2: build
+	signoff run -j $(JOBS) signoff/second_moment.toml
+
 signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
@@ -142,8 +149,8 @@ signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-seq paths \
-  signoff-paths
+CHECK_STEPS := build test proof wire sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-m2 \
+  signoff-seq paths signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -15,4 +15,9 @@ struct NodeMoments {
 // with the driver's row removed. The driver's entries are 0.
 NodeMoments mna_moments(const Tree& tree);
 
+// The driving-point admittance Y(s) = y0 + y1 s + y2 s^2 + ... at the driver, from the whole conductance and
+// capacitance matrices: Y = g00 + s c00 - g0r (Grr + s Crr)^-1 gr0, expanded in s. y_k is in fF ps^(k-1), and y0
+// (in 1/ohm) is 0 for a tree with no path to ground but through its capacitors.
+std::vector<double> admittance_moments(const Tree& tree, int count);
+
 }  // namespace tla::rc

@@ -9,6 +9,7 @@
 
 #include "commands.hpp"
 #include "proof/proof.hpp"
+#include "report/delay_metrics.hpp"
 #include "report/histogram.hpp"
 #include "report/markdown.hpp"
 #include "util/cli.hpp"
@@ -45,17 +46,23 @@ int cmd_report(int argc, char** argv) {
   const auto check = proof::check_proof(elmore, measured);
   std::map<std::pair<std::string, std::string>, proof::MeasuredRow> by;
   for (const auto& m : measured) by[{m.net, m.sink}] = m;
-  std::vector<Sample> ln2_depth, ln2_branch, ln2_family, td_depth, td_branch, td_family;
+  std::vector<Sample> ln2_depth, ln2_branch, ln2_family, td_depth, td_branch, td_family, d2m_depth, d2m_branch;
+  std::vector<SinkD2m> d2m_sinks;
   for (const auto& e : elmore) {
     const auto it = by.find({e.net, e.sink});
     if (it == by.end() || it->second.status != "ok") continue;
-    const double ln2 = std::log(2.0) * e.td_ps / it->second.t50_ps, td = e.td_ps / it->second.t50_ps;
+    const double t50 = it->second.t50_ps;
+    const double ln2 = std::log(2.0) * e.td_ps / t50, td = e.td_ps / t50;
     ln2_depth.push_back({depth_group(e.depth), ln2});
     ln2_branch.push_back({branch_group(e.branch_nodes), ln2});
     ln2_family.push_back({e.family, ln2});
     td_depth.push_back({depth_group(e.depth), td});
     td_branch.push_back({branch_group(e.branch_nodes), td});
     td_family.push_back({e.family, td});
+    const SinkD2m d = sink_d2m(e, it->second);
+    d2m_depth.push_back({depth_group(e.depth), d.d2m_ps / t50});
+    d2m_branch.push_back({branch_group(e.branch_nodes), d.d2m_ps / t50});
+    d2m_sinks.push_back(d);
   }
   if (ln2_depth.empty()) throw RunError("no measured sink to report");
 
@@ -64,19 +71,23 @@ int cmd_report(int argc, char** argv) {
   std::ostringstream md;
   md << "# Elmore delay against ngspice's step response\n\n";
   if (!vm["made-by"].as<std::string>().empty()) md << vm["made-by"].as<std::string>() << "\n\n";
-  md << "Per sink: ln(2)*T_D/t50 (the single-pole 50% estimate over the simulated 50% delay) and T_D/t50 (at or above 1 "
-        "where the Elmore bound holds). Bins of 0.1; values outside the range fall into the end bins.\n\n";
+  md << "Per sink: ln(2)*T_D/t50 (the single-pole 50% estimate over the simulated 50% delay), T_D/t50 (at or above 1 "
+        "where the Elmore bound holds) and D2M/t50, where D2M = ln(2)*m1^2/sqrt(m2) is the delay metric of the first two "
+        "moments (\"RC delay metrics for performance optimization\", section on D2M). Bins of 0.1; values outside the range "
+        "fall into the end bins.\n\n";
   md << "## Figures of the proof\n\n| figure | value |\n|---|---:|\n";
   for (const auto& [name, value] : check.figures) md << "| " << name << " | " << format_number(value) << " |\n";
   for (const auto& n : check.notes) md << "\n" << n << "\n";
   const std::pair<const char*, std::vector<Sample>*> tables[] = {
       {"ln(2)*T_D/t50 by sink depth", &ln2_depth}, {"ln(2)*T_D/t50 by branch nodes on the path", &ln2_branch},
       {"ln(2)*T_D/t50 by family", &ln2_family},    {"T_D/t50 by sink depth", &td_depth},
-      {"T_D/t50 by branch nodes on the path", &td_branch}, {"T_D/t50 by family", &td_family}};
+      {"T_D/t50 by branch nodes on the path", &td_branch}, {"T_D/t50 by family", &td_family},
+      {"D2M/t50 by sink depth", &d2m_depth},       {"D2M/t50 by branch nodes on the path", &d2m_branch}};
   int k = 0;
   for (const auto& [title, samples] : tables) {
-    const bool ln2 = k < 3;
-    const auto h = make_histogram(title, *samples, ln2 ? 0.4 : 0.8, ln2 ? 1.6 : 2.0, 12);
+    if (k == 6) md << "\n" << d2m_section(d2m_sinks);
+    const bool td = k >= 3 && k < 6;
+    const auto h = make_histogram(title, *samples, td ? 0.8 : 0.4, td ? 2.0 : 1.6, 12);
     md << "\n## " << title << "\n\n" << markdown_table(h) << "\n";
     const std::string svg = "elmore_" + std::to_string(++k) + ".svg";
     write_file_atomic(out + "/" + svg, svg_chart(h));
