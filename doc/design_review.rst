@@ -184,14 +184,20 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - Two subcircuits, a pi load and a transfer part that only senses. Run 1 is the full tree with the transfer
        part sensing, and a test holds the tree's arrivals equal with and without it. Run 2 is the pi load with the
        transfer part, the whole model, whose arrival and slew are gated as rows of their own.
-     - Not built yet; the two-moment wire models come with release 3 (pending tla:model:two_moment).
+     - The model part is built: `tla wire` writes TREE_pi and TREE_transfer as two subcircuits of
+       build/wire/TREE.sp, and the transfer part senses the driver pin through ideal voltage-controlled sources.
+       Test WireSim.EachModelKindStepsAsItsClosedFormOrRootSearchSays drives the pin through 1 Mohm and holds it
+       within 1e-9 V of its source. Runs 1 and 2 of the playback are not built yet (pending tla:model:two_moment).
    * - G2
      - The playback gate mixes the cell's delay into the wire model's figure: a 40 ps cell delay and a 20 ps wire
        delay allow max(3.0, 2) = 3 ps, 15% of the model's own figure.
      - medium
      - A row on the transfer part's own delay (driver pin 50% to sink 50%) and slew, beside the whole model's
        arrival.
-     - Not built yet (pending tla:model:two_moment).
+     - The transfer part's own step delay and 10-90% slew stand in build/wire/wire.csv for every sink, and tests
+       WireSim.EachModelKindStepsAsItsClosedFormOrRootSearchSays and WireSim.ACommittedTreesFileStepsAsItsFiguresSay
+       hold them within 0.1% of ngspice runs of the subcircuits. The playback rows against the cell's transistor
+       netlist are not built yet (pending tla:model:two_moment).
    * - G3
      - The CI budget did not hold: its rows summed to 49.5 min, not 46.5, and at measured costs release 3 added
        about 28 min on two cores (sixteen more path runs of 130 s alone make 20.8 min), so CI came to about 63 min.
@@ -218,4 +224,10 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - medium
      - Each stage adds its own integral plus its start time times its integral of (1 - v/V); a unit test splits rc1
        at tau.
-     - Not built yet; m2 has no ngspice proof yet (pending tla:model:two_moment).
+     - Tests ProofOutput.TheSingleRcSplitAtTauGivesTauSquared (rc1 cut at tau reads tau^2, and the sum without the
+       start-time term reads -36.8% and fails the m2 check), ProofOutput.TheRampTermMatchesAHandCalculationOnTheSingleRc
+       and ProofCheck.SecondMomentJustInsideAndJustPastOnePercent. `signoff run signoff/second_moment.toml` holds
+       m2_error_max_pct to 1% and m2_sinks_unmeasured to 0 on every sink of the case set, and its fault F5 (m2
+       without the pin capacitance) is caught at chain_12/s1. The step now falls from V to 0, because under a
+       rising step the t-weighted tail is round-off near V: -1.0e-4 ps^2 against an m2 of 4.4e-4 ps^2 at
+       wide_300_w2/s23.

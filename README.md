@@ -12,7 +12,8 @@ and Yosys as they lie on the machine.
 You need two commands:
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
-                   # the cells characterised into Liberty, and every cell driving every tree (the study)
+                   # the two-moment wire models, the cells characterised into Liberty, and every cell driving every
+                   # tree (the study)
     make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
                    # the cells characterised afresh, the study's fixed sample, signoff runs
 
@@ -28,7 +29,8 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 
 | report | made by | committed copy |
 |---|---|---|
-| build/report/elmore.md and its SVG histograms: Elmore delay against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
+| build/report/elmore.md and its SVG histograms: Elmore delay, m2 and D2M against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
+| build/wire/TREE.sp, wire.csv and pi.csv: each tree's two-moment wire model | `make wire` (tla wire) | none |
 | build/lib/tt/CELL.lib, one whole Liberty library per cell | `make lib` (tla liberty) | liberty/tt, by `make libraries` |
 | build/report/char.md: each cell's runs, wall time and ngspice CPU time | `make lib` (tla char-report) | reports/char-tt.md, by `make libraries` |
 | build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
@@ -40,7 +42,8 @@ and the files it reads and writes are listed in the command reference, [doc/comm
 ## Tools the project needs
 
 - `signoff` (on the machine, at /opt/signoff) is the project's sign-off. `make check` runs
-  `signoff run signoff/elmore.toml`, `signoff run signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
+  `signoff run signoff/elmore.toml`, `signoff run signoff/second_moment.toml`, `signoff run
+  signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
   Its last line is the verdict: only **SIGNOFF PASS** is signed off, and SIGNOFF OPEN means that what failed
   stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
@@ -66,26 +69,85 @@ the subcommands, which src/commands.hpp declares.
 | src/char | the cell catalogue, kit intake, arc plans, delay tables (namespace `chr`) | intake, char, liberty, char-report |
 | src/paths | the mapped netlist, the design's deck and the timed-path gate | paths |
 | src/study | the cell x tree study: views, predictors, tree runs, the port, findings | audit, audit-report, audit-compare |
-| src/report | histograms and the report's tables and charts | report |
+| src/report | histograms, D2M beside ln(2)·T_D, and the report's tables and charts | report |
+| src/wire | the two-moment wire models: each sink's fit and step figures, the π load, their subcircuits | wire |
 
 ## The Elmore engine and its proof
 
 `make cases` writes the case set from seed 1 into build/, and a unit test holds it equal to tests/cases/rc, where
 every tree stands as NAME.spef, NAME.sp and NAME.v written from one in-memory tree. `make proof` computes the
 Elmore delays from the SPEF, runs one ngspice session over every NAME.sp and applies the own checks: the moment
-check (T_D within 1% of m1), the bound check (T_D at or above the step-drive t50) and the single-RC constants of
-rc1. They print their figures as `name = number` lines, which signoff/elmore.toml reads.
+check (T_D within 1% of m1), the second-moment check (the engine's m2 within 1% of ngspice's), the bound check
+(T_D at or above the step-drive t50) and the single-RC constants of rc1. They print their figures as `name =
+number` lines, which signoff/elmore.toml and signoff/second_moment.toml read.
 
 `tla prove` drives each tree from a ramp of T_D,min/1000 and runs it in time stages that end at 25 T_D,max of
 the whole tree. It cannot measure a sink whose t50 stays under 100 times the ramp even after a rerun with a ramp
 of t50/1000, nor a tree whose time stage does not finish within its count of time points. Such a sink is
 reported unmeasured, and the sinks_unmeasured row of signoff/elmore.toml fails.
 
+The tree starts at rest at V and the source ramps down to 0, so the response still to come at a sink, e = v/V,
+equals 1 - v/V of a rising step and decays towards 0 V. Per sink, m1 is the integral of e and m2 the integral of
+t·e, less the ramp's own share (m1 + t_r/2 and m2 + m1·t_r/2 + t_r²/6 for a straight ramp of t_r). Each time stage
+runs on its own clock from 0, so a stage that starts at T adds its own integral of t'·e plus T times its integral
+of e. A rising step would leave e as the difference of two numbers near V, which a double holds only to about
+1e-16. Weighted by t up to 25 T_D,max, that round-off read -1.0e-4 ps² against an m2 of 4.4e-4 ps² at
+wide_300_w2/s23, beside the driver of a tree whose slowest sink has T_D = 38,231 ps, in a run with a rising step. A sink whose m2 was not
+measured fails the m2_sinks_unmeasured row of signoff/second_moment.toml. The engine's m2 is the coefficient of
+s² of the transfer function (G·m2 = C·m1, in elmore.csv), and for rc1 both it and the measured integral are τ² =
+3.4197 ps² (τ = RC = 1.849244 ps), within 0.003%. Measured by `make proof` at commit 0ba0613, the worst m2
+error over the 440 sinks is 0.109% (unbal_16_r5/s7).
+
 You can prove your own SPEF through `tla spice`, which writes NAME.sp through the SPEF reader. That proof simulates
 what the reader made of your file, so it does not test the reader. On your own folder, `tla check proof` runs the
-moment and bound checks. The single-RC constants are a check of the committed case set, so without rc1 they print
+moment, second-moment and bound checks. The single-RC constants are a check of the committed case set, so without rc1 they print
 as `check not run` and their figures are left out. The figure `trees` counts the case set without rc1, which
 stands apart for the constants, and a note says so.
+
+## Two-moment wire models
+
+`make wire` (`tla wire`) writes a reduced-order model of every tree from its first two moments, into build/wire.
+Each sink's transfer function matches m1 and m2 exactly, and its kind follows r = m2/m1²:
+
+| r | model | parameters |
+|---|---|---|
+| 3/4 ≤ r < 1 | two real poles | τ1,2 = (m1 ± √(4·m2 − 3·m1²))/2 |
+| r = 1 (within 1e-9) | one pole | τ = m1 |
+| r > 1 | a pole and a zero | τp = m2/m1, τz = τp − m1 |
+
+A pole and a zero jumps at once to 1 − 1/r of the step, as a shielded sink beside the driver does, so its 10%,
+50% and 90% times can be 0. A sink with r < 3/4 has no such model. It is refused, named on a `refused TREE/SINK`
+line and in the last line of the run, and never fitted with complex poles. The committed trees' sinks run from r =
+0.767 to 8.9e4 and none is refused (`make wire` at commit 279d184: 213 sinks of two poles, 65 of one pole and 162
+of a pole and a zero). tests/cases/wire/taper_03.spef, a chain of three stages each loaded a tenth as
+much as the one before, has r = 0.689 at its sink.
+
+build/wire/TREE.sp holds two subcircuits with these ports:
+
+| subcircuit | ports | what it is |
+|---|---|---|
+| TREE_pi | in (the driver pin) | the π load of O'Brien and Savarino from the first three admittance moments at the pin: C_far = y2²/y3, C_near = y1 − C_far, R = −y3²/y2³, with y1 = C_total, y2 = −ΣC·m1 and y3 = ΣC·m2 |
+| TREE_transfer | in, then every sink in the tree's order, named as in NAME.sp | each sink's model as RC stages of 1 fF between ideal voltage-controlled sources: the first senses in, the last drives the sink port |
+
+The transfer part draws no current from the pin, and a load on a sink port does not move its model. A tree with a
+refused sink gets its π load and no transfer part, and its file names the refused sinks.
+
+build/wire/wire.csv has one row per sink: tree, sink, m1_ps, m2_ps2, r, model (two_poles, one_pole, pole_zero or
+refused), the parameters tau1_ps and tau2_ps or tau_p_ps and tau_z_ps, the step response's t50_ps and t1090_ps,
+root_iterations and d2m_ps. The step figures are in closed form for one pole and for a pole and a zero. For two
+poles each of the 10%, 50% and 90% times is a root search (Boost.Math's TOMS 748) on [0, 4τ1], which brackets
+every level, limited to 100 iterations, and root_iterations counts those of the three searches. D2M is
+ln(2)·m1²/√m2 ("RC delay metrics for performance optimization", section on D2M). build/wire/pi.csv has one row per
+tree with y1_ff, y2_ff_ps, y3_ff_ps2, c_near_ff, r_ohm and c_far_ff. Both files end in the row count and digest
+line. `--check` computes each tree's y1, y2 and y3 a second way, from the driving-point admittance of the whole
+conductance and capacitance matrices (Eigen), and fails past 1e-9 relative.
+
+The unit tests run each model kind's subcircuit in ngspice and hold its step 50% delay and 10-90% slew within 0.1%
+of wire.csv's figures, with the driver pin behind 1 MΩ so that any current drawn would show. The models are not yet
+played back behind a cell's transistor netlist (signoff/pending, tla:model:two_moment).
+
+The report beside the proof (`make report`) gives m2 beside T_D by family, D2M/t50 histograms by sink depth and by
+branch nodes, and the sinks where D2M comes closer to ngspice's t50 than ln(2)·T_D and where it does not.
 
 ## SDF
 

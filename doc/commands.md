@@ -10,12 +10,13 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 |---|---|
 | `tla trees --seed 1 --out DIR` | NAME.spef, NAME.sp and NAME.v of every case tree (the committed set is tests/cases/rc) |
 | `tla elmore --check --cases DIR` | build/elmore/elmore.csv: T_D, T_int, T_ext, t50_est, t1090_est, m2 per sink; MNA cross-check |
-| `tla prove --cases DIR` | build/proof/measured.csv: m1, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
-| `tla check proof --cases DIR` | the moment, bound and single-RC checks, with the figures signoff reads, and a line naming the checks that ran; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
+| `tla prove --cases DIR` | build/proof/measured.csv: m1, m2, t50, t10-90 per sink from one ngspice session, each row naming its deck and the SHA-256 of that deck and of NAME.sp |
+| `tla check proof --cases DIR` | the moment, second-moment, bound and single-RC checks, with the figures signoff reads, and a line naming the checks that ran; a row whose NAME.sp or deck changed or is gone counts as unmeasured |
 | `tla check sta` | OpenSTA's read of every tree's SPEF and Verilog, any warning a failure |
 | `tla sdf --cases DIR --out DIR` | build/sdf/NAME.sdf: one INTERCONNECT from the driver to each sink, T_D for rise and fall, TIMESCALE 1ps |
 | `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
-| `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
+| `tla report` | build/report/elmore.md and its SVG histograms, with m2 and D2M beside T_D (committed copy: reports/elmore-proof.md) |
+| `tla wire --check --cases DIR --out DIR` | build/wire/TREE.sp (the π load TREE_pi and the transfer part TREE_transfer), wire.csv (each sink's r, model, parameters, step t50 and t10-90, root-search iterations and D2M) and pi.csv; each refused sink (r < 3/4) on a line of its own; `--check` holds every π model's y1, y2 and y3 to MNA |
 | `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
 | `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
