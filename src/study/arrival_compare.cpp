@@ -30,7 +30,7 @@ void add(std::map<std::string, double>& arrivals, const std::string& key, double
 
 }  // namespace
 
-std::map<std::string, double> read_arrivals(const std::string& folder) {
+std::map<std::string, double> read_arrivals(const std::string& folder, const std::set<std::string>& skip) {
   std::map<std::string, double> arrivals;
 
   // Read the findings
@@ -38,6 +38,7 @@ std::map<std::string, double> read_arrivals(const std::string& folder) {
   const CsvTable t = read_result_csv(findings);
   if (t.rows.empty()) throw InputError(findings, 0, "no finding");
   for (size_t i = 0; i < t.rows.size(); ++i) {
+    if (skip.count(t.cell(i, "predictor"))) continue;
     std::string key = "findings";
     for (const char* column : {"cell", "arc", "edge", "tree", "sink", "slew_ps", "predictor"}) key += " " + t.cell(i, column);
     for (const char* column : {"simulated_ps", "simulated_driver_ps"}) {

@@ -22,6 +22,8 @@ const std::vector<Predictor> kPredictors = {
     {"P2", "OpenSTA, dmp_ceff_elmore (its default calculator)"},
     {"dmp_ceff_two_pole", "OpenSTA, dmp_ceff_two_pole"},
     {"arnoldi", "OpenSTA, arnoldi"},
+    {"P4", "the written Liberty's table at C_total (as P1) plus the step 50% delay of the sink's two-moment wire model (wire.csv)", true},
+    {"P4_played", "the wire model's transfer part played back in P3's own ngspice run, sensing the driver pin; its arrival at the sink's port", true},
 };
 
 namespace {
@@ -319,6 +321,101 @@ void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
 
 }
 
+// Set P4 beside P1
+void second_moment_section(std::ostringstream& md, const std::vector<const Finding*>& rows) {
+  const std::string bound = format_number(kHoldPct);
+  md << "\n## Where the second moment mends Elmore\n\n";
+
+  // Pair each sink arrival's rows
+  struct Pair {
+    const Finding *p1 = nullptr, *p4 = nullptr, *played = nullptr;
+  };
+  std::map<std::string, Pair> pairs;
+  for (const Finding* f : rows) {
+    const std::string key = f->cell + "," + f->arc + "," + f->edge + "," + f->tree + "," + f->sink + "," + format_number(f->slew_ps);
+    if (f->predictor == "P1") pairs[key].p1 = f;
+    if (f->predictor == "P4") pairs[key].p4 = f;
+    if (f->predictor == "P4_played") pairs[key].played = f;
+  }
+  std::map<std::string, std::vector<Pair>> by_family, by_tree;
+  std::set<std::string> without;
+  for (const auto& [key, pair] : pairs) {
+    if (!pair.p1) throw InputError("findings", 0, "a P4 row without its P1 row: " + key);
+    if (!pair.p4 || !pair.played) {
+      without.insert(pair.p1->tree);
+      continue;
+    }
+    by_family[pair.p1->family].push_back(pair);
+    by_family["all"].push_back(pair);
+    by_tree[pair.p1->tree].push_back(pair);
+  }
+  md << "P4 is P1 with the wire part taken from the sink's two-moment model (its step 50% delay) in place of ln(2) * T_D, "
+        "so the two differ only in what the second moment adds. P4_played is that model's transfer part simulated in "
+        "P3's own run, sensing the driver pin, so its error is the model's alone and carries no driver part. P4 mends "
+        "Elmore's miss at a sink arrival where P1 misses by more than "
+     << bound << "% and P4 holds.\n\n";
+  if (by_family.empty()) {
+    md << "These findings hold no P4 row.\n";
+    return;
+  }
+
+  // Tabulate by family
+  const auto share = [](const std::vector<Pair>& set, const Finding* Pair::*which) {
+    return share_text(std::count_if(set.begin(), set.end(), [&](const Pair& p) { return (p.*which)->holds(); }), set.size());
+  };
+  const auto worst_of = [](const std::vector<Pair>& set, const Finding* Pair::*which) {
+    std::vector<const Finding*> picked;
+    for (const auto& p : set) picked.push_back(p.*which);
+    return worst_columns(picked);
+  };
+  md << "| family | sink arrivals | P1 within " << bound << "% | P4 within " << bound << "% | P4_played within " << bound
+     << "% | P4 mends P1 | P4 misses where P1 holds | P1 worst | sign | part | where | P4 worst | sign | part | where |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  std::vector<std::string> order;
+  for (const auto& [family, set] : by_family)
+    if (family != "all") order.push_back(family);
+  order.push_back("all");
+  for (const auto& family : order) {
+    const auto& set = by_family.at(family);
+    const auto mended = std::count_if(set.begin(), set.end(), [](const Pair& p) { return !p.p1->holds() && p.p4->holds(); });
+    const auto broken = std::count_if(set.begin(), set.end(), [](const Pair& p) { return p.p1->holds() && !p.p4->holds(); });
+    md << "| " << family << " | " << set.size() << " | " << share(set, &Pair::p1) << " | " << share(set, &Pair::p4) << " | "
+       << share(set, &Pair::played) << " | " << mended << " | " << broken << " | " << worst_of(set, &Pair::p1) << " | "
+       << worst_of(set, &Pair::p4) << " |\n";
+  }
+
+  // List the trees each way
+  const auto misses = [](const std::vector<Pair>& set, const Finding* Pair::*which) {
+    return std::count_if(set.begin(), set.end(), [&](const Pair& p) { return !(p.*which)->holds(); });
+  };
+  std::ostringstream mends, breaks;
+  size_t mend_count = 0, break_count = 0;
+  for (const auto& [tree, set] : by_tree) {
+    const auto p1_misses = misses(set, &Pair::p1), p4_misses = misses(set, &Pair::p4);
+    std::ostringstream row;
+    row << "| " << tree << " | " << set.front().p1->family << " | " << set.size() << " | " << p1_misses << " | " << worst_of(set, &Pair::p1)
+        << " | " << p4_misses << " | " << worst_of(set, &Pair::p4) << " |\n";
+    if (p1_misses && !p4_misses) {
+      ++mend_count;
+      mends << row.str();
+    }
+    if (!p1_misses && p4_misses) {
+      ++break_count;
+      breaks << row.str();
+    }
+  }
+  const std::string head = "| tree | family | sink arrivals | P1 misses | P1 worst | sign | part | where | P4 misses | P4 worst | sign | part | where |\n"
+                           "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  md << "\nP4 holds at every sink arrival of " << mend_count << " of the " << by_tree.size() << " trees with a model where P1 breaks"
+     << (mend_count ? ":\n\n" + head + mends.str() : std::string(".\n"));
+  md << "\nP4 breaks on " << break_count << " trees where P1 holds at every sink arrival" << (break_count ? ":\n\n" + head + breaks.str() : std::string(".\n"));
+  if (!without.empty()) {
+    std::string names;
+    for (const auto& t : without) names += (names.empty() ? "" : ", ") + t;
+    md << "\nThese trees have no wire model in the study (left out by the playback, or a refused sink), so no P4: " << names << ".\n";
+  }
+}
+
 // Rank the wire delays
 void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& rows) {
   const auto by_predictor = by_predictor_of(rows);
@@ -507,8 +604,13 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
 
   // Require every predictor
   for (const auto& p : kPredictors)
-    if (!predictors.count(p.name)) throw InputError("findings", 0, "no finding of predictor " + p.name);
-  if (predictors.size() != kPredictors.size()) throw InputError("findings", 0, "a predictor the study does not know");
+    if (!predictors.count(p.name) && !(p.cells_only && cell_rows.empty())) throw InputError("findings", 0, "no finding of predictor " + p.name);
+  for (const auto& name : predictors)
+    if (std::none_of(kPredictors.begin(), kPredictors.end(), [&](const Predictor& p) { return p.name == name; }))
+      throw InputError("findings", 0, "a predictor the study does not know: " + name);
+  const auto p1_rows = [](const std::vector<const Finding*>& set) {
+    return std::count_if(set.begin(), set.end(), [](const Finding* f) { return f->predictor == "P1"; });
+  };
 
   // Describe the study
   AuditReport out;
@@ -533,11 +635,11 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
     std::sort(slew_list.begin(), slew_list.end(), slew_less);
     for (const auto& s : slew_list) slew_text += (slew_text.empty() ? "" : " and ") + s;
     md << "The study covers " << cells.size() << " cells, " << arcs.size() << " arcs, " << trees.size() << " trees and input slews of "
-       << slew_text << " ps: " << cell_rows.size() / kPredictors.size()
+       << slew_text << " ps: " << p1_rows(cell_rows)
        << " sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor.";
   }
   if (!port_rows.empty())
-    md << " The port drives " << port_trees.size() << " trees besides: " << port_rows.size() / kPredictors.size()
+    md << " The port drives " << port_trees.size() << " trees besides: " << p1_rows(port_rows)
        << " sink arrivals per predictor, reported in their own section.";
   md << "\n\n";
 
@@ -545,6 +647,7 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
   if (!cell_rows.empty()) family_section(md, cell_rows);
   driver_section(md, findings);
   if (!cell_rows.empty()) tree_sections(md, cell_rows);
+  if (!cell_rows.empty()) second_moment_section(md, cell_rows);
   acausal_section(md, findings);
   plot_section(md, out.figures, findings, figure_stem);
   if (!cell_rows.empty()) rank_sections(md, cell_rows);

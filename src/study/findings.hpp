@@ -7,8 +7,10 @@
 namespace tla::study {
 
 // List predictors in report order
+// A cells_only predictor has no rows of the port.
 struct Predictor {
   std::string name, method;
+  bool cells_only = false;
 };
 extern const std::vector<Predictor> kPredictors;
 

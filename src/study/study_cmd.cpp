@@ -32,6 +32,7 @@
 #include "util/csv.hpp"
 #include "util/error.hpp"
 #include "util/progress.hpp"
+#include "wire/written.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
@@ -147,6 +148,7 @@ int cmd_audit(int argc, char** argv) {
       "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, LIBS/CORNER/CELL.lib")(
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder (prepared netlists, header.json)")(
       "cases", po::value<std::string>()->default_value("tests/cases/rc"), "folder of the trees' SPEF")(
+      "wire", po::value<std::string>()->default_value("build/wire"), "tla wire's folder: each tree's TREE.sp and wire.csv (P4)")(
       "cell", po::value<std::vector<std::string>>(), "drivers to run, repeatable: a characterised cell, or port (default: every characterised cell and the port)")(
       "no-port", po::bool_switch(), "leave out the rows of the port")(
       "tree", po::value<std::vector<std::string>>(), "trees to drive (default: every tree of --cases)")(
@@ -229,6 +231,30 @@ int cmd_audit(int argc, char** argv) {
       for (auto& t : rc::read_spef_file(p)) trees.push_back(t);
   }
   if (trees.empty()) throw InputError(cases, 0, "no tree to drive");
+
+  // Take each tree's wire model
+  const std::string wire_dir = absolute_path(vm["wire"].as<std::string>());
+  const auto written = wire::read_wire_csv(wire_dir + "/wire.csv");
+  std::map<std::string, std::string> wire_files;
+  for (const auto& tree : trees) {
+    const auto state = wire::model_state(wire_dir, tree.name);
+    const std::string path = wire::model_path(wire_dir, tree.name);
+    if (state == wire::ModelState::absent) throw InputError(path, 0, "no wire model of " + tree.name + " (run tla wire)");
+    if (state == wire::ModelState::left_out) {
+      std::cout << "audit: " << tree.name << "'s wire model is left out (" << path << wire::kLeftOutSuffix << "), so it has no P4\n";
+      continue;
+    }
+    if (!wire::has_transfer(path, tree.name)) {
+      std::cout << "audit: " << tree.name << "'s wire model has no transfer part (a refused sink), so it has no P4\n";
+      continue;
+    }
+    const auto it = written.find(tree.name);
+    if (it == written.end() || it->second.size() != tree.sinks().size())
+      throw InputError(wire_dir + "/wire.csv", 0, tree.name + ": not one row a sink");
+    for (size_t i = 0; i < it->second.size(); ++i)
+      if (it->second[i].sink != tree.nodes[tree.sinks()[i]].name) throw InputError(wire_dir + "/wire.csv", 0, tree.name + ": sink order differs from the tree's");
+    wire_files[tree.name] = path;
+  }
 
   // Take the characterised cells
   struct CellArc {
@@ -337,6 +363,7 @@ int cmd_audit(int argc, char** argv) {
   std::vector<spice::RunSpec> specs;
   std::map<std::string, chr::ArcPlan> plans;
   std::map<std::string, const View*> plan_tree;
+  std::map<std::string, DeckLoad> loads;
   for (const auto& ca : cell_arcs)
     for (const auto& tree : trees) {
       const View& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
@@ -351,16 +378,21 @@ int cmd_audit(int argc, char** argv) {
           spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + chr::slew_name(slew);
           // Pace over the cell's allowance
           const auto pacing = tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
-          spec.deck = tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree);
+          // Carry the transfer part at no extra run
+          DeckLoad deck_load;
+          if (wire_files.count(tree.name)) deck_load.wire_file = wire_files.at(tree.name);
+          spec.deck = tree_deck(deck_template, plan, *ca.cell, th, models, ca.netlist, pacing, v.tree, deck_load);
           spec.spiceinit = chr::spiceinit();
           spec.inputs = {ca.netlist, models};
-          spec.figures = tree_figures(v.tree);
+          if (deck_load.transfer()) spec.inputs.push_back(deck_load.wire_file);
+          spec.figures = tree_figures(v.tree, deck_load);
           spec.tstop_ps = plan.tstop_ps;
           // Refuse unsettled sinks before keeping
           const rc::Tree* checked_tree = &v.tree;
-          spec.check = [plan, th, checked_tree](const std::map<std::string, double>& figures) {
-            tree_result(figures, plan, th, *checked_tree);
+          spec.check = [plan, th, checked_tree, deck_load](const std::map<std::string, double>& figures) {
+            tree_result(figures, plan, th, *checked_tree, deck_load);
           };
+          loads[spec.id] = deck_load;
           plans[spec.id] = plan;
           plan_tree[spec.id] = &v;
           specs.push_back(spec);
@@ -402,7 +434,7 @@ int cmd_audit(int argc, char** argv) {
       if (port_spec_tree.count(spec.id))
         port_simulated[spec.id] = port_arrivals(results.at(spec.id), port_spec_tree.at(spec.id)->tree, spec.id);
       else
-        simulated[spec.id] = tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree);
+        simulated[spec.id] = tree_result(results.at(spec.id), plans.at(spec.id), th, plan_tree.at(spec.id)->tree, loads.at(spec.id));
     } catch (const std::exception& e) {
       failures.push_back(e.what());
     }
@@ -469,6 +501,22 @@ int cmd_audit(int argc, char** argv) {
               f.arrival_ps = report.arrivals.at(base.sink).at(edge, launched.clock_edge, key) - launched.delay_ps;
               findings.push_back(f);
             }
+            if (!wire_files.count(tree.name)) continue;
+
+            // Predict P4 from the model's step
+            const auto& model = written.at(tree.name).at(i);
+            f = base;
+            f.predictor = "P4";
+            f.driver_ps = p1.driver_ps;
+            f.arrival_ps = p1.driver_ps + model.t50_ps;
+            findings.push_back(f);
+
+            // Read the played-back transfer part
+            f = base;
+            f.predictor = "P4_played";
+            f.driver_ps = slowest[i].first->driver_ps;
+            f.arrival_ps = slowest[i].first->played_ps.at(i);
+            findings.push_back(f);
           }
         }
     }

@@ -116,12 +116,27 @@ Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps)
   return p;
 }
 
+std::vector<std::string> played_nodes(const rc::Tree& tree) {
+  const auto nodes = rc::spice_nodes(tree);
+  std::vector<std::string> out;
+  for (int s : tree.sinks()) out.push_back("played_" + nodes[s]);
+  if (out.empty()) throw InputError(tree.name, 0, "the tree has no sink");
+  return out;
+}
+
 std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan, const chr::Cell& cell, const chr::Thresholds& th,
-                      const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree) {
+                      const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree,
+                      const DeckLoad& load) {
+  if (load.pi && !load.transfer()) throw InputError(tree.name, 0, "the pi load comes from a wire file, and none is named");
+
   // Fill the arc deck
   spice::Values v = chr::arc_values(plan, cell, th, models, netlist, pacing.tmax_ps);
-  const auto nodes = sink_nodes(tree);
-  v["tree"] = tree_subckt(tree) + "\n" + wrapped("Xtree " + v.at("out"), nodes, "rc_tree");
+  const auto nodes = sink_nodes(tree), ports = played_nodes(tree);
+  const std::string out = v.at("out");
+  std::string block = load.pi ? "Xpi " + out + " " + tree.name + "_pi" : tree_subckt(tree) + "\n" + wrapped("Xtree " + out, nodes, "rc_tree");
+  if (load.transfer())
+    block += "\n.include " + load.wire_file + "\n" + wrapped("Xtransfer " + out, ports, tree.name + "_transfer");
+  v["tree"] = block;
 
   // Alternate the pacing levels, so that each breakpoint is a corner of the waveform.
   if (pacing.windows.empty()) {
@@ -136,35 +151,49 @@ std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan
     v["pace"] = o.str();
   }
 
-  // Measure each sink
+  // Measure each sink and port
   for (int k = 1; k <= 2; ++k) {
     const std::string n = std::to_string(k);
-    std::ostringstream o;
+    const std::string at = " td=" + v.at("t" + n) + " " + v.at("dir_" + n) + "=1";
+    std::vector<std::string> lines;
+    const auto measure = [&](const std::string& prefix, const std::string& s, const std::string& node) {
+      lines.push_back("meas tran " + prefix + "delay" + s + " trig v(" + v.at("related") + ") val=" + v.at("v_in_" + n) + " td=" + v.at("t" + n) +
+                      " " + v.at("dir_in_" + n) + "=1 targ " + node + " val=" + v.at("v_out_" + n) + at);
+      if (load.slews)
+        lines.push_back("meas tran " + prefix + "slew" + s + " trig " + node + " val=" + v.at("v_slew_from_" + n) + at + " targ " + node +
+                        " val=" + v.at("v_slew_to_" + n) + at);
+      lines.push_back("meas tran " + prefix + "before" + s + " find " + node + " at=" + v.at("t" + n));
+      lines.push_back("meas tran " + prefix + "after" + s + " find " + node + " at=" + v.at("t" + n + "_end"));
+    };
     for (size_t i = 0; i < nodes.size(); ++i) {
-      const std::string s = "_" + n + "_s" + std::to_string(i + 1), node = "v(" + nodes[i] + ")";
-      o << "meas tran delay" << s << " trig v(" << v.at("related") << ") val=" << v.at("v_in_" + n) << " td=" << v.at("t" + n) << " "
-        << v.at("dir_in_" + n) << "=1 targ " << node << " val=" << v.at("v_out_" + n) << " td=" << v.at("t" + n) << " "
-        << v.at("dir_" + n) << "=1\n";
-      o << "meas tran before" << s << " find " << node << " at=" << v.at("t" + n) << "\n";
-      o << "meas tran after" << s << " find " << node << " at=" << v.at("t" + n + "_end") << (i + 1 < nodes.size() ? "\n" : "");
+      const std::string s = "_" + n + "_s" + std::to_string(i + 1);
+      if (!load.pi) measure("", s, "v(" + nodes[i] + ")");
+      if (load.transfer()) measure("played_", s, "v(" + ports[i] + ")");
     }
-    v["sink_measures_" + n] = o.str();
+    std::string text;
+    for (size_t i = 0; i < lines.size(); ++i) text += (i ? "\n" : "") + lines[i];
+    v["sink_measures_" + n] = text;
   }
   return spice::fill(deck_template, v, "audit_tree.sp");
 }
 
-std::vector<std::string> tree_figures(const rc::Tree& tree) {
+std::vector<std::string> tree_figures(const rc::Tree& tree, const DeckLoad& load) {
   std::vector<std::string> out = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
   const size_t sinks = tree.sinks().size();
+  std::vector<std::string> kinds;
+  for (const std::string prefix : {"", "played_"}) {
+    if ((prefix.empty() && load.pi) || (!prefix.empty() && !load.transfer())) continue;
+    for (const char* what : {"delay", "slew", "before", "after"})
+      if (load.slews || std::string(what) != "slew") kinds.push_back(prefix + what);
+  }
   for (int k = 1; k <= 2; ++k)
     for (size_t i = 1; i <= sinks; ++i)
-      for (const char* what : {"delay", "before", "after"})
-        out.push_back(std::string(what) + "_" + std::to_string(k) + "_s" + std::to_string(i));
+      for (const auto& what : kinds) out.push_back(what + "_" + std::to_string(k) + "_s" + std::to_string(i));
   return out;
 }
 
 TreeResult tree_result(const std::map<std::string, double>& figures, const chr::ArcPlan& plan, const chr::Thresholds& th,
-                       const rc::Tree& tree) {
+                       const rc::Tree& tree, const DeckLoad& load) {
   const chr::ArcResult driver = chr::arc_result(figures, plan, th);
   const auto get = [&](const std::string& name) {
     const auto it = figures.find(name);
@@ -172,7 +201,7 @@ TreeResult tree_result(const std::map<std::string, double>& figures, const chr::
     return it->second;
   };
 
-  // Check each sink
+  // Check each sink and port
   TreeResult r;
   r.points = driver.points;
   const auto sinks = tree.sinks();
@@ -180,20 +209,29 @@ TreeResult tree_result(const std::map<std::string, double>& figures, const chr::
     TreeEvent& e = r.events[k];
     e.edge = plan.events[k].edge;
     e.driver_ps = driver.delay_ps[k];
+    e.driver_slew_ps = driver.transition_ps[k];
     const bool rise = e.edge == "rise";
     const double start = rise ? 0 : th.vdd, end = rise ? th.vdd : 0;
     for (size_t i = 0; i < sinks.size(); ++i) {
       const std::string s = "_" + std::to_string(k + 1) + "_s" + std::to_string(i + 1);
-      std::ostringstream where;
-      where << plan.cell << " " << plan.arc << " " << plan.side_state << " slew " << plan.slew_ps << " ps, tree " << tree.name
-            << " sink " << tree.nodes[sinks[i]].name << ", event " << k + 1 << ": ";
-      const double before = get("before" + s), after = get("after" + s), delay_ps = get("delay" + s) * 1e12;
-      if (std::abs(before - start) > 0.02 * th.vdd)
-        throw RunError(where.str() + "the sink was at " + format_number(before) + " V before the edge, not settled at its rail");
-      if (std::abs(after - end) > 0.02 * th.vdd)
-        throw RunError(where.str() + "the sink had not settled (" + format_number(after) + " V)");
-      if (!(delay_ps > 0)) throw RunError(where.str() + "arrival not positive");
-      e.sink_ps.push_back(delay_ps);
+      const auto read = [&](const std::string& prefix, const std::string& what, std::vector<double>& arrivals, std::vector<double>& slews) {
+        std::ostringstream where;
+        where << plan.cell << " " << plan.arc << " " << plan.side_state << " slew " << plan.slew_ps << " ps, tree " << tree.name << " " << what
+              << " " << tree.nodes[sinks[i]].name << ", event " << k + 1 << ": ";
+        const double before = get(prefix + "before" + s), after = get(prefix + "after" + s), delay_ps = get(prefix + "delay" + s) * 1e12;
+        if (std::abs(before - start) > 0.02 * th.vdd)
+          throw RunError(where.str() + "the " + what + " was at " + format_number(before) + " V before the edge, not settled at its rail");
+        if (std::abs(after - end) > 0.02 * th.vdd)
+          throw RunError(where.str() + "the " + what + " had not settled (" + format_number(after) + " V)");
+        if (!(delay_ps > 0)) throw RunError(where.str() + "arrival not positive");
+        arrivals.push_back(delay_ps);
+        if (!load.slews) return;
+        const double slew_ps = get(prefix + "slew" + s) * 1e12 * th.slew_derate;
+        if (!(slew_ps > 0)) throw RunError(where.str() + "slew not positive");
+        slews.push_back(slew_ps);
+      };
+      if (!load.pi) read("", "sink", e.sink_ps, e.sink_slew_ps);
+      if (load.transfer()) read("played_", "model port of sink", e.played_ps, e.played_slew_ps);
     }
   }
   return r;

@@ -12,8 +12,9 @@ namespace tla::study {
 // Write the tree as rc_tree
 std::string tree_subckt(const rc::Tree& tree);
 
-// Name each sink's deck node
+// Name each sink's deck node, and its wire model's port
 std::vector<std::string> sink_nodes(const rc::Tree& tree);
+std::vector<std::string> played_nodes(const rc::Tree& tree);
 
 // A sink is taken as settled after this many times the tree's largest T_D.
 constexpr double kSettleTimeConstants = 6;
@@ -36,16 +37,28 @@ struct Pacing {
 };
 Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps);
 
+// What the driver pin carries: the tree, or in its place the π load of the tree's wire model (build/wire/TREE.sp).
+// With a wire file, its transfer part senses the driver pin and drives one port a sink (played_NODE), which
+// loads nothing. Slews adds the 10-90% time at every sink and port.
+struct DeckLoad {
+  bool pi = false;
+  std::string wire_file;
+  bool slews = false;
+  bool transfer() const { return !wire_file.empty(); }
+};
+
 std::string tree_deck(const std::string& deck_template, const chr::ArcPlan& plan, const chr::Cell& cell, const chr::Thresholds& th,
-                      const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree);
+                      const std::string& models, const std::string& netlist, const Pacing& pacing, const rc::Tree& tree,
+                      const DeckLoad& load = {});
 
 // Name the deck's figures
-std::vector<std::string> tree_figures(const rc::Tree& tree);
+std::vector<std::string> tree_figures(const rc::Tree& tree, const DeckLoad& load = {});
 
+// Arrivals from the input's 50%; each vector holds one value a sink where the deck measured it, else none.
 struct TreeEvent {
   std::string edge;
-  double driver_ps = 0;
-  std::vector<double> sink_ps;
+  double driver_ps = 0, driver_slew_ps = 0;
+  std::vector<double> sink_ps, sink_slew_ps, played_ps, played_slew_ps;
 };
 
 struct TreeResult {
@@ -53,8 +66,8 @@ struct TreeResult {
   long points = 0;
 };
 
-// Every sink must start and end each event within 2% of vdd of its rail, with a positive arrival.
+// Every sink and port must start and end each event within 2% of vdd of its rail, with a positive arrival.
 TreeResult tree_result(const std::map<std::string, double>& figures, const chr::ArcPlan& plan, const chr::Thresholds& th,
-                       const rc::Tree& tree);
+                       const rc::Tree& tree, const DeckLoad& load = {});
 
 }  // namespace tla::study

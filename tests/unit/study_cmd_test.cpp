@@ -12,7 +12,7 @@
 using namespace tla;
 namespace fs = std::filesystem;
 
-// tla audit stops before any run on a missing library, a garbled tree, a missing tree or header; tla audit-report
+// tla audit stops before any run on a missing wire.csv or library, a garbled tree, a missing tree or header; tla audit-report
 // on a missing or garbled findings.csv.
 TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
   test::ScratchDir dir("audit-cmd");
@@ -25,20 +25,26 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
                              "/decks/audit_tree.sp' --sta-script '" + src + "/sta/audit_tree.tcl' --port-deck '" + src +
                              "/decks/audit_port.sp' --port-script '" + src + "/sta/audit_port.tcl' --slew 10 --workers 1 --out out ";
   const std::string cases = "--cases '" + src + "/tests/cases/rc' ";
+  ASSERT_EQ(test::run_tla(dir.path, "wire " + cases + "--out wire").exit_code, 0);
+
+  // A missing wire.csv is refused
+  auto r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --wire nowire");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_NE(r.output.find("no wire.csv (run tla wire)"), std::string::npos) << r.output;
 
   // A slew at or under 0 is refused before anything is written
   for (const char* slew : {"0", "-5"}) {
-    auto refused = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
+    auto refused = test::run_tla(dir.path, common + cases + "--wire wire --libs '" + src + "/liberty' --tree chain_03 --slew=" + slew);
     EXPECT_EQ(refused.exit_code, 2);
     EXPECT_NE(refused.output.find("every value must be a number over 0"), std::string::npos) << refused.output;
     EXPECT_FALSE(fs::exists(dir.path + "/out"));
   }
 
-  auto r = test::run_tla(dir.path, common + cases + "--libs nolibs --tree chain_03");
+  r = test::run_tla(dir.path, common + cases + "--wire wire --libs nolibs --tree chain_03");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("cannot open the library"), std::string::npos);
 
-  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree no_such_tree");
+  r = test::run_tla(dir.path, common + cases + "--wire wire --libs '" + src + "/liberty' --tree no_such_tree");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("no_such_tree.spef"), std::string::npos);
 
@@ -46,12 +52,12 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
   std::string text = test::slurp(src + "/tests/cases/rc/chain_03.spef");
   text.replace(text.find("*RES\n1 in chain_03:1 188.502132679"), 34, "*RES\n1 in chain_03:1 188.5o2132679");
   std::ofstream(dir.path + "/garbled/chain_03.spef") << text;
-  r = test::run_tla(dir.path, common + "--cases garbled --libs '" + src + "/liberty'");
+  r = test::run_tla(dir.path, common + "--cases garbled --wire wire --libs '" + src + "/liberty'");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_NE(r.output.find("garbled/chain_03.spef:"), std::string::npos);
 
   fs::remove(dir.path + "/cells/tt/header.json");
-  r = test::run_tla(dir.path, common + cases + "--libs '" + src + "/liberty' --tree chain_03");
+  r = test::run_tla(dir.path, common + cases + "--wire wire --libs '" + src + "/liberty' --tree chain_03");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/out/tt/findings.csv"));
 
@@ -76,8 +82,9 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
             0);
   const std::string common = "audit --cells cells --libs '" + src + "/liberty' --deck '" + src + "/decks/audit_tree.sp' --sta-script '" +
                              src + "/sta/audit_tree.tcl' --port-deck '" + src + "/decks/audit_port.sp' --port-script '" + src +
-                             "/sta/audit_port.tcl' --workers 1 --slew 80 --cases '" + src + "/tests/cases/spef/digits17' ";
+                             "/sta/audit_port.tcl' --workers 1 --slew 80 --cases '" + src + "/tests/cases/spef/digits17' --wire wire ";
   const std::string catalogue = "--catalogue '" + src + "/cells/asap7_seq.json' ";
+  ASSERT_EQ(test::run_tla(dir.path, "wire --cases '" + src + "/tests/cases/spef/digits17' --out wire").exit_code, 0);
 
   // Refuse a cell the catalogue lacks, or one it does not mark as characterised
   auto r = test::run_tla(dir.path, common + catalogue + "--cell NOCELL_ASAP7_75t_R --cell port");
@@ -99,9 +106,10 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   EXPECT_EQ(r.output.find("replacing"), std::string::npos);
   EXPECT_NE(r.output.find("audit_acausal_dmp_ceff_two_pole = 0"), std::string::npos);
   const auto findings = study::read_findings(dir.path + "/build/audit-subset/tt/findings.csv");
-  // 3 sinks, 2 edges, 4 predictors, for the cell and for the port
-  ASSERT_EQ(findings.size(), 48u);
+  // 3 sinks, 2 edges, 6 predictors for the cell and 4 for the port (P4 is the cell's alone)
+  ASSERT_EQ(findings.size(), 60u);
   EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.is_port(); }), 24);
+  EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.predictor == "P4_played"; }), 6);
   for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
   r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
   ASSERT_EQ(r.exit_code, 0);
