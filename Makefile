@@ -57,21 +57,32 @@ report: proof
 	$(TLA) report --bench $(BUILD)/report/bench.txt --cases $(BUILD)/cases/rc \
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
-# The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/tt, for every
-# cell the catalogue marks, with the characterisation report.
+# The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/CORNER, for every
+# cell the catalogue marks and every corner of CORNERS, with the characterisation report over the corners.
+CORNERS ?= tt ss ff
 lib: build
-	$(TLA) intake
-	$(TLA) char --workers $(JOBS)
-	$(TLA) liberty
-	$(TLA) char-report --made-by "Made by \`make lib\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
+	@for corner in $(CORNERS); do \
+	  $(TLA) intake --corner $$corner && \
+	  $(TLA) char --corner $$corner --workers $(JOBS) && \
+	  $(TLA) liberty --corner $$corner || exit 1; \
+	done
+	$(TLA) char-report $(addprefix --corner ,$(CORNERS)) \
+	  --made-by "Made by \`make lib CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
-# CI's fixed sample, characterised afresh on every run: one cell a group. signoff holds each equal to its
-# committed library and judges every committed library.
+# CI's fixed sample, characterised afresh on every run: one cell a group at tt, and DFFHQNx2 at ss and ff. signoff
+# holds each equal to its committed library and judges every committed library.
 SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
+SAMPLE_CORNER_CELLS := DFFHQNx2_ASAP7_75t_R
+SAMPLE_CORNERS := ss ff
 lib-sample: build
 	$(TLA) intake
 	$(TLA) char --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
+	@for corner in $(SAMPLE_CORNERS); do \
+	  $(TLA) intake --corner $$corner && \
+	  $(TLA) char --corner $$corner --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CORNER_CELLS)) && \
+	  $(TLA) liberty --corner $$corner $(addprefix --cell ,$(SAMPLE_CORNER_CELLS)) || exit 1; \
+	done
 
 # The F4 fault build rewrites the libraries of whichever `libs` signoff judges (build/lib under make audit,
 # liberty in CI); it needs the fresh sample's measurements.
@@ -153,11 +164,12 @@ reports: report
 	cp $(BUILD)/report/elmore.md reports/elmore-proof.md
 	cp $(BUILD)/report/elmore_*.svg reports/
 
-# The committed Liberty samples and characterisation report: copies of build/lib/tt and build/report/char.md.
+# The committed libraries and characterisation report: copies of build/lib/CORNER for each corner of CORNERS and
+# of build/report/char.md.
 libraries: lib
-	@mkdir -p liberty/tt reports
-	cp $(BUILD)/lib/tt/*.lib liberty/tt/
-	cp $(BUILD)/report/char.md reports/char-tt.md
+	@for corner in $(CORNERS); do mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*.lib liberty/$$corner/ || exit 1; done
+	@mkdir -p reports
+	cp $(BUILD)/report/char.md reports/char.md
 
 # The committed study report: a copy of build/report/audit.md, which names the run that made it, and its plots.
 audit-reports: audit-study

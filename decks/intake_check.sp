@@ -3,6 +3,7 @@
 .include {models}
 .include {netlist}
 .options method=gear klu
+.temp {temp}
 Vsupply vdd 0 {vdd}
 {sources}
 {instance}

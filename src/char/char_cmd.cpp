@@ -69,16 +69,16 @@ int cmd_intake(int argc, char** argv) {
   po::options_description o("tla intake");
   add_common(o);
   o.add_options()("out", po::value<std::string>()->default_value("build/cells"), "folder; the corner's files go to OUT/CORNER")(
-      "shipped", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"),
-      "the shipped library whose header is read (no table is read)")(
+      "shipped", po::value<std::string>(), "the shipped library whose header is read, no table of it (default: the corner's SEQ_RVT library)")(
       "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
       "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores this process may use)");
   const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  const KitSet set = kit_set(corner);
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   const std::string netlist_path = expand_env(cat.netlist, cat.path);
   const std::string netlist = read_text_file(netlist_path);
@@ -109,11 +109,13 @@ int cmd_intake(int argc, char** argv) {
   write_file_atomic(out + "/absent.txt", absent_text);
 
   // Read the shipped header
-  const auto header = read_shipped_header(expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
+  const std::string shipped = vm.count("shipped") ? expand_env(vm["shipped"].as<std::string>(), "shipped") : set.shipped;
+  const auto header = read_shipped_header(shipped, present);
+  const auto th = thresholds_of(header);
 
   // Prepare and prove each cell
   const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
-  const std::string models = corner_models(corner);
+  const std::string& models = set.models;
   std::vector<spice::RunSpec> specs;
   for (const auto& name : present) {
     const std::string path = out + "/" + name + ".sp";
@@ -132,7 +134,7 @@ int cmd_intake(int argc, char** argv) {
     if (!outputs.empty()) outputs.pop_back();
     spec.id = "check_" + name;
     spec.deck = spice::fill(check_template,
-                            {{"models", models}, {"netlist", absolute_path(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
+                            {{"models", models}, {"netlist", absolute_path(path)}, {"vdd", format_number(th.vdd)}, {"temp", format_number(th.temp)}, {"sources", sources},
                              {"instance", instance_line(cell)}, {"measures", outputs}},
                             "intake_check.sp");
     spec.spiceinit = spiceinit();
@@ -172,15 +174,15 @@ int cmd_char(int argc, char** argv) {
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
                         "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
                         "round of added points needs --plan and --collect again.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  const std::string models = kit_set(corner).models;
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
 
   // Read the header and decks
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   std::map<std::string, double> area;
   const auto header = read_header_json(cells_dir + "/header.json", area);
   const auto th = thresholds_of(header);
-  const std::string models = corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
 
@@ -364,8 +366,9 @@ int cmd_liberty(int argc, char** argv) {
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
   const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  kit_set(corner);
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   std::map<std::string, double> area;
   const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
   const auto header = read_header_json(header_json, area);
@@ -453,37 +456,49 @@ int cmd_liberty(int argc, char** argv) {
 
 int cmd_char_report(int argc, char** argv) {
   po::options_description o("tla char-report");
-  add_common(o);
-  o.add_options()("char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
+  o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "corner", po::value<std::vector<std::string>>(), "corners of the report, in its order (default: every corner of the kit)")(
+      "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse_options(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
+  const auto vm = parse_options(argc, argv, o,
+                                "Writes the characterisation report over the corners: runs, wall time, ngspice CPU time and "
+                                "between-point error per cell and corner.");
+  const std::vector<std::string> corners = vm.count("corner") ? vm["corner"].as<std::vector<std::string>>() : kit_corners();
+  for (const auto& corner : corners) kit_set(corner);
   const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
-  const std::string corner = vm["corner"].as<std::string>();
-  std::ostringstream md;
-  md << "# Characterisation, corner " << corner << "\n\n" << vm["made-by"].as<std::string>() << "\n\n"
-     << "Wall time is that of `tla char` for the cell; ngspice CPU is the sum of the CPU time of its ngspice runs. "
-     << "Runs reused are run folders whose deck and inputs were unchanged since an earlier run.\n\n"
-     << "| cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
-        "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  std::ostringstream md, totals;
+  std::string corner_text;
+  for (const auto& corner : corners) corner_text += (corner_text.empty() ? "" : ", ") + corner;
+  md << "# Characterisation\n\n" << vm["made-by"].as<std::string>() << "\n\n"
+     << "The cells are characterised at the corners " << corner_text << ", each with its own model card and its shipped "
+     << "library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum "
+     << "of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an "
+     << "earlier run. The between-point error is the largest over the cell's tables at the midpoints of the grid.\n\n"
+     << "| corner | cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
+        "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
 
-  // Write a row a cell
-  double wall = 0, cpu = 0;
-  int cells = 0;
-  for (const auto& cell : cat.cells) {
-    if (!cell.characterised) continue;
-    const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
-    if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
-    const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
-    wall += w;
-    cpu += c;
-    ++cells;
-    md << "| " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs") << " | "
-       << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers") << " | "
-       << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+  // Write a row a cell and corner
+  for (const auto& corner : corners) {
+    double wall = 0, cpu = 0;
+    int cells = 0;
+    for (const auto& cell : cat.cells) {
+      if (!cell.characterised) continue;
+      const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
+      if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
+      const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
+      wall += w;
+      cpu += c;
+      ++cells;
+      md << "| " << corner << " | " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs")
+         << " | " << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers")
+         << " | " << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+    }
+    if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
+    totals << "Corner " << corner << ", all " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1)
+           << " s of ngspice CPU.\n\n";
   }
-  if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
-  md << "\nAll " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1) << " s of ngspice CPU.\n";
+  md << "\n" << totals.str();
   write_file_atomic(vm["out"].as<std::string>(), md.str());
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
   return 0;

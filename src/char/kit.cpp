@@ -18,10 +18,39 @@ namespace tla::chr {
 
 namespace pt = boost::property_tree;
 
-std::string corner_models(const std::string& corner) {
-  std::string upper = corner;
-  for (auto& c : upper) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
-  return expand_env("$PDK_ROOT/asap7/models/ngspice/7nm_" + upper + ".pm", "models");
+namespace {
+
+// The kit's corners, each with its model card's and shipped SEQ_RVT library's name part
+struct CornerFiles {
+  const char* corner;
+  const char* card;
+  const char* library;
+};
+constexpr CornerFiles kCorners[] = {{"tt", "TT", "TT"}, {"ss", "SS", "SS"}, {"ff", "FF", "FF"}};
+
+}  // namespace
+
+const std::vector<std::string>& kit_corners() {
+  static const std::vector<std::string> names = [] {
+    std::vector<std::string> out;
+    for (const auto& c : kCorners) out.push_back(c.corner);
+    return out;
+  }();
+  return names;
+}
+
+KitSet kit_set(const std::string& corner) {
+  for (const auto& c : kCorners) {
+    if (corner != c.corner) continue;
+    KitSet set;
+    set.corner = corner;
+    set.models = expand_env(std::string("$PDK_ROOT/asap7/models/ngspice/7nm_") + c.card + ".pm", "models");
+    set.shipped = expand_env(std::string("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_") + c.library + "_nldm_220123.lib", "shipped");
+    return set;
+  }
+  std::string known;
+  for (const auto& c : kCorners) known += (known.empty() ? "" : ", ") + std::string(c.corner);
+  throw InputError("--corner", 0, "the kit has no corner " + corner + " (its corners: " + known + ")");
 }
 
 // Give each run one thread, because ngspice would otherwise spread device evaluation over every core.

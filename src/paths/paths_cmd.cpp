@@ -5,6 +5,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -118,8 +119,9 @@ int cmd_map(int argc, char** argv) {
                                 "left in the mapped netlist, a Yosys warning and a library cell the design does not use are errors.");
 
   // Write the script
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  chr::kit_set(corner);
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   fs::create_directories(out);
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
@@ -168,6 +170,7 @@ int cmd_wires(int argc, char** argv) {
                                 "file is fixed before the gate is measured and never rewritten to pass it.");
 
   // Write the wires
+  chr::kit_set(vm["corner"].as<std::string>());
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string mapped = vm["out"].as<std::string>() + "/" + vm["corner"].as<std::string>() + "/mapped.v";
   const auto netlist = read_netlist(read_text_file(mapped), mapped);
@@ -202,8 +205,9 @@ int cmd_run(int argc, char** argv) {
   if (vm.count("slew")) slews = vm["slew"].as<std::vector<double>>();
   require_positive(slews, "slew");
   const auto start = std::chrono::steady_clock::now();
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  chr::kit_set(corner);
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   const std::string design = vm["design"].as<std::string>();
   const std::string top = vm["top"].as<std::string>();
@@ -228,7 +232,7 @@ int cmd_run(int argc, char** argv) {
   const auto th = chr::thresholds_of(header);
   const auto levels = edge_levels(th);
   DeckSetup setup;
-  setup.models = chr::corner_models(corner);
+  setup.models = chr::kit_set(corner).models;
   for (const auto& c : cat.cells) setup.cell_netlists[c.name] = absolute_path(cells_dir + "/" + c.name + ".sp");
   setup.thresholds = th;
   setup.drives = drives;
@@ -300,6 +304,8 @@ int cmd_run(int argc, char** argv) {
   std::vector<std::vector<std::string>> rows;
   std::vector<PinArrival> all;
   int paths = 0, failed = 0;
+  std::optional<PinArrival> worst;
+  double worst_pct = 0, worst_slew = 0;
   for (double slew : slews) {
     const std::string waves_path = out + "/runs/" + chr::slew_name(slew) + "/" + setup.waves;
     const auto waves = read_waves(read_text_file(waves_path), waves_path);
@@ -313,6 +319,11 @@ int cmd_run(int argc, char** argv) {
     all.insert(all.end(), c.arrivals.begin(), c.arrivals.end());
     paths += c.paths;
     const auto g = judge(c.arrivals, c.paths, kLimitPct);
+    if (g.worst && (!worst || std::abs(g.worst_pct) > std::abs(worst_pct))) {
+      worst = g.worst;
+      worst_pct = g.worst_pct;
+      worst_slew = slew;
+    }
     std::cout << "paths at " << format_number(slew) << " ps: " << g.paths << " paths, " << g.pins << " pins";
     if (g.worst)
       std::cout << ", worst " << (g.worst_pct > 0 ? "+" : "") << g.worst_pct << " % at " << g.worst->pin << " on path " << g.worst->path;
@@ -325,6 +336,9 @@ int cmd_run(int argc, char** argv) {
   const auto gate = judge(all, paths, kLimitPct);
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << "paths: " << out << "/arrivals.csv, " << format_number(std::round(seconds * 10) / 10) << " s\n";
+  if (worst)
+    std::cout << "paths at corner " << corner << ": worst " << (worst_pct > 0 ? "+" : "") << worst_pct << " % at " << worst->pin
+              << " on path " << worst->path << " at " << format_number(worst_slew) << " ps\n";
   std::cout << "timed_paths = " << gate.paths << "\ntimed_pins = " << gate.pins << "\npath_error_max_pct = "
             << format_number(std::abs(gate.worst_pct)) << "\npath_misses = " << gate.misses.size() << "\n";
   if (failed) return 2;

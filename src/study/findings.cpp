@@ -487,7 +487,8 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
 
 }  // namespace
 
-AuditReport audit_report(const std::vector<Finding>& findings, const std::string& made_by, const std::string& figure_stem) {
+AuditReport audit_report(const std::vector<Finding>& findings, const std::string& corner, const std::string& made_by,
+                         const std::string& figure_stem) {
   // Split cells from the port
   std::set<std::string> cells, arcs, trees, slews, predictors, port_trees;
   std::vector<const Finding*> cell_rows, port_rows;
@@ -513,7 +514,7 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
   // Describe the study
   AuditReport out;
   std::ostringstream md;
-  md << "# Cell drives tree, corner tt\n\n" << made_by << "\n\n";
+  md << "# Cell drives tree, corner " << corner << "\n\n" << made_by << "\n\n";
   md << "Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, "
         "and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with "
         "the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when "

@@ -68,7 +68,8 @@ struct AuditReport {
   std::map<std::string, std::string> figures;
 };
 
-// Write the report and plots
-AuditReport audit_report(const std::vector<Finding>& findings, const std::string& made_by, const std::string& figure_stem);
+// Write the report and plots of one corner's findings
+AuditReport audit_report(const std::vector<Finding>& findings, const std::string& corner, const std::string& made_by,
+                         const std::string& figure_stem);
 
 }  // namespace tla::study

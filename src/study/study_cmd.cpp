@@ -162,6 +162,8 @@ int cmd_audit(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                         "Drives every tree from every characterised cell, arc and output edge at each slew, and from its own input "
                         "port by an ideal ramp, and writes each predictor's arrival at every sink against ngspice's into findings.csv.");
+  const std::string corner = vm["corner"].as<std::string>();
+  const std::string models = chr::kit_set(corner).models;
   const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
 
   // Take the drivers named
@@ -188,13 +190,11 @@ int cmd_audit(int argc, char** argv) {
     std::cout << "audit: a run of chosen cells, trees or slews writes to " << out_root << ", not to the main job's " << kMainOut << "\n";
 
   // Read header, decks, scripts
-  const std::string corner = vm["corner"].as<std::string>();
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   const std::string out = out_root + "/" + corner;
   std::map<std::string, double> area;
   const auto header = chr::read_header_json(cells_dir + "/header.json", area);
   const auto th = chr::thresholds_of(header);
-  const std::string models = chr::corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string script = absolute_path(vm["sta-script"].as<std::string>());
   if (!fs::exists(script)) throw InputError(script, 0, "no OpenSTA script");
@@ -540,10 +540,20 @@ int cmd_audit(int argc, char** argv) {
 int cmd_audit_report(int argc, char** argv) {
   po::options_description o("tla audit-report");
   o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value(kMainOut + "/tt/findings.csv"), "the study's findings")(
+      "corner", po::value<std::string>(), "the corner of the findings (default: the name of their folder, as tla audit writes OUT/CORNER/findings.csv)")(
       "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report; its plots go beside it as STEM_PREDICTOR.svg")(
       "made-by", po::value<std::string>(), "a line naming the command, commit and tool versions (default: made from this command)");
   const auto vm = parse_options(argc, argv, o, "Writes the study's report and its plots from findings.csv.");
-  const auto findings = read_findings(vm["findings"].as<std::string>());
+  const std::string findings_path = vm["findings"].as<std::string>();
+  const std::string corner =
+      vm.count("corner") ? vm["corner"].as<std::string>() : fs::absolute(findings_path).parent_path().filename().string();
+  if (!vm.count("corner")) {
+    const auto& corners = chr::kit_corners();
+    if (std::find(corners.begin(), corners.end(), corner) == corners.end())
+      throw InputError(findings_path, 0, "its folder names no corner of the kit, so give the corner of its findings with --corner");
+  }
+  chr::kit_set(corner);
+  const auto findings = read_findings(findings_path);
 
   // Name command, commit and tools
   std::string made_by;
@@ -560,7 +570,7 @@ int cmd_audit_report(int argc, char** argv) {
   }
 
   const fs::path out = vm["out"].as<std::string>();
-  const auto report = audit_report(findings, made_by, out.stem().string());
+  const auto report = audit_report(findings, corner, made_by, out.stem().string());
   for (const auto& [name, svg] : report.figures) write_file_atomic((out.parent_path() / name).string(), svg);
   write_file_atomic(out.string(), report.markdown);
   std::cout << "wrote " << out.string() << " and " << report.figures.size() << " plots beside it\n";

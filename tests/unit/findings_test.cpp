@@ -191,7 +191,7 @@ TEST(AuditFindings, FileRoundTripAndRefusals) {
 }
 
 TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
-  const auto report = study::audit_report(small_study(), "Made by a test.", "audit");
+  const auto report = study::audit_report(small_study(), "tt", "Made by a test.", "audit");
   const std::string& md = report.markdown;
   std::cout << md;
   EXPECT_NE(md.find("| bad | chain |"), std::string::npos);
@@ -204,18 +204,18 @@ TEST(AuditReport, NamesTheTreesWhereElmoreBreaks) {
   auto over = small_study();
   for (auto& f : over)
     if (f.tree == "bad" && f.sink == "s2") f.c_total_ff = 100;
-  EXPECT_NE(study::audit_report(over, "x", "a").markdown.find("| P1 | chain | 4 | 75.0 % | 3 | 100.0 % | 0 | +20.0 % (+60.0 ps) |"),
+  EXPECT_NE(study::audit_report(over, "tt", "x", "a").markdown.find("| P1 | chain | 4 | 75.0 % | 3 | 100.0 % | 0 | +20.0 % (+60.0 ps) |"),
             std::string::npos);
   EXPECT_NE(md.find("## Rank agreement of wire delays"), std::string::npos);
   auto partial = small_study();
   partial.erase(std::remove_if(partial.begin(), partial.end(), [](const study::Finding& f) { return f.predictor == "arnoldi"; }),
                 partial.end());
-  EXPECT_THROW(study::audit_report(partial, "x", "a"), InputError);
+  EXPECT_THROW(study::audit_report(partial, "tt", "x", "a"), InputError);
 }
 
 // The good tree is listed where Elmore holds, with its worst misses in % and ps: s2 151 against 150 ps.
 TEST(AuditReport, ListsTheTreesWhereElmoreHolds) {
-  const std::string md = study::audit_report(small_study(), "x", "audit").markdown;
+  const std::string md = study::audit_report(small_study(), "tt", "x", "audit").markdown;
   const auto holds = md.find("## Trees where Elmore holds");
   ASSERT_NE(holds, std::string::npos);
   EXPECT_NE(md.find("| good | chain | 10.00 | none | 2 | +1.0 % (+1.0 ps) pessimistic, wire (C rise, s1, 10 ps) |", holds), std::string::npos)
@@ -229,7 +229,7 @@ TEST(AuditReport, TablePerCellAndArc) {
   auto rows = small_study();
   for (auto& f : rows)
     if (f.tree == "good") f.cell = "D";
-  const std::string md = study::audit_report(rows, "x", "audit").markdown;
+  const std::string md = study::audit_report(rows, "tt", "x", "audit").markdown;
   EXPECT_NE(md.find("| C | CLK-QN | P1 | 2 | 50.0 % | 0 | +20.0 % (+60.0 ps) | pessimistic | wire | C CLK-QN rise, bad/s2, 10 ps |"),
             std::string::npos)
       << md;
@@ -242,7 +242,7 @@ TEST(AuditReport, TablePerCellAndArc) {
 TEST(AuditReport, OnePlotPerPredictorWithClippedEnds) {
   auto rows = small_study();
   rows[0].arrival_ps = 10;  // P1 good/s1: -90 %, clipped into the first bin
-  const auto report = study::audit_report(rows, "x", "audit");
+  const auto report = study::audit_report(rows, "tt", "x", "audit");
   ASSERT_EQ(report.figures.size(), study::kPredictors.size());
   for (const auto& p : study::kPredictors) {
     EXPECT_TRUE(report.figures.count("audit_" + p.name + ".svg")) << p.name;
@@ -285,7 +285,7 @@ TEST(AuditFindings, AcausalRows) {
   const auto counts = study::acausal_counts(rows);
   EXPECT_EQ(counts.at("dmp_ceff_two_pole"), 2u);
   EXPECT_EQ(counts.at("P1"), 0u);
-  const std::string md = study::audit_report(rows, "x", "audit").markdown;
+  const std::string md = study::audit_report(rows, "tt", "x", "audit").markdown;
   EXPECT_NE(md.find("| dmp_ceff_two_pole | all | 4 | 25.0 % | 4 | 25.0 % | 2 | +20.0 % (+60.0 ps) |"), std::string::npos) << md;
   EXPECT_NE(md.find("| dmp_ceff_two_pole | 2 | 1 | 1 | -1046.0 % (-1046.0 ps) | -946.0 | 50.0 | C CLK-QN rise, good/s1, 10 ps |"),
             std::string::npos);
@@ -339,8 +339,8 @@ TEST(AuditReport, PortSectionByHand) {
   auto at_limit = rows;
   for (auto& f : port_rows(10, 320, 10 * (1 + 0.9e-6))) at_limit.push_back(f);
   for (auto& f : port_rows(20, 320, 20 * (1 + 1.1e-6))) at_limit.push_back(f);
-  EXPECT_NE(study::audit_report(at_limit, "x", "a").markdown.find("| 320 | all | 2 | 0.0 % | 1 | 1.000 | 1.000 | 1.000001 |"), std::string::npos);
-  const std::string md = study::audit_report(rows, "x", "audit").markdown;
+  EXPECT_NE(study::audit_report(at_limit, "tt", "x", "a").markdown.find("| 320 | all | 2 | 0.0 % | 1 | 1.000 | 1.000 | 1.000001 |"), std::string::npos);
+  const std::string md = study::audit_report(rows, "tt", "x", "audit").markdown;
   const auto port = md.find("## The port as a driver");
   ASSERT_NE(port, std::string::npos);
   EXPECT_NE(md.find("| 10 | all | 2 | 50.0 % | 1 | 0.760 | 0.905 | 1.050000 |", port), std::string::npos) << md.substr(port);

@@ -55,10 +55,10 @@ TEST(AuditCmd, RefusesAMissingOrGarbledInput) {
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/out/tt/findings.csv"));
 
-  r = test::run_tla(dir.path, "audit-report --findings out/none.csv --out report.md --made-by x");
+  r = test::run_tla(dir.path, "audit-report --findings out/none.csv --corner tt --out report.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   std::ofstream(dir.path + "/bad.csv") << "cell,arc\nA,B\n";
-  r = test::run_tla(dir.path, "audit-report --findings bad.csv --out report.md --made-by x");
+  r = test::run_tla(dir.path, "audit-report --findings bad.csv --corner tt --out report.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_FALSE(fs::exists(dir.path + "/report.md"));
 }
@@ -133,4 +133,24 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   EXPECT_NE(md.find("![P1: error against ngspice by tree family](study_P1.svg)"), std::string::npos);
   r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by hand.'");
   EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by hand."), std::string::npos);
+
+  // The title names the corner of the findings: their folder's, or the one given
+  EXPECT_EQ(md.rfind("# Cell drives tree, corner tt\n", 0), 0u) << md.substr(0, 80);
+  for (const char* folder : {"ss", "moved"}) {
+    fs::create_directories(dir.path + "/" + folder);
+    fs::copy_file(dir.path + "/build/audit-subset/tt/findings.csv", dir.path + "/" + folder + "/findings.csv");
+  }
+  r = test::run_tla(dir.path, "audit-report --findings ss/findings.csv --out ss.md --made-by x");
+  ASSERT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_EQ(test::slurp(dir.path + "/ss.md").rfind("# Cell drives tree, corner ss\n", 0), 0u);
+  r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --out moved.md --made-by x");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(test::has(r.output, "give the corner of its findings with --corner")) << r.output;
+  EXPECT_FALSE(fs::exists(dir.path + "/moved.md"));
+  r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --corner nokit --out moved.md --made-by x");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_TRUE(test::has(r.output, "the kit has no corner nokit")) << r.output;
+  r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --corner ff --out moved.md --made-by x");
+  ASSERT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_EQ(test::slurp(dir.path + "/moved.md").rfind("# Cell drives tree, corner ff\n", 0), 0u);
 }
