@@ -84,34 +84,50 @@ lib-sample: build
 	  $(TLA) liberty --corner $$corner $(addprefix --cell ,$(SAMPLE_CORNER_CELLS)) || exit 1; \
 	done
 
-# The F4 fault build rewrites the libraries of whichever `libs` signoff judges (build/lib under make audit,
-# liberty in CI); it needs the fresh sample's measurements.
+# The F4 and F6 fault builds rewrite the libraries of whichever `libs` signoff judges (build/lib under make audit,
+# liberty in CI); they need the fresh sample's measurements and its ss intake.
 fault-libs-test: build
 	bash tests/faults/liberty_build_test.sh
+	bash tests/faults/corner_build_test.sh
 
-# Yosys reads every committed library, which signoff judges, in one session; any warning fails (tla check
-# yosys). signoff's own read runs Yosys quietly and passes whatever it printed.
+# Yosys reads every committed library, which signoff judges, in one session a corner (the corners' libraries hold
+# cells of the same names); any warning fails (tla check yosys). signoff's own read runs Yosys quietly and passes
+# whatever it printed.
 yosys-read: build
 	@mkdir -p $(BUILD)/yosys
-	@libs="$$(ls liberty/tt/*.lib)"; \
+	@for dir in liberty/*/; do \
+	  corner=$$(basename $$dir); libs="$$(ls $$dir*.lib)"; log=$(BUILD)/yosys/read_liberty_$$corner.log; \
 	  $(TLA) check liberty $$libs || exit 1; \
-	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $(BUILD)/yosys/read_liberty.log 2>&1 \
-	    || { tail -5 $(BUILD)/yosys/read_liberty.log; exit 1; }; \
-	  $(TLA) check yosys --log $(BUILD)/yosys/read_liberty.log $$libs
+	  yosys -p "$$(for lib in $$libs; do printf 'read_liberty -lib %s; ' "$$lib"; done)" > $$log 2>&1 \
+	    || { tail -5 $$log; exit 1; }; \
+	  $(TLA) check yosys --log $$log $$libs || exit 1; \
+	done
 
-# The timed-path gate: Yosys maps tests/cases/designs/paths_block.v onto the committed libraries (build/paths/tt:
-# mapped.v, yosys.log), and every path that OpenSTA lists with the design's wires is timed against ngspice at
-# 10 and 80 ps. A pin past 10 % fails the step.
+# The timed-path gate at each corner of PATHS_CORNERS: Yosys maps tests/cases/designs/paths_block.v onto that
+# corner's committed libraries (build/paths/CORNER: mapped.v, yosys.log), and every path that OpenSTA lists with the
+# design's wires is timed against ngspice at 10 and 80 ps. A pin past 10 % fails the step, after every corner ran.
+PATHS_CORNERS ?= tt ss ff
 paths: build
-	$(TLA) intake
-	$(TLA) paths map
-	$(TLA) paths run --workers $(JOBS)
+	@failed=""; \
+	for corner in $(PATHS_CORNERS); do \
+	  mkdir -p $(BUILD)/paths/$$corner; \
+	  { $(TLA) intake --corner $$corner >/dev/null && \
+	    $(TLA) paths map --corner $$corner && \
+	    $(TLA) paths run --corner $$corner --workers $(JOBS); } 2>&1 | tee $(BUILD)/paths/$$corner/gate.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$corner"; \
+	done; \
+	for corner in $(PATHS_CORNERS); do grep -h '^paths at corner' $(BUILD)/paths/$$corner/gate.log || echo "paths at corner $$corner: no figures"; done; \
+	[ -z "$$failed" ] || { echo "paths: the gate failed at$$failed"; exit 1; }
 
-# The same figures for signoff's bench: a miss (exit 1) still prints them for its spec rows.
-paths-figures: build
-	@$(TLA) intake >/dev/null
-	$(TLA) paths map
-	$(TLA) paths run --workers $(JOBS) || [ $$? -eq 1 ]
+# The same figures for signoff's bench, at the corner it runs ($$SIGNOFF_CORNER, tt without it): a miss (exit 1)
+# still prints them for its spec rows. It builds nothing, because signoff may run the corners' benches at once and
+# concurrent builds of one folder race.
+paths-figures:
+	@[ -x $(TLA) ] || { echo "paths-figures: no $(TLA) (run make build first)"; exit 2; }
+	@corner=$${SIGNOFF_CORNER:-tt}; \
+	  $(TLA) intake --corner $$corner >/dev/null && \
+	  $(TLA) paths map --corner $$corner && \
+	  { $(TLA) paths run --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
 # The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
 # 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3 (ngspice) at every sink

@@ -171,12 +171,13 @@ ArcPlan plan_of(const Cell& cell, const Arc& arc, const SideState& side, double 
   return p;
 }
 
-ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff,
+                     double settle_scale) {
   const ClockedSetup s = clocked_setup(cell, arc, side);
   ArcPlan p = plan_of(cell, arc, side, slew_ps, load_ff);
   const double v = th.vdd;
   const double ramp = th.ramp_ps(slew_ps, s.active_rise);
-  const double settle = settle_ps(load_ff);
+  const double settle = settle_ps(load_ff) * settle_scale;
   const bool first = !s.capture_rise_value;
   const bool second = s.capture_rise_value;
 
@@ -213,11 +214,12 @@ ArcPlan plan_clocked(const Cell& cell, const Arc& arc, const SideState& side, co
 }
 
 // Move the related pin long after the write, so that the write's edge never sets a delay.
-ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+ArcPlan plan_combinational(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff,
+                           double settle_scale) {
   const CombinationalSetup s = combinational_setup(cell, arc, side);
   ArcPlan p = plan_of(cell, arc, side, slew_ps, load_ff);
   const double v = th.vdd;
-  const double settle = settle_ps(load_ff);
+  const double settle = settle_ps(load_ff) * settle_scale;
 
   // Hold the side state
   for (const auto& [pin, level] : s.held) {
@@ -290,12 +292,15 @@ double written_by_ps() { return kWrittenByPs; }
 
 std::string slew_name(double slew_ps) { return "s" + format_number(slew_ps); }
 
-ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff) {
+ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff,
+                 double settle_scale) {
   if (!(slew_ps > 0) || !std::isfinite(slew_ps) || !(load_ff >= 0) || !std::isfinite(load_ff))
     throw InputError(cell.name + " " + arc.key(), 0, "slew " + format_number(slew_ps) + " ps, load " + format_number(load_ff) +
                                                         " fF: a slew must be over 0 and a load at least 0");
-  if (arc.timing_type == "combinational") return plan_combinational(cell, arc, side, th, slew_ps, load_ff);
-  return plan_clocked(cell, arc, side, th, slew_ps, load_ff);
+  if (!(settle_scale >= 1) || !std::isfinite(settle_scale))
+    throw InputError(cell.name + " " + arc.key(), 0, "settling scale " + format_number(settle_scale) + ": it must be at least 1");
+  if (arc.timing_type == "combinational") return plan_combinational(cell, arc, side, th, slew_ps, load_ff, settle_scale);
+  return plan_clocked(cell, arc, side, th, slew_ps, load_ff, settle_scale);
 }
 
 namespace {
@@ -454,7 +459,7 @@ ArcResult arc_result(const std::map<std::string, double>& figures, const ArcPlan
     if (std::abs(r.before_v[k] - start) > 0.1 * th.vdd)
       throw RunError(where.str() + "the output was at " + format_number(r.before_v[k]) + " V before the edge, not at the set state");
     if (std::abs(r.after_v[k] - end) > 0.02 * th.vdd)
-      throw RunError(where.str() + "the output had not settled (" + format_number(r.after_v[k]) + " V)");
+      throw RetryError(where.str() + "the output had not settled (" + format_number(r.after_v[k]) + " V)");
     if (!(r.delay_ps[k] > 0) || !(r.transition_ps[k] > 0)) throw RunError(where.str() + "delay or transition not positive");
   }
   return r;

@@ -48,8 +48,9 @@ double settle_ps(double load_ff);
 
 // A clock arc writes the state, moves the capture pin while the cell is closed and makes two measured edges. A
 // combinational arc holds the side state and moves the related pin long after the write, and back. The storage
-// nodes start at the written state.
-ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff);
+// nodes start at the written state. Each edge is held for settle_ps(load_ff) times settle_scale.
+ArcPlan plan_arc(const Cell& cell, const Arc& arc, const SideState& side, const Thresholds& th, double slew_ps, double load_ff,
+                 double settle_scale = 1);
 
 std::string arc_deck(const std::string& deck_template, const ArcPlan& plan, const Cell& cell, const Thresholds& th,
                      const std::string& models, const std::string& netlist, double tmax_ps);

@@ -35,6 +35,9 @@ namespace {
 // scatter still leaves room.
 constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
 constexpr int kRefineRounds = 2;
+// Double an edge's settling allowance at most twice, because an output that has not settled after four times its
+// allowance is a fault of the cell or the deck.
+constexpr int kSettleDoublings = 2;
 // Step at most 2 ps, because 0.5 ps moved no delay by more than 0.09 ps.
 constexpr double kTmaxPs = 2;
 constexpr double kPinCapSlewPs = 20;
@@ -243,29 +246,53 @@ int cmd_char(int argc, char** argv) {
       for (const auto& s : arc.side_states) states.push_back(s.name);
 
       // Measure the grid, refining misses
+      std::map<std::string, int> doublings;
       for (int round = 0;; ++round) {
-        std::vector<spice::RunSpec> specs;
-        std::map<std::string, ArcPlan> plans;
         std::set<std::pair<double, double>> points;
         for (double s : index_1)
           for (double c : index_2) points.insert({s, c});
         for (double s : midpoints(index_1))
           for (double c : midpoints(index_2)) points.insert({s, c});
-        for (const auto& side : arc.side_states)
-          for (const auto& [slew, load] : points) {
-            const auto plan = plan_arc(cell, arc, side, th, slew, load);
-            spice::RunSpec spec;
-            spec.id = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
-            spec.deck = arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
-            spec.spiceinit = spiceinit();
-            spec.inputs = {netlist, models};
-            spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
-            spec.tstop_ps = plan.tstop_ps;
-            spec.check = [plan, th](const std::map<std::string, double>& figures) { arc_result(figures, plan, th); };
-            plans[spec.id] = plan;
-            specs.push_back(spec);
+
+        // Run every point, doubling the settling allowance of an output that had not settled
+        std::map<std::string, ArcPlan> plans;
+        std::map<std::string, std::map<std::string, double>> results;
+        for (int attempt = 0;; ++attempt) {
+          std::vector<spice::RunSpec> specs;
+          std::map<std::string, std::string> point_of;
+          plans.clear();
+          for (const auto& side : arc.side_states)
+            for (const auto& [slew, load] : points) {
+              const std::string point = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
+              const int doubled = doublings[point];
+              const auto plan = plan_arc(cell, arc, side, th, slew, load, std::pow(2.0, doubled));
+              spice::RunSpec spec;
+              spec.id = point + (doubled ? "_settle" + std::to_string(1 << doubled) : "");
+              spec.deck = arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
+              spec.spiceinit = spiceinit();
+              spec.inputs = {netlist, models};
+              spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
+              spec.tstop_ps = plan.tstop_ps;
+              spec.check = [plan, th](const std::map<std::string, double>& figures) { arc_result(figures, plan, th); };
+              plans[spec.id] = plan;
+              point_of[spec.id] = point;
+              specs.push_back(spec);
+            }
+          std::map<std::string, std::string> unsettled;
+          spice::RunLimits attempt_limits = limits;
+          attempt_limits.retried = attempt < kSettleDoublings && limits.mode == spice::RunMode::local ? &unsettled : nullptr;
+          spice::RunCount attempt_count;
+          results = spice::run_all(out + "/runs", specs, attempt_limits, "char " + name + " " + arc.key(), &attempt_count);
+          // Count every run, and the folders reused by the last attempt only
+          count.run += attempt_count.run;
+          if (unsettled.empty()) {
+            count.reused += attempt_count.reused;
+            break;
           }
-        const auto results = spice::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
+          std::cout << "char " << name << " " << arc.key() << ": " << unsettled.size()
+                    << " runs had not settled; they run again with twice the settling allowance\n";
+          for (const auto& [id, reason] : unsettled) ++doublings[point_of.at(id)];
+        }
         if (limits.mode == spice::RunMode::plan) break;
         std::vector<Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {

@@ -276,4 +276,37 @@ std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue&
   return out;
 }
 
+std::map<std::string, std::set<std::string>> fanin_ports(const Netlist& netlist, const chr::Catalogue& catalogue) {
+  // Start each input port's net at itself
+  std::map<std::string, std::set<std::string>> by_net;
+  for (const auto& p : netlist.ports)
+    if (p.input) by_net[p.name] = {p.name};
+
+  // Grow each output net by its cell's inputs
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (const auto& inst : netlist.instances) {
+      const chr::Cell& cell = catalogue.cell(inst.cell);
+      std::set<std::string> inputs;
+      for (const auto& c : inst.pins)
+        if (!c.net.empty() && cell.pin(c.pin).direction == "input") inputs.insert(by_net[c.net].begin(), by_net[c.net].end());
+      for (const auto& c : inst.pins) {
+        if (c.net.empty() || cell.pin(c.pin).direction == "input") continue;
+        auto& ports = by_net[c.net];
+        const size_t before = ports.size();
+        ports.insert(inputs.begin(), inputs.end());
+        grew = grew || ports.size() != before;
+      }
+    }
+  }
+
+  // Key by pin
+  std::map<std::string, std::set<std::string>> out;
+  for (const auto& p : netlist.ports) out[p.name] = by_net[p.name];
+  for (const auto& inst : netlist.instances)
+    for (const auto& c : inst.pins)
+      if (!c.net.empty()) out[inst.name + "/" + c.pin] = by_net[c.net];
+  return out;
+}
+
 }  // namespace tla::paths

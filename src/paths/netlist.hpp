@@ -1,5 +1,6 @@
 // Mapped netlist as Yosys writes it
 #pragma once
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -50,5 +51,10 @@ struct DesignNet {
 
 // A name that SPEF, SPICE or Tcl would need escaped is refused, as are an open input and a net with two drivers.
 std::vector<DesignNet> design_nets(const Netlist& netlist, const chr::Catalogue& catalogue);
+
+// The input ports that can move each pin, keyed by port name and by instance pin as OpenSTA names it (u1/Q). Each
+// output of a cell follows every one of its inputs, and feedback through a cell's storage is followed until nothing
+// is added.
+std::map<std::string, std::set<std::string>> fanin_ports(const Netlist& netlist, const chr::Catalogue& catalogue);
 
 }  // namespace tla::paths

@@ -181,6 +181,15 @@ double Stimulus::window_end_ps(const Event& e) const {
   return end_ps;
 }
 
+double Stimulus::window_end_ps(const Event& e, const std::set<std::string>& ports) const {
+  for (const auto& other : events) {
+    if (!(other.time_ps > e.time_ps)) continue;
+    for (const auto& p : other.ports)
+      if (ports.count(p)) return other.time_ps;
+  }
+  return end_ps;
+}
+
 Stimulus read_stimulus(const std::string& events_path, const std::string& state_path, double settle_ps) {
   Stimulus s;
   // Read the start levels
@@ -440,7 +449,8 @@ std::optional<double> first_crossing(const std::vector<double>& time_ps, const s
 
 Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairing, const Stimulus& stimulus, const Waves& waves,
                          const std::map<std::string, std::string>& node, const std::map<std::string, std::string>& source,
-                         const std::vector<std::string>& outputs, const EdgeLevels& levels) {
+                         const std::vector<std::string>& outputs, const EdgeLevels& levels,
+                         const std::map<std::string, std::set<std::string>>* fanin) {
   Comparison c;
   std::set<std::string> listed;
   const std::set<std::string> output_pins(outputs.begin(), outputs.end());
@@ -467,9 +477,9 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
     // Find the source's edge
     const auto from = source.find(launch.pin);
     if (from == source.end()) throw InputError(pairing.file, row, "port " + launch.pin + " has no source in the deck");
-    const double end = stimulus.window_end_ps(e);
+    const double window = stimulus.window_end_ps(e);
     const auto t0 = first_crossing(waves.time_ps, waves.node(from->second), launch.rise ? levels.input_rise_v : levels.input_fall_v,
-                                   launch.rise, e.time_ps, end);
+                                   launch.rise, e.time_ps, window);
     if (!t0) {
       c.missing.push_back("path " + key + ": no edge at the source of its port " + launch.pin + " in event " + e.name);
       continue;
@@ -481,6 +491,13 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       const std::string pin = spef_pin(q.pin);
       const bool output = output_pins.count(pin) > 0;
       const double level = output ? (q.rise ? levels.output_rise_v : levels.output_fall_v) : (q.rise ? levels.input_rise_v : levels.input_fall_v);
+      double end = window;
+      if (fanin) {
+        const auto ports = fanin->find(q.pin);
+        if (ports == fanin->end() || !ports->second.count(launch.pin))
+          throw InputError(pairing.file, row, "pin " + q.pin + " of path " + key + " lies outside the fan-out of its port " + launch.pin);
+        end = stimulus.window_end_ps(e, ports->second);
+      }
       const auto t = first_crossing(waves.time_ps, waves.node(node_of(pin)), level, q.rise, *t0, end);
       if (!t) {
         std::ostringstream why;

@@ -2,6 +2,7 @@
 #pragma once
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -78,7 +79,9 @@ struct Stimulus {
   double end_ps = 0;
 
   const Event& event(const std::string& name) const;
+  // The next event after e, or the end; with ports, the next event that moves one of them
   double window_end_ps(const Event& e) const;
+  double window_end_ps(const Event& e, const std::set<std::string>& ports) const;
 };
 
 // Read NAME.events.csv and NAME.state.csv
@@ -123,10 +126,13 @@ struct Comparison {
 };
 
 // ngspice's arrival is the pin's crossing after the launching port's source, the driving cell's input, both within
-// the event's window. OpenSTA's is the pin's arrival after the path's start plus the path's drive_ps.
+// the event's window. OpenSTA's is the pin's arrival after the path's start plus the path's drive_ps. With fanin
+// (fanin_ports), a pin's window ends at the next event that moves a port in its fan-in, because no other event can
+// move it; without it, at the next event of any port.
 Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairing, const Stimulus& stimulus, const Waves& waves,
                          const std::map<std::string, std::string>& node, const std::map<std::string, std::string>& source,
-                         const std::vector<std::string>& outputs, const EdgeLevels& levels);
+                         const std::vector<std::string>& outputs, const EdgeLevels& levels,
+                         const std::map<std::string, std::set<std::string>>* fanin = nullptr);
 
 // Every pin must lie within limit_pct of ngspice, and an arrival that ngspice does not measure above zero is a miss.
 struct Gate {

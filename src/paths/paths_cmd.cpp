@@ -224,6 +224,7 @@ int cmd_run(int argc, char** argv) {
   const auto pairing = read_pairing(design + ".pairing.csv");
   const auto drives = read_drives(design + ".drive.csv");
   check_drives(drives, netlist, cat);
+  const auto fanin = fanin_ports(netlist, cat);
 
   // Read thresholds and models
   std::map<std::string, double> area;
@@ -309,7 +310,7 @@ int cmd_run(int argc, char** argv) {
   for (double slew : slews) {
     const std::string waves_path = out + "/runs/" + chr::slew_name(slew) + "/" + setup.waves;
     const auto waves = read_waves(read_text_file(waves_path), waves_path);
-    const auto c = compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels);
+    const auto c = compare_paths(sta[slew], pairing, stimulus, waves, decks[slew].node, decks[slew].source, decks[slew].outputs, levels, &fanin);
     for (const auto& u : c.unpaired) std::cout << "unpaired at " << format_number(slew) << " ps: " << u << "\n";
     for (const auto& m : c.missing) std::cout << "missing at " << format_number(slew) << " ps: " << m << "\n";
     failed += static_cast<int>(c.unpaired.size() + c.missing.size());

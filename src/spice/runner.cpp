@@ -238,6 +238,11 @@ std::map<std::string, std::map<std::string, double>> run_all(const std::string& 
         fs::rename(temp, folder);
         std::lock_guard<std::mutex> g(lock);
         results[spec.id] = figures;
+      } catch (const RetryError& e) {
+        std::lock_guard<std::mutex> g(lock);
+        const std::string reason = std::string(e.what()) + " (run folder " + temp + ")";
+        if (limits.retried) (*limits.retried)[spec.id] = reason;
+        else failures.push_back(reason);
       } catch (const std::exception& e) {
         std::lock_guard<std::mutex> g(lock);
         failures.push_back(std::string(e.what()) + " (run folder " + temp + ")");

@@ -31,6 +31,9 @@ struct RunLimits {
   int workers = 0;
   RunMode mode = RunMode::local;
   std::string jobs;
+  // Where given, a run whose check threw a RetryError is no failure: its id and the reason go here, and it is left
+  // out of the result and never stored as finished.
+  std::map<std::string, std::string>* retried = nullptr;
 };
 
 // Besides a missing or garbled figure, an error line of ngspice's, "Timestep too small", a run short of tstop

@@ -21,6 +21,12 @@ class RunError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A run whose figures ask for the same point again with a longer stimulus, such as an output that had not settled.
+class RetryError : public RunError {
+ public:
+  using RunError::RunError;
+};
+
 // Refuse trailing text and nan
 bool parse_number(const std::string& text, double& value);
 

@@ -216,6 +216,43 @@ TEST(CharCmd, AMidpointThatStillMissesAfterTheLastRoundLeavesTheArcOut) {
   EXPECT_TRUE(read_result_csv(in.cell_dir() + "/between_misses.csv").rows.empty());
 }
 
+// An output that has not settled runs again with twice its settling allowance, at most twice: points that settle at
+// four times the allowance are measured, and points that need eight times fail the run by name.
+TEST(CharCmd, AnUnsettledOutputRunsAgainWithTwiceTheAllowanceAtMostTwice) {
+  Intake in;
+  const std::string fake = "TLA_NGSPICE='" + in.src + "/tests/cases/char/fake_ngspice.sh' FAKE_SLOW_LOAD=46.08 FAKE_SLOW_SCALE=";
+  const std::string again = "CLK-QN: 20 runs had not settled; they run again with twice the settling allowance";
+  const auto count = [](const std::string& text, const std::string& part) {
+    size_t n = 0;
+    for (auto at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++n;
+    return n;
+  };
+
+  // Settled at four times
+  auto r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), fake + "4");
+  ASSERT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_EQ(count(r.output, again), 2u) << r.output;
+  EXPECT_TRUE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c92.16_settle4"));
+  EXPECT_TRUE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c23.04"));
+  EXPECT_FALSE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c23.04_settle2"));
+  EXPECT_EQ(chr::read_measurements(in.cell_dir() + "/measurements.csv").size(), 2u * (49 + 36));
+
+  // A rerun runs the unsettled attempts again, which are never stored, and reads the folders of four times
+  r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), fake + "4");
+  ASSERT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_EQ(count(r.output, again), 2u) << r.output;
+  EXPECT_TRUE(test::has(r.output, "40 runs (87 reused)")) << r.output;
+
+  // Not settled at four times, from fresh run folders
+  fs::remove_all(in.cell_dir() + "/runs");
+  r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), fake + "8");
+  EXPECT_EQ(r.exit_code, 2);
+  EXPECT_EQ(count(r.output, again), 2u) << r.output;
+  EXPECT_TRUE(test::has(r.output, "20 of 20 runs failed")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "slew 80 ps load 92.16 fF event 1: the output had not settled (0.6 V)")) << r.output;
+  EXPECT_FALSE(fs::exists(in.cell_dir() + "/measurements.csv"));
+}
+
 // An intake that fails (ngspice not found) over a folder of an earlier one leaves no header.json for a later
 // step to take as its result.
 TEST(CharCmd, AFailedIntakeLeavesNoHeader) {

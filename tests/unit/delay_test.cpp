@@ -139,6 +139,25 @@ TEST(PlanArc, RefusesASlewNotOverZero) {
   EXPECT_THROW(plan(80, -1e-6), InputError);
 }
 
+// A doubled settling allowance holds each edge settle_ps longer, for a clocked and a combinational arc; a scale
+// under 1 is refused.
+TEST(PlanArc, SettlingScaleHoldsEachEdgeLonger) {
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
+  for (const auto& [cell, arc] : std::vector<std::pair<std::string, size_t>>{{"DFFHQNx2_ASAP7_75t_R", 0}, {"DHLx2_ASAP7_75t_R", 1}}) {
+    const auto& c = cat.cell(cell);
+    const auto plan = [&](double scale) { return chr::plan_arc(c, c.arcs[arc], c.arcs[arc].side_states[0], thresholds(), 80, 11.52, scale); };
+    const auto once = plan(1), twice = plan(2);
+    const double settle = chr::settle_ps(11.52);
+    for (int k = 0; k < 2; ++k)
+      EXPECT_NEAR((twice.events[k].end_ps - twice.events[k].t_ps) - (once.events[k].end_ps - once.events[k].t_ps), settle, 1e-9) << cell << k;
+    EXPECT_NEAR(twice.tstop_ps - once.tstop_ps, 2 * settle, 1e-9) << cell;
+    const auto plain = chr::plan_arc(c, c.arcs[arc], c.arcs[arc].side_states[0], thresholds(), 80, 11.52);
+    EXPECT_EQ(plain.tstop_ps, once.tstop_ps);
+    EXPECT_THROW(plan(0.999), InputError) << cell;
+    EXPECT_THROW(plan(std::nan("")), InputError) << cell;
+  }
+}
+
 TEST(PlanArc, NegativeEdgeFlopIdlesHigh) {
   const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json");
   const auto& dff = cat.cell("DFFLQx4_ASAP7_75t_R");

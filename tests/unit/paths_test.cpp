@@ -4,7 +4,9 @@
 #include <algorithm>
 #include <cmath>
 #include <regex>
+#include <set>
 
+#include "paths/netlist.hpp"
 #include "paths/paths.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
@@ -344,6 +346,49 @@ TEST(Paths, StimulusOfTheDesign) {
   EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F2")), 3250);
   EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F5")), 6300);
   EXPECT_TRUE(s.state.at("_5_"));
+}
+
+// Each pin's fan-in of ports in the mapped design, through the feedback of the toggle flip-flop and the latch pair
+TEST(Paths, FaninPortsOfTheMappedDesign) {
+  const std::string path = test::cases("paths/paths_block_mapped.v");
+  const auto fanin = paths::fanin_ports(paths::read_netlist(read_text_file(path), path), test::catalogue());
+  using Ports = std::set<std::string>;
+  EXPECT_EQ(fanin.at("clk_ff"), (Ports{"clk_ff"}));
+  EXPECT_EQ(fanin.at("_2_/GCLK"), (Ports{"clk_ff", "ena"}));
+  EXPECT_EQ(fanin.at("_6_/QN"), (Ports{"clk_ff", "ena"}));
+  EXPECT_EQ(fanin.at("_5_/CLK"), (Ports{"clk_ff"}));
+  EXPECT_EQ(fanin.at("q_neg"), (Ports{"clk_ff", "ena"}));
+  EXPECT_EQ(fanin.at("q_pair"), (Ports{"clk_ff", "ena"}));
+  EXPECT_EQ(fanin.at("_7_/Q"), (Ports{"clk_lat", "d"}));
+  EXPECT_EQ(fanin.at("q_scan"), (Ports{"clk_ff", "clk_lat", "d"}));
+  EXPECT_FALSE(fanin.count("scan/SE"));
+}
+
+// A pin's window ends at the next event that moves a port of its fan-in, and at the end without one
+TEST(Paths, APinWindowEndsAtTheNextEventOfItsFanin) {
+  const auto s = stimulus();
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F3"), {"clk_ff", "ena"}), 4500);
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F3"), {"clk_ff", "d"}), 4250);
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F3")), 4250);
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("R5"), {"ena"}), 6300);
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F1"), {"ena"}), 2250);
+  EXPECT_DOUBLE_EQ(s.window_end_ps(s.event("F1"), {}), 6300);
+
+  // The toggle path's pins lie in clk_ff's fan-out, and the hand-read arrivals stay as they were
+  const auto waves = paths::read_waves(read_text_file(test::cases("paths/waves_r2_s10.txt")), "waves_r2_s10.txt");
+  const std::string mapped = test::cases("paths/paths_block_mapped.v");
+  const auto fanin = paths::fanin_ports(paths::read_netlist(read_text_file(mapped), mapped), test::catalogue());
+  const auto wide = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), s, waves, kNodes, kSources, kOutputs, half_of_vdd(), &fanin);
+  const auto narrow = paths::compare_paths({toggle_path()}, toggle_pairing("R2"), s, waves, kNodes, kSources, kOutputs, half_of_vdd());
+  ASSERT_EQ(wide.arrivals.size(), narrow.arrivals.size());
+  for (size_t k = 0; k < wide.arrivals.size(); ++k) EXPECT_EQ(wide.arrivals[k].spice_ps, narrow.arrivals[k].spice_ps);
+
+  // A pin outside its port's fan-out is refused
+  auto cut = fanin;
+  cut["_6_/QN"] = {"ena"};
+  EXPECT_THROW(paths::compare_paths({toggle_path()}, toggle_pairing("R2"), s, waves, kNodes, kSources, kOutputs, half_of_vdd(), &cut), InputError);
+  cut.erase("_6_/QN");
+  EXPECT_THROW(paths::compare_paths({toggle_path()}, toggle_pairing("R2"), s, waves, kNodes, kSources, kOutputs, half_of_vdd(), &cut), InputError);
 }
 
 TEST(Paths, RefusesAGarbledStimulus) {

@@ -120,6 +120,30 @@ TEST(Runner, FiguresThatFailTheCallersCheckAreNeverStored) {
   std::filesystem::remove_all(dir);
 }
 
+// A RetryError from the check is a failure unless the caller collects the retried runs: then its id and reason are
+// handed back, the other runs' figures are returned, and the retried run's folder is not stored as finished.
+TEST(Runner, ARetriedRunIsHandedBackOnlyWhereTheCallerCollectsThem) {
+  const std::string dir = test::temp_dir("runner");
+  auto slow = rc_spec("slow", "10f"), fast = rc_spec("fast", "1f");
+  for (auto* spec : {&slow, &fast})
+    spec->check = [](const std::map<std::string, double>& figures) {
+      if (figures.at("t50") > 5e-12) throw RetryError("t50 over 5 ps: the output had not settled");
+    };
+  EXPECT_THROW(spice::run_all(dir + "/runs", {slow, fast}, {}, "retry"), RunError);
+
+  std::map<std::string, std::string> retried;
+  spice::RunLimits limits;
+  limits.retried = &retried;
+  const auto results = spice::run_all(dir + "/runs", {slow, fast}, limits, "retry");
+  EXPECT_EQ(results.count("fast"), 1u);
+  EXPECT_EQ(results.count("slow"), 0u);
+  ASSERT_EQ(retried.size(), 1u);
+  EXPECT_NE(retried.at("slow").find("had not settled"), std::string::npos) << retried.at("slow");
+  EXPECT_FALSE(std::filesystem::exists(dir + "/runs/slow"));
+  EXPECT_TRUE(std::filesystem::exists(dir + "/runs/fast/figures.csv"));
+  std::filesystem::remove_all(dir);
+}
+
 // A finished folder whose deck changed is run again, never read.
 TEST(Runner, AFinishedFolderWhoseDeckChangedRunsAgain) {
   const std::string dir = test::temp_dir("runner");

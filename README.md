@@ -29,8 +29,8 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 | report | made by | committed copy |
 |---|---|---|
 | build/report/elmore.md and its SVG histograms: Elmore delay against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
-| build/lib/tt/CELL.lib, one whole Liberty library per cell | `make lib` (tla liberty) | liberty/tt, by `make libraries` |
-| build/report/char.md: each cell's runs, wall time and ngspice CPU time | `make lib` (tla char-report) | reports/char-tt.md, by `make libraries` |
+| build/lib/CORNER/CELL.lib, one whole Liberty library per cell and corner (tt, ss, ff) | `make lib` (tla liberty) | liberty/tt, liberty/ss and liberty/ff, by `make libraries` |
+| build/report/char.md: each cell's runs, wall time, ngspice CPU time and between-point error at each corner | `make lib` (tla char-report) | reports/char.md, by `make libraries` |
 | build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
 | build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib | `make audit` | none |
 
@@ -106,11 +106,32 @@ u1:Q or u1:GCLK) as the driver to both rc::write_spef and sdf::write_sdf, and th
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
 the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
-latches DHLx2 and DLLx1, and the clock gate ICGx3), and writes build/report/char.md with each cell's runs, wall
-time and ngspice CPU time. `make libraries` copies the libraries to liberty/tt and the report to
-reports/char-tt.md. CI characterises a fixed sample afresh, one cell a group (DFFHQNx2 for the flip-flops, DHLx2
-for the latches and ICGx3 for the clock gate, `make lib-sample`), holds it equal to its committed library, and
-judges every committed library.
+latches DHLx2 and DLLx1, and the clock gate ICGx3) at every corner of CORNERS (`tt ss ff` unless you give it), and
+writes build/report/char.md with each cell's runs, wall time, ngspice CPU time and between-point error at each
+corner. `make libraries` copies the libraries to liberty/CORNER and the report to reports/char.md. CI
+characterises a fixed sample afresh (`make lib-sample`): one cell a group at tt (DFFHQNx2 for the flip-flops, DHLx2
+for the latches and ICGx3 for the clock gate) and DFFHQNx2 at ss and at ff. It holds each of the five equal to its
+committed library and judges all eighteen committed libraries.
+
+### Corners
+
+A corner is the kit's model card and the shipped SEQ_RVT library of the same corner. `tla intake --corner CORNER`
+(tt by default) takes the card for the decks, and reads the supply, temperature, thresholds, slew derate, units and
+each output pin's max_capacitance from the library's header. No table of the shipped library is read.
+
+| corner | model card | shipped library | supply | temperature |
+|---|---|---|---|---|
+| tt | 7nm_TT.pm | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 0.7 V | 25 °C |
+| ss | 7nm_SS.pm | asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 0.63 V | 100 °C |
+| ff | 7nm_FF.pm | asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 0.77 V | 0 °C |
+
+The supply and temperature are read from the header, not from this table. The model card lies in
+$PDK_ROOT/asap7/models/ngspice and the library in $FLOW_HOME/platforms/asap7/lib/NLDM. The map of corners to files
+is kept in one table (`kit_set` in src/char/kit.cpp). `--shipped FILE` reads another library's header in place of
+the corner's. Every command that takes `--corner` (intake, char, liberty, char-report, audit, audit-report and
+paths) refuses a name that the kit lacks before it reads or writes anything, for example `tla intake --corner
+nokit`. Each corner's files go to build/cells/CORNER, build/char/CORNER and build/lib/CORNER, with the same
+prepared netlist in each build/cells/CORNER.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
 and one transient measures both output edges. The decks differ by arc:
@@ -129,19 +150,30 @@ with GCLK's state_function "CLK & IQ".
 The input is a straight ramp whose 10-90% time, by the shipped header's thresholds and slew derate, is the index_1
 value. index_1 runs from 5 to 320 ps and index_2 from max_capacitance/64 to max_capacitance, in x2 steps. Every
 midpoint of the grid is simulated too, and where the table misses it by more than 2.5% and 1 ps, the grid gets
-that point (at most two rounds). Pin capacitance is charge over swing on a 20 ps ramp, with the cell held in the
-state that its first arc's deck writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
+that point (at most two rounds). Each measured edge is held for 200 ps plus 12 ps per fF of load, and the output
+must then lie within 2% of its rail. A run whose output has not settled runs again with twice that allowance, at
+most twice, under a name ending in _settle2 or _settle4 (DLLx1 at ss needs it at its largest loads). Pin
+capacitance is charge over swing on a 20 ps ramp, with the cell held in the state that its first arc's deck
+writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
 the folders whose deck and inputs are unchanged instead of running them again.
 
-signoff/asap7_seq_r.toml judges liberty/tt (or build/lib/tt, with `-D libs=build/lib` as `make audit` runs it)
-against fresh ngspice runs of the same prepared netlists, holds the sample's committed libraries equal to
-build/lib/tt, and plants fault F4 (CLK to QN's output edge swapped in the characteriser). A flip-flop's table is
-the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0 and at 1) and with SE
-high and SI capturing (D at 0 and at 1).
+signoff/asap7_seq_r.toml judges liberty/tt, liberty/ss and liberty/ff (or build/lib, with `-D libs=build/lib` as
+`make audit` runs it) against fresh ngspice runs of the same prepared netlists, each corner at its own process,
+supply and temperature. It holds the sample's committed libraries equal to build/lib and plants two faults:
 
-`make yosys-read` has Yosys read every committed library in liberty/tt in one session, and `tla check yosys` fails
-on any warning or error in its log, on a library it did not read and on a script cut short. signoff's own Yosys
-read passes whatever Yosys printed, so this step is what holds the libraries to no warning.
+| fault | patch | build | caught by |
+|---|---|---|---|
+| F4 | CLK to QN's output edge swapped in the characteriser | tests/faults/liberty_build.sh rewrites the tt libraries from the copied measurements | arcs:DFFHQNx2_ASAP7_75t_R/tt/delay/CLK-QN/fall/between |
+| F6 | the ss corner given the model card 7nm_TT.pm in the kit's table | tests/faults/corner_build.sh characterises DFFHQNx2 afresh at ss and rewrites its ss library | arcs:DFFHQNx2_ASAP7_75t_R/ss/delay/CLK-QN/rise |
+
+`make fault-libs-test` holds each fault build to rewriting the libraries of the `libs` it is given, and only those.
+A flip-flop's table is the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0
+and at 1) and with SE high and SI capturing (D at 0 and at 1).
+
+`make yosys-read` has Yosys read the committed libraries of each corner in one session (the corners' libraries hold
+cells of the same names), and `tla check yosys` fails on any warning or error in its log, on a library it did not
+read and on a script cut short. signoff's own Yosys read passes whatever Yosys printed, so this step is what holds
+the libraries to no warning.
 
 ### What a run refuses
 
@@ -168,7 +200,8 @@ To spread the runs over many hosts that share the file system, run `tla char --p
 folder (deck, .spiceinit and the list of files it reads, all by absolute path) and one `ngspice -b` command a line
 in jobs.txt. Run the lines with GNU parallel (`parallel --sshloginfile HOSTS < jobs.txt`) or a job array, then
 `tla char --collect`, which refuses a folder whose deck or inputs changed since it was planned. Where the
-between-point check adds points, plan and collect once more.
+between-point check adds points, plan and collect once more. A planned run whose output has not settled fails
+the collect by name, because only a local run doubles the settling allowance.
 
 ## The timed-path gate
 

@@ -18,18 +18,32 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla report` | build/report/elmore.md and its SVG histograms (committed copy: reports/elmore-proof.md) |
 | `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
 | `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
-| `tla intake` | build/cells/tt/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run; header.json with the shipped header, max_capacitance and LEF area |
-| `tla char` | build/char/tt/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
-| `tla liberty` | build/lib/tt/CELL.lib, one whole library per cell (committed copies: liberty/tt, by `make libraries`) |
+| `tla intake --corner CORNER` | build/cells/CORNER/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run on the corner's model card; header.json with the header of the corner's shipped SEQ_RVT library, max_capacitance and LEF area |
+| `tla char --corner CORNER` | build/char/CORNER/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
+| `tla liberty --corner CORNER` | build/lib/CORNER/CELL.lib, one whole library per cell (committed copies: liberty/CORNER, by `make libraries`) |
 | `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 | `tla check liberty LIB...` | every library read whole by tla's own Liberty reader, before an OpenSTA or Yosys session takes it |
-| `tla char-report` | build/report/char.md: runs, wall time and ngspice CPU time per cell (committed copy: reports/char-tt.md) |
-| `tla paths map` | build/paths/tt/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the committed libraries, with no generic cell left |
+| `tla char-report --corner CORNER...` | build/report/char.md: runs, wall time, ngspice CPU time and between-point error per cell and corner, over the corners given (every corner of the kit by default; committed copy: reports/char.md) |
+| `tla paths map --corner CORNER` | build/paths/CORNER/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the corner's committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
-| `tla paths run` | build/paths/tt/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct |
+| `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
 | `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
-| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
+| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the corner of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
+
+Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
+other name before it reads or writes anything. `tla intake --shipped FILE` reads the header of another library in
+place of the corner's.
+
+## Make targets and their variables
+
+| target | variable | effect |
+|---|---|---|
+| `make lib`, `make libraries` | `CORNERS` (`tt ss ff`) | the corners characterised, written and, by `make libraries`, copied to liberty/CORNER |
+| `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
+| `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
+| `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
+| `make audit-study`, `make audit-sample` | none | the study, at tt |
 
 The checks exit with 0 when every figure holds, 1 when a check missed (the figures are still printed, for
 signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeasured or a run failed.
@@ -44,12 +58,15 @@ signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeas
 | `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
 
 `tla audit-report --made-by LINE` gives your own first line of the report in place of the one it makes from the
-command, the git commit and the tool versions.
+command, the git commit and the tool versions. The report's title names the corner of its findings: the name of the
+folder that holds findings.csv (tla audit writes OUT/CORNER/findings.csv), or `--corner CORNER` where that folder
+names no corner.
 
 ## Options of tla char
 
 | option | effect |
 |---|---|
+| `--corner CORNER` | the corner (tt); intake's build/cells/CORNER must hold its header and netlists |
 | `--cell NAME` (repeatable) | only those cells; the default is every cell the catalogue marks as characterised |
 | `--workers N` | parallel ngspice runs; 0 takes the cores the process may run on |
 | `--max-points N` | the time points a run may take (20,000) |
