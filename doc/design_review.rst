@@ -85,8 +85,9 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The budget held only on the bare grid, and release 3 multiplies it by nine.
      - medium
      - The 3x3 constraint grid is the product's; CI takes fixed samples; every step's time is printed.
-     - .ci/run step times. Constraints and release 3 are not built yet (pending tla:budget:constraints,
-       tla:corner:*, tla:flavour:*).
+     - .ci/run step times. The ss and ff corners of the R cells are built, with DFFHQNx2 alone at each in CI's
+       fresh sample. Constraints and the flavours are not built yet (pending tla:budget:constraints,
+       tla:flavour:*).
    * - E1
      - A 10% clock-to-output push-out has no meaning for a transparent latch or a disabled clock gate.
      - medium
@@ -200,8 +201,11 @@ covers it. Where the part is not built yet, the row says so and names its line i
        it the fault builds); four more DFFHQNx2 sets in CI's fresh sample, not eight; the nine sets' study in
        `make audit` only; the fault builds sharing one ccache; small transients a path group in release 3's gate;
        every row measured with `taskset -c 0,1 bash .ci/run` before it is taken as met.
-     - Not built yet; the corners and flavours come with release 3 (pending tla:corner:ss, tla:corner:ff,
-       tla:flavour:L, tla:flavour:SL and tla:budget:constraints).
+     - The ss and ff corners of the R cells are built: CI's fresh sample adds DFFHQNx2 at ss and at ff, the study
+       stays at tt in CI, and the fault builds share one ccache. Each grown step's time on two cores is measured
+       with `taskset -c 2,3` (the figures stand in the closing note of issue 19). The flavours, the per-group gate
+       and .ci/run on two cores are not measured yet (pending tla:flavour:L, tla:flavour:SL, tla:paths:groups and
+       tla:budget:constraints).
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
@@ -219,3 +223,16 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - Each stage adds its own integral plus its start time times its integral of (1 - v/V); a unit test splits rc1
        at tau.
      - Not built yet; m2 has no ngspice proof yet (pending tla:model:two_moment).
+   * - F6
+     - The ss set characterised with the tt model card: supply, temperature and thresholds come from the ss
+       header, so every figure of the header still agrees, and only the delays are wrong.
+     - high
+     - One table (`kit_set` in src/char/kit.cpp) maps each corner to its model card and shipped library, and
+       every command refuses a corner that the kit lacks. Fault F6_ss_on_the_tt_card in signoff/asap7_seq_r.toml
+       plants the tt card at ss and characterises DFFHQNx2 afresh at ss with the patch compiled
+       (tests/faults/corner_build.sh).
+     - Caught by arcs:DFFHQNx2_ASAP7_75t_R/ss/delay/CLK-QN/rise (the table 142.2 ps against ngspice's 172 ps at
+       160 ps and 11.52 fF, -17.3%, in `signoff run signoff/asap7_seq_r.toml` at 31202c3); `make fault-libs-test`
+       (tests/faults/corner_build_test.sh) holds the build to rewriting the judged library on the tt card; unit
+       tests KitSet.EachCornerTakesItsCardAndShippedLibrary and
+       KitSet.EachCornerDecksIncludeItsCardTemperatureAndSupply.

@@ -206,15 +206,32 @@ the collect by name, because only a local run doubles the settling allowance.
 ## The timed-path gate
 
 The written libraries are gated on whole timed paths of a small design, tests/cases/designs/paths_block (its
-README describes the design, the stimulus and the pairing). `make paths` maps it with Yosys (`read_slang`,
-`clockgate -liberty`, `dfflibmap -liberty`, `opt`) onto the committed libraries, and a generic cell left in the
-mapped netlist is an error. OpenSTA, with its default delay calculator, reads the six libraries, the mapped netlist
-and the committed SPEF with no warning and lists every path with `report_checks -unconstrained` (sta/paths.tcl).
-ngspice simulates the same netlist with the prepared transistor netlists and the same R and C, from a set state
-(decks/path.sp). Each path is paired with the event that launches it, and every pin after the launching port must
-reach its edge within 10% of ngspice's arrival, at input slews of 10 and 80 ps. A miss fails the step, and
-signoff/paths.toml holds timed_paths and timed_pins to their full counts. The mapped netlist, the Yosys and
-OpenSTA logs, the run folders and arrivals.csv stay in build/paths/tt.
+README describes the design, the stimulus and the pairing), at every corner. `make paths` maps it with Yosys
+(`read_slang`, `clockgate -liberty`, `dfflibmap -liberty`, `opt`) onto each corner's committed libraries, and a
+generic cell left in the mapped netlist is an error. OpenSTA, with its default delay calculator, reads the six
+libraries, the mapped netlist and the committed SPEF with no warning and lists every path with `report_checks
+-unconstrained` (sta/paths.tcl). ngspice simulates the same netlist with the prepared transistor netlists, the
+corner's model card, supply and temperature, and the same R and C, from a set state (decks/path.sp). Each path is
+paired with the event that launches it, and every pin after the launching port must reach its edge within 10% of
+ngspice's arrival, at input slews of 10 and 80 ps. A pin's edge is looked for from the launch until the next event
+that moves a port in the pin's fan-in, because no other event can move it. The wires, stimulus and pairing are
+the same at every corner.
+
+A miss fails the step, after every corner of PATHS_CORNERS (`tt ss ff`) has run, and the step ends with the
+worst error and its path at each corner. signoff/paths.toml runs the gate once a corner (its bench takes the
+corner from SIGNOFF_CORNER) and holds timed_paths and timed_pins to their full counts and path_error_max_pct to
+10% at each. The mapped netlist, the Yosys and OpenSTA logs, the run folders, arrivals.csv and the step's log
+(gate.log) stay in build/paths/CORNER.
+
+| corner | paths | pins | worst error | at pin | on path | slew |
+|---|---|---|---|---|---|---|
+| tt | 68 | 180 | +5.22% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
+| ss | 68 | 180 | +5.33% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
+| ff | 68 | 180 | +5.72% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
+
+The paths and pins count both slews. The table was made by `make paths` at commit 31202c3. At ss and 80 ps the
+rising edge of q_neg (DFFLQx4's Q) arrives 203 ps after the falling clock, past the data port's event 250 ps after
+it, and is found because that port is outside its fan-in.
 
 Every input port is driven through a written cell in both tools, as in a timing testbench: ICGx3 (enabled) on the
 clock ports and DHLx2 (transparent) on the data ports, listed in tests/cases/designs/paths_block.drive.csv. In
