@@ -257,6 +257,7 @@ int cmd_char(int argc, char** argv) {
         // Run every point, doubling the settling allowance of an output that had not settled
         std::map<std::string, ArcPlan> plans;
         std::map<std::string, std::map<std::string, double>> results;
+        size_t made = 0;
         for (int attempt = 0;; ++attempt) {
           std::vector<spice::RunSpec> specs;
           std::map<std::string, std::string> point_of;
@@ -283,12 +284,13 @@ int cmd_char(int argc, char** argv) {
           attempt_limits.retried = attempt < kSettleDoublings && limits.mode == spice::RunMode::local ? &unsettled : nullptr;
           spice::RunCount attempt_count;
           results = spice::run_all(out + "/runs", specs, attempt_limits, "char " + name + " " + arc.key(), &attempt_count);
-          // Count every run, and the folders reused by the last attempt only
+          // Count every run, and as reused only the folders that this command did not make
           count.run += attempt_count.run;
           if (unsettled.empty()) {
-            count.reused += attempt_count.reused;
+            count.reused += attempt_count.reused - made;
             break;
           }
+          made += attempt_count.run - unsettled.size();
           std::cout << "char " << name << " " << arc.key() << ": " << unsettled.size()
                     << " runs had not settled; they run again with twice the settling allowance\n";
           for (const auto& [id, reason] : unsettled) ++doublings[point_of.at(id)];

@@ -48,12 +48,13 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
 double lef_area(const std::string& lef_text, const std::string& lef_path, const std::string& cell);
 
 // The kit's files of one set: the model card of its corner and the shipped library of that corner, whose header
-// gives the supply, temperature, thresholds and max_capacitance. This table is the one place that names them.
+// gives the supply, temperature, thresholds and max_capacitance. The table in kit.cpp is the one place that names
+// them.
 struct KitSet {
   std::string corner, models, shipped;
 };
 
-// Map a corner to its files; a name the kit lacks is an InputError
+// Map a corner to its files, refusing a name the kit lacks
 KitSet kit_set(const std::string& corner);
 const std::vector<std::string>& kit_corners();
 std::string spiceinit();

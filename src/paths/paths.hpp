@@ -79,7 +79,7 @@ struct Stimulus {
   double end_ps = 0;
 
   const Event& event(const std::string& name) const;
-  // The next event after e, or the end; with ports, the next event that moves one of them
+  // Find the next event after e, or the next one that moves one of ports, else the end
   double window_end_ps(const Event& e) const;
   double window_end_ps(const Event& e, const std::set<std::string>& ports) const;
 };

@@ -228,10 +228,11 @@ TEST(CharCmd, AnUnsettledOutputRunsAgainWithTwiceTheAllowanceAtMostTwice) {
     return n;
   };
 
-  // Settled at four times
+  // Settled at four times: 85 runs, then 20 and 20 again, and no folder of an earlier run read
   auto r = test::run_tla(in.dir.path, in.char_args("--cell " + kCell), fake + "4");
   ASSERT_EQ(r.exit_code, 0) << r.output;
   EXPECT_EQ(count(r.output, again), 2u) << r.output;
+  EXPECT_TRUE(test::has(r.output, "127 runs (0 reused)")) << r.output;
   EXPECT_TRUE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c92.16_settle4"));
   EXPECT_TRUE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c23.04"));
   EXPECT_FALSE(fs::exists(in.cell_dir() + "/runs/CLK-QN_D_s80_c23.04_settle2"));

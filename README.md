@@ -230,8 +230,8 @@ corner from SIGNOFF_CORNER) and holds timed_paths and timed_pins to their full c
 | ff | 68 | 180 | +5.72% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
 
 The paths and pins count both slews. The table was made by `make paths` at commit 31202c3. At ss and 80 ps the
-rising edge of q_neg (DFFLQx4's Q) arrives 203 ps after the falling clock, past the data port's event 250 ps after
-it, and is found because that port is outside its fan-in.
+rising edge of q_neg (DFFLQx4's Q after the falling clock F3) comes 203 ps after its launch, past the next event
+(d falls at 4250 ps), and is found because d lies outside its fan-in.
 
 Every input port is driven through a written cell in both tools, as in a timing testbench: ICGx3 (enabled) on the
 clock ports and DHLx2 (transparent) on the data ports, listed in tests/cases/designs/paths_block.drive.csv. In
