@@ -73,7 +73,7 @@ covers it. Where the part is not built yet, the row says so and names its line i
        write, with uic; each deck is held under a count of time points.
      - Unit tests CharSim.CornerDecksStayUnderTheTimePointCount and
        CharSimCells.FlipFlopCornerDecksStayUnderTheTimePointCount (SDFHx1 at most 1,584 points in every side
-       state); `tla char` fails any run over 20,000 points. reports/char-tt.md gives SDFHx1's 344 runs at 0.81 s
+       state); `tla char` fails any run over 20,000 points. reports/char.md gives SDFHx1's 344 runs at tt at 0.53 s
        of ngspice CPU each.
    * - D9
      - A copied CMake folder builds nothing, so a planted fault runs the clean code.
@@ -202,10 +202,12 @@ covers it. Where the part is not built yet, the row says so and names its line i
        `make audit` only; the fault builds sharing one ccache; small transients a path group in release 3's gate;
        every row measured with `taskset -c 0,1 bash .ci/run` before it is taken as met.
      - The ss and ff corners of the R cells are built: CI's fresh sample adds DFFHQNx2 at ss and at ff, the study
-       stays at tt in CI, and the fault builds share one ccache. Each grown step's time on two cores is measured
-       with `taskset -c 2,3` (the figures stand in the closing note of issue 19). The flavours, the per-group gate
-       and .ci/run on two cores are not measured yet (pending tla:flavour:L, tla:flavour:SL, tla:paths:groups and
-       tla:budget:constraints).
+       stays at tt in CI, and the fault builds share one ccache. Each step that grew was timed alone on two cores
+       (`taskset -c 2,3 make STEP JOBS=2` at 31202c3): lib-sample 135 s (DFFHQNx2 at ss and ff 38 s of it),
+       fault-libs-test 26 s, yosys-read 0.6 s, signoff-seq 112 s with F4 and F6, paths 211 s at three corners,
+       signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The flavours and the per-group gate are
+       not built yet, and .ci/run as a whole has not been timed on two cores since (pending tla:flavour:L,
+       tla:flavour:SL, tla:paths:groups and tla:budget:constraints).
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate

@@ -503,7 +503,8 @@ int cmd_char_report(int argc, char** argv) {
      << "The cells are characterised at the corners " << corner_text << ", each with its own model card and its shipped "
      << "library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum "
      << "of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an "
-     << "earlier run. The between-point error is the largest over the cell's tables at the midpoints of the grid.\n\n"
+     << "earlier run. A run whose output had not settled runs again with twice its settling allowance, and each such run "
+     << "counts. The between-point error is the largest over the cell's tables at the midpoints of the grid.\n\n"
      << "| corner | cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
         "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
 
