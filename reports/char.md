@@ -1,8 +1,8 @@
 # Characterisation
 
-Made by `make lib CORNERS="tt ss ff"` (tla char-report) at commit d35b101 with ngspice-45 on 3 cores.
+Made by `make lib CORNERS="tt ss ff"` (tla char-report) at commit d35b101 with ngspice-45 on 3 cores; the report text by `tla char-report` at commit 5785e59.
 
-The cells are characterised at the corners tt, ss, ff, each with its own model card and its shipped library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an earlier run. The between-point error is the largest over the cell's tables at the midpoints of the grid.
+The cells are characterised at the corners tt, ss, ff, each with its own model card and its shipped library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an earlier run. A run whose output had not settled runs again with twice its settling allowance, and each such run counts. The between-point error is the largest over the cell's tables at the midpoints of the grid.
 
 | corner | cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | between-point error max (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
