@@ -119,7 +119,7 @@ paths: build
 	for corner in $(PATHS_CORNERS); do grep -h '^paths at corner' $(BUILD)/paths/$$corner/gate.log || echo "paths at corner $$corner: no figures"; done; \
 	[ -z "$$failed" ] || { echo "paths: the gate failed at$$failed"; exit 1; }
 
-# The same figures for signoff's bench, at the corner it runs ($$SIGNOFF_CORNER, tt without it): a miss (exit 1)
+# The same figures for signoff's bench, at the corner it runs (SIGNOFF_CORNER, tt without it): a miss (exit 1)
 # still prints them for its spec rows. It builds nothing, because signoff may run the corners' benches at once and
 # concurrent builds of one folder race.
 paths-figures:
