@@ -35,6 +35,9 @@ namespace {
 // scatter still leaves room.
 constexpr double kBetweenPct = 2.5, kBetweenPs = 1.0;
 constexpr int kRefineRounds = 2;
+// Double an edge's settling allowance at most twice, because an output that has not settled after four times its
+// allowance is a fault of the cell or the deck.
+constexpr int kSettleDoublings = 2;
 // Step at most 2 ps, because 0.5 ps moved no delay by more than 0.09 ps.
 constexpr double kTmaxPs = 2;
 constexpr double kPinCapSlewPs = 20;
@@ -69,16 +72,16 @@ int cmd_intake(int argc, char** argv) {
   po::options_description o("tla intake");
   add_common(o);
   o.add_options()("out", po::value<std::string>()->default_value("build/cells"), "folder; the corner's files go to OUT/CORNER")(
-      "shipped", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"),
-      "the shipped library whose header is read (no table is read)")(
+      "shipped", po::value<std::string>(), "the shipped library whose header is read, no table of it (default: the corner's SEQ_RVT library)")(
       "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
       "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores this process may use)");
   const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  const KitSet set = kit_set(corner);
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   const std::string netlist_path = expand_env(cat.netlist, cat.path);
   const std::string netlist = read_text_file(netlist_path);
@@ -109,11 +112,13 @@ int cmd_intake(int argc, char** argv) {
   write_file_atomic(out + "/absent.txt", absent_text);
 
   // Read the shipped header
-  const auto header = read_shipped_header(expand_env(vm["shipped"].as<std::string>(), "shipped"), present);
+  const std::string shipped = vm.count("shipped") ? expand_env(vm["shipped"].as<std::string>(), "shipped") : set.shipped;
+  const auto header = read_shipped_header(shipped, present);
+  const auto th = thresholds_of(header);
 
   // Prepare and prove each cell
   const std::string check_template = spice::read_template(vm["check-deck"].as<std::string>());
-  const std::string models = corner_models(corner);
+  const std::string& models = set.models;
   std::vector<spice::RunSpec> specs;
   for (const auto& name : present) {
     const std::string path = out + "/" + name + ".sp";
@@ -132,7 +137,7 @@ int cmd_intake(int argc, char** argv) {
     if (!outputs.empty()) outputs.pop_back();
     spec.id = "check_" + name;
     spec.deck = spice::fill(check_template,
-                            {{"models", models}, {"netlist", absolute_path(path)}, {"vdd", format_number(header.number("nom_voltage"))}, {"sources", sources},
+                            {{"models", models}, {"netlist", absolute_path(path)}, {"vdd", format_number(th.vdd)}, {"temp", format_number(th.temp)}, {"sources", sources},
                              {"instance", instance_line(cell)}, {"measures", outputs}},
                             "intake_check.sp");
     spec.spiceinit = spiceinit();
@@ -172,15 +177,15 @@ int cmd_char(int argc, char** argv) {
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
                         "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
                         "round of added points needs --plan and --collect again.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  const std::string models = kit_set(corner).models;
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
 
   // Read the header and decks
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
   std::map<std::string, double> area;
   const auto header = read_header_json(cells_dir + "/header.json", area);
   const auto th = thresholds_of(header);
-  const std::string models = corner_models(corner);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
 
@@ -241,29 +246,55 @@ int cmd_char(int argc, char** argv) {
       for (const auto& s : arc.side_states) states.push_back(s.name);
 
       // Measure the grid, refining misses
+      std::map<std::string, int> doublings;
       for (int round = 0;; ++round) {
-        std::vector<spice::RunSpec> specs;
-        std::map<std::string, ArcPlan> plans;
         std::set<std::pair<double, double>> points;
         for (double s : index_1)
           for (double c : index_2) points.insert({s, c});
         for (double s : midpoints(index_1))
           for (double c : midpoints(index_2)) points.insert({s, c});
-        for (const auto& side : arc.side_states)
-          for (const auto& [slew, load] : points) {
-            const auto plan = plan_arc(cell, arc, side, th, slew, load);
-            spice::RunSpec spec;
-            spec.id = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
-            spec.deck = arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
-            spec.spiceinit = spiceinit();
-            spec.inputs = {netlist, models};
-            spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
-            spec.tstop_ps = plan.tstop_ps;
-            spec.check = [plan, th](const std::map<std::string, double>& figures) { arc_result(figures, plan, th); };
-            plans[spec.id] = plan;
-            specs.push_back(spec);
+
+        // Run every point, doubling the settling allowance of an output that had not settled
+        std::map<std::string, ArcPlan> plans;
+        std::map<std::string, std::map<std::string, double>> results;
+        size_t made = 0;
+        for (int attempt = 0;; ++attempt) {
+          std::vector<spice::RunSpec> specs;
+          std::map<std::string, std::string> point_of;
+          plans.clear();
+          for (const auto& side : arc.side_states)
+            for (const auto& [slew, load] : points) {
+              const std::string point = arc.key() + "_" + side.name + "_" + grid_name(slew, load);
+              const int doubled = doublings[point];
+              const auto plan = plan_arc(cell, arc, side, th, slew, load, std::pow(2.0, doubled));
+              spice::RunSpec spec;
+              spec.id = point + (doubled ? "_settle" + std::to_string(1 << doubled) : "");
+              spec.deck = arc_deck(deck_template, plan, cell, th, models, netlist, kTmaxPs);
+              spec.spiceinit = spiceinit();
+              spec.inputs = {netlist, models};
+              spec.figures = {"delay_1", "transition_1", "before_1", "after_1", "delay_2", "transition_2", "before_2", "after_2"};
+              spec.tstop_ps = plan.tstop_ps;
+              spec.check = [plan, th](const std::map<std::string, double>& figures) { arc_result(figures, plan, th); };
+              plans[spec.id] = plan;
+              point_of[spec.id] = point;
+              specs.push_back(spec);
+            }
+          std::map<std::string, std::string> unsettled;
+          spice::RunLimits attempt_limits = limits;
+          attempt_limits.retried = attempt < kSettleDoublings && limits.mode == spice::RunMode::local ? &unsettled : nullptr;
+          spice::RunCount attempt_count;
+          results = spice::run_all(out + "/runs", specs, attempt_limits, "char " + name + " " + arc.key(), &attempt_count);
+          // Count every run, and as reused only the folders that this command did not make
+          count.run += attempt_count.run;
+          if (unsettled.empty()) {
+            count.reused += attempt_count.reused - made;
+            break;
           }
-        const auto results = spice::run_all(out + "/runs", specs, limits, "char " + name + " " + arc.key(), &count);
+          made += attempt_count.run - unsettled.size();
+          std::cout << "char " << name << " " << arc.key() << ": " << unsettled.size()
+                    << " runs had not settled; they run again with twice the settling allowance\n";
+          for (const auto& [id, reason] : unsettled) ++doublings[point_of.at(id)];
+        }
         if (limits.mode == spice::RunMode::plan) break;
         std::vector<Measurement> arc_rows;
         for (const auto& [id, plan] : plans) {
@@ -364,8 +395,9 @@ int cmd_liberty(int argc, char** argv) {
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
   const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   const std::string corner = vm["corner"].as<std::string>();
+  kit_set(corner);
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
   std::map<std::string, double> area;
   const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
   const auto header = read_header_json(header_json, area);
@@ -453,37 +485,50 @@ int cmd_liberty(int argc, char** argv) {
 
 int cmd_char_report(int argc, char** argv) {
   po::options_description o("tla char-report");
-  add_common(o);
-  o.add_options()("char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
+  o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "corner", po::value<std::vector<std::string>>(), "corners of the report, in its order (default: every corner of the kit)")(
+      "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
-  const auto vm = parse_options(argc, argv, o, "Writes the characterisation report: runs, wall time and ngspice CPU time per cell.");
+  const auto vm = parse_options(argc, argv, o,
+                                "Writes the characterisation report over the corners: runs, wall time, ngspice CPU time and "
+                                "between-point error per cell and corner.");
+  const std::vector<std::string> corners = vm.count("corner") ? vm["corner"].as<std::vector<std::string>>() : kit_corners();
+  for (const auto& corner : corners) kit_set(corner);
   const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
-  const std::string corner = vm["corner"].as<std::string>();
-  std::ostringstream md;
-  md << "# Characterisation, corner " << corner << "\n\n" << vm["made-by"].as<std::string>() << "\n\n"
-     << "Wall time is that of `tla char` for the cell; ngspice CPU is the sum of the CPU time of its ngspice runs. "
-     << "Runs reused are run folders whose deck and inputs were unchanged since an earlier run.\n\n"
-     << "| cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
-        "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|\n";
+  std::ostringstream md, totals;
+  std::string corner_text;
+  for (const auto& corner : corners) corner_text += (corner_text.empty() ? "" : ", ") + corner;
+  md << "# Characterisation\n\n" << vm["made-by"].as<std::string>() << "\n\n"
+     << "The cells are characterised at the corners " << corner_text << ", each with its own model card and its shipped "
+     << "library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum "
+     << "of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an "
+     << "earlier run. A run whose output had not settled runs again with twice its settling allowance, and each such run "
+     << "counts. The between-point error is the largest over the cell's tables at the midpoints of the grid.\n\n"
+     << "| corner | cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
+        "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
 
-  // Write a row a cell
-  double wall = 0, cpu = 0;
-  int cells = 0;
-  for (const auto& cell : cat.cells) {
-    if (!cell.characterised) continue;
-    const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
-    if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
-    const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
-    wall += w;
-    cpu += c;
-    ++cells;
-    md << "| " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs") << " | "
-       << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers") << " | "
-       << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+  // Write a row a cell and corner
+  for (const auto& corner : corners) {
+    double wall = 0, cpu = 0;
+    int cells = 0;
+    for (const auto& cell : cat.cells) {
+      if (!cell.characterised) continue;
+      const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
+      if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
+      const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
+      wall += w;
+      cpu += c;
+      ++cells;
+      md << "| " << corner << " | " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs")
+         << " | " << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers")
+         << " | " << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+    }
+    if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
+    totals << "Corner " << corner << ", all " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1)
+           << " s of ngspice CPU.\n\n";
   }
-  if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
-  md << "\nAll " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1) << " s of ngspice CPU.\n";
+  md << "\n" << totals.str();
   write_file_atomic(vm["out"].as<std::string>(), md.str());
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";
   return 0;
