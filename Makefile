@@ -13,7 +13,8 @@ NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | he
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
 .PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures libraries \
-  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths wire signoff-m2
+  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths wire signoff-m2 \
+  playback playback-figures signoff-playback
 
 build:
 	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
@@ -52,6 +53,22 @@ sdf: cases
 # Each tree's two-moment wire model (build/wire/TREE.sp, wire.csv, pi.csv), with the pi models held to MNA.
 wire: cases
 	$(TLA) wire --check --cases $(BUILD)/cases/rc --out $(BUILD)/wire
+
+# The wire-model playback: every committed tree's model played back behind DFFHQNx2 CLK-QN at 80 ps
+# (build/playback/tt). A tree whose model misses 5% or 2 ps is printed and left out (build/wire/TREE.sp.left_out),
+# so that the study takes no P4 from it, and the step goes on; signoff-playback gates it.
+playback: wire
+	$(TLA) intake >/dev/null
+	$(TLA) playback --workers $(JOBS) || [ $$? -eq 1 ]
+
+# The same figures for signoff's bench, at the corner it runs (SIGNOFF_CORNER, tt without it): a tree left out
+# (exit 1) still prints them for its spec rows. It builds nothing, as paths-figures does.
+playback-figures:
+	@[ -x $(TLA) ] || { echo "playback-figures: no $(TLA) (run make build first)"; exit 2; }
+	@corner=$${SIGNOFF_CORNER:-tt}; \
+	  $(TLA) wire --cases tests/cases/rc --out $(BUILD)/wire >/dev/null && \
+	  $(TLA) intake --corner $$corner >/dev/null && \
+	  { $(TLA) playback --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
 # The read benchmark writes two 1M-node SPEF files (one net; 10,000 nets) and times OpenSTA's read_spef of each.
 report: proof
@@ -155,7 +172,7 @@ audit-sample: build
 
 # The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
 AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
-audit: report wire lib audit-study
+audit: report wire playback lib audit-study
 	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
 	  rc=$${PIPESTATUS[0]}; \
 	  echo "== reports of this run =="; \
@@ -175,9 +192,12 @@ signoff-seq: build
 signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
+signoff-playback: build
+	signoff run -j $(JOBS) signoff/wire_playback.toml
+
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
-CHECK_STEPS := build test proof wire sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-m2 \
-  signoff-seq paths signoff-paths
+CHECK_STEPS := build test proof wire signoff-playback sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample \
+  signoff-elmore signoff-m2 signoff-seq paths signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -36,6 +36,7 @@ int main(int argc, char** argv) {
       "  sdf      one SDF per tree, T_D on each INTERCONNECT\n"
       "  report   histograms of ln(2)*T_D/t50, T_D/t50 and D2M/t50, with m2 beside T_D\n"
       "  wire     each tree's two-moment wire model: the pi load and the transfer part, wire.csv\n"
+      "  playback each wire model played back in ngspice behind the cell's transistors, its figures and the trees left out\n"
       "  spice    NET.sp from a user's SPEF\n"
       "  bench    the Elmore walk's speed, and SPEF text to T_D of 1M nodes beside OpenSTA's read_spef\n"
       "  intake   find the catalogue's cells in the kit, prepare and prove their netlists, read the shipped header\n"
@@ -52,6 +53,7 @@ int main(int argc, char** argv) {
   const std::map<std::string, int (*)(int, char**)> commands = {
       {"trees", rc::cmd_trees}, {"elmore", rc::cmd_elmore}, {"prove", proof::cmd_prove}, {"check", check},
       {"sdf", sdf::cmd_sdf}, {"report", report::cmd_report}, {"spice", rc::cmd_spice}, {"bench", rc::cmd_bench}, {"wire", wire::cmd_wire},
+      {"playback", playback::cmd_playback},
       {"intake", chr::cmd_intake}, {"char", chr::cmd_char}, {"liberty", chr::cmd_liberty},
       {"char-report", chr::cmd_char_report}, {"paths", paths::cmd_paths}, {"audit", study::cmd_audit},
       {"audit-report", study::cmd_audit_report}, {"audit-compare", study::cmd_audit_compare}};

@@ -369,15 +369,11 @@ int cmd_audit(int argc, char** argv) {
       const View& v = views.at({ca.cell->name + "/" + ca.arc->pin, tree.name});
       for (const auto& side : ca.arc->side_states)
         for (double slew : slews) {
-          const double transition = std::max(ca.timing.rise_transition.lookup(slew, v.tree.c_total_ff()),
-                                             ca.timing.fall_transition.lookup(slew, v.tree.c_total_ff()));
-          const double load = settle_load_ff(v.tree.c_total_ff(), transition, v.td_max_ps);
-          const auto plan = delay_first_event(chr::plan_arc(*ca.cell, *ca.arc, side, th, slew, load), chr::written_by_ps(),
-                                              kSettleTimeConstants * v.td_max_ps);
+          const auto run = plan_tree_run(*ca.cell, *ca.arc, side, th, ca.timing, ca.max_capacitance_ff, slew, v.tree, v.td_max_ps);
+          const auto& plan = run.plan;
+          const auto& pacing = run.pacing;
           spice::RunSpec spec;
           spec.id = ca.cell->name + "/" + tree.name + "/p3/" + ca.arc->key() + "_" + side.name + "_" + chr::slew_name(slew);
-          // Pace over the cell's allowance
-          const auto pacing = tree_pacing(plan, v.td_max_ps, chr::settle_ps(std::min(v.tree.c_total_ff(), ca.max_capacitance_ff)));
           // Carry the transfer part at no extra run
           DeckLoad deck_load;
           if (wire_files.count(tree.name)) deck_load.wire_file = wire_files.at(tree.name);

@@ -116,6 +116,18 @@ Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps)
   return p;
 }
 
+TreeRun plan_tree_run(const chr::Cell& cell, const chr::Arc& arc, const chr::SideState& side, const chr::Thresholds& th,
+                      const liberty::Timing& timing, double max_capacitance_ff, double slew_ps, const rc::Tree& tree, double td_max_ps) {
+  const double c_total = tree.c_total_ff();
+  const double transition = std::max(timing.rise_transition.lookup(slew_ps, c_total), timing.fall_transition.lookup(slew_ps, c_total));
+  const double load = settle_load_ff(c_total, transition, td_max_ps);
+  TreeRun r;
+  r.plan = delay_first_event(chr::plan_arc(cell, arc, side, th, slew_ps, load), chr::written_by_ps(), kSettleTimeConstants * td_max_ps);
+  // Pace over the cell's allowance
+  r.pacing = tree_pacing(r.plan, td_max_ps, chr::settle_ps(std::min(c_total, max_capacitance_ff)));
+  return r;
+}
+
 std::vector<std::string> played_nodes(const rc::Tree& tree) {
   const auto nodes = rc::spice_nodes(tree);
   std::vector<std::string> out;

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "char/arcs.hpp"
+#include "liberty/writer.hpp"
 #include "rc/tree.hpp"
 
 namespace tla::study {
@@ -36,6 +37,14 @@ struct Pacing {
   std::vector<std::pair<double, double>> windows;
 };
 Pacing tree_pacing(const chr::ArcPlan& plan, double td_max_ps, double window_ps);
+
+// Plan a cell's run on a tree
+struct TreeRun {
+  chr::ArcPlan plan;
+  Pacing pacing;
+};
+TreeRun plan_tree_run(const chr::Cell& cell, const chr::Arc& arc, const chr::SideState& side, const chr::Thresholds& th,
+                      const liberty::Timing& timing, double max_capacitance_ff, double slew_ps, const rc::Tree& tree, double td_max_ps);
 
 // What the driver pin carries: the tree, or in its place the π load of the tree's wire model (build/wire/TREE.sp).
 // With a wire file, its transfer part senses the driver pin and drives one port a sink (played_NODE), which

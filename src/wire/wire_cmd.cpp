@@ -15,6 +15,7 @@
 #include "util/error.hpp"
 #include "wire/model.hpp"
 #include "wire/netlist.hpp"
+#include "wire/written.hpp"
 
 namespace po = boost::program_options;
 namespace fs = std::filesystem;
@@ -38,10 +39,13 @@ int cmd_wire(int argc, char** argv) {
   const std::string cases = vm["cases"].as<std::string>(), out = vm["out"].as<std::string>();
   const auto trees = rc::read_spef_folder(cases);
 
-  // Clear the earlier models
+  // Clear the earlier models, and those the playback left out
   fs::create_directories(out);
-  for (const auto& e : fs::directory_iterator(out))
-    if (e.path().extension() == ".sp" || e.path().extension() == ".csv") fs::remove(e.path());
+  for (const auto& e : fs::directory_iterator(out)) {
+    const std::string name = e.path().filename().string(), aside = ".sp" + kLeftOutSuffix;
+    const bool left_out = name.size() > aside.size() && name.substr(name.size() - aside.size()) == aside;
+    if (e.path().extension() == ".sp" || e.path().extension() == ".csv" || left_out) fs::remove(e.path());
+  }
 
   // Fit and write each tree
   std::vector<std::vector<std::string>> rows, pi_rows;

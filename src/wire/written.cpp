@@ -2,6 +2,7 @@
 #include "wire/written.hpp"
 
 #include <filesystem>
+#include <sstream>
 
 #include "util/csv.hpp"
 #include "util/error.hpp"
@@ -46,6 +47,27 @@ ModelState model_state(const std::string& wire_dir, const std::string& tree) {
 
 bool has_transfer(const std::string& wire_file, const std::string& tree) {
   return read_text_file(wire_file).find(".subckt " + tree + "_transfer ") != std::string::npos;
+}
+
+std::vector<std::string> transfer_ports(const std::string& text, const std::string& tree, const std::string& file) {
+  const std::string head = ".subckt " + tree + "_transfer ";
+  const auto at = text.find(head);
+  if (at == std::string::npos) return {};
+  if (at > 0 && text[at - 1] != '\n') throw InputError(file, 0, "the transfer part's .subckt line does not start a line");
+
+  // Read the line and its continuations
+  std::vector<std::string> words;
+  std::istringstream lines(text.substr(at + head.size()));
+  std::string line;
+  bool first = true;
+  while (std::getline(lines, line)) {
+    if (!first && (line.empty() || line[0] != '+')) break;
+    std::istringstream in(first ? line : line.substr(1));
+    for (std::string w; in >> w;) words.push_back(w);
+    first = false;
+  }
+  if (words.empty() || words.front() != "in") throw InputError(file, 0, tree + "_transfer does not take in first");
+  return std::vector<std::string>(words.begin() + 1, words.end());
 }
 
 }  // namespace tla::wire

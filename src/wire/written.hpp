@@ -27,4 +27,7 @@ ModelState model_state(const std::string& wire_dir, const std::string& tree);
 // A tree with a refused sink has a pi load and no transfer part.
 bool has_transfer(const std::string& wire_file, const std::string& tree);
 
+// The sink ports of the file's transfer part after its input, in order (none without a transfer part).
+std::vector<std::string> transfer_ports(const std::string& text, const std::string& tree, const std::string& file);
+
 }  // namespace tla::wire

@@ -169,10 +169,11 @@ TEST(KitSet, EachCornerDecksIncludeItsCardTemperatureAndSupply) {
     for (const auto& d : decks) expect_corner_deck(d, e);
 
     // The study
+    ASSERT_EQ(test::run_tla(dir.path, "wire --cases '" + src + "/tests/cases/rc' --out wire").exit_code, 0);
     r = test::run_tla(dir.path, "audit " + corner + catalogue + "--cells cells --libs '" + src + "/liberty' --deck '" + src +
                                     "/decks/audit_tree.sp' --sta-script '" + src + "/sta/audit_tree.tcl' --port-deck '" + src +
                                     "/decks/audit_port.sp' --port-script '" + src + "/sta/audit_port.tcl' --cases '" + src +
-                                    "/tests/cases/rc' --tree chain_03 --slew 80 --no-port --workers 2 --out audit --cell " + cell,
+                                    "/tests/cases/rc' --wire wire --tree chain_03 --slew 80 --no-port --workers 2 --out audit --cell " + cell,
                       no_ngspice);
     EXPECT_EQ(r.exit_code, 2);
     decks = decks_under(dir.path + "/audit/" + e.corner);
