@@ -188,7 +188,13 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The model part is built: `tla wire` writes TREE_pi and TREE_transfer as two subcircuits of
        build/wire/TREE.sp, and the transfer part senses the driver pin through ideal voltage-controlled sources.
        Test WireSim.EachModelKindStepsAsItsClosedFormOrRootSearchSays drives the pin through 1 Mohm and holds it
-       within 1e-9 V of its source. Runs 1 and 2 of the playback are not built yet (pending tla:model:two_moment).
+       within 1e-9 V of its source. `tla playback` runs both: run 1 on the full tree with the transfer part
+       sensing, run 2 on the pi load alone, and gates the whole model's arrival and slew (model_arrival_ratio_max,
+       model_slew_ratio_max) and the driver pin on the pi load (driver_ratio_max) in signoff/wire_playback.toml.
+       Test PlaybackSim.TheTransferPartLoadsNothing holds run 1's arrivals and slews within 0.01 ps with and
+       without the transfer part (0.0018 ps on unbal_06_n1), and its deliberate test patch, a transfer part that
+       loads the pin, moves them by 3.5 ps. The trees whose models miss are left out and stand in signoff/pending
+       (tla:model:two_moment:TREE).
    * - G2
      - The playback gate mixes the cell's delay into the wire model's figure: a 40 ps cell delay and a 20 ps wire
        delay allow max(3.0, 2) = 3 ps, 15% of the model's own figure.
@@ -197,8 +203,10 @@ covers it. Where the part is not built yet, the row says so and names its line i
        arrival.
      - The transfer part's own step delay and 10-90% slew stand in build/wire/wire.csv for every sink, and tests
        WireSim.EachModelKindStepsAsItsClosedFormOrRootSearchSays and WireSim.ACommittedTreesFileStepsAsItsFiguresSay
-       hold them within 0.1% of ngspice runs of the subcircuits. The playback rows against the cell's transistor
-       netlist are not built yet (pending tla:model:two_moment).
+       hold them within 0.1% of ngspice runs of the subcircuits. Behind the cell's transistor netlist, `tla
+       playback` gates the transfer part's own delay (transfer_delay_ratio_max, driver pin 50% to sink 50%) and
+       slew (transfer_slew_ratio_max) as rows of their own, beside the whole model's arrival; test
+       PlaybackFigures.OnePointByHand takes a 0.7 ps miss on a 22.6 ps wire delay to 0.35 of its 2 ps bound.
    * - G3
      - The CI budget did not hold: its rows summed to 49.5 min, not 46.5, and at measured costs release 3 added
        about 28 min on two cores (sixteen more path runs of 130 s alone make 20.8 min), so CI came to about 63 min.

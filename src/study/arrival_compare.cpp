@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "spice/runner.hpp"
+#include "study/findings.hpp"
 #include "util/csv.hpp"
 #include "util/error.hpp"
 
@@ -43,7 +44,10 @@ std::map<std::string, double> read_arrivals(const std::string& folder, const std
     for (const char* column : {"cell", "arc", "edge", "tree", "sink", "slew_ps", "predictor"}) key += " " + t.cell(i, column);
     for (const char* column : {"simulated_ps", "simulated_driver_ps"}) {
       const double value = t.number(i, column);
-      if (!(value > 0)) throw InputError(findings, t.lines[i], std::string(column) + " not positive");
+      // Take the port's driver at 0, because its ramp's own 50% is the reference.
+      const bool port_driver = t.cell(i, "cell") == kPortCell && std::string(column) == "simulated_driver_ps";
+      if (port_driver && value != 0) throw InputError(findings, t.lines[i], "the port's simulated_driver_ps is not 0");
+      if (!port_driver && !(value > 0)) throw InputError(findings, t.lines[i], std::string(column) + " not positive");
       add(arrivals, key + " " + column, value, findings);
     }
   }
@@ -66,7 +70,10 @@ std::map<std::string, double> read_arrivals(const std::string& folder, const std
           add(arrivals, "run " + id + " " + figure, value * 1e12, run.string());
           ++delays;
         }
-        if (delays < 4) throw InputError(run.string() + "/figures.csv", 0, "fewer than two events at the driver and a sink");
+        // Take one event a port run
+        if (cell.filename() == kPortCell && delays < 1) throw InputError(run.string() + "/figures.csv", 0, "no arrival at a sink");
+        if (cell.filename() != kPortCell && delays < 4)
+          throw InputError(run.string() + "/figures.csv", 0, "fewer than two events at the driver and a sink");
         ++runs;
       }
     }

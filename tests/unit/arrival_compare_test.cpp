@@ -24,6 +24,7 @@ struct Study {
   std::string findings_sink = "100.6708", findings_driver = "96.99273";
   std::string delay_1 = "9.699273e-11", delay_1_s1 = "1.006708e-10";
   bool second_row = true;
+  std::string port_driver, port_delay = "4.2e-12";
 };
 
 // A study folder of one run and its findings, as tla audit writes them
@@ -34,11 +35,16 @@ std::string write_study(const std::string& root, const std::string& name, const 
   findings << "cell,arc,edge,tree,sink,slew_ps,predictor,simulated_ps,simulated_driver_ps\n"
            << "DFFHQNx2_ASAP7_75t_R,CLK-QN,rise,chain_05,s1,80,P1," << s.findings_sink << "," << s.findings_driver << "\n";
   if (s.second_row) findings << "DFFHQNx2_ASAP7_75t_R,CLK-QN,rise,chain_05,s1,80,P2," << s.findings_sink << "," << s.findings_driver << "\n";
+  if (!s.port_driver.empty()) findings << "port,in-sink,rise,chain_05,s1,80,P1,4.2," << s.port_driver << "\n";
   std::ofstream(folder + "/findings.csv") << with_end_line(findings.str());
   std::ostringstream figures;
   figures << "figure,value\nafter_1,0.6999925\ndelay_1," << s.delay_1 << "\ndelay_1_s1," << s.delay_1_s1
           << "\ndelay_2,7.1e-11\ndelay_2_s1,7.4e-11\npoints,1234\ntransition_1,4e-11\n";
   std::ofstream(folder + "/" + kRun + "/figures.csv") << with_end_line(figures.str());
+  if (!s.port_driver.empty()) {
+    fs::create_directories(folder + "/port/chain_05/p3/rise_s80");
+    std::ofstream(folder + "/port/chain_05/p3/rise_s80/figures.csv") << with_end_line("figure,value\ndelay_s1," + s.port_delay + "\npoints,205\n");
+  }
   return folder;
 }
 
@@ -66,6 +72,37 @@ TEST(ArrivalCompare, ReadsFindingsAndEveryRunFigure) {
   EXPECT_DOUBLE_EQ(arrivals.at("findings DFFHQNx2_ASAP7_75t_R CLK-QN rise chain_05 s1 80 P2 simulated_driver_ps"), 96.99273);
   EXPECT_NEAR(arrivals.at("run " + kRun + " delay_1_s1"), 100.6708, 1e-9);
   EXPECT_FALSE(arrivals.count("run " + kRun + " transition_1"));
+}
+
+// The port's rows hold its driver at 0, the ramp's own 50%; any other value there, or 0 at a cell's driver, is
+// refused. A port run holds one event. A skipped predictor's rows are left out of both runs.
+TEST(ArrivalCompare, TakesThePortsDriverAtZeroAndSkipsAPredictor) {
+  test::ScratchDir dir("compare");
+  Study port;
+  port.port_driver = "0";
+  const auto arrivals = study::read_arrivals(write_study(dir.path, "port", port));
+  EXPECT_EQ(arrivals.size(), 11u);
+  EXPECT_EQ(arrivals.at("findings port in-sink rise chain_05 s1 80 P1 simulated_driver_ps"), 0);
+  EXPECT_NEAR(arrivals.at("run port/chain_05/p3/rise_s80 delay_s1"), 4.2, 1e-9);
+  port.port_delay = "";
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "port_garbled", port)), InputError);
+  port.port_delay = "4.2e-12";
+  port.port_driver = "0.5";
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "port_off", port)), InputError);
+  Study cell;
+  cell.findings_driver = "0";
+  EXPECT_THROW(study::read_arrivals(write_study(dir.path, "cell_zero", cell)), InputError);
+
+  const auto skipped = study::read_arrivals(write_study(dir.path, "skip", {}), {"P2"});
+  EXPECT_EQ(skipped.size(), 6u);
+  EXPECT_FALSE(skipped.count("findings DFFHQNx2_ASAP7_75t_R CLK-QN rise chain_05 s1 80 P2 simulated_ps"));
+  Study one_row;
+  one_row.second_row = false;
+  const auto c = study::compare_arrivals(study::read_arrivals(write_study(dir.path, "one", one_row)), skipped, 0.1);
+  EXPECT_EQ(c.compared, 6u);
+  auto r = tla_run(dir.path, "audit-compare --reference one --candidate skip --skip-predictor P2");
+  EXPECT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_NE(r.output.find("audit-compare: 6 arrivals"), std::string::npos) << r.output;
 }
 
 TEST(ArrivalCompare, SameRunsChangeNothing) {

@@ -12,8 +12,8 @@ and Yosys as they lie on the machine.
 You need two commands:
 
     make audit     # the main job on the default set: every tree, the Elmore engine, its ngspice proof, the report,
-                   # the two-moment wire models, the cells characterised into Liberty, and every cell driving every
-                   # tree (the study)
+                   # the two-moment wire models and their playback, the cells characterised into Liberty, and every
+                   # cell driving every tree (the study)
     make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
                    # the cells characterised afresh, the study's fixed sample, signoff runs
 
@@ -31,6 +31,7 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 |---|---|---|
 | build/report/elmore.md and its SVG histograms: Elmore delay, m2 and D2M against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
 | build/wire/TREE.sp, wire.csv and pi.csv: each tree's two-moment wire model | `make wire` (tla wire) | none |
+| build/playback/tt/sinks.csv and trees.csv: each model played back behind DFFHQNx2, the trees left out | `make playback` (tla playback) | none |
 | build/lib/CORNER/CELL.lib, one whole Liberty library per cell and corner (tt, ss, ff) | `make lib` (tla liberty) | liberty/tt, liberty/ss and liberty/ff, by `make libraries` |
 | build/report/char.md: each cell's runs, wall time, ngspice CPU time and between-point error at each corner | `make lib` (tla char-report) | reports/char.md, by `make libraries` |
 | build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
@@ -43,7 +44,7 @@ and the files it reads and writes are listed in the command reference, [doc/comm
 
 - `signoff` (on the machine, at /opt/signoff) is the project's sign-off. `make check` runs
   `signoff run signoff/elmore.toml`, `signoff run signoff/second_moment.toml`, `signoff run
-  signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
+  signoff/wire_playback.toml`, `signoff run signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
   Its last line is the verdict: only **SIGNOFF PASS** is signed off, and SIGNOFF OPEN means that what failed
   stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
@@ -70,7 +71,8 @@ the subcommands, which src/commands.hpp declares.
 | src/paths | the mapped netlist, the design's deck and the timed-path gate | paths |
 | src/study | the cell x tree study: views, predictors, tree runs, the port, findings | audit, audit-report, audit-compare |
 | src/report | histograms, D2M beside ln(2)·T_D, and the report's tables and charts | report |
-| src/wire | the two-moment wire models: each sink's fit and step figures, the π load, their subcircuits | wire |
+| src/wire | the two-moment wire models: each sink's fit and step figures, the π load, their subcircuits, the written files | wire |
+| src/playback | the models played back behind a cell: the figures, their bound, the trees left out | playback |
 
 ## The Elmore engine and its proof
 
@@ -143,8 +145,49 @@ line. `--check` computes each tree's y1, y2 and y3 a second way, from the drivin
 conductance and capacitance matrices (Eigen), and fails past 1e-9 relative.
 
 The unit tests run each model kind's subcircuit in ngspice and hold its step 50% delay and 10-90% slew within 0.1%
-of wire.csv's figures, with the driver pin behind 1 MΩ so that any current drawn would show. The models are not yet
-played back behind a cell's transistor netlist (signoff/pending, tla:model:two_moment).
+of wire.csv's figures, with the driver pin behind 1 MΩ so that any current drawn would show.
+
+### The playback
+
+Neither OpenSTA nor Yosys reads the wire models, so `tla playback` plays them back in ngspice behind a cell's
+transistor netlist: DFFHQNx2's CLK→QN at an 80 ps input slew, both output edges, on the study's deck
+(decks/audit_tree.sp) and stimulus. Each tree runs twice:
+
+| run | the driver pin carries | the transfer part |
+|---|---|---|
+| 1, build/playback/tt/TREE/full | the full tree, its R and C and the sinks' pin capacitors | senses the driver pin and drives one port a sink, which loads nothing |
+| 2, build/playback/tt/TREE/pi | the π load TREE_pi alone | senses the same pin, so the whole model runs as you would use it |
+
+Each figure is a ratio of |model − tree| to its bound, max(5% of the tree's value, 2 ps), and its worst over
+every sink (or the driver pin) of both edges:
+
+| figure | the model's value | the tree's value |
+|---|---|---|
+| transfer_delay_ratio_max | run 1, driver pin 50% to the port's 50% | run 1, driver pin 50% to the sink's 50% |
+| transfer_slew_ratio_max | run 1, the port's 10-90% slew | run 1, the sink's |
+| driver_ratio_max | run 2, the driver pin's arrival and slew | run 1, the same |
+| model_arrival_ratio_max | run 2, input 50% to the port's 50% | run 1, input 50% to the sink's 50% |
+| model_slew_ratio_max | run 2, the port's slew | run 1, the sink's |
+| sinks_judged | the sink edges judged (440 sinks at two edges make 880) | |
+
+`tla playback` prints each worst with its tree, sink and edge, then the figures as `name = number`. It writes
+sinks.csv (every sink edge's arrivals and slews in both runs and its four ratios) and trees.csv (each tree's
+worst of each figure, where it stands, and whether the tree was kept) into build/playback/tt, and copies each
+model it judged into build/playback/tt/models. A tree whose model misses any bound is left out: its
+build/wire/TREE.sp is renamed TREE.sp.left_out, so that the study takes no P4 from it, its worst stands on a `left
+out TREE:` line, and the figures cover the trees kept, so sinks_judged falls short. The command then exits 1. A
+later playback judges a model that was left out again and puts it back if it holds, and `tla wire` writes every
+model afresh. The transfer part draws no current: a unit test runs run 1 of unbal_06_n1 with and without it and
+holds the driver pin's and both sinks' arrivals and slews within 0.01 ps (they moved by 0.0018 ps), and the same
+run with tests/cases/playback/transfer_loads.patch, a deliberate test bug whose transfer part senses the pin
+through a resistor, moved them by 3.5 ps.
+
+`make playback` runs it after `make wire`, `make signoff-playback` runs `signoff run signoff/wire_playback.toml`,
+whose bench (`make playback-figures`) writes the models and plays them back, and CI runs the latter. The spec rows
+stand in signoff/wire_playback.limits.toml, a copy of the specification. On two cores the 80 runs take about 70
+s. At commit COMMIT_PLAYBACK, 8 of the 40 trees are left out (unbal_13_s2, unbal_17_s3, unbal_20_n2, unbal_32_n3,
+unbal_39_e9, unbal_40_t, wide_40_w1 and wide_300_w2, each with its error in signoff/pending), and 408 of the 880
+sink edges are judged.
 
 The report beside the proof (`make report`) gives m2 beside T_D by family, D2M/t50 histograms by sink depth and by
 branch nodes, and the sinks where D2M comes closer to ngspice's t50 than ln(2)·T_D and where it does not.
@@ -308,7 +351,7 @@ include it, so `tla paths run` reads that delay from OpenSTA's own `report_dcalc
 `tla audit` takes every cell that the catalogue marks as characterised, with its library in liberty/tt, and
 drives every tree of tests/cases/rc through each arc of the cell, at input slews of 10 and 80 ps. It also drives
 each tree from its own input port by an ideal ramp at the same slews (the port rows, below). For each output edge
-it writes the arrival at every sink (input 50% to sink 50%) as four predictors give it and as ngspice simulates
+it writes the arrival at every sink (input 50% to sink 50%) as each predictor gives it and as ngspice simulates
 it:
 
 | predictor | how |
@@ -317,6 +360,13 @@ it:
 | P2 | OpenSTA with its default calculator, dmp_ceff_elmore, reading the library, a Verilog netlist (the cell as u1, one output port per sink) and the tree's SPEF with the driver rewritten as u1's output pin |
 | dmp_ceff_two_pole, arnoldi | OpenSTA as for P2, with that calculator |
 | P3 (ngspice) | the prepared cell netlist driving the tree's R and C and the sink pin capacitors, on the characteriser's stimulus from a set state; the slowest side state of the arc at each sink |
+| P4 | P1 with the sink's step 50% delay from its two-moment wire model (wire.csv) in place of ln(2) * T_D |
+| P4_played | the wire model's transfer part carried in P3's own run, sensing the driver pin: its arrival at the sink's port |
+
+P4 and P4_played are the cells' rows alone, and a tree has them only when build/wire (`--wire`) holds its model
+with a transfer part: a model that the playback left out, or one with a refused sink, gives none, and `tla audit`
+names such a tree as it starts. The study reads build/wire/wire.csv, so you run `make wire` or `make playback`
+before it (`make audit` does). The transfer part draws no current, so P3's arrivals are those of a run without it.
 
 Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
 findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
@@ -337,7 +387,8 @@ tree and the ngspice and OpenSTA versions, and `--made-by` gives your own line i
 predictor and tree family and per cell and arc, the share within 10% and the worst miss in % and ps. It lists the
 trees where P1 or P2 breaks and those where both hold, the acausal rows per predictor with the worst of them, a
 histogram of each predictor's error (bins of 2.5% from -25% to +25%, the end bins clipped), Spearman's rank
-agreement of each predictor's wire delays with ngspice's, and the port's section, with how the Elmore bound
+agreement of each predictor's wire delays with ngspice's, where the second moment mends Elmore (P4 beside P1, by
+family and by tree, with P4_played's share), and the port's section, with how the Elmore bound
 (T_D >= t50) and ln(2) * T_D stand against ngspice's t50 at each slew.
 
 ### How the sessions and runs are set up

@@ -17,6 +17,7 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla check sdf` | every SDF value against the proof of its sink (at least t50, within 1% of m1) and OpenSTA's log of sta/read_sdf.tcl, with the figures signoff reads |
 | `tla report` | build/report/elmore.md and its SVG histograms, with m2 and D2M beside T_D (committed copy: reports/elmore-proof.md) |
 | `tla wire --check --cases DIR --out DIR` | build/wire/TREE.sp (the π load TREE_pi and the transfer part TREE_transfer), wire.csv (each sink's r, model, parameters, step t50 and t10-90, root-search iterations and D2M) and pi.csv; each refused sink (r < 3/4) on a line of its own; `--check` holds every π model's y1, y2 and y3 to MNA |
+| `tla playback --corner CORNER` | build/playback/CORNER/: run folders TREE/full (DFFHQNx2 CLK-QN at 80 ps on the full tree, the transfer part sensing its driver pin) and TREE/pi (on the π load), models/TREE.sp (the model judged), sinks.csv and trees.csv; each figure's worst with its tree, sink and edge, then transfer_delay_ratio_max, transfer_slew_ratio_max, driver_ratio_max, model_arrival_ratio_max, model_slew_ratio_max, sinks_judged and trees_left_out as `name = number`; a tree that misses is named on a `left out` line and its build/wire/TREE.sp becomes TREE.sp.left_out |
 | `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
 | `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
 | `tla intake --corner CORNER` | build/cells/CORNER/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run on the corner's model card; header.json with the header of the corner's shipped SEQ_RVT library, max_capacitance and LEF area |
@@ -30,7 +31,7 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
 | `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
 | `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the corner of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
-| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
+| `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1); `--skip-predictor NAME` leaves that predictor's findings out of both runs, for a reference that predates it |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
 other name before it reads or writes anything. `tla intake --shipped FILE` reads the header of another library in
@@ -44,6 +45,8 @@ place of the corner's.
 | `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
 | `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
 | `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
+| `make playback` | none | the wire models (`make wire`) played back at tt; a tree left out is printed and the step goes on |
+| `make playback-figures` | `SIGNOFF_CORNER` (tt) | the models written afresh and played back, as signoff/wire_playback.toml's bench runs it |
 | `make audit-study`, `make audit-sample` | none | the study, at tt |
 
 The checks exit with 0 when every figure holds, 1 when a check missed (the figures are still printed, for
@@ -57,6 +60,7 @@ signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeas
 | `--tree NAME`, `--slew PS` | only those trees of --cases, only those slews |
 | `--no-port` | no port rows |
 | `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
+| `--wire DIR` | tla wire's folder (build/wire): wire.csv and each tree's TREE.sp, whose transfer part every cell run carries for P4_played; a tree whose model is left out or has no transfer part gets no P4 rows, and a missing wire.csv or model is refused |
 
 `tla audit-report --made-by LINE` gives your own first line of the report in place of the one it makes from the
 command, the git commit and the tool versions. The report's title names the corner of its findings: the name of the
@@ -73,3 +77,16 @@ names no corner.
 | `--max-points N` | the time points a run may take (20,000) |
 | `--plan JOBS` | writes the run folders and a job list of one ngspice command a line, and runs nothing |
 | `--collect` | reads the planned run folders once their jobs have run |
+
+## Options of tla playback
+
+| option | effect |
+|---|---|
+| `--cell NAME`, `--arc RELATED-PIN`, `--slew PS` | the driver, its arc and the input slew (DFFHQNx2_ASAP7_75t_R, CLK-QN and 80 by default); the arc must have one side state |
+| `--tree NAME` (repeatable) | only those trees of --cases (every tree by default) |
+| `--wire DIR` | tla wire's folder (build/wire); a model left out earlier, TREE.sp.left_out, is judged again and put back if it holds |
+| `--libs DIR`, `--cells DIR` | the written library (for the settling allowance, as the study takes it) and intake's folder |
+| `--out DIR` | the folder; the corner's files go to OUT/CORNER (build/playback/tt) |
+
+It exits with 0 when every tree holds, 1 when a tree is left out or has no transfer part (the figures are still
+printed) and 2 when an input is missing or garbled or a run failed.
