@@ -194,7 +194,7 @@ covers it. Where the part is not built yet, the row says so and names its line i
        Test PlaybackSim.TheTransferPartLoadsNothing holds run 1's arrivals and slews within 0.01 ps with and
        without the transfer part (0.0018 ps on unbal_06_n1), and its deliberate test patch, a transfer part that
        loads the pin, moves them by 3.5 ps. The trees whose models miss are left out and stand in signoff/pending
-       (tla:model:two_moment:TREE).
+       (tla:model:two_moment, wire_playback:spec:wire_model_sinks).
    * - G2
      - The playback gate mixes the cell's delay into the wire model's figure: a 40 ps cell delay and a 20 ps wire
        delay allow max(3.0, 2) = 3 ps, 15% of the model's own figure.

@@ -180,14 +180,17 @@ later playback judges a model that was left out again and puts it back if it hol
 model afresh. The transfer part draws no current: a unit test runs run 1 of unbal_06_n1 with and without it and
 holds the driver pin's and both sinks' arrivals and slews within 0.01 ps (they moved by 0.0018 ps), and the same
 run with tests/cases/playback/transfer_loads.patch, a deliberate test bug whose transfer part senses the pin
-through a resistor, moved them by 3.5 ps.
+through a resistor, moved them by 3.5 ps. On the two slowest trees its nodes still take part in ngspice's step
+control: carried in CI's study sample, it moved wide_300_w2's arrivals by up to 5.7 ps (0.11%) and wide_40_w1's
+by 0.1 ps (signoff/pending, tla:playback:transfer_equality).
 
 `make playback` runs it after `make wire`, `make signoff-playback` runs `signoff run signoff/wire_playback.toml`,
 whose bench (`make playback-figures`) writes the models and plays them back, and CI runs the latter. The spec rows
-stand in signoff/wire_playback.limits.toml, a copy of the specification. On two cores the 80 runs take about 70
-s. At commit COMMIT_PLAYBACK, 8 of the 40 trees are left out (unbal_13_s2, unbal_17_s3, unbal_20_n2, unbal_32_n3,
-unbal_39_e9, unbal_40_t, wide_40_w1 and wide_300_w2, each with its error in signoff/pending), and 408 of the 880
-sink edges are judged.
+stand in signoff/wire_playback.limits.toml, a copy of the specification. The 80 runs take 69 s on two cores
+(`taskset -c 6,7 make signoff-playback JOBS=2` at commit 9a78b50). At that commit 8 of the 40 trees are left out
+(unbal_13_s2, unbal_17_s3, unbal_20_n2, unbal_32_n3, unbal_39_e9, unbal_40_t, wide_40_w1 and wide_300_w2, each
+with its error in signoff/pending, tla:model:two_moment), and 408 of the 880 sink edges are judged, so signoff
+says SIGNOFF OPEN.
 
 The report beside the proof (`make report`) gives m2 beside T_D by family, D2M/t50 histograms by sink depth and by
 branch nodes, and the sinks where D2M comes closer to ngspice's t50 than ln(2)·T_D and where it does not.
@@ -366,7 +369,10 @@ it:
 P4 and P4_played are the cells' rows alone, and a tree has them only when build/wire (`--wire`) holds its model
 with a transfer part: a model that the playback left out, or one with a refused sink, gives none, and `tla audit`
 names such a tree as it starts. The study reads build/wire/wire.csv, so you run `make wire` or `make playback`
-before it (`make audit` does). The transfer part draws no current, so P3's arrivals are those of a run without it.
+before it (`make audit` does). The transfer part draws no current, so P3's arrivals are those of a run without it,
+to within ngspice's step control on the two slowest trees (above, under the playback). Carrying it took CI's sample
+(`taskset -c 6,7 make audit-sample JOBS=2`) from 186 s at main's b7dd698 to 205 s at 9a78b50 with every tree's
+model written.
 
 Every arrival is kept at the driver pin too, so each miss splits into a driver part and a wire part.
 findings.csv has one row per driver, arc, edge, tree, sink, slew and predictor with the arrival, ngspice's, the
