@@ -356,3 +356,37 @@ TEST(AuditReport, PortSectionByHand) {
   // A port row has no max_capacitance, so it is never over it
   EXPECT_FALSE(port_rows(10, 10, 7.6)[0].over_max_cap());
 }
+
+// P4 beside P1: P4 holds at bad/s2 (310 against 300 ps) where P1 misses by 20%, so it mends that miss and bad is
+// listed; it misses at good/s1 (120 against 100 ps) where P1 holds, so good is listed the other way. A tree without
+// P4 rows is named, and a P4 row without its P1 row is refused.
+TEST(AuditReport, WhereTheSecondMomentMendsElmore) {
+  auto rows = small_study();
+  for (auto& f : rows) {
+    if (f.predictor == "P4" && f.tree == "bad" && f.sink == "s2") f.arrival_ps = 310;
+    if (f.predictor == "P4" && f.tree == "good" && f.sink == "s1") f.arrival_ps = 120;
+  }
+  const std::string md = study::audit_report(rows, "tt", "x", "audit").markdown;
+  const auto at = md.find("## Where the second moment mends Elmore");
+  ASSERT_NE(at, std::string::npos) << md;
+  const std::string section = md.substr(at, md.find("\n## ", at + 1) - at);
+  std::cout << section;
+  EXPECT_NE(section.find("| chain | 4 | 75.0 % | 75.0 % | 75.0 % | 1 | 1 | +20.0 % (+60.0 ps) |"), std::string::npos);
+  EXPECT_NE(section.find("P4 holds at every sink arrival of 1 of the 2 trees with a model where P1 breaks:"), std::string::npos);
+  EXPECT_NE(section.find("| bad | chain | 2 | 1 | +20.0 % (+60.0 ps) |"), std::string::npos);
+  EXPECT_NE(section.find("P4 breaks on 1 trees where P1 holds at every sink arrival:"), std::string::npos);
+  EXPECT_NE(section.find("| good | chain | 2 | 0 |"), std::string::npos);
+
+  // A tree without a model
+  auto without = rows;
+  without.erase(std::remove_if(without.begin(), without.end(),
+                               [](const study::Finding& f) { return f.tree == "good" && (f.predictor == "P4" || f.predictor == "P4_played"); }),
+                without.end());
+  EXPECT_NE(study::audit_report(without, "tt", "x", "audit").markdown.find("so no P4: good."), std::string::npos);
+
+  // A P4 row alone
+  auto alone = rows;
+  alone.erase(std::remove_if(alone.begin(), alone.end(), [](const study::Finding& f) { return f.tree == "good" && f.sink == "s1" && f.predictor == "P1"; }),
+              alone.end());
+  EXPECT_THROW(study::audit_report(alone, "tt", "x", "audit"), InputError);
+}

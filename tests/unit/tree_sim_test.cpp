@@ -169,3 +169,86 @@ TEST(AuditTreeDeck, NamesEachSinkByItsSpiceNode) {
   EXPECT_EQ(study::sink_nodes(tree), (std::vector<std::string>{"sink_p__s_5b1_5d", "sink_s1"}));
   EXPECT_NE(study::tree_subckt(tree).find(".subckt rc_tree in p__s_5b1_5d s1"), std::string::npos);
 }
+
+// With a wire file the deck carries the transfer part on the driver pin and measures each port beside its sink
+// (slews too when asked); with the pi load it measures the ports alone. A pi load without a wire file is refused.
+TEST(AuditTreeDeck, CarriesTheTransferPartAndThePiLoad) {
+  const auto cat = test::catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto tree = test::committed("unbal_06_n1");
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
+  const std::string deck_template = spice::read_template(test::source_dir() + "/decks/audit_tree.sp");
+  const auto deck = [&](const study::DeckLoad& load) {
+    return study::tree_deck(deck_template, plan, cell, thresholds(), "models.pm", "cell.sp", study::tree_pacing(plan, 1, 100), tree, load);
+  };
+  EXPECT_EQ(study::played_nodes(tree), (std::vector<std::string>{"played_s2", "played_s1"}));
+
+  // Run 1
+  study::DeckLoad full;
+  full.wire_file = "/w/unbal_06_n1.sp";
+  full.slews = true;
+  std::string text = deck(full);
+  EXPECT_TRUE(test::has(text, "Xtree QN sink_s2 sink_s1 rc_tree"));
+  EXPECT_TRUE(test::has(text, ".include /w/unbal_06_n1.sp\nXtransfer QN played_s2 played_s1 unbal_06_n1_transfer"));
+  EXPECT_TRUE(test::has(text, "meas tran delay_2_s1 trig v(CLK)"));
+  EXPECT_TRUE(test::has(text, "meas tran played_delay_2_s1 trig v(CLK)"));
+  EXPECT_TRUE(test::has(text, "meas tran played_slew_1_s1 trig v(played_s2) val=0.07 td=")) << text;
+  EXPECT_EQ(study::tree_figures(tree, full).size(), 8u + 2 * 2 * 8);
+
+  // Run 2
+  study::DeckLoad pi = full;
+  pi.pi = true;
+  text = deck(pi);
+  EXPECT_FALSE(test::has(text, "Xtree"));
+  EXPECT_FALSE(test::has(text, "meas tran delay_1_s1 "));
+  EXPECT_TRUE(test::has(text, "Xpi QN unbal_06_n1_pi"));
+  EXPECT_TRUE(test::has(text, "meas tran played_after_2_s1 find v(played_s2)"));
+  EXPECT_EQ(study::tree_figures(tree, pi).size(), 8u + 2 * 2 * 4);
+
+  // Without a transfer part, and a pi load without a file
+  EXPECT_FALSE(test::has(deck({}), "Xtransfer"));
+  EXPECT_FALSE(test::has(deck({}), "meas tran played_"));
+  study::DeckLoad bare;
+  bare.pi = true;
+  EXPECT_THROW(deck(bare), InputError);
+}
+
+// A port is read as a sink is: its arrival and slew, and an unsettled port refused by name.
+TEST(AuditTreeResult, ReadsEachPortAndRefusesAnUnsettledOne) {
+  const auto cat = test::catalogue();
+  const auto& cell = cat.cell("DFFHQNx2_ASAP7_75t_R");
+  const auto plan = chr::plan_arc(cell, cell.arcs[0], cell.arcs[0].side_states[0], thresholds(), 80, 100);
+  const auto tree = test::committed("unbal_06_n1");
+  study::DeckLoad pi;
+  pi.pi = true;
+  pi.wire_file = "w.sp";
+  pi.slews = true;
+  auto f = good_figures(tree);
+  for (const char* k : {"1", "2"}) {
+    for (const char* s : {"_s1", "_s2"}) {
+      const std::string n = std::string("_") + k + s;
+      f["played_delay" + n] = f.at("delay" + n) + 1e-12;
+      f["played_slew" + n] = 30e-12;
+      f["played_before" + n] = f.at("before" + n);
+      f["played_after" + n] = f.at("after" + n);
+      f.erase("delay" + n);
+      f.erase("before" + n);
+      f.erase("after" + n);
+    }
+  }
+  const auto r = study::tree_result(f, plan, thresholds(), tree, pi);
+  EXPECT_TRUE(r.events[0].sink_ps.empty());
+  EXPECT_NEAR(r.events[0].played_ps.at(1), 63, 1e-9);
+  EXPECT_NEAR(r.events[1].played_slew_ps.at(0), 30, 1e-9);
+  EXPECT_NEAR(r.events[0].driver_slew_ps, 30, 1e-9);
+  f["played_after_1_s2"] = 0.68;  // just past 2% of 0.7 V
+  try {
+    study::tree_result(f, plan, thresholds(), tree, pi);
+    FAIL();
+  } catch (const RunError& e) {
+    EXPECT_TRUE(test::has(e.what(), "model port of sink s1, event 1: the model port of sink had not settled")) << e.what();
+  }
+  f["played_after_1_s2"] = 0.699;
+  f.erase("played_slew_2_s1");
+  EXPECT_THROW(study::tree_result(f, plan, thresholds(), tree, pi), RunError);
+}
