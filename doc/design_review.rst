@@ -242,7 +242,8 @@ covers it. Where the part is not built yet, the row says so and names its line i
        start-time term reads -36.8% and fails the m2 check), ProofOutput.TheRampTermMatchesAHandCalculationOnTheSingleRc
        and ProofCheck.SecondMomentJustInsideAndJustPastOnePercent. `signoff run signoff/second_moment.toml` holds
        m2_error_max_pct to 1% and m2_sinks_unmeasured to 0 on every sink of the case set, and its fault F5 (m2
-       without the pin capacitance) is caught at chain_12/s1. The step now falls from V to 0, because under a
+       without the pin capacitance) is caught at chain_12/s1; `signoff run signoff/wire_playback.toml` plants F5 on
+       the playback gate, where `tla wire` refuses bal2_07's pi load (near capacitance -1.72 fF). The step now falls from V to 0, because under a
        rising step the t-weighted tail is round-off near V: -1.0e-4 ps^2 against an m2 of 4.4e-4 ps^2 at
        wide_300_w2/s23.
    * - F6

@@ -103,6 +103,10 @@ PiModel pi_from_moments(double y1, double y2, double y3, const std::string& tree
   p.y3_ff_ps2 = y3;
   p.c_far_ff = y2 * y2 / y3;
   p.c_near_ff = y1 - p.c_far_ff;
+  // Refuse moments no RC tree has
+  if (p.c_near_ff < 0)
+    throw RunError("tree " + tree + ": the pi model's near capacitance is negative (" + format_number(p.c_near_ff) + " fF from y1 " +
+                   format_number(y1) + " fF, y2 " + format_number(y2) + " fF ps, y3 " + format_number(y3) + " fF ps^2)");
   p.r_ohm = -y3 * y3 / (y2 * y2 * y2) / rc::kOhmFemtofaradToPs;
   return p;
 }
@@ -123,7 +127,13 @@ PiModel pi_model(const rc::Tree& tree) {
 
 std::vector<SinkModel> fit_tree(const rc::Tree& tree) {
   std::vector<SinkModel> out;
-  for (const auto& d : rc::elmore(tree)) out.push_back(fit_sink(d.sink, d.td_ps, d.m2_ps2));
+  for (const auto& d : rc::elmore(tree)) {
+    try {
+      out.push_back(fit_sink(d.sink, d.td_ps, d.m2_ps2));
+    } catch (const RunError& e) {
+      throw RunError("tree " + tree.name + ", " + e.what());
+    }
+  }
   return out;
 }
 

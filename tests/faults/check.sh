@@ -1,19 +1,14 @@
 #!/usr/bin/env bash
 # The own check behind signoff's [[fault]] entries F1-F3, run in signoff's copy of the project (and on a
-# clean copy, where it must pass). A copied CMake folder holds absolute paths and would compile nothing, so
-# this configures a fresh build/fault; ccache (its folder under build/, paths relative to the project) keeps
-# the unpatched files cached. Only what the patches touch is rerun, from the committed SPEF files, against
-# the copied build/proof/measured.csv (the proof simulates NAME.sp, which no patch touches):
+# clean copy, where it must pass), on the fault build of tests/faults/configure.sh. Only what the patches touch
+# is rerun, from the committed SPEF files, against the copied build/proof/measured.csv (the proof simulates
+# NAME.sp, which no patch touches):
 #   check.sh        elmore.csv, then `tla check proof`
 #   check.sh sdf    every tree's SDF, OpenSTA's read_sdf.tcl on them, then `tla check sdf`
 set -euo pipefail
 mode=${1:-proof}
 case "$mode" in proof | sdf) ;; *) echo "usage: check.sh [proof|sdf]" >&2; exit 2 ;; esac
-export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" OMP_NUM_THREADS=1
-start=$SECONDS
-cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-cmake --build build/fault --target tla -j2 >/dev/null
-echo "fault build: $((SECONDS - start)) s"
+source tests/faults/configure.sh
 
 if [ "$mode" = proof ]; then
   build/fault/tla elmore --cases tests/cases/rc --out build/fault/elmore.csv >/dev/null

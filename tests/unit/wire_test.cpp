@@ -150,6 +150,14 @@ TEST(WirePi, ThePisOwnMomentsAreTheTreesFirstThree) {
   EXPECT_THROW(wire::pi_from_moments(10, 6, 9, "t"), RunError);
   EXPECT_THROW(wire::pi_from_moments(10, 0, 0, "t"), RunError);
   EXPECT_THROW(wire::pi_from_moments(10, -6, -9, "t"), RunError);
+  // C_far = y2^2 / y3 reaches y1 at y3 = 3.6: C_near 0 is a pi (rc1's), a hair past it is refused by the tree's name
+  EXPECT_EQ(wire::pi_from_moments(10, -6, 3.6, "t").c_near_ff, 0);
+  try {
+    wire::pi_from_moments(10, -6, 3.59, "t");
+    ADD_FAILURE() << "a negative near capacitance was written";
+  } catch (const RunError& e) {
+    EXPECT_NE(std::string(e.what()).find("tree t: the pi model's near capacitance is negative"), std::string::npos) << e.what();
+  }
 }
 
 // The tree walk's y1, y2 and y3 against the driving-point admittance expanded from the whole MNA matrices.

@@ -192,6 +192,12 @@ stand in signoff/wire_playback.limits.toml, a copy of the specification. The 80 
 with its error in signoff/pending, tla:model:two_moment), and 408 of the 880 sink edges are judged, so signoff
 says SIGNOFF OPEN.
 
+The configuration plants F5 (m2 without the pin capacitance, tests/faults/F5.patch) as well:
+tests/faults/playback_check.sh writes the models and plays them back with the fault build. Under F5 the admittance
+moment y3 loses the pin capacitance with m2, and `tla wire` refuses the first tree, bal2_07, whose π load would
+have a negative near capacitance (-1.72 fF). `tla wire` refuses any π load whose near capacitance is negative,
+since no RC tree has one.
+
 The report beside the proof (`make report`) gives m2 beside T_D by family, D2M/t50 histograms by sink depth and by
 branch nodes, and the sinks where D2M comes closer to ngspice's t50 than ln(2)·T_D and where it does not.
 
