@@ -5,5 +5,5 @@
 export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" OMP_NUM_THREADS=1
 start=$SECONDS
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-cmake --build build/fault --target tla -j2 >/dev/null
+cmake --build build/fault --target tla -j"$(nproc)" >/dev/null
 echo "fault build: $((SECONDS - start)) s"
