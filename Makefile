@@ -62,16 +62,17 @@ report: proof
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/CORNER, for every
-# cell the catalogue marks and every corner of CORNERS, with the characterisation report over the corners.
+# cell the catalogue marks and every set of FLAVOURS and CORNERS, with the characterisation report over the sets.
 CORNERS ?= tt ss ff
+FLAVOURS ?= R
 lib: build
-	@for corner in $(CORNERS); do \
-	  $(TLA) intake --corner $$corner && \
-	  $(TLA) char --corner $$corner --workers $(JOBS) && \
-	  $(TLA) liberty --corner $$corner || exit 1; \
-	done
-	$(TLA) char-report $(addprefix --corner ,$(CORNERS)) \
-	  --made-by "Made by \`make lib CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
+	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
+	  $(TLA) intake --flavour $$flavour --corner $$corner && \
+	  $(TLA) char --flavour $$flavour --corner $$corner --workers $(JOBS) && \
+	  $(TLA) liberty --flavour $$flavour --corner $$corner || exit 1; \
+	done; done
+	$(TLA) char-report $(addprefix --flavour ,$(FLAVOURS)) $(addprefix --corner ,$(CORNERS)) \
+	  --made-by "Made by \`make lib FLAVOURS=\"$(FLAVOURS)\" CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # CI's fixed sample, characterised afresh on every run: one cell a group at tt, and DFFHQNx2 at ss and ff. signoff
 # holds each equal to its committed library and judges every committed library.
@@ -187,10 +188,13 @@ reports: report
 	cp $(BUILD)/report/elmore.md reports/elmore-proof.md
 	cp $(BUILD)/report/elmore_*.svg reports/
 
-# The committed libraries and characterisation report: copies of build/lib/CORNER for each corner of CORNERS and
-# of build/report/char.md.
+# The committed libraries and characterisation report: copies of build/lib/CORNER for each set of FLAVOURS (every
+# flavour unless given) and CORNERS, and of build/report/char.md.
+libraries: FLAVOURS = R L SL
 libraries: lib
-	@for corner in $(CORNERS); do mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*.lib liberty/$$corner/ || exit 1; done
+	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
+	  mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*_ASAP7_75t_$$flavour.lib liberty/$$corner/ || exit 1; \
+	done; done
 	@mkdir -p reports
 	cp $(BUILD)/report/char.md reports/char.md
 

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <set>
 
+#include "char/kit.hpp"
 #include "char/logic.hpp"
 #include "util/error.hpp"
 
@@ -161,7 +162,8 @@ const Cell& Catalogue::cell(const std::string& name) const {
   throw InputError(path, 0, "no cell " + name + " in the catalogue");
 }
 
-Catalogue read_catalogue(const std::string& path) {
+Catalogue read_catalogue(const std::string& path, const std::string& flavour) {
+  const std::string own = flavour_suffix("R"), suffix = flavour_suffix(flavour);
   pt::ptree root;
   try {
     pt::read_json(path, root);
@@ -171,10 +173,16 @@ Catalogue read_catalogue(const std::string& path) {
   Catalogue cat;
   cat.path = path;
   cat.kit = text(root, "kit", path);
-  cat.netlist = text(root, "netlist", path);
+  cat.netlist = flavour_netlist(flavour);
   std::set<std::string> names;
   for (const auto& [k, node] : list(root, "cells", path)) {
     cat.cells.push_back(read_cell(node, path));
+
+    // Rename to the flavour
+    auto& name = cat.cells.back().name;
+    if (name.size() <= own.size() || name.compare(name.size() - own.size(), own.size(), own) != 0)
+      throw InputError(path, 0, "cell " + name + " is not named as the R flavour names it (" + own + ")");
+    name.replace(name.size() - own.size(), own.size(), suffix);
     if (!names.insert(cat.cells.back().name).second) throw InputError(path, 0, "cell " + cat.cells.back().name + " listed twice");
   }
   if (cat.cells.empty()) throw InputError(path, 0, "no cell in the catalogue");

@@ -73,7 +73,9 @@ struct Catalogue {
   const Cell& cell(const std::string& name) const;
 };
 
-Catalogue read_catalogue(const std::string& path);
+// The catalogue names each cell once, as the R flavour names it (DFFHQNx2_ASAP7_75t_R). Read for another flavour,
+// each name takes that flavour's suffix and the netlist is the flavour's; a flavour the kit lacks is refused.
+Catalogue read_catalogue(const std::string& path, const std::string& flavour = "R");
 
 // Expand variables, refusing unset ones
 std::string expand_env(const std::string& text, const std::string& where);

@@ -47,8 +47,12 @@ const char* const kResultFiles[] = {"measurements.csv", "pin_caps.csv", "grid.cs
 
 void add_common(po::options_description& o) {
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "flavour", po::value<std::string>()->default_value("R"), "flavour name: R, L or SL")(
       "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff");
 }
+
+// The set the options name, refused before anything is read
+KitSet set_of(const po::variables_map& vm) { return kit_set(vm["flavour"].as<std::string>(), vm["corner"].as<std::string>()); }
 
 std::string grid_name(double slew, double load) { return slew_name(slew) + "_c" + format_number(load); }
 
@@ -71,25 +75,24 @@ void insert_sorted(std::vector<double>& axis, double v) {
 int cmd_intake(int argc, char** argv) {
   po::options_description o("tla intake");
   add_common(o);
-  o.add_options()("out", po::value<std::string>()->default_value("build/cells"), "folder; the corner's files go to OUT/CORNER")(
-      "shipped", po::value<std::string>(), "the shipped library whose header is read, no table of it (default: the corner's SEQ_RVT library)")(
-      "lef", po::value<std::string>()->default_value("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_R_1x_220121a.lef"), "LEF of the cells")(
+  o.add_options()("out", po::value<std::string>()->default_value("build/cells"), "folder; the set's files go to OUT/CORNER")(
+      "shipped", po::value<std::string>(), "the shipped library whose header is read, no table of it (default: the set's SEQ library)")(
+      "lef", po::value<std::string>(), "LEF of the cells (default: the flavour's)")(
       "check-deck", po::value<std::string>()->default_value("decks/intake_check.sp"), "deck template of the one-point proof")(
       "workers", po::value<int>()->default_value(0), "parallel ngspice runs (0: the cores this process may use)");
   const auto vm = parse_options(argc, argv, o,
                         "Finds each catalogue cell in the kit netlist, prepares it for ngspice and proves it by a one-point run; "
                         "reads the shipped header, max_capacitance and the LEF area.");
-  const std::string corner = vm["corner"].as<std::string>();
-  const KitSet set = kit_set(corner);
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
-  const std::string out = vm["out"].as<std::string>() + "/" + corner;
-  const std::string netlist_path = expand_env(cat.netlist, cat.path);
+  const KitSet set = set_of(vm);
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>(), set.flavour);
+  const std::string out = vm["out"].as<std::string>() + "/" + set.corner;
+  const std::string& netlist_path = set.netlist;
   const std::string netlist = read_text_file(netlist_path);
   const auto ports = subckt_ports(netlist);
   fs::create_directories(out);
 
   // Remove the earlier header, which is written last, so that a later step finds one only after a whole intake.
-  fs::remove(out + "/header.json");
+  fs::remove(out + "/" + set.header_file());
 
   // List the kit's cells
   std::vector<std::string> present, absent;
@@ -109,7 +112,7 @@ int cmd_intake(int argc, char** argv) {
   }
   std::string absent_text = "# cells of the catalogue that the kit netlist lacks (written by tla intake)\n";
   for (const auto& a : absent) absent_text += a + "\n";
-  write_file_atomic(out + "/absent.txt", absent_text);
+  write_file_atomic(out + "/" + set.absent_file(), absent_text);
 
   // Read the shipped header
   const std::string shipped = vm.count("shipped") ? expand_env(vm["shipped"].as<std::string>(), "shipped") : set.shipped;
@@ -151,12 +154,12 @@ int cmd_intake(int argc, char** argv) {
   for (const auto& name : present) std::cout << "prepared " << name << ": " << out << "/" << name << ".sp, proven by a one-point run\n";
 
   // Read each cell's area
-  const std::string lef_path = expand_env(vm["lef"].as<std::string>(), "lef");
+  const std::string lef_path = vm.count("lef") ? expand_env(vm["lef"].as<std::string>(), "lef") : set.lef;
   const std::string lef = read_text_file(lef_path);
   std::map<std::string, double> area;
   for (const auto& name : present) area[name] = lef_area(lef, lef_path, name);
-  write_header_json(out + "/header.json", header, area);
-  std::cout << "header of " << header.library << " read into " << out << "/header.json\n";
+  write_header_json(out + "/" + set.header_file(), header, area);
+  std::cout << "header of " << header.library << " read into " << out << "/" << set.header_file() << "\n";
   std::cout << "cells_present = " << present.size() << "\ncells_absent = " << absent.size() << "\n";
   return 0;
 }
@@ -177,14 +180,16 @@ int cmd_char(int argc, char** argv) {
                         "Characterises each cell's arcs on its grid, with points added where the between-point check needs "
                         "them, and its input pin capacitances. With --plan and --collect the runs go to other hosts: a "
                         "round of added points needs --plan and --collect again.");
-  const std::string corner = vm["corner"].as<std::string>();
-  const std::string models = kit_set(corner).models;
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
+  const KitSet set = set_of(vm);
+  const std::string& corner = set.corner;
+  const std::string& models = set.models;
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>(), set.flavour);
 
   // Read the header and decks
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
+  const std::string header_json = cells_dir + "/" + set.header_file();
   std::map<std::string, double> area;
-  const auto header = read_header_json(cells_dir + "/header.json", area);
+  const auto header = read_header_json(header_json, area);
   const auto th = thresholds_of(header);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string cap_template = spice::read_template(vm["pin-cap-deck"].as<std::string>());
@@ -215,10 +220,10 @@ int cmd_char(int argc, char** argv) {
       absent += " " + name;
       continue;
     }
-    for (const auto& arc : cell.arcs) header.max_capacitance_of(name, arc.pin, cells_dir + "/header.json");
+    for (const auto& arc : cell.arcs) header.max_capacitance_of(name, arc.pin, header_json);
   }
   if (!absent.empty())
-    throw InputError(cells_dir, 0, "no prepared netlist of" + absent + " (absent from the kit? see " + cells_dir + "/absent.txt)");
+    throw InputError(cells_dir, 0, "no prepared netlist of" + absent + " (absent from the kit? see " + cells_dir + "/" + set.absent_file() + ")");
 
   // Remove the cells' earlier results, so that a failed run leaves none that tla liberty would take.
   for (const auto& name : names)
@@ -395,11 +400,11 @@ int cmd_liberty(int argc, char** argv) {
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/lib"), "folder; one library per cell in OUT/CORNER");
   const auto vm = parse_options(argc, argv, o, "Writes one whole Liberty library per cell from the measurements.");
-  const std::string corner = vm["corner"].as<std::string>();
-  kit_set(corner);
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
+  const KitSet set = set_of(vm);
+  const std::string& corner = set.corner;
+  const auto cat = read_catalogue(vm["catalogue"].as<std::string>(), set.flavour);
   std::map<std::string, double> area;
-  const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/header.json";
+  const std::string header_json = vm["cells"].as<std::string>() + "/" + corner + "/" + set.header_file();
   const auto header = read_header_json(header_json, area);
   // Name the cells
   std::vector<std::string> names;
@@ -486,48 +491,62 @@ int cmd_liberty(int argc, char** argv) {
 int cmd_char_report(int argc, char** argv) {
   po::options_description o("tla char-report");
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "flavour", po::value<std::vector<std::string>>(), "flavours of the report, in its order (default: every flavour of the kit)")(
       "corner", po::value<std::vector<std::string>>(), "corners of the report, in its order (default: every corner of the kit)")(
       "char", po::value<std::string>()->default_value("build/char"), "the characteriser's folder")(
       "out", po::value<std::string>()->default_value("build/report/char.md"), "the report")(
       "made-by", po::value<std::string>()->required(), "a line naming the command, commit and tool versions");
   const auto vm = parse_options(argc, argv, o,
-                                "Writes the characterisation report over the corners: runs, wall time, ngspice CPU time and "
-                                "between-point error per cell and corner.");
+                                "Writes the characterisation report over the sets, each flavour at each corner: runs, wall time, "
+                                "ngspice CPU time and between-point error per cell and set.");
+  const std::vector<std::string> flavours = vm.count("flavour") ? vm["flavour"].as<std::vector<std::string>>() : kit_flavours();
   const std::vector<std::string> corners = vm.count("corner") ? vm["corner"].as<std::vector<std::string>>() : kit_corners();
-  for (const auto& corner : corners) kit_set(corner);
-  const auto cat = read_catalogue(vm["catalogue"].as<std::string>());
+  for (const auto& flavour : flavours)
+    for (const auto& corner : corners) kit_set(flavour, corner);
+  const auto list = [](const std::vector<std::string>& names) {
+    std::string text;
+    for (const auto& name : names) text += (text.empty() ? "" : ", ") + name;
+    return text;
+  };
   std::ostringstream md, totals;
-  std::string corner_text;
-  for (const auto& corner : corners) corner_text += (corner_text.empty() ? "" : ", ") + corner;
   md << "# Characterisation\n\n" << vm["made-by"].as<std::string>() << "\n\n"
-     << "The cells are characterised at the corners " << corner_text << ", each with its own model card and its shipped "
-     << "library's supply, temperature and thresholds. Wall time is that of `tla char` for the cell; ngspice CPU is the sum "
+     << "The cells are characterised in the flavours " << list(flavours) << " at the corners " << list(corners)
+     << ". Each flavour has its own kit netlist and cell names, each corner its own model card, and each set takes the supply, "
+     << "temperature and thresholds of its shipped library. Wall time is that of `tla char` for the cell; ngspice CPU is the sum "
      << "of the CPU time of its ngspice runs. Runs reused are run folders whose deck and inputs were unchanged since an "
      << "earlier run. A run whose output had not settled runs again with twice its settling allowance, and each such run "
      << "counts. The between-point error is the largest over the cell's tables at the midpoints of the grid.\n\n"
      << "| corner | cell | arcs | grid | runs | runs reused | wall (s) | ngspice CPU (s) | workers | CPU / (wall x workers) | "
         "between-point error max (%) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
 
-  // Write a row a cell and corner
-  for (const auto& corner : corners) {
-    double wall = 0, cpu = 0;
-    int cells = 0;
-    for (const auto& cell : cat.cells) {
-      if (!cell.characterised) continue;
-      const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
-      if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
-      const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
-      wall += w;
-      cpu += c;
-      ++cells;
-      md << "| " << corner << " | " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs")
-         << " | " << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers")
-         << " | " << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+  // Write a row a cell and set
+  double all_wall = 0, all_cpu = 0;
+  for (const auto& flavour : flavours) {
+    const auto cat = read_catalogue(vm["catalogue"].as<std::string>(), flavour);
+    for (const auto& corner : corners) {
+      double wall = 0, cpu = 0;
+      int cells = 0;
+      for (const auto& cell : cat.cells) {
+        if (!cell.characterised) continue;
+        const CsvTable t = read_result_csv(vm["char"].as<std::string>() + "/" + corner + "/" + cell.name + "/summary.csv");
+        if (t.rows.size() != 1) throw InputError(t.path, 0, "one row expected");
+        const double w = t.number(0, "wall_s"), c = t.number(0, "ngspice_cpu_s"), workers = t.number(0, "workers");
+        wall += w;
+        cpu += c;
+        ++cells;
+        md << "| " << corner << " | " << cell.name << " | " << t.cell(0, "arcs") << " | " << t.cell(0, "grid") << " | " << t.cell(0, "runs")
+           << " | " << t.cell(0, "runs_reused") << " | " << format_fixed(w, 1) << " | " << format_fixed(c, 1) << " | " << t.cell(0, "workers")
+           << " | " << format_fixed(c / (w * workers), 2) << " | " << format_fixed(t.number(0, "between_error_max_pct"), 2) << " |\n";
+      }
+      if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
+      totals << "Flavour " << flavour << " at corner " << corner << ", all " << cells << " cells: " << format_fixed(wall, 1) << " s wall, "
+             << format_fixed(cpu, 1) << " s of ngspice CPU.\n\n";
+      all_wall += wall;
+      all_cpu += cpu;
     }
-    if (cells == 0) throw InputError(cat.path, 0, "no characterised cell");
-    totals << "Corner " << corner << ", all " << cells << " cells: " << format_fixed(wall, 1) << " s wall, " << format_fixed(cpu, 1)
-           << " s of ngspice CPU.\n\n";
   }
+  totals << "All " << flavours.size() * corners.size() << " sets: " << format_fixed(all_wall, 1) << " s wall, " << format_fixed(all_cpu, 1)
+         << " s of ngspice CPU.\n";
   md << "\n" << totals.str();
   write_file_atomic(vm["out"].as<std::string>(), md.str());
   std::cout << "wrote " << vm["out"].as<std::string>() << "\n";

@@ -20,13 +20,36 @@ namespace pt = boost::property_tree;
 
 namespace {
 
-// The kit's corners, each with its model card's and shipped SEQ_RVT library's name part
+// The kit's corners, each with its model card's and shipped SEQ library's name part
 struct CornerFiles {
   const char* corner;
   const char* card;
   const char* library;
 };
 constexpr CornerFiles kCorners[] = {{"tt", "TT", "TT"}, {"ss", "SS", "SS"}, {"ff", "FF", "FF"}};
+
+// The kit's flavours, each named as its netlist, LEF and cell suffix name it, with its shipped SEQ library's name part
+struct FlavourFiles {
+  const char* flavour;
+  const char* library;
+};
+constexpr FlavourFiles kFlavours[] = {{"R", "RVT"}, {"L", "LVT"}, {"SL", "SLVT"}};
+
+const FlavourFiles& flavour_files(const std::string& flavour) {
+  for (const auto& f : kFlavours)
+    if (flavour == f.flavour) return f;
+  std::string known;
+  for (const auto& f : kFlavours) known += (known.empty() ? "" : ", ") + std::string(f.flavour);
+  throw InputError("--flavour", 0, "the kit has no flavour " + flavour + " (its flavours: " + known + ")");
+}
+
+const CornerFiles& corner_files(const std::string& corner) {
+  for (const auto& c : kCorners)
+    if (corner == c.corner) return c;
+  std::string known;
+  for (const auto& c : kCorners) known += (known.empty() ? "" : ", ") + std::string(c.corner);
+  throw InputError("--corner", 0, "the kit has no corner " + corner + " (its corners: " + known + ")");
+}
 
 }  // namespace
 
@@ -39,19 +62,42 @@ const std::vector<std::string>& kit_corners() {
   return names;
 }
 
-KitSet kit_set(const std::string& corner) {
-  for (const auto& c : kCorners) {
-    if (corner != c.corner) continue;
-    KitSet set;
-    set.corner = corner;
-    set.models = expand_env(std::string("$PDK_ROOT/asap7/models/ngspice/7nm_") + c.card + ".pm", "models");
-    set.shipped = expand_env(std::string("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_") + c.library + "_nldm_220123.lib", "shipped");
-    return set;
-  }
-  std::string known;
-  for (const auto& c : kCorners) known += (known.empty() ? "" : ", ") + std::string(c.corner);
-  throw InputError("--corner", 0, "the kit has no corner " + corner + " (its corners: " + known + ")");
+const std::vector<std::string>& kit_flavours() {
+  static const std::vector<std::string> names = [] {
+    std::vector<std::string> out;
+    for (const auto& f : kFlavours) out.push_back(f.flavour);
+    return out;
+  }();
+  return names;
 }
+
+std::string flavour_suffix(const std::string& flavour) { return std::string("_ASAP7_75t_") + flavour_files(flavour).flavour; }
+
+std::string flavour_netlist(const std::string& flavour) {
+  return std::string("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_") + flavour_files(flavour).flavour + ".sp";
+}
+
+KitSet kit_set(const std::string& flavour, const std::string& corner) {
+  const auto& f = flavour_files(flavour);
+  const auto& c = corner_files(corner);
+  KitSet set;
+  set.flavour = flavour;
+  set.corner = corner;
+  set.netlist = expand_env(flavour_netlist(flavour), "netlist");
+  set.lef = expand_env(std::string("$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_") + f.flavour + "_1x_220121a.lef", "lef");
+  set.suffix = flavour_suffix(flavour);
+  set.models = expand_env(std::string("$PDK_ROOT/asap7/models/ngspice/7nm_") + c.card + ".pm", "models");
+  set.shipped = expand_env(std::string("$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_") + f.library + "_" + c.library +
+                               "_nldm_220123.lib",
+                           "shipped");
+  return set;
+}
+
+KitSet kit_set(const std::string& corner) { return kit_set("R", corner); }
+
+std::string KitSet::header_file() const { return flavour == "R" ? "header.json" : "header_" + flavour + ".json"; }
+
+std::string KitSet::absent_file() const { return flavour == "R" ? "absent.txt" : "absent_" + flavour + ".txt"; }
 
 // Give each run one thread, because ngspice would otherwise spread device evaluation over every core.
 std::string spiceinit() { return "osdi " + expand_env("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi", "osdi") + "\nset num_threads=1\n"; }

@@ -47,16 +47,28 @@ ShippedHeader read_shipped_header(const std::string& path, const std::vector<std
 // Read a MACRO's area
 double lef_area(const std::string& lef_text, const std::string& lef_path, const std::string& cell);
 
-// The kit's files of one set: the model card of its corner and the shipped library of that corner, whose header
-// gives the supply, temperature, thresholds and max_capacitance. The table in kit.cpp is the one place that names
-// them.
+// The kit's files of one set, a flavour at a corner: the flavour's netlist, LEF and cell-name suffix, the corner's
+// model card, and the shipped library of both, whose header gives the supply, temperature, thresholds and
+// max_capacitance. The tables in kit.cpp are the one place that names them.
 struct KitSet {
-  std::string corner, models, shipped;
+  std::string flavour, corner, netlist, lef, suffix, models, shipped;
+
+  // The R flavour keeps the plain names header.json and absent.txt, which the study and the timed-path gate read;
+  // the other flavours add their name (header_L.json), since the flavours share build/cells/CORNER.
+  std::string header_file() const;
+  std::string absent_file() const;
 };
 
-// Map a corner to its files, refusing a name the kit lacks
+// Map a flavour and a corner to their files, refusing a name the kit lacks
+KitSet kit_set(const std::string& flavour, const std::string& corner);
+// The R flavour at a corner
 KitSet kit_set(const std::string& corner);
 const std::vector<std::string>& kit_corners();
+const std::vector<std::string>& kit_flavours();
+
+// The flavour's cell-name suffix (_ASAP7_75t_L) and its kit netlist, with $PDK_ROOT left unexpanded
+std::string flavour_suffix(const std::string& flavour);
+std::string flavour_netlist(const std::string& flavour);
 std::string spiceinit();
 
 // Write and read header.json

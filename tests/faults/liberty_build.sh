@@ -13,12 +13,12 @@ cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
 cmake --build build/fault --target tla -j"$(nproc)" >/dev/null
 echo "fault build: $((SECONDS - start)) s"
 
-# Rewrite every judged library whose measurements the copy holds
+# Rewrite every judged library whose measurements the copy holds: the R flavour's, which F4's configuration judges
 [ -d "$libs/tt" ] || { echo "fault build: no folder $libs/tt of libraries to rewrite"; exit 1; }
 mkdir -p build/fault/lib-before
 cp "$libs"/tt/*.lib build/fault/lib-before/
 rewritten=0
-for dir in build/char/tt/*/; do
+for dir in build/char/tt/*_ASAP7_75t_R/; do
   cell=$(basename "$dir")
   [ -f "$dir/measurements.csv" ] || continue
   build/fault/tla liberty --cell "$cell" --out "$libs"
