@@ -435,7 +435,7 @@ int cmd_liberty(int argc, char** argv) {
     lib.name = name + "_" + corner;
     lib.comment = "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + name +
                   " at corner " + corner + "; header attributes as read from " + fs::path(header.path).filename().string() +
-                  ". Generated file: make lib rebuilds it, make libraries copies it to liberty/" + corner + ".";
+                  ". Generated file: make lib FLAVOURS=" + set.flavour + " rebuilds it, make libraries copies it to liberty/" + corner + ".";
 
     // Fill capacitances and tables
     liberty::Cell lc = liberty_cell(cell);
