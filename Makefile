@@ -134,15 +134,41 @@ paths-figures:
 	  $(TLA) paths map --corner $$corner && \
 	  { $(TLA) paths run --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
-# The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
-# 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3 (ngspice) at every sink
-# into findings.csv, and the report with its plots. It gates nothing: a predictor's miss is a finding, while a sink
-# that cannot be simulated or measured fails the step.
+# The study's sets: R/tt alone, unless you give CORNERS or FLAVOURS, whose every set it then runs. R keeps
+# build/audit/CORNER and build/report/audit.md (R/tt) or audit-R-CORNER.md; the other flavours write
+# build/audit/FLAVOUR-CORNER and build/report/audit-FLAVOUR-CORNER.md.
+ifneq ($(filter command line environment,$(origin CORNERS) $(origin FLAVOURS)),)
+AUDIT_FLAVOURS := $(FLAVOURS)
+AUDIT_CORNERS := $(CORNERS)
+AUDIT_MAKE := make audit-study FLAVOURS=\"$(FLAVOURS)\" CORNERS=\"$(CORNERS)\"
+else
+AUDIT_FLAVOURS := R
+AUDIT_CORNERS := tt
+AUDIT_MAKE := make audit-study
+endif
+AUDIT_FOLDERS := $(foreach f,$(AUDIT_FLAVOURS),$(foreach c,$(AUDIT_CORNERS),$(if $(filter R,$(f)),$(c),$(f)-$(c))))
+AUDIT_SET_REPORTS := $(foreach f,$(AUDIT_FLAVOURS),$(foreach c,$(AUDIT_CORNERS),audit$(if $(filter R-tt,$(f)-$(c)),,-$(f)-$(c)).md))
+# The written libraries the study reads, LIBS/CORNER/CELL.lib
+AUDIT_LIBS ?= liberty
+
+# The cell x tree study at each set: every characterised cell, arc and output edge of the set's libraries drives
+# every tree at 10 and 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3
+# (ngspice) at every sink into findings.csv, the set's time and CPU into run.csv beside it, and the set's report with
+# its plots; then the summary over the sets (build/report/audit-sets.md). It gates nothing: a predictor's miss is a
+# finding, while a sink that cannot be simulated or measured fails the step.
 audit-study: build
-	$(TLA) intake
-	$(TLA) audit --workers $(JOBS)
-	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
-	  --made-by "Made by \`make audit-study\` (tla audit --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
+	@for flavour in $(AUDIT_FLAVOURS); do for corner in $(AUDIT_CORNERS); do \
+	  if [ $$flavour = R ]; then folder=$$corner; else folder=$$flavour-$$corner; fi; \
+	  if [ $$flavour-$$corner = R-tt ]; then report=audit; else report=audit-$$flavour-$$corner; fi; \
+	  echo "== the study at $$flavour/$$corner =="; \
+	  $(TLA) intake --flavour $$flavour --corner $$corner && \
+	  $(TLA) audit --flavour $$flavour --corner $$corner --libs $(AUDIT_LIBS) --workers $(JOBS) && \
+	  $(TLA) audit-report --findings $(BUILD)/audit/$$folder/findings.csv --out $(BUILD)/report/$$report.md \
+	    --made-by "Made by \`$(AUDIT_MAKE)\` (tla audit --flavour $$flavour --corner $$corner --libs $(AUDIT_LIBS) --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)." \
+	    || exit 1; \
+	done; done
+	$(TLA) audit-sets $(foreach d,$(AUDIT_FOLDERS),--findings $(BUILD)/audit/$(d)/findings.csv) --out $(BUILD)/report/audit-sets.md \
+	  --made-by "Made by \`$(AUDIT_MAKE)\` (tla audit-sets over the sets' findings) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
 # CI's fixed sample of the study: every cell and arc and the port, two trees a family (rc1 is the single family's
 # one tree), one slew.
@@ -154,15 +180,27 @@ audit-sample: build
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
 	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
-# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
-AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
+# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote: one configuration per
+# flavour (signoff/asap7_seq_r.toml, _l.toml, _sl.toml), each over every corner it lists. R's verdict goes to
+# build/report/signoff-audit.txt, another flavour's to signoff-audit-FLAVOUR.txt.
+lower = $(shell echo $(1) | tr A-Z a-z)
+AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(addprefix $(BUILD)/report/,$(AUDIT_SET_REPORTS)) \
+  $(BUILD)/report/audit-sets.md $(foreach f,$(AUDIT_FLAVOURS),$(BUILD)/signoff/asap7_seq_$(call lower,$(f))/report.json)
 audit: report wire lib audit-study
-	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
-	  rc=$${PIPESTATUS[0]}; \
-	  echo "== reports of this run =="; \
-	  for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
-	  echo "signoff: $$(tail -1 $(BUILD)/report/signoff-audit.txt)"; \
-	  exit $$rc
+	@rc=0; \
+	for flavour in $(AUDIT_FLAVOURS); do \
+	  config=signoff/asap7_seq_$$(echo $$flavour | tr A-Z a-z).toml; \
+	  if [ $$flavour = R ]; then verdict=$(BUILD)/report/signoff-audit.txt; else verdict=$(BUILD)/report/signoff-audit-$$flavour.txt; fi; \
+	  signoff run -j $(JOBS) -D libs=build/lib $$config | tee $$verdict; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; \
+	echo "== reports of this run =="; \
+	for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
+	for flavour in $(AUDIT_FLAVOURS); do \
+	  if [ $$flavour = R ]; then verdict=$(BUILD)/report/signoff-audit.txt; else verdict=$(BUILD)/report/signoff-audit-$$flavour.txt; fi; \
+	  echo "signoff of flavour $$flavour: $$(tail -1 $$verdict)"; \
+	done; \
+	exit $$rc
 
 signoff-elmore: build
 	signoff run -j $(JOBS) signoff/elmore.toml
@@ -198,8 +236,13 @@ libraries: lib
 	@mkdir -p reports
 	cp $(BUILD)/report/char.md reports/char.md
 
-# The committed study report: a copy of build/report/audit.md, which names the run that made it, and its plots.
+# The committed study reports, each naming the run that made it, with their plots: R/tt's build/report/audit.md as
+# reports/audit-tt.md, every other set's as reports/audit-FLAVOUR-CORNER.md, and the summary over the sets.
 audit-reports: audit-study
 	@mkdir -p reports
-	cp $(BUILD)/report/audit.md reports/audit-tt.md
-	cp $(BUILD)/report/audit_*.svg reports/
+	@for report in $(basename $(AUDIT_SET_REPORTS)); do \
+	  if [ $$report = audit ]; then copy=audit-tt; else copy=$$report; fi; \
+	  cp $(BUILD)/report/$$report.md reports/$$copy.md && cp $(BUILD)/report/$${report}_*.svg reports/ || exit 1; \
+	  echo "copied $(BUILD)/report/$$report.md to reports/$$copy.md, with its plots"; \
+	done
+	cp $(BUILD)/report/audit-sets.md reports/audit-sets.md

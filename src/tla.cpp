@@ -46,6 +46,7 @@ int main(int argc, char** argv) {
 
       "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
       "  audit-report  the study's report from findings.csv\n"
+      "  audit-sets  the summary over the study's sets, from each set's findings.csv\n"
       "  audit-compare  every simulated arrival of two runs of the study, the largest change\n";
 
   // Map commands to their entries
@@ -54,7 +55,8 @@ int main(int argc, char** argv) {
       {"sdf", sdf::cmd_sdf}, {"report", report::cmd_report}, {"spice", rc::cmd_spice}, {"bench", rc::cmd_bench}, {"wire", wire::cmd_wire},
       {"intake", chr::cmd_intake}, {"char", chr::cmd_char}, {"liberty", chr::cmd_liberty},
       {"char-report", chr::cmd_char_report}, {"paths", paths::cmd_paths}, {"audit", study::cmd_audit},
-      {"audit-report", study::cmd_audit_report}, {"audit-compare", study::cmd_audit_compare}};
+      {"audit-report", study::cmd_audit_report}, {"audit-compare", study::cmd_audit_compare},
+      {"audit-sets", study::cmd_audit_sets}};
   if (argc < 2) {
     std::cerr << usage;
     return 2;

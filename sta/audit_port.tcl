@@ -10,6 +10,10 @@ read_verilog $::env(TLA_VERILOG)
 link_design $::env(TLA_TOP)
 read_spef $::env(TLA_SPEF)
 
+# Print the library's operating point, which tla audit holds to the set's
+set conditions [[lindex [get_libs *] 0] default_operating_conditions]
+puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+
 # Launch both edges at the port from a virtual clock's rising edge at 0 ps
 set period 10000
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]]

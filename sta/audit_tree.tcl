@@ -11,6 +11,10 @@ read_verilog $::env(TLA_VERILOG)
 link_design $::env(TLA_TOP)
 read_spef $::env(TLA_SPEF)
 
+# Print the library's operating point, which tla audit holds to the set's
+set conditions [[lindex [get_libs *] 0] default_operating_conditions]
+puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+
 # Define the clock and the input slew; the active edge is at 0 ps (rising) or 5000 ps (falling)
 set period 10000
 create_clock -name clk -period $period -waveform [list 0 [expr {$period / 2}]] [get_ports $::env(TLA_CLOCK)]

@@ -53,6 +53,8 @@ std::string where(const Finding& f) {
 
 std::string signed_fixed(double v, int digits) { return (v >= 0 ? "+" : "") + format_fixed(v, digits); }
 
+}  // namespace
+
 // Write +20.0 % (+12.3 ps)
 std::string miss_text(const Finding& f) { return signed_fixed(f.error_pct(), 1) + " % (" + signed_fixed(f.error_ps(), 1) + " ps)"; }
 
@@ -72,6 +74,39 @@ std::string worst_columns(const std::vector<const Finding*>& set) {
 }
 
 std::string share_text(size_t held, size_t count) { return count ? format_fixed(100.0 * held / count, 1) + " %" : std::string("none"); }
+
+std::string share_within(const std::vector<const Finding*>& set, bool in_range_only, size_t& count) {
+  size_t held = 0;
+  count = 0;
+  for (const Finding* f : set) {
+    if (in_range_only && f->over_max_cap()) continue;
+    ++count;
+    if (f->holds()) ++held;
+  }
+  return share_text(held, count);
+}
+
+std::string worst_brief(const std::vector<const Finding*>& set) {
+  const auto kept = causal(set);
+  if (kept.empty()) return "none (every row acausal)";
+  const Finding& w = worst(kept);
+  return miss_text(w) + " " + w.sign() + ", " + w.part() + " (" + w.cell + " " + w.edge + ", " + w.sink + ", " + format_number(w.slew_ps) + " ps)";
+}
+
+double wire_rank_rho(const std::vector<const Finding*>& set) {
+  std::vector<double> predicted, simulated;
+  for (const Finding* f : set) {
+    predicted.push_back(f->wire_ps());
+    simulated.push_back(f->simulated_wire_ps());
+  }
+  return spearman(predicted, simulated);
+}
+
+bool any_miss(const std::vector<const Finding*>& set) {
+  return std::any_of(set.begin(), set.end(), [](const Finding* f) { return !f->holds(); });
+}
+
+namespace {
 
 double median(std::vector<double> v) {
   if (v.empty()) throw InputError("findings", 0, "no value to take the median of");
@@ -231,16 +266,6 @@ void family_section(std::ostringstream& md, const std::vector<const Finding*>& r
         "shares and stay out of the worst miss.\n\n"
      << "| predictor | family | sinks | within " << bound << "% | sinks in range | in range within " << bound
      << "% | acausal | worst miss | sign | part | where |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
-  const auto share = [](const std::vector<const Finding*>& set, bool in_range_only, size_t& count) {
-    size_t held = 0;
-    count = 0;
-    for (const Finding* f : set) {
-      if (in_range_only && f->over_max_cap()) continue;
-      ++count;
-      if (f->holds()) ++held;
-    }
-    return share_text(held, count);
-  };
   for (const auto& p : kPredictors) {
     if (!by_predictor.count(p.name)) continue;
     std::map<std::string, std::vector<const Finding*>> by_family;
@@ -249,7 +274,7 @@ void family_section(std::ostringstream& md, const std::vector<const Finding*>& r
     table.emplace_back("all", by_predictor.at(p.name));
     for (const auto& [family, set] : table) {
       size_t count = 0, in_range = 0;
-      const std::string all_share = share(set, false, count), range_share = share(set, true, in_range);
+      const std::string all_share = share_within(set, false, count), range_share = share_within(set, true, in_range);
       md << "| " << p.name << " | " << family << " | " << count << " | " << all_share << " | " << in_range << " | " << range_share << " | "
          << set.size() - causal(set).size() << " | " << worst_columns(set) << " |\n";
     }
@@ -268,12 +293,6 @@ void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
     return std::to_string(std::count_if(set.begin(), set.end(), [](const Finding* f) { return !f->holds(); })) + " of " +
            std::to_string(set.size());
   };
-  const auto worst_text = [](const std::vector<const Finding*>& set) {
-    const auto kept = causal(set);
-    if (kept.empty()) return std::string("none (every row acausal)");
-    const Finding& w = worst(kept);
-    return miss_text(w) + " " + w.sign() + ", " + w.part() + " (" + w.cell + " " + w.edge + ", " + w.sink + ", " + format_number(w.slew_ps) + " ps)";
-  };
   const auto over_text = [](const std::vector<const Finding*>& set) {
     std::set<std::string> over;
     for (const Finding* f : set)
@@ -287,18 +306,16 @@ void tree_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
   for (const auto& [tree, sets] : by_tree) {
     const auto p1 = sets.find("P1"), p2 = sets.find("P2");
     if (p1 == sets.end() || p2 == sets.end()) throw InputError("findings", 0, "tree " + tree + " lacks P1 or P2");
-    bool broken = false;
-    for (const auto* set : {&p1->second, &p2->second})
-      for (const Finding* f : *set) broken = broken || !f->holds();
+    const bool broken = any_miss(p1->second) || any_miss(p2->second);
     const Finding& any = *p1->second.front();
     if (broken) {
       ++broken_count;
       breaks << "| " << tree << " | " << any.family << " | " << format_fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
-             << misses(p1->second) << " | " << worst_text(p1->second) << " | " << misses(p2->second) << " | " << worst_text(p2->second) << " |\n";
+             << misses(p1->second) << " | " << worst_brief(p1->second) << " | " << misses(p2->second) << " | " << worst_brief(p2->second) << " |\n";
     } else {
       ++held_count;
       holds << "| " << tree << " | " << any.family << " | " << format_fixed(any.c_total_ff, 2) << " | " << over_text(p1->second) << " | "
-            << p1->second.size() << " | " << worst_text(p1->second) << " | " << worst_text(p2->second) << " |\n";
+            << p1->second.size() << " | " << worst_brief(p1->second) << " | " << worst_brief(p2->second) << " |\n";
     }
   }
   md << "\n## Trees where Elmore breaks\n\n"
@@ -331,12 +348,8 @@ void rank_sections(std::ostringstream& md, const std::vector<const Finding*>& ro
      << "| predictor | Spearman rho | pairs |\n|---|---|---|\n";
   for (const auto& p : kPredictors) {
     if (!by_predictor.count(p.name)) continue;
-    std::vector<double> predicted, simulated;
-    for (const Finding* f : by_predictor.at(p.name)) {
-      predicted.push_back(f->wire_ps());
-      simulated.push_back(f->simulated_wire_ps());
-    }
-    md << "| " << p.name << " | " << format_fixed(spearman(predicted, simulated), 4) << " | " << predicted.size() << " |\n";
+    const auto& set = by_predictor.at(p.name);
+    md << "| " << p.name << " | " << format_fixed(wire_rank_rho(set), 4) << " | " << set.size() << " |\n";
   }
 
   // Count loads over max_capacitance
@@ -487,7 +500,7 @@ void port_section(std::ostringstream& md, const std::vector<const Finding*>& row
 
 }  // namespace
 
-AuditReport audit_report(const std::vector<Finding>& findings, const std::string& corner, const std::string& made_by,
+AuditReport audit_report(const std::vector<Finding>& findings, const std::string& set, const std::string& made_by,
                          const std::string& figure_stem) {
   // Split cells from the port
   std::set<std::string> cells, arcs, trees, slews, predictors, port_trees;
@@ -514,7 +527,7 @@ AuditReport audit_report(const std::vector<Finding>& findings, const std::string
   // Describe the study
   AuditReport out;
   std::ostringstream md;
-  md << "# Cell drives tree, corner " << corner << "\n\n" << made_by << "\n\n";
+  md << "# Cell drives tree, " << set << "\n\n" << made_by << "\n\n";
   md << "Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, "
         "and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with "
         "the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when "

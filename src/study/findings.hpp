@@ -58,6 +58,20 @@ const Finding& worst(const std::vector<const Finding*>& set);
 // Count acausal rows apart
 std::map<std::string, size_t> acausal_counts(const std::vector<Finding>& findings);
 
+// The report's own figures, which the summary over the sets takes too, so that both say the same. Acausal rows count
+// as misses in a share and stay out of a worst miss.
+std::string share_text(size_t held, size_t count);
+std::string share_within(const std::vector<const Finding*>& set, bool in_range_only, size_t& count);
+std::vector<const Finding*> causal(const std::vector<const Finding*>& set);
+std::string miss_text(const Finding& f);
+// Write the worst miss as columns (miss | sign | part | where) or in brief
+std::string worst_columns(const std::vector<const Finding*>& set);
+std::string worst_brief(const std::vector<const Finding*>& set);
+// Correlate the wire delays' ranks
+double wire_rank_rho(const std::vector<const Finding*>& set);
+// Find a miss past the bound
+bool any_miss(const std::vector<const Finding*>& set);
+
 // Bin errors within 25%
 constexpr double kPlotLowPct = -25, kPlotHighPct = 25;
 constexpr int kPlotBins = 20;
@@ -68,8 +82,8 @@ struct AuditReport {
   std::map<std::string, std::string> figures;
 };
 
-// Write the report and plots of one corner's findings
-AuditReport audit_report(const std::vector<Finding>& findings, const std::string& corner, const std::string& made_by,
+// Write the report and plots of one set's findings, titled with the set (flavour R, corner tt)
+AuditReport audit_report(const std::vector<Finding>& findings, const std::string& set, const std::string& made_by,
                          const std::string& figure_stem);
 
 }  // namespace tla::study

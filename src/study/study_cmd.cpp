@@ -18,6 +18,7 @@
 #include "study/port.hpp"
 #include "study/predict.hpp"
 #include "study/sta_views.hpp"
+#include "study/study_set.hpp"
 #include "study/tree_sim.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
@@ -82,7 +83,7 @@ struct StaJob {
 
 // Run OpenSTA on the workers
 std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int workers,
-                                                const std::map<std::string, std::vector<std::string>>& pins) {
+                                                const std::map<std::string, std::vector<std::string>>& pins, const chr::Thresholds& th) {
   std::map<std::string, StaReport> out;
   std::vector<std::string> failures;
   std::mutex lock;
@@ -98,6 +99,7 @@ std::map<std::string, StaReport> run_sta(const std::vector<StaJob>& jobs, int wo
       try {
         const std::string text = run_sta_session(job.session, job.script, job.folder, log_name);
         const auto report = read_sta_log(text, job.folder + "/" + log_name, pins.at(job.key));
+        check_sta_conditions(read_sta_conditions(text, job.folder + "/" + log_name), th, job.key);
         std::lock_guard<std::mutex> g(lock);
         out[job.key] = report;
       } catch (const std::exception& e) {
@@ -126,23 +128,12 @@ const std::string kMainOut = "build/audit", kSubsetOut = "build/audit-subset";
 // Name the port's arc
 std::string port_arc(const rc::Tree& tree) { return tree.nodes.at(0).name + "-sink"; }
 
-// Read a command's first line
-std::string first_line_of(const std::string& command) {
-  std::string out;
-  if (FILE* pipe = popen((command + " 2>/dev/null").c_str(), "r")) {
-    char buf[512];
-    if (fgets(buf, sizeof buf, pipe)) out = buf;
-    pclose(pipe);
-  }
-  while (!out.empty() && (out.back() == '\n' || out.back() == '\r' || out.back() == ' ')) out.pop_back();
-  return out;
-}
-
 }  // namespace
 
 int cmd_audit(int argc, char** argv) {
   po::options_description o("tla audit");
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
+      "flavour", po::value<std::string>()->default_value("R"), "flavour name: R, L or SL")(
       "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff")(
       "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, LIBS/CORNER/CELL.lib")(
       "cells", po::value<std::string>()->default_value("build/cells"), "intake's folder (prepared netlists, header.json)")(
@@ -152,7 +143,8 @@ int cmd_audit(int argc, char** argv) {
       "tree", po::value<std::vector<std::string>>(), "trees to drive (default: every tree of --cases)")(
       "slew", po::value<std::vector<double>>(), "input slews in ps (default: 10 and 80)")(
       "out", po::value<std::string>()->default_value(kMainOut),
-      "folder; the corner's files go to OUT/CORNER (default for a run of chosen cells, trees or slews: build/audit-subset)")(
+      "folder; the set's files go to OUT/CORNER for R and OUT/FLAVOUR-CORNER for the others (default for a run of chosen cells, trees "
+      "or slews: build/audit-subset)")(
       "deck", po::value<std::string>()->default_value("decks/audit_tree.sp"), "deck template of P3")(
       "port-deck", po::value<std::string>()->default_value("decks/audit_port.sp"), "deck template of the port's ngspice runs")(
       "sta-script", po::value<std::string>()->default_value("sta/audit_tree.tcl"), "OpenSTA script of P2")(
@@ -162,9 +154,10 @@ int cmd_audit(int argc, char** argv) {
   const auto vm = parse_options(argc, argv, o,
                         "Drives every tree from every characterised cell, arc and output edge at each slew, and from its own input "
                         "port by an ideal ramp, and writes each predictor's arrival at every sink against ngspice's into findings.csv.");
-  const std::string corner = vm["corner"].as<std::string>();
-  const std::string models = chr::kit_set(corner).models;
-  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>());
+  const auto set = chr::kit_set(vm["flavour"].as<std::string>(), vm["corner"].as<std::string>());
+  const std::string& corner = set.corner;
+  const std::string& models = set.models;
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>(), set.flavour);
 
   // Take the drivers named
   std::set<std::string> named;
@@ -191,9 +184,10 @@ int cmd_audit(int argc, char** argv) {
 
   // Read header, decks, scripts
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
-  const std::string out = out_root + "/" + corner;
+  const std::string out = out_root + "/" + set_folder(set);
+  const std::string header_json = cells_dir + "/" + set.header_file();
   std::map<std::string, double> area;
-  const auto header = chr::read_header_json(cells_dir + "/header.json", area);
+  const auto header = chr::read_header_json(header_json, area);
   const auto th = chr::thresholds_of(header);
   const std::string deck_template = spice::read_template(vm["deck"].as<std::string>());
   const std::string script = absolute_path(vm["sta-script"].as<std::string>());
@@ -206,7 +200,7 @@ int cmd_audit(int argc, char** argv) {
   const std::vector<double> slews = vm.count("slew") ? vm["slew"].as<std::vector<double>>() : std::vector<double>{10, 80};
   require_positive(slews, "slew");
   const int workers = resolve_workers(vm["workers"].as<int>());
-  std::cout << "audit: " << workers << " workers\n";
+  std::cout << "audit: set " << set_name(set) << ", " << workers << " workers\n";
   const auto start = std::chrono::steady_clock::now();
   const double cpu_start = spice::children_cpu_seconds();
 
@@ -243,12 +237,13 @@ int cmd_audit(int argc, char** argv) {
     if (!cell.characterised || (vm.count("cell") && !named.count(cell.name))) continue;
     const std::string lib_path = absolute_path(vm["libs"].as<std::string>() + "/" + corner + "/" + cell.name + ".lib");
     const auto lib = liberty::read_library_file(lib_path);
+    check_library_set(lib, th);
     const std::string netlist = absolute_path(cells_dir + "/" + cell.name + ".sp");
     if (!fs::exists(netlist)) throw InputError(netlist, 0, "no prepared netlist (run tla intake)");
     for (const auto& arc : cell.arcs) {
       // Refuse a second output pin, because a cell's folder holds one TREE.spef.
       if (arc.pin != cell.arcs.front().pin) throw InputError(cat.path, 0, cell.name + ": arcs to two output pins; the study writes one view per cell");
-      const double max_cap = header.max_capacitance_of(cell.name, arc.pin, cells_dir + "/header.json");
+      const double max_cap = header.max_capacitance_of(cell.name, arc.pin, header_json);
       cell_arcs.push_back({&cell, &arc, liberty::find_timing(lib, cell.name, arc.pin, arc.related_pin), max_cap, lib_path, netlist});
     }
   }
@@ -256,8 +251,10 @@ int cmd_audit(int argc, char** argv) {
 
   // Remove the earlier findings, so that a stopped run leaves none that a report would take.
   const std::string findings_path = out + "/findings.csv";
+  const std::string run_path = out + "/" + kStudyRunFile;
   const bool replaced = fs::exists(findings_path);
   fs::remove(findings_path);
+  fs::remove(run_path);
 
   // Write the cells' views
   std::map<std::pair<std::string, std::string>, View> views;
@@ -328,7 +325,7 @@ int cmd_audit(int argc, char** argv) {
         jobs.push_back(job);
       }
   const double sta_cpu_start = spice::children_cpu_seconds();
-  const auto sta = run_sta(jobs, workers, pins);
+  const auto sta = run_sta(jobs, workers, pins, th);
   const double sta_cpu = spice::children_cpu_seconds() - sta_cpu_start;
   for (const auto& job : jobs)
     check_sta_load(sta.at(job.key), job_view.at(job.key)->tree, job.key);
@@ -387,6 +384,10 @@ int cmd_audit(int argc, char** argv) {
         port_spec_tree[spec.id] = &v;
         specs.push_back(spec);
       }
+
+  // Hold every cell deck to the set
+  for (const auto& spec : specs)
+    if (!port_spec_tree.count(spec.id)) check_set_deck(spec.deck, models, spec.inputs.front(), th, spec.id);
 
   // Run all, read every sink
   spice::RunLimits limits;
@@ -534,43 +535,56 @@ int cmd_audit(int argc, char** argv) {
   std::cout << "audit_wall_s = " << format_number(std::round(seconds * 10) / 10) << "\naudit_ngspice_cpu_s = "
             << format_number(std::round((children_cpu - sta_cpu) * 10) / 10) << "\naudit_sta_cpu_s = "
             << format_number(std::round(sta_cpu * 10) / 10) << "\n";
+
+  // Write the set's cost beside its findings
+  StudyRun run;
+  run.flavour = set.flavour;
+  run.corner = set.corner;
+  run.wall_s = std::round(seconds * 10) / 10;
+  run.ngspice_cpu_s = std::round((children_cpu - sta_cpu) * 10) / 10;
+  run.sta_cpu_s = std::round(sta_cpu * 10) / 10;
+  run.workers = workers;
+  run.ngspice_runs = static_cast<long>(specs.size());
+  run.runs_reused = static_cast<long>(count.reused);
+  run.sta_sessions = static_cast<long>(jobs.size());
+  run.findings = static_cast<long>(findings.size());
+  write_study_run(run_path, run);
+  std::cout << "audit: the set's time and CPU in " << run_path << "\n";
   return 0;
 }
 
 int cmd_audit_report(int argc, char** argv) {
   po::options_description o("tla audit-report");
   o.add_options()("help", "this text")("findings", po::value<std::string>()->default_value(kMainOut + "/tt/findings.csv"), "the study's findings")(
-      "corner", po::value<std::string>(), "the corner of the findings (default: the name of their folder, as tla audit writes OUT/CORNER/findings.csv)")(
+      "flavour", po::value<std::string>(), "the flavour of the findings (default: their folder's, or R with --corner)")(
+      "corner", po::value<std::string>(),
+      "the corner of the findings (default: their folder's, as tla audit writes OUT/CORNER or OUT/FLAVOUR-CORNER/findings.csv)")(
       "out", po::value<std::string>()->default_value("build/report/audit.md"), "the report; its plots go beside it as STEM_PREDICTOR.svg")(
       "made-by", po::value<std::string>(), "a line naming the command, commit and tool versions (default: made from this command)");
   const auto vm = parse_options(argc, argv, o, "Writes the study's report and its plots from findings.csv.");
   const std::string findings_path = vm["findings"].as<std::string>();
-  const std::string corner =
-      vm.count("corner") ? vm["corner"].as<std::string>() : fs::absolute(findings_path).parent_path().filename().string();
-  if (!vm.count("corner")) {
-    const auto& corners = chr::kit_corners();
-    if (std::find(corners.begin(), corners.end(), corner) == corners.end())
-      throw InputError(findings_path, 0, "its folder names no corner of the kit, so give the corner of its findings with --corner");
-  }
-  chr::kit_set(corner);
-  const auto findings = read_findings(findings_path);
 
-  // Name command, commit and tools
-  std::string made_by;
-  if (vm.count("made-by")) {
-    made_by = vm["made-by"].as<std::string>();
+  // Take the set from the options or the folder
+  chr::KitSet set;
+  const std::string given_flavour = vm.count("flavour") ? vm["flavour"].as<std::string>() : "";
+  if (!given_flavour.empty()) chr::flavour_suffix(given_flavour);
+  if (vm.count("corner")) {
+    set = chr::kit_set(given_flavour.empty() ? "R" : given_flavour, vm["corner"].as<std::string>());
   } else {
-    std::string command = "tla";
-    for (int i = 0; i < argc; ++i) command += std::string(" ") + argv[i];
-    const std::string commit = first_line_of("git rev-parse --short HEAD");
-    const std::string ngspice = first_line_of("ngspice -v | grep -o 'ngspice-[0-9]*' | head -1");
-    const std::string sta = first_line_of("sta -version");
-    made_by = "Made by `" + command + "` at " + (commit.empty() ? "no git commit (not in a git work tree)" : "commit " + commit) + " with " +
-              (ngspice.empty() ? "no ngspice on PATH" : ngspice) + " and " + (sta.empty() ? "no OpenSTA on PATH" : "OpenSTA " + sta) + ".";
+    const std::string folder = fs::absolute(findings_path).parent_path().filename().string();
+    try {
+      set = set_of_folder(folder, findings_path);
+    } catch (const InputError&) {
+      throw InputError(findings_path, 0, "its folder " + folder + " names no set of the kit, so give the set of its findings with --corner and --flavour");
+    }
+    if (!given_flavour.empty()) set = chr::kit_set(given_flavour, set.corner);
   }
+  const auto findings = read_findings(findings_path);
+  check_findings_flavour(findings, set, findings_path);
+  const std::string made_by = vm.count("made-by") ? vm["made-by"].as<std::string>() : made_by_line(argc, argv);
 
   const fs::path out = vm["out"].as<std::string>();
-  const auto report = audit_report(findings, corner, made_by, out.stem().string());
+  const auto report = audit_report(findings, "flavour " + set.flavour + ", corner " + set.corner, made_by, out.stem().string());
   for (const auto& [name, svg] : report.figures) write_file_atomic((out.parent_path() / name).string(), svg);
   write_file_atomic(out.string(), report.markdown);
   std::cout << "wrote " << out.string() << " and " << report.figures.size() << " plots beside it\n";

@@ -6,6 +6,7 @@
 
 #include "scratch_dir.hpp"
 #include "study/findings.hpp"
+#include "study/study_set.hpp"
 #include "test_util.hpp"
 #include "util/csv.hpp"
 
@@ -103,6 +104,16 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   ASSERT_EQ(findings.size(), 48u);
   EXPECT_EQ(std::count_if(findings.begin(), findings.end(), [](const study::Finding& f) { return f.is_port(); }), 24);
   for (const auto& f : findings) EXPECT_EQ(f.tree, "star_08d");
+
+  // The set's cost stands beside its findings, and counts them
+  const auto run = study::read_study_run(dir.path + "/build/audit-subset/tt/run.csv");
+  EXPECT_EQ(run.flavour, "R");
+  EXPECT_EQ(run.corner, "tt");
+  EXPECT_EQ(run.findings, 48);
+  EXPECT_EQ(run.workers, 1);
+  EXPECT_EQ(run.sta_sessions, 6);
+  EXPECT_GT(run.ngspice_cpu_s, 0);
+  EXPECT_NE(r.output.find("audit: set R/tt, 1 workers"), std::string::npos) << r.output;
   r = test::run_tla(dir.path, common + catalogue + "--cell DFFHQNx2_ASAP7_75t_R --cell port");
   ASSERT_EQ(r.exit_code, 0);
   EXPECT_NE(r.output.find("(replacing the findings.csv that was there)"), std::string::npos);
@@ -116,6 +127,7 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   unsetenv("TLA_NGSPICE");
   EXPECT_NE(r.exit_code, 0);
   EXPECT_FALSE(fs::exists(dir.path + "/failed/tt/findings.csv"));
+  EXPECT_FALSE(fs::exists(dir.path + "/failed/tt/run.csv"));
   EXPECT_NE(test::run_tla(dir.path, "audit-report --findings failed/tt/findings.csv --out failed.md").exit_code, 0);
 
   r = test::run_tla(dir.path, "elmore --check --cases '" + src + "/tests/cases/spef/digits17' --out elmore.csv");
@@ -134,23 +146,33 @@ TEST(AuditCmd, SeventeenDigitSpefRunsThrough) {
   r = test::run_tla(dir.path, "audit-report --findings build/audit-subset/tt/findings.csv --out report/study.md --made-by 'Made by a test.'");
   EXPECT_NE(test::slurp(dir.path + "/report/study.md").find("Made by a test."), std::string::npos);
 
-  // The title names the corner of the findings: their folder's, or the one given
-  EXPECT_EQ(md.rfind("# Cell drives tree, corner tt\n", 0), 0u) << md.substr(0, 80);
-  for (const char* folder : {"ss", "moved"}) {
+  // The title names the set of the findings: their folder's, or the one given
+  EXPECT_EQ(md.rfind("# Cell drives tree, flavour R, corner tt\n", 0), 0u) << md.substr(0, 80);
+  for (const char* folder : {"ss", "moved", "L-tt"}) {
     fs::create_directories(dir.path + "/" + folder);
     fs::copy_file(dir.path + "/build/audit-subset/tt/findings.csv", dir.path + "/" + folder + "/findings.csv");
   }
   r = test::run_tla(dir.path, "audit-report --findings ss/findings.csv --out ss.md --made-by x");
   ASSERT_EQ(r.exit_code, 0) << r.output;
-  EXPECT_EQ(test::slurp(dir.path + "/ss.md").rfind("# Cell drives tree, corner ss\n", 0), 0u);
+  EXPECT_EQ(test::slurp(dir.path + "/ss.md").rfind("# Cell drives tree, flavour R, corner ss\n", 0), 0u);
   r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --out moved.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
-  EXPECT_TRUE(test::has(r.output, "give the corner of its findings with --corner")) << r.output;
+  EXPECT_TRUE(test::has(r.output, "give the set of its findings with --corner and --flavour")) << r.output;
   EXPECT_FALSE(fs::exists(dir.path + "/moved.md"));
   r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --corner nokit --out moved.md --made-by x");
   EXPECT_EQ(r.exit_code, 2);
   EXPECT_TRUE(test::has(r.output, "the kit has no corner nokit")) << r.output;
   r = test::run_tla(dir.path, "audit-report --findings moved/findings.csv --corner ff --out moved.md --made-by x");
   ASSERT_EQ(r.exit_code, 0) << r.output;
-  EXPECT_EQ(test::slurp(dir.path + "/moved.md").rfind("# Cell drives tree, corner ff\n", 0), 0u);
+  EXPECT_EQ(test::slurp(dir.path + "/moved.md").rfind("# Cell drives tree, flavour R, corner ff\n", 0), 0u);
+
+  // Findings of the R cells stand for no other flavour, by folder or by option
+  fs::remove(dir.path + "/moved.md");
+  for (const char* command : {"audit-report --findings L-tt/findings.csv --out moved.md --made-by x",
+                              "audit-report --findings moved/findings.csv --corner tt --flavour SL --out moved.md --made-by x"}) {
+    r = test::run_tla(dir.path, command);
+    EXPECT_EQ(r.exit_code, 2) << command;
+    EXPECT_TRUE(test::has(r.output, "is not of flavour")) << r.output;
+    EXPECT_FALSE(fs::exists(dir.path + "/moved.md"));
+  }
 }
