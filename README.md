@@ -17,6 +17,9 @@ You need two commands:
     make check     # passes the tests: build, unit tests, the proof bench, OpenSTA reads, the SDF checks, report,
                    # the cells characterised afresh, the study's fixed sample, signoff runs
 
+The default set is flavour R at corner tt. `make audit CORNERS="tt ss ff" FLAVOURS="R L SL"` runs the study at
+every set of those corners and flavours, and the summary over them (see the study, below).
+
 `make audit` ends with the list of reports it wrote and signoff's verdict on the libraries it wrote. Every step
 that runs ngspice or OpenSTA in parallel takes as many workers as the cores the process may run on, so `taskset -c
 0,1 make audit` takes two, unless you give `--workers` or `JOBS`. Each such step prints its worker count and, every
@@ -33,8 +36,10 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 | build/wire/TREE.sp, wire.csv and pi.csv: each tree's two-moment wire model | `make wire` (tla wire) | none |
 | build/lib/CORNER/CELL.lib, one whole Liberty library per cell and corner (tt, ss, ff) | `make lib` (tla liberty) | liberty/tt, liberty/ss and liberty/ff, by `make libraries` |
 | build/report/char.md: each cell's runs, wall time, ngspice CPU time and between-point error at each corner | `make lib` (tla char-report) | reports/char.md, by `make libraries` |
-| build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
-| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib | `make audit` | none |
+| build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks at R/tt | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
+| build/report/audit-FLAVOUR-CORNER.md and its plots: the same at every other set of CORNERS and FLAVOURS | `make audit-study` with CORNERS or FLAVOURS | reports/audit-FLAVOUR-CORNER.md (audit-R-ss.md, audit-L-tt.md) and their plots, by `make audit-reports` |
+| build/report/audit-sets.md: the summary over the sets, with each set's time and CPU | `make audit-study` (tla audit-sets) | reports/audit-sets.md, by `make audit-reports` |
+| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib (signoff-audit-L.txt and signoff-audit-SL.txt for the other flavours) | `make audit` | none |
 
 The Markdown reports name the command, the commit and the tool versions of the run that made them. Every subcommand
 and the files it reads and writes are listed in the command reference, [doc/commands.md](doc/commands.md).
@@ -68,7 +73,7 @@ the subcommands, which src/commands.hpp declares.
 | src/liberty | NLDM tables, the Liberty writer and reader | |
 | src/char | the cell catalogue, kit intake, arc plans, delay tables (namespace `chr`) | intake, char, liberty, char-report |
 | src/paths | the mapped netlist, the design's deck and the timed-path gate | paths |
-| src/study | the cell x tree study: views, predictors, tree runs, the port, findings | audit, audit-report, audit-compare |
+| src/study | the cell x tree study: views, predictors, tree runs, the port, findings, each set's checks and the summary over the sets | audit, audit-report, audit-sets, audit-compare |
 | src/report | histograms, D2M beside ln(2)·T_D, and the report's tables and charts | report |
 | src/wire | the two-moment wire models: each sink's fit and step figures, the π load, their subcircuits | wire |
 
@@ -327,7 +332,7 @@ that cannot be simulated or measured fails the step.
 
 `make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
 and plots to reports/. CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
-for the single family) and one slew of 80 ps, with the list written in the Makefile. You can run a part of the
+for the single family) and one slew of 80 ps, with the list written in the Makefile, always at R/tt. You can run a part of the
 study with `--cell`, `--tree`, `--slew` and `--no-port` (doc/commands.md lists them). Such a run writes to
 build/audit-subset unless you give `--out`, so the main job's build/audit is never overwritten by a subset.
 
@@ -339,6 +344,38 @@ trees where P1 or P2 breaks and those where both hold, the acausal rows per pred
 histogram of each predictor's error (bins of 2.5% from -25% to +25%, the end bins clipped), Spearman's rank
 agreement of each predictor's wire delays with ngspice's, and the port's section, with how the Elmore bound
 (T_D >= t50) and ln(2) * T_D stand against ngspice's t50 at each slew.
+
+### The study at every set
+
+A set is a flavour at a corner. `tla audit --flavour F --corner C` (R and tt by default) drives the trees from
+that set's written libraries (LIBS/C/CELL.lib with the flavour's suffix in the cell name, liberty/ unless you give
+`--libs`) and from its prepared netlists in build/cells/C, with the corner's model card and the supply and
+temperature of the set's header (header.json for R, header_F.json for the others). The R flavour keeps
+build/audit/C, and every other flavour writes build/audit/F-C, so no two sets share a folder. Each set's folder
+holds findings.csv and run.csv beside it, with the study's wall time, ngspice and OpenSTA CPU, workers and counts,
+as `tla audit` also prints them.
+
+The study refuses a run of the wrong set before it starts. Every cell deck must include the set's model card and
+the prepared netlist and no other card, at the set's .temp and supply. Every library must carry the set's
+nom_voltage and nom_temperature. Every OpenSTA session prints the operating point that it took from its library,
+which must match the set's within OpenSTA's single precision. `tla audit-report` names the set in its title, from
+the folder of findings.csv or from `--flavour` and `--corner`, and refuses rows of a cell of another flavour.
+
+`make audit-study` (and `make audit`) run the study at R/tt alone, unless you give CORNERS or FLAVOURS. With
+either, they run it at every set of the two lists (FLAVOURS is R and CORNERS is tt ss ff by default), each with
+its own intake and report, and `make audit` then runs signoff once per flavour (signoff/asap7_seq_r.toml,
+_l.toml, _sl.toml) over the libraries it wrote. `make audit-reports` copies R/tt's report to reports/audit-tt.md,
+as before, and every other set's to reports/audit-FLAVOUR-CORNER.md. `AUDIT_LIBS=build/lib` makes the study read
+the libraries that `make lib` has just written in place of the committed ones.
+
+`tla audit-sets --findings A --findings B ...` writes the summary over the sets, build/report/audit-sets.md. Each
+set is read from its own folder, and its run.csv must name the same set and count the same rows. For each
+predictor and set the summary gives the share within 10% of all sinks and of the sinks within max_capacitance,
+the worst miss with its sign, part and place, and Spearman's rho of the wire delays, all by the same functions as
+the set's own report. For each tree family and set it gives the trees where P1 or P2 breaks, with both shares and
+worst misses. For each flavour run at ff and at ss, it lists the cells, arcs and trees whose worst miss is largest
+at either corner, with the miss at ff, tt and ss and the move from ff to ss. Its last table gives each set's time
+and CPU and their sum. The port's rows, which drive the trees with no cell, are left out of the summary.
 
 ### How the sessions and runs are set up
 

@@ -28,8 +28,9 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla paths map --corner CORNER` | build/paths/CORNER/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the corner's committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
 | `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
-| `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
-| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the corner of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
+| `tla audit --flavour FLAVOUR --corner CORNER` | build/audit/SET/CELL/TREE/ and build/audit/SET/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/SET/findings.csv and run.csv (the set's time and CPU). SET is CORNER for R (build/audit/tt) and FLAVOUR-CORNER for the others (build/audit/L-tt). A run of chosen cells, trees or slews writes to build/audit-subset unless you give --out |
+| `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the set of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg for R/tt, reports/audit-FLAVOUR-CORNER.md for the other sets, by `make audit-reports`) |
+| `tla audit-sets --findings FILE...` | build/report/audit-sets.md: the summary over the sets whose findings.csv you give, each with run.csv beside it, and each set's time and CPU printed (committed copy: reports/audit-sets.md) |
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
@@ -44,7 +45,9 @@ place of the corner's.
 | `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
 | `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
 | `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
-| `make audit-study`, `make audit-sample` | none | the study, at tt |
+| `make audit-study`, `make audit`, `make audit-reports` | `CORNERS`, `FLAVOURS` | the study at R/tt alone unless you give either; with either, at every set of FLAVOURS (R) and CORNERS (`tt ss ff`), with the summary over them, and `make audit` runs signoff once per flavour |
+| `make audit-study` | `AUDIT_LIBS` (liberty) | the folder of written libraries the study reads, LIBS/CORNER/CELL.lib |
+| `make audit-sample` | none | CI's fixed sample of the study, at R/tt |
 
 The checks exit with 0 when every figure holds, 1 when a check missed (the figures are still printed, for
 signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeasured or a run failed.
@@ -53,15 +56,18 @@ signoff's spec rows) and 2 when an input is missing or garbled, a sink is unmeas
 
 | option | effect |
 |---|---|
-| `--cell NAME` (repeatable) | only the drivers named: a characterised cell of the catalogue, or `port`; any other name is refused before any run |
+| `--flavour FLAVOUR`, `--corner CORNER` | the set (R and tt): its libraries, prepared netlists, header, model card, supply and temperature |
+| `--cell NAME` (repeatable) | only the drivers named: a characterised cell of the catalogue in the set's flavour (DFFHQNx2_ASAP7_75t_L), or `port`; any other name is refused before any run |
 | `--tree NAME`, `--slew PS` | only those trees of --cases, only those slews |
 | `--no-port` | no port rows |
 | `--out DIR` | the folder; a run with --cell, --tree, --slew or --no-port writes to build/audit-subset unless you give it, so the main job's build/audit is never overwritten by a subset |
 
-`tla audit-report --made-by LINE` gives your own first line of the report in place of the one it makes from the
-command, the git commit and the tool versions. The report's title names the corner of its findings: the name of the
-folder that holds findings.csv (tla audit writes OUT/CORNER/findings.csv), or `--corner CORNER` where that folder
-names no corner.
+`tla audit-report --made-by LINE` and `tla audit-sets --made-by LINE` give your own first line of the report in
+place of the one they make from the command, the git commit and the tool versions. The report's title names the set
+of its findings: the one that the folder holding findings.csv names (tla audit writes OUT/CORNER/findings.csv for R
+and OUT/FLAVOUR-CORNER/findings.csv for the others), or `--corner CORNER` with `--flavour FLAVOUR` (R by default)
+where that folder names no set. Findings of a cell of another flavour are refused. `tla audit-sets` takes each set
+from its folder only.
 
 ## Options of tla char
 
