@@ -12,7 +12,11 @@ read_spef $::env(TLA_SPEF)
 
 # Print the library's operating point, which tla audit holds to the set's
 set conditions [[lindex [get_libs *] 0] default_operating_conditions]
-puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+if {$conditions eq "NULL"} {
+  puts "tla_conditions none"
+} else {
+  puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+}
 
 # Launch both edges at the port from a virtual clock's rising edge at 0 ps
 set period 10000

@@ -13,7 +13,11 @@ read_spef $::env(TLA_SPEF)
 
 # Print the library's operating point, which tla audit holds to the set's
 set conditions [[lindex [get_libs *] 0] default_operating_conditions]
-puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+if {$conditions eq "NULL"} {
+  puts "tla_conditions none"
+} else {
+  puts "tla_conditions voltage [$conditions voltage] temperature [$conditions temperature]"
+}
 
 # Define the clock and the input slew; the active edge is at 0 ps (rising) or 5000 ps (falling)
 set period 10000

@@ -135,6 +135,7 @@ StaConditions read_sta_conditions(const std::string& log_text, const std::string
     ++n;
     if (line.rfind("tla_conditions", 0) != 0) continue;
     const auto w = words_of(line);
+    if (w.size() == 2 && w[1] == "none") throw InputError(log_name, n, "OpenSTA's library has no default_operating_conditions");
     if (w.size() != 5 || w[1] != "voltage" || w[3] != "temperature" || !parse_number(w[2], out.voltage) || !parse_number(w[4], out.temperature))
       throw InputError(log_name, n, "garbled operating point: '" + line + "'");
     ++found;

@@ -160,13 +160,14 @@ TEST(StudySet, OpenStaOperatingPointJustPastTheLimit) {
   EXPECT_THROW(study::check_sta_conditions(near, th, "s"), RunError);
 
   EXPECT_THROW(read("tla_done\n"), InputError);
+  EXPECT_TRUE(test::has(error_of([&] { read("tla_conditions none\n"); }), "no default_operating_conditions"));
   EXPECT_THROW(read("tla_conditions voltage 0.63 temperature 100\ntla_conditions voltage 0.63 temperature 100\n"), InputError);
   EXPECT_THROW(read("tla_conditions voltage 0.63\n"), InputError);
   EXPECT_THROW(read("tla_conditions voltage 0.6.3 temperature 100\n"), InputError);
 }
 
 // An OpenSTA session of the port prints the operating point of the set's header: 0.63 V and 100 C at ss, 0.77 V and
-// 0 C at ff.
+// 0 C at ff. A library with no operating_conditions group still runs, and its log is refused.
 TEST(StudySet, OpenStaSessionTakesTheSetsOperatingPoint) {
   test::ScratchDir dir("set-sta");
   const auto tree = test::committed("chain_03");
@@ -194,6 +195,20 @@ TEST(StudySet, OpenStaSessionTakesTheSetsOperatingPoint) {
     EXPECT_NO_THROW(study::check_sta_conditions(c, th, log));
     EXPECT_THROW(study::check_sta_conditions(c, set_thresholds("R", "tt"), log), RunError);
   }
+
+  // A library without operating conditions runs, and its log is refused
+  study::StaSession s;
+  s.liberty = test::source_dir() + "/sta/ports_only.lib";
+  s.verilog = dir.path + "/chain_03.v";
+  s.spef = dir.path + "/chain_03.spef";
+  s.top = "chain_03";
+  s.calculator = "dmp_ceff_elmore";
+  s.clock = s.related = s.driver = "in";
+  s.slew_ps = 80;
+  s.sinks = {"s1"};
+  s.pin_loads_ff.push_back(tree.nodes[tree.sinks()[0]].c_pin_ff);
+  const std::string text = study::run_sta_session(s, test::source_dir() + "/sta/audit_port.tcl", dir.path, "bare.log");
+  EXPECT_THROW(study::read_sta_conditions(text, "bare.log"), InputError);
 }
 
 // run.csv reads back as written; a missing, garbled or cut file, or a count that is not whole, is refused.
