@@ -237,8 +237,12 @@ libraries: lib
 	cp $(BUILD)/report/char.md reports/char.md
 
 # The committed study reports, each naming the run that made it, with their plots: R/tt's build/report/audit.md as
-# reports/audit-tt.md, every other set's as reports/audit-FLAVOUR-CORNER.md, and the summary over the sets.
-audit-reports: audit-study
+# reports/audit-tt.md, every other set's as reports/audit-FLAVOUR-CORNER.md, and the summary over the sets. It only
+# copies, because a second study over the same run folders would reuse every run and write its CPU time as 0.
+audit-reports:
+	@for report in $(basename $(AUDIT_SET_REPORTS)) audit-sets; do \
+	  [ -e $(BUILD)/report/$$report.md ] || { echo "audit-reports: no $(BUILD)/report/$$report.md (run make audit or make audit-study with the same CORNERS and FLAVOURS)"; exit 1; }; \
+	done
 	@mkdir -p reports
 	@for report in $(basename $(AUDIT_SET_REPORTS)); do \
 	  if [ $$report = audit ]; then copy=audit-tt; else copy=$$report; fi; \

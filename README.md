@@ -331,7 +331,7 @@ library). A predictor holds at a sink within 10%. The study gates nothing: its m
 that cannot be simulated or measured fails the step.
 
 `make audit-study` runs the whole study (also part of `make audit`), and `make audit-reports` copies its report
-and plots to reports/. CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
+and plots to reports/ (it runs nothing, and refuses when a report is missing). CI runs `make audit-sample`: every cell and arc and the port, two trees a family (rc1 alone
 for the single family) and one slew of 80 ps, with the list written in the Makefile, always at R/tt. You can run a part of the
 study with `--cell`, `--tree`, `--slew` and `--no-port` (doc/commands.md lists them). Such a run writes to
 build/audit-subset unless you give `--out`, so the main job's build/audit is never overwritten by a subset.

@@ -45,7 +45,8 @@ place of the corner's.
 | `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
 | `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
 | `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
-| `make audit-study`, `make audit`, `make audit-reports` | `CORNERS`, `FLAVOURS` | the study at R/tt alone unless you give either; with either, at every set of FLAVOURS (R) and CORNERS (`tt ss ff`), with the summary over them, and `make audit` runs signoff once per flavour |
+| `make audit-study`, `make audit` | `CORNERS`, `FLAVOURS` | the study at R/tt alone unless you give either; with either, at every set of FLAVOURS (R) and CORNERS (`tt ss ff`), with the summary over them, and `make audit` runs signoff once per flavour |
+| `make audit-reports` | `CORNERS`, `FLAVOURS` | copies the reports of the same sets and the summary to reports/, running nothing |
 | `make audit-study` | `AUDIT_LIBS` (liberty) | the folder of written libraries the study reads, LIBS/CORNER/CELL.lib |
 | `make audit-sample` | none | CI's fixed sample of the study, at R/tt |
 
