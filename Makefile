@@ -180,27 +180,20 @@ audit-sample: build
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
 	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
-# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote: one configuration per
-# flavour (signoff/asap7_seq_r.toml, _l.toml, _sl.toml), each over every corner it lists. R's verdict goes to
-# build/report/signoff-audit.txt, another flavour's to signoff-audit-FLAVOUR.txt.
-lower = $(shell echo $(1) | tr A-Z a-z)
-AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(addprefix $(BUILD)/report/,$(AUDIT_SET_REPORTS)) \
-  $(BUILD)/report/audit-sets.md $(foreach f,$(AUDIT_FLAVOURS),$(BUILD)/signoff/asap7_seq_$(call lower,$(f))/report.json)
+# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote, one configuration a
+# flavour of FLAVOURS.
+SIGNOFF_SEQ = $(foreach flavour,$(FLAVOURS),asap7_seq_$(shell echo $(flavour) | tr A-Z a-z))
+AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(addprefix $(BUILD)/report/,$(AUDIT_SET_REPORTS) audit-sets.md) \
+  $(foreach config,$(SIGNOFF_SEQ),$(BUILD)/signoff/$(config)/report.json)
 audit: report wire lib audit-study
-	@rc=0; \
-	for flavour in $(AUDIT_FLAVOURS); do \
-	  config=signoff/asap7_seq_$$(echo $$flavour | tr A-Z a-z).toml; \
-	  if [ $$flavour = R ]; then verdict=$(BUILD)/report/signoff-audit.txt; else verdict=$(BUILD)/report/signoff-audit-$$flavour.txt; fi; \
-	  signoff run -j $(JOBS) -D libs=build/lib $$config | tee $$verdict; \
+	@rc=0; for config in $(SIGNOFF_SEQ); do \
+	  signoff run -j $(JOBS) -D libs=build/lib signoff/$$config.toml | tee $(BUILD)/report/signoff-audit-$$config.txt; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	done; \
-	echo "== reports of this run =="; \
-	for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
-	for flavour in $(AUDIT_FLAVOURS); do \
-	  if [ $$flavour = R ]; then verdict=$(BUILD)/report/signoff-audit.txt; else verdict=$(BUILD)/report/signoff-audit-$$flavour.txt; fi; \
-	  echo "signoff of flavour $$flavour: $$(tail -1 $$verdict)"; \
-	done; \
-	exit $$rc
+	  echo "== reports of this run =="; \
+	  for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
+	  for config in $(SIGNOFF_SEQ); do echo "signoff $$config: $$(tail -1 $(BUILD)/report/signoff-audit-$$config.txt)"; done; \
+	  exit $$rc
 
 signoff-elmore: build
 	signoff run -j $(JOBS) signoff/elmore.toml

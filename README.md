@@ -39,7 +39,7 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 | build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks at R/tt | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
 | build/report/audit-FLAVOUR-CORNER.md and its plots: the same at every other set of CORNERS and FLAVOURS | `make audit-study` with CORNERS or FLAVOURS | reports/audit-FLAVOUR-CORNER.md (audit-R-ss.md, audit-L-tt.md) and their plots, by `make audit-reports` |
 | build/report/audit-sets.md: the summary over the sets, with each set's time and CPU | `make audit-study` (tla audit-sets) | reports/audit-sets.md, by `make audit-reports` |
-| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib (signoff-audit-L.txt and signoff-audit-SL.txt for the other flavours) | `make audit` | none |
+| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit-asap7_seq_r.txt: signoff's verdict on build/lib (asap7_seq_l and asap7_seq_sl for the other flavours of FLAVOURS) | `make audit` | none |
 
 The Markdown reports name the command, the commit and the tool versions of the run that made them. Every subcommand
 and the files it reads and writes are listed in the command reference, [doc/commands.md](doc/commands.md).
