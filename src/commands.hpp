@@ -9,4 +9,5 @@ namespace tla::report { int cmd_report(int, char**); }
 namespace tla::chr { int cmd_intake(int, char**), cmd_char(int, char**), cmd_liberty(int, char**), cmd_char_report(int, char**); }
 namespace tla::paths { int cmd_paths(int, char**); }
 namespace tla::wire { int cmd_wire(int, char**); }
-namespace tla::study { int cmd_audit(int, char**), cmd_audit_report(int, char**), cmd_audit_compare(int, char**), cmd_audit_sets(int, char**); }
+namespace tla::study { int cmd_audit(int, char**), cmd_audit_report(int, char**), cmd_audit_compare(int, char**); }
+namespace tla::study { int cmd_audit_sets(int, char**); }
