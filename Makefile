@@ -79,16 +79,17 @@ report: proof
 	  --made-by "Made by \`make report\` (tla report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/CORNER, for every
-# cell the catalogue marks and every corner of CORNERS, with the characterisation report over the corners.
+# cell the catalogue marks and every set of FLAVOURS and CORNERS, with the characterisation report over the sets.
 CORNERS ?= tt ss ff
+FLAVOURS ?= R
 lib: build
-	@for corner in $(CORNERS); do \
-	  $(TLA) intake --corner $$corner && \
-	  $(TLA) char --corner $$corner --workers $(JOBS) && \
-	  $(TLA) liberty --corner $$corner || exit 1; \
-	done
-	$(TLA) char-report $(addprefix --corner ,$(CORNERS)) \
-	  --made-by "Made by \`make lib CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
+	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
+	  $(TLA) intake --flavour $$flavour --corner $$corner && \
+	  $(TLA) char --flavour $$flavour --corner $$corner --workers $(JOBS) && \
+	  $(TLA) liberty --flavour $$flavour --corner $$corner || exit 1; \
+	done; done
+	$(TLA) char-report $(addprefix --flavour ,$(FLAVOURS)) $(addprefix --corner ,$(CORNERS)) \
+	  --made-by "Made by \`make lib FLAVOURS=\"$(FLAVOURS)\" CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
 # CI's fixed sample, characterised afresh on every run: one cell a group at tt, and DFFHQNx2 at ss and ff. signoff
 # holds each equal to its committed library and judges every committed library.
@@ -150,15 +151,41 @@ paths-figures:
 	  $(TLA) paths map --corner $$corner && \
 	  { $(TLA) paths run --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
-# The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
-# 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3 (ngspice) at every sink
-# into findings.csv, and the report with its plots. It gates nothing: a predictor's miss is a finding, while a sink
-# that cannot be simulated or measured fails the step.
+# The study's sets: R/tt alone, unless you give CORNERS or FLAVOURS, whose every set it then runs. R keeps
+# build/audit/CORNER and build/report/audit.md (R/tt) or audit-R-CORNER.md; the other flavours write
+# build/audit/FLAVOUR-CORNER and build/report/audit-FLAVOUR-CORNER.md.
+ifneq ($(filter command line environment,$(origin CORNERS) $(origin FLAVOURS)),)
+AUDIT_FLAVOURS := $(FLAVOURS)
+AUDIT_CORNERS := $(CORNERS)
+AUDIT_MAKE := make audit-study FLAVOURS=\"$(FLAVOURS)\" CORNERS=\"$(CORNERS)\"
+else
+AUDIT_FLAVOURS := R
+AUDIT_CORNERS := tt
+AUDIT_MAKE := make audit-study
+endif
+AUDIT_FOLDERS := $(foreach f,$(AUDIT_FLAVOURS),$(foreach c,$(AUDIT_CORNERS),$(if $(filter R,$(f)),$(c),$(f)-$(c))))
+AUDIT_SET_REPORTS := $(foreach f,$(AUDIT_FLAVOURS),$(foreach c,$(AUDIT_CORNERS),audit$(if $(filter R-tt,$(f)-$(c)),,-$(f)-$(c)).md))
+# The written libraries the study reads, LIBS/CORNER/CELL.lib
+AUDIT_LIBS ?= liberty
+
+# The cell x tree study at each set: every characterised cell, arc and output edge of the set's libraries drives
+# every tree at 10 and 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3
+# (ngspice) at every sink into findings.csv, the set's time and CPU into run.csv beside it, and the set's report with
+# its plots; then the summary over the sets (build/report/audit-sets.md). It gates nothing: a predictor's miss is a
+# finding, while a sink that cannot be simulated or measured fails the step.
 audit-study: build
-	$(TLA) intake
-	$(TLA) audit --workers $(JOBS)
-	$(TLA) audit-report --findings $(BUILD)/audit/tt/findings.csv --out $(BUILD)/report/audit.md \
-	  --made-by "Made by \`make audit-study\` (tla audit --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
+	@for flavour in $(AUDIT_FLAVOURS); do for corner in $(AUDIT_CORNERS); do \
+	  if [ $$flavour = R ]; then folder=$$corner; else folder=$$flavour-$$corner; fi; \
+	  if [ $$flavour-$$corner = R-tt ]; then report=audit; else report=audit-$$flavour-$$corner; fi; \
+	  echo "== the study at $$flavour/$$corner =="; \
+	  $(TLA) intake --flavour $$flavour --corner $$corner && \
+	  $(TLA) audit --flavour $$flavour --corner $$corner --libs $(AUDIT_LIBS) --workers $(JOBS) && \
+	  $(TLA) audit-report --findings $(BUILD)/audit/$$folder/findings.csv --out $(BUILD)/report/$$report.md \
+	    --made-by "Made by \`$(AUDIT_MAKE)\` (tla audit --flavour $$flavour --corner $$corner --libs $(AUDIT_LIBS) --workers $(JOBS), then tla audit-report) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)." \
+	    || exit 1; \
+	done; done
+	$(TLA) audit-sets $(foreach d,$(AUDIT_FOLDERS),--findings $(BUILD)/audit/$(d)/findings.csv) --out $(BUILD)/report/audit-sets.md \
+	  --made-by "Made by \`$(AUDIT_MAKE)\` (tla audit-sets over the sets' findings) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
 # CI's fixed sample of the study: every cell and arc and the port, two trees a family (rc1 is the single family's
 # one tree), one slew.
@@ -170,14 +197,19 @@ audit-sample: build
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
 	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
-# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
-AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
+# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote, one configuration a
+# flavour of FLAVOURS.
+SIGNOFF_SEQ = $(foreach flavour,$(FLAVOURS),asap7_seq_$(shell echo $(flavour) | tr A-Z a-z))
+AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(addprefix $(BUILD)/report/,$(AUDIT_SET_REPORTS) audit-sets.md) \
+  $(foreach config,$(SIGNOFF_SEQ),$(BUILD)/signoff/$(config)/report.json)
 audit: report wire playback lib audit-study
-	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
-	  rc=$${PIPESTATUS[0]}; \
+	@rc=0; for config in $(SIGNOFF_SEQ); do \
+	  signoff run -j $(JOBS) -D libs=build/lib signoff/$$config.toml | tee $(BUILD)/report/signoff-audit-$$config.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; \
 	  echo "== reports of this run =="; \
 	  for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
-	  echo "signoff: $$(tail -1 $(BUILD)/report/signoff-audit.txt)"; \
+	  for config in $(SIGNOFF_SEQ); do echo "signoff $$config: $$(tail -1 $(BUILD)/report/signoff-audit-$$config.txt)"; done; \
 	  exit $$rc
 
 signoff-elmore: build
@@ -207,15 +239,27 @@ reports: report
 	cp $(BUILD)/report/elmore.md reports/elmore-proof.md
 	cp $(BUILD)/report/elmore_*.svg reports/
 
-# The committed libraries and characterisation report: copies of build/lib/CORNER for each corner of CORNERS and
-# of build/report/char.md.
+# The committed libraries and characterisation report: copies of build/lib/CORNER for each set of FLAVOURS (every
+# flavour unless given) and CORNERS, and of build/report/char.md.
+libraries: FLAVOURS = R L SL
 libraries: lib
-	@for corner in $(CORNERS); do mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*.lib liberty/$$corner/ || exit 1; done
+	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
+	  mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*_ASAP7_75t_$$flavour.lib liberty/$$corner/ || exit 1; \
+	done; done
 	@mkdir -p reports
 	cp $(BUILD)/report/char.md reports/char.md
 
-# The committed study report: a copy of build/report/audit.md, which names the run that made it, and its plots.
-audit-reports: audit-study
+# The committed study reports, each naming the run that made it, with their plots: R/tt's build/report/audit.md as
+# reports/audit-tt.md, every other set's as reports/audit-FLAVOUR-CORNER.md, and the summary over the sets. It only
+# copies, because a second study over the same run folders would reuse every run and write its CPU time as 0.
+audit-reports:
+	@for report in $(basename $(AUDIT_SET_REPORTS)) audit-sets; do \
+	  [ -e $(BUILD)/report/$$report.md ] || { echo "audit-reports: no $(BUILD)/report/$$report.md (run make audit or make audit-study with the same CORNERS and FLAVOURS)"; exit 1; }; \
+	done
 	@mkdir -p reports
-	cp $(BUILD)/report/audit.md reports/audit-tt.md
-	cp $(BUILD)/report/audit_*.svg reports/
+	@for report in $(basename $(AUDIT_SET_REPORTS)); do \
+	  if [ $$report = audit ]; then copy=audit-tt; else copy=$$report; fi; \
+	  cp $(BUILD)/report/$$report.md reports/$$copy.md && cp $(BUILD)/report/$${report}_*.svg reports/ || exit 1; \
+	  echo "copied $(BUILD)/report/$$report.md to reports/$$copy.md, with its plots"; \
+	done
+	cp $(BUILD)/report/audit-sets.md reports/audit-sets.md

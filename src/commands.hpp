@@ -11,3 +11,4 @@ namespace tla::paths { int cmd_paths(int, char**); }
 namespace tla::wire { int cmd_wire(int, char**); }
 namespace tla::playback { int cmd_playback(int, char**); }
 namespace tla::study { int cmd_audit(int, char**), cmd_audit_report(int, char**), cmd_audit_compare(int, char**); }
+namespace tla::study { int cmd_audit_sets(int, char**); }
