@@ -145,8 +145,9 @@ TEST(KitFlavour, TheCatalogueNamesEachCellInEachFlavour) {
   fs::remove_all(dir);
 }
 
-// Each set's shipped header: its own supply and temperature, the R header's attributes otherwise, and the same
-// max_capacitance in all nine. The header that tla liberty writes equals it on every attribute read.
+// Each set's shipped header: its own supply and temperature, and the same max_capacitance in all nine. The header
+// that tla liberty writes equals it on every attribute read, and so does each committed library of the set, which
+// names its generator.
 TEST(KitFlavour, EachSetHeaderIsReadFromItsLibraryAndWrittenAsRead) {
   const auto r_tt = chr::read_shipped_header(chr::kit_set("R", "tt").shipped, characterised("R"));
   const std::string dir = test::temp_dir("flavour-header");
@@ -168,6 +169,21 @@ TEST(KitFlavour, EachSetHeaderIsReadFromItsLibraryAndWrittenAsRead) {
       for (const auto& a : chr::kHeaderAttributes) EXPECT_EQ(written.simple.at(a), shipped.simple.at(a)) << a;
       EXPECT_EQ(written.capacitive_load_unit, shipped.capacitive_load_unit);
       EXPECT_EQ(written.voltage_map, shipped.voltage_map);
+
+      // The committed libraries
+      for (const auto& cell : cells) {
+        const std::string path = test::source_dir() + "/liberty/" + c.corner + "/" + cell + ".lib";
+        const auto committed = chr::read_shipped_header(path, {cell});
+        for (const auto& a : chr::kHeaderAttributes) EXPECT_EQ(committed.simple.at(a), shipped.simple.at(a)) << path << ": " << a;
+        EXPECT_EQ(committed.capacitive_load_unit, shipped.capacitive_load_unit) << path;
+        EXPECT_EQ(committed.voltage_map, shipped.voltage_map) << path;
+        EXPECT_EQ(committed.max_capacitance.at(cell), shipped.max_capacitance.at(cell)) << path;
+        EXPECT_EQ(committed.library, cell + "_" + c.corner) << path;
+        EXPECT_TRUE(test::has(test::slurp(path), "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + cell + " at corner " +
+                                                     c.corner + "; header attributes as read from " + shipped_name(f, c) +
+                                                     ". Generated file: make lib FLAVOURS=" + f.flavour + " rebuilds it"))
+            << path;
+      }
     }
   fs::remove_all(dir);
 }
