@@ -13,7 +13,7 @@ NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | he
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
 .PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures libraries \
-  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths wire signoff-m2
+  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-seq-l signoff-seq-sl signoff-paths wire signoff-m2
 
 build:
 	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
@@ -63,7 +63,9 @@ report: proof
 
 # The cells: kit intake, characterisation in ngspice and one Liberty library per cell in build/lib/CORNER, for every
 # cell the catalogue marks and every set of FLAVOURS and CORNERS, with the characterisation report over the sets.
-CORNERS ?= tt ss ff
+KIT_FLAVOURS := R L SL
+KIT_CORNERS := tt ss ff
+CORNERS ?= $(KIT_CORNERS)
 FLAVOURS ?= R
 lib: build
 	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
@@ -74,19 +76,21 @@ lib: build
 	$(TLA) char-report $(addprefix --flavour ,$(FLAVOURS)) $(addprefix --corner ,$(CORNERS)) \
 	  --made-by "Made by \`make lib FLAVOURS=\"$(FLAVOURS)\" CORNERS=\"$(CORNERS)\"\` (tla char-report) at commit $(COMMIT) with $(NGSPICE_VERSION) on $(JOBS) cores."
 
-# CI's fixed sample, characterised afresh on every run: one cell a group at tt, and DFFHQNx2 at ss and ff. signoff
-# holds each equal to its committed library and judges every committed library.
+# CI's fixed sample, characterised afresh on every run: one R cell a group at tt, and DFFHQNx2 at the sets of
+# SAMPLE_SETS (FLAVOUR/CORNER). signoff holds each equal to its committed library and judges every committed library,
+# so every set's cells are taken in first: signoff simulates their prepared netlists.
 SAMPLE_CELLS := DFFHQNx2_ASAP7_75t_R DHLx2_ASAP7_75t_R ICGx3_ASAP7_75t_R
-SAMPLE_CORNER_CELLS := DFFHQNx2_ASAP7_75t_R
-SAMPLE_CORNERS := ss ff
+SAMPLE_SETS := R/ss R/ff L/tt SL/tt
 lib-sample: build
-	$(TLA) intake
+	@for flavour in $(KIT_FLAVOURS); do for corner in $(KIT_CORNERS); do \
+	  $(TLA) intake --flavour $$flavour --corner $$corner --workers $(JOBS) || exit 1; \
+	done; done
 	$(TLA) char --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CELLS))
 	$(TLA) liberty $(addprefix --cell ,$(SAMPLE_CELLS))
-	@for corner in $(SAMPLE_CORNERS); do \
-	  $(TLA) intake --corner $$corner && \
-	  $(TLA) char --corner $$corner --workers $(JOBS) $(addprefix --cell ,$(SAMPLE_CORNER_CELLS)) && \
-	  $(TLA) liberty --corner $$corner $(addprefix --cell ,$(SAMPLE_CORNER_CELLS)) || exit 1; \
+	@for set in $(SAMPLE_SETS); do \
+	  flavour=$${set%/*}; corner=$${set#*/}; cell=DFFHQNx2_ASAP7_75t_$$flavour; \
+	  $(TLA) char --flavour $$flavour --corner $$corner --workers $(JOBS) --cell $$cell && \
+	  $(TLA) liberty --flavour $$flavour --corner $$corner --cell $$cell || exit 1; \
 	done
 
 # The F4 and F6 fault builds rewrite the libraries of whichever `libs` signoff judges (build/lib under make audit,
@@ -154,14 +158,19 @@ audit-sample: build
 	$(TLA) audit-report --findings $(BUILD)/audit-sample/tt/findings.csv --out $(BUILD)/report/audit-sample.md \
 	  --made-by "Made by \`make audit-sample\` (CI's fixed sample, tla audit --workers $(JOBS)) at commit $(COMMIT) with $(NGSPICE_VERSION) and OpenSTA $$(sta -version)."
 
-# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote.
-AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md $(BUILD)/signoff/asap7_seq_r/report.json
+# The main job ends with the reports it wrote and signoff's verdict on the libraries it wrote, one configuration a
+# flavour of FLAVOURS.
+SIGNOFF_SEQ = $(foreach flavour,$(FLAVOURS),asap7_seq_$(shell echo $(flavour) | tr A-Z a-z))
+AUDIT_REPORTS = $(BUILD)/report/elmore.md $(BUILD)/report/char.md $(BUILD)/report/audit.md \
+  $(foreach config,$(SIGNOFF_SEQ),$(BUILD)/signoff/$(config)/report.json)
 audit: report wire lib audit-study
-	@signoff run -j $(JOBS) -D libs=build/lib signoff/asap7_seq_r.toml | tee $(BUILD)/report/signoff-audit.txt; \
-	  rc=$${PIPESTATUS[0]}; \
+	@rc=0; for config in $(SIGNOFF_SEQ); do \
+	  signoff run -j $(JOBS) -D libs=build/lib signoff/$$config.toml | tee $(BUILD)/report/signoff-audit-$$config.txt; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; \
 	  echo "== reports of this run =="; \
 	  for f in $(AUDIT_REPORTS) $$(ls $(BUILD)/report/*.svg 2>/dev/null); do [ -e "$$f" ] && echo "  $$f" || echo "  $$f (missing)"; done; \
-	  echo "signoff: $$(tail -1 $(BUILD)/report/signoff-audit.txt)"; \
+	  for config in $(SIGNOFF_SEQ); do echo "signoff $$config: $$(tail -1 $(BUILD)/report/signoff-audit-$$config.txt)"; done; \
 	  exit $$rc
 
 signoff-elmore: build
@@ -173,12 +182,18 @@ signoff-m2: build
 signoff-seq: build
 	signoff run -j $(JOBS) signoff/asap7_seq_r.toml
 
+signoff-seq-l: build
+	signoff run -j $(JOBS) signoff/asap7_seq_l.toml
+
+signoff-seq-sl: build
+	signoff run -j $(JOBS) signoff/asap7_seq_sl.toml
+
 signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
 CHECK_STEPS := build test proof wire sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-m2 \
-  signoff-seq paths signoff-paths
+  signoff-seq signoff-seq-l signoff-seq-sl paths signoff-paths
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 
@@ -190,7 +205,7 @@ reports: report
 
 # The committed libraries and characterisation report: copies of build/lib/CORNER for each set of FLAVOURS (every
 # flavour unless given) and CORNERS, and of build/report/char.md.
-libraries: FLAVOURS = R L SL
+libraries: FLAVOURS = $(KIT_FLAVOURS)
 libraries: lib
 	@for flavour in $(FLAVOURS); do for corner in $(CORNERS); do \
 	  mkdir -p liberty/$$corner && cp $(BUILD)/lib/$$corner/*_ASAP7_75t_$$flavour.lib liberty/$$corner/ || exit 1; \
