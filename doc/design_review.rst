@@ -30,8 +30,9 @@ covers it. Where the part is not built yet, the row says so and names its line i
    * - D3
      - Names disagree across SPEF, Verilog and the netlist path that signoff resolves.
      - medium
-     - Committed trees are port-named; intake writes build/cells/tt/CELL.sp, the path that
-       signoff/asap7_seq_r.toml names; corner names tt, ss, ff throughout.
+     - Committed trees are port-named; intake writes build/cells/CORNER/CELL.sp with the flavour in the cell
+       name, the path that signoff/asap7_seq_r.toml, _l.toml and _sl.toml name; corner names tt, ss, ff
+       throughout.
      - `make sta-read` (every tree read with no warning); signoff's logic and arcs checks simulate
        build/cells/tt/DFFHQNx2_ASAP7_75t_R.sp. The study rewrites each tree's SPEF with *I u1:QN, u1:Q or
        u1:GCLK: unit tests AuditViews.RewrittenSpefHoldsTheCommittedTrees and
@@ -85,9 +86,8 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The budget held only on the bare grid, and release 3 multiplies it by nine.
      - medium
      - The 3x3 constraint grid is the product's; CI takes fixed samples; every step's time is printed.
-     - .ci/run step times. The ss and ff corners of the R cells are built, with DFFHQNx2 alone at each in CI's
-       fresh sample. Constraints and the flavours are not built yet (pending tla:budget:constraints,
-       tla:flavour:*).
+     - .ci/run step times. All nine sets are built (54 libraries), with DFFHQNx2 alone at each of R/ss, R/ff,
+       L/tt and SL/tt in CI's fresh sample. Constraints are not built yet (pending tla:budget:constraints).
    * - E1
      - A 10% clock-to-output push-out has no meaning for a transparent latch or a disabled clock gate.
      - medium
@@ -211,9 +211,14 @@ covers it. Where the part is not built yet, the row says so and names its line i
        stays at tt in CI, and the fault builds share one ccache. Each step that grew was timed alone on two cores
        (`taskset -c 2,3 make STEP JOBS=2` at 31202c3): lib-sample 135 s (DFFHQNx2 at ss and ff 38 s of it),
        fault-libs-test 26 s, yosys-read 0.6 s, signoff-seq 112 s with F4 and F6, paths 211 s at three corners,
-       signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The flavours and the per-group gate are
-       not built yet, and .ci/run as a whole has not been timed on two cores since (pending tla:flavour:L,
-       tla:flavour:SL, tla:paths:groups and tla:budget:constraints).
+       signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The L and SL flavours are built, and
+       CI's fresh sample adds DFFHQNx2 at L/tt and SL/tt. In a fresh clone at 469c1be (`taskset -c 4,5`,
+       JOBS=2, empty HOME) the steps that grew took: lib-sample 180 s, of which DFFHQNx2 at the four sets R/ss,
+       R/ff, L/tt and SL/tt took 82 s against the 3-minute row; signoff-seq 90 s with F4 and F6, signoff-seq-l
+       47 s and signoff-seq-sl 42 s, so 54 libraries in three configurations took 179 s against the 8-minute
+       row; fault-libs-test 41 s, yosys-read 0.7 s and test 78 s. The per-group gate is not built yet, and
+       .ci/run as a whole has not been timed on two cores since (pending tla:paths:groups and
+       tla:budget:constraints).
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
@@ -241,12 +246,15 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The ss set characterised with the tt model card: supply, temperature and thresholds come from the ss
        header, so every figure of the header still agrees, and only the delays are wrong.
      - high
-     - One table (`kit_set` in src/char/kit.cpp) maps each corner to its model card and shipped library, and
-       every command refuses a corner that the kit lacks. Fault F6_ss_on_the_tt_card in signoff/asap7_seq_r.toml
+     - One table (`kit_set` in src/char/kit.cpp) maps each set, a flavour and a corner, to its netlist, LEF,
+       cell suffix, model card and shipped library, and every command refuses a corner or flavour that the kit
+       lacks. Fault F6_ss_on_the_tt_card in signoff/asap7_seq_r.toml
        plants the tt card at ss and characterises DFFHQNx2 afresh at ss with the patch compiled
        (tests/faults/corner_build.sh).
      - Caught by arcs:DFFHQNx2_ASAP7_75t_R/ss/delay/CLK-QN/rise (the table 142.2 ps against ngspice's 172 ps at
        160 ps and 11.52 fF, -17.3%, in `signoff run signoff/asap7_seq_r.toml` at 31202c3); `make fault-libs-test`
        (tests/faults/corner_build_test.sh) holds the build to rewriting the judged library on the tt card; unit
-       tests KitSet.EachCornerTakesItsCardAndShippedLibrary and
-       KitSet.EachCornerDecksIncludeItsCardTemperatureAndSupply.
+       tests KitSet.EachCornerTakesItsCardAndShippedLibrary,
+       KitSet.EachCornerDecksIncludeItsCardTemperatureAndSupply, KitFlavour.EachSetTakesItsNetlistCardAndShippedLibrary
+       and KitFlavour.EachSetDecksIncludeItsNetlistAndCard (each L and SL set's decks include its own netlist, of
+       its own devices, and its corner's card).

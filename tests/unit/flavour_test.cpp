@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 #include <regex>
 #include <string>
 #include <vector>
@@ -143,6 +144,28 @@ TEST(KitFlavour, TheCatalogueNamesEachCellInEachFlavour) {
   const std::string bad = test::replaced(read_text_file(path), "\"name\": \"DFFLQx4_ASAP7_75t_R\"", "\"name\": \"DFFLQx4_ASAP7_75t_L\"");
   EXPECT_THROW(chr::read_catalogue(test::write_temp(dir, "cat.json", bad), "L"), InputError);
   fs::remove_all(dir);
+}
+
+// Each flavour's prepared cells equal the R ones node for node, but for the cell names and the device models.
+TEST(KitFlavour, EachFlavourPreparesRsCellsWithItsOwnDevices) {
+  const auto generic = [](std::string text, const Flavour& f) {
+    text = text.substr(text.find("\n.subckt"));
+    text = std::regex_replace(text, std::regex(f.suffix + std::string("\\b")), "_ASAP7_75t_X");
+    text = std::regex_replace(text, std::regex(std::string(" ") + f.nmos + " "), " nmos_X ");
+    return std::regex_replace(text, std::regex(std::string(" ") + f.pmos + " "), " pmos_X ");
+  };
+  std::map<std::string, std::string> netlists;
+  for (const auto& f : kFlavours) netlists[f.flavour] = read_text_file(chr::kit_set(f.flavour, "tt").netlist);
+  for (const auto& cell : characterised("R")) {
+    const std::string stem = cell.substr(0, cell.size() - std::string(kFlavours[0].suffix).size());
+    const std::string r = generic(chr::prepare_cell(netlists.at("R"), "R.sp", cell), kFlavours[0]);
+    EXPECT_TRUE(test::has(r, " nmos_X ")) << cell;
+    EXPECT_TRUE(test::has(r, " pmos_X ")) << cell;
+    for (const auto& f : kFlavours) {
+      const std::string text = chr::prepare_cell(netlists.at(f.flavour), "F.sp", stem + f.suffix);
+      EXPECT_EQ(generic(text, f), r) << stem << f.suffix;
+    }
+  }
 }
 
 // Each set's shipped header: its own supply and temperature, and the same max_capacitance in all nine. The header

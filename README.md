@@ -31,10 +31,10 @@ check` with each step's time, and prints signoff/pending. It passes with an empt
 |---|---|---|
 | build/report/elmore.md and its SVG histograms: Elmore delay, m2 and D2M against ngspice's step response | `make report` (tla report) | reports/elmore-proof.md, by `make reports` |
 | build/wire/TREE.sp, wire.csv and pi.csv: each tree's two-moment wire model | `make wire` (tla wire) | none |
-| build/lib/CORNER/CELL.lib, one whole Liberty library per cell and corner (tt, ss, ff) | `make lib` (tla liberty) | liberty/tt, liberty/ss and liberty/ff, by `make libraries` |
-| build/report/char.md: each cell's runs, wall time, ngspice CPU time and between-point error at each corner | `make lib` (tla char-report) | reports/char.md, by `make libraries` |
+| build/lib/CORNER/CELL.lib, one whole Liberty library per cell and set (flavours R, L and SL at corners tt, ss and ff) | `make lib` (tla liberty) | liberty/tt, liberty/ss and liberty/ff, by `make libraries` |
+| build/report/char.md: each cell's runs, wall time, ngspice CPU time and between-point error at each set | `make lib` (tla char-report) | reports/char.md, by `make libraries` |
 | build/report/audit.md and one SVG plot per predictor: where each predictor holds and breaks | `make audit-study` | reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports` |
-| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit.txt: signoff's verdict on build/lib | `make audit` | none |
+| build/signoff/asap7_seq_r/report.json and build/report/signoff-audit-asap7_seq_r.txt: signoff's verdict on build/lib, one configuration a flavour of FLAVOURS | `make audit` | none |
 
 The Markdown reports name the command, the commit and the tool versions of the run that made them. Every subcommand
 and the files it reads and writes are listed in the command reference, [doc/commands.md](doc/commands.md).
@@ -43,7 +43,8 @@ and the files it reads and writes are listed in the command reference, [doc/comm
 
 - `signoff` (on the machine, at /opt/signoff) is the project's sign-off. `make check` runs
   `signoff run signoff/elmore.toml`, `signoff run signoff/second_moment.toml`, `signoff run
-  signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
+  signoff/asap7_seq_r.toml`, `signoff run signoff/asap7_seq_l.toml`, `signoff run signoff/asap7_seq_sl.toml` and
+  `signoff run signoff/paths.toml`.
   Its last line is the verdict: only **SIGNOFF PASS** is signed off, and SIGNOFF OPEN means that what failed
   stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
@@ -168,32 +169,49 @@ u1:Q or u1:GCLK) as the driver to both rc::write_spef and sdf::write_sdf, and th
 The cells are described in cells/asap7_seq.json: pins, function, the ff, latch or clock-gating group, the arcs with
 their side states, and the storage nodes that a deck starts from. `make lib` runs intake, characterisation and
 the Liberty writer for every cell the catalogue marks as characterised (all six: DFFHQNx2, DFFLQx4, SDFHx1, the
-latches DHLx2 and DLLx1, and the clock gate ICGx3) at every corner of CORNERS (`tt ss ff` unless you give it), and
-writes build/report/char.md with each cell's runs, wall time, ngspice CPU time and between-point error at each
-corner. `make libraries` copies the libraries to liberty/CORNER and the report to reports/char.md. CI
-characterises a fixed sample afresh (`make lib-sample`): one cell a group at tt (DFFHQNx2 for the flip-flops, DHLx2
-for the latches and ICGx3 for the clock gate) and DFFHQNx2 at ss and at ff. It holds each of the five equal to its
-committed library and judges all eighteen committed libraries.
+latches DHLx2 and DLLx1, and the clock gate ICGx3) at every set of FLAVOURS (`R` unless you give it) and CORNERS
+(`tt ss ff`), and writes build/report/char.md with each cell's runs, wall time, ngspice CPU time and between-point
+error at each set. `make libraries` does the same for all three flavours unless you give FLAVOURS, and copies the
+libraries to liberty/CORNER and the report to reports/char.md. CI characterises a fixed sample afresh (`make
+lib-sample`): one R cell a group at tt (DFFHQNx2 for the flip-flops, DHLx2 for the latches and ICGx3 for the clock
+gate) and DFFHQNx2 at R/ss, R/ff, L/tt and SL/tt. It holds each of the seven equal to its committed library and
+judges all 54 committed libraries.
 
-### Corners
+### Sets
 
-A corner is the kit's model card and the shipped SEQ_RVT library of the same corner. `tla intake --corner CORNER`
-(tt by default) takes the card for the decks, and reads the supply, temperature, thresholds, slew derate, units and
-each output pin's max_capacitance from the library's header. No table of the shipped library is read.
+A set is a flavour and a corner. The flavour gives the kit netlist, the LEF and the cell names, and the corner gives
+the model card. Each set takes the shipped SEQ library of its flavour and corner. `tla intake --flavour FLAVOUR
+--corner CORNER` (R and tt by default) prepares the flavour's cells, takes the card for the decks, and reads the
+supply, temperature, thresholds, slew derate, units and each output pin's max_capacitance from the library's
+header. No table of the shipped library is read.
 
-| corner | model card | shipped library | supply | temperature |
+| flavour | kit netlist | cell names | devices | shipped library at tt |
+|---|---|---|---|---|
+| R | asap7sc7p5t_28_R.sp | DFFHQNx2_ASAP7_75t_R | nmos_rvt, pmos_rvt | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib |
+| L | asap7sc7p5t_28_L.sp | DFFHQNx2_ASAP7_75t_L | nmos_lvt, pmos_lvt | asap7sc7p5t_SEQ_LVT_TT_nldm_220123.lib |
+| SL | asap7sc7p5t_28_SL.sp | DFFHQNx2_ASAP7_75t_SL | nmos_slvt, pmos_slvt | asap7sc7p5t_SEQ_SLVT_TT_nldm_220123.lib |
+
+| corner | model card | shipped library (R) | supply | temperature |
 |---|---|---|---|---|
 | tt | 7nm_TT.pm | asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib | 0.7 V | 25 °C |
 | ss | 7nm_SS.pm | asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib | 0.63 V | 100 °C |
 | ff | 7nm_FF.pm | asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib | 0.77 V | 0 °C |
 
-The supply and temperature are read from the header, not from this table. The model card lies in
-$PDK_ROOT/asap7/models/ngspice and the library in $FLOW_HOME/platforms/asap7/lib/NLDM. The map of corners to files
-is kept in one table (`kit_set` in src/char/kit.cpp). `--shipped FILE` reads another library's header in place of
-the corner's. Every command that takes `--corner` (intake, char, liberty, char-report, audit, audit-report and
-paths) refuses a name that the kit lacks before it reads or writes anything, for example `tla intake --corner
-nokit`. Each corner's files go to build/cells/CORNER, build/char/CORNER and build/lib/CORNER, with the same
-prepared netlist in each build/cells/CORNER.
+The three netlists hold the same subcircuits, devices and straps node for node, and differ only in their device
+models, which every model card defines. The shipped headers of the three flavours give the same supply and
+temperature at each corner, and every cell the same max_capacitance in all nine, but each set reads its own all
+the same. The supply and temperature are read from the header, not from these tables. The netlists lie in
+$PDK_ROOT/asap7/netlist, the model cards in $PDK_ROOT/asap7/models/ngspice, the LEF files in
+$FLOW_HOME/platforms/asap7/lef and the libraries in $FLOW_HOME/platforms/asap7/lib/NLDM. The map of sets to files
+is kept in one table (`kit_set` in src/char/kit.cpp). The catalogue holds each cell once, under its R name, and
+takes the flavour's suffix when a command reads it for another flavour.
+
+`--shipped FILE` reads another library's header in place of the set's. Every command that takes `--corner`
+(intake, char, liberty, char-report, audit, audit-report and paths) refuses a name that the kit lacks before it
+reads or writes anything, for example `tla intake --corner nokit`, and so do intake, char, liberty and char-report
+for `--flavour nokit`. Each set's files go to build/cells/CORNER, build/char/CORNER and build/lib/CORNER, with the
+flavour in every cell name. The header of an R set is build/cells/CORNER/header.json, and those of the L and SL
+sets are header_L.json and header_SL.json beside it. The study and the timed-path gate run on the R flavour.
 
 Each arc is measured from a set state: the storage nodes start at the state that a clocked write then confirms,
 and one transient measures both output edges. The decks differ by arc:
@@ -219,9 +237,13 @@ capacitance is charge over swing on a 20 ps ramp, with the cell held in the stat
 writes. ngspice runs with one thread, one run folder per worker, and a rerun reads
 the folders whose deck and inputs are unchanged instead of running them again.
 
-signoff/asap7_seq_r.toml judges liberty/tt, liberty/ss and liberty/ff (or build/lib, with `-D libs=build/lib` as
-`make audit` runs it) against fresh ngspice runs of the same prepared netlists, each corner at its own process,
-supply and temperature. It holds the sample's committed libraries equal to build/lib and plants two faults:
+signoff judges each flavour in a configuration of its own, because it judges every cell of a configuration at
+every corner the configuration lists: signoff/asap7_seq_r.toml the R libraries of liberty/tt, liberty/ss and
+liberty/ff (CELL_ASAP7_75t_R.lib), and signoff/asap7_seq_l.toml and signoff/asap7_seq_sl.toml the L and SL ones (or
+build/lib, with `-D libs=build/lib` as `make audit` runs them). Each is judged against fresh ngspice runs of the
+same prepared netlists, each corner at its own process, supply and temperature, and against the shipped tables of
+its own set. Each configuration holds its part of the sample's committed libraries equal to build/lib, and the R
+configuration plants two faults, which the L and SL sets share the code of:
 
 | fault | patch | build | caught by |
 |---|---|---|---|
@@ -229,11 +251,23 @@ supply and temperature. It holds the sample's committed libraries equal to build
 | F6 | the ss corner given the model card 7nm_TT.pm in the kit's table | tests/faults/corner_build.sh characterises DFFHQNx2 afresh at ss and rewrites its ss library | arcs:DFFHQNx2_ASAP7_75t_R/ss/delay/CLK-QN/rise |
 
 `make fault-libs-test` holds each fault build to rewriting the libraries of the `libs` it is given, and only those.
+The F4 build rewrites only the R libraries at tt, the ones its configuration judges.
+
+| configuration | verdict | arcs items | kit median error at tt, ss, ff |
+|---|---|---|---|
+| signoff/asap7_seq_r.toml | SIGNOFF PASS, F4 and F6 caught | 237 of 237 | 3.86%, 5.54%, 2.65% |
+| signoff/asap7_seq_l.toml | SIGNOFF PASS | 237 of 237 | 2.89%, 4.57%, 2.07% |
+| signoff/asap7_seq_sl.toml | SIGNOFF PASS | 237 of 237 | 2.21%, 3.52%, 1.65% |
+
+The table was made by `signoff run` of each configuration on the committed libraries at commit b267003. No set,
+cell or arc missed, so all 54 libraries are written whole. The kit median is the median error of the delays and
+slews against the shipped tables of the same set, and signoff bounds it at 25%.
 A flip-flop's table is the slowest over its side states: SDFHx1 is measured with SE low and D capturing (SI at 0
 and at 1) and with SE high and SI capturing (D at 0 and at 1).
 
-`make yosys-read` has Yosys read the committed libraries of each corner in one session (the corners' libraries hold
-cells of the same names), and `tla check yosys` fails on any warning or error in its log, on a library it did not
+`make yosys-read` has Yosys read the committed libraries of each corner in one session, the 18 libraries of the three
+flavours together (the corners' libraries hold cells of the same names, and the flavours' cells have names of their
+own), and `tla check yosys` fails on any warning or error in its log, on a library it did not
 read and on a script cut short. signoff's own Yosys read passes whatever Yosys printed, so this step is what holds
 the libraries to no warning.
 

@@ -19,12 +19,12 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla wire --check --cases DIR --out DIR` | build/wire/TREE.sp (the π load TREE_pi and the transfer part TREE_transfer), wire.csv (each sink's r, model, parameters, step t50 and t10-90, root-search iterations and D2M) and pi.csv; each refused sink (r < 3/4) on a line of its own; `--check` holds every π model's y1, y2 and y3 to MNA |
 | `tla spice --spef FILE --out DIR` | NET.sp of every net of your own SPEF, in the SPICE node names that `tla prove` asks ngspice for |
 | `tla bench` | the Elmore walk's nodes per second, and the time from SPEF text to T_D of a 1M-node SPEF (one net, and 10,000 nets) beside OpenSTA's read_spef of the same file (build/bench; `make report` prints both) |
-| `tla intake --corner CORNER` | build/cells/CORNER/CELL.sp for every catalogue cell found in the kit netlist, each proven by a one-point ngspice run on the corner's model card; header.json with the header of the corner's shipped SEQ_RVT library, max_capacitance and LEF area |
-| `tla char --corner CORNER` | build/char/CORNER/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
-| `tla liberty --corner CORNER` | build/lib/CORNER/CELL.lib, one whole library per cell (committed copies: liberty/CORNER, by `make libraries`) |
+| `tla intake --flavour FLAVOUR --corner CORNER` | build/cells/CORNER/CELL.sp for every catalogue cell found in the flavour's kit netlist, named with the flavour's suffix and each proven by a one-point ngspice run on the corner's model card; the header of the set's shipped SEQ library with max_capacitance and the LEF area (header.json for R, header_L.json and header_SL.json for the others) |
+| `tla char --flavour FLAVOUR --corner CORNER` | build/char/CORNER/CELL/: one run folder per grid point, measurements.csv, pin_caps.csv, grid.csv, between_misses.csv; `--plan JOBS` writes the run folders and a job list instead, `--collect` reads them once the jobs have run |
+| `tla liberty --flavour FLAVOUR --corner CORNER` | build/lib/CORNER/CELL.lib, one whole library per cell (committed copies: liberty/CORNER, by `make libraries`) |
 | `tla check yosys --log LOG LIB...` | Yosys's log of read_liberty -lib over the libraries: any warning, error or unread library fails |
 | `tla check liberty LIB...` | every library read whole by tla's own Liberty reader, before an OpenSTA or Yosys session takes it |
-| `tla char-report --corner CORNER...` | build/report/char.md: runs, wall time, ngspice CPU time and between-point error per cell and corner, over the corners given (every corner of the kit by default; committed copy: reports/char.md) |
+| `tla char-report --flavour FLAVOUR... --corner CORNER...` | build/report/char.md: runs, wall time, ngspice CPU time and between-point error per cell and set, over the flavours and corners given (every one of the kit by default; committed copy: reports/char.md) |
 | `tla paths map --corner CORNER` | build/paths/CORNER/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the corner's committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
 | `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
@@ -33,15 +33,18 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
-other name before it reads or writes anything. `tla intake --shipped FILE` reads the header of another library in
-place of the corner's.
+other name before it reads or writes anything. intake, char, liberty and char-report take `--flavour` (R by default)
+in the same way: R, L and SL, the kit's flavours. The study and the timed-path gate run on the R flavour.
+`tla intake --shipped FILE` reads the header of another library in place of the set's, and `--lef FILE` another
+LEF in place of the flavour's.
 
 ## Make targets and their variables
 
 | target | variable | effect |
 |---|---|---|
-| `make lib`, `make libraries` | `CORNERS` (`tt ss ff`) | the corners characterised, written and, by `make libraries`, copied to liberty/CORNER |
-| `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
+| `make lib`, `make libraries` | `FLAVOURS` (`R` for lib, `R L SL` for libraries), `CORNERS` (`tt ss ff`) | the sets characterised, written and, by `make libraries`, copied to liberty/CORNER |
+| `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_SETS` (`R/ss R/ff L/tt SL/tt`) | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 of the R flavour at tt, and DFFHQNx2 at each set of SAMPLE_SETS |
+| `make audit` | `FLAVOURS` (`R`), `CORNERS` | the main job; signoff judges build/lib in the configuration of each flavour |
 | `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
 | `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
 | `make audit-study`, `make audit-sample` | none | the study, at tt |
