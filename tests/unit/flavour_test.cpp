@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 #include <regex>
 #include <string>
 #include <vector>
@@ -145,8 +146,31 @@ TEST(KitFlavour, TheCatalogueNamesEachCellInEachFlavour) {
   fs::remove_all(dir);
 }
 
-// Each set's shipped header: its own supply and temperature, the R header's attributes otherwise, and the same
-// max_capacitance in all nine. The header that tla liberty writes equals it on every attribute read.
+// Each flavour's prepared cells equal the R ones node for node, but for the cell names and the device models.
+TEST(KitFlavour, EachFlavourPreparesRsCellsWithItsOwnDevices) {
+  const auto generic = [](std::string text, const Flavour& f) {
+    text = text.substr(text.find("\n.subckt"));
+    text = std::regex_replace(text, std::regex(f.suffix + std::string("\\b")), "_ASAP7_75t_X");
+    text = std::regex_replace(text, std::regex(std::string(" ") + f.nmos + " "), " nmos_X ");
+    return std::regex_replace(text, std::regex(std::string(" ") + f.pmos + " "), " pmos_X ");
+  };
+  std::map<std::string, std::string> netlists;
+  for (const auto& f : kFlavours) netlists[f.flavour] = read_text_file(chr::kit_set(f.flavour, "tt").netlist);
+  for (const auto& cell : characterised("R")) {
+    const std::string stem = cell.substr(0, cell.size() - std::string(kFlavours[0].suffix).size());
+    const std::string r = generic(chr::prepare_cell(netlists.at("R"), "R.sp", cell), kFlavours[0]);
+    EXPECT_TRUE(test::has(r, " nmos_X ")) << cell;
+    EXPECT_TRUE(test::has(r, " pmos_X ")) << cell;
+    for (const auto& f : kFlavours) {
+      const std::string text = chr::prepare_cell(netlists.at(f.flavour), "F.sp", stem + f.suffix);
+      EXPECT_EQ(generic(text, f), r) << stem << f.suffix;
+    }
+  }
+}
+
+// Each set's shipped header: its own supply and temperature, and the same max_capacitance in all nine. The header
+// that tla liberty writes equals it on every attribute read, and so does each committed library of the set, which
+// names its generator.
 TEST(KitFlavour, EachSetHeaderIsReadFromItsLibraryAndWrittenAsRead) {
   const auto r_tt = chr::read_shipped_header(chr::kit_set("R", "tt").shipped, characterised("R"));
   const std::string dir = test::temp_dir("flavour-header");
@@ -168,6 +192,21 @@ TEST(KitFlavour, EachSetHeaderIsReadFromItsLibraryAndWrittenAsRead) {
       for (const auto& a : chr::kHeaderAttributes) EXPECT_EQ(written.simple.at(a), shipped.simple.at(a)) << a;
       EXPECT_EQ(written.capacitive_load_unit, shipped.capacitive_load_unit);
       EXPECT_EQ(written.voltage_map, shipped.voltage_map);
+
+      // The committed libraries
+      for (const auto& cell : cells) {
+        const std::string path = test::source_dir() + "/liberty/" + c.corner + "/" + cell + ".lib";
+        const auto committed = chr::read_shipped_header(path, {cell});
+        for (const auto& a : chr::kHeaderAttributes) EXPECT_EQ(committed.simple.at(a), shipped.simple.at(a)) << path << ": " << a;
+        EXPECT_EQ(committed.capacitive_load_unit, shipped.capacitive_load_unit) << path;
+        EXPECT_EQ(committed.voltage_map, shipped.voltage_map) << path;
+        EXPECT_EQ(committed.max_capacitance.at(cell), shipped.max_capacitance.at(cell)) << path;
+        EXPECT_EQ(committed.library, cell + "_" + c.corner) << path;
+        EXPECT_TRUE(test::has(test::slurp(path), "Written by tla liberty (TopologyLoadAudit) from its own ngspice runs of " + cell + " at corner " +
+                                                     c.corner + "; header attributes as read from " + shipped_name(f, c) +
+                                                     ". Generated file: make lib FLAVOURS=" + f.flavour + " rebuilds it"))
+            << path;
+      }
     }
   fs::remove_all(dir);
 }
