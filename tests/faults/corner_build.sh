@@ -2,16 +2,11 @@
 # Build step of the [[fault]] entry F6 (the ss corner on the tt model card), run in signoff's copy of the project.
 # Usage: corner_build.sh [LIBS]. LIBS is the folder of libraries that the run judges (liberty by default, build/lib
 # under `make audit`). DFFHQNx2 is characterised afresh at ss with the patch compiled, into build/fault, and
-# LIBS/ss/DFFHQNx2_ASAP7_75t_R.lib is written from those runs. A copied CMake folder holds absolute paths and would
-# compile nothing, so this configures a fresh build/fault (ccache under build/, paths relative to the project).
+# LIBS/ss/DFFHQNx2_ASAP7_75t_R.lib is written from those runs (the fault build of tests/faults/configure.sh).
 set -euo pipefail
 libs=${1:-liberty}
 cell=DFFHQNx2_ASAP7_75t_R
-export CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD" OMP_NUM_THREADS=1
-start=$SECONDS
-cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -Wno-dev >/dev/null
-cmake --build build/fault --target tla -j"$(nproc)" >/dev/null
-echo "fault build: $((SECONDS - start)) s"
+source tests/faults/configure.sh
 
 # Keep the judged library
 [ -f "$libs/ss/$cell.lib" ] || { echo "fault build: no library $libs/ss/$cell.lib to rewrite"; exit 1; }
