@@ -9,6 +9,7 @@
 #include "char/catalogue.hpp"
 #include "char/groups.hpp"
 #include "char/kit.hpp"
+#include "kit_expected.hpp"
 #include "liberty/writer.hpp"
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
@@ -20,17 +21,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// The supply and temperature of each corner's shipped SEQ_RVT header, as the kit notes measured them
-struct Expected {
-  const char* corner;
-  const char* card;
-  const char* library;
-  const char* vdd;
-  const char* temp;
-};
-const Expected kExpected[] = {{"tt", "7nm_TT.pm", "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib", "0.7", "25"},
-                              {"ss", "7nm_SS.pm", "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib", "0.63", "100"},
-                              {"ff", "7nm_FF.pm", "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib", "0.77", "0"}};
+// Each corner's card, supply and temperature, with the R flavour's shipped library
+using Expected = test::kit::Corner;
+const auto& kExpected = test::kit::kCorners;
+std::string library(const Expected& e) { return test::kit::shipped_name(test::kit::kFlavours[0], e); }
 
 std::vector<std::string> characterised() {
   std::vector<std::string> out;
@@ -67,7 +61,7 @@ TEST(KitSet, EachCornerTakesItsCardAndShippedLibrary) {
     const auto set = chr::kit_set(e.corner);
     EXPECT_EQ(set.corner, e.corner);
     EXPECT_EQ(fs::path(set.models).filename().string(), e.card);
-    EXPECT_EQ(fs::path(set.shipped).filename().string(), e.library);
+    EXPECT_EQ(fs::path(set.shipped).filename().string(), library(e));
     EXPECT_TRUE(fs::exists(set.models)) << set.models;
     EXPECT_TRUE(fs::exists(set.shipped)) << set.shipped;
   }
@@ -133,7 +127,7 @@ TEST(KitSet, WrittenHeaderEqualsTheShippedOneAtEachCorner) {
       if (committed) {
         const std::string text = test::slurp(path);
         EXPECT_TRUE(test::has(text, "Written by tla liberty (TopologyLoadAudit)")) << path;
-        EXPECT_TRUE(test::has(text, " at corner " + std::string(e.corner) + "; header attributes as read from " + e.library)) << path;
+        EXPECT_TRUE(test::has(text, " at corner " + std::string(e.corner) + "; header attributes as read from " + library(e))) << path;
       }
     }
   }
@@ -153,7 +147,7 @@ TEST(KitSet, EachCornerDecksIncludeItsCardTemperatureAndSupply) {
     // Intake
     auto r = test::run_tla(dir.path, "intake " + corner + catalogue + "--out cells --check-deck '" + src + "/decks/intake_check.sp' --workers 2");
     ASSERT_EQ(r.exit_code, 0) << r.output;
-    EXPECT_TRUE(test::has(r.output, "header of " + fs::path(e.library).stem().string() + " read")) << r.output;
+    EXPECT_TRUE(test::has(r.output, "header of " + fs::path(library(e)).stem().string() + " read")) << r.output;
     auto decks = decks_under(dir.path + "/cells/" + e.corner + "/proof");
     EXPECT_EQ(decks.size(), 6u);
     for (const auto& d : decks) expect_corner_deck(d, e);

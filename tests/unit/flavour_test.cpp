@@ -10,6 +10,7 @@
 #include "char/catalogue.hpp"
 #include "char/groups.hpp"
 #include "char/kit.hpp"
+#include "kit_expected.hpp"
 #include "liberty/writer.hpp"
 #include "scratch_dir.hpp"
 #include "test_util.hpp"
@@ -21,34 +22,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Each flavour's files and device models, as the kit names them
-struct Flavour {
-  const char* flavour;
-  const char* netlist;
-  const char* lef;
-  const char* suffix;
-  const char* threshold;
-  const char* nmos;
-  const char* pmos;
-};
-const Flavour kFlavours[] = {
-    {"R", "asap7sc7p5t_28_R.sp", "asap7sc7p5t_28_R_1x_220121a.lef", "_ASAP7_75t_R", "RVT", "nmos_rvt", "pmos_rvt"},
-    {"L", "asap7sc7p5t_28_L.sp", "asap7sc7p5t_28_L_1x_220121a.lef", "_ASAP7_75t_L", "LVT", "nmos_lvt", "pmos_lvt"},
-    {"SL", "asap7sc7p5t_28_SL.sp", "asap7sc7p5t_28_SL_1x_220121a.lef", "_ASAP7_75t_SL", "SLVT", "nmos_slvt", "pmos_slvt"}};
-
-// Each corner's card, shipped library part, supply and temperature
-struct Corner {
-  const char* corner;
-  const char* card;
-  const char* library;
-  const char* vdd;
-  const char* temp;
-};
-const Corner kCorners[] = {{"tt", "7nm_TT.pm", "TT", "0.7", "25"}, {"ss", "7nm_SS.pm", "SS", "0.63", "100"}, {"ff", "7nm_FF.pm", "FF", "0.77", "0"}};
-
-std::string shipped_name(const Flavour& f, const Corner& c) {
-  return std::string("asap7sc7p5t_SEQ_") + f.threshold + "_" + c.library + "_nldm_220123.lib";
-}
+using test::kit::Corner;
+using test::kit::Flavour;
+using test::kit::kCorners;
+using test::kit::kFlavours;
+using test::kit::shipped_name;
 
 std::vector<std::string> characterised(const std::string& flavour) {
   std::vector<std::string> out;
