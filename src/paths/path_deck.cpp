@@ -128,10 +128,13 @@ void check_drives(const std::vector<Drive>& drives, const Netlist& netlist, cons
 }
 
 std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue& catalogue, std::uint64_t seed,
-                                   const std::vector<rc::Layer>& layers) {
+                                   const std::vector<rc::Layer>& layers, bool unwired_inputs) {
   rc::Rng rng(seed);
   std::vector<rc::Tree> out;
-  for (const auto& net : design_nets(netlist, catalogue)) out.push_back(rc::make_local_net(net.name, net.driver, net.loads, rng, layers));
+  for (const auto& net : design_nets(netlist, catalogue)) {
+    if (unwired_inputs && netlist.port(net.driver)) continue;
+    out.push_back(rc::make_local_net(net.name, net.driver, net.loads, rng, layers));
+  }
   return out;
 }
 
@@ -218,8 +221,19 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
       if (c > 0) rc << "C" << i << "_" << k << " " << prefix << k << " 0 " << format_number(c) << "f\n";
     }
   }
-  for (const auto& n : nets)
+  for (const auto& n : nets) {
+    const bool unwired = setup.ideal_inputs && netlist.port(n.driver);
+    if (unwired && covered.count(n.name))
+      throw InputError(netlist.file, 0, "net " + n.name + " of an input port has a tree, but the ports are ramped without a wire");
+    if (unwired) {
+      // Put the port and its loads on one node
+      const std::string node = "in_" + spice_name(n.driver);
+      deck.node[n.driver] = node;
+      for (const auto& load : n.loads) deck.node[load] = node;
+      continue;
+    }
     if (!covered.count(n.name)) throw InputError(netlist.file, 0, "net " + n.name + " has no tree in the wires");
+  }
 
   // Place each cell
   std::ostringstream cells, instances;
@@ -256,9 +270,15 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   }
 
   // Place each driving cell
-  check_drives(setup.drives, netlist, catalogue);
+  if (setup.ideal_inputs && !setup.drives.empty()) throw InputError(setup.drives[0].file, setup.drives[0].line, "a driving cell on a design of ramped ports");
+  if (setup.ideal_inputs) {
+    for (const auto& p : netlist.ports)
+      if (p.input) deck.source[p.name] = deck.node.at(p.name);
+  } else {
+    check_drives(setup.drives, netlist, catalogue);
+  }
   for (const auto& p : netlist.ports) {
-    if (!p.input) continue;
+    if (!p.input || setup.ideal_inputs) continue;
     const Drive& d = drive_of(setup.drives, p.name, netlist.file);
     const chr::Cell& cell = catalogue.cell(d.cell);
     include(cell, d.file, d.line);
@@ -316,7 +336,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   }
   for (const auto& entry : stimulus.state) instance_of(netlist, entry.first);
   for (const auto& p : netlist.ports) {
-    if (!p.input) continue;
+    if (!p.input || setup.ideal_inputs) continue;
     const Drive& d = drive_of(setup.drives, p.name, netlist.file);
     const chr::Cell& cell = catalogue.cell(d.cell);
     const auto values = drive_values(cell, d, stimulus.port_level.at(p.name));

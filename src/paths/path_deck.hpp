@@ -22,6 +22,8 @@ struct DeckSetup {
   double slew_ps = 0;
   double tmax_ps = 0;
   std::string waves = "waves.txt";
+  // Ramp each input port itself, with no driving cell and no wire on its net (paths_groups)
+  bool ideal_inputs = false;
 };
 
 // node maps each pin (INST:PIN or a port) to its SPICE node, and source each input port to its ramp's node, the
@@ -37,7 +39,8 @@ struct PathDeck {
 
 // Each net is the R and C of its tree, node k of the i-th as wI_K, and each input port the output of its driving
 // cell, whose input ramps at each event. The storage nodes that the catalogue names start from the stimulus's
-// state and the cell's inputs, a driving cell's from its transparent path.
+// state and the cell's inputs, a driving cell's from its transparent path. With ideal_inputs, each input port's
+// net is the one node in_PORT, which its ramp drives, and the wires hold no tree for it.
 PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, const chr::Catalogue& catalogue,
                    const std::vector<rc::Tree>& wires, const Stimulus& stimulus, const DeckSetup& setup);
 
@@ -45,9 +48,9 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
 // combinational, positive-unate arc, so that its output follows from_pin.
 void check_drives(const std::vector<Drive>& drives, const Netlist& netlist, const chr::Catalogue& catalogue);
 
-// Draw each net's tree
+// Draw each net's tree, passing over the nets of input ports when they are unwired
 std::vector<rc::Tree> design_wires(const Netlist& netlist, const chr::Catalogue& catalogue, std::uint64_t seed,
-                                   const std::vector<rc::Layer>& layers);
+                                   const std::vector<rc::Layer>& layers, bool unwired_inputs = false);
 
 // Each cell's output follows from its state and inputs, and a net whose level depends on itself is refused.
 std::map<std::string, bool> start_levels(const Netlist& netlist, const chr::Catalogue& catalogue, const Stimulus& stimulus);

@@ -16,6 +16,9 @@ namespace tla::paths {
 
 namespace {
 
+// Allow 2e-4 ps, because OpenSTA prints time and delay each to 1e-4 ps.
+constexpr double kPrintedPs = 2e-4;
+
 std::string spef_pin(const std::string& sta_pin) {
   std::string out = sta_pin;
   std::replace(out.begin(), out.end(), '/', ':');
@@ -38,7 +41,7 @@ std::string StaPath::signature() const {
   return out;
 }
 
-std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& file) {
+std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& file, const std::set<std::string>& unwired) {
   enum class Part { kBefore, kHead, kColumns, kArrival, kAfter, kEnded };
   static const std::regex start(R"(^Startpoint: (\S+) \((.*)\)\s*$)"), end(R"(^Endpoint: (\S+) \((.*)\)\s*$)"),
       columns(R"(^\s*Delay\s+Time\s+Description\s*$)"), dashes(R"(^-+\s*$)"),
@@ -47,13 +50,13 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
       clock(R"(^\s*(-?[0-9]+\.[0-9]+)\s+(-?[0-9]+\.[0-9]+)\s+clock (\S+ \((rise|fall) edge\)|source latency|network delay \((propagated|ideal)\))\s*$)"),
       arrival(R"(^\s*(-?[0-9]+\.[0-9]+)\s+data arrival time\s*$)"),
       annotation(R"(^Found (\d+) (partially )?unannotated drivers\.\s*$)");
-  // Allow 2e-4 ps in a start, because time and delay are each printed to 1e-4 ps.
-  constexpr double kRoundingPs = 2e-4;
   std::vector<StaPath> out;
   std::optional<double> before_port;
   Part part = Part::kBefore;
   bool listing = false;
   int annotation_lines = 0;
+  long unannotated_left = 0;
+  std::set<std::string> unannotated;
   std::istringstream in(text);
   std::string line;
   long n = 0;
@@ -69,11 +72,22 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
 
     // Read annotation and markers
     if (!listing) {
-      if (std::regex_match(line, m, annotation)) {
-        if (m[1] != "0") throw InputError(file, n, "OpenSTA left drivers unannotated by the SPEF: " + line);
+      if (unannotated_left > 0) {
+        // Take each unannotated driver, which only an unwired input port may be
+        const auto name = words_of(line);
+        if (name.size() != 1) throw InputError(file, n, "expected the name of an unannotated driver, found '" + line + "'");
+        if (!unwired.count(name[0])) throw InputError(file, n, "OpenSTA left the driver " + name[0] + " unannotated by the SPEF");
+        unannotated.insert(name[0]);
+        --unannotated_left;
+      } else if (std::regex_match(line, m, annotation)) {
+        if (m[1].length() > 6) throw InputError(file, n, "a count past reason in '" + line + "'");
+        const long count = std::stol(m[1]);
+        if (m[2].matched && count != 0) throw InputError(file, n, "OpenSTA left drivers partly unannotated by the SPEF: " + line);
+        if (!m[2].matched) unannotated_left = count;
         ++annotation_lines;
       } else if (line == "tla_paths") {
         if (annotation_lines != 2) throw InputError(file, n, "no whole parasitic annotation report before the paths");
+        if (unannotated != unwired) throw InputError(file, n, "OpenSTA's unannotated drivers are not exactly the unwired input ports");
         listing = true;
       } else if (line == "tla_end") {
         throw InputError(file, n, "tla_end before tla_paths");
@@ -133,7 +147,7 @@ std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& 
         if (p.pins.empty()) {
           if (m[5] != "in") throw InputError(file, n, "path from " + p.startpoint + " does not start at an input port");
           p.start_ps = time - delay;
-          if (before_port && std::abs(*before_port - p.start_ps) > kRoundingPs) {
+          if (before_port && std::abs(*before_port - p.start_ps) > kPrintedPs) {
             std::ostringstream why;
             why << "the port " << q.pin << " starts at " << p.start_ps << " ps (time less delay), not at " << *before_port
                 << " ps as the line above it gives";
@@ -486,9 +500,19 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
     }
 
     // Measure each pin
+    const auto port_node = node.find(launch.pin);
+    bool timed = false;
     for (size_t k = 1; k < p.pins.size(); ++k) {
       const PathPin& q = p.pins[k];
       const std::string pin = spef_pin(q.pin);
+
+      // Pass a pin on the port's own node, which has no wire to it
+      if (port_node != node.end() && node_of(pin) == port_node->second) {
+        if (std::abs(q.arrival_ps) > kPrintedPs)
+          throw InputError(pairing.file, row, "OpenSTA gives " + format_number(q.arrival_ps) + " ps to " + q.pin + " on path " + key +
+                                                  ", which lies on the node of its port " + launch.pin);
+        continue;
+      }
       const bool output = output_pins.count(pin) > 0;
       const double level = output ? (q.rise ? levels.output_rise_v : levels.output_fall_v) : (q.rise ? levels.input_rise_v : levels.input_fall_v);
       double end = window;
@@ -514,7 +538,9 @@ Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairi
       a.spice_ps = *t - *t0;
       a.error_pct = a.spice_ps > 0 ? (a.sta_ps - a.spice_ps) / a.spice_ps * 100 : std::nan("");
       c.arrivals.push_back(a);
+      timed = true;
     }
+    if (timed) ++c.timed_paths;
   }
   for (const auto& [key, value] : pairing.event_of)
     if (!listed.count(key))

@@ -32,8 +32,8 @@ struct StaPath {
 // sta/paths.tcl lists the paths with `report_checks -unconstrained -format full_clock_expanded -fields
 // {input_pins}`. A path must start at a port, borrow no time through a latch and carry no required part. The
 // port's time less its delay, the driving cell's, must agree with the input external delay where OpenSTA prints
-// one.
-std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& file);
+// one. The drivers that the SPEF leaves unannotated must be exactly the unwired input ports.
+std::vector<StaPath> read_sta_paths(const std::string& text, const std::string& file, const std::set<std::string>& unwired = {});
 
 // The port's ramp drives the written cell's input from_pin, and its output to_pin is the port. OpenSTA gets it as
 // set_driving_cell, ngspice as an instance of the cell.
@@ -118,15 +118,17 @@ struct PinArrival {
   double sta_ps = 0, spice_ps = 0, error_pct = 0;
 };
 
+// paths counts the paired paths, timed_paths those of them with a pin compared.
 struct Comparison {
   std::vector<PinArrival> arrivals;
   std::vector<std::string> missing;
   std::vector<std::string> unpaired;
   int paths = 0;
+  int timed_paths = 0;
 };
 
 // ngspice's arrival is the pin's crossing after the launching port's source, the driving cell's input, both within
-// the event's window. OpenSTA's is the pin's arrival after the path's start plus the path's drive_ps. With fanin
+// the event's window. A pin on the port's own node (no wire between) is not compared, and OpenSTA must give it 0. OpenSTA's is the pin's arrival after the path's start plus the path's drive_ps. With fanin
 // (fanin_ports), a pin's window ends at the next event that moves a port in its fan-in, because no other event can
 // move it; without it, at the next event of any port.
 Comparison compare_paths(const std::vector<StaPath>& paths, const Pairing& pairing, const Stimulus& stimulus, const Waves& waves,

@@ -14,6 +14,7 @@
 #include "paths/netlist.hpp"
 #include "paths/path_deck.hpp"
 #include "paths/paths.hpp"
+#include "paths/tools.hpp"
 #include "char/arcs.hpp"
 #include "char/catalogue.hpp"
 #include "char/kit.hpp"
@@ -46,67 +47,16 @@ void add_common(po::options_description& o) {
       "out", po::value<std::string>()->default_value("build/paths"), "folder; the corner's files go to OUT/CORNER");
 }
 
-// Read every library with tla's own reader before Yosys or OpenSTA takes it, because OpenSTA read a table holding
-// nan with no warning.
+// Check the catalogue's libraries
 std::vector<std::string> libraries(const chr::Catalogue& cat, const std::string& libs, const std::string& corner) {
   std::vector<std::string> out;
   for (const auto& c : cat.cells) {
     const std::string path = libs + "/" + corner + "/" + c.name + ".lib";
     if (!fs::exists(path)) throw InputError(path, 0, "no written library of " + c.name);
-    liberty::read_library_file(path);
     out.push_back(path);
   }
+  check_libraries(out);
   return out;
-}
-
-// List the libraries' cells
-std::set<std::string> library_cells(const std::vector<std::string>& libs) {
-  static const std::regex cell(R"re(^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\))re");
-  std::set<std::string> out;
-  for (const auto& path : libs) {
-    std::istringstream in(read_text_file(path));
-    std::smatch m;
-    for (std::string line; std::getline(in, line);)
-      if (std::regex_search(line, m, cell)) out.insert(m[1]);
-  }
-  return out;
-}
-
-std::string yosys_script(const std::vector<std::string>& libs, const std::string& design, const std::string& top, const std::string& mapped) {
-  std::ostringstream o, each;
-  for (const auto& l : libs) each << " -liberty " << absolute_path(l);
-  o << "# map.ys: written by tla paths map\n";
-  for (const auto& l : libs) o << "read_liberty -lib " << absolute_path(l) << "\n";
-  o << "read_slang " << absolute_path(design) << "\n"
-    << "hierarchy -check -top " << top << "\n"
-    << "proc\n"
-    << "opt -mux_undef\n"
-    << "clockgate" << each.str() << "\n"
-    << "simplemap\n"
-    << "dfflibmap" << each.str() << "\n"
-    << "opt -mux_undef\n"
-    << "opt_clean -purge\n"
-    << "stat\n"
-    << "write_verilog -noattr -noexpr " << absolute_path(mapped) << "\n";
-  return o.str();
-}
-
-// Refuse warned or short logs
-void check_yosys_log(const std::string& path) {
-  std::istringstream in(read_text_file(path));
-  long n = 0;
-  bool ended = false;
-  for (std::string line; std::getline(in, line);) {
-    ++n;
-    if (line.rfind("Warning", 0) == 0 || line.rfind("ERROR", 0) == 0) throw InputError(path, n, "Yosys: " + line);
-    if (line.rfind("End of script.", 0) == 0) ended = true;
-  }
-  if (!ended) throw InputError(path, n, "Yosys's log ends before the end of the script");
-}
-
-std::string wires_text(const Netlist& netlist, const chr::Catalogue& cat, std::uint64_t seed, const std::string& setrc) {
-  return rc::write_spef(design_wires(netlist, cat, seed, rc::read_layer_rc(setrc)), netlist.module,
-                        "tla paths wires --seed " + std::to_string(seed));
 }
 
 int cmd_map(int argc, char** argv) {
@@ -125,20 +75,13 @@ int cmd_map(int argc, char** argv) {
   const std::string out = vm["out"].as<std::string>() + "/" + corner;
   fs::create_directories(out);
   const auto libs = libraries(cat, vm["libs"].as<std::string>(), corner);
-  const std::string mapped = out + "/mapped.v", log = out + "/yosys.log", script = out + "/map.ys";
-  fs::remove(mapped);
-  write_file_atomic(script, yosys_script(libs, vm["design"].as<std::string>(), vm["top"].as<std::string>(), mapped));
+  const std::string mapped = out + "/mapped.v";
 
   // Run Yosys
   std::cout << "paths: Yosys maps " << vm["design"].as<std::string>() << " onto " << libs.size() << " libraries\n" << std::flush;
-  const std::string command = "TMPDIR=/tmp " + shell_word(env_or("TLA_YOSYS", "yosys")) + " -q -l " + shell_word(absolute_path(log)) + " -s " +
-                              shell_word(absolute_path(script)) + " > " + shell_word(absolute_path(out + "/yosys.console")) + " 2>&1";
-  const int rc = spice::run_shell(command, ".", absolute_path(out + "/yosys.shell"));
-  if (rc != 0) throw RunError("Yosys exited with " + std::to_string(rc) + " (see " + log + ")");
-  check_yosys_log(log);
+  const auto netlist = run_yosys(libs, vm["design"].as<std::string>(), vm["top"].as<std::string>(), out);
 
   // Check cells against libraries
-  const auto netlist = read_netlist(read_text_file(mapped), mapped);
   const auto cells = library_cells(libs);
   const auto generic = generic_cells(netlist, cells);
   for (const auto& g : generic) std::cout << "generic cell " << g << " left in " << mapped << "\n";
@@ -349,12 +292,13 @@ int cmd_run(int argc, char** argv) {
 }  // namespace
 
 int cmd_paths(int argc, char** argv) {
-  const std::string usage = "usage: tla paths map|wires|run [options]   (tla paths VERB --help)";
+  const std::string usage = "usage: tla paths map|wires|run|groups [options]   (tla paths VERB --help)";
   if (argc < 2) throw po::error(usage);
   const std::string verb = argv[1];
   if (verb == "map") return cmd_map(argc - 1, argv + 1);
   if (verb == "wires") return cmd_wires(argc - 1, argv + 1);
   if (verb == "run") return cmd_run(argc - 1, argv + 1);
+  if (verb == "groups") return cmd_groups(argc - 1, argv + 1);
   throw po::error(usage);
 }
 
