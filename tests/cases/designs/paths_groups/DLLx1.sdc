@@ -1,0 +1,4 @@
+# DLLx1.sdc: the group's clock; d changes while the clock is high
+create_clock -name clk -period 1000 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_delay 0 -clock clk [get_ports d]
