@@ -12,8 +12,8 @@ TLA := $(CMAKE_DIR)/tla
 NGSPICE_VERSION = $(shell ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1)
 COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
-.PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures libraries \
-  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths wire signoff-m2
+.PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures paths-groups paths-groups-figures libraries \
+  audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-paths signoff-paths-groups wire signoff-m2
 
 build:
 	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
@@ -107,10 +107,11 @@ yosys-read: build
 	  $(TLA) check yosys --log $$log $$libs || exit 1; \
 	done
 
-# The timed-path gate at each corner of PATHS_CORNERS: Yosys maps tests/cases/designs/paths_block.v onto that
-# corner's committed libraries (build/paths/CORNER: mapped.v, yosys.log), and every path that OpenSTA lists with the
-# design's wires is timed against ngspice at 10 and 80 ps. A pin past 10 % fails the step, after every corner ran.
-PATHS_CORNERS ?= tt ss ff
+# The timed-path gate on paths_block at each corner of PATHS_CORNERS (tt; paths_groups gates every set): Yosys maps
+# tests/cases/designs/paths_block.v onto that corner's committed libraries (build/paths/CORNER: mapped.v, yosys.log),
+# and every path that OpenSTA lists with the design's wires is timed against ngspice at 10 and 80 ps. A pin past
+# 10 % fails the step, after every corner ran.
+PATHS_CORNERS ?= tt
 paths: build
 	@failed=""; \
 	for corner in $(PATHS_CORNERS); do \
@@ -132,6 +133,34 @@ paths-figures:
 	  $(TLA) intake --corner $$corner >/dev/null && \
 	  $(TLA) paths map --corner $$corner && \
 	  { $(TLA) paths run --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
+
+# The timed-path gate on tests/cases/designs/paths_groups at each set of GROUPS_SETS (FLAVOUR/CORNER): each group
+# whose cell has a committed library at the set is mapped by Yosys onto it, and every path that OpenSTA lists is
+# timed against ngspice at 10 and 80 ps (build/paths_groups/FLAVOUR/CORNER). A pin past 10 % or an arc on no path
+# fails the step, after every set ran.
+GROUPS_SETS ?= R/tt R/ss R/ff
+paths-groups: build
+	@failed=""; \
+	for set in $(GROUPS_SETS); do \
+	  flavour=$${set%/*}; corner=$${set#*/}; log=$(BUILD)/paths_groups/$$flavour/$$corner/gate.log; \
+	  mkdir -p $$(dirname $$log); \
+	  { $(TLA) intake --corner $$corner $$([ $$flavour = R ] || echo --flavour $$flavour) >/dev/null && \
+	    $(TLA) paths groups --flavour $$flavour --corner $$corner --workers $(JOBS); } 2>&1 | tee $$log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$set"; \
+	done; \
+	for set in $(GROUPS_SETS); do \
+	  grep -h '^paths_groups at' $(BUILD)/paths_groups/$$set/gate.log || echo "paths_groups at $$set: no figures"; \
+	done; \
+	[ -z "$$failed" ] || { echo "paths-groups: the gate failed at$$failed"; exit 1; }
+
+# The same figures for signoff's bench at one set: the corner from SIGNOFF_CORNER (tt without it) and the flavour
+# from PATHS_FLAVOUR. Like paths-figures, it builds nothing, and a miss (exit 1) still prints the figures.
+PATHS_FLAVOUR ?= R
+paths-groups-figures:
+	@[ -x $(TLA) ] || { echo "paths-groups-figures: no $(TLA) (run make build first)"; exit 2; }
+	@corner=$${SIGNOFF_CORNER:-tt}; flavour=$(PATHS_FLAVOUR); \
+	  $(TLA) intake --corner $$corner $$([ $$flavour = R ] || echo --flavour $$flavour) >/dev/null && \
+	  { $(TLA) paths groups --flavour $$flavour --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
 # The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and
 # 80 ps, and so does each tree's own input port as an ideal ramp; P1, P2 (OpenSTA) and P3 (ngspice) at every sink
@@ -175,9 +204,12 @@ signoff-seq: build
 signoff-paths: build
 	signoff run -j $(JOBS) signoff/paths.toml
 
+signoff-paths-groups: build
+	signoff run -j $(JOBS) signoff/paths_groups_r.toml
+
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
 CHECK_STEPS := build test proof wire sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample signoff-elmore signoff-m2 \
-  signoff-seq paths signoff-paths
+  signoff-seq paths signoff-paths paths-groups signoff-paths-groups
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -33,7 +33,9 @@ namespace tla::paths {
 namespace {
 
 constexpr double kLimitPct = 10;
-constexpr double kTmaxPs = 0.5;
+// Step at most 1 ps: no arrival moves by more than 0.1 ps against a run at 0.5 ps at tt, ss or ff, while 2 ps moves
+// one by 0.31 ps (tools/groups_step.sh; the design's README gives the run).
+constexpr double kTmaxPs = 1;
 constexpr double kSettlePs = 300;
 
 // One group's mapped design and its inputs
@@ -169,6 +171,7 @@ int cmd_groups(int argc, char** argv) {
   setup.thresholds = th;
   setup.tmax_ps = vm["tmax"].as<double>();
   setup.ideal_inputs = true;
+  setup.operating_point = true;
 
   // List each group's paths a slew
   for (auto& r : runs) {
@@ -285,7 +288,7 @@ int cmd_groups(int argc, char** argv) {
   if (worst)
     std::cout << "paths_groups at " << set << ": worst " << signed_pct(worst_pct) << " at " << worst->pin << " on path " << worst->path
               << " at " << format_number(worst_slew) << " ps (group " << worst_group << "), " << runs.size() << " groups gated, "
-              << plan.left_out.size() << " left out\n";
+              << plan.left_out.size() << " left out, " << format_number(std::round(seconds * 10) / 10) << " s\n";
   std::cout << "listed_paths = " << listed << "\ntimed_paths = " << gate.paths << "\ntimed_pins = " << gate.pins
             << "\npath_error_max_pct = " << format_number(std::abs(gate.worst_pct)) << "\npath_misses = " << gate.misses.size()
             << "\narc_edges = " << arcs.size() << "\narc_edges_uncovered = " << uncovered_count << "\ngroups_gated = " << runs.size()

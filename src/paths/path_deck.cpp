@@ -368,6 +368,7 @@ PathDeck path_deck(const std::string& deck_template, const Netlist& netlist, con
   v["tstep"] = "1p";
   v["tstop"] = ps(deck.tstop_ps);
   v["tmax"] = ps(setup.tmax_ps);
+  v["uic"] = setup.operating_point ? "" : " uic";
   v["waves"] = setup.waves;
   v["vectors"] = vectors;
   deck.text = spice::fill(deck_template, v, "path.sp");

@@ -24,6 +24,8 @@ struct DeckSetup {
   std::string waves = "waves.txt";
   // Ramp each input port itself, with no driving cell and no wire on its net (paths_groups)
   bool ideal_inputs = false;
+  // Start from an operating point that holds the storage nodes, not from uic
+  bool operating_point = false;
 };
 
 // node maps each pin (INST:PIN or a port) to its SPICE node, and source each input port to its ramp's node, the

@@ -28,12 +28,14 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla paths map --corner CORNER` | build/paths/CORNER/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the corner's committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
 | `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
+| `tla paths groups --flavour FLAVOUR --corner CORNER` | build/paths_groups/FLAVOUR/CORNER/: each group of tests/cases/designs/paths_groups mapped onto its own cell's committed library (GROUP/mapped.v, yosys.log), OpenSTA's logs, one ngspice run folder a group and slew, and arrivals.csv; the gate's figures (listed_paths, timed_paths, timed_pins, path_error_max_pct, arc_edges, arc_edges_uncovered, groups_gated, groups_left_out) and the set's worst error with its pin, path, slew and group. `--plan` prints which groups are gated and which are left out, `--list` prints every path that OpenSTA lists and the arcs on no path, and `--write-wires` writes each group's GROUP.spef from its seed (committed once, before the gate was measured) |
 | `tla audit` | build/audit/tt/CELL/TREE/ and build/audit/tt/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/tt/findings.csv (a run of chosen cells, trees or slews writes to build/audit-subset unless you give --out) |
 | `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the corner of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg, by `make audit-reports`) |
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
-other name before it reads or writes anything. `tla intake --shipped FILE` reads the header of another library in
+other name before it reads or writes anything. `tla paths groups --flavour` (R by default) accepts R, L and SL and
+only names the cells and their library files (DFFHQNx2_ASAP7_75t_L.lib in liberty/CORNER). `tla intake --shipped FILE` reads the header of another library in
 place of the corner's.
 
 ## Make targets and their variables
@@ -42,8 +44,10 @@ place of the corner's.
 |---|---|---|
 | `make lib`, `make libraries` | `CORNERS` (`tt ss ff`) | the corners characterised, written and, by `make libraries`, copied to liberty/CORNER |
 | `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_CORNER_CELLS`, `SAMPLE_CORNERS` | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 at tt, and DFFHQNx2 at ss and ff |
-| `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
-| `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
+| `make paths` | `PATHS_CORNERS` (`tt`) | the corners of the timed-path gate on paths_block, each printing its worst error and path |
+| `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate on paths_block at one corner, as signoff/paths.toml's bench runs it |
+| `make paths-groups` | `GROUPS_SETS` (`R/tt R/ss R/ff`) | the sets of the timed-path gate on paths_groups, each printing its worst error, path and group |
+| `make paths-groups-figures` | `SIGNOFF_CORNER` (tt), `PATHS_FLAVOUR` (R) | the gate on paths_groups at one set, as signoff/paths_groups_r.toml's bench runs it |
 | `make audit-study`, `make audit-sample` | none | the study, at tt |
 
 The checks exit with 0 when every figure holds, 1 when a check missed (the figures are still printed, for
