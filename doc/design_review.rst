@@ -211,9 +211,12 @@ covers it. Where the part is not built yet, the row says so and names its line i
        stays at tt in CI, and the fault builds share one ccache. Each step that grew was timed alone on two cores
        (`taskset -c 2,3 make STEP JOBS=2` at 31202c3): lib-sample 135 s (DFFHQNx2 at ss and ff 38 s of it),
        fault-libs-test 26 s, yosys-read 0.6 s, signoff-seq 112 s with F4 and F6, paths 211 s at three corners,
-       signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The flavours and the per-group gate are
-       not built yet, and .ci/run as a whole has not been timed on two cores since (pending tla:flavour:L,
-       tla:flavour:SL, tla:paths:groups and tla:budget:constraints).
+       signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The per-group gate is built: at 1e8b3e6,
+       on two cores, `make paths-groups` took 40.9 s for R/tt, R/ss and R/ff (12.9, 13.1 and 12.9 s a set, twelve
+       runs at a largest step of 1 ps), so the nine sets come to about 2 minutes of the row's 8. `make paths`
+       (paths_block at tt alone) took 65.2 s, signoff-paths 2.2 s, signoff-paths-groups 4.0 s and the unit tests (ctest) 73 s. The
+       flavours are not built yet, and .ci/run as a whole has not been timed on two cores since (pending
+       tla:flavour:L, tla:flavour:SL and tla:budget:constraints).
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
@@ -222,7 +225,16 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The nine sets share a second design of independent path groups, one a cell, with unwired input ports on the
        ideal ramp. A cell left out removes its own group, whose paths stand in signoff/pending with that cell's
        measured error.
-     - Not built yet (pending tla:paths:groups).
+     - tests/cases/designs/paths_groups holds six groups, each a module with its own ports, mapped onto its own
+       cell's library alone. Every arc and output edge of the six libraries lies on a listed path. `make
+       paths-groups` gates R/tt, R/ss and R/ff in CI, 64 paths and 144 pins a set (at 1e8b3e6: worst -8.21%,
+       -5.53% and -11.26%). A cell whose library is absent leaves out its own group: the gate needs the row
+       tla:paths:CELL/CORNER in signoff/pending, names the group's paths and gates the rest (at R/tt with ICGx3's
+       library removed, five groups, 60 paths and 136 pins were gated). Tests
+       PathGroups.AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated, PathGroups.CoverageFailsWithOneArcOffEveryPath,
+       PathGroups.EveryArcAndEdgeOfTheSixLibrariesLiesOnAListedPath and
+       PathGroups.PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform. R/ff misses on the net behind
+       DLLx1's open latch, which OpenSTA gives no wire delay (pending paths_groups_r:spec:path_error).
    * - G5
      - m2 comes out wrong on time-staged trees: each stage restarts its time at 0, so the sum of the stages'
        integrals of t(1 - v/V) drops T_(k-1) times the integral of (1 - v/V). A single RC split at tau reads -36.8%

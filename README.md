@@ -43,7 +43,7 @@ and the files it reads and writes are listed in the command reference, [doc/comm
 
 - `signoff` (on the machine, at /opt/signoff) is the project's sign-off. `make check` runs
   `signoff run signoff/elmore.toml`, `signoff run signoff/second_moment.toml`, `signoff run
-  signoff/asap7_seq_r.toml` and `signoff run signoff/paths.toml`.
+  signoff/asap7_seq_r.toml`, `signoff run signoff/paths.toml` and `signoff run signoff/paths_groups_r.toml`.
   Its last line is the verdict: only **SIGNOFF PASS** is signed off, and SIGNOFF OPEN means that what failed
   stands in signoff/pending.
 - ngspice 45 (`ngspice -b`, run as a process, one thread a run), OpenSTA (`sta`), Yosys, the ASAP7 kit in
@@ -267,41 +267,71 @@ the collect by name, because only a local run doubles the settling allowance.
 
 ## The timed-path gate
 
-The written libraries are gated on whole timed paths of a small design, tests/cases/designs/paths_block (its
-README describes the design, the stimulus and the pairing), at every corner. `make paths` maps it with Yosys
-(`read_slang`, `clockgate -liberty`, `dfflibmap -liberty`, `opt`) onto each corner's committed libraries, and a
-generic cell left in the mapped netlist is an error. OpenSTA, with its default delay calculator, reads the six
-libraries, the mapped netlist and the committed SPEF with no warning and lists every path with `report_checks
--unconstrained` (sta/paths.tcl). ngspice simulates the same netlist with the prepared transistor netlists, the
+The written libraries are gated on whole timed paths, every path at input slews of 10 and 80 ps. Two designs
+serve it. tests/cases/designs/paths_block, a small block that ties all six cells together, is the gate of R/tt.
+tests/cases/designs/paths_groups, six independent groups of paths, one a cell, is the gate of every set. Each
+design's README describes its groups or blocks, the stimulus and the pairing.
+
+In both, Yosys maps the design (`read_slang`, `clockgate -liberty`, `dfflibmap -liberty`, `opt`) onto the set's
+committed libraries, and a generic cell left in the mapped netlist is an error. OpenSTA, with its default delay
+calculator, reads the libraries, the mapped netlist and the committed SPEF with no warning and lists every path
+with `report_checks -unconstrained`. ngspice simulates the same netlist with the prepared transistor netlists, the
 corner's model card, supply and temperature, and the same R and C, from a set state (decks/path.sp). Each path is
 paired with the event that launches it, and every pin after the launching port must reach its edge within 10% of
-ngspice's arrival, at input slews of 10 and 80 ps. A pin's edge is looked for from the launch until the next event
-that moves a port in the pin's fan-in, because no other event can move it. The wires, stimulus and pairing are
-the same at every corner.
+ngspice's arrival. A pin's edge is looked for from the launch until the next event that moves a port in the pin's
+fan-in, because no other event can move it. The wires, stimulus and pairing are the same at every set.
 
-A miss fails the step, after every corner of PATHS_CORNERS (`tt ss ff`) has run, and the step ends with the
-worst error and its path at each corner. signoff/paths.toml runs the gate once a corner (its bench takes the
-corner from SIGNOFF_CORNER) and holds timed_paths and timed_pins to their full counts and path_error_max_pct to
-10% at each. The mapped netlist, the Yosys and OpenSTA logs, the run folders, arrivals.csv and the step's log
-(gate.log) stay in build/paths/CORNER.
+### Every set: paths_groups
+
+`make paths-groups` runs `tla paths groups` at each set of GROUPS_SETS (`R/tt R/ss R/ff`), and a set is a flavour
+(R, L or SL) and a corner. The flavour only names the cells and so their library files in liberty/CORNER. Each
+group is mapped onto its own cell's library alone, lists its paths in its own OpenSTA session (sta/groups.tcl)
+and runs as its own small ngspice transient, so the twelve runs of a set (six groups, two slews) spread over the
+workers. The input ports take ideal ramps and reach their pins with no wire. Every arc and output edge of the
+set's libraries (16 at R) must lie on a path that OpenSTA lists, and one that does not fails the step as a pin
+past 10% does, after every set has run. The step ends with each set's worst error, its pin, path, slew and group.
+The mapped groups, the logs, the run folders, arrivals.csv and the step's log (gate.log) stay in
+build/paths_groups/FLAVOUR/CORNER.
+
+| set | paths | pins | worst error | at pin | on path | slew | time |
+|---|---|---|---|---|---|---|---|
+| R/tt | 64 | 144 | -8.21% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 12.9 s |
+| R/ss | 64 | 144 | -5.53% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 13.1 s |
+| R/ff | 64 | 144 | -11.26% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 12.9 s |
+
+The paths and pins count both slews, and the time is that of `tla paths groups` on two workers. The table was made
+by `taskset -c 2,3 make paths-groups JOBS=2` at commit 1e8b3e6, which took 40.9 s of wall time for the three sets.
+R/ff misses, and the miss stands in signoff/pending. The worst error of every set lies on the net behind an open
+latch, the latch that each latch group holds transparent by tying its enable. OpenSTA gives that net no wire
+delay, so the port q2 reads early by the wire's 8.7 ps at R/ff. Off those two nets, no pin of any set errs by
+more than 1.54% (R/ff, DLLx1's open/Q falling at 10 ps). The design's README gives the details.
+
+A cell whose library is absent at a set leaves out its own group. The gate then needs the row
+`tla:paths:CELL/CORNER` in signoff/pending, prints the group's paths as not timed, and gates the other groups.
+`tla paths groups --plan` prints which groups a set gates. signoff/paths_groups_r.toml runs the gate once a corner
+at flavour R (its bench takes the corner from SIGNOFF_CORNER and the flavour from PATHS_FLAVOUR) and holds
+timed_paths, timed_pins and arc_edges to their full counts, arc_edges_uncovered to 0 and path_error_max_pct to 10%
+at each. Its copies for L and SL differ only in PATHS_FLAVOUR.
+
+### R/tt: paths_block
+
+`make paths` runs the gate on paths_block at each corner of PATHS_CORNERS (`tt`), and signoff/paths.toml holds its
+figures at tt (timed_paths and timed_pins to their full counts, path_error_max_pct to 10%). The mapped netlist, the
+logs, the run folders, arrivals.csv and gate.log stay in build/paths/CORNER.
 
 | corner | paths | pins | worst error | at pin | on path | slew |
 |---|---|---|---|---|---|---|
 | tt | 68 | 180 | +5.22% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
-| ss | 68 | 180 | +5.33% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
-| ff | 68 | 180 | +5.72% | scan/CLK | clk_ff^ scan/CLK^ scan/QN^ q_scan^ | 10 ps |
 
-The paths and pins count both slews. The table was made by `make paths` at commit 31202c3. At ss and 80 ps the
-rising edge of q_neg (DFFLQx4's Q after the falling clock F3) comes 203 ps after its launch, past the next event
-(d falls at 4250 ps), and is found because d lies outside its fan-in.
+The paths and pins count both slews. The table was made by `make paths` at commit 31202c3.
 
-Every input port is driven through a written cell in both tools, as in a timing testbench: ICGx3 (enabled) on the
-clock ports and DHLx2 (transparent) on the data ports, listed in tests/cases/designs/paths_block.drive.csv. In
-ngspice the stimulus ramps the driving cell's input, and in OpenSTA sta/paths.tcl sets `set_driving_cell` with the
-run's slew as its input transition. Every arrival is measured from the 50% crossing of the driving cell's input.
-OpenSTA's port arrival leaves out the driving cell's delay at zero load, because an SDC input delay is taken to
-include it, so `tla paths run` reads that delay from OpenSTA's own `report_dcalc` of an unloaded instance
-(sta/drives.tcl) and adds it to every arrival after the path's start. The design's README gives the details.
+Every input port of paths_block is driven through a written cell in both tools, as in a timing testbench: ICGx3
+(enabled) on the clock ports and DHLx2 (transparent) on the data ports, listed in
+tests/cases/designs/paths_block.drive.csv. In ngspice the stimulus ramps the driving cell's input, and in OpenSTA
+sta/paths.tcl sets `set_driving_cell` with the run's slew as its input transition. Every arrival is measured from
+the 50% crossing of the driving cell's input. OpenSTA's port arrival leaves out the driving cell's delay at zero
+load, because an SDC input delay is taken to include it, so `tla paths run` reads that delay from OpenSTA's own
+`report_dcalc` of an unloaded instance (sta/drives.tcl) and adds it to every arrival after the path's start.
 
 ## Cells driving trees (the study)
 
