@@ -214,9 +214,9 @@ covers it. Where the part is not built yet, the row says so and names its line i
        signoff-paths 3 s (it reads the gate's run folders) and test 81 s. The per-group gate is built: at 1e8b3e6,
        on two cores, `make paths-groups` took 40.9 s for R/tt, R/ss and R/ff (12.9, 13.1 and 12.9 s a set, twelve
        runs at a largest step of 1 ps), so the nine sets come to about 2 minutes of the row's 8. `make paths`
-       (paths_block at tt alone) took 65.2 s, signoff-paths 2.2 s, signoff-paths-groups 4.0 s and the unit tests (ctest) 73 s. The
-       flavours are not built yet, and .ci/run as a whole has not been timed on two cores since (pending
-       tla:flavour:L, tla:flavour:SL and tla:budget:constraints).
+       (paths_block at tt alone) took 65.2 s, signoff-paths 2.2 s, signoff-paths-groups 4.0 s and the unit tests
+       (ctest) 73 s. The flavours are not built yet, and .ci/run as a whole has not been timed on two cores since
+       (pending tla:flavour:L, tla:flavour:SL and tla:budget:constraints).
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
