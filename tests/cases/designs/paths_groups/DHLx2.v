@@ -2,11 +2,13 @@
 module paths_DHLx2 (
   input  logic clk,
   input  logic d,
+  input  logic en_open,
   output logic q1,
   output logic q2
 );
   always_latch if (clk) q1 = d;
 
-  // Tie the enable high, so that OpenSTA times D to Q through this latch. TLA_DHLx2 names the set's cell.
-  `TLA_DHLx2 open (.CLK(1'b1), .D(q1), .Q(q2));
+  // Enable from a port held high by the SDC and the set state, so that OpenSTA times D to Q through this latch
+  // with the wire behind it. TLA_DHLx2 names the set's cell.
+  `TLA_DHLx2 open (.CLK(en_open), .D(q1), .Q(q2));
 endmodule

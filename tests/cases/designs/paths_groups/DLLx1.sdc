@@ -2,3 +2,6 @@
 create_clock -name clk -period 1000 [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_delay 0 -clock clk [get_ports d]
+
+# Hold the open latch transparent
+set_case_analysis 0 [get_ports en_open]
