@@ -145,7 +145,7 @@ paths-groups: build
 	for set in $(GROUPS_SETS); do \
 	  flavour=$${set%/*}; corner=$${set#*/}; log=$(BUILD)/paths_groups/$$flavour/$$corner/gate.log; \
 	  mkdir -p $$(dirname $$log); \
-	  { $(TLA) intake --corner $$corner $$([ $$flavour = R ] || echo --flavour $$flavour) >/dev/null && \
+	  { $(TLA) intake --flavour $$flavour --corner $$corner >/dev/null && \
 	    $(TLA) paths groups --flavour $$flavour --corner $$corner --workers $(JOBS); } 2>&1 | tee $$log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || failed="$$failed $$set"; \
 	done; \
@@ -160,7 +160,7 @@ PATHS_FLAVOUR ?= R
 paths-groups-figures:
 	@[ -x $(TLA) ] || { echo "paths-groups-figures: no $(TLA) (run make build first)"; exit 2; }
 	@corner=$${SIGNOFF_CORNER:-tt}; flavour=$(PATHS_FLAVOUR); \
-	  $(TLA) intake --corner $$corner $$([ $$flavour = R ] || echo --flavour $$flavour) >/dev/null && \
+	  $(TLA) intake --flavour $$flavour --corner $$corner >/dev/null && \
 	  { $(TLA) paths groups --flavour $$flavour --corner $$corner --workers $(JOBS) || [ $$? -eq 1 ]; }
 
 # The cell x tree study: every characterised cell, arc and output edge of liberty/tt drives every tree at 10 and

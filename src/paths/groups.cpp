@@ -15,8 +15,6 @@ namespace tla::paths {
 
 namespace {
 
-const std::string kSuffix = "_ASAP7_75t_";
-
 bool plain_name(const std::string& name) {
   if (name.empty()) return false;
   for (const char c : name)
@@ -26,25 +24,10 @@ bool plain_name(const std::string& name) {
 
 }  // namespace
 
-std::string flavour_suffix(const std::string& flavour) {
-  if (flavour != "R" && flavour != "L" && flavour != "SL")
-    throw InputError("--flavour", 0, "the kit has no flavour " + flavour + " (its flavours: R, L, SL)");
-  return kSuffix + flavour;
-}
-
-std::string flavoured_cell(const std::string& base, const std::string& flavour) { return base + flavour_suffix(flavour); }
-
-std::string cell_base(const std::string& cell) {
-  const auto at = cell.rfind(kSuffix);
-  if (at == std::string::npos || at == 0) throw InputError("catalogue", 0, "cell " + cell + " has no " + kSuffix + "FLAVOUR suffix");
-  flavour_suffix(cell.substr(at + kSuffix.size()));
-  return cell.substr(0, at);
-}
-
-chr::Catalogue flavoured(const chr::Catalogue& catalogue, const std::string& flavour) {
-  chr::Catalogue out = catalogue;
-  for (auto& c : out.cells) c.name = flavoured_cell(cell_base(c.name), flavour);
-  return out;
+std::string cell_base(const std::string& cell, const std::string& suffix) {
+  if (suffix.empty() || cell.size() <= suffix.size() || cell.compare(cell.size() - suffix.size(), suffix.size(), suffix) != 0)
+    throw InputError("catalogue", 0, "cell " + cell + " is not named with the set's suffix " + suffix);
+  return cell.substr(0, cell.size() - suffix.size());
 }
 
 std::vector<Group> read_groups(const std::string& path) {
@@ -135,15 +118,16 @@ std::set<std::string> read_pending_keys(const std::string& path) {
 std::string left_out_key(const std::string& cell, const std::string& corner) { return "tla:paths:" + cell + "/" + corner; }
 
 GroupPlan plan_groups(const std::vector<Group>& groups, const chr::Catalogue& catalogue, const std::string& design_dir,
-                      const std::string& libs_dir, const std::string& corner, const std::set<std::string>& pending) {
+                      const std::string& libs_dir, const chr::KitSet& set, const std::set<std::string>& pending) {
   GroupPlan plan;
+  const std::string corner_libs = libs_dir + "/" + set.corner;
 
   // Map each base name to its cell
   std::map<std::string, std::string> cell_of;
   for (const auto& c : catalogue.cells) {
     if (!c.characterised) continue;
-    cell_of[cell_base(c.name)] = c.name;
-    const std::string library = libs_dir + "/" + c.name + ".lib";
+    cell_of[cell_base(c.name, set.suffix)] = c.name;
+    const std::string library = corner_libs + "/" + c.name + ".lib";
     if (fs::exists(library)) plan.libraries.push_back(library);
   }
 
@@ -152,12 +136,12 @@ GroupPlan plan_groups(const std::vector<Group>& groups, const chr::Catalogue& ca
     const auto it = cell_of.find(g.name);
     if (it == cell_of.end()) throw InputError(g.file, g.line, "group " + g.name + " names no characterised cell of " + catalogue.path);
     const std::string& cell = it->second;
-    const std::string library = libs_dir + "/" + cell + ".lib";
+    const std::string library = corner_libs + "/" + cell + ".lib";
     if (fs::exists(library)) {
       plan.gated.push_back({g, cell, library});
       continue;
     }
-    LeftOutGroup out{g, cell, left_out_key(cell, corner), {}};
+    LeftOutGroup out{g, cell, left_out_key(cell, set.corner), {}};
     const Pairing pairing = read_pairing(design_dir + "/" + g.name + ".pairing.csv");
     for (const auto& [path, event] : pairing.event_of) out.paths.push_back(path);
     if (!pending.count(out.key))

@@ -6,20 +6,15 @@
 #include <vector>
 
 #include "char/catalogue.hpp"
+#include "char/kit.hpp"
 #include "liberty/writer.hpp"
 #include "paths/netlist.hpp"
 #include "paths/paths.hpp"
 
 namespace tla::paths {
 
-// The flavour only names the cells (DFFHQNx2_ASAP7_75t_R, _L, _SL) and so their library files. A flavour other than
-// R, L or SL is refused.
-std::string flavour_suffix(const std::string& flavour);
-std::string flavoured_cell(const std::string& base, const std::string& flavour);
-std::string cell_base(const std::string& cell);
-
-// Name every cell of the catalogue, which holds the R cells, for the flavour
-chr::Catalogue flavoured(const chr::Catalogue& catalogue, const std::string& flavour);
+// Strip the set's suffix (DLLx1_ASAP7_75t_L less _ASAP7_75t_L), refusing a cell named for another flavour
+std::string cell_base(const std::string& cell, const std::string& suffix);
 
 // A group is named for its cell's base name (DFFHQNx2). Its files are DIR/NAME.v, .sdc, .spef, .events.csv,
 // .state.csv and .pairing.csv, and its wires are drawn from its own seed.
@@ -74,10 +69,11 @@ struct GroupPlan {
   std::vector<std::string> libraries;
 };
 
-// A group is gated where its cell's library LIBS/CORNER/CELL.lib exists. Where it does not, the group is left out
-// when signoff/pending holds its key, and its paths are taken from its pairing; without the key it is refused. A
-// group that names no catalogued cell and a cell with two groups are refused.
+// The catalogue is read for the set's flavour, so a group's cell is its name with the set's suffix. A group is gated
+// where that cell's library LIBS/CORNER/CELL.lib exists. Where it does not, the group is left out when
+// signoff/pending holds its key, and its paths are taken from its pairing; without the key it is refused. A group
+// that names no catalogued cell is refused.
 GroupPlan plan_groups(const std::vector<Group>& groups, const chr::Catalogue& catalogue, const std::string& design_dir,
-                      const std::string& libs_dir, const std::string& corner, const std::set<std::string>& pending);
+                      const std::string& libs_dir, const chr::KitSet& set, const std::set<std::string>& pending);
 
 }  // namespace tla::paths

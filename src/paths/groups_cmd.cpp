@@ -59,8 +59,7 @@ std::string signed_pct(double pct) {
 
 // Map a group onto its own cell alone
 Netlist map_group(const GatedGroup& g, const std::string& design, const std::string& out) {
-  const std::string base = cell_base(g.cell);
-  const auto netlist = run_yosys({g.library}, design + "/" + g.group.name + ".v", g.group.top, out, {"TLA_" + base + "=" + g.cell});
+  const auto netlist = run_yosys({g.library}, design + "/" + g.group.name + ".v", g.group.top, out, {"TLA_" + g.group.name + "=" + g.cell});
   const auto generic = generic_cells(netlist, library_cells({g.library}));
   for (const auto& c : generic) std::cout << "generic cell " << c << " left in " << netlist.file << "\n";
   if (!generic.empty()) throw InputError(netlist.file, 0, "group " + g.group.name + " maps onto cells other than " + g.cell);
@@ -74,7 +73,7 @@ int cmd_groups(int argc, char** argv) {
   po::options_description o("tla paths groups");
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
       "corner", po::value<std::string>()->default_value("tt"), "corner name: tt, ss or ff")(
-      "flavour", po::value<std::string>()->default_value("R"), "flavour R, L or SL: it names the cells and their library files")(
+      "flavour", po::value<std::string>()->default_value("R"), "flavour name: R, L or SL; with the corner, it names the cells, their netlists, libraries and header")(
       "libs", po::value<std::string>()->default_value("liberty"), "folder of the written libraries, one per cell in LIBS/CORNER")(
       "design", po::value<std::string>()->default_value("tests/cases/designs/paths_groups"), "folder of groups.csv and each group's files")(
       "pending", po::value<std::string>()->default_value("signoff/pending"), "the list of unmet figures, which must name a left-out group")(
@@ -105,15 +104,13 @@ int cmd_groups(int argc, char** argv) {
   const auto start = std::chrono::steady_clock::now();
   const std::string corner = vm["corner"].as<std::string>();
   const std::string flavour = vm["flavour"].as<std::string>();
-  flavour_suffix(flavour);
-  const auto kit = chr::kit_set(corner);
+  const auto kit = chr::kit_set(flavour, corner);
   const std::string set = flavour + "/" + corner;
-  const auto cat = flavoured(chr::read_catalogue(vm["catalogue"].as<std::string>()), flavour);
+  const auto cat = chr::read_catalogue(vm["catalogue"].as<std::string>(), flavour);
   const std::string design = vm["design"].as<std::string>();
   const std::string out = vm["out"].as<std::string>() + "/" + flavour + "/" + corner;
   const auto groups = read_groups(design + "/groups.csv");
-  const auto plan = plan_groups(groups, cat, design, vm["libs"].as<std::string>() + "/" + corner, corner,
-                                read_pending_keys(vm["pending"].as<std::string>()));
+  const auto plan = plan_groups(groups, cat, design, vm["libs"].as<std::string>(), kit, read_pending_keys(vm["pending"].as<std::string>()));
 
   // Report the plan
   for (const auto& g : plan.gated) std::cout << "paths_groups " << set << ": group " << g.group.name << " gated on " << g.library << "\n";
@@ -163,7 +160,7 @@ int cmd_groups(int argc, char** argv) {
   // Read thresholds and models
   std::map<std::string, double> area;
   const std::string cells_dir = vm["cells"].as<std::string>() + "/" + corner;
-  const auto th = chr::thresholds_of(chr::read_header_json(cells_dir + "/header.json", area));
+  const auto th = chr::thresholds_of(chr::read_header_json(cells_dir + "/" + kit.header_file(), area));
   const auto levels = edge_levels(th);
   DeckSetup setup;
   setup.models = kit.models;

@@ -7,6 +7,8 @@
 #include <regex>
 #include <set>
 
+#include "char/catalogue.hpp"
+#include "char/kit.hpp"
 #include "liberty/reader.hpp"
 #include "paths/groups.hpp"
 #include "paths/netlist.hpp"
@@ -76,24 +78,47 @@ std::string libs_with(const std::string& root, const std::vector<std::string>& g
 
 }  // namespace
 
-TEST(PathGroups, FlavourNamesTheCellsAndRefusesAnUnknownOne) {
-  EXPECT_EQ(paths::flavoured_cell("DFFHQNx2", "R"), "DFFHQNx2_ASAP7_75t_R");
-  EXPECT_EQ(paths::flavoured_cell("DFFHQNx2", "SL"), "DFFHQNx2_ASAP7_75t_SL");
-  EXPECT_EQ(paths::cell_base("DLLx1_ASAP7_75t_L"), "DLLx1");
-  EXPECT_THROW(paths::flavour_suffix("nokit"), InputError);
-  EXPECT_THROW(paths::flavour_suffix("r"), InputError);
-  EXPECT_THROW(paths::cell_base("DLLx1"), InputError);
-  EXPECT_THROW(paths::cell_base("DLLx1_ASAP7_75t_nokit"), InputError);
+TEST(PathGroups, EachSetNamesTheGroupsCellsFromTheKitTable) {
+  EXPECT_EQ(paths::cell_base("DLLx1_ASAP7_75t_L", chr::kit_set("L", "tt").suffix), "DLLx1");
+  EXPECT_EQ(paths::cell_base("DLLx1_ASAP7_75t_SL", chr::kit_set("SL", "ff").suffix), "DLLx1");
+  EXPECT_THROW(paths::cell_base("DLLx1_ASAP7_75t_SL", chr::kit_set("L", "tt").suffix), InputError);
+  EXPECT_THROW(paths::cell_base("DLLx1_ASAP7_75t_R", chr::kit_set("L", "tt").suffix), InputError);
+  EXPECT_THROW(paths::cell_base("_ASAP7_75t_R", chr::kit_set("R", "tt").suffix), InputError);
+  EXPECT_THROW(chr::kit_set("nokit", "tt"), InputError);
 
-  // Every catalogued cell takes the flavour's suffix, and nothing else changes
-  const auto cat = test::catalogue();
-  const auto low = paths::flavoured(cat, "L");
-  ASSERT_EQ(low.cells.size(), cat.cells.size());
-  for (size_t i = 0; i < cat.cells.size(); ++i) {
-    EXPECT_EQ(low.cells[i].name, paths::cell_base(cat.cells[i].name) + "_ASAP7_75t_L");
-    EXPECT_EQ(low.cells[i].arcs.size(), cat.cells[i].arcs.size());
+  // Plan the L set, whose libraries are copies named for it
+  test::ScratchDir dir("groups-flavour");
+  const auto groups = paths::read_groups(design("groups.csv"));
+  const auto low = chr::kit_set("L", "tt");
+  const auto cat = chr::read_catalogue(test::source_dir() + "/cells/asap7_seq.json", "L");
+  fs::create_directories(dir.path + "/libs/tt");
+  for (const auto& g : kGroups)
+    fs::copy_file(test::source_dir() + "/liberty/tt/" + g + "_ASAP7_75t_R.lib", dir.path + "/libs/tt/" + g + "_ASAP7_75t_L.lib");
+  const auto plan = paths::plan_groups(groups, cat, design(""), dir.path + "/libs", low, {});
+  ASSERT_EQ(plan.gated.size(), 6u);
+  for (size_t i = 0; i < 6; ++i) {
+    EXPECT_EQ(plan.gated[i].cell, kGroups[i] + "_ASAP7_75t_L");
+    EXPECT_EQ(plan.gated[i].library, dir.path + "/libs/tt/" + kGroups[i] + "_ASAP7_75t_L.lib");
   }
-  EXPECT_NO_THROW(low.cell("ICGx3_ASAP7_75t_L"));
+  EXPECT_TRUE(plan.left_out.empty());
+
+  // The command reads the catalogue for the flavour and prints the same plan
+  const auto r = test::run_tla(dir.path, "paths groups --plan --flavour L --catalogue " + test::source_dir() + "/cells/asap7_seq.json --design " +
+                                             design("") + " --libs " + dir.path + "/libs --pending " + test::source_dir() + "/signoff/pending");
+  EXPECT_EQ(r.exit_code, 0) << r.output;
+  EXPECT_TRUE(test::has(r.output, "paths_groups L/tt: group DLLx1 gated on " + dir.path + "/libs/tt/DLLx1_ASAP7_75t_L.lib\n")) << r.output;
+
+  // The R libraries alone leave every L group without a library
+  const std::string r_libs = libs_with(dir.path + "/r_libs", kGroups);
+  try {
+    paths::plan_groups(groups, cat, design(""), r_libs, low, {});
+    ADD_FAILURE() << "the L set passed on R libraries";
+  } catch (const InputError& e) {
+    EXPECT_TRUE(test::has(e.what(), "tla:paths:DFFHQNx2_ASAP7_75t_L/tt")) << e.what();
+  }
+
+  // The R catalogue is refused at the L set
+  EXPECT_THROW(paths::plan_groups(groups, test::catalogue(), design(""), dir.path + "/libs", low, {}), InputError);
 }
 
 TEST(PathGroups, ReadsTheGroupsAndRefusesAGarbledTable) {
@@ -175,7 +200,8 @@ TEST(PathGroups, AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated) {
       test::write_temp(dir.path, "pending", "# left out\ntla:paths:ICGx3_ASAP7_75t_R/tt   ICGx3 left out at R/tt by its library's rows\n");
 
   // The clock gate's group is left out with its four paths, and the other five are gated
-  const auto plan = paths::plan_groups(groups, cat, design(""), libs + "/tt", "tt", paths::read_pending_keys(pending));
+  const auto tt = chr::kit_set("R", "tt");
+  const auto plan = paths::plan_groups(groups, cat, design(""), libs, tt, paths::read_pending_keys(pending));
   ASSERT_EQ(plan.gated.size(), 5u);
   for (size_t i = 0; i < 5; ++i) EXPECT_EQ(plan.gated[i].group.name, kGroups[i]);
   EXPECT_EQ(plan.libraries.size(), 5u);
@@ -188,12 +214,12 @@ TEST(PathGroups, AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated) {
 
   // Without the pending row the absent library is refused, and with every library nothing is left out
   try {
-    paths::plan_groups(groups, cat, design(""), libs + "/tt", "tt", {});
+    paths::plan_groups(groups, cat, design(""), libs, tt, {});
     ADD_FAILURE() << "an absent library without its row passed";
   } catch (const InputError& e) {
     EXPECT_TRUE(test::has(e.what(), "tla:paths:ICGx3_ASAP7_75t_R/tt")) << e.what();
   }
-  EXPECT_EQ(paths::plan_groups(groups, cat, design(""), test::source_dir() + "/liberty/tt", "tt", {}).gated.size(), 6u);
+  EXPECT_EQ(paths::plan_groups(groups, cat, design(""), test::source_dir() + "/liberty", tt, {}).gated.size(), 6u);
 
   // The command prints the same plan
   const std::string args = "paths groups --plan --catalogue " + test::source_dir() + "/cells/asap7_seq.json --design " + design("") +
@@ -210,12 +236,14 @@ TEST(PathGroups, AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated) {
 
 TEST(PathGroups, TheUnannotatedDriversMustBeExactlyTheUnwiredPorts) {
   const std::string log = read_text_file(test::cases("paths/groups/DHLx2_paths_s10.log"));
-  EXPECT_EQ(paths::read_sta_paths(log, "paths.log", {"clk", "d"}).size(), 10u);
+  const std::set<std::string> ports = {"clk", "d", "en_open"};
+  EXPECT_EQ(paths::read_sta_paths(log, "paths.log", ports).size(), 10u);
   EXPECT_EQ(refused_at(log, {}), 8);
   EXPECT_EQ(refused_at(log, {"clk"}), 9);
-  EXPECT_EQ(refused_at(log, {"clk", "d", "q1"}), 11);
-  EXPECT_EQ(refused_at(test::replaced(log, " d\n", "d e\n"), {"clk", "d"}), 9);
-  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially", "Found 1 partially"), {"clk", "d"}), 10);
+  EXPECT_EQ(refused_at(log, {"clk", "d"}), 10);
+  EXPECT_EQ(refused_at(log, {"clk", "d", "en_open", "q1"}), 12);
+  EXPECT_EQ(refused_at(test::replaced(log, " d\n", "d e\n"), ports), 9);
+  EXPECT_EQ(refused_at(test::replaced(log, "Found 0 partially", "Found 1 partially"), ports), 11);
 }
 
 TEST(PathGroups, CommittedWiresAreTheGenerators) {
@@ -258,6 +286,11 @@ TEST(PathGroups, DeckRampsEachPortOnItsOwnNodeFromAnOperatingPoint) {
   EXPECT_TRUE(test::has(deck.text, "\nX_0_ 0 vdd in_clk in_d w0_0 DHLx2_ASAP7_75t_R\n")) << deck.text;
   EXPECT_FALSE(test::has(deck.text, "drive_"));
 
+  // The open latch's enable sits on its port's node, held high with no event
+  EXPECT_EQ(deck.node.at("open:CLK"), "in_en_open");
+  EXPECT_TRUE(test::has(deck.text, "\nVen_open in_en_open 0 0.7\n")) << deck.text;
+  EXPECT_TRUE(test::has(deck.text, "\nXopen 0 vdd in_en_open w0_2 w1_0 DHLx2_ASAP7_75t_R\n")) << deck.text;
+
   // No uic, so the .ic nodes hold through the operating point
   EXPECT_TRUE(test::has(deck.text, "\ntran 1p 1800.37p 0 0.5p\n")) << deck.text;
   EXPECT_TRUE(test::has(deck.text, ".ic v(x_0_.N_M6_g)=0.7 v(x_0_.N_M5_g)=0")) << deck.text;
@@ -267,7 +300,7 @@ TEST(PathGroups, DeckRampsEachPortOnItsOwnNodeFromAnOperatingPoint) {
 
   // A tree on a port's net and a driving cell are refused
   const auto wired = paths::design_wires(netlist, cat, 4, rc::read_layer_rc(setrc()));
-  EXPECT_EQ(wired.size(), 4u);
+  EXPECT_EQ(wired.size(), 5u);
   EXPECT_THROW(paths::path_deck(deck_template, netlist, cat, wired, stimulus, s), InputError);
   s.drives = paths::read_drives(test::cases("designs/paths_block.drive.csv"));
   EXPECT_THROW(paths::path_deck(deck_template, netlist, cat, wires, stimulus, s), InputError);
@@ -389,15 +422,15 @@ TEST(PathGroups, PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform) 
   // q2: 0.3492671 and 0.3657485 V at 606 and 607 ps, 606.0445 ps.
   const double hand[] = {50.3814, 51.0325, 96.2361, 99.7945};
 
-  // OpenSTA from the rising edge at 0 ps, which gives q2 no wire behind the open latch
-  const double sta[] = {50.5626, 51.2083, 96.1263, 96.1263};
+  // OpenSTA from the rising edge at 0 ps, with the wire from open/Q to q2 behind the open latch
+  const double sta[] = {50.5626, 51.2083, 96.1263, 99.5770};
   const char* pins[] = {"_0_/Q", "open/D", "open/Q", "q2"};
   for (int k = 0; k < 4; ++k) {
     EXPECT_EQ(c.arrivals[k].pin, pins[k]);
     EXPECT_NEAR(c.arrivals[k].spice_ps, hand[k], 1e-4) << pins[k];
     EXPECT_NEAR(c.arrivals[k].sta_ps, sta[k], 1e-9) << pins[k];
   }
-  EXPECT_NEAR(c.arrivals[3].error_pct, (96.1263 - 99.7945) / 99.7945 * 100, 1e-3);
+  EXPECT_NEAR(c.arrivals[3].error_pct, (99.5770 - 99.7945) / 99.7945 * 100, 1e-3);
 
   // Paired with F1, the falling edge, the path is refused
   paths::Pairing wrong = pairing;
