@@ -416,11 +416,11 @@ TEST(PathGroups, PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform) 
   ASSERT_EQ(c.arrivals.size(), 4u);
 
   // Read by hand from the file, between the two rows around 0.35 V. clk's ramp: 0.308 V at 505.5 ps and 0.364 V at
-  // 506.5 ps, so it crosses at 506.25 ps (the ramp from 500 ps over 12.5 ps). _0_/Q: 0.3350915 and 0.3587050 V at
-  // 556 and 557 ps, 556 + 0.0149085 / 0.0236135 = 556.6314 ps, 50.3814 ps after the ramp. open/D: 0.3434788 and
-  // 0.3665642 V at 557 and 558 ps, 557.2825 ps. open/Q: 0.3418387 and 0.3586288 V at 602 and 603 ps, 602.4861 ps.
-  // q2: 0.3492671 and 0.3657485 V at 606 and 607 ps, 606.0445 ps.
-  const double hand[] = {50.3814, 51.0325, 96.2361, 99.7945};
+  // 506.5 ps, so it crosses at 506.25 ps (the ramp from 500 ps over 12.5 ps). _0_/Q: 0.3350912 and 0.3587047 V at
+  // 556 and 557 ps, 556 + 0.0149088 / 0.0236135 = 556.6314 ps, 50.3814 ps after the ramp. open/D: 0.3434785 and
+  // 0.3665639 V at 557 and 558 ps, 557.2825 ps. open/Q: 0.3417889 and 0.3585837 V at 602 and 603 ps, 602.4889 ps.
+  // q2: 0.3492297 and 0.3657102 V at 606 and 607 ps, 606.0467 ps.
+  const double hand[] = {50.3814, 51.0325, 96.2389, 99.7967};
 
   // OpenSTA from the rising edge at 0 ps, with the wire from open/Q to q2 behind the open latch
   const double sta[] = {50.5626, 51.2083, 96.1263, 99.5770};
@@ -430,7 +430,7 @@ TEST(PathGroups, PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform) 
     EXPECT_NEAR(c.arrivals[k].spice_ps, hand[k], 1e-4) << pins[k];
     EXPECT_NEAR(c.arrivals[k].sta_ps, sta[k], 1e-9) << pins[k];
   }
-  EXPECT_NEAR(c.arrivals[3].error_pct, (99.5770 - 99.7945) / 99.7945 * 100, 1e-3);
+  EXPECT_NEAR(c.arrivals[3].error_pct, (99.5770 - 99.7967) / 99.7967 * 100, 1e-3);
 
   // Paired with F1, the falling edge, the path is refused
   paths::Pairing wrong = pairing;

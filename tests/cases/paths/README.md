@@ -29,3 +29,7 @@ written by
 
 from a run at a largest step of 1 ps. in_clk is clk's ramp and the node of `_0_`/CLK, w0_0 is `_0_`/Q, w0_2
 `open`/D, w1_0 `open`/Q and w1_2 the port q2.
+
+The DHLx2 and DLLx1 cases (mapped netlist, OpenSTA's log and DHLx2's waveform rows) were written again by `make
+paths-groups` at commit ccdc847, after each group's open latch took its enable from the port en_open (the design's
+README, "Revision after the first measurement"). The other groups' cases are from the run at commit 1e8b3e6.
