@@ -227,14 +227,18 @@ covers it. Where the part is not built yet, the row says so and names its line i
        measured error.
      - tests/cases/designs/paths_groups holds six groups, each a module with its own ports, mapped onto its own
        cell's library alone. Every arc and output edge of the six libraries lies on a listed path. `make
-       paths-groups` gates R/tt, R/ss and R/ff in CI, 64 paths and 144 pins a set (at 1e8b3e6: worst -8.21%,
-       -5.53% and -11.26%). A cell whose library is absent leaves out its own group: the gate needs the row
-       tla:paths:CELL/CORNER in signoff/pending, names the group's paths and gates the rest (at R/tt with ICGx3's
-       library removed, five groups, 60 paths and 136 pins were gated). Tests
+       paths-groups` gates R/tt, R/ss and R/ff in CI, 64 paths and 144 pins a set (at ccdc847: worst +0.99%,
+       +1.10% and +1.54%, every set passing). A cell whose library is absent leaves out its own group: the gate
+       needs the row tla:paths:CELL/CORNER in signoff/pending, names the group's paths and gates the rest (at
+       R/tt with ICGx3's library removed, five groups, 60 paths and 136 pins were gated). Tests
        PathGroups.AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated, PathGroups.CoverageFailsWithOneArcOffEveryPath,
        PathGroups.EveryArcAndEdgeOfTheSixLibrariesLiesOnAListedPath and
-       PathGroups.PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform. R/ff misses on the net behind
-       DLLx1's open latch, which OpenSTA gives no wire delay (pending paths_groups_r:spec:path_error).
+       PathGroups.PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform. The first measurement (1e8b3e6)
+       missed at R/ff (-11.26% at DLLx1's q2), because OpenSTA 3.1.0 gives the net behind a latch whose enable is
+       a netlist constant no wire delay (report_edges open/Q to q2: 0.00 ps). The two latch groups were revised
+       once, in da24561, to take that enable from the port en_open held by set_case_analysis, with the wires,
+       stimulus and pairing unchanged. The design's README records it under "Revision after the first
+       measurement".
    * - G5
      - m2 comes out wrong on time-staged trees: each stage restarts its time at 0, so the sum of the stages'
        integrals of t(1 - v/V) drops T_(k-1) times the integral of (1 - v/V). A single RC split at tau reads -36.8%

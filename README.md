@@ -284,7 +284,8 @@ fan-in, because no other event can move it. The wires, stimulus and pairing are 
 ### Every set: paths_groups
 
 `make paths-groups` runs `tla paths groups` at each set of GROUPS_SETS (`R/tt R/ss R/ff`), and a set is a flavour
-(R, L or SL) and a corner. The flavour only names the cells and so their library files in liberty/CORNER. Each
+(R, L or SL) and a corner. The set table (kit_set) gives the set's cell names, prepared netlists, header and model
+card, and the libraries are the set's files in liberty/CORNER. Each
 group is mapped onto its own cell's library alone, lists its paths in its own OpenSTA session (sta/groups.tcl)
 and runs as its own small ngspice transient, so the twelve runs of a set (six groups, two slews) spread over the
 workers. The input ports take ideal ramps and reach their pins with no wire. Every arc and output edge of the
@@ -295,16 +296,16 @@ build/paths_groups/FLAVOUR/CORNER.
 
 | set | paths | pins | worst error | at pin | on path | slew | time |
 |---|---|---|---|---|---|---|---|
-| R/tt | 64 | 144 | -8.21% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 12.9 s |
-| R/ss | 64 | 144 | -5.53% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 13.1 s |
-| R/ff | 64 | 144 | -11.26% | q2 | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 12.9 s |
+| R/tt | 64 | 144 | +0.99% | second/D | clk^ first/CLK^ first/QNv second/Dv (SDFHx1) | 10 ps | 13.8 s |
+| R/ss | 64 | 144 | +1.10% | open/D | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 13.2 s |
+| R/ff | 64 | 144 | +1.54% | open/Q | clkv _0_/CLKv _0_/Qv open/Dv open/Qv q2v (DLLx1) | 10 ps | 13.8 s |
 
 The paths and pins count both slews, and the time is that of `tla paths groups` on two workers. The table was made
-by `taskset -c 2,3 make paths-groups JOBS=2` at commit 1e8b3e6, which took 40.9 s of wall time for the three sets.
-R/ff misses, and the miss stands in signoff/pending. The worst error of every set lies on the net behind an open
-latch, the latch that each latch group holds transparent by tying its enable. OpenSTA gives that net no wire
-delay, so the port q2 reads early by the wire's 8.7 ps at R/ff. Off those two nets, no pin of any set errs by
-more than 1.54% (R/ff, DLLx1's open/Q falling at 10 ps). The design's README gives the details.
+by `taskset -c 2,3 make paths-groups JOBS=2` at commit ccdc847, which took 42.9 s of wall time for the three sets,
+and every set passes. Each latch group holds its second latch transparent through its own port en_open. The first
+measurement (commit 1e8b3e6) tied that enable to a constant, which OpenSTA 3.1.0 answers with no wire delay
+behind the latch, and R/ff missed at q2 (-11.26%). The two latch groups were revised once for this, and the
+design's README gives the figures before and after in "Revision after the first measurement".
 
 A cell whose library is absent at a set leaves out its own group. The gate then needs the row
 `tla:paths:CELL/CORNER` in signoff/pending, prints the group's paths as not timed, and gates the other groups.

@@ -34,9 +34,12 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1) |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
-other name before it reads or writes anything. `tla paths groups --flavour` (R by default) accepts R, L and SL and
-only names the cells and their library files (DFFHQNx2_ASAP7_75t_L.lib in liberty/CORNER). `tla intake --shipped FILE` reads the header of another library in
-place of the corner's.
+other name before it reads or writes anything. `--flavour` (R by default) of `tla intake`, `char`, `liberty` and
+`paths groups` accepts R, L and SL in the same way. With the corner, it selects the set in the kit's set table,
+and `tla paths groups` takes the set's cell names, prepared netlists, header (header.json at R, header_L.json and
+header_SL.json otherwise) and model card from it, and its libraries from liberty/CORNER
+(DFFHQNx2_ASAP7_75t_L.lib). `tla intake --shipped FILE` reads the header of another library in place of the
+corner's.
 
 ## Make targets and their variables
 
