@@ -224,9 +224,10 @@ covers it. Where the part is not built yet, the row says so and names its line i
        JOBS=2, empty HOME) the steps that grew took: lib-sample 180 s, of which DFFHQNx2 at the four sets R/ss,
        R/ff, L/tt and SL/tt took 82 s against the 3-minute row; signoff-seq 90 s with F4 and F6, signoff-seq-l
        47 s and signoff-seq-sl 42 s, so 54 libraries in three configurations took 179 s against the 8-minute
-       row; fault-libs-test 41 s, yosys-read 0.7 s and test 78 s. The per-group gate is not built yet, and
-       .ci/run as a whole has not been timed on two cores since (pending tla:paths:groups and
-       tla:budget:constraints).
+       row; fault-libs-test 41 s, yosys-read 0.7 s and test 78 s. The per-group gate is built: at 1e8b3e6, on two
+       cores, `make paths-groups` took 40.9 s for R/tt, R/ss and R/ff (12.9, 13.1 and 12.9 s a set, twelve runs
+       at a largest step of 1 ps). `make paths` (paths_block at tt alone) took 65.2 s, signoff-paths 2.2 s and
+       signoff-paths-groups 4.0 s.
    * - G4
      - One cell left out at one set breaks that set's timed-path gate: ICGx3 missing its bound at one set is left
        out, as the rule says, `clockgate -liberty` then finds no clock gate, the design cannot be mapped and the gate
@@ -235,7 +236,20 @@ covers it. Where the part is not built yet, the row says so and names its line i
      - The nine sets share a second design of independent path groups, one a cell, with unwired input ports on the
        ideal ramp. A cell left out removes its own group, whose paths stand in signoff/pending with that cell's
        measured error.
-     - Not built yet (pending tla:paths:groups).
+     - tests/cases/designs/paths_groups holds six groups, each a module with its own ports, mapped onto its own
+       cell's library alone. Every arc and output edge of the six libraries lies on a listed path. `make
+       paths-groups` gates R/tt, R/ss and R/ff in CI, 64 paths and 144 pins a set (at ccdc847: worst +0.99%,
+       +1.10% and +1.54%, every set passing). A cell whose library is absent leaves out its own group: the gate
+       needs the row tla:paths:CELL/CORNER in signoff/pending, names the group's paths and gates the rest (at
+       R/tt with ICGx3's library removed, five groups, 60 paths and 136 pins were gated). Tests
+       PathGroups.AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated, PathGroups.CoverageFailsWithOneArcOffEveryPath,
+       PathGroups.EveryArcAndEdgeOfTheSixLibrariesLiesOnAListedPath and
+       PathGroups.PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform. The first measurement (1e8b3e6)
+       missed at R/ff (-11.26% at DLLx1's q2), because OpenSTA 3.1.0 gives the net behind a latch whose enable is
+       a netlist constant no wire delay (report_edges open/Q to q2: 0.00 ps). The two latch groups were revised
+       once, in da24561, to take that enable from the port en_open held by set_case_analysis, with the wires,
+       stimulus and pairing unchanged. The design's README records it under "Revision after the first
+       measurement".
    * - G5
      - m2 comes out wrong on time-staged trees: each stage restarts its time at 0, so the sum of the stages'
        integrals of t(1 - v/V) drops T_(k-1) times the integral of (1 - v/V). A single RC split at tau reads -36.8%

@@ -29,16 +29,19 @@ README describes what the steps are for. `tla COMMAND --help` prints a command's
 | `tla paths map --corner CORNER` | build/paths/CORNER/mapped.v and yosys.log: tests/cases/designs/paths_block.v mapped by Yosys onto the corner's committed libraries, with no generic cell left |
 | `tla paths wires` | tests/cases/designs/paths_block.spef: one local tree for each net of the mapped design, from seed 1 (committed once, before the gate was measured) |
 | `tla paths run --corner CORNER` | build/paths/CORNER/arrivals.csv: each pin's arrival on every path that OpenSTA lists, against ngspice, at 10 and 80 ps; the gate's figures timed_paths, timed_pins and path_error_max_pct, and the corner's worst error with its pin, path and slew |
+| `tla paths groups --flavour FLAVOUR --corner CORNER` | build/paths_groups/FLAVOUR/CORNER/: each group of tests/cases/designs/paths_groups mapped onto its own cell's committed library (GROUP/mapped.v, yosys.log), OpenSTA's logs, one ngspice run folder a group and slew, and arrivals.csv; the gate's figures (listed_paths, timed_paths, timed_pins, path_error_max_pct, arc_edges, arc_edges_uncovered, groups_gated, groups_left_out) and the set's worst error with its pin, path, slew and group. `--plan` prints which groups are gated and which are left out, `--list` prints every path that OpenSTA lists and the arcs on no path, and `--write-wires` writes each group's GROUP.spef from its seed (committed once, before the gate was measured) |
 | `tla audit --flavour FLAVOUR --corner CORNER` | build/audit/SET/CELL/TREE/ and build/audit/SET/port/TREE/: the tree's SPEF and Verilog for each driver, OpenSTA logs, ngspice run folders; build/audit/SET/findings.csv and run.csv (the set's time and CPU). SET is CORNER for R (build/audit/tt) and FLAVOUR-CORNER for the others (build/audit/L-tt). A run of chosen cells, trees or slews writes to build/audit-subset unless you give --out |
 | `tla audit-report` | build/report/audit.md and one SVG plot per predictor beside it, from findings.csv, titled with the set of the findings (committed copies: reports/audit-tt.md and reports/audit_*.svg for R/tt, reports/audit-FLAVOUR-CORNER.md for the other sets, by `make audit-reports`) |
 | `tla audit-sets --findings FILE...` | build/report/audit-sets.md: the summary over the sets whose findings.csv you give, each with run.csv beside it, and each set's time and CPU printed (committed copy: reports/audit-sets.md) |
 | `tla audit-compare --reference DIR --candidate DIR` | nothing: every simulated arrival of two runs of the study side by side, the largest change and where, exit 1 past `--limit-ps` (0.1); `--skip-predictor NAME` leaves that predictor's findings out of both runs, for a reference that predates it |
 
 Every command that takes `--corner` (tt by default) accepts tt, ss and ff, the corners of the kit, and refuses any
-other name before it reads or writes anything. intake, char, liberty and char-report take `--flavour` (R by default)
-in the same way: R, L and SL, the kit's flavours. The study and the timed-path gate run on the R flavour.
-`tla intake --shipped FILE` reads the header of another library in place of the set's, and `--lef FILE` another
-LEF in place of the flavour's.
+other name before it reads or writes anything. `--flavour` (R by default) of `tla intake`, `char`, `liberty`,
+`char-report`, `audit` and `paths groups` accepts R, L and SL, the kit's flavours, in the same way. With the
+corner, it selects the set in the kit's set table, and `tla paths groups` takes the set's cell names, prepared
+netlists, header (header.json at R, header_L.json and header_SL.json otherwise) and model card from it, and its
+libraries from liberty/CORNER (DFFHQNx2_ASAP7_75t_L.lib). `tla intake --shipped FILE` reads the header of another
+library in place of the set's, and `--lef FILE` another LEF in place of the flavour's.
 
 ## Make targets and their variables
 
@@ -47,8 +50,10 @@ LEF in place of the flavour's.
 | `make lib`, `make libraries` | `FLAVOURS` (`R` for lib, `R L SL` for libraries), `CORNERS` (`tt ss ff`) | the sets characterised, written and, by `make libraries`, copied to liberty/CORNER |
 | `make lib-sample` | `SAMPLE_CELLS`, `SAMPLE_SETS` (`R/ss R/ff L/tt SL/tt`) | CI's fresh sample: DFFHQNx2, DHLx2 and ICGx3 of the R flavour at tt, and DFFHQNx2 at each set of SAMPLE_SETS |
 | `make audit` | `FLAVOURS` (`R`), `CORNERS` | the main job; signoff judges build/lib in the configuration of each flavour |
-| `make paths` | `PATHS_CORNERS` (`tt ss ff`) | the corners of the timed-path gate, each printing its worst error and path |
-| `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate at one corner, as signoff/paths.toml's bench runs it |
+| `make paths` | `PATHS_CORNERS` (`tt`) | the corners of the timed-path gate on paths_block, each printing its worst error and path |
+| `make paths-figures` | `SIGNOFF_CORNER` (tt) | the gate on paths_block at one corner, as signoff/paths.toml's bench runs it |
+| `make paths-groups` | `GROUPS_SETS` (all nine, `R/tt` to `SL/ff`) | the sets of the timed-path gate on paths_groups, each printing its worst error, path and group |
+| `make paths-groups-figures` | `SIGNOFF_CORNER` (tt), `PATHS_FLAVOUR` (R) | the gate on paths_groups at one set, as the bench of signoff/paths_groups_r.toml (and its _l and _sl copies) runs it |
 | `make playback` | none | the wire models (`make wire`) played back at tt; a tree left out is printed and the step goes on |
 | `make playback-figures` | `SIGNOFF_CORNER` (tt) | the models written afresh and played back, as signoff/wire_playback.toml's bench runs it |
 | `make audit-study`, `make audit` | `CORNERS`, `FLAVOURS` | the study at R/tt alone unless you give either; with either, at every set of FLAVOURS (R) and CORNERS (`tt ss ff`), with the summary over them, and `make audit` runs signoff once per flavour |
