@@ -238,8 +238,8 @@ covers it. Where the part is not built yet, the row says so and names its line i
        measured error.
      - tests/cases/designs/paths_groups holds six groups, each a module with its own ports, mapped onto its own
        cell's library alone. Every arc and output edge of the six libraries lies on a listed path. `make
-       paths-groups` gates R/tt, R/ss and R/ff in CI, 64 paths and 144 pins a set (at ccdc847: worst +0.99%,
-       +1.10% and +1.54%, every set passing). A cell whose library is absent leaves out its own group: the gate
+       paths-groups` gates all nine sets in CI, 64 paths and 144 pins a set (at ccdc847: R/tt, R/ss and R/ff
+       worst +0.99%, +1.10% and +1.54%; at 5a3bdd5 the L and SL sets at most +2.83%, SL/ff; every set passing). A cell whose library is absent leaves out its own group: the gate
        needs the row tla:paths:CELL/CORNER in signoff/pending, names the group's paths and gates the rest (at
        R/tt with ICGx3's library removed, five groups, 60 paths and 136 pins were gated). Tests
        PathGroups.AGroupWhoseCellIsAbsentIsListedAndLeavesTheOthersGated, PathGroups.CoverageFailsWithOneArcOffEveryPath,

@@ -375,7 +375,7 @@ fan-in, because no other event can move it. The wires, stimulus and pairing are 
 
 ### Every set: paths_groups
 
-`make paths-groups` runs `tla paths groups` at each set of GROUPS_SETS (`R/tt R/ss R/ff`), and a set is a flavour
+`make paths-groups` runs `tla paths groups` at each set of GROUPS_SETS (all nine, `R/tt` to `SL/ff`), and a set is a flavour
 (R, L or SL) and a corner. The set table (kit_set) gives the set's cell names, prepared netlists, header and model
 card, and the libraries are the set's files in liberty/CORNER. Each
 group is mapped onto its own cell's library alone, lists its paths in its own OpenSTA session (sta/groups.tcl)
@@ -398,6 +398,21 @@ and every set passes. Each latch group holds its second latch transparent throug
 measurement (commit 1e8b3e6) tied that enable to a constant, which OpenSTA 3.1.0 answers with no wire delay
 behind the latch, and R/ff missed at q2 (-11.26%). The two latch groups were revised once for this, and the
 design's README gives the figures before and after in "Revision after the first measurement".
+
+At commit 5a3bdd5, `taskset -c 2,3 make paths-groups JOBS=2` ran all nine sets in 128 s; the R sets read as above,
+and the L and SL sets, 64 paths and 144 pins each, read:
+
+| set | worst error | at pin | on path | slew | time |
+|---|---|---|---|---|---|
+| L/tt | +1.33% | _0_/Q | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 13.7 s |
+| L/ss | +1.23% | _0_/Q | clkv _0_/CLKv _0_/Q^ open/D^ open/Q^ q2^ (DLLx1) | 10 ps | 13.9 s |
+| L/ff | +2.23% | open/Q | clkv _0_/CLKv _0_/Qv open/Dv open/Qv q2v (DLLx1) | 10 ps | 12.5 s |
+| SL/tt | +1.85% | open/Q | clkv _0_/CLKv _0_/Qv open/Dv open/Qv q2v (DLLx1) | 10 ps | 13.2 s |
+| SL/ss | +1.09% | open/Q | clkv _0_/CLKv _0_/Qv open/Dv open/Qv q2v (DLLx1) | 10 ps | 13.5 s |
+| SL/ff | +2.83% | open/Q | clkv _0_/CLKv _0_/Qv open/Dv open/Qv q2v (DLLx1) | 10 ps | 12.9 s |
+
+signoff/paths_groups_r.toml, paths_groups_l.toml and paths_groups_sl.toml hold each set's counts and the 10% bound;
+`make signoff-paths-groups` gave SIGNOFF PASS for all three at 5a3bdd5.
 
 A cell whose library is absent at a set leaves out its own group. The gate then needs the row
 `tla:paths:CELL/CORNER` in signoff/pending, prints the group's paths as not timed, and gates the other groups.
