@@ -44,8 +44,8 @@ int main(int argc, char** argv) {
       "  liberty  write one Liberty library per cell from the measurements\n"
       "  char-report  runs, wall time and ngspice CPU time of the characterisation\n"
       "  paths    the timed-path gate: map the design with Yosys, write its wires, time it in OpenSTA and ngspice\n"
-
-      "  audit    every cell drives every tree: P1, P2 (OpenSTA) and P3 (ngspice) at every sink, findings.csv\n"
+      "           (paths groups: the gate on the design of one group a cell, at any set)\n"
+      "  audit    every cell drives every tree at a set: P1, P2 (OpenSTA), P3 (ngspice) and P4 at every sink, findings.csv\n"
       "  audit-report  the study's report from findings.csv\n"
       "  audit-sets  the summary over the study's sets, from each set's findings.csv\n"
       "  audit-compare  every simulated arrival of two runs of the study, the largest change\n";
