@@ -14,7 +14,7 @@ COMMIT = $(shell git rev-parse --short HEAD 2>/dev/null || echo none)
 
 .PHONY: build test cases proof sta-read sdf report reports lib lib-sample fault-libs-test yosys-read paths paths-figures paths-groups \
   paths-groups-figures libraries audit-study audit-sample audit-reports audit check signoff-elmore signoff-seq signoff-seq-l \
-  signoff-seq-sl signoff-paths signoff-paths-groups wire signoff-m2 playback playback-figures signoff-playback
+  signoff-seq-sl signoff-paths signoff-paths-groups wire signoff-m2 playback playback-figures signoff-playback pending-gates
 
 build:
 	@bash tools/build.sh $(CMAKE_DIR) $(JOBS)
@@ -270,9 +270,15 @@ signoff-playback: build
 signoff-paths-groups: build
 	for flavour in r l sl; do signoff run -j $(JOBS) signoff/paths_groups_$$flavour.toml || exit 1; done
 
+# No accuracy gate stands on the open list (tools/pending_gates.sh, after its own test)
+pending-gates:
+	@bash tests/tools/pending_gates_test.sh
+	@bash tools/pending_gates.sh
+
 # Each step timed (tools/time_steps.sh), stopping at the first failure.
 CHECK_STEPS := build test proof wire signoff-playback sta-read sdf report lib-sample fault-libs-test yosys-read audit-sample \
-  signoff-elmore signoff-m2 signoff-seq signoff-seq-l signoff-seq-sl paths signoff-paths paths-groups signoff-paths-groups
+  signoff-elmore signoff-m2 signoff-seq signoff-seq-l signoff-seq-sl paths signoff-paths paths-groups signoff-paths-groups \
+  pending-gates
 check:
 	@bash tools/time_steps.sh $(CHECK_STEPS)
 

@@ -579,3 +579,10 @@ about 40 s on two cores.
 
 signoff/pending is the one list of unmet figures and unbuilt parts, and CI prints it. doc/design_review.rst maps
 each finding of the design review to its test or run.
+
+An accuracy gate never stands on that list: `make pending-gates`, the last step of `make check`, fails when a row
+of the moment checks (elmore:spec, second_moment:spec), the timed paths (paths:spec, paths_groups_FLAVOUR:spec) or
+the libraries' arcs and kit median (asap7_seq_FLAVOUR:arcs, :reference) stands there, and on a row it cannot read
+(tools/pending_gates.sh, tested by tests/tools/pending_gates_test.sh). A model that misses is left out of what is
+written and stands there by name with its measured error: the playback's trees (tla:model:two_moment) and the count
+of sink edges they leave unjudged (wire_playback:spec:wire_model_sinks).
