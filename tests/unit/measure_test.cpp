@@ -130,7 +130,7 @@ TEST(ProofOutput, TheSingleRcSplitAtTauGivesTauSquared) {
   EXPECT_EQ(c.misses[0].rfind("miss m2 rc1/s1:", 0), 0u) << c.misses[0];
 }
 
-// rc1 under a ramp of t_r = tau/2. By hand, the ramp's own moments add to the tree's: the integral of 1 - v/V is
+// rc1 under a ramp of t_r = tau/2. As a hand calculation, the ramp's own moments add to the tree's: the integral of 1 - v/V is
 // tau + t_r/2 and that of t(1 - v/V) is tau^2 + tau t_r/2 + t_r^2/6 = 5.1667 ps^2 for tau = 2 ps, t_r = 1 ps. The
 // integrals here are taken numerically from the exact ramp response.
 TEST(ProofOutput, TheRampTermMatchesAHandCalculationOnTheSingleRc) {

@@ -415,7 +415,7 @@ TEST(PathGroups, PairingAtOnePathOfALatchGroupAgainstAHandReadingOfTheWaveform) 
   EXPECT_EQ(c.timed_paths, 1);
   ASSERT_EQ(c.arrivals.size(), 4u);
 
-  // Read by hand from the file, between the two rows around 0.35 V. clk's ramp: 0.308 V at 505.5 ps and 0.364 V at
+  // A hand reading of the file, between the two rows around 0.35 V. clk's ramp: 0.308 V at 505.5 ps and 0.364 V at
   // 506.5 ps, so it crosses at 506.25 ps (the ramp from 500 ps over 12.5 ps). _0_/Q: 0.3350912 and 0.3587047 V at
   // 556 and 557 ps, 556 + 0.0149088 / 0.0236135 = 556.6314 ps, 50.3814 ps after the ramp. open/D: 0.3434785 and
   // 0.3665639 V at 557 and 558 ps, 557.2825 ps. open/Q: 0.3417889 and 0.3585837 V at 602 and 603 ps, 602.4889 ps.

@@ -178,7 +178,7 @@ TEST(Paths, PairingAtOnePathAgainstAHandReadingOfTheWaveform) {
   EXPECT_EQ(c.paths, 1);
   ASSERT_EQ(c.arrivals.size(), 5u);
 
-  // Read by hand from waves_r2_s10.txt, between the two rows around 0.35 V. The ramp of clk_ff's driving cell:
+  // A hand reading of waves_r2_s10.txt, between the two rows around 0.35 V. The ramp of clk_ff's driving cell:
   // 0.322 V at 2505.75 ps and 0.35 V at 2506.25 ps, so it crosses at 2506.25 ps. _2_/CLK: 0.3448321 and
   // 0.3573203 V at 2533.25 and 2533.75 ps, 2533.25 + 0.5 x 0.0051679 / 0.0124882 = 2533.4569 ps, 27.2069 ps
   // after the ramp. _2_/GCLK: 0.3493838 and 0.3630366 V at 2563.25 and 2563.75 ps, 2563.2726 ps. _6_/CLK:

@@ -177,7 +177,7 @@ TEST(PlaybackFigures, ATreeThatMissesIsLeftOut) {
   EXPECT_EQ(none.sinks_judged, 0u);
 }
 
-// One point by hand: driver pin 41.3 ps, sink 63.9 ps, the transfer part's port 64.6 ps in run 1 and 66.0 ps in
+// One point as a hand calculation: driver pin 41.3 ps, sink 63.9 ps, the transfer part's port 64.6 ps in run 1 and 66.0 ps in
 // run 2. The transfer part's delay is 23.3 ps against the tree's 22.6 ps, so 0.7 ps over max(1.13, 2) ps = 0.35.
 // The whole model's arrival misses by 2.1 ps over max(3.195, 2) ps = 0.657277.
 TEST(PlaybackFigures, OnePointByHand) {

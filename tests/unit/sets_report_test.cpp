@@ -96,7 +96,7 @@ std::string error_of(const std::function<void()>& f) {
 
 }  // namespace
 
-// The row of P1 at R/ff recomputed by hand: 3 of 5 sinks within 10 % (r1 +5 %, r4 0 %, r5 -1 %), 2 of the 3 sinks in
+// The row of P1 at R/ff recomputed as a hand calculation: 3 of 5 sinks within 10 % (r1 +5 %, r4 0 %, r5 -1 %), 2 of the 3 sinks in
 // range (the chain's; bal2_07's 100 fF is over 92.16), the worst miss bal2_07/s1 at (90 - 120) / 120 = -25 %, and
 // Spearman's rho of the wire delays. Predicted wires 55, 80, 30, 65, 49 rank 3, 5, 1, 4, 2; ngspice's 48, 58, 58, 63,
 // 50 rank 1, 3.5, 3.5, 5, 2. About the mean rank 3: sxy = 0 + 1 - 1 + 2 + 1 = 3, sxx = 10, syy = 9.5, so rho =
@@ -133,7 +133,7 @@ TEST(AuditSets, RowRecomputedByHand) {
   EXPECT_TRUE(test::has(md, "All 2 sets: 42.5 s wall, 61.8 s of ngspice CPU and 6.0 s of OpenSTA CPU.")) << md;
 }
 
-// The move from ff to ss by hand: bal2_07's worst goes from -25 % to -20 % (+5.0 points), chain_05's from s2's
+// The move from ff to ss as a hand calculation: bal2_07's worst goes from -25 % to -20 % (+5.0 points), chain_05's from s2's
 // +18.2 % to s1's +12.0 % (12 - 18.18 = -6.2 points). bal2_07 has the larger miss (25 %), so it comes first; with the
 // misses swapped between the trees, chain_05 comes first. Neither grows, and the median move is (5 - 6.18) / 2.
 TEST(AuditSets, WorstMovesInBothOrders) {

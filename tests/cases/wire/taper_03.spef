@@ -4,7 +4,7 @@
 *DESIGN "taper_03"
 *DATE "none"
 *VENDOR "TopologyLoadAudit"
-*PROGRAM "by hand"
+*PROGRAM "written as a test case"
 *VERSION "1"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /
