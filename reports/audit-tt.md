@@ -1,6 +1,6 @@
-# Cell drives tree, corner tt
+# Cell drives tree, flavour R, corner tt
 
-Made by `make audit-study` (tla audit --workers 6, then tla audit-report) at commit e9c285e with ngspice-45 and OpenSTA 3.1.0.
+Made by `make audit-study FLAVOURS="R L SL" CORNERS="tt ss ff"` (tla audit --flavour R --corner tt --libs liberty --workers 6, then tla audit-report) at commit 499d406 with ngspice-45 and OpenSTA 3.1.0.
 
 Each characterised cell drives every tree from its output pin through each of its arcs, at each input slew, and the arrival at every sink (input 50% to sink 50%) is predicted four ways and simulated once in ngspice with the cell's transistor netlist, the tree's R and C and the sink pin capacitors. A predictor holds at a sink when it is within 10% of ngspice. The driver pin's arrival is kept beside the sink's, so each miss splits into a driver part (the cell's delay into the tree) and a wire part (the delay across the tree); the part named is the larger. Every miss is given in % of ngspice's arrival and in ps.
 
@@ -10,6 +10,8 @@ Each characterised cell drives every tree from its output pin through each of it
 | P2 | OpenSTA, dmp_ceff_elmore (its default calculator) |
 | dmp_ceff_two_pole | OpenSTA, dmp_ceff_two_pole |
 | arnoldi | OpenSTA, arnoldi |
+| P4 | the written Liberty's table at C_total (as P1) plus the step 50% delay of the sink's two-moment wire model (wire.csv) |
+| P4_played | the wire model's transfer part played back in P3's own ngspice run, sensing the driver pin; its arrival at the sink's port |
 | ngspice | the reference: the slowest side state of the arc, from a set state |
 
 The study covers 6 cells, 8 arcs, 40 trees and input slews of 10 and 80 ps: 14080 sink arrivals (cell, arc, output edge, tree, sink and slew) per predictor. The port drives 40 trees besides: 1760 sink arrivals per predictor, reported in their own section.
@@ -48,6 +50,18 @@ Sinks in range are those of a tree whose C_total is within the output pin's max_
 | arnoldi | unbalanced | 5056 | 84.8 % | 3636 | 84.9 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
 | arnoldi | wide | 6592 | 45.9 % | 0 | none | 0 | +164.1 % (+179.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, wide_40_w1/s17, 10 ps |
 | arnoldi | all | 14080 | 68.7 % | 5072 | 88.1 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+| P4 | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | +7.0 % (+3.8 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
+| P4 | chain | 224 | 69.6 % | 200 | 78.0 % | 0 | +17.9 % (+69.8 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
+| P4 | shielded | 128 | 50.0 % | 104 | 50.0 % | 0 | +824.8 % (+246.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| P4 | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +1.9 % (+0.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, rc1/s1, 10 ps |
+| P4 | unbalanced | 4096 | 86.0 % | 3076 | 81.7 % | 0 | +84.6 % (+30.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_30_d/s1, 10 ps |
+| P4 | all | 6528 | 89.2 % | 4512 | 85.4 % | 0 | +824.8 % (+246.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| P4_played | balanced | 2048 | 100.0 % | 1100 | 100.0 % | 0 | +0.0 % (+0.0 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, bal2_31/s1, 10 ps |
+| P4_played | chain | 224 | 100.0 % | 200 | 100.0 % | 0 | +2.0 % (+5.0 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, chain_40/s1, 10 ps |
+| P4_played | shielded | 128 | 100.0 % | 104 | 100.0 % | 0 | -1.6 % (-0.3 ps) | optimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, shield_22_h2/s1, 10 ps |
+| P4_played | single | 32 | 100.0 % | 32 | 100.0 % | 0 | +0.0 % (+0.0 ps) | exact | even | DFFHQNx2_ASAP7_75t_R CLK-QN rise, rc1/s1, 10 ps |
+| P4_played | unbalanced | 4096 | 100.0 % | 3076 | 100.0 % | 0 | +5.3 % (+3.7 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_09_s1/s1, 10 ps |
+| P4_played | all | 6528 | 100.0 % | 4512 | 100.0 % | 0 | +5.3 % (+3.7 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_09_s1/s1, 10 ps |
 
 ## Share within 10% by cell and arc
 
@@ -57,34 +71,50 @@ Sinks in range are those of a tree whose C_total is within the output pin's max_
 | DFFHQNx2_ASAP7_75t_R | CLK-QN | P2 | 1760 | 82.8 % | 0 | +77.5 % (+90.8 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_32_n3/s2, 10 ps |
 | DFFHQNx2_ASAP7_75t_R | CLK-QN | dmp_ceff_two_pole | 1760 | 85.6 % | 0 | +97.8 % (+271.1 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN rise, unbal_17_s3/s1, 10 ps |
 | DFFHQNx2_ASAP7_75t_R | CLK-QN | arnoldi | 1760 | 63.1 % | 0 | +119.1 % (+275.1 ps) | pessimistic | driver | DFFHQNx2_ASAP7_75t_R CLK-QN fall, wide_40_w1/s17, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | P4 | 816 | 93.8 % | 0 | +222.0 % (+133.8 ps) | pessimistic | driver | DFFHQNx2_ASAP7_75t_R CLK-QN rise, shield_22_h2/s1, 10 ps |
+| DFFHQNx2_ASAP7_75t_R | CLK-QN | P4_played | 816 | 100.0 % | 0 | +1.8 % (+2.5 ps) | pessimistic | wire | DFFHQNx2_ASAP7_75t_R CLK-QN fall, unbal_09_s1/s1, 10 ps |
 | DFFLQx4_ASAP7_75t_R | CLK-Q | P1 | 1760 | 59.8 % | 0 | +278.8 % (+446.8 ps) | pessimistic | driver | DFFLQx4_ASAP7_75t_R CLK-Q rise, wide_40_w1/s17, 10 ps |
 | DFFLQx4_ASAP7_75t_R | CLK-Q | P2 | 1760 | 69.6 % | 0 | +87.8 % (+80.1 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
 | DFFLQx4_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 69.4 % | 6 | +37.7 % (+9234.6 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s54, 10 ps |
 | DFFLQx4_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 79.6 % | 0 | +100.0 % (+136.2 ps) | pessimistic | driver | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_40_w1/s17, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | P4 | 816 | 88.1 % | 0 | +81.2 % (+63.7 ps) | pessimistic | driver | DFFLQx4_ASAP7_75t_R CLK-Q rise, shield_22_h2/s1, 10 ps |
+| DFFLQx4_ASAP7_75t_R | CLK-Q | P4_played | 816 | 100.0 % | 0 | +3.3 % (+4.0 ps) | pessimistic | wire | DFFLQx4_ASAP7_75t_R CLK-Q fall, unbal_09_s1/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | CLK-Q | P1 | 1760 | 58.1 % | 0 | +423.2 % (+257.3 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R CLK-Q rise, unbal_39_e9/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | CLK-Q | P2 | 1760 | 84.7 % | 0 | +111.2 % (+91.0 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
 | DHLx2_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 87.5 % | 0 | +88.4 % (+225.6 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R CLK-Q rise, unbal_17_s3/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 77.2 % | 0 | +146.7 % (+83.7 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R CLK-Q fall, unbal_39_e9/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | P4 | 816 | 87.1 % | 0 | +289.2 % (+126.3 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R CLK-Q rise, shield_22_h2/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | CLK-Q | P4_played | 816 | 100.0 % | 0 | +2.8 % (+3.0 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R CLK-Q fall, unbal_09_s1/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | D-Q | P1 | 1760 | 57.8 % | 0 | +559.6 % (+256.7 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R D-Q rise, unbal_39_e9/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | D-Q | P2 | 1760 | 84.9 % | 0 | +125.0 % (+90.8 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R D-Q fall, unbal_32_n3/s2, 10 ps |
 | DHLx2_ASAP7_75t_R | D-Q | dmp_ceff_two_pole | 1760 | 87.6 % | 0 | +93.6 % (+224.6 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R D-Q rise, unbal_17_s3/s1, 10 ps |
 | DHLx2_ASAP7_75t_R | D-Q | arnoldi | 1760 | 76.9 % | 0 | +174.3 % (+83.6 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R D-Q fall, unbal_39_e9/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | P4 | 816 | 85.2 % | 0 | +434.8 % (+125.7 ps) | pessimistic | driver | DHLx2_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| DHLx2_ASAP7_75t_R | D-Q | P4_played | 816 | 100.0 % | 0 | +3.0 % (+3.0 ps) | pessimistic | wire | DHLx2_ASAP7_75t_R D-Q fall, unbal_09_s1/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | CLK-Q | P1 | 1760 | 58.9 % | 0 | +687.0 % (+255.3 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q rise, shield_22_h2/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | CLK-Q | P2 | 1760 | 93.0 % | 0 | +76.5 % (+102.9 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R CLK-Q fall, unbal_32_n3/s2, 10 ps |
 | DLLx1_ASAP7_75t_R | CLK-Q | dmp_ceff_two_pole | 1760 | 94.7 % | 0 | +61.4 % (+57.9 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q rise, unbal_39_e9/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | CLK-Q | arnoldi | 1760 | 57.7 % | 0 | +180.1 % (+161.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, unbal_39_e9/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | P4 | 816 | 95.2 % | 0 | +664.6 % (+247.0 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q rise, shield_22_h2/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | CLK-Q | P4_played | 816 | 100.0 % | 0 | +1.1 % (+1.7 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R CLK-Q fall, unbal_09_s1/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | D-Q | P1 | 1760 | 58.9 % | 0 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | D-Q | P2 | 1760 | 92.8 % | 0 | +87.6 % (+102.0 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R D-Q fall, unbal_32_n3/s2, 10 ps |
 | DLLx1_ASAP7_75t_R | D-Q | dmp_ceff_two_pole | 1760 | 94.0 % | 0 | +72.1 % (+51.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, unbal_39_e9/s1, 10 ps |
 | DLLx1_ASAP7_75t_R | D-Q | arnoldi | 1760 | 60.6 % | 0 | +219.4 % (+72.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q fall, shield_22_h2/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | P4 | 816 | 95.1 % | 0 | +824.8 % (+246.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| DLLx1_ASAP7_75t_R | D-Q | P4_played | 816 | 100.0 % | 0 | +1.2 % (+1.7 ps) | pessimistic | wire | DLLx1_ASAP7_75t_R D-Q fall, unbal_09_s1/s1, 10 ps |
 | ICGx3_ASAP7_75t_R | CLK-GCLK | P1 | 1760 | 54.3 % | 0 | +679.7 % (+175.4 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
 | ICGx3_ASAP7_75t_R | CLK-GCLK | P2 | 1760 | 69.1 % | 0 | +198.2 % (+84.3 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_32_n3/s2, 10 ps |
 | ICGx3_ASAP7_75t_R | CLK-GCLK | dmp_ceff_two_pole | 1760 | 71.4 % | 0 | +97.4 % (+25.1 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, unbal_39_e9/s1, 10 ps |
 | ICGx3_ASAP7_75t_R | CLK-GCLK | arnoldi | 1760 | 76.0 % | 0 | +240.3 % (+56.5 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_39_e9/s1, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | P4 | 816 | 73.3 % | 0 | +453.8 % (+83.6 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK rise, shield_22_h2/s1, 10 ps |
+| ICGx3_ASAP7_75t_R | CLK-GCLK | P4_played | 816 | 100.0 % | 0 | +5.3 % (+3.7 ps) | pessimistic | wire | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_09_s1/s1, 10 ps |
 | SDFHx1_ASAP7_75t_R | CLK-QN | P1 | 1760 | 59.1 % | 0 | +429.1 % (+257.9 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN rise, shield_22_h2/s1, 10 ps |
 | SDFHx1_ASAP7_75t_R | CLK-QN | P2 | 1760 | 93.1 % | 0 | +67.0 % (+102.0 ps) | pessimistic | wire | SDFHx1_ASAP7_75t_R CLK-QN fall, unbal_32_n3/s2, 10 ps |
 | SDFHx1_ASAP7_75t_R | CLK-QN | dmp_ceff_two_pole | 1760 | 94.1 % | 0 | +47.2 % (+57.6 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN rise, unbal_39_e9/s1, 10 ps |
 | SDFHx1_ASAP7_75t_R | CLK-QN | arnoldi | 1760 | 58.4 % | 0 | +147.1 % (+159.3 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN fall, unbal_39_e9/s1, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | P4 | 816 | 95.7 % | 0 | +415.3 % (+249.6 ps) | pessimistic | driver | SDFHx1_ASAP7_75t_R CLK-QN rise, shield_22_h2/s1, 10 ps |
+| SDFHx1_ASAP7_75t_R | CLK-QN | P4_played | 816 | 100.0 % | 0 | +0.9 % (+1.6 ps) | pessimistic | wire | SDFHx1_ASAP7_75t_R CLK-QN fall, unbal_09_s1/s1, 10 ps |
 | port | in-sink | P1 | 1760 | 36.4 % | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
 | port | in-sink | P2 | 1760 | 36.4 % | 0 | +2685.9 % (+8.0 ps) | pessimistic | wire | port in-sink fall, shield_22_h2/s1, 10 ps |
 | port | in-sink | dmp_ceff_two_pole | 1760 | 14.3 % | 0 | +223492300.1 % (+181702.9 ps) | pessimistic | wire | port in-sink rise, shield_13_h1/s1, 10 ps |
@@ -148,6 +178,29 @@ On these trees P1 and P2 are both within 10% of ngspice at every sink, for every
 
 Elmore holds on 16 of 40 trees.
 
+## Where the second moment mends Elmore
+
+P4 is P1 with the wire part taken from the sink's two-moment model (its step 50% delay) in place of ln(2) * T_D, so the two differ only in what the second moment adds. P4_played is that model's transfer part simulated in P3's own run, sensing the driver pin, so its error is the model's alone and carries no driver part. P4 mends Elmore's miss at a sink arrival where P1 misses by more than 10% and P4 holds.
+
+| family | sink arrivals | P1 within 10% | P4 within 10% | P4_played within 10% | P4 mends P1 | P4 misses where P1 holds | P1 worst | sign | part | where | P4 worst | sign | part | where |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| balanced | 2048 | 100.0 % | 100.0 % | 100.0 % | 0 | 0 | +6.8 % (+3.7 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps | +7.0 % (+3.8 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, bal2_15/s1, 10 ps |
+| chain | 224 | 94.2 % | 69.6 % | 100.0 % | 0 | 55 | +12.2 % (+47.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps | +17.9 % (+69.8 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R CLK-Q fall, chain_40/s1, 10 ps |
+| shielded | 128 | 50.0 % | 50.0 % | 100.0 % | 0 | 0 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps | +824.8 % (+246.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+| single | 32 | 100.0 % | 100.0 % | 100.0 % | 0 | 0 | +1.9 % (+0.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, rc1/s1, 10 ps | +1.9 % (+0.6 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, rc1/s1, 10 ps |
+| unbalanced | 4096 | 86.0 % | 86.0 % | 100.0 % | 99 | 101 | +98.9 % (+36.1 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_30_d/s1, 10 ps | +84.6 % (+30.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, unbal_30_d/s1, 10 ps |
+| all | 6528 | 90.1 % | 89.2 % | 100.0 % | 99 | 156 | +852.7 % (+254.7 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps | +824.8 % (+246.4 ps) | pessimistic | driver | DLLx1_ASAP7_75t_R D-Q rise, shield_22_h2/s1, 10 ps |
+
+P4 holds at every sink arrival of 0 of the 32 trees with a model where P1 breaks.
+
+P4 breaks on 1 trees where P1 holds at every sink arrival:
+
+| tree | family | sink arrivals | P1 misses | P1 worst | sign | part | where | P4 misses | P4 worst | sign | part | where |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| chain_20 | chain | 32 | 0 | +7.8 % (+6.9 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, chain_20/s1, 10 ps | 6 | +13.6 % (+12.0 ps) | pessimistic | driver | ICGx3_ASAP7_75t_R CLK-GCLK fall, chain_20/s1, 10 ps |
+
+These trees have no wire model in the study (left out by the playback, or a refused sink), so no P4: unbal_13_s2, unbal_17_s3, unbal_20_n2, unbal_32_n3, unbal_39_e9, unbal_40_t, wide_300_w2, wide_40_w1.
+
 ## Arrivals before the driver or the input
 
 A predicted arrival before the input's 50% (arrival below 0) or before the driver pin's own arrival (a negative wire delay) is no circuit's response. Such rows are marked in column acausal of findings.csv and are counted here, apart from the ordinary misses; they stay out of every worst-miss column.
@@ -158,6 +211,8 @@ A predicted arrival before the input's 50% (arrival below 0) or before the drive
 | P2 | 0 | 0 | 0 | none | | | |
 | dmp_ceff_two_pole | 6 | 6 | 0 | -949.1 % (-53943.0 ps) | -48259.1 | 2678.5 | DFFLQx4_ASAP7_75t_R CLK-Q fall, wide_300_w2/s56, 10 ps |
 | arnoldi | 0 | 0 | 0 | none | | | |
+| P4 | 0 | 0 | 0 | none | | | |
+| P4_played | 0 | 0 | 0 | none | | | |
 
 ## Error distribution
 
@@ -171,6 +226,10 @@ Each plot counts one predictor's sink arrivals by error against ngspice (error_p
 
 ![arnoldi: error against ngspice by tree family](audit_arnoldi.svg)
 
+![P4: error against ngspice by tree family](audit_P4.svg)
+
+![P4_played: error against ngspice by tree family](audit_P4_played.svg)
+
 ## Rank agreement of wire delays
 
 The "Elmore delay" encyclopedia article (its opening part) holds that where Elmore delay is not accurate it is usually faithful, and the "Net Delays" lecture slides ("Properties of Elmore Delay") call it of high fidelity: it orders delays as the true ones. The table gives Spearman's rank correlation of each predictor's wire delay (sink arrival less driver pin arrival; ln(2) * T_D for P1) against ngspice's, over all sink arrivals, ties ranked by their mean. A value of 1 means the predictor orders the sinks exactly as ngspice does.
@@ -181,6 +240,8 @@ The "Elmore delay" encyclopedia article (its opening part) holds that where Elmo
 | P2 | 0.9967 | 14080 |
 | dmp_ceff_two_pole | 0.9971 | 14080 |
 | arnoldi | 0.9985 | 14080 |
+| P4 | 0.9420 | 6528 |
+| P4_played | 0.9997 | 6528 |
 
 ## Loads over max_capacitance
 
