@@ -521,6 +521,12 @@ worst misses. For each flavour run at ff and at ss, it lists the cells, arcs and
 at either corner, with the miss at ff, tt and ss and the move from ff to ss. Its last table gives each set's time
 and CPU and their sum. The port's rows, which drive the trees with no cell, are left out of the summary.
 
+The committed reports/audit-sets.md and the nine per-set reports come from one `make audit CORNERS="tt ss ff"
+FLAVOURS="R L SL" JOBS=6` on a fresh clone at commit 499d406, which took 62 min on six cores: 54 libraries
+characterised afresh, the nine studies (1200 ngspice runs and 2160 OpenSTA sessions each, 2529 s of wall time,
+14059 s of ngspice CPU and 827 s of OpenSTA CPU in all) and signoff of each flavour, all three SIGNOFF PASS. CI's
+sample of the study stays at R/tt.
+
 ### How the sessions and runs are set up
 
 Each OpenSTA session reads one tree at one slew with one calculator, set before read_spef, and reads no SDF.
