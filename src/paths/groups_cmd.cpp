@@ -32,11 +32,9 @@ namespace tla::paths {
 
 namespace {
 
-constexpr double kLimitPct = 10;
 // Step at most 1 ps: no arrival moves by more than 0.1 ps against a run at 0.5 ps at tt, ss or ff, while 2 ps moves
 // one by 0.31 ps (tools/groups_step.sh; the design's README gives the run).
 constexpr double kTmaxPs = 1;
-constexpr double kSettlePs = 300;
 
 // One group's mapped design and its inputs
 struct GroupRun {

@@ -84,6 +84,9 @@ struct Stimulus {
   double window_end_ps(const Event& e, const std::set<std::string>& ports) const;
 };
 
+// The gate's settling time after the last event, for both designs
+constexpr double kSettlePs = 300;
+
 // Read NAME.events.csv and NAME.state.csv
 Stimulus read_stimulus(const std::string& events_path, const std::string& state_path, double settle_ps);
 
@@ -143,6 +146,8 @@ struct Gate {
   std::optional<PinArrival> worst;
   std::vector<std::string> misses;
 };
+// The bound at every pin of both designs
+constexpr double kLimitPct = 10;
 Gate judge(const std::vector<PinArrival>& arrivals, int paths, double limit_pct);
 
 }  // namespace tla::paths

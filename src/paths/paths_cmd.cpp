@@ -35,10 +35,8 @@ namespace tla::paths {
 
 namespace {
 
-constexpr double kLimitPct = 10;
 // Step at most 0.5 ps, because 1 ps stalled ngspice ("timestep too small") at a clock edge of the design.
 constexpr double kTmaxPs = 0.5;
-constexpr double kSettlePs = 300;
 
 void add_common(po::options_description& o) {
   o.add_options()("help", "this text")("catalogue", po::value<std::string>()->default_value("cells/asap7_seq.json"), "the cell catalogue")(
